@@ -1,0 +1,10 @@
+.subckt deser2 d clk q0 q1 vdd vss
+
+* FALLING-EDGE CLOCK
+xclknp clkn clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one flop clock input
+xclknn clkn clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the PMOS width
+
+* FLOPS
+xearly d clkn q0 vdd vss retime_ff
+xlate d clk q1 vdd vss retime_ff
+.ends

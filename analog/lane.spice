@@ -1,0 +1,64 @@
+.subckt lane dq dqs_t dqs_c vref c0 c1 c2 t0 t1 t2 t3 t4 t5 t6 open close rst
++ s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 rclk early
++ vdd_ctle vdd_samp vdd_dig vdd_strobe vdd_pad vss
+
+* PADS
+xpad_dq dq vdd_pad vss phy_pad
+xpad_t dqs_t vdd_pad vss phy_pad
+xpad_c dqs_c vdd_pad vss phy_pad
+
+* EQUALISER
+xctle dq vref c0 c1 c2 outp outn vdd_ctle vss ctle
+cwoutp outp vss 20f $ estimated wire load, CTLE to six samplers
+cwoutn outn vss 20f $ estimated wire load, CTLE to six samplers
+
+* STROBE PATH
+xrx dqs_t dqs_c open close clk clkb vdd_strobe vss strobe_rx
+xdly clk t0 t1 t2 t3 t4 t5 t6 tap0 tap0b tap1 tap1b tap2 tap2b tap3 tap3b vdd_strobe vss dly_line
+xref clkb ref refb vdd_strobe vss dly_tapbuf
+xpd tap3 ref early vdd_strobe vss bbpd
+cwtap0 tap0 vss 30f $ estimated wire load, tap across eight slices
+cwtap1 tap1 vss 30f $ estimated wire load, tap across eight slices
+cwtap2 tap2 vss 30f $ estimated wire load, tap across eight slices
+cwtap0b tap0b vss 30f $ estimated wire load, tap across eight slices
+cwtap1b tap1b vss 30f $ estimated wire load, tap across eight slices
+cwtap2b tap2b vss 30f $ estimated wire load, tap across eight slices
+
+* SAMPLERS
+xsr0 outp outn tap0 r0 r0b vdd_samp vss sampler
+xsr1 outp outn tap1 r1 r1b vdd_samp vss sampler
+xsr2 outp outn tap2 r2 r2b vdd_samp vss sampler
+xsf0 outp outn tap0b f0 f0b vdd_samp vss sampler
+xsf1 outp outn tap1b f1 f1b vdd_samp vss sampler
+xsf2 outp outn tap2b f2 f2b vdd_samp vss sampler
+
+* SEVEN OTHER SLICES ON THE TAPS
+xlr0 tap0 vdd_samp vss clk_load
+xlr1 tap1 vdd_samp vss clk_load
+xlr2 tap2 vdd_samp vss clk_load
+xlf0 tap0b vdd_samp vss clk_load
+xlf1 tap1b vdd_samp vss clk_load
+xlf2 tap2b vdd_samp vss clk_load
+
+* RETIMING
+* The rising group is passed through tap2's falling edge first, so all six samples change on tap2's rising edge.
+xrr0a r0 tap2b r0m vdd_dig vss retime_ff
+xrr1a r1 tap2b r1m vdd_dig vss retime_ff
+xrr2a r2 tap2b r2m vdd_dig vss retime_ff
+xrr0 r0m tap2 rr0 vdd_dig vss retime_ff
+xrr1 r1m tap2 rr1 vdd_dig vss retime_ff
+xrr2 r2m tap2 rr2 vdd_dig vss retime_ff
+xrf0 f0 tap2 rf0 vdd_dig vss retime_ff
+xrf1 f1 tap2 rf1 vdd_dig vss retime_ff
+xrf2 f2 tap2 rf2 vdd_dig vss retime_ff
+
+* DIVIDER AND DESERIALISERS
+xdiv tap2b rst rclk rclkb vdd_dig vss div2
+cwrclk rclk vss 15f $ estimated wire load, rclk to six deserialisers
+xdr0 rr0 rclk s0 s6 vdd_dig vss deser2
+xdr1 rr1 rclk s1 s7 vdd_dig vss deser2
+xdr2 rr2 rclk s2 s8 vdd_dig vss deser2
+xdf0 rf0 rclk s3 s9 vdd_dig vss deser2
+xdf1 rf1 rclk s4 s10 vdd_dig vss deser2
+xdf2 rf2 rclk s5 s11 vdd_dig vss deser2
+.ends lane

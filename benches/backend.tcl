@@ -1,0 +1,296 @@
+#!/usr/bin/env tclsh
+# usage: tclsh benches/backend.tcl HEADER CELLS RUNDIR
+
+source [file join [file dirname [file normalize [info script]]] .. measure sampling.tcl]
+
+if {[llength $argv] != 3} {
+    puts stderr "usage: tclsh benches/backend.tcl HEADER CELLS RUNDIR"
+    exit 2
+}
+lassign [lmap path $argv {file normalize $path}] header cells rundir
+file mkdir $rundir
+set vdd [sampling::header_vdd $header]
+set half [expr {$vdd / 2}]
+set period 2e-9
+set edge 40e-12
+
+set benchCells ".subckt bench_inv a y vdd vss wn=1 wp=2
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+.ends"
+
+# Source points for a level that starts at first and changes at each listed time.
+proc steps {first changes} {
+    global vdd edge
+    set level [expr {$first ? $vdd : 0}]
+    set points [list 0 $level]
+    foreach time $changes {
+        lappend points $time $level
+        set level [expr {$level > 0 ? 0 : $vdd}]
+        lappend points [expr {$time + $edge}] $level
+    }
+    return [join $points " "]
+}
+
+# Clock source whose first rising edge is at first and period later ones, count in all.
+proc clock_source {first count} {
+    global period
+    set changes {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend changes [expr {$first + $k * $period}] [expr {$first + ($k + 0.5) * $period}]
+    }
+    return [steps 0 $changes]
+}
+
+proc write_deck {path title body wrdata stop} {
+    global header cells benchCells
+    set out [open $path w]
+    puts $out "* $title
+.include $header
+.include $cells
+
+$benchCells
+
+vbench vdd 0 {vdd}
+
+$body
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+tran 1p $stop 0 20p
+wrdata $wrdata
+.endc
+.end"
+    close $out
+}
+
+set logicErrors 0
+proc check {condition message} {
+    global logicErrors
+    if {![uplevel 1 [list expr $condition]]} {
+        incr logicErrors
+        puts stderr "logic error: $message"
+    }
+}
+
+if {[catch {
+    # LOGIC DECK
+    # tap2 stand-in clocks the flop, one more inversion makes tap2b for div2. The flop output
+    # feeds a deser2 on rclk, which five more deser2 load as in the lane. rst is released while
+    # tap2b is high, as after a closed gate, and asserted again later while the clock runs.
+    set pattern {1 0 1 1 0 0 1 0 0 0 1 1 1 0 1 0 1 1 0 1}
+    set cycles [expr {[llength $pattern] + 4}]
+    set dataChanges {}
+    set previous 0
+    set k 0
+    foreach bit $pattern {
+        if {$bit != $previous} {
+            lappend dataChanges [expr {($k + 1) * $period}]
+        }
+        set previous $bit
+        incr k
+    }
+    set releaseFirst [expr {6.4e-9}]
+    set assertAgain [expr {30.2e-9}]
+    set releaseAgain [expr {35.2e-9}]
+    set stop [expr {$cycles * $period}]
+    set deck [file join $rundir logic.spice]
+    set data [file join $rundir logic.dat]
+    set body "* CLOCKS
+vclock clock_source 0 pwl ([clock_source 0.5e-9 $cycles])
+xclock1 clock_source clock1 vdd 0 bench_inv wn=1 wp=2
+xclock2 clock1 tap2 vdd 0 bench_inv wn=3 wp=6
+xclock3 tap2 tap2b vdd 0 bench_inv wn=3 wp=6
+
+* DATA AND RESET, INVERTED AT THE SOURCE
+vdata data_source 0 pwl ([steps 1 $dataChanges])
+xdata data_source d vdd 0 bench_inv wn=0.5 wp=1
+vreset reset_source 0 pwl ([steps 0 [list $releaseFirst $assertAgain $releaseAgain]])
+xreset reset_source rst vdd 0 bench_inv wn=0.5 wp=1
+
+* DEVICES UNDER TEST
+xflop d tap2 retimed vdd 0 retime_ff
+xdivider tap2b rst rclk rclkb vdd 0 div2
+xdeser retimed rclk q0 q1 vdd 0 deser2
+xdeser1 0 rclk load0a load1a vdd 0 deser2
+xdeser2 0 rclk load0b load1b vdd 0 deser2
+xdeser3 0 rclk load0c load1c vdd 0 deser2
+xdeser4 0 rclk load0d load1d vdd 0 deser2
+xdeser5 0 rclk load0e load1e vdd 0 deser2
+xloadq0 q0 q0_load vdd 0 bench_inv wn=0.5 wp=1
+xloadq1 q1 q1_load vdd 0 bench_inv wn=0.5 wp=1
+xloadrclkb rclkb rclkb_load vdd 0 bench_inv wn=0.5 wp=1"
+    write_deck $deck "retiming logic testbench" $body "$data v(tap2) v(tap2b) v(d) v(retimed) v(rst) v(rclk) v(rclkb) v(q0) v(q1)" $stop
+    sampling::simulate $deck $data
+    set waves [sampling::read_wrdata $data]
+    set time [dict get $waves time]
+    foreach name {tap2 tap2b d retimed rst rclk rclkb q0 q1} {
+        set wave($name) [dict get $waves v($name)]
+    }
+    proc level {name when} {
+        upvar #0 wave wave time time half half
+        return [expr {[sampling::value_at $time $wave($name) $when] > $half}]
+    }
+
+    # retime_ff: each bit is taken at the rising edge in the middle of its 2 ns slot
+    set delays {}
+    set k 0
+    foreach bit $pattern {
+        set rise [sampling::crossing $time $wave(tap2) $half rise [expr {($k + 1.25) * $period}]]
+        check {[level retimed [expr {$rise + 0.8e-9}]] == $bit} "retime_ff bit $k"
+        set before [level retimed [expr {$rise - 20e-12}]]
+        if {$before != $bit} {
+            set output [sampling::crossing $time $wave(retimed) $half [expr {$bit ? "rise" : "fall"}] $rise]
+            lappend delays [expr {($output - $rise) * 1e12}]
+        }
+        incr k
+    }
+    set clockToQ [sampling::worst $delays]
+
+    # div2: low through reset, toggling on every tap2b rise after release
+    set rises [sampling::crossings $time $wave(tap2b) $half rise]
+    foreach {assert release} [list 0 $releaseFirst $assertAgain $releaseAgain] {
+        set settled [expr {$assert == 0 ? 0.5e-9 : [sampling::crossing $time $wave(rst) $half rise $assert] + 0.5e-9}]
+        set resetFall [sampling::crossing $time $wave(rst) $half fall $release]
+        set firstEdge [lindex [lmap rise $rises {expr {$rise > $resetFall ? $rise : [continue]}}] 0]
+        set moves [lmap when [sampling::crossings $time $wave(rclk) $half both $settled] {
+            expr {$when < $firstEdge ? $when : [continue]}
+        }]
+        check {[llength $moves] == 0} "div2 rclk moved before the first edge after reset release at [format %.3g $resetFall]"
+    }
+    set toggles 0
+    set expected 0
+    foreach rise $rises {
+        if {$rise + 1e-9 > [lindex $time end]} {
+            break
+        }
+        if {$rise < $releaseFirst + 0.1e-9 || ($rise > $assertAgain && $rise < $releaseAgain + 0.1e-9)} {
+            check {[level rclk [expr {$rise + 0.9e-9}]] == 0} "div2 q not low in reset at [format %.3g $rise]"
+            set expected 0
+            continue
+        }
+        set expected [expr {1 - $expected}]
+        check {[level rclk [expr {$rise + 0.9e-9}]] == $expected} "div2 q at [format %.3g $rise]"
+        check {[level rclkb [expr {$rise + 0.9e-9}]] != $expected} "div2 qb at [format %.3g $rise]"
+        incr toggles
+    }
+    check {$toggles > 10} "div2 toggled $toggles times"
+
+    # deser2: q1 takes d at rclk rise, q0 at the fall before it
+    set falls [sampling::crossings $time $wave(rclk) $half fall]
+    set checked 0
+    foreach rise [sampling::crossings $time $wave(rclk) $half rise] {
+        set previousFalls [lmap fall $falls {expr {$fall < $rise ? $fall : [continue]}}]
+        if {[llength $previousFalls] == 0 || $rise + 1.5e-9 > [lindex $time end]} {
+            continue
+        }
+        set fall [lindex $previousFalls end]
+        set sampleLate [level retimed $rise]
+        set sampleEarly [level retimed $fall]
+        check {[level q1 [expr {$rise + 1.5e-9}]] == $sampleLate} "deser2 q1 at [format %.3g $rise]"
+        check {[level q0 [expr {$rise + 1.5e-9}]] == $sampleEarly} "deser2 q0 at [format %.3g $rise]"
+        incr checked
+    }
+    check {$checked >= 5} "deser2 checked $checked edges"
+
+    # SETUP AND HOLD DECK
+    # Each copy of retime_ff sees its own data edge at a different distance from one clock edge.
+    set clockEdge 3.0e-9
+    set setupOffsets {}
+    for {set offset -150e-12} {$offset <= 150e-12} {set offset [expr {$offset + 25e-12}]} {
+        lappend setupOffsets $offset
+    }
+    set holdOffsets {}
+    for {set offset -150e-12} {$offset <= 100e-12} {set offset [expr {$offset + 25e-12}]} {
+        lappend holdOffsets $offset
+    }
+    set copies {}
+    foreach offset $setupOffsets {
+        foreach new {1 0} {
+            lappend copies [list setup $new [expr {$clockEdge - $offset}]]
+        }
+    }
+    foreach offset $holdOffsets {
+        foreach new {1 0} {
+            lappend copies [list hold $new [expr {$clockEdge + $offset}]]
+        }
+    }
+    set body "vclock clock_source 0 pwl ([clock_source 1.0e-9 2])
+xclock1 clock_source clock1 vdd 0 bench_inv wn=3 wp=6
+xclock2 clock1 clk vdd 0 bench_inv wn=12 wp=24"
+    set vectors "v(clk)"
+    set index 0
+    foreach copy $copies {
+        lassign $copy kind new change
+        append body "\nvd$index ds$index 0 pwl ([steps $new [list $change]])"
+        append body "\nxd$index ds$index d$index vdd 0 bench_inv wn=0.5 wp=1"
+        append body "\nxf$index d$index clk q$index vdd 0 retime_ff"
+        append body "\nxl$index q$index l$index vdd 0 bench_inv wn=0.5 wp=1"
+        append vectors " v(d$index) v(q$index)"
+        incr index
+    }
+    set deck [file join $rundir window.spice]
+    set data [file join $rundir window.dat]
+    write_deck $deck "retime_ff setup and hold testbench" $body "$data $vectors" 4.2e-9
+    sampling::simulate $deck $data
+    set waves [sampling::read_wrdata $data]
+    set time [dict get $waves time]
+    set clk [dict get $waves v(clk)]
+    set clockRise [sampling::crossing $time $clk $half rise 2.5e-9]
+
+    set index 0
+    set results {setup {} hold {}}
+    foreach copy $copies {
+        lassign $copy kind new change
+        set d [dict get $waves v(d$index)]
+        set q [dict get $waves v(q$index)]
+        set dataEdge [sampling::crossing $time $d $half [expr {$new ? "rise" : "fall"}] 1.8e-9]
+        set outputs [sampling::crossings $time $q $half both [expr {$clockRise - 0.2e-9}]]
+        if {$kind eq "setup"} {
+            set delay [expr {[llength $outputs] == 1 ? [lindex $outputs 0] - $clockRise : 1.0}]
+            dict lappend results setup [list $new [expr {$clockRise - $dataEdge}] $delay]
+        } else {
+            dict lappend results hold [list $new [expr {$dataEdge - $clockRise}] [expr {[llength $outputs] == 0}]]
+        }
+        incr index
+    }
+
+    # Setup passes while clock-to-q stays within 10 % of its value with a long setup; hold
+    # passes while q keeps the old value.
+    set setupTimes {}
+    set holdTimes {}
+    foreach new {1 0} {
+        set rows [lsearch -all -inline -index 0 [dict get $results setup] $new]
+        set nominal [lindex [lsort -real -index 1 $rows] end 2]
+        set offsets {}
+        set passes {}
+        foreach row $rows {
+            lappend offsets [lindex $row 1]
+            lappend passes [expr {[lindex $row 2] <= 1.1 * $nominal}]
+        }
+        lappend setupTimes [sampling::pass_boundary $offsets $passes]
+        set rows [lsearch -all -inline -index 0 [dict get $results hold] $new]
+        set offsets {}
+        set passes {}
+        foreach row $rows {
+            lappend offsets [lindex $row 1]
+            lappend passes [lindex $row 2]
+        }
+        lappend holdTimes [sampling::pass_boundary $offsets $passes]
+    }
+    set setup [expr {[sampling::worst $setupTimes] * 1e12}]
+    set hold [expr {[sampling::worst $holdTimes] * 1e12}]
+} message]} {
+    puts stderr "backend bench failed: $message"
+    exit 1
+}
+
+# REPORT
+puts [format "ff_clk_to_q_ps = %.1f" $clockToQ]
+puts [format "ff_setup_ps = %.1f" $setup]
+puts [format "ff_hold_ps = %.1f" $hold]
+puts "logic_errors = $logicErrors"
+exit [expr {$logicErrors > 0}]

@@ -1,0 +1,133 @@
+#!/usr/bin/env tclsh
+# usage: tclsh benches/offset.tcl HEADER CELLS RUNDIR
+
+source [file join [file dirname [file normalize [info script]]] .. measure sampling.tcl]
+
+if {[llength $argv] != 3} {
+    puts stderr "usage: tclsh benches/offset.tcl HEADER CELLS RUNDIR"
+    exit 2
+}
+lassign [lmap path $argv {file normalize $path}] header cells rundir
+file mkdir $rundir
+set vdd [sampling::header_vdd $header]
+
+# RAMP
+# The differential input climbs from -range to +range and comes back, one step of span/steps
+# per clock cycle. Each ramp is continuous, so the input moves 0.5 mV at most across one
+# evaluation.
+set period 2e-9
+set edge 40e-12
+set common 0.65
+set range 0.06
+set steps 120
+set settle 2
+set start [expr {$settle * $period}]
+set turn [expr {$start + $steps * $period}]
+set stop [expr {$turn + $steps * $period + $period}]
+
+proc ramp_level {time} {
+    global start turn range steps period
+    if {$time <= $start} {
+        return [expr {-$range}]
+    }
+    if {$time <= $turn} {
+        return [expr {-$range + 2 * $range * ($time - $start) / ($turn - $start)}]
+    }
+    return [expr {$range - 2 * $range * ($time - $turn) / ($turn - $start)}]
+}
+
+set clockPoints "0 $vdd"
+for {set k 0} {$k * $period < $stop} {incr k} {
+    set fall [expr {$k * $period + $period / 2}]
+    set rise [expr {$k * $period + $period}]
+    lappend clockPoints $fall $vdd [expr {$fall + $edge}] 0 $rise 0 [expr {$rise + $edge}] $vdd
+}
+set positivePoints {}
+set negativePoints {}
+foreach time [list 0 $start $turn $stop] {
+    set level [ramp_level $time]
+    lappend positivePoints $time [expr {$common + $level / 2}]
+    lappend negativePoints $time [expr {$common - $level / 2}]
+}
+
+# DECK
+set deck [file join $rundir offset.spice]
+set data [file join $rundir offset.dat]
+set out [open $deck w]
+puts $out "* sampler offset testbench
+.include $header
+.include $cells
+
+.subckt bench_inv a y vdd vss wn=1 wp=2
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+.ends
+
+vbench vdd 0 {vdd}
+
+* CLOCK, TAP BUFFER STAND-IN AND EIGHT SLICES OF LOAD
+vclock clock_source 0 pwl ([join $clockPoints { }])
+xclock1 clock_source clock1 vdd 0 bench_inv wn=0.5 wp=1
+xclock2 clock1 clock2 vdd 0 bench_inv wn=1.5 wp=3
+xclock3 clock2 clk vdd 0 bench_inv wn=5 wp=10
+xload clk vdd 0 clk_load
+
+* INPUT RAMP THROUGH THE CTLE LOAD RESISTANCE
+vpositive positive_source 0 pwl ([join $positivePoints { }])
+vnegative negative_source 0 pwl ([join $negativePoints { }])
+xrpositive positive_source inp 0 sky130_fd_pr__res_high_po w=1 l=2
+xrnegative negative_source inn 0 sky130_fd_pr__res_high_po w=1 l=2
+
+* DEVICE UNDER TEST AND FLOP INPUT LOADS
+xdut inp inn clk q qb vdd 0 sampler
+xloadq q q_load vdd 0 bench_inv wn=0.5 wp=1
+xloadqb qb qb_load vdd 0 bench_inv wn=0.5 wp=1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+tran 2p $stop 0 50p
+wrdata $data v(clk) v(q) v(qb)
+.endc
+.end"
+close $out
+
+# RUN AND SEARCH
+# A decision is read just before the next rising clock edge and belongs to the input level
+# at the rising edge that made it.
+if {[catch {
+    sampling::simulate $deck $data
+    set waves [sampling::read_wrdata $data]
+    set time [dict get $waves time]
+    set clk [dict get $waves v(clk)]
+    set q [dict get $waves v(q)]
+    set qb [dict get $waves v(qb)]
+    set half [expr {$vdd / 2}]
+
+    set rises [sampling::crossings $time $clk $half rise [expr {$start + $period / 4}]]
+    set up {levels {} decisions {}}
+    set down {levels {} decisions {}}
+    foreach rise [lrange $rises 0 end-1] next [lrange $rises 1 end] {
+        set when [expr {$next - 20e-12}]
+        set decision [expr {[sampling::value_at $time $q $when] > $half}]
+        if {$decision == ([sampling::value_at $time $qb $when] > $half)} {
+            error "q and qb agree at [format %.3g $when] s"
+        }
+        set ramp [expr {$rise < $turn ? "up" : "down"}]
+        dict lappend $ramp levels [ramp_level $rise]
+        dict lappend $ramp decisions $decision
+    }
+    set offset [sampling::ramp_offset [dict get $up levels] [dict get $up decisions] \
+        [dict get $down levels] [dict get $down decisions]]
+    set hysteresis [expr {[sampling::flip_point [dict get $up levels] [dict get $up decisions]] -
+        [sampling::flip_point [dict get $down levels] [dict get $down decisions]]}]
+} message]} {
+    puts stderr "offset bench failed: $message"
+    exit 1
+}
+
+# REPORT
+puts [format "offset_mv = %.2f" [expr {round($offset * 1e5) / 100.0}]]
+puts [format "hysteresis_mv = %.2f" [expr {round($hysteresis * 1e5) / 100.0}]]

@@ -1,0 +1,125 @@
+import json
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from lanemeas import (UI, MeasureError, compare_bits, eye, read_wrdata, record_samples,
+                      retime_margins)
+
+ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+SAMPLES = [f"s{k}" for k in range(12)]
+RETIMED = ["xlane.rr0", "xlane.rr1", "xlane.rr2", "xlane.rf0", "xlane.rf1", "xlane.rf2"]
+
+# Bits after the first received one that are left out of the count: preamble, start-up and picker settling.
+SKIP_BITS = 40
+
+
+def slice_logic(run_dir, samples_file):
+    """Run the slice RTL in Icarus on the recorded samples; returns received bits and selections."""
+    sources = sorted(os.path.join(ROOT, "rtl", name) for name in os.listdir(os.path.join(ROOT, "rtl"))
+                     if name.endswith(".sv"))
+    bench = os.path.join(ROOT, "tests", "slice", "tb_slice_rx.sv")
+    binary = os.path.join(run_dir, "slice.vvp")
+    subprocess.run(["iverilog", "-g2012", "-o", binary, "-s", "tb_slice_rx", bench] + sources,
+                   check=True, capture_output=True, text=True)
+    bits_file = os.path.join(run_dir, "received.txt")
+    select_file = os.path.join(run_dir, "select.txt")
+    run = subprocess.run(["vvp", "-n", binary, f"+samples={samples_file}", f"+bits={bits_file}",
+                          f"+select={select_file}"], capture_output=True, text=True)
+    with open(os.path.join(run_dir, "slice.log"), "w") as log:
+        log.write(run.stdout + run.stderr)
+    if run.returncode != 0 or "FATAL" in run.stdout.upper():
+        raise MeasureError(f"slice logic run failed, see {run_dir}/slice.log")
+    received = np.loadtxt(bits_file, dtype=int, ndmin=1)
+    selection = np.loadtxt(select_file, dtype=int, ndmin=1)
+    return received, selection
+
+
+def pad_levels(time, pad, vref, sent, first_bit_time, start, stop):
+    """High and low levels at the pad, at the eye centre of bits that end a run of four equal bits."""
+    _, _, centre = eye(time, pad - vref, sent, first_bit_time, start, stop)
+    high, low = [], []
+    for k in range(3, len(sent)):
+        when = first_bit_time + k * UI + centre
+        if when < start or when > stop:
+            continue
+        run = sent[k - 3:k + 1]
+        if np.all(run == 1):
+            high.append(np.interp(when, time, pad))
+        elif np.all(run == 0):
+            low.append(np.interp(when, time, pad))
+    if not high or not low:
+        raise MeasureError("no run of four equal bits in the pad window")
+    return float(np.mean(high)), float(np.mean(low))
+
+
+def main(run_dir):
+    with open(os.path.join(run_dir, "settings.json")) as handle:
+        settings = json.load(handle)
+    vdd = float(settings["vdd"])
+    ns = 1e-9
+    t_toggle = settings["t_toggle"] * ns
+    t_stop = settings["t_stop"] * ns
+    window_start = settings["window_start"] * ns
+    sent = np.loadtxt(os.path.join(run_dir, "sent_dq.txt"), dtype=int, ndmin=1)
+    waves = read_wrdata(os.path.join(run_dir, "waves.txt"), settings["vectors"])
+    time = waves["time"]
+    figures = {}
+
+    # SAMPLES THROUGH THE SLICE LOGIC
+    edges, lines, unsettled = record_samples(waves, "rclk", SAMPLES, vdd / 2)
+    samples_file = os.path.join(run_dir, "samples.txt")
+    with open(samples_file, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    received, selection = slice_logic(run_dir, samples_file)
+    errors, compared, lag = compare_bits(received, sent, SKIP_BITS, 64)
+    figures["errors"] = errors
+    figures["bits"] = compared
+    figures["bit_lag"] = lag
+    figures["unsettled_samples"] = unsettled
+    figures["rclk_cycles"] = len(edges)
+    settled = selection[len(selection) // 3:]
+    values, counts = np.unique(settled, return_counts=True)
+    figures["selection"] = int(values[np.argmax(counts)])
+    figures["selection_changes"] = int(np.sum(settled[1:] != settled[:-1]))
+
+    # EYE AT THE SAMPLER INPUT
+    diff = waves["xlane.outp"] - waves["xlane.outn"]
+    height, width, centre = eye(time, diff, sent, t_toggle, window_start, t_stop - 3 * ns)
+    figures["eye_height_mv"] = round(height * 1e3, 2)
+    figures["eye_width_ui"] = round(width, 3)
+    figures["eye_centre_ns"] = round(centre / ns, 3)
+
+    # RETIMING TO DESERIALISER CLOCK
+    setup, hold, _ = retime_margins(waves, RETIMED, "rclk", vdd / 2, window_start)
+    figures["retime_to_rclk_ns"] = round(setup / ns, 3)
+    figures["rclk_to_retime_ns"] = round(hold / ns, 3)
+
+    # PAD LEVELS AND VREF
+    vref = float(np.mean(waves["vref"][time > window_start]))
+    voh, vol = pad_levels(time, waves["dq_pad"], vref, sent, t_toggle, window_start, t_stop - 3 * ns)
+    figures["voh_mv"] = round(voh * 1e3, 1)
+    figures["vol_mv"] = round(vol * 1e3, 1)
+    figures["mid_minus_vref_mv"] = round(((voh + vol) / 2 - vref) * 1e3, 1)
+
+    # RECEIVE ENERGY, STROBE PATH SHARED BY EIGHT SLICES
+    currents = {name: abs(float(value)) for name, value in settings["currents"].items()}
+    power = vdd * (currents["ctle"] + currents["samp"] + currents["dig"] + currents["strobe"] / 8)
+    figures["energy_pj_per_bit"] = round(power * UI * 1e12, 3)
+    for name in ("ctle", "samp", "dig", "strobe"):
+        figures[f"power_{name}_mw"] = round(vdd * currents[name] * 1e3, 3)
+
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        sys.exit("usage: lane_post.py RUN_DIR")
+    try:
+        main(sys.argv[1])
+    except (MeasureError, OSError, KeyError, ValueError, subprocess.CalledProcessError) as err:
+        sys.exit(f"lane_post: {err}")

@@ -1,0 +1,200 @@
+import numpy as np
+
+UI = 1e-9
+
+
+class MeasureError(Exception):
+    pass
+
+
+# WAVEFORMS
+
+def read_wrdata(path, names):
+    """Read an ngspice wrdata file written with wr_singlescale (time, then one column per vector)."""
+    try:
+        raw = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as err:
+        raise MeasureError(f"cannot read {path}: {err}")
+    if raw.shape[1] != 1 + len(names):
+        raise MeasureError(f"{path}: {raw.shape[1]} columns, expected {1 + len(names)} for {len(names)} vectors")
+    if raw.shape[0] < 100:
+        raise MeasureError(f"{path}: only {raw.shape[0]} rows")
+    time = raw[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path}: time is not increasing")
+    if not np.all(np.isfinite(raw)):
+        raise MeasureError(f"{path}: non-finite values")
+    waves = {"time": time}
+    for index, name in enumerate(names):
+        waves[name] = raw[:, index + 1]
+    return waves
+
+
+def crossings(time, value, level, direction):
+    """Times where value crosses level, linearly interpolated; direction +1 rising, -1 falling, 0 both."""
+    above = value > level
+    change = np.nonzero(above[1:] != above[:-1])[0]
+    if direction > 0:
+        change = change[above[change + 1]]
+    elif direction < 0:
+        change = change[~above[change + 1]]
+    t0, t1 = time[change], time[change + 1]
+    v0, v1 = value[change], value[change + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def value_at(time, value, when):
+    return np.interp(when, time, value)
+
+
+# SAMPLES AT THE DESERIALISER
+
+def record_samples(waves, clock, nodes, level, settle=1.0e-9, margin=0.2):
+    """Sample vectors at each rising clock edge plus settle; one string per edge, in the order of nodes."""
+    edges = crossings(waves["time"], waves[clock], level, +1)
+    edges = edges[edges + settle < waves["time"][-1]]
+    if len(edges) == 0:
+        raise MeasureError(f"no rising edge on {clock}")
+    lines, unsettled = [], 0
+    swing = 2 * level
+    for edge in edges:
+        bits = []
+        for node in nodes:
+            v = value_at(waves["time"], waves[node], edge + settle)
+            if abs(v - level) < margin * swing:
+                unsettled += 1
+            bits.append("1" if v > level else "0")
+        lines.append("".join(bits))
+    return edges, lines, unsettled
+
+
+# BIT COMPARISON
+
+def prbs(order, taps, seed, count):
+    """Fibonacci PRBS bits, x^order + x^taps + 1, first bit is the register's top bit."""
+    state = seed & ((1 << order) - 1)
+    if state == 0:
+        raise MeasureError("PRBS seed must be non-zero")
+    bits = []
+    for _ in range(count):
+        new = ((state >> (order - 1)) ^ (state >> (taps - 1))) & 1
+        bits.append((state >> (order - 1)) & 1)
+        state = ((state << 1) | new) & ((1 << order) - 1)
+    return np.array(bits, dtype=int)
+
+
+def compare_bits(received, sent, skip, max_lag):
+    """Align received bits to sent bits by the lag with fewest errors after skip; returns (errors, compared, lag)."""
+    received = np.asarray(received, dtype=int)
+    sent = np.asarray(sent, dtype=int)
+    if received.size == 0:
+        raise MeasureError("no received bits")
+    if np.any((received != 0) & (received != 1)):
+        raise MeasureError("received bits are not 0/1")
+    best = None
+    for lag in range(0, max_lag + 1):
+        # received[k] is compared with sent[k - lag]
+        first = max(skip, lag)
+        count = min(received.size, sent.size + lag) - first
+        if count <= 0:
+            continue
+        errors = int(np.sum(received[first:first + count] != sent[first - lag:first - lag + count]))
+        if best is None or errors < best[0]:
+            best = (errors, count, lag)
+    if best is None:
+        raise MeasureError("no overlap of received and sent bits")
+    return best
+
+
+# EYE AT THE SAMPLER INPUT
+
+def eye(time, diff, sent, first_bit_time, start, stop, step=5e-12, max_lag=40):
+    """Differential eye of a waveform against the sent bits.
+
+    Bit k of sent starts leaving the transmitter at first_bit_time + k*UI; the channel delay is found
+    here. Returns height (V) at the best phase, width (UI) of the open region around it, and the
+    delay from transmit bit start to the eye centre.
+    """
+    sent = np.asarray(sent, dtype=int)
+    symbols = 2 * sent - 1
+    phases = np.arange(0, UI, step)
+
+    # bit index for each UI slot in the window
+    k_first = int(np.ceil((start - first_bit_time) / UI))
+    k_last = int(np.floor((stop - first_bit_time) / UI)) - 1
+    if k_last - k_first < 20:
+        raise MeasureError("eye window holds fewer than 20 bits")
+
+    # coarse search: the lag whose labels open the eye widest
+    best = None
+    for lag in range(0, max_lag + 1):
+        index = np.arange(k_first, k_last + 1) - lag
+        keep = (index >= 0) & (index < sent.size)
+        if keep.sum() < 20:
+            continue
+        slots = np.arange(k_first, k_last + 1)[keep]
+        labels = symbols[index[keep]]
+        if not (np.any(labels > 0) and np.any(labels < 0)):
+            continue
+        for phase in phases[::4]:
+            v = np.interp(first_bit_time + slots * UI + phase, time, diff)
+            opening = np.min(v[labels > 0]) - np.max(v[labels < 0])
+            if best is None or opening > best[0]:
+                best = (opening, lag)
+    if best is None:
+        raise MeasureError("no bits with both values in the eye window")
+    lag = best[1]
+
+    # profile over three UI for that lag, so the open region is never cut at a window edge
+    offsets = np.arange(-UI, 2 * UI, step)
+    slots = np.arange(k_first + 2, k_last - 1)
+    index = slots - lag
+    keep = (index >= 0) & (index < sent.size)
+    slots, labels = slots[keep], symbols[index[keep]]
+    heights = np.array([np.min(v[labels > 0]) - np.max(v[labels < 0])
+                        for v in (np.interp(first_bit_time + slots * UI + offset, time, diff)
+                                  for offset in offsets)])
+
+    # widest open run, height at its best phase
+    open_ = heights > 0
+    best_run, run_start = None, None
+    for k in range(len(open_) + 1):
+        if k < len(open_) and open_[k]:
+            if run_start is None:
+                run_start = k
+        elif run_start is not None:
+            if best_run is None or k - run_start > best_run[1] - best_run[0]:
+                best_run = (run_start, k)
+            run_start = None
+    if best_run is None:
+        peak = int(np.argmax(heights))
+        return heights[peak], 0.0, lag * UI + offsets[peak]
+    first, last = best_run
+    height = np.max(heights[first:last])
+    width = (last - first) * step / UI
+    centre = lag * UI + offsets[(first + last - 1) // 2]
+    return height, width, centre
+
+
+# RETIMING MARGIN
+
+def retime_margins(waves, data_nodes, clock, level, start):
+    """Least time from a data edge to the next clock edge, and from the previous clock edge to a data edge."""
+    time = waves["time"]
+    clock_edges = crossings(time, waves[clock], level, 0)
+    clock_edges = clock_edges[clock_edges > start]
+    if len(clock_edges) < 2:
+        raise MeasureError(f"fewer than two edges on {clock}")
+    setup, hold, counted = np.inf, np.inf, 0
+    for node in data_nodes:
+        for edge in crossings(time, waves[node], level, 0):
+            if edge <= clock_edges[0] or edge >= clock_edges[-1]:
+                continue
+            after = clock_edges[np.searchsorted(clock_edges, edge)]
+            before = clock_edges[np.searchsorted(clock_edges, edge) - 1]
+            setup = min(setup, after - edge)
+            hold = min(hold, edge - before)
+            counted += 1
+    if counted == 0:
+        raise MeasureError("no data edge between clock edges")
+    return setup, hold, counted

@@ -1,0 +1,66 @@
+// One DQ from recorded samples to checked bytes, without the sample FIFO.
+module vp_slice_rx (
+  input  logic        rclk,
+  input  logic        ctl_clk,
+  input  logic        rst_n,          // asynchronous, released synchronously to both clocks
+  input  logic [11:0] samples,        // samples[0] earliest
+  input  logic        flush,
+  output logic        word_valid,
+  output logic [8:0]  pick_bits,
+  output logic [3:0]  pick_count,
+  output logic        pick_valid,
+  output logic [1:0]  select,
+  output logic [7:0]  data,
+  output logic        data_valid,
+  output logic        overflow,
+  output logic        sync,
+  output logic [15:0] errors
+);
+
+  // The sample FIFO of the byte lane is left out here. ctl_clk must therefore be rclk/2 from the same
+  // edges, rising on the rclk edge after each word, so every ctl_clk edge sees word_valid high.
+  logic [23:0] word;
+
+  vp_word word_stage (
+    .rclk       (rclk),
+    .rst_n      (rst_n),
+    .samples    (samples),
+    .word       (word),
+    .word_valid (word_valid)
+  );
+
+  vp_picker picker (
+    .clk        (ctl_clk),
+    .rst_n      (rst_n),
+    .word       (word),
+    .word_valid (word_valid),
+    .flush      (flush),
+    .bits       (pick_bits),
+    .bit_count  (pick_count),
+    .bits_valid (pick_valid),
+    .select     (select)
+  );
+
+  vp_bitfifo bit_fifo (
+    .clk        (ctl_clk),
+    .rst_n      (rst_n),
+    .bits       (pick_bits),
+    .bit_count  (pick_count),
+    .bits_valid (pick_valid),
+    .data       (data),
+    .data_valid (data_valid),
+    .overflow   (overflow)
+  );
+
+  vp_prbs7 prbs (
+    .clk         (ctl_clk),
+    .rst_n       (rst_n),
+    .gen_enable  (1'b0),
+    .gen_data    (),
+    .check_data  (data),
+    .check_valid (data_valid),
+    .sync        (sync),
+    .errors      (errors)
+  );
+
+endmodule

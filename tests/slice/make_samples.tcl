@@ -1,0 +1,136 @@
+#!/usr/bin/env tclsh
+
+namespace eval samples {
+    variable ui 1000.0
+}
+
+# PRBS7
+# x^7 + x^6 + 1, the same recurrence as vp_prbs7: bit n is bit n-6 xor bit n-7.
+proc samples::prbs7 {count} {
+    set history {1 1 1 1 1 1 1}
+    set bits {}
+    for {set n 0} {$n < $count} {incr n} {
+        set bit [expr {[lindex $history end-5] ^ [lindex $history end-6]}]
+        lappend bits $bit
+        set history [lrange [lappend history $bit] end-6 end]
+    }
+    return $bits
+}
+
+# SEEDED GENERATOR
+# A 31-bit Park-Miller generator, so a case file is the same on every Tcl build.
+proc samples::random {stateVar} {
+    upvar 1 $stateVar state
+    set state [expr {($state * 16807) % 2147483647}]
+    return $state
+}
+
+# SAMPLE INSTANTS
+# Sample k is taken at k*UI/3 + phase, with the phase moving linearly by drift over the run.
+proc samples::instants {count phase drift} {
+    variable ui
+    set times {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend times [expr {$k * $ui / 3.0 + $phase + $drift * double($k) / $count}]
+    }
+    return $times
+}
+
+# SAMPLED STREAM
+# Each sample takes the bit under its instant. A flip takes the neighbour's value instead, chosen among
+# the samples within window of a data edge whose neighbour bit differs.
+proc samples::sample {bits times flips window seed} {
+    variable ui
+    set values {}
+    set candidates {}
+    foreach t $times {
+        set index [expr {int(floor($t / $ui))}]
+        if {$index < 0 || $index >= [llength $bits]} {
+            error "sample instant $t ps lies outside the sent bits"
+        }
+        set value [lindex $bits $index]
+        set offset [expr {$t - $index * $ui}]
+        if {$offset < $window} {
+            set neighbour [expr {$index - 1}]
+        } elseif {$ui - $offset < $window} {
+            set neighbour [expr {$index + 1}]
+        } else {
+            set neighbour -1
+        }
+        if {$neighbour >= 0 && $neighbour < [llength $bits] && [lindex $bits $neighbour] != $value} {
+            lappend candidates [llength $values]
+        }
+        lappend values $value
+    }
+    if {$flips > [llength $candidates]} {
+        error "$flips flips asked for, only [llength $candidates] samples lie near a data edge"
+    }
+    set state [expr {$seed % 2147483646 + 1}]
+    for {set n 0} {$n < $flips} {incr n} {
+        set pick [expr {[samples::random state] % [llength $candidates]}]
+        set k [lindex $candidates $pick]
+        set candidates [lreplace $candidates $pick $pick]
+        lset values $k [expr {1 - [lindex $values $k]}]
+    }
+    return $values
+}
+
+# CASE
+proc samples::make {options} {
+    variable ui
+    set settings [dict create -bits 600 -phase 0 -drift 0 -flips 0 -window 120 -dead 0 -seed 1]
+    foreach {name value} $options {
+        if {![dict exists $settings $name] && $name ni {-samples -sent}} {
+            error "unknown option $name"
+        }
+        dict set settings $name $value
+    }
+    foreach name {-samples -sent} {
+        if {![dict exists $settings $name]} {
+            error "option $name is required"
+        }
+    }
+    foreach name {-bits -flips -seed -dead} {
+        if {![string is integer -strict [dict get $settings $name]] || [dict get $settings $name] < 0} {
+            error "$name must be a whole number, got '[dict get $settings $name]'"
+        }
+    }
+    foreach name {-phase -drift -window} {
+        if {![string is double -strict [dict get $settings $name]]} {
+            error "$name must be a number of ps, got '[dict get $settings $name]'"
+        }
+    }
+    dict with settings {}
+    if {${-phase} < 0 || ${-phase} + min(${-drift}, 0) < 0} {
+        error "the sampling instants must stay at or after 0 ps"
+    }
+
+    set lines [expr {(${-bits} + 3) / 4}]
+    set count [expr {$lines * 12}]
+    set times [samples::instants $count ${-phase} ${-drift}]
+    set span [expr {int(ceil([lindex $times end] / $ui)) + 2}]
+    set bits [samples::prbs7 $span]
+    if {${-dead}} {
+        set values [lrepeat $count 0]
+    } else {
+        set values [samples::sample $bits $times ${-flips} ${-window} ${-seed}]
+    }
+
+    set channel [open ${-samples} w]
+    for {set line 0} {$line < $lines} {incr line} {
+        puts $channel [join [lrange $values [expr {$line * 12}] [expr {$line * 12 + 11}]] ""]
+    }
+    close $channel
+    set channel [open ${-sent} w]
+    puts $channel [join $bits "\n"]
+    close $channel
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {samples::make $argv} message]} {
+        puts stderr "make_samples: $message"
+        puts stderr "usage: make_samples.tcl -samples FILE -sent FILE ?-bits N? ?-phase PS? ?-drift PS?\
+            ?-flips N? ?-window PS? ?-dead 0|1? ?-seed N?"
+        exit 1
+    }
+}

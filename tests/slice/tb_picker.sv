@@ -1,0 +1,156 @@
+`timescale 1ps/1ps
+
+module tb_picker;
+
+  logic        clk = 1'b0;
+  logic        rst_n = 1'b1;
+  logic [23:0] word = '0;
+  logic        word_valid = 1'b0;
+  logic        flush = 1'b0;
+  logic [8:0]  bits;
+  logic [3:0]  bit_count;
+  logic        bits_valid;
+  logic [1:0]  select;
+  int          failures = 0;
+
+  vp_picker dut (.*);
+
+  always #4000 clk = ~clk;
+
+  // Transition masks, bit i set for a transition between samples i-1 and i.
+  localparam logic [23:0] CLASS0 = 24'h249248;   // 3, 6, ... 21
+  localparam logic [23:0] CLASS1 = 24'h492492;   // 1, 4, ... 22
+  localparam logic [23:0] CLASS2 = 24'h924924;   // 2, 5, ... 23
+  localparam logic [23:0] SPLIT  = 24'h021108;   // 3 and 12 at position 0, 8 and 17 at position 2
+
+  logic        level = 1'b0;       // last sample fed
+  logic [23:0] fed[$];
+  logic [1:0]  selects[$];
+  logic [3:0]  counts[$];
+  logic [8:0]  picks[$];
+
+  always @(posedge clk)
+    if (bits_valid) begin
+      selects.push_back(select);
+      counts.push_back(bit_count);
+      picks.push_back(bits);
+    end
+
+  task automatic feed(logic [23:0] mask, int repeats);
+    repeat (repeats) begin
+      for (int i = 0; i < 24; i++) begin
+        level   = level ^ mask[i];
+        word[i] = level;
+      end
+      fed.push_back(word);
+      word_valid = 1'b1;
+      @(negedge clk);
+    end
+    word_valid = 1'b0;
+  endtask
+
+  task automatic step_flush(int repeats);
+    flush = 1'b1;
+    repeat (repeats) @(negedge clk);
+    flush = 1'b0;
+    repeat (2) @(negedge clk);
+  endtask
+
+  task automatic restart();
+    rst_n = 1'b0;
+    #1;
+    if ((^{bits, bit_count, bits_valid, select}) === 1'bx) begin
+      $display("FAIL outputs unknown in reset");
+      failures++;
+    end
+    @(negedge clk);
+    rst_n = 1'b1;
+    fed.delete();
+    selects.delete();
+    counts.delete();
+    picks.delete();
+  endtask
+
+  task automatic expect_value(string name, int actual, int wanted);
+    if (actual != wanted) begin
+      $display("FAIL %s = %0d, expected %0d", name, actual, wanted);
+      failures++;
+    end
+  endtask
+
+  initial begin
+    int          drops, adds;
+    logic [8:0]  pick;
+    logic [23:0] sample, lead;
+    @(negedge clk);
+
+    // HOLD WITH NO TRANSITION
+    restart();
+    feed('0, 6);
+    step_flush(2);
+    expect_value("empty_words", selects.size(), 6);
+    expect_value("empty_select", selects[5], 1);
+
+    // TIE KEEPS THE HELD BOUNDARY
+    restart();
+    feed(CLASS2, 4);
+    feed(SPLIT, 6);
+    step_flush(2);
+    expect_value("before_tie_select", selects[2], 0);
+    expect_value("tie_held_select", selects[8], 0);
+
+    // TIE WITHOUT THE HELD BOUNDARY GOES TO THE LOWEST
+    restart();
+    feed(CLASS1, 4);
+    feed(SPLIT, 6);
+    step_flush(2);
+    expect_value("before_tie_select", selects[2], 2);
+    expect_value("tie_lowest_select", selects[8], 1);
+
+    // WRAPS GIVE 7 AND 9 BITS
+    restart();
+    feed(CLASS1, 4);
+    feed(CLASS2, 4);
+    // Steps at sample 0 but not 1 or 2, so the carried bit differs from both samples it could be mixed with.
+    feed((CLASS1 & ~24'h2) | 24'h1, 1);
+    feed(CLASS1, 3);
+    step_flush(2);
+    expect_value("words", selects.size(), 12);
+    for (int n = 1; n < 12; n++) begin
+      pick   = picks[n];
+      sample = fed[n];
+      lead   = fed[n-1];
+      if (selects[n-1] == 2 && selects[n] == 0) begin
+        expect_value("drop_count", counts[n], 7);
+        for (int b = 0; b < 7; b++) expect_value("drop_bit", pick[b], sample[3*b+3]);
+      end else if (selects[n-1] == 0 && selects[n] == 2) begin
+        expect_value("add_count", counts[n], 9);
+        expect_value("add_first_bit", pick[0], lead[23]);
+        for (int b = 0; b < 8; b++) expect_value("add_bit", pick[b+1], sample[3*b+2]);
+      end else begin
+        expect_value("plain_count", counts[n], 8);
+      end
+    end
+    drops = 0;
+    adds = 0;
+    foreach (counts[n]) begin
+      if (counts[n] == 7) drops++;
+      if (counts[n] == 9) adds++;
+    end
+    expect_value("drops", drops, 1);
+    expect_value("adds", adds, 1);
+
+    // LAST WORD DECIDED FROM THE PREVIOUS AND CURRENT WORDS
+    restart();
+    feed(CLASS1, 4);
+    feed(CLASS0, 2);
+    step_flush(2);
+    expect_value("flushed_words", selects.size(), 6);
+    expect_value("last_select", selects[5], 1);
+
+    $display("picker_failures = %0d", failures);
+    if (failures != 0) $fatal(1, "vp_picker failed %0d checks", failures);
+    $finish;
+  end
+
+endmodule

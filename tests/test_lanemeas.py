@@ -1,0 +1,172 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "measure"))
+from lanemeas import (UI, MeasureError, compare_bits, crossings, eye, prbs, read_wrdata,
+                      record_samples, retime_margins)
+
+
+# HELPERS
+
+def nrz(bits, amplitude, rise, shifts, step=1e-12, start=0.0):
+    """Differential NRZ with linear edges of duration rise, each edge moved by its entry in shifts."""
+    time = np.arange(start, start + (len(bits) + 1) * UI, step)
+    value = np.full(time.shape, amplitude * (2 * bits[0] - 1), dtype=float)
+    for k in range(1, len(bits)):
+        if bits[k] == bits[k - 1]:
+            continue
+        centre = start + k * UI + shifts[k % len(shifts)]
+        ramp = np.clip((time - centre) / rise + 0.5, 0, 1)
+        level_before, level_after = amplitude * (2 * bits[k - 1] - 1), amplitude * (2 * bits[k] - 1)
+        region = time >= centre - rise / 2
+        value[region] = level_before + (level_after - level_before) * ramp[region]
+    return time, value
+
+
+def clock(period, duty, count, step=1e-12, rise=20e-12, delay=0.0):
+    time = np.arange(0, count * period, step)
+    phase = np.mod(time - delay, period)
+    high = period * duty
+    value = np.clip(np.minimum(phase / rise, (high - phase) / rise + 1), 0, 1)
+    value[phase > high + rise] = 0
+    return time, 1.8 * value
+
+
+# PRBS
+
+def test_prbs7_period_and_balance():
+    bits = prbs(7, 6, 0x7F, 254)
+    assert np.array_equal(bits[:127], bits[127:])
+    assert bits[:127].sum() == 64
+    assert not np.array_equal(prbs(7, 6, 0x7F, 127), prbs(7, 6, 0x41, 127))
+
+
+def test_prbs_zero_seed_fails():
+    with pytest.raises(MeasureError):
+        prbs(7, 6, 0, 10)
+
+
+# CROSSINGS
+
+def test_crossings_rising_and_falling():
+    time = np.linspace(0, 4e-9, 4001)
+    value = np.sin(2 * np.pi * time / 2e-9)
+    rising = crossings(time, value, 0.5, +1)
+    falling = crossings(time, value, 0.5, -1)
+    assert rising[0] == pytest.approx(2e-9 / 12, abs=1e-13)
+    assert falling[0] == pytest.approx(2e-9 * 5 / 12, abs=1e-13)
+    assert len(crossings(time, value, 0.5, 0)) == len(rising) + len(falling)
+
+
+# BIT COMPARISON
+
+def test_compare_finds_lag_and_errors():
+    sent = prbs(7, 6, 0x7F, 300)
+    received = np.concatenate([np.zeros(5, dtype=int), sent])[:300]
+    received[100] ^= 1
+    received[200] ^= 1
+    errors, compared, lag = compare_bits(received, sent, skip=20, max_lag=20)
+    assert (errors, lag) == (2, 5)
+    assert compared == 280
+
+
+def test_compare_dead_dq_fails_against_sent():
+    sent = prbs(7, 6, 0x7F, 300)
+    errors, compared, _ = compare_bits(np.zeros(300, dtype=int), sent, skip=20, max_lag=20)
+    assert errors > compared // 3
+
+
+def test_compare_garbled_and_empty_fail():
+    sent = prbs(7, 6, 0x7F, 50)
+    with pytest.raises(MeasureError):
+        compare_bits(np.array([0, 1, 2, 1]), sent, 0, 5)
+    with pytest.raises(MeasureError):
+        compare_bits(np.array([], dtype=int), sent, 0, 5)
+
+
+# EYE
+
+def test_eye_known_height_and_width():
+    bits = prbs(7, 6, 0x7F, 120)
+    jitter = 100e-12
+    time, value = nrz(bits, 0.2, 100e-12, [jitter, -jitter, jitter, jitter, -jitter])
+    delay = 3.3e-10
+    height, width, centre = eye(time + delay, value, bits, 0.0, 5e-9, 115e-9)
+    assert height == pytest.approx(0.4, rel=0.02)
+    assert width == pytest.approx((UI - 2 * jitter) / UI, abs=0.012)
+    assert np.mod(centre - delay, UI) == pytest.approx(UI / 2, abs=60e-12)
+
+
+def test_eye_width_follows_larger_shift_in_either_order():
+    bits = prbs(7, 6, 0x7F, 120)
+    time, early_first = nrz(bits, 0.2, 100e-12, [50e-12, -150e-12])
+    _, late_first = nrz(bits, 0.2, 100e-12, [-150e-12, 50e-12])
+    for value in (early_first, late_first):
+        width = eye(time, value, bits, 0.0, 5e-9, 115e-9)[1]
+        assert width == pytest.approx(0.8, abs=0.012)
+
+
+def test_eye_inverted_signal_is_closed():
+    bits = prbs(7, 6, 0x7F, 120)
+    time, value = nrz(bits, 0.2, 100e-12, [0])
+    height, width, _ = eye(time, -value, bits, 0.0, 5e-9, 115e-9, max_lag=0)
+    assert height < 0 and width == 0
+
+
+def test_eye_short_window_fails():
+    bits = prbs(7, 6, 0x7F, 30)
+    time, value = nrz(bits, 0.2, 100e-12, [0])
+    with pytest.raises(MeasureError):
+        eye(time, value, bits, 0.0, 5e-9, 15e-9)
+
+
+# SAMPLES
+
+def test_record_samples_order_and_values():
+    time, rclk = clock(4e-9, 0.5, 6, delay=1e-9)
+    waves = {"time": time, "rclk": rclk,
+             "a": np.where(time > 9e-9, 1.8, 0.0), "b": np.full(time.shape, 1.8)}
+    edges, lines, unsettled = record_samples(waves, "rclk", ["a", "b"], 0.9)
+    assert edges[0] == pytest.approx(1e-9 + 10e-12, abs=2e-12)
+    assert lines[:3] == ["01", "01", "11"]
+    assert unsettled == 0
+
+
+# RETIMING MARGIN
+
+def test_retime_margins_both_orders():
+    time, rclk = clock(4e-9, 0.5, 8, delay=0.0)
+    phase = np.mod(time, 4e-9)
+    near_clock_after = np.where((phase > 1.7e-9) & (phase < 3.7e-9), 1.8, 0.0)
+    waves = {"time": time, "rclk": rclk, "d": near_clock_after}
+    setup, hold, _ = retime_margins(waves, ["d"], "rclk", 0.9, 1e-9)
+    assert setup == pytest.approx(0.31e-9, abs=0.02e-9)
+    assert hold == pytest.approx(1.69e-9, abs=0.02e-9)
+    waves["d"] = np.where((phase > 0.4e-9) & (phase < 2.4e-9), 1.8, 0.0)
+    setup, hold, _ = retime_margins(waves, ["d"], "rclk", 0.9, 1e-9)
+    assert hold == pytest.approx(0.39e-9, abs=0.02e-9)
+    assert setup == pytest.approx(1.61e-9, abs=0.02e-9)
+
+
+# FILES
+
+def test_read_wrdata_missing_and_garbled(tmp_path):
+    with pytest.raises(MeasureError):
+        read_wrdata(str(tmp_path / "none.txt"), ["a"])
+    good = tmp_path / "good.txt"
+    good.write_text("".join(f"{k}e-12 0.{k % 10} 1.8\n" for k in range(200)))
+    waves = read_wrdata(str(good), ["a", "b"])
+    assert waves["a"][13] == pytest.approx(0.3) and waves["b"][5] == pytest.approx(1.8)
+    bad = tmp_path / "bad.txt"
+    bad.write_text(good.read_text().replace("0.7 1.8", "x 1.8", 1))
+    with pytest.raises(MeasureError):
+        read_wrdata(str(bad), ["a", "b"])
+    with pytest.raises(MeasureError):
+        read_wrdata(str(good), ["a"])
+    short = tmp_path / "short.txt"
+    short.write_text("".join(f"{k}e-12 0.1 0.2\n" for k in range(20)))
+    with pytest.raises(MeasureError):
+        read_wrdata(str(short), ["a", "b"])
