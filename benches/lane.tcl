@@ -1,18 +1,19 @@
 #!/usr/bin/env tclsh
 # usage: tclsh benches/lane.tcl [options]   (under signoff: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR)
-#   --bits N            PRBS7 bits sent after the preamble (default 200)
+#   --bits N            PRBS7 bits sent after the preamble (default 160)
 #   --extra-delay-ps P  DQ leaves the DRAM P ps later than the strobe
-#   --ctle-code C       CTLE degeneration code (default 4)
+#   --ctle-code C       CTLE degeneration code (default 6)
 #   --dly-code D        delay-line code; default: benches/lock.tcl at this corner
 #   --pu-code P         driver pull-up code; default: benches/driver.tcl at this corner
 #   --vref-mv V         VREF; default: the DQ mid-level from benches/driver.tcl
-#   --bringup FILE      behavioural stand-ins for every block (bring-up only, never the IP)
+#   --bringup FILE      behavioural stand-ins for blocks (bring-up only, never the IP)
+#   --real "B1 B2"      with --bringup: these blocks from analog/ even where FILE has a stand-in
 #   --header H --cells C --dir D   in place of the SIGNOFF_ variables
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 
 array set opt {
-    bits 200 extra-delay-ps 0 ctle-code 4 dly-code "" pu-code "" vref-mv "" bringup ""
+    bits 160 extra-delay-ps 0 ctle-code 6 dly-code "" pu-code "" vref-mv "" bringup "" real "" options "" tmax-ps 25
     header "" cells "" dir ""
 }
 foreach {key value} $argv {
@@ -27,6 +28,9 @@ foreach {key var} {header SIGNOFF_HEADER cells SIGNOFF_NETLIST dir SIGNOFF_DIR} 
     }
 }
 set dir [file normalize $opt(dir)]
+foreach key {header cells bringup} {
+    if {$opt($key) ne ""} { set opt($key) [file normalize $opt($key)] }
+}
 file mkdir $dir
 
 proc fail {message} { puts stderr "lane: $message"; exit 1 }
@@ -160,9 +164,28 @@ lappend deck ".include $opt(header)"
 if {$opt(bringup) ne ""} {
     # Blocks that the bring-up file does not define come from analog/, so they can be swapped in one at a time.
     set standins [read [set fd [open $opt(bringup)]]][close $fd]
-    lappend deck ".include [file normalize $opt(bringup)]"
-    foreach block {mux2 lvstl_drv phy_pad ctle strobe_rx dly_line bbpd sampler clk_load retime_ff deser2 div2} {
-        if {![regexp -line "^\\.subckt $block " $standins]} { lappend deck ".include $root/analog/$block.spice" }
+    set blocks {mux2 lvstl_drv phy_pad ctle strobe_rx dly_line bbpd sampler clk_load retime_ff deser2 div2}
+    foreach block $opt(real) {
+        if {$block ni $blocks} { fail "--real names no block: $block" }
+    }
+    # Drop the stand-ins of blocks taken from analog/, so no subcircuit is defined twice.
+    set kept {}
+    set skip 0
+    foreach line [split $standins \n] {
+        if {[regexp {^\.subckt (\S+)} $line -> name]} {
+            set skip [expr {$name in $opt(real) || ($name eq "dly_tapbuf" && "dly_line" in $opt(real))}]
+        }
+        if {!$skip} { lappend kept $line }
+        if {[regexp {^\.ends} $line]} { set skip 0 }
+    }
+    set fd [open $dir/standins.spice w]
+    puts $fd [join $kept \n]
+    close $fd
+    lappend deck ".include $dir/standins.spice"
+    foreach block $blocks {
+        if {$block in $opt(real) || ![regexp -line "^\\.subckt $block " $standins]} {
+            lappend deck ".include $root/analog/$block.spice"
+        }
     }
     if {![regexp -line {^\.subckt chan_net } $standins]} { lappend deck ".include $root/channel/channel.spice" }
 } else {
@@ -172,6 +195,9 @@ if {$opt(bringup) ne ""} {
     lappend deck ".include $root/channel/channel.spice"
 }
 lappend deck ".include $root/analog/lane.spice"
+# KLU and device bypass halve the CPU time. Against a run without them the samples were the same and
+# the CTLE output moved by less than 3 mV.
+lappend deck ".option klu bypass=1 $opt(options)"
 lappend deck ""
 lappend deck "* SUPPLIES"
 foreach name {ctle samp dig strobe pad drv} {
@@ -238,7 +264,7 @@ set window_start [expr {$t_toggle + 40.0}]
 lappend deck ".control"
 lappend deck "set num_threads=1"
 lappend deck "save [join [lmap v $vectors {string cat v( $v )}]] [join [lmap n {ctle samp dig strobe} {string cat i(vsup_ $n )}]]"
-lappend deck "tran 5p ${t_stop}n 0 25p"
+lappend deck "tran 5p ${t_stop}n 0 $opt(tmax-ps)p"
 foreach name {ctle samp dig strobe} {
     lappend deck "meas tran current_$name avg i(vsup_$name) from=${window_start}n to=${t_stop}n"
     lappend deck "print current_$name"

@@ -185,3 +185,24 @@ proc delay_timing::nth {table name level direction n} {
     }
     return [lindex $list [expr {$n - 1}]]
 }
+
+# Value of a trace at a time, interpolated; a time outside the trace is an error.
+proc delay_timing::value_at {table name time} {
+    set times [delay_timing::trace $table time]
+    set values [delay_timing::trace $table $name]
+    if {$time < [lindex $times 0] || $time > [lindex $times end]} {
+        error "delay timing: $time is outside the trace $name"
+    }
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $time} { set low $middle } else { set high $middle }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set v0 [lindex $values $low]
+    set v1 [lindex $values $high]
+    if {$t1 == $t0} { return $v0 }
+    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+}

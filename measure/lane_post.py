@@ -6,15 +6,15 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from lanemeas import (UI, MeasureError, compare_bits, eye, read_wrdata, record_samples,
-                      retime_margins)
+from lanemeas import (UI, MeasureError, compare_bits, eye, first_edge_shift, read_wrdata,
+                      record_samples, retime_margins)
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 SAMPLES = [f"s{k}" for k in range(12)]
 RETIMED = ["xlane.rr0", "xlane.rr1", "xlane.rr2", "xlane.rf0", "xlane.rf1", "xlane.rf2"]
 
 # Bits after the first received one that are left out of the count: preamble, start-up and picker settling.
-SKIP_BITS = 40
+SKIP_BITS = 24
 
 
 def slice_logic(run_dir, samples_file):
@@ -97,6 +97,12 @@ def main(run_dir):
     setup, hold, _ = retime_margins(waves, RETIMED, "rclk", vdd / 2, window_start)
     figures["retime_to_rclk_ns"] = round(setup / ns, 3)
     figures["rclk_to_retime_ns"] = round(hold / ns, 3)
+
+    # FIRST STROBE EDGES AFTER THE STATIC PREAMBLE
+    shifts = first_edge_shift(time, waves["xlane.clk"], vdd / 2, window_start, 4)
+    for index, shift in enumerate(shifts):
+        figures[f"first_edge{index}_shift_ps"] = round(shift / 1e-12, 1)
+    figures["first_edge_shift_ps"] = round(max(abs(shift) for shift in shifts) / 1e-12, 1)
 
     # PAD LEVELS AND VREF
     vref = float(np.mean(waves["vref"][time > window_start]))

@@ -176,6 +176,27 @@ def eye(time, diff, sent, first_bit_time, start, stop, step=5e-12, max_lag=40):
     return height, width, centre
 
 
+# FIRST STROBE EDGES
+
+def first_edge_shift(time, clock, level, settled_from, count, period=2 * UI):
+    """Shift of the first count edges of a clock from the grid of its settled edges, per edge direction."""
+    shifts = []
+    for direction in (+1, -1):
+        edges = crossings(time, clock, level, direction)
+        settled = edges[edges > settled_from]
+        if len(settled) < 4:
+            raise MeasureError("fewer than four settled edges")
+        # grid phase as the circular mean, so a phase near the period wrap is not split
+        angle = np.angle(np.mean(np.exp(2j * np.pi * settled / period)))
+        phase = np.mod(angle * period / (2 * np.pi), period)
+        for edge in edges[:count]:
+            shifts.append((edge, (edge - phase) - np.round((edge - phase) / period) * period))
+    shifts.sort()
+    if len(shifts) < count:
+        raise MeasureError("fewer edges than asked for")
+    return [shift for _, shift in shifts[:count]]
+
+
 # RETIMING MARGIN
 
 def retime_margins(waves, data_nodes, clock, level, start):

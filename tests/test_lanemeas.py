@@ -5,8 +5,8 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "measure"))
-from lanemeas import (UI, MeasureError, compare_bits, crossings, eye, prbs, read_wrdata,
-                      record_samples, retime_margins)
+from lanemeas import (UI, MeasureError, compare_bits, crossings, eye, first_edge_shift, prbs,
+                      read_wrdata, record_samples, retime_margins)
 
 
 # HELPERS
@@ -133,6 +133,37 @@ def test_record_samples_order_and_values():
     assert edges[0] == pytest.approx(1e-9 + 10e-12, abs=2e-12)
     assert lines[:3] == ["01", "01", "11"]
     assert unsettled == 0
+
+
+# FIRST STROBE EDGES
+
+def strobe(shifts, count=30, step=1e-12):
+    """2 ns clock starting at 1 ns; edge k moved by shifts[k] where given."""
+    time = np.arange(0, (count + 2) * UI, step)
+    value = np.zeros(time.shape)
+    for k in range(count):
+        edge = 1e-9 + k * UI + (shifts[k] if k < len(shifts) else 0.0)
+        rising = k % 2 == 0
+        value = np.where(time >= edge, 1.8 if rising else 0.0, value)
+    return time, value
+
+
+def test_first_edge_shift_known_displacement():
+    time, value = strobe([220e-12, -80e-12, 30e-12])
+    shifts = first_edge_shift(time, value, 0.9, 15e-9, 4)
+    assert shifts == pytest.approx([220e-12, -80e-12, 30e-12, 0.0], abs=2e-12)
+
+
+def test_first_edge_shift_sign_follows_edge():
+    time, value = strobe([-220e-12, 80e-12])
+    shifts = first_edge_shift(time, value, 0.9, 15e-9, 2)
+    assert shifts == pytest.approx([-220e-12, 80e-12], abs=2e-12)
+
+
+def test_first_edge_shift_needs_settled_edges():
+    time, value = strobe([0.0], count=6)
+    with pytest.raises(MeasureError):
+        first_edge_shift(time, value, 0.9, 5e-9, 2)
 
 
 # RETIMING MARGIN

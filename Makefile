@@ -1,0 +1,97 @@
+CORNER ?= tt
+REAL ?=
+BUILD := build
+RUN := $(BUILD)/$(CORNER)
+LEAVES := mux2 lvstl_drv ctle strobe_rx dly_line bbpd sampler clk_load retime_ff div2
+PIP_PACKAGES := numpy scikit-rf==2.3.0 matplotlib==3.11.2 pytest==9.2.0
+APT_PACKAGES := make tcl8.6 tcllib
+
+.PHONY: setup lane test build channel rtl unit signoff bringup lane-shift driver ctle strobe-rx dly-code bbpd lock spacing sampler backend offset plots clean
+
+# SET-UP
+setup:
+	apt-get update -qq && apt-get install -y -qq $(APT_PACKAGES)
+	python3 -m pip install -q $(PIP_PACKAGES)
+
+# MAIN JOB: THE LANE AT TYPICAL
+lane:
+	signoff sim signoff/verpick.toml lane --corner $(CORNER)
+
+# TESTS
+test: build unit signoff
+
+build: channel rtl
+
+channel:
+	mkdir -p $(BUILD)/channel
+	python3 channel/fit.py --spice $(BUILD)/channel/channel.spice --plot $(BUILD)/channel/channel_loss.png
+	cmp $(BUILD)/channel/channel.spice channel/channel.spice
+
+rtl:
+	mkdir -p $(BUILD)/rtl
+	cd $(BUILD)/rtl && TMPDIR=/tmp yosys -q -l synth.log -p "read_slang $(abspath rtl)/*.sv; hierarchy -check -top vp_slice_rx; synth -top vp_slice_rx; check -assert; stat" > /dev/null
+	grep -E "^ +[0-9]+ cells$$" $(BUILD)/rtl/synth.log | tail -1
+
+unit:
+	python3 -m pytest -q tests/test_lanemeas.py tests/test_channel.py
+	tclsh tests/run_tcl.tcl tests/ctle.test tests/driver_measure.test tests/sampling_measure.test.tcl tests/edges.test
+	tclsh tests/slice/test_tools.tcl
+	tclsh tests/slice/run.tcl
+
+signoff:
+	signoff run signoff/verpick.toml
+
+# BENCHES OUTSIDE SIGN-OFF, ONE CORNER AT A TIME
+$(RUN)/header.spice:
+	mkdir -p $(RUN)
+	tclsh benches/header.tcl $(CORNER) > $@
+
+$(RUN)/cells.spice: $(addprefix analog/,$(addsuffix .spice,$(LEAVES)))
+	mkdir -p $(RUN)
+	cat $^ > $@
+
+CELLS := $(RUN)/header.spice $(RUN)/cells.spice
+
+bringup: $(RUN)/header.spice
+	tclsh benches/lane.tcl --bringup benches/bringup/behavioural.spice --header $(RUN)/header.spice \
+	    --real "$(REAL)" --dir $(RUN)/bringup --pu-code 2 --dly-code 64 --vref-mv 296
+
+lane-shift: $(CELLS)
+	tclsh benches/lane.tcl --header $(RUN)/header.spice --cells $(RUN)/cells.spice --dir $(RUN)/lane_shift --extra-delay-ps 333
+
+driver: $(CELLS)
+	tclsh benches/driver.tcl $(CELLS) $(RUN)/driver
+
+ctle: $(CELLS)
+	tclsh benches/ctle.tcl $(CELLS) $(RUN)/ctle
+
+strobe-rx: $(CELLS)
+	tclsh benches/strobe_rx.tcl $(CELLS) $(RUN)/strobe_rx
+
+dly-code: $(CELLS)
+	tclsh benches/dly_code.tcl $(CELLS) $(RUN)/dly_code
+
+bbpd: $(CELLS)
+	tclsh benches/bbpd.tcl $(CELLS) $(RUN)/bbpd
+
+lock: $(CELLS)
+	tclsh benches/lock.tcl $(CELLS) $(RUN)/lock
+
+spacing: $(CELLS)
+	tclsh benches/spacing.tcl $(CELLS) $(RUN)/spacing
+
+sampler: $(CELLS)
+	tclsh benches/sampler.tcl $(CELLS) $(RUN)/sampler
+
+backend: $(CELLS)
+	tclsh benches/backend.tcl $(CELLS) $(RUN)/backend
+
+offset: $(CELLS)
+	tclsh benches/offset.tcl $(CELLS) $(RUN)/offset
+
+# PLOTS FROM A LANE RUN
+plots:
+	python3 measure/plot_eye.py $(LANE_DIR) doc/lane_eye_tt.png
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,380 @@
+# Edge measurements on ngspice wrdata tables, used by the strobe_rx benches.
+
+namespace eval strobe_measure {
+    namespace export *
+}
+
+# WAVEFORM FILE
+
+# Reads a table written with wr_singlescale and wr_vecnames set. Returns a
+# dict from vector name to a list of values; "time" holds the scale.
+proc strobe_measure::read_table {path} {
+    if {![file exists $path]} {
+        error "waveform file $path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set lines [split [string trim $text] \n]
+    if {[llength $lines] < 3} {
+        error "waveform file $path holds fewer than two rows"
+    }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set count [llength $names]
+    if {$count < 2} {
+        error "waveform file $path has no vector names"
+    }
+    for {set i 0} {$i < $count} {incr i} {
+        set column($i) {}
+    }
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $count} {
+            error "row $row of $path has [llength $fields] fields, expected $count"
+        }
+        set i 0
+        foreach field $fields {
+            if {![string is double -strict $field]} {
+                error "row $row of $path has a non-numeric field '$field'"
+            }
+            lappend column($i) $field
+            incr i
+        }
+        incr row
+    }
+
+    set table [dict create]
+    set i 0
+    foreach name $names {
+        set name [string tolower $name]
+        regsub {^v\((.*)\)$} $name {\1} name
+        dict set table $name $column($i)
+        incr i
+    }
+    dict set table time $column(0)
+    check_time [dict get $table time]
+    return $table
+}
+
+proc strobe_measure::check_time {times} {
+    set previous -inf
+    foreach t $times {
+        if {$t < $previous} {
+            error "time runs backwards at $t"
+        }
+        set previous $t
+    }
+    if {[lindex $times end] <= [lindex $times 0]} {
+        error "time axis has no extent"
+    }
+}
+
+proc strobe_measure::column {table name} {
+    if {![dict exists $table $name]} {
+        error "vector '$name' is not in the waveform table"
+    }
+    return [dict get $table $name]
+}
+
+# CROSSINGS
+
+# Times at which values cross level in the given direction (rise or fall),
+# by linear interpolation between samples.
+proc strobe_measure::crossings {times values level direction} {
+    if {$direction ni {rise fall}} {
+        error "direction must be rise or fall, not '$direction'"
+    }
+    if {[llength $times] != [llength $values]} {
+        error "time and value lists differ in length"
+    }
+    set result {}
+    set t0 [lindex $times 0]
+    set v0 [lindex $values 0]
+    foreach t1 [lrange $times 1 end] v1 [lrange $values 1 end] {
+        set up [expr {$v0 < $level && $v1 >= $level}]
+        set down [expr {$v0 > $level && $v1 <= $level}]
+        if {($direction eq "rise" && $up) || ($direction eq "fall" && $down)} {
+            lappend result [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    return $result
+}
+
+proc strobe_measure::difference {a b} {
+    if {[llength $a] != [llength $b]} {
+        error "vectors differ in length"
+    }
+    set result {}
+    foreach x $a y $b {
+        lappend result [expr {$x - $y}]
+    }
+    return $result
+}
+
+proc strobe_measure::within {times start stop} {
+    set result {}
+    foreach t $times {
+        if {$t >= $start && $t <= $stop} {
+            lappend result $t
+        }
+    }
+    return $result
+}
+
+# First element of sorted list that is later than t, or an empty string.
+proc strobe_measure::next_after {sorted t} {
+    foreach x $sorted {
+        if {$x > $t} {
+            return $x
+        }
+    }
+    return ""
+}
+
+proc strobe_measure::mean {values what} {
+    if {[llength $values] == 0} {
+        error "no samples for $what"
+    }
+    set sum 0.0
+    foreach v $values {
+        set sum [expr {$sum + $v}]
+    }
+    return [expr {$sum / [llength $values]}]
+}
+
+# Sample standard deviation.
+proc strobe_measure::sigma {values what} {
+    if {[llength $values] < 2} {
+        error "fewer than two samples for $what"
+    }
+    set m [mean $values $what]
+    set sum 0.0
+    foreach v $values {
+        set sum [expr {$sum + ($v - $m) ** 2}]
+    }
+    return [expr {sqrt($sum / ([llength $values] - 1))}]
+}
+
+# EDGE FIGURES
+
+# Delay from each input edge in the window to the next output edge. An
+# output edge later than limit means the output does not follow the input
+# (for example a swapped polarity), which is an error.
+proc strobe_measure::delays {inputs outputs start stop limit what} {
+    set result {}
+    foreach t [within $inputs $start $stop] {
+        set next [next_after $outputs $t]
+        if {$next eq "" || $next - $t > $limit} {
+            error "$what: no output edge within $limit s of the input edge at $t s"
+        }
+        lappend result [expr {$next - $t}]
+    }
+    if {[llength $result] == 0} {
+        error "$what: no input edge between $start and $stop s"
+    }
+    return $result
+}
+
+# High times of the pulses that rise inside the window.
+proc strobe_measure::high_times {rises falls start stop what} {
+    set result {}
+    foreach t [within $rises $start $stop] {
+        set next [next_after $falls $t]
+        if {$next eq ""} {
+            error "$what: pulse rising at $t s never falls"
+        }
+        lappend result [expr {$next - $t}]
+    }
+    if {[llength $result] == 0} {
+        error "$what: no pulse rises between $start and $stop s"
+    }
+    return $result
+}
+
+# For each reference edge in the window, the signed time to the nearest
+# edge of the other signal, which must lie within limit.
+proc strobe_measure::skews {references others start stop limit what} {
+    set result {}
+    foreach t [within $references $start $stop] {
+        set best ""
+        foreach x $others {
+            if {$best eq "" || abs($x - $t) < abs($best)} {
+                set best [expr {$x - $t}]
+            }
+        }
+        if {$best eq "" || abs($best) > $limit} {
+            error "$what: no matching edge within $limit s of $t s"
+        }
+        lappend result $best
+    }
+    if {[llength $result] == 0} {
+        error "$what: no reference edge between $start and $stop s"
+    }
+    return $result
+}
+
+# Pulses of either polarity narrower than width, plus runts. A runt leaves
+# one rail by more than a tenth of the swing and returns without reaching
+# the middle. Partial pulses at the ends of the record are not counted.
+proc strobe_measure::runt_count {times values low high width} {
+    set swing [expr {$high - $low}]
+    set middle [expr {$low + 0.5 * $swing}]
+    set near_low [expr {$low + 0.1 * $swing}]
+    set near_high [expr {$high - 0.1 * $swing}]
+
+    set count 0
+    set edges [lsort -real -index 0 [concat \
+        [lmap t [crossings $times $values $middle rise] {list $t rise}] \
+        [lmap t [crossings $times $values $middle fall] {list $t fall}]]]
+    foreach a [lrange $edges 0 end-1] b [lrange $edges 1 end] {
+        if {[lindex $b 0] - [lindex $a 0] < $width} {
+            incr count
+        }
+    }
+
+    # runts that never cross the middle
+    set state none
+    foreach v $values {
+        switch $state {
+            none {
+                if {$v <= $near_low} {
+                    set state low
+                } elseif {$v >= $near_high} {
+                    set state high
+                }
+            }
+            low {
+                if {$v >= $middle} {
+                    set state rising
+                } elseif {$v > $near_low} {
+                    set state low_excursion
+                }
+            }
+            low_excursion {
+                if {$v >= $middle} {
+                    set state rising
+                } elseif {$v <= $near_low} {
+                    incr count
+                    set state low
+                }
+            }
+            rising {
+                if {$v >= $near_high} {
+                    set state high
+                } elseif {$v <= $near_low} {
+                    set state low
+                }
+            }
+            high {
+                if {$v <= $middle} {
+                    set state falling
+                } elseif {$v < $near_high} {
+                    set state high_excursion
+                }
+            }
+            high_excursion {
+                if {$v <= $middle} {
+                    set state falling
+                } elseif {$v >= $near_high} {
+                    incr count
+                    set state high
+                }
+            }
+            falling {
+                if {$v <= $near_low} {
+                    set state low
+                } elseif {$v >= $near_high} {
+                    set state high
+                }
+            }
+        }
+    }
+    return $count
+}
+
+# Trapezoidal mean of values over [start, stop].
+proc strobe_measure::average {times values start stop} {
+    if {$stop <= $start} {
+        error "empty averaging window"
+    }
+    if {$start < [lindex $times 0] || $stop > [lindex $times end]} {
+        error "averaging window lies outside the record"
+    }
+    set area 0.0
+    set t0 [lindex $times 0]
+    set v0 [lindex $values 0]
+    foreach t1 [lrange $times 1 end] v1 [lrange $values 1 end] {
+        set a [expr {max($t0, $start)}]
+        set b [expr {min($t1, $stop)}]
+        if {$b > $a && $t1 > $t0} {
+            set slope [expr {($v1 - $v0) / ($t1 - $t0)}]
+            set va [expr {$v0 + $slope * ($a - $t0)}]
+            set vb [expr {$v0 + $slope * ($b - $t0)}]
+            set area [expr {$area + 0.5 * ($va + $vb) * ($b - $a)}]
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    return [expr {$area / ($stop - $start)}]
+}
+
+# STROBE RECEIVER FIGURES
+
+# Figures of one strobe_rx transient. The window from start to stop holds the
+# steady toggling cycles, and closed lists the intervals in which the gate is
+# closed.
+proc strobe_measure::strobe_figures {table vdd half_period runt_width start stop closed} {
+    set times [column $table time]
+    set clk [column $table clk]
+    set clkb [column $table clkb]
+    set input [difference [column $table dqs_t] [column $table dqs_c]]
+    set middle [expr {0.5 * $vdd}]
+    set limit $half_period
+
+    set input_rises [crossings $times $input 0.0 rise]
+    set input_falls [crossings $times $input 0.0 fall]
+    set clk_rises [crossings $times $clk $middle rise]
+    set clk_falls [crossings $times $clk $middle fall]
+    set clkb_rises [crossings $times $clkb $middle rise]
+    set clkb_falls [crossings $times $clkb $middle fall]
+
+    set figures [dict create]
+    dict set figures delay_ps [expr {1e12 * [mean \
+        [delays $input_rises $clk_rises $start $stop $limit "clk rise"] "clk rise delay"]}]
+    dict set figures delay_fall_ps [expr {1e12 * [mean \
+        [delays $input_falls $clk_falls $start $stop $limit "clk fall"] "clk fall delay"]}]
+    dict set figures duty_err_ps [expr {1e12 * ([mean \
+        [high_times $clk_rises $clk_falls $start $stop clk] "clk high time"] - $half_period)}]
+    dict set figures clkb_duty_err_ps [expr {1e12 * ([mean \
+        [high_times $clkb_rises $clkb_falls $start $stop clkb] "clkb high time"] - $half_period)}]
+    dict set figures clkb_skew_ps [expr {1e12 * [mean \
+        [skews $clk_falls $clkb_rises $start $stop $limit "clkb rise"] "clkb skew"]}]
+
+    set runts 0
+    foreach wave [list $clk $clkb] {
+        incr runts [runt_count $times $wave 0.0 $vdd $runt_width]
+    }
+    dict set figures runt_pulses $runts
+
+    set peak ""
+    foreach interval $closed {
+        lassign $interval from to
+        foreach t $times a $clk b $clkb {
+            if {$t >= $from && $t <= $to} {
+                set level [expr {max($a, $b)}]
+                if {$peak eq "" || $level > $peak} {
+                    set peak $level
+                }
+            }
+        }
+    }
+    if {$peak eq ""} {
+        error "no samples inside the closed-gate intervals"
+    }
+    dict set figures closed_peak_v $peak
+    return $figures
+}

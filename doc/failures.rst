@@ -1,0 +1,109 @@
+Design failures
+===============
+
+Each entry is a failure met while building the lane, with its cause and the fix. Entries stay after
+the fix.
+
+Channel
+-------
+
+- **Loss placement made the ladder unbuildable.** A 70/30 split of the 500 MHz loss between conductor
+  and dielectric needed a loss tangent near 0.3, and the G-C branches then held more capacitance than a
+  shortened ladder section had. Fixed with tan(delta) = 0.02, so conductor loss carries the 9 dB.
+- **A loss tangent with constant C is not causal.** The fitted G-C branches add capacitance at low
+  frequency, so the ladder could not match a constant-C line. Fixed by fitting the ladder to the line
+  rebuilt from the fitted branches.
+- **Shortened ladder on a very lossy line.** With R near or above wL up to a few hundred MHz, moving L
+  and C into the T line changed the low-frequency loss, and a free fit drove L to zero. Fixed by scaling
+  L and C together. About 0.6 dB of error to 1 GHz against the distributed line remains.
+- **The plain capacitor fitted to nearly zero.** With the dielectric scale free, a section became pure
+  G-C branches and the capacitive coupling vanished. Fixed by keeping a third of the section C in the
+  plain capacitor and scaling the mutual C from the whole section C.
+- **Negative skin branches** came out of plain least squares with closely spaced corners. Fixed with
+  non-negative least squares.
+- **ngspice 45 has no** ``ac list``, and PWL times printed to four digits were not increasing. Fixed
+  with ``ac lin`` and PWL times in whole picoseconds.
+
+DRAM end
+--------
+
+- **Pull-up range against step.** With an nfet_01v8 pull-up the width for 0.6 V ran from 54 um (ff_cold)
+  to 130 um (ss_cold), which a 3-bit code cannot cover in 30 mV steps. Fixed with an nfet_01v8_lvt
+  pull-up (46 to 72 um needed), giving steps of 26 mV at most.
+- **Model bin failure at ff.** nfet_01v8 w=6 nf=2 and nfet_01v8_lvt w=4 nf=2 stop ngspice at ff_cold
+  and ff_hot ("Pclm is not positive"). The finger width falls outside the bin that the total width
+  selects. Fixed with nf=1 on that device. Every fingered size is now run at the ff corners.
+- **q/qb skew of 53 ps** in mux2 with clk_b from a single inverter. Fixed with a matched clock splitter
+  and P/N = 3 data buffers (10.7 ps at tt, 14.3 ps at most).
+- **Duty moved with the code.** Minimum-width NMOS in the small pull-up legs' predrivers were too strong
+  relative to the large legs (48.5 % at code 7, 51.1 % at code 1). Fixed with long-channel NMOS in those
+  legs (49.5 to 50.0 % at tt).
+
+CTLE
+----
+
+- **Too little peaking with the input pair at L = 0.15 um.** The pair's output resistance equalled the
+  load and halved the gain. Fixed with L = 0.25 um, W = 160 um.
+- **Output common mode spread.** With the bias resistor on a PMOS diode the output common mode ran from
+  450 to 820 mV over the corners. Fixed by referencing the current to an NMOS diode (570 to 737 mV).
+- **Tails out of saturation at ss_cold.** W = 40 um left 0.33 V of overdrive against 0.25 V available.
+  Fixed with W = 200 um, nf = 20.
+- **NaN passed the parser.** Tcl's ``string is double`` accepts "nan". Fixed with a strict number
+  pattern, and a test case.
+
+Sampler and back end
+--------------------
+
+- **Input pair too slow.** W = 4, L = 0.4 gave 880 to 970 ps clock-to-q at tt, because the lvt pair at
+  0.65 V common mode sits near threshold. Fixed with W = 20, L = 0.15, nf = 4.
+- **No drain precharge gave memory.** Removing it saved 90 ps but 10 mV decisions went wrong. Restored.
+- **Tail at a model bin edge.** W = 6 nf = 2 stopped ngspice at ff with a negative ``pclm``. Fixed with
+  W = 5 nf = 2.
+- **Clock-to-q at ss_cold is 883 ps** against the 0.4 ns target with 10 mV in (unmet, see
+  ``signoff/pending``). The lvt pair at 0.57 V common mode has little current against its own drain
+  capacitance, and kickback pulls the input common mode down 40 to 70 mV. The retiming leaves 1 ns for
+  the last rising sample, so the lane can still retime it.
+- **Wrong clock edge in the setup and hold deck.** Three inverters in its clock chain inverted the
+  clock. The pass-boundary check refused the unbracketed sweep. Fixed with two inverters.
+
+Delay line and phase detector
+-----------------------------
+
+- **Lost edges at the slow end.** With two banks of 64 units a segment, the bank nodes' edges at
+  ss_cold and code 127 took about 1 ns, half a strobe period, so the line swallowed pulses. Fixed by
+  spreading the 127 units over four banks of 32 a segment.
+- **Simulator abort on one device width.** nfet w=6 nf=2 stops ngspice at ff_hot (u0 negative at
+  temperature). Sizes now avoid that finger width.
+- **Slow, skewed tap buffer.** The transmission gate drove the output stage directly, which took 250 ps
+  with 15 to 33 ps of true/complement skew. Three equal inverter stages on each leg after the split
+  brought the skew under 9 ps at every corner run.
+- **Unequal tap loads.** 40 fF more on tap2 made segment 2 read 14 ps long. Fixed with balancing MIMs on
+  taps 0 and 1, and the segment is taken from taps 0 to 2.
+- **Step too coarse.** With 8/18 drivers the step at ss_cold was 6 ps at the lock code. Fixed with 11/24
+  drivers and a smaller restorer, which moves the lock into the fine part of the curve (3.6 ps).
+- **Padding pair added too much delay.** An extra inverter pair pushed code 0 at ss_cold to 295 to
+  313 ps, too close to 333 ps. Removed in favour of the smaller restorer.
+- **Range at ff_hot is short of its aim.** Code 127 gives 402 ps against the 420 ps aim, 21 % over
+  333 ps. Open.
+
+Slice logic
+-----------
+
+- **Every edge reported unknown.** Icarus's ``$isunknown`` returns 1 on a wide concatenation of known
+  bits. Fixed by testing ``(^{...}) === 1'bx``.
+- **Unknown state at start-up.** Reset was asserted only by an initial value, which is no edge. Fixed by
+  asserting reset with an edge at 1 ps.
+- **A wrong carried bit on a 9-bit word went unnoticed.** The picker stimulus had equal values in the
+  samples that could be mixed up, and the drift case wrapped only once. Fixed with a stimulus that
+  separates them and a 4000 ps drift, four wraps each way.
+
+Lane bench
+----------
+
+- **Behavioural bring-up stalled.** XSPICE flops and bridges between B-source blocks drove the time step
+  to 1e-24 s ("timestep too small" at the behavioural CTLE output). Fixed by keeping behavioural
+  stand-ins only for the analog front end and using the transistor samplers, flops and divider from the
+  start.
+- **The lane ran at 1.9 CPU s per ns.** ``tran 5p`` also caps the internal step at 5 ps in ngspice.
+  Fixed with an explicit 25 ps maximum step; the waveforms are linearised to 5 ps for the
+  measurements.
