@@ -34,7 +34,8 @@ rtl:
 
 unit:
 	python3 -m pytest -q tests/test_lanemeas.py tests/test_channel.py
-	tclsh tests/run_tcl.tcl tests/ctle.test tests/driver_measure.test tests/sampling_measure.test.tcl tests/edges.test
+	tclsh tests/run_tcl.tcl tests/ctle.test tests/driver_measure.test tests/sampling_measure.test.tcl tests/edges.test \
+	    tests/delay_timing.test tests/lock_search.test tests/strobe_rx_measure.test
 	tclsh tests/slice/test_tools.tcl
 	tclsh tests/slice/run.tcl
 

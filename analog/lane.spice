@@ -15,7 +15,7 @@ cwoutn outn vss 20f $ estimated wire load, CTLE to six samplers
 * STROBE PATH
 xrx dqs_t dqs_c open close clk clkb vdd_strobe vss strobe_rx
 xdly clk t0 t1 t2 t3 t4 t5 t6 tap0 tap0b tap1 tap1b tap2 tap2b tap3 tap3b vdd_strobe vss dly_line
-xref clkb ref refb vdd_strobe vss dly_tapbuf
+xref clkb ref refb vdd_strobe vss dly_ref
 xpd tap3 ref early vdd_strobe vss bbpd
 cwtap0 tap0 vss 30f $ estimated wire load, tap across eight slices
 cwtap1 tap1 vss 30f $ estimated wire load, tap across eight slices

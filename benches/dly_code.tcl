@@ -27,7 +27,7 @@ set cell_text [slurp $cells]
 proc defines {name} {
     return [regexp -nocase -line "^\\.subckt\\s+$name\\s" $::cell_text]
 }
-foreach name {dly_line dly_tapbuf} {
+foreach name {dly_line dly_ref} {
     if {![defines $name]} {
         puts stderr "dly_code: $cells defines no $name"
         exit 1
@@ -86,7 +86,7 @@ proc write_deck {path codes} {
     lappend o "cflop_tap2b tap2b 0 40f \$ estimated retiming flop clocks and div2"
     lappend o ""
     lappend o "* PHASE DETECTOR"
-    lappend o "xreference clkb reference referenceb vdd 0 dly_tapbuf"
+    lappend o "xreference clkb reference referenceb vdd 0 dly_ref"
     if {[defines bbpd]} {
         lappend o "xdetector tap3 reference early vdd 0 bbpd"
         lappend o "* tap3b and the reference's complement see a second detector, so every output has one input load"

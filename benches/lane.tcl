@@ -3,7 +3,8 @@
 #   --bits N            PRBS7 bits sent after the preamble (default 160)
 #   --extra-delay-ps P  DQ leaves the DRAM P ps later than the strobe
 #   --ctle-code C       CTLE degeneration code (default 6)
-#   --dly-code D        delay-line code; default: benches/lock.tcl at this corner
+#   --dly-code D        delay-line code; default: benches/lock_codes.txt, else benches/lock.tcl
+#   --corner NAME       corner name for lock_codes.txt outside signoff
 #   --pu-code P         driver pull-up code; default: benches/driver.tcl at this corner
 #   --vref-mv V         VREF; default: the DQ mid-level from benches/driver.tcl
 #   --bringup FILE      behavioural stand-ins for blocks (bring-up only, never the IP)
@@ -13,7 +14,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 
 array set opt {
-    bits 160 extra-delay-ps 0 ctle-code 6 dly-code "" pu-code "" vref-mv "" bringup "" real "" options "" tmax-ps 25
+    bits 160 extra-delay-ps 0 ctle-code 6 dly-code "" pu-code "" vref-mv "" bringup "" real "" options "" tmax-ps 25 corner ""
     header "" cells "" dir ""
 }
 foreach {key value} $argv {
@@ -66,6 +67,16 @@ if {$opt(pu-code) eq "" || $opt(vref-mv) eq ""} {
     }
     if {$opt(pu-code) eq ""} { set opt(pu-code) [dict get $drv pu_code] }
     if {$opt(vref-mv) eq ""} { set opt(vref-mv) [dict get $drv mid_mv] }
+}
+# Lock codes are searched once per corner by benches/lock.tcl (make lock CORNER=...) and kept in
+# benches/lock_codes.txt, because the search takes longer than the lane. The spacing bench searches again.
+set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : $opt(corner)}]
+if {$opt(dly-code) eq "" && $corner ne ""} {
+    set fd [open $root/benches/lock_codes.txt]
+    foreach line [split [read $fd] \n] {
+        if {[regexp {^\s*(\S+)\s+(\d+)\s*$} $line -> name code] && $name eq $corner} { set opt(dly-code) $code }
+    }
+    close $fd
 }
 if {$opt(dly-code) eq ""} {
     set lock [run_bench [list $root/benches/lock.tcl] $opt(header) $opt(cells) $dir/lock $opt(pu-code)]
@@ -173,7 +184,7 @@ if {$opt(bringup) ne ""} {
     set skip 0
     foreach line [split $standins \n] {
         if {[regexp {^\.subckt (\S+)} $line -> name]} {
-            set skip [expr {$name in $opt(real) || ($name eq "dly_tapbuf" && "dly_line" in $opt(real))}]
+            set skip [expr {$name in $opt(real) || ($name in {dly_tapbuf dly_ref} && "dly_line" in $opt(real))}]
         }
         if {!$skip} { lappend kept $line }
         if {[regexp {^\.ends} $line]} { set skip 0 }
@@ -235,7 +246,8 @@ for {set k 0} {$k < 7} {incr k} {
 }
 lappend deck "vopen open_src 0 pwl(0 0 [expr {$t_open - $edge / 2}]n 0 [expr {$t_open + $edge / 2}]n {vdd})"
 lappend deck "ropen open_src open 1k"
-lappend deck "vclose close_src 0 0"
+# The gate latch has no power-up state, so close is pulsed at start as the logic's reset would.
+lappend deck "vclose close_src 0 pwl(0 {vdd} 0.5n {vdd} [expr {0.5 + $edge}]n 0)"
 lappend deck "rclose close_src close 1k"
 lappend deck "vrst rst_src 0 pwl(0 {vdd} [expr {$t_open - $edge / 2}]n {vdd} [expr {$t_open + $edge / 2}]n 0)"
 lappend deck "rrst rst_src rst 1k"

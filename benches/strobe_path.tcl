@@ -51,7 +51,7 @@ proc strobe_path::setup {argv} {
         chan_net {dram pad vss}
         strobe_rx {dqs_t dqs_c open close clk clkb vdd vss}
         dly_line {in t0 t1 t2 t3 t4 t5 t6 tap0 tap0b tap1 tap1b tap2 tap2b tap3 tap3b vdd vss}
-        dly_tapbuf {in out outb vdd vss}
+        dly_ref {in out outb vdd vss}
         bbpd {a b early vdd vss}
         sampler {inp inn clk q qb vdd vss}
     } {
@@ -153,10 +153,12 @@ proc strobe_path::deck {setup code cycles} {
     lappend lines "venable enable_source 0 PWL(0 0 [{*}$ps $enable_at] 0 [{*}$ps [expr {$enable_at + $edge}]] {vdd})"
     set open_end [expr {$open_at + $open_width}]
     lappend lines "vopen open_source 0 PWL(0 0 [{*}$ps $open_at] 0 [{*}$ps [expr {$open_at + $edge}]] {vdd} [{*}$ps $open_end] {vdd} [{*}$ps [expr {$open_end + $edge}]] 0)"
+    # The gate latch has no power-up state, so close is pulsed at start as the logic's reset would.
+    lappend lines "vclose close_source 0 PWL(0 {vdd} [{*}$ps 500e-12] {vdd} [{*}$ps [expr {500e-12 + $edge}]] 0)"
     lappend lines "vlow low_source 0 0" "vhigh high_source 0 {vdd}"
     foreach {net from} {
         bench_clock clock_source t_even rising_source t_odd low_source c_even falling_source c_odd high_source
-        enable enable_source open open_source close low_source
+        enable enable_source open open_source close close_source
     } {
         lappend lines "xr$net $from $net $source"
     }
@@ -181,7 +183,7 @@ proc strobe_path::deck {setup code cycles} {
     lappend lines "" "* STROBE PATH"
     lappend lines "xrx dqs_t dqs_c open close clk clkb vdd vss strobe_rx"
     lappend lines "xline clk t0 t1 t2 t3 t4 t5 t6 tap0 tap0b tap1 tap1b tap2 tap2b tap3 tap3b vdd vss dly_line"
-    lappend lines "xreference clkb reference referenceb vdd vss dly_tapbuf"
+    lappend lines "xreference clkb reference referenceb vdd vss dly_ref"
     lappend lines "xbbpd tap3 reference early vdd vss bbpd"
 
     # Samplers see a 100 mV input so that they resolve on every clock.
@@ -208,6 +210,8 @@ proc strobe_path::deck {setup code cycles} {
     }
 
     set probes [lmap net [concat vdd dram_t dram_c dqs_t dqs_c clk clkb early reference tap3 $taps] {string cat v( $net )}]
+    # KLU and device bypass, as in the lane bench
+    lappend lines "" ".option klu bypass=1"
     lappend lines "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=7"
     lappend lines "tran [{*}$ps $step] [{*}$ps $stop] 0 20p" "wrdata wave.txt [join $probes]" ".endc" ".end"
     return [join $lines \n]\n

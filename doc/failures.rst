@@ -66,6 +66,25 @@ Sampler and back end
 - **Wrong clock edge in the setup and hold deck.** Three inverters in its clock chain inverted the
   clock. The pass-boundary check refused the unbracketed sweep. Fixed with two inverters.
 
+Strobe receiver
+---------------
+
+- **PMOS threshold at long channel.** The first bias diode (W = 2, L = 1) sat at 1.5 V source-gate and
+  the tail left saturation, because the pfet_01v8 threshold is about 1.0 V at L of 0.35 um or more.
+  Fixed with an L = 0.15 um input pair and short, wide tails.
+- **Cross-coupled keepers left duty error.** They gave 8 to 28 ps of corner-dependent duty error, and
+  stronger ones latched. Replaced by blending each phase from both converter rails, which brought the
+  systematic error to a few ps.
+- **Slewing converter.** With 100 uA and small mirrors the duty spread under mismatch was 20 to 27 ps
+  while the offset spread was only 4 to 6 mV, because slow rails with unequal up and down currents make
+  duty error that a DC offset does not show. Three times the current and twice the widths brought it to
+  11.9 ps sigma over 30 seeds, still above the 7 ps budget (open).
+- **All-PMOS converter** gave -26 ps systematic duty error at ss_cold, because its output crossing sits
+  a PMOS diode below vdd, away from the inverter thresholds. Dropped.
+- **Gate latch has no power-up state.** With open and close both low, the operating point put the NOR
+  latch at its midpoint, and at ss_cold clk and clkb both sat at vdd. The benches pulse close at start,
+  as the logic's reset will.
+
 Delay line and phase detector
 -----------------------------
 
@@ -85,6 +104,22 @@ Delay line and phase detector
   313 ps, too close to 333 ps. Removed in favour of the smaller restorer.
 - **Range at ff_hot is short of its aim.** Code 127 gives 402 ps against the 420 ps aim, 21 % over
   333 ps. Open.
+
+Strobe path benches
+-------------------
+
+- **The bbpd reference missed the line's input buffer.** tap0 follows two buffer stages that the
+  reference from clkb did not have, so the lock set three segments to the strobe high time less 178 ps
+  at tt, and two spacings came out near 450 ps. Fixed with ``dly_ref`` in ``analog/dly_line.spice``, a
+  copy of the input buffer with the segment's input load ahead of the tap buffer.
+- **The channel has a slow tail.** A skin branch of 42.5 nH and 1.33 ohm (32 ns) makes the strobe's
+  duty creep for about 40 cycles after the static preamble, and the bbpd changed its answer after 23
+  cycles. The search now uses a 4 ns preamble and ignores the first 20 decisions of each step. Within a
+  16-bit burst the strobe duty still moves by tens of ps (see S3 in the design review).
+- **Logic threshold from a peak.** The threshold was taken from clk's overshoot to 1.92 V. The benches
+  read ``v(vdd)`` instead.
+- **Spacing test passed on the wrong edge.** The first synthetic clocks all had the same duty, so
+  spacings taken on falling edges passed too. Each pin now has its own duty.
 
 Slice logic
 -----------

@@ -58,6 +58,10 @@ rb obi outb 1k
 cb outb vss 20f
 .ends dly_tapbuf
 
+.subckt dly_ref in out outb vdd vss
+xb in out outb vdd vss dly_tapbuf
+.ends dly_ref
+
 .subckt dly_line in t0 t1 t2 t3 t4 t5 t6 tap0 tap0b tap1 tap1b tap2 tap2b tap3 tap3b vdd vss
 bd0 d0 vss v = v(in)
 xb0 d0 tap0 tap0b vdd vss dly_tapbuf
