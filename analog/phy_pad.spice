@@ -9,8 +9,10 @@ xterm3 pad vss sky130_fd_pr__res_generic_po w=4.09 l=13.9 r={2*(sw_rcp1/12+sw_rc
 xterm4 pad vss sky130_fd_pr__res_generic_po w=4.09 l=13.9 r={2*(sw_rcp1/12+sw_rcl1/11)} $ as xterm1
 
 * ESD
-xesd_down vss pad sky130_fd_pr__diode_pw2nd_05v5 area=40 perim=28 $ first-cut size, 47 fF at 0.3 V
-xesd_up pad vdd sky130_fd_pr__diode_pd2nw_05v5 area=40 perim=28 $ first-cut size, 22 fF at 0.3 V
+* The kit's ESD variants drop the plain diodes' sub-nanohm series resistance, which stalled the transient,
+* and put 1.1 ohm ahead of the junction. They scale the area by 1.54 inside.
+xesd_down vss pad sky130_fd_pr__diode_pw2nd_05v5_esd area=26 perim=28 $ first-cut size, 47 fF at 0.3 V
+xesd_up pad vdd sky130_fd_pr__diode_pd2nw_05v5_esd area=26 perim=28 $ first-cut size, 22 fF at 0.3 V
 
 * PAD CAPACITANCE
 xcpad pad vss sky130_fd_pr__cap_mim_m3_1 w=7.63 l=7.63 $ 120 fF, brings the pad to 250 fF at tt and 0.3 V

@@ -47,10 +47,12 @@ proc figures {text} {
     return $result
 }
 
-proc run_bench {script args} {
+# A helper bench's figures are passed on under its own prefix, so none is taken for the lane's.
+proc run_bench {prefix script args} {
     if {[catch {exec tclsh {*}$script {*}$args 2>@1} out]} { fail "[file tail [lindex $script 0]] failed:\n$out" }
-    puts $out
-    return [figures $out]
+    set result [figures $out]
+    dict for {name value} $result { puts "${prefix}_$name = $value" }
+    return $result
 }
 
 # CORNER SETTINGS
@@ -61,7 +63,7 @@ if {$opt(bringup) ne ""} {
     }
 }
 if {$opt(pu-code) eq "" || $opt(vref-mv) eq ""} {
-    set drv [run_bench [list $root/benches/driver.tcl] $opt(header) $opt(cells) $dir/driver]
+    set drv [run_bench driver [list $root/benches/driver.tcl] $opt(header) $opt(cells) $dir/driver]
     foreach name {pu_code mid_mv} {
         if {![dict exists $drv $name]} { fail "driver bench printed no $name" }
     }
@@ -79,7 +81,7 @@ if {$opt(dly-code) eq "" && $corner ne ""} {
     close $fd
 }
 if {$opt(dly-code) eq ""} {
-    set lock [run_bench [list $root/benches/lock.tcl] $opt(header) $opt(cells) $dir/lock $opt(pu-code)]
+    set lock [run_bench lock [list $root/benches/lock.tcl] $opt(header) $opt(cells) $dir/lock $opt(pu-code)]
     if {![dict exists $lock lock_code]} { fail "lock bench printed no lock_code" }
     set opt(dly-code) [dict get $lock lock_code]
 }

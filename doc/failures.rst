@@ -39,6 +39,11 @@ DRAM end
   relative to the large legs (48.5 % at code 7, 51.1 % at code 1). Fixed with long-channel NMOS in those
   legs (49.5 to 50.0 % at tt).
 
+- **Plain diodes stalled the lane.** phy_pad first used sky130_fd_pr__diode_pw2nd_05v5 and
+  diode_pd2nw_05v5, whose models carry a series resistance below a nanohm. The lane and the lock search
+  stopped now and then with "timestep too small" at an ESD diode. Fixed with the kit's ``_esd`` variants,
+  which drop that resistance and put 1.1 ohm ahead of the junction, at the same pad capacitance.
+
 CTLE
 ----
 

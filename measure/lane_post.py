@@ -6,8 +6,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from lanemeas import (UI, MeasureError, compare_bits, eye, first_edge_shift, read_wrdata,
-                      record_samples, retime_margins)
+from lanemeas import (UI, MeasureError, compare_bits, eye, first_edge_shift, high_fraction,
+                      read_wrdata, record_samples, retime_margins)
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 SAMPLES = [f"s{k}" for k in range(12)]
@@ -103,6 +103,9 @@ def main(run_dir):
     for index, shift in enumerate(shifts):
         figures[f"first_edge{index}_shift_ps"] = round(shift / 1e-12, 1)
     figures["first_edge_shift_ps"] = round(max(abs(shift) for shift in shifts) / 1e-12, 1)
+
+    # PHASE DETECTOR AT THE LANE'S CODE (near 0.5 at the flip code, 0 or 1 a code or more away)
+    figures["early_fraction"] = round(high_fraction(time, waves["early"], vdd / 2, window_start), 3)
 
     # PAD LEVELS AND VREF
     vref = float(np.mean(waves["vref"][time > window_start]))

@@ -47,6 +47,15 @@ def value_at(time, value, when):
     return np.interp(when, time, value)
 
 
+def high_fraction(time, value, level, start):
+    """Share of the time after start that value spends above level."""
+    keep = time >= start
+    if keep.sum() < 2:
+        raise MeasureError("no samples after the start time")
+    t, high = time[keep], (value[keep] > level).astype(float)
+    return float(np.sum(high[:-1] * np.diff(t)) / (t[-1] - t[0]))
+
+
 # SAMPLES AT THE DESERIALISER
 
 def record_samples(waves, clock, nodes, level, settle=1.0e-9, margin=0.2):

@@ -5,8 +5,8 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "measure"))
-from lanemeas import (UI, MeasureError, compare_bits, crossings, eye, first_edge_shift, prbs,
-                      read_wrdata, record_samples, retime_margins)
+from lanemeas import (UI, MeasureError, compare_bits, crossings, eye, first_edge_shift, high_fraction,
+                      prbs, read_wrdata, record_samples, retime_margins)
 
 
 # HELPERS
@@ -121,6 +121,16 @@ def test_eye_short_window_fails():
     time, value = nrz(bits, 0.2, 100e-12, [0])
     with pytest.raises(MeasureError):
         eye(time, value, bits, 0.0, 5e-9, 15e-9)
+
+
+# LEVELS
+
+def test_high_fraction_known_duty():
+    time, value = clock(2e-9, 0.3, 10)
+    assert high_fraction(time, value, 0.9, 2e-9) == pytest.approx(0.3, abs=0.01)
+    assert high_fraction(time, 1.8 - value, 0.9, 2e-9) == pytest.approx(0.7, abs=0.01)
+    with pytest.raises(MeasureError):
+        high_fraction(time, value, 0.9, 1.0)
 
 
 # SAMPLES
