@@ -1,12 +1,15 @@
+# The kit's models want ngspice's HSPICE compatibility, as signoff sets for its own runs.
+export SPICE_USERINIT_DIR ?= $(abspath benches/spiceinit)
+
 CORNER ?= tt
 REAL ?=
 BUILD := build
 RUN := $(BUILD)/$(CORNER)
-LEAVES := mux2 lvstl_drv ctle strobe_rx dly_line bbpd sampler clk_load retime_ff div2
+LEAVES := mux2 lvstl_drv ctle strobe_rx dly_line dly_tapbuf dly_ref bbpd sampler clk_load retime_ff div2
 PIP_PACKAGES := numpy scikit-rf==2.3.0 matplotlib==3.11.2 pytest==9.2.0
 APT_PACKAGES := make tcl8.6 tcllib
 
-.PHONY: setup lane test build channel rtl unit signoff bringup lane-shift driver ctle strobe-rx dly-code bbpd lock spacing sampler backend offset plots clean
+.PHONY: setup lane test build channel rtl unit signoff bringup lane-shift driver ctle strobe-rx strobe-rx-mismatch dly-code bbpd lock spacing sampler backend offset plots clean
 
 # SET-UP
 setup:
@@ -58,7 +61,8 @@ bringup: $(RUN)/header.spice
 	    --real "$(REAL)" --dir $(RUN)/bringup --pu-code 2 --dly-code 64 --vref-mv 296
 
 lane-shift: $(CELLS)
-	tclsh benches/lane.tcl --header $(RUN)/header.spice --cells $(RUN)/cells.spice --dir $(RUN)/lane_shift --extra-delay-ps 333
+	tclsh benches/lane.tcl --header $(RUN)/header.spice --cells $(RUN)/cells.spice --corner $(CORNER) \
+	    --dir $(RUN)/lane_shift --extra-delay-ps 333
 
 driver: $(CELLS)
 	tclsh benches/driver.tcl $(CELLS) $(RUN)/driver
@@ -68,6 +72,10 @@ ctle: $(CELLS)
 
 strobe-rx: $(CELLS)
 	tclsh benches/strobe_rx.tcl $(CELLS) $(RUN)/strobe_rx
+
+strobe-rx-mismatch: $(RUN)/cells.spice
+	tclsh benches/header.tcl $(CORNER) mismatch > $(RUN)/header_mismatch.spice
+	tclsh benches/strobe_rx_mismatch.tcl $(RUN)/header_mismatch.spice $(RUN)/cells.spice $(RUN)/strobe_rx_mismatch
 
 dly-code: $(CELLS)
 	tclsh benches/dly_code.tcl $(CELLS) $(RUN)/dly_code

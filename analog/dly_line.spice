@@ -1,35 +1,3 @@
-.subckt dly_tapbuf in out outb vdd vss
-* INPUT STAGE
-xnin mid in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the only load a tap puts on the line
-xpin mid in vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
-
-* PHASE SPLIT
-* The pass gate stands in for the complement leg's inverter so that both legs have one stage of delay.
-xntg mid vdd true vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ sized to match the complement inverter
-xptg mid vss true vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
-xnsplit comp mid vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xpsplit comp mid vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
-* keepers pull true and comp into step
-xnkeept comp true vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, only trims the skew
-xpkeept comp true vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xnkeepc true comp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpkeepc true comp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-
-* OUTPUT DRIVERS
-xntrue1 true1 true vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xptrue1 true1 true vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
-xncomp1 comp1 comp vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xpcomp1 comp1 comp vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
-xntrue2 true2 true1 vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xptrue2 true2 true1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xncomp2 comp2 comp1 vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xpcomp2 comp2 comp1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xnout out true2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ eight sampler clock pins and wire
-xpout out true2 vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74
-xnoutb outb comp2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xpoutb outb comp2 vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74
-.ends dly_tapbuf
-
 .subckt dly_line in t0 t1 t2 t3 t4 t5 t6 tap0 tap0b tap1 tap1b tap2 tap2b tap3 tap3b vdd vss
 * INPUT BUFFER
 * Segment 1 is driven by a restorer-sized stage like segments 2 and 3, so the strobe receiver's edge rate does not change its delay.
@@ -243,19 +211,3 @@ xbalance_tap1b tap1b vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 xndummy dummy s3 vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=3 ad=2.127 as=2.127 pd=15.83 ps=15.83 $ copy of a segment's first driver
 xpdummy dummy s3 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 .ends dly_line
-
-.subckt dly_ref in out outb vdd vss
-* The bbpd reference passes the same input buffer as the line, so the lock holds three segments equal
-* to the strobe high time and no buffer delay is left in the spacings.
-xnin0 inbuf in vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the line's input buffer
-xpin0 inbuf in vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
-xnin1 s0 inbuf vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xpin1 s0 inbuf vdd vdd sky130_fd_pr__pfet_01v8 w=6.6 l=0.15 nf=2 ad=0.957 as=1.914 pd=7.18 ps=14.36
-
-* SEGMENT INPUT LOAD
-xna dummy s0 vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=3 ad=2.127 as=2.127 pd=15.83 ps=15.83 $ gate load of segment 1's first driver
-xpa dummy s0 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
-cwdummy dummy vss 20f $ estimated wire load, stands for the bank node so the Miller charge is alike
-
-xtap s0 out outb vdd vss dly_tapbuf
-.ends dly_ref

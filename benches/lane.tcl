@@ -177,7 +177,7 @@ lappend deck ".include $opt(header)"
 if {$opt(bringup) ne ""} {
     # Blocks that the bring-up file does not define come from analog/, so they can be swapped in one at a time.
     set standins [read [set fd [open $opt(bringup)]]][close $fd]
-    set blocks {mux2 lvstl_drv phy_pad ctle strobe_rx dly_line bbpd sampler clk_load retime_ff deser2 div2}
+    set blocks {mux2 lvstl_drv phy_pad ctle strobe_rx dly_line dly_tapbuf dly_ref bbpd sampler clk_load retime_ff deser2 div2}
     foreach block $opt(real) {
         if {$block ni $blocks} { fail "--real names no block: $block" }
     }
@@ -186,7 +186,7 @@ if {$opt(bringup) ne ""} {
     set skip 0
     foreach line [split $standins \n] {
         if {[regexp {^\.subckt (\S+)} $line -> name]} {
-            set skip [expr {$name in $opt(real) || ($name in {dly_tapbuf dly_ref} && "dly_line" in $opt(real))}]
+            set skip [expr {$name in $opt(real)}]
         }
         if {!$skip} { lappend kept $line }
         if {[regexp {^\.ends} $line]} { set skip 0 }
@@ -225,9 +225,9 @@ foreach {net even odd clk delay} [list \
         agg $agg_even $agg_odd $clock 0 \
         dqs_t $strobe_t_even $strobe_t_odd $clock 0 \
         dqs_c $strobe_c_even $strobe_c_odd $clock 0] {
-    lappend deck "vev_$net ${net}_ev_src 0 [pwl $even {vdd} $edge $delay]"
+    lappend deck "vev_$net ${net}_ev_src 0 [pwl $even "{vdd}" $edge $delay]"
     lappend deck "rev_$net ${net}_ev_src ${net}_ev 200"
-    lappend deck "vod_$net ${net}_od_src 0 [pwl $odd {vdd} $edge $delay]"
+    lappend deck "vod_$net ${net}_od_src 0 [pwl $odd "{vdd}" $edge $delay]"
     lappend deck "rod_$net ${net}_od_src ${net}_od 200"
     lappend deck "vck_$net ${net}_ck_src 0 $clk"
     lappend deck "rck_$net ${net}_ck_src ${net}_ck 100"

@@ -212,7 +212,7 @@ proc strobe_path::deck {setup code cycles} {
     set probes [lmap net [concat vdd dram_t dram_c dqs_t dqs_c clk clkb early reference tap3 $taps] {string cat v( $net )}]
     # KLU and device bypass, as in the lane bench
     lappend lines "" ".option klu bypass=1"
-    lappend lines "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=7"
+    lappend lines "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=12"
     lappend lines "tran [{*}$ps $step] [{*}$ps $stop] 0 20p" "wrdata wave.txt [join $probes]" ".endc" ".end"
     return [join $lines \n]\n
 }

@@ -28,7 +28,7 @@ proc strobe_deck::header_vdd {text} {
     return $vdd
 }
 
-# clk drives the delay line input and clkb one tap buffer copy. Before those
+# clk drives the delay line input and clkb the bbpd reference. Before those
 # exist, each gets a 4x inverter and an estimated wire load. Returns the
 # instance lines and the names of the two loads.
 proc strobe_deck::loads {cells_text} {
@@ -40,9 +40,9 @@ proc strobe_deck::loads {cells_text} {
         lappend lines {*}[inverter_load clk]
         set clk_load inverter
     }
-    if {[defines $cells_text dly_tapbuf]} {
-        lappend lines "xload_clkb clkb copy copyb vdd_load vss dly_tapbuf"
-        set clkb_load dly_tapbuf
+    if {[defines $cells_text dly_ref]} {
+        lappend lines "xload_clkb clkb copy copyb vdd_load vss dly_ref"
+        set clkb_load dly_ref
     } else {
         lappend lines {*}[inverter_load clkb]
         set clkb_load inverter

@@ -49,7 +49,8 @@ First review
      - high
      - A falling-edge sampler clocked through one extra inverter gives spacings of 388 and 278 ps.
      - Each tap buffer gives matched true and complement outputs, and the falling group uses the
-       complement. The bbpd reference goes through a copy of the buffer.
+       complement. The bbpd reference goes through a copy of the line's input buffer and of the tap
+       buffer (``dly_ref``), so no buffer delay is left in the lock.
      - The ``spacing`` bench measures the six spacings at the sampler clock pins with eight slices of
        load, at every corner.
    * - R6
