@@ -24,13 +24,13 @@ def main(run_dir, output, title):
     height, width, centre = eye(time, diff, sent, t_toggle, start, stop)
 
     # two UI around each eye centre
-    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
+    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=80)
     offsets = np.arange(-UI, UI, 5e-12)
     first = int(np.ceil((start - t_toggle - centre) / UI)) + 1
     last = int(np.floor((stop - t_toggle - centre) / UI)) - 1
     for k in range(first, last):
         when = t_toggle + centre + k * UI + offsets
-        axes.plot(offsets / 1e-12, np.interp(when, time, diff) * 1e3, color="tab:blue", lw=0.4, alpha=0.5)
+        axes.plot(offsets / 1e-12, np.interp(when, time, diff) * 1e3, color="tab:blue", lw=0.3, alpha=0.4)
     axes.set_xlabel("time from eye centre (ps)")
     axes.set_ylabel("outp - outn (mV)")
     axes.set_title(title, fontsize=9)
