@@ -5,7 +5,7 @@ CORNER ?= tt
 REAL ?=
 BUILD := build
 RUN := $(BUILD)/$(CORNER)
-LEAVES := mux2 lvstl_drv ctle strobe_rx dly_line dly_tapbuf dly_ref bbpd sampler clk_load retime_ff div2
+LEAVES := mux2 lvstl_drv ctle strobe_rx dly_line dly_tapbuf dly_ref bbpd sampler clk_load ff_load retime_ff div2
 PIP_PACKAGES := numpy scikit-rf==2.3.0 matplotlib==3.11.2 pytest==9.2.0
 APT_PACKAGES := make tcl8.6 tcllib
 
@@ -38,7 +38,7 @@ rtl:
 unit:
 	python3 -m pytest -q tests/test_lanemeas.py tests/test_channel.py
 	tclsh tests/run_tcl.tcl tests/ctle.test tests/driver_measure.test tests/sampling_measure.test.tcl tests/edges.test \
-	    tests/delay_timing.test tests/lock_search.test tests/strobe_rx_measure.test
+	    tests/delay_timing.test tests/lock_search.test tests/strobe_rx_measure.test tests/waves.test
 	tclsh tests/slice/test_tools.tcl
 	tclsh tests/slice/run.tcl
 
@@ -93,7 +93,8 @@ sampler: $(CELLS)
 	tclsh benches/sampler.tcl $(CELLS) $(RUN)/sampler
 
 backend: $(CELLS)
-	tclsh benches/backend.tcl $(CELLS) $(RUN)/backend
+	cat $(RUN)/cells.spice analog/deser2.spice > $(RUN)/cells_backend.spice
+	tclsh benches/backend.tcl $(RUN)/header.spice $(RUN)/cells_backend.spice $(RUN)/backend
 
 offset: $(CELLS)
 	tclsh benches/offset.tcl $(CELLS) $(RUN)/offset

@@ -202,11 +202,6 @@ xtap0 s0 tap0 tap0b vdd vss dly_tapbuf
 xtap1 s1 tap1 tap1b vdd vss dly_tapbuf
 xtap2 s2 tap2 tap2b vdd vss dly_tapbuf
 xtap3 s3 tap3 tap3b vdd vss dly_tapbuf
-* The retiming flops and div2 hang about 40 fF more on tap2 and tap2b. Matching MIMs on taps 0 and 1 keep the six spacings equal.
-xbalance_tap0 tap0 vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
-xbalance_tap0b tap0b vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
-xbalance_tap1 tap1 vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
-xbalance_tap1b tap1b vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 * segment 3 sees the same load as segments 1 and 2
 xndummy dummy s3 vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=3 ad=2.127 as=2.127 pd=15.83 ps=15.83 $ copy of a segment's first driver
 xpdummy dummy s3 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32

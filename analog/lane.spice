@@ -40,6 +40,56 @@ xlf0 tap0b vdd_samp vss clk_load
 xlf1 tap1b vdd_samp vss clk_load
 xlf2 tap2b vdd_samp vss clk_load
 
+* RETIMING FLOPS OF THE OTHER SLICES, AND BALANCE
+* tap2 carries 48 flop clocks in the byte and tap2b 24 and div2. Dummy flop loads bring every sampler
+* tap to about 48, so the six tap buffers are equally loaded and the spacings stay equal.
+xfr2a tap2 vdd_strobe vss ff_load
+xfr2b tap2 vdd_strobe vss ff_load
+xfr2c tap2 vdd_strobe vss ff_load
+xfr2d tap2 vdd_strobe vss ff_load
+xfr2e tap2 vdd_strobe vss ff_load
+xfr2f tap2 vdd_strobe vss ff_load
+xfr2g tap2 vdd_strobe vss ff_load
+xff2a tap2b vdd_strobe vss ff_load
+xff2b tap2b vdd_strobe vss ff_load
+xff2c tap2b vdd_strobe vss ff_load
+xff2d tap2b vdd_strobe vss ff_load
+xff2e tap2b vdd_strobe vss ff_load
+xff2f tap2b vdd_strobe vss ff_load
+xff2g tap2b vdd_strobe vss ff_load
+xbtap0a tap0 vdd_strobe vss ff_load
+xbtap0b tap0 vdd_strobe vss ff_load
+xbtap0c tap0 vdd_strobe vss ff_load
+xbtap0d tap0 vdd_strobe vss ff_load
+xbtap0e tap0 vdd_strobe vss ff_load
+xbtap0f tap0 vdd_strobe vss ff_load
+xbtap0g tap0 vdd_strobe vss ff_load
+xbtap0h tap0 vdd_strobe vss ff_load
+xbtap0ba tap0b vdd_strobe vss ff_load
+xbtap0bb tap0b vdd_strobe vss ff_load
+xbtap0bc tap0b vdd_strobe vss ff_load
+xbtap0bd tap0b vdd_strobe vss ff_load
+xbtap0be tap0b vdd_strobe vss ff_load
+xbtap0bf tap0b vdd_strobe vss ff_load
+xbtap0bg tap0b vdd_strobe vss ff_load
+xbtap0bh tap0b vdd_strobe vss ff_load
+xbtap1a tap1 vdd_strobe vss ff_load
+xbtap1b tap1 vdd_strobe vss ff_load
+xbtap1c tap1 vdd_strobe vss ff_load
+xbtap1d tap1 vdd_strobe vss ff_load
+xbtap1e tap1 vdd_strobe vss ff_load
+xbtap1f tap1 vdd_strobe vss ff_load
+xbtap1g tap1 vdd_strobe vss ff_load
+xbtap1h tap1 vdd_strobe vss ff_load
+xbtap1ba tap1b vdd_strobe vss ff_load
+xbtap1bb tap1b vdd_strobe vss ff_load
+xbtap1bc tap1b vdd_strobe vss ff_load
+xbtap1bd tap1b vdd_strobe vss ff_load
+xbtap1be tap1b vdd_strobe vss ff_load
+xbtap1bf tap1b vdd_strobe vss ff_load
+xbtap1bg tap1b vdd_strobe vss ff_load
+xbtap1bh tap1b vdd_strobe vss ff_load
+
 * RETIMING
 * The rising group is passed through tap2's falling edge first, so all six samples change on tap2's rising edge.
 xrr0a r0 tap2b r0m vdd_dig vss retime_ff

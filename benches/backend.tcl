@@ -128,7 +128,7 @@ xloadrclkb rclkb rclkb_load vdd 0 bench_inv wn=0.5 wp=1"
     set waves [sampling::read_wrdata $data]
     set time [dict get $waves time]
     foreach name {tap2 tap2b d retimed rst rclk rclkb q0 q1} {
-        set wave($name) [dict get $waves v($name)]
+        set wave($name) [dict get $waves $name]
     }
     proc level {name when} {
         upvar #0 wave wave time time half half
@@ -238,15 +238,15 @@ xclock2 clock1 clk vdd 0 bench_inv wn=12 wp=24"
     sampling::simulate $deck $data
     set waves [sampling::read_wrdata $data]
     set time [dict get $waves time]
-    set clk [dict get $waves v(clk)]
+    set clk [dict get $waves clk]
     set clockRise [sampling::crossing $time $clk $half rise 2.5e-9]
 
     set index 0
     set results {setup {} hold {}}
     foreach copy $copies {
         lassign $copy kind new change
-        set d [dict get $waves v(d$index)]
-        set q [dict get $waves v(q$index)]
+        set d [dict get $waves d$index]
+        set q [dict get $waves q$index]
         set dataEdge [sampling::crossing $time $d $half [expr {$new ? "rise" : "fall"}] 1.8e-9]
         set outputs [sampling::crossings $time $q $half both [expr {$clockRise - 0.2e-9}]]
         if {$kind eq "setup"} {

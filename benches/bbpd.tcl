@@ -4,31 +4,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. measure delay_timing.tcl]
 
-if {[llength $argv] != 3} {
-    puts stderr "usage: tclsh bbpd.tcl HEADER CELLS RUNDIR"
-    exit 2
-}
-lassign [lmap path $argv {file normalize $path}] header cells rundir
-file mkdir $rundir
-
-proc slurp {path} {
-    set chan [open $path r]
-    set text [read $chan]
-    close $chan
-    return $text
-}
-
-if {![regexp -line {^\.param vdd=(\S+)} [slurp $header] -> vdd]} {
-    puts stderr "bbpd: $header sets no vdd"
-    exit 1
-}
-set half [expr {$vdd / 2.0}]
-foreach name {bbpd dly_tapbuf} {
-    if {![regexp -nocase -line "^\\.subckt\\s+$name\\s" [slurp $cells]]} {
-        puts stderr "bbpd: $cells defines no $name"
-        exit 1
-    }
-}
+delay_timing::bench_setup bbpd $argv {bbpd dly_tapbuf}
 
 # Each test is a pair of strobe cycles: b leads by 100 ps to clear early, then a leads b by the skew under test.
 set cycle 2000.0

@@ -4,34 +4,9 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. measure delay_timing.tcl]
 
-if {[llength $argv] != 3} {
-    puts stderr "usage: tclsh dly_code.tcl HEADER CELLS RUNDIR"
-    exit 2
-}
-lassign [lmap path $argv {file normalize $path}] header cells rundir
-file mkdir $rundir
-
-proc slurp {path} {
-    set chan [open $path r]
-    set text [read $chan]
-    close $chan
-    return $text
-}
-
-if {![regexp -line {^\.param vdd=(\S+)} [slurp $header] -> vdd]} {
-    puts stderr "dly_code: $header sets no vdd"
-    exit 1
-}
-set half [expr {$vdd / 2.0}]
-set cell_text [slurp $cells]
+delay_timing::bench_setup dly_code $argv {dly_line dly_ref}
 proc defines {name} {
     return [regexp -nocase -line "^\\.subckt\\s+$name\\s" $::cell_text]
-}
-foreach name {dly_line dly_ref} {
-    if {![defines $name]} {
-        puts stderr "dly_code: $cells defines no $name"
-        exit 1
-    }
 }
 
 set target 333.0

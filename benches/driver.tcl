@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 
 package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] .. measure waves.tcl]
 
 set target_mv 600.0
 set tolerance_mv 15.0
@@ -40,26 +41,7 @@ proc pick_code {values target tolerance} {
 }
 
 # Crossings of a sampled waveform through a level, as {time direction} pairs (direction 1 rising, -1 falling).
-proc crossings {times values level} {
-    if {[llength $times] != [llength $values] || [llength $times] < 2} {
-        error "crossings: need two equal lists of at least two samples"
-    }
-    set result {}
-    set previous_time [lindex $times 0]
-    set previous_value [lindex $values 0]
-    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
-        set below_before [expr {$previous_value < $level}]
-        set below_now [expr {$value < $level}]
-        if {$below_before != $below_now} {
-            set fraction [expr {($level - $previous_value) / ($value - $previous_value)}]
-            set at [expr {$previous_time + $fraction * ($time - $previous_time)}]
-            lappend result [list $at [expr {$below_before ? 1 : -1}]]
-        }
-        set previous_time $time
-        set previous_value $value
-    }
-    return $result
-}
+interp alias {} crossings {} waves::transitions
 
 # 20 to 80 % transition times between the levels low and high, as {rise_times fall_times}.
 proc edge_times {times values low high} {
@@ -158,20 +140,11 @@ proc eye_figures {times values mid ui start bits} {
         set high_min Inf
         set errors 0
         set index 0
-        set sample_index 0
-        set count [llength $times]
         foreach bit $bits {
             set centre [expr {$start + $phase + ($index + $lag + 0.5) * $ui}]
             incr index
-            while {$sample_index < $count - 1 && [lindex $times $sample_index+1] < $centre} {
-                incr sample_index
-            }
-            if {$sample_index >= $count - 1} break
-            set t0 [lindex $times $sample_index]
-            set t1 [lindex $times $sample_index+1]
-            set v0 [lindex $values $sample_index]
-            set v1 [lindex $values $sample_index+1]
-            set value [expr {$v0 + ($v1 - $v0) * ($centre - $t0) / ($t1 - $t0)}]
+            if {$centre > [lindex $times end]} break
+            set value [waves::value_at $times $values $centre]
             if {$bit} {
                 set high_min [expr {min($high_min, $value)}]
                 if {$value < $mid} {incr errors}
@@ -383,23 +356,12 @@ proc transient {header cells rundir vdd code} {
     if {![regexp {transient done} $text]} {
         error "the transient did not finish"
     }
-    set handle [open [file join $rundir driver_tran.dat]]
-    set times {}
-    set pad {}
-    set q {}
-    set qb {}
-    set clock_node {}
-    foreach line [split [read $handle] \n] {
-        if {[llength $line] != 5} continue
-        lassign $line time v_pad v_q v_qb v_clock
-        if {![string is double -strict $time]} continue
-        lappend times [expr {$time * 1e12}]
-        lappend pad [expr {$v_pad * 1000.0}]
-        lappend q $v_q
-        lappend qb $v_qb
-        lappend clock_node $v_clock
-    }
-    close $handle
+    set wave [waves::read_table [file join $rundir driver_tran.dat] {time pad q qb clock}]
+    set times [lmap time [dict get $wave time] {expr {$time * 1e12}}]
+    set pad [lmap value [dict get $wave pad] {expr {$value * 1000.0}}]
+    set q [dict get $wave q]
+    set qb [dict get $wave qb]
+    set clock_node [dict get $wave clock]
     if {[llength $times] < 1000} {
         error "the transient wrote too few samples"
     }

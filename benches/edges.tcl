@@ -1,118 +1,17 @@
+source [file join [file dirname [file normalize [info script]]] .. measure waves.tcl]
+
 namespace eval edges {}
 
-# READ WRDATA
-# Expects the table that ngspice writes with wr_singlescale and wr_vecnames set.
-proc edges::read_wrdata {path} {
-    if {![file readable $path]} {
-        error "no waveform file $path"
-    }
-    set f [open $path r]
-    set lines [split [string trim [read $f]] \n]
-    close $f
-    if {[llength $lines] < 3} {
-        error "$path: too few lines for a waveform"
-    }
+# WAVEFORMS
+interp alias {} edges::read_wrdata {} waves::read_table
+interp alias {} edges::column {} waves::column
 
-    set names {}
-    foreach word [lindex $lines 0] {
-        regsub {^v\((.*)\)$} $word {\1} word
-        lappend names [string tolower $word]
-    }
-    if {[lindex $names 0] ne "time" || [llength $names] < 2} {
-        error "$path: header is not 'time name ...'"
-    }
-    if {[llength [lsort -unique $names]] != [llength $names]} {
-        error "$path: a column name appears twice"
-    }
-
-    set width [llength $names]
-    set columns [lrepeat $width {}]
-    set previous -Inf
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        if {[llength $line] != $width} {
-            error "$path:$number: expected $width columns, found [llength $line]"
-        }
-        foreach word $line {
-            if {![string is double -strict $word] || [string match -nocase *nan* $word]} {
-                error "$path:$number: '$word' is not a number"
-            }
-        }
-        if {[lindex $line 0] <= $previous} {
-            error "$path:$number: time does not increase"
-        }
-        set previous [lindex $line 0]
-        for {set i 0} {$i < $width} {incr i} {
-            lset columns $i end+1 [lindex $line $i]
-        }
-    }
-
-    set wave {}
-    foreach name $names column $columns {
-        dict set wave $name $column
-    }
-    return $wave
-}
-
-proc edges::column {wave name} {
-    set name [string tolower $name]
-    if {![dict exists $wave $name]} {
-        error "waveform has no column '$name' (has [dict keys $wave])"
-    }
-    return [dict get $wave $name]
-}
-
-# CROSSINGS
-# Linear interpolation between the simulator's own time points.
 proc edges::crossings {wave name level direction {after -Inf}} {
-    set times [edges::column $wave time]
-    set values [edges::column $wave $name]
-    if {$direction ni {rise fall}} {
-        error "direction must be rise or fall, not '$direction'"
-    }
-    set result {}
-    set t0 [lindex $times 0]
-    set v0 [lindex $values 0]
-    foreach t1 [lrange $times 1 end] v1 [lrange $values 1 end] {
-        if {$direction eq "rise"} {
-            set hit [expr {$v0 < $level && $v1 >= $level}]
-        } else {
-            set hit [expr {$v0 > $level && $v1 <= $level}]
-        }
-        if {$hit} {
-            set t [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
-            if {$t > $after} {
-                lappend result $t
-            }
-        }
-        set t0 $t1
-        set v0 $v1
-    }
-    return $result
+    waves::crossings [column $wave time] [column $wave $name] $level $direction $after
 }
 
 proc edges::value_at {wave name t} {
-    set times [edges::column $wave time]
-    set values [edges::column $wave $name]
-    if {$t < [lindex $times 0] || $t > [lindex $times end]} {
-        error "time $t is outside the waveform"
-    }
-    set low 0
-    set high [expr {[llength $times] - 1}]
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lindex $times $middle] <= $t} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    set ta [lindex $times $low]
-    set tb [lindex $times $high]
-    set va [lindex $values $low]
-    set vb [lindex $values $high]
-    return [expr {$va + ($vb - $va) * ($t - $ta) / ($tb - $ta)}]
+    waves::value_at [column $wave time] [column $wave $name] $t
 }
 
 # LOGIC DECISIONS

@@ -1,15 +1,7 @@
 #!/usr/bin/env tclsh
-# usage: tclsh benches/lane.tcl [options]   (under signoff: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR)
-#   --bits N            PRBS7 bits sent after the preamble (default 160)
-#   --extra-delay-ps P  DQ leaves the DRAM P ps later than the strobe
-#   --ctle-code C       CTLE degeneration code (default 6)
-#   --dly-code D        delay-line code; default: benches/lock_codes.txt, else benches/lock.tcl
-#   --corner NAME       corner name for lock_codes.txt outside signoff
-#   --pu-code P         driver pull-up code; default: benches/driver.tcl at this corner
-#   --vref-mv V         VREF; default: the DQ mid-level from benches/driver.tcl
-#   --bringup FILE      behavioural stand-ins for blocks (bring-up only, never the IP)
-#   --real "B1 B2"      with --bringup: these blocks from analog/ even where FILE has a stand-in
-#   --header H --cells C --dir D   in place of the SIGNOFF_ variables
+# usage: tclsh benches/lane.tcl [--bits N] [--extra-delay-ps P] [--ctle-code C] [--dly-code D] [--pu-code P]
+#            [--vref-mv V] [--corner NAME] [--bringup FILE [--real "BLOCK ..."]] [--header H --cells C --dir D]
+# Under signoff, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_CORNER stand in for the last four.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 
@@ -177,7 +169,7 @@ lappend deck ".include $opt(header)"
 if {$opt(bringup) ne ""} {
     # Blocks that the bring-up file does not define come from analog/, so they can be swapped in one at a time.
     set standins [read [set fd [open $opt(bringup)]]][close $fd]
-    set blocks {mux2 lvstl_drv phy_pad ctle strobe_rx dly_line dly_tapbuf dly_ref bbpd sampler clk_load retime_ff deser2 div2}
+    set blocks {mux2 lvstl_drv phy_pad ctle strobe_rx dly_line dly_tapbuf dly_ref bbpd sampler clk_load ff_load retime_ff deser2 div2}
     foreach block $opt(real) {
         if {$block ni $blocks} { fail "--real names no block: $block" }
     }

@@ -101,9 +101,9 @@ if {[catch {
     sampling::simulate $deck $data
     set waves [sampling::read_wrdata $data]
     set time [dict get $waves time]
-    set clk [dict get $waves v(clk)]
-    set q [dict get $waves v(q)]
-    set qb [dict get $waves v(qb)]
+    set clk [dict get $waves clk]
+    set q [dict get $waves q]
+    set qb [dict get $waves qb]
     set supply [dict get $waves i(vsampler)]
     set half [expr {$vdd / 2}]
 

@@ -60,9 +60,10 @@ proc strobe_path::setup {argv} {
             error "subcircuit $block has ports '$found', expected '$expected'"
         }
     }
-    set retime [expr {[llength [strobe_path::ports $setup retime_ff]] == 5 && [llength [strobe_path::ports $setup div2]] == 6}]
+    set retime [expr {[llength [strobe_path::ports $setup retime_ff]] == 5 && [llength [strobe_path::ports $setup div2]] == 6
+        && [llength [strobe_path::ports $setup ff_load]] == 3}]
     if {!$retime} {
-        puts stderr "note: the netlist has no retime_ff or div2, so tap2 and tap2b carry no retiming or divider load"
+        puts stderr "note: the netlist has no retime_ff, div2 or ff_load, so the taps carry no retiming or divider load"
     }
     dict set setup retime $retime
     set load [strobe_path::ports $setup clk_load]
@@ -207,6 +208,14 @@ proc strobe_path::deck {setup code cycles} {
             lappend lines "xretime_$tap q_$tap tap2 retimed_$tap vdd vss retime_ff"
         }
         lappend lines "xdivider tap2b reset rclk rclkb vdd vss div2" "xrreset low_source reset $source"
+
+        # Other slices' flops and the balance loads, as in the lane
+        lappend lines "" "* FLOP LOADS OF THE BYTE"
+        foreach {tap count} {tap2 7 tap2b 7 tap0 8 tap0b 8 tap1 8 tap1b 8} {
+            for {set k 0} {$k < $count} {incr k} {
+                lappend lines "xflops_${tap}_$k $tap vdd vss ff_load"
+            }
+        }
     }
 
     set probes [lmap net [concat vdd dram_t dram_c dqs_t dqs_c clk clkb early reference tap3 $taps] {string cat v( $net )}]

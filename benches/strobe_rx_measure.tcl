@@ -4,105 +4,13 @@ namespace eval strobe_measure {
     namespace export *
 }
 
-# WAVEFORM FILE
+source [file join [file dirname [file normalize [info script]]] .. measure waves.tcl]
 
-# Reads a table written with wr_singlescale and wr_vecnames set. Returns a
-# dict from vector name to a list of values; "time" holds the scale.
-proc strobe_measure::read_table {path} {
-    if {![file exists $path]} {
-        error "waveform file $path is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
-    set lines [split [string trim $text] \n]
-    if {[llength $lines] < 3} {
-        error "waveform file $path holds fewer than two rows"
-    }
-    set names [regexp -all -inline {\S+} [lindex $lines 0]]
-    set count [llength $names]
-    if {$count < 2} {
-        error "waveform file $path has no vector names"
-    }
-    for {set i 0} {$i < $count} {incr i} {
-        set column($i) {}
-    }
-    set row 1
-    foreach line [lrange $lines 1 end] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != $count} {
-            error "row $row of $path has [llength $fields] fields, expected $count"
-        }
-        set i 0
-        foreach field $fields {
-            if {![string is double -strict $field]} {
-                error "row $row of $path has a non-numeric field '$field'"
-            }
-            lappend column($i) $field
-            incr i
-        }
-        incr row
-    }
-
-    set table [dict create]
-    set i 0
-    foreach name $names {
-        set name [string tolower $name]
-        regsub {^v\((.*)\)$} $name {\1} name
-        dict set table $name $column($i)
-        incr i
-    }
-    dict set table time $column(0)
-    check_time [dict get $table time]
-    return $table
-}
-
-proc strobe_measure::check_time {times} {
-    set previous -inf
-    foreach t $times {
-        if {$t < $previous} {
-            error "time runs backwards at $t"
-        }
-        set previous $t
-    }
-    if {[lindex $times end] <= [lindex $times 0]} {
-        error "time axis has no extent"
-    }
-}
-
-proc strobe_measure::column {table name} {
-    if {![dict exists $table $name]} {
-        error "vector '$name' is not in the waveform table"
-    }
-    return [dict get $table $name]
-}
-
-# CROSSINGS
-
-# Times at which values cross level in the given direction (rise or fall),
-# by linear interpolation between samples.
-proc strobe_measure::crossings {times values level direction} {
-    if {$direction ni {rise fall}} {
-        error "direction must be rise or fall, not '$direction'"
-    }
-    if {[llength $times] != [llength $values]} {
-        error "time and value lists differ in length"
-    }
-    set result {}
-    set t0 [lindex $times 0]
-    set v0 [lindex $values 0]
-    foreach t1 [lrange $times 1 end] v1 [lrange $values 1 end] {
-        set up [expr {$v0 < $level && $v1 >= $level}]
-        set down [expr {$v0 > $level && $v1 <= $level}]
-        if {($direction eq "rise" && $up) || ($direction eq "fall" && $down)} {
-            lappend result [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
-        }
-        set t0 $t1
-        set v0 $v1
-    }
-    return $result
-}
+# WAVEFORMS
+interp alias {} strobe_measure::read_table {} waves::read_table
+interp alias {} strobe_measure::column {} waves::column
+interp alias {} strobe_measure::crossings {} waves::crossings
+interp alias {} strobe_measure::average {} waves::average
 
 proc strobe_measure::difference {a b} {
     if {[llength $a] != [llength $b]} {
@@ -227,11 +135,9 @@ proc strobe_measure::runt_count {times values low high width} {
     set near_high [expr {$high - 0.1 * $swing}]
 
     set count 0
-    set edges [lsort -real -index 0 [concat \
-        [lmap t [crossings $times $values $middle rise] {list $t rise}] \
-        [lmap t [crossings $times $values $middle fall] {list $t fall}]]]
+    set edges [crossings $times $values $middle both]
     foreach a [lrange $edges 0 end-1] b [lrange $edges 1 end] {
-        if {[lindex $b 0] - [lindex $a 0] < $width} {
+        if {$b - $a < $width} {
             incr count
         }
     }
@@ -294,32 +200,6 @@ proc strobe_measure::runt_count {times values low high width} {
         }
     }
     return $count
-}
-
-# Trapezoidal mean of values over [start, stop].
-proc strobe_measure::average {times values start stop} {
-    if {$stop <= $start} {
-        error "empty averaging window"
-    }
-    if {$start < [lindex $times 0] || $stop > [lindex $times end]} {
-        error "averaging window lies outside the record"
-    }
-    set area 0.0
-    set t0 [lindex $times 0]
-    set v0 [lindex $values 0]
-    foreach t1 [lrange $times 1 end] v1 [lrange $values 1 end] {
-        set a [expr {max($t0, $start)}]
-        set b [expr {min($t1, $stop)}]
-        if {$b > $a && $t1 > $t0} {
-            set slope [expr {($v1 - $v0) / ($t1 - $t0)}]
-            set va [expr {$v0 + $slope * ($a - $t0)}]
-            set vb [expr {$v0 + $slope * ($b - $t0)}]
-            set area [expr {$area + 0.5 * ($va + $vb) * ($b - $a)}]
-        }
-        set t0 $t1
-        set v0 $v1
-    }
-    return [expr {$area / ($stop - $start)}]
 }
 
 # STROBE RECEIVER FIGURES

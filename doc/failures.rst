@@ -113,6 +113,19 @@ Delay line and phase detector
 Strobe path benches
 -------------------
 
+- **Spacing above 373 ps at ss_hot (first sign-off run).** The six spacings at ss_hot were 332, 319, 333,
+  326, 313 and 376 ps, and at ff_hot 372 ps at most. tap2 and tap2b carried one slice of retiming flops
+  while the 40 fF MIMs on taps 0 and 1 assumed eight, so tap buffers were unequally loaded. The MIMs were
+  replaced by ``ff_load`` (six flop clock pins each), placed so that every sampler tap carries about 48
+  flop clocks, the load of the whole byte.
+- **Lock search settles too briefly.** In the 170-cycle lane run the bbpd at the searched code answers
+  late at ss_cold (share of "early" 0.0) and early at ff_cold (1.0), while the 24-cycle search steps
+  found a flip there. The channel's slow tail still moves the strobe duty after 20 cycles. Open.
+- **Runs outside signoff used other model settings.** The Makefile's benches ran ngspice without the
+  kit's HSPICE compatibility mode, which signoff sets. VOH at code 2 read 591 mV instead of 583 mV and the
+  tt lock code 54 instead of 52. The Makefile now points ngspice at ``benches/spiceinit/.spiceinit`` and
+  every figure in the README was taken again with it.
+
 - **The bbpd reference missed the line's input buffer.** tap0 follows two buffer stages that the
   reference from clkb did not have, so the lock set three segments to the strobe high time less 178 ps
   at tt, and two spacings came out near 450 ps. Fixed with ``dly_ref`` in ``analog/dly_line.spice``, a

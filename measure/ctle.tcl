@@ -1,4 +1,6 @@
 # Gain, peaking and operating-point figures from ngspice AC and op data.
+source [file join [file dirname [file normalize [info script]]] waves.tcl]
+
 namespace eval ctle {}
 
 # READ WRDATA
@@ -6,30 +8,8 @@ namespace eval ctle {}
 # vector takes two columns under the same name, real part first. Returns a dict from column
 # name to a list of values, or to a list of {real imaginary} pairs for a complex vector.
 proc ctle::read_wrdata {path} {
-    if {![file exists $path]} {
-        error "missing data file $path"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] "\n"]
-    close $channel
-    set names [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {[llength $names] < 2 || [llength $lines] < 2} {
-        error "no data in $path"
-    }
+    lassign [waves::rows $path] names rows
     set count [llength $names]
-    set rows {}
-    foreach line [lrange $lines 1 end] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != $count} {
-            error "garbled line in $path: $line"
-        }
-        foreach value $fields {
-            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
-                error "non-numeric value '$value' in $path"
-            }
-        }
-        lappend rows $fields
-    }
 
     set columns [dict create]
     for {set i 0} {$i < $count} {incr i} {

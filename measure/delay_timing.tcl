@@ -1,86 +1,19 @@
 # Edge timing from ngspice wrdata tables: crossings, delays, code and flip searches.
 
+source [file join [file dirname [file normalize [info script]]] waves.tcl]
+
 namespace eval delay_timing {}
 
-# READ A WRDATA TABLE
-# Expects `set wr_singlescale` and `set wr_vecnames`: one header line, then time and one column a vector.
-proc delay_timing::load {path} {
-    if {![file exists $path]} {
-        error "delay timing: no table $path"
-    }
-    set chan [open $path r]
-    set lines [split [string trim [read $chan]] \n]
-    close $chan
-    if {[llength $lines] < 3} {
-        error "delay timing: table $path holds no samples"
-    }
-    set names [regexp -all -inline {\S+} [lindex $lines 0]]
-    set count [llength $names]
-    foreach name $names { set columns($name) {} }
-    set row 1
-    foreach line [lrange $lines 1 end] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != $count} {
-            error "delay timing: $path line [expr {$row + 1}] has [llength $fields] fields, expected $count"
-        }
-        foreach name $names field $fields {
-            if {![string is double -strict $field]} {
-                error "delay timing: $path line [expr {$row + 1}] has '$field' in $name"
-            }
-            lappend columns($name) $field
-        }
-        incr row
-    }
-    set table [dict create]
-    foreach name $names {
-        regsub {^v\((.*)\)$} [string tolower $name] {\1} key
-        dict set table $key $columns($name)
-    }
-    return $table
-}
+# WAVEFORMS
+interp alias {} delay_timing::load {} waves::read_table
+interp alias {} delay_timing::trace {} waves::column
+interp alias {} delay_timing::crossings {} waves::crossings
 
-proc delay_timing::trace {table name} {
-    set key [string tolower $name]
-    if {![dict exists $table $key]} {
-        error "delay timing: no trace $name (have [dict keys $table])"
-    }
-    return [dict get $table $key]
-}
-
-# CROSSINGS
-# Linear interpolation between samples; direction is rise or fall.
-proc delay_timing::crossings {times values level direction} {
-    if {$direction ni {rise fall}} {
-        error "delay timing: direction must be rise or fall, not '$direction'"
-    }
-    if {[llength $times] != [llength $values] || [llength $times] < 2} {
-        error "delay timing: time and value lists differ or are too short"
-    }
-    set result {}
-    set t0 [lindex $times 0]
-    set v0 [lindex $values 0]
-    foreach t1 [lrange $times 1 end] v1 [lrange $values 1 end] {
-        set up [expr {$v0 < $level && $v1 >= $level}]
-        set down [expr {$v0 > $level && $v1 <= $level}]
-        if {($direction eq "rise" && $up) || ($direction eq "fall" && $down)} {
-            lappend result [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
-        }
-        set t0 $t1
-        set v0 $v1
-    }
-    return $result
-}
-
-# First crossing at or after a time; a missing edge is an error, never a stale value.
 proc delay_timing::first_after {table name level direction after} {
-    set times [delay_timing::trace $table time]
-    set values [delay_timing::trace $table $name]
-    foreach t [delay_timing::crossings $times $values $level $direction] {
-        if {$t >= $after} {
-            return $t
-        }
+    if {[catch {waves::crossing [trace $table time] [trace $table $name] $level $direction $after} t]} {
+        error "delay timing: $name: $t"
     }
-    error "delay timing: $name has no $direction crossing of $level after $after"
+    return $t
 }
 
 # Time from a reference edge to the next edge of another trace (positive when the second is later).
@@ -186,23 +119,37 @@ proc delay_timing::nth {table name level direction n} {
     return [lindex $list [expr {$n - 1}]]
 }
 
-# Value of a trace at a time, interpolated; a time outside the trace is an error.
 proc delay_timing::value_at {table name time} {
-    set times [delay_timing::trace $table time]
-    set values [delay_timing::trace $table $name]
-    if {$time < [lindex $times 0] || $time > [lindex $times end]} {
-        error "delay timing: $time is outside the trace $name"
+    waves::value_at [trace $table time] [trace $table $name] $time
+}
+
+# BENCH ARGUMENTS
+# Sets header, cells, rundir, vdd, half and cell_text in the caller, and stops the bench on a bad call.
+proc delay_timing::bench_setup {bench arguments required} {
+    if {[llength $arguments] != 3} {
+        puts stderr "usage: tclsh $bench.tcl HEADER CELLS RUNDIR"
+        exit 2
     }
-    set low 0
-    set high [expr {[llength $times] - 1}]
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lindex $times $middle] <= $time} { set low $middle } else { set high $middle }
+    upvar 1 header header cells cells rundir rundir vdd vdd half half cell_text cell_text
+    lassign [lmap path $arguments {file normalize $path}] header cells rundir
+    file mkdir $rundir
+    if {![regexp -line {^\.param vdd=(\S+)} [slurp $header] -> vdd]} {
+        puts stderr "$bench: $header sets no vdd"
+        exit 1
     }
-    set t0 [lindex $times $low]
-    set t1 [lindex $times $high]
-    set v0 [lindex $values $low]
-    set v1 [lindex $values $high]
-    if {$t1 == $t0} { return $v0 }
-    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+    set half [expr {$vdd / 2.0}]
+    set cell_text [slurp $cells]
+    foreach name $required {
+        if {![regexp -nocase -line "^\\.subckt\\s+$name\\s" $cell_text]} {
+            puts stderr "$bench: $cells defines no $name"
+            exit 1
+        }
+    }
+}
+
+proc slurp {path} {
+    set chan [open $path r]
+    set text [read $chan]
+    close $chan
+    return $text
 }

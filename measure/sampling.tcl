@@ -1,91 +1,13 @@
+source [file join [file dirname [file normalize [info script]]] waves.tcl]
+
 namespace eval sampling {}
 
-# READ WRDATA
-# Reads a file written by ngspice wrdata with wr_singlescale and wr_vecnames set.
-# Returns a dict from vector name to a list of values; the first column is time.
-proc sampling::read_wrdata {path} {
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] "\n"]
-    close $channel
-    set names [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {[llength $names] < 2 || [llength $lines] < 3} {
-        error "no waveform data in $path"
-    }
-    set columns [dict create]
-    foreach name $names {
-        dict set columns $name {}
-    }
-    set count [llength $names]
-    foreach line [lrange $lines 1 end] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != $count} {
-            error "garbled line in $path: $line"
-        }
-        foreach name $names value $fields {
-            if {![string is double -strict $value]} {
-                error "non-numeric value '$value' in $path"
-            }
-            dict lappend columns $name $value
-        }
-    }
-    return $columns
-}
-
-# CROSSING TIMES
-# All times at which values cross level in the given direction (rise, fall or both),
-# linearly interpolated, at or after the time start.
-proc sampling::crossings {times values level direction {start -1e99}} {
-    if {[llength $times] != [llength $values] || [llength $times] < 2} {
-        error "time and value lists must be equal and hold two points or more"
-    }
-    if {$direction ni {rise fall both}} {
-        error "direction must be rise, fall or both"
-    }
-    set result {}
-    set previousTime [lindex $times 0]
-    set previousValue [lindex $values 0]
-    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
-        set up [expr {$previousValue < $level && $value >= $level}]
-        set down [expr {$previousValue > $level && $value <= $level}]
-        if {($up && $direction ne "fall") || ($down && $direction ne "rise")} {
-            set when [expr {$previousTime + ($level - $previousValue) * ($time - $previousTime) / ($value - $previousValue)}]
-            if {$when >= $start} {
-                lappend result $when
-            }
-        }
-        set previousTime $time
-        set previousValue $value
-    }
-    return $result
-}
-
-# First crossing at or after start; an error when there is none.
-proc sampling::crossing {times values level direction {start -1e99}} {
-    set all [crossings $times $values $level $direction $start]
-    if {[llength $all] == 0} {
-        error "no $direction crossing of $level after $start"
-    }
-    return [lindex $all 0]
-}
-
-# Value at a time, linearly interpolated.
-proc sampling::value_at {times values when} {
-    if {$when < [lindex $times 0] || $when > [lindex $times end]} {
-        error "time $when is outside the waveform"
-    }
-    set previousTime [lindex $times 0]
-    set previousValue [lindex $values 0]
-    foreach time $times value $values {
-        if {$time >= $when} {
-            if {$time == $previousTime} {
-                return $value
-            }
-            return [expr {$previousValue + ($value - $previousValue) * ($when - $previousTime) / ($time - $previousTime)}]
-        }
-        set previousTime $time
-        set previousValue $value
-    }
-}
+# WAVEFORMS
+interp alias {} sampling::read_wrdata {} waves::read_table
+interp alias {} sampling::crossings {} waves::crossings
+interp alias {} sampling::crossing {} waves::crossing
+interp alias {} sampling::value_at {} waves::value_at
+interp alias {} sampling::average {} waves::average
 
 # FLIP SEARCH
 # levels and decisions (0 or 1) from a monotonic sweep of the input. Returns the level
@@ -164,33 +86,6 @@ proc sampling::worst {values {which max}} {
         }
     }
     return [tcl::mathfunc::$which {*}$values]
-}
-
-# Time average of a waveform between two times, trapezoidal.
-proc sampling::average {times values from to} {
-    if {$to <= $from} {
-        error "empty averaging window"
-    }
-    if {$from < [lindex $times 0] || $to > [lindex $times end]} {
-        error "averaging window is outside the waveform"
-    }
-    set area 0.0
-    set previousTime $from
-    set previousValue [value_at $times $values $from]
-    foreach time $times value $values {
-        if {$time <= $from} {
-            continue
-        }
-        if {$time >= $to} {
-            break
-        }
-        set area [expr {$area + ($time - $previousTime) * ($value + $previousValue) / 2.0}]
-        set previousTime $time
-        set previousValue $value
-    }
-    set last [value_at $times $values $to]
-    set area [expr {$area + ($to - $previousTime) * ($last + $previousValue) / 2.0}]
-    return [expr {$area / ($to - $from)}]
 }
 
 # SIMULATOR

@@ -111,11 +111,11 @@ test bracket-never {no change fails} -body {
 # BAD INPUT
 test load-missing {a missing table fails} -body {
     delay_timing::load [file join $scratch none.txt]
-} -returnCodes error -match glob -result {*no table*}
+} -returnCodes error -match glob -result {missing data file*}
 
 test trace-missing {a missing trace fails} -body {
     delay_timing::skew [delay_timing::load $forty] a c 0.9 rise 0
-} -returnCodes error -match glob -result {*no trace c*}
+} -returnCodes error -match glob -result {*no column 'c'*}
 
 test load-garbled {a non-number fails} -body {
     set path [file join $scratch garbled.txt]

@@ -132,7 +132,7 @@ test decisions-midlevel {an output caught between levels is refused} -body {
 # BAD FILES
 test missing-file {a waveform that was never written} -body {
     edges::read_wrdata [file join $scratch none.txt]
-} -returnCodes error -match glob -result {no waveform file*}
+} -returnCodes error -match glob -result {missing data file*}
 
 test garbled-number {a value that is not a number} -body {
     set path [file join $scratch garbled.txt]
@@ -140,7 +140,7 @@ test garbled-number {a value that is not a number} -body {
     puts $f "time v(tap0)\n0 0\n1e-12 0.5\n2e-12 x.3\n3e-12 1"
     close $f
     edges::read_wrdata $path
-} -returnCodes error -match glob -result {*'x.3' is not a number}
+} -returnCodes error -match glob -result {non-numeric field 'x.3'*}
 
 test garbled-row {a row cut short} -body {
     set path [file join $scratch short.txt]
@@ -148,7 +148,7 @@ test garbled-row {a row cut short} -body {
     puts $f "time v(tap0) v(tap1)\n0 0 0\n1e-12 0.5\n2e-12 1 1"
     close $f
     edges::read_wrdata $path
-} -returnCodes error -match glob -result {*expected 3 columns, found 2}
+} -returnCodes error -match glob -result {garbled line 3*expected 3 fields, found 2}
 
 test no-header {a table without its names} -body {
     set path [file join $scratch bare.txt]

@@ -124,7 +124,7 @@ set empty [file join $directory empty.dat]
 close [open $empty w]
 
 test wrdata-good {columns by name} -body {
-    dict get [sampling::read_wrdata $good] v(q)
+    dict get [sampling::read_wrdata $good] q
 } -result {0.0 0.9 1.8}
 test wrdata-short {a short line is an error} -body {
     sampling::read_wrdata $bad
@@ -134,7 +134,7 @@ test wrdata-empty {an empty file is an error} -body {
 } -returnCodes error -match glob -result "no waveform*"
 test wrdata-missing {a missing file is an error} -body {
     sampling::read_wrdata [file join $directory absent.dat]
-} -returnCodes error -match glob -result "*no such file*"
+} -returnCodes error -match glob -result "missing data file*"
 
 removeDirectory sampling_data
 set failed $tcltest::numTests(Failed)

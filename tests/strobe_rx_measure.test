@@ -161,10 +161,10 @@ test read-short-row {a row with a missing field fails} -body {
 test read-backwards {a time axis that runs backwards fails} -body {
     set path [makeFile " time v(clk)\n 0 0.1\n 2e-12 0.2\n 1e-12 0.3\n" backwards.dat]
     strobe_measure::read_table $path
-} -returnCodes error -match glob -result {*backwards*}
+} -returnCodes error -match glob -result {*time does not increase}
 
 test missing-vector {asking for an absent vector fails} -body {
     strobe_measure::column [dict create time {0 1}] clk
-} -returnCodes error -match glob -result {*not in the waveform table*}
+} -returnCodes error -match glob -result {*no column 'clk'*}
 
 cleanupTests

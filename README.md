@@ -29,28 +29,29 @@ where a row says otherwise. No figure comes from a model yet. Unmet rows and unb
 | figure | value | corner | limit | run |
 |---|---|---|---|---|
 | PRBS7 bit errors, bits compared | 0 in 139 | tt | 0 in at least 127 | `make lane` |
-| eye height at the sampler input, differential | 534 mV | tt | 150 mV (at ss) | `make lane` |
-| eye width at the sampler input | 0.875 UI | tt | 0.65 UI (at ss) | `make lane` |
-| receive energy, strobe path shared by eight | 4.72 pJ/bit | tt | 15 pJ/bit (stretch) | `make lane` |
-| power: CTLE, samplers, retiming, strobe path | 2.46, 0.45, 0.54, 10.2 mW | tt | | `make lane` |
+| eye height at the sampler input, differential | 531 mV | tt | 150 mV (at ss) | `make lane` |
+| eye width at the sampler input | 0.88 UI | tt | 0.65 UI (at ss) | `make lane` |
+| receive energy, strobe path shared by eight | 5.37 pJ/bit | tt | 15 pJ/bit (stretch) | `make lane` |
+| power: CTLE, samplers, retiming, strobe path | 2.47, 0.44, 0.53, 15.4 mW | tt | | `make lane` |
 | retiming output edge to next rclk edge, and from last | 1.06 ns, 0.84 ns | tt | 0.3 ns | `make lane` |
-| DQ pad high and low level, mid-level minus VREF | 494 mV, 90 mV, -9.0 mV | tt | 10 mV budget | `make lane` |
-| first strobe edge after the static preamble, late by | 201 ps | tt | | `make lane` |
-| share of bbpd decisions "early" at the lane's code | 0.79 | tt | | `make lane` |
+| DQ pad high and low level, mid-level minus VREF | 493 mV, 89 mV, -9.2 mV | tt | 10 mV budget | `make lane` |
+| first strobe edge after the static preamble, late by | 200 ps | tt | | `make lane` |
+| share of bbpd decisions "early" at the lane's code | 0.81 | tt | | `make lane` |
 | PRBS7 errors and picker selection with 333 ps more DQ delay | 0 in 140, selection 0 (2 without) | tt | moves by one sample | `make lane-shift` |
 | delay-line code where the bbpd flips | 52, 26, 26, 95, 91 | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make lock CORNER=...` |
-| six sample spacings after lock | 336, 327, 337, 329, 319, 352 ps | tt | 293 to 373 ps | `make spacing` |
+| six sample spacings after lock | 333, 332, 336, 330, 325, 344 ps | tt | 293 to 373 ps | `make spacing` |
+| smallest and largest spacing over the five corners | 310 ps, 368 ps (both ff_hot) | all | 293 to 373 ps | `make spacing CORNER=...` |
 | delay-line segment at codes 0 and 127, step at the lock code | 208 ps, 546 ps, 3.6 ps | tt | | `make dly-code` |
 | bbpd flip point | +0.1 ps | tt | within 5 ps | `make bbpd` |
 | CTLE peaking at 500 MHz over DC, code 111 | 10.1, 9.8, 9.9 dB | tt, ss_cold, ss_hot | 6 dB (at ss) | `make ctle CORNER=...` |
 | sampler offset sigma, 30 seeds | 5.2 mV | tt | 14 mV | `signoff sim signoff/verpick.toml offset` |
 | sampler clock-to-q, 10 mV in | 468 ps, 889 ps | tt, ss_cold | design target 400 ps | `make sampler CORNER=...` |
 | strobe_rx systematic duty error, and clk to clkb skew | 1.4 ps, -1.4 ps | tt | 8 ps, 10 ps | `make strobe-rx` |
-| strobe_rx duty error sigma, 30 seeds | STROBE_MM | tt | budget 7 ps | `make strobe-rx-mismatch` |
+| strobe_rx offset sigma and duty error sigma, 30 seeds | 2.4 mV, 11.2 ps | tt | 3 mV, 7 ps budget | `make strobe-rx-mismatch` |
 | channel loss at 500 MHz | 9.0 dB | none | 9 dB | `python3 channel/fit.py` |
 
 The lane runs 178 ns of transient (160 PRBS7 bits after a Hi-Z start and a 4 ns static preamble). It
-costs 320 to 360 s of CPU at tt, about 2 s a simulated bit, and about 6 minutes in all with the driver
+costs 320 s of CPU at tt, 1.9 s a simulated bit, and about 6 minutes in all with the driver
 bench and the slice logic. The first 24 received bits are left out of the count while the channel and the
 picker settle. A run of this length proves no error rate, and ngspice's devices carry no noise in a
 transient.
@@ -87,6 +88,11 @@ Block benches run at one corner with `make NAME CORNER=tt` (driver, ctle, strobe
 lock, spacing, sampler, backend, offset). `make lane-shift` runs the lane with 333 ps more DQ delay.
 `make bringup REAL="mux2 ctle ..."` runs the lane with behavioural stand-ins for every block not named.
 The stand-ins live in `benches/bringup/` and are never part of the IP.
+
+## Design notes
+
+`doc/design_review.rst` lists the faults found in the plan and the run that covers each one.
+`doc/failures.rst` keeps every design failure met so far with its cause and fix.
 
 ## Files
 
