@@ -1,201 +1,201 @@
 .subckt dly_line in t0 t1 t2 t3 t4 t5 t6 tap0 tap0b tap1 tap1b tap2 tap2b tap3 tap3b vdd vss
 * INPUT BUFFER
 * Segment 1 is driven by a restorer-sized stage like segments 2 and 3, so the strobe receiver's edge rate does not change its delay.
-xnin0 inbuf in vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpin0 inbuf in vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xnin0 inbuf in vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small first stage, light load on strobe_rx
+xpin0 inbuf in vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ 2.2 times the NMOS for equal rise and fall
 xnin1 s0 inbuf vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as a segment's last restorer
-xpin1 s0 inbuf vdd vdd sky130_fd_pr__pfet_01v8 w=6.6 l=0.15 nf=2 ad=0.957 as=1.914 pd=7.18 ps=14.36
+xpin1 s0 inbuf vdd vdd sky130_fd_pr__pfet_01v8 w=6.6 l=0.15 nf=2 ad=0.957 as=1.914 pd=7.18 ps=14.36 $ 2.2 times the NMOS for equal rise and fall
 
 * SEGMENT 1
 xna1 xa1 s0 vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=3 ad=2.127 as=2.127 pd=15.83 ps=15.83 $ one MIM step near 3.6 ps at ss
-xpa1 xa1 s0 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
-xnb1 xb1 xa1 vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=3 ad=2.127 as=2.127 pd=15.83 ps=15.83
-xpb1 xb1 xa1 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
-xnc1 xc1 xb1 vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=3 ad=2.127 as=2.127 pd=15.83 ps=15.83
-xpc1 xc1 xb1 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
-xnd1 xd1 xc1 vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=3 ad=2.127 as=2.127 pd=15.83 ps=15.83
-xpd1 xd1 xc1 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+xpa1 xa1 s0 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ 2.2 times the NMOS for equal rise and fall
+xnb1 xb1 xa1 vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=3 ad=2.127 as=2.127 pd=15.83 ps=15.83 $ as xna1
+xpb1 xb1 xa1 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ 2.2 times the NMOS for equal rise and fall
+xnc1 xc1 xb1 vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=3 ad=2.127 as=2.127 pd=15.83 ps=15.83 $ as xna1
+xpc1 xc1 xb1 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ 2.2 times the NMOS for equal rise and fall
+xnd1 xd1 xc1 vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=3 ad=2.127 as=2.127 pd=15.83 ps=15.83 $ as xna1
+xpd1 xd1 xc1 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ 2.2 times the NMOS for equal rise and fall
 xnr1 y1 xd1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sharp edge at the tap, like the strobe receiver's
-xpr1 y1 xd1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xpr1 y1 xd1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ 2.2 times the NMOS for equal rise and fall
 xns1 s1 y1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the next segment and a tap buffer
-xps1 s1 y1 vdd vdd sky130_fd_pr__pfet_01v8 w=6.6 l=0.15 nf=2 ad=0.957 as=1.914 pd=7.18 ps=14.36
+xps1 s1 y1 vdd vdd sky130_fd_pr__pfet_01v8 w=6.6 l=0.15 nf=2 ad=0.957 as=1.914 pd=7.18 ps=14.36 $ 2.2 times the NMOS for equal rise and fall
 * Every bank holds 32 units. Bit 0 is on A with an idle twin on B, bit 1 is on C and D.
 * An idle unit still hangs its switch's drain junction and overlap (about 0.5 fF) in series with the MIM,
 * so one step is the MIM less that. A wider switch would shrink the step and add to the code 0 delay.
 xca10 xa1 bottoma10 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ kit minimum MIM, 2 um square
-xsa10 bottoma10 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xca12 xa1 bottoma12 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xsa12 bottoma12 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xca13 xa1 bottoma13 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2
-xsa13 bottoma13 t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
-xca14 xa1 bottoma14 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4
-xsa14 bottoma14 t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
-xca15 xa1 bottoma15 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8
-xsa15 bottoma15 t5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8
-xca16 xa1 bottoma16 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16
-xsa16 bottoma16 t6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
-xcb10 xb1 bottomb10 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xsb10 bottomb10 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcb12 xb1 bottomb12 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xsb12 bottomb12 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcb13 xb1 bottomb13 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2
-xsb13 bottomb13 t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
-xcb14 xb1 bottomb14 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4
-xsb14 bottomb14 t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
-xcb15 xb1 bottomb15 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8
-xsb15 bottomb15 t5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8
-xcb16 xb1 bottomb16 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16
-xsb16 bottomb16 t6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
-xcc11 xc1 bottomc11 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xsc11 bottomc11 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcc12 xc1 bottomc12 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xsc12 bottomc12 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcc13 xc1 bottomc13 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2
-xsc13 bottomc13 t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
-xcc14 xc1 bottomc14 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4
-xsc14 bottomc14 t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
-xcc15 xc1 bottomc15 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8
-xsc15 bottomc15 t5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8
-xcc16 xc1 bottomc16 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16
-xsc16 bottomc16 t6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
-xcd11 xd1 bottomd11 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xsd11 bottomd11 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcd12 xd1 bottomd12 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xsd12 bottomd12 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcd13 xd1 bottomd13 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2
-xsd13 bottomd13 t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
-xcd14 xd1 bottomd14 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4
-xsd14 bottomd14 t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
-xcd15 xd1 bottomd15 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8
-xsd15 bottomd15 t5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8
-xcd16 xd1 bottomd16 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16
-xsd16 bottomd16 t6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
+xsa10 bottoma10 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch, its idle junction sets the step
+xca12 xa1 bottoma12 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ bit 2 unit on bank a, kit minimum MIM
+xsa12 bottoma12 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch, its idle junction sets the step
+xca13 xa1 bottoma13 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2 $ bit 3 unit on bank a, kit minimum MIM
+xsa13 bottoma13 t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 $ minimum switch, its idle junction sets the step
+xca14 xa1 bottoma14 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4 $ bit 4 unit on bank a, kit minimum MIM
+xsa14 bottoma14 t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ minimum switch, its idle junction sets the step
+xca15 xa1 bottoma15 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 $ bit 5 unit on bank a, kit minimum MIM
+xsa15 bottoma15 t5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 $ minimum switch, its idle junction sets the step
+xca16 xa1 bottoma16 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16 $ bit 6 unit on bank a, kit minimum MIM
+xsa16 bottoma16 t6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 $ minimum switch, its idle junction sets the step
+xcb10 xb1 bottomb10 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ bit 0 unit on bank b, kit minimum MIM
+xsb10 bottomb10 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ idle twin, keeps bank loads equal
+xcb12 xb1 bottomb12 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ bit 2 unit on bank b, kit minimum MIM
+xsb12 bottomb12 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch, its idle junction sets the step
+xcb13 xb1 bottomb13 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2 $ bit 3 unit on bank b, kit minimum MIM
+xsb13 bottomb13 t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 $ minimum switch, its idle junction sets the step
+xcb14 xb1 bottomb14 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4 $ bit 4 unit on bank b, kit minimum MIM
+xsb14 bottomb14 t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ minimum switch, its idle junction sets the step
+xcb15 xb1 bottomb15 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 $ bit 5 unit on bank b, kit minimum MIM
+xsb15 bottomb15 t5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 $ minimum switch, its idle junction sets the step
+xcb16 xb1 bottomb16 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16 $ bit 6 unit on bank b, kit minimum MIM
+xsb16 bottomb16 t6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 $ minimum switch, its idle junction sets the step
+xcc11 xc1 bottomc11 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ bit 1 unit on bank c, kit minimum MIM
+xsc11 bottomc11 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch, its idle junction sets the step
+xcc12 xc1 bottomc12 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ bit 2 unit on bank c, kit minimum MIM
+xsc12 bottomc12 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch, its idle junction sets the step
+xcc13 xc1 bottomc13 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2 $ bit 3 unit on bank c, kit minimum MIM
+xsc13 bottomc13 t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 $ minimum switch, its idle junction sets the step
+xcc14 xc1 bottomc14 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4 $ bit 4 unit on bank c, kit minimum MIM
+xsc14 bottomc14 t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ minimum switch, its idle junction sets the step
+xcc15 xc1 bottomc15 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 $ bit 5 unit on bank c, kit minimum MIM
+xsc15 bottomc15 t5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 $ minimum switch, its idle junction sets the step
+xcc16 xc1 bottomc16 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16 $ bit 6 unit on bank c, kit minimum MIM
+xsc16 bottomc16 t6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 $ minimum switch, its idle junction sets the step
+xcd11 xd1 bottomd11 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ bit 1 unit on bank d, kit minimum MIM
+xsd11 bottomd11 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch, its idle junction sets the step
+xcd12 xd1 bottomd12 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ bit 2 unit on bank d, kit minimum MIM
+xsd12 bottomd12 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch, its idle junction sets the step
+xcd13 xd1 bottomd13 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2 $ bit 3 unit on bank d, kit minimum MIM
+xsd13 bottomd13 t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 $ minimum switch, its idle junction sets the step
+xcd14 xd1 bottomd14 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4 $ bit 4 unit on bank d, kit minimum MIM
+xsd14 bottomd14 t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ minimum switch, its idle junction sets the step
+xcd15 xd1 bottomd15 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 $ bit 5 unit on bank d, kit minimum MIM
+xsd15 bottomd15 t5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 $ minimum switch, its idle junction sets the step
+xcd16 xd1 bottomd16 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16 $ bit 6 unit on bank d, kit minimum MIM
+xsd16 bottomd16 t6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 $ minimum switch, its idle junction sets the step
 
 * SEGMENT 2
 xna2 xa2 s1 vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=3 ad=2.127 as=2.127 pd=15.83 ps=15.83 $ one MIM step near 3.6 ps at ss
-xpa2 xa2 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
-xnb2 xb2 xa2 vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=3 ad=2.127 as=2.127 pd=15.83 ps=15.83
-xpb2 xb2 xa2 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
-xnc2 xc2 xb2 vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=3 ad=2.127 as=2.127 pd=15.83 ps=15.83
-xpc2 xc2 xb2 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
-xnd2 xd2 xc2 vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=3 ad=2.127 as=2.127 pd=15.83 ps=15.83
-xpd2 xd2 xc2 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+xpa2 xa2 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ 2.2 times the NMOS for equal rise and fall
+xnb2 xb2 xa2 vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=3 ad=2.127 as=2.127 pd=15.83 ps=15.83 $ as xna1
+xpb2 xb2 xa2 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ 2.2 times the NMOS for equal rise and fall
+xnc2 xc2 xb2 vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=3 ad=2.127 as=2.127 pd=15.83 ps=15.83 $ as xna1
+xpc2 xc2 xb2 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ 2.2 times the NMOS for equal rise and fall
+xnd2 xd2 xc2 vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=3 ad=2.127 as=2.127 pd=15.83 ps=15.83 $ as xna1
+xpd2 xd2 xc2 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ 2.2 times the NMOS for equal rise and fall
 xnr2 y2 xd2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sharp edge at the tap, like the strobe receiver's
-xpr2 y2 xd2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xpr2 y2 xd2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ 2.2 times the NMOS for equal rise and fall
 xns2 s2 y2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the next segment and a tap buffer
-xps2 s2 y2 vdd vdd sky130_fd_pr__pfet_01v8 w=6.6 l=0.15 nf=2 ad=0.957 as=1.914 pd=7.18 ps=14.36
+xps2 s2 y2 vdd vdd sky130_fd_pr__pfet_01v8 w=6.6 l=0.15 nf=2 ad=0.957 as=1.914 pd=7.18 ps=14.36 $ 2.2 times the NMOS for equal rise and fall
 * Every bank holds 32 units. Bit 0 is on A with an idle twin on B, bit 1 is on C and D.
 xca20 xa2 bottoma20 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ kit minimum MIM, 2 um square
-xsa20 bottoma20 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xca22 xa2 bottoma22 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xsa22 bottoma22 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xca23 xa2 bottoma23 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2
-xsa23 bottoma23 t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
-xca24 xa2 bottoma24 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4
-xsa24 bottoma24 t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
-xca25 xa2 bottoma25 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8
-xsa25 bottoma25 t5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8
-xca26 xa2 bottoma26 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16
-xsa26 bottoma26 t6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
-xcb20 xb2 bottomb20 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xsb20 bottomb20 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcb22 xb2 bottomb22 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xsb22 bottomb22 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcb23 xb2 bottomb23 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2
-xsb23 bottomb23 t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
-xcb24 xb2 bottomb24 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4
-xsb24 bottomb24 t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
-xcb25 xb2 bottomb25 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8
-xsb25 bottomb25 t5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8
-xcb26 xb2 bottomb26 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16
-xsb26 bottomb26 t6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
-xcc21 xc2 bottomc21 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xsc21 bottomc21 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcc22 xc2 bottomc22 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xsc22 bottomc22 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcc23 xc2 bottomc23 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2
-xsc23 bottomc23 t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
-xcc24 xc2 bottomc24 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4
-xsc24 bottomc24 t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
-xcc25 xc2 bottomc25 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8
-xsc25 bottomc25 t5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8
-xcc26 xc2 bottomc26 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16
-xsc26 bottomc26 t6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
-xcd21 xd2 bottomd21 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xsd21 bottomd21 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcd22 xd2 bottomd22 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xsd22 bottomd22 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcd23 xd2 bottomd23 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2
-xsd23 bottomd23 t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
-xcd24 xd2 bottomd24 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4
-xsd24 bottomd24 t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
-xcd25 xd2 bottomd25 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8
-xsd25 bottomd25 t5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8
-xcd26 xd2 bottomd26 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16
-xsd26 bottomd26 t6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
+xsa20 bottoma20 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch, its idle junction sets the step
+xca22 xa2 bottoma22 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ bit 2 unit on bank a, kit minimum MIM
+xsa22 bottoma22 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch, its idle junction sets the step
+xca23 xa2 bottoma23 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2 $ bit 3 unit on bank a, kit minimum MIM
+xsa23 bottoma23 t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 $ minimum switch, its idle junction sets the step
+xca24 xa2 bottoma24 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4 $ bit 4 unit on bank a, kit minimum MIM
+xsa24 bottoma24 t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ minimum switch, its idle junction sets the step
+xca25 xa2 bottoma25 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 $ bit 5 unit on bank a, kit minimum MIM
+xsa25 bottoma25 t5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 $ minimum switch, its idle junction sets the step
+xca26 xa2 bottoma26 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16 $ bit 6 unit on bank a, kit minimum MIM
+xsa26 bottoma26 t6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 $ minimum switch, its idle junction sets the step
+xcb20 xb2 bottomb20 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ bit 0 unit on bank b, kit minimum MIM
+xsb20 bottomb20 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ idle twin, keeps bank loads equal
+xcb22 xb2 bottomb22 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ bit 2 unit on bank b, kit minimum MIM
+xsb22 bottomb22 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch, its idle junction sets the step
+xcb23 xb2 bottomb23 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2 $ bit 3 unit on bank b, kit minimum MIM
+xsb23 bottomb23 t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 $ minimum switch, its idle junction sets the step
+xcb24 xb2 bottomb24 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4 $ bit 4 unit on bank b, kit minimum MIM
+xsb24 bottomb24 t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ minimum switch, its idle junction sets the step
+xcb25 xb2 bottomb25 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 $ bit 5 unit on bank b, kit minimum MIM
+xsb25 bottomb25 t5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 $ minimum switch, its idle junction sets the step
+xcb26 xb2 bottomb26 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16 $ bit 6 unit on bank b, kit minimum MIM
+xsb26 bottomb26 t6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 $ minimum switch, its idle junction sets the step
+xcc21 xc2 bottomc21 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ bit 1 unit on bank c, kit minimum MIM
+xsc21 bottomc21 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch, its idle junction sets the step
+xcc22 xc2 bottomc22 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ bit 2 unit on bank c, kit minimum MIM
+xsc22 bottomc22 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch, its idle junction sets the step
+xcc23 xc2 bottomc23 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2 $ bit 3 unit on bank c, kit minimum MIM
+xsc23 bottomc23 t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 $ minimum switch, its idle junction sets the step
+xcc24 xc2 bottomc24 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4 $ bit 4 unit on bank c, kit minimum MIM
+xsc24 bottomc24 t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ minimum switch, its idle junction sets the step
+xcc25 xc2 bottomc25 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 $ bit 5 unit on bank c, kit minimum MIM
+xsc25 bottomc25 t5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 $ minimum switch, its idle junction sets the step
+xcc26 xc2 bottomc26 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16 $ bit 6 unit on bank c, kit minimum MIM
+xsc26 bottomc26 t6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 $ minimum switch, its idle junction sets the step
+xcd21 xd2 bottomd21 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ bit 1 unit on bank d, kit minimum MIM
+xsd21 bottomd21 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch, its idle junction sets the step
+xcd22 xd2 bottomd22 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ bit 2 unit on bank d, kit minimum MIM
+xsd22 bottomd22 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch, its idle junction sets the step
+xcd23 xd2 bottomd23 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2 $ bit 3 unit on bank d, kit minimum MIM
+xsd23 bottomd23 t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 $ minimum switch, its idle junction sets the step
+xcd24 xd2 bottomd24 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4 $ bit 4 unit on bank d, kit minimum MIM
+xsd24 bottomd24 t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ minimum switch, its idle junction sets the step
+xcd25 xd2 bottomd25 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 $ bit 5 unit on bank d, kit minimum MIM
+xsd25 bottomd25 t5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 $ minimum switch, its idle junction sets the step
+xcd26 xd2 bottomd26 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16 $ bit 6 unit on bank d, kit minimum MIM
+xsd26 bottomd26 t6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 $ minimum switch, its idle junction sets the step
 
 * SEGMENT 3
 xna3 xa3 s2 vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=3 ad=2.127 as=2.127 pd=15.83 ps=15.83 $ one MIM step near 3.6 ps at ss
-xpa3 xa3 s2 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
-xnb3 xb3 xa3 vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=3 ad=2.127 as=2.127 pd=15.83 ps=15.83
-xpb3 xb3 xa3 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
-xnc3 xc3 xb3 vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=3 ad=2.127 as=2.127 pd=15.83 ps=15.83
-xpc3 xc3 xb3 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
-xnd3 xd3 xc3 vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=3 ad=2.127 as=2.127 pd=15.83 ps=15.83
-xpd3 xd3 xc3 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+xpa3 xa3 s2 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ 2.2 times the NMOS for equal rise and fall
+xnb3 xb3 xa3 vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=3 ad=2.127 as=2.127 pd=15.83 ps=15.83 $ as xna1
+xpb3 xb3 xa3 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ 2.2 times the NMOS for equal rise and fall
+xnc3 xc3 xb3 vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=3 ad=2.127 as=2.127 pd=15.83 ps=15.83 $ as xna1
+xpc3 xc3 xb3 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ 2.2 times the NMOS for equal rise and fall
+xnd3 xd3 xc3 vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=3 ad=2.127 as=2.127 pd=15.83 ps=15.83 $ as xna1
+xpd3 xd3 xc3 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ 2.2 times the NMOS for equal rise and fall
 xnr3 y3 xd3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sharp edge at the tap, like the strobe receiver's
-xpr3 y3 xd3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xpr3 y3 xd3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ 2.2 times the NMOS for equal rise and fall
 xns3 s3 y3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the next segment and a tap buffer
-xps3 s3 y3 vdd vdd sky130_fd_pr__pfet_01v8 w=6.6 l=0.15 nf=2 ad=0.957 as=1.914 pd=7.18 ps=14.36
+xps3 s3 y3 vdd vdd sky130_fd_pr__pfet_01v8 w=6.6 l=0.15 nf=2 ad=0.957 as=1.914 pd=7.18 ps=14.36 $ 2.2 times the NMOS for equal rise and fall
 * Every bank holds 32 units. Bit 0 is on A with an idle twin on B, bit 1 is on C and D.
 xca30 xa3 bottoma30 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ kit minimum MIM, 2 um square
-xsa30 bottoma30 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xca32 xa3 bottoma32 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xsa32 bottoma32 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xca33 xa3 bottoma33 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2
-xsa33 bottoma33 t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
-xca34 xa3 bottoma34 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4
-xsa34 bottoma34 t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
-xca35 xa3 bottoma35 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8
-xsa35 bottoma35 t5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8
-xca36 xa3 bottoma36 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16
-xsa36 bottoma36 t6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
-xcb30 xb3 bottomb30 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xsb30 bottomb30 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcb32 xb3 bottomb32 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xsb32 bottomb32 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcb33 xb3 bottomb33 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2
-xsb33 bottomb33 t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
-xcb34 xb3 bottomb34 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4
-xsb34 bottomb34 t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
-xcb35 xb3 bottomb35 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8
-xsb35 bottomb35 t5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8
-xcb36 xb3 bottomb36 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16
-xsb36 bottomb36 t6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
-xcc31 xc3 bottomc31 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xsc31 bottomc31 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcc32 xc3 bottomc32 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xsc32 bottomc32 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcc33 xc3 bottomc33 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2
-xsc33 bottomc33 t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
-xcc34 xc3 bottomc34 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4
-xsc34 bottomc34 t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
-xcc35 xc3 bottomc35 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8
-xsc35 bottomc35 t5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8
-xcc36 xc3 bottomc36 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16
-xsc36 bottomc36 t6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
-xcd31 xd3 bottomd31 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xsd31 bottomd31 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcd32 xd3 bottomd32 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xsd32 bottomd32 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcd33 xd3 bottomd33 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2
-xsd33 bottomd33 t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
-xcd34 xd3 bottomd34 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4
-xsd34 bottomd34 t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
-xcd35 xd3 bottomd35 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8
-xsd35 bottomd35 t5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8
-xcd36 xd3 bottomd36 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16
-xsd36 bottomd36 t6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
+xsa30 bottoma30 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch, its idle junction sets the step
+xca32 xa3 bottoma32 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ bit 2 unit on bank a, kit minimum MIM
+xsa32 bottoma32 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch, its idle junction sets the step
+xca33 xa3 bottoma33 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2 $ bit 3 unit on bank a, kit minimum MIM
+xsa33 bottoma33 t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 $ minimum switch, its idle junction sets the step
+xca34 xa3 bottoma34 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4 $ bit 4 unit on bank a, kit minimum MIM
+xsa34 bottoma34 t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ minimum switch, its idle junction sets the step
+xca35 xa3 bottoma35 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 $ bit 5 unit on bank a, kit minimum MIM
+xsa35 bottoma35 t5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 $ minimum switch, its idle junction sets the step
+xca36 xa3 bottoma36 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16 $ bit 6 unit on bank a, kit minimum MIM
+xsa36 bottoma36 t6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 $ minimum switch, its idle junction sets the step
+xcb30 xb3 bottomb30 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ bit 0 unit on bank b, kit minimum MIM
+xsb30 bottomb30 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ idle twin, keeps bank loads equal
+xcb32 xb3 bottomb32 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ bit 2 unit on bank b, kit minimum MIM
+xsb32 bottomb32 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch, its idle junction sets the step
+xcb33 xb3 bottomb33 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2 $ bit 3 unit on bank b, kit minimum MIM
+xsb33 bottomb33 t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 $ minimum switch, its idle junction sets the step
+xcb34 xb3 bottomb34 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4 $ bit 4 unit on bank b, kit minimum MIM
+xsb34 bottomb34 t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ minimum switch, its idle junction sets the step
+xcb35 xb3 bottomb35 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 $ bit 5 unit on bank b, kit minimum MIM
+xsb35 bottomb35 t5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 $ minimum switch, its idle junction sets the step
+xcb36 xb3 bottomb36 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16 $ bit 6 unit on bank b, kit minimum MIM
+xsb36 bottomb36 t6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 $ minimum switch, its idle junction sets the step
+xcc31 xc3 bottomc31 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ bit 1 unit on bank c, kit minimum MIM
+xsc31 bottomc31 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch, its idle junction sets the step
+xcc32 xc3 bottomc32 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ bit 2 unit on bank c, kit minimum MIM
+xsc32 bottomc32 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch, its idle junction sets the step
+xcc33 xc3 bottomc33 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2 $ bit 3 unit on bank c, kit minimum MIM
+xsc33 bottomc33 t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 $ minimum switch, its idle junction sets the step
+xcc34 xc3 bottomc34 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4 $ bit 4 unit on bank c, kit minimum MIM
+xsc34 bottomc34 t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ minimum switch, its idle junction sets the step
+xcc35 xc3 bottomc35 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 $ bit 5 unit on bank c, kit minimum MIM
+xsc35 bottomc35 t5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 $ minimum switch, its idle junction sets the step
+xcc36 xc3 bottomc36 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16 $ bit 6 unit on bank c, kit minimum MIM
+xsc36 bottomc36 t6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 $ minimum switch, its idle junction sets the step
+xcd31 xd3 bottomd31 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ bit 1 unit on bank d, kit minimum MIM
+xsd31 bottomd31 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch, its idle junction sets the step
+xcd32 xd3 bottomd32 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ bit 2 unit on bank d, kit minimum MIM
+xsd32 bottomd32 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch, its idle junction sets the step
+xcd33 xd3 bottomd33 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2 $ bit 3 unit on bank d, kit minimum MIM
+xsd33 bottomd33 t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 $ minimum switch, its idle junction sets the step
+xcd34 xd3 bottomd34 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4 $ bit 4 unit on bank d, kit minimum MIM
+xsd34 bottomd34 t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ minimum switch, its idle junction sets the step
+xcd35 xd3 bottomd35 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 $ bit 5 unit on bank d, kit minimum MIM
+xsd35 bottomd35 t5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 $ minimum switch, its idle junction sets the step
+xcd36 xd3 bottomd36 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16 $ bit 6 unit on bank d, kit minimum MIM
+xsd36 bottomd36 t6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 $ minimum switch, its idle junction sets the step
 
 * TAP BUFFERS
 xtap0 s0 tap0 tap0b vdd vss dly_tapbuf
@@ -204,5 +204,5 @@ xtap2 s2 tap2 tap2b vdd vss dly_tapbuf
 xtap3 s3 tap3 tap3b vdd vss dly_tapbuf
 * segment 3 sees the same load as segments 1 and 2
 xndummy dummy s3 vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=3 ad=2.127 as=2.127 pd=15.83 ps=15.83 $ copy of a segment's first driver
-xpdummy dummy s3 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+xpdummy dummy s3 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ 2.2 times the NMOS for equal rise and fall
 .ends dly_line

@@ -117,7 +117,7 @@ Strobe path benches
   326, 313 and 376 ps, and at ff_hot 372 ps at most. tap2 and tap2b carried one slice of retiming flops
   while the 40 fF MIMs on taps 0 and 1 assumed eight, so tap buffers were unequally loaded. The MIMs were
   replaced by ``ff_load`` (six flop clock pins each), placed so that every sampler tap carries about 48
-  flop clocks, the load of the whole byte.
+  flop clocks, the load of the whole byte. The spacings then lay between 310 and 368 ps at every corner.
 - **Lock search settles too briefly.** In the 170-cycle lane run the bbpd at the searched code answers
   late at ss_cold (share of "early" 0.0) and early at ff_cold (1.0), while the 24-cycle search steps
   found a flip there. The channel's slow tail still moves the strobe duty after 20 cycles. Open.

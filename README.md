@@ -33,10 +33,13 @@ where a row says otherwise. No figure comes from a model yet. Unmet rows and unb
 | eye width at the sampler input | 0.88 UI | tt | 0.65 UI (at ss) | `make lane` |
 | receive energy, strobe path shared by eight | 5.37 pJ/bit | tt | 15 pJ/bit (stretch) | `make lane` |
 | power: CTLE, samplers, retiming, strobe path | 2.47, 0.44, 0.53, 15.4 mW | tt | | `make lane` |
-| retiming output edge to next rclk edge, and from last | 1.06 ns, 0.84 ns | tt | 0.3 ns | `make lane` |
+| retiming output edge to next rclk edge, and from last | 1.07 ns, 0.84 ns | tt | 0.3 ns | `make lane` |
 | DQ pad high and low level, mid-level minus VREF | 493 mV, 89 mV, -9.2 mV | tt | 10 mV budget | `make lane` |
 | first strobe edge after the static preamble, late by | 200 ps | tt | | `make lane` |
 | share of bbpd decisions "early" at the lane's code | 0.81 | tt | | `make lane` |
+| PRBS7 bit errors at ss_cold, ss_hot, ff_cold, ff_hot | 0 in 139 at each | other four | 0 in at least 127 | `make test` (signoff run) |
+| eye height and width over the five corners | 434 to 584 mV, 0.865 to 0.88 UI | all | 150 mV, 0.65 UI (at ss) | `make test` (signoff run) |
+| receive energy over the five corners | 4.2 to 7.0 pJ/bit | all | | `make test` (signoff run) |
 | PRBS7 errors and picker selection with 333 ps more DQ delay | 0 in 140, selection 0 (2 without) | tt | moves by one sample | `make lane-shift` |
 | delay-line code where the bbpd flips | 52, 26, 26, 95, 91 | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make lock CORNER=...` |
 | six sample spacings after lock | 333, 332, 336, 330, 325, 344 ps | tt | 293 to 373 ps | `make spacing` |
