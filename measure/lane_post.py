@@ -6,8 +6,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from lanemeas import (UI, MeasureError, compare_bits, eye, first_edge_shift, high_fraction,
-                      read_wrdata, record_samples, retime_margins)
+from lanemeas import (UI, MeasureError, compare_bits, eye, first_edge_shift, high_fraction, pad_levels,
+                      read_wrdata, receive_energy, record_samples, retime_margins)
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 SAMPLES = [f"s{k}" for k in range(12)]
@@ -36,24 +36,6 @@ def slice_logic(run_dir, samples_file):
     received = np.loadtxt(bits_file, dtype=int, ndmin=1)
     selection = np.loadtxt(select_file, dtype=int, ndmin=1)
     return received, selection
-
-
-def pad_levels(time, pad, vref, sent, first_bit_time, start, stop):
-    """High and low levels at the pad, at the eye centre of bits that end a run of four equal bits."""
-    _, _, centre = eye(time, pad - vref, sent, first_bit_time, start, stop)
-    high, low = [], []
-    for k in range(3, len(sent)):
-        when = first_bit_time + k * UI + centre
-        if when < start or when > stop:
-            continue
-        run = sent[k - 3:k + 1]
-        if np.all(run == 1):
-            high.append(np.interp(when, time, pad))
-        elif np.all(run == 0):
-            low.append(np.interp(when, time, pad))
-    if not high or not low:
-        raise MeasureError("no run of four equal bits in the pad window")
-    return float(np.mean(high)), float(np.mean(low))
 
 
 def main(run_dir):
@@ -115,11 +97,10 @@ def main(run_dir):
     figures["mid_minus_vref_mv"] = round(((voh + vol) / 2 - vref) * 1e3, 1)
 
     # RECEIVE ENERGY, STROBE PATH SHARED BY EIGHT SLICES
-    currents = {name: abs(float(value)) for name, value in settings["currents"].items()}
-    power = vdd * (currents["ctle"] + currents["samp"] + currents["dig"] + currents["strobe"] / 8)
-    figures["energy_pj_per_bit"] = round(power * UI * 1e12, 3)
-    for name in ("ctle", "samp", "dig", "strobe"):
-        figures[f"power_{name}_mw"] = round(vdd * currents[name] * 1e3, 3)
+    energy, powers = receive_energy(vdd, settings["currents"])
+    figures["energy_pj_per_bit"] = round(energy * 1e12, 3)
+    for name, power in powers.items():
+        figures[f"power_{name}_mw"] = round(power * 1e3, 3)
 
     for name, value in figures.items():
         print(f"{name} = {value}")

@@ -206,6 +206,41 @@ def first_edge_shift(time, clock, level, settled_from, count, period=2 * UI):
     return [shift for _, shift in shifts[:count]]
 
 
+def pad_levels(time, pad, vref, sent, first_bit_time, start, stop):
+    """High and low levels at the pad, at the eye centre of bits that end a run of four equal bits."""
+    _, _, centre = eye(time, pad - vref, sent, first_bit_time, start, stop)
+    high, low = [], []
+    for k in range(3, len(sent)):
+        when = first_bit_time + k * UI + centre
+        if when < start or when > stop:
+            continue
+        run = sent[k - 3:k + 1]
+        if np.all(run == 1):
+            high.append(np.interp(when, time, pad))
+        elif np.all(run == 0):
+            low.append(np.interp(when, time, pad))
+    if not high or not low:
+        raise MeasureError("no run of four equal bits in the pad window")
+    return float(np.mean(high)), float(np.mean(low))
+
+
+# RECEIVE ENERGY
+
+def receive_energy(vdd, currents):
+    """Energy per bit from the average branch currents of the receive supplies; the strobe path serves eight slices."""
+    powers = {}
+    for name in ("ctle", "samp", "dig", "strobe"):
+        if name not in currents:
+            raise MeasureError(f"no current for supply {name}")
+        delivered = -float(currents[name])
+        # ngspice gives a source's branch current into its + node, so a supply that delivers reads negative
+        if delivered < -1e-6:
+            raise MeasureError(f"supply {name} absorbs {-delivered:.3g} A")
+        powers[name] = vdd * delivered
+    total = powers["ctle"] + powers["samp"] + powers["dig"] + powers["strobe"] / 8
+    return total * UI, powers
+
+
 # RETIMING MARGIN
 
 def retime_margins(waves, data_nodes, clock, level, start):

@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "measure"))
 from lanemeas import (UI, MeasureError, compare_bits, crossings, eye, first_edge_shift, high_fraction,
-                      prbs, read_wrdata, record_samples, retime_margins)
+                      pad_levels, prbs, read_wrdata, receive_energy, record_samples, retime_margins)
 
 
 # HELPERS
@@ -190,6 +190,37 @@ def test_retime_margins_both_orders():
     setup, hold, _ = retime_margins(waves, ["d"], "rclk", 0.9, 1e-9)
     assert hold == pytest.approx(0.39e-9, abs=0.02e-9)
     assert setup == pytest.approx(1.61e-9, abs=0.02e-9)
+
+
+# PAD LEVELS AND ENERGY
+
+def test_pad_levels_known_answer():
+    bits = prbs(7, 6, 0x7F, 120)
+    time, value = nrz(bits, 0.2, 100e-12, [0])
+    pad = 0.3 + value
+    high, low = pad_levels(time + 0.4e-9, pad, 0.3, bits, 0.0, 5e-9, 115e-9)
+    assert high == pytest.approx(0.5, abs=1e-3)
+    assert low == pytest.approx(0.1, abs=1e-3)
+
+
+def test_pad_levels_needs_long_runs():
+    bits = np.array([0, 1] * 60)
+    time, value = nrz(bits, 0.2, 100e-12, [0])
+    with pytest.raises(MeasureError):
+        pad_levels(time, 0.3 + value, 0.3, bits, 0.0, 5e-9, 115e-9)
+
+
+def test_receive_energy_known_answer():
+    energy, powers = receive_energy(1.8, {"ctle": -1e-3, "samp": -0.2e-3, "dig": -0.3e-3, "strobe": -8e-3})
+    assert energy == pytest.approx(4.5e-12, rel=1e-6)
+    assert powers["strobe"] == pytest.approx(14.4e-3)
+
+
+def test_receive_energy_sign_and_missing_supply_fail():
+    with pytest.raises(MeasureError):
+        receive_energy(1.8, {"ctle": 1e-3, "samp": -0.2e-3, "dig": -0.3e-3, "strobe": -8e-3})
+    with pytest.raises(MeasureError):
+        receive_energy(1.8, {"ctle": -1e-3, "samp": -0.2e-3, "dig": -0.3e-3})
 
 
 # FILES
