@@ -107,7 +107,7 @@ Delay line and phase detector
   drivers and a smaller restorer, which moves the lock into the fine part of the curve (3.6 ps).
 - **Padding pair added too much delay.** An extra inverter pair pushed code 0 at ss_cold to 295 to
   313 ps, too close to 333 ps. Removed in favour of the smaller restorer.
-- **Range at ff_hot is short of its aim.** Code 127 gives 402 ps against the 420 ps aim, 21 % over
+- **Range at ff_hot is short of its aim.** Code 127 gives 397 ps against the 420 ps aim, 19 % over
   333 ps. Open.
 
 Strobe path benches

@@ -45,6 +45,7 @@ where a row says otherwise. No figure comes from a model yet. Unmet rows and unb
 | six sample spacings after lock | 333, 332, 336, 330, 325, 344 ps | tt | 293 to 373 ps | `make spacing` |
 | smallest and largest spacing over the five corners | 310 ps, 368 ps (both ff_hot) | all | 293 to 373 ps | `make spacing CORNER=...` |
 | delay-line segment at codes 0 and 127, step at the lock code | 208 ps, 546 ps, 3.6 ps | tt | | `make dly-code` |
+| delay-line segment at code 0 at ss_cold, and at code 127 at ff_hot | 262 ps, 397 ps | ss_cold, ff_hot | below and above 333 ps | `make dly-code CORNER=...` |
 | bbpd flip point | +0.1 ps | tt | within 5 ps | `make bbpd` |
 | CTLE peaking at 500 MHz over DC, code 111 | 10.1, 9.8, 9.9 dB | tt, ss_cold, ss_hot | 6 dB (at ss) | `make ctle CORNER=...` |
 | sampler offset sigma, 30 seeds | 5.2 mV | tt | 14 mV | `signoff sim signoff/verpick.toml offset` |
@@ -58,6 +59,9 @@ costs 320 s of CPU at tt, 1.9 s a simulated bit, and about 6 minutes in all with
 bench and the slice logic. The first 24 received bits are left out of the count while the channel and the
 picker settle. A run of this length proves no error rate, and ngspice's devices carry no noise in a
 transient.
+
+The eye rows of the specification ask for the extracted delay line. The delay line is not drawn yet,
+so the eye and spacing figures above are on its schematic with estimated wire loads.
 
 At this stage the delay-line code of each corner is the one where the transistor bbpd flips in a
 search over the real strobe path (`benches/lock.tcl`), kept in `benches/lock_codes.txt`, and the CTLE
