@@ -223,6 +223,26 @@ def test_receive_energy_sign_and_missing_supply_fail():
         receive_energy(1.8, {"ctle": -1e-3, "samp": -0.2e-3, "dig": -0.3e-3})
 
 
+def test_retime_margins_worst_node_in_either_order():
+    time, rclk = clock(4e-9, 0.5, 8, delay=0.0)
+    phase = np.mod(time, 4e-9)
+    tight = np.where((phase > 1.8e-9) & (phase < 3.8e-9), 1.8, 0.0)
+    loose = np.where((phase > 1.0e-9) & (phase < 3.0e-9), 1.8, 0.0)
+    waves = {"time": time, "rclk": rclk, "tight": tight, "loose": loose}
+    for order in (["tight", "loose"], ["loose", "tight"]):
+        setup, hold, counted = retime_margins(waves, order, "rclk", 0.9, 1e-9)
+        assert setup == pytest.approx(0.21e-9, abs=0.02e-9)
+        assert hold == pytest.approx(0.99e-9, abs=0.02e-9)
+        assert counted > 4
+
+
+def test_retime_margins_without_edges_fail():
+    time, rclk = clock(4e-9, 0.5, 8)
+    waves = {"time": time, "rclk": rclk, "flat": np.zeros(time.shape)}
+    with pytest.raises(MeasureError):
+        retime_margins(waves, ["flat"], "rclk", 0.9, 1e-9)
+
+
 # FILES
 
 def test_read_wrdata_missing_and_garbled(tmp_path):
