@@ -3,13 +3,14 @@ export SPICE_USERINIT_DIR ?= $(abspath benches/spiceinit)
 
 CORNER ?= tt
 REAL ?=
+DQ_LEVELS ?=
 BUILD := build
 RUN := $(BUILD)/$(CORNER)
 LEAVES := mux2 lvstl_drv ctle strobe_rx dly_line dly_tapbuf dly_ref bbpd sampler clk_load ff_load retime_ff div2
-PIP_PACKAGES := numpy scikit-rf==2.3.0 matplotlib==3.11.2 pytest==9.2.0
+PIP_PACKAGES := numpy scikit-rf==2.3.0 matplotlib==3.11.2 pytest==9.2.0 cocotb==2.1.0
 APT_PACKAGES := make tcl8.6 tcllib
 
-.PHONY: setup lane test build channel rtl unit signoff bringup lane-shift driver ctle strobe-rx strobe-rx-mismatch dly-code bbpd lock spacing sampler backend offset plots clean
+.PHONY: setup lane test build channel rtl unit signoff bringup lane-shift driver ctle strobe-rx strobe-rx-mismatch dly-code bbpd lock spacing sampler backend offset ctle-large logic plots clean
 
 # SET-UP
 setup:
@@ -32,18 +33,24 @@ channel:
 
 rtl:
 	mkdir -p $(BUILD)/rtl
-	cd $(BUILD)/rtl && TMPDIR=/tmp yosys -q -l synth.log -p "read_slang $(abspath rtl)/*.sv; hierarchy -check -top vp_slice_rx; synth -top vp_slice_rx; check -assert; stat" > /dev/null
+	cd $(BUILD)/rtl && TMPDIR=/tmp yosys -q -l synth.log -p "read_slang $(abspath rtl)/*.sv; hierarchy -check -top vp_byte; synth -top vp_byte; check -assert; stat" > /dev/null
 	grep -E "^ +[0-9]+ cells$$" $(BUILD)/rtl/synth.log | tail -1
 
 unit:
-	python3 -m pytest -q tests/test_lanemeas.py tests/test_channel.py
+	python3 -m pytest -q tests/test_lanemeas.py tests/test_channel.py tests/test_frontend.py tests/logic/test_check.py
 	tclsh tests/run_tcl.tcl tests/ctle.test tests/driver_measure.test tests/sampling_measure.test.tcl tests/edges.test \
 	    tests/delay_timing.test tests/lock_search.test tests/strobe_rx_measure.test tests/waves.test
 	tclsh tests/slice/test_tools.tcl
 	tclsh tests/slice/run.tcl
+	tclsh tests/slice/mutants.tcl
+	tclsh tests/logic/reset.tcl
 
 signoff:
 	signoff run signoff/verpick.toml
+
+# LOGIC BENCH, NO CORNERS
+logic:
+	python3 benches/logic.py --dir $(BUILD)/logic
 
 # BENCHES OUTSIDE SIGN-OFF, ONE CORNER AT A TIME
 $(RUN)/header.spice:
@@ -69,6 +76,9 @@ driver: $(CELLS)
 
 ctle: $(CELLS)
 	tclsh benches/ctle.tcl $(CELLS) $(RUN)/ctle
+
+ctle-large: $(CELLS)
+	tclsh benches/ctle_large.tcl $(CELLS) $(RUN)/ctle_large $(DQ_LEVELS)
 
 strobe-rx: $(CELLS)
 	tclsh benches/strobe_rx.tcl $(CELLS) $(RUN)/strobe_rx

@@ -1,15 +1,21 @@
 #!/usr/bin/env tclsh
-# usage: tclsh benches/offset.tcl HEADER CELLS RUNDIR
+# usage: tclsh benches/offset.tcl HEADER CELLS RUNDIR [COMMON_MV]
+# Without COMMON_MV the inputs sit at the output common mode that the ctle bench prints.
 
 source [file join [file dirname [file normalize [info script]]] .. measure sampling.tcl]
+source [file join [file dirname [file normalize [info script]]] .. measure ctle.tcl]
 
-if {[llength $argv] != 3} {
-    puts stderr "usage: tclsh benches/offset.tcl HEADER CELLS RUNDIR"
+if {[llength $argv] ni {3 4}} {
+    puts stderr "usage: tclsh benches/offset.tcl HEADER CELLS RUNDIR \[COMMON_MV\]"
     exit 2
 }
-lassign [lmap path $argv {file normalize $path}] header cells rundir
+lassign [lmap path [lrange $argv 0 2] {file normalize $path}] header cells rundir
 file mkdir $rundir
 set vdd [sampling::header_vdd $header]
+if {[catch {ctle::common_mode $header $cells [file join $rundir ctle] $vdd [lindex $argv 3]} common]} {
+    puts stderr "offset bench failed: $common"
+    exit 1
+}
 
 # RAMP
 # The differential input climbs from -range to +range and comes back, one step of span/steps
@@ -17,7 +23,6 @@ set vdd [sampling::header_vdd $header]
 # evaluation.
 set period 2e-9
 set edge 40e-12
-set common 0.65
 set range 0.06
 set steps 120
 set settle 2
@@ -129,5 +134,6 @@ if {[catch {
 }
 
 # REPORT
+puts [format "common_mode_mv = %.1f" [expr {$common * 1e3}]]
 puts [format "offset_mv = %.2f" [expr {round($offset * 1e5) / 100.0}]]
 puts [format "hysteresis_mv = %.2f" [expr {round($hysteresis * 1e5) / 100.0}]]

@@ -1,22 +1,27 @@
 #!/usr/bin/env tclsh
-# usage: tclsh benches/sampler.tcl HEADER CELLS RUNDIR
+# usage: tclsh benches/sampler.tcl HEADER CELLS RUNDIR [COMMON_MV]
+# Without COMMON_MV the inputs sit at the output common mode that the ctle bench prints.
 
 source [file join [file dirname [file normalize [info script]]] .. measure sampling.tcl]
+source [file join [file dirname [file normalize [info script]]] .. measure ctle.tcl]
 
-if {[llength $argv] != 3} {
-    puts stderr "usage: tclsh benches/sampler.tcl HEADER CELLS RUNDIR"
+if {[llength $argv] ni {3 4}} {
+    puts stderr "usage: tclsh benches/sampler.tcl HEADER CELLS RUNDIR \[COMMON_MV\]"
     exit 2
 }
-lassign [lmap path $argv {file normalize $path}] header cells rundir
+lassign [lmap path [lrange $argv 0 2] {file normalize $path}] header cells rundir
 file mkdir $rundir
 set vdd [sampling::header_vdd $header]
+if {[catch {ctle::common_mode $header $cells [file join $rundir ctle] $vdd [lindex $argv 3]} common]} {
+    puts stderr "sampler bench failed: $common"
+    exit 1
+}
 
 # STIMULUS
 set period 2e-9
 set edge 40e-12
-set common 0.65
 set warmup {0.1 -0.1}
-set timed {0.01 -0.01 0.01 -0.01 0.1 -0.1 0.1 -0.1}
+set timed {0.01 -0.01 0.01 -0.01 0.075 -0.075 0.075 -0.075 0.1 -0.1 0.1 -0.1}
 set prbs {}
 set state 0x7f
 for {set i 0} {$i < 63} {incr i} {
@@ -129,7 +134,7 @@ if {[catch {
             if {$output > $fall} {
                 error "q changed after the evaluation phase in cycle $k"
             }
-            set key [format "%s_%s" [expr {abs($difference) < 0.05 ? "10mv" : "100mv"}] [expr {$expected ? "pos" : "neg"}]]
+            set key [format "%dmv_%s" [expr {round(abs($difference) * 1e3)}] [expr {$expected ? "pos" : "neg"}]]
             dict lappend delays $key [expr {($output - $rise) * 1e12}]
         }
         incr k
@@ -145,9 +150,11 @@ if {[catch {
 }
 
 # REPORT
+puts [format "common_mode_mv = %.1f" [expr {$common * 1e3}]]
 foreach key [lsort [dict keys $delays]] {
     puts [format "clk_to_q_%s_ps = %.1f" $key [sampling::worst [dict get $delays $key]]]
 }
+puts [format "clk_to_q_75mv_ps = %.1f" [sampling::worst [concat [dict get $delays 75mv_pos] [dict get $delays 75mv_neg]]]]
 puts [format "clk_to_q_ps = %.1f" [sampling::worst [concat [dict get $delays 10mv_pos] [dict get $delays 10mv_neg]]]]
 puts [format "power_uw = %.1f" $power]
 puts "decision_errors = $errors"

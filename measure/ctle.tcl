@@ -1,7 +1,9 @@
 # Gain, peaking and operating-point figures from ngspice AC and op data.
 source [file join [file dirname [file normalize [info script]]] waves.tcl]
 
-namespace eval ctle {}
+namespace eval ctle {
+    variable benches [file join [file dirname [file dirname [file normalize [info script]]]] benches]
+}
 
 # READ WRDATA
 # Reads a file written by ngspice wrdata with wr_singlescale and wr_vecnames set. A complex
@@ -144,4 +146,141 @@ proc ctle::simulate {deck log datafiles} {
             error "ngspice wrote no $path"
         }
     }
+}
+
+# PRINTED FIGURES
+# Reads one "name = number" line of a bench's output. A missing, repeated or non-numeric
+# figure is an error.
+proc ctle::figure {text name} {
+    set values {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> key value] && $key eq $name} {
+            lappend values $value
+        }
+    }
+    if {[llength $values] != 1} {
+        error "expected one $name figure, found [llength $values]"
+    }
+    set value [lindex $values 0]
+    if {![waves::number $value]} {
+        error "non-numeric $name figure '$value'"
+    }
+    return $value
+}
+
+# COMMON MODE OF THE SAMPLER INPUT
+# A level given in mV must lie between the rails. Without one, the ctle bench runs at the same
+# header and cells and its out_cm_mv is taken. Returns volts.
+proc ctle::common_mode {header cells rundir vdd {given {}}} {
+    variable benches
+    if {$given ne {}} {
+        set millivolts $given
+    } else {
+        set bench [file join $benches ctle.tcl]
+        if {[catch {exec tclsh $bench $header $cells $rundir 2>@1} text]} {
+            error "ctle bench failed: $text"
+        }
+        set millivolts [figure $text out_cm_mv]
+    }
+    if {![waves::number $millivolts]} {
+        error "common mode '$millivolts' is not a number of mV"
+    }
+    if {$millivolts <= 0 || $millivolts >= $vdd * 1e3} {
+        error "common mode $millivolts mV lies outside the supply"
+    }
+    return [expr {$millivolts / 1e3}]
+}
+
+# LARGE-SIGNAL GAIN
+# Output change over input change between two named levels of dicts from level name to volts.
+proc ctle::large_gain {inputs outputs from to} {
+    foreach name [list $from $to] {
+        foreach table {inputs outputs} {
+            if {![dict exists [set $table] $name] || ![waves::number [dict get [set $table] $name]]} {
+                error "no $table value at level $name"
+            }
+        }
+    }
+    set span [expr {[dict get $inputs $to] - [dict get $inputs $from]}]
+    if {abs($span) < 1e-3} {
+        error "levels $from and $to lie less than 1 mV apart"
+    }
+    return [expr {([dict get $outputs $to] - [dict get $outputs $from]) / $span}]
+}
+
+# Least value of the named columns over every level of a dict from level to column to value.
+proc ctle::least {points columns} {
+    set values {}
+    dict for {level row} $points {
+        foreach column $columns {
+            if {![dict exists $row $column] || ![waves::number [dict get $row $column]]} {
+                error "no $column at level $level"
+            }
+            lappend values [dict get $row $column]
+        }
+    }
+    if {[llength $values] == 0} {
+        error "no levels"
+    }
+    return [tcl::mathfunc::min {*}$values]
+}
+
+# STEP RESPONSE
+# A disturbance applied at start moves the level at once, and the loop pulls it back towards a
+# final level, the mean of the last 2 ns before stop. Returns jump (largest deviation from the
+# level before start), final, overshoot (the farthest swing past final, in % of jump - final) and
+# settle (time from start until the deviation stays within 10 % of jump - final around final).
+proc ctle::step_settling {times values start stop} {
+    if {$start - 2e-9 < [lindex $times 0] || $stop > [lindex $times end] || $stop - $start < 4e-9} {
+        error "step window lies outside the waveform or is too short"
+    }
+    set before [waves::average $times $values [expr {$start - 2e-9}] $start]
+    set final [expr {[waves::average $times $values [expr {$stop - 2e-9}] $stop] - $before}]
+    set jump 0.0
+    set peakTime $start
+    foreach time $times value $values {
+        if {$time < $start || $time > $stop} {
+            continue
+        }
+        if {abs($value - $before) > abs($jump)} {
+            set jump [expr {$value - $before}]
+            set peakTime $time
+        }
+    }
+    set span [expr {$jump - $final}]
+    if {abs($span) < 1e-6} {
+        error "the step moved the level by less than 1 uV"
+    }
+    set past 0.0
+    set settle 0.0
+    foreach time $times value $values {
+        if {$time < $start || $time > $stop} {
+            continue
+        }
+        set deviation [expr {$value - $before - $final}]
+        if {$time > $peakTime} {
+            set past [expr {max($past, -$deviation / $span)}]
+        }
+        if {abs($deviation) > 0.1 * abs($span)} {
+            set settle [expr {$time - $start}]
+        }
+    }
+    return [dict create jump $jump final $final overshoot [expr {100 * $past}] settle $settle]
+}
+
+# Largest distance from the mean over the reference window, between from and to.
+proc ctle::largest_excursion {times values referenceFrom referenceTo from to} {
+    set reference [waves::average $times $values $referenceFrom $referenceTo]
+    set largest 0.0
+    set seen 0
+    foreach time $times value $values {
+        if {$time >= $from && $time <= $to} {
+            set largest [expr {max($largest, abs($value - $reference))}]
+            incr seen
+        }
+    }
+    if {$seen < 2} {
+        error "no samples between $from and $to"
+    }
+    return $largest
 }

@@ -5,11 +5,14 @@ module vp_picker (
   input  logic        rst_n,
   input  logic [23:0] word,         // word[3b+p] is bit b at phase p, word[0] earliest
   input  logic        word_valid,
+  input  logic [1:0]  position,     // burst position of the word, carried to bits_position
   input  logic        flush,        // step without a word; a word offered with flush is dropped
   output logic [8:0]  bits,         // bits[0] earliest, zero above bit_count
   output logic [3:0]  bit_count,    // 7, 8 or 9
   output logic        bits_valid,
-  output logic [1:0]  select        // centre sample position of this word
+  output logic [1:0]  select,       // centre sample position of this word
+  output logic [1:0]  bits_position,
+  output logic [11:0] word_tally   // transitions of the offered word, 4 bits per boundary position
 );
 
   logic             take, step;
@@ -18,6 +21,7 @@ module vp_picker (
   logic             middle_lead;                          // last sample of the word before the middle one
   logic [2:0][3:0]  next_tally, middle_tally, previous_tally;
   logic [1:0]       boundary;
+  logic [1:0]       next_position, middle_position;
 
   assign take = word_valid & ~flush;
   assign step = word_valid | flush;
@@ -37,6 +41,8 @@ module vp_picker (
         tally[c] = tally[c] + 4'(edges[3*b+c]);
     end
   end
+
+  assign word_tally = {tally[2], tally[1], tally[0]};
 
   // DECISION FOR THE MIDDLE WORD
   // Boundary position c is a transition between samples 3b+c-1 and 3b+c, so the centre sample sits at
@@ -89,38 +95,45 @@ module vp_picker (
   // WINDOW AND OUTPUT REGISTERS
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      next_word      <= '0;
-      next_real      <= 1'b0;
-      next_tally     <= '0;
-      middle_word    <= '0;
-      middle_real    <= 1'b0;
-      middle_tally   <= '0;
-      middle_lead    <= 1'b0;
-      lead_real      <= 1'b0;
-      previous_tally <= '0;
-      boundary       <= 2'd0;
-      bits           <= '0;
-      bit_count      <= 4'd8;
-      bits_valid     <= 1'b0;
-      select         <= 2'd1;
+      next_word       <= '0;
+      next_real       <= 1'b0;
+      next_tally      <= '0;
+      next_position   <= '0;
+      middle_word     <= '0;
+      middle_real     <= 1'b0;
+      middle_tally    <= '0;
+      middle_position <= '0;
+      middle_lead     <= 1'b0;
+      lead_real       <= 1'b0;
+      previous_tally  <= '0;
+      boundary        <= 2'd0;
+      bits            <= '0;
+      bit_count       <= 4'd8;
+      bits_valid      <= 1'b0;
+      bits_position   <= '0;
+      select          <= 2'd1;
     end else begin
       bits_valid <= step & middle_real;
       if (step) begin
-        if (take)
-          next_word <= word;
-        next_real      <= take;
-        next_tally     <= take ? tally : '0;
-        middle_word    <= next_word;
-        middle_real    <= next_real;
-        middle_tally   <= next_tally;
-        middle_lead    <= middle_word[23];
-        lead_real      <= middle_real;
-        previous_tally <= middle_tally;
+        if (take) begin
+          next_word     <= word;
+          next_position <= position;
+        end
+        next_real       <= take;
+        next_tally      <= take ? tally : '0;
+        middle_word     <= next_word;
+        middle_real     <= next_real;
+        middle_tally    <= next_tally;
+        middle_position <= next_position;
+        middle_lead     <= middle_word[23];
+        lead_real       <= middle_real;
+        previous_tally  <= middle_tally;
         if (middle_real) begin
-          boundary  <= best;
-          bits      <= picked;
-          bit_count <= picked_count;
-          select    <= new_select;
+          boundary      <= best;
+          bits          <= picked;
+          bit_count     <= picked_count;
+          bits_position <= middle_position;
+          select        <= new_select;
         end
       end
     end

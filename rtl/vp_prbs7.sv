@@ -2,6 +2,7 @@
 module vp_prbs7 (
   input  logic        clk,          // ctl_clk
   input  logic        rst_n,
+  input  logic        clear,        // restarts the checker and its count
   input  logic        gen_enable,
   output logic [7:0]  gen_data,     // gen_data[0] earliest
   input  logic [7:0]  check_data,   // check_data[0] earliest
@@ -75,6 +76,12 @@ module vp_prbs7 (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      history <= '0;
+      fill    <= '0;
+      run     <= '0;
+      sync    <= 1'b0;
+      errors  <= '0;
+    end else if (clear) begin
       history <= '0;
       fill    <= '0;
       run     <= '0;

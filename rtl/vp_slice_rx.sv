@@ -21,24 +21,36 @@ module vp_slice_rx (
   // edges, rising on the rclk edge after each word, so every ctl_clk edge sees word_valid high.
   logic [23:0] word;
 
-  vp_word word_stage (
-    .rclk       (rclk),
-    .rst_n      (rst_n),
-    .samples    (samples),
-    .word       (word),
-    .word_valid (word_valid)
+  vp_word #(.BURST(1'b0)) word_stage (
+    .rclk          (rclk),
+    .rst_n         (rst_n),
+    .strobe_rst    (1'b0),
+    .samples       (samples),
+    .lock_early    (2'b00),
+    .duty_late     (2'b00),
+    .pair          (),
+    .pair_early    (),
+    .pair_late     (),
+    .pair_write    (),
+    .pair_position (),
+    .burst_end     (),
+    .word          (word),
+    .word_valid    (word_valid)
   );
 
   vp_picker picker (
-    .clk        (ctl_clk),
-    .rst_n      (rst_n),
-    .word       (word),
-    .word_valid (word_valid),
-    .flush      (flush),
-    .bits       (pick_bits),
-    .bit_count  (pick_count),
-    .bits_valid (pick_valid),
-    .select     (select)
+    .clk           (ctl_clk),
+    .rst_n         (rst_n),
+    .word          (word),
+    .word_valid    (word_valid),
+    .position      (2'd0),
+    .flush         (flush),
+    .bits          (pick_bits),
+    .bit_count     (pick_count),
+    .bits_valid    (pick_valid),
+    .select        (select),
+    .bits_position (),
+    .word_tally    ()
   );
 
   vp_bitfifo bit_fifo (
@@ -55,6 +67,7 @@ module vp_slice_rx (
   vp_prbs7 prbs (
     .clk         (ctl_clk),
     .rst_n       (rst_n),
+    .clear       (1'b0),
     .gen_enable  (1'b0),
     .gen_data    (),
     .check_data  (data),

@@ -1,28 +1,78 @@
 // Pairs two rclk sample groups into one 24-sample word for the word clock.
-module vp_word (
+module vp_word
+  import vp_base_pkg::*;
+#(
+  parameter bit BURST = 1'b1          // 0: free-running pairs from reset, as the slice bench feeds them
+) (
   input  logic        rclk,
   input  logic        rst_n,
-  input  logic [11:0] samples,     // samples[0] earliest
-  output logic [23:0] word,        // word[0] earliest
-  output logic        word_valid   // high every second rclk cycle
+  input  logic        strobe_rst,     // asynchronous, high between bursts while rclk is stopped
+  input  logic [11:0] samples,        // samples[0] earliest
+  input  logic [1:0]  lock_early,     // [0] earlier cycle
+  input  logic [1:0]  duty_late,
+  output logic [23:0] pair,           // completed word at this edge, pair[0] earliest
+  output logic [3:0]  pair_early,
+  output logic [3:0]  pair_late,
+  output logic        pair_write,     // write the pair on this rclk edge
+  output logic [1:0]  pair_position,  // word of the burst
+  output logic        burst_end,      // set after rclk edge BURST_RCLK until strobe_rst
+  output logic [23:0] word,           // registered pair, word[0] earliest
+  output logic        word_valid      // high for one rclk cycle after each pair
 );
 
   logic        second;
   logic [11:0] first_half;
+  logic [1:0]  first_early, first_late;
+  logic [3:0]  edges;                 // rclk edges seen in this burst, saturating
+  logic        reset_n;
 
-  always_ff @(posedge rclk or negedge rst_n) begin
-    if (!rst_n) begin
-      second     <= 1'b0;
-      first_half <= '0;
+  assign reset_n = rst_n & ~(BURST & strobe_rst);
+
+  // PAIRING
+  // In a burst the first rclk edge carries only static preamble and is dropped, so edges 2 and 3
+  // make word 0.
+  logic in_burst;
+
+  assign in_burst      = !BURST || (edges != 4'd0 && edges < 4'(BURST_RCLK));
+  assign pair          = {samples, first_half};
+  assign pair_early    = {lock_early, first_early};
+  assign pair_late     = {duty_late, first_late};
+  assign pair_write    = in_burst && second;
+  assign pair_position = 2'((edges - 4'd2) >> 1);
+
+  always_ff @(posedge rclk or negedge reset_n) begin
+    if (!reset_n) begin
+      second      <= 1'b0;
+      first_half  <= '0;
+      first_early <= '0;
+      first_late  <= '0;
+      edges       <= '0;
+      burst_end   <= 1'b0;
+    end else begin
+      if (edges != 4'hf)
+        edges <= edges + 4'd1;
+      if (BURST && edges == 4'(BURST_RCLK - 1))
+        burst_end <= 1'b1;
+      if (in_burst) begin
+        second <= ~second;
+        if (!second) begin
+          first_half  <= samples;
+          first_early <= lock_early;
+          first_late  <= duty_late;
+        end
+      end
+    end
+  end
+
+  // REGISTERED WORD
+  always_ff @(posedge rclk or negedge reset_n) begin
+    if (!reset_n) begin
       word       <= '0;
       word_valid <= 1'b0;
     end else begin
-      second     <= ~second;
-      word_valid <= second;
-      if (second)
-        word <= {samples, first_half};
-      else
-        first_half <= samples;
+      word_valid <= pair_write;
+      if (pair_write)
+        word <= pair;
     end
   end
 

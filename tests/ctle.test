@@ -135,4 +135,136 @@ test simulate-no-data {a deck that writes no data fails} -body {
     ctle::simulate $deck [file join $scratch empty.log] [list [file join $scratch empty.dat]]
 } -returnCodes error -match glob -result {ngspice wrote no*}
 
+# PRINTED FIGURES AND COMMON MODE
+test figure-read {a figure is read from a bench's output by its exact name} -body {
+    ctle::figure "peaking_db = 9.71\nout_cm_mv = 669.0\ncode0_out_cm_mv = 1.0\n" out_cm_mv
+} -result 669.0
+
+test figure-missing {a missing figure is an error} -body {
+    ctle::figure "peaking_db = 9.71\n" out_cm_mv
+} -returnCodes error -match glob -result {expected one out_cm_mv figure, found 0}
+
+test figure-repeated {a figure printed twice is an error} -body {
+    ctle::figure "out_cm_mv = 650\nout_cm_mv = 651\n" out_cm_mv
+} -returnCodes error -match glob -result {expected one out_cm_mv figure, found 2}
+
+test figure-nan {a figure that is not a number is an error} -body {
+    ctle::figure "out_cm_mv = nan\n" out_cm_mv
+} -returnCodes error -match glob -result {non-numeric*}
+
+test common-given {a level given in mV comes back in volts} -body {
+    ctle::common_mode none none none 1.8 650
+} -result 0.65
+
+test common-outside {a level above the supply is an error} -body {
+    ctle::common_mode none none none 1.8 1850
+} -returnCodes error -match glob -result {*outside the supply}
+
+test common-garbled {a level that is not a number is an error} -body {
+    ctle::common_mode none none none 1.8 0.65V
+} -returnCodes error -match glob -result {*not a number of mV}
+
+test common-bench-fails {without a level, a ctle bench that can't run is an error} -body {
+    ctle::common_mode [file join $scratch none.spice] [file join $scratch none.spice] [file join $scratch cm] 1.8
+} -returnCodes error -match glob -result {ctle bench failed*}
+
+# LARGE-SIGNAL FIGURES
+set inputs {vol 0.0 vref 0.3 voh 0.6}
+set outputs {vol -0.24 vref 0.0 voh 0.36}
+
+test large-gain-levels {gain up to the high level and down to the low level differ as given} -body {
+    list [ctle::large_gain $inputs $outputs vref voh] [ctle::large_gain $inputs $outputs vref vol]
+} -result {1.2 0.8}
+
+test large-gain-sign {swapped outputs give a negative gain} -body {
+    ctle::large_gain $inputs {vol 0.24 vref 0.0 voh -0.36} vref voh
+} -result -1.2
+
+test large-gain-missing {a missing level is an error} -body {
+    ctle::large_gain $inputs {vol -0.24 vref 0.0} vref voh
+} -returnCodes error -match glob -result {no outputs value at level voh}
+
+test large-gain-flat {levels less than 1 mV apart are an error} -body {
+    ctle::large_gain {a 0.3 b 0.3005} {a 0 b 0.1} a b
+} -returnCodes error -match glob -result {*less than 1 mV apart}
+
+test least-either-order {the least value wins whichever level holds it} -body {
+    list [ctle::least {a {x 0.1 y 0.5} b {x -0.02 y 0.3}} {x y}] \
+        [ctle::least {b {x -0.02 y 0.3} a {x 0.1 y 0.5}} {x y}] \
+        [ctle::least {a {x 0.1 y -0.05} b {x 0.2 y 0.3}} {x y}]
+} -result {-0.02 -0.02 -0.05}
+
+test least-missing {a level without a column is an error} -body {
+    ctle::least {a {x 0.1 y 0.5} b {x 0.2}} {x y}
+} -returnCodes error -match glob -result {no y at level b}
+
+# STEP RESPONSE
+# Level 0 until 10 ns, then a jump that decays towards final with time constant tau, with or
+# without ringing at a given angular frequency.
+proc step_wave {jump final tau omega} {
+    set times {}
+    set values {}
+    for {set k 0} {$k <= 4000} {incr k} {
+        set t [expr {$k * 10e-12}]
+        lappend times $t
+        if {$t < 10e-9} {
+            lappend values 0.0
+        } else {
+            set age [expr {$t - 10e-9}]
+            lappend values [expr {$final + ($jump - $final) * exp(-$age / $tau) * cos($omega * $age)}]
+        }
+    }
+    return [list $times $values]
+}
+
+test step-damped {a single pole settles to 10 % after tau ln 10, with no overshoot} -body {
+    lassign [step_wave 0.08 0.02 2e-9 0.0] times values
+    set result [ctle::step_settling $times $values 10e-9 40e-9]
+    list [format %.3f [dict get $result jump]] [format %.3f [dict get $result final]] \
+        [format %.1f [dict get $result overshoot]] [expr {abs([dict get $result settle] - 2e-9 * log(10)) < 20e-12}]
+} -result {0.080 0.020 0.0 1}
+
+test step-ringing {a ringing response reports its swing past final} -body {
+    set omega [expr {2 * acos(-1) * 200e6}]
+    lassign [step_wave 0.08 0.02 2e-9 $omega] times values
+    set largest 0.0
+    for {set k 0} {$k < 30000} {incr k} {
+        set age [expr {$k * 1e-12}]
+        set largest [expr {max($largest, -exp(-$age / 2e-9) * cos($omega * $age))}]
+    }
+    set result [ctle::step_settling $times $values 10e-9 40e-9]
+    expr {abs([dict get $result overshoot] - 100 * $largest) < 0.5 && $largest > 0.2}
+} -result 1
+
+test step-falling {a falling step gives the same overshoot and settling with a negative jump} -body {
+    set omega [expr {2 * acos(-1) * 200e6}]
+    lassign [step_wave 0.08 0.02 2e-9 $omega] times up
+    lassign [step_wave -0.08 -0.02 2e-9 $omega] times down
+    set rising [ctle::step_settling $times $up 10e-9 40e-9]
+    set falling [ctle::step_settling $times $down 10e-9 40e-9]
+    list [format %.3f [dict get $falling jump]] \
+        [expr {abs([dict get $rising overshoot] - [dict get $falling overshoot]) < 1e-6}] \
+        [expr {abs([dict get $rising settle] - [dict get $falling settle]) < 1e-15}]
+} -result {-0.080 1 1}
+
+test step-flat {a step that moves nothing is an error} -body {
+    lassign [step_wave 0.0 0.0 2e-9 0.0] times values
+    ctle::step_settling $times $values 10e-9 40e-9
+} -returnCodes error -match glob -result {*less than 1 uV}
+
+test step-outside {a window beyond the waveform is an error} -body {
+    lassign [step_wave 0.08 0.02 2e-9 0.0] times values
+    ctle::step_settling $times $values 10e-9 60e-9
+} -returnCodes error -match glob -result {step window*}
+
+test excursion-either-order {the larger swing wins whether it comes first or last} -body {
+    set times {0 1 2 3 4 5}
+    list [ctle::largest_excursion $times {0.5 0.5 0.5 0.6 0.3 0.5} 0 2 2 5] \
+        [ctle::largest_excursion $times {0.5 0.5 0.5 0.3 0.6 0.5} 0 2 2 5]
+} -result {0.2 0.2}
+
+test excursion-empty {a window with no samples is an error} -body {
+    ctle::largest_excursion {0 1 2 3} {0.5 0.5 0.5 0.5} 0 2 2.2 2.8
+} -returnCodes error -match glob -result {no samples*}
+
 cleanupTests

@@ -16,6 +16,9 @@ proc slice::read_column {path allowed} {
     foreach line [split $text "\n"] {
         incr number
         set line [string trim $line]
+        if {[string index $line 0] eq "#"} {
+            continue
+        }
         if {$line ni $allowed} {
             error "$path line $number: '$line' is not one of $allowed"
         }

@@ -16,6 +16,8 @@ set table {
     drift_late  clean {-bits 1200 -phase 100 -drift 4000 -flips 12 -window 120 -seed 15}
     drift_early clean {-bits 1200 -phase 4100 -drift -4000 -flips 12 -window 120 -seed 16}
     dead_dq     dead  {-bits 600 -dead 1}
+    runs_late   runs  {-bits 3000 -phase 200 -drift 8000 -runs 20 -flips 12 -window 120 -seed 17}
+    runs_early  runs  {-bits 3000 -phase 8300 -drift -8000 -runs 20 -flips 12 -window 120 -seed 18}
 }
 
 proc case_files {name} {
@@ -63,7 +65,8 @@ proc figures_of {output} {
 
 # BUILD
 set sources [lsort [glob -directory [file join $root rtl] *.sv]]
-foreach {top bench} {tb_slice_rx tb_slice_rx.sv tb_prbs7 tb_prbs7.sv tb_picker tb_picker.sv tb_bitfifo tb_bitfifo.sv} {
+foreach {top bench} {tb_slice_rx tb_slice_rx.sv tb_prbs7 tb_prbs7.sv tb_picker tb_picker.sv tb_bitfifo tb_bitfifo.sv
+        tb_bitalign tb_bitalign.sv} {
     set image [file join $build $top.vvp]
     file delete -force $image
     if {[catch {exec iverilog -g2012 -o $image -s $top {*}$sources [file join $here $bench] 2>@1} message]} {
@@ -89,7 +92,8 @@ if {$status} {
     puts $output
     miss tools "test_tools.tcl failed"
 }
-foreach {top key} {tb_prbs7 prbs7_failures tb_picker picker_failures tb_bitfifo bitfifo_failures} {
+foreach {top key} {tb_prbs7 prbs7_failures tb_picker picker_failures tb_bitfifo bitfifo_failures
+        tb_bitalign bitalign_failures} {
     lassign [simulate [file join $build $top.vvp]] status output
     figure $key [dict get [dict merge [list $key -1] [figures_of $output]] $key]
     if {$status} {
@@ -143,7 +147,8 @@ foreach {name outcome options} $table {
     if {[dict get $result bits] < $lines * 4 - 48} {
         miss $name "only [dict get $result bits] bits compared from $lines lines"
     }
-    if {![dict get $values checker_sync] || [dict get $values checker_errors] != 0} {
+    # Runs of 15 and 31 equal bits are not PRBS7, so only the sent bits judge that case.
+    if {$outcome eq "clean" && (![dict get $values checker_sync] || [dict get $values checker_errors] != 0)} {
         miss $name "checker sync [dict get $values checker_sync], errors [dict get $values checker_errors]"
     }
     if {[dict get $values overflow]} {

@@ -6,11 +6,14 @@ module tb_picker;
   logic        rst_n = 1'b1;
   logic [23:0] word = '0;
   logic        word_valid = 1'b0;
+  logic [1:0]  position = '0;
   logic        flush = 1'b0;
   logic [8:0]  bits;
   logic [3:0]  bit_count;
   logic        bits_valid;
   logic [1:0]  select;
+  logic [1:0]  bits_position;
+  logic [11:0] word_tally;
   int          failures = 0;
 
   vp_picker dut (.*);
@@ -22,18 +25,23 @@ module tb_picker;
   localparam logic [23:0] CLASS1 = 24'h492492;   // 1, 4, ... 22
   localparam logic [23:0] CLASS2 = 24'h924924;   // 2, 5, ... 23
   localparam logic [23:0] SPLIT  = 24'h021108;   // 3 and 12 at position 0, 8 and 17 at position 2
+  localparam logic [23:0] WEAK0  = 24'h000008;   // 3
+  localparam logic [23:0] FIVE0  = 24'h009248;   // 3, 6, 9, 12, 15
+  localparam logic [23:0] CROSS  = 24'h000001;   // 0, from the previous word's last sample
 
   logic        level = 1'b0;       // last sample fed
   logic [23:0] fed[$];
   logic [1:0]  selects[$];
   logic [3:0]  counts[$];
   logic [8:0]  picks[$];
+  logic [1:0]  positions[$];
 
   always @(posedge clk)
     if (bits_valid) begin
       selects.push_back(select);
       counts.push_back(bit_count);
       picks.push_back(bits);
+      positions.push_back(bits_position);
     end
 
   task automatic feed(logic [23:0] mask, int repeats);
@@ -69,6 +77,7 @@ module tb_picker;
     selects.delete();
     counts.delete();
     picks.delete();
+    positions.delete();
   endtask
 
   task automatic expect_value(string name, int actual, int wanted);
@@ -147,6 +156,71 @@ module tb_picker;
     step_flush(2);
     expect_value("flushed_words", selects.size(), 6);
     expect_value("last_select", selects[5], 1);
+
+    // Five transitions at position 0 lose to the previous word's eight at position 1, but would win
+    // if the last word's own tally stood in for the missing next word.
+    restart();
+    feed(CLASS1, 3);
+    feed(FIVE0, 1);
+    step_flush(2);
+    expect_value("flushed_words", selects.size(), 4);
+    expect_value("last_own_tally_select", selects[3], 2);
+
+    // HOLD AFTER A MOVE
+    restart();
+    feed(CLASS2, 4);
+    feed('0, 6);
+    step_flush(2);
+    expect_value("moved_select", selects[2], 0);
+    expect_value("silent_hold_select", selects[9], 0);
+
+    // LOOK-AHEAD
+    // Word 5 and its previous word are silent, so only the next word can move it.
+    restart();
+    feed(CLASS1, 4);
+    feed('0, 2);
+    feed(CLASS0, 4);
+    step_flush(2);
+    expect_value("before_look_ahead_select", selects[4], 2);
+    expect_value("look_ahead_select", selects[5], 1);
+
+    // THREE-WORD WINDOW
+    // One transition at position 0 between words with eight at position 1 moves nothing.
+    restart();
+    feed(CLASS1, 4);
+    feed(WEAK0, 1);
+    feed(CLASS1, 4);
+    step_flush(2);
+    expect_value("window_select", selects[4], 2);
+
+    // The previous word outweighs the middle one when the next word is silent.
+    restart();
+    feed(CLASS1, 4);
+    feed(FIVE0, 1);
+    feed('0, 3);
+    step_flush(2);
+    expect_value("previous_word_select", selects[4], 2);
+
+    // CROSS-WORD EDGE
+    // The only transition of each word is between the previous word's last sample and its first.
+    restart();
+    feed(CLASS2, 4);
+    feed(CROSS, 5);
+    step_flush(2);
+    expect_value("before_cross_select", selects[2], 0);
+    expect_value("cross_edge_select", selects[8], 1);
+
+    // BURST POSITION AND TALLY
+    restart();
+    for (int n = 0; n < 4; n++) begin
+      position = 2'(n);
+      feed(CLASS1, 1);
+      if (n == 1) expect_value("word_tally", word_tally, 12'h080);
+    end
+    position = '0;
+    step_flush(2);
+    expect_value("positioned_words", selects.size(), 4);
+    for (int n = 0; n < 4; n++) expect_value("bits_position", positions[n], n);
 
     $display("picker_failures = %0d", failures);
     if (failures != 0) $fatal(1, "vp_picker failed %0d checks", failures);

@@ -4,6 +4,7 @@ module tb_prbs7;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
+  logic        clear = 1'b0;
   logic        gen_enable = 1'b0;
   logic [7:0]  gen_data;
   logic [7:0]  check_data = '0;
@@ -90,6 +91,15 @@ module tb_prbs7;
     check_byte(stream_byte(30) ^ 8'h04);
     for (int b = 31; b < 36; b++) check_byte(stream_byte(b));
     expect_value("errors_one_flip", errors, 3);
+
+    // CLEAR RESTARTS THE CHECKER
+    clear = 1'b1;
+    @(negedge clk);
+    clear = 1'b0;
+    expect_value("errors_cleared", errors, 0);
+    expect_value("sync_cleared", sync, 0);
+    for (int b = 35; b < 40; b++) check_byte(stream_byte(b));
+    expect_value("sync_after_clear", sync, 1);
 
     // DEAD AND STUCK INPUTS NEVER SYNC
     restart();

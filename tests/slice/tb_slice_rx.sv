@@ -78,6 +78,7 @@ module tb_slice_rx;
     first_capture = $time + RCLK_HALF;
     forever begin
       if ($fgets(text, sample_fd) == 0) break;
+      if (text.len() > 0 && text[0] == "#") continue;
       lines++;
       samples = parse_line(text, lines);
       @(negedge rclk);

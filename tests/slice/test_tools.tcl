@@ -58,6 +58,30 @@ expect_error garbled_phase {samples::make [list -samples $scratch/s -sent $scrat
 expect_error missing_sent {samples::make [list -samples $scratch/s]}
 expect_error unknown_option {samples::make [list -samples $scratch/s -sent $scratch/b -phaze 0]}
 
+# LONG RUNS
+proc run_lengths {bits} {
+    set lengths {}
+    set count 0
+    set last {}
+    foreach bit $bits {
+        if {$bit eq $last} {
+            incr count
+        } else {
+            if {$count} {
+                lappend lengths $count
+            }
+            set count 1
+            set last $bit
+        }
+    }
+    return [lappend lengths $count]
+}
+set runs [samples::with_runs {0 1 0 1 0 1 0 1} 4 110]
+expect runs_length [llength $runs] 110
+expect runs_start [lrange $runs 0 4] {0 1 0 1 0}
+expect runs_lengths [lrange [run_lengths $runs] 0 12] {1 1 1 1 15 1 1 1 1 1 31 1 1}
+expect_error garbled_runs {samples::make [list -samples $scratch/s -sent $scratch/b -runs many]}
+
 # ALIGNMENT
 set received [lrange $sequence 5 204]
 foreach k {17 90 150} {
@@ -78,6 +102,10 @@ set channel [open $path w]
 puts $channel "0\n1\n1"
 close $channel
 expect read_bits [slice::read_bits $path] {0 1 1}
+set channel [open $path w]
+puts $channel "# generated\n1\n0"
+close $channel
+expect read_commented_bits [slice::read_bits $path] {1 0}
 set channel [open $path w]
 puts $channel "0\n2\n1"
 close $channel

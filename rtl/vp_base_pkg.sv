@@ -1,0 +1,68 @@
+// Constants shared by the byte lane logic.
+package vp_base_pkg;
+
+  // BURST LAYOUT
+  localparam int BURST_RCLK  = 9;    // rclk rising edges of a burst, the gate closes on the last
+  localparam int BURST_WORDS = 4;    // words written into the sample FIFO per burst
+  localparam int DATA_BITS   = 16;
+  localparam int DATA_UI     = 8;    // burst UI of data bit 0 on an unskewed DQ
+  localparam int STREAM_MAX  = 34;   // picked bits of a burst, four words of up to 9 bits
+  // Data bit 0 must be taken from burst bits OFFSET_MIN to OFFSET_MAX. Outside them the data reaches
+  // the first toggling cycle or the postamble's last UI, whose edges are not settled.
+  localparam int OFFSET_MIN  = 2;
+  localparam int OFFSET_MAX  = 14;
+
+  // FRAMING AND READ TIMING
+  localparam int GATE_CYCLE_MIN = 1;   // strobe_rst falls one cycle before gate_open
+  localparam int BURST_WINDOW   = 16;  // cycles after gate_open in which the last word must arrive
+  localparam int FLUSH_WAIT     = 6;   // idle cycles before a cut burst's last word is decided
+  localparam int SFIFO_DEPTH    = 8;
+
+  // TRAINING
+  localparam logic [15:0] TRAIN_PATTERN = 16'h3040;  // PRBS7 from 7'h7F, bit 0 first
+  localparam int GATE_BACKOFF   = 6;     // fine steps from the last passing position, half the preamble
+  localparam int TRACK_BURSTS   = 12;    // bursts of both loops after the lock search
+  localparam int TRACK_COARSE   = 8;     // of them with two duty steps a burst
+  localparam int CTLE_BURSTS    = 2;     // bursts tallied per CTLE code
+  localparam int SETTLE_BURSTS  = 2;
+  localparam int ALIGN_BURSTS   = 2;     // every one must match on a DQ
+  localparam int READ_GAP       = 12;    // least read spacing, also between training reads
+  localparam int READ_WAIT      = 64;    // cycles from train_read_req to read_issue
+  localparam int BURST_WAIT     = 48;    // cycles from read_issue to the end of a training burst
+  localparam int DRAIN_CYCLES   = 8;     // from a burst's last word in the FIFO to its bits aligned
+  localparam int TRAIN_TIMEOUT  = 2000;  // cycles for the whole training, below the count's saturation
+
+  // TRAINING STATES (status register)
+  localparam logic [3:0] ST_IDLE   = 4'd0;
+  localparam logic [3:0] ST_GATE   = 4'd1;
+  localparam logic [3:0] ST_LOCK   = 4'd2;
+  localparam logic [3:0] ST_TRACK  = 4'd3;
+  localparam logic [3:0] ST_CTLE   = 4'd4;
+  localparam logic [3:0] ST_SETTLE = 4'd5;
+  localparam logic [3:0] ST_ALIGN  = 4'd6;
+  localparam logic [3:0] ST_DONE   = 4'd7;
+
+  // ERROR CODES
+  localparam logic [3:0] ERR_NONE       = 4'd0;
+  localparam logic [3:0] ERR_READ_WAIT  = 4'd1;   // no read_issue after train_read_req
+  localparam logic [3:0] ERR_BURST_WAIT = 4'd2;   // a training burst did not arrive complete
+  localparam logic [3:0] ERR_GATE_NONE  = 4'd3;   // no gate position delivers a whole burst
+  localparam logic [3:0] ERR_GATE_ALL   = 4'd4;   // every gate position passes, no edge found
+  localparam logic [3:0] ERR_LOCK_RANGE = 4'd5;   // delay code at an end of its range
+  localparam logic [3:0] ERR_DUTY_RANGE = 4'd6;   // duty code at an end of its range
+  localparam logic [3:0] ERR_ALIGN      = 4'd7;   // a DQ never matched the training pattern
+  localparam logic [3:0] ERR_TIMEOUT    = 4'd8;   // training ran past TRAIN_TIMEOUT
+
+  // REGISTER ADDRESSES
+  localparam logic [7:0] REG_CONTROL  = 8'h00;
+  localparam logic [7:0] REG_OVERRIDE = 8'h01;
+  localparam logic [7:0] REG_GATE_SET = 8'h02;
+  localparam logic [7:0] REG_CODES    = 8'h03;
+  localparam logic [7:0] REG_STATUS   = 8'h04;
+  localparam logic [7:0] REG_CYCLES   = 8'h05;
+  localparam logic [7:0] REG_OFFSETS0 = 8'h06;
+  localparam logic [7:0] REG_OFFSETS1 = 8'h07;
+  localparam logic [7:0] REG_PICKER   = 8'h08;
+  localparam logic [7:0] REG_ERRORS0  = 8'h10;   // DQ i at REG_ERRORS0 + i
+
+endpackage

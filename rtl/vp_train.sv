@@ -1,0 +1,451 @@
+// Read-training sequencer and the lock and duty loops.
+module vp_train
+  import vp_base_pkg::*;
+(
+  input  logic            clk,            // ctl_clk
+  input  logic            rst_n,
+  input  logic            start,          // pulse, (re)starts training
+  input  logic            lock_enable,    // lock loop tracks every burst
+  input  logic            duty_enable,    // duty loop tracks every burst
+
+  // READS
+  input  logic            read_issue,
+  output logic            train_read_req, // one-cycle pulse, one read each
+
+  // WORDS LEAVING THE SAMPLE FIFO
+  input  logic            word_taken,
+  input  logic [1:0]      word_position,
+  input  logic [3:0]      word_early,     // lock decisions of the word's four strobe cycles
+  input  logic [3:0]      word_late,      // duty decisions
+  input  logic [95:0]     word_tally,     // picker transitions, 4 bits per boundary position, 12 per DQ
+  input  logic            gate_timeout,
+
+  // WORD ALIGNMENT
+  input  logic            align_valid,    // a burst left the bit aligners
+  input  logic [7:0]      align_match,
+  output logic            align_enable,
+
+  // RESULTS
+  output logic [3:0]      gate_cycle,
+  output logic [3:0]      gate_fine,
+  output logic [6:0]      dly_code,
+  output logic [4:0]      duty_code,
+  output logic [2:0]      ctle_code,
+  output logic            busy,
+  output logic            done,
+  output logic [3:0]      error_code,
+  output logic [7:0]      dq_mask,        // DQ that failed word alignment
+  output logic [3:0]      state,
+  output logic [10:0]     cycles          // ctl_clk cycles of the last training, saturating
+);
+
+  // WORD VOTES
+  // Word 0 holds the toggling preamble, whose edges are displaced by ISI, so its decisions are dropped.
+  // The duty arbiter compares tap3b with the next clk rise, so it gives the sign of the duty error only
+  // while 3d sits at the high time. A cycle whose two decisions agree (early and late, or neither)
+  // therefore votes on the duty code, and one whose decisions differ votes on the delay code. Either
+  // loop alone falls back to its own arbiter.
+  logic [2:0] early_count, late_count, both_count, neither_count, short_count, long_count;
+  logic       decision_word;
+
+  function automatic logic [2:0] ones(logic [3:0] value);
+    return 3'(value[0]) + 3'(value[1]) + 3'(value[2]) + 3'(value[3]);
+  endfunction
+
+  function automatic logic signed [2:0] sign_of(logic [2:0] up, logic [2:0] down);
+    return (up > down) ? 3'sd1 : (up < down) ? -3'sd1 : 3'sd0;
+  endfunction
+
+  always_comb begin
+    early_count   = ones(word_early);
+    late_count    = ones(word_late);
+    both_count    = ones(word_early & word_late);
+    neither_count = ones(~word_early & ~word_late);
+    short_count   = ones(word_early & ~word_late);
+    long_count    = ones(~word_early & word_late);
+  end
+
+  assign decision_word = word_taken && word_position != 2'd0;
+
+  // Every decision of a burst was taken at the same codes, because the words are read after the
+  // burst has passed. A step per word would therefore overshoot by up to three codes, so the words'
+  // votes are summed and the tracking loops step once a burst, on word 3.
+  logic signed [2:0] lock_votes, duty_votes, lock_sum, duty_sum, lock_word, duty_word;
+
+  always_comb begin
+    if (duty_enable)
+      lock_word = sign_of(short_count, long_count);
+    else
+      lock_word = sign_of(early_count, 3'd4 - early_count);
+    if (lock_enable)
+      duty_word = sign_of(both_count, neither_count);
+    else
+      duty_word = sign_of(late_count, 3'd4 - late_count);
+  end
+
+  assign lock_sum = lock_votes + lock_word;
+  assign duty_sum = duty_votes + duty_word;
+
+  // BURST COMPLETION
+  logic [2:0] seen;                     // words of the current burst taken in order
+  logic       complete;
+
+  assign complete = word_taken && word_position == 2'd3 && seen == 3'd3;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      seen <= '0;
+    else if (word_taken) begin
+      if (word_position == 2'd0)
+        seen <= 3'd1;
+      else if (word_position == 2'(seen) && seen != 3'd0)
+        seen <= (word_position == 2'd3) ? 3'd0 : seen + 3'd1;
+      else
+        seen <= '0;
+    end
+  end
+
+  // READ ENGINE
+  // A batch issues its reads READ_GAP cycles apart and finishes when every burst has arrived.
+  logic [4:0] reads_left, bursts_left, aligned_left;
+  logic [6:0] gap, wait_count;
+  logic       waiting_issue, batch_idle;
+
+  assign batch_idle = reads_left == '0 && bursts_left == '0 && aligned_left == '0 && !waiting_issue;
+
+  // The first training bursts of both loops move the duty code two steps at a time.
+  logic [4:0] duty_step;
+
+  assign duty_step = (state == ST_TRACK && bursts_left > 5'(TRACK_BURSTS - TRACK_COARSE)) ? 5'd2 : 5'd1;
+
+  // SEQUENCER STATE
+  logic [7:0]  gate_low, gate_high, gate_probe;
+  logic        gate_passed;
+  logic [2:0]  bit_index;
+  logic [3:0]  vote;                    // early decisions of the burst's words 1 to 3
+  logic [191:0] tally_sum;              // 8 bits per boundary position, 24 per DQ
+  logic [10:0] best_peak;
+  logic [2:0]  best_code;
+  logic [3:0]  phase_started;           // step of the state whose batch is out
+  logic [3:0]  drain;
+  logic        tracking;
+
+  // CTLE FIGURE OF MERIT
+  // The transitions on each DQ's busiest boundary position, summed over the DQ, since every DQ has its
+  // own skew. A share of the total would favour a closed eye that loses whole pulses, so the count
+  // itself is kept. Equal codes keep the lower one.
+  logic [10:0] peak;
+  logic        better;
+
+  always_comb begin
+    peak = '0;
+    for (int i = 0; i < 8; i++) begin
+      logic [7:0] dq_peak;
+      dq_peak = tally_sum[24*i +: 8];
+      for (int c = 1; c < 3; c++)
+        if (tally_sum[24*i + 8*c +: 8] > dq_peak)
+          dq_peak = tally_sum[24*i + 8*c +: 8];
+      peak = peak + 11'(dq_peak);
+    end
+    better = peak > best_peak;
+  end
+
+  // SEARCH STEPS
+  // A probe that passes raises the low end, a failing one lowers the high end. A bit of the delay
+  // code is kept on a majority of early decisions.
+  logic [7:0] low, high;
+  logic [6:0] kept_dly;
+
+  assign low       = complete ? gate_probe : gate_low;
+  assign high      = complete ? gate_high : gate_probe - 8'd1;
+  assign kept_dly  = (vote > 4'd6) ? dly_code : dly_code & ~(7'd1 << bit_index);
+
+  assign gate_cycle = gate_probe[7:4];
+  assign gate_fine  = gate_probe[3:0];
+  assign busy       = state != ST_IDLE && state != ST_DONE;
+  assign tracking   = state == ST_TRACK || state == ST_CTLE || state == ST_SETTLE || state == ST_ALIGN
+                      || state == ST_DONE;
+
+  task automatic fail(input logic [3:0] code);
+    error_code <= code;
+    state      <= ST_DONE;
+    done       <= 1'b1;
+    reads_left <= '0;
+  endtask
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state          <= ST_IDLE;
+      done           <= 1'b0;
+      error_code     <= ERR_NONE;
+      dq_mask        <= '0;
+      cycles         <= '0;
+      train_read_req <= 1'b0;
+      reads_left     <= '0;
+      bursts_left    <= '0;
+      aligned_left   <= '0;
+      gap            <= '0;
+      wait_count     <= '0;
+      waiting_issue  <= 1'b0;
+      gate_low       <= '0;
+      gate_high      <= '0;
+      gate_probe     <= 8'h60;
+      gate_passed    <= 1'b0;
+      bit_index      <= '0;
+      vote           <= '0;
+      tally_sum      <= '0;
+      best_peak      <= '0;
+      best_code      <= '0;
+      phase_started  <= '0;
+      drain          <= '0;
+      lock_votes     <= '0;
+      duty_votes     <= '0;
+      dly_code       <= 7'd64;
+      duty_code      <= 5'd16;
+      ctle_code      <= 3'd0;
+      align_enable   <= 1'b0;
+    end else begin
+      train_read_req <= 1'b0;
+
+      // CYCLE COUNT AND OVERALL TIME-OUT
+      if (busy) begin
+        if (cycles != '1)
+          cycles <= cycles + 11'd1;
+        if (32'(cycles) >= TRAIN_TIMEOUT)
+          fail(ERR_TIMEOUT);
+      end
+
+      // READS OF THE BATCH
+      if (busy) begin
+        if (gap != '0)
+          gap <= gap - 7'd1;
+        if (waiting_issue) begin
+          wait_count <= wait_count + 7'd1;
+          if (read_issue) begin
+            waiting_issue <= 1'b0;
+            wait_count    <= '0;
+            gap           <= 7'(READ_GAP - 1);
+          end else if (32'(wait_count) >= READ_WAIT)
+            fail(ERR_READ_WAIT);
+        end else if (reads_left != '0 && gap == '0) begin
+          train_read_req <= 1'b1;
+          waiting_issue  <= 1'b1;
+          wait_count     <= '0;
+          reads_left     <= reads_left - 5'd1;
+        end else if (bursts_left != '0 || aligned_left != '0) begin
+          wait_count <= wait_count + 7'd1;
+          if (32'(wait_count) >= BURST_WAIT)
+            fail(ERR_BURST_WAIT);
+        end
+        if (complete && bursts_left != '0) begin
+          bursts_left <= bursts_left - 5'd1;
+          wait_count  <= '0;
+        end
+        if (align_valid && aligned_left != '0) begin
+          aligned_left <= aligned_left - 5'd1;
+          wait_count   <= '0;
+        end
+      end
+
+      // LOOPS
+      if (decision_word) begin
+        if (state == ST_LOCK)
+          vote <= vote + 4'(early_count);
+        lock_votes <= (word_position == 2'd3) ? '0 : lock_sum;
+        duty_votes <= (word_position == 2'd3) ? '0 : duty_sum;
+        if (tracking && lock_enable && word_position == 2'd3) begin
+          if (lock_sum > 0 && dly_code != 7'd127)
+            dly_code <= dly_code + 7'd1;
+          else if (lock_sum < 0 && dly_code != 7'd0)
+            dly_code <= dly_code - 7'd1;
+        end
+        if (tracking && duty_enable && word_position == 2'd3) begin
+          if (duty_sum > 0)
+            duty_code <= (duty_code > 5'd31 - duty_step) ? 5'd31 : duty_code + duty_step;
+          else if (duty_sum < 0)
+            duty_code <= (duty_code < duty_step) ? 5'd0 : duty_code - duty_step;
+        end
+      end else if (word_taken)
+        {lock_votes, duty_votes} <= '0;
+      if (state == ST_CTLE && word_taken)
+        for (int k = 0; k < 24; k++)
+          tally_sum[8*k +: 8] <= tally_sum[8*k +: 8] + 8'(word_tally[4*k +: 4]);
+
+      // STEPS
+      if (start) begin
+        state         <= ST_GATE;
+        done          <= 1'b0;
+        error_code    <= ERR_NONE;
+        dq_mask       <= '0;
+        cycles        <= '0;
+        reads_left    <= '0;
+        bursts_left   <= '0;
+        aligned_left  <= '0;
+        waiting_issue <= 1'b0;
+        align_enable  <= 1'b0;
+        phase_started <= '0;
+        gate_low      <= 8'(16 * GATE_CYCLE_MIN);
+        gate_high     <= 8'hff;
+        gate_probe    <= 8'(16 * GATE_CYCLE_MIN);
+      end else if (busy) begin
+        case (state)
+
+          // GATE AGAINST THE STATIC PREAMBLE
+          // Pass means all four words arrived. Passing positions run from the earliest up to the
+          // first toggling falling edge, so a binary search finds the last one.
+          ST_GATE: begin
+            if (phase_started == '0) begin
+              gate_probe    <= 8'((16 * GATE_CYCLE_MIN + 255 + 1) / 2);
+              gate_passed   <= 1'b0;
+              reads_left    <= 5'd1;
+              phase_started <= 4'd1;
+            end else if (!waiting_issue && reads_left == '0 && (complete || gate_timeout)) begin
+              gate_low    <= low;
+              gate_high   <= high;
+              gate_passed <= gate_passed || complete;
+              if (low == high) begin
+                // The earliest position itself is never probed. A gate that passes only there
+                // leaves no room for the back-off anyway.
+                if (!gate_passed && !complete)
+                  fail(ERR_GATE_NONE);
+                else if (low == 8'hff)
+                  fail(ERR_GATE_ALL);
+                else begin
+                  gate_probe    <= (low >= 8'(16 * GATE_CYCLE_MIN + GATE_BACKOFF))
+                                   ? low - 8'(GATE_BACKOFF) : 8'(16 * GATE_CYCLE_MIN);
+                  state         <= ST_LOCK;
+                  phase_started <= '0;
+                end
+              end else begin
+                gate_probe <= 8'((32'(low) + 32'(high) + 1) / 2);
+                reads_left <= 5'd1;
+              end
+            end
+          end
+
+          // DELAY-LINE LOCK, SUCCESSIVE APPROXIMATION
+          ST_LOCK: begin
+            if (phase_started == '0) begin
+              dly_code      <= 7'h40;
+              bit_index     <= 3'd6;
+              vote          <= '0;
+              reads_left    <= 5'd1;
+              bursts_left   <= 5'd1;
+              phase_started <= 4'd1;
+            end else if (batch_idle) begin
+              vote <= '0;
+              if (bit_index == 3'd0) begin
+                dly_code      <= kept_dly;
+                phase_started <= '0;
+                if (kept_dly == 7'd0 || kept_dly == 7'd127)
+                  fail(ERR_LOCK_RANGE);
+                else
+                  state <= ST_TRACK;
+              end else begin
+                dly_code    <= kept_dly | (7'd1 << (bit_index - 3'd1));
+                bit_index   <= bit_index - 3'd1;
+                reads_left  <= 5'd1;
+                bursts_left <= 5'd1;
+              end
+            end
+          end
+
+          // BOTH LOOPS TOGETHER
+          // The duty error is up to 16 trim steps, one a burst, and the lock follows the high time.
+          ST_TRACK: begin
+            if (phase_started == '0) begin
+              reads_left    <= 5'(TRACK_BURSTS);
+              bursts_left   <= 5'(TRACK_BURSTS);
+              phase_started <= 4'd1;
+            end else if (batch_idle) begin
+              if (dly_code == 7'd0 || dly_code == 7'd127)
+                fail(ERR_LOCK_RANGE);
+              else if (duty_code == 5'd0 || duty_code == 5'd31)
+                fail(ERR_DUTY_RANGE);
+              else begin
+                state         <= ST_CTLE;
+                phase_started <= '0;
+                ctle_code     <= 3'd0;
+                best_code     <= 3'd0;
+                best_peak     <= '0;
+                tally_sum     <= '0;
+              end
+            end
+          end
+
+          // CTLE CODE
+          // Every code is tallied on the picker's transitions per boundary position of all eight DQ.
+          // The code whose transitions gather most on one position wins.
+          ST_CTLE: begin
+            if (phase_started == '0) begin
+              reads_left    <= 5'(CTLE_BURSTS);
+              bursts_left   <= 5'(CTLE_BURSTS);
+              phase_started <= 4'd1;
+            end else if (batch_idle) begin
+              if (better) begin
+                best_code  <= ctle_code;
+                best_peak  <= peak;
+              end
+              tally_sum <= '0;
+              if (ctle_code == 3'd7) begin
+                ctle_code     <= better ? ctle_code : best_code;
+                state         <= ST_SETTLE;
+                phase_started <= '0;
+              end else begin
+                ctle_code     <= ctle_code + 3'd1;
+                phase_started <= '0;
+              end
+            end
+          end
+
+          // PICKER SETTLE
+          ST_SETTLE: begin
+            if (phase_started == '0) begin
+              reads_left    <= 5'(SETTLE_BURSTS);
+              bursts_left   <= 5'(SETTLE_BURSTS);
+              phase_started <= 4'd1;
+            end else if (batch_idle) begin
+              state         <= ST_ALIGN;
+              phase_started <= '0;
+            end
+          end
+
+          // WORD ALIGNMENT AGAINST THE TRAINING PATTERN
+          // The last settle burst is still in the pickers when this step starts, so it waits for the
+          // pipeline to drain before it enables the pattern search.
+          ST_ALIGN: begin
+            if (phase_started == '0) begin
+              drain         <= '0;
+              phase_started <= 4'd1;
+            end else if (phase_started == 4'd1) begin
+              drain <= drain + 4'd1;
+              if (drain == 4'(DRAIN_CYCLES)) begin
+                reads_left    <= 5'(ALIGN_BURSTS);
+                aligned_left  <= 5'(ALIGN_BURSTS);
+                align_enable  <= 1'b1;
+                phase_started <= 4'd2;
+              end
+            end else begin
+              if (align_valid && aligned_left != '0)
+                dq_mask <= dq_mask | ~align_match;
+              if (batch_idle) begin
+                align_enable <= 1'b0;
+                state        <= ST_DONE;
+                done         <= 1'b1;
+                if (dq_mask != '0)
+                  error_code <= ERR_ALIGN;
+              end
+            end
+          end
+
+          default: ;
+        endcase
+
+        // Outside gate training a burst cut short by the gate is an error.
+        if (state != ST_GATE && gate_timeout)
+          fail(ERR_BURST_WAIT);
+      end
+    end
+  end
+
+endmodule

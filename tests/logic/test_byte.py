@@ -1,0 +1,309 @@
+import dataclasses
+import json
+import os
+
+import cocotb
+import numpy as np
+from cocotb.triggers import ClockCycles
+
+from harness import Bench, ber_estimate, package_value, parameter_file, record
+from model.frontend import Case, load_params
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+CORNER_SEEDS = {"tt": 101, "ss_cold": 102, "ss_hot": 103, "ff_cold": 104, "ff_hot": 105, "file": 100}
+TRAIN_BUDGET = 1024                                     # word clocks
+TRAIN_LIMIT = package_value("TRAIN_TIMEOUT") + 200      # cycles waited for any ending
+CHECK_BURSTS = 16
+NONE = package_value("ERR_NONE")
+
+
+def drawn_skews(seed):
+    """Per-DQ skews within +-1 UI, the lowest pushed near -1 UI and the highest near +1 UI."""
+    rng = np.random.default_rng(seed)
+    skews = rng.uniform(-1000.0, 1000.0, 8)
+    low, high = int(np.argmin(skews)), int(np.argmax(skews))
+    skews[low] = -rng.uniform(900.0, 1000.0)
+    skews[high] = rng.uniform(900.0, 1000.0)
+    return [round(float(s), 1) for s in skews]
+
+
+def train_case_setup(params, seed):
+    rng = np.random.default_rng(seed + 1)
+    return Case(
+        skews_ps=drawn_skews(seed),
+        seed=seed,
+        latency_ns=50.0 + round(float(rng.uniform(0.0, 8.0)), 2),
+        offset_sign=1 if rng.random() < 0.5 else -1,
+        duty_error_ps=3 * params.duty_sigma_ps * (1 if rng.random() < 0.5 else -1),
+    )
+
+
+async def trained(dut, params, case, clock=True):
+    bench = Bench(dut, params, case)
+    await bench.start(clock)
+    result = await bench.wait_training(TRAIN_LIMIT)
+    return bench, result
+
+
+def training_ok(result):
+    return result["done"] and result["code"] == NONE and result["cycles"] <= TRAIN_BUDGET
+
+
+def data_ok(check, reads):
+    return (check["reads"] == reads and check["missing"] == 0 and check["errors"] == 0
+            and check["flagged"] == 0 and check["stray"] == 0 and len(check["latencies"]) == 1)
+
+
+def data_text(check):
+    if check is None:
+        return "no data read"
+    latencies = "/".join(str(n) for n in sorted(check["latencies"])) or "-"
+    return (f"{check['reads']} reads, {check['bits']} bits, {check['errors']} errors, {check['flagged']} flagged, "
+            f"{check['stray']} stray beats, {check['missing']} missing, latency {latencies} cycles")
+
+
+def describe(result):
+    cycles = result["cycles"] if result["cycles"] is not None else "no end"
+    return f"training {cycles} word clocks, code {result['code']}"
+
+
+# TRAINING ON EACH CORNER
+async def run_training(dut, corner, params_path=None, seed=None, out=None, with_estimate=True):
+    path = params_path or parameter_file(corner)
+    params = load_params(path)
+    seed = CORNER_SEEDS[corner] if seed is None else seed
+    case = train_case_setup(params, seed)
+    bench, result = await trained(dut, params, case)
+    check = await bench.normal_reads(CHECK_BURSTS, 12) if result["done"] else None
+    status = await bench.status()
+    state = {
+        "params": str(path),
+        "corner": params.corner,
+        "seed": seed,
+        "train_word_clocks": result["cycles"],
+        "error_code": result["code"],
+        "ctle_code": status["ctle_code"],
+        "dly_code": status["dly_code"],
+        "duty_code": status["duty_code"],
+        "gate_cycle": status["gate_cycle"],
+        "gate_fine": status["gate_fine"],
+        "bits_compared": check["bits"] - check["flagged"] if check else 0,
+        "bit_errors": check["errors"] if check else None,
+        "dq": [{"skew_ps": case.skews_ps[dq], "selection": status["selects"][dq], "offset": status["offsets"][dq],
+                "sample_times_ps": bench.front.sample_times_ps(dq, status["selects"][dq])} for dq in range(8)],
+    }
+    trained_ok = result["done"] and result["code"] == NONE
+    estimate = ber_estimate(path, state) if with_estimate and trained_ok else None
+    if estimate is not None:
+        state["ber_estimate"] = estimate
+    if out:
+        with open(out, "w") as handle:
+            json.dump(state, handle, indent=1)
+
+    passed = training_ok(result) and check is not None and data_ok(check, CHECK_BURSTS)
+    text = (f"{describe(result)}, dly {status['dly_code']} duty {status['duty_code']} ctle {status['ctle_code']}, "
+            f"spacing error {bench.front.spacing_error_ps():.1f} ps, {state['bits_compared']} bits compared, "
+            f"{data_text(check)}, parameters {params.corner}")
+    if estimate is not None:
+        text += (f", model BER estimate {estimate:.2e} at the trained phases ({params.noise_mv_rms:g} mV rms noise, "
+                 f"{params.jitter_ps_rms:g} ps rms jitter, sampler offsets at 3 sigma)")
+    record(f"train_{corner}", passed, text, train_word_clocks=result["cycles"], bits=state["bits_compared"])
+    assert passed
+
+
+def training_test(corner):
+    async def run(dut):
+        await run_training(dut, corner)
+    run.__name__ = run.__qualname__ = f"train_{corner}"
+    return cocotb.test(run)
+
+
+for _corner in CORNERS:
+    globals()[f"train_{_corner}"] = training_test(_corner)
+
+
+# CALIBRATION FAILURES
+@cocotb.test()
+async def no_strobe(dut):
+    params = load_params(parameter_file("tt"))
+    _, result = await trained(dut, params, Case(seed=21, strobe=False))
+    expected = package_value("ERR_GATE_NONE")
+    passed = result["done"] and result["code"] == expected
+    record("no_strobe", passed, f"{describe(result)}, expected code {expected}")
+    assert passed
+
+
+@cocotb.test()
+async def no_lock(dut):
+    params = load_params(parameter_file("tt"))
+    expected = package_value("ERR_LOCK_RANGE")
+    lines, passed, clock = [], True, True
+    for segment in (150.0, 600.0):
+        short = dataclasses.replace(params, segment_ps=np.full(128, segment))
+        bench, result = await trained(dut, short, Case(seed=22), clock)
+        clock = False
+        bench.stop()
+        passed &= result["done"] and result["code"] == expected
+        lines.append(f"{segment:.0f} ps segments: {describe(result)}, dly {result['dly']}")
+    record("no_lock", passed, f"{'; '.join(lines)}; expected code {expected}")
+    assert passed
+
+
+@cocotb.test()
+async def dead_dq(dut):
+    params = load_params(parameter_file("tt"))
+    bench, result = await trained(dut, params, Case(seed=23, stuck={2: 0, 5: 1}))
+    status = await bench.status()
+    expected = package_value("ERR_ALIGN")
+    passed = result["done"] and result["code"] == expected and status["dq_mask"] == 0x24
+    record("dead_dq", passed, f"{describe(result)}, DQ mask {status['dq_mask']:#04x}; "
+                              f"expected code {expected}, mask 0x24 (DQ 2 low, DQ 5 high)")
+    assert passed
+
+
+# BURST FRAMING
+@cocotb.test()
+async def lone_bursts(dut):
+    params = load_params(parameter_file("tt"))
+    skews = [1000.0 if dq % 2 else -1000.0 for dq in range(8)]
+    bench, result = await trained(dut, params, Case(seed=24, skews_ps=skews))
+    check = await bench.normal_reads(6, 40, settle_cycles=200) if result["done"] else None
+    passed = training_ok(result) and check is not None and data_ok(check, 6)
+    record("lone_bursts", passed, f"{describe(result)}, skews +-1000 ps, {data_text(check)}")
+    assert passed
+
+
+@cocotb.test()
+async def offset_signs(dut):
+    params = load_params(parameter_file("tt"))
+    lines, passed, clock = [], True, True
+    for sign in (1, -1):
+        bench, result = await trained(dut, params, Case(seed=25, offset_sign=sign, latency_ns=53.0), clock)
+        clock = False
+        check = await bench.normal_reads(2, 20) if result["done"] else None
+        bursts = [burst for _, kind, burst in bench.issues if kind == "normal"]
+        parity = all(burst.rclk == list(range(1, 18, 2)) for burst in bursts) and len(bursts) == 2
+        good = training_ok(result) and check is not None and data_ok(check, 2) and parity
+        passed &= good
+        lines.append(f"sign {sign:+d}: {describe(result)}, rclk on falling edges "
+                     f"{'1,3..17' if parity else [burst.rclk for burst in bursts]}, "
+                     f"{data_text(check)}")
+        bench.stop()
+    record("offset_signs", passed, "; ".join(lines))
+    assert passed
+
+
+# DRIFT AND WRAPS
+@cocotb.test()
+async def drift_gaps(dut):
+    cold_path, hot_path = parameter_file("ss_cold"), parameter_file("ss_hot")
+    if cold_path.name == hot_path.name or "synthetic" in (cold_path.stem + hot_path.stem):
+        # Until the model has both ends, the synthetic table drifts to 7 % shorter.
+        cold = load_params(parameter_file("synthetic"))
+        hot = dataclasses.replace(cold, segment_ps=cold.segment_ps * 0.93)
+        hot_name = "7 % shorter"
+    else:
+        cold, hot = load_params(cold_path), load_params(hot_path)
+        hot_name = hot.corner
+    bench, result = await trained(dut, cold, Case(seed=26, skews_ps=drawn_skews(26)))
+    bursts = 20
+    errors = []
+
+    def drift(n):
+        if n:
+            errors.append(bench.front.spacing_error_ps())
+        bench.front.blend(cold, hot, n / (bursts - 1))
+
+    check = await bench.normal_reads(bursts, 125, before_each=drift) if result["done"] else None
+    errors.append(bench.front.spacing_error_ps())
+    worst = max(errors, key=abs)
+    passed = training_ok(result) and check is not None and data_ok(check, bursts) and abs(worst) <= 40.0
+    record("drift_gaps", passed, f"{describe(result)}, {bursts} bursts 1 us apart, {cold.corner} to "
+                                 f"{hot_name} table, spacing error after each "
+                                 f"burst {[round(e, 1) for e in errors]} ps, worst {worst:.1f} ps (limit 40), "
+                                 f"{data_text(check)}")
+    assert passed
+
+
+@cocotb.test()
+async def wrap_ramp(dut):
+    params = load_params(parameter_file("tt"))
+    dq = 3
+    skews = drawn_skews(27)
+    skews[dq] = -300.0
+    bench, result = await trained(dut, params, Case(seed=27, skews_ps=skews))
+    start = await bench.status()
+    ramp = [-300.0 + 50.0 * n for n in range(21)] + [700.0 - 50.0 * n for n in range(1, 21)]
+
+    def move(n):
+        bench.front.skews_ps[dq] = ramp[n]
+
+    up = await bench.normal_reads(21, 30, before_each=move) if result["done"] else None
+    top = await bench.status()
+    down = await bench.normal_reads(20, 30, before_each=lambda n: move(21 + n)) if result["done"] else None
+    end = await bench.status()
+    wrapped = top["offsets"][dq] != start["offsets"][dq]
+    passed = (training_ok(result) and up is not None and data_ok(up, 21) and data_ok(down, 20) and wrapped
+              and end["offsets"][dq] == start["offsets"][dq])
+    record("wrap_ramp", passed, f"{describe(result)}, DQ {dq} from -300 to 700 ps and back in 50 ps steps, offset "
+                                f"{start['offsets'][dq]} -> {top['offsets'][dq]} -> {end['offsets'][dq]}, select "
+                                f"{start['selects'][dq]} -> {top['selects'][dq]} -> {end['selects'][dq]}, "
+                                f"up {data_text(up)}; down {data_text(down)}")
+    assert passed
+
+
+@cocotb.test()
+async def slips_24(dut):
+    params = load_params(parameter_file("tt"))
+    dq = 6
+    skews = drawn_skews(28)
+    skews[dq] = 0.0
+    bench, result = await trained(dut, params, Case(seed=28, skews_ps=skews))
+    start = await bench.status()
+    bursts, step = 104, 250.0
+
+    def move(n):
+        bench.front.skews_ps[dq] = step * n
+
+    check = await bench.normal_reads(bursts, 12, before_each=move) if result["done"] else None
+    status = await bench.status()
+    others = sum(check["per_dq_errors"][i] for i in range(8) if i != dq) if check else None
+    passed = (training_ok(result) and check is not None and check["silent"] == 0 and others == 0
+              and check["missing"] == 0 and (status["retrain"] >> dq) & 1 == 1)
+    record("slips_24", passed, f"{describe(result)}, DQ {dq} ramped {step * (bursts - 1) / 1000:.1f} UI over "
+                               f"{bursts} bursts, {check['flagged'] if check else '-'} bits flagged, "
+                               f"{check['silent'] if check else '-'} silently wrong, {others} errors on other DQ, "
+                               f"{check['stray'] if check else '-'} stray beats, "
+                               f"{check['missing'] if check else '-'} missing, "
+                               f"offset {start['offsets'][dq]} -> {status['offsets'][dq]}, retrain {(status['retrain'] >> dq) & 1}")
+    assert passed
+
+
+# GATE AT EVERY ARRIVAL PHASE
+@cocotb.test()
+async def gate_phases(dut):
+    params = load_params(parameter_file("tt"))
+    lines, passed, clock = [], True, True
+    for phase in range(8):
+        case = Case(seed=30 + phase, skews_ps=drawn_skews(30 + phase), latency_ns=50.0 + phase,
+                    offset_sign=1 if phase % 2 else -1)
+        bench, result = await trained(dut, params, case, clock)
+        clock = False
+        check = await bench.normal_reads(4, 12) if result["done"] else None
+        status = await bench.status()
+        good = training_ok(result) and check is not None and data_ok(check, 4)
+        passed &= good
+        lines.append(f"{phase} ns: {'ok' if good else 'fail'}, gate {status['gate_cycle']}/{status['gate_fine']}, "
+                     f"{describe(result)}, {data_text(check)}")
+        bench.stop()
+        await ClockCycles(dut.ctl_clk, 4)
+    record("gate_phases", passed, "; ".join(lines))
+    assert passed
+
+
+# TRAINING ENTRY OF THE MODEL BENCH
+# The model bench makes its own estimate from the trained state, so none is made here.
+@cocotb.test()
+async def train_file(dut):
+    await run_training(dut, "file", os.environ["LOGIC_PARAMS"], int(os.environ["LOGIC_SEED"]),
+                       os.environ["LOGIC_TRAIN_OUT"], with_estimate=False)

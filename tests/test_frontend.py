@@ -1,0 +1,340 @@
+import copy
+import json
+import math
+import pathlib
+
+import numpy as np
+import pytest
+
+from model import frontend
+from model.frontend import Case, Codes, FrontEnd, ParameterError, load_params, parse_params
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+SYNTHETIC = ROOT / "tests" / "cases" / "model_params_synthetic.json"
+RAW = json.loads(SYNTHETIC.read_text())
+CTL_PS = 8000.0
+
+
+def params(**changes):
+    raw = copy.deepcopy(RAW)
+    raw.pop("first_edge_shift_ps")
+    raw.update(changes)
+    return parse_params(raw)
+
+
+def square_params(**changes):
+    # One UI of 0.4 V on a -0.2 V baseline, no crosstalk, tap phases at 167, 500 and 833 ps of each UI.
+    raw = copy.deepcopy(RAW)
+    raw.pop("first_edge_shift_ps")
+    codes = [str(code) for code in range(8)]
+    raw["pulse"] = {
+        "step_ps": 100.0,
+        "start_ps": 0.0,
+        "baseline_v": {code: -0.2 for code in codes},
+        "victim_v": {code: [0.4] * 10 + [0.0] * 5 for code in codes},
+        "aggressor_v": {code: [0.0] * 5 for code in codes},
+    }
+    raw["segment_ps"] = [1000.0 / 3] * 128
+    raw["strobe_to_tap0_ps"] = 1000.0 / 6
+    raw.update(changes)
+    return parse_params(raw)
+
+
+def run_reads(front, kinds, gate_after_preamble_ps=2000.0, spacing_cycles=20, close=True):
+    """Ideal controller: one read every spacing_cycles, gate at the preamble plus an offset, close on edge 9."""
+    edges = []
+    for n, kind in enumerate(kinds):
+        t_issue = (n + 1) * spacing_cycles * CTL_PS
+        burst = front.issue_read(t_issue, kind)
+        t_gate = burst.t_preamble + front.strobe_to_tap0_ps + gate_after_preamble_ps
+        front.set_reset("strobe_rst", t_gate - CTL_PS, 0)
+        front.set_reset("gate_close", t_gate - CTL_PS, 0)
+        front.open_gate(t_gate)
+        count = 0
+        end = burst.t_preamble + front.strobe_to_tap0_ps + 60 * front.ui
+        while front.next_time() <= end:
+            front.advance(front.next_time())
+            for edge in front.take_outputs():
+                edges.append(edge)
+                count += 1
+                if close and count == 9:
+                    front.set_reset("gate_close", edge.time, 1)
+        front.advance(end)
+        front.set_reset("strobe_rst", end, 1)
+    return edges
+
+
+def stream(edges, dq):
+    """Samples of one DQ in time order, 12 an rclk edge."""
+    values = []
+    for edge in edges:
+        group = (edge.samples >> (12 * dq)) & 0xFFF
+        values.extend((group >> n) & 1 for n in range(12))
+    return np.array(values)
+
+
+# PARAMETER FILE
+def test_synthetic_file_loads():
+    loaded = load_params(SYNTHETIC)
+    assert loaded.corner == "synthetic"
+    assert len(loaded.segment_ps) == 128
+    assert loaded.segment_ps[0] == 250 and loaded.segment_ps[127] == 504
+    assert loaded.edge_shift_ps == [200, -89, 78, -40]
+
+
+@pytest.mark.parametrize("garble", [
+    lambda raw: raw.pop("segment_ps"),
+    lambda raw: raw.pop("jitter_ps_rms"),
+    lambda raw: raw["pulse"].pop("victim_v"),
+    lambda raw: raw.__setitem__("segment_ps", raw["segment_ps"][:127]),
+    lambda raw: raw.__setitem__("noise_mv_rms", "4 mV"),
+    lambda raw: raw.__setitem__("noise_mv_rms", -4.0),
+    lambda raw: raw.__setitem__("bbpd_flip_ps", float("nan")),
+    lambda raw: raw["segment_ps"].__setitem__(5, 0.0),
+    lambda raw: raw["pulse"]["victim_v"].pop("7"),
+    lambda raw: raw["pulse"]["baseline_v"].__setitem__("3", None),
+    lambda raw: raw["pulse"].__setitem__("step_ps", 0),
+    lambda raw: raw.__setitem__("first_edge_shift_ps", ["late"]),
+])
+def test_garbled_parameters_fail(garble):
+    raw = copy.deepcopy(RAW)
+    garble(raw)
+    with pytest.raises(ParameterError):
+        parse_params(raw)
+
+
+def test_unreadable_files_fail(tmp_path):
+    text = tmp_path / "cut.json"
+    text.write_text(SYNTHETIC.read_text()[:500])
+    with pytest.raises(ParameterError):
+        load_params(text)
+    with pytest.raises(FileNotFoundError):
+        load_params(tmp_path / "absent.json")
+
+
+# PATTERNS
+def test_training_pattern_is_prbs7_from_all_ones():
+    # 16'h3040 holds the first 16 bits of x^7 + x^6 + 1 from 7'h7F, bit 0 first.
+    word = sum(int(bit) << n for n, bit in enumerate(frontend.TRAINING_PATTERN))
+    assert word == 0x3040
+
+
+def test_prbs_periods():
+    bits7, state7 = frontend.prbs7(0x7F, 127)
+    assert state7 == 0x7F and bits7.sum() == 64
+    bits9, state9 = frontend.prbs9(0x1FF, 511)
+    assert state9 == 0x1FF and bits9.sum() == 256
+    assert frontend.prbs7(0x7F, 200)[0][127:].tolist() == bits7[:73].tolist()
+
+
+def test_normal_reads_continue_the_stream():
+    front = FrontEnd(params(), Case(seed=4))
+    start = front.prbs7_state[3]
+    first = front.issue_read(0.0, "normal")
+    second = front.issue_read(100 * CTL_PS, "normal")
+    expected = frontend.prbs7(start, 32)[0]
+    assert np.concatenate((first.bits[3], second.bits[3])).tolist() == expected.tolist()
+    with pytest.raises(ValueError):
+        front.issue_read(103 * CTL_PS, "normal")
+
+
+# DECISIONS
+def lock_share(segment_ps, duty_error_ps=0.0, duty_code=16, key="lock"):
+    front = FrontEnd(params(segment_ps=[segment_ps] * 128), Case(seed=2, duty_error_ps=duty_error_ps))
+    front.codes = Codes(dly=64, duty=duty_code, ctle=6)
+    edges = run_reads(front, ["training"] * 40)
+    field = "lock_early" if key == "lock" else "duty_late"
+    # Edge 1 carries the previous burst's last cycle, whose next rising edge is a burst away.
+    decisions = [(getattr(edge, field) >> n) & 1 for edge in edges if edge.label != 1 for n in range(2)]
+    return np.mean(decisions), len(decisions)
+
+
+def test_tap3_at_high_time_is_balanced():
+    share, count = lock_share((1000.0 - 0.1) / 3)
+    assert count > 500
+    assert abs(share - 0.5) < 0.07
+
+
+def test_lock_decision_sign_and_jitter():
+    # 3d one jitter sigma past the high time is early in 15.9 % of cycles, one sigma short in 84.1 %.
+    late, _ = lock_share((1000.0 - 0.1 + 15.0) / 3)
+    early, _ = lock_share((1000.0 - 0.1 - 15.0) / 3)
+    assert 0.11 < late < 0.21
+    assert 0.79 < early < 0.89
+
+
+def test_duty_decision_sign_and_trim():
+    # A long high phase reads late; eight trim steps of 2.5 ps take 20 ps out again.
+    long_high, _ = lock_share((1020.0 - 0.1) / 3, duty_error_ps=20.0, key="duty")
+    short_high, _ = lock_share((980.0 - 0.1) / 3, duty_error_ps=-20.0, key="duty")
+    trimmed, _ = lock_share((1000.0 - 0.1) / 3, duty_error_ps=20.0, duty_code=24, key="duty")
+    assert long_high > 0.95
+    assert short_high < 0.05
+    assert abs(trimmed - 0.5) < 0.07
+
+
+def test_spacings():
+    front = FrontEnd(params(segment_ps=[1030.0 / 3] * 128), Case(duty_error_ps=30.0))
+    spacings = front.spacings_ps()
+    assert spacings[:5] == pytest.approx([1030 / 3, 1030 / 3, 1030 / 3, 1030 / 3, 1030 / 3])
+    assert spacings[5] == pytest.approx(2000 / 6 - 50.0)
+    assert front.spacing_error_ps() == pytest.approx(-50.0)
+    front.codes.duty = 28
+    assert front.high_time_ps() == pytest.approx(1000.0)
+
+
+@pytest.mark.parametrize("segment, duty_error, worst", [
+    (360.0, 0.0, -2000 / 6 + 280.0),      # short spacings in the middle and at the end
+    (300.0, 0.0, 400.0 - 2000 / 6),       # long ones there
+    (970.0 / 3, -30.0, 50.0),             # long last spacing, short high time
+])
+def test_worst_spacing_in_either_order(segment, duty_error, worst):
+    front = FrontEnd(params(segment_ps=[segment] * 128), Case(duty_error_ps=duty_error))
+    assert front.spacing_error_ps() == pytest.approx(worst)
+
+
+# SAMPLES
+def test_square_pulse_known_samples():
+    front = FrontEnd(square_params(), Case(random=False))
+    edges = run_reads(front, ["normal"])
+    assert [edge.label for edge in edges] == [1, 3, 5, 7, 9, 11, 13, 15, 17]
+    bits = front.bursts[0].bits
+    for dq in range(8):
+        samples = stream(edges, dq)
+        # Edge 4 onwards carries cycle 5, burst UI 8, the first data bit.
+        data = samples[36:36 + 48].reshape(16, 3)
+        assert data.tolist() == [[int(bit)] * 3 for bit in bits[dq]]
+        assert not samples[:36].any() and not samples[36 + 48:].any()
+
+
+def test_one_ui_of_skew_moves_samples_by_three():
+    plain = FrontEnd(square_params(), Case(seed=3, random=False))
+    late = FrontEnd(square_params(), Case(seed=3, random=False, skews_ps=[1000.0] + [0.0] * 7))
+    early = FrontEnd(square_params(), Case(seed=3, random=False, skews_ps=[-1000.0] + [0.0] * 7))
+    reference = run_reads(plain, ["normal"] * 2)
+    late_edges = run_reads(late, ["normal"] * 2)
+    assert stream(reference, 0).any()
+    assert stream(late_edges, 0)[39:84].tolist() == stream(reference, 0)[36:81].tolist()
+    assert stream(run_reads(early, ["normal"] * 2), 0)[33:78].tolist() == stream(reference, 0)[36:81].tolist()
+    assert stream(late_edges, 1).tolist() == stream(reference, 1).tolist()
+
+
+def test_stuck_dq():
+    front = FrontEnd(params(), Case(stuck={2: 0, 5: 1}))
+    edges = run_reads(front, ["training"] * 2)
+    assert not stream(edges, 2).any()
+    assert stream(edges, 5).all()
+
+
+def test_noise_sigma():
+    # DQ one noise sigma below the threshold: 15.9 % ones, against 2.3 % or 30.9 % at half or twice.
+    quiet = square_params(sampler_offset_sigma_mv=0.0)
+    quiet.baseline_v = [-0.004] * 8
+    quiet.victim_v = [np.zeros(15)] * 8
+    edges = run_reads(FrontEnd(quiet, Case(seed=8)), ["training"] * 4)
+    ones = np.mean([stream(edges, dq).mean() for dq in range(8)])
+    assert 0.13 < ones < 0.19
+
+
+def test_sampler_offsets_fixed_by_seed():
+    first = FrontEnd(params(), Case(seed=11))
+    again = FrontEnd(params(), Case(seed=11))
+    other = FrontEnd(params(), Case(seed=12))
+    assert np.array_equal(first.offsets_v, again.offsets_v)
+    assert not np.array_equal(first.offsets_v, other.offsets_v)
+    sigma = first.offsets_v.std()
+    assert 0.6 * 0.0052 < sigma < 1.5 * 0.0052
+    assert not FrontEnd(params(), Case(random=False)).offsets_v.any()
+
+
+def test_runs_repeat_with_their_seed():
+    runs = [run_reads(FrontEnd(params(), Case(seed=5)), ["normal"] * 3) for _ in range(2)]
+    assert [edge.samples for edge in runs[0]] == [edge.samples for edge in runs[1]]
+
+
+# GATE
+def test_gate_in_preamble_gives_nine_edges():
+    front = FrontEnd(params(), Case(offset_sign=1))
+    run_reads(front, ["training"])
+    burst = front.bursts[0]
+    assert burst.rclk == [1, 3, 5, 7, 9, 11, 13, 15, 17]
+    assert burst.falls == list(range(1, 18))
+
+
+def test_hiz_with_high_offset_adds_one_edge():
+    high = FrontEnd(params(), Case(offset_sign=1))
+    run_reads(high, ["training"], gate_after_preamble_ps=-3000.0)
+    assert high.bursts[0].rclk == ["pre", 2, 4, 6, 8, 10, 12, 14, 16]
+    assert high.bursts[0].falls == ["pre"] + list(range(1, 17))
+
+    low = FrontEnd(params(), Case(offset_sign=-1))
+    run_reads(low, ["training"], gate_after_preamble_ps=-3000.0)
+    assert low.bursts[0].rclk == [1, 3, 5, 7, 9, 11, 13, 15, 17]
+
+
+@pytest.mark.parametrize("sign, first", [(1, ["pre", 1]), (-1, [1, 2])])
+def test_gate_left_open_through_hiz(sign, first):
+    # Without a close the strobe rises to the offset level in Hi-Z, and the next preamble start falls.
+    front = FrontEnd(params(), Case(offset_sign=sign))
+    front.set_reset("gate_close", 0.0, 0)
+    front.set_reset("strobe_rst", 0.0, 0)
+    first_burst = front.issue_read(20 * CTL_PS, "training")
+    front.open_gate(first_burst.t_preamble + front.strobe_to_tap0_ps + 2000)
+    bursts = [first_burst, front.issue_read(40 * CTL_PS, "training")]
+    front.advance(bursts[1].t_preamble + 60 * front.ui)
+    assert bursts[0].falls == list(range(1, 18))
+    assert bursts[1].falls[:2] == first
+    assert bursts[0].rises[-1:] == (["hiz"] if sign > 0 else [17])
+
+
+def test_high_offset_shifts_data_by_one_cycle():
+    reference = FrontEnd(square_params(), Case(seed=6, random=False, offset_sign=1))
+    shifted = FrontEnd(square_params(), Case(seed=6, random=False, offset_sign=1))
+    plain = stream(run_reads(reference, ["normal"]), 4)
+    moved = stream(run_reads(shifted, ["normal"], gate_after_preamble_ps=-3000.0), 4)
+    assert plain.any()
+    assert moved[42:42 + 48].tolist() == plain[36:36 + 48].tolist()
+
+
+def test_gate_after_first_rise_loses_only_rising_group():
+    front = FrontEnd(square_params(), Case(random=False))
+    run_reads(front, ["training"], gate_after_preamble_ps=4500.0)
+    burst = front.bursts[0]
+    assert burst.rclk == [1, 3, 5, 7, 9, 11, 13, 15, 17]
+    assert burst.rises == ["gate"] + list(range(2, 18))
+
+
+def test_gate_after_first_fall_gives_eight_edges_and_no_close():
+    front = FrontEnd(params(), Case())
+    run_reads(front, ["training"], gate_after_preamble_ps=5500.0)
+    assert front.bursts[0].rclk == [2, 4, 6, 8, 10, 12, 14, 16]
+
+
+def test_strobe_rst_stops_the_burst():
+    front = FrontEnd(params(), Case())
+    burst = front.issue_read(CTL_PS, "training")
+    base = burst.t_preamble + front.strobe_to_tap0_ps
+    front.set_reset("strobe_rst", base, 0)
+    front.open_gate(base + 2000)
+    front.set_reset("strobe_rst", base + 14500, 1)
+    front.advance(base + 100000)
+    assert burst.rclk == [1, 3, 5]
+
+
+def test_no_strobe_no_edges():
+    front = FrontEnd(params(), Case(strobe=False))
+    run_reads(front, ["training"] * 3)
+    assert all(not burst.rclk for burst in front.bursts)
+
+
+# TRAINED STATE
+def test_sample_times():
+    front = FrontEnd(params(), Case(duty_error_ps=12.0, skews_ps=[400.0, 0.0, -900.0] + [0.0] * 5))
+    front.codes = Codes(dly=42, duty=16, ctle=6)
+    # Pulse peak of code 6 at 1100 ps, tap0 at 1234 ps less or plus half the duty error, tap2 at 2 x 334 ps.
+    times = front.sample_times_ps(0, 2)
+    assert times["rise"] == pytest.approx(1234 - 6 + 668 - 400)
+    assert times["fall"] == pytest.approx(1234 + 6 + 668 - 400)
+    assert front.sample_times_ps(1, 2)["rise"] == pytest.approx(1234 - 6 + 668 - 1000)
+    assert front.sample_times_ps(2, 0)["rise"] == pytest.approx(1234 - 6 + 900 - 1000)
+    assert math.isclose(front.peak_ps(6), 1100.0)
