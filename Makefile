@@ -10,7 +10,7 @@ LEAVES := mux2 lvstl_drv ctle strobe_rx dly_line dly_tapbuf dly_ref bbpd sampler
 PIP_PACKAGES := numpy scikit-rf==2.3.0 matplotlib==3.11.2 pytest==9.2.0 cocotb==2.1.0
 APT_PACKAGES := make tcl8.6 tcllib
 
-.PHONY: setup lane test build channel rtl unit signoff bringup lane-shift driver ctle strobe-rx strobe-rx-mismatch dly-code bbpd lock spacing sampler backend offset ctle-large logic plots clean
+.PHONY: setup lane test build channel rtl unit signoff bringup lane-shift driver ctle strobe-rx strobe-rx-mismatch dly-code bbpd lock spacing sampler backend offset ctle-large logic model model-params plots clean
 
 # SET-UP
 setup:
@@ -37,7 +37,7 @@ rtl:
 	grep -E "^ +[0-9]+ cells$$" $(BUILD)/rtl/synth.log | tail -1
 
 unit:
-	python3 -m pytest -q tests/test_lanemeas.py tests/test_channel.py tests/test_frontend.py tests/logic/test_check.py
+	python3 -m pytest -q tests/test_lanemeas.py tests/test_channel.py tests/test_frontend.py tests/logic/test_check.py tests/test_model.py
 	tclsh tests/run_tcl.tcl tests/ctle.test tests/driver_measure.test tests/sampling_measure.test.tcl tests/edges.test \
 	    tests/delay_timing.test tests/lock_search.test tests/strobe_rx_measure.test tests/waves.test
 	tclsh tests/slice/test_tools.tcl
@@ -51,6 +51,14 @@ signoff:
 # LOGIC BENCH, NO CORNERS
 logic:
 	python3 benches/logic.py --dir $(BUILD)/logic
+
+# MODEL AT ONE CORNER, AND THE PARAMETER SETS OF THE LOGIC BENCH
+model: $(CELLS)
+	python3 benches/model.py --header $(RUN)/header.spice --cells $(RUN)/cells.spice --dir $(RUN)/model --corner $(CORNER)
+
+model-params: $(CELLS)
+	python3 -m model.params --corner $(CORNER) --header $(RUN)/header.spice --cells $(RUN)/cells.spice \
+	    --dir $(RUN)/model_params --out tests/cases/model_params_$(CORNER).json
 
 # BENCHES OUTSIDE SIGN-OFF, ONE CORNER AT A TIME
 $(RUN)/header.spice:

@@ -1,10 +1,32 @@
 #!/usr/bin/env tclsh
-# usage: tclsh benches/bbpd.tcl HEADER CELLS RUNDIR
+# usage: tclsh benches/bbpd.tcl HEADER CELLS RUNDIR [--bracket "LOW HIGH" [--resolution PS]]
+# With --bracket the bench bisects inside that skew range without the sweep and prints the flip point alone.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. measure delay_timing.tcl]
 
-delay_timing::bench_setup bbpd $argv {bbpd dly_tapbuf}
+array set option {bracket "" resolution 0.25}
+foreach {key value} [lrange $argv 3 end] {
+    set key [string range $key 2 end]
+    if {![info exists option($key)] || $value eq ""} {
+        puts stderr "bbpd: unknown option or missing value: --$key"
+        exit 2
+    }
+    set option($key) $value
+}
+set number {^[-+]?[0-9]+(\.[0-9]+)?$}
+if {$option(bracket) ne ""} {
+    lassign $option(bracket) low high
+    if {[llength $option(bracket)] != 2 || ![regexp $number $low] || ![regexp $number $high] || $low >= $high} {
+        puts stderr "bbpd: --bracket must be two skews in ps, the lower first"
+        exit 2
+    }
+}
+if {![regexp $number $option(resolution)] || $option(resolution) <= 0} {
+    puts stderr "bbpd: --resolution must be a positive number of ps"
+    exit 2
+}
+delay_timing::bench_setup bbpd [lrange $argv 0 2] {bbpd dly_tapbuf}
 
 # Each test is a pair of strobe cycles: b leads by 100 ps to clear early, then a leads b by the skew under test.
 set cycle 2000.0
@@ -104,10 +126,32 @@ proc run_tests {name skews {step 0.5}} {
     return [dict create decisions $decisions a $a_times b $b_times table $table]
 }
 
-proc decide {skew} {
+proc decide {skew {step 0.5}} {
     global runs
-    set result [run_tests bisect$runs [list $skew]]
+    set result [run_tests bisect$runs [list $skew] $step]
     return [lindex [dict get $result decisions] 0]
+}
+
+# BISECTION ALONE
+# Both ends of the bracket are simulated first, so a bracket without the flip fails. The step is kept
+# off the 1 ps grid of the edges, because a step that lands on a breakpoint stopped ngspice there.
+if {$option(bracket) ne ""} {
+    lassign $option(bracket) low high
+    if {[catch {
+        if {[decide $low 0.97] != 0 || [decide $high 0.97] != 1} {
+            error "early is not 0 with b first at $low ps and 1 with a first at $high ps"
+        }
+        while {$high - $low > $option(resolution)} {
+            set middle [expr {($low + $high) / 2.0}]
+            if {[decide $middle 0.97]} { set high $middle } else { set low $middle }
+        }
+    } message]} {
+        puts stderr "bbpd: $message"
+        exit 1
+    }
+    puts [format "flip_ps = %.2f" [expr {($low + $high) / 2.0}]]
+    puts "bisection_runs = $runs"
+    exit 0
 }
 
 # SWEEP

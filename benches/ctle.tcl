@@ -151,8 +151,14 @@ if {[catch {
         set high [ctle::gain_at $frequencies $gains $probe]
         dict set peaking $code [expr {$high - $low}]
         dict set lowGain $code $low
-        if {$code == $top} {
-            lassign [ctle::peak $frequencies $gains] peakFrequency peakGain
+        # A response with no peak still has its peaking figure, which the row then judges.
+        if {$code == $top && [catch {ctle::peak $frequencies $gains} found]} {
+            if {$found ne "no gain peak inside the sweep"} {
+                error $found
+            }
+            set peakFrequency ""
+        } elseif {$code == $top} {
+            lassign $found peakFrequency peakGain
         }
     }
 } message]} {
@@ -163,8 +169,12 @@ if {[catch {
 # REPORT
 puts [format "peaking_db = %.2f" [dict get $peaking $top]]
 puts [format "dc_gain_db = %.2f" [dict get $lowGain $top]]
-puts [format "peak_freq_mhz = %.0f" [expr {$peakFrequency / 1e6}]]
-puts [format "peak_gain_db = %.2f" $peakGain]
+if {$peakFrequency eq ""} {
+    puts "note: code $top has no gain peak inside the sweep"
+} else {
+    puts [format "peak_freq_mhz = %.0f" [expr {$peakFrequency / 1e6}]]
+    puts [format "peak_gain_db = %.2f" $peakGain]
+}
 puts [format "out_cm_mv = %.1f" [expr {$outputCommon * 1e3}]]
 puts [format "out_offset_mv = %.2f" [expr {$outputOffset * 1e3}]]
 puts [format "power_mw = %.3f" [expr {$power * 1e3}]]

@@ -1,10 +1,30 @@
 #!/usr/bin/env tclsh
-# usage: tclsh benches/dly_code.tcl HEADER CELLS RUNDIR
+# usage: tclsh benches/dly_code.tcl HEADER CELLS RUNDIR [--codes "C ..."] [--tmax-ps T]
+# With --codes the bench measures those codes alone and prints each one's segment and tap0 delay.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. measure delay_timing.tcl]
 
-delay_timing::bench_setup dly_code $argv {dly_line dly_ref}
+array set option {codes "" tmax-ps 2}
+foreach {key value} [lrange $argv 3 end] {
+    set key [string range $key 2 end]
+    if {![info exists option($key)] || $value eq ""} {
+        puts stderr "dly_code: unknown option or missing value: --$key"
+        exit 2
+    }
+    set option($key) $value
+}
+foreach code $option(codes) {
+    if {![string is integer -strict $code] || $code < 0 || $code > 127} {
+        puts stderr "dly_code: '$code' is not a code from 0 to 127"
+        exit 2
+    }
+}
+if {![regexp {^[0-9]+(\.[0-9]+)?$} $option(tmax-ps)] || $option(tmax-ps) <= 0 || $option(tmax-ps) > 20} {
+    puts stderr "dly_code: --tmax-ps must be above 0 and at most 20"
+    exit 2
+}
+delay_timing::bench_setup dly_code [lrange $argv 0 2] {dly_line dly_ref}
 proc defines {name} {
     return [regexp -nocase -line "^\\.subckt\\s+$name\\s" $::cell_text]
 }
@@ -16,7 +36,7 @@ set taps {tap0 tap1 tap2 tap3}
 
 # DECK
 proc write_deck {path codes} {
-    global header cells vdd period taps
+    global header cells vdd period taps option
     set o {}
     lappend o "* dly_line delay per code"
     lappend o ".include $header"
@@ -92,7 +112,7 @@ proc write_deck {path codes} {
             set level [expr {(($code >> $bit) & 1) ? $vdd : 0}]
             lappend o "alter vcode$bit dc = $level"
         }
-        lappend o "tran 1p [expr {4.5 * $period}]p 0 2p"
+        lappend o "tran 1p [expr {4.5 * $period}]p 0 $option(tmax-ps)p"
         lappend o "wrdata code_$code.txt v(clk) [join [lmap tap $taps { format "v(%s) v(%sb)" $tap $tap }]]"
         lappend o "destroy all"
     }
@@ -150,12 +170,26 @@ proc measure_code {path} {
     set mean [expr {([lindex $rise 2] - [lindex $rise 0]) / 2.0 * 1e12}]
     set mean_fall [expr {([lindex $fall 2] - [lindex $fall 0]) / 2.0 * 1e12}]
     set mean3 [expr {([lindex $rise 3] - [lindex $rise 0]) / 3.0 * 1e12}]
+    set tap0 [expr {([lindex $rise 0] - [delay_timing::nth $table clk $half rise $edge]) * 1e12}]
     return [dict create first [lindex $segments 0] mean $mean mean3 $mean3 segments $segments \
-        fall $mean_fall skew $skew]
+        fall $mean_fall skew $skew tap0 $tap0]
 }
 
 proc mean_of {results codes} {
     lmap code $codes { dict get $results $code mean }
+}
+
+# LISTED CODES
+if {[llength $option(codes)]} {
+    if {[catch {run_codes listed [lsort -integer -unique $option(codes)]} results]} {
+        puts stderr "dly_code: $results"
+        exit 1
+    }
+    dict for {code result} $results {
+        puts [format "code%d_seg_ps = %.3f" $code [dict get $result mean]]
+        puts [format "code%d_tap0_ps = %.3f" $code [dict get $result tap0]]
+    }
+    exit 0
 }
 
 # SEARCH

@@ -8,6 +8,14 @@ set corners {
     ss_hot  {ss 1.71 100 high high}
     ff_cold {ff 1.89 0   low  low}
     ff_hot  {ff 1.89 100 low  low}
+    ff_hot_lowvdd_highrc {ff 1.71 100 high high}
+    ff_cold_highrc       {ff 1.89 0   high high}
+    ss_cold_lowrc        {ss 1.71 0   low  low}
+    ss_hot_highvdd_lowrc {ss 1.89 100 low  low}
+    sf_cold {sf 1.71 0   nom  nom}
+    sf_hot  {sf 1.89 100 nom  nom}
+    fs_cold {fs 1.71 0   nom  nom}
+    fs_hot  {fs 1.89 100 nom  nom}
 }
 
 set name [lindex $argv 0]

@@ -23,16 +23,19 @@ First review
      - The strobe domain ends at a per-DQ sample FIFO, the gate block gives flush cycles, and the picker
        decides a burst's last word from the previous and current words (``vp_picker`` has a ``flush``
        input for this).
-     - Not covered yet. Lone reads with Hi-Z gaps need ``vp_sfifo``, the flush clock (S4) and the
-       cocotb bench of the x8 logic.
+     - Logic bench case ``lone_bursts``: six lone reads with Hi-Z gaps and every DQ skewed by 1 UI,
+       all 16 bits of each DQ at one read latency, the last read included. The flush cycles were
+       replaced by a toggling postamble (B1 to B5). The burst on transistors is not run yet.
    * - R2
      - high
      - A gate opened through a strobe-domain synchroniser never opens, and a late close adds a strobe
        edge that flips div2 and the word parity.
      - The gate opens from ctl_clk inside the static preamble with no synchroniser, closes on a count of
        strobe edges and holds clk and clkb low. div2 is reset while the gate is closed.
-     - Partly. The lane runs from Hi-Z through the static preamble, opens the gate there and releases
-       div2's reset. The two-burst bench with offset seeds of both signs is not built yet.
+     - Logic bench case ``offset_signs``: two bursts with the strobe receiver output high and then low
+       in Hi-Z, rclk on toggling falling edges 1, 3 to 17 in each, and both bursts' bytes right. Case
+       ``gate_phases`` trains at eight arrival phases. The lane runs from Hi-Z through the static
+       preamble and opens the gate there.
    * - R3
      - high
      - The falling group was retimed on the edge that also clocked deser2, leaving about 10 ps.
@@ -63,7 +66,9 @@ First review
      - At a 220 mV centre target the half eye at the worst picked phase is smaller than offsets plus
        noise.
      - The voltage budget is taken at UI/6 + 40 ps from the centre, with a 340 mV centre target.
-     - Not covered yet. The statistical model prints the margin at the picked phase.
+     - The ``model`` bench prints ``margin_mv`` and ``q`` at the eye centre plus and minus (UI/6 + the
+       worst spacing error) with offsets at three sigma, 4 mV noise and 15 ps jitter, and estimates the
+       BER at each DQ's trained sample times (``model.ber`` at both ss corners).
    * - R8
      - high
      - A 20 mV strobe receiver offset moves the crossings apart by 40 ps and one spacing to 267 ps.
@@ -75,7 +80,8 @@ First review
      - high
      - A frozen code drifts with temperature, and a loop that reads a held bbpd level walks 31 codes.
      - The loop runs after training and steps only on fresh decisions.
-     - Not covered yet. ``vp_train`` and its bench on the model.
+     - Logic bench case ``drift_gaps``: 20 reads 1 us apart while the delay table moves from its ss_cold
+       to its ss_hot values. The bytes are right and the spacing error is printed after each burst.
    * - R10
      - medium
      - Gate delay falls with temperature, so the corners used were not the delay extremes, and a 6-bit
@@ -108,8 +114,7 @@ Second reading
        FIFO cover 16 UI, so a burst loses a first or last bit.
      - Toggling strobe cycles before and after the data that cover the skew and path delay, guard
        samples at both ends of each burst, and surplus bits dropped by the trained alignment.
-     - Not covered yet. The x8 logic (``vp_sfifo``, ``vp_bitfifo`` per DQ) and its cocotb bench must
-       deliver all 16 bits of every DQ of a skewed lone burst.
+     - Logic bench case ``lone_bursts`` (see R1).
    * - S2
      - high
      - A self-synchronising PRBS7 checker passes a dead DQ (all zero predicts zero) and any bit
@@ -117,7 +122,8 @@ Second reading
      - The lane's figure compares received bits with the bits sent. ``vp_prbs7`` counts seven zeros
        in a row as an error, which PRBS7 never has.
      - ``tests/slice/run.tcl`` case ``dead_dq`` fails against the sent bits and never synchronises.
-       Alignment against a known seed at a known burst position belongs to ``vp_train`` (not built).
+       Logic bench case ``dead_dq``: word alignment against the training pattern rejects a stuck-low
+       and a stuck-high DQ with ERR_ALIGN and DQ mask 0x24.
    * - S3
      - medium
      - After the static preamble the first strobe crossings are displaced by channel ISI, so the first
@@ -133,11 +139,117 @@ Second reading
        last word of a read never reaches the FIFO.
      - A flush-clock input with glitch-free switching on strobe_rx, the div2 reset held off until the
        last FIFO write, bbpd masked during flush, and a minimum gap between reads.
-     - Not covered yet. strobe_rx has no flush input today.
+     - Replaced by a toggling postamble that carries the last samples into the sample FIFO (B1 to B5),
+       covered on the model by ``lone_bursts``. The burst on transistors is not run yet.
    * - S5
      - high
      - No block delays the gate opening inside the preamble, and ctl_clk has arbitrary phase to the
        returning strobe.
      - A coded transistor gate delay spanning one ctl_clk period, with steps well below the preamble,
        trained by ``vp_train``.
-     - Not covered yet. The lane bench opens the gate from its own source.
+     - Logic bench case ``gate_phases`` trains the gate at eight arrival phases across one ctl_clk
+       period. The transistor gate delay is not built yet, and the lane opens the gate from its own
+       source.
+
+Review of the first lane
+------------------------
+
+After the first transistor lane, its netlists, benches, logic and tests were read again (A1 to A5,
+T1 to T4), and the changes to the plan were then read against the specification (B1 to B5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - A1
+     - high
+     - The CTLE output common mode is 568 mV at ss_cold while the sampler and offset benches assumed
+       0.65 V, where the sampler does not resolve.
+     - A common-mode loop on the CTLE tails (663 to 709 mV over the five corners), and the sampler and
+       offset benches driven at the ctle bench's printed level.
+     - ``make ctle CORNER=...`` prints ``out_cm_mv``. ``benches/sampler.tcl`` and ``benches/offset.tcl``
+       run the ctle bench first and print ``common_mode_mv``. The sampler resolves at ss_cold (748 ps
+       with 10 mV).
+   * - A2
+     - high
+     - The CTLE pair's bulk on vdd pushes the tails out of saturation at VOH at ss_cold.
+     - Each half of the pair in its own n-well on its source.
+     - ``make ctle-large CORNER=...``. Open: the tail margin at VOH is still -56 mV at ss_cold and
+       -90 mV at ss_cold_lowrc, and the pair margin at VOL is -58 mV at ss_hot and -124 mV at ff_hot
+       (``signoff/pending``).
+   * - A3
+     - high
+     - r2 and f2 get one strobe half period to their retiming flops, negative at ss_cold.
+     - No sample is retimed on the edge half a period after its own.
+     - Not covered yet (``retime_later`` in ``signoff/pending``).
+   * - A4
+     - high
+     - A strobe duty-error sigma of 11.2 ps moves one spacing by 56 ps at three sigma.
+     - Duty loop (B3) and the mismatch bench at ss_cold and ff_hot.
+     - The duty loop runs in the logic on the model (``train_CORNER`` cases with the duty error at three
+       sigma). The trim circuit and the mismatch runs at ss_cold and ff_hot are not built yet.
+   * - A5
+     - high
+     - The lane's own bbpd reads 0.81 early at tt, so it is not at lock.
+     - The lane runs on the codes the logic finds on the model in the same run.
+     - Not covered yet (``lane_corner_codes`` in ``signoff/pending``).
+   * - T1
+     - high
+     - The slice tests pass with the picker's hold, look-ahead, window, flush tally or cross-word edge
+       removed.
+     - Directed picker cases and a long-run case with drift.
+     - ``tests/slice/tb_picker.sv`` directed cases and ``tests/slice/mutants.tcl``, which applies eight
+       mutants and prints each one caught. Slice cases ``runs_late`` and ``runs_early`` (runs of 15
+       and 31).
+   * - T2
+     - medium
+     - The bit FIFO never drains a net surplus of 9-bit words.
+     - Net slip kept as the word-alignment offset (B5).
+     - ``tests/slice/tb_bitalign.sv``. Logic bench case ``slips_24``: a DQ ramped by 25.8 UI, no byte
+       wrong without ``rd_error`` or the retrain flag.
+   * - T3
+     - medium
+     - The lane eye from fewer than 127 PRBS7 bits is optimistic.
+     - The model prints the worst-case eye from the pulse response.
+     - The ``model`` bench prints ``wc_eye_height_mv`` and ``wc_eye_width_ui`` beside the eye of the
+       lane's PRBS7 bits and window.
+   * - T4
+     - low
+     - The eye-height tests pass with the height at the 3rd and 97th percentiles.
+     - Known-answer case with one bit at reduced amplitude.
+     - ``tests/test_lanemeas.py``.
+   * - B1
+     - high
+     - With f2 retimed on a later edge, a word mixes samples of two strobe cycles.
+     - All six retimed one cycle later, and the sample order checked at each picked phase.
+     - Not covered yet (``retime_later`` in ``signoff/pending``). The logic takes the samples of one
+       rclk edge as those of two strobe cycles, one rclk after them.
+   * - B2
+     - high
+     - A bbpd toggle read at ctl_clk edges gives one decision a burst or none.
+     - Decisions retimed with the samples and carried in the sample FIFO with their burst position.
+     - Logic bench ``train_CORNER`` cases (lock within the training budget) and ``drift_gaps``. The
+       decisions of word 0 are dropped in ``vp_train``.
+   * - B3
+     - high
+     - The spacing budget leaves nothing for a 7 ps duty-error sigma.
+     - Duty loop on a second arbiter and a duty trim in strobe_rx.
+     - The logic's duty loop on the model; the ``model`` bench puts the duty error left after trim on
+       the falling-group samples. The circuit is not built yet (``duty_loop_circuit``).
+   * - B4
+     - high
+     - With two toggling cycles, a DQ 1 UI early has its first bit on a displaced edge.
+     - Four toggling cycles before the first data bit.
+     - The burst format of the logic and the model. The lane's print of every preamble edge is not built
+       yet (``preamble_edges``).
+   * - B5
+     - high
+     - Recentring the bit FIFO between bursts undoes a real slip.
+     - The net slip is kept as the word-alignment offset, and an offset outside the guard samples flags
+       a retrain.
+     - Logic bench case ``wrap_ramp``: a DQ ramped across a wrap and back with gaps, every byte right.

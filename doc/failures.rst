@@ -55,6 +55,30 @@ CTLE
   Fixed with W = 200 um, nf = 20.
 - **NaN passed the parser.** Tcl's ``string is double`` accepts "nan". Fixed with a strict number
   pattern, and a test case.
+- **Output common mode 568 mV at ss_cold.** The sampler then failed to resolve 10 mV and the offset
+  bench found no decision change for any seed. Fixed with a common-mode loop on the tails (663 to
+  709 mV over the five corners).
+- **First common-mode amplifier railed.** The lvt pair needed about 0.61 V of gate to source at 0.64 V
+  in, which left its tail 59 mV at tt and 25 mV at ss_cold, so the loop saturated and the output common
+  mode fell to 541 mV (tt) and 281 mV (ss_cold). Fixed by pulling the sense midpoint a third of the way
+  to vdd through 20 kohm, with the reference carrying the same third, so the tail has about 0.3 V.
+- **Common-mode offset from unequal legs.** The sensing leg drained to vdd and the reference leg into
+  the diode. DIBL at L = 0.25 um gave 26 mV of offset, so the level came out 34 to 47 mV low at every
+  corner. Fixed with a matched diode load on the sensing leg.
+- **Reference from a share of vdd.** With 3/8 of vdd the common mode was 622 mV at ss_cold, where the
+  sampler bench failed with 10 mV in, and 718 mV at ff_hot. Fixed with a reference from the NMOS bias
+  gate plus a third of vdd (663 to 709 mV). The loads went to 1.2 kohm and the degeneration to
+  1.58 kohm, so the tails stay near 0.6 mA and the DC gain near 1.2.
+- **Large-signal headroom (first attempt, open).** With each half of the pair on its own source and the
+  higher common mode, the ss_cold tails reached -124 mV of saturation margin at VOH with 200/0.5 tails.
+  400/0.35 tails give -56 mV. A 240 um pair gave -37 mV at ss_cold but -141 mV pair margin at ff_hot,
+  and a pfet_01v8_lvt pair at L = 0.35 um dropped the DC gain to 0.95 and left no gain peak at ff_hot.
+  The margins stay in ``signoff/pending``.
+- **Step deck stalled.** The common-mode step deck stopped with "timestep too small" at the 0.4 V fall
+  of DQ with 50 ps edges. Fixed with Gear integration and 100 ps edges.
+- **Driver short at ss_cold_lowrc.** lvstl_drv reaches only 518 mV at pull-up code 7 at that crossing,
+  short of 600 mV, so the driver bench's calibration fails there. The large-signal bench takes the DQ
+  levels as arguments for that run.
 
 Sampler and back end
 --------------------
@@ -160,3 +184,43 @@ Lane bench
 - **The lane ran at 1.9 CPU s per ns.** ``tran 5p`` also caps the internal step at 5 ps in ngspice.
   Fixed with an explicit 25 ps maximum step; the waveforms are linearised to 5 ps for the
   measurements.
+
+Byte logic
+----------
+
+- **Loop step per word overshot.** Every decision of a burst sees the same codes, so stepping once per
+  word moved the delay code three steps past lock. Fixed with one step per burst on the summed votes of
+  words 1 to 3.
+- **Duty search after the lock ran away.** The duty arbiter compares the rising edge of tap3b with the
+  next clk rise, which gives the sign of the duty error only while the lock holds. A duty search with
+  the delay code held drove the high time to twice its error and ended pinned at a range end. Fixed by
+  running both loops together: a strobe cycle whose lock and duty decisions agree votes on the duty
+  code, and one whose decisions differ votes on the delay code.
+- **CTLE selection by share chose a closed eye.** Picking the code whose transitions were most
+  concentrated, as a share of all transitions, chose code 0 at ss_cold, an eye with half the
+  transitions, and every DQ then failed word alignment. Fixed by using the count on each DQ's busiest
+  boundary position, summed over the eight DQ.
+- **Alignment read left on the wire.** The alignment step counted the last settle burst as its first
+  alignment burst and finished while its own last read was still on the wire, whose two beats then left
+  on ``rd_data``. Fixed by counting only alignment bursts.
+- **Duty trim range at three sigma.** With a duty error of 33.6 ps (three times 11.2 ps) and a design
+  step of 2.5 ps, the trim settled 13 to 15 steps above its centre, and training at ff_cold ended in
+  ERR_DUTY_RANGE. The design step of the trim is now 3 ps (plus and minus 45 ps over the 5-bit code).
+
+Model
+-----
+
+- **Delay-line bits do not add.** A segment table built from single-bit codes missed code 127 by 120 ps
+  at ss_cold. Replaced by a monotone cubic through nine codes; two check codes miss by 0.05 to 0.63 ps.
+- **Clocked samplers in the pulse runs** cost about 2 CPU minutes a code. The sampler clocks are held,
+  three evaluating and three precharging, so the CTLE sees the samplers' input load but not their
+  kickback.
+- **bbpd bisection stalled ngspice** with "timestep too small" at skews of 1.25 and 2.5 ps (0.5 and
+  1 ps steps). The bisection now uses a 0.97 ps step.
+- **Jitter density cut at 6 sigma** put the 1e-12 edge 90 ps in instead of 104 ps. The density now
+  reaches 8 sigma.
+- **Strobe pad crossing 2 UI off.** The crossings of a toggling pattern repeat every 2 UI. The crossing
+  nearest the pulse's half-height rise is taken.
+- **A failed training crashed the model bench.** The estimate refuses a state without trained phases,
+  so a circuit slip that stopped training gave no figure at all. The bench now prints the error code and
+  a BER of 0.5, the rate of a guessed bit, and the row fails on that figure.

@@ -100,6 +100,16 @@ def test_eye_known_height_and_width():
     assert np.mod(centre - delay, UI) == pytest.approx(UI / 2, abs=60e-12)
 
 
+def test_eye_height_follows_one_weak_bit():
+    bits = prbs(7, 6, 0x7F, 120)
+    time, value = nrz(bits, 0.2, 100e-12, [0.0])
+    weak = next(k for k in range(60, 120) if bits[k] == 1)
+    middle = (time > weak * UI + 0.03 * UI) & (time < (weak + 1) * UI - 0.03 * UI)
+    value[middle] *= 0.5
+    height, _, _ = eye(time, value, bits, 0.0, 5e-9, 115e-9)
+    assert height == pytest.approx(0.3, rel=0.02)
+
+
 def test_eye_width_follows_larger_shift_in_either_order():
     bits = prbs(7, 6, 0x7F, 120)
     time, early_first = nrz(bits, 0.2, 100e-12, [50e-12, -150e-12])

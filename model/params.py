@@ -1,0 +1,325 @@
+import argparse
+import concurrent.futures
+import json
+import os
+import re
+import subprocess
+import sys
+import threading
+import time
+
+import numpy as np
+
+from model import pulses
+
+ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+UI_PS = 1000.0
+JSON_STEP_PS = 10.0
+SEGMENT_TARGET_PS = UI_PS / 3
+
+# Delay-line codes: the segment delay grows faster than the switched capacitance, so the bits do not
+# add. A monotone cubic through the knot codes gives the table, and the check codes, which are not
+# knots, measure its error.
+KNOT_CODES = (0, 8, 16, 24, 32, 48, 64, 96, 127)
+CHECK_CODES = (40, 80)
+
+NOISE_MV_RMS = 4.0
+JITTER_PS_RMS = 15.0
+
+
+class StepError(Exception):
+    pass
+
+
+# STEPS
+
+def run_step(name, command, log_dir, cpu):
+    """Run one bench command, keep its output in log_dir, add its CPU time to cpu[name]."""
+    with open(os.path.join(log_dir, f"{name}.log"), "w") as log:
+        process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=log, text=True)
+        output = process.stdout.read()
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        log.write(output)
+    cpu[name] = cpu.get(name, 0.0) + usage.ru_utime + usage.ru_stime
+    if process.returncode != 0:
+        raise StepError(f"{name} failed (exit {process.returncode}), see {log_dir}/{name}.log")
+    return pulses.figures(output)
+
+
+def seeded_header(header_text, seed, path):
+    """The corner's header with mismatch on and a fixed seed, as the mismatch benches write it."""
+    text = re.sub(r"(?m)^\.param\s+MC_MM_SWITCH\s*=.*$", ".param MC_MM_SWITCH=1", header_text)
+    if ".param MC_MM_SWITCH=1" not in text:
+        raise StepError("the header sets no MC_MM_SWITCH to turn mismatch on")
+    text = re.sub(r"(?m)^\s*\.option\s+seed\s*=.*$", "", text) + f"\n.option seed={seed}\n"
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
+
+
+def monotone_cubic(x, y, at):
+    """Cubic Hermite curve through the points (x, y), evaluated at the points at.
+
+    Tangents come from the parabola through each point and its neighbours, which is exact for a
+    quadratic, and are limited to three times the neighbouring slopes so the curve stays monotone.
+    """
+    x, y, at = (np.asarray(v, dtype=float) for v in (x, y, at))
+    h = np.diff(x)
+    slope = np.diff(y) / h
+    tangent = np.empty(x.size)
+    tangent[1:-1] = (h[1:] * slope[:-1] + h[:-1] * slope[1:]) / (h[:-1] + h[1:])
+    tangent[0] = slope[0] - h[0] * (slope[1] - slope[0]) / (h[0] + h[1])
+    tangent[-1] = slope[-1] + h[-1] * (slope[-1] - slope[-2]) / (h[-1] + h[-2])
+    for i in range(x.size):
+        near = slope[max(i - 1, 0):i + 1]
+        if np.any(near * tangent[i] <= 0):
+            tangent[i] = 0.0
+        else:
+            tangent[i] = np.sign(tangent[i]) * min(abs(tangent[i]), 3 * np.min(np.abs(near)))
+    i = np.clip(np.searchsorted(x, at, side="right") - 1, 0, x.size - 2)
+    s = (at - x[i]) / h[i]
+    return (y[i] * (2 * s ** 3 - 3 * s ** 2 + 1) + h[i] * tangent[i] * (s ** 3 - 2 * s ** 2 + s)
+            + y[i + 1] * (-2 * s ** 3 + 3 * s ** 2) + h[i] * tangent[i + 1] * (s ** 3 - s ** 2))
+
+
+def segment_table(measured, knots=KNOT_CODES, checks=CHECK_CODES):
+    """128 segment delays through the knot codes, and the largest error at the check codes."""
+    knots = sorted(knots)
+    table = monotone_cubic(knots, [measured[code] for code in knots], np.arange(128))
+    error = max(abs(table[code] - measured[code]) for code in checks)
+    return table, error
+
+
+def strobe_pad_delay_ps(pad_pulse, step_ps):
+    """Driver bit start to the zero crossing of a toggling pair built from one leg's pulse at the pad.
+
+    The toggling crossings repeat every 2 UI, so the one nearest the single pulse's half-height
+    rise is taken.
+    """
+    per_ui = int(round(UI_PS / step_ps))
+    cycles = pad_pulse.size // per_ui
+    wave = np.zeros(pad_pulse.size + cycles * per_ui)
+    for k in range(cycles):
+        wave[k * per_ui:k * per_ui + pad_pulse.size] += (1 if k % 2 == 0 else -1) * pad_pulse
+    rise = int(np.argmax(pad_pulse >= 0.5 * np.max(pad_pulse)))
+    bit = 2 * (cycles // 4)
+    rising = np.nonzero((wave[:-1] < 0) & (wave[1:] >= 0))[0]
+    times = [(i + wave[i] / (wave[i] - wave[i + 1])) * step_ps - bit * UI_PS for i in rising]
+    near = [t for t in times if abs(t - rise * step_ps) < UI_PS / 2]
+    if not near:
+        raise StepError("the toggling strobe built from the pad pulse has no crossing near the pulse edge")
+    return min(near, key=lambda t: abs(t - rise * step_ps))
+
+
+def decimate(values, factor):
+    return [round(float(v), 6) for v in values[::factor]]
+
+
+# MAIN
+
+def build(args):
+    corner_dir = os.path.abspath(args.dir)
+    log_dir = os.path.join(corner_dir, "logs")
+    os.makedirs(log_dir, exist_ok=True)
+    header, cells = os.path.abspath(args.header), os.path.abspath(args.cells)
+    for path in (header, cells):
+        if not os.path.isfile(path):
+            raise StepError(f"missing {path}")
+    os.environ.setdefault("SPICE_USERINIT_DIR", os.path.join(ROOT, "benches", "spiceinit"))
+    cpu = {}
+    started = time.time()
+
+    def bench(name, script, *extra):
+        return run_step(name, ["tclsh", os.path.join(ROOT, "benches", script), header, cells,
+                               os.path.join(corner_dir, name), *extra], log_dir, cpu)
+
+    # DRIVER LEVELS AND CTLE COMMON MODE
+    driver = bench("driver", "driver.tcl")
+    ctle = bench("ctle", "ctle.tcl")
+    pu_code = int(pulses.need(driver, "pu_code", "driver bench"))
+    mid_mv = pulses.need(driver, "mid_mv", "driver bench")
+    common_mv = pulses.need(ctle, "out_cm_mv", "ctle bench")
+
+    # BLOCK RUNS, AT MOST args.jobs AT A TIME
+    with open(header) as handle:
+        header_text = handle.read()
+    seed_dir = os.path.join(corner_dir, "offset_headers")
+    os.makedirs(seed_dir, exist_ok=True)
+    jobs = {
+        "pulse_victim": lambda: bench("pulse_victim", "pulse.tcl", "--pu-code", str(pu_code),
+                                      "--vref-mv", str(mid_mv), "--chains", "victim", "--length-ui", "24"),
+        "pulse_crosstalk": lambda: bench("pulse_crosstalk", "pulse.tcl", "--pu-code", str(pu_code),
+                                         "--vref-mv", str(mid_mv), "--chains", "crosstalk", "--length-ui", "12"),
+        "bbpd": lambda: bench("bbpd", "bbpd.tcl", "--bracket", "-10 10", "--resolution", "0.5"),
+        "strobe_rx": lambda: bench("strobe_rx", "strobe_rx.tcl"),
+    }
+    codes = sorted(set(KNOT_CODES + CHECK_CODES))
+    for part in range(3):
+        chosen = " ".join(str(code) for code in codes[part::3])
+        jobs[f"dly_code_{part}"] = (lambda chosen=chosen, part=part:
+                                    bench(f"dly_code_{part}", "dly_code.tcl", "--codes", chosen, "--tmax-ps", "10"))
+    for seed in range(1, args.seeds + 1):
+        def offset(seed=seed):
+            seeded = seeded_header(header_text, seed, os.path.join(seed_dir, f"header_{seed}.spice"))
+            return run_step(f"offset_{seed}", ["tclsh", os.path.join(ROOT, "benches", "offset.tcl"), seeded, cells,
+                                               os.path.join(corner_dir, "offset", str(seed)), f"{common_mv:.1f}"],
+                            log_dir, cpu)
+        jobs[f"offset_{seed}"] = offset
+
+    # A failed step stops the queue, so a broken block costs one run and not thirty.
+    results, failures = {}, []
+    stopped = threading.Event()
+
+    def guarded(job):
+        if stopped.is_set():
+            return None
+        try:
+            return job()
+        except (StepError, pulses.PulseError, OSError) as error:
+            stopped.set()
+            failures.append(str(error))
+            return None
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        futures = {pool.submit(guarded, job): name for name, job in jobs.items()}
+        for future in concurrent.futures.as_completed(futures):
+            results[futures[future]] = future.result()
+    if failures:
+        raise StepError("; ".join(sorted(failures)))
+
+    # PULSE RESPONSES
+    victim_found = results["pulse_victim"]
+    victim_table = pulses.read_table(os.path.join(corner_dir, "pulse_victim", "pulse.dat"))
+    crosstalk_table = pulses.read_table(os.path.join(corner_dir, "pulse_crosstalk", "pulse.dat"))
+    responses, checks = pulses.extract(victim_table, crosstalk_table, victim_found,
+                                       results["pulse_crosstalk"], range(8), 7)
+    figures = dict(checks)
+    for level, name in (("high", "voh_mv"), ("low", "vol_mv")):
+        figures[f"dc_{level}_pad_vs_{name}"] = (pulses.need(victim_found, f"dc_{level}_pad_0_mv", "pulse bench")
+                                               - pulses.need(driver, name, "driver bench"))
+
+    # DELAY LINE
+    measured = {}
+    for part in range(3):
+        for name, value in results[f"dly_code_{part}"].items():
+            match = re.fullmatch(r"code(\d+)_(seg|tap0)_ps", name)
+            if match:
+                measured.setdefault(match.group(2), {})[int(match.group(1))] = value
+    for code in codes:
+        for kind in ("seg", "tap0"):
+            if code not in measured.get(kind, {}):
+                raise StepError(f"the delay-line runs printed no {kind} delay at code {code}")
+    segment, interpolation_error = segment_table(measured["seg"], KNOT_CODES, CHECK_CODES)
+    lock_code = min(codes, key=lambda code: abs(measured["seg"][code] - SEGMENT_TARGET_PS))
+    figures["segment_interpolation_error_ps"] = interpolation_error
+    figures["segment_code0_ps"] = segment[0]
+    figures["segment_code127_ps"] = segment[127]
+
+    # STROBE TO TAP0
+    start = (pulses.need(victim_found, "first_ns", "pulse bench") * 1000.0
+             + pulses.need(victim_found, "event_bit", "pulse bench") * UI_PS)
+    pad = pulses.window(victim_table["dq_pad_v0"], start, int(round(24 * UI_PS / pulses.STEP_PS)))
+    pad = pad - pad[0]
+    pad_delay = strobe_pad_delay_ps(pad, pulses.STEP_PS)
+    rx_delay = pulses.need(results["strobe_rx"], "delay_ps", "strobe_rx bench")
+    tap0_delay = measured["tap0"][lock_code]
+    strobe_to_tap0 = pad_delay + rx_delay + tap0_delay
+    figures.update(strobe_pad_delay_ps=pad_delay, strobe_rx_delay_ps=rx_delay, tap0_delay_ps=tap0_delay)
+
+    # SAMPLER OFFSET
+    offsets = np.array([pulses.need(results[f"offset_{seed}"], "offset_mv", "offset bench")
+                        for seed in range(1, args.seeds + 1)])
+    offset_sigma = float(np.std(offsets, ddof=1))
+    flip = pulses.need(results["bbpd"], "flip_ps", "bbpd bench")
+
+    factor = int(round(JSON_STEP_PS / pulses.STEP_PS))
+    generator = (f"python3 -m model.params --corner {args.corner} --header HEADER --cells CELLS --dir DIR "
+                 f"--out FILE (HEADER from tclsh benches/header.tcl {args.corner}, CELLS the leaf cells "
+                 f"of analog/ joined as in the Makefile)")
+    params = {
+        "corner": args.corner,
+        "generator": generator,
+        "ui_ps": UI_PS,
+        "pulse": {
+            "step_ps": JSON_STEP_PS,
+            "start_ps": 0.0,
+            "baseline_v": {str(c): round(responses[c][0], 6) for c in range(8)},
+            "victim_v": {str(c): decimate(responses[c][1], factor) for c in range(8)},
+            "aggressor_v": {str(c): decimate(responses[c][2], factor) for c in range(8)},
+        },
+        "strobe_to_tap0_ps": round(strobe_to_tap0, 2),
+        "segment_ps": [round(float(v), 3) for v in segment],
+        "bbpd_flip_ps": flip,
+        "duty_step_ps": args.duty_step_ps,
+        "duty_sigma_ps": args.duty_sigma_ps,
+        "strobe_offset_sigma_mv": args.strobe_offset_sigma_mv,
+        "sampler_offset_sigma_mv": round(offset_sigma, 3),
+        "noise_mv_rms": NOISE_MV_RMS,
+        "jitter_ps_rms": JITTER_PS_RMS,
+        "sources": {
+            "pulse": f"benches/pulse.tcl at {args.corner}, driver pull-up code {pu_code}, VREF {mid_mv} mV",
+            "strobe_to_tap0_ps": f"pad delay from the pulse run, strobe_rx bench delay_ps, dly_code tap0 delay "
+                                 f"at code {lock_code}, all at {args.corner}",
+            "segment_ps": f"dly_code bench at {args.corner}, monotone cubic through codes {list(KNOT_CODES)}, "
+                          f"largest error {interpolation_error:.2f} ps at codes {list(CHECK_CODES)}",
+            "bbpd_flip_ps": f"bbpd bench bisection at {args.corner}",
+            "duty_step_ps": args.duty_step_source,
+            "duty_sigma_ps": args.duty_sigma_source,
+            "strobe_offset_sigma_mv": args.strobe_offset_source,
+            "sampler_offset_sigma_mv": f"offset bench, {args.seeds} seeds at {args.corner}, "
+                                       f"input common mode {common_mv:.1f} mV from the ctle bench",
+            "noise_mv_rms": "specification",
+            "jitter_ps_rms": "specification",
+        },
+        "checks": {name: round(float(value), 3) for name, value in figures.items()},
+    }
+    with open(args.out, "w") as handle:
+        json.dump(params, handle, indent=1)
+        handle.write("\n")
+
+    figures.update(pu_code=pu_code, vref_mv=mid_mv, ctle_out_cm_mv=common_mv, strobe_to_tap0_ps=strobe_to_tap0,
+                   bbpd_flip_ps=flip, sampler_offset_sigma_mv=offset_sigma, lock_code_nearest=lock_code)
+    return figures, cpu, time.time() - started
+
+
+def parser():
+    parser = argparse.ArgumentParser(prog="python3 -m model.params")
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--header", required=True)
+    parser.add_argument("--cells", required=True)
+    parser.add_argument("--dir", required=True)
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--seeds", type=int, default=30)
+    parser.add_argument("--duty-sigma-ps", type=float, default=11.2)
+    parser.add_argument("--duty-sigma-source", default="strobe_rx mismatch bench, 30 seeds at tt "
+                        "(make strobe-rx-mismatch), not rerun in the model run")
+    parser.add_argument("--strobe-offset-sigma-mv", type=float, default=2.4)
+    parser.add_argument("--strobe-offset-source", default="strobe_rx mismatch bench, 30 seeds at tt "
+                        "(make strobe-rx-mismatch), not rerun in the model run")
+    parser.add_argument("--duty-step-ps", type=float, default=3.0)
+    parser.add_argument("--duty-step-source", default="design value, strobe_rx carries no duty trim yet")
+    return parser
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    if args.jobs < 1 or args.seeds < 2:
+        sys.exit("model.params: --jobs must be at least 1 and --seeds at least 2")
+    try:
+        figures, cpu, wall = build(args)
+    except (StepError, pulses.PulseError, OSError, KeyError) as error:
+        sys.exit(f"model.params: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    for name in sorted(cpu):
+        if not name.startswith("offset_"):
+            print(f"cpu_{name}_s = {cpu[name]:.1f}")
+    print(f"cpu_offset_s = {sum(v for k, v in cpu.items() if k.startswith('offset_')):.1f}")
+    print(f"cpu_params_s = {sum(cpu.values()):.1f}")
+    print(f"wall_params_s = {wall:.1f}")
+
+
+if __name__ == "__main__":
+    main()

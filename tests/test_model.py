@@ -1,0 +1,376 @@
+import json
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+sys.path.insert(0, ROOT)
+
+from model import estimate, frontend, params, pulses, stateye  # noqa: E402
+
+UI = 1000.0
+STEP = 5.0
+
+
+def rectangle(amplitude, begin_ps=0.0, length_ps=UI, total_ps=4 * UI):
+    """A pulse that is amplitude over [begin, begin + length) and zero elsewhere."""
+    t = np.arange(0.0, total_ps, STEP)
+    return np.where((t >= begin_ps) & (t < begin_ps + length_ps), amplitude, 0.0)
+
+
+def channel(pulse, baseline, aggressor=None):
+    aggressor = np.zeros(pulse.size) if aggressor is None else aggressor
+    return stateye.Channel(baseline, pulse, aggressor, STEP, 0.0, UI)
+
+
+def crossing(times, rates, level=1e-12):
+    """First time where a falling bathtub edge goes below level, by log interpolation."""
+    logs = np.log10(np.maximum(rates, 1e-300))
+    for i in range(len(times) - 1):
+        if logs[i] >= math.log10(level) > logs[i + 1]:
+            share = (logs[i] - math.log10(level)) / (logs[i] - logs[i + 1])
+            return times[i] + share * (times[i + 1] - times[i])
+    raise AssertionError("the bathtub never crosses the level")
+
+
+# ISI AND EYES
+
+def test_isi_distribution_of_two_cursors():
+    grid, probability = stateye.isi_distribution([0.010, 0.020])
+    for value in (0.0, 0.010, 0.020, 0.030):
+        assert probability[np.argmin(np.abs(grid - value))] == pytest.approx(0.25)
+    assert probability.sum() == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("post", [0.050, -0.050, 0.120])
+def test_post_cursor_closes_worst_case_eye_by_its_size(post):
+    # A pulse from the low level: a post-cursor c takes c from the eye (for a pulse of +-1 symbols,
+    # whose cursors are half these, the eye loses twice the cursor).
+    pulse = rectangle(0.400) + rectangle(post, UI)
+    clean, _, _ = stateye.worst_case_eye(channel(rectangle(0.400), -0.200))
+    height, _, _ = stateye.worst_case_eye(channel(pulse, -0.200))
+    assert clean - height == pytest.approx(abs(post), abs=1e-6)
+
+
+def test_post_cursor_closes_statistical_eye_as_well():
+    # With no noise the 1 after a 1 sits at 50 mV: an offset of 40 mV leaves no error, one of 60 mV
+    # fails that half of the ones, a quarter of all bits.
+    pulse = rectangle(0.400) + rectangle(-0.150, UI)
+    open_channel = channel(pulse, -0.200)
+    assert stateye.ber_voltage(open_channel, 500.0, 0.0, 0.040) == 0.0
+    assert stateye.ber_voltage(open_channel, 500.0, 0.0, 0.060) == pytest.approx(0.25)
+
+
+def test_noise_alone_gives_erfc():
+    amplitude, sigma = 0.040, 0.004
+    rate = stateye.ber_voltage(channel(rectangle(amplitude), -amplitude / 2), 500.0, sigma, 0.0)
+    assert rate == pytest.approx(0.5 * math.erfc(amplitude / 2 / (sigma * math.sqrt(2))), rel=1e-6)
+
+
+def test_offset_counts_against_each_bit():
+    amplitude, sigma, offset = 0.060, 0.004, 0.010
+    rate = stateye.ber_voltage(channel(rectangle(amplitude), -amplitude / 2), 500.0, sigma, offset)
+    assert rate == pytest.approx(0.5 * math.erfc((amplitude / 2 - offset) / (sigma * math.sqrt(2))), rel=1e-6)
+
+
+def test_jitter_moves_bathtub_edge():
+    # A square eye: outside its bit the sample takes the neighbour, wrong half the time. With
+    # Gaussian jitter the 1e-12 edge moves in by x sigma where 0.5 * 0.5 erfc(x / sqrt 2) = 1e-12.
+    square = channel(rectangle(0.200, 0.0, UI, 3 * UI), -0.100)
+    times = np.arange(-60.0, 250.0, STEP)
+    sigma = 15.0
+    low, high = 5.0, 9.0
+    for _ in range(60):
+        middle = (low + high) / 2
+        if 0.25 * math.erfc(middle / math.sqrt(2)) > 1e-12:
+            low = middle
+        else:
+            high = middle
+    expected = low * sigma
+    edge_without = crossing(times, stateye.bathtub(square, times, 0.001, 0.0, 0.0))
+    edge_with = crossing(times, stateye.bathtub(square, times, 0.001, 0.0, sigma))
+    assert edge_without == pytest.approx(0.0, abs=STEP)
+    assert edge_with - edge_without == pytest.approx(expected, abs=3.0)
+
+
+def test_jitter_on_a_linear_edge_adds_to_noise_through_the_slope():
+    # A 1 rising at 1.5 mV/ps through the threshold: with Gaussian noise and jitter the error rate of
+    # the ones is that of one Gaussian of sqrt(noise^2 + (slope * jitter)^2). Zeros sit 300 mV low.
+    t = np.arange(0.0, 3 * UI, STEP)
+    ramp = np.where(t < UI, np.clip(t / 400.0, 0.0, 1.0) * 0.600, 0.0)
+    edge = channel(ramp, -0.300)
+    noise, jitter, slope = 0.004, 15.0, 0.600 / 400.0
+    for when in (300.0, 320.0):
+        spread = math.hypot(noise, slope * jitter)
+        expected = 0.5 * 0.5 * math.erfc((slope * when - 0.300) / (spread * math.sqrt(2)))
+        assert stateye.ber_at(edge, when, noise, 0.0, jitter) == pytest.approx(expected, rel=0.1)
+    assert stateye.ber_at(edge, 300.0, noise, 0.0, 0.0) < 1e-30
+
+
+def test_worst_dq_in_either_order():
+    rates = [1e-15, 3e-13, 2e-14, 5e-16]
+    assert stateye.worst_dq(rates) == (1, 3e-13)
+    assert stateye.worst_dq(rates[::-1]) == (2, 3e-13)
+
+
+def test_worst_dq_from_sample_times_in_either_order():
+    tilted = channel(rectangle(0.100) + rectangle(0.030, UI), -0.060)
+    near_edge = {"rise": 40.0, "fall": 45.0}
+    centred = {"rise": 500.0, "fall": 505.0}
+    rates = [stateye.dq_ber(tilted, times, 0.004, 0.0, 15.0, 2.5, (0.0,))[0] for times in (centred, near_edge)]
+    assert rates[1] > rates[0]
+    assert stateye.worst_dq(rates)[0] == 1
+    assert stateye.worst_dq(rates[::-1])[0] == 0
+
+
+def test_worst_dq_rejects_garbage():
+    with pytest.raises(ValueError):
+        stateye.worst_dq([])
+    with pytest.raises(ValueError):
+        stateye.worst_dq([1e-13, float("nan")])
+
+
+def test_prbs_eye_of_square_pulse_is_its_amplitude():
+    square = channel(rectangle(0.300, 0.0, UI, 3 * UI), -0.150)
+    bits = stateye.lanemeas.prbs(7, 6, 0x7F, 160)
+    quiet = np.zeros(160, dtype=int)
+    height, width, _ = stateye.prbs_eye(square, bits, quiet, 0.0, 40 * UI, 169 * UI)
+    assert height == pytest.approx(0.300, abs=1e-3)
+    assert width > 0.95
+
+
+def test_margin_at_a_square_eye_is_half_height_less_offset():
+    square = channel(rectangle(0.300, 0.0, UI, 3 * UI), -0.150)
+    margin, q = stateye.margin_q(square, 500.0, 0.030, 0.004, 15.0)
+    assert margin == pytest.approx(0.120, abs=1e-6)
+    assert q == pytest.approx(0.120 / 0.004, rel=1e-6)
+
+
+# TIMING BUDGET
+
+def test_spacing_error_from_segment_and_duty():
+    table = frontend.parse_params(json.load(open(os.path.join(ROOT, "tests", "cases", "model_params_synthetic.json"))))
+    table.segment_ps = np.full(128, 340.0)
+    table.duty_step_ps, table.duty_sigma_ps = 2.5, 5.0
+    residual = estimate.duty_residual_ps(table)
+    assert residual == pytest.approx(2.5)
+    # spacings 340, 340, 1002.5 - 680 = 322.5, and on the other side 317.5
+    assert estimate.spacing_error_ps(table, 0, residual) == pytest.approx(1000.0 / 3 - 317.5)
+    table.duty_sigma_ps = 20.0
+    assert estimate.duty_residual_ps(table) == pytest.approx(60.0 - 40.0 + 2.5)
+
+
+# PARAMETER RUNS
+
+def test_segment_table_of_a_linear_line():
+    measured = {code: 200.0 + 2.5 * code for code in params.KNOT_CODES + params.CHECK_CODES}
+    table, error = params.segment_table(measured)
+    assert error == pytest.approx(0.0, abs=1e-9)
+    assert table[127] == pytest.approx(200.0 + 2.5 * 127)
+    assert table[1] - table[0] == pytest.approx(2.5)
+
+
+def test_segment_table_follows_a_convex_line():
+    # a delay that grows with the square of the code, as the slow corner's does, within 0.5 ps
+    line = {code: 260.0 + 1.0 * code + 0.025 * code ** 2 for code in range(128)}
+    table, error = params.segment_table(line)
+    assert np.max(np.abs(table - np.array([line[c] for c in range(128)]))) < 0.5
+    assert error < 0.5
+    assert np.all(np.diff(table) > 0)
+
+
+def test_segment_table_reports_a_bend():
+    measured = {code: 200.0 + 2.5 * code for code in params.KNOT_CODES + params.CHECK_CODES}
+    measured[params.CHECK_CODES[0]] += 4.0
+    assert params.segment_table(measured)[1] == pytest.approx(4.0)
+
+
+def test_strobe_pad_delay_of_delayed_square():
+    pad = rectangle(0.6, 700.0, UI, 20 * UI)
+    assert params.strobe_pad_delay_ps(pad, STEP) == pytest.approx(700.0, abs=STEP)
+    assert params.strobe_pad_delay_ps(rectangle(0.6, 350.0, UI, 20 * UI), STEP) == pytest.approx(350.0, abs=STEP)
+    # past one UI the toggling crossings repeat, and the one at the pulse's own edge is taken
+    assert params.strobe_pad_delay_ps(rectangle(0.6, 1600.0, UI, 20 * UI), STEP) == pytest.approx(1600.0, abs=STEP)
+    with pytest.raises(params.StepError):
+        params.strobe_pad_delay_ps(np.zeros(20 * int(UI / STEP)), STEP)
+
+
+def test_seeded_header_turns_mismatch_on(tmp_path):
+    text = ".param MC_MM_SWITCH=0\n.option seed=1\n.temp 0\n"
+    path = params.seeded_header(text, 7, str(tmp_path / "h.spice"))
+    written = open(path).read()
+    assert ".param MC_MM_SWITCH=1" in written and ".option seed=7" in written and "seed=1\n" not in written
+    with pytest.raises(params.StepError):
+        params.seeded_header(".temp 0\n", 7, str(tmp_path / "bad.spice"))
+
+
+def pulse_table(tmp_path, victim, aggressor, codes=(0,)):
+    """A pair of pulse-run tables with known responses, as benches/pulse.tcl writes them."""
+    per_ui = int(UI / STEP)
+    found = {"first_ns": 2.0, "event_bit": 4.0, "length_ui": 4.0}
+    start = int((2.0 + 4.0) * per_ui)
+    rows = start + 4 * per_ui + 10
+    time = np.arange(rows) * STEP * 1e-12
+    victim_columns, crosstalk_columns = {"time": time}, {"time": time}
+    for code in codes:
+        for columns, name, pulse in ((victim_columns, f"v{code}", victim), (crosstalk_columns, f"a{code}", aggressor)):
+            diff = np.full(rows, -0.2)
+            diff[start:start + pulse.size] += pulse
+            columns[f"outp_{name}"] = 0.65 + diff / 2
+            columns[f"outn_{name}"] = 0.65 - diff / 2
+        found[f"dc_low_out_{code}_mv"] = -200.0
+        found[f"dc_high_out_{code}_mv"] = -200.0 + 1000.0 * victim[::per_ui].sum()
+    pair = victim + np.concatenate([np.zeros(per_ui), victim[:-per_ui]])
+    diff = np.full(rows, -0.2)
+    diff[start:start + pair.size] += pair
+    crosstalk_columns["outp_pair"] = 0.65 + diff / 2
+    crosstalk_columns["outn_pair"] = 0.65 - diff / 2
+    paths = []
+    for name, columns in (("victim", victim_columns), ("crosstalk", crosstalk_columns)):
+        path = tmp_path / f"{name}.dat"
+        names = list(columns)
+        with open(path, "w") as handle:
+            handle.write(" ".join(n if n == "time" else f"v({n})" for n in names) + "\n")
+            np.savetxt(handle, np.column_stack([columns[n] for n in names]))
+        paths.append(path)
+    return paths, found
+
+
+def test_extract_recovers_known_pulses(tmp_path):
+    victim = rectangle(0.5, 1000.0, UI, 4 * UI)
+    aggressor = rectangle(0.02, 900.0, 200.0, 4 * UI) - rectangle(0.02, 1100.0, 200.0, 4 * UI)
+    (victim_path, crosstalk_path), found = pulse_table(tmp_path, victim, aggressor)
+    responses, checks = pulses.extract(pulses.read_table(victim_path), pulses.read_table(crosstalk_path),
+                                       found, found, [0], 0)
+    baseline, got_victim, got_aggressor = responses[0]
+    assert baseline == pytest.approx(-0.2)
+    assert np.max(np.abs(got_victim - victim)) < 1e-6
+    assert np.max(np.abs(got_aggressor - aggressor)) < 1e-6
+    assert checks["superposition_mv"] < 1e-3
+
+
+def test_extract_fails_without_a_chain(tmp_path):
+    victim = rectangle(0.5, 1000.0, UI, 4 * UI)
+    (victim_path, crosstalk_path), found = pulse_table(tmp_path, victim, victim * 0)
+    with pytest.raises(pulses.PulseError):
+        pulses.extract(pulses.read_table(victim_path), pulses.read_table(crosstalk_path), found, found, [0, 1], 0)
+    del found["event_bit"]
+    with pytest.raises(pulses.PulseError):
+        pulses.extract(pulses.read_table(victim_path), pulses.read_table(crosstalk_path), found, found, [0], 0)
+
+
+def test_garbled_pulse_table_fails(tmp_path):
+    path = tmp_path / "garbled.dat"
+    path.write_text("time v(outp_v0) v(outn_v0)\n" + "\n".join(f"{k * 5e-12} 0.5 0.5" for k in range(200))
+                    + "\n1e-9 0.5\n")
+    with pytest.raises(pulses.PulseError):
+        pulses.read_table(path)
+    path.write_text("time v(outp_v0) v(outn_v0)\n" + "\n".join(f"{k * 7e-12} 0.5 0.5" for k in range(200)) + "\n")
+    with pytest.raises(pulses.PulseError):
+        pulses.read_table(path)
+    with pytest.raises(pulses.PulseError):
+        pulses.read_table(tmp_path / "missing.dat")
+
+
+def test_figures_ignore_words_and_nan():
+    text = "a = 1.5\nb = nan\nc = 2e-3 mV\nclk load: dly_line\nd=-4\n"
+    assert pulses.figures(text) == {"a": 1.5, "d": -4.0}
+
+
+# PARAMETER AND TRAINED FILES
+
+def trained_state():
+    return {"train_word_clocks": 612, "error_code": 0, "ctle_code": 6, "dly_code": 30, "duty_code": 17,
+            "dq": [{"sample_times_ps": {"rise": 1500.0 + 10 * k, "fall": 1510.0 + 10 * k}} for k in range(8)]}
+
+
+def test_trained_state_parses():
+    state = estimate.parse_trained(trained_state())
+    assert state["dly_code"] == 30 and len(state["dq"]) == 8
+
+
+@pytest.mark.parametrize("damage", [
+    lambda s: s.pop("dq"),
+    lambda s: s["dq"].pop(),
+    lambda s: s.update(ctle_code=8),
+    lambda s: s.update(error_code=3),
+    lambda s: s["dq"][2]["sample_times_ps"].pop("fall"),
+    lambda s: s["dq"][0]["sample_times_ps"].update(rise="1500"),
+    lambda s: s.update(dly_code=True),
+])
+def test_damaged_trained_state_fails(damage):
+    state = trained_state()
+    damage(state)
+    with pytest.raises(estimate.TrainedError):
+        estimate.parse_trained(state)
+
+
+def test_failed_training_reads_its_code_and_clocks(tmp_path):
+    state = trained_state()
+    state.update(error_code=7, train_word_clocks=840)
+    del state["dq"]
+    path = tmp_path / "failed.json"
+    path.write_text(json.dumps(state))
+    assert estimate.read_state(str(path)) == {"train_word_clocks": 840, "error_code": 7}
+    with pytest.raises(estimate.TrainedError):
+        estimate.load_trained(str(path))
+
+
+@pytest.mark.parametrize("text", ['{"error_code": 7,', '{"train_word_clocks": 840}', '[7, 840]',
+                                  '{"error_code": "7", "train_word_clocks": 840}'])
+def test_garbled_training_outcome_fails(tmp_path, text):
+    path = tmp_path / "garbled.json"
+    path.write_text(text)
+    with pytest.raises(estimate.TrainedError):
+        estimate.read_state(str(path))
+
+
+def test_garbled_or_missing_files_fail(tmp_path):
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"corner": "tt", "ui_ps": 1000.0,')
+    with pytest.raises(frontend.ParameterError):
+        frontend.load_params(str(garbled))
+    with pytest.raises(estimate.TrainedError):
+        estimate.load_trained(str(garbled))
+    with pytest.raises(OSError):
+        estimate.run(str(tmp_path / "missing.json"), str(tmp_path / "missing_trained.json"))
+    synthetic = json.load(open(os.path.join(ROOT, "tests", "cases", "model_params_synthetic.json")))
+    del synthetic["pulse"]["victim_v"]["3"]
+    broken = tmp_path / "broken.json"
+    broken.write_text(json.dumps(synthetic))
+    with pytest.raises(frontend.ParameterError):
+        frontend.load_params(str(broken))
+
+
+CORNER_FILES = [os.path.join(ROOT, "tests", "cases", f"model_params_{corner}.json")
+                for corner in ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")]
+
+
+@pytest.mark.parametrize("path", [p for p in CORNER_FILES if os.path.exists(p)])
+def test_corner_files_parse_and_name_their_generator(path):
+    table = frontend.load_params(path)
+    raw = json.load(open(path))
+    assert raw["generator"].startswith("python3 -m model.params")
+    assert table.corner in os.path.basename(path)
+    assert len(table.victim_v) == 8 and np.max(table.victim_v[7]) > 0.05
+
+
+def test_estimate_of_synthetic_set_picks_the_worst_dq():
+    table = frontend.load_params(os.path.join(ROOT, "tests", "cases", "model_params_synthetic.json"))
+    peak = table.start_ps + int(np.argmax(table.victim_v[4])) * table.step_ps
+    state = trained_state()
+    state["ctle_code"] = 4
+    for k, lane in enumerate(state["dq"]):
+        lane["sample_times_ps"] = {"rise": peak - 160 + 40 * k, "fall": peak - 155 + 40 * k}
+    figures = estimate.estimate(table, estimate.parse_trained(state))
+    rates = [figures[f"ber_dq{k}"] for k in range(8)]
+    assert figures["ber"] == max(rates)
+    assert figures["ber_worst_dq"] == rates.index(max(rates))
+    assert 0.0 <= figures["ber"] <= 0.5
+    phases = tuple(np.arange(0.0, table.ui_ps, estimate.AGGRESSOR_PHASE_STEP_PS))
+    one, zero = stateye.worst_levels(stateye.Channel.from_params(table, 4), figures["wc_eye_centre_ps"], phases)
+    assert figures["wc_eye_offset_mv"] == pytest.approx(500.0 * (one + zero))
+    assert figures["wc_eye_height_mv"] >= 1000.0 * (one - zero) - 1e-6

@@ -1,20 +1,22 @@
 # verpick
 
-verpick is the DQ read-receive lane of an LPDDR-style DRAM interface on SKY130, for 1.0 Gb/s per pin
-at 1.8 V ±5 % and a junction temperature of 0 to 100 °C. Each DQ bit is sampled three times per UI
+verpick is the DQ read-receive byte lane of an LPDDR-style DRAM interface on SKY130, for 1.0 Gb/s per
+pin at 1.8 V ±5 % and a junction temperature of 0 to 100 °C. Each DQ bit is sampled three times per UI
 from taps of a delay line driven by the forwarded strobe, and logic picks the sample farthest from the
 tallied transitions (3x oversampled phase picking after Yang, Farjad-Rad and Horowitz, "A 0.5-µm CMOS
 4.0-Gbit/s Serial Link Transceiver with Data Recovery Using Oversampling", section IV). Per-bit skew
 and slow drift are absorbed by the picker, so no DQ needs a delay line of its own.
 
-The analog blocks are hand-written ngspice subcircuits on the kit's devices, the logic is
-SystemVerilog, and the channel is a fitted RLGC model. This first cut carries PRBS7 through the
-DRAM-end drivers, the channel and the pads into a transistor lane at the typical corner.
+The analog blocks are hand-written ngspice subcircuits on the kit's devices, the logic of the whole
+byte is SystemVerilog, the channel is a fitted RLGC model, and the model is NumPy. The transistor lane
+carries PRBS7 through the DRAM-end drivers, the channel and the pads at all five corners. The byte
+logic trains itself on the model at each corner: gate, delay-line lock and duty loops, CTLE code,
+picker and word alignment.
 
 ```
-DRAM end (bench)          channel (per net)                 PHY (analog/lane.spice)
-PRBS7 ─ mux2 ─ lvstl_drv ─ pkg ─ board ─ pkg(0.8p) ─ phy_pad ─ ctle ─┬─ 6x sampler ─ retime_ff ─ deser2 ─► samples ─► rtl/ (Icarus)
-PRBS9 ─ mux2 ─ lvstl_drv ─ coupled neighbour ─────── phy_pad        │      ▲ tap0..2, tap0b..2b
+DRAM end (bench)          channel (per net)                 PHY (analog/lane.spice)                        logic (rtl/vp_byte)
+PRBS7 ─ mux2 ─ lvstl_drv ─ pkg ─ board ─ pkg(0.8p) ─ phy_pad ─ ctle ─┬─ 6x sampler ─ retime_ff ─ deser2 ─► samples ─► sample FIFO ─► picker ─► bytes
+PRBS9 ─ mux2 ─ lvstl_drv ─ coupled neighbour ─────── phy_pad        │      ▲ tap0..2, tap0b..2b       bbpd decisions ─┘        vp_train ─► codes
 1010  ─ mux2 ─ lvstl_drv x2 ─ DQS_t / DQS_c ──────── phy_pad x2 ─ strobe_rx ─ dly_line ─┘
                                                        open/close ▲      tap3 ─ bbpd ─► early
                                                                          tap2b ─ div2 ─ rclk
@@ -22,56 +24,243 @@ PRBS9 ─ mux2 ─ lvstl_drv ─ coupled neighbour ─────── phy_pad
 
 ## Results
 
-All figures are from transistor-level schematics in ngspice (no layout is extracted yet) except
-where a row says otherwise. No figure comes from a model yet. Unmet rows and unbuilt parts are in
-`signoff/pending`.
+Every transistor figure is from schematics in ngspice (no layout is extracted yet). Model figures are
+estimates from the NumPy model, with the noise and jitter that each row names. Unmet rows and unbuilt
+parts are in `signoff/pending`.
 
 | figure | value | corner | limit | run |
 |---|---|---|---|---|
-| PRBS7 bit errors, bits compared | 0 in 139 | tt | 0 in at least 127 | `make lane` |
-| eye height at the sampler input, differential | 531 mV | tt | 150 mV (at ss) | `make lane` |
-| eye width at the sampler input | 0.88 UI | tt | 0.65 UI (at ss) | `make lane` |
-| receive energy, strobe path shared by eight | 5.37 pJ/bit | tt | 15 pJ/bit (stretch) | `make lane` |
-| power: CTLE, samplers, retiming, strobe path | 2.47, 0.44, 0.53, 15.4 mW | tt | | `make lane` |
+| PRBS7 bit errors, bits compared, transistor lane | 0 in 139 | tt | 0 in at least 127 | `make lane` |
+| PRBS7 bit errors at ss_cold, ss_hot, ff_cold, ff_hot | 0 in 139, 139, 136, 139 | other four | 0 in at least 127 | `make lane CORNER=...` |
+| eye height and width at the sampler input, differential | 583 mV, 0.83 UI | tt | 150 mV, 0.65 UI (at ss) | `make lane` |
+| eye height and width over the five corners | 481 to 636 mV, 0.81 to 0.86 UI | all | 150 mV, 0.65 UI (at ss) | `make lane CORNER=...` |
+| receive energy, strobe path shared by eight | 5.20 pJ/bit | tt | 15 pJ/bit (stretch) | `make lane` |
+| receive energy over the five corners | 4.27 to 6.51 pJ/bit | all | | `make lane CORNER=...` |
+| power: CTLE, samplers, retiming, strobe path | 2.27, 0.47, 0.53, 15.4 mW | tt | | `make lane` |
 | retiming output edge to next rclk edge, and from last | 1.07 ns, 0.84 ns | tt | 0.3 ns | `make lane` |
-| DQ pad high and low level, mid-level minus VREF | 493 mV, 89 mV, -9.2 mV | tt | 10 mV budget | `make lane` |
+| DQ pad high and low level, mid-level minus VREF | 493 mV, 89 mV, -9.4 mV | tt | 10 mV budget | `make lane` |
+| DQ mid-level minus VREF | -12.7 mV, -11.4 mV | ss_cold, ss_hot | 10 mV budget | `make lane CORNER=...` |
 | first strobe edge after the static preamble, late by | 200 ps | tt | | `make lane` |
-| share of bbpd decisions "early" at the lane's code | 0.81 | tt | | `make lane` |
-| PRBS7 bit errors at ss_cold, ss_hot, ff_cold, ff_hot | 0 in 139 at each | other four | 0 in at least 127 | `make test` (signoff run) |
-| eye height and width over the five corners | 434 to 584 mV, 0.865 to 0.88 UI | all | 150 mV, 0.65 UI (at ss) | `make test` (signoff run) |
-| receive energy over the five corners | 4.2 to 7.0 pJ/bit | all | | `make test` (signoff run) |
+| share of bbpd decisions "early" at the lane's code | 0.81 | tt | 0.3 to 0.7 | `make lane` |
 | PRBS7 errors and picker selection with 333 ps more DQ delay | 0 in 140, selection 0 (2 without) | tt | moves by one sample | `make lane-shift` |
+| estimated BER, worst DQ, ±1 UI skew, after training by the logic | BER_SS | ss_cold, ss_hot | 1e-12 | `make model CORNER=...` |
+| training time on the model | TRAIN_SS word clocks | ss_cold, ss_hot | 1,024 | `make model CORNER=...` |
+| codes found by the logic: CTLE, delay line, duty | CODES | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make model CORNER=...` |
+| model worst-case eye from the pulse response | WCEYE | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make model CORNER=...` |
+| model margin and Q at the eye centre ± (UI/6 + worst spacing error) | MARGIN | ss_cold, ss_hot | | `make model CORNER=...` |
+| logic bench cases, failures | 14 cases, 0 failures | none | 0 failures | `make logic` |
+| outputs of vp_byte unknown after reset | 0 of every output bit | none | 0 | `make logic` |
+| picker mutants caught by the directed cases | 8 of 8 | none | | `tclsh tests/slice/mutants.tcl` |
+| vp_byte after Yosys synthesis | 27,134 generic cells | none | | `make rtl` |
 | delay-line code where the bbpd flips | 52, 26, 26, 95, 91 | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make lock CORNER=...` |
 | six sample spacings after lock | 333, 332, 336, 330, 325, 344 ps | tt | 293 to 373 ps | `make spacing` |
 | smallest and largest spacing over the five corners | 310 ps, 368 ps (both ff_hot) | all | 293 to 373 ps | `make spacing CORNER=...` |
 | delay-line segment at codes 0 and 127, step at the lock code | 208 ps, 546 ps, 3.6 ps | tt | | `make dly-code` |
 | delay-line segment at code 0 at ss_cold, and at code 127 at ff_hot | 262 ps, 397 ps | ss_cold, ff_hot | below and above 333 ps | `make dly-code CORNER=...` |
 | bbpd flip point | +0.1 ps | tt | within 5 ps | `make bbpd` |
-| CTLE peaking at 500 MHz over DC, code 111 | 10.1, 9.8, 9.9 dB | tt, ss_cold, ss_hot | 6 dB (at ss) | `make ctle CORNER=...` |
-| sampler offset sigma, 30 seeds | 5.2 mV | tt | 14 mV | `signoff sim signoff/verpick.toml offset` |
-| sampler clock-to-q, 10 mV in | 468 ps, 889 ps | tt, ss_cold | design target 400 ps | `make sampler CORNER=...` |
+| CTLE output common mode | 687, 669, 663, 709, 707 mV | tt, ss_cold, ss_hot, ff_cold, ff_hot | near 0.65 V | `make ctle CORNER=...` |
+| CTLE peaking at 500 MHz over DC, code 111 | 10.2, 10.5, 9.7 dB | tt, ss_cold, ss_hot | 6 dB (at ss) | `make ctle CORNER=...` |
+| CTLE gain to VOL and to VOH, code 111 | 1.17 and 1.23, 1.22 and 1.73 | tt, ss_cold | | `make ctle-large CORNER=...` |
+| CTLE least tail and input-pair saturation margin, VOL to VOH | +73 and +26 mV, -56 and +113 mV | tt, ss_cold | above 0 | `make ctle-large CORNER=...` |
+| CTLE common-mode loop, current step into both outputs | 0.5 to 1.5 % overshoot, 11 to 14 ns to 10 % | all | | `make ctle-large CORNER=...` |
+| sampler offset sigma, 30 seeds, at the CTLE common mode | 5.4 mV | tt | 14 mV | `signoff sim signoff/verpick.toml offset` |
+| sampler clock-to-q at the CTLE common mode, 10 mV and 75 mV in | 392 and 331 ps, 748 and 567 ps | tt, ss_cold | design target 400 ps | `make sampler CORNER=...` |
 | strobe_rx systematic duty error, and clk to clkb skew | 1.4 ps, -1.4 ps | tt | 8 ps, 10 ps | `make strobe-rx` |
 | strobe_rx offset sigma and duty error sigma, 30 seeds | 2.4 mV, 11.2 ps | tt | 3 mV, 7 ps budget | `make strobe-rx-mismatch` |
 | channel loss at 500 MHz | 9.0 dB | none | 9 dB | `python3 channel/fit.py` |
 
-The lane runs 178 ns of transient (160 PRBS7 bits after a Hi-Z start and a 4 ns static preamble). It
-costs 320 s of CPU at tt, 1.9 s a simulated bit, and about 6 minutes in all with the driver
-bench and the slice logic. The first 24 received bits are left out of the count while the channel and the
-picker settle. A run of this length proves no error rate, and ngspice's devices carry no noise in a
-transient.
+The lane runs 178 ns of transient (160 PRBS7 bits after a Hi-Z start and a 4 ns static preamble). Its
+ngspice run cost 580 to 700 s of CPU a corner on a machine loaded with other runs, 3.4 to 4.1 s a
+simulated bit (320 s at tt on an idle machine before the CTLE's common-mode loop). The first 24 received
+bits are left out of the count while the channel and the picker settle. A run of this length proves no
+error rate, and ngspice's devices carry no noise in a transient. The spacing rows and the delay-line
+code rows were run before the CTLE's common-mode loop, which does not touch the strobe path.
 
 The eye rows of the specification ask for the extracted delay line. The delay line is not drawn yet,
 so the eye and spacing figures above are on its schematic with estimated wire loads.
 
-At this stage the delay-line code of each corner is the one where the transistor bbpd flips in a
-search over the real strobe path (`benches/lock.tcl`), kept in `benches/lock_codes.txt`, and the CTLE
-code is a stated choice: code 6 gives 8.8 dB of peaking at 500 MHz against the channel's 9 dB. The
-codes that the logic finds on the model will replace both.
+The transistor lane still takes its delay-line code from a search over the real strobe path
+(`benches/lock.tcl`, kept in `benches/lock_codes.txt`) and uses CTLE code 6. The codes that the logic
+finds on the model (above) are not yet fed to the deck, and the lane's own bbpd reads 0.81 "early" at
+its code, so the lane is not at lock. Both are listed in `signoff/pending`.
 
 ![lane eye at tt](doc/lane_eye_tt.png)
 
-The eye above was folded from the `make lane` run at tt. `doc/channel_loss.png` shows the channel's
-loss and crosstalk, from `python3 channel/fit.py`.
+The eye above was folded from the `make lane` run at tt before the CTLE's common-mode loop.
+`doc/channel_loss.png` shows the channel's loss and crosstalk, from `python3 channel/fit.py`.
+
+## Read burst
+
+Every read is framed so that each DQ bit is sampled on settled strobe edges with up to ±1 UI of
+per-DQ skew, and so that the last word reaches the logic with no following read. Times are at the DRAM
+pins, and UI is 1 ns.
+
+| part | length | strobe | DQ |
+|---|---|---|---|
+| static preamble | 4 ns | driven low | driven low |
+| toggling preamble | 4 cycles (8 UI) | toggling, decisions dropped | driven low |
+| data | 8 cycles (16 UI) | toggling | bits 0 to 15 |
+| toggling postamble | 5 cycles (10 UI) | toggling | driven low |
+| end | 2 ns | driven low | driven low |
+
+The gate opens from ctl_clk at a trained cycle and fine step inside the static preamble, and it closes
+on the ninth rclk edge of the burst. div2 and the word parity are held in reset while no burst is
+expected, so every burst starts at the same parity. The burst has an odd number of toggling cycles, so
+a gate that misses the first toggling falling edge loses one rclk edge and the burst comes up one word
+short. Gate training uses that edge as its reference. The logic drops the first rclk edge, which
+carries samples of the static preamble, and writes four 24-sample words to each DQ's sample FIFO: the
+toggling preamble, two words of data and the postamble. The first and last words are the guard samples
+from which each DQ's word-alignment offset takes its 16 bits. The lock and duty decisions of each
+strobe cycle travel with the samples. Those of the first word are dropped, because the first strobe
+edges after the static level are displaced by channel ISI.
+
+## Byte logic
+
+`rtl/vp_byte.sv` is the logic of one byte: eight slices (vp_word, vp_sfifo, vp_picker, vp_bitalign,
+vp_prbs7), vp_bytefifo, vp_gate, vp_train and vp_regs. The picker follows Yang, Farjad-Rad and
+Horowitz, section IV (tally over the previous, current and next word, hold with no transition). In a
+burst the last word is decided from the previous and current words. vp_bitalign keeps each DQ's net
+slip as its word-alignment offset, so a selection wrap within or between bursts moves the offset by one
+and never drops or inserts a bit. A burst whose offset leaves burst bits 2 to 14 is flagged in
+`rd_error` and sets the DQ's sticky retrain flag. vp_bitfifo stays as the continuous packer of
+`vp_slice_rx`, which runs the transistor lane's own samples.
+
+Training starts after reset and runs these steps, each with a time-out and an error code:
+
+- gate search, a binary search over P = 16 gate_cycle + gate_fine for the last position that delivers
+  the whole burst, then 6 fine steps (3 ns) back into the static preamble
+- delay-line code by successive approximation on the lock decisions
+- 12 bursts of both loops
+- CTLE code, the one with the most transitions on each DQ's busiest boundary position, summed over the
+  eight DQ
+- 2 bursts for the picker to settle
+- word alignment of each DQ against the first 16 bits of PRBS7 from seed 7F (`16'h3040`) on 2 bursts,
+  where a dead or stuck DQ fails and its bit is set in the DQ mask
+
+After training the lock and duty loops step once per burst on the net vote of words 1 to 3 and hold
+across read gaps. A strobe cycle whose lock and duty decisions agree votes on the duty code, and one
+whose decisions differ votes on the delay code, because the duty arbiter carries the lock residual.
+Reads must be at least 12 ctl_clk cycles apart.
+
+| port | dir | width | domain | meaning |
+|---|---|---|---|---|
+| ctl_clk | in | 1 | | controller and word clock, 125 MHz |
+| rst_n | in | 1 | async | active-low reset, released inside on ctl_clk |
+| rclk | in | 1 | | div2 of the gated strobe, runs only during a burst |
+| samples | in | 96 | rclk | `[12*i +: 12]` for DQ i, [0] earliest (r0 r1 r2 f0 f1 f2 of the earlier cycle, then the later) |
+| lock_early, duty_late | in | 2 each | rclk | arbiter decisions of the same two cycles, [0] earlier |
+| gate_close | out | 1 | rclk | set at rclk edge 9, or'ed with strobe_rst |
+| ctle_code, dly_code, duty_code | out | 3, 7, 5 | ctl_clk | trained codes or register overrides |
+| gate_open | out | 1 | ctl_clk | one-cycle pulse gate_cycle cycles after the read_issue edge |
+| gate_fine | out | 4 | ctl_clk | fine gate delay, 16 steps per ctl_clk period |
+| strobe_rst | out | 1 | ctl_clk | high while no burst is expected, falls 1 cycle before gate_open |
+| read_issue | in | 1 | ctl_clk | a read left the controller in this cycle |
+| train_read_req | out | 1 | ctl_clk | one-cycle pulse, one read each |
+| rd_data | out | 64 | ctl_clk | `[8*i +: 8]` DQ i, bit 0 earliest; beat 0 data bits 0 to 7, beat 1 bits 8 to 15 |
+| rd_valid | out | 1 | ctl_clk | beat valid, low while training |
+| rd_error | out | 8 | ctl_clk | with rd_valid, DQ i's byte is not usable |
+| train_done, train_error, train_code | out | 1, 1, 4 | ctl_clk | training finished, failed, error code |
+| reg_addr, reg_wdata, reg_write | in | 8, 32, 1 | ctl_clk | register index, data, one-cycle write |
+| reg_rdata | out | 32 | ctl_clk | register at reg_addr, same cycle |
+
+| addr | name | bits | access | reset | meaning |
+|---|---|---|---|---|---|
+| 0x00 | CONTROL | [0] train_start, [3] clear | W1 pulse | 0 | start training; clear PRBS7 counts, checker sync and retrain flags |
+| | | [1] lock_enable, [2] duty_enable | RW | 1, 1 | loops track after training |
+| | | [4] ctle, [5] dly, [6] duty, [7] gate override | RW | 0 | drive the port from OVERRIDE or GATE_SET |
+| 0x01 | OVERRIDE | [2:0] ctle, [14:8] dly, [20:16] duty | RW | 0, 64, 16 | override values |
+| 0x02 | GATE_SET | [3:0] gate_fine, [7:4] gate_cycle | RW | 0, 6 | gate override |
+| 0x03 | CODES | [2:0] ctle, [14:8] dly, [20:16] duty, [27:24] gate_fine, [31:28] gate_cycle | RO | 0, 64, 16, 0, 6 | codes as driven |
+| 0x04 | STATUS | [3:0] state, [4] done, [5] error, [6] byte FIFO overflow, [7] busy, [11:8] error code, [19:12] DQ mask, [27:20] retrain flags | RO | 0 | states 0 idle, 1 gate, 2 lock, 3 track, 4 ctle, 5 settle, 6 align, 7 done |
+| 0x05 | CYCLES | [10:0] | RO | 0 | ctl_clk cycles of the last training, saturating |
+| 0x06, 0x07 | OFFSETS0, OFFSETS1 | byte k: offset of DQ k (0x06) or DQ k+4 (0x07), signed | RO | 8 | burst bit of data bit 0 |
+| 0x08 | PICKER | [15:0] selection, 2 bits per DQ; [23:16] checker sync; [31:24] sample FIFO overflow | RO | 0x5555 in [15:0] | |
+| 0x10+i | ERRORS i | [15:0] | RO | 0 | PRBS7 error count of DQ i, saturating |
+
+| code | name | meaning |
+|---|---|---|
+| 0 | none | training succeeded |
+| 1 | READ_WAIT | no read_issue within 64 cycles of a request |
+| 2 | BURST_WAIT | a training burst did not arrive complete |
+| 3 | GATE_NONE | no gate position delivers a whole burst |
+| 4 | GATE_ALL | every gate position passes |
+| 5 | LOCK_RANGE | delay code at an end of its range |
+| 6 | DUTY_RANGE | duty code at an end of its range |
+| 7 | ALIGN | a DQ never matched the training pattern, see the DQ mask |
+| 8 | TIMEOUT | training ran past 2,000 cycles |
+
+## Model
+
+The model is NumPy under `model/`. `python3 -m model.params` takes every parameter from block runs at
+the corner:
+
+- the driver, channel, pad and CTLE pulses of the eight CTLE codes, victim and aggressor, from
+  `benches/pulse.tcl`, with the CTLE loaded by the six samplers (their clocks held, so the pulses carry
+  no kickback)
+- the segment delay per code from `benches/dly_code.tcl --codes`, a monotone cubic through nine codes,
+  checked at two more
+- the bbpd flip point by bisection, and the strobe path delay to tap0
+- the sampler offset sigma from 30 seeds of the offset bench at the CTLE's common mode
+
+The strobe receiver's duty and offset sigma (11.2 ps, 2.4 mV) are taken from `make
+strobe-rx-mismatch` at tt, because that bench is too slow for every run, and the duty trim step of
+3 ps is a design value, because strobe_rx has no trim yet. The statistical eye convolves the ISI of
+every cursor, victim and aggressor, with 4 mV rms Gaussian noise, puts the sampler offset at three
+sigma against each bit, and spreads it in time by 15 ps rms Gaussian jitter. The BER is an estimate at
+each DQ's trained sample times, with the duty error left after trim on the falling-group samples; no
+rate is measured. The model's eye sits 36 to 76 mV below the threshold, because the 24 UI pulse drops a
+slow tail and the CTLE compresses large steps, so its BER is pessimistic.
+
+`make model CORNER=...` (the sign-off bench `model`) runs the block benches, trains the real vp_byte
+on the model through `benches/logic.py train`, and prints the BER estimate of the worst DQ, the
+training time, the codes, the worst-case eye, and the margin and Q at the eye centre ± (UI/6 + the worst
+spacing error). MODELCPU
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+MODELTABLE
+
+## Logic bench
+
+The x8 logic runs in Icarus under cocotb with a behavioural front end of the PHY on its strobe side and
+a simple controller on the other. The front end (`model/frontend.py`) reads a corner parameter set
+(`tests/cases/model_params_CORNER.json`, generated by `make model-params CORNER=...`) and answers the
+logic's outputs as the analog side would:
+
+- `dly_code` sets the tap phases, and `duty_code` with the case's raw duty error sets the falling edges.
+  The lock and duty arbiters decide on those edges with the bbpd flip point and 15 ps rms jitter.
+- `ctle_code` selects the pulse responses. Every sample is the baseline plus the victim's bits through
+  the victim pulse and a PRBS9 aggressor through the crosstalk pulse, with 4 mV rms noise, 15 ps rms
+  sampling jitter and a fixed offset for each of the 48 samplers, drawn from the sampler offset sigma.
+- `gate_open`, `gate_fine`, `gate_close` and `strobe_rst` gate the strobe edges. A gate opened in Hi-Z
+  with the receiver output high adds a falling edge at the preamble, and a gate opened after the first
+  toggling falling edge loses an rclk edge.
+
+Training reads carry the training pattern on every DQ. Normal reads carry a PRBS7 stream per DQ that
+continues from burst to burst. Every random draw comes from a seeded NumPy generator, so a case repeats
+exactly. `make logic` builds vp_byte, runs the reset test and every case, and prints one line per case
+with the figures that decided it, then `cases`, `failures` and `reset_unknowns`. A case that fails
+stays in the list as a miss and counts in `failures`.
+
+| case | stimulus | passes when |
+|---|---|---|
+| train_CORNER | corner parameters, ±1 UI skews from a seed with one DQ near each end, duty error at three sigma | training ends without error within 1,024 word clocks and 16 PRBS7 reads (2,048 bits) arrive right |
+| no_strobe | no strobe | ERR_GATE_NONE within the time-out |
+| no_lock | every segment 150 ps, then 600 ps | ERR_LOCK_RANGE both times |
+| lone_bursts | six lone reads with Hi-Z gaps, DQ skews of +1 and -1 UI | all 16 bits of every DQ right at one read latency, the last read included |
+| offset_signs | receiver output high, then low, in Hi-Z | rclk on toggling falling edges 1, 3 to 17 and both bursts' bytes right |
+| drift_gaps | 20 reads 1 µs apart while the delay table moves from ss_cold to ss_hot | bytes right, spacing error within ±40 ps after each burst |
+| wrap_ramp | one DQ from -300 to 700 ps and back in 50 ps steps | bytes right, the word-alignment offset moves by one and back |
+| slips_24 | one DQ ramped by 25.8 UI | no byte wrong without rd_error or the retrain flag |
+| dead_dq | DQ 2 stuck low, DQ 5 stuck high | ERR_ALIGN with DQ mask 0x24 |
+| gate_phases | strobe arrival at 0 to 7 ns in 1 ns steps | training and data right at each |
+
+The last run of `make logic` passed all 14 cases in 176 s of CPU. Training took 759 to 806 word clocks
+at the five corners, and each train case compared 2,048 bits with no error. These are simulated bits
+of the model, so they prove no low error rate. With a duty error of three sigma (33.6 ps) the duty loop
+settled 10 to 13 steps of its 15 from the centre, so the trim has little range left (listed in
+`signoff/pending`). In `drift_gaps` the worst spacing error after a burst was -12.7 ps, and in
+`slips_24` the offset ran from 7 to 31 with 1,184 bits flagged and none wrong unflagged.
 
 ## Running it
 
@@ -86,15 +275,19 @@ Two commands set up a fresh machine (as root) and run the work:
 which selects the HSPICE compatibility that the kit's models need, as `signoff` does for its own runs.
 
 The project needs these tools on the PATH: ngspice 45, Icarus Verilog, Yosys (with `read_slang`), Tcl
-8.6 with tcllib, Python 3 with NumPy, scikit-rf, matplotlib and pytest, and `signoff`, the project's
-sign-off command. `signoff run` ends with one verdict line. Only `SIGNOFF PASS` is signed off.
-`SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every
-unmet row and every part not built yet.
+8.6 with tcllib, Python 3 with NumPy, scikit-rf, matplotlib, pytest and cocotb, and `signoff`, the
+project's sign-off command. `signoff run` ends with one verdict line. Only `SIGNOFF PASS` is signed
+off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every
+unmet row and every part not built yet. The sign-off configuration also plants three faults from
+`tests/faults/` (a CTLE capacitor switch that never closes, caught by the model's BER row; a slipped
+decimal point in the CTLE degeneration resistor, caught by the peaking row; a gate back-off of the
+wrong sign in `vp_train`, caught by the logic bench).
 
-Block benches run at one corner with `make NAME CORNER=tt` (driver, ctle, strobe-rx, dly-code, bbpd,
-lock, spacing, sampler, backend, offset). `make lane-shift` runs the lane with 333 ps more DQ delay.
-`make bringup REAL="mux2 ctle ..."` runs the lane with behavioural stand-ins for every block not named.
-The stand-ins live in `benches/bringup/` and are never part of the IP.
+Block benches run at one corner with `make NAME CORNER=tt` (driver, ctle, ctle-large, strobe-rx,
+dly-code, bbpd, lock, spacing, sampler, backend, offset, model). `make logic` runs the logic bench,
+which has no corner. `make lane-shift` runs the lane with 333 ps more DQ delay. `make bringup
+REAL="mux2 ctle ..."` runs the lane with behavioural stand-ins for every block not named. The
+stand-ins live in `benches/bringup/` and are never part of the IP. CROSSINGS
 
 ## Design notes
 
@@ -107,9 +300,10 @@ The stand-ins live in `benches/bringup/` and are never part of the IP.
 |---|---|
 | `analog/` | one block a file, hand-written SPICE subcircuits, and `lane.spice`, the PHY side of one DQ |
 | `channel/` | `fit.py` and the `channel.spice` it generates |
-| `rtl/` | slice logic: `vp_word`, `vp_picker`, `vp_bitfifo`, `vp_prbs7`, `vp_slice_rx` |
-| `benches/` | ngspice benches and their Tcl scripts, with `lane.tcl` the lane bench |
-| `measure/` | measurement code of the lane (eye, samples, bit comparison, margins, energy) |
-| `tests/` | tests of the measurement code, the channel and the slice logic; `tests/cases/` holds the inputs |
-| `signoff/` | sign-off configuration, the locked limits copy and the pending list |
+| `rtl/` | byte logic: `vp_byte` and its modules, and `vp_slice_rx`, one DQ without the sample FIFO for the lane's samples |
+| `model/` | pulse responses, corner parameters, statistical eye and BER estimate, and the behavioural front end of the logic bench |
+| `benches/` | ngspice benches and their Tcl scripts (`lane.tcl` the lane bench), `model.py` and `logic.py` |
+| `measure/` | measurement code of the lane (eye, samples, bit comparison, margins, energy) and the CTLE |
+| `tests/` | tests of the measurement code, the model, the channel and the logic; `tests/cases/` holds the inputs and `tests/faults/` the planted faults |
+| `signoff/` | sign-off configuration, the locked limits copies and the pending list |
 | `doc/` | design review table, design failures, plots |
