@@ -8,9 +8,9 @@ BUILD := build
 RUN := $(BUILD)/$(CORNER)
 LEAVES := mux2 lvstl_drv ctle strobe_rx dly_line dly_tapbuf dly_ref bbpd sampler clk_load ff_load retime_ff div2
 PIP_PACKAGES := numpy scikit-rf==2.3.0 matplotlib==3.11.2 pytest==9.2.0 cocotb==2.1.0
-APT_PACKAGES := make tcl8.6 tcllib
+APT_PACKAGES := make tcl8.6 tcllib time
 
-.PHONY: setup lane test build channel rtl unit signoff bringup lane-shift driver ctle strobe-rx strobe-rx-mismatch dly-code bbpd lock spacing sampler backend offset ctle-large logic model model-params plots clean
+.PHONY: setup lane test build channel rtl unit signoff bringup lane-shift driver ctle strobe-rx strobe-rx-mismatch dly-code bbpd lock spacing sampler backend offset ctle-large logic model model-params crossings plots clean
 
 # SET-UP
 setup:
@@ -39,7 +39,8 @@ rtl:
 unit:
 	python3 -m pytest -q tests/test_lanemeas.py tests/test_channel.py tests/test_frontend.py tests/logic/test_check.py tests/test_model.py
 	tclsh tests/run_tcl.tcl tests/ctle.test tests/driver_measure.test tests/sampling_measure.test.tcl tests/edges.test \
-	    tests/delay_timing.test tests/lock_search.test tests/strobe_rx_measure.test tests/waves.test
+	    tests/delay_timing.test tests/lock_search.test tests/strobe_rx_measure.test tests/waves.test \
+	    tests/crossings.test
 	tclsh tests/slice/test_tools.tcl
 	tclsh tests/slice/run.tcl
 	tclsh tests/slice/mutants.tcl
@@ -116,6 +117,10 @@ backend: $(CELLS)
 
 offset: $(CELLS)
 	tclsh benches/offset.tcl $(CELLS) $(RUN)/offset
+
+# CROSSED CORNERS, OUTSIDE SIGN-OFF
+crossings:
+	tclsh benches/crossings.tcl --locked $(BUILD)/crossings
 
 # PLOTS FROM A LANE RUN
 plots:

@@ -3,6 +3,7 @@
 # Without VOH_MV and VOL_MV the DQ levels come from the driver bench at the same corner, and VREF
 # is their mid-level.
 
+set ::benchInverter [file join [file dirname [file normalize [info script]]] bench_inv.spice]
 source [file join [file dirname [file normalize [info script]]] .. measure ctle.tcl]
 
 if {[llength $argv] ni {3 5}} {
@@ -58,10 +59,7 @@ proc common_lines {header cells middle} {
 .include $header
 .include $cells
 
-.subckt bench_inv a y vdd vss wn=1 wp=2
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-.ends
+.include $::benchInverter
 
 * SUPPLIES
 vbench vdd 0 {vdd}

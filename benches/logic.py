@@ -46,10 +46,12 @@ def run_cases(runner, run_dir, cases, environment):
     lines_path.unlink(missing_ok=True)
     results_xml = run_dir / "results.xml"
     results_xml.unlink(missing_ok=True)
-    # The runner hands its own sys.path to the simulator as PYTHONPATH.
+    # The runner hands its own sys.path to the simulator as PYTHONPATH. The project root goes first,
+    # so the model package is found ahead of benches/model.py.
     for folder in (str(TESTS), str(ROOT)):
-        if folder not in sys.path:
-            sys.path.insert(0, folder)
+        while folder in sys.path:
+            sys.path.remove(folder)
+        sys.path.insert(0, folder)
     runner.test(test_module="test_byte", hdl_toplevel="vp_byte", build_dir=run_dir / "sim", test_dir=run_dir,
                 results_xml=str(results_xml), test_filter=r"^test_byte\.(" + "|".join(cases) + ")$",
                 extra_env={"LOGIC_RESULTS": str(lines_path), **environment},

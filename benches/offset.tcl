@@ -2,6 +2,7 @@
 # usage: tclsh benches/offset.tcl HEADER CELLS RUNDIR [COMMON_MV]
 # Without COMMON_MV the inputs sit at the output common mode that the ctle bench prints.
 
+set ::benchInverter [file join [file dirname [file normalize [info script]]] bench_inv.spice]
 source [file join [file dirname [file normalize [info script]]] .. measure sampling.tcl]
 source [file join [file dirname [file normalize [info script]]] .. measure ctle.tcl]
 
@@ -63,10 +64,7 @@ puts $out "* sampler offset testbench
 .include $header
 .include $cells
 
-.subckt bench_inv a y vdd vss wn=1 wp=2
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-.ends
+.include $::benchInverter
 
 vbench vdd 0 {vdd}
 

@@ -56,6 +56,8 @@ First review
        buffer (``dly_ref``), so no buffer delay is left in the lock.
      - The ``spacing`` bench measures the six spacings at the sampler clock pins with eight slices of
        load, at every corner.
+       ``make crossings`` prints the true to complement skew, 12.8 ps at ss_cold and up to 19.2 ps at
+       sf_cold (open, ``tap_skew`` in ``signoff/pending``).
    * - R6
      - high
      - A flop-type phase detector deciding 100 ps early gives spacings of 367 and 267 ps.
@@ -88,13 +90,15 @@ First review
        code pinned or stepped 7.2 ps.
      - Five corners, and a 7-bit code.
      - ``make dly-code CORNER=...`` prints the segment delay at codes 0 and 127 and the step at the
-       lock code.
+       lock code. ``make crossings`` runs it at eight crossed corners, and 333 ps lies
+       inside the range at every one.
    * - R11
      - medium
      - VOH moves from 0.48 to 0.70 V over the corners, so a fixed VREF sits 50 to 60 mV off.
      - The pull-up code is set per corner for VOH = 0.6 V, and VREF is the mid-level at that corner.
      - ``benches/driver.tcl`` finds the code at each corner. The lane prints ``voh_mv``, ``vol_mv`` and
-       ``mid_minus_vref_mv``.
+       ``mid_minus_vref_mv``. ``make crossings`` finds no pull-up code within 15 mV of 600 mV
+       at ss_cold_lowrc, fs_cold and ff_cold_highrc (open).
 
 Second reading
 --------------

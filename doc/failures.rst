@@ -224,3 +224,17 @@ Model
 - **A failed training crashed the model bench.** The estimate refuses a state without trained phases,
   so a circuit slip that stopped training gave no figure at all. The bench now prints the error code and
   a BER of 0.5, the rate of a guessed bit, and the row fails on that figure.
+
+Crossed corners
+---------------
+
+- **Pull-up range sized on cancelling corners.** The locked corners pair slow NMOS with
+  high-resistance termination, and the two effects cancel on VOH. At ss_cold_lowrc, fs_cold and
+  ff_cold_highrc no code comes within 15 mV of 600 mV (518, 571 and 687 mV at the nearest). Open; the
+  code needs about 90 mV more range at each end.
+- **Receiver duty error at sf and fs.** 11.6 ps at sf_cold and -8.3 ps at fs_hot, from unequal rise
+  and fall through the output stages. The spread of 19.9 ps can't be met by the stage ratio alone. Open
+  until strobe_rx has its trim.
+- **Tap buffer skew above 10 ps.** True to complement skew is 12.8 ps at ss_cold and 19.2 ps at
+  sf_cold on the loaded taps 0 to 2, so the earlier reading of under 9 ps at every corner no longer
+  holds with the flop loads. Open.

@@ -43,11 +43,11 @@ parts are in `signoff/pending`.
 | first strobe edge after the static preamble, late by | 200 ps | tt | | `make lane` |
 | share of bbpd decisions "early" at the lane's code | 0.81 | tt | 0.3 to 0.7 | `make lane` |
 | PRBS7 errors and picker selection with 333 ps more DQ delay | 0 in 140, selection 0 (2 without) | tt | moves by one sample | `make lane-shift` |
-| estimated BER, worst DQ, ±1 UI skew, after training by the logic | BER_SS | ss_cold, ss_hot | 1e-12 | `make model CORNER=...` |
-| training time on the model | TRAIN_SS word clocks | ss_cold, ss_hot | 1,024 | `make model CORNER=...` |
-| codes found by the logic: CTLE, delay line, duty | CODES | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make model CORNER=...` |
-| model worst-case eye from the pulse response | WCEYE | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make model CORNER=...` |
-| model margin and Q at the eye centre ± (UI/6 + worst spacing error) | MARGIN | ss_cold, ss_hot | | `make model CORNER=...` |
+| estimated BER, worst DQ, ±1 UI skew, after training by the logic | 4.3e-97, 6.7e-71 (4 mV rms noise, 15 ps rms jitter, offsets at 3 sigma) | ss_cold, ss_hot | 1e-12 | `make model CORNER=...` |
+| training time on the model | 795, 795 word clocks | ss_cold, ss_hot | 1,024 | `make model CORNER=...` |
+| codes found by the logic: CTLE, delay line, duty | 7/52/5, 5/25/3, 6/26/4, 7/95/4, 7/92/4 | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make model CORNER=...` |
+| model worst-case eye from the pulse response | 458, 530, 484, 393, 399 mV | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make model CORNER=...` |
+| model margin and Q at the eye centre ± (UI/6 + worst spacing error) | 142 mV and Q 14.6, 126 mV and Q 12.4 | ss_cold, ss_hot | | `make model CORNER=...` |
 | logic bench cases, failures | 14 cases, 0 failures | none | 0 failures | `make logic` |
 | outputs of vp_byte unknown after reset | 0 of every output bit | none | 0 | `make logic` |
 | picker mutants caught by the directed cases | 8 of 8 | none | | `tclsh tests/slice/mutants.tcl` |
@@ -68,6 +68,7 @@ parts are in `signoff/pending`.
 | strobe_rx systematic duty error, and clk to clkb skew | 1.4 ps, -1.4 ps | tt | 8 ps, 10 ps | `make strobe-rx` |
 | strobe_rx offset sigma and duty error sigma, 30 seeds | 2.4 mV, 11.2 ps | tt | 3 mV, 7 ps budget | `make strobe-rx-mismatch` |
 | channel loss at 500 MHz | 9.0 dB | none | 9 dB | `python3 channel/fit.py` |
+| blocks at eight crossed corners, misses | driver code range (3 crossings), strobe_rx duty error at sf_cold and fs_hot, tap skew (3, and ss_cold), delay step at sf_cold, sampler clock-to-q (3) | crossings | as each block | `make crossings` |
 
 The lane runs 178 ns of transient (160 PRBS7 bits after a Hi-Z start and a 4 ns static preamble). Its
 ngspice run cost 580 to 700 s of CPU a corner on a machine loaded with other runs, 3.4 to 4.1 s a
@@ -80,9 +81,11 @@ The eye rows of the specification ask for the extracted delay line. The delay li
 so the eye and spacing figures above are on its schematic with estimated wire loads.
 
 The transistor lane still takes its delay-line code from a search over the real strobe path
-(`benches/lock.tcl`, kept in `benches/lock_codes.txt`) and uses CTLE code 6. The codes that the logic
-finds on the model (above) are not yet fed to the deck, and the lane's own bbpd reads 0.81 "early" at
-its code, so the lane is not at lock. Both are listed in `signoff/pending`.
+(`benches/lock.tcl`, kept in `benches/lock_codes.txt`) and uses CTLE code 6. The delay-line codes that the logic
+finds on the model (52, 25, 26, 95, 92 from tt to ff_hot) lie within one code of that search, but they
+are not yet fed to the deck. The lane's own bbpd reads 0.81 "early" at code 52, so the lane is not at
+lock, and the block benches that both searches rest on miss something of the long lane run. Both are
+listed in `signoff/pending`.
 
 ![lane eye at tt](doc/lane_eye_tt.png)
 
@@ -170,7 +173,7 @@ Reads must be at least 12 ctl_clk cycles apart.
 | | | [4] ctle, [5] dly, [6] duty, [7] gate override | RW | 0 | drive the port from OVERRIDE or GATE_SET |
 | 0x01 | OVERRIDE | [2:0] ctle, [14:8] dly, [20:16] duty | RW | 0, 64, 16 | override values |
 | 0x02 | GATE_SET | [3:0] gate_fine, [7:4] gate_cycle | RW | 0, 6 | gate override |
-| 0x03 | CODES | [2:0] ctle, [14:8] dly, [20:16] duty, [27:24] gate_fine, [31:28] gate_cycle | RO | 0, 64, 16, 0, 6 | codes as driven |
+| 0x03 | 7/52/5, 5/25/3, 6/26/4, 7/95/4, 7/92/4 | [2:0] ctle, [14:8] dly, [20:16] duty, [27:24] gate_fine, [31:28] gate_cycle | RO | 0, 64, 16, 0, 6 | codes as driven |
 | 0x04 | STATUS | [3:0] state, [4] done, [5] error, [6] byte FIFO overflow, [7] busy, [11:8] error code, [19:12] DQ mask, [27:20] retrain flags | RO | 0 | states 0 idle, 1 gate, 2 lock, 3 track, 4 ctle, 5 settle, 6 align, 7 done |
 | 0x05 | CYCLES | [10:0] | RO | 0 | ctl_clk cycles of the last training, saturating |
 | 0x06, 0x07 | OFFSETS0, OFFSETS1 | byte k: offset of DQ k (0x06) or DQ k+4 (0x07), signed | RO | 8 | burst bit of data bit 0 |
@@ -214,11 +217,24 @@ slow tail and the CTLE compresses large steps, so its BER is pessimistic.
 `make model CORNER=...` (the sign-off bench `model`) runs the block benches, trains the real vp_byte
 on the model through `benches/logic.py train`, and prints the BER estimate of the worst DQ, the
 training time, the codes, the worst-case eye, and the margin and Q at the eye centre ± (UI/6 + the worst
-spacing error). MODELCPU
+spacing error). It costs 770 to 800 s of CPU a corner, most of it in
+the block runs (the offset bench's 30 seeds take about 250 s), and about 7 minutes of wall time with
+three runs at once. The ss_cold and ss_hot columns below are from `signoff sim signoff/verpick.toml
+model`, the others from `make model CORNER=...`. The last row is the model's linearity check, the
+response to two bits against the sum of two shifted pulses, which shows the CTLE's compression.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-MODELTABLE
+| BER estimate, worst DQ | 1.9e-210 | 4.3e-97 | 6.7e-71 | 8.8e-142 | 1.5e-134 |
+| training, word clocks | 793 | 795 | 795 | 793 | 793 |
+| codes found: CTLE, delay line, duty | 7, 52, 5 | 5, 25, 3 | 6, 26, 4 | 7, 95, 4 | 7, 92, 4 |
+| worst-case eye, mV and UI | 458, 0.78 | 530, 0.805 | 484, 0.78 | 393, 0.82 | 399, 0.87 |
+| margin and Q at the eye centre ± (UI/6 + spacing error) | 133 mV, 19.8 | 142 mV, 14.6 | 126 mV, 12.4 | 118 mV, 25.7 | 100 mV, 20.4 |
+| eye of the lane's PRBS7 bits and window, mV and UI | 549, 0.835 | 621, 0.865 | 566, 0.845 | 496, 0.87 | 441, 0.90 |
+| sampler offset sigma, 30 seeds | 5.32 mV | 5.21 mV | 5.20 mV | 5.47 mV | 5.54 mV |
+| bbpd flip point | +0.16 ps | -0.16 ps | -0.16 ps | +0.16 ps | +0.16 ps |
+| strobe pins to tap0 | 2300 ps | 2606 ps | 2615 ps | 2069 ps | 2129 ps |
+| two bits against the sum of shifted pulses | 53 mV | 56 mV | 37 mV | 42 mV | 74 mV |
 
 ## Logic bench
 
@@ -287,12 +303,17 @@ Block benches run at one corner with `make NAME CORNER=tt` (driver, ctle, ctle-l
 dly-code, bbpd, lock, spacing, sampler, backend, offset, model). `make logic` runs the logic bench,
 which has no corner. `make lane-shift` runs the lane with 333 ps more DQ delay. `make bringup
 REAL="mux2 ctle ..."` runs the lane with behavioural stand-ins for every block not named. The
-stand-ins live in `benches/bringup/` and are never part of the IP. CROSSINGS
+stand-ins live in `benches/bringup/` and are never part of the IP. `make crossings` runs the shortest bench of every block
+at the eight crossed corners in `benches/header.tcl` (slow and cold, fast and hot at low supply, and
+passives against transistors), with the sign-off corners for comparison, in about 14,000 CPU seconds,
+two runs at a time.
 
 ## Design notes
 
 `doc/design_review.rst` lists the faults found in the plan and the run that covers each one.
 `doc/failures.rst` keeps every design failure met so far with its cause and fix.
+`doc/crossings.rst` gives the block benches at crossed corners of process, supply, temperature and
+passives.
 
 ## Files
 
