@@ -295,9 +295,44 @@ proc strobe_path::supply {wave} {
 
 # Binary search for the lowest code at which early is 0. Bounds outside the 7-bit range are
 # never simulated, so a flip found against either of them means the line cannot lock.
-proc strobe_path::search {setup} {
+# With a start code the bracket grows from it in steps of 1, 2, 4 and so on until the bbpd changes
+# its answer, so a start near the lock costs two or three simulations instead of seven.
+proc strobe_path::search {setup {start ""}} {
     set low -1
     set high 128
+    if {$start ne ""} {
+        if {![string is integer -strict $start] || $start < 0 || $start > 127} {
+            error "start code '$start' is not 0 to 127"
+        }
+        set step 1
+        if {[strobe_path::early $setup $start]} {
+            set low $start
+            while {$high - $low > 1} {
+                set code [expr {min($low + $step, 127)}]
+                if {[strobe_path::early $setup $code]} {
+                    set low $code
+                    if {$code == 127} { break }
+                } else {
+                    set high $code
+                    break
+                }
+                set step [expr {2 * $step}]
+            }
+        } else {
+            set high $start
+            while {$high - $low > 1} {
+                set code [expr {max($high - $step, 0)}]
+                if {[strobe_path::early $setup $code]} {
+                    set low $code
+                    break
+                } else {
+                    set high $code
+                    if {$code == 0} { break }
+                }
+                set step [expr {2 * $step}]
+            }
+        }
+    }
     while {$high - $low > 1} {
         set code [expr {($low + $high) / 2}]
         if {[strobe_path::early $setup $code]} {
@@ -313,4 +348,22 @@ proc strobe_path::search {setup} {
         error "bbpd reads early at code 127, the line is too fast for the strobe"
     }
     return $high
+}
+
+# The search starts at the corner's code from the last lock search (make lock CORNER=...). The code
+# it returns is found again in this run, so the start only saves simulations.
+proc strobe_path::start_code {} {
+    variable root
+    if {![info exists ::env(SIGNOFF_CORNER)]} {
+        return ""
+    }
+    set fd [open [file join $root benches lock_codes.txt]]
+    set text [read $fd]
+    close $fd
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(\S+)\s+(\d+)\s*$} $line -> name code] && $name eq $::env(SIGNOFF_CORNER)} {
+            return $code
+        }
+    }
+    return ""
 }

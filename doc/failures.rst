@@ -181,6 +181,11 @@ Lane bench
   to 1e-24 s ("timestep too small" at the behavioural CTLE output). Fixed by keeping behavioural
   stand-ins only for the analog front end and using the transistor samplers, flops and divider from the
   start.
+- **Spacing bench past its time-out.** Its seven-step bisection for the lock code took the whole
+  15 minutes at every corner once the model benches ran beside it in sign-off. Fixed by starting the
+  search at the corner's code from the last lock search and growing the bracket from there, which
+  costs two or three simulations (6.6 minutes in all at ff_hot on an idle machine), and a 25-minute
+  time-out.
 - **The lane ran at 1.9 CPU s per ns.** ``tran 5p`` also caps the internal step at 5 ps in ngspice.
   Fixed with an explicit 25 ps maximum step; the waveforms are linearised to 5 ps for the
   measurements.

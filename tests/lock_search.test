@@ -39,6 +39,43 @@ test search-every-code {every flip code is found with both neighbours simulated}
     set wrong
 } -result {}
 
+# SEARCH FROM A START CODE
+proc search_from {flip start} {
+    set ::flip $flip
+    set ::visited {}
+    strobe_path::search {} $start
+}
+
+test start-near {a start one code off the flip costs two simulations, from either side} -body {
+    list [search_from 52 52] [llength $::visited] [search_from 52 51] [llength $::visited]
+} -result {52 2 52 2}
+
+test start-far {a start far from the flip still finds it, above and below} -body {
+    list [search_from 91 20] [search_from 20 91] [search_from 1 127] [search_from 127 0]
+} -result {91 20 1 127}
+
+test start-every-pair {every flip from every tenth start, both neighbours simulated} -body {
+    set wrong {}
+    for {set flip 1} {$flip <= 127} {incr flip} {
+        for {set start 0} {$start <= 127} {incr start 10} {
+            set found [search_from $flip $start]
+            if {$found != $flip || [expr {$flip - 1}] ni $::visited || $flip ni $::visited
+                    || [llength $::visited] > 15} {
+                lappend wrong "$flip/$start"
+            }
+        }
+    }
+    set wrong
+} -result {}
+
+test start-limits {late at code 0 and early at code 127 fail from a start too} -body {
+    list [catch {search_from 0 40} message] $message [catch {search_from 128 90} message] $message
+} -match glob -result {1 *late at code 0* 1 *early at code 127*}
+
+test start-garbled {a start outside the code range fails} -body {
+    search_from 50 128
+} -returnCodes error -match glob -result {*start code*}
+
 # RANGE LIMITS
 test search-too-slow {late at code 0} -body {
     search_at 0
