@@ -41,7 +41,7 @@ parts are in `signoff/pending`.
 | DQ pad high and low level, mid-level minus VREF | 493 mV, 89 mV, -9.4 mV | tt | 10 mV budget | `make lane` |
 | DQ mid-level minus VREF | -12.7 mV, -11.4 mV | ss_cold, ss_hot | 10 mV budget | `make lane CORNER=...` |
 | first strobe edge after the static preamble, late by | 200 ps | tt | | `make lane` |
-| share of bbpd decisions "early" at the lane's code | 0.81 | tt | 0.3 to 0.7 | `make lane` |
+| share of bbpd decisions "early" at the lane's code | 0.81, 0.00, 0.14, 0.95, 0.63 | tt, ss_cold, ss_hot, ff_cold, ff_hot | 0.3 to 0.7 | `make lane CORNER=...` |
 | PRBS7 errors and picker selection with 333 ps more DQ delay | 0 in 140, selection 0 (2 without) | tt | moves by one sample | `make lane-shift` |
 | estimated BER, worst DQ, ±1 UI skew, after training by the logic | 4.3e-97, 6.7e-71 (4 mV rms noise, 15 ps rms jitter, offsets at 3 sigma) | ss_cold, ss_hot | 1e-12 | `make model CORNER=...` |
 | training time on the model | 795, 795 word clocks | ss_cold, ss_hot | 1,024 | `make model CORNER=...` |
@@ -71,8 +71,9 @@ parts are in `signoff/pending`.
 | blocks at eight crossed corners, misses | driver code range (3 crossings), strobe_rx duty error at sf_cold and fs_hot, tap skew (3, and ss_cold), delay step at sf_cold, sampler clock-to-q (3) | crossings | as each block | `make crossings` |
 
 The lane runs 178 ns of transient (160 PRBS7 bits after a Hi-Z start and a 4 ns static preamble). Its
-ngspice run cost 580 to 700 s of CPU a corner on a machine loaded with other runs, 3.4 to 4.1 s a
-simulated bit (320 s at tt on an idle machine before the CTLE's common-mode loop). The first 24 received
+ngspice run cost 490 to 700 s of CPU a corner on a machine loaded with other runs, 2.9 to 4.1 s a
+simulated bit (320 s at tt on an idle machine before the CTLE's common-mode loop). The whole of
+`.ci/run` took 19 minutes on 8 cores, 14 of them in the sign-off rows and 4 in its planted faults. The first 24 received
 bits are left out of the count while the channel and the picker settle. A run of this length proves no
 error rate, and ngspice's devices carry no noise in a transient. The spacing rows and the delay-line
 code rows were run before the CTLE's common-mode loop, which does not touch the strobe path.
@@ -83,8 +84,8 @@ so the eye and spacing figures above are on its schematic with estimated wire lo
 The transistor lane still takes its delay-line code from a search over the real strobe path
 (`benches/lock.tcl`, kept in `benches/lock_codes.txt`) and uses CTLE code 6. The delay-line codes that the logic
 finds on the model (52, 25, 26, 95, 92 from tt to ff_hot) lie within one code of that search, but they
-are not yet fed to the deck. The lane's own bbpd reads 0.81 "early" at code 52, so the lane is not at
-lock, and the block benches that both searches rest on miss something of the long lane run. Both are
+are not yet fed to the deck. The lane's own bbpd reads 0.81 "early" at code 52 at tt, and 0.00 to 0.95 at the
+other corners, so the lane is not at lock, and the block benches that both searches rest on miss something of the long lane run. Both are
 listed in `signoff/pending`.
 
 ![lane eye at tt](doc/lane_eye_tt.png)
