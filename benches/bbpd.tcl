@@ -135,21 +135,13 @@ proc decide {skew {step 0.5}} {
 # BISECTION ALONE
 # Both ends of the bracket are simulated first, so a bracket without the flip fails. The step is kept
 # off the 1 ps grid of the edges, because a step that lands on a breakpoint stopped ngspice there.
+# The decision proc is global, so the lambda reaches it from any namespace.
 if {$option(bracket) ne ""} {
-    lassign $option(bracket) low high
-    if {[catch {
-        if {[decide $low 0.97] != 0 || [decide $high 0.97] != 1} {
-            error "early is not 0 with b first at $low ps and 1 with a first at $high ps"
-        }
-        while {$high - $low > $option(resolution)} {
-            set middle [expr {($low + $high) / 2.0}]
-            if {[decide $middle 0.97]} { set high $middle } else { set low $middle }
-        }
-    } message]} {
-        puts stderr "bbpd: $message"
+    if {[catch {delay_timing::bisect {apply {skew {decide $skew 0.97}}} {*}$option(bracket) $option(resolution)} flip]} {
+        puts stderr "bbpd: $flip"
         exit 1
     }
-    puts [format "flip_ps = %.2f" [expr {($low + $high) / 2.0}]]
+    puts [format "flip_ps = %.2f" $flip]
     puts "bisection_runs = $runs"
     exit 0
 }

@@ -3,6 +3,7 @@
 
 set ::benchInverter [file join [file dirname [file normalize [info script]]] bench_inv.spice]
 source [file join [file dirname [file normalize [info script]]] .. measure ctle.tcl]
+source [file join [file dirname [file normalize [info script]]] .. measure sampling.tcl]
 
 if {[llength $argv] != 3} {
     puts stderr "usage: tclsh benches/ctle.tcl HEADER CELLS RUNDIR"
@@ -11,11 +12,8 @@ if {[llength $argv] != 3} {
 lassign [lmap path $argv {file normalize $path}] header cells rundir
 file mkdir $rundir
 
-set channel [open $header r]
-set text [read $channel]
-close $channel
-if {![regexp -line {^\.param\s+vdd\s*=\s*([0-9.]+)} $text -> vdd]} {
-    puts stderr "no .param vdd in $header"
+if {[catch {sampling::header_vdd $header} vdd]} {
+    puts stderr $vdd
     exit 2
 }
 set channel [open $cells r]

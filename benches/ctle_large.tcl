@@ -5,6 +5,7 @@
 
 set ::benchInverter [file join [file dirname [file normalize [info script]]] bench_inv.spice]
 source [file join [file dirname [file normalize [info script]]] .. measure ctle.tcl]
+source [file join [file dirname [file normalize [info script]]] .. measure sampling.tcl]
 
 if {[llength $argv] ni {3 5}} {
     puts stderr "usage: tclsh benches/ctle_large.tcl HEADER CELLS RUNDIR \[VOH_MV VOL_MV\]"
@@ -14,11 +15,8 @@ lassign [lmap path [lrange $argv 0 2] {file normalize $path}] header cells rundi
 file mkdir $rundir
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-set channel [open $header r]
-set text [read $channel]
-close $channel
-if {![regexp -line {^\.param\s+vdd\s*=\s*([0-9.]+)} $text -> vdd]} {
-    puts stderr "no .param vdd in $header"
+if {[catch {sampling::header_vdd $header} vdd]} {
+    puts stderr $vdd
     exit 2
 }
 set channel [open $cells r]

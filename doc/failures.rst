@@ -226,6 +226,10 @@ Model
   reaches 8 sigma.
 - **Strobe pad crossing 2 UI off.** The crossings of a toggling pattern repeat every 2 UI. The crossing
   nearest the pulse's half-height rise is taken.
+- **benches/model.py shadowed the model package.** In the planted-fault copy the logic bench's
+  simulator found ``benches/model.py`` ahead of the ``model`` package on its path, so the training
+  stopped with an import error and the fault looked like a crash. Fixed by moving the project root
+  to the front of the path that the cocotb runner hands on.
 - **A failed training crashed the model bench.** The estimate refuses a state without trained phases,
   so a circuit slip that stopped training gave no figure at all. The bench now prints the error code and
   a BER of 0.5, the rate of a guessed bit, and the row fails on that figure.
