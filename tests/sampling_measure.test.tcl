@@ -140,20 +140,22 @@ removeDirectory sampling_data
 set failed $tcltest::numTests(Failed)
 # SUPPLY FROM THE MODEL HEADER
 test header-vdd-known {the corner supply is read from the header} -body {
-    set path [file join [tcltest::temporaryDirectory] header_known.spice]
-    set chan [open $path w]
+    set chan [file tempfile path]
     puts $chan "* ss_cold\n.param MC_MM_SWITCH=0\n.param vdd=1.71\n.temp 0"
     close $chan
-    sampling::header_vdd $path
+    set vdd [sampling::header_vdd $path]
+    file delete $path
+    set vdd
 } -result 1.71
 
 test header-vdd-missing {a header without the supply fails} -body {
-    set path [file join [tcltest::temporaryDirectory] header_none.spice]
-    set chan [open $path w]
+    set chan [file tempfile path]
     puts $chan "* tt\n.param vdd_io=3.3\n.temp 27"
     close $chan
-    sampling::header_vdd $path
-} -returnCodes error -match glob -result {*no .param vdd*}
+    set failed [catch {sampling::header_vdd $path} message]
+    file delete $path
+    list $failed $message
+} -match glob -result {1 {no .param vdd in *}}
 
 cleanupTests
 exit [expr {$failed > 0}]
