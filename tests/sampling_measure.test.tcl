@@ -152,9 +152,9 @@ test header-vdd-missing {a header without the supply fails} -body {
     set chan [file tempfile path]
     puts $chan "* tt\n.param vdd_io=3.3\n.temp 27"
     close $chan
-    set failed [catch {sampling::header_vdd $path} message]
+    set refused [catch {sampling::header_vdd $path} message]
     file delete $path
-    list $failed $message
+    list $refused $message
 } -match glob -result {1 {no .param vdd in *}}
 
 cleanupTests
