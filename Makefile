@@ -9,6 +9,7 @@ RUN := $(BUILD)/$(CORNER)
 LEAVES := mux2 lvstl_drv ctle strobe_rx dly_line dly_tapbuf dly_ref bbpd sampler clk_load ff_load retime_ff div2
 PIP_PACKAGES := numpy scikit-rf==2.3.0 matplotlib==3.11.2 pytest==9.2.0 cocotb==2.1.0
 APT_PACKAGES := make tcl8.6 tcllib time
+CELLS := $(RUN)/header.spice $(RUN)/cells.spice
 
 .PHONY: setup lane test build channel rtl unit signoff bringup lane-shift driver ctle strobe-rx strobe-rx-mismatch dly-code bbpd lock spacing sampler backend offset ctle-large logic model model-params crossings plots clean
 
@@ -69,8 +70,6 @@ $(RUN)/header.spice:
 $(RUN)/cells.spice: $(addprefix analog/,$(addsuffix .spice,$(LEAVES)))
 	mkdir -p $(RUN)
 	cat $^ > $@
-
-CELLS := $(RUN)/header.spice $(RUN)/cells.spice
 
 bringup: $(RUN)/header.spice
 	tclsh benches/lane.tcl --bringup benches/bringup/behavioural.spice --header $(RUN)/header.spice \
