@@ -4,7 +4,7 @@ source [file join [file dirname [file normalize [info script]]] strobe_path.tcl]
 # Spacings are averaged over six strobe cycles once the strobe has settled after the preamble.
 if {[catch {
     set setup [strobe_path::setup $argv]
-    set code [strobe_path::search $setup [strobe_path::start_code]]
+    set code [strobe_path::search $setup [strobe_path::start_code [dict get $setup rundir]]]
     set wave [strobe_path::simulate $setup spacing $code 28]
     set level [expr {[strobe_path::supply $wave] / 2.0}]
     set after [expr {$strobe_path::first_edge + 20 * $strobe_path::period}]

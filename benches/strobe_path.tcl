@@ -350,20 +350,30 @@ proc strobe_path::search {setup {start ""}} {
     return $high
 }
 
-# The search starts at the corner's code from the last lock search (make lock CORNER=...). The code
-# it returns is found again in this run, so the start only saves simulations.
-proc strobe_path::start_code {} {
+# The search starts at the code that the logic finds on the corner's committed model parameters
+# (tests/cases/model_params_CORNER.json, from make model-params). The code returned is found again on
+# transistors in this run, so the start only saves simulations.
+proc strobe_path::start_code {dir} {
     variable root
     if {![info exists ::env(SIGNOFF_CORNER)]} {
         return ""
     }
-    set fd [open [file join $root benches lock_codes.txt]]
-    set text [read $fd]
-    close $fd
-    foreach line [split $text \n] {
-        if {[regexp {^\s*(\S+)\s+(\d+)\s*$} $line -> name code] && $name eq $::env(SIGNOFF_CORNER)} {
-            return $code
-        }
+    set params [file join $root tests cases model_params_$::env(SIGNOFF_CORNER).json]
+    if {![file exists $params]} {
+        error "no model parameters for corner $::env(SIGNOFF_CORNER) to start the search from"
     }
-    return ""
+    set trained [file join $dir trained.json]
+    if {[catch {exec python3 [file join $root benches logic.py] train --params $params --out $trained \
+                    --dir [file join $dir train] 2>@1} message]} {
+        error "the logic's training on $params failed: $message"
+    }
+    package require json
+    set fd [open $trained]
+    set state [json::json2dict [read $fd]]
+    close $fd
+    if {[dict get $state error_code] != 0 || ![string is integer -strict [dict get $state dly_code]]} {
+        error "the logic's training on $params ended in error [dict get $state error_code]"
+    }
+    puts stderr "search starts at the logic's code [dict get $state dly_code]"
+    return [dict get $state dly_code]
 }

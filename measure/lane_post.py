@@ -7,14 +7,20 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from lanemeas import (UI, MeasureError, compare_bits, eye, first_edge_shift, high_fraction, pad_levels,
-                      read_wrdata, receive_energy, record_samples, retime_margins)
+                      read_wrdata, receive_energy, record_samples, retime_margins, share_within, tap_spacings)
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 SAMPLES = [f"s{k}" for k in range(12)]
 RETIMED = ["xlane.rr0", "xlane.rr1", "xlane.rr2", "xlane.rf0", "xlane.rf1", "xlane.rf2"]
 
+TAPS = ["xlane.tap0", "xlane.tap1", "xlane.tap2", "xlane.tap0b", "xlane.tap1b", "xlane.tap2b"]
+
 # Bits after the first received one that are left out of the count: preamble, start-up and picker settling.
 SKIP_BITS = 24
+
+# The lock arbiter's share of "early" decisions at lock, and the toggling preamble's edges
+EARLY_SHARE = (0.3, 0.7)
+PREAMBLE_EDGES = 8
 
 
 def slice_logic(run_dir, samples_file):
@@ -43,7 +49,7 @@ def main(run_dir):
         settings = json.load(handle)
     vdd = float(settings["vdd"])
     ns = 1e-9
-    t_toggle = settings["t_toggle"] * ns
+    t_data = settings["t_data"] * ns
     t_stop = settings["t_stop"] * ns
     window_start = settings["window_start"] * ns
     sent = np.loadtxt(os.path.join(run_dir, "sent_dq.txt"), dtype=int, ndmin=1)
@@ -70,7 +76,7 @@ def main(run_dir):
 
     # EYE AT THE SAMPLER INPUT
     diff = waves["xlane.outp"] - waves["xlane.outn"]
-    height, width, centre = eye(time, diff, sent, t_toggle, window_start, t_stop - 3 * ns)
+    height, width, centre = eye(time, diff, sent, t_data, window_start, t_stop - 3 * ns)
     figures["eye_height_mv"] = round(height * 1e3, 2)
     figures["eye_width_ui"] = round(width, 3)
     figures["eye_centre_ns"] = round(centre / ns, 3)
@@ -80,18 +86,37 @@ def main(run_dir):
     figures["retime_to_rclk_ns"] = round(setup / ns, 3)
     figures["rclk_to_retime_ns"] = round(hold / ns, 3)
 
-    # FIRST STROBE EDGES AFTER THE STATIC PREAMBLE
-    shifts = first_edge_shift(time, waves["xlane.clk"], vdd / 2, window_start, 4)
-    for index, shift in enumerate(shifts):
-        figures[f"first_edge{index}_shift_ps"] = round(shift / 1e-12, 1)
-    figures["first_edge_shift_ps"] = round(max(abs(shift) for shift in shifts) / 1e-12, 1)
+    # TOGGLING PREAMBLE EDGES AGAINST THE SETTLED STROBE
+    shifts = first_edge_shift(time, waves["xlane.clk"], vdd / 2, window_start, PREAMBLE_EDGES + 2)
+    for index, shift in enumerate(shifts[:PREAMBLE_EDGES]):
+        figures[f"preamble_edge{index}_shift_ps"] = round(shift / 1e-12, 1)
+    figures["preamble_edge_shift_ps"] = round(max(abs(shift) for shift in shifts[:PREAMBLE_EDGES]) / 1e-12, 1)
+    figures["first_data_edge_shift_ps"] = round(max(abs(shift) for shift in shifts[PREAMBLE_EDGES:]) / 1e-12, 1)
 
-    # PHASE DETECTOR AT THE LANE'S CODE (near 0.5 at the flip code, 0 or 1 a code or more away)
-    figures["early_fraction"] = round(high_fraction(time, waves["early"], vdd / 2, window_start), 3)
+    # SAMPLE SPACINGS FROM THE RECORDED TAPS
+    mean, low, high = tap_spacings(time, [waves[tap] for tap in TAPS], vdd / 2, window_start, t_stop - 3 * ns)
+    for index, spacing in enumerate(mean):
+        figures[f"spacing{index}_ps"] = round(spacing / 1e-12, 1)
+    figures["spacing_min_ps"] = round(low / 1e-12, 1)
+    figures["spacing_max_ps"] = round(high / 1e-12, 1)
+
+    # LOCK ARBITER OVER THE EYE WINDOW
+    early = high_fraction(time, waves["early"], vdd / 2, window_start)
+    figures["early_share"] = round(early, 3)
+
+    # MODEL AGAINST THE LANE, SAME BITS, WINDOW AND NODE
+    reference = settings.get("reference", {})
+    if "model_eye_height_mv" in reference and "model_eye_width_ui" in reference:
+        model_height = float(reference["model_eye_height_mv"])
+        model_width = float(reference["model_eye_width_ui"])
+        figures["model_eye_height_mv"] = round(model_height, 1)
+        figures["model_eye_width_ui"] = round(model_width, 3)
+        figures["stat_height_error_pct"] = round(100 * abs(model_height - height * 1e3) / (height * 1e3), 2)
+        figures["stat_width_error_pct"] = round(100 * abs(model_width - width) / width, 2)
 
     # PAD LEVELS AND VREF
     vref = float(np.mean(waves["vref"][time > window_start]))
-    voh, vol = pad_levels(time, waves["dq_pad"], vref, sent, t_toggle, window_start, t_stop - 3 * ns)
+    voh, vol = pad_levels(time, waves["dq_pad"], vref, sent, t_data, window_start, t_stop - 3 * ns)
     figures["voh_mv"] = round(voh * 1e3, 1)
     figures["vol_mv"] = round(vol * 1e3, 1)
     figures["mid_minus_vref_mv"] = round(((voh + vol) / 2 - vref) * 1e3, 1)
@@ -104,6 +129,9 @@ def main(run_dir):
 
     for name, value in figures.items():
         print(f"{name} = {value}")
+    low, high = EARLY_SHARE
+    if not share_within(early, low, high):
+        raise MeasureError(f"the lock arbiter reads {early:.3f} early, outside {low} to {high}: the lane is not at lock")
 
 
 if __name__ == "__main__":

@@ -263,3 +263,35 @@ def retime_margins(waves, data_nodes, clock, level, start):
     if counted == 0:
         raise MeasureError("no data edge between clock edges")
     return setup, hold, counted
+
+
+# SAMPLE SPACINGS FROM THE RECORDED TAPS
+
+def tap_spacings(time, taps, level, start, stop):
+    """Mean of the six spacings between the rising edges of the taps in their sampling order, over every
+    whole cycle of the first tap between start and stop, with the smallest and largest single spacing."""
+    rises = [crossings(time, wave, level, +1) for wave in taps]
+    starts = rises[0][(rises[0] >= start) & (rises[0] <= stop)]
+    if len(starts) < 2:
+        raise MeasureError("fewer than two cycles of the first tap in the window")
+    cycles = []
+    for begin, end in zip(starts[:-1], starts[1:]):
+        times = [begin]
+        for index, edges in enumerate(rises[1:], start=1):
+            inside = edges[(edges > begin) & (edges < end)]
+            if len(inside) != 1:
+                raise MeasureError(f"tap {index} rises {len(inside)} times in the cycle from {begin:.4g} s")
+            if inside[0] <= times[-1]:
+                raise MeasureError(f"tap {index} rises before the tap ahead of it in the cycle from {begin:.4g} s")
+            times.append(inside[0])
+        times.append(end)
+        cycles.append(np.diff(times))
+    cycles = np.array(cycles)
+    return cycles.mean(axis=0), float(cycles.min()), float(cycles.max())
+
+
+def share_within(share, low, high):
+    """A bang-bang decision share must lie inside [low, high]; outside, the code is not at lock."""
+    if not np.isfinite(share):
+        raise MeasureError("decision share is not a number")
+    return low <= share <= high

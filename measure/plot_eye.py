@@ -20,16 +20,16 @@ def main(run_dir, output, title):
     time = waves["time"]
     diff = waves["xlane.outp"] - waves["xlane.outn"]
     start, stop = settings["window_start"] * ns, settings["t_stop"] * ns - 3 * ns
-    t_toggle = settings["t_toggle"] * ns
-    height, width, centre = eye(time, diff, sent, t_toggle, start, stop)
+    t_data = settings["t_data"] * ns
+    height, width, centre = eye(time, diff, sent, t_data, start, stop)
 
     # two UI around each eye centre
     figure, axes = plt.subplots(figsize=(5, 3.4), dpi=80)
     offsets = np.arange(-UI, UI, 5e-12)
-    first = int(np.ceil((start - t_toggle - centre) / UI)) + 1
-    last = int(np.floor((stop - t_toggle - centre) / UI)) - 1
+    first = int(np.ceil((start - t_data - centre) / UI)) + 1
+    last = int(np.floor((stop - t_data - centre) / UI)) - 1
     for k in range(first, last):
-        when = t_toggle + centre + k * UI + offsets
+        when = t_data + centre + k * UI + offsets
         axes.plot(offsets / 1e-12, np.interp(when, time, diff) * 1e3, color="tab:blue", lw=0.3, alpha=0.4)
     axes.set_xlabel("time from eye centre (ps)")
     axes.set_ylabel("outp - outn (mV)")

@@ -278,6 +278,8 @@ def build(args):
         json.dump(params, handle, indent=1)
         handle.write("\n")
 
+    figures.update(pad_high_mv=pulses.need(victim_found, "dc_high_pad_0_mv", "pulse bench"),
+                   pad_low_mv=pulses.need(victim_found, "dc_low_pad_0_mv", "pulse bench"))
     figures.update(pu_code=pu_code, vref_mv=mid_mv, ctle_out_cm_mv=common_mv, strobe_to_tap0_ps=strobe_to_tap0,
                    bbpd_flip_ps=flip, sampler_offset_sigma_mv=offset_sigma, lock_code_nearest=lock_code)
     return figures, cpu, time.time() - started

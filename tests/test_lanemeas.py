@@ -6,7 +6,8 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "measure"))
 from lanemeas import (UI, MeasureError, compare_bits, crossings, eye, first_edge_shift, high_fraction,
-                      pad_levels, prbs, read_wrdata, receive_energy, record_samples, retime_margins)
+                      pad_levels, prbs, read_wrdata, receive_energy, record_samples, retime_margins, share_within,
+                      tap_spacings)
 
 
 # HELPERS
@@ -272,3 +273,57 @@ def test_read_wrdata_missing_and_garbled(tmp_path):
     short.write_text("".join(f"{k}e-12 0.1 0.2\n" for k in range(20)))
     with pytest.raises(MeasureError):
         read_wrdata(str(short), ["a", "b"])
+
+
+# TAP SPACINGS
+
+def six_taps(spacings_ps, cycles=8, step=1e-12):
+    """Square clocks of period 2 ns whose rising edges follow the given spacings."""
+    time = np.arange(0, cycles * 2e-9, step)
+    offsets = np.concatenate(([0.0], np.cumsum(spacings_ps[:-1]))) * 1e-12
+    waves = []
+    for offset in offsets:
+        phase = np.mod(time - offset - 0.1e-9, 2e-9)
+        waves.append(np.where(phase < 1e-9, 1.8, 0.0))
+    return time, waves
+
+
+def test_tap_spacings_known_answer():
+    spacings = [300.0, 340.0, 330.0, 360.0, 320.0, 350.0]
+    time, waves = six_taps(spacings)
+    mean, low, high = tap_spacings(time, waves, 0.9, 1e-9, 15e-9)
+    assert mean * 1e12 == pytest.approx(spacings, abs=1.5)
+    assert low * 1e12 == pytest.approx(300, abs=1.5)
+    assert high * 1e12 == pytest.approx(360, abs=1.5)
+
+
+def test_tap_spacings_extremes_in_either_order():
+    for spacings in ([280.0, 333.0, 333.0, 333.0, 333.0, 388.0], [388.0, 333.0, 333.0, 333.0, 333.0, 280.0]):
+        time, waves = six_taps(spacings)
+        _, low, high = tap_spacings(time, waves, 0.9, 1e-9, 15e-9)
+        assert (low * 1e12, high * 1e12) == pytest.approx((280, 388), abs=1.5)
+
+
+def test_tap_spacings_swapped_taps_fail():
+    time, waves = six_taps([333.0] * 6)
+    waves[1], waves[2] = waves[2], waves[1]
+    with pytest.raises(MeasureError):
+        tap_spacings(time, waves, 0.9, 1e-9, 15e-9)
+
+
+def test_tap_spacings_dead_tap_and_short_window_fail():
+    time, waves = six_taps([333.0] * 6)
+    dead = list(waves)
+    dead[3] = np.zeros_like(time)
+    with pytest.raises(MeasureError):
+        tap_spacings(time, dead, 0.9, 1e-9, 15e-9)
+    with pytest.raises(MeasureError):
+        tap_spacings(time, waves, 0.9, 1e-9, 2.5e-9)
+
+
+def test_share_within_bounds_and_nan():
+    assert share_within(0.5, 0.3, 0.7)
+    assert not share_within(0.81, 0.3, 0.7)
+    assert not share_within(0.0, 0.3, 0.7)
+    with pytest.raises(MeasureError):
+        share_within(float("nan"), 0.3, 0.7)

@@ -74,7 +74,11 @@ async def run_training(dut, corner, params_path=None, seed=None, out=None, with_
     seed = CORNER_SEEDS[corner] if seed is None else seed
     case = train_case_setup(params, seed)
     bench, result = await trained(dut, params, case)
-    check = await bench.normal_reads(CHECK_BURSTS, 12) if result["done"] else None
+    # The loops keep running after training, so the codes before each check read are the lock's dither.
+    trace = []
+    def note_codes(_):
+        trace.append((int(dut.dly_code.value), int(dut.duty_code.value)))
+    check = await bench.normal_reads(CHECK_BURSTS, 12, before_each=note_codes) if result["done"] else None
     status = await bench.status()
     state = {
         "params": str(path),
@@ -87,6 +91,8 @@ async def run_training(dut, corner, params_path=None, seed=None, out=None, with_
         "duty_code": status["duty_code"],
         "gate_cycle": status["gate_cycle"],
         "gate_fine": status["gate_fine"],
+        "dly_trace": [dly for dly, _ in trace],
+        "duty_trace": [duty for _, duty in trace],
         "bits_compared": check["bits"] - check["flagged"] if check else 0,
         "bit_errors": check["errors"] if check else None,
         "dq": [{"skew_ps": case.skews_ps[dq], "selection": status["selects"][dq], "offset": status["offsets"][dq],

@@ -1,0 +1,215 @@
+# Stimulus and deck of the transistor lane, shared by the lane benches.
+
+namespace eval lane_deck {
+    variable edge 0.04
+    variable blocks {mux2 lvstl_drv phy_pad ctle strobe_rx dly_line dly_tapbuf dly_ref bbpd sampler clk_load ff_load retime_ff deser2 div2}
+}
+
+# PATTERNS
+proc lane_deck::prbs {order tap seed count} {
+    set mask [expr {(1 << $order) - 1}]
+    set state [expr {$seed & $mask}]
+    set bits {}
+    for {set k 0} {$k < $count} {incr k} {
+        set top [expr {($state >> ($order - 1)) & 1}]
+        lappend bits $top
+        set new [expr {$top ^ (($state >> ($tap - 1)) & 1)}]
+        set state [expr {(($state << 1) | $new) & $mask}]
+    }
+    return $bits
+}
+
+# Half-rate data for a 2:1 mux: even bits are held while the clock is high, odd bits while it is low,
+# and each changes in the middle of the other half period.
+proc lane_deck::halfrate {stream idle start} {
+    set even [list [list 0 $idle]]
+    set odd [list [list 0 $idle]]
+    set k 0
+    foreach {b0 b1} $stream {
+        if {$b1 eq ""} { set b1 $idle }
+        lappend even [list [expr {$start + 2 * $k - 0.5}] $b0]
+        lappend odd [list [expr {$start + 2 * $k + 0.5}] $b1]
+        incr k
+    }
+    return [list $even $odd]
+}
+
+proc lane_deck::pwl {events high shift} {
+    variable edge
+    set level [lindex $events 0 1]
+    set points [list 0 [expr {$level ? $high : 0}]]
+    foreach event [lrange $events 1 end] {
+        lassign $event time value
+        if {$value == $level} continue
+        set time [expr {$time + $shift}]
+        lappend points [format %.4fn [expr {$time - $edge / 2}]] [expr {$level ? $high : 0}]
+        lappend points [format %.4fn [expr {$time + $edge / 2}]] [expr {$value ? $high : 0}]
+        set level $value
+    }
+    set lines {}
+    set text "pwl("
+    foreach {t v} $points {
+        append text " $t $v"
+        if {[string length $text] > 100} { lappend lines $text; set text "+" }
+    }
+    lappend lines "$text )"
+    return [join $lines "\n"]
+}
+
+# One bit line of a code that the logic changes over time; schedule is a list of {time_ns code}.
+proc lane_deck::code_bit {schedule bit} {
+    set events {}
+    foreach step $schedule {
+        lassign $step time code
+        lappend events [list $time [expr {($code >> $bit) & 1}]]
+    }
+    return [pwl $events "{vdd}" 0]
+}
+
+# BURST STREAMS
+# Every stream is on one UI grid that starts at t_grid, which must share the bench clock's phase.
+# The strobe is static low from t_grid to t_strobe, toggles until t_strobe_end, then returns low.
+proc lane_deck::streams {t_grid t_strobe t_data t_strobe_end bits} {
+    set static [expr {int(round($t_strobe - $t_grid))}]
+    set cycles [expr {int(round(($t_strobe_end - $t_strobe) / 2.0))}]
+    set lead [expr {int(round($t_data - $t_grid))}]
+    set length [expr {max($static + 2 * $cycles, $lead + [llength $bits]) + 2}]
+    set strobe {}
+    for {set k 0} {$k < $length} {incr k} {
+        set toggling [expr {$k >= $static && $k < $static + 2 * $cycles}]
+        lappend strobe [expr {$toggling && ($k - $static) % 2 == 0}]
+    }
+    set dq [concat [lrepeat $lead 0] $bits]
+    set dq [concat $dq [lrepeat [expr {$length - [llength $dq]}] 0]]
+    return [list $dq $strobe]
+}
+
+# DECK
+# cfg keys: title header cells bringup real dir dq aggressor strobe t_grid shift enable open close rst
+# pu_code ctle_code dly_schedule vref vectors t_stop tmax_ps window_start options
+proc lane_deck::build {cfg} {
+    variable edge
+    variable blocks
+    set dir [dict get $cfg dir]
+    set deck [list [dict get $cfg title] ".include [dict get $cfg header]"]
+    set root [file normalize [file join [file dirname [info script]] ..]]
+    if {[dict get $cfg bringup] ne ""} {
+        # Blocks that the bring-up file does not define come from analog/, so they can be swapped in one at a time.
+        set standins [read [set fd [open [dict get $cfg bringup]]]][close $fd]
+        set real [dict get $cfg real]
+        foreach block $real {
+            if {$block ni $blocks} { error "--real names no block: $block" }
+        }
+        # Drop the stand-ins of blocks taken from analog/, so no subcircuit is defined twice.
+        set kept {}
+        set skip 0
+        foreach line [split $standins \n] {
+            if {[regexp {^\.subckt (\S+)} $line -> name]} { set skip [expr {$name in $real}] }
+            if {!$skip} { lappend kept $line }
+            if {[regexp {^\.ends} $line]} { set skip 0 }
+        }
+        set fd [open $dir/standins.spice w]
+        puts $fd [join $kept \n]
+        close $fd
+        lappend deck ".include $dir/standins.spice"
+        foreach block $blocks {
+            if {$block in $real || ![regexp -line "^\\.subckt $block " $standins]} {
+                lappend deck ".include $root/analog/$block.spice"
+            }
+        }
+        if {![regexp -line {^\.subckt chan_net } $standins]} { lappend deck ".include $root/channel/channel.spice" }
+    } else {
+        lappend deck ".include [dict get $cfg cells]"
+        lappend deck ".include $root/analog/phy_pad.spice"
+        lappend deck ".include $root/analog/deser2.spice"
+        lappend deck ".include $root/channel/channel.spice"
+    }
+    lappend deck ".include $root/analog/lane.spice"
+    # KLU and device bypass halve the CPU time. Against a run without them the samples were the same and
+    # the CTLE output moved by less than 3 mV.
+    lappend deck ".option klu bypass=1 [dict get $cfg options]"
+    lappend deck ""
+
+    lappend deck "* SUPPLIES"
+    foreach name {ctle samp dig strobe pad drv} {
+        lappend deck "vsup_$name vdd_$name 0 {vdd}"
+    }
+    lappend deck ""
+
+    lappend deck "* BENCH CLOCK, DATA AND CONTROLS THROUGH SOURCE IMPEDANCE"
+    set t_grid [dict get $cfg t_grid]
+    set shift [dict get $cfg shift]
+    set strobe [dict get $cfg strobe]
+    set complement [lmap b $strobe {expr {1 - $b}}]
+    lassign [halfrate [dict get $cfg dq] 0 $t_grid] dq_even dq_odd
+    lassign [halfrate [dict get $cfg aggressor] 0 $t_grid] agg_even agg_odd
+    lassign [halfrate $strobe 0 $t_grid] t_even t_odd
+    lassign [halfrate $complement 1 $t_grid] c_even c_odd
+    set first [expr {$t_grid - $edge / 2 - 2 * floor($t_grid / 2)}]
+    foreach {net even odd delay} [list dq $dq_even $dq_odd $shift agg $agg_even $agg_odd 0 \
+                                      dqs_t $t_even $t_odd 0 dqs_c $c_even $c_odd 0] {
+        set clock "pulse(0 {vdd} [format %.4fn [expr {$first + $delay}]] ${edge}n ${edge}n [expr {1.0 - $edge}]n 2n)"
+        lappend deck "vev_$net ${net}_ev_src 0 [pwl $even "{vdd}" $delay]"
+        lappend deck "rev_$net ${net}_ev_src ${net}_ev 200"
+        lappend deck "vod_$net ${net}_od_src 0 [pwl $odd "{vdd}" $delay]"
+        lappend deck "rod_$net ${net}_od_src ${net}_od 200"
+        lappend deck "vck_$net ${net}_ck_src 0 $clock"
+        lappend deck "rck_$net ${net}_ck_src ${net}_ck 100"
+        lappend deck "xmux_$net ${net}_ev ${net}_od ${net}_ck ${net}_a ${net}_ab vdd_drv 0 mux2"
+        lappend deck "xdrv_$net ${net}_a ${net}_ab enable pu0 pu1 pu2 ${net}_dram vdd_drv 0 lvstl_drv"
+    }
+    foreach {name events} [list enable [dict get $cfg enable] open [dict get $cfg open] \
+                               close [dict get $cfg close] rst [dict get $cfg rst]] {
+        lappend deck "v$name ${name}_src 0 [pwl $events "{vdd}" 0]"
+        lappend deck "r$name ${name}_src $name [expr {$name eq "enable" ? 200 : "1k"}]"
+    }
+    set pu [dict get $cfg pu_code]
+    set ctle [dict get $cfg ctle_code]
+    foreach k {0 1 2} {
+        lappend deck "vpu$k pu${k}_src 0 [expr {($pu >> $k) & 1 ? {{vdd}} : 0}]"
+        lappend deck "rpu$k pu${k}_src pu$k 1k"
+        lappend deck "vc$k c${k}_src 0 [expr {($ctle >> $k) & 1 ? {{vdd}} : 0}]"
+        lappend deck "rc$k c${k}_src c$k 1k"
+    }
+    for {set k 0} {$k < 7} {incr k} {
+        lappend deck "vt$k t${k}_src 0 [code_bit [dict get $cfg dly_schedule] $k]"
+        lappend deck "rt$k t${k}_src t$k 1k"
+    }
+    lappend deck "vvref vref_src 0 [dict get $cfg vref]"
+    lappend deck "rvref vref_src vref 1k"
+    lappend deck "cvref vref 0 2p"
+    lappend deck ""
+
+    lappend deck "* CHANNELS AND PADS"
+    lappend deck "xch_dq dq_dram dq_pad agg_dram agg_pad 0 chan_pair"
+    lappend deck "xch_t dqs_t_dram dqs_t_pad 0 chan_net"
+    lappend deck "xch_c dqs_c_dram dqs_c_pad 0 chan_net"
+    lappend deck "xpad_agg agg_pad vdd_pad 0 phy_pad"
+    lappend deck ""
+
+    lappend deck "* LANE"
+    set samples [lmap k {0 1 2 3 4 5 6 7 8 9 10 11} {string cat s $k}]
+    lappend deck "xlane dq_pad dqs_t_pad dqs_c_pad vref c0 c1 c2 t0 t1 t2 t3 t4 t5 t6 open close rst"
+    lappend deck "+ [join $samples] rclk early"
+    lappend deck "+ vdd_ctle vdd_samp vdd_dig vdd_strobe vdd_pad 0 lane"
+    lappend deck ""
+
+    set vectors [dict get $cfg vectors]
+    set t_stop [dict get $cfg t_stop]
+    set window_start [dict get $cfg window_start]
+    lappend deck ".control"
+    lappend deck "set num_threads=1"
+    lappend deck "save [join [lmap v $vectors {string cat v( $v )}]] [join [lmap n {ctle samp dig strobe} {string cat i(vsup_ $n )}]]"
+    lappend deck "tran 5p ${t_stop}n 0 [dict get $cfg tmax_ps]p"
+    foreach name {ctle samp dig strobe} {
+        lappend deck "meas tran current_$name avg i(vsup_$name) from=${window_start}n to=${t_stop}n"
+        lappend deck "print current_$name"
+    }
+    lappend deck "linearize [join [lmap v $vectors {string cat v( $v )}]]"
+    lappend deck "set wr_singlescale"
+    lappend deck "wrdata $dir/waves.txt [join [lmap v $vectors {string cat v( $v )}]]"
+    lappend deck "rusage all"
+    lappend deck ".endc"
+    lappend deck ".end"
+    return [join $deck \n]
+}

@@ -174,7 +174,7 @@ Reads must be at least 12 ctl_clk cycles apart.
 | | | [4] ctle, [5] dly, [6] duty, [7] gate override | RW | 0 | drive the port from OVERRIDE or GATE_SET |
 | 0x01 | OVERRIDE | [2:0] ctle, [14:8] dly, [20:16] duty | RW | 0, 64, 16 | override values |
 | 0x02 | GATE_SET | [3:0] gate_fine, [7:4] gate_cycle | RW | 0, 6 | gate override |
-| 0x03 | 7/52/5, 5/25/3, 6/26/4, 7/95/4, 7/92/4 | [2:0] ctle, [14:8] dly, [20:16] duty, [27:24] gate_fine, [31:28] gate_cycle | RO | 0, 64, 16, 0, 6 | codes as driven |
+| 0x03 | CODES | [2:0] ctle, [14:8] dly, [20:16] duty, [27:24] gate_fine, [31:28] gate_cycle | RO | 0, 64, 16, 0, 6 | codes as driven |
 | 0x04 | STATUS | [3:0] state, [4] done, [5] error, [6] byte FIFO overflow, [7] busy, [11:8] error code, [19:12] DQ mask, [27:20] retrain flags | RO | 0 | states 0 idle, 1 gate, 2 lock, 3 track, 4 ctle, 5 settle, 6 align, 7 done |
 | 0x05 | CYCLES | [10:0] | RO | 0 | ctl_clk cycles of the last training, saturating |
 | 0x06, 0x07 | OFFSETS0, OFFSETS1 | byte k: offset of DQ k (0x06) or DQ k+4 (0x07), signed | RO | 8 | burst bit of data bit 0 |
