@@ -48,7 +48,12 @@ proc need {table name where} {
 # CODES FROM THE LOGIC, TRAINED ON THE MODEL OF THIS CORNER
 # The model bench measures the blocks at the corner and trains vp_byte on them. A lane given all of its
 # codes (bring-up, or a stated code) runs without it.
-set vdd [expr {[info exists ::env(SIGNOFF_VDD)] ? $::env(SIGNOFF_VDD) : 1.8}]
+source [file join $root measure sampling.tcl]
+if {[info exists ::env(SIGNOFF_VDD)]} {
+    set vdd $::env(SIGNOFF_VDD)
+} elseif {[catch {sampling::header_vdd $opt(header)} vdd]} {
+    fail $vdd
+}
 set from_model [expr {$opt(bringup) eq "" && ($opt(ctle-code) eq "" || $opt(dly-code) eq "" || $opt(pu-code) eq "" || $opt(vref-mv) eq "")}]
 set model {}
 set trained {}
@@ -59,7 +64,7 @@ if {$from_model} {
         set model_dir $dir/model
         file mkdir $model_dir
         set command [list python3 $root/benches/model.py --header $opt(header) --cells $opt(cells) \
-            --dir $model_dir --corner $opt(corner) --seeds $opt(seeds) --jobs $opt(jobs)]
+            --dir $model_dir --corner $opt(corner) --seeds $opt(seeds) --jobs $opt(jobs) --lane-strobe]
         if {[catch {exec {*}$command > $model_dir/figures.txt 2>@1} message]} {
             fail "model bench failed ($message), see $model_dir/figures.txt"
         }
@@ -121,16 +126,26 @@ set fd [open $dir/sent_dq.txt w]
 puts $fd [join $dq \n]
 close $fd
 
-# The lock loop keeps stepping after training. The delay-line code follows the loop's codes before its
-# check reads on the model, one for every 16 data bits (a burst), so the bbpd share shows whether the
-# transistor lock sits inside the dither that the logic settled into.
+# The lock loop keeps stepping after training. With no noise, a bang-bang loop at lock moves between the
+# two codes either side of its flip, so the delay-line code alternates burst by burst (16 bits) between
+# the two codes that the logic's loop held most often before its check reads on the model. The bbpd share
+# then shows whether the transistor flip lies between them.
+proc dither_codes {trace final} {
+    set counts {}
+    foreach code $trace { dict incr counts $code }
+    set ranked [lsort -stride 2 -index 1 -integer -decreasing \
+        [lsort -stride 2 -index 0 -command [list apply {{final a b} {
+            expr {abs($a - $final) - abs($b - $final)}}} $final] $counts]]
+    return [lsort -integer [lrange [dict keys $ranked] 0 1]]
+}
 set schedule [list [list 0 $opt(dly-code)]]
 if {[llength $dly_trace] > 0} {
-    set schedule [list [list 0 [lindex $dly_trace 0]]]
+    set dither [dither_codes $dly_trace $opt(dly-code)]
+    set schedule [list [list 0 [lindex $dither 0]]]
     set k 0
     for {set t [expr {$t_data + 16.0}]} {$t < $t_stop} {set t [expr {$t + 16.0}]} {
         incr k
-        lappend schedule [list $t [lindex $dly_trace [expr {$k % [llength $dly_trace]}]]]
+        lappend schedule [list $t [lindex $dither [expr {$k % [llength $dither]}]]]
     }
 }
 
@@ -190,8 +205,8 @@ puts $out
 puts "pu_code = $opt(pu-code)"
 puts "dly_code = $opt(dly-code)"
 if {[llength $dly_trace] > 0} {
-    puts "dly_trace_low = [tcl::mathfunc::min {*}$dly_trace]"
-    puts "dly_trace_high = [tcl::mathfunc::max {*}$dly_trace]"
+    puts "dly_dither_low = [lindex $dither 0]"
+    puts "dly_dither_high = [lindex $dither end]"
 }
 puts "ctle_code = $opt(ctle-code)"
 puts "vref_mv = [format %.1f $opt(vref-mv)]"

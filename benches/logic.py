@@ -120,9 +120,10 @@ def bench(run_dir, cases):
     return 0 if unknowns is not None else 1
 
 
-def train(run_dir, params, out, seed):
+def train(run_dir, params, out, seed, duty_error_ps=None):
     runner = build(run_dir)
-    environment = {"LOGIC_PARAMS": str(params), "LOGIC_TRAIN_OUT": str(out), "LOGIC_SEED": str(seed)}
+    environment = {"LOGIC_PARAMS": str(params), "LOGIC_TRAIN_OUT": str(out), "LOGIC_SEED": str(seed),
+                   "LOGIC_DUTY_ERROR_PS": "" if duty_error_ps is None else repr(duty_error_ps)}
     out.unlink(missing_ok=True)
     lines, failed_names, _ = run_cases(runner, run_dir, ["train_file"], environment)
     entry = lines.get("train_file")
@@ -143,6 +144,8 @@ def main():
     training.add_argument("--params", type=pathlib.Path, required=True)
     training.add_argument("--out", type=pathlib.Path, required=True)
     training.add_argument("--seed", type=int, default=100)
+    training.add_argument("--duty-error-ps", type=float, default=None,
+                          help="strobe duty error before trim; default three sigma of the parameter file, sign from the seed")
     training.add_argument("--dir", type=pathlib.Path, dest="train_dir", default=None)
     arguments = parser.parse_args()
 
@@ -157,7 +160,8 @@ def main():
 
     try:
         if arguments.command == "train":
-            return train(run_dir, arguments.params.resolve(), arguments.out.resolve(), arguments.seed)
+            return train(run_dir, arguments.params.resolve(), arguments.out.resolve(), arguments.seed,
+                         arguments.duty_error_ps)
         return bench(run_dir, arguments.case or CASES)
     except Exception as error:
         print(f"logic bench can't run: {type(error).__name__}: {error}")

@@ -25,6 +25,8 @@ def settings(argv):
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--seeds", type=int, default=30)
     parser.add_argument("--train-seed", type=int, default=None)
+    parser.add_argument("--lane-strobe", action="store_true",
+                        help="train with the strobe path's own duty error, as the transistor lane has it")
     args = parser.parse_args(argv)
     for option in ("header", "cells", "dir", "corner"):
         if not getattr(args, option):
@@ -60,6 +62,9 @@ def main(argv=None):
                "--out", trained_path, "--dir", os.path.join(args.dir, "train")]
     if args.train_seed is not None:
         command += ["--seed", str(args.train_seed)]
+    # The transistor lane has no mismatch, so the logic trains for it on the strobe receiver's own duty error.
+    if args.lane_strobe:
+        command += ["--duty-error-ps", repr(block_figures["strobe_rx_duty_error_ps"])]
     started = time.time()
     with open(os.path.join(args.dir, "train.log"), "w") as log:
         try:

@@ -200,8 +200,10 @@ T1 to T4), and the changes to the plan were then read against the specification 
    * - A5
      - high
      - The lane's own bbpd reads 0.81 early at tt, so it is not at lock.
-     - The lane runs on the codes the logic finds on the model in the same run.
-     - Not covered yet (``lane_corner_codes`` in ``signoff/pending``).
+     - The lane runs on the codes the logic finds on the model in the same run, with the delay-line
+       code following the lock loop's dither after training.
+     - The ``lane`` bench at every corner prints ``early_share`` over its eye window and fails outside
+       0.3 to 0.7 (0.307 at tt with the code moving between 52 and 54).
    * - T1
      - high
      - The slice tests pass with the picker's hold, look-ahead, window, flush tally or cross-word edge
@@ -249,8 +251,9 @@ T1 to T4), and the changes to the plan were then read against the specification 
      - high
      - With two toggling cycles, a DQ 1 UI early has its first bit on a displaced edge.
      - Four toggling cycles before the first data bit.
-     - The burst format of the logic and the model. The lane's print of every preamble edge is not built
-       yet (``preamble_edges``).
+     - The burst format of the logic, the model and the lane. The ``lane`` bench prints the
+       displacement of each of the eight toggling preamble edges at every corner (+199, -93, +76, -44,
+       +45, -24, +32 and -19 ps at tt, 26 ps at the first data edge).
    * - B5
      - high
      - Recentring the bit FIFO between bursts undoes a real slip.

@@ -225,7 +225,8 @@ def build(args):
     rx_delay = pulses.need(results["strobe_rx"], "delay_ps", "strobe_rx bench")
     tap0_delay = measured["tap0"][lock_code]
     strobe_to_tap0 = pad_delay + rx_delay + tap0_delay
-    figures.update(strobe_pad_delay_ps=pad_delay, strobe_rx_delay_ps=rx_delay, tap0_delay_ps=tap0_delay)
+    figures.update(strobe_pad_delay_ps=pad_delay, strobe_rx_delay_ps=rx_delay, tap0_delay_ps=tap0_delay,
+                   strobe_rx_duty_error_ps=pulses.need(results["strobe_rx"], "duty_err_ps", "strobe_rx bench"))
 
     # SAMPLER OFFSET
     offsets = np.array([pulses.need(results[f"offset_{seed}"], "offset_mv", "offset bench")

@@ -68,11 +68,13 @@ def describe(result):
 
 
 # TRAINING ON EACH CORNER
-async def run_training(dut, corner, params_path=None, seed=None, out=None, with_estimate=True):
+async def run_training(dut, corner, params_path=None, seed=None, out=None, with_estimate=True, duty_error_ps=None):
     path = params_path or parameter_file(corner)
     params = load_params(path)
     seed = CORNER_SEEDS[corner] if seed is None else seed
     case = train_case_setup(params, seed)
+    if duty_error_ps is not None:
+        case.duty_error_ps = duty_error_ps
     bench, result = await trained(dut, params, case)
     # The loops keep running after training, so the codes before each check read are the lock's dither.
     trace = []
@@ -311,5 +313,7 @@ async def gate_phases(dut):
 # The model bench makes its own estimate from the trained state, so none is made here.
 @cocotb.test()
 async def train_file(dut):
+    duty = os.environ.get("LOGIC_DUTY_ERROR_PS", "")
     await run_training(dut, "file", os.environ["LOGIC_PARAMS"], int(os.environ["LOGIC_SEED"]),
-                       os.environ["LOGIC_TRAIN_OUT"], with_estimate=False)
+                       os.environ["LOGIC_TRAIN_OUT"], with_estimate=False,
+                       duty_error_ps=float(duty) if duty else None)
