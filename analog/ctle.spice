@@ -39,17 +39,59 @@ xpdummy dummyd dummyd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 nf=2 ad=2.9 as
 xrfilter biasd bias vss sky130_fd_pr__res_high_po w=1.41 l=86 $ 20 kohm
 
 * TAILS
-* At VOH the source of the input half rises about 0.25 V above its level at VREF, so the tails
+* At VOH the source of the input half rises about 0.23 V above its level at VREF, so the tails
 * are wide and short for the least saturation voltage. The loop sets their current, so their
 * output resistance need not be high.
 xtailp sourcep bias vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.35 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18 $ 0.6 mA at about 0.13 V of saturation voltage
 xtailn sourcen bias vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.35 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18 $ matched to xtailp
 
 * INPUT PAIR
-* Each half sits in its own n-well tied to its source. With no body effect its source sits lower,
-* which leaves the tails more headroom at the high DQ level.
-xinp outn inp sourcep sourcep sky130_fd_pr__pfet_01v8 w=160 l=0.25 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ l=0.25 keeps its output resistance well above the load
-xinn outp vref sourcen sourcen sky130_fd_pr__pfet_01v8 w=160 l=0.25 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ matched to xinp
+* Each half sits in its own n-well tied to its source, so it has no body effect.
+xinp outn gatep sourcep sourcep sky130_fd_pr__pfet_01v8 w=240 l=0.18 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54 $ short for a low threshold, so the source sits about 1.27 V up at ss_cold with no shift
+xinn outp gaten sourcen sourcen sky130_fd_pr__pfet_01v8 w=240 l=0.18 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54 $ matched to xinp
+
+* INPUT LEVEL SHIFT
+* The pair's gate to source voltage falls by about 0.2 V from ss_cold to ss_hot, but the tails need
+* the source 0.13 V below vdd at VOH and the pair needs it about 0.2 V above the high output at VOL.
+* Each gate is therefore lifted above its input by a current into a resistor, set by the loop
+* below. The capacitor carries the signal past the resistor, and the resistor to vss is sized so
+* that the divider has the same ratio at DC as with the gate capacitance at high frequency.
+xrshiftp inp gatep vss sky130_fd_pr__res_high_po w=1.41 l=42.4 $ 10 kohm, about 46 uA for the 0.43 V shift at ff_hot
+xcshiftp gatep inp sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, about eight times the gate capacitance
+xrattp gatep vss vss sky130_fd_pr__res_high_po w=0.35 l=133 $ 133 kohm, divider ratio 0.93 to match the capacitive one
+xshiftp gatep shiftbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ long, for matching and output resistance
+xrshiftn vref gaten vss sky130_fd_pr__res_high_po w=1.41 l=42.4 $ as xrshiftp
+xcshiftn gaten vref sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ as xcshiftp
+xrattn gaten vss vss sky130_fd_pr__res_high_po w=0.35 l=133 $ as xrattp
+xshiftn gaten shiftbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ matched to xshiftp
+
+* SOURCE LEVEL REPLICA
+* An eighth-size copy of the VREF half, driven from the shifted VREF. Sensing the replica instead of
+* the pair keeps DQ out of the loop, so a long run of one level does not move the shift.
+xtailrep sourcerep bias vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.35 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ an eighth of xtailn
+xinrep drainrep gaten sourcerep sourcerep sky130_fd_pr__pfet_01v8 w=30 l=0.18 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ an eighth of xinn
+xloadrep drainrep vss vss sky130_fd_pr__res_high_po w=1.41 l=40 $ 9.4 kohm, drain at about 0.6 V like the outputs
+
+* SOURCE LEVEL SENSE AND REFERENCE
+* Both are halved, so the amplifier inputs sit near 0.65 V and its output can swing low enough to
+* drive 46 uA of shift at ff_hot. The target is 0.75 vdd at the source, which leaves the tails
+* 0.42 V at ss and balances the two margins at ss_cold.
+xssensetop sourcerep ssense vss sky130_fd_pr__res_high_po w=0.35 l=150 $ 150 kohm, 4 uA, 7 % of the replica current
+xssensegnd ssense vss vss sky130_fd_pr__res_high_po w=0.35 l=150 $ matched to xssensetop
+xsreftop vdd sref vss sky130_fd_pr__res_high_po w=0.35 l=125 $ 125 kohm
+xsrefgnd sref vss vss sky130_fd_pr__res_high_po w=0.35 l=75 $ 75 kohm, sref at 0.375 vdd
+xcsref sref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF
+
+* SOURCE LEVEL AMPLIFIER
+* The mirror side follows the sensed level, so a high source raises shiftbias and cuts the shift.
+* The 4 pF at its output sets the loop's dominant pole and keeps its unity-gain frequency near
+* 1 MHz at ff_hot, well below the 8 MHz pole of the shift resistor with its capacitor.
+xotatail otasource nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1 to 2 uA, in triode on the 0.13 to 0.25 V that the lvt pair leaves it
+xotasense otad ssense otasource vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold for 0.65 V in, long for matching
+xotaref shiftbias sref otasource vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xotasense
+xotadiode otad otad vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for output resistance
+xotamirror shiftbias otad vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xotadiode
+xcota shiftbias vdd sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, to vdd like the shift sources
 
 * LOADS
 xloadp outp vss vss sky130_fd_pr__res_high_po w=1.41 l=4.0 $ 1.2 kohm, 1.13 kohm beside the sense resistor, 0.59 mA at 0.67 V
@@ -58,7 +100,7 @@ xloadn outn vss vss sky130_fd_pr__res_high_po w=1.41 l=4.0 $ matched to xloadp
 * DEGENERATION RESISTANCE
 * Each leg is split around its switch, so the switch sits at the differential midpoint.
 * A leg is switched out when its code bit is high, which raises the resistance.
-xrdeg sourcep sourcen vss sky130_fd_pr__res_high_po w=1.41 l=5.65 $ 1.58 kohm sets the DC gain of 1.2 at code 7
+xrdeg sourcep sourcen vss sky130_fd_pr__res_high_po w=1.41 l=5.0 $ 1.43 kohm sets the DC gain of 1.2 at code 7 behind the 0.93 divider
 xrleg0p sourcep leg0p vss sky130_fd_pr__res_high_po w=1.41 l=25.3 $ 12 kohm leg, half on each side of the switch
 xswr0 leg0p c0 leg0n vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ on-resistance about a tenth of the 12 kohm leg
 xrleg0n leg0n sourcen vss sky130_fd_pr__res_high_po w=1.41 l=25.3 $ as xrleg0p
@@ -85,11 +127,17 @@ xcap2n sourcen cap2n sky130_fd_pr__cap_mim_m3_1 w=34 l=34 $ as xcap2p
 * WIRING
 cwsourcep sourcep vss 5f $ estimated wire load
 cwsourcen sourcen vss 5f $ estimated wire load
-cwellp sourcep vss 45f $ estimated n-well to substrate load, about 180 um2 and 54 um of edge
-cwelln sourcen vss 45f $ as cwellp
+cwellp sourcep vss 65f $ estimated n-well to substrate load, about 270 um2 and 70 um of edge
+cwelln sourcen vss 65f $ as cwellp
 cwoutp outp vss 5f $ estimated wire load, inside the block
 cwoutn outn vss 5f $ estimated wire load, inside the block
 cwcmsense cmsense vss 3f $ estimated wire load
 cwbiasd biasd vss 3f $ estimated wire load
-cwbias bias vss 10f $ estimated wire load, gate line across both tails
+cwbias bias vss 12f $ estimated wire load, gate line across both tails and the replica tail
+cwgatep gatep vss 40f $ estimated wire load and bottom plate of xcshiftp
+cwgaten gaten vss 40f $ as cwgatep
+cwellrep sourcerep vss 15f $ estimated n-well and wire load of the replica
+cwshiftbias shiftbias vss 5f $ estimated wire load
+cwssense ssense vss 3f $ estimated wire load
+cwsref sref vss 3f $ estimated wire load
 .ends

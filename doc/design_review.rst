@@ -174,18 +174,18 @@ T1 to T4), and the changes to the plan were then read against the specification 
      - high
      - The CTLE output common mode is 568 mV at ss_cold while the sampler and offset benches assumed
        0.65 V, where the sampler does not resolve.
-     - A common-mode loop on the CTLE tails (663 to 709 mV over the five corners), and the sampler and
+     - A common-mode loop on the CTLE tails (661 to 707 mV over the five corners), and the sampler and
        offset benches driven at the ctle bench's printed level.
      - ``make ctle CORNER=...`` prints ``out_cm_mv``. ``benches/sampler.tcl`` and ``benches/offset.tcl``
-       run the ctle bench first and print ``common_mode_mv``. The sampler resolves at ss_cold (748 ps
+       run the ctle bench first and print ``common_mode_mv``. The sampler resolves at ss_cold (728 ps
        with 10 mV).
    * - A2
      - high
      - The CTLE pair's bulk on vdd pushes the tails out of saturation at VOH at ss_cold.
-     - Each half of the pair in its own n-well on its source.
-     - ``make ctle-large CORNER=...``. Open: the tail margin at VOH is still -56 mV at ss_cold and
-       -90 mV at ss_cold_lowrc, and the pair margin at VOL is -58 mV at ss_hot and -124 mV at ff_hot
-       (``signoff/pending``).
+     - Each half of the pair in its own n-well on its source, and each input lifted by a current into
+       a bypassed resistor, set by a replica loop that holds the pair's source at 0.75 vdd.
+     - ``make ctle-large CORNER=...``. The least tail and pair margins are +66 and +68 mV at ss_cold,
+       +56 and +62 mV at ss_hot, and +45 and +40 mV at ss_cold_lowrc with the DQ levels given.
    * - A3
      - high
      - r2 and f2 get one strobe half period to their retiming flops, negative at ss_cold.

@@ -69,11 +69,93 @@ CTLE
   sampler bench failed with 10 mV in, and 718 mV at ff_hot. Fixed with a reference from the NMOS bias
   gate plus a third of vdd (663 to 709 mV). The loads went to 1.2 kohm and the degeneration to
   1.58 kohm, so the tails stay near 0.6 mA and the DC gain near 1.2.
-- **Large-signal headroom (first attempt, open).** With each half of the pair on its own source and the
+- **Large-signal headroom (first attempt).** With each half of the pair on its own source and the
   higher common mode, the ss_cold tails reached -124 mV of saturation margin at VOH with 200/0.5 tails.
   400/0.35 tails give -56 mV. A 240 um pair gave -37 mV at ss_cold but -141 mV pair margin at ff_hot,
   and a pfet_01v8_lvt pair at L = 0.35 um dropped the DC gain to 0.95 and left no gain peak at ff_hot.
-  The margins stay in ``signoff/pending``.
+  The margins stayed in ``signoff/pending``.
+- **Headroom budget of the first design.** The bench drives DQ from 0 to 0.6 V about a VREF of 0.3 V.
+  At ss_cold the pair (L = 0.25 um) has a threshold of 0.99 V and needs 1.10 V of gate to source at
+  VREF, 1.04 V on the half at VOH (less current) and 1.14 V on the half at VOL. At VOH the source
+  reaches 1.64 V, which leaves the tail 0.07 V of the 1.71 V supply against 0.12 V of saturation
+  voltage. At VOL the other half holds its source at 1.14 V with its drain at the high output of
+  0.85 V, which leaves 0.28 V against 0.17 V. The tail and pair margins add up to +57 mV at ss_cold,
+  +42 mV at ss_hot and +159 mV at ff_hot, so each corner has room on its own. The gate to source
+  voltage at VREF, however, falls from 1.10 V at ss_cold to 0.92 V at ss_hot and 0.91 V at ff_hot,
+  and the source moves with it. While the gate sits at the DQ level, a pair with a lower source
+  helps the tails at ss_cold and takes the pair out of saturation at the hot corners, and the output
+  common mode cannot fall far enough at the hot corners, since the sampler needs about 0.65 V. The
+  source has to sit near vdd - 0.42 V at VREF at every corner, so the input needs a shift that grows
+  by about 0.2 V from ss_cold to ss_hot.
+- **Input level shift with a source loop (second attempt, met).** The pair is now W = 240 um,
+  L = 0.18 um, whose lower threshold puts the source at about 1.27 V at ss_cold with no shift. Each
+  gate is fed from its input through 10 kohm bypassed by 2 pF, with 133 kohm to vss, so the divider is
+  0.93 at DC and with the gate capacitance at high frequency. A PMOS current into each gate node lifts
+  the gate, by 0.03 V at ss_cold, 0.18 V at tt, 0.21 V at ss_hot and 0.43 V at ff_hot. An eighth-size
+  replica of the VREF half, driven from the shifted VREF, and a small amplifier set that current so
+  that the replica's source sits at 0.75 vdd (1.28 V at ss, 1.42 V at ff). The degeneration resistor
+  went from 1.58 to 1.43 kohm to keep the DC gain near 1.2 behind the divider. The gains to VOL and to
+  VOH now differ by 5 % at ss_cold, where they differed by 42 %. Both margins are positive at every
+  corner run (table below, ``make ctle`` and ``make ctle-large`` at each corner, and at ss_cold_lowrc
+  with ``DQ_LEVELS="600 0"``). The sampler bench at ss_cold resolves at the new common mode of 672 mV
+  (728 ps with 10 mV in, no decision errors), and ``make offset`` at tt resolves at 686 mV. No third
+  attempt was needed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - peaking, DC gain (dB)
+     - common mode (mV)
+     - power (mW)
+     - gain to VOL, to VOH
+     - tail, pair margin (mV)
+   * - tt
+     - 9.23, 1.50
+     - 686
+     - 2.49
+     - 1.166, 1.209
+     - +84, +118
+   * - ss_cold
+     - 9.89, 1.86
+     - 672
+     - 2.01
+     - 1.210, 1.265
+     - +66, +68
+   * - ss_hot
+     - 8.61, 1.40
+     - 661
+     - 1.96
+     - 1.146, 1.200
+     - +56, +62
+   * - ff_cold
+     - 8.69, 1.16
+     - 707
+     - 3.20
+     - 1.125, 1.160
+     - +111, +179
+   * - ff_hot
+     - 7.98, 0.77
+     - 702
+     - 3.13
+     - 1.075, 1.108
+     - +100, +171
+   * - ss_cold_lowrc
+     - 9.25, 1.76
+     - 688
+     - 2.72
+     - 1.191, 1.263
+     - +45, +40
+
+- **Shift loop that followed DQ.** The first version of the loop sensed the midpoint of the pair's own
+  sources. In a DC level the loop re-centred the sources, so the bench margins looked better than in
+  data, where the loop (well below 1 MHz) holds its state. After a long low level, as between read
+  bursts, it would have held a shift about 0.14 V too high on both gates. Fixed by sensing the replica,
+  which sees VREF only, so the margins at each DC level are those seen in data.
+- **Divider droop from the bottom plate.** With the bottom plate of the 2 pF capacitor and the wiring
+  (40 fF) on the gate, 169 kohm to vss left a droop of 0.13 dB from 1 to 30 MHz at code 0 at ss_cold,
+  a slow tail of about 1.5 %. Fixed with 133 kohm (flat within 0.01 dB at ss_cold). The low MIM
+  capacitance at ff_hot still leaves 0.17 dB.
 - **Step deck stalled.** The common-mode step deck stopped with "timestep too small" at the 0.4 V fall
   of DQ with 50 ps edges. Fixed with Gear integration and 100 ps edges.
 - **Driver short at ss_cold_lowrc.** lvstl_drv reaches only 518 mV at pull-up code 7 at that crossing,

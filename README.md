@@ -58,13 +58,15 @@ parts are in `signoff/pending`.
 | delay-line segment at codes 0 and 127, step at the lock code | 208 ps, 546 ps, 3.6 ps | tt | | `make dly-code` |
 | delay-line segment at code 0 at ss_cold, and at code 127 at ff_hot | 262 ps, 397 ps | ss_cold, ff_hot | below and above 333 ps | `make dly-code CORNER=...` |
 | bbpd flip point | +0.1 ps | tt | within 5 ps | `make bbpd` |
-| CTLE output common mode | 687, 669, 663, 709, 707 mV | tt, ss_cold, ss_hot, ff_cold, ff_hot | near 0.65 V | `make ctle CORNER=...` |
-| CTLE peaking at 500 MHz over DC, code 111 | 10.2, 10.5, 9.7 dB | tt, ss_cold, ss_hot | 6 dB (at ss) | `make ctle CORNER=...` |
-| CTLE gain to VOL and to VOH, code 111 | 1.17 and 1.23, 1.22 and 1.73 | tt, ss_cold | | `make ctle-large CORNER=...` |
-| CTLE least tail and input-pair saturation margin, VOL to VOH | +73 and +26 mV, -56 and +113 mV | tt, ss_cold | above 0 | `make ctle-large CORNER=...` |
-| CTLE common-mode loop, current step into both outputs | 0.5 to 1.5 % overshoot, 11 to 14 ns to 10 % | all | | `make ctle-large CORNER=...` |
+| CTLE output common mode | 686, 672, 661, 707, 702 mV | tt, ss_cold, ss_hot, ff_cold, ff_hot | near 0.65 V | `make ctle CORNER=...` |
+| CTLE peaking at 500 MHz over DC, code 111 | 9.2, 9.9, 8.6 dB | tt, ss_cold, ss_hot | 6 dB (at ss) | `make ctle CORNER=...` |
+| CTLE DC gain at code 111, and block power | 1.50 dB and 2.49 mW, 1.86 dB and 2.01 mW, 1.40 dB and 1.96 mW | tt, ss_cold, ss_hot | 2.5 mW budget (at tt) | `make ctle CORNER=...` |
+| CTLE gain to VOL and to VOH, code 111 | 1.17 and 1.21, 1.21 and 1.27, 1.15 and 1.20, 1.08 and 1.11 | tt, ss_cold, ss_hot, ff_hot | | `make ctle-large CORNER=...` |
+| CTLE least tail and input-pair saturation margin, VOL to VOH | +84 and +118, +66 and +68, +56 and +62, +100 and +171 mV | tt, ss_cold, ss_hot, ff_hot | above 0 | `make ctle-large CORNER=...` |
+| the same at ss_cold_lowrc, DQ levels 600 and 0 mV given | +45 and +40 mV | ss_cold_lowrc | above 0 | `make ctle-large CORNER=ss_cold_lowrc DQ_LEVELS="600 0"` |
+| CTLE common-mode loop, current step into both outputs | 0.6 to 1.7 % overshoot, 12 to 15 ns to 10 % | all | | `make ctle-large CORNER=...` |
 | sampler offset sigma, 30 seeds, at the CTLE common mode | 5.4 mV | tt | 14 mV | `signoff sim signoff/verpick.toml offset` |
-| sampler clock-to-q at the CTLE common mode, 10 mV and 75 mV in | 392 and 331 ps, 748 and 567 ps | tt, ss_cold | design target 400 ps | `make sampler CORNER=...` |
+| sampler clock-to-q at the CTLE common mode, 10 mV and 75 mV in | 393 and 331 ps, 728 and 555 ps | tt, ss_cold | design target 400 ps | `make sampler CORNER=...` |
 | strobe_rx systematic duty error, and clk to clkb skew | 1.4 ps, -1.4 ps | tt | 8 ps, 10 ps | `make strobe-rx` |
 | strobe_rx offset sigma and duty error sigma, 30 seeds | 2.4 mV, 11.2 ps | tt | 3 mV, 7 ps budget | `make strobe-rx-mismatch` |
 | channel loss at 500 MHz | 9.0 dB | none | 9 dB | `python3 channel/fit.py` |
@@ -76,7 +78,9 @@ simulated bit (320 s at tt on an idle machine before the CTLE's common-mode loop
 `.ci/run` took 19 minutes on 8 cores, 14 of them in the sign-off rows and 4 in its planted faults. The first 24 received
 bits are left out of the count while the channel and the picker settle. A run of this length proves no
 error rate, and ngspice's devices carry no noise in a transient. The spacing rows and the delay-line
-code rows were run before the CTLE's common-mode loop, which does not touch the strobe path.
+code rows were run before the CTLE's common-mode loop, which does not touch the strobe path. The lane,
+model, energy and power rows were run before the CTLE's input level shift, and the CTLE and sampler rows
+after it.
 
 The eye rows of the specification ask for the extracted delay line. The delay line is not drawn yet,
 so the eye and spacing figures above are on its schematic with estimated wire loads.
