@@ -98,8 +98,9 @@ CTLE
   VOH now differ by 5 % at ss_cold, where they differed by 42 %. Both margins are positive at every
   corner run (table below, ``make ctle`` and ``make ctle-large`` at each corner, and at ss_cold_lowrc
   with ``DQ_LEVELS="600 0"``). The sampler bench at ss_cold resolves at the new common mode of 672 mV
-  (728 ps with 10 mV in, no decision errors), and ``make offset`` at tt resolves at 686 mV. No third
-  attempt was needed.
+  (728 ps with 10 mV in, no decision errors), and ``make offset`` at tt resolves at 686 mV. The DQ
+  input now loads the pad with 0.21 pF at 625 MHz (ss_cold, code 7) where it was 0.16 pF, which the
+  lane has not run with yet. No third attempt was needed.
 
 .. list-table::
    :header-rows: 1
