@@ -113,7 +113,7 @@ proc write_deck {path codes} {
             lappend o "alter vcode$bit dc = $level"
         }
         lappend o "tran 1p [expr {4.5 * $period}]p 0 $option(tmax-ps)p"
-        lappend o "wrdata code_$code.txt v(clk) [join [lmap tap $taps { format "v(%s) v(%sb)" $tap $tap }]]"
+        lappend o "wrdata code_$code.txt v(clk) v(clkb) v(reference) [join [lmap tap $taps { format "v(%s) v(%sb)" $tap $tap }]]"
         lappend o "destroy all"
     }
     lappend o "quit"
@@ -171,8 +171,13 @@ proc measure_code {path} {
     set mean_fall [expr {([lindex $fall 2] - [lindex $fall 0]) / 2.0 * 1e12}]
     set mean3 [expr {([lindex $rise 3] - [lindex $rise 0]) / 3.0 * 1e12}]
     set tap0 [expr {([lindex $rise 0] - [delay_timing::nth $table clk $half rise $edge]) * 1e12}]
+    # The lock arbiter sees tap3 against clkb through dly_ref. What that comparison adds to three
+    # segments (line input stage, the lighter tap3 buffer, dly_ref) is the lock offset.
+    set tap3 [expr {[lindex $rise 3] - [delay_timing::nth $table clk $half rise $edge]}]
+    set reference [expr {[delay_timing::nth $table reference $half rise $edge] - [delay_timing::nth $table clkb $half rise $edge]}]
+    set offset [expr {($tap3 - $reference) * 1e12 - 3 * $mean}]
     return [dict create first [lindex $segments 0] mean $mean mean3 $mean3 segments $segments \
-        fall $mean_fall skew $skew tap0 $tap0]
+        fall $mean_fall skew $skew tap0 $tap0 lock_offset $offset]
 }
 
 proc mean_of {results codes} {
@@ -188,6 +193,7 @@ if {[llength $option(codes)]} {
     dict for {code result} $results {
         puts [format "code%d_seg_ps = %.3f" $code [dict get $result mean]]
         puts [format "code%d_tap0_ps = %.3f" $code [dict get $result tap0]]
+        puts [format "code%d_lock_offset_ps = %.3f" $code [dict get $result lock_offset]]
     }
     exit 0
 }

@@ -126,26 +126,34 @@ set fd [open $dir/sent_dq.txt w]
 puts $fd [join $dq \n]
 close $fd
 
-# The lock loop keeps stepping after training. With no noise, a bang-bang loop at lock moves between the
-# two codes either side of its flip, so the delay-line code alternates burst by burst (16 bits) between
-# the two codes that the logic's loop held most often before its check reads on the model. The bbpd share
-# then shows whether the transistor flip lies between them.
-proc dither_codes {trace final} {
-    set counts {}
-    foreach code $trace { dict incr counts $code }
-    set ranked [lsort -stride 2 -index 1 -integer -decreasing \
-        [lsort -stride 2 -index 0 -command [list apply {{final a b} {
-            expr {abs($a - $final) - abs($b - $final)}}} $final] $counts]]
-    return [lsort -integer [lrange [dict keys $ranked] 0 1]]
+# The lock loop keeps stepping after training, with the noise and jitter of the model. The delay-line
+# code of the lane takes the codes at equal quantiles of the loop's codes before its check reads, one a
+# burst (16 bits) across the eye window, so the bbpd share weighs the transistor flip against the spread
+# of codes that the logic settled into.
+proc quantile_codes {trace count} {
+    set sorted [lsort -integer $trace]
+    set codes {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend codes [lindex $sorted [expr {int(($k + 0.5) / $count * [llength $sorted])}]]
+    }
+    # alternate from both ends, so no code is held for long
+    set order {}
+    while {[llength $codes]} {
+        lappend order [lindex $codes 0]
+        set codes [lrange $codes 1 end]
+        if {[llength $codes]} {
+            lappend order [lindex $codes end]
+            set codes [lrange $codes 0 end-1]
+        }
+    }
+    return $order
 }
 set schedule [list [list 0 $opt(dly-code)]]
 if {[llength $dly_trace] > 0} {
-    set dither [dither_codes $dly_trace $opt(dly-code)]
-    set schedule [list [list 0 [lindex $dither 0]]]
-    set k 0
-    for {set t [expr {$t_data + 16.0}]} {$t < $t_stop} {set t [expr {$t + 16.0}]} {
-        incr k
-        lappend schedule [list $t [lindex $dither [expr {$k % [llength $dither]}]]]
+    set slots [expr {int(ceil(($t_stop - $window_start) / 16.0))}]
+    set quantiles [quantile_codes $dly_trace $slots]
+    for {set k 0} {$k < $slots} {incr k} {
+        lappend schedule [list [expr {$window_start + 16.0 * $k}] [lindex $quantiles $k]]
     }
 }
 
@@ -205,8 +213,9 @@ puts $out
 puts "pu_code = $opt(pu-code)"
 puts "dly_code = $opt(dly-code)"
 if {[llength $dly_trace] > 0} {
-    puts "dly_dither_low = [lindex $dither 0]"
-    puts "dly_dither_high = [lindex $dither end]"
+    puts "dly_window_low = [tcl::mathfunc::min {*}$quantiles]"
+    puts "dly_window_high = [tcl::mathfunc::max {*}$quantiles]"
+    puts "dly_window_mean = [format %.2f [expr {[tcl::mathop::+ {*}$quantiles] / double([llength $quantiles])}]]"
 }
 puts "ctle_code = $opt(ctle-code)"
 puts "vref_mv = [format %.1f $opt(vref-mv)]"

@@ -20,7 +20,7 @@ DLY_CODES = 128
 DUTY_CODE_ZERO = 16
 GATE_STEP_PS = 500.0
 
-SCALARS = ("ui_ps", "strobe_to_tap0_ps", "bbpd_flip_ps", "duty_step_ps", "duty_sigma_ps",
+SCALARS = ("ui_ps", "strobe_to_tap0_ps", "bbpd_flip_ps", "clkb_skew_ps", "lock_offset_ps", "duty_step_ps", "duty_sigma_ps",
            "strobe_offset_sigma_mv", "sampler_offset_sigma_mv", "noise_mv_rms", "jitter_ps_rms")
 NONNEGATIVE = ("duty_sigma_ps", "strobe_offset_sigma_mv", "sampler_offset_sigma_mv", "noise_mv_rms",
                "jitter_ps_rms")
@@ -67,6 +67,8 @@ class Params:
     strobe_to_tap0_ps: float
     segment_ps: np.ndarray
     bbpd_flip_ps: float
+    clkb_skew_ps: float                 # clkb rise after clk fall at the strobe receiver, the lock arbiter's reference
+    lock_offset_ps: float               # tap3 against clkb through dly_ref, beyond three segments
     duty_step_ps: float
     duty_sigma_ps: float
     strobe_offset_sigma_mv: float
@@ -123,6 +125,8 @@ def parse_params(raw):
         strobe_to_tap0_ps=scalars["strobe_to_tap0_ps"],
         segment_ps=segment,
         bbpd_flip_ps=scalars["bbpd_flip_ps"],
+        clkb_skew_ps=scalars["clkb_skew_ps"],
+        lock_offset_ps=scalars["lock_offset_ps"],
         duty_step_ps=scalars["duty_step_ps"],
         duty_sigma_ps=scalars["duty_sigma_ps"],
         strobe_offset_sigma_mv=scalars["strobe_offset_sigma_mv"],
@@ -443,7 +447,8 @@ class FrontEnd:
         cycle.fall = fall
         d = cycle.segment
         high = fall - cycle.rise
-        cycle.lock_early = int(3 * d + self.params.bbpd_flip_ps + self._jitter() < high)
+        arrival = 3 * d + self.params.lock_offset_ps + self.params.bbpd_flip_ps + self._jitter()
+        cycle.lock_early = int(arrival < high + self.params.clkb_skew_ps)
         taps = np.array([0.0, d, 2 * d])
         times = np.concatenate((cycle.rise + taps, fall + taps))
         times = np.broadcast_to(times, (DQ_COUNT, 2 * PHASES)).copy()

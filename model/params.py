@@ -203,11 +203,11 @@ def build(args):
     measured = {}
     for part in range(3):
         for name, value in results[f"dly_code_{part}"].items():
-            match = re.fullmatch(r"code(\d+)_(seg|tap0)_ps", name)
+            match = re.fullmatch(r"code(\d+)_(seg|tap0|lock_offset)_ps", name)
             if match:
                 measured.setdefault(match.group(2), {})[int(match.group(1))] = value
     for code in codes:
-        for kind in ("seg", "tap0"):
+        for kind in ("seg", "tap0", "lock_offset"):
             if code not in measured.get(kind, {}):
                 raise StepError(f"the delay-line runs printed no {kind} delay at code {code}")
     segment, interpolation_error = segment_table(measured["seg"], KNOT_CODES, CHECK_CODES)
@@ -224,6 +224,7 @@ def build(args):
     pad_delay = strobe_pad_delay_ps(pad, pulses.STEP_PS)
     rx_delay = pulses.need(results["strobe_rx"], "delay_ps", "strobe_rx bench")
     tap0_delay = measured["tap0"][lock_code]
+    lock_offset = measured["lock_offset"][lock_code]
     strobe_to_tap0 = pad_delay + rx_delay + tap0_delay
     figures.update(strobe_pad_delay_ps=pad_delay, strobe_rx_delay_ps=rx_delay, tap0_delay_ps=tap0_delay,
                    strobe_rx_duty_error_ps=pulses.need(results["strobe_rx"], "duty_err_ps", "strobe_rx bench"))
@@ -252,6 +253,8 @@ def build(args):
         "strobe_to_tap0_ps": round(strobe_to_tap0, 2),
         "segment_ps": [round(float(v), 3) for v in segment],
         "bbpd_flip_ps": flip,
+        "clkb_skew_ps": pulses.need(results["strobe_rx"], "clkb_skew_ps", "strobe_rx bench"),
+        "lock_offset_ps": round(lock_offset, 3),
         "duty_step_ps": args.duty_step_ps,
         "duty_sigma_ps": args.duty_sigma_ps,
         "strobe_offset_sigma_mv": args.strobe_offset_sigma_mv,
@@ -265,6 +268,8 @@ def build(args):
             "segment_ps": f"dly_code bench at {args.corner}, monotone cubic through codes {list(KNOT_CODES)}, "
                           f"largest error {interpolation_error:.2f} ps at codes {list(CHECK_CODES)}",
             "bbpd_flip_ps": f"bbpd bench bisection at {args.corner}",
+            "clkb_skew_ps": f"strobe_rx bench at {args.corner}",
+            "lock_offset_ps": f"dly_code bench at {args.corner}, tap3 against dly_ref less three segments at code {lock_code}",
             "duty_step_ps": args.duty_step_source,
             "duty_sigma_ps": args.duty_sigma_source,
             "strobe_offset_sigma_mv": args.strobe_offset_source,
@@ -282,7 +287,8 @@ def build(args):
     figures.update(pad_high_mv=pulses.need(victim_found, "dc_high_pad_0_mv", "pulse bench"),
                    pad_low_mv=pulses.need(victim_found, "dc_low_pad_0_mv", "pulse bench"))
     figures.update(pu_code=pu_code, vref_mv=mid_mv, ctle_out_cm_mv=common_mv, strobe_to_tap0_ps=strobe_to_tap0,
-                   bbpd_flip_ps=flip, sampler_offset_sigma_mv=offset_sigma, lock_code_nearest=lock_code)
+                   bbpd_flip_ps=flip, sampler_offset_sigma_mv=offset_sigma, lock_code_nearest=lock_code,
+                   lock_offset_ps=lock_offset)
     return figures, cpu, time.time() - started
 
 

@@ -139,8 +139,9 @@ def test_normal_reads_continue_the_stream():
 
 
 # DECISIONS
-def lock_share(segment_ps, duty_error_ps=0.0, duty_code=16, key="lock"):
-    front = FrontEnd(params(segment_ps=[segment_ps] * 128), Case(seed=2, duty_error_ps=duty_error_ps))
+def lock_share(segment_ps, duty_error_ps=0.0, duty_code=16, key="lock", clkb_skew_ps=0.0, lock_offset_ps=0.0):
+    front = FrontEnd(params(segment_ps=[segment_ps] * 128, clkb_skew_ps=clkb_skew_ps, lock_offset_ps=lock_offset_ps),
+                     Case(seed=2, duty_error_ps=duty_error_ps))
     front.codes = Codes(dly=64, duty=duty_code, ctle=6)
     edges = run_reads(front, ["training"] * 40)
     field = "lock_early" if key == "lock" else "duty_late"
@@ -161,6 +162,18 @@ def test_lock_decision_sign_and_jitter():
     early, _ = lock_share((1000.0 - 0.1 - 15.0) / 3)
     assert 0.11 < late < 0.21
     assert 0.79 < early < 0.89
+
+
+def test_clkb_skew_and_lock_offset_move_the_lock_and_not_the_duty_decision():
+    # clkb rising 15 ps after clk falls is the lock arbiter's reference, so the balanced tap3 reads early.
+    later, _ = lock_share((1000.0 - 0.1) / 3, clkb_skew_ps=15.0)
+    earlier, _ = lock_share((1000.0 - 0.1) / 3, clkb_skew_ps=-15.0)
+    duty, _ = lock_share((1000.0 - 0.1) / 3, clkb_skew_ps=15.0, key="duty")
+    offset, _ = lock_share((1000.0 - 0.1) / 3, clkb_skew_ps=15.0, lock_offset_ps=15.0)
+    assert 0.79 < later < 0.89
+    assert abs(offset - 0.5) < 0.07
+    assert 0.11 < earlier < 0.21
+    assert abs(duty - 0.5) < 0.07
 
 
 def test_duty_decision_sign_and_trim():
