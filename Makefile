@@ -88,6 +88,9 @@ ctle: $(CELLS)
 ctle-large: $(CELLS)
 	tclsh benches/ctle_large.tcl $(CELLS) $(RUN)/ctle_large $(DQ_LEVELS)
 
+ctle-offset: $(CELLS)
+	tclsh benches/ctle_offset_seeds.tcl $(RUN)/header.spice $(RUN)/cells.spice $(RUN)/ctle_offset
+
 strobe-rx: $(CELLS)
 	tclsh benches/strobe_rx.tcl $(CELLS) $(RUN)/strobe_rx
 

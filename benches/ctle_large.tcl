@@ -3,8 +3,7 @@
 # Without VOH_MV and VOL_MV the DQ levels come from the driver bench at the same corner, and VREF
 # is their mid-level.
 
-set ::benchInverter [file join [file dirname [file normalize [info script]]] bench_inv.spice]
-source [file join [file dirname [file normalize [info script]]] .. measure ctle.tcl]
+source [file join [file dirname [file normalize [info script]]] ctle_deck.tcl]
 source [file join [file dirname [file normalize [info script]]] .. measure sampling.tcl]
 
 if {[llength $argv] ni {3 5}} {
@@ -13,78 +12,25 @@ if {[llength $argv] ni {3 5}} {
 }
 lassign [lmap path [lrange $argv 0 2] {file normalize $path}] header cells rundir
 file mkdir $rundir
-set root [file dirname [file dirname [file normalize [info script]]]]
 
-if {[catch {sampling::header_vdd $header} vdd]} {
-    puts stderr $vdd
+if {[catch {
+    set vdd [sampling::header_vdd $header]
+    ctle_deck::require_cells $cells {ctle sampler lvstl_drv}
+} message]} {
+    puts stderr $message
     exit 2
-}
-set channel [open $cells r]
-set text [read $channel]
-close $channel
-foreach cell {ctle sampler lvstl_drv} {
-    if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s" $text]} {
-        puts stderr "no $cell subcircuit in $cells"
-        exit 2
-    }
 }
 
 # DQ LEVELS
 if {[catch {
-    if {[llength $argv] == 5} {
-        set driverText "voh_mv = [lindex $argv 3]\nvol_mv = [lindex $argv 4]"
-    } elseif {[catch {exec tclsh [file join $root benches driver.tcl] $header $cells [file join $rundir driver] 2>@1} driverText]} {
-        error "driver bench failed: $driverText"
-    }
-    set high [expr {[ctle::figure $driverText voh_mv] / 1e3}]
-    set low [expr {[ctle::figure $driverText vol_mv] / 1e3}]
+    lassign [ctle_deck::dq_levels $header $cells [file join $rundir driver] [lrange $argv 3 4]] high low
     set middle [expr {($high + $low) / 2}]
-    if {$high - $low < 0.3} {
-        error "driver levels [format %.3f $low] V and [format %.3f $high] V are too close"
-    }
 } message]} {
     puts stderr "ctle_large bench failed: $message"
     exit 1
 }
 set step 0.2
 set levels [dict create vol $low below [expr {$middle - $step}] vref $middle above [expr {$middle + $step}] voh $high]
-
-# SHARED NETLIST
-# The samplers are held with static clocks, three precharging and three evaluating, as the
-# lane holds them at any instant.
-proc common_lines {header cells middle} {
-    return "* ctle large-signal testbench
-.include $header
-.include $cells
-
-.include $::benchInverter
-
-* SUPPLIES
-vbench vdd 0 {vdd}
-vctle vdd_ctle 0 {vdd}
-
-* VREF THROUGH ABOUT 40 OHM
-vvref vref_source 0 dc $middle
-xrvref vref_source vref sky130_fd_pr__res_generic_po w=2 l=1.6
-
-* TOP CODE FROM LOGIC
-vcode code_source 0 0
-xcode code_source code vdd 0 bench_inv
-
-* DEVICE UNDER TEST AND LOAD
-xdut inp vref code code code outp outn vdd_ctle 0 ctle
-cwoutp outp 0 20f $ estimated wire load, CTLE to six samplers
-cwoutn outn 0 20f $ estimated wire load, CTLE to six samplers
-vclk clk 0 0
-vclkb clkb 0 {vdd}
-xsampler0 outp outn clk q0 qb0 vdd 0 sampler
-xsampler1 outp outn clk q1 qb1 vdd 0 sampler
-xsampler2 outp outn clk q2 qb2 vdd 0 sampler
-xsampler3 outp outn clkb q3 qb3 vdd 0 sampler
-xsampler4 outp outn clkb q4 qb4 vdd 0 sampler
-xsampler5 outp outn clkb q5 qb5 vdd 0 sampler
-"
-}
 
 # LEVELS DECK
 set tail @m.xdut.xtail%s.msky130_fd_pr__pfet_01v8
@@ -105,7 +51,7 @@ wrdata $data v(outp) v(outn) v(inp) v(vref) tailp_margin tailn_margin pairp_marg
 }
 set deck [file join $rundir levels.spice]
 set out [open $deck w]
-puts $out "[common_lines $header $cells $middle]
+puts $out "[ctle_deck::loaded "ctle large-signal testbench" $header $cells $middle]
 * DQ THROUGH ABOUT 40 OHM
 vdq dq_source 0 dc $middle
 xrdq dq_source inp sky130_fd_pr__res_generic_po w=2 l=1.6
@@ -135,7 +81,7 @@ set stop 160e-9
 set stepDeck [file join $rundir step.spice]
 set stepData [file join $rundir step.dat]
 set out [open $stepDeck w]
-puts $out "[common_lines $header $cells $middle]
+puts $out "[ctle_deck::loaded "ctle large-signal testbench" $header $cells $middle]
 * DQ THROUGH ABOUT 40 OHM
 vdq dq_source 0 pwl ([join $dqPoints { }])
 xrdq dq_source inp sky130_fd_pr__res_generic_po w=2 l=1.6

@@ -284,3 +284,86 @@ proc ctle::largest_excursion {times values referenceFrom referenceTo from to} {
     }
     return $largest
 }
+
+# MISMATCH RUNS
+# A header that leaves mismatch off would give every seed the same zero offset, so it is refused.
+proc ctle::require_mismatch {header} {
+    set channel [open $header r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^\s*\.param\s+MC_MM_SWITCH\s*=\s*1\s*$} $text]} {
+        error "$header does not switch mismatch on"
+    }
+    if {[llength [regexp -all -inline -line {^\s*\.option\s+seed\s*=\s*\d+\s*$} $text]] != 1} {
+        error "$header does not set exactly one seed"
+    }
+}
+
+# Output offset outp - outn from an operating point, and the DC gain from a one-point AC sweep
+# taken at the same code. Returns {offset gain} in volts and V/V.
+proc ctle::offset_point {point sweep} {
+    foreach name {v(outp) v(outn)} {
+        if {![dict exists $point $name] || [llength [dict get $point $name]] != 1} {
+            error "no single $name in the operating point"
+        }
+    }
+    if {![dict exists $sweep gain] || [llength [dict get $sweep gain]] != 1} {
+        error "no single gain point in the AC data"
+    }
+    lassign [lindex [dict get $sweep gain] 0] re im
+    if {$im eq {}} {
+        error "the AC gain is not complex"
+    }
+    if {$re <= 0} {
+        error "outp - outn falls as inp rises"
+    }
+    return [list [expr {[dict get $point v(outp)] - [dict get $point v(outn)]}] [expr {hypot($re, $im)}]]
+}
+
+# Mean and sample standard deviation of a list of numbers. Returns {mean sigma}.
+proc ctle::spread {values} {
+    if {[llength $values] < 2} {
+        error "a spread needs two values or more"
+    }
+    foreach value $values {
+        if {![waves::number $value]} {
+            error "non-numeric value '$value'"
+        }
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    return [list $mean [expr {sqrt($sum / ([llength $values] - 1))}]]
+}
+
+# The corner's header text with mismatch switched on and one seed.
+proc ctle::seeded_header {text seed} {
+    if {![string is integer -strict $seed] || $seed < 1} {
+        error "seed '$seed' is not a positive whole number"
+    }
+    if {[regsub -all -line {^\s*\.param\s+MC_MM_SWITCH\s*=.*$} $text {.param MC_MM_SWITCH=1} text] == 0} {
+        error "the header sets no MC_MM_SWITCH to turn mismatch on"
+    }
+    regsub -all -line {^\s*\.option\s+seed\s*=.*\n?} $text {} text
+    return "[string trimright $text \n]\n.option seed=$seed\n"
+}
+
+# Code, mean and sigma of the code with the largest sigma, from a dict of code to {mean sigma}.
+proc ctle::largest_sigma {spreads} {
+    if {[dict size $spreads] == 0} {
+        error "no codes"
+    }
+    set best {}
+    dict for {code spread} $spreads {
+        lassign $spread mean sigma
+        if {![waves::number $mean] || ![waves::number $sigma]} {
+            error "code $code has no numeric mean and sigma"
+        }
+        if {$best eq {} || $sigma > [lindex $best 2]} {
+            set best [list $code $mean $sigma]
+        }
+    }
+    return $best
+}

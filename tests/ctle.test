@@ -2,6 +2,7 @@ package require tcltest 2
 namespace import tcltest::*
 
 source [file join [file dirname [file normalize [info script]]] .. measure ctle.tcl]
+source [file join [file dirname [file normalize [info script]]] .. benches ctle_deck.tcl]
 set scratch [makeDirectory ctle_scratch]
 
 # SYNTHETIC RESPONSES
@@ -266,5 +267,105 @@ test excursion-either-order {the larger swing wins whether it comes first or las
 test excursion-empty {a window with no samples is an error} -body {
     ctle::largest_excursion {0 1 2 3} {0.5 0.5 0.5 0.5} 0 2 2.2 2.8
 } -returnCodes error -match glob -result {no samples*}
+
+# DECK PIECES
+test code-lines {code 5 drives bits 0 and 2 high through their inverters and bit 1 low} -body {
+    ctle_deck::code_lines 5 1.8
+} -result "alter vcode0 dc = 0\nalter vcode1 dc = 1.8\nalter vcode2 dc = 0\n"
+
+test code-lines-range {code 8 is an error} -body {
+    ctle_deck::code_lines 8 1.8
+} -returnCodes error -match glob -result {code '8'*}
+
+test dq-levels-given {levels given in mV come back in volts, VOH first} -body {
+    ctle_deck::dq_levels none none none {601.1 0.0}
+} -result {0.6011 0.0}
+
+test dq-levels-close {levels closer than 0.3 V are an error} -body {
+    ctle_deck::dq_levels none none none {400 200}
+} -returnCodes error -match glob -result {*too close}
+
+test dq-levels-garbled {a level that is not a number is an error} -body {
+    ctle_deck::dq_levels none none none {600mV 0}
+} -returnCodes error -match glob -result {non-numeric*}
+
+test dq-levels-one {a single level is an error} -body {
+    ctle_deck::dq_levels none none none {600}
+} -returnCodes error -match glob -result {*two values*}
+
+# MISMATCH RUNS
+set cornerHeader "* tt\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.option seed=1\n.temp 27\n.param vdd=1.8\n"
+
+test seeded-header {mismatch is switched on and the one seed is the given one} -body {
+    set text [ctle::seeded_header $cornerHeader 17]
+    list [regexp -all -line {^\.param MC_MM_SWITCH=1$} $text] [regexp -all -line {^\.option seed=} $text] \
+        [regexp -line {^\.option seed=17$} $text] [regexp -line {^\.param MC_PR_SWITCH=0$} $text]
+} -result {1 1 1 1}
+
+test seeded-header-no-switch {a header without the mismatch switch is an error} -body {
+    ctle::seeded_header "* tt\n.param vdd=1.8\n" 3
+} -returnCodes error -match glob -result {*no MC_MM_SWITCH*}
+
+test seeded-header-bad-seed {a seed that is not a positive whole number is an error} -body {
+    ctle::seeded_header $cornerHeader 2.5
+} -returnCodes error -match glob -result {seed*}
+
+test mismatch-required {a header with mismatch off is refused} -body {
+    set path [file join $scratch nominal.spice]
+    write_file $path $cornerHeader
+    ctle::require_mismatch $path
+} -returnCodes error -match glob -result {*does not switch mismatch on}
+
+test mismatch-accepted {a seeded header passes} -body {
+    set path [file join $scratch seeded.spice]
+    write_file $path [ctle::seeded_header $cornerHeader 4]
+    ctle::require_mismatch $path
+} -result {}
+
+test mismatch-two-seeds {a header with two seed lines is refused} -body {
+    set path [file join $scratch twice.spice]
+    write_file $path "[ctle::seeded_header $cornerHeader 4].option seed=5\n"
+    ctle::require_mismatch $path
+} -returnCodes error -match glob -result {*exactly one seed}
+
+test offset-point {output offset and DC gain of a known operating point} -body {
+    lassign [ctle::offset_point {v(outp) 0.6712 v(outn) 0.6812 v(inp) 0.3} {frequency 1e4 gain {{1.2 -0.0009}}}] \
+        offset gain
+    list [format %.4f $offset] [format %.4f $gain]
+} -result {-0.0100 1.2000}
+
+test offset-point-sign {swapped outputs, read as a negative gain, are an error} -body {
+    ctle::offset_point {v(outp) 0.68 v(outn) 0.67} {frequency 1e4 gain {{-1.2 0.0}}}
+} -returnCodes error -match glob -result {outp - outn falls*}
+
+test offset-point-missing {an operating point without outn is an error} -body {
+    ctle::offset_point {v(outp) 0.68} {frequency 1e4 gain {{1.2 0.0}}}
+} -returnCodes error -match glob -result {no single v(outn)*}
+
+test offset-point-real {a gain column that is not complex is an error} -body {
+    ctle::offset_point {v(outp) 0.68 v(outn) 0.67} {frequency 1e4 gain 1.2}
+} -returnCodes error -match glob -result {*not complex}
+
+test spread-known {mean and sample sigma of a known set} -body {
+    lassign [ctle::spread {2 4 4 4 5 5 7 9}] mean sigma
+    list $mean [format %.4f $sigma]
+} -result {5.0 2.1381}
+
+test spread-short {one value has no spread} -body {
+    ctle::spread {3.0}
+} -returnCodes error -match glob -result {*two values*}
+
+test spread-garbled {a non-numeric value is an error} -body {
+    ctle::spread {1.0 nan 2.0}
+} -returnCodes error -match glob -result {non-numeric*}
+
+test largest-sigma-either-order {the largest sigma wins whichever code holds it} -body {
+    list [ctle::largest_sigma {0 {-1.0 4.0} 7 {-2.0 6.0}}] [ctle::largest_sigma {7 {-2.0 6.0} 0 {-1.0 4.0}}] \
+        [ctle::largest_sigma {0 {-1.0 6.0} 7 {-2.0 4.0}}]
+} -result {{7 -2.0 6.0} {7 -2.0 6.0} {0 -1.0 6.0}}
+
+test largest-sigma-garbled {a code without a numeric sigma is an error} -body {
+    ctle::largest_sigma {0 {-1.0 4.0} 7 {-2.0}}
+} -returnCodes error -match glob -result {code 7*}
 
 cleanupTests
