@@ -101,8 +101,9 @@ def main(argv=None):
 
     table = frontend.load_params(args.out)
     print(f"note: ber is a model estimate at each DQ's trained sample times, with {table.noise_mv_rms:g} mV rms "
-          f"Gaussian noise, {table.jitter_ps_rms:g} ps rms Gaussian jitter, sampler offsets at 3 sigma "
-          f"({table.sampler_offset_sigma_mv:.2f} mV sigma) against each bit and the residual duty error "
+          f"Gaussian noise, {table.jitter_ps_rms:g} ps rms Gaussian jitter, sampler and CTLE offsets at 3 sigma "
+          f"({table.sampler_offset_sigma_mv:.2f} and {table.ctle_offset_sigma_mv:.2f} mV sigma, root sum of "
+          f"squares) against each bit and the residual duty error "
           f"({figures['duty_residual_ps']:.1f} ps) on the falling-group samples; it is no measured rate")
     for name, value in figures.items():
         if name.startswith("ber"):
@@ -112,9 +113,10 @@ def main(argv=None):
         else:
             print(f"{name} = {value}")
     for name in sorted(cpu):
-        if not name.startswith("offset_"):
+        if not name.startswith(("offset_", "ctle_offset_")):
             print(f"cpu_{name}_s = {cpu[name]:.1f}")
     print(f"cpu_offset_s = {sum(v for k, v in cpu.items() if k.startswith('offset_')):.1f}")
+    print(f"cpu_ctle_offset_s = {sum(v for k, v in cpu.items() if k.startswith('ctle_offset_')):.1f}")
     print(f"cpu_total_s = {sum(cpu.values()):.1f}")
     print(f"wall_s = {wall + train_wall:.1f}")
 

@@ -109,7 +109,7 @@ def estimate(params, trained):
     code = trained["ctle_code"]
     channel = stateye.Channel.from_params(params, code)
     noise_v = params.noise_mv_rms / 1000.0
-    offset_v = 3 * params.sampler_offset_sigma_mv / 1000.0
+    offset_v = stateye.offset_at_sampler_v(params.sampler_offset_sigma_mv, params.ctle_offset_sigma_mv)
     jitter = params.jitter_ps_rms
     residual = duty_residual_ps(params)
     phases = tuple(np.arange(0.0, params.ui_ps, AGGRESSOR_PHASE_STEP_PS))
@@ -145,6 +145,7 @@ def estimate(params, trained):
         margins.append(margin)
         qs.append(q)
     figures["margin_mv"] = 1000.0 * min(margins)
+    figures["offset_3sigma_mv"] = 1000.0 * offset_v
     figures["q"] = min(qs)
     figures["q_target"] = Q_1E12
 

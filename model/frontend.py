@@ -71,6 +71,7 @@ class Params:
     duty_sigma_ps: float
     strobe_offset_sigma_mv: float
     sampler_offset_sigma_mv: float
+    ctle_offset_sigma_mv: float  # output-referred, shared by the six samplers of a DQ
     noise_mv_rms: float
     jitter_ps_rms: float
     edge_shift_ps: list          # displacement of the first toggling edges, rising edge first
@@ -106,6 +107,12 @@ def parse_params(raw):
     if np.any(segment <= 0):
         raise ParameterError("segment_ps holds a value that is not positive")
 
+    # The corner files under tests/cases were written before the CTLE offset bench and lack this key,
+    # so only a missing key reads as no CTLE offset. model.params always writes it.
+    ctle_offset = _number(raw.get("ctle_offset_sigma_mv", 0.0), "ctle_offset_sigma_mv")
+    if ctle_offset < 0:
+        raise ParameterError("ctle_offset_sigma_mv is negative")
+
     # Optional: displacement of the first toggling edges by ISI from the static level.
     shift = raw.get("first_edge_shift_ps", [])
     if not isinstance(shift, list) or len(shift) > 2 * TOGGLE_CYCLES:
@@ -127,6 +134,7 @@ def parse_params(raw):
         duty_sigma_ps=scalars["duty_sigma_ps"],
         strobe_offset_sigma_mv=scalars["strobe_offset_sigma_mv"],
         sampler_offset_sigma_mv=scalars["sampler_offset_sigma_mv"],
+        ctle_offset_sigma_mv=ctle_offset,
         noise_mv_rms=scalars["noise_mv_rms"],
         jitter_ps_rms=scalars["jitter_ps_rms"],
         edge_shift_ps=shift,
@@ -240,10 +248,13 @@ class FrontEnd:
         if len(self.skews_ps) != DQ_COUNT:
             raise ValueError(f"a case needs {DQ_COUNT} skews")
 
-        # Separate streams keep the offsets of a seed fixed whatever the logic does.
-        offset_seed, noise_seed, data_seed = np.random.SeedSequence(case.seed).spawn(3)
+        # Separate streams keep the offsets of a seed fixed whatever the logic does. The CTLE stream
+        # is spawned last, so the other three draw as they did before it was added.
+        offset_seed, noise_seed, data_seed, ctle_seed = np.random.SeedSequence(case.seed).spawn(4)
         sigma = params.sampler_offset_sigma_mv / 1000 if case.random else 0.0
         self.offsets_v = np.random.default_rng(offset_seed).normal(0.0, sigma, (DQ_COUNT, 2 * PHASES))
+        ctle_sigma = params.ctle_offset_sigma_mv / 1000 if case.random else 0.0
+        self.offsets_v += np.random.default_rng(ctle_seed).normal(0.0, ctle_sigma, (DQ_COUNT, 1))
         self.rng = np.random.default_rng(noise_seed)
         data_rng = np.random.default_rng(data_seed)
         self.prbs7_state = [int(s) for s in data_rng.integers(1, 0x80, DQ_COUNT)]

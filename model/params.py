@@ -58,6 +58,22 @@ def seeded_header(header_text, seed, path):
     return path
 
 
+def ctle_offset_sigma(runs, codes=range(8)):
+    """Largest output offset sigma over the CTLE codes, from the figures of each seed's offset run.
+
+    Returns (sigma_mv, mean_mv, code) of the code with the largest sample sigma.
+    """
+    if len(runs) < 2:
+        raise StepError("the CTLE offset needs two seeds or more")
+    best = None
+    for code in codes:
+        values = np.array([pulses.need(run, f"code{code}_out_offset_mv", "ctle_offset bench") for run in runs])
+        sigma = float(np.std(values, ddof=1))
+        if best is None or sigma > best[0]:
+            best = (sigma, float(np.mean(values)), code)
+    return best
+
+
 def monotone_cubic(x, y, at):
     """Cubic Hermite curve through the points (x, y), evaluated at the points at.
 
@@ -139,6 +155,7 @@ def build(args):
     ctle = bench("ctle", "ctle.tcl")
     pu_code = int(pulses.need(driver, "pu_code", "driver bench"))
     mid_mv = pulses.need(driver, "mid_mv", "driver bench")
+    dq_levels = [f"{pulses.need(driver, name, 'driver bench'):.1f}" for name in ("voh_mv", "vol_mv")]
     common_mv = pulses.need(ctle, "out_cm_mv", "ctle bench")
 
     # BLOCK RUNS, AT MOST args.jobs AT A TIME
@@ -146,6 +163,8 @@ def build(args):
         header_text = handle.read()
     seed_dir = os.path.join(corner_dir, "offset_headers")
     os.makedirs(seed_dir, exist_ok=True)
+    seeded = {seed: seeded_header(header_text, seed, os.path.join(seed_dir, f"header_{seed}.spice"))
+              for seed in range(1, args.seeds + 1)}
     jobs = {
         "pulse_victim": lambda: bench("pulse_victim", "pulse.tcl", "--pu-code", str(pu_code),
                                       "--vref-mv", str(mid_mv), "--chains", "victim", "--length-ui", "24"),
@@ -159,13 +178,20 @@ def build(args):
         chosen = " ".join(str(code) for code in codes[part::3])
         jobs[f"dly_code_{part}"] = (lambda chosen=chosen, part=part:
                                     bench(f"dly_code_{part}", "dly_code.tcl", "--codes", chosen, "--tmax-ps", "10"))
+    # The sampler and CTLE offset runs share their seeded headers, so both see the same seeds.
     for seed in range(1, args.seeds + 1):
         def offset(seed=seed):
-            seeded = seeded_header(header_text, seed, os.path.join(seed_dir, f"header_{seed}.spice"))
-            return run_step(f"offset_{seed}", ["tclsh", os.path.join(ROOT, "benches", "offset.tcl"), seeded, cells,
-                                               os.path.join(corner_dir, "offset", str(seed)), f"{common_mv:.1f}"],
+            return run_step(f"offset_{seed}", ["tclsh", os.path.join(ROOT, "benches", "offset.tcl"), seeded[seed],
+                                               cells, os.path.join(corner_dir, "offset", str(seed)),
+                                               f"{common_mv:.1f}"], log_dir, cpu)
+
+        def ctle_offset(seed=seed):
+            return run_step(f"ctle_offset_{seed}", ["tclsh", os.path.join(ROOT, "benches", "ctle_offset.tcl"),
+                                                    seeded[seed], cells,
+                                                    os.path.join(corner_dir, "ctle_offset", str(seed)), *dq_levels],
                             log_dir, cpu)
         jobs[f"offset_{seed}"] = offset
+        jobs[f"ctle_offset_{seed}"] = ctle_offset
 
     # A failed step stops the queue, so a broken block costs one run and not thirty.
     results, failures = {}, []
@@ -232,6 +258,8 @@ def build(args):
     offsets = np.array([pulses.need(results[f"offset_{seed}"], "offset_mv", "offset bench")
                         for seed in range(1, args.seeds + 1)])
     offset_sigma = float(np.std(offsets, ddof=1))
+    ctle_sigma, ctle_mean, ctle_code = ctle_offset_sigma([results[f"ctle_offset_{seed}"]
+                                                          for seed in range(1, args.seeds + 1)])
     flip = pulses.need(results["bbpd"], "flip_ps", "bbpd bench")
 
     factor = int(round(JSON_STEP_PS / pulses.STEP_PS))
@@ -256,6 +284,7 @@ def build(args):
         "duty_sigma_ps": args.duty_sigma_ps,
         "strobe_offset_sigma_mv": args.strobe_offset_sigma_mv,
         "sampler_offset_sigma_mv": round(offset_sigma, 3),
+        "ctle_offset_sigma_mv": round(ctle_sigma, 3),
         "noise_mv_rms": NOISE_MV_RMS,
         "jitter_ps_rms": JITTER_PS_RMS,
         "sources": {
@@ -270,6 +299,9 @@ def build(args):
             "strobe_offset_sigma_mv": args.strobe_offset_source,
             "sampler_offset_sigma_mv": f"offset bench, {args.seeds} seeds at {args.corner}, "
                                        f"input common mode {common_mv:.1f} mV from the ctle bench",
+            "ctle_offset_sigma_mv": f"ctle_offset bench, the same {args.seeds} seeds at {args.corner}, output "
+                                    f"offset at code {ctle_code} (the largest sigma of the eight codes), DQ and "
+                                    f"VREF at the driver mid-level {mid_mv} mV",
             "noise_mv_rms": "specification",
             "jitter_ps_rms": "specification",
         },
@@ -282,7 +314,8 @@ def build(args):
     figures.update(pad_high_mv=pulses.need(victim_found, "dc_high_pad_0_mv", "pulse bench"),
                    pad_low_mv=pulses.need(victim_found, "dc_low_pad_0_mv", "pulse bench"))
     figures.update(pu_code=pu_code, vref_mv=mid_mv, ctle_out_cm_mv=common_mv, strobe_to_tap0_ps=strobe_to_tap0,
-                   bbpd_flip_ps=flip, sampler_offset_sigma_mv=offset_sigma, lock_code_nearest=lock_code)
+                   bbpd_flip_ps=flip, sampler_offset_sigma_mv=offset_sigma, lock_code_nearest=lock_code,
+                   ctle_offset_sigma_mv=ctle_sigma, ctle_offset_mean_mv=ctle_mean, ctle_offset_code=ctle_code)
     return figures, cpu, time.time() - started
 
 
@@ -317,9 +350,10 @@ def main(argv=None):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     for name in sorted(cpu):
-        if not name.startswith("offset_"):
+        if not name.startswith(("offset_", "ctle_offset_")):
             print(f"cpu_{name}_s = {cpu[name]:.1f}")
     print(f"cpu_offset_s = {sum(v for k, v in cpu.items() if k.startswith('offset_')):.1f}")
+    print(f"cpu_ctle_offset_s = {sum(v for k, v in cpu.items() if k.startswith('ctle_offset_')):.1f}")
     print(f"cpu_params_s = {sum(cpu.values()):.1f}")
     print(f"wall_params_s = {wall:.1f}")
 

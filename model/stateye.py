@@ -98,6 +98,15 @@ def isi_distribution(cursors):
 
 # BER
 
+def offset_at_sampler_v(sampler_sigma_mv, ctle_sigma_mv, sigmas=3.0):
+    """Offset at the sampler input, in volts, from the sampler's own offset and the CTLE's
+    output offset, which are independent and add as a root sum of squares."""
+    for value in (sampler_sigma_mv, ctle_sigma_mv):
+        if not math.isfinite(value) or value < 0:
+            raise ValueError(f"offset sigma {value!r} mV is not a finite number of at least 0")
+    return sigmas * math.hypot(sampler_sigma_mv, ctle_sigma_mv) / 1000.0
+
+
 def ber_voltage(channel, t, noise_v, offset_v, phase=0.0):
     """BER at sample time t with ISI, Gaussian noise and the offset placed against each bit."""
     main, others, crosstalk = channel.cursors(t, phase)

@@ -247,6 +247,24 @@ def test_sampler_offsets_fixed_by_seed():
     assert not FrontEnd(params(), Case(random=False)).offsets_v.any()
 
 
+def test_ctle_offset_is_shared_by_the_six_samplers_of_a_dq():
+    alone = FrontEnd(params(sampler_offset_sigma_mv=0.0, ctle_offset_sigma_mv=8.0), Case(seed=11)).offsets_v
+    assert np.all(alone == alone[:, :1])
+    assert 0.002 < np.max(np.abs(alone)) < 0.04
+    both = FrontEnd(params(ctle_offset_sigma_mv=8.0), Case(seed=11)).offsets_v
+    sampler = FrontEnd(params(), Case(seed=11)).offsets_v
+    assert np.allclose(both, sampler + alone)
+    assert not FrontEnd(params(ctle_offset_sigma_mv=8.0), Case(random=False)).offsets_v.any()
+
+
+def test_ctle_offset_missing_reads_zero_and_garbage_fails():
+    assert params().ctle_offset_sigma_mv == 0.0
+    assert params(ctle_offset_sigma_mv=4.5).ctle_offset_sigma_mv == 4.5
+    for bad in (-1.0, "4 mV", float("nan"), None):
+        with pytest.raises(ParameterError):
+            params(ctle_offset_sigma_mv=bad)
+
+
 def test_runs_repeat_with_their_seed():
     runs = [run_reads(FrontEnd(params(), Case(seed=5)), ["normal"] * 3) for _ in range(2)]
     assert [edge.samples for edge in runs[0]] == [edge.samples for edge in runs[1]]

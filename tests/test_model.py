@@ -149,6 +149,40 @@ def test_margin_at_a_square_eye_is_half_height_less_offset():
     assert q == pytest.approx(0.120 / 0.004, rel=1e-6)
 
 
+def test_ctle_and_sampler_offsets_add_as_root_sum_of_squares():
+    # 3 and 4 mV sigma give 5 mV, so 15 mV at 3 sigma; a plain sum would give 21 mV, and a CTLE
+    # sigma taken twice 25.6 mV.
+    assert stateye.offset_at_sampler_v(3.0, 4.0) == pytest.approx(0.015, abs=1e-9)
+    assert stateye.offset_at_sampler_v(4.0, 3.0) == pytest.approx(0.015, abs=1e-9)
+    assert stateye.offset_at_sampler_v(5.4, 0.0) == pytest.approx(0.0162, abs=1e-9)
+    assert stateye.offset_at_sampler_v(0.0, 11.7) == pytest.approx(0.0351, abs=1e-9)
+
+
+@pytest.mark.parametrize("sampler, ctle", [(-1.0, 4.0), (3.0, float("nan")), (3.0, -0.5)])
+def test_offset_combination_rejects_garbage(sampler, ctle):
+    with pytest.raises(ValueError):
+        stateye.offset_at_sampler_v(sampler, ctle)
+
+
+def test_estimate_takes_the_ctle_offset_at_the_sampler_input():
+    base = json.load(open(os.path.join(ROOT, "tests", "cases", "model_params_synthetic.json")))
+    state = estimate.parse_trained(trained_state())
+
+    def margin(sampler, ctle=None):
+        raw = json.loads(json.dumps(base))
+        raw["sampler_offset_sigma_mv"] = sampler
+        if ctle is not None:
+            raw["ctle_offset_sigma_mv"] = ctle
+        figures = estimate.estimate(frontend.parse_params(raw), state)
+        return figures["margin_mv"], figures["offset_3sigma_mv"]
+
+    combined, offset = margin(3.0, 4.0)
+    assert offset == pytest.approx(15.0)
+    assert combined == pytest.approx(margin(5.0, 0.0)[0], abs=1e-9)
+    assert combined == pytest.approx(margin(3.0)[0] - 6.0, abs=1e-9)
+    assert margin(3.0)[1] == pytest.approx(9.0)
+
+
 # TIMING BUDGET
 
 def test_spacing_error_from_segment_and_duty():
@@ -205,6 +239,33 @@ def test_seeded_header_turns_mismatch_on(tmp_path):
     assert ".param MC_MM_SWITCH=1" in written and ".option seed=7" in written and "seed=1\n" not in written
     with pytest.raises(params.StepError):
         params.seeded_header(".temp 0\n", 7, str(tmp_path / "bad.spice"))
+
+
+def ctle_runs(spreads):
+    """Figures of four seeds whose output offsets at each code are the mean plus -a, -a, +a, +a."""
+    runs = [{} for _ in range(4)]
+    for code, (mean, half) in spreads.items():
+        for run, sign in zip(runs, (-1, -1, 1, 1)):
+            run[f"code{code}_out_offset_mv"] = mean + sign * half
+    return runs
+
+
+def test_ctle_offset_sigma_takes_the_largest_code_in_either_order():
+    # +-a over four seeds has a sample sigma of a * sqrt(4 / 3).
+    scale = math.sqrt(4 / 3)
+    sigma, mean, code = params.ctle_offset_sigma(ctle_runs({0: (-2.0, 6.0), 7: (-3.0, 9.0)}), codes=(0, 7))
+    assert (sigma, mean, code) == (pytest.approx(9.0 * scale), pytest.approx(-3.0), 7)
+    sigma, mean, code = params.ctle_offset_sigma(ctle_runs({0: (-2.0, 9.0), 7: (-3.0, 6.0)}), codes=(0, 7))
+    assert (sigma, mean, code) == (pytest.approx(9.0 * scale), pytest.approx(-2.0), 0)
+
+
+def test_ctle_offset_sigma_fails_on_a_missing_code_or_one_seed():
+    runs = ctle_runs({0: (0.0, 5.0), 7: (0.0, 5.0)})
+    del runs[2]["code7_out_offset_mv"]
+    with pytest.raises(pulses.PulseError):
+        params.ctle_offset_sigma(runs, codes=(0, 7))
+    with pytest.raises(params.StepError):
+        params.ctle_offset_sigma(ctle_runs({0: (0.0, 5.0)})[:1], codes=(0,))
 
 
 def pulse_table(tmp_path, victim, aggressor, codes=(0,)):
