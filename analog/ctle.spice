@@ -30,8 +30,8 @@ xsenseup vdd cmsense vss sky130_fd_pr__res_high_po w=1.41 l=86 $ 20 kohm against
 * the legs near the target and leave the loop only a small error to correct.
 xerrref biasd cmref errsource vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.25 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ wide for weak inversion and the most gm at 30 uA
 xerrcm dummyd cmsense errsource vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.25 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ matched to xerrref
-xpref biasd biasd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ two tail fingers, so each tail carries 20 times its current
-xpdummy dummyd dummyd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ copy of xpref, gives both legs the same drain voltage
+xpref biasd biasd vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.7 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ the tails' length, so each tail carries 20 times its current
+xpdummy dummyd dummyd vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.7 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ copy of xpref, gives both legs the same drain voltage
 
 * LOOP FILTER
 * The tail gates hold about 1.8 pF. Fed through 20 kohm they set the dominant pole of the loop
@@ -40,10 +40,11 @@ xrfilter biasd bias vss sky130_fd_pr__res_high_po w=1.41 l=86 $ 20 kohm
 
 * TAILS
 * At VOH the source of the input half rises about 0.23 V above its level at VREF, so the tails
-* are wide and short for the least saturation voltage. The loop sets their current, so their
-* output resistance need not be high.
-xtailp sourcep bias vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.35 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18 $ 0.6 mA at about 0.13 V of saturation voltage
-xtailn sourcen bias vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.35 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18 $ matched to xtailp
+* are wide for the least saturation voltage. Each half has its own tail, so most of a current
+* error between the two reaches the outputs as offset. The tails are therefore long for matching.
+* Their higher output resistance also takes away less degeneration, which xrdeg makes up.
+xtailp sourcep bias vdd vdd sky130_fd_pr__pfet_01v8 w=800 l=0.7 nf=80 ad=116 as=118.9 pd=823.2 ps=843.78 $ 0.6 mA, four times the area of 400/0.35 at the same W/L
+xtailn sourcen bias vdd vdd sky130_fd_pr__pfet_01v8 w=800 l=0.7 nf=80 ad=116 as=118.9 pd=823.2 ps=843.78 $ matched to xtailp
 
 * INPUT PAIR
 * Each half sits in its own n-well tied to its source, so it has no body effect.
@@ -59,16 +60,16 @@ xinn outp gaten sourcen sourcen sky130_fd_pr__pfet_01v8 w=240 l=0.18 nf=24 ad=34
 xrshiftp inp gatep vss sky130_fd_pr__res_high_po w=1.41 l=42.4 $ 10 kohm, about 46 uA for the 0.43 V shift at ff_hot
 xcshiftp gatep inp sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, about eight times the gate capacitance
 xrattp gatep vss vss sky130_fd_pr__res_high_po w=0.35 l=133 $ 133 kohm, divider ratio 0.93 to match the capacitive one
-xshiftp gatep shiftbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ long, for matching and output resistance
+xshiftp gatep shiftbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ large and long, since a current error shifts one gate only
 xrshiftn vref gaten vss sky130_fd_pr__res_high_po w=1.41 l=42.4 $ as xrshiftp
 xcshiftn gaten vref sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ as xcshiftp
 xrattn gaten vss vss sky130_fd_pr__res_high_po w=0.35 l=133 $ as xrattp
-xshiftn gaten shiftbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ matched to xshiftp
+xshiftn gaten shiftbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ matched to xshiftp
 
 * SOURCE LEVEL REPLICA
 * An eighth-size copy of the VREF half, driven from the shifted VREF. Sensing the replica instead of
 * the pair keeps DQ out of the loop, so a long run of one level does not move the shift.
-xtailrep sourcerep bias vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.35 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ an eighth of xtailn
+xtailrep sourcerep bias vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.7 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ an eighth of xtailn
 xinrep drainrep gaten sourcerep sourcerep sky130_fd_pr__pfet_01v8 w=30 l=0.18 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ an eighth of xinn
 xloadrep drainrep vss vss sky130_fd_pr__res_high_po w=1.41 l=40 $ 9.4 kohm, drain at about 0.6 V like the outputs
 
@@ -94,13 +95,15 @@ xotamirror shiftbias otad vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 a
 xcota shiftbias vdd sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, to vdd like the shift sources
 
 * LOADS
-xloadp outp vss vss sky130_fd_pr__res_high_po w=1.41 l=4.0 $ 1.2 kohm, 1.13 kohm beside the sense resistor, 0.59 mA at 0.67 V
-xloadn outn vss vss sky130_fd_pr__res_high_po w=1.41 l=4.0 $ matched to xloadp
+* A load mismatch moves one output by its share of about 0.67 V, so the loads are wide and long.
+* At W = 1.41 um the contact heads alone gave each load about 1 % of mismatch.
+xloadp outp vss vss sky130_fd_pr__res_high_po w=4 l=13.5 $ 1.2 kohm, 1.13 kohm beside the sense resistor, 0.59 mA at 0.67 V
+xloadn outn vss vss sky130_fd_pr__res_high_po w=4 l=13.5 $ matched to xloadp
 
 * DEGENERATION RESISTANCE
 * Each leg is split around its switch, so the switch sits at the differential midpoint.
 * A leg is switched out when its code bit is high, which raises the resistance.
-xrdeg sourcep sourcen vss sky130_fd_pr__res_high_po w=1.41 l=5.0 $ 1.43 kohm sets the DC gain of 1.2 at code 7 behind the 0.93 divider
+xrdeg sourcep sourcen vss sky130_fd_pr__res_high_po w=1.41 l=4.65 $ 1.35 kohm sets the DC gain of 1.2 at code 7 behind the 0.93 divider
 xrleg0p sourcep leg0p vss sky130_fd_pr__res_high_po w=1.41 l=25.3 $ 12 kohm leg, half on each side of the switch
 xswr0 leg0p c0 leg0n vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ on-resistance about a tenth of the 12 kohm leg
 xrleg0n leg0n sourcen vss sky130_fd_pr__res_high_po w=1.41 l=25.3 $ as xrleg0p
