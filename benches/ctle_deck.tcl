@@ -1,4 +1,3 @@
-# CTLE deck pieces shared by the large-signal and offset benches.
 source [file join [file dirname [file normalize [info script]]] .. measure ctle.tcl]
 
 namespace eval ctle_deck {

@@ -162,6 +162,83 @@ CTLE
 - **Driver short at ss_cold_lowrc.** lvstl_drv reaches only 518 mV at pull-up code 7 at that crossing,
   short of 600 mV, so the driver bench's calibration fails there. The large-signal bench takes the DQ
   levels as arguments for that run.
+- **Output offset over mismatch (first attempt, met).** The offset bench (``make ctle-offset
+  CORNER=...``, 30 seeds, the largest sigma of the eight codes) gave 11.7, 12.0 and 11.2 mV of output
+  offset sigma at tt, ss_cold and ff_hot, 34 to 36 mV at three sigma against the 20 mV budget. We ran
+  10 seeds at tt with mismatch on in one device group at a time (a scratch run outside the project
+  benches), using copies of the kit's device wrappers with the mismatch switch off for all the other
+  devices. The loads gave 9.3 mV, the tails 7.0 mV, the shift current sources 3.4 mV and the pair 1.9
+  mV. The shift resistors, degeneration, common-mode loop and replica each gave 0.5 mV or less. Each
+  load at W = 1.41 um, L = 4 um mismatched by about 1.2 %, most of it in the contact heads. Each half
+  has its own tail, so a tail current error reaches the outputs almost whole.
+
+  The loads went to W = 4, L = 13.5 um (the same 1.2 kohm, about 0.34 %). The tails, their replica
+  and the bias diodes xpref and xpdummy went to L = 0.7 um at the same W/L, four times the area. The
+  shift sources went to W = 40, L = 4 um. The longer tails have a higher output resistance and so
+  take away less degeneration, which cut the DC gain at code 7 from 1.50 to 1.13 dB at tt. xrdeg
+  therefore went from 1.43 to 1.35 kohm. The bias diodes must have the tails' length, because with
+  them left at L = 0.35 um the mirror ratio fell and the common mode dropped to 609 mV at tt.
+
+  The output offset sigma is now 4.80, 4.84 and 4.94 mV at tt, ss_cold and ff_hot (14.4 to 14.8 mV at
+  three sigma), and 4.62 and 4.90 mV at ss_hot and ff_cold, with code 0 the largest at every corner.
+  The small-signal and large-signal figures stay met (table below). The common-mode loop now settles
+  in 16.4 to 16.8 ns with 3.5 to 4.4 % overshoot, where it took 12 to 15 ns, because the tail gates
+  are four times larger. The common mode at ff_cold rose from 707 to 716 mV, 4 mV inside the 0.72 V
+  end of its range. The pulse responses in the committed model parameter sets and the lane have not
+  been run with this CTLE yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - offset sigma before, after (mV)
+     - peaking, DC gain (dB)
+     - common mode (mV)
+     - power (mW)
+     - gain to VOL, to VOH
+     - tail, pair margin (mV)
+   * - tt
+     - 11.71, 4.80
+     - 9.31, 1.51
+     - 695
+     - 2.52
+     - 1.168, 1.206
+     - +85, +108
+   * - ss_cold
+     - 12.04, 4.84
+     - 9.95, 1.89
+     - 683
+     - 2.03
+     - 1.215, 1.265
+     - +68, +57
+   * - ss_hot
+     - not run, 4.62
+     - 8.53, 1.52
+     - 670
+     - 1.96
+     - 1.163, 1.214
+     - +57, +51
+   * - ff_cold
+     - not run, 4.90
+     - 8.84, 1.08
+     - 716
+     - 3.26
+     - 1.116, 1.146
+     - +111, +170
+   * - ff_hot
+     - 11.25, 4.94
+     - 8.03, 0.79
+     - 708
+     - 3.16
+     - 1.078, 1.108
+     - +99, +162
+   * - ss_cold_lowrc
+     - not run
+     - 9.36, 1.77
+     - 699
+     - 2.75
+     - 1.192, 1.260
+     - +47, +30
 
 Sampler and back end
 --------------------

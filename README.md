@@ -58,13 +58,14 @@ parts are in `signoff/pending`.
 | delay-line segment at codes 0 and 127, step at the lock code | 208 ps, 546 ps, 3.6 ps | tt | | `make dly-code` |
 | delay-line segment at code 0 at ss_cold, and at code 127 at ff_hot | 262 ps, 397 ps | ss_cold, ff_hot | below and above 333 ps | `make dly-code CORNER=...` |
 | bbpd flip point | +0.1 ps | tt | within 5 ps | `make bbpd` |
-| CTLE output common mode | 686, 672, 661, 707, 702 mV | tt, ss_cold, ss_hot, ff_cold, ff_hot | near 0.65 V | `make ctle CORNER=...` |
-| CTLE peaking at 500 MHz over DC, code 111 | 9.2, 9.9, 8.6 dB | tt, ss_cold, ss_hot | 6 dB (at ss) | `make ctle CORNER=...` |
-| CTLE DC gain at code 111, and block power | 1.50 dB and 2.49 mW, 1.86 dB and 2.01 mW, 1.40 dB and 1.96 mW | tt, ss_cold, ss_hot | 2.5 mW budget (at tt) | `make ctle CORNER=...` |
-| CTLE gain to VOL and to VOH, code 111 | 1.17 and 1.21, 1.21 and 1.27, 1.15 and 1.20, 1.08 and 1.11 | tt, ss_cold, ss_hot, ff_hot | | `make ctle-large CORNER=...` |
-| CTLE least tail and input-pair saturation margin, VOL to VOH | +84 and +118, +66 and +68, +56 and +62, +100 and +171 mV | tt, ss_cold, ss_hot, ff_hot | above 0 | `make ctle-large CORNER=...` |
-| the same at ss_cold_lowrc, DQ levels 600 and 0 mV given | +45 and +40 mV | ss_cold_lowrc | above 0 | `make ctle-large CORNER=ss_cold_lowrc DQ_LEVELS="600 0"` |
-| CTLE common-mode loop, current step into both outputs | 0.6 to 1.7 % overshoot, 12 to 15 ns to 10 % | all | | `make ctle-large CORNER=...` |
+| CTLE output common mode | 695, 683, 670, 716, 708 mV | tt, ss_cold, ss_hot, ff_cold, ff_hot | near 0.65 V | `make ctle CORNER=...` |
+| CTLE peaking at 500 MHz over DC, code 111 | 9.3, 10.0, 8.5 dB | tt, ss_cold, ss_hot | 6 dB (at ss) | `make ctle CORNER=...` |
+| CTLE DC gain at code 111, and block power | 1.51 dB and 2.52 mW, 1.89 dB and 2.03 mW, 1.52 dB and 1.96 mW | tt, ss_cold, ss_hot | 2.5 mW budget (at tt) | `make ctle CORNER=...` |
+| CTLE gain to VOL and to VOH, code 111 | 1.17 and 1.21, 1.22 and 1.27, 1.16 and 1.21, 1.08 and 1.11 | tt, ss_cold, ss_hot, ff_hot | | `make ctle-large CORNER=...` |
+| CTLE least tail and input-pair saturation margin, VOL to VOH | +85 and +108, +68 and +57, +57 and +51, +99 and +162 mV | tt, ss_cold, ss_hot, ff_hot | above 0 | `make ctle-large CORNER=...` |
+| the same at ss_cold_lowrc, DQ levels 600 and 0 mV given | +47 and +30 mV | ss_cold_lowrc | above 0 | `make ctle-large CORNER=ss_cold_lowrc DQ_LEVELS="600 0"` |
+| CTLE common-mode loop, current step into both outputs | 3.5 to 4.4 % overshoot, 16.4 to 16.8 ns to 10 % | all, and ss_cold_lowrc | | `make ctle-large CORNER=...` |
+| CTLE output offset sigma, 30 seeds, largest of the eight codes | 4.80, 4.84, 4.62, 4.90, 4.94 mV (13.9 to 14.8 mV at 3 sigma) | tt, ss_cold, ss_hot, ff_cold, ff_hot | 20 mV at 3 sigma (budget) | `make ctle-offset CORNER=...` |
 | sampler offset sigma, 30 seeds, at the CTLE common mode | 5.4 mV | tt | 14 mV | `signoff sim signoff/verpick.toml offset` |
 | sampler clock-to-q at the CTLE common mode, 10 mV and 75 mV in | 393 and 331 ps, 728 and 555 ps | tt, ss_cold | design target 400 ps | `make sampler CORNER=...` |
 | strobe_rx systematic duty error, and clk to clkb skew | 1.4 ps, -1.4 ps | tt | 8 ps, 10 ps | `make strobe-rx` |
@@ -79,8 +80,9 @@ simulated bit (320 s at tt on an idle machine before the CTLE's common-mode loop
 bits are left out of the count while the channel and the picker settle. A run of this length proves no
 error rate, and ngspice's devices carry no noise in a transient. The spacing rows and the delay-line
 code rows were run before the CTLE's common-mode loop, which does not touch the strobe path. The lane,
-model, energy and power rows were run before the CTLE's input level shift, and the CTLE and sampler rows
-after it.
+model, energy and power rows were run before the CTLE's input level shift. The sampler rows were run
+after it, at the CTLE common mode of that design (686 mV at tt, 672 mV at ss_cold). The CTLE rows are
+from its present design with the larger loads and tails, whose common mode sits 9 to 11 mV higher.
 
 The eye rows of the specification ask for the extracted delay line. The delay line is not drawn yet,
 so the eye and spacing figures above are on its schematic with estimated wire loads.
@@ -209,23 +211,28 @@ the corner:
   checked at two more
 - the bbpd flip point by bisection, and the strobe path delay to tap0
 - the sampler offset sigma from 30 seeds of the offset bench at the CTLE's common mode
+- the CTLE output offset sigma from the same 30 seeds of `benches/ctle_offset.tcl`, the largest of
+  the eight codes
 
 The strobe receiver's duty and offset sigma (11.2 ps, 2.4 mV) are taken from `make
 strobe-rx-mismatch` at tt, because that bench is too slow for every run, and the duty trim step of
 3 ps is a design value, because strobe_rx has no trim yet. The statistical eye convolves the ISI of
-every cursor, victim and aggressor, with 4 mV rms Gaussian noise, puts the sampler offset at three
-sigma against each bit, and spreads it in time by 15 ps rms Gaussian jitter. The BER is an estimate at
-each DQ's trained sample times, with the duty error left after trim on the falling-group samples; no
+every cursor, victim and aggressor, with 4 mV rms Gaussian noise, puts the sampler offset and the
+CTLE output offset, added as a root sum of squares, at three sigma against each bit, and spreads it
+in time by 15 ps rms Gaussian jitter. The front end gives each DQ one CTLE offset draw, shared by its
+six samplers. The BER is an estimate at each DQ's trained sample times, with the duty error left after trim on the falling-group samples; no
 rate is measured. The model's eye sits 36 to 76 mV below the threshold, because the 24 UI pulse drops a
 slow tail and the CTLE compresses large steps, so its BER is pessimistic.
 
 `make model CORNER=...` (the sign-off bench `model`) runs the block benches, trains the real vp_byte
 on the model through `benches/logic.py train`, and prints the BER estimate of the worst DQ, the
 training time, the codes, the worst-case eye, and the margin and Q at the eye centre ± (UI/6 + the worst
-spacing error). It costs 770 to 800 s of CPU a corner, most of it in
+spacing error). It cost 770 to 800 s of CPU a corner, most of it in
 the block runs (the offset bench's 30 seeds take about 250 s), and about 7 minutes of wall time with
-three runs at once. The ss_cold and ss_hot columns below are from `signoff sim signoff/verpick.toml
-model`, the others from `make model CORNER=...`. The last row is the model's linearity check, the
+three runs at once. The CTLE offset bench's 30 seeds on the same headers add about 140 s of CPU a
+corner (measured with `make ctle-offset`, not yet in a model run). The ss_cold and ss_hot columns
+below are from `signoff sim signoff/verpick.toml model`, the others from `make model CORNER=...`, all
+run before the CTLE offset was added to the model and before the CTLE's larger loads and tails. The last row is the model's linearity check, the
 response to two bits against the sum of two shifted pulses, which shows the CTLE's compression.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
