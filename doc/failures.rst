@@ -346,6 +346,21 @@ Lane bench
   search at the corner's code from the last lock search and growing the bracket from there, which
   costs two or three simulations (6.6 minutes in all at ff_hot on an idle machine), and a 25-minute
   time-out.
+- **Lane away from lock on the model's code.** On the logic's code 52 at tt the lane's bbpd read 0.81
+  early, and on 25 and 26 at ss_cold 0.29, because a noiseless transistor lane at one code answers
+  almost wholly early or wholly late. Fixed by moving the code once a burst through the quantiles of
+  the lock loop's codes after training, as the loop steps them with the model's noise and jitter.
+- **Model lock one code high at ss_cold.** The model's lock compared three segments with the clk high
+  time, but the arbiter's reference is clkb through dly_ref, which rises 4.2 ps before clk falls at
+  ss_cold, and tap3 against dly_ref adds 0.7 ps to three segments. The lane read 0.28 early. Fixed by
+  carrying the strobe receiver's clk to clkb skew and the delay-line bench's lock offset into the
+  model (0.36 at ss_cold, 0.47 at tt).
+- **Training for the lane on a three-sigma duty error.** The model trains the logic with the strobe
+  duty error at three sigma, so its duty code trims 34 ps that the lane, which has no mismatch, does
+  not have. The lane's training now takes the strobe receiver's own duty error from the same run.
+- **VREF from the driver bench.** The lane set VREF to the driver bench's mid-level into 48 ohm, 7 mV
+  above the pad's mid-level through the channel, and read -12.7 mV at ss_cold. VREF now comes from
+  the pad's DC levels in the pulse run of the same corner.
 - **The lane ran at 1.9 CPU s per ns.** ``tran 5p`` also caps the internal step at 5 ps in ngspice.
   Fixed with an explicit 25 ps maximum step; the waveforms are linearised to 5 ps for the
   measurements.

@@ -73,26 +73,27 @@ parts are in `signoff/pending`.
 | channel loss at 500 MHz | 9.0 dB | none | 9 dB | `python3 channel/fit.py` |
 | blocks at eight crossed corners, misses | driver code range (3 crossings), strobe_rx duty error at sf_cold and fs_hot, tap skew (3, and ss_cold), delay step at sf_cold, sampler clock-to-q (3) | crossings | as each block | `make crossings` |
 
-The lane runs 178 ns of transient (160 PRBS7 bits after a Hi-Z start and a 4 ns static preamble). Its
-ngspice run cost 490 to 700 s of CPU a corner on a machine loaded with other runs, 2.9 to 4.1 s a
-simulated bit (320 s at tt on an idle machine before the CTLE's common-mode loop). The whole of
-`.ci/run` took 19 minutes on 8 cores, 14 of them in the sign-off rows and 4 in its planted faults. The first 24 received
-bits are left out of the count while the channel and the picker settle. A run of this length proves no
-error rate, and ngspice's devices carry no noise in a transient. The spacing rows and the delay-line
-code rows were run before the CTLE's common-mode loop, which does not touch the strobe path. The lane,
-model, energy and power rows were run before the CTLE's input level shift. The sampler rows were run
-after it, at the CTLE common mode of that design (686 mV at tt, 672 mV at ss_cold). The CTLE rows are
-from its present design with the larger loads and tails, whose common mode sits 9 to 11 mV higher.
+The lane bench (`benches/lane.tcl`, sign-off bench `lane`) first runs the model bench at its corner
+with ten offset seeds (`benches/model.py --lane-strobe`): the block benches, the parameter set and the
+training of vp_byte on it. It then runs the transistor lane on what the logic found there: the CTLE
+code, the delay-line code, and VREF at the mid-level of the pad's DC levels from the pulse run. The
+logic trains for the lane with the strobe receiver's own duty error from the same run, because the
+lane carries no mismatch. The lock loop keeps stepping after training, so the delay-line code moves
+once a burst (16 bits) through the codes at nine equal quantiles of the loop's codes before its check
+reads on the model. The lane's own bbpd then shows whether the transistor flip lies inside that
+spread: its share of "early" decisions over the eye window must lie between 0.3 and 0.7, or the bench
+fails.
+
+The DQ carries 160 PRBS7 bits after a Hi-Z start, the 4 ns static preamble and four toggling strobe
+cycles, as in a read burst, and the strobe toggles to the end. The first 24 received bits are left out
+of the count while the channel and the picker settle. A run of this length proves no error rate, and
+ngspice's devices carry no noise in a transient. The lane prints every toggling preamble edge against
+the settled strobe, the six sample spacings from its recorded taps, and the eye of its PRBS7 bits at
+the sampler input against the model's eye of the same bits, window and node with noise and jitter off
+(`stat_height_error_pct`, `stat_width_error_pct`).
 
 The eye rows of the specification ask for the extracted delay line. The delay line is not drawn yet,
 so the eye and spacing figures above are on its schematic with estimated wire loads.
-
-The transistor lane still takes its delay-line code from a search over the real strobe path
-(`benches/lock.tcl`, kept in `benches/lock_codes.txt`) and uses CTLE code 6. The delay-line codes that the logic
-finds on the model (52, 25, 26, 95, 92 from tt to ff_hot) lie within one code of that search, but they
-are not yet fed to the deck. The lane's own bbpd reads 0.81 "early" at code 52 at tt, and 0.00 to 0.95 at the
-other corners, so the lane is not at lock, and the block benches that both searches rest on miss something of the long lane run. Both are
-listed in `signoff/pending`.
 
 ![lane eye at tt](doc/lane_eye_tt.png)
 
