@@ -41,66 +41,44 @@ xlf1 tap1b vdd_samp vss clk_load
 xlf2 tap2b vdd_samp vss clk_load
 
 * RETIMING FLOPS OF THE OTHER SLICES, AND BALANCE
-* tap2 carries 48 flop clocks in the byte and tap2b 24 and div2. Dummy flop loads bring every sampler
-* tap to about 48, so the six tap buffers are equally loaded and the spacings stay equal.
-xfr2a tap2 vdd_strobe vss ff_load
-xfr2b tap2 vdd_strobe vss ff_load
-xfr2c tap2 vdd_strobe vss ff_load
-xfr2d tap2 vdd_strobe vss ff_load
-xfr2e tap2 vdd_strobe vss ff_load
-xfr2f tap2 vdd_strobe vss ff_load
-xfr2g tap2 vdd_strobe vss ff_load
-xff2a tap2b vdd_strobe vss ff_load
-xff2b tap2b vdd_strobe vss ff_load
-xff2c tap2b vdd_strobe vss ff_load
-xff2d tap2b vdd_strobe vss ff_load
-xff2e tap2b vdd_strobe vss ff_load
-xff2f tap2b vdd_strobe vss ff_load
-xff2g tap2b vdd_strobe vss ff_load
-xbtap0a tap0 vdd_strobe vss ff_load
-xbtap0b tap0 vdd_strobe vss ff_load
-xbtap0c tap0 vdd_strobe vss ff_load
-xbtap0d tap0 vdd_strobe vss ff_load
-xbtap0e tap0 vdd_strobe vss ff_load
-xbtap0f tap0 vdd_strobe vss ff_load
-xbtap0g tap0 vdd_strobe vss ff_load
-xbtap0h tap0 vdd_strobe vss ff_load
-xbtap0ba tap0b vdd_strobe vss ff_load
-xbtap0bb tap0b vdd_strobe vss ff_load
-xbtap0bc tap0b vdd_strobe vss ff_load
-xbtap0bd tap0b vdd_strobe vss ff_load
-xbtap0be tap0b vdd_strobe vss ff_load
-xbtap0bf tap0b vdd_strobe vss ff_load
-xbtap0bg tap0b vdd_strobe vss ff_load
-xbtap0bh tap0b vdd_strobe vss ff_load
-xbtap1a tap1 vdd_strobe vss ff_load
-xbtap1b tap1 vdd_strobe vss ff_load
-xbtap1c tap1 vdd_strobe vss ff_load
-xbtap1d tap1 vdd_strobe vss ff_load
-xbtap1e tap1 vdd_strobe vss ff_load
-xbtap1f tap1 vdd_strobe vss ff_load
-xbtap1g tap1 vdd_strobe vss ff_load
-xbtap1h tap1 vdd_strobe vss ff_load
-xbtap1ba tap1b vdd_strobe vss ff_load
-xbtap1bb tap1b vdd_strobe vss ff_load
-xbtap1bc tap1b vdd_strobe vss ff_load
-xbtap1bd tap1b vdd_strobe vss ff_load
-xbtap1be tap1b vdd_strobe vss ff_load
-xbtap1bf tap1b vdd_strobe vss ff_load
-xbtap1bg tap1b vdd_strobe vss ff_load
-xbtap1bh tap1b vdd_strobe vss ff_load
+* A slice clocks eleven retiming flops on tap2, two on tap2b and one on tap0b, so the byte puts 88 flop
+* clocks on tap2. Every other sampler tap is brought to the same 88 (div2 counts as one on tap2b), so
+* the six tap buffers are equally loaded and the spacings stay equal.
+xslices_tap2 tap2 vdd_strobe vss ff_load pins=77
+xslices_tap2b tap2b vdd_strobe vss ff_load pins=14
+xbalance_tap2b tap2b vdd_strobe vss ff_load pins=71
+xslices_tap0b tap0b vdd_strobe vss ff_load pins=7
+xbalance_tap0b tap0b vdd_strobe vss ff_load pins=80
+xbalance_tap0 tap0 vdd_strobe vss ff_load pins=88
+xbalance_tap1 tap1 vdd_strobe vss ff_load pins=88
+xbalance_tap1b tap1b vdd_strobe vss ff_load pins=88
 
 * RETIMING
-* The rising group is passed through tap2's falling edge first, so all six samples change on tap2's rising edge.
-xrr0a r0 tap2b r0m vdd_dig vss retime_ff
-xrr1a r1 tap2b r1m vdd_dig vss retime_ff
-xrr2a r2 tap2b r2m vdd_dig vss retime_ff
-xrr0 r0m tap2 rr0 vdd_dig vss retime_ff
-xrr1 r1m tap2 rr1 vdd_dig vss retime_ff
-xrr2 r2m tap2 rr2 vdd_dig vss retime_ff
-xrf0 f0 tap2 rf0 vdd_dig vss retime_ff
-xrf1 f1 tap2 rf1 vdd_dig vss retime_ff
-xrf2 f2 tap2 rf2 vdd_dig vss retime_ff
+* The six samples of a strobe cycle are retimed one cycle later and all change on the same tap2
+* rising edge. No sample goes to the edge half a strobe period after its own, because the sampler's
+* clock-to-q reaches 0.9 ns at ss_cold. Times from tap0's rising edge, UI 1 ns, period 2 ns:
+*   sample  sampler edge   first retiming edge   time between   then
+*   r0      tap0 0         tap2b 1.667           1.667 ns       tap2 2.667, tap2 4.667
+*   r1      tap1 0.333     tap2b 1.667           1.333 ns       tap2 2.667, tap2 4.667
+*   r2      tap2 0.667     tap2 2.667            2.000 ns       tap2 4.667
+*   f0      tap0b 1.000    tap2 2.667            1.667 ns       tap2 4.667
+*   f1      tap1b 1.333    tap2 2.667            1.333 ns       tap2 4.667
+*   f2      tap2b 1.667    tap0b 3.000           1.333 ns       tap2 4.667
+* r2 and its first flop share tap2, so that flop holds on the sampler's own clock-to-q.
+xrr0a r0 tap2b r0a vdd_dig vss retime_ff
+xrr0b r0a tap2 r0b vdd_dig vss retime_ff
+xrr0 r0b tap2 rr0 vdd_dig vss retime_ff
+xrr1a r1 tap2b r1a vdd_dig vss retime_ff
+xrr1b r1a tap2 r1b vdd_dig vss retime_ff
+xrr1 r1b tap2 rr1 vdd_dig vss retime_ff
+xrr2a r2 tap2 r2a vdd_dig vss retime_ff
+xrr2 r2a tap2 rr2 vdd_dig vss retime_ff
+xrf0a f0 tap2 f0a vdd_dig vss retime_ff
+xrf0 f0a tap2 rf0 vdd_dig vss retime_ff
+xrf1a f1 tap2 f1a vdd_dig vss retime_ff
+xrf1 f1a tap2 rf1 vdd_dig vss retime_ff
+xrf2a f2 tap0b f2a vdd_dig vss retime_ff
+xrf2 f2a tap2 rf2 vdd_dig vss retime_ff
 
 * DIVIDER AND DESERIALISERS
 xdiv tap2b rst rclk rclkb vdd_dig vss div2

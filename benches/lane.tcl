@@ -265,7 +265,8 @@ lappend deck ""
 # Recorded vectors, in this order in waves.txt
 set vectors [concat $samples {rclk early dq_pad vref dqs_t_pad dqs_c_pad} \
     {xlane.outp xlane.outn xlane.clk xlane.tap0 xlane.tap2 xlane.tap2b} \
-    {xlane.rr0 xlane.rr1 xlane.rr2 xlane.rf0 xlane.rf1 xlane.rf2}]
+    {xlane.rr0 xlane.rr1 xlane.rr2 xlane.rf0 xlane.rf1 xlane.rf2} \
+    {xlane.r0 xlane.r1 xlane.r2 xlane.f0 xlane.f1 xlane.f2 xlane.tap0b}]
 set window_start [expr {$t_toggle + 40.0}]
 lappend deck ".control"
 lappend deck "set num_threads=1"

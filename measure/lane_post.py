@@ -7,11 +7,14 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from lanemeas import (UI, MeasureError, compare_bits, eye, first_edge_shift, high_fraction, pad_levels,
-                      read_wrdata, receive_energy, record_samples, retime_margins)
+                      read_wrdata, receive_energy, record_samples, retime_margins, sampler_margins)
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 SAMPLES = [f"s{k}" for k in range(12)]
 RETIMED = ["xlane.rr0", "xlane.rr1", "xlane.rr2", "xlane.rf0", "xlane.rf1", "xlane.rf2"]
+# Each sampler output and the tap that clocks its first retiming flop, as in analog/lane.spice
+FIRST_RETIMING = [("xlane.r0", "xlane.tap2b"), ("xlane.r1", "xlane.tap2b"), ("xlane.r2", "xlane.tap2"),
+                  ("xlane.f0", "xlane.tap2"), ("xlane.f1", "xlane.tap2"), ("xlane.f2", "xlane.tap0b")]
 
 # Bits after the first received one that are left out of the count: preamble, start-up and picker settling.
 SKIP_BITS = 24
@@ -74,6 +77,11 @@ def main(run_dir):
     figures["eye_height_mv"] = round(height * 1e3, 2)
     figures["eye_width_ui"] = round(width, 3)
     figures["eye_centre_ns"] = round(centre / ns, 3)
+
+    # SAMPLERS TO THEIR FIRST RETIMING FLOPS
+    setup, hold, _ = sampler_margins(waves, FIRST_RETIMING, vdd / 2, window_start)
+    figures["sampler_to_retime_ns"] = round(setup / ns, 3)
+    figures["retime_to_sampler_ns"] = round(hold / ns, 3)
 
     # RETIMING TO DESERIALISER CLOCK
     setup, hold, _ = retime_margins(waves, RETIMED, "rclk", vdd / 2, window_start)

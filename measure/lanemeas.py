@@ -263,3 +263,31 @@ def retime_margins(waves, data_nodes, clock, level, start):
     if counted == 0:
         raise MeasureError("no data edge between clock edges")
     return setup, hold, counted
+
+
+# SAMPLER TO RETIMING FLOP
+
+def sampler_margins(waves, pairs, level, start):
+    """Least time from a sampler output edge to the next rising edge of its own retiming clock, and from
+    the last rising edge before it. pairs holds (sampler output, retiming clock) tuples."""
+    if not pairs:
+        raise MeasureError("no sampler output named")
+    time = waves["time"]
+    setup, hold, counted = np.inf, np.inf, 0
+    for node, clock in pairs:
+        for name in (node, clock):
+            if name not in waves:
+                raise MeasureError(f"no vector {name}")
+        clock_edges = crossings(time, waves[clock], level, +1)
+        clock_edges = clock_edges[clock_edges > start]
+        if len(clock_edges) < 2:
+            raise MeasureError(f"fewer than two rising edges on {clock}")
+        edges = crossings(time, waves[node], level, 0)
+        edges = edges[(edges > clock_edges[0]) & (edges < clock_edges[-1])]
+        if len(edges) == 0:
+            raise MeasureError(f"no edge on {node} between rising edges of {clock}")
+        index = np.searchsorted(clock_edges, edges)
+        setup = min(setup, float(np.min(clock_edges[index] - edges)))
+        hold = min(hold, float(np.min(edges - clock_edges[index - 1])))
+        counted += len(edges)
+    return setup, hold, counted

@@ -6,7 +6,8 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "measure"))
 from lanemeas import (UI, MeasureError, compare_bits, crossings, eye, first_edge_shift, high_fraction,
-                      pad_levels, prbs, read_wrdata, receive_energy, record_samples, retime_margins)
+                      pad_levels, prbs, read_wrdata, receive_energy, record_samples, retime_margins,
+                      sampler_margins)
 
 
 # HELPERS
@@ -251,6 +252,55 @@ def test_retime_margins_without_edges_fail():
     waves = {"time": time, "rclk": rclk, "flat": np.zeros(time.shape)}
     with pytest.raises(MeasureError):
         retime_margins(waves, ["flat"], "rclk", 0.9, 1e-9)
+
+
+# SAMPLER TO RETIMING FLOP
+
+def sampler_waves():
+    """Two samplers changing every 2 ns and two retiming taps; a's clock rises 0.7 ns after a's edges,
+    b's clock 1.2 ns after b's edges, and each clock falls 1 ns after it rises."""
+    time, tap_a = clock(2e-9, 0.5, 16, delay=1.0e-9)
+    _, tap_b = clock(2e-9, 0.5, 16, delay=1.7e-9)
+    _, a = clock(4e-9, 0.5, 8, delay=0.3e-9)
+    _, b = clock(4e-9, 0.5, 8, delay=0.5e-9)
+    return {"time": time, "tap_a": tap_a, "tap_b": tap_b, "a": a, "b": b}
+
+
+def test_sampler_margins_known_answer():
+    setup, hold, counted = sampler_margins(sampler_waves(), [("a", "tap_a")], 0.9, 0.5e-9)
+    assert setup == pytest.approx(0.70e-9, abs=0.02e-9)
+    assert hold == pytest.approx(1.30e-9, abs=0.02e-9)
+    assert counted > 10
+
+
+def test_sampler_margins_worst_pair_in_either_order():
+    waves = sampler_waves()
+    for pairs in ([("a", "tap_a"), ("b", "tap_b")], [("b", "tap_b"), ("a", "tap_a")]):
+        setup, hold, _ = sampler_margins(waves, pairs, 0.9, 0.5e-9)
+        assert setup == pytest.approx(0.70e-9, abs=0.02e-9)
+        assert hold == pytest.approx(0.80e-9, abs=0.02e-9)
+
+
+def test_sampler_margins_use_own_clock():
+    waves = sampler_waves()
+    setup, hold, _ = sampler_margins(waves, [("b", "tap_a")], 0.9, 0.5e-9)
+    assert setup == pytest.approx(0.50e-9, abs=0.02e-9)
+    assert hold == pytest.approx(1.50e-9, abs=0.02e-9)
+
+
+def test_sampler_margins_missing_or_flat_input_fail():
+    waves = sampler_waves()
+    waves["flat"] = np.zeros(waves["time"].shape)
+    with pytest.raises(MeasureError):
+        sampler_margins(waves, [("a", "tap_a"), ("c", "tap_b")], 0.9, 0.5e-9)
+    with pytest.raises(MeasureError):
+        sampler_margins(waves, [("a", "tap_c")], 0.9, 0.5e-9)
+    with pytest.raises(MeasureError):
+        sampler_margins(waves, [("flat", "tap_a")], 0.9, 0.5e-9)
+    with pytest.raises(MeasureError):
+        sampler_margins(waves, [("a", "flat")], 0.9, 0.5e-9)
+    with pytest.raises(MeasureError):
+        sampler_margins(waves, [], 0.9, 0.5e-9)
 
 
 # FILES
