@@ -11,7 +11,7 @@ PIP_PACKAGES := numpy scikit-rf==2.3.0 matplotlib==3.11.2 pytest==9.2.0 cocotb==
 APT_PACKAGES := make tcl8.6 tcllib time
 CELLS := $(RUN)/header.spice $(RUN)/cells.spice
 
-.PHONY: setup lane test build channel rtl unit signoff bringup lane-shift driver ctle strobe-rx strobe-rx-mismatch dly-code bbpd lock spacing sampler backend offset ctle-large logic model model-params crossings plots clean
+.PHONY: setup lane test build channel rtl unit signoff bringup lane-shift order driver ctle strobe-rx strobe-rx-mismatch dly-code bbpd lock spacing sampler backend offset ctle-large logic model model-params crossings plots clean
 
 # SET-UP
 setup:
@@ -78,6 +78,9 @@ bringup: $(RUN)/header.spice
 lane-shift: $(CELLS)
 	tclsh benches/lane.tcl --header $(RUN)/header.spice --cells $(RUN)/cells.spice --corner $(CORNER) \
 	    --dir $(RUN)/lane_shift --extra-delay-ps 333
+
+order: $(CELLS)
+	tclsh benches/order.tcl --header $(RUN)/header.spice --cells $(RUN)/cells.spice --corner $(CORNER) --dir $(RUN)/order
 
 driver: $(CELLS)
 	tclsh benches/driver.tcl $(CELLS) $(RUN)/driver

@@ -65,20 +65,20 @@ xbalance_tap1b tap1b vdd_strobe vss ff_load pins=88
 *   f1      tap1b 1.333    tap2 2.667            1.333 ns       tap2 4.667
 *   f2      tap2b 1.667    tap0b 3.000           1.333 ns       tap2 4.667
 * r2 and its first flop share tap2, so that flop holds on the sampler's own clock-to-q.
-xrr0a r0 tap2b r0a vdd_dig vss retime_ff
-xrr0b r0a tap2 r0b vdd_dig vss retime_ff
-xrr0 r0b tap2 rr0 vdd_dig vss retime_ff
-xrr1a r1 tap2b r1a vdd_dig vss retime_ff
-xrr1b r1a tap2 r1b vdd_dig vss retime_ff
-xrr1 r1b tap2 rr1 vdd_dig vss retime_ff
-xrr2a r2 tap2 r2a vdd_dig vss retime_ff
-xrr2 r2a tap2 rr2 vdd_dig vss retime_ff
-xrf0a f0 tap2 f0a vdd_dig vss retime_ff
-xrf0 f0a tap2 rf0 vdd_dig vss retime_ff
-xrf1a f1 tap2 f1a vdd_dig vss retime_ff
-xrf1 f1a tap2 rf1 vdd_dig vss retime_ff
-xrf2a f2 tap0b f2a vdd_dig vss retime_ff
-xrf2 f2a tap2 rf2 vdd_dig vss retime_ff
+xrr0a r0 tap2b r0d1 vdd_dig vss retime_ff
+xrr0b r0d1 tap2 r0d2 vdd_dig vss retime_ff
+xrr0 r0d2 tap2 rr0 vdd_dig vss retime_ff
+xrr1a r1 tap2b r1d1 vdd_dig vss retime_ff
+xrr1b r1d1 tap2 r1d2 vdd_dig vss retime_ff
+xrr1 r1d2 tap2 rr1 vdd_dig vss retime_ff
+xrr2a r2 tap2 r2d1 vdd_dig vss retime_ff
+xrr2 r2d1 tap2 rr2 vdd_dig vss retime_ff
+xrf0a f0 tap2 f0d1 vdd_dig vss retime_ff
+xrf0 f0d1 tap2 rf0 vdd_dig vss retime_ff
+xrf1a f1 tap2 f1d1 vdd_dig vss retime_ff
+xrf1 f1d1 tap2 rf1 vdd_dig vss retime_ff
+xrf2a f2 tap0b f2d1 vdd_dig vss retime_ff
+xrf2 f2d1 tap2 rf2 vdd_dig vss retime_ff
 
 * DIVIDER AND DESERIALISERS
 xdiv tap2b rst rclk rclkb vdd_dig vss div2

@@ -1,13 +1,17 @@
 #!/usr/bin/env tclsh
-# usage: tclsh benches/backend.tcl HEADER CELLS RUNDIR
+# usage: tclsh benches/backend.tcl HEADER CELLS RUNDIR [COMMON_MV]
+# Without COMMON_MV the sampler inputs of the chain deck sit at the output common mode that the ctle bench prints.
 
-source [file join [file dirname [file normalize [info script]]] .. measure sampling.tcl]
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. measure sampling.tcl]
+source [file join $here .. measure ctle.tcl]
+set lane [file join $here .. analog lane.spice]
 
-if {[llength $argv] != 3} {
-    puts stderr "usage: tclsh benches/backend.tcl HEADER CELLS RUNDIR"
+if {[llength $argv] ni {3 4}} {
+    puts stderr "usage: tclsh benches/backend.tcl HEADER CELLS RUNDIR \[COMMON_MV\]"
     exit 2
 }
-lassign [lmap path $argv {file normalize $path}] header cells rundir
+lassign [lmap path [lrange $argv 0 2] {file normalize $path}] header cells rundir
 file mkdir $rundir
 set vdd [sampling::header_vdd $header]
 set half [expr {$vdd / 2}]
@@ -283,14 +287,270 @@ xclock2 clock1 clk vdd 0 bench_inv wn=12 wp=24"
     }
     set setup [expr {[sampling::worst $setupTimes] * 1e12}]
     set hold [expr {[sampling::worst $holdTimes] * 1e12}]
+
+    # CHAIN DECK
+    # The lane's samplers, tap loads, retiming flops, divider and deserialisers are copied from
+    # analog/lane.spice and clocked by three tap buffers. Each sampler gets its own 10 mV input, so
+    # the six samples of a strobe cycle carry six successive bits of one PRBS7 stream.
+    set common [ctle::common_mode $header $cells [file join $rundir ctle] $vdd [lindex $argv 3]]
+    set channel [open $lane r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set first [lsearch -exact $lines "* SAMPLERS"]
+    set last [lsearch -regexp $lines {^\.ends}]
+    if {$first < 0 || $last < $first} {
+        error "no SAMPLERS section in $lane"
+    }
+    set backEnd [lsearch -all -inline -regexp $lines {^cwtap}]
+    set samplerTaps [dict create]
+    set flops [dict create]
+    set words [dict create]
+    foreach line [lrange $lines $first [expr {$last - 1}]] {
+        if {[regexp {^(x\S+) \S+ \S+ (\S+) (\S+) (\S+) (\S+ \S+ sampler)$} $line -> name tap q qb rest]} {
+            dict set samplerTaps $q $tap
+            set line "$name in_$q inb_$q $tap $q $qb $rest"
+        } elseif {[regexp {^x(\S+) (\S+) (\S+) (\S+) \S+ \S+ retime_ff$} $line -> name d tap q]} {
+            dict set flops $name [list $d $tap $q]
+        } elseif {[regexp {^x\S+ (\S+) rclk s(\d+) s(\d+) \S+ \S+ deser2$} $line -> d early late]} {
+            dict set words $early [list $d 0]
+            dict set words $late [list $d 1]
+        }
+        lappend backEnd $line
+    }
+
+    # Sample k of a strobe cycle is bit 6c + k of the stream, in the order of the logic's samples port.
+    set sampleNames {r0 r1 r2 f0 f1 f2}
+    if {[lsort [dict keys $samplerTaps]] ne [lsort $sampleNames] || [dict size $flops] == 0
+            || [lsort -integer [dict keys $words]] ne {0 1 2 3 4 5 6 7 8 9 10 11}} {
+        error "$lane: expected samplers r0 to f2, retime_ff flops and deser2 outputs s0 to s11"
+    }
+    set offsets [dict create]
+    foreach name $sampleNames {
+        if {![regexp {^tap([0-2])(b?)$} [dict get $samplerTaps $name] -> k falling]} {
+            error "sampler $name is clocked by [dict get $samplerTaps $name], not a sampler tap"
+        }
+        dict set offsets $name [expr {$k * $period / 6 + ($falling eq "b" ? $period / 2 : 0)}]
+    }
+
+    set cycles 24
+    set start 3e-9
+    set stream {}
+    set state 0x7f
+    for {set i 0} {$i < 6 * $cycles} {incr i} {
+        set bit [expr {(($state >> 6) ^ ($state >> 5)) & 1}]
+        set state [expr {(($state << 1) | $bit) & 0x7f}]
+        lappend stream $bit
+    }
+    set release [expr {$start + 3.05 * $period}]
+    set chainStop [expr {$start + $cycles * $period + 1e-9}]
+
+    set body "vvss vss 0 0
+vsamp vdd_samp 0 {vdd}
+vstrobe vdd_strobe 0 {vdd}
+vdig vdd_dig 0 {vdd}
+
+* TAP BUFFERS, EACH FROM A SEGMENT STAND-IN
+"
+    foreach k {0 1 2} {
+        append body "vline$k line${k}_source 0 pwl ([clock_source [expr {$start + $k * $period / 6}] [expr {$cycles + 1}]])
+xline${k}a line${k}_source line${k}_mid vdd 0 bench_inv wn=0.5 wp=1
+xline${k}b line${k}_mid line$k vdd 0 bench_inv wn=1 wp=2
+xbuf$k line$k tap$k tap${k}b vdd_strobe vss dly_tapbuf
+"
+    }
+    append body "
+* RESET, RELEASED WHILE TAP2B IS HIGH
+vreset reset_source 0 pwl ([steps 0 [list $release]])
+xreset reset_source rst vdd 0 bench_inv wn=0.5 wp=1
+
+* SAMPLER INPUTS THROUGH THE CTLE LOAD RESISTANCE
+"
+    # Each input changes 0.6 ns before its sampler's edge, in the precharge phase.
+    set index 0
+    foreach name $sampleNames {
+        set positive [list 0 [expr {$common - 0.005}]]
+        set negative [list 0 [expr {$common + 0.005}]]
+        set previous 0
+        for {set c 0} {$c < $cycles} {incr c} {
+            set bit [lindex $stream [expr {6 * $c + $index}]]
+            if {$bit != $previous} {
+                set change [expr {$start + [dict get $offsets $name] + $c * $period - 0.6e-9}]
+                set sign [expr {$bit ? 1 : -1}]
+                lappend positive $change [expr {$common - $sign * 0.005}] [expr {$change + $edge}] [expr {$common + $sign * 0.005}]
+                lappend negative $change [expr {$common + $sign * 0.005}] [expr {$change + $edge}] [expr {$common - $sign * 0.005}]
+            }
+            set previous $bit
+        }
+        append body "vin_$name in_${name}_source 0 pwl ([join $positive { }])
+vinb_$name inb_${name}_source 0 pwl ([join $negative { }])
+xrin_$name in_${name}_source in_$name 0 sky130_fd_pr__res_high_po w=1 l=2
+xrinb_$name inb_${name}_source inb_$name 0 sky130_fd_pr__res_high_po w=1 l=2
+"
+        incr index
+    }
+    append body "
+* LANE SAMPLERS TO DESERIALISERS
+[join $backEnd \n]"
+
+    set chainNodes [concat {tap0 tap0b tap1 tap1b tap2 tap2b rst rclk} $sampleNames \
+        [lmap {name flop} $flops {lindex $flop 2}] [lmap k [dict keys $words] {string cat s $k}]]
+    set chainNodes [lsort -unique $chainNodes]
+    set deck [file join $rundir chain.spice]
+    set data [file join $rundir chain.dat]
+    write_deck $deck "retiming chain testbench" $body "$data [join [lmap node $chainNodes {string cat v( $node )}]]" $chainStop
+    sampling::simulate $deck $data
+    set waves [sampling::read_wrdata $data]
+    set time [dict get $waves time]
+    foreach node $chainNodes {
+        set wave($node) [dict get $waves $node]
+    }
+
+    # Sampler decisions, read just before the next edge of their tap, and clock-to-q on each change
+    set decisionErrors 0
+    set samplerDelays {}
+    set index 0
+    foreach name $sampleNames {
+        set tap [dict get $samplerTaps $name]
+        set previous 0
+        for {set c 1} {$c < $cycles - 1} {incr c} {
+            set nominal [expr {$start + [dict get $offsets $name] + $c * $period}]
+            set rise [sampling::crossing $time $wave($tap) $half rise [expr {$nominal - 0.3e-9}]]
+            set next [sampling::crossing $time $wave($tap) $half rise [expr {$rise + $period / 2}]]
+            set bit [lindex $stream [expr {6 * $c + $index}]]
+            if {[level $name [expr {$next - 20e-12}]] != $bit} {
+                incr decisionErrors
+                puts stderr "sampler $name decided wrong in cycle $c"
+            }
+            if {$bit != [lindex $stream [expr {6 * ($c - 1) + $index}]]} {
+                set output [sampling::crossing $time $wave($name) $half [expr {$bit ? "rise" : "fall"}] $rise]
+                lappend samplerDelays [expr {($output - $rise) * 1e12}]
+            }
+        }
+        incr index
+    }
+    set samplerClockToQ [sampling::worst $samplerDelays]
+
+    # Every flop: time from each data edge to the next rising clock edge, less the flop's setup time,
+    # and from the last rising clock edge, less its hold time
+    set from [expr {$release + $period}]
+    set setupMargins [dict create]
+    set holdMargins [dict create]
+    dict for {name flop} $flops {
+        lassign $flop d tap q
+        set clockEdges [sampling::crossings $time $wave($tap) $half rise $from]
+        set setupLeast Inf
+        set holdLeast Inf
+        foreach dataEdge [sampling::crossings $time $wave($d) $half both $from] {
+            set last [lsearch -bisect -real $clockEdges $dataEdge]
+            if {$last < 0 || $last + 1 >= [llength $clockEdges]} {
+                continue
+            }
+            set setupLeast [expr {min($setupLeast, [lindex $clockEdges $last + 1] - $dataEdge)}]
+            set holdLeast [expr {min($holdLeast, $dataEdge - [lindex $clockEdges $last])}]
+        }
+        if {$setupLeast == Inf} {
+            error "no data edge at flop $name"
+        }
+        dict set setupMargins $name [expr {$setupLeast * 1e12 - $setup}]
+        dict set holdMargins $name [expr {$holdLeast * 1e12 - $hold}]
+    }
+
+    # Retimed samples after each tap2 rising edge, against the samples of the strobe cycle that many
+    # cycles earlier. All six must agree on one latency.
+    set tap2Edges {}
+    for {set m 0} {$m < $cycles} {incr m} {
+        set nominal [expr {$start + $period / 3 + $m * $period}]
+        if {$nominal > $release} {
+            lappend tap2Edges $m [sampling::crossing $time $wave(tap2) $half rise [expr {$nominal - 0.3e-9}]]
+        }
+    }
+    set best {}
+    for {set lag 1} {$lag <= 4} {incr lag} {
+        set misses 0
+        foreach k {0 1 2 3 4 5} {
+            set node [lindex [dict get $words $k] 0]
+            foreach {m rise} $tap2Edges {
+                set c [expr {$m - $lag}]
+                if {$c >= 1 && $rise + $period / 2 < [lindex $time end]} {
+                    incr misses [expr {[level $node [expr {$rise + $period / 2}]] != [lindex $stream [expr {6 * $c + $k}]]}]
+                }
+            }
+        }
+        if {$best eq {} || $misses < [lindex $best 1]} {
+            set best [list $lag $misses]
+        }
+    }
+    lassign $best latency orderErrors
+
+    # Deserialised words: s0 to s5 from the earlier strobe cycle, s6 to s11 from the later, in sample order
+    set rclkRises [sampling::crossings $time $wave(rclk) $half rise $from]
+    set best {}
+    for {set shift -4} {$shift <= 8} {incr shift} {
+        set misses 0
+        set compared 0
+        set j 0
+        foreach rise $rclkRises {
+            set c [expr {2 * $j + $shift}]
+            if {$c >= 1 && 6 * ($c + 2) <= [llength $stream] && $rise + 1.5e-9 < [lindex $time end]} {
+                for {set k 0} {$k < 12} {incr k} {
+                    incr misses [expr {[level s$k [expr {$rise + 1.5e-9}]] != [lindex $stream [expr {6 * $c + $k}]]}]
+                }
+                incr compared
+            }
+            incr j
+        }
+        if {$compared >= 4 && ($best eq {} || $misses < [lindex $best 1])} {
+            set best [list $shift $misses]
+        }
+    }
+    if {$best eq {}} {
+        error "fewer than four deserialised words"
+    }
+    set wordErrors [lindex $best 1]
+
+    # Retimed outputs to both rclk edges
+    set rclkEdges [sampling::crossings $time $wave(rclk) $half both $from]
+    set toRclk Inf
+    set fromRclk Inf
+    foreach k {0 1 2 3 4 5} {
+        foreach dataEdge [sampling::crossings $time $wave([lindex [dict get $words $k] 0]) $half both $from] {
+            set last [lsearch -bisect -real $rclkEdges $dataEdge]
+            if {$last < 0 || $last + 1 >= [llength $rclkEdges]} {
+                continue
+            }
+            set toRclk [expr {min($toRclk, [lindex $rclkEdges $last + 1] - $dataEdge)}]
+            set fromRclk [expr {min($fromRclk, $dataEdge - [lindex $rclkEdges $last])}]
+        }
+    }
+    if {$toRclk == Inf} {
+        error "no retimed output edge between rclk edges"
+    }
+    set toRclk [expr {$toRclk * 1e12}]
+    set fromRclk [expr {$fromRclk * 1e12}]
 } message]} {
     puts stderr "backend bench failed: $message"
     exit 1
 }
 
 # REPORT
+puts [format "common_mode_mv = %.1f" [expr {$common * 1e3}]]
 puts [format "ff_clk_to_q_ps = %.1f" $clockToQ]
 puts [format "ff_setup_ps = %.1f" $setup]
 puts [format "ff_hold_ps = %.1f" $hold]
+puts [format "sampler_clk_to_q_ps = %.1f" $samplerClockToQ]
+foreach flop [lsort [dict keys $setupMargins]] {
+    puts [format "setup_margin_%s_ps = %.1f" $flop [dict get $setupMargins $flop]]
+}
+foreach flop [lsort [dict keys $holdMargins]] {
+    puts [format "hold_margin_%s_ps = %.1f" $flop [dict get $holdMargins $flop]]
+}
+puts [format "setup_margin_ps = %.1f" [sampling::worst [dict values $setupMargins] min]]
+puts [format "hold_margin_ps = %.1f" [sampling::worst [dict values $holdMargins] min]]
+puts [format "retime_to_rclk_ps = %.1f" $toRclk]
+puts [format "rclk_to_retime_ps = %.1f" $fromRclk]
+puts "retime_cycles = $latency"
+puts "decision_errors = $decisionErrors"
+puts "order_errors = $orderErrors"
+puts "word_errors = $wordErrors"
 puts "logic_errors = $logicErrors"
-exit [expr {$logicErrors > 0}]
+exit [expr {$logicErrors + $decisionErrors + $orderErrors + $wordErrors > 0}]

@@ -77,16 +77,14 @@ proc write_deck {path codes} {
             lappend o "cload_$net $net 0 120f \$ estimated eight-slice sampler clock load"
         }
     }
-    # The byte's retiming flops and the balance loads, as in the lane: about 48 flop clocks on each tap
+    # The byte's retiming flops and the balance loads, as in the lane: 88 flop clocks on each tap
     if {[defines ff_load]} {
         foreach net {tap0 tap0b tap1 tap1b tap2 tap2b} {
-            for {set k 0} {$k < 8} {incr k} {
-                lappend o "xflops_${net}_$k $net vdd 0 ff_load"
-            }
+            lappend o "xflops_$net $net vdd 0 ff_load pins=88"
         }
     } else {
         foreach net {tap0 tap0b tap1 tap1b tap2 tap2b} {
-            lappend o "cflop_$net $net 0 150f \$ estimated byte of retiming flop clocks"
+            lappend o "cflop_$net $net 0 275f \$ estimated byte of retiming flop clocks"
         }
     }
     lappend o ""

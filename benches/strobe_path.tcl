@@ -197,24 +197,24 @@ proc strobe_path::deck {setup code cycles} {
         lappend lines "cw$tap $tap vss 30f \$ estimated wire load, tap across eight slices"
     }
 
-    # tap2 and tap2b also clock the retiming flops and div2 in the lane.
+    # tap2, tap2b and tap0b also clock the retiming flops, and tap2b div2, as in the lane.
     if {[dict get $setup retime]} {
         lappend lines "" "* RETIMING AND DIVIDER"
-        foreach tap {tap0 tap1 tap2} {
-            lappend lines "xhalf_$tap q_$tap tap2b half_$tap vdd vss retime_ff"
-            lappend lines "xretime_$tap half_$tap tap2 retimed_$tap vdd vss retime_ff"
-        }
-        foreach tap {tap0b tap1b tap2b} {
-            lappend lines "xretime_$tap q_$tap tap2 retimed_$tap vdd vss retime_ff"
+        foreach {name d clock} {
+                r0d1 q_tap0 tap2b r0d2 r0d1 tap2 rr0 r0d2 tap2
+                r1d1 q_tap1 tap2b r1d2 r1d1 tap2 rr1 r1d2 tap2
+                r2d1 q_tap2 tap2 rr2 r2d1 tap2
+                f0d1 q_tap0b tap2 rf0 f0d1 tap2
+                f1d1 q_tap1b tap2 rf1 f1d1 tap2
+                f2d1 q_tap2b tap0b rf2 f2d1 tap2} {
+            lappend lines "xretime_$name $d $clock $name vdd vss retime_ff"
         }
         lappend lines "xdivider tap2b reset rclk rclkb vdd vss div2" "xrreset low_source reset $source"
 
         # Other slices' flops and the balance loads, as in the lane
         lappend lines "" "* FLOP LOADS OF THE BYTE"
-        foreach {tap count} {tap2 7 tap2b 7 tap0 8 tap0b 8 tap1 8 tap1b 8} {
-            for {set k 0} {$k < $count} {incr k} {
-                lappend lines "xflops_${tap}_$k $tap vdd vss ff_load"
-            }
+        foreach {tap pins} {tap2 77 tap2b 85 tap0b 87 tap0 88 tap1 88 tap1b 88} {
+            lappend lines "xflops_$tap $tap vdd vss ff_load pins=$pins"
         }
     }
 
