@@ -445,7 +445,7 @@ xrinb_$name inb_${name}_source inb_$name 0 sky130_fd_pr__res_high_po w=1 l=2
             if {$last < 0 || $last + 1 >= [llength $clockEdges]} {
                 continue
             }
-            set setupLeast [expr {min($setupLeast, [lindex $clockEdges $last + 1] - $dataEdge)}]
+            set setupLeast [expr {min($setupLeast, [lindex $clockEdges [expr {$last + 1}]] - $dataEdge)}]
             set holdLeast [expr {min($holdLeast, $dataEdge - [lindex $clockEdges $last])}]
         }
         if {$setupLeast == Inf} {
@@ -518,7 +518,7 @@ xrinb_$name inb_${name}_source inb_$name 0 sky130_fd_pr__res_high_po w=1 l=2
             if {$last < 0 || $last + 1 >= [llength $rclkEdges]} {
                 continue
             }
-            set toRclk [expr {min($toRclk, [lindex $rclkEdges $last + 1] - $dataEdge)}]
+            set toRclk [expr {min($toRclk, [lindex $rclkEdges [expr {$last + 1}]] - $dataEdge)}]
             set fromRclk [expr {min($fromRclk, $dataEdge - [lindex $rclkEdges $last])}]
         }
     }
