@@ -94,6 +94,10 @@ Sampler and back end
   the last rising sample, so the lane can still retime it.
 - **Wrong clock edge in the setup and hold deck.** Three inverters in its clock chain inverted the
   clock. The pass-boundary check refused the unbracketed sweep. Fixed with two inverters.
+- **Retiming flop outputs on the sampler complements.** In the first lane run of the later retiming,
+  the middle flops of r0 and r1 drove nodes named ``r0b`` and ``r1b``, which are the samplers' ``qb``
+  outputs. r0 and r1 then changed at any phase of the strobe cycle, and the lane counted 11 errors at
+  tt and 10 at ss_cold. Fixed by naming the retiming stages ``r0d1``, ``r0d2`` and so on.
 
 Strobe receiver
 ---------------

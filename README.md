@@ -93,6 +93,32 @@ listed in `signoff/pending`.
 The eye above was folded from the `make lane` run at tt before the CTLE's common-mode loop.
 `doc/channel_loss.png` shows the channel's loss and crosstalk, from `python3 channel/fit.py`.
 
+## Retiming
+
+The six samplers of a DQ are clocked by tap0, tap1 and tap2 (r0 to r2) and by their complements tap0b
+to tap2b (f0 to f2), a third of a UI apart. Every sample is retimed one whole strobe cycle after it is
+taken, and the six samples of one strobe cycle leave their last retiming flops together on one tap2
+rising edge. div2 divides tap2b to rclk, so deser2 captures 1 ns away from every change.
+
+No sample is passed to the tap edge half a strobe period after its own, because the sampler's
+clock-to-q reaches 0.75 to 0.9 ns at ss_cold. The chain below gives times from tap0's rising edge with
+a UI of 1 ns.
+
+| sample | sampler clock | first retiming edge | time to it | later edges |
+|---|---|---|---|---|
+| r0 | tap0, 0 | tap2b, 1.667 ns | 1.667 ns | tap2 at 2.667 and 4.667 ns |
+| r1 | tap1, 0.333 ns | tap2b, 1.667 ns | 1.333 ns | tap2 at 2.667 and 4.667 ns |
+| r2 | tap2, 0.667 ns | tap2, 2.667 ns | 2.000 ns | tap2 at 4.667 ns |
+| f0 | tap0b, 1.000 ns | tap2, 2.667 ns | 1.667 ns | tap2 at 4.667 ns |
+| f1 | tap1b, 1.333 ns | tap2, 2.667 ns | 1.333 ns | tap2 at 4.667 ns |
+| f2 | tap2b, 1.667 ns | tap0b, 3.000 ns | 1.333 ns | tap2 at 4.667 ns |
+
+All six samples reach deser2 two strobe cycles after they are taken, so the words keep the order of
+the logic's samples port. r2's first flop is clocked by the sampler's own tap, so its hold rests on
+the sampler's clock-to-q. A slice clocks eleven flops on tap2, two on tap2b and one on tap0b. The
+byte therefore puts 88 flop clocks on tap2, and `ff_load` brings each of the other five sampler taps
+to the same 88, with div2 counted as one on tap2b.
+
 ## Read burst
 
 Every read is framed so that each DQ bit is sampled on settled strobe edges with up to ±1 UI of
