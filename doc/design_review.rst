@@ -190,7 +190,11 @@ T1 to T4), and the changes to the plan were then read against the specification 
      - high
      - r2 and f2 get one strobe half period to their retiming flops, negative at ss_cold.
      - No sample is retimed on the edge half a period after its own.
-     - Not covered yet (``retime_later`` in ``signoff/pending``).
+     - The lane prints ``sampler_to_retime_ns``, the least time from any sampler output edge to the
+       next rising edge of its own retiming clock, at every corner it runs (1.106 ns at tt, 1.047 ns
+       at ss_cold). ``make backend CORNER=...`` runs the lane's samplers and retiming chain with
+       10 mV in at the CTLE's common mode and prints the setup margin of every retiming flop (least
+       493 ps at ss_cold, with 745 ps sampler clock-to-q).
    * - A4
      - high
      - A strobe duty-error sigma of 11.2 ps moves one spacing by 56 ps at three sigma.
@@ -231,8 +235,10 @@ T1 to T4), and the changes to the plan were then read against the specification 
      - high
      - With f2 retimed on a later edge, a word mixes samples of two strobe cycles.
      - All six retimed one cycle later, and the sample order checked at each picked phase.
-     - Not covered yet (``retime_later`` in ``signoff/pending``). The logic takes the samples of one
-       rclk edge as those of two strobe cycles, one rclk after them.
+     - ``make backend CORNER=...`` checks that all six retimed samples of a strobe cycle leave on the
+       same tap2 edge and that each deserialised word holds the samples in port order
+       (``order_errors``, ``word_errors``). ``make order`` runs the lane with 0, 333 and 667 ps more
+       DQ delay and counts PRBS7 errors at each picked sample (ORDER_RESULT).
    * - B2
      - high
      - A bbpd toggle read at ctl_clk edges gives one decision a burst or none.

@@ -34,10 +34,13 @@ parts are in `signoff/pending`.
 | PRBS7 bit errors at ss_cold, ss_hot, ff_cold, ff_hot | 0 in 139, 139, 136, 139 | other four | 0 in at least 127 | `make lane CORNER=...` |
 | eye height and width at the sampler input, differential | 583 mV, 0.83 UI | tt | 150 mV, 0.65 UI (at ss) | `make lane` |
 | eye height and width over the five corners | 481 to 636 mV, 0.81 to 0.86 UI | all | 150 mV, 0.65 UI (at ss) | `make lane CORNER=...` |
-| receive energy, strobe path shared by eight | 5.20 pJ/bit | tt | 15 pJ/bit (stretch) | `make lane` |
+| receive energy, strobe path shared by eight | 6.26 pJ/bit | tt | 15 pJ/bit (stretch) | lane runs below |
 | receive energy over the five corners | 4.27 to 6.51 pJ/bit | all | | `make lane CORNER=...` |
-| power: CTLE, samplers, retiming, strobe path | 2.27, 0.47, 0.53, 15.4 mW | tt | | `make lane` |
-| retiming output edge to next rclk edge, and from last | 1.07 ns, 0.84 ns | tt | 0.3 ns | `make lane` |
+| power: CTLE, samplers, retiming, strobe path | 2.27, 0.58, 0.89, 20.1 mW | tt | | lane runs below |
+| retiming output edge to next rclk edge, and from last | 1.07 and 0.83 ns, 1.09 and 0.77 ns | tt, ss_cold | 0.3 ns | lane runs below |
+| sampler output edge to the next rising edge of its retiming clock, and from the last | 1.106 and 0.150 ns, 1.047 and 0.199 ns | tt, ss_cold | | lane runs below |
+| least setup and hold margin over the 14 retiming flops, sampler clock-to-q with 10 mV in | 670, 252 and 393 ps, 493, 349 and 745 ps | tt, ss_cold | above 0 | `make backend CORNER=...` |
+| PRBS7 errors and picked sample with 0, 333 and 667 ps more DQ delay | ORDER_ROW | tt | 0 errors, three different samples | `make order` |
 | DQ pad high and low level, mid-level minus VREF | 493 mV, 89 mV, -9.4 mV | tt | 10 mV budget | `make lane` |
 | DQ mid-level minus VREF | -12.7 mV, -11.4 mV | ss_cold, ss_hot | 10 mV budget | `make lane CORNER=...` |
 | first strobe edge after the static preamble, late by | 200 ps | tt | | `make lane` |
@@ -69,6 +72,12 @@ parts are in `signoff/pending`.
 | strobe_rx offset sigma and duty error sigma, 30 seeds | 2.4 mV, 11.2 ps | tt | 3 mV, 7 ps budget | `make strobe-rx-mismatch` |
 | channel loss at 500 MHz | 9.0 dB | none | 9 dB | `python3 channel/fit.py` |
 | blocks at eight crossed corners, misses | driver code range (3 crossings), strobe_rx duty error at sf_cold and fs_hot, tap skew (3, and ss_cold), delay step at sf_cold, sampler clock-to-q (3) | crossings | as each block | `make crossings` |
+
+The lane rows marked "lane runs below" are from `tclsh benches/lane.tcl` after the later retiming, at
+tt and ss_cold with 160 bits, delay-line codes 52 and 26 from the lock search and CTLE code 6, before
+the lane took its codes from the logic on the model. The receive energy and the strobe-path power rose
+with the retiming flops, from 5.20 pJ/bit and 15.4 mW at tt, because every sampler tap now carries 88
+flop clocks instead of 48. The energy over the five corners above is still from the earlier retiming.
 
 The lane runs 178 ns of transient (160 PRBS7 bits after a Hi-Z start and a 4 ns static preamble). Its
 ngspice run cost 490 to 700 s of CPU a corner on a machine loaded with other runs, 2.9 to 4.1 s a
@@ -328,7 +337,9 @@ wrong sign in `vp_train`, caught by the logic bench).
 
 Block benches run at one corner with `make NAME CORNER=tt` (driver, ctle, ctle-large, strobe-rx,
 dly-code, bbpd, lock, spacing, sampler, backend, offset, model). `make logic` runs the logic bench,
-which has no corner. `make lane-shift` runs the lane with 333 ps more DQ delay. `make bringup
+which has no corner. `make lane-shift` runs the lane with 333 ps more DQ delay. `make order` runs three
+short lanes (64 bits) with 0, 333 and 667 ps more DQ delay, two at a time on one shared model run, and
+fails unless every lane is free of bit errors and the picker takes a different sample in each. `make bringup
 REAL="mux2 ctle ..."` runs the lane with behavioural stand-ins for every block not named. The
 stand-ins live in `benches/bringup/` and are never part of the IP. `make crossings` runs the shortest bench of every block
 at the eight crossed corners in `benches/header.tcl` (slow and cold, fast and hot at low supply, and
