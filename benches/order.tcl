@@ -6,7 +6,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 
 array set opt {
-    bits 64 model "" seeds 10 jobs 2 ctle-code "" dly-code "" pu-code "" vref-mv "" corner "" header "" cells "" dir ""
+    bits 80 model "" seeds 10 jobs 2 ctle-code "" dly-code "" pu-code "" vref-mv "" corner "" header "" cells "" dir ""
 }
 foreach {key value} $argv {
     set key [string range $key 2 end]
@@ -17,8 +17,9 @@ foreach {key var} {header SIGNOFF_HEADER cells SIGNOFF_NETLIST dir SIGNOFF_DIR c
     if {[info exists ::env($var)] && $::env($var) ne ""} { set opt($key) $::env($var) }
     if {$opt($key) eq "" && $key ne "corner"} { puts stderr "no $key: give --$key or set $var"; exit 2 }
 }
-if {![string is integer -strict $opt(bits)] || $opt(bits) < 48} {
-    puts stderr "--bits $opt(bits) leaves too few bits after the lane's 24 skipped ones"
+# The lane's pad levels need PRBS7 bits 56 to 66 (a run of four ones, then of four zeros) in its window.
+if {![string is integer -strict $opt(bits)] || $opt(bits) < 72} {
+    puts stderr "--bits $opt(bits) is too short for the lane's measurements, give 72 or more"
     exit 2
 }
 set dir [file normalize $opt(dir)]
@@ -88,13 +89,15 @@ while {[llength $queue] || [dict size $running]} {
 }
 
 # FIGURES OF EACH RUN
-set total 0
-set selections {}
-set failures {}
 foreach delay $delays {
     set fd [open [file join $dir lane_$delay.out] w]
     puts -nonewline $fd $output($delay)
     close $fd
+}
+set total 0
+set selections {}
+set failures {}
+foreach delay $delays {
     set figures {}
     foreach line [split $output($delay) \n] {
         if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(-?[0-9]+)\s*$} $line -> name value]} {
