@@ -56,7 +56,7 @@ xbalance_tap1b tap1b vdd_strobe vss ff_load pins=88
 * RETIMING
 * The six samples of a strobe cycle are retimed one cycle later and all change on the same tap2
 * rising edge. No sample goes to the edge half a strobe period after its own, because the sampler's
-* clock-to-q reaches 0.9 ns at ss_cold. Times from tap0's rising edge, UI 1 ns, period 2 ns:
+* clock-to-q at ss_cold takes most of that half period. Times from tap0's rising edge, UI 1 ns, period 2 ns:
 *   sample  sampler edge   first retiming edge   time between   then
 *   r0      tap0 0         tap2b 1.667           1.667 ns       tap2 2.667, tap2 4.667
 *   r1      tap1 0.333     tap2b 1.667           1.333 ns       tap2 2.667, tap2 4.667

@@ -238,7 +238,9 @@ T1 to T4), and the changes to the plan were then read against the specification 
      - ``make backend CORNER=...`` checks that all six retimed samples of a strobe cycle leave on the
        same tap2 edge and that each deserialised word holds the samples in port order
        (``order_errors``, ``word_errors``). ``make order`` runs the lane with 0, 333 and 667 ps more
-       DQ delay and counts PRBS7 errors at each picked sample (ORDER_RESULT).
+       DQ delay and counts PRBS7 errors at each picked sample. At tt no bit was wrong in 69 to 70 bits at
+       each delay, with samples 2, 0 and 1 picked, but the lane at 0 ps read 0.704 "early" on the stated
+       delay code 52 and failed its lock check, so the bench has not passed yet.
    * - B2
      - high
      - A bbpd toggle read at ctl_clk edges gives one decision a burst or none.

@@ -199,6 +199,11 @@ Lane bench
   lane. Its window, which starts 40 ns after the first data bit, then held no run of four equal PRBS7
   bits, so the pad-level measure stopped the first lane with no figure. The order bench now runs 80
   bits a lane and refuses fewer than 72.
+- **Order run stopped on the lane's lock check.** ``tclsh benches/order.tcl`` at tt with 80 bits a
+  lane and stated codes (delay line 52, CTLE 7) found no bit error at 0, 333 and 667 ps, with samples
+  2, 0 and 1 picked. The lane at 0 ps read 0.704 "early" against 0.3 to 0.7 (0.553 and 0.633 at the
+  other delays), so the bench failed. A stated code holds the line at one code, while the lane on a
+  model run follows the lock loop's codes. Open: the bench has not been run on a model run.
 
 Byte logic
 ----------

@@ -40,7 +40,7 @@ parts are in `signoff/pending`.
 | retiming output edge to next rclk edge, and from last | 1.07 and 0.83 ns, 1.09 and 0.77 ns | tt, ss_cold | 0.3 ns | lane runs below |
 | sampler output edge to the next rising edge of its retiming clock, and from the last | 1.106 and 0.150 ns, 1.047 and 0.199 ns | tt, ss_cold | | lane runs below |
 | least setup and hold margin over the 14 retiming flops, sampler clock-to-q with 10 mV in | 670, 252 and 393 ps, 493, 349 and 745 ps | tt, ss_cold | above 0 | `make backend CORNER=...` |
-| PRBS7 errors and picked sample with 0, 333 and 667 ps more DQ delay | ORDER_ROW | tt | 0 errors, three different samples | `make order` |
+| PRBS7 errors and picked sample with 0, 333 and 667 ps more DQ delay | 0 in 69, 0 in 70, 0 in 70, samples 2, 0 and 1 | tt | 0 errors, three different samples | `benches/order.tcl`, codes stated |
 | DQ pad high and low level, mid-level minus VREF | 493 mV, 89 mV, -9.4 mV | tt | 10 mV budget | `make lane` |
 | DQ mid-level minus VREF | -12.7 mV, -11.4 mV | ss_cold, ss_hot | 10 mV budget | `make lane CORNER=...` |
 | first strobe edge after the static preamble, late by | 200 ps | tt | | `make lane` |
@@ -56,8 +56,8 @@ parts are in `signoff/pending`.
 | picker mutants caught by the directed cases | 8 of 8 | none | | `tclsh tests/slice/mutants.tcl` |
 | vp_byte after Yosys synthesis | 27,134 generic cells | none | | `make rtl` |
 | delay-line code where the bbpd flips | 52, 26, 26, 95, 91 | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make lock CORNER=...` |
-| six sample spacings after lock | 333, 332, 336, 330, 325, 344 ps | tt | 293 to 373 ps | `make spacing` |
-| smallest and largest spacing over the five corners | 310 ps, 368 ps (both ff_hot) | all | 293 to 373 ps | `make spacing CORNER=...` |
+| six sample spacings after lock, 88 flop clocks on each tap | 333, 330, 338, 328, 329, 343 ps | tt | 293 to 373 ps | `SIGNOFF_CORNER=tt make spacing` |
+| smallest and largest spacing over the five corners, 48 flop clocks on each tap | 310 ps, 368 ps (both ff_hot) | all | 293 to 373 ps | `make spacing CORNER=...` |
 | delay-line segment at codes 0 and 127, step at the lock code | 208 ps, 546 ps, 3.6 ps | tt | | `make dly-code` |
 | delay-line segment at code 0 at ss_cold, and at code 127 at ff_hot | 262 ps, 397 ps | ss_cold, ff_hot | below and above 333 ps | `make dly-code CORNER=...` |
 | bbpd flip point | +0.1 ps | tt | within 5 ps | `make bbpd` |
@@ -78,6 +78,12 @@ tt and ss_cold with 160 bits, delay-line codes 52 and 26 from the lock search an
 the lane took its codes from the logic on the model. The receive energy and the strobe-path power rose
 with the retiming flops, from 5.20 pJ/bit and 15.4 mW at tt, because every sampler tap now carries 88
 flop clocks instead of 48. The energy over the five corners above is still from the earlier retiming.
+
+The order row is from `tclsh benches/order.tcl` at tt with 80 bits a lane and the codes stated (CTLE 7
+and delay line 52, the logic's codes on `tests/cases/model_params_tt.json`, driver code 3 and VREF
+300.5 mV from the driver bench) instead of a model run. Every lane delivered its bits in order, but
+the lane at 0 ps read 0.704 "early" at the fixed code 52 and stopped on its lock check (0.3 to 0.7), so
+the bench has not passed yet.
 
 The lane runs 178 ns of transient (160 PRBS7 bits after a Hi-Z start and a 4 ns static preamble). Its
 ngspice run cost 490 to 700 s of CPU a corner on a machine loaded with other runs, 2.9 to 4.1 s a
