@@ -48,7 +48,12 @@ proc need {table name where} {
 # CODES FROM THE LOGIC, TRAINED ON THE MODEL OF THIS CORNER
 # The model bench measures the blocks at the corner and trains vp_byte on them. A lane given all of its
 # codes (bring-up, or a stated code) runs without it.
-set vdd [expr {[info exists ::env(SIGNOFF_VDD)] ? $::env(SIGNOFF_VDD) : 1.8}]
+source [file join $root measure sampling.tcl]
+if {[info exists ::env(SIGNOFF_VDD)]} {
+    set vdd $::env(SIGNOFF_VDD)
+} elseif {[catch {sampling::header_vdd $opt(header)} vdd]} {
+    fail $vdd
+}
 set from_model [expr {$opt(bringup) eq "" && ($opt(ctle-code) eq "" || $opt(dly-code) eq "" || $opt(pu-code) eq "" || $opt(vref-mv) eq "")}]
 set model {}
 set trained {}
@@ -59,7 +64,7 @@ if {$from_model} {
         set model_dir $dir/model
         file mkdir $model_dir
         set command [list python3 $root/benches/model.py --header $opt(header) --cells $opt(cells) \
-            --dir $model_dir --corner $opt(corner) --seeds $opt(seeds) --jobs $opt(jobs)]
+            --dir $model_dir --corner $opt(corner) --seeds $opt(seeds) --jobs $opt(jobs) --lane-strobe]
         if {[catch {exec {*}$command > $model_dir/figures.txt 2>@1} message]} {
             fail "model bench failed ($message), see $model_dir/figures.txt"
         }
@@ -121,16 +126,34 @@ set fd [open $dir/sent_dq.txt w]
 puts $fd [join $dq \n]
 close $fd
 
-# The lock loop keeps stepping after training. The delay-line code follows the loop's codes before its
-# check reads on the model, one for every 16 data bits (a burst), so the bbpd share shows whether the
-# transistor lock sits inside the dither that the logic settled into.
+# The lock loop keeps stepping after training, with the noise and jitter of the model. The delay-line
+# code of the lane takes the codes at equal quantiles of the loop's codes before its check reads, one a
+# burst (16 bits) across the eye window, so the bbpd share weighs the transistor flip against the spread
+# of codes that the logic settled into.
+proc quantile_codes {trace count} {
+    set sorted [lsort -integer $trace]
+    set codes {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend codes [lindex $sorted [expr {int(($k + 0.5) / $count * [llength $sorted])}]]
+    }
+    # alternate from both ends, so no code is held for long
+    set order {}
+    while {[llength $codes]} {
+        lappend order [lindex $codes 0]
+        set codes [lrange $codes 1 end]
+        if {[llength $codes]} {
+            lappend order [lindex $codes end]
+            set codes [lrange $codes 0 end-1]
+        }
+    }
+    return $order
+}
 set schedule [list [list 0 $opt(dly-code)]]
 if {[llength $dly_trace] > 0} {
-    set schedule [list [list 0 [lindex $dly_trace 0]]]
-    set k 0
-    for {set t [expr {$t_data + 16.0}]} {$t < $t_stop} {set t [expr {$t + 16.0}]} {
-        incr k
-        lappend schedule [list $t [lindex $dly_trace [expr {$k % [llength $dly_trace]}]]]
+    set slots [expr {int(ceil(($t_stop - $window_start) / 16.0))}]
+    set quantiles [quantile_codes $dly_trace $slots]
+    for {set k 0} {$k < $slots} {incr k} {
+        lappend schedule [list [expr {$window_start + 16.0 * $k}] [lindex $quantiles $k]]
     }
 }
 
@@ -191,8 +214,9 @@ puts $out
 puts "pu_code = $opt(pu-code)"
 puts "dly_code = $opt(dly-code)"
 if {[llength $dly_trace] > 0} {
-    puts "dly_trace_low = [tcl::mathfunc::min {*}$dly_trace]"
-    puts "dly_trace_high = [tcl::mathfunc::max {*}$dly_trace]"
+    puts "dly_window_low = [tcl::mathfunc::min {*}$quantiles]"
+    puts "dly_window_high = [tcl::mathfunc::max {*}$quantiles]"
+    puts "dly_window_mean = [format %.2f [expr {[tcl::mathop::+ {*}$quantiles] / double([llength $quantiles])}]]"
 }
 puts "ctle_code = $opt(ctle-code)"
 puts "vref_mv = [format %.1f $opt(vref-mv)]"

@@ -25,6 +25,8 @@ def settings(argv):
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--seeds", type=int, default=30)
     parser.add_argument("--train-seed", type=int, default=None)
+    parser.add_argument("--lane-strobe", action="store_true",
+                        help="train with the strobe path's own duty error, as the transistor lane has it")
     args = parser.parse_args(argv)
     for option in ("header", "cells", "dir", "corner"):
         if not getattr(args, option):
@@ -60,6 +62,9 @@ def main(argv=None):
                "--out", trained_path, "--dir", os.path.join(args.dir, "train")]
     if args.train_seed is not None:
         command += ["--seed", str(args.train_seed)]
+    # The transistor lane has no mismatch, so the logic trains for it on the strobe receiver's own duty error.
+    if args.lane_strobe:
+        command += ["--duty-error-ps", repr(block_figures["strobe_rx_duty_error_ps"])]
     started = time.time()
     with open(os.path.join(args.dir, "train.log"), "w") as log:
         try:
@@ -96,8 +101,9 @@ def main(argv=None):
 
     table = frontend.load_params(args.out)
     print(f"note: ber is a model estimate at each DQ's trained sample times, with {table.noise_mv_rms:g} mV rms "
-          f"Gaussian noise, {table.jitter_ps_rms:g} ps rms Gaussian jitter, sampler offsets at 3 sigma "
-          f"({table.sampler_offset_sigma_mv:.2f} mV sigma) against each bit and the residual duty error "
+          f"Gaussian noise, {table.jitter_ps_rms:g} ps rms Gaussian jitter, sampler and CTLE offsets at 3 sigma "
+          f"({table.sampler_offset_sigma_mv:.2f} and {table.ctle_offset_sigma_mv:.2f} mV sigma, root sum of "
+          f"squares) against each bit and the residual duty error "
           f"({figures['duty_residual_ps']:.1f} ps) on the falling-group samples; it is no measured rate")
     for name, value in figures.items():
         if name.startswith("ber"):
@@ -107,9 +113,10 @@ def main(argv=None):
         else:
             print(f"{name} = {value}")
     for name in sorted(cpu):
-        if not name.startswith("offset_"):
+        if not name.startswith(("offset_", "ctle_offset_")):
             print(f"cpu_{name}_s = {cpu[name]:.1f}")
     print(f"cpu_offset_s = {sum(v for k, v in cpu.items() if k.startswith('offset_')):.1f}")
+    print(f"cpu_ctle_offset_s = {sum(v for k, v in cpu.items() if k.startswith('ctle_offset_')):.1f}")
     print(f"cpu_total_s = {sum(cpu.values()):.1f}")
     print(f"wall_s = {wall + train_wall:.1f}")
 

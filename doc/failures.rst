@@ -69,16 +69,176 @@ CTLE
   sampler bench failed with 10 mV in, and 718 mV at ff_hot. Fixed with a reference from the NMOS bias
   gate plus a third of vdd (663 to 709 mV). The loads went to 1.2 kohm and the degeneration to
   1.58 kohm, so the tails stay near 0.6 mA and the DC gain near 1.2.
-- **Large-signal headroom (first attempt, open).** With each half of the pair on its own source and the
+- **Large-signal headroom (first attempt).** With each half of the pair on its own source and the
   higher common mode, the ss_cold tails reached -124 mV of saturation margin at VOH with 200/0.5 tails.
   400/0.35 tails give -56 mV. A 240 um pair gave -37 mV at ss_cold but -141 mV pair margin at ff_hot,
   and a pfet_01v8_lvt pair at L = 0.35 um dropped the DC gain to 0.95 and left no gain peak at ff_hot.
-  The margins stay in ``signoff/pending``.
+  The margins stayed in ``signoff/pending``.
+- **Headroom budget of the first design.** The bench drives DQ from 0 to 0.6 V about a VREF of 0.3 V.
+  At ss_cold the pair (L = 0.25 um) has a threshold of 0.99 V and needs 1.10 V of gate to source at
+  VREF, 1.04 V on the half at VOH (less current) and 1.14 V on the half at VOL. At VOH the source
+  reaches 1.64 V, which leaves the tail 0.07 V of the 1.71 V supply against 0.12 V of saturation
+  voltage. At VOL the other half holds its source at 1.14 V with its drain at the high output of
+  0.85 V, which leaves 0.28 V against 0.17 V. The tail and pair margins add up to +57 mV at ss_cold,
+  +42 mV at ss_hot and +159 mV at ff_hot, so each corner has room on its own. The gate to source
+  voltage at VREF, however, falls from 1.10 V at ss_cold to 0.92 V at ss_hot and 0.91 V at ff_hot,
+  and the source moves with it. While the gate sits at the DQ level, a pair with a lower source
+  helps the tails at ss_cold and takes the pair out of saturation at the hot corners, and the output
+  common mode cannot fall far enough at the hot corners, since the sampler needs about 0.65 V. The
+  source has to sit near vdd - 0.42 V at VREF at every corner, so the input needs a shift that grows
+  by about 0.2 V from ss_cold to ss_hot.
+- **Input level shift with a source loop (second attempt, met).** The pair is now W = 240 um,
+  L = 0.18 um, whose lower threshold puts the source at about 1.27 V at ss_cold with no shift. Each
+  gate is fed from its input through 10 kohm bypassed by 2 pF, with 133 kohm to vss, so the divider is
+  0.93 at DC and with the gate capacitance at high frequency. A PMOS current into each gate node lifts
+  the gate, by 0.03 V at ss_cold, 0.18 V at tt, 0.21 V at ss_hot and 0.43 V at ff_hot. An eighth-size
+  replica of the VREF half, driven from the shifted VREF, and a small amplifier set that current so
+  that the replica's source sits at 0.75 vdd (1.28 V at ss, 1.42 V at ff). The degeneration resistor
+  went from 1.58 to 1.43 kohm to keep the DC gain near 1.2 behind the divider. The gains to VOL and to
+  VOH now differ by 5 % at ss_cold, where they differed by 42 %. Both margins are positive at every
+  corner run (table below, ``make ctle`` and ``make ctle-large`` at each corner, and at ss_cold_lowrc
+  with ``DQ_LEVELS="600 0"``). The sampler bench at ss_cold resolves at the new common mode of 672 mV
+  (728 ps with 10 mV in, no decision errors), and ``make offset`` at tt resolves at 686 mV. The DQ
+  input now loads the pad with 0.21 pF at 625 MHz (ss_cold, code 7) where it was 0.16 pF, which the
+  lane has not run with yet. No third attempt was needed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - peaking, DC gain (dB)
+     - common mode (mV)
+     - power (mW)
+     - gain to VOL, to VOH
+     - tail, pair margin (mV)
+   * - tt
+     - 9.23, 1.50
+     - 686
+     - 2.49
+     - 1.166, 1.209
+     - +84, +118
+   * - ss_cold
+     - 9.89, 1.86
+     - 672
+     - 2.01
+     - 1.210, 1.265
+     - +66, +68
+   * - ss_hot
+     - 8.61, 1.40
+     - 661
+     - 1.96
+     - 1.146, 1.200
+     - +56, +62
+   * - ff_cold
+     - 8.69, 1.16
+     - 707
+     - 3.20
+     - 1.125, 1.160
+     - +111, +179
+   * - ff_hot
+     - 7.98, 0.77
+     - 702
+     - 3.13
+     - 1.075, 1.108
+     - +100, +171
+   * - ss_cold_lowrc
+     - 9.25, 1.76
+     - 688
+     - 2.72
+     - 1.191, 1.263
+     - +45, +40
+
+- **Shift loop that followed DQ.** The first version of the loop sensed the midpoint of the pair's own
+  sources. In a DC level the loop re-centred the sources, so the bench margins looked better than in
+  data, where the loop (well below 1 MHz) holds its state. After a long low level, as between read
+  bursts, it would have held a shift about 0.14 V too high on both gates. Fixed by sensing the replica,
+  which sees VREF only, so the margins at each DC level are those seen in data.
+- **Divider droop from the bottom plate.** With the bottom plate of the 2 pF capacitor and the wiring
+  (40 fF) on the gate, 169 kohm to vss left a droop of 0.13 dB from 1 to 30 MHz at code 0 at ss_cold,
+  a slow tail of about 1.5 %. Fixed with 133 kohm (flat within 0.01 dB at ss_cold). The low MIM
+  capacitance at ff_hot still leaves 0.17 dB.
 - **Step deck stalled.** The common-mode step deck stopped with "timestep too small" at the 0.4 V fall
   of DQ with 50 ps edges. Fixed with Gear integration and 100 ps edges.
 - **Driver short at ss_cold_lowrc.** lvstl_drv reaches only 518 mV at pull-up code 7 at that crossing,
   short of 600 mV, so the driver bench's calibration fails there. The large-signal bench takes the DQ
   levels as arguments for that run.
+- **Output offset over mismatch (first attempt, met).** The offset bench (``make ctle-offset
+  CORNER=...``, 30 seeds, the largest sigma of the eight codes) gave 11.7, 12.0 and 11.2 mV of output
+  offset sigma at tt, ss_cold and ff_hot, 34 to 36 mV at three sigma against the 20 mV budget. We ran
+  10 seeds at tt with mismatch on in one device group at a time (a scratch run outside the project
+  benches), using copies of the kit's device wrappers with the mismatch switch off for all the other
+  devices. The loads gave 9.3 mV, the tails 7.0 mV, the shift current sources 3.4 mV and the pair 1.9
+  mV. The shift resistors, degeneration, common-mode loop and replica each gave 0.5 mV or less. Each
+  load at W = 1.41 um, L = 4 um mismatched by about 1.2 %, most of it in the contact heads. Each half
+  has its own tail, so a tail current error reaches the outputs almost whole.
+
+  The loads went to W = 4, L = 13.5 um (the same 1.2 kohm, about 0.34 %). The tails, their replica
+  and the bias diodes xpref and xpdummy went to L = 0.7 um at the same W/L, four times the area. The
+  shift sources went to W = 40, L = 4 um. The longer tails have a higher output resistance and so
+  take away less degeneration, which cut the DC gain at code 7 from 1.50 to 1.13 dB at tt. xrdeg
+  therefore went from 1.43 to 1.35 kohm. The bias diodes must have the tails' length, because with
+  them left at L = 0.35 um the mirror ratio fell and the common mode dropped to 609 mV at tt.
+
+  The output offset sigma is now 4.80, 4.84 and 4.94 mV at tt, ss_cold and ff_hot (14.4 to 14.8 mV at
+  three sigma), and 4.62 and 4.90 mV at ss_hot and ff_cold, with code 0 the largest at every corner.
+  The small-signal and large-signal figures stay met (table below). The common-mode loop now settles
+  in 16.4 to 16.8 ns with 3.5 to 4.4 % overshoot, where it took 12 to 15 ns, because the tail gates
+  are four times larger. The common mode at ff_cold rose from 707 to 716 mV, 4 mV inside the 0.72 V
+  end of its range. The pulse responses in the committed model parameter sets and the lane have not
+  been run with this CTLE yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - offset sigma before, after (mV)
+     - peaking, DC gain (dB)
+     - common mode (mV)
+     - power (mW)
+     - gain to VOL, to VOH
+     - tail, pair margin (mV)
+   * - tt
+     - 11.71, 4.80
+     - 9.31, 1.51
+     - 695
+     - 2.52
+     - 1.168, 1.206
+     - +85, +108
+   * - ss_cold
+     - 12.04, 4.84
+     - 9.95, 1.89
+     - 683
+     - 2.03
+     - 1.215, 1.265
+     - +68, +57
+   * - ss_hot
+     - not run, 4.62
+     - 8.53, 1.52
+     - 670
+     - 1.96
+     - 1.163, 1.214
+     - +57, +51
+   * - ff_cold
+     - not run, 4.90
+     - 8.84, 1.08
+     - 716
+     - 3.26
+     - 1.116, 1.146
+     - +111, +170
+   * - ff_hot
+     - 11.25, 4.94
+     - 8.03, 0.79
+     - 708
+     - 3.16
+     - 1.078, 1.108
+     - +99, +162
+   * - ss_cold_lowrc
+     - not run
+     - 9.36, 1.77
+     - 699
+     - 2.75
+     - 1.192, 1.260
+     - +47, +30
 
 Sampler and back end
 --------------------
