@@ -194,7 +194,7 @@ T1 to T4), and the changes to the plan were then read against the specification 
        next rising edge of its own retiming clock, at every corner it runs (1.106 ns at tt, 1.047 ns
        at ss_cold). ``make backend CORNER=...`` runs the lane's samplers and retiming chain with
        10 mV in at the CTLE's common mode and prints the setup margin of every retiming flop (least
-       493 ps at ss_cold, with 745 ps sampler clock-to-q).
+       568 ps for a first flop and 554 ps for any flop at ss_cold, with 670 ps sampler clock-to-q).
    * - A4
      - high
      - A strobe duty-error sigma of 11.2 ps moves one spacing by 56 ps at three sigma.

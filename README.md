@@ -39,7 +39,8 @@ parts are in `signoff/pending`.
 | power: CTLE, samplers, retiming, strobe path | 2.27, 0.58, 0.89, 20.1 mW | tt | | lane runs below |
 | retiming output edge to next rclk edge, and from last | 1.07 and 0.83 ns, 1.09 and 0.77 ns | tt, ss_cold | 0.3 ns | lane runs below |
 | sampler output edge to the next rising edge of its retiming clock, and from the last | 1.106 and 0.150 ns, 1.047 and 0.199 ns | tt, ss_cold | | lane runs below |
-| least setup and hold margin over the 14 retiming flops, sampler clock-to-q with 10 mV in | 670, 252 and 393 ps, 493, 349 and 745 ps | tt, ss_cold | above 0 | `make backend CORNER=...` |
+| least setup and hold margin over the 14 retiming flops, sampler clock-to-q with 10 mV in | 670, 252 and 381 ps, 554, 349 and 670 ps | tt, ss_cold | above 0 | `make backend CORNER=...` |
+| least setup margin of a sampler's first retiming flop | 874 ps, 568 ps | tt, ss_cold | above 0 | `make backend CORNER=...` |
 | PRBS7 errors and picked sample with 0, 333 and 667 ps more DQ delay | 0 in 69, 0 in 70, 0 in 70, samples 2, 0 and 1 | tt | 0 errors, three different samples | `benches/order.tcl`, codes stated |
 | DQ pad high and low level, mid-level minus VREF | 493 mV, 89 mV, -9.4 mV | tt | 10 mV budget | `make lane` |
 | DQ mid-level minus VREF | -12.7 mV, -11.4 mV | ss_cold, ss_hot | 10 mV budget | `make lane CORNER=...` |
