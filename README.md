@@ -79,9 +79,10 @@ parts are in `signoff/pending`.
 
 The lane rows marked "lane runs below" are from `tclsh benches/lane.tcl` after the later retiming, at
 tt and ss_cold with 160 bits, delay-line codes 52 and 26 from the lock search and CTLE code 6, before
-the lane took its codes from the logic on the model. The receive energy and the strobe-path power rose
-with the retiming flops, from 5.20 pJ/bit and 15.4 mW at tt, because every sampler tap now carries 88
-flop clocks instead of 48. The energy over the five corners above is still from the earlier retiming.
+the lane took its codes from the logic on the model and before the CTLE's input level shift. The
+receive energy and the strobe-path power rose with the retiming flops, from 5.20 pJ/bit and 15.4 mW at
+tt, because every sampler tap now carries 88 flop clocks instead of 48. The energy over the five
+corners above is still from the earlier retiming.
 
 The order row is from `tclsh benches/order.tcl` at tt with 80 bits a lane and the codes stated (CTLE 7
 and delay line 52, the logic's codes on `tests/cases/model_params_tt.json`, driver code 3 and VREF
