@@ -261,8 +261,8 @@ Sampler and back end
   clocks. ``make dly-code`` at tt then reads a true to complement skew of 11.9 ps on taps 0 to 2
   against 10 ps, where the same bench with 48 flop clocks a tap reads 3.9 ps. Open (``tap_skew`` in
   ``signoff/pending``). A chain with the same edges that keeps the middle flops of r0, r1, f0 and
-  f1 off tap2 would need 56 flop clocks a tap, and the tap buffer's output stage could be sized for
-  the heavier load.
+  f1 off tap2 would need 56 flop clocks a tap, where the same bench reads 5.4 ps. The tap buffer's
+  output stage could instead be sized for the heavier load.
 - **Retiming flop outputs on the sampler complements.** In the first lane run of the later retiming,
   the middle flops of r0 and r1 drove nodes named ``r0b`` and ``r1b``, which are the samplers' ``qb``
   outputs. r0 and r1 then changed at any phase of the strobe cycle, and the lane counted 11 errors at
