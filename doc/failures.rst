@@ -362,7 +362,7 @@ Lane bench
 - **The lane ran at 1.9 CPU s per ns.** ``tran 5p`` also caps the internal step at 5 ps in ngspice.
   Fixed with an explicit 25 ps maximum step; the waveforms are linearised to 5 ps for the
   measurements.
-- **Order runs too short for the lane's own measures.** The first ``make order`` run used 64 bits a
+- **Order runs too short for the lane's own measures.** The first run of ``benches/order.tcl`` used 64 bits a
   lane. Its window, which starts 40 ns after the first data bit, then held no run of four equal PRBS7
   bits, so the pad-level measure stopped the first lane with no figure. The order bench now runs 80
   bits a lane and refuses fewer than 72.
