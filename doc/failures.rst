@@ -362,10 +362,10 @@ Lane bench
 - **The lane ran at 1.9 CPU s per ns.** ``tran 5p`` also caps the internal step at 5 ps in ngspice.
   Fixed with an explicit 25 ps maximum step; the waveforms are linearised to 5 ps for the
   measurements.
-- **Order runs too short for the lane's own measures.** The first run of ``benches/order.tcl`` used 64 bits a
-  lane. Its window, which starts 40 ns after the first data bit, then held no run of four equal PRBS7
-  bits, so the pad-level measure stopped the first lane with no figure. The order bench now runs 80
-  bits a lane and refuses fewer than 72.
+- **Order runs too short for the lane's own measures.** The first run of ``benches/order.tcl`` used 64
+  bits a lane. Its window, which starts 40 ns after the first data bit, then held no run of four equal
+  PRBS7 bits, so the pad-level measure stopped the first lane with no figure. The order bench now runs
+  80 bits a lane and refuses fewer than 72.
 - **Order run stopped on the lane's lock check.** ``tclsh benches/order.tcl`` at tt with 80 bits a
   lane and stated codes (delay line 52, CTLE 7) found no bit error at 0, 333 and 667 ps, with samples
   2, 0 and 1 picked. The lane at 0 ps read 0.704 "early" against 0.3 to 0.7 (0.553 and 0.633 at the
