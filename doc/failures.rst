@@ -251,9 +251,22 @@ Sampler and back end
 - **Clock-to-q at ss_cold is 883 ps** against the 0.4 ns target with 10 mV in (unmet, see
   ``signoff/pending``). The lvt pair at 0.57 V common mode has little current against its own drain
   capacitance, and kickback pulls the input common mode down 40 to 70 mV. The retiming leaves 1 ns for
-  the last rising sample, so the lane can still retime it.
+  the last rising sample, so the lane can still retime it. With the CTLE's common-mode loop it is
+  670 to 745 ps. Since every sample is retimed one strobe cycle later, the first retiming flops keep
+  at least 568 ps of setup margin at ss_cold with 10 mV in (``make backend CORNER=ss_cold``).
 - **Wrong clock edge in the setup and hold deck.** Three inverters in its clock chain inverted the
   clock. The pass-boundary check refused the unbracketed sweep. Fixed with two inverters.
+- **Tap buffer skew with 88 flop clocks a tap.** Retiming every sample one strobe cycle later puts
+  eleven flops a slice on tap2, and the balance loads bring every sampler tap to the byte's 88 flop
+  clocks. ``make dly-code`` at tt then reads a true to complement skew of 11.9 ps on taps 0 to 2
+  against 10 ps, where the same bench with 48 flop clocks a tap reads 3.9 ps. Open (``tap_skew`` in
+  ``signoff/pending``). A chain with the same edges that keeps the middle flops of r0, r1, f0 and
+  f1 off tap2 would need 56 flop clocks a tap, where the same bench reads 5.4 ps. The tap buffer's
+  output stage could instead be sized for the heavier load.
+- **Retiming flop outputs on the sampler complements.** In the first lane run of the later retiming,
+  the middle flops of r0 and r1 drove nodes named ``r0b`` and ``r1b``, which are the samplers' ``qb``
+  outputs. r0 and r1 then changed at any phase of the strobe cycle, and the lane counted 11 errors at
+  tt and 10 at ss_cold. Fixed by naming the retiming stages ``r0d1``, ``r0d2`` and so on.
 
 Strobe receiver
 ---------------
@@ -364,6 +377,15 @@ Lane bench
 - **The lane ran at 1.9 CPU s per ns.** ``tran 5p`` also caps the internal step at 5 ps in ngspice.
   Fixed with an explicit 25 ps maximum step; the waveforms are linearised to 5 ps for the
   measurements.
+- **Order runs too short for the lane's own measures.** The first run of ``benches/order.tcl`` used 64
+  bits a lane. Its window, which starts 40 ns after the first data bit, then held no run of four equal
+  PRBS7 bits, so the pad-level measure stopped the first lane with no figure. The order bench now runs
+  80 bits a lane and refuses fewer than 72.
+- **Order run stopped on the lane's lock check.** ``tclsh benches/order.tcl`` at tt with 80 bits a
+  lane and stated codes (delay line 52, CTLE 7) found no bit error at 0, 333 and 667 ps, with samples
+  2, 0 and 1 picked. The lane at 0 ps read 0.704 "early" against 0.3 to 0.7 (0.553 and 0.633 at the
+  other delays), so the bench failed. A stated code holds the line at one code, while the lane on a
+  model run follows the lock loop's codes. Open: the bench has not been run on a model run.
 
 Byte logic
 ----------

@@ -34,10 +34,14 @@ parts are in `signoff/pending`.
 | PRBS7 bit errors at ss_cold, ss_hot, ff_cold, ff_hot | 0 in 139, 139, 136, 139 | other four | 0 in at least 127 | `make lane CORNER=...` |
 | eye height and width at the sampler input, differential | 583 mV, 0.83 UI | tt | 150 mV, 0.65 UI (at ss) | `make lane` |
 | eye height and width over the five corners | 481 to 636 mV, 0.81 to 0.86 UI | all | 150 mV, 0.65 UI (at ss) | `make lane CORNER=...` |
-| receive energy, strobe path shared by eight | 5.20 pJ/bit | tt | 15 pJ/bit (stretch) | `make lane` |
+| receive energy, strobe path shared by eight | 6.26 pJ/bit | tt | 15 pJ/bit (stretch) | lane runs below |
 | receive energy over the five corners | 4.27 to 6.51 pJ/bit | all | | `make lane CORNER=...` |
-| power: CTLE, samplers, retiming, strobe path | 2.27, 0.47, 0.53, 15.4 mW | tt | | `make lane` |
-| retiming output edge to next rclk edge, and from last | 1.07 ns, 0.84 ns | tt | 0.3 ns | `make lane` |
+| power: CTLE, samplers, retiming, strobe path | 2.27, 0.58, 0.89, 20.1 mW | tt | | lane runs below |
+| retiming output edge to next rclk edge, and from last | 1.07 and 0.83 ns, 1.09 and 0.77 ns | tt, ss_cold | 0.3 ns | lane runs below |
+| sampler output edge to the next rising edge of its retiming clock, and from the last | 1.106 and 0.150 ns, 1.047 and 0.199 ns | tt, ss_cold | | lane runs below |
+| least setup and hold margin over the 14 retiming flops, sampler clock-to-q with 10 mV in | 670, 252 and 381 ps, 554, 349 and 670 ps | tt, ss_cold | above 0 | `make backend CORNER=...` |
+| least setup margin of a sampler's first retiming flop | 874 ps, 568 ps | tt, ss_cold | above 0 | `make backend CORNER=...` |
+| PRBS7 errors and picked sample with 0, 333 and 667 ps more DQ delay | 0 in 69, 0 in 70, 0 in 70, samples 2, 0 and 1 | tt | 0 errors, three different samples | `benches/order.tcl`, codes stated |
 | DQ pad high and low level, mid-level minus VREF | 493 mV, 89 mV, -9.4 mV | tt | 10 mV budget | `make lane` |
 | DQ mid-level minus VREF | -12.7 mV, -11.4 mV | ss_cold, ss_hot | 10 mV budget | `make lane CORNER=...` |
 | first strobe edge after the static preamble, late by | 200 ps | tt | | `make lane` |
@@ -53,9 +57,10 @@ parts are in `signoff/pending`.
 | picker mutants caught by the directed cases | 8 of 8 | none | | `tclsh tests/slice/mutants.tcl` |
 | vp_byte after Yosys synthesis | 27,134 generic cells | none | | `make rtl` |
 | delay-line code where the bbpd flips | 52, 26, 26, 95, 91 | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make lock CORNER=...` |
-| six sample spacings after lock | 333, 332, 336, 330, 325, 344 ps | tt | 293 to 373 ps | `make spacing` |
-| smallest and largest spacing over the five corners | 310 ps, 368 ps (both ff_hot) | all | 293 to 373 ps | `make spacing CORNER=...` |
+| six sample spacings after lock, 88 flop clocks on each tap | 333, 330, 338, 328, 329, 343 ps | tt | 293 to 373 ps | `SIGNOFF_CORNER=tt make spacing` |
+| smallest and largest spacing over the five corners, 48 flop clocks on each tap | 310 ps, 368 ps (both ff_hot) | all | 293 to 373 ps | `make spacing CORNER=...` |
 | delay-line segment at codes 0 and 127, step at the lock code | 208 ps, 546 ps, 3.6 ps | tt | | `make dly-code` |
+| tap buffer true to complement skew, 88 flop clocks a tap | 11.9 ps (3.9 ps with 48) | tt | 10 ps design target | `make dly-code` |
 | delay-line segment at code 0 at ss_cold, and at code 127 at ff_hot | 262 ps, 397 ps | ss_cold, ff_hot | below and above 333 ps | `make dly-code CORNER=...` |
 | bbpd flip point | +0.1 ps | tt | within 5 ps | `make bbpd` |
 | CTLE output common mode | 695, 683, 670, 716, 708 mV | tt, ss_cold, ss_hot, ff_cold, ff_hot | near 0.65 V | `make ctle CORNER=...` |
@@ -99,6 +104,32 @@ so the eye and spacing figures above are on its schematic with estimated wire lo
 
 The eye above was folded from the `make lane` run at tt before the CTLE's common-mode loop.
 `doc/channel_loss.png` shows the channel's loss and crosstalk, from `python3 channel/fit.py`.
+
+## Retiming
+
+The six samplers of a DQ are clocked by tap0, tap1 and tap2 (r0 to r2) and by their complements tap0b
+to tap2b (f0 to f2), a third of a UI apart. Every sample is retimed one whole strobe cycle after it is
+taken, and the six samples of one strobe cycle leave their last retiming flops together on one tap2
+rising edge. div2 divides tap2b to rclk, so deser2 captures 1 ns away from every change.
+
+No sample is passed to the tap edge half a strobe period after its own, because the sampler's
+clock-to-q reaches 0.75 to 0.9 ns at ss_cold. The chain below gives times from tap0's rising edge with
+a UI of 1 ns.
+
+| sample | sampler clock | first retiming edge | time to it | later edges |
+|---|---|---|---|---|
+| r0 | tap0, 0 | tap2b, 1.667 ns | 1.667 ns | tap2 at 2.667 and 4.667 ns |
+| r1 | tap1, 0.333 ns | tap2b, 1.667 ns | 1.333 ns | tap2 at 2.667 and 4.667 ns |
+| r2 | tap2, 0.667 ns | tap2, 2.667 ns | 2.000 ns | tap2 at 4.667 ns |
+| f0 | tap0b, 1.000 ns | tap2, 2.667 ns | 1.667 ns | tap2 at 4.667 ns |
+| f1 | tap1b, 1.333 ns | tap2, 2.667 ns | 1.333 ns | tap2 at 4.667 ns |
+| f2 | tap2b, 1.667 ns | tap0b, 3.000 ns | 1.333 ns | tap2 at 4.667 ns |
+
+All six samples reach deser2 two strobe cycles after they are taken, so the words keep the order of
+the logic's samples port. r2's first flop is clocked by the sampler's own tap, so its hold rests on
+the sampler's clock-to-q. A slice clocks eleven flops on tap2, two on tap2b and one on tap0b. The
+byte therefore puts 88 flop clocks on tap2, and `ff_load` brings each of the other five sampler taps
+to the same 88, with div2 counted as one on tap2b.
 
 ## Read burst
 
@@ -314,7 +345,9 @@ wrong sign in `vp_train`, caught by the logic bench).
 
 Block benches run at one corner with `make NAME CORNER=tt` (driver, ctle, ctle-large, strobe-rx,
 dly-code, bbpd, lock, spacing, sampler, backend, offset, model). `make logic` runs the logic bench,
-which has no corner. `make lane-shift` runs the lane with 333 ps more DQ delay. `make bringup
+which has no corner. `make lane-shift` runs the lane with 333 ps more DQ delay. `make order` runs three
+short lanes (64 bits) with 0, 333 and 667 ps more DQ delay, two at a time on one shared model run, and
+fails unless every lane is free of bit errors and the picker takes a different sample in each. `make bringup
 REAL="mux2 ctle ..."` runs the lane with behavioural stand-ins for every block not named. The
 stand-ins live in `benches/bringup/` and are never part of the IP. `make crossings` runs the shortest bench of every block
 at the eight crossed corners in `benches/header.tcl` (slow and cold, fast and hot at low supply, and
