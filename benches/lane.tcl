@@ -178,6 +178,15 @@ set fd [open $dir/lane.spice w]
 puts $fd $text
 close $fd
 
+# SAMPLE ORDER AT THE OTHER TWO PICKED PHASES
+# At tt the DQ is also run 333 and 667 ps later on the same model run, beside the main lane, so the
+# picker takes each of the three samples once and every bit must still arrive in order.
+set order_check [expr {$from_model && $opt(corner) eq "tt" && $opt(extra-delay-ps) == 0 && $opt(model) eq ""}]
+if {$order_check} {
+    set order_pipe [open |[list tclsh $root/benches/order.tcl --delays "333 667" --model $model_dir \
+        --corner $opt(corner) --header $opt(header) --cells $opt(cells) --dir $dir/order 2>@1] r]
+}
+
 # RUN
 set start [clock milliseconds]
 if {[catch {exec ngspice -b $dir/lane.spice > $dir/lane.log 2>@1} message]} {
@@ -226,4 +235,23 @@ if {$cpu ne ""} {
     puts "cpu_s_per_bit = [format %.3f [expr {$cpu / ($t_stop - $t_data)}]]"
 }
 puts "wall_s = [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]]"
+if {$order_check} {
+    set order_out [read $order_pipe]
+    set order_failed [catch {close $order_pipe}]
+    set order [figures $order_out]
+    set post [figures $out]
+    foreach delay {333 667} {
+        foreach name {errors bits selection} {
+            puts "order_${name}_$delay = [need $order ${name}_$delay "order bench"]"
+        }
+    }
+    set selections [list [need $post selection "lane_post"] [dict get $order selection_333] [dict get $order selection_667]]
+    puts "order_errors = [expr {[need $post errors "lane_post"] + [dict get $order errors]}]"
+    puts "order_selections = [llength [lsort -unique $selections]]"
+    if {$order_failed} {
+        puts stderr $order_out
+        fail "the sample order check failed, see $dir/order"
+    }
+    if {[llength [lsort -unique $selections]] != 3} { fail "the picker took samples $selections, not one each" }
+}
 if {$post_failed} { fail "lane_post failed" }

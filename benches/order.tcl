@@ -1,12 +1,12 @@
 #!/usr/bin/env tclsh
-# usage: tclsh benches/order.tcl [--bits N] [--model DIR] [--seeds N] [--jobs N] [--ctle-code C] [--dly-code D]
+# usage: tclsh benches/order.tcl [--bits N] [--delays "PS ..."] [--model DIR] [--seeds N] [--jobs N] [--ctle-code C] [--dly-code D]
 #            [--pu-code P] [--vref-mv V] [--corner NAME] [--header H --cells C --dir D]
 # Under signoff, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_CORNER stand in for the last four.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 
 array set opt {
-    bits 80 model "" seeds 10 jobs 2 ctle-code "" dly-code "" pu-code "" vref-mv "" corner "" header "" cells "" dir ""
+    bits 80 delays "0 333 667" model "" seeds 10 jobs 2 ctle-code "" dly-code "" pu-code "" vref-mv "" corner "" header "" cells "" dir ""
 }
 foreach {key value} $argv {
     set key [string range $key 2 end]
@@ -29,7 +29,7 @@ foreach key {header cells model} {
 file mkdir $dir
 
 # The DQ is delayed by a third of a UI at a time, so the picker moves to another sample at each delay.
-set delays {0 333 667}
+set delays $opt(delays)
 set parallel 2
 set least_bits 24
 
@@ -46,7 +46,7 @@ if {$opt(model) eq "" && [llength $codes] < 8} {
     set opt(model) [file join $dir model]
     file mkdir $opt(model)
     set command [list python3 [file join $root benches model.py] --header $opt(header) --cells $opt(cells) \
-        --dir $opt(model) --corner $opt(corner) --seeds $opt(seeds) --jobs $opt(jobs)]
+        --dir $opt(model) --corner $opt(corner) --seeds $opt(seeds) --jobs $opt(jobs) --lane-strobe]
     if {[catch {exec {*}$command > [file join $opt(model) figures.txt] 2>@1} message]} {
         fail "model bench failed ($message), see $opt(model)/figures.txt"
     }
