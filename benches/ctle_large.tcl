@@ -49,6 +49,17 @@ let pairn_margin = abs([format $pair n]\[vds\]) - abs([format $pair n]\[vdsat\])
 wrdata $data v(outp) v(outn) v(inp) v(vref) tailp_margin tailn_margin pairp_margin pairn_margin
 "
 }
+# INPUT CURRENTS AT THE MID-LEVEL
+set currentCodes {7 0}
+foreach code $currentCodes {
+    set data [file join $rundir input_code$code.dat]
+    lappend datafiles $data
+    append analyses "alter vdq dc = $middle
+[ctle_deck::code_lines $code $vdd]op
+wrdata $data i(vdq) i(vvref)
+"
+}
+
 set deck [file join $rundir levels.spice]
 set out [open $deck w]
 puts $out "[ctle_deck::loaded "ctle large-signal testbench" $header $cells $middle]
@@ -131,6 +142,15 @@ if {[catch {
     set gainHigh [ctle::large_gain $input $output vref voh]
     set tailMargin [ctle::least $points {tailp_margin tailn_margin}]
     set pairMargin [ctle::least $points {pairp_margin pairn_margin}]
+    set dqCurrents [dict create]
+    set vrefCurrents [dict create]
+    foreach code $currentCodes {
+        set row [ctle::read_wrdata [file join $rundir input_code$code.dat]]
+        dict set dqCurrents $code [ctle::input_current $row vdq]
+        dict set vrefCurrents $code [ctle::input_current $row vvref]
+    }
+    set dqWorst [lindex [ctle::largest_magnitude $dqCurrents] 1]
+    set vrefWorst [lindex [ctle::largest_magnitude $vrefCurrents] 1]
     set commonModes [lmap name [dict keys $levels] {
         expr {([dict get $points $name v(outp)] + [dict get $points $name v(outn)]) / 2}
     }]
@@ -163,6 +183,12 @@ puts [format "pair_margin_mv = %.1f" [expr {$pairMargin * 1e3}]]
 puts [format "out_cm_mv = %.1f" [expr {[lindex $commonModes 2] * 1e3}]]
 puts [format "out_cm_min_mv = %.1f" [expr {[tcl::mathfunc::min {*}$commonModes] * 1e3}]]
 puts [format "out_cm_max_mv = %.1f" [expr {[tcl::mathfunc::max {*}$commonModes] * 1e3}]]
+puts [format "dq_input_ua = %.3f" [expr {$dqWorst * 1e6}]]
+puts [format "vref_input_ua = %.3f" [expr {$vrefWorst * 1e6}]]
+foreach code $currentCodes {
+    puts [format "code%d_dq_input_ua = %.3f" $code [expr {[dict get $dqCurrents $code] * 1e6}]]
+    puts [format "code%d_vref_input_ua = %.3f" $code [expr {[dict get $vrefCurrents $code] * 1e6}]]
+}
 puts [format "cm_step_jump_mv = %.2f" [expr {[dict get $loop jump] * 1e3}]]
 puts [format "cm_step_final_mv = %.2f" [expr {[dict get $loop final] * 1e3}]]
 puts [format "cm_step_overshoot_pct = %.1f" [dict get $loop overshoot]]

@@ -367,3 +367,36 @@ proc ctle::largest_sigma {spreads} {
     }
     return $best
 }
+
+# INPUT CURRENT
+# DC current into one CTLE input, from an operating point that holds the current of the source
+# feeding that input through its resistor. ngspice counts a source's current into its positive
+# terminal, so current that the CTLE pushes back into the source reads positive and is negated.
+proc ctle::input_current {point source} {
+    set name "i($source)"
+    if {![dict exists $point $name] || [llength [dict get $point $name]] != 1} {
+        error "no single $name in the operating point"
+    }
+    set value [dict get $point $name]
+    if {![waves::number $value]} {
+        error "non-numeric $name '$value'"
+    }
+    return [expr {-$value}]
+}
+
+# Signed value of the largest magnitude in a dict from code to value. Returns {code value}.
+proc ctle::largest_magnitude {values} {
+    if {[dict size $values] == 0} {
+        error "no codes"
+    }
+    set best {}
+    dict for {code value} $values {
+        if {![waves::number $value]} {
+            error "code $code has no numeric value"
+        }
+        if {$best eq {} || abs($value) > abs([lindex $best 1])} {
+            set best [list $code $value]
+        }
+    }
+    return $best
+}

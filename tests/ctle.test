@@ -368,4 +368,27 @@ test largest-sigma-garbled {a code without a numeric sigma is an error} -body {
     ctle::largest_sigma {0 {-1.0 4.0} 7 {-2.0}}
 } -returnCodes error -match glob -result {code 7*}
 
+# INPUT CURRENT
+test input-current-sign {current pushed back into the DQ source reads negative, drawn current positive} -body {
+    set point {i(vdq) 1.5e-05 i(vvref) -2e-07}
+    list [format %.2f [expr {[ctle::input_current $point vdq] * 1e6}]] [format %.2f [expr {[ctle::input_current $point vvref] * 1e6}]]
+} -result {-15.00 0.20}
+
+test input-current-missing {an operating point without the VREF source current is an error} -body {
+    ctle::input_current {i(vdq) 1.5e-05} vvref
+} -returnCodes error -match glob -result {no single i(vvref)*}
+
+test input-current-garbled {a current that is not a number is an error} -body {
+    ctle::input_current {i(vdq) nan} vdq
+} -returnCodes error -match glob -result {non-numeric*}
+
+test largest-magnitude-either-order {the largest magnitude wins whichever code holds it, with its sign} -body {
+    list [ctle::largest_magnitude {7 -1.5e-05 0 2e-06}] [ctle::largest_magnitude {0 2e-06 7 -1.5e-05}] \
+        [ctle::largest_magnitude {7 1e-06 0 -3e-06}] [ctle::largest_magnitude {7 3e-06 0 -1e-06}]
+} -result {{7 -1.5e-05} {7 -1.5e-05} {0 -3e-06} {7 3e-06}}
+
+test largest-magnitude-garbled {a code without a numeric value is an error} -body {
+    ctle::largest_magnitude {7 -1.5e-05 0 {}}
+} -returnCodes error -match glob -result {code 0*}
+
 cleanupTests
