@@ -69,7 +69,7 @@ foreach code $codes {
     }
     set data [file join $rundir code$code.dat]
     lappend datafiles $data
-    append analyses "ac dec 50 100k 10g
+    append analyses "ac dec 50 1k 10g
 let gain = (v(outp) - v(outn)) / (v(inp) - v(vref))
 wrdata $data gain
 "
@@ -147,6 +147,8 @@ if {[catch {
         set high [ctle::gain_at $frequencies $gains $probe]
         dict set peaking $code [expr {$high - $low}]
         dict set lowGain $code $low
+        # The input divider's DC path and its capacitors take over from each other near 50 kHz.
+        dict set dividerStep $code [expr {$low - [ctle::gain_at $frequencies $gains 1e3]}]
         # A response with no peak still has its peaking figure, which the row then judges.
         if {$code == $top && [catch {ctle::peak $frequencies $gains} found]} {
             if {$found ne "no gain peak inside the sweep"} {
@@ -174,6 +176,7 @@ if {$peakFrequency eq ""} {
 puts [format "out_cm_mv = %.1f" [expr {$outputCommon * 1e3}]]
 puts [format "out_offset_mv = %.2f" [expr {$outputOffset * 1e3}]]
 puts [format "power_mw = %.3f" [expr {$power * 1e3}]]
+puts [format "divider_step_db = %.3f" [lindex [ctle::largest_magnitude $dividerStep] 1]]
 foreach code $codes {
     puts [format "code%d_peaking_db = %.2f" $code [dict get $peaking $code]]
 }

@@ -240,6 +240,99 @@ CTLE
      - 1.192, 1.260
      - +47, +30
 
+- **DC current out of the CTLE inputs (first attempt, met).** The level shift of each gate was a
+  current into a node fed from the input through 10 kohm, so the whole shift current left through the
+  input. ``make ctle-large`` now prints the DC current into DQ and VREF at the corner's DQ mid-level, at
+  codes 7 and 0. It read -15.1, -0.06, -15.8, -25.5 and -45.0 uA at tt, ss_cold, ss_hot, ff_cold and
+  ff_hot (negative flows out of the input), the same at both codes and on both inputs. Eight slices
+  on one VREF source of 1 kohm would move VREF by 0.12 V at tt, against the 10 mV budget of VREF
+  against the DQ mid-level.
+
+  Any DC path from the input to the gate carries the shift over its own resistance, so the series
+  resistor went from 10 kohm to 1.5 Mohm (xhigh_po, W = 0.69 um), which keeps the current under 0.5 uA
+  at the 0.43 V shift of ff_hot. The shift sources went from 46 uA to 0.3 uA at most (two W = 4,
+  L = 20 um in series, since the models stop at L = 20 um). The resistor to vss went to 15.1 Mohm.
+  Its own parasitic capacitance and that of the series resistor add about 0.1 pF to the gate, so the
+  capacitive ratio fell from 0.93 to 0.91, and the resistive ratio was set to match it. A first try at
+  20 Mohm with a 1.41 um series resistor left the gain at 1 MHz 0.50 dB below that at 1 kHz at tt,
+  and 14.4 Mohm with the 0.69 um resistor left +0.12 dB at tt and -0.10 dB at ff_hot.
+
+  The gate nodes now form a pole near 50 kHz (1.4 Mohm with about 2.2 pF) inside the source-level
+  loop, where the pole was at 8 MHz. The loop's amplifier was therefore cut from 1 to 2 uA to about
+  0.1 uA (two W = 0.42, L = 10 um in series as its tail), to bring its unity-gain frequency below
+  that pole. At 0.42/40 in all (about 50 nA) the operating point did not converge at ss_cold or
+  ss_hot (gmin and source stepping failed), which 0.42/20 fixed.
+
+  The input current is now -0.10, +0.002, -0.11, -0.17 and -0.31 uA (table below), and every figure
+  that was met stays met. The divider ratio of 0.91 costs 0.12 to 0.25 dB of DC gain against the
+  last design. The divider now holds a mismatch of -0.14 to +0.13 dB between its capacitive and
+  resistive ratios for several microseconds, where the old one settled in about 20 ns. After a long
+  idle at VOL this leaves the DQ gate up to about 1.6 % of the 0.3 V step from VOL to VREF off its
+  level, about 5 mV at the input, for a whole burst. No bench judges that yet. The loop's phase
+  margin with the new pole has not been simulated, since every bench starts from the operating
+  point and none runs long enough to see the loop move. The DQ input also carries about 20 fF more
+  from the series resistor's parasitic capacitance, which the lane has not run with.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - input current before, after (uA)
+     - peaking, DC gain (dB)
+     - divider step (dB)
+     - common mode (mV)
+     - power (mW)
+     - gain to VOL, to VOH
+     - tail, pair margin (mV)
+   * - tt
+     - -15.14, -0.099
+     - 9.30, 1.39
+     - +0.075
+     - 695
+     - 2.45
+     - 1.143, 1.178
+     - +94, +113
+   * - ss_cold
+     - -0.063, +0.002
+     - 9.87, 1.84
+     - +0.133
+     - 683
+     - 2.03
+     - 1.191, 1.237
+     - +76, +62
+   * - ss_hot
+     - -15.79, -0.105
+     - 8.46, 1.46
+     - +0.118
+     - 670
+     - 1.90
+     - 1.140, 1.187
+     - +67, +54
+   * - ff_cold
+     - -25.50, -0.167
+     - 8.93, 0.89
+     - -0.125
+     - 716
+     - 3.14
+     - 1.091, 1.118
+     - +120, +175
+   * - ff_hot
+     - -44.99, -0.313
+     - 8.21, 0.59
+     - -0.142
+     - 708
+     - 2.96
+     - 1.054, 1.082
+     - +110, +164
+   * - ss_cold_lowrc
+     - not run, +0.019
+     - not run
+     - not run
+     - 699
+     - not run
+     - 1.169, 1.229
+     - +56, +34
+
 Sampler and back end
 --------------------
 
