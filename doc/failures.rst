@@ -273,6 +273,14 @@ CTLE
   point and none runs long enough to see the loop move. The DQ input also carries about 20 fF more
   from the series resistor's parasitic capacitance, which the lane has not run with.
 
+  ``make ctle-offset CORNER=tt`` gives 5.67 mV of output offset sigma (code 0, 17.0 mV at three
+  sigma), where the last design gave 4.80 mV. The other corners have not been rerun. In that run seed
+  24 at code 4 reached an operating point with inp 66 mV above its source behind about 40 ohm, which
+  cannot be a solution, and its gain of about 1e-5 made the input-referred sigma of code 4 read
+  37 V. The gate nodes and the loop now sit at 0.1 to 0.3 uA behind tens of Mohm, so the operating
+  point is poorly conditioned. That seed's output offset at code 4 (-1.7 mV) is inside the spread but
+  is not trusted, and the row is kept in ``signoff/pending``.
+
 .. list-table::
    :header-rows: 1
 
@@ -326,10 +334,10 @@ CTLE
      - +110, +164
    * - ss_cold_lowrc
      - not run, +0.019
-     - not run
-     - not run
+     - 9.41, 1.61
+     - -0.115
      - 699
-     - not run
+     - 2.75
      - 1.169, 1.229
      - +56, +34
 

@@ -67,7 +67,7 @@ parts are in `signoff/pending`.
 | CTLE common-mode loop, current step into both outputs | 3.5 to 4.4 % overshoot, 16.4 to 16.8 ns to 10 % | all, and ss_cold_lowrc | | `make ctle-large CORNER=...` |
 | CTLE DC input current at the DQ mid-level, DQ and VREF alike, codes 111 and 000 alike | -0.10, +0.002, -0.11, -0.17, -0.31 uA (negative flows out of the input) | tt, ss_cold, ss_hot, ff_cold, ff_hot | 0.5 uA per input | `make ctle-large CORNER=...` |
 | CTLE input divider, gain at 1 MHz over 1 kHz, largest of the eight codes | +0.08, +0.13, +0.12, -0.13, -0.14 dB | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make ctle CORNER=...` |
-| CTLE output offset sigma, 30 seeds, largest of the eight codes | 4.80, 4.84, 4.62, 4.90, 4.94 mV (13.9 to 14.8 mV at 3 sigma) | tt, ss_cold, ss_hot, ff_cold, ff_hot | 20 mV at 3 sigma (budget) | `make ctle-offset CORNER=...` |
+| CTLE output offset sigma, 30 seeds, largest of the eight codes | 5.67 mV (17.0 mV at 3 sigma) at tt; 4.84, 4.62, 4.90, 4.94 mV before the high-value input resistors, not rerun | tt, ss_cold, ss_hot, ff_cold, ff_hot | 20 mV at 3 sigma (budget) | `make ctle-offset CORNER=...` |
 | sampler offset sigma, 30 seeds, at the CTLE common mode | 5.4 mV | tt | 14 mV | `signoff sim signoff/verpick.toml offset` |
 | sampler clock-to-q at the CTLE common mode, 10 mV and 75 mV in | 393 and 331 ps, 728 and 555 ps | tt, ss_cold | design target 400 ps | `make sampler CORNER=...` |
 | strobe_rx systematic duty error, and clk to clkb skew | 1.4 ps, -1.4 ps | tt | 8 ps, 10 ps | `make strobe-rx` |
@@ -84,7 +84,7 @@ error rate, and ngspice's devices carry no noise in a transient. The spacing row
 code rows were run before the CTLE's common-mode loop, which does not touch the strobe path. The lane,
 model, energy and power rows were run before the CTLE's input level shift. The sampler rows were run
 after it, at the CTLE common mode of that design (686 mV at tt, 672 mV at ss_cold). The CTLE rows are
-from its present design with the larger loads and tails, whose common mode sits 9 to 11 mV higher.
+from its present design with the 1.5 Mohm input resistors, except the offset sigma away from tt.
 
 The eye rows of the specification ask for the extracted delay line. The delay line is not drawn yet,
 so the eye and spacing figures above are on its schematic with estimated wire loads.
