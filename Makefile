@@ -6,12 +6,12 @@ REAL ?=
 DQ_LEVELS ?=
 BUILD := build
 RUN := $(BUILD)/$(CORNER)
-LEAVES := mux2 lvstl_drv ctle strobe_rx dly_line dly_tapbuf dly_ref bbpd sampler clk_load ff_load retime_ff div2
+LEAVES := mux2 lvstl_drv ctle strobe_rx gate_dly dly_line dly_tapbuf dly_ref bbpd sampler clk_load ff_load retime_ff div2
 PIP_PACKAGES := numpy scikit-rf==2.3.0 matplotlib==3.11.2 pytest==9.2.0 cocotb==2.1.0
 APT_PACKAGES := make tcl8.6 tcllib time
 CELLS := $(RUN)/header.spice $(RUN)/cells.spice
 
-.PHONY: setup lane test build channel rtl unit signoff bringup lane-shift driver ctle strobe-rx strobe-rx-mismatch dly-code bbpd lock spacing sampler backend offset ctle-large logic model model-params crossings plots clean
+.PHONY: setup lane test build channel rtl unit signoff bringup lane-shift driver ctle strobe-rx strobe-rx-mismatch dly-code gate-dly burst bbpd lock spacing sampler backend offset ctle-large logic model model-params crossings plots clean
 
 # SET-UP
 setup:
@@ -97,6 +97,14 @@ strobe-rx-mismatch: $(RUN)/cells.spice
 
 dly-code: $(CELLS)
 	tclsh benches/dly_code.tcl $(CELLS) $(RUN)/dly_code
+
+# The deck is signoff's own; outside it the corner's models and the cells go in after its title line.
+gate-dly: $(CELLS)
+	mkdir -p $(RUN)/gate_dly
+	sed '1a .include $(abspath $(RUN)/header.spice)\n.include $(abspath $(RUN)/cells.spice)' benches/gate_dly.sp > $(RUN)/gate_dly/gate_dly.sp
+	cd $(RUN)/gate_dly && ngspice -b gate_dly.sp > gate_dly.log 2>&1 || { cat gate_dly.log; exit 1; }
+	! grep -iE "error|failed" $(RUN)/gate_dly/gate_dly.log
+	grep -E "^(codes|code0_ps|step_ps|range_ps|min_step_ps|max_step_ps|delay_ps_[0-9]+) = " $(RUN)/gate_dly/gate_dly.log
 
 bbpd: $(CELLS)
 	tclsh benches/bbpd.tcl $(CELLS) $(RUN)/bbpd
