@@ -41,7 +41,7 @@ unit:
 	python3 -m pytest -q tests/test_lanemeas.py tests/test_channel.py tests/test_frontend.py tests/logic/test_check.py tests/test_model.py
 	tclsh tests/run_tcl.tcl tests/ctle.test tests/driver_measure.test tests/sampling_measure.test.tcl tests/edges.test \
 	    tests/delay_timing.test tests/lock_search.test tests/strobe_rx_measure.test tests/waves.test \
-	    tests/crossings.test
+	    tests/crossings.test tests/burst.test
 	tclsh tests/slice/test_tools.tcl
 	tclsh tests/slice/run.tcl
 	tclsh tests/slice/mutants.tcl
@@ -105,6 +105,9 @@ gate-dly: $(CELLS)
 	cd $(RUN)/gate_dly && ngspice -b gate_dly.sp > gate_dly.log 2>&1 || { cat gate_dly.log; exit 1; }
 	! grep -iE "error|failed" $(RUN)/gate_dly/gate_dly.log
 	grep -E "^(codes|code0_ps|step_ps|range_ps|min_step_ps|max_step_ps|delay_ps_[0-9]+) = " $(RUN)/gate_dly/gate_dly.log
+
+burst: $(CELLS)
+	tclsh benches/burst.tcl --header $(RUN)/header.spice --cells $(RUN)/cells.spice --dir $(RUN)/burst --corner $(CORNER)
 
 bbpd: $(CELLS)
 	tclsh benches/bbpd.tcl $(CELLS) $(RUN)/bbpd

@@ -87,6 +87,8 @@ proc lane_deck::streams {t_grid t_strobe t_data t_strobe_end bits} {
 # DECK
 # cfg keys: title header cells bringup real dir dq aggressor strobe t_grid shift enable open close rst
 # pu_code ctle_code dly_schedule vref vectors t_stop tmax_ps window_start options
+# With the optional key gate_fine (0 to 15) the open events are the logic's gate_open pulse, which reaches
+# the lane's open through gate_dly at that code.
 proc lane_deck::build {cfg} {
     variable edge
     variable blocks
@@ -158,10 +160,22 @@ proc lane_deck::build {cfg} {
         lappend deck "xmux_$net ${net}_ev ${net}_od ${net}_ck ${net}_a ${net}_ab vdd_drv 0 mux2"
         lappend deck "xdrv_$net ${net}_a ${net}_ab enable pu0 pu1 pu2 ${net}_dram vdd_drv 0 lvstl_drv"
     }
+    set fine [expr {[dict exists $cfg gate_fine] ? [dict get $cfg gate_fine] : ""}]
+    if {$fine ne "" && (![string is integer -strict $fine] || $fine < 0 || $fine > 15)} {
+        error "gate_fine $fine is not a code from 0 to 15"
+    }
     foreach {name events} [list enable [dict get $cfg enable] open [dict get $cfg open] \
                                close [dict get $cfg close] rst [dict get $cfg rst]] {
+        set net [expr {$name eq "open" && $fine ne "" ? "gate_open" : $name}]
         lappend deck "v$name ${name}_src 0 [pwl $events "{vdd}" 0]"
-        lappend deck "r$name ${name}_src $name [expr {$name eq "enable" ? 200 : "1k"}]"
+        lappend deck "r$name ${name}_src $net [expr {$name eq "enable" ? 200 : "1k"}]"
+    }
+    if {$fine ne ""} {
+        for {set k 0} {$k < 4} {incr k} {
+            lappend deck "vfine$k fine${k}_src 0 [expr {($fine >> $k) & 1 ? {{vdd}} : 0}]"
+            lappend deck "rfine$k fine${k}_src fine$k 1k"
+        }
+        lappend deck "xgate gate_open fine0 fine1 fine2 fine3 open vdd_strobe 0 gate_dly"
     }
     set pu [dict get $cfg pu_code]
     set ctle [dict get $cfg ctle_code]

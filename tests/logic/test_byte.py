@@ -91,6 +91,7 @@ async def run_training(dut, corner, params_path=None, seed=None, out=None, with_
         "duty_code": status["duty_code"],
         "gate_cycle": status["gate_cycle"],
         "gate_fine": status["gate_fine"],
+        "latency_ns": case.latency_ns,
         "dly_trace": [dly for dly, _ in trace],
         "duty_trace": [duty for _, duty in trace],
         "bits_compared": check["bits"] - check["flagged"] if check else 0,
