@@ -134,6 +134,27 @@ Delay line and phase detector
 - **Range at ff_hot is short of its aim.** Code 127 gives 397 ps against the 420 ps aim, 19 % over
   333 ps. Open.
 
+Gate delay
+----------
+
+- **Binary segments gave unequal steps.** The first gate_dly had segments of 1, 2, 4 and 8 cells, each
+  bypassed by a NAND mux. A cell driven by the small read inverter of the cell before it was slower than
+  one driven by a mux, so the steps at tt ran from 595 to 963 ps. Replaced by one chain of 16 equal
+  cells with a tap select, where code 0 takes the first cell's output.
+- **The tap tree loaded the taps it selected.** With the taps wired straight into the transmission-gate
+  tree, every tap whose first gate was on carried part of the tree, and which ones did changed with the
+  code. The steps went 751, 848, 751, 918 ps and so on with the code's bits. Fixed with a small inverter
+  on every tap ahead of the tree, which brought every step within 1 % of the mean.
+- **Corner spread of the step.** With res_high_po and a MIM capacitor a cell was 1.8 to 1.9 times slower
+  at ss_cold than at ff_hot, because both track the transistors in the kit's corners and the poly's
+  resistance falls with temperature. A 2 um wide res_generic_po into MOS gate capacitance gave 1.37. The
+  fall of the resistor node still spread 1.5 times against 1.24 for its rise, so the input buffer has
+  three stages and the gate's rising edge runs down the chain as a rising resistor node.
+- **Fastest corner was ff_cold, not ff_hot.** Sized at ss_cold and ff_hot alone, the line spanned
+  8.76 ns at ff_hot but 7.10 ns at ff_cold (474 ps a step), because the cell slows as temperature
+  rises. Found when the other two corners were run. Fixed with a larger gate load: 551 ps a step
+  (8.27 ns from code 0 to 15) at ff_cold and 913 ps at ss_hot.
+
 Strobe path benches
 -------------------
 
@@ -189,6 +210,20 @@ Lane bench
 - **The lane ran at 1.9 CPU s per ns.** ``tran 5p`` also caps the internal step at 5 ps in ngspice.
   Fixed with an explicit 25 ps maximum step; the waveforms are linearised to 5 ps for the
   measurements.
+
+- **Lone read lost its first strobe cycle at the trained gate timing (open).** ``make burst`` at tt
+  with gate_cycle 7 and gate_fine 11 from the logic on the model set the gate latch 841 ps after the
+  first toggling fall at the receiver. The burst gave 16 clk edges and 8 rclk edges instead of 17 and
+  9. The model opens the gate gate_fine x 500 ps after the ctl_clk edge and against the strobe at tap0,
+  while gate_dly adds 1.39 ns at code 0 and 685 ps a step at tt, ahead of the delay line, so the latch
+  set 3.9 ns later against the strobe than the model meant. With gate_fine 6 set by hand the gate set
+  1.88 ns before the first toggling rise and the read was whole. The fix is gate_dly's delay per code
+  and the receiver-to-tap0 delay in the model's front end.
+- **Gate search and unequal fine steps (open).** vp_train backs off 6 fine steps from the last passing
+  position P = 16 gate_cycle + gate_fine, which assumes 16 steps a ctl_clk period. With steps of s
+  = 551 to 913 ps, a back-off that crosses a cycle boundary moves the gate by 10 s - 8 ns instead of
+  -6 s, so from 2.5 ns earlier at ff_cold to 1.1 ns later at ss_hot, and P no longer maps to time
+  monotonically where one cycle's code 15 lies beyond the next cycle's code 0.
 
 Byte logic
 ----------
