@@ -1,0 +1,46 @@
+package require tcltest 2
+namespace import tcltest::*
+
+source [file join [file dirname [file normalize [info script]]] .. benches lane_deck.tcl]
+
+# A short burst with every key that build needs.
+proc config {args} {
+    lassign [lane_deck::streams 2.0 6.0 14.0 16.0 {1 0}] dq strobe
+    set cfg [dict create title "lane deck test" header header.spice cells cells.spice bringup "" real "" \
+        dir [pwd] options "" dq $dq aggressor $dq strobe $strobe t_grid 2.0 shift 0 \
+        enable {{0 0} {2.0 1}} open {{0 0} {5.5 1}} close {{0 1} {0.52 0}} rst {{0 1} {5.5 0}} \
+        pu_code 3 ctle_code 7 dly_schedule {{0 52}} vref 0.3 vectors {rclk} t_stop 20 tmax_ps 25 window_start 14]
+    return [dict merge $cfg $args]
+}
+
+proc lines_matching {deck pattern} {
+    lmap line [split $deck \n] {expr {[regexp $pattern $line] ? $line : [continue]}}
+}
+
+test open-direct {without gate_fine the open source drives the lane's open} -body {
+    set deck [lane_deck::build [config]]
+    list [lines_matching $deck {^ropen }] [llength [lines_matching $deck {gate_dly}]]
+} -result {{{ropen open_src open 1k}} 0}
+
+test open-through-gate-dly {with gate_fine the source drives gate_open, and gate_dly drives open} -body {
+    set deck [lane_deck::build [config gate_fine 5]]
+    list [lines_matching $deck {^ropen }] [lines_matching $deck {gate_dly$}]
+} -result {{{ropen open_src gate_open 1k}} {{xgate gate_open fine0 fine1 fine2 fine3 open vdd_strobe 0 gate_dly}}}
+
+test fine-bits {code 5 sets fine0 and fine2, LSB first} -body {
+    lines_matching [lane_deck::build [config gate_fine 5]] {^vfine}
+} -result {{vfine0 fine0_src 0 {vdd}} {vfine1 fine1_src 0 0} {vfine2 fine2_src 0 {vdd}} {vfine3 fine3_src 0 0}}
+
+test fine-bits-high {code 8 sets fine3 alone} -body {
+    lines_matching [lane_deck::build [config gate_fine 8]] {^vfine}
+} -result {{vfine0 fine0_src 0 0} {vfine1 fine1_src 0 0} {vfine2 fine2_src 0 0} {vfine3 fine3_src 0 {vdd}}}
+
+test fine-range {code 16 is refused} -body {
+    lane_deck::build [config gate_fine 16]
+} -returnCodes error -result {gate_fine 16 is not a code from 0 to 15}
+
+test fine-garbled {a code that is no integer is refused} -body {
+    lane_deck::build [config gate_fine 3x]
+} -returnCodes error -result {gate_fine 3x is not a code from 0 to 15}
+
+cleanupTests
