@@ -30,118 +30,151 @@ xpf3t f3t f3b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.
 * DELAY CELLS
 * A cell is an inverter into a res_generic_po and a MOS gate capacitor, read by a small inverter. The poly and the gate
 * load spread less over the corners than the kit's gates or a MIM. Unlike the kit's gates the cell slows as temperature
-* rises, so its fastest corner is ff_cold and its slowest ss_hot.
+* rises, so its fastest corner is ff_cold and its slowest ss_hot. The kit's res_generic_po model has no capacitance to
+* the substrate, so each resistor carries the kit's poly parasitic, half at each end.
 * Code 0 takes the first cell's output, so every step is a cell driven and loaded exactly like the others.
 xdn0 m0 t_in vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ on-resistance a small share of the resistor's
 xdp0 m0 t_in vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the NMOS for equal rise and fall
-xr0 m0 r0 sky130_fd_pr__res_generic_po w=2 l=320 $ about 8 kohm, wide so the poly edge bias moves it little
-xcn0 vss r0 vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ gate capacitance, the step's main load
-xcp0 vdd r0 vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ carries the load near the rails where xcn0 is off
+xr0 m0 r0 sky130_fd_pr__res_generic_po w=1 l=160 $ about 8 kohm
+xpm0 m0 vss sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=160 m=0.5 $ poly body of xr0 over field oxide
+xpr0 r0 vss sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=160 m=0.5 $ as xpm0
+xcn0 vss r0 vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=2 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ gate capacitance, the step's main load
+xcp0 vdd r0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=2 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ carries the load near the rails where xcn0 is off
 xsn0 t0 r0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ its gate is a small share of the load
 xsp0 t0 r0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ threshold near mid-supply for equal rise and fall
 xdn1 m1 t0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xdn0
 xdp1 m1 t0 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xdp0
-xr1 m1 r1 sky130_fd_pr__res_generic_po w=2 l=320 $ as xr0
-xcn1 vss r1 vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ as xcn0
-xcp1 vdd r1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ as xcp0
+xr1 m1 r1 sky130_fd_pr__res_generic_po w=1 l=160 $ as xr0
+xpm1 m1 vss sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=160 m=0.5 $ as xpm0
+xpr1 r1 vss sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=160 m=0.5 $ as xpr0
+xcn1 vss r1 vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=2 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ as xcn0
+xcp1 vdd r1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=2 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ as xcp0
 xsn1 t1 r1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xsn0
 xsp1 t1 r1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xsp0
 xdn2 m2 t1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xdn0
 xdp2 m2 t1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xdp0
-xr2 m2 r2 sky130_fd_pr__res_generic_po w=2 l=320 $ as xr0
-xcn2 vss r2 vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ as xcn0
-xcp2 vdd r2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ as xcp0
+xr2 m2 r2 sky130_fd_pr__res_generic_po w=1 l=160 $ as xr0
+xpm2 m2 vss sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=160 m=0.5 $ as xpm0
+xpr2 r2 vss sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=160 m=0.5 $ as xpr0
+xcn2 vss r2 vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=2 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ as xcn0
+xcp2 vdd r2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=2 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ as xcp0
 xsn2 t2 r2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xsn0
 xsp2 t2 r2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xsp0
 xdn3 m3 t2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xdn0
 xdp3 m3 t2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xdp0
-xr3 m3 r3 sky130_fd_pr__res_generic_po w=2 l=320 $ as xr0
-xcn3 vss r3 vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ as xcn0
-xcp3 vdd r3 vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ as xcp0
+xr3 m3 r3 sky130_fd_pr__res_generic_po w=1 l=160 $ as xr0
+xpm3 m3 vss sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=160 m=0.5 $ as xpm0
+xpr3 r3 vss sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=160 m=0.5 $ as xpr0
+xcn3 vss r3 vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=2 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ as xcn0
+xcp3 vdd r3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=2 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ as xcp0
 xsn3 t3 r3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xsn0
 xsp3 t3 r3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xsp0
 xdn4 m4 t3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xdn0
 xdp4 m4 t3 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xdp0
-xr4 m4 r4 sky130_fd_pr__res_generic_po w=2 l=320 $ as xr0
-xcn4 vss r4 vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ as xcn0
-xcp4 vdd r4 vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ as xcp0
+xr4 m4 r4 sky130_fd_pr__res_generic_po w=1 l=160 $ as xr0
+xpm4 m4 vss sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=160 m=0.5 $ as xpm0
+xpr4 r4 vss sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=160 m=0.5 $ as xpr0
+xcn4 vss r4 vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=2 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ as xcn0
+xcp4 vdd r4 vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=2 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ as xcp0
 xsn4 t4 r4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xsn0
 xsp4 t4 r4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xsp0
 xdn5 m5 t4 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xdn0
 xdp5 m5 t4 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xdp0
-xr5 m5 r5 sky130_fd_pr__res_generic_po w=2 l=320 $ as xr0
-xcn5 vss r5 vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ as xcn0
-xcp5 vdd r5 vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ as xcp0
+xr5 m5 r5 sky130_fd_pr__res_generic_po w=1 l=160 $ as xr0
+xpm5 m5 vss sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=160 m=0.5 $ as xpm0
+xpr5 r5 vss sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=160 m=0.5 $ as xpr0
+xcn5 vss r5 vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=2 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ as xcn0
+xcp5 vdd r5 vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=2 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ as xcp0
 xsn5 t5 r5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xsn0
 xsp5 t5 r5 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xsp0
 xdn6 m6 t5 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xdn0
 xdp6 m6 t5 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xdp0
-xr6 m6 r6 sky130_fd_pr__res_generic_po w=2 l=320 $ as xr0
-xcn6 vss r6 vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ as xcn0
-xcp6 vdd r6 vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ as xcp0
+xr6 m6 r6 sky130_fd_pr__res_generic_po w=1 l=160 $ as xr0
+xpm6 m6 vss sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=160 m=0.5 $ as xpm0
+xpr6 r6 vss sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=160 m=0.5 $ as xpr0
+xcn6 vss r6 vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=2 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ as xcn0
+xcp6 vdd r6 vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=2 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ as xcp0
 xsn6 t6 r6 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xsn0
 xsp6 t6 r6 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xsp0
 xdn7 m7 t6 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xdn0
 xdp7 m7 t6 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xdp0
-xr7 m7 r7 sky130_fd_pr__res_generic_po w=2 l=320 $ as xr0
-xcn7 vss r7 vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ as xcn0
-xcp7 vdd r7 vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ as xcp0
+xr7 m7 r7 sky130_fd_pr__res_generic_po w=1 l=160 $ as xr0
+xpm7 m7 vss sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=160 m=0.5 $ as xpm0
+xpr7 r7 vss sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=160 m=0.5 $ as xpr0
+xcn7 vss r7 vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=2 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ as xcn0
+xcp7 vdd r7 vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=2 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ as xcp0
 xsn7 t7 r7 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xsn0
 xsp7 t7 r7 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xsp0
 xdn8 m8 t7 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xdn0
 xdp8 m8 t7 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xdp0
-xr8 m8 r8 sky130_fd_pr__res_generic_po w=2 l=320 $ as xr0
-xcn8 vss r8 vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ as xcn0
-xcp8 vdd r8 vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ as xcp0
+xr8 m8 r8 sky130_fd_pr__res_generic_po w=1 l=160 $ as xr0
+xpm8 m8 vss sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=160 m=0.5 $ as xpm0
+xpr8 r8 vss sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=160 m=0.5 $ as xpr0
+xcn8 vss r8 vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=2 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ as xcn0
+xcp8 vdd r8 vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=2 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ as xcp0
 xsn8 t8 r8 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xsn0
 xsp8 t8 r8 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xsp0
 xdn9 m9 t8 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xdn0
 xdp9 m9 t8 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xdp0
-xr9 m9 r9 sky130_fd_pr__res_generic_po w=2 l=320 $ as xr0
-xcn9 vss r9 vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ as xcn0
-xcp9 vdd r9 vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ as xcp0
+xr9 m9 r9 sky130_fd_pr__res_generic_po w=1 l=160 $ as xr0
+xpm9 m9 vss sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=160 m=0.5 $ as xpm0
+xpr9 r9 vss sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=160 m=0.5 $ as xpr0
+xcn9 vss r9 vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=2 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ as xcn0
+xcp9 vdd r9 vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=2 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ as xcp0
 xsn9 t9 r9 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xsn0
 xsp9 t9 r9 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xsp0
 xdn10 m10 t9 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xdn0
 xdp10 m10 t9 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xdp0
-xr10 m10 r10 sky130_fd_pr__res_generic_po w=2 l=320 $ as xr0
-xcn10 vss r10 vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ as xcn0
-xcp10 vdd r10 vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ as xcp0
+xr10 m10 r10 sky130_fd_pr__res_generic_po w=1 l=160 $ as xr0
+xpm10 m10 vss sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=160 m=0.5 $ as xpm0
+xpr10 r10 vss sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=160 m=0.5 $ as xpr0
+xcn10 vss r10 vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=2 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ as xcn0
+xcp10 vdd r10 vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=2 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ as xcp0
 xsn10 t10 r10 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xsn0
 xsp10 t10 r10 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xsp0
 xdn11 m11 t10 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xdn0
 xdp11 m11 t10 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xdp0
-xr11 m11 r11 sky130_fd_pr__res_generic_po w=2 l=320 $ as xr0
-xcn11 vss r11 vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ as xcn0
-xcp11 vdd r11 vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ as xcp0
+xr11 m11 r11 sky130_fd_pr__res_generic_po w=1 l=160 $ as xr0
+xpm11 m11 vss sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=160 m=0.5 $ as xpm0
+xpr11 r11 vss sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=160 m=0.5 $ as xpr0
+xcn11 vss r11 vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=2 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ as xcn0
+xcp11 vdd r11 vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=2 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ as xcp0
 xsn11 t11 r11 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xsn0
 xsp11 t11 r11 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xsp0
 xdn12 m12 t11 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xdn0
 xdp12 m12 t11 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xdp0
-xr12 m12 r12 sky130_fd_pr__res_generic_po w=2 l=320 $ as xr0
-xcn12 vss r12 vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ as xcn0
-xcp12 vdd r12 vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ as xcp0
+xr12 m12 r12 sky130_fd_pr__res_generic_po w=1 l=160 $ as xr0
+xpm12 m12 vss sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=160 m=0.5 $ as xpm0
+xpr12 r12 vss sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=160 m=0.5 $ as xpr0
+xcn12 vss r12 vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=2 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ as xcn0
+xcp12 vdd r12 vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=2 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ as xcp0
 xsn12 t12 r12 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xsn0
 xsp12 t12 r12 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xsp0
 xdn13 m13 t12 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xdn0
 xdp13 m13 t12 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xdp0
-xr13 m13 r13 sky130_fd_pr__res_generic_po w=2 l=320 $ as xr0
-xcn13 vss r13 vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ as xcn0
-xcp13 vdd r13 vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ as xcp0
+xr13 m13 r13 sky130_fd_pr__res_generic_po w=1 l=160 $ as xr0
+xpm13 m13 vss sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=160 m=0.5 $ as xpm0
+xpr13 r13 vss sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=160 m=0.5 $ as xpr0
+xcn13 vss r13 vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=2 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ as xcn0
+xcp13 vdd r13 vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=2 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ as xcp0
 xsn13 t13 r13 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xsn0
 xsp13 t13 r13 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xsp0
 xdn14 m14 t13 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xdn0
 xdp14 m14 t13 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xdp0
-xr14 m14 r14 sky130_fd_pr__res_generic_po w=2 l=320 $ as xr0
-xcn14 vss r14 vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ as xcn0
-xcp14 vdd r14 vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ as xcp0
+xr14 m14 r14 sky130_fd_pr__res_generic_po w=1 l=160 $ as xr0
+xpm14 m14 vss sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=160 m=0.5 $ as xpm0
+xpr14 r14 vss sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=160 m=0.5 $ as xpr0
+xcn14 vss r14 vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=2 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ as xcn0
+xcp14 vdd r14 vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=2 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ as xcp0
 xsn14 t14 r14 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xsn0
 xsp14 t14 r14 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xsp0
 xdn15 m15 t14 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xdn0
 xdp15 m15 t14 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xdp0
-xr15 m15 r15 sky130_fd_pr__res_generic_po w=2 l=320 $ as xr0
-xcn15 vss r15 vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ as xcn0
-xcp15 vdd r15 vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ as xcp0
+xr15 m15 r15 sky130_fd_pr__res_generic_po w=1 l=160 $ as xr0
+xpm15 m15 vss sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=160 m=0.5 $ as xpm0
+xpr15 r15 vss sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=160 m=0.5 $ as xpr0
+xcn15 vss r15 vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=2 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ as xcn0
+xcp15 vdd r15 vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=2 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ as xcp0
 xsn15 t15 r15 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xsn0
 xsp15 t15 r15 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xsp0
 * The last tap drives no cell, so a spare cell input keeps its step equal to the others.

@@ -235,8 +235,15 @@ Gate delay
   three stages and the gate's rising edge runs down the chain as a rising resistor node.
 - **Fastest corner was ff_cold, not ff_hot.** Sized at ss_cold and ff_hot alone, the line spanned
   8.76 ns at ff_hot but 7.10 ns at ff_cold (474 ps a step), because the cell slows as temperature
-  rises. Found when the other two corners were run. Fixed with a larger gate load: 551 ps a step
-  (8.27 ns from code 0 to 15) at ff_cold and 913 ps at ss_hot.
+  rises. Found when the other two corners were run. Fixed with a larger gate load.
+- **The resistor's own capacitance was missing.** res_generic_po's model carries no capacitance to the
+  substrate, and the 2 x 320 um body has about 68 fF, as much as the gate load. Added from the kit's
+  poly parasitic model, half at each end. With it the wide resistor spread worst over the corners
+  (1045 ps a step at ss_hot against 549 ps at ff_cold), and a 1 x 160 um one spread least (970 against
+  553 ps after resizing the load).
+- **res_xhigh_po stopped the deck.** A 0.69 or 0.35 um res_xhigh_po would have needed a few square
+  microns, but the kit model's voltage-coefficient term overflowed while ngspice searched the operating
+  point ("out of range for ^", gmin stepping failed) in the deck with the strobe receiver. Dropped.
 
 Strobe path benches
 -------------------
@@ -295,17 +302,17 @@ Lane bench
   measurements.
 
 - **Lone read lost its first strobe cycle at the trained gate timing (open).** ``make burst`` at tt
-  with gate_cycle 7 and gate_fine 11 from the logic on the model set the gate latch 841 ps after the
+  with gate_cycle 7 and gate_fine 11 from the logic on the model set the gate latch 1120 ps after the
   first toggling fall at the receiver. The burst gave 16 clk edges and 8 rclk edges instead of 17 and
   9. The model opens the gate gate_fine x 500 ps after the ctl_clk edge and against the strobe at tap0,
-  while gate_dly adds 1.39 ns at code 0 and 685 ps a step at tt, ahead of the delay line, so the latch
-  set 3.9 ns later against the strobe than the model meant. With gate_fine 6 set by hand the gate set
-  1.88 ns before the first toggling rise and the read was whole. The fix is gate_dly's delay per code
+  while gate_dly adds 1.40 ns at code 0 and 709 ps a step at tt, ahead of the delay line, so the latch
+  set 4.2 ns later against the strobe than the model meant. With gate_fine 6 set by hand the gate set
+  1.71 ns before the first toggling rise and the read was whole. The fix is gate_dly's delay per code
   and the receiver-to-tap0 delay in the model's front end.
 - **Gate search and unequal fine steps (open).** vp_train backs off 6 fine steps from the last passing
   position P = 16 gate_cycle + gate_fine, which assumes 16 steps a ctl_clk period. With steps of s
-  = 551 to 913 ps, a back-off that crosses a cycle boundary moves the gate by 10 s - 8 ns instead of
-  -6 s, so from 2.5 ns earlier at ff_cold to 1.1 ns later at ss_hot, and P no longer maps to time
+  = 553 to 970 ps, a back-off that crosses a cycle boundary moves the gate by 10 s - 8 ns instead of
+  -6 s, so from 2.5 ns earlier at ff_cold to 1.7 ns later at ss_hot, and P no longer maps to time
   monotonically where one cycle's code 15 lies beyond the next cycle's code 0.
 
 Byte logic

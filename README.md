@@ -58,10 +58,10 @@ parts are in `signoff/pending`.
 | delay-line segment at codes 0 and 127, step at the lock code | 208 ps, 546 ps, 3.6 ps | tt | | `make dly-code` |
 | delay-line segment at code 0 at ss_cold, and at code 127 at ff_hot | 262 ps, 397 ps | ss_cold, ff_hot | below and above 333 ps | `make dly-code CORNER=...` |
 | bbpd flip point | +0.1 ps | tt | within 5 ps | `make bbpd` |
-| gate_dly step and span from code 0 to 15 | 685 ps, 10.27 ns | tt | | `make gate-dly` |
-| gate_dly step at its fastest and slowest corner | 551 ps (8.27 ns span) at ff_cold, 913 ps at ss_hot | all | | `make gate-dly CORNER=...` |
-| lone read at the logic's gate timing: rclk edges, data bits in the words taken | 8 of 9, 16 of 16 | tt | | `make burst` |
-| lone read with gate_fine 6 set by hand: rclk edges, data bits, errors | 9, 16 of 16, 0 | tt | | `benches/burst.tcl --gate-fine 6` |
+| gate_dly step and span from code 0 to 15 | 709 ps, 10.63 ns | tt | | `make gate-dly` |
+| gate_dly step at its fastest and slowest corner | 553 ps (8.30 ns span) at ff_cold, 970 ps at ss_hot | all | | `make gate-dly CORNER=...` |
+| lone read at the logic's gate timing: rclk edges, data bits in the words taken | 8 of 9, 16 of 16 | tt | | `benches/burst.tcl --trained T` |
+| lone read with gate_fine 6 set by hand: rclk edges, data bits, errors | 9, 16 of 16, 0 | tt | | `benches/burst.tcl --trained T --gate-fine 6` |
 | CTLE output common mode | 686, 672, 661, 707, 702 mV | tt, ss_cold, ss_hot, ff_cold, ff_hot | near 0.65 V | `make ctle CORNER=...` |
 | CTLE peaking at 500 MHz over DC, code 111 | 9.2, 9.9, 8.6 dB | tt, ss_cold, ss_hot | 6 dB (at ss) | `make ctle CORNER=...` |
 | CTLE DC gain at code 111, and block power | 1.50 dB and 2.49 mW, 1.86 dB and 2.01 mW, 1.40 dB and 1.96 mW | tt, ss_cold, ss_hot | 2.5 mW budget (at tt) | `make ctle CORNER=...` |
@@ -130,19 +130,20 @@ edges after the static level are displaced by channel ISI.
 
 `analog/gate_dly.spice` delays the logic's one-cycle gate_open pulse by the 4-bit gate_fine and drives
 the gate latch's open input in strobe_rx. It is a chain of 16 equal cells, each an inverter driving
-about 8 kohm of res_generic_po into MOS gate capacitance, read by a small inverter. A small inverter
-on every tap isolates the chain from a four-level tree of transmission gates that selects the tap.
-Code 0 takes the first cell's output, so every step is one cell and the steps stay within 1 % of each
-other. The cell slows as temperature rises, unlike the kit's gates, so its fastest corner is ff_cold
-and its slowest ss_hot. The load was sized for a span of at least one ctl_clk period (8 ns) at
-ff_cold.
+about 8 kohm of res_generic_po into MOS gate capacitance, read by a small inverter. The resistor's
+capacitance to the substrate comes from the kit's poly parasitic model, because the resistor model
+has none. A small inverter on every tap isolates the chain from a four-level tree of transmission
+gates that selects the tap. Code 0 takes the first cell's output, so every step is one cell and the
+steps stay within 1 % of each other. The cell slows as temperature rises, unlike the kit's gates, so
+its fastest corner is ff_cold and its slowest ss_hot. The load was sized for a span of at least one
+ctl_clk period (8 ns) at ff_cold.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| delay at code 0 | 1.39 ns | 1.82 ns | 1.86 ns | 1.07 ns | 1.18 ns |
-| mean step | 685 ps | 814 ps | 913 ps | 551 ps | 646 ps |
-| code 15 less code 0 | 10.27 ns | 12.21 ns | 13.70 ns | 8.27 ns | 9.69 ns |
-| smallest and largest step | 685, 688 ps | 811, 819 ps | 912, 916 ps | 551, 553 ps | 646, 649 ps |
+| delay at code 0 | 1.40 ns | 1.87 ns | 1.90 ns | 1.07 ns | 1.18 ns |
+| mean step | 709 ps | 874 ps | 970 ps | 553 ps | 644 ps |
+| code 15 less code 0 | 10.63 ns | 13.11 ns | 14.55 ns | 8.30 ns | 9.65 ns |
+| smallest and largest step | 708, 713 ps | 873, 881 ps | 964, 977 ps | 553, 556 ps | 643, 647 ps |
 
 The figures are from `make gate-dly CORNER=...`, which runs `benches/gate_dly.sp` (the sign-off bench
 `gate_dly`) with the corner's models. The deck drives the pulse through 200 ohm and a logic-sized
@@ -154,7 +155,8 @@ inverter, loads the output with a strobe_rx, and counts a code only when its gat
 `make burst` runs one lone read through the transistor lane (`benches/burst.tcl` on the lane deck
 procs): drivers in Hi-Z, the 4 ns static preamble, 17 toggling cycles carrying 16 PRBS7 bits, 2 ns low,
 then Hi-Z. The logic first trains on the model of the corner (`benches/logic.py train`), and the bench
-takes its codes, its gate timing and the read latency of its training case. gate_open rises
+takes its codes, its gate timing and the read latency of its training case. The driver bench at the
+corner gives the pull-up code and VREF. gate_open rises
 gate_cycle ctl_clk cycles after the read leaves the controller, and gate_dly then adds gate_fine. A
 source at a fixed time stands in for the logic's gate_close and is checked against the recorded ninth
 rclk edge. The bench records the 12 samples at every rclk edge, keeps the words that a following rclk
@@ -162,16 +164,16 @@ edge hands to the logic, and looks for the 16 bits at each of the three sample p
 
 | figure | trained timing (7, 11) | gate_fine 6 set by hand |
 |---|---|---|
-| gate latch set, before the first toggling rise at the receiver | -1552 ps | 1876 ps |
+| gate latch set, before the first toggling rise at the receiver | -1832 ps | 1713 ps |
 | clk edges, rclk edges | 16, 8 | 17, 9 |
 | data bits in the words taken, errors | 16 of 16, 0 | 16 of 16, 0 |
-| close after the ninth rclk edge | | 132 ps |
+| close after the ninth rclk edge | | 137 ps |
 
-At the trained timing the gate set 841 ps after the first toggling fall, so the burst lost its first
+At the trained timing the gate set 1120 ps after the first toggling fall, so the burst lost its first
 strobe cycle and came up one rclk edge short. The model opens the gate gate_fine x 500 ps after the
-ctl_clk edge and compares it with the strobe at tap0, while gate_dly adds 1.39 ns at code 0 and 685 ps
+ctl_clk edge and compares it with the strobe at tap0, while gate_dly adds 1.40 ns at code 0 and 709 ps
 a step at tt, and the latch sees the strobe ahead of the delay line. Code 11 therefore sets the latch
-3.9 ns later against the strobe than the model meant. With gate_fine 6 the gate set inside the static
+4.2 ns later against the strobe than the model meant. With gate_fine 6 the gate set inside the static
 preamble and the whole read, its last word included, reached the words that the logic takes with no
 following read. The model's front end still needs gate_dly's delay per code, and vp_train's back-off of
 6 fine steps assumes 16 steps a ctl_clk period (both in `signoff/pending`).
@@ -180,7 +182,7 @@ Both runs took their trained state (gate_cycle 7, gate_fine 11, read latency 57.
 delay code 52) from `benches/logic.py train` on `tests/cases/model_params_tt.json` before the front end
 began to read clkb_skew_ps and lock_offset_ps, through `--trained`. The stored parameter files lack
 those keys, so the training in `make burst` stops until `make model-params` writes them again. Each
-lane run cost about 180 s of CPU.
+lane run cost 170 to 181 s of CPU.
 
 ## Byte logic
 
