@@ -25,7 +25,10 @@ First review
        input for this).
      - Logic bench case ``lone_bursts``: six lone reads with Hi-Z gaps and every DQ skewed by 1 UI,
        all 16 bits of each DQ at one read latency, the last read included. The flush cycles were
-       replaced by a toggling postamble (B1 to B5). The burst on transistors is not run yet.
+       replaced by a toggling postamble (B1 to B5). One lone read on transistors at tt
+       (``benches/burst.tcl``) gives 9 rclk edges and all 16 bits in the words that the logic takes,
+       with the gate placed inside the static preamble by hand. At the logic's trained gate timing the
+       gate opens late and the burst has 8 rclk edges (``signoff/pending``).
    * - R2
      - high
      - A gate opened through a strobe-domain synchroniser never opens, and a late close adds a strobe
@@ -144,7 +147,7 @@ Second reading
      - A flush-clock input with glitch-free switching on strobe_rx, the div2 reset held off until the
        last FIFO write, bbpd masked during flush, and a minimum gap between reads.
      - Replaced by a toggling postamble that carries the last samples into the sample FIFO (B1 to B5),
-       covered on the model by ``lone_bursts``. The burst on transistors is not run yet.
+       covered on the model by ``lone_bursts``, and on transistors by the lone read of R1.
    * - S5
      - high
      - No block delays the gate opening inside the preamble, and ctl_clk has arbitrary phase to the
@@ -152,8 +155,10 @@ Second reading
      - A coded transistor gate delay spanning one ctl_clk period, with steps well below the preamble,
        trained by ``vp_train``.
      - Logic bench case ``gate_phases`` trains the gate at eight arrival phases across one ctl_clk
-       period. The transistor gate delay is not built yet, and the lane opens the gate from its own
-       source.
+       period. ``analog/gate_dly.spice`` gives 16 monotone steps of 553 to 970 ps over the five
+       corners (``make gate-dly``), at least 8 ns from code 0 to 15 at its fastest corner. The model
+       does not take its delays yet, and vp_train's back-off assumes 16 steps a ctl_clk period
+       (``signoff/pending``). The lane bench still opens the gate from its own source.
 
 Review of the first lane
 ------------------------
