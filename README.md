@@ -62,13 +62,14 @@ parts are in `signoff/pending`.
 | gate_dly step at its fastest and slowest corner | 553 ps (8.30 ns span) at ff_cold, 970 ps at ss_hot | all | | `make gate-dly CORNER=...` |
 | lone read at the logic's gate timing: rclk edges, data bits in the words taken | 8 of 9, 16 of 16 | tt | | `benches/burst.tcl --trained T` |
 | lone read with gate_fine 6 set by hand: rclk edges, data bits, errors | 9, 16 of 16, 0 | tt | | `benches/burst.tcl --trained T --gate-fine 6` |
-| CTLE output common mode | 686, 672, 661, 707, 702 mV | tt, ss_cold, ss_hot, ff_cold, ff_hot | near 0.65 V | `make ctle CORNER=...` |
-| CTLE peaking at 500 MHz over DC, code 111 | 9.2, 9.9, 8.6 dB | tt, ss_cold, ss_hot | 6 dB (at ss) | `make ctle CORNER=...` |
-| CTLE DC gain at code 111, and block power | 1.50 dB and 2.49 mW, 1.86 dB and 2.01 mW, 1.40 dB and 1.96 mW | tt, ss_cold, ss_hot | 2.5 mW budget (at tt) | `make ctle CORNER=...` |
-| CTLE gain to VOL and to VOH, code 111 | 1.17 and 1.21, 1.21 and 1.27, 1.15 and 1.20, 1.08 and 1.11 | tt, ss_cold, ss_hot, ff_hot | | `make ctle-large CORNER=...` |
-| CTLE least tail and input-pair saturation margin, VOL to VOH | +84 and +118, +66 and +68, +56 and +62, +100 and +171 mV | tt, ss_cold, ss_hot, ff_hot | above 0 | `make ctle-large CORNER=...` |
-| the same at ss_cold_lowrc, DQ levels 600 and 0 mV given | +45 and +40 mV | ss_cold_lowrc | above 0 | `make ctle-large CORNER=ss_cold_lowrc DQ_LEVELS="600 0"` |
-| CTLE common-mode loop, current step into both outputs | 0.6 to 1.7 % overshoot, 12 to 15 ns to 10 % | all | | `make ctle-large CORNER=...` |
+| CTLE output common mode | 695, 683, 670, 716, 708 mV | tt, ss_cold, ss_hot, ff_cold, ff_hot | near 0.65 V | `make ctle CORNER=...` |
+| CTLE peaking at 500 MHz over DC, code 111 | 9.3, 10.0, 8.5 dB | tt, ss_cold, ss_hot | 6 dB (at ss) | `make ctle CORNER=...` |
+| CTLE DC gain at code 111, and block power | 1.51 dB and 2.52 mW, 1.89 dB and 2.03 mW, 1.52 dB and 1.96 mW | tt, ss_cold, ss_hot | 2.5 mW budget (at tt) | `make ctle CORNER=...` |
+| CTLE gain to VOL and to VOH, code 111 | 1.17 and 1.21, 1.22 and 1.27, 1.16 and 1.21, 1.08 and 1.11 | tt, ss_cold, ss_hot, ff_hot | | `make ctle-large CORNER=...` |
+| CTLE least tail and input-pair saturation margin, VOL to VOH | +85 and +108, +68 and +57, +57 and +51, +99 and +162 mV | tt, ss_cold, ss_hot, ff_hot | above 0 | `make ctle-large CORNER=...` |
+| the same at ss_cold_lowrc, DQ levels 600 and 0 mV given | +47 and +30 mV | ss_cold_lowrc | above 0 | `make ctle-large CORNER=ss_cold_lowrc DQ_LEVELS="600 0"` |
+| CTLE common-mode loop, current step into both outputs | 3.5 to 4.4 % overshoot, 16.4 to 16.8 ns to 10 % | all, and ss_cold_lowrc | | `make ctle-large CORNER=...` |
+| CTLE output offset sigma, 30 seeds, largest of the eight codes | 4.80, 4.84, 4.62, 4.90, 4.94 mV (13.9 to 14.8 mV at 3 sigma) | tt, ss_cold, ss_hot, ff_cold, ff_hot | 20 mV at 3 sigma (budget) | `make ctle-offset CORNER=...` |
 | sampler offset sigma, 30 seeds, at the CTLE common mode | 5.4 mV | tt | 14 mV | `signoff sim signoff/verpick.toml offset` |
 | sampler clock-to-q at the CTLE common mode, 10 mV and 75 mV in | 393 and 331 ps, 728 and 555 ps | tt, ss_cold | design target 400 ps | `make sampler CORNER=...` |
 | strobe_rx systematic duty error, and clk to clkb skew | 1.4 ps, -1.4 ps | tt | 8 ps, 10 ps | `make strobe-rx` |
@@ -76,25 +77,27 @@ parts are in `signoff/pending`.
 | channel loss at 500 MHz | 9.0 dB | none | 9 dB | `python3 channel/fit.py` |
 | blocks at eight crossed corners, misses | driver code range (3 crossings), strobe_rx duty error at sf_cold and fs_hot, tap skew (3, and ss_cold), delay step at sf_cold, sampler clock-to-q (3) | crossings | as each block | `make crossings` |
 
-The lane runs 178 ns of transient (160 PRBS7 bits after a Hi-Z start and a 4 ns static preamble). Its
-ngspice run cost 490 to 700 s of CPU a corner on a machine loaded with other runs, 2.9 to 4.1 s a
-simulated bit (320 s at tt on an idle machine before the CTLE's common-mode loop). The whole of
-`.ci/run` took 19 minutes on 8 cores, 14 of them in the sign-off rows and 4 in its planted faults. The first 24 received
-bits are left out of the count while the channel and the picker settle. A run of this length proves no
-error rate, and ngspice's devices carry no noise in a transient. The spacing rows and the delay-line
-code rows were run before the CTLE's common-mode loop, which does not touch the strobe path. The lane,
-model, energy and power rows were run before the CTLE's input level shift, and the CTLE and sampler rows
-after it.
+The lane bench (`benches/lane.tcl`, sign-off bench `lane`) first runs the model bench at its corner
+with ten offset seeds (`benches/model.py --lane-strobe`): the block benches, the parameter set and the
+training of vp_byte on it. It then runs the transistor lane on what the logic found there: the CTLE
+code, the delay-line code, and VREF at the mid-level of the pad's DC levels from the pulse run. The
+logic trains for the lane with the strobe receiver's own duty error from the same run, because the
+lane carries no mismatch. The lock loop keeps stepping after training, so the delay-line code moves
+once a burst (16 bits) through the codes at nine equal quantiles of the loop's codes before its check
+reads on the model. The lane's own bbpd then shows whether the transistor flip lies inside that
+spread: its share of "early" decisions over the eye window must lie between 0.3 and 0.7, or the bench
+fails.
+
+The DQ carries 160 PRBS7 bits after a Hi-Z start, the 4 ns static preamble and four toggling strobe
+cycles, as in a read burst, and the strobe toggles to the end. The first 24 received bits are left out
+of the count while the channel and the picker settle. A run of this length proves no error rate, and
+ngspice's devices carry no noise in a transient. The lane prints every toggling preamble edge against
+the settled strobe, the six sample spacings from its recorded taps, and the eye of its PRBS7 bits at
+the sampler input against the model's eye of the same bits, window and node with noise and jitter off
+(`stat_height_error_pct`, `stat_width_error_pct`).
 
 The eye rows of the specification ask for the extracted delay line. The delay line is not drawn yet,
 so the eye and spacing figures above are on its schematic with estimated wire loads.
-
-The transistor lane still takes its delay-line code from a search over the real strobe path
-(`benches/lock.tcl`, kept in `benches/lock_codes.txt`) and uses CTLE code 6. The delay-line codes that the logic
-finds on the model (52, 25, 26, 95, 92 from tt to ff_hot) lie within one code of that search, but they
-are not yet fed to the deck. The lane's own bbpd reads 0.81 "early" at code 52 at tt, and 0.00 to 0.95 at the
-other corners, so the lane is not at lock, and the block benches that both searches rest on miss something of the long lane run. Both are
-listed in `signoff/pending`.
 
 ![lane eye at tt](doc/lane_eye_tt.png)
 
@@ -271,23 +274,28 @@ the corner:
   checked at two more
 - the bbpd flip point by bisection, and the strobe path delay to tap0
 - the sampler offset sigma from 30 seeds of the offset bench at the CTLE's common mode
+- the CTLE output offset sigma from the same 30 seeds of `benches/ctle_offset.tcl`, the largest of
+  the eight codes
 
 The strobe receiver's duty and offset sigma (11.2 ps, 2.4 mV) are taken from `make
 strobe-rx-mismatch` at tt, because that bench is too slow for every run, and the duty trim step of
 3 ps is a design value, because strobe_rx has no trim yet. The statistical eye convolves the ISI of
-every cursor, victim and aggressor, with 4 mV rms Gaussian noise, puts the sampler offset at three
-sigma against each bit, and spreads it in time by 15 ps rms Gaussian jitter. The BER is an estimate at
-each DQ's trained sample times, with the duty error left after trim on the falling-group samples; no
+every cursor, victim and aggressor, with 4 mV rms Gaussian noise, puts the sampler offset and the
+CTLE output offset, added as a root sum of squares, at three sigma against each bit, and spreads it
+in time by 15 ps rms Gaussian jitter. The front end gives each DQ one CTLE offset draw, shared by its
+six samplers. The BER is an estimate at each DQ's trained sample times, with the duty error left after trim on the falling-group samples; no
 rate is measured. The model's eye sits 36 to 76 mV below the threshold, because the 24 UI pulse drops a
 slow tail and the CTLE compresses large steps, so its BER is pessimistic.
 
 `make model CORNER=...` (the sign-off bench `model`) runs the block benches, trains the real vp_byte
 on the model through `benches/logic.py train`, and prints the BER estimate of the worst DQ, the
 training time, the codes, the worst-case eye, and the margin and Q at the eye centre ± (UI/6 + the worst
-spacing error). It costs 770 to 800 s of CPU a corner, most of it in
+spacing error). It cost 770 to 800 s of CPU a corner, most of it in
 the block runs (the offset bench's 30 seeds take about 250 s), and about 7 minutes of wall time with
-three runs at once. The ss_cold and ss_hot columns below are from `signoff sim signoff/verpick.toml
-model`, the others from `make model CORNER=...`. The last row is the model's linearity check, the
+three runs at once. The CTLE offset bench's 30 seeds on the same headers add about 140 s of CPU a
+corner (measured with `make ctle-offset`, not yet in a model run). The ss_cold and ss_hot columns
+below are from `signoff sim signoff/verpick.toml model`, the others from `make model CORNER=...`, all
+run before the CTLE offset was added to the model and before the CTLE's larger loads and tails. The last row is the model's linearity check, the
 response to two bits against the sum of two shifted pulses, which shows the CTLE's compression.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
