@@ -170,7 +170,7 @@ edge hands to the logic, and looks for the 16 bits at each of the three sample p
 | gate latch set, before the first toggling rise at the receiver | -1832 ps | 1713 ps |
 | clk edges, rclk edges | 16, 8 | 17, 9 |
 | data bits in the words taken, errors | 16 of 16, 0 | 16 of 16, 0 |
-| close after the ninth rclk edge | | 137 ps |
+| close after the ninth rclk edge | | 131 ps |
 
 At the trained timing the gate set 1120 ps after the first toggling fall, so the burst lost its first
 strobe cycle and came up one rclk edge short. The model opens the gate gate_fine x 500 ps after the
@@ -185,7 +185,7 @@ Both runs took their trained state (gate_cycle 7, gate_fine 11, read latency 57.
 delay code 52) from `benches/logic.py train` on `tests/cases/model_params_tt.json` before the front end
 began to read clkb_skew_ps and lock_offset_ps, through `--trained`. The stored parameter files lack
 those keys, so the training in `make burst` stops until `make model-params` writes them again. Each
-lane run cost 170 to 181 s of CPU.
+lane run cost 164 s of CPU.
 
 ## Byte logic
 
