@@ -17,7 +17,7 @@ foreach {key value} $argv {
     set opt($key) $value
 }
 foreach {key var} {header SIGNOFF_HEADER cells SIGNOFF_NETLIST dir SIGNOFF_DIR corner SIGNOFF_CORNER} {
-    if {[info exists ::env($var)] && $::env($var) ne ""} { set opt($key) $::env($var) }
+    if {$opt($key) eq "" && [info exists ::env($var)]} { set opt($key) $::env($var) }
     if {$opt($key) eq "" && !($key eq "cells" && $opt(bringup) ne "") && $key ne "corner"} {
         puts stderr "no $key: give --$key or set $var"; exit 2
     }

@@ -14,7 +14,7 @@ foreach {key value} $argv {
     set opt($key) $value
 }
 foreach {key var} {header SIGNOFF_HEADER cells SIGNOFF_NETLIST dir SIGNOFF_DIR corner SIGNOFF_CORNER} {
-    if {[info exists ::env($var)] && $::env($var) ne ""} { set opt($key) $::env($var) }
+    if {$opt($key) eq "" && [info exists ::env($var)]} { set opt($key) $::env($var) }
     if {$opt($key) eq "" && $key ne "corner"} { puts stderr "no $key: give --$key or set $var"; exit 2 }
 }
 # The lane's pad levels need PRBS7 bits 56 to 66 (a run of four ones, then of four zeros) in its window.
