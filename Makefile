@@ -11,7 +11,7 @@ PIP_PACKAGES := numpy scikit-rf==2.3.0 matplotlib==3.11.2 pytest==9.2.0 cocotb==
 APT_PACKAGES := make tcl8.6 tcllib time
 CELLS := $(RUN)/header.spice $(RUN)/cells.spice
 
-.PHONY: setup lane test build channel rtl unit signoff bringup lane-shift driver ctle strobe-rx strobe-rx-mismatch dly-code bbpd lock spacing sampler backend offset ctle-large logic model model-params crossings plots clean
+.PHONY: setup lane test build channel rtl unit signoff bringup lane-shift driver ctle strobe-rx strobe-rx-trim strobe-rx-mismatch dly-code bbpd lock spacing sampler backend offset ctle-large logic model model-params crossings plots clean
 
 # SET-UP
 setup:
@@ -90,6 +90,9 @@ ctle-large: $(CELLS)
 
 strobe-rx: $(CELLS)
 	tclsh benches/strobe_rx.tcl $(CELLS) $(RUN)/strobe_rx
+
+strobe-rx-trim: $(CELLS)
+	tclsh benches/strobe_rx_trim.tcl $(CELLS) $(RUN)/strobe_rx_trim
 
 strobe-rx-mismatch: $(RUN)/cells.spice
 	tclsh benches/header.tcl $(CORNER) mismatch > $(RUN)/header_mismatch.spice

@@ -1,5 +1,5 @@
-.subckt lane dq dqs_t dqs_c vref c0 c1 c2 t0 t1 t2 t3 t4 t5 t6 open close rst
-+ s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 rclk early
+.subckt lane dq dqs_t dqs_c vref c0 c1 c2 t0 t1 t2 t3 t4 t5 t6 open close rst d0 d1 d2 d3 d4
++ s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 rclk early late
 + vdd_ctle vdd_samp vdd_dig vdd_strobe vdd_pad vss
 
 * PADS
@@ -13,10 +13,17 @@ cwoutp outp vss 20f $ estimated wire load, CTLE to six samplers
 cwoutn outn vss 20f $ estimated wire load, CTLE to six samplers
 
 * STROBE PATH
-xrx dqs_t dqs_c open close clk clkb vdd_strobe vss strobe_rx
+xrx dqs_t dqs_c open close d0 d1 d2 d3 d4 clk clkb vdd_strobe vss strobe_rx
 xdly clk t0 t1 t2 t3 t4 t5 t6 tap0 tap0b tap1 tap1b tap2 tap2b tap3 tap3b vdd_strobe vss dly_line
 xref clkb ref refb vdd_strobe vss dly_ref
 xpd tap3 ref early vdd_strobe vss bbpd
+
+* DUTY ARBITER
+* late is high when tap3b rises after the next rising edge of clk, which with the lock holding means a clk high
+* time longer than its low time; the logic then steps the duty code up, which shortens the high time. clk's rising
+* edge is taken as the falling edge of clkb through the complement output of the lock reference, so both arbiter
+* inputs come from the complement side of matched tap buffers and clk carries no extra load.
+xpd_duty refb tap3b late vdd_strobe vss bbpd
 cwtap0 tap0 vss 30f $ estimated wire load, tap across eight slices
 cwtap1 tap1 vss 30f $ estimated wire load, tap across eight slices
 cwtap2 tap2 vss 30f $ estimated wire load, tap across eight slices

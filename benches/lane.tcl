@@ -238,6 +238,11 @@ for {set k 0} {$k < 7} {incr k} {
     lappend deck "vt$k t${k}_src 0 [expr {[string index $code_dly end-$k] ? {{vdd}} : 0}]"
     lappend deck "rt$k t${k}_src t$k 1k"
 }
+# duty code 16, no trim
+foreach k {0 1 2 3 4} {
+    lappend deck "vd$k d${k}_src 0 [expr {$k == 4 ? {{vdd}} : 0}]"
+    lappend deck "rd$k d${k}_src d$k 1k"
+}
 lappend deck "vopen open_src 0 pwl(0 0 [expr {$t_open - $edge / 2}]n 0 [expr {$t_open + $edge / 2}]n {vdd})"
 lappend deck "ropen open_src open 1k"
 # The gate latch has no power-up state, so close is pulsed at start as the logic's reset would.
@@ -257,8 +262,8 @@ lappend deck "xpad_agg agg_pad vdd_pad 0 phy_pad"
 lappend deck ""
 lappend deck "* LANE"
 set samples [lmap k {0 1 2 3 4 5 6 7 8 9 10 11} {string cat s $k}]
-lappend deck "xlane dq_pad dqs_t_pad dqs_c_pad vref c0 c1 c2 t0 t1 t2 t3 t4 t5 t6 open close rst"
-lappend deck "+ [join $samples] rclk early"
+lappend deck "xlane dq_pad dqs_t_pad dqs_c_pad vref c0 c1 c2 t0 t1 t2 t3 t4 t5 t6 open close rst d0 d1 d2 d3 d4"
+lappend deck "+ [join $samples] rclk early late"
 lappend deck "+ vdd_ctle vdd_samp vdd_dig vdd_strobe vdd_pad 0 lane"
 lappend deck ""
 

@@ -49,7 +49,7 @@ proc strobe_path::setup {argv} {
         lvstl_drv {a ab en pu0 pu1 pu2 pad vdd vss}
         phy_pad {pad vdd vss}
         chan_net {dram pad vss}
-        strobe_rx {dqs_t dqs_c open close clk clkb vdd vss}
+        strobe_rx {dqs_t dqs_c open close d0 d1 d2 d3 d4 clk clkb vdd vss}
         dly_line {in t0 t1 t2 t3 t4 t5 t6 tap0 tap0b tap1 tap1b tap2 tap2b tap3 tap3b vdd vss}
         dly_ref {in out outb vdd vss}
         bbpd {a b early vdd vss}
@@ -172,6 +172,10 @@ proc strobe_path::deck {setup code cycles} {
     for {set bit 0} {$bit < 7} {incr bit} {
         lappend lines "xrt$bit [expr {($code >> $bit) & 1 ? "high_source" : "low_source"}] t$bit $source"
     }
+    # duty code 16, no trim
+    for {set bit 0} {$bit < 5} {incr bit} {
+        lappend lines "xrd$bit [expr {$bit == 4 ? "high_source" : "low_source"}] d$bit $source"
+    }
 
     lappend lines "" "* DRAM END, CHANNEL AND PADS"
     foreach leg {t c} {
@@ -182,7 +186,7 @@ proc strobe_path::deck {setup code cycles} {
     }
 
     lappend lines "" "* STROBE PATH"
-    lappend lines "xrx dqs_t dqs_c open close clk clkb vdd vss strobe_rx"
+    lappend lines "xrx dqs_t dqs_c open close d0 d1 d2 d3 d4 clk clkb vdd vss strobe_rx"
     lappend lines "xline clk t0 t1 t2 t3 t4 t5 t6 tap0 tap0b tap1 tap1b tap2 tap2b tap3 tap3b vdd vss dly_line"
     lappend lines "xreference clkb reference referenceb vdd vss dly_ref"
     lappend lines "xbbpd tap3 reference early vdd vss bbpd"

@@ -101,8 +101,9 @@ set lines [list \
     "vclose close_source 0 [pwl [list [list $reset_end 0] [list $close_at $vdd]] $control_edge $vdd]" \
     "ropen open_source open 1k" \
     "rclose close_source close 1k" \
+    {*}[strobe_deck::code_sources 16 0] \
     "" \
-    "xdut dqs_t dqs_c open close clk clkb vdd_rx vss strobe_rx" \
+    "xdut dqs_t dqs_c open close d0 d1 d2 d3 d4 clk clkb vdd_rx vss strobe_rx" \
     "" \
     {*}$loads \
     "" \
@@ -137,6 +138,18 @@ if {[catch {
     strobe_deck::fail "measurement failed: $message"
 }
 
+# DUTY TRIM
+# The step is read on the post-channel sine, the strobe shape of the lane and of the mismatch bench, because
+# the trim moves the input crossing and its step in ps scales with the input slope.
+set trim_dir [file join $rundir trim]
+file mkdir $trim_dir
+if {[catch {
+    set trim [strobe_measure::trim_figures \
+        [strobe_deck::trim_run $header $cells $trim_dir $loads {16 12 20 0 31}]]
+} message]} {
+    strobe_deck::fail "duty trim run failed: $message"
+}
+
 puts "clk load: $clk_load, clkb load: $clkb_load"
 foreach name {delay_ps delay_fall_ps duty_err_ps clkb_duty_err_ps clkb_skew_ps runt_pulses closed_peak_v power_mw} {
     set value [dict get $figures $name]
@@ -145,4 +158,7 @@ foreach name {delay_ps delay_fall_ps duty_err_ps clkb_duty_err_ps clkb_skew_ps r
     } else {
         puts [format "%s = %.4g" $name $value]
     }
+}
+foreach name {duty_step_ps duty_trim_code0_ps duty_trim_code31_ps} {
+    puts [format "%s = %.4g" $name [dict get $trim $name]]
 }

@@ -1,6 +1,11 @@
 # Deck pieces shared by the strobe_rx benches.
 
-namespace eval strobe_deck {}
+namespace eval strobe_deck {
+    # post-channel strobe at the pads, as a sine about the pad common mode
+    variable sine_common 0.3
+    variable sine_amplitude 0.125
+    variable sine_frequency 500e6
+}
 
 proc strobe_deck::fail {message} {
     puts stderr "[file rootname [file tail $::argv0]]: $message"
@@ -75,4 +80,92 @@ proc strobe_deck::run {deck log} {
             fail "ngspice reported '$line' (see $log)"
         }
     }
+}
+
+# Sources for the duty code lines d0..d4, each through 1k as the logic drives
+# them. One code gives steady levels; a list steps to the next code every
+# segment seconds from time 0.
+proc strobe_deck::code_sources {codes segment} {
+    set edge 50e-12
+    set lines {}
+    for {set bit 0} {$bit < 5} {incr bit} {
+        set levels [lmap code $codes {expr {($code >> $bit) & 1 ? "{vdd}" : "0"}}]
+        if {[llength $codes] == 1} {
+            lappend lines "vd$bit d${bit}_source 0 [lindex $levels 0]"
+        } else {
+            set points [list 0 [lindex $levels 0]]
+            for {set k 1} {$k < [llength $codes]} {incr k} {
+                set t [expr {$k * $segment}]
+                lappend points [format %.6g [expr {$t - $edge}]] [lindex $levels [expr {$k - 1}]]
+                lappend points [format %.6g $t] [lindex $levels $k]
+            }
+            lappend lines "vd$bit d${bit}_source 0 PWL([join $points { }])"
+        }
+        lappend lines "rd$bit d${bit}_source d$bit 1k"
+    }
+    return $lines
+}
+
+# Trim run: the post-channel sine on the pads while the duty code steps
+# through codes, three strobe cycles each, with the gate held open. Returns
+# a dict from code to the settled clk high time less half a period, in s.
+proc strobe_deck::trim_run {header cells rundir loads codes} {
+    variable sine_common
+    variable sine_amplitude
+    variable sine_frequency
+    set period [expr {1.0 / $sine_frequency}]
+    set segment [expr {3 * $period}]
+    set stop [expr {[llength $codes] * $segment}]
+    set data [file join $rundir trim.dat]
+    file delete -force $data
+    set lines [list \
+        "* strobe_rx duty trim, codes [join $codes {, }]" \
+        ".include $header" \
+        ".include $cells" \
+        "" \
+        "vdd_rx vdd_rx 0 {vdd}" \
+        "vdd_load vdd_load 0 {vdd}" \
+        "vss vss 0 0" \
+        "" \
+        "vstrobe_t strobe_t_source 0 dc [expr {2 * $sine_common}] sin([expr {2 * $sine_common}] [expr {2 * $sine_amplitude}] $sine_frequency)" \
+        "vstrobe_c strobe_c_source 0 dc [expr {2 * $sine_common}] sin([expr {2 * $sine_common}] [expr {-2 * $sine_amplitude}] $sine_frequency)" \
+        "rsource_t strobe_t_source dqs_t 48" \
+        "rsource_c strobe_c_source dqs_c 48" \
+        "rterm_t dqs_t vss 48" \
+        "rterm_c dqs_c vss 48" \
+        "" \
+        "vopen open_source 0 {vdd}" \
+        "vclose close_source 0 0" \
+        "ropen open_source open 1k" \
+        "rclose close_source close 1k" \
+        {*}[code_sources $codes $segment] \
+        "" \
+        "xdut dqs_t dqs_c open close d0 d1 d2 d3 d4 clk clkb vdd_rx vss strobe_rx" \
+        "" \
+        {*}$loads \
+        "" \
+        ".control" \
+        "set num_threads=1" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "tran 1p [format %.6g $stop] 0 5p" \
+        "wrdata $data v(clk)" \
+        ".endc" \
+        ".end"]
+    set deck [file join $rundir trim.spice]
+    write $deck $lines
+    run $deck [file join $rundir trim.log]
+
+    set table [strobe_measure::read_table $data]
+    set times [strobe_measure::column $table time]
+    if {[lindex $times end] < 0.999 * $stop} {
+        error "trim transient stopped at [lindex $times end] s"
+    }
+    set clk [strobe_measure::column $table clk]
+    set vdd [header_vdd [slurp $header]]
+    set middle [expr {0.5 * $vdd}]
+    return [strobe_measure::segment_high_errors \
+        [strobe_measure::crossings $times $clk $middle rise] \
+        [strobe_measure::crossings $times $clk $middle fall] \
+        $codes $segment $period [expr {0.5 * $period}]]
 }

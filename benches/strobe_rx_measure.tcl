@@ -258,3 +258,62 @@ proc strobe_measure::strobe_figures {table vdd half_period runt_width start stop
     dict set figures closed_peak_v $peak
     return $figures
 }
+
+# DUTY TRIM FIGURES
+
+# Clk high time less half_period for each code segment of a trim run. The
+# codes follow one another every segment seconds from time 0. Pulses that rise
+# within settle of a segment start or fall after its end are left out, so each
+# code is read settled. Returns a dict from code to seconds.
+proc strobe_measure::segment_high_errors {rises falls codes segment settle half_period} {
+    set result [dict create]
+    set k 0
+    foreach code $codes {
+        if {[dict exists $result $code]} {
+            error "code $code has two segments"
+        }
+        set start [expr {$k * $segment + $settle}]
+        set stop [expr {($k + 1) * $segment}]
+        set highs {}
+        foreach t [within $rises $start $stop] {
+            set next [next_after $falls $t]
+            if {$next ne "" && $next <= $stop} {
+                lappend highs [expr {$next - $t}]
+            }
+        }
+        dict set result $code [expr {[mean $highs "code $code high time"] - $half_period}]
+        incr k
+    }
+    return $result
+}
+
+# Trim figures in ps from the high-time errors of a trim run (a dict from code
+# to seconds, with at least codes 0, 12, 16, 20 and 31). A positive step means
+# that a higher code gives a shorter high time. The least and largest step
+# per code are taken between neighbouring measured codes, so with every code
+# measured a least step above zero means the trim is monotone.
+proc strobe_measure::trim_figures {errors} {
+    foreach code {0 12 16 20 31} {
+        if {![dict exists $errors $code]} {
+            error "no high time at code $code"
+        }
+    }
+    set codes [lsort -integer [dict keys $errors]]
+    foreach code $codes {
+        if {$code < 0 || $code > 31} {
+            error "code $code is outside 0 to 31"
+        }
+    }
+    set ps [dict map {code error} $errors {expr {1e12 * $error}}]
+    set figures [dict create \
+        duty_step_ps [expr {([dict get $ps 12] - [dict get $ps 20]) / 8.0}] \
+        duty_trim_code0_ps [expr {[dict get $ps 0] - [dict get $ps 16]}] \
+        duty_trim_code31_ps [expr {[dict get $ps 31] - [dict get $ps 16]}]]
+    set steps {}
+    foreach a [lrange $codes 0 end-1] b [lrange $codes 1 end] {
+        lappend steps [expr {([dict get $ps $a] - [dict get $ps $b]) / ($b - $a)}]
+    }
+    dict set figures duty_step_min_ps [tcl::mathfunc::min {*}$steps]
+    dict set figures duty_step_max_ps [tcl::mathfunc::max {*}$steps]
+    return $figures
+}

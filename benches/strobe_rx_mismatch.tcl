@@ -80,8 +80,9 @@ for {set seed 1} {$seed <= $seeds} {incr seed} {
         "vclose close_source 0 0" \
         "ropen open_source open 1k" \
         "rclose close_source close 1k" \
+        {*}[strobe_deck::code_sources 16 0] \
         "" \
-        "xdut dqs_t dqs_c open close clk clkb vdd_rx vss strobe_rx" \
+        "xdut dqs_t dqs_c open close d0 d1 d2 d3 d4 clk clkb vdd_rx vss strobe_rx" \
         "" \
         {*}$loads \
         "" \

@@ -167,4 +167,124 @@ test missing-vector {asking for an absent vector fails} -body {
     strobe_measure::column [dict create time {0 1}] clk
 } -returnCodes error -match glob -result {*no column 'clk'*}
 
+# DUTY TRIM
+
+# Clk pulses every 2 ns from 0.5 ns in 6 ns segments, with the given high
+# time in each segment. The first pulse of each segment is 300 ps wider, as
+# an unsettled code would give.
+proc trim_edges {widths} {
+    set rises {}
+    set falls {}
+    set k 0
+    foreach width $widths {
+        foreach offset {0.5e-9 2.5e-9 4.5e-9} {
+            set t [expr {$k * 6e-9 + $offset}]
+            set extra [expr {$offset == 0.5e-9 ? 300e-12 : 0.0}]
+            lappend rises $t
+            lappend falls [expr {$t + $width + $extra}]
+        }
+        incr k
+    }
+    return [list $rises $falls]
+}
+
+proc rounded {errors} {
+    dict map {code error} $errors {expr {round($error * 1e13) / 10.0}}
+}
+
+# High-time errors in s of a linear trim: step ps a code, offset ps at code 16.
+proc linear_trim {step offset {codes {0 12 16 20 31}}} {
+    set errors [dict create]
+    foreach code $codes {
+        dict set errors $code [expr {1e-12 * ($offset + (16 - $code) * $step)}]
+    }
+    return $errors
+}
+
+proc trim_rounded {errors} {
+    dict map {name value} [strobe_measure::trim_figures $errors] {expr {round($value * 100) / 100.0}}
+}
+
+test segment-known {each code reads its own settled high time} -body {
+    lassign [trim_edges {1.004e-9 0.984e-9 1.02e-9}] rises falls
+    rounded [strobe_measure::segment_high_errors $rises $falls {16 12 20} 6e-9 2e-9 1e-9]
+} -result {16 4.0 12 -16.0 20 20.0}
+
+test segment-settle {the first pulse after a code change is left out} -body {
+    lassign [trim_edges {1.0e-9}] rises falls
+    rounded [strobe_measure::segment_high_errors $rises $falls {16} 6e-9 0.1e-9 1e-9]
+} -result {16 100.0}
+
+test segment-cut {a pulse that falls after its segment ends is left out} -body {
+    lassign [trim_edges {1.0e-9}] rises falls
+    lset falls end [expr {[lindex $falls end] + 2e-9}]
+    rounded [strobe_measure::segment_high_errors $rises $falls {16} 6e-9 2e-9 1e-9]
+} -result {16 0.0}
+
+test segment-empty {a segment without a whole pulse fails} -body {
+    strobe_measure::segment_high_errors {1.5e-9 5.5e-9} {2.5e-9 8.5e-9} {16 12} 4e-9 1e-9 1e-9
+} -returnCodes error -match glob -result {*code 12*}
+
+test segment-twice {a code with two segments fails} -body {
+    lassign [trim_edges {1e-9 1e-9}] rises falls
+    strobe_measure::segment_high_errors $rises $falls {16 16} 6e-9 2e-9 1e-9
+} -returnCodes error -match glob -result {*two segments*}
+
+test trim-known {a 4 ps trim from 1 ps at code 16} -body {
+    trim_rounded [linear_trim 4.0 1.0]
+} -result {duty_step_ps 4.0 duty_trim_code0_ps 64.0 duty_trim_code31_ps -60.0 duty_step_min_ps 4.0 duty_step_max_ps 4.0}
+
+test trim-half {a trim of half the step reads half} -body {
+    dict get [strobe_measure::trim_figures [linear_trim 2.0 1.0]] duty_step_ps
+} -result 2.0
+
+test trim-sign {a trim that lengthens the high time with the code reads a negative step} -body {
+    dict get [strobe_measure::trim_figures [linear_trim -4.0 0.0]] duty_step_ps
+} -result -4.0
+
+proc full_trim {changes} {
+    set codes {}
+    for {set code 0} {$code < 32} {incr code} {
+        lappend codes $code
+    }
+    set errors [linear_trim 4.0 0.0 $codes]
+    dict for {code value} $changes {
+        dict set errors $code [expr {1e-12 * $value}]
+    }
+    return $errors
+}
+
+test trim-flat-low {a flat step low in the codes is the least step} -body {
+    set figures [strobe_measure::trim_figures [full_trim {3 48.0}]]
+    list [format %.1f [dict get $figures duty_step_min_ps]] [format %.1f [dict get $figures duty_step_max_ps]]
+} -result {0.0 8.0}
+
+test trim-flat-high {a flat step high in the codes is the least step} -body {
+    set figures [strobe_measure::trim_figures [full_trim {28 -44.0}]]
+    list [format %.1f [dict get $figures duty_step_min_ps]] [format %.1f [dict get $figures duty_step_max_ps]]
+} -result {0.0 8.0}
+
+test trim-reversed {a code out of order reads a negative least step} -body {
+    set figures [strobe_measure::trim_figures [full_trim {15 -2.0}]]
+    expr {[dict get $figures duty_step_min_ps] < 0}
+} -result 1
+
+test trim-missing {a missing code 12 fails} -body {
+    set errors [linear_trim 4.0 0.0]
+    dict unset errors 12
+    strobe_measure::trim_figures $errors
+} -returnCodes error -match glob -result {*code 12*}
+
+test trim-outside {a code above 31 fails} -body {
+    set errors [linear_trim 4.0 0.0]
+    dict set errors 32 0.0
+    strobe_measure::trim_figures $errors
+} -returnCodes error -match glob -result {*outside*}
+
+test trim-garbled {a non-numeric high time fails} -body {
+    set errors [linear_trim 4.0 0.0]
+    dict set errors 20 nan?
+    strobe_measure::trim_figures $errors
+} -returnCodes error -match glob -result {*non-numeric*}
+
 cleanupTests

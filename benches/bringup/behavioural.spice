@@ -40,7 +40,7 @@ rn on outn 100
 .ends ctle
 
 * STROBE PATH
-.subckt strobe_rx dqs_t dqs_c open close clk clkb vdd vss
+.subckt strobe_rx dqs_t dqs_c open close d0 d1 d2 d3 d4 clk clkb vdd vss
 bt ci vss v = 0.5 * (1 + tanh(20 * (v(open) - v(close) - 0.9))) * 0.9 * (1 + tanh(40 * (v(dqs_t) - v(dqs_c))))
 bc cbi vss v = 0.5 * (1 + tanh(20 * (v(open) - v(close) - 0.9))) * 0.9 * (1 + tanh(40 * (v(dqs_c) - v(dqs_t))))
 rt ci clk 1k
