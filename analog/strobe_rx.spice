@@ -14,39 +14,6 @@ xin_c sink_c dqs_c tail1 tail1 sky130_fd_pr__pfet_01v8 w=140 l=0.15 nf=28 ad=20.
 xsink_t sink_t sink_t vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.7 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ long for matching, short enough for a 100 ps pole
 xsink_c sink_c sink_c vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.7 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ twin of xsink_t
 
-* DUTY TRIM
-* The code less 16, in two's complement, as current into the sink diodes: d0 to d3 add 1, 2, 4 and 8 units to
-* sink_t, and d4 low adds 16 units to sink_c. Current into sink_t pulls mid_t down and moves both crossings
-* towards a shorter clk high time, so a higher code gives a shorter high time. Code 16 steers every cell to vss
-* and leaves the receiver as it was untrimmed.
-* Every cell keeps flowing, into its sink or into vss, so its source never leaves saturation and a code change
-* settles within one strobe cycle. The units are copies of the bias unit, so the step follows the tail current.
-xtrim_inv0_n d0b d0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the code is static
-xtrim_inv0_p d0b d0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum-ratio PMOS, the code is static
-xtrim_inv1_n d1b d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xtrim_inv0_n
-xtrim_inv1_p d1b d1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xtrim_inv0_p
-xtrim_inv2_n d2b d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xtrim_inv0_n
-xtrim_inv2_p d2b d2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xtrim_inv0_p
-xtrim_inv3_n d3b d3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xtrim_inv0_n
-xtrim_inv3_p d3b d3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xtrim_inv0_p
-xtrim_inv4_n d4b d4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xtrim_inv0_n
-xtrim_inv4_p d4b d4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xtrim_inv0_p
-xtrim_src0 trim0 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=1 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ unit, W/L for a step near 4 ps at tt, long for matching between the cells
-xtrim_on0 sink_t d0b trim0 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ switch, small beside the unit so its source stays saturated
-xtrim_off0 vss d0 trim0 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ twin of xtrim_on0, keeps the unit flowing while off
-xtrim_src1 trim1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=1 nf=2 ad=0.319 as=0.638 pd=2.78 ps=5.56 $ 2 unit fingers
-xtrim_on1 sink_t d1b trim1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch scaled with its cell
-xtrim_off1 vss d1 trim1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twin of xtrim_on1
-xtrim_src2 trim2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=1 nf=4 ad=0.638 as=0.957 pd=5.56 ps=8.34 $ 4 unit fingers
-xtrim_on2 sink_t d2b trim2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ switch scaled with its cell
-xtrim_off2 vss d2 trim2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ twin of xtrim_on2
-xtrim_src3 trim3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8.8 l=1 nf=8 ad=1.276 as=1.595 pd=11.12 ps=13.9 $ 8 unit fingers
-xtrim_on3 sink_t d3b trim3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ switch scaled with its cell
-xtrim_off3 vss d3 trim3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ twin of xtrim_on3
-xtrim_src4 trim4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=17.6 l=1 nf=16 ad=2.552 as=2.871 pd=22.24 ps=25.02 $ 16 unit fingers, the sign cell
-xtrim_on4 sink_c d4 trim4 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9 $ switch scaled with its cell, on while d4 is low
-xtrim_off4 vss d4b trim4 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9 $ twin of xtrim_on4
-
 * FOLD TO VDD
 xfold_t mid_t sink_t vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.7 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ 1:1 copy of xsink_t
 xfold_c mid_c sink_c vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.7 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ 1:1 copy of xsink_c
@@ -112,6 +79,40 @@ xlatch_gate_n_n1 gate_n open vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 
 xlatch_gate_n_n2 gate_n gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, slow levels only
 xlatch_gate_n_p1 gate_n_stack open vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ series pair against the NMOS
 xlatch_gate_n_p2 gate_n gate gate_n_stack vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ series pair against the NMOS
+
+* DUTY TRIM
+* The code less 16, in two's complement, as current into the sink diodes: d0 to d3 add 1, 2, 4 and 8 units to
+* sink_t, and d4 low adds 16 units to sink_c. Current into sink_t pulls mid_t down and moves both crossings
+* towards a shorter clk high time, so a higher code gives a shorter high time. Code 16 steers every cell to vss
+* and leaves the receiver as it was untrimmed.
+* Every cell keeps flowing, into its sink or into vss, so its source never leaves saturation and a code change
+* settles within one strobe cycle. The units are copies of the bias unit, so the step follows the tail current.
+* The cells come after every other device, so a mismatch seed draws the same values for those as without the trim.
+xtrim_inv0_n d0b d0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the code is static
+xtrim_inv0_p d0b d0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum-ratio PMOS, the code is static
+xtrim_inv1_n d1b d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xtrim_inv0_n
+xtrim_inv1_p d1b d1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xtrim_inv0_p
+xtrim_inv2_n d2b d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xtrim_inv0_n
+xtrim_inv2_p d2b d2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xtrim_inv0_p
+xtrim_inv3_n d3b d3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xtrim_inv0_n
+xtrim_inv3_p d3b d3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xtrim_inv0_p
+xtrim_inv4_n d4b d4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xtrim_inv0_n
+xtrim_inv4_p d4b d4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xtrim_inv0_p
+xtrim_src0 trim0 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=1 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ unit, W/L for a step near 4 ps at tt, long for matching between the cells
+xtrim_on0 sink_t d0b trim0 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ switch, small beside the unit so its source stays saturated
+xtrim_off0 vss d0 trim0 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ twin of xtrim_on0, keeps the unit flowing while off
+xtrim_src1 trim1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=1 nf=2 ad=0.319 as=0.638 pd=2.78 ps=5.56 $ 2 unit fingers
+xtrim_on1 sink_t d1b trim1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch scaled with its cell
+xtrim_off1 vss d1 trim1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twin of xtrim_on1
+xtrim_src2 trim2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=1 nf=4 ad=0.638 as=0.957 pd=5.56 ps=8.34 $ 4 unit fingers
+xtrim_on2 sink_t d2b trim2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ switch scaled with its cell
+xtrim_off2 vss d2 trim2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ twin of xtrim_on2
+xtrim_src3 trim3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8.8 l=1 nf=8 ad=1.276 as=1.595 pd=11.12 ps=13.9 $ 8 unit fingers
+xtrim_on3 sink_t d3b trim3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ switch scaled with its cell
+xtrim_off3 vss d3 trim3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ twin of xtrim_on3
+xtrim_src4 trim4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=17.6 l=1 nf=16 ad=2.552 as=2.871 pd=22.24 ps=25.02 $ 16 unit fingers, the sign cell
+xtrim_on4 sink_c d4 trim4 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9 $ switch scaled with its cell, on while d4 is low
+xtrim_off4 vss d4b trim4 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9 $ twin of xtrim_on4
 
 * WIRES
 cwtail1 tail1 vss 2f $ estimated wire load

@@ -32,6 +32,9 @@ set checks {
         {clkb_skew_ps magnitude 10 "plan: true and complement skew"}
         {runt_pulses max 0 "plan: no runt pulse"}
         {delay_ps info {} ""}
+        {duty_step_ps info {} ""}
+        {duty_trim_code0_ps info {} ""}
+        {duty_trim_code31_ps info {} ""}
     }
     backend {
         {logic_errors max 0 "plan: retiming and deserialiser logic"}

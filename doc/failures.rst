@@ -114,6 +114,24 @@ Strobe receiver
   latch at its midpoint, and at ss_cold clk and clkb both sat at vdd. The benches pulse close at start,
   as the logic's reset will.
 
+Duty trim
+---------
+
+- **First unit four times too strong.** A trim unit of W/L 2/0.5 gave 14.7 ps of clk high time a code
+  at tt. The trim moves the input crossing by a fixed offset, so its step in ps goes as the inverse
+  of the strobe slope at the pads, and the post-channel sine crosses at 0.79 mV/ps, a quarter of the
+  slope of the strobe_rx bench's 150 ps ramps. The unit is now W/L 1.1/1 (3.9 ps at tt), and the
+  bench reads the step on the sine, as the mismatch bench reads the duty sigma.
+- **Switched-off cells settled slowly.** With each cell switched off by one series PMOS, its source
+  left saturation while off, and after a step from code 15 to 16 the high time took four strobe
+  cycles (8 ns) to settle within 0.5 ps. Each cell now steers into vss when it is off, and the high
+  time settles within 0.2 ps one strobe cycle after a code change.
+- **Untrimmed duty error on the sine.** At code 16 the clk duty error on the post-channel sine is
+  -21.7 ps at ff_hot and 4.3 ps at ss_cold (-2.6 ps at ss_hot, -2.2 ps at ff_cold), where the bench
+  ramps read a few ps. The slow crossing turns the converter's unequal rise and fall into a larger
+  error. The trim covers it, with 70 ps towards a longer high time at ff_hot, but part of the range
+  goes there.
+
 Delay line and phase detector
 -----------------------------
 

@@ -112,6 +112,20 @@ def strobe_pad_delay_ps(pad_pulse, step_ps):
     return min(near, key=lambda t: abs(t - rise * step_ps))
 
 
+def duty_step(found, corner):
+    """Duty trim step a code from the strobe_rx bench figures, and where it came from.
+
+    The duty loop steps the code up on late decisions, so a step that is not positive (a higher code
+    giving a longer high time) would drive the code to an end of its range.
+    """
+    step = pulses.need(found, "duty_step_ps", "strobe_rx bench")
+    if not step > 0:
+        raise StepError(f"strobe_rx duty step is {step} ps a code; a higher code must shorten the high time")
+    source = (f"strobe_rx bench at {corner}, mean step a code between codes 12 and 20 on the post-channel "
+              f"sine, trim range {found.get('duty_trim_code0_ps')} to {found.get('duty_trim_code31_ps')} ps")
+    return step, source
+
+
 def decimate(values, factor):
     return [round(float(v), 6) for v in values[::factor]]
 
@@ -223,6 +237,7 @@ def build(args):
     pad = pad - pad[0]
     pad_delay = strobe_pad_delay_ps(pad, pulses.STEP_PS)
     rx_delay = pulses.need(results["strobe_rx"], "delay_ps", "strobe_rx bench")
+    step, step_source = duty_step(results["strobe_rx"], args.corner)
     tap0_delay = measured["tap0"][lock_code]
     strobe_to_tap0 = pad_delay + rx_delay + tap0_delay
     figures.update(strobe_pad_delay_ps=pad_delay, strobe_rx_delay_ps=rx_delay, tap0_delay_ps=tap0_delay)
@@ -251,7 +266,7 @@ def build(args):
         "strobe_to_tap0_ps": round(strobe_to_tap0, 2),
         "segment_ps": [round(float(v), 3) for v in segment],
         "bbpd_flip_ps": flip,
-        "duty_step_ps": args.duty_step_ps,
+        "duty_step_ps": step,
         "duty_sigma_ps": args.duty_sigma_ps,
         "strobe_offset_sigma_mv": args.strobe_offset_sigma_mv,
         "sampler_offset_sigma_mv": round(offset_sigma, 3),
@@ -264,7 +279,7 @@ def build(args):
             "segment_ps": f"dly_code bench at {args.corner}, monotone cubic through codes {list(KNOT_CODES)}, "
                           f"largest error {interpolation_error:.2f} ps at codes {list(CHECK_CODES)}",
             "bbpd_flip_ps": f"bbpd bench bisection at {args.corner}",
-            "duty_step_ps": args.duty_step_source,
+            "duty_step_ps": step_source,
             "duty_sigma_ps": args.duty_sigma_source,
             "strobe_offset_sigma_mv": args.strobe_offset_source,
             "sampler_offset_sigma_mv": f"offset bench, {args.seeds} seeds at {args.corner}, "
@@ -279,7 +294,8 @@ def build(args):
         handle.write("\n")
 
     figures.update(pu_code=pu_code, vref_mv=mid_mv, ctle_out_cm_mv=common_mv, strobe_to_tap0_ps=strobe_to_tap0,
-                   bbpd_flip_ps=flip, sampler_offset_sigma_mv=offset_sigma, lock_code_nearest=lock_code)
+                   bbpd_flip_ps=flip, sampler_offset_sigma_mv=offset_sigma, lock_code_nearest=lock_code,
+                   duty_step_ps=step)
     return figures, cpu, time.time() - started
 
 
@@ -298,8 +314,6 @@ def parser():
     parser.add_argument("--strobe-offset-sigma-mv", type=float, default=2.4)
     parser.add_argument("--strobe-offset-source", default="strobe_rx mismatch bench, 30 seeds at tt "
                         "(make strobe-rx-mismatch), not rerun in the model run")
-    parser.add_argument("--duty-step-ps", type=float, default=3.0)
-    parser.add_argument("--duty-step-source", default="design value, strobe_rx carries no duty trim yet")
     return parser
 
 

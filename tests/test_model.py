@@ -198,6 +198,24 @@ def test_strobe_pad_delay_of_delayed_square():
         params.strobe_pad_delay_ps(np.zeros(20 * int(UI / STEP)), STEP)
 
 
+def test_duty_step_from_the_strobe_rx_bench():
+    found = {"duty_step_ps": 3.9, "duty_trim_code0_ps": 62.6, "duty_trim_code31_ps": -59.0}
+    step, source = params.duty_step(found, "ss_cold")
+    assert step == 3.9
+    assert "strobe_rx bench at ss_cold" in source and "62.6" in source and "-59.0" in source
+
+
+@pytest.mark.parametrize("step", [-3.9, 0.0, float("nan")])
+def test_duty_step_that_lengthens_the_high_time_fails(step):
+    with pytest.raises(params.StepError):
+        params.duty_step({"duty_step_ps": step}, "tt")
+
+
+def test_duty_step_missing_fails():
+    with pytest.raises(pulses.PulseError):
+        params.duty_step({"delay_ps": 476.5}, "tt")
+
+
 def test_seeded_header_turns_mismatch_on(tmp_path):
     text = ".param MC_MM_SWITCH=0\n.option seed=1\n.temp 0\n"
     path = params.seeded_header(text, 7, str(tmp_path / "h.spice"))
