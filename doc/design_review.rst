@@ -243,8 +243,10 @@ T1 to T4), and the changes to the plan were then read against the specification 
      - high
      - The spacing budget leaves nothing for a 7 ps duty-error sigma.
      - Duty loop on a second arbiter and a duty trim in strobe_rx.
-     - The logic's duty loop on the model; the ``model`` bench puts the duty error left after trim on
-       the falling-group samples. The circuit is not built yet (``duty_loop_circuit``).
+     - The logic's duty loop on the model, with the trim step that the strobe_rx bench measures at the
+       same corner; the ``model`` bench puts the duty error left after trim on the falling-group
+       samples. The trim and the second arbiter are built, but no lane run carries them yet
+       (``duty_loop_circuit``).
    * - B4
      - high
      - With two toggling cycles, a DQ 1 UI early has its first bit on a displaced edge.

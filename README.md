@@ -18,7 +18,8 @@ DRAM end (bench)          channel (per net)                 PHY (analog/lane.spi
 PRBS7 ─ mux2 ─ lvstl_drv ─ pkg ─ board ─ pkg(0.8p) ─ phy_pad ─ ctle ─┬─ 6x sampler ─ retime_ff ─ deser2 ─► samples ─► sample FIFO ─► picker ─► bytes
 PRBS9 ─ mux2 ─ lvstl_drv ─ coupled neighbour ─────── phy_pad        │      ▲ tap0..2, tap0b..2b       bbpd decisions ─┘        vp_train ─► codes
 1010  ─ mux2 ─ lvstl_drv x2 ─ DQS_t / DQS_c ──────── phy_pad x2 ─ strobe_rx ─ dly_line ─┘
-                                                       open/close ▲      tap3 ─ bbpd ─► early
+                                                 open/close, duty ▲      tap3 ─ bbpd ─► early
+                                                                         tap3b ─ bbpd ─► late
                                                                          tap2b ─ div2 ─ rclk
 ```
 
@@ -207,8 +208,9 @@ the corner:
 - the sampler offset sigma from 30 seeds of the offset bench at the CTLE's common mode
 
 The strobe receiver's duty and offset sigma (11.2 ps, 2.4 mV) are taken from `make
-strobe-rx-mismatch` at tt, because that bench is too slow for every run, and the duty trim step of
-3 ps is a design value, because strobe_rx has no trim yet. The statistical eye convolves the ISI of
+strobe-rx-mismatch` at tt, because that bench is too slow for every run. The duty trim step comes
+from the strobe_rx bench at the same corner, which steps the code from 12 to 20 on the post-channel
+sine. The statistical eye convolves the ISI of
 every cursor, victim and aggressor, with 4 mV rms Gaussian noise, puts the sampler offset at three
 sigma against each bit, and spreads it in time by 15 ps rms Gaussian jitter. The BER is an estimate at
 each DQ's trained sample times, with the duty error left after trim on the falling-group samples; no
@@ -301,7 +303,7 @@ decimal point in the CTLE degeneration resistor, caught by the peaking row; a ga
 wrong sign in `vp_train`, caught by the logic bench).
 
 Block benches run at one corner with `make NAME CORNER=tt` (driver, ctle, ctle-large, strobe-rx,
-dly-code, bbpd, lock, spacing, sampler, backend, offset, model). `make logic` runs the logic bench,
+strobe-rx-trim, strobe-rx-mismatch, dly-code, bbpd, lock, spacing, sampler, backend, offset, model). `make logic` runs the logic bench,
 which has no corner. `make lane-shift` runs the lane with 333 ps more DQ delay. `make bringup
 REAL="mux2 ctle ..."` runs the lane with behavioural stand-ins for every block not named. The
 stand-ins live in `benches/bringup/` and are never part of the IP. `make crossings` runs the shortest bench of every block
