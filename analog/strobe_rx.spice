@@ -83,12 +83,15 @@ xlatch_gate_n_p2 gate_n gate gate_n_stack vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.
 * DUTY TRIM
 * The code less 16, in sign and magnitude, as current into the sink diodes. From code 16 up the cells of d0 to d3 put
 * 1, 2, 4 and 8 units into sink_t. Below 16 the same cells put their units into sink_c where their bit is low, and the
-* single unit adds one more, so code 15 gives one unit and code 0 gives 16. Code 16 steers every cell to vss. Current
+* single unit adds one more, so code 15 gives one unit and code 0 gives 16. Every other route goes to vss. Current
 * into sink_t pulls mid_t down and moves both crossings, so a higher code gives a shorter clk high time.
 * Sign and magnitude keeps the common-mode change to one unit a step. Two's complement moves the common mode by
 * 31 units between codes 15 and 16, and at ff_hot that shift alone is larger than a step.
-* Each cell always flows, into a sink or into vss, so a code change settles within one strobe cycle.
-* The cells come after every other device, so a mismatch seed draws the same values for those as without the trim.
+* At code 16 each sink sees only the drains of switches that are off, one for every cell, so the two sinks stay
+* loaded alike. The switch next to a sink is therefore the one that opens at code 16 (d0..d3 on sink_t, d4 on
+* sink_c), and the routes to vss are separate.
+* Each cell always flows, so a code change settles within one strobe cycle. The cells come after every other
+* device, so a mismatch seed draws the same values for those as without the trim.
 xtrim_inv0_n d0b d0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the code is static
 xtrim_inv0_p d0b d0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum-ratio PMOS, the code is static
 xtrim_inv1_n d1b d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xtrim_inv0_n
@@ -102,39 +105,44 @@ xtrim_inv4_p d4b d4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0
 
 xtrim_src_one trim_one pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=1 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ unit, W/L for a step near 4 ps at tt, long for matching between the cells
 xtrim_one_c sink_c d4 trim_one vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small beside the unit so its source stays saturated
-xtrim_one_off vss d4b trim_one vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twin of xtrim_one_c
+xtrim_one_t sink_t vdd trim_one vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ never on, gives sink_t the drain that xtrim_one_c gives sink_c
+xtrim_one_off vss d4b trim_one vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xtrim_one_c
 
 xtrim_src0 trim0 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=1 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ as xtrim_src_one
-xtrim_up0 trim0_up d4b trim0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sign switch, as xtrim_one_c
-xtrim_down0 trim0_down d4 trim0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twin of xtrim_up0
+xtrim_up0 trim0_up d4b trim0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xtrim_one_c
 xtrim_t0 sink_t d0b trim0_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xtrim_up0
 xtrim_up_off0 vss d0 trim0_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xtrim_up0
-xtrim_c0 sink_c d0 trim0_down vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xtrim_up0
-xtrim_down_off0 vss d0b trim0_down vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xtrim_up0
+xtrim_down0 trim0_down d0 trim0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xtrim_up0
+xtrim_c0 sink_c d4 trim0_down vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xtrim_up0
+xtrim_skip0 trim0_skip d4 trim0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xtrim_up0
+xtrim_skip_off0 vss d0b trim0_skip vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xtrim_up0
 
 xtrim_src1 trim1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=1 nf=2 ad=0.319 as=0.638 pd=2.78 ps=5.56 $ 2 unit fingers
-xtrim_up1 trim1_up d4b trim1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sign switch, scaled with its cell
-xtrim_down1 trim1_down d4 trim1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twin of xtrim_up1
+xtrim_up1 trim1_up d4b trim1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, scaled with its cell
 xtrim_t1 sink_t d1b trim1_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xtrim_up1
 xtrim_up_off1 vss d1 trim1_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xtrim_up1
-xtrim_c1 sink_c d1 trim1_down vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xtrim_up1
-xtrim_down_off1 vss d1b trim1_down vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xtrim_up1
+xtrim_down1 trim1_down d1 trim1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xtrim_up1
+xtrim_c1 sink_c d4 trim1_down vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xtrim_up1
+xtrim_skip1 trim1_skip d4 trim1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xtrim_up1
+xtrim_skip_off1 vss d1b trim1_skip vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xtrim_up1
 
 xtrim_src2 trim2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=1 nf=4 ad=0.638 as=0.957 pd=5.56 ps=8.34 $ 4 unit fingers
-xtrim_up2 trim2_up d4b trim2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ sign switch, scaled with its cell
-xtrim_down2 trim2_down d4 trim2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ twin of xtrim_up2
+xtrim_up2 trim2_up d4b trim2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ switch, scaled with its cell
 xtrim_t2 sink_t d2b trim2_up vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ as xtrim_up2
 xtrim_up_off2 vss d2 trim2_up vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ as xtrim_up2
-xtrim_c2 sink_c d2 trim2_down vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ as xtrim_up2
-xtrim_down_off2 vss d2b trim2_down vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ as xtrim_up2
+xtrim_down2 trim2_down d2 trim2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ as xtrim_up2
+xtrim_c2 sink_c d4 trim2_down vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ as xtrim_up2
+xtrim_skip2 trim2_skip d4 trim2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ as xtrim_up2
+xtrim_skip_off2 vss d2b trim2_skip vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ as xtrim_up2
 
 xtrim_src3 trim3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8.8 l=1 nf=8 ad=1.276 as=1.595 pd=11.12 ps=13.9 $ 8 unit fingers
-xtrim_up3 trim3_up d4b trim3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ sign switch, scaled with its cell
-xtrim_down3 trim3_down d4 trim3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ twin of xtrim_up3
+xtrim_up3 trim3_up d4b trim3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ switch, scaled with its cell
 xtrim_t3 sink_t d3b trim3_up vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ as xtrim_up3
 xtrim_up_off3 vss d3 trim3_up vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ as xtrim_up3
-xtrim_c3 sink_c d3 trim3_down vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ as xtrim_up3
-xtrim_down_off3 vss d3b trim3_down vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ as xtrim_up3
+xtrim_down3 trim3_down d3 trim3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ as xtrim_up3
+xtrim_c3 sink_c d4 trim3_down vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ as xtrim_up3
+xtrim_skip3 trim3_skip d4 trim3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ as xtrim_up3
+xtrim_skip_off3 vss d3b trim3_skip vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ as xtrim_up3
 
 
 * WIRES

@@ -126,6 +126,12 @@ Duty trim
   left saturation while off, and after a step from code 15 to 16 the high time took four strobe
   cycles (8 ns) to settle within 0.5 ps. Each cell now steers into vss when it is off, and the high
   time settles within 0.2 ps one strobe cycle after a code change.
+- **Two's complement code broke monotonicity at ff_hot.** The first trim put d4's 16 units into
+  sink_c below code 16 and the low bits' units into sink_t, so the sinks' common-mode current jumped
+  by 31 units between codes 15 and 16. ``make strobe-rx-trim CORNER=ff_hot`` read code 15 3.7 ps
+  shorter than code 16 instead of about 5 ps longer, while tt and ss_cold stayed monotone (3.79 to
+  4.08 and 4.29 to 4.65 ps a code). The code is now taken in sign and magnitude, so the common mode
+  moves by one unit a step on both sides of 16.
 - **Untrimmed duty error on the sine.** At code 16 the clk duty error on the post-channel sine is
   -21.7 ps at ff_hot and 4.3 ps at ss_cold (-2.6 ps at ss_hot, -2.2 ps at ff_cold), where the bench
   ramps read a few ps. The slow crossing turns the converter's unequal rise and fall into a larger
