@@ -28,7 +28,7 @@ lassign [strobe_deck::loads $cells_text] loads clk_load clkb_load
 
 # SETTINGS
 set common 0.3
-set sweep_span 0.02
+set sweep_span 0.06
 set sweep_step 50e-6
 set amplitude 0.125
 set frequency 500e6

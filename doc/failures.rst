@@ -132,6 +132,16 @@ Duty trim
   shorter than code 16 instead of about 5 ps longer, while tt and ss_cold stayed monotone (3.79 to
   4.08 and 4.29 to 4.65 ps a code). The code is now taken in sign and magnitude, so the common mode
   moves by one unit a step on both sides of 16.
+- **Floating switch nodes on one sink.** The first sign-and-magnitude trim steered each cell by the
+  sign first and then by its bit, so at code 16 the switches next to sink_c were on and hung idle
+  nodes on it while sink_t saw only open drains. ``make strobe-rx`` at code 16 then read clk and
+  clkb duty errors of 2.9 and -0.2 ps at tt (1.4 and 1.4 ps before the trim) and up to 4.7 ps apart
+  at ss_hot. The switch next to each sink is now the one that opens at code 16, the routes to vss are
+  separate, and the single unit has a switch on sink_t that is never on.
+- **Offset beyond the mismatch sweep at ff_hot.** The first 30-seed run at ff_hot stopped at seed 3,
+  whose offset lay outside the ±20 mV DC sweep, after seeds of 9.4 and 2.1 mV with clkb duty errors
+  of -24 and -57 ps. The receiver without the trim gives the same two seeds within 0.1 ps, so the
+  spread belongs to the receiver. The sweep now spans ±60 mV.
 - **Untrimmed duty error on the sine.** At code 16 the clk duty error on the post-channel sine is
   -21.7 ps at ff_hot and 4.3 ps at ss_cold (-2.6 ps at ss_hot, -2.2 ps at ff_cold), where the bench
   ramps read a few ps. The slow crossing turns the converter's unequal rise and fall into a larger
