@@ -29,7 +29,7 @@ lassign [strobe_deck::loads $cells_text] loads clk_load clkb_load
 # SETTINGS
 set common 0.3
 set sweep_span 0.06
-set sweep_step 50e-6
+set sweep_step 250e-6
 set amplitude 0.125
 set frequency 500e6
 set half_period [expr {0.5 / $frequency}]

@@ -353,7 +353,8 @@ Misses
   error with its sign reversed in every run (-11.7 ps at ``sf_cold``, 10 ps allowed). The duty error
   spans 19.9 ps from ``sf_cold`` to ``fs_hot``, more than the 16 ps that ±8 ps leaves, so a new ratio
   alone can't bring both inside. The duty trim that the duty loop steps would take out the systematic
-  part if its range covers about 12 ps beside the mismatch, but strobe_rx has no trim yet.
+  part if its range covers about 12 ps beside the mismatch. The trim now spans at least 50 ps each way
+  at the sign-off corners, but the crossings have not been run with it.
 - **Tap buffer true to complement skew.** The worst tap reads 19.2 ps at ``sf_cold``, 12.9 ps at
   ``ss_cold_lowrc`` and 12.0 ps at ``fs_hot`` against 10 ps. The sign-off corner ss_cold reads 12.8 ps
   as well, so the passives play no part and the miss is not confined to the crossings. Taps 0 to 2,

@@ -120,7 +120,7 @@ Duty trim
 - **First unit four times too strong.** A trim unit of W/L 2/0.5 gave 14.7 ps of clk high time a code
   at tt. The trim moves the input crossing by a fixed offset, so its step in ps goes as the inverse
   of the strobe slope at the pads, and the post-channel sine crosses at 0.79 mV/ps, a quarter of the
-  slope of the strobe_rx bench's 150 ps ramps. The unit is now W/L 1.1/1 (3.9 ps at tt), and the
+  slope of the strobe_rx bench's 150 ps ramps. The unit is now W/L 1.1/1 (4.0 ps at tt), and the
   bench reads the step on the sine, as the mismatch bench reads the duty sigma.
 - **Switched-off cells settled slowly.** With each cell switched off by one series PMOS, its source
   left saturation while off, and after a step from code 15 to 16 the high time took four strobe
@@ -141,12 +141,19 @@ Duty trim
 - **Offset beyond the mismatch sweep at ff_hot.** The first 30-seed run at ff_hot stopped at seed 3,
   whose offset lay outside the ±20 mV DC sweep, after seeds of 9.4 and 2.1 mV with clkb duty errors
   of -24 and -57 ps. The receiver without the trim gives the same two seeds within 0.1 ps, so the
-  spread belongs to the receiver. The sweep now spans ±60 mV.
-- **Untrimmed duty error on the sine.** At code 16 the clk duty error on the post-channel sine is
-  -21.7 ps at ff_hot and 4.3 ps at ss_cold (-2.6 ps at ss_hot, -2.2 ps at ff_cold), where the bench
-  ramps read a few ps. The slow crossing turns the converter's unequal rise and fall into a larger
-  error. The trim covers it, with 70 ps towards a longer high time at ff_hot, but part of the range
-  goes there.
+  spread belongs to the receiver. The sweep now spans ±60 mV in 250 uV steps, which keeps a seed near
+  a minute at ff_hot.
+- **Trim range short at ff_hot.** The mismatch bench at ff_hot (20 seeds, fewer than the
+  usual 30 for time) gives an offset of 13.9 mV mean and 6.6 mV sigma, and a duty error of
+  -26.7 ps mean and 20.7 ps sigma. Three sigma below the mean is -89 ps, and code 0 lengthens the
+  high time by 76.6 ps at ff_hot, so the trim covers the receiver there to about 2.4 sigma. At
+  ss_cold (30 seeds, 4.5 ps mean, 17.1 ps sigma) and tt it covers three sigma. Open. A larger unit
+  gives the range at the cost of the step, which is 4.8 ps at ff_hot already, so the receiver's own
+  spread at ff_hot is the better target.
+- **Untrimmed duty error on the sine.** At code 16 the clk high time on the post-channel sine is
+  21.7 ps short at ff_hot and 0.8 ps long at tt (``make strobe-rx-trim``), where the bench ramps
+  read -7.4 and 1.4 ps. The slow crossing turns the converter's unequal rise and fall into a larger
+  error. The trim covers it, but part of its range at ff_hot goes there.
 
 Delay line and phase detector
 -----------------------------
