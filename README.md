@@ -69,7 +69,7 @@ parts are in `signoff/pending`.
 | strobe_rx systematic duty error, and clk to clkb skew, duty code 16 | 1.4, 4.1, -1.9, -0.8, -7.4 ps; -1.4, -4.2, 1.9, 0.7, 7.4 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | 8 ps, 10 ps | `make strobe-rx CORNER=...` |
 | strobe_rx duty trim step a code (codes 12 to 20), post-channel sine | 4.0, 4.5, 4.9, 3.3, 4.8 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make strobe-rx CORNER=...` |
 | strobe_rx clk high time at codes 0 and 31 against code 16 | +64.3 and -60.0, +71.2 and -66.9, +80.1 and -74.5, +54.0 and -50.4, +76.6 and -79.5 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make strobe-rx CORNER=...` |
-| strobe_rx duty trim, least and largest step over all 32 codes | 3.4 to 4.3 ps, 4.4 to 5.9 ps | tt, ff_hot | above 0 | `make strobe-rx-trim CORNER=...` |
+| strobe_rx duty trim, least and largest step over all 32 codes | 3.4 to 4.3 ps, 4.1 to 4.9 ps, 4.4 to 5.9 ps | tt, ss_cold, ff_hot | above 0 | `make strobe-rx-trim CORNER=...` |
 | strobe_rx offset sigma and duty error sigma, duty code 16, 30 seeds (20 at ff_hot) | 2.4 mV and 11.2 ps, 2.4 mV and 17.1 ps, 6.6 mV and 20.7 ps (means 13.9 mV and -26.7 ps) | tt, ss_cold, ff_hot | 3 mV, 7 ps budget | `make strobe-rx-mismatch CORNER=...` |
 | channel loss at 500 MHz | 9.0 dB | none | 9 dB | `python3 channel/fit.py` |
 | blocks at eight crossed corners, misses | driver code range (3 crossings), strobe_rx duty error at sf_cold and fs_hot, tap skew (3, and ss_cold), delay step at sf_cold, sampler clock-to-q (3) | crossings | as each block | `make crossings` |
