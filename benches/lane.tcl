@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # usage: tclsh benches/lane.tcl [--bits N] [--extra-delay-ps P] [--model DIR] [--seeds N] [--jobs N]
-#            [--ctle-code C] [--dly-code D] [--pu-code P] [--vref-mv V] [--corner NAME]
+#            [--ctle-code C] [--dly-code D] [--duty-code U] [--pu-code P] [--vref-mv V] [--corner NAME]
 #            [--bringup FILE [--real "BLOCK ..."]] [--header H --cells C --dir D]
 # Under signoff, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_CORNER stand in for the last four.
 
@@ -8,7 +8,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches lane_deck.tcl]
 
 array set opt {
-    bits 160 extra-delay-ps 0 model "" seeds 10 jobs 3 ctle-code "" dly-code "" pu-code "" vref-mv ""
+    bits 160 extra-delay-ps 0 model "" seeds 10 jobs 3 ctle-code "" dly-code "" duty-code "" pu-code "" vref-mv ""
     bringup "" real "" options "" tmax-ps 25 corner "" header "" cells "" dir ""
 }
 foreach {key value} $argv {
@@ -81,6 +81,7 @@ if {$from_model} {
         if {![dict exists $trained $key]} { fail "trained state has no $key" }
     }
     if {$opt(ctle-code) eq ""} { set opt(ctle-code) [dict get $trained ctle_code] }
+    if {$opt(duty-code) eq ""} { set opt(duty-code) [dict get $trained duty_code] }
     if {$opt(dly-code) eq ""} {
         set opt(dly-code) [dict get $trained dly_code]
         set dly_trace [dict get $trained dly_trace]
@@ -159,7 +160,7 @@ if {[llength $dly_trace] > 0} {
 
 # DECK
 set samples [lmap k {0 1 2 3 4 5 6 7 8 9 10 11} {string cat s $k}]
-set vectors [concat $samples {rclk early dq_pad vref dqs_t_pad dqs_c_pad} \
+set vectors [concat $samples {rclk early late dq_pad vref dqs_t_pad dqs_c_pad} \
     {xlane.outp xlane.outn xlane.clk xlane.tap0 xlane.tap1 xlane.tap2 xlane.tap0b xlane.tap1b xlane.tap2b} \
     {xlane.rr0 xlane.rr1 xlane.rr2 xlane.rf0 xlane.rf1 xlane.rf2} \
     {xlane.r0 xlane.r1 xlane.r2 xlane.f0 xlane.f1 xlane.f2}]
@@ -171,7 +172,8 @@ set config [dict create \
     open [list {0 0} [list $t_open 1]] \
     close [list {0 1} [list [expr {0.5 + $edge / 2}] 0]] \
     rst [list {0 1} [list $t_open 0]] \
-    pu_code $opt(pu-code) ctle_code $opt(ctle-code) dly_schedule $schedule vref [expr {$opt(vref-mv) / 1000.0}] \
+    pu_code $opt(pu-code) ctle_code $opt(ctle-code) dly_schedule $schedule \
+    duty_code [expr {$opt(duty-code) eq "" ? 16 : $opt(duty-code)}] vref [expr {$opt(vref-mv) / 1000.0}] \
     vectors $vectors t_stop $t_stop tmax_ps $opt(tmax-ps) window_start $window_start]
 if {[catch {lane_deck::build $config} text]} { fail $text }
 set fd [open $dir/lane.spice w]
@@ -228,6 +230,7 @@ if {[llength $dly_trace] > 0} {
     puts "dly_window_mean = [format %.2f [expr {[tcl::mathop::+ {*}$quantiles] / double([llength $quantiles])}]]"
 }
 puts "ctle_code = $opt(ctle-code)"
+puts "duty_code = [expr {$opt(duty-code) eq "" ? 16 : $opt(duty-code)}]"
 puts "vref_mv = [format %.1f $opt(vref-mv)]"
 puts "extra_delay_ps = $opt(extra-delay-ps)"
 if {$cpu ne ""} {

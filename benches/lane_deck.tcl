@@ -86,7 +86,7 @@ proc lane_deck::streams {t_grid t_strobe t_data t_strobe_end bits} {
 
 # DECK
 # cfg keys: title header cells bringup real dir dq aggressor strobe t_grid shift enable open close rst
-# pu_code ctle_code dly_schedule vref vectors t_stop tmax_ps window_start options
+# pu_code ctle_code dly_schedule duty_code vref vectors t_stop tmax_ps window_start options
 # With the optional key gate_fine (0 to 15) the open events are the logic's gate_open pulse, which reaches
 # the lane's open through gate_dly at that code.
 proc lane_deck::build {cfg} {
@@ -189,6 +189,13 @@ proc lane_deck::build {cfg} {
         lappend deck "vt$k t${k}_src 0 [code_bit [dict get $cfg dly_schedule] $k]"
         lappend deck "rt$k t${k}_src t$k 1k"
     }
+    # duty code 16 is no trim
+    set duty [expr {[dict exists $cfg duty_code] ? [dict get $cfg duty_code] : 16}]
+    if {![string is integer -strict $duty] || $duty < 0 || $duty > 31} { error "duty code $duty is not a code from 0 to 31" }
+    for {set k 0} {$k < 5} {incr k} {
+        lappend deck "vd$k d${k}_src 0 [expr {($duty >> $k) & 1 ? {{vdd}} : 0}]"
+        lappend deck "rd$k d${k}_src d$k 1k"
+    }
     lappend deck "vvref vref_src 0 [dict get $cfg vref]"
     lappend deck "rvref vref_src vref 1k"
     lappend deck "cvref vref 0 2p"
@@ -203,8 +210,8 @@ proc lane_deck::build {cfg} {
 
     lappend deck "* LANE"
     set samples [lmap k {0 1 2 3 4 5 6 7 8 9 10 11} {string cat s $k}]
-    lappend deck "xlane dq_pad dqs_t_pad dqs_c_pad vref c0 c1 c2 t0 t1 t2 t3 t4 t5 t6 open close rst"
-    lappend deck "+ [join $samples] rclk early"
+    lappend deck "xlane dq_pad dqs_t_pad dqs_c_pad vref c0 c1 c2 t0 t1 t2 t3 t4 t5 t6 open close rst d0 d1 d2 d3 d4"
+    lappend deck "+ [join $samples] rclk early late"
     lappend deck "+ vdd_ctle vdd_samp vdd_dig vdd_strobe vdd_pad 0 lane"
     lappend deck ""
 

@@ -28,8 +28,8 @@ lassign [strobe_deck::loads $cells_text] loads clk_load clkb_load
 
 # SETTINGS
 set common 0.3
-set sweep_span 0.02
-set sweep_step 50e-6
+set sweep_span 0.06
+set sweep_step 250e-6
 set amplitude 0.125
 set frequency 500e6
 set half_period [expr {0.5 / $frequency}]
@@ -80,8 +80,9 @@ for {set seed 1} {$seed <= $seeds} {incr seed} {
         "vclose close_source 0 0" \
         "ropen open_source open 1k" \
         "rclose close_source close 1k" \
+        {*}[strobe_deck::code_sources 16 0] \
         "" \
-        "xdut dqs_t dqs_c open close clk clkb vdd_rx vss strobe_rx" \
+        "xdut dqs_t dqs_c open close d0 d1 d2 d3 d4 clk clkb vdd_rx vss strobe_rx" \
         "" \
         {*}$loads \
         "" \

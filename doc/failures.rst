@@ -388,6 +388,47 @@ Strobe receiver
   latch at its midpoint, and at ss_cold clk and clkb both sat at vdd. The benches pulse close at start,
   as the logic's reset will.
 
+Duty trim
+---------
+
+- **First unit four times too strong.** A trim unit of W/L 2/0.5 gave 14.7 ps of clk high time a code
+  at tt. The trim moves the input crossing by a fixed offset, so its step in ps goes as the inverse
+  of the strobe slope at the pads, and the post-channel sine crosses at 0.79 mV/ps, a quarter of the
+  slope of the strobe_rx bench's 150 ps ramps. The unit is now W/L 1.1/1 (4.0 ps at tt), and the
+  bench reads the step on the sine, as the mismatch bench reads the duty sigma.
+- **Switched-off cells settled slowly.** With each cell switched off by one series PMOS, its source
+  left saturation while off, and after a step from code 15 to 16 the high time took four strobe
+  cycles (8 ns) to settle within 0.5 ps. Each cell now steers into vss when it is off, and the high
+  time settles within 0.2 ps one strobe cycle after a code change.
+- **Two's complement code broke monotonicity at ff_hot.** The first trim put d4's 16 units into
+  sink_c below code 16 and the low bits' units into sink_t, so the sinks' common-mode current jumped
+  by 31 units between codes 15 and 16. ``make strobe-rx-trim CORNER=ff_hot`` read code 15 3.7 ps
+  shorter than code 16 instead of about 5 ps longer, while tt and ss_cold stayed monotone (3.79 to
+  4.08 and 4.29 to 4.65 ps a code). The code is now taken in sign and magnitude, so the common mode
+  moves by one unit a step on both sides of 16.
+- **Floating switch nodes on one sink.** The first sign-and-magnitude trim steered each cell by the
+  sign first and then by its bit, so at code 16 the switches next to sink_c were on and hung idle
+  nodes on it while sink_t saw only open drains. ``make strobe-rx`` at code 16 then read clk and
+  clkb duty errors of 2.9 and -0.2 ps at tt (1.4 and 1.4 ps before the trim) and up to 4.7 ps apart
+  at ss_hot. The switch next to each sink is now the one that opens at code 16, the routes to vss are
+  separate, and the single unit has a switch on sink_t that is never on.
+- **Offset beyond the mismatch sweep at ff_hot.** The first 30-seed run at ff_hot stopped at seed 3,
+  whose offset lay outside the ±20 mV DC sweep, after seeds of 9.4 and 2.1 mV with clkb duty errors
+  of -24 and -57 ps. The receiver without the trim gives the same two seeds within 0.1 ps, so the
+  spread belongs to the receiver. The sweep now spans ±60 mV in 250 uV steps, which keeps a seed near
+  a minute at ff_hot.
+- **Trim range short at ff_hot.** The mismatch bench at ff_hot (20 seeds, fewer than the
+  usual 30 for time) gives an offset of 13.9 mV mean and 6.6 mV sigma, and a duty error of
+  -26.7 ps mean and 20.7 ps sigma. Three sigma below the mean is -89 ps, and code 0 lengthens the
+  high time by 76.6 ps at ff_hot, so the trim covers the receiver there to about 2.4 sigma. At
+  ss_cold (30 seeds, 4.5 ps mean, 17.1 ps sigma) and tt it covers three sigma. Open. A larger unit
+  gives the range at the cost of the step, which is 4.8 ps at ff_hot already, so the receiver's own
+  spread at ff_hot is the better target.
+- **Untrimmed duty error on the sine.** At code 16 the clk high time on the post-channel sine is
+  21.7 ps short at ff_hot and 0.8 ps long at tt (``make strobe-rx-trim``), where the bench ramps
+  read -7.4 and 1.4 ps. The slow crossing turns the converter's unequal rise and fall into a larger
+  error. The trim covers it, but part of its range at ff_hot goes there.
+
 Delay line and phase detector
 -----------------------------
 

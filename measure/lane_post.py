@@ -112,6 +112,7 @@ def main(run_dir):
     # LOCK ARBITER OVER THE EYE WINDOW
     early = high_fraction(time, waves["early"], vdd / 2, window_start)
     figures["early_share"] = round(early, 3)
+    figures["duty_late_share"] = round(high_fraction(time, waves["late"], vdd / 2, window_start), 3)
 
     # MODEL AGAINST THE LANE, SAME BITS, WINDOW AND NODE
     reference = settings.get("reference", {})
