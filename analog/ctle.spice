@@ -57,18 +57,14 @@ xinn outp gaten sourcen sourcen sky130_fd_pr__pfet_01v8 w=240 l=0.18 nf=24 ad=34
 * Each gate is therefore lifted above its input by a current into a resistor, set by the loop
 * below. The capacitor carries the signal past the resistor, and the resistor to vss is sized so
 * that the divider has the same ratio at DC as with the gate capacitance at high frequency.
-* The shift current leaves through the input, and eight slices share one VREF source of 1 kohm,
-* so the series resistor is large enough to keep that current under 0.5 uA at the 0.43 V shift.
-xrshiftp inp gatep vss sky130_fd_pr__res_xhigh_po w=0.69 l=476 $ 1.5 Mohm, 0.29 uA at the 0.43 V shift of ff_hot, wider than the minimum for matching
+xrshiftp inp gatep vss sky130_fd_pr__res_high_po w=1.41 l=42.4 $ 10 kohm, about 46 uA for the 0.43 V shift at ff_hot
 xcshiftp gatep inp sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, about eight times the gate capacitance
-xrattp gatep vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=2045 $ 15.1 Mohm, divider ratio 0.91 to match the capacitive one with its own and xrshiftp parasitic
-xshiftp gatep shiftbias shiftp vdd sky130_fd_pr__pfet_01v8 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.3 uA at most, with xshifttopp 4/40 in all, long for matching since a current error shifts one gate only
-xshifttopp shiftp shiftbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ upper half of the stack, the models stop at L = 20 um
-xrshiftn vref gaten vss sky130_fd_pr__res_xhigh_po w=0.69 l=476 $ as xrshiftp
+xrattp gatep vss vss sky130_fd_pr__res_high_po w=0.35 l=133 $ 133 kohm, divider ratio 0.93 to match the capacitive one
+xshiftp gatep shiftbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ large and long, since a current error shifts one gate only
+xrshiftn vref gaten vss sky130_fd_pr__res_high_po w=1.41 l=42.4 $ as xrshiftp
 xcshiftn gaten vref sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ as xcshiftp
-xrattn gaten vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=2045 $ as xrattp
-xshiftn gaten shiftbias shiftn vdd sky130_fd_pr__pfet_01v8 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xshiftp
-xshifttopn shiftn shiftbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xshifttopp
+xrattn gaten vss vss sky130_fd_pr__res_high_po w=0.35 l=133 $ as xrattp
+xshiftn gaten shiftbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ matched to xshiftp
 
 * SOURCE LEVEL REPLICA
 * An eighth-size copy of the VREF half, driven from the shifted VREF. Sensing the replica instead of
@@ -89,11 +85,9 @@ xcsref sref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF
 
 * SOURCE LEVEL AMPLIFIER
 * The mirror side follows the sensed level, so a high source raises shiftbias and cuts the shift.
-* The gate nodes form a pole near 50 kHz with their 1.4 Mohm and 2.2 pF, inside the loop. The
-* amplifier therefore runs on about 0.1 uA, so that with the 4 pF and the shift source gates at its
-* output the loop's unity-gain frequency stays well below that pole.
-xotatail otasource nbias otatail vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 90 nA at ss_cold with xotatailbottom, 0.42/20 in all against the 8/1 of xnref
-xotatailbottom otatail nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lower half of the stack, since at 0.42/40 the ss operating points did not converge
+* The 4 pF at its output sets the loop's dominant pole and keeps its unity-gain frequency near
+* 1 MHz at ff_hot, well below the 8 MHz pole of the shift resistor with its capacitor.
+xotatail otasource nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1 to 2 uA, in triode on the 0.13 to 0.25 V that the lvt pair leaves it
 xotasense otad ssense otasource vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold for 0.65 V in, long for matching
 xotaref shiftbias sref otasource vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xotasense
 xotadiode otad otad vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for output resistance

@@ -341,6 +341,13 @@ CTLE
      - 1.169, 1.229
      - +56, +34
 
+- **Input current into VREF.** The level shift of attempt two appears across the 10 kohm from each
+  input to its gate, so each input drives 15 to 45 uA back into its source. Through the lane's 1 kohm
+  VREF source that put the mid-level 16.8 mV below VREF at tt. A shift through 1.5 Mohm and 15 Mohm
+  with 0.3 uA sources cut the current to 0.31 uA, but the pulse bench at tt then settled at a false
+  operating point with the DQ pad at 77 mV, and one offset seed did the same, so that change was
+  withdrawn. Open (``ctle_input_current``).
+
 Sampler and back end
 --------------------
 

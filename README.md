@@ -74,14 +74,12 @@ parts are in `signoff/pending`.
 | lone read with gate_fine 6 set by hand: rclk edges, data bits, errors | 9, 16 of 16, 0 | tt | | `benches/burst.tcl --trained T --gate-fine 6` |
 | CTLE output common mode | 695, 683, 670, 716, 708 mV | tt, ss_cold, ss_hot, ff_cold, ff_hot | near 0.65 V | `make ctle CORNER=...` |
 | CTLE peaking at 500 MHz over DC, code 111 | 9.3, 9.9, 8.5 dB | tt, ss_cold, ss_hot | 6 dB (at ss) | `make ctle CORNER=...` |
-| CTLE DC gain at code 111, and block power | 1.39 dB and 2.45 mW, 1.84 dB and 2.03 mW, 1.46 dB and 1.90 mW | tt, ss_cold, ss_hot | 2.5 mW budget (at tt) | `make ctle CORNER=...` |
-| CTLE gain to VOL and to VOH, code 111 | 1.14 and 1.18, 1.19 and 1.24, 1.14 and 1.19, 1.05 and 1.08 | tt, ss_cold, ss_hot, ff_hot | | `make ctle-large CORNER=...` |
-| CTLE least tail and input-pair saturation margin, VOL to VOH | +94 and +113, +76 and +62, +67 and +54, +120 and +175, +110 and +164 mV | tt, ss_cold, ss_hot, ff_cold, ff_hot | above 0 | `make ctle-large CORNER=...` |
-| the same at ss_cold_lowrc, DQ levels 600 and 0 mV given | +56 and +34 mV | ss_cold_lowrc | above 0 | `make ctle-large CORNER=ss_cold_lowrc DQ_LEVELS="600 0"` |
+| CTLE block power | 2.52, 2.03, 1.96, 3.26, 3.16 mW | tt, ss_cold, ss_hot, ff_cold, ff_hot | 2.5 mW budget (at tt) | `make ctle CORNER=...` |
+| CTLE least tail and input-pair saturation margin, VOL to VOH | +85 and +108, +68 and +57, +57 and +51, +111 and +170, +99 and +162 mV | tt, ss_cold, ss_hot, ff_cold, ff_hot | above 0 | `make ctle-large CORNER=...` |
+| the same at ss_cold_lowrc, DQ levels 600 and 0 mV given | +47 and +30 mV | ss_cold_lowrc | above 0 | `make ctle-large CORNER=ss_cold_lowrc DQ_LEVELS="600 0"` |
 | CTLE common-mode loop, current step into both outputs | 3.5 to 4.4 % overshoot, 16.4 to 16.8 ns to 10 % | all, and ss_cold_lowrc | | `make ctle-large CORNER=...` |
-| CTLE DC input current at the DQ mid-level, DQ and VREF alike, codes 111 and 000 alike | -0.10, +0.002, -0.11, -0.17, -0.31 uA (negative flows out of the input) | tt, ss_cold, ss_hot, ff_cold, ff_hot | 0.5 uA per input | `make ctle-large CORNER=...` |
-| CTLE input divider, gain at 1 MHz over 1 kHz, largest of the eight codes | +0.08, +0.13, +0.12, -0.13, -0.14 dB | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make ctle CORNER=...` |
-| CTLE output offset sigma, 30 seeds, largest of the eight codes | 5.67 mV (17.0 mV at 3 sigma) at tt; 4.84, 4.62, 4.90, 4.94 mV before the high-value input resistors, not rerun | tt, ss_cold, ss_hot, ff_cold, ff_hot | 20 mV at 3 sigma (budget) | `make ctle-offset CORNER=...` |
+| CTLE DC input current at the DQ mid-level, DQ and VREF alike | -15.1, -0.06, -15.8, -25.5, -45.0 uA (negative flows out of the input) | tt, ss_cold, ss_hot, ff_cold, ff_hot | 0.5 uA per input | `make ctle-large CORNER=...` |
+| CTLE output offset sigma, 30 seeds, largest of the eight codes | 4.80, 4.84, 4.62, 4.90, 4.94 mV | tt, ss_cold, ss_hot, ff_cold, ff_hot | 20 mV at 3 sigma | `make ctle-offset CORNER=...` |
 | sampler offset sigma, 30 seeds, at the CTLE common mode | 5.4 mV | tt | 14 mV | `signoff sim signoff/verpick.toml offset` |
 <<<<<<< HEAD
 | sampler clock-to-q at the CTLE common mode, 10 mV and 75 mV in | 393 and 331 ps, 728 and 555 ps | tt, ss_cold | design target 400 ps | `make sampler CORNER=...` |
