@@ -109,9 +109,9 @@ def parse_params(raw):
     if np.any(segment <= 0):
         raise ParameterError("segment_ps holds a value that is not positive")
 
-    # The corner files under tests/cases were written before the CTLE offset bench and lack this key,
-    # so only a missing key reads as no CTLE offset. model.params always writes it.
-    ctle_offset = _number(raw.get("ctle_offset_sigma_mv", 0.0), "ctle_offset_sigma_mv")
+    if "ctle_offset_sigma_mv" not in raw:
+        raise ParameterError("missing ctle_offset_sigma_mv")
+    ctle_offset = _number(raw["ctle_offset_sigma_mv"], "ctle_offset_sigma_mv")
     if ctle_offset < 0:
         raise ParameterError("ctle_offset_sigma_mv is negative")
 

@@ -180,10 +180,12 @@ def build(args):
     seeded = {seed: seeded_header(header_text, seed, os.path.join(seed_dir, f"header_{seed}.spice"))
               for seed in range(1, args.seeds + 1)}
     jobs = {
-        "pulse_victim": lambda: bench("pulse_victim", "pulse.tcl", "--pu-code", str(pu_code),
-                                      "--vref-mv", str(mid_mv), "--chains", "victim", "--length-ui", "24"),
-        "pulse_crosstalk": lambda: bench("pulse_crosstalk", "pulse.tcl", "--pu-code", str(pu_code),
-                                         "--vref-mv", str(mid_mv), "--chains", "crosstalk", "--length-ui", "12"),
+        # The two pulse runs hold eight chains each and take about 2.4 GB apiece, so they run one after
+        # the other: several corners' model runs side by side would otherwise fill the machine's memory.
+        "pulses": lambda: (bench("pulse_victim", "pulse.tcl", "--pu-code", str(pu_code), "--vref-mv", str(mid_mv),
+                                 "--chains", "victim", "--length-ui", "24"),
+                           bench("pulse_crosstalk", "pulse.tcl", "--pu-code", str(pu_code), "--vref-mv",
+                                 str(mid_mv), "--chains", "crosstalk", "--length-ui", "12")),
         "bbpd": lambda: bench("bbpd", "bbpd.tcl", "--bracket", "-10 10", "--resolution", "0.5"),
         "strobe_rx": lambda: bench("strobe_rx", "strobe_rx.tcl"),
     }
@@ -229,11 +231,11 @@ def build(args):
         raise StepError("; ".join(sorted(failures)))
 
     # PULSE RESPONSES
-    victim_found = results["pulse_victim"]
+    victim_found, crosstalk_found = results["pulses"]
     victim_table = pulses.read_table(os.path.join(corner_dir, "pulse_victim", "pulse.dat"))
     crosstalk_table = pulses.read_table(os.path.join(corner_dir, "pulse_crosstalk", "pulse.dat"))
     responses, checks = pulses.extract(victim_table, crosstalk_table, victim_found,
-                                       results["pulse_crosstalk"], range(8), 7)
+                                       crosstalk_found, range(8), 7)
     figures = dict(checks)
     for level, name in (("high", "voh_mv"), ("low", "vol_mv")):
         figures[f"dc_{level}_pad_vs_{name}"] = (pulses.need(victim_found, f"dc_{level}_pad_0_mv", "pulse bench")

@@ -270,9 +270,14 @@ def test_ctle_offset_is_shared_by_the_six_samplers_of_a_dq():
     assert not FrontEnd(params(ctle_offset_sigma_mv=8.0), Case(random=False)).offsets_v.any()
 
 
-def test_ctle_offset_missing_reads_zero_and_garbage_fails():
+def test_ctle_offset_missing_and_garbage_fail():
     assert params().ctle_offset_sigma_mv == 0.0
     assert params(ctle_offset_sigma_mv=4.5).ctle_offset_sigma_mv == 4.5
+    raw = copy.deepcopy(RAW)
+    raw.pop("first_edge_shift_ps")
+    raw.pop("ctle_offset_sigma_mv")
+    with pytest.raises(ParameterError):
+        parse_params(raw)
     for bad in (-1.0, "4 mV", float("nan"), None):
         with pytest.raises(ParameterError):
             params(ctle_offset_sigma_mv=bad)
