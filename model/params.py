@@ -148,6 +148,21 @@ def decimate(values, factor):
 
 # MAIN
 
+# A pulse run of eight CTLE codes holds about 2.4 GB, so each kind runs as two halves of four codes, one
+# after the other: five corners' model runs side by side would otherwise fill the machine's memory.
+def pulse_halves(bench, corner_dir, kind, pu_code, mid_mv, length):
+    found, table = {}, {}
+    for half, codes in (("a", "0 1 2 3"), ("b", "4 5 6 7")):
+        name = f"pulse_{kind}_{half}"
+        found.update(bench(name, "pulse.tcl", "--pu-code", str(pu_code), "--vref-mv", str(mid_mv), "--chains", kind,
+                           "--length-ui", str(length), "--codes", codes))
+        part = pulses.read_table(os.path.join(corner_dir, name, "pulse.dat"))
+        if table and not np.array_equal(part["time"], table["time"]):
+            raise StepError(f"the two {kind} pulse runs have different time axes")
+        table.update(part)
+    return found, table
+
+
 def build(args):
     corner_dir = os.path.abspath(args.dir)
     log_dir = os.path.join(corner_dir, "logs")
@@ -180,12 +195,8 @@ def build(args):
     seeded = {seed: seeded_header(header_text, seed, os.path.join(seed_dir, f"header_{seed}.spice"))
               for seed in range(1, args.seeds + 1)}
     jobs = {
-        # The two pulse runs hold eight chains each and take about 2.4 GB apiece, so they run one after
-        # the other: several corners' model runs side by side would otherwise fill the machine's memory.
-        "pulses": lambda: (bench("pulse_victim", "pulse.tcl", "--pu-code", str(pu_code), "--vref-mv", str(mid_mv),
-                                 "--chains", "victim", "--length-ui", "24"),
-                           bench("pulse_crosstalk", "pulse.tcl", "--pu-code", str(pu_code), "--vref-mv",
-                                 str(mid_mv), "--chains", "crosstalk", "--length-ui", "12")),
+        "pulses": lambda: tuple(pulse_halves(bench, corner_dir, kind, pu_code, mid_mv, length)
+                                for kind, length in (("victim", 24), ("crosstalk", 12))),
         "bbpd": lambda: bench("bbpd", "bbpd.tcl", "--bracket", "-10 10", "--resolution", "0.5"),
         "strobe_rx": lambda: bench("strobe_rx", "strobe_rx.tcl"),
     }
@@ -231,9 +242,7 @@ def build(args):
         raise StepError("; ".join(sorted(failures)))
 
     # PULSE RESPONSES
-    victim_found, crosstalk_found = results["pulses"]
-    victim_table = pulses.read_table(os.path.join(corner_dir, "pulse_victim", "pulse.dat"))
-    crosstalk_table = pulses.read_table(os.path.join(corner_dir, "pulse_crosstalk", "pulse.dat"))
+    (victim_found, victim_table), (crosstalk_found, crosstalk_table) = results["pulses"]
     responses, checks = pulses.extract(victim_table, crosstalk_table, victim_found,
                                        crosstalk_found, range(8), 7)
     figures = dict(checks)
