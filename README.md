@@ -18,12 +18,8 @@ DRAM end (bench)          channel (per net)                 PHY (analog/lane.spi
 PRBS7 ─ mux2 ─ lvstl_drv ─ pkg ─ board ─ pkg(0.8p) ─ phy_pad ─ ctle ─┬─ 6x sampler ─ retime_ff ─ deser2 ─► samples ─► sample FIFO ─► picker ─► bytes
 PRBS9 ─ mux2 ─ lvstl_drv ─ coupled neighbour ─────── phy_pad        │      ▲ tap0..2, tap0b..2b       bbpd decisions ─┘        vp_train ─► codes
 1010  ─ mux2 ─ lvstl_drv x2 ─ DQS_t / DQS_c ──────── phy_pad x2 ─ strobe_rx ─ dly_line ─┘
-<<<<<<< HEAD
                               gate_open ─ gate_dly ─► open, close ▲      tap3 ─ bbpd ─► early
-=======
-                                                 open/close, duty ▲      tap3 ─ bbpd ─► early
-                                                                         tap3b ─ bbpd ─► late
->>>>>>> duty
+                                                            duty code ▲      tap3b ─ bbpd ─► late
                                                                          tap2b ─ div2 ─ rclk
 ```
 
@@ -81,18 +77,12 @@ parts are in `signoff/pending`.
 | CTLE DC input current at the DQ mid-level, DQ and VREF alike | -15.1, -0.06, -15.8, -25.5, -45.0 uA (negative flows out of the input) | tt, ss_cold, ss_hot, ff_cold, ff_hot | 0.5 uA per input | `make ctle-large CORNER=...` |
 | CTLE output offset sigma, 30 seeds, largest of the eight codes | 4.80, 4.84, 4.62, 4.90, 4.94 mV | tt, ss_cold, ss_hot, ff_cold, ff_hot | 20 mV at 3 sigma | `make ctle-offset CORNER=...` |
 | sampler offset sigma, 30 seeds, at the CTLE common mode | 5.4 mV | tt | 14 mV | `signoff sim signoff/verpick.toml offset` |
-<<<<<<< HEAD
 | sampler clock-to-q at the CTLE common mode, 10 mV and 75 mV in | 393 and 331 ps, 728 and 555 ps | tt, ss_cold | design target 400 ps | `make sampler CORNER=...` |
-| strobe_rx systematic duty error, and clk to clkb skew | 1.4 ps, -1.4 ps | tt | 8 ps, 10 ps | `make strobe-rx` |
-| strobe_rx offset sigma and duty error sigma, 30 seeds | 2.4 mV, 11.2 ps | tt | 3 mV, 7 ps budget | `make strobe-rx-mismatch` |
-=======
-| sampler clock-to-q at the CTLE common mode, 10 mV and 75 mV in | 392 and 331 ps, 748 and 567 ps | tt, ss_cold | design target 400 ps | `make sampler CORNER=...` |
 | strobe_rx systematic duty error, and clk to clkb skew, duty code 16 | 1.4, 4.1, -1.9, -0.8, -7.4 ps; -1.4, -4.2, 1.9, 0.7, 7.4 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | 8 ps, 10 ps | `make strobe-rx CORNER=...` |
 | strobe_rx duty trim step a code (codes 12 to 20), post-channel sine | 4.0, 4.5, 4.9, 3.3, 4.8 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make strobe-rx CORNER=...` |
 | strobe_rx clk high time at codes 0 and 31 against code 16 | +64.3 and -60.0, +71.2 and -66.9, +80.1 and -74.5, +54.0 and -50.4, +76.6 and -79.5 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make strobe-rx CORNER=...` |
 | strobe_rx duty trim, least and largest step over all 32 codes | 3.4 to 4.3 ps, 4.1 to 4.9 ps, 4.4 to 5.9 ps | tt, ss_cold, ff_hot | above 0 | `make strobe-rx-trim CORNER=...` |
 | strobe_rx offset sigma and duty error sigma, duty code 16, 30 seeds (20 at ff_hot) | 2.4 mV and 11.2 ps, 2.4 mV and 17.1 ps, 6.6 mV and 20.7 ps (means 13.9 mV and -26.7 ps) | tt, ss_cold, ff_hot | 3 mV, 7 ps budget | `make strobe-rx-mismatch CORNER=...` |
->>>>>>> duty
 | channel loss at 500 MHz | 9.0 dB | none | 9 dB | `python3 channel/fit.py` |
 | blocks at eight crossed corners, misses | driver code range (3 crossings), strobe_rx duty error at sf_cold and fs_hot, tap skew (3, and ss_cold), delay step at sf_cold, sampler clock-to-q (3) | crossings | as each block | `make crossings` |
 
@@ -323,21 +313,13 @@ the corner:
   the eight codes
 
 The strobe receiver's duty and offset sigma (11.2 ps, 2.4 mV) are taken from `make
-<<<<<<< HEAD
-strobe-rx-mismatch` at tt, because that bench is too slow for every run, and the duty trim step of
-3 ps is a design value, because strobe_rx has no trim yet. The statistical eye convolves the ISI of
-every cursor, victim and aggressor, with 4 mV rms Gaussian noise, puts the sampler offset and the
-CTLE output offset, added as a root sum of squares, at three sigma against each bit, and spreads it
-in time by 15 ps rms Gaussian jitter. The front end gives each DQ one CTLE offset draw, shared by its
-six samplers. The BER is an estimate at each DQ's trained sample times, with the duty error left after trim on the falling-group samples; no
-=======
 strobe-rx-mismatch` at tt, because that bench is too slow for every run. The duty trim step comes
 from the strobe_rx bench at the same corner, which steps the code from 12 to 20 on the post-channel
-sine. The statistical eye convolves the ISI of
-every cursor, victim and aggressor, with 4 mV rms Gaussian noise, puts the sampler offset at three
-sigma against each bit, and spreads it in time by 15 ps rms Gaussian jitter. The BER is an estimate at
-each DQ's trained sample times, with the duty error left after trim on the falling-group samples; no
->>>>>>> duty
+sine. The statistical eye convolves the ISI of every cursor, victim and aggressor, with 4 mV rms
+Gaussian noise, puts the sampler offset and the CTLE output offset, added as a root sum of squares,
+at three sigma against each bit, and spreads it in time by 15 ps rms Gaussian jitter. The front end
+gives each DQ one CTLE offset draw, shared by its six samplers. The BER is an estimate at each DQ's
+trained sample times, with the duty error left after trim on the falling-group samples; no
 rate is measured. The model's eye sits 36 to 76 mV below the threshold, because the 24 UI pulse drops a
 slow tail and the CTLE compresses large steps, so its BER is pessimistic.
 
@@ -429,16 +411,12 @@ decimal point in the CTLE degeneration resistor, caught by the peaking row; a ga
 wrong sign in `vp_train`, caught by the logic bench).
 
 Block benches run at one corner with `make NAME CORNER=tt` (driver, ctle, ctle-large, strobe-rx,
-<<<<<<< HEAD
-dly-code, gate-dly, bbpd, lock, spacing, sampler, backend, offset, ctle-offset, model). `make burst` runs
-one lone read through the transistor lane. `make logic` runs the logic bench, which has no corner.
-`make lane-shift` runs the lane with 333 ps more DQ delay. `make order` runs three short lanes (80 bits)
-with 0, 333 and 667 ps more DQ delay, two at a time on one shared model run, and fails unless every
-lane is free of bit errors and the picker takes a different sample in each. `make bringup
-=======
-strobe-rx-trim, strobe-rx-mismatch, dly-code, bbpd, lock, spacing, sampler, backend, offset, model). `make logic` runs the logic bench,
-which has no corner. `make lane-shift` runs the lane with 333 ps more DQ delay. `make bringup
->>>>>>> duty
+strobe-rx-trim, strobe-rx-mismatch, dly-code, gate-dly, bbpd, lock, spacing, sampler, backend, offset,
+ctle-offset, model). `make burst` runs one lone read through the transistor lane. `make logic` runs the
+logic bench, which has no corner. `make lane-shift` runs the lane with 333 ps more DQ delay. `make
+order` runs three short lanes (80 bits) with 0, 333 and 667 ps more DQ delay, two at a time on one
+shared model run, and fails unless every lane is free of bit errors and the picker takes a different
+sample in each. `make bringup
 REAL="mux2 ctle ..."` runs the lane with behavioural stand-ins for every block not named. The
 stand-ins live in `benches/bringup/` and are never part of the IP. `make crossings` runs the shortest bench of every block
 at the eight crossed corners in `benches/header.tcl` (slow and cold, fast and hot at low supply, and
