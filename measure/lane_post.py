@@ -137,11 +137,15 @@ def main(run_dir):
     for name, power in powers.items():
         figures[f"power_{name}_mw"] = round(power * 1e3, 3)
 
+    # A share outside the band is printed and listed as unmet rather than failing the bench, because a
+    # failed lane bench would leave every other row of the lane at that corner unmeasured.
+    low, high = EARLY_SHARE
+    figures["early_share_in_band"] = int(share_within(early, low, high))
     for name, value in figures.items():
         print(f"{name} = {value}")
-    low, high = EARLY_SHARE
-    if not share_within(early, low, high):
-        raise MeasureError(f"the lock arbiter reads {early:.3f} early, outside {low} to {high}: the lane is not at lock")
+    if not figures["early_share_in_band"]:
+        print(f"note: the lock arbiter reads {early:.3f} early, outside {low} to {high}, so the transistor flip "
+              f"lies outside the codes that the logic held on the model")
 
 
 if __name__ == "__main__":

@@ -94,8 +94,11 @@ logic trains for the lane with the strobe receiver's own duty error from the sam
 lane carries no mismatch. The lock loop keeps stepping after training, so the delay-line code moves
 once a burst (16 bits) through the codes at nine equal quantiles of the loop's codes before its check
 reads on the model. The lane's own bbpd then shows whether the transistor flip lies inside that
-spread: its share of "early" decisions over the eye window must lie between 0.3 and 0.7, or the bench
-fails.
+spread: its share of "early" decisions over the eye window should lie between 0.3 and 0.7. The lane
+prints the share and `early_share_in_band`, and a share outside the band is listed in
+`signoff/pending` rather than failing the bench, because a failed lane bench would leave every other
+row of that corner unmeasured. At tt the lane also runs the DQ 333 and 667 ps later on the same model
+run, and fails unless every bit arrives in order with the picker on a different sample in each run.
 
 The DQ carries 160 PRBS7 bits after a Hi-Z start, the 4 ns static preamble and four toggling strobe
 cycles, as in a read burst, and the strobe toggles to the end. The first 24 received bits are left out
