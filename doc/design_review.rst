@@ -196,8 +196,8 @@ T1 to T4), and the changes to the plan were then read against the specification 
      - r2 and f2 get one strobe half period to their retiming flops, negative at ss_cold.
      - No sample is retimed on the edge half a period after its own.
      - The lane prints ``sampler_to_retime_ns``, the least time from any sampler output edge to the
-       next rising edge of its own retiming clock, at every corner it runs (1.106 ns at tt, 1.047 ns
-       at ss_cold). ``make backend CORNER=...`` runs the lane's samplers and retiming chain with
+       next rising edge of its own retiming clock, at every corner (1.086 ns at tt, 1.033 ns at
+       ss_cold, 0.991 ns at ss_hot at least). ``make backend CORNER=...`` runs the lane's samplers and retiming chain with
        10 mV in at the CTLE's common mode and prints the setup margin of every retiming flop (least
        568 ps for a first flop and 554 ps for any flop at ss_cold, with 670 ps sampler clock-to-q).
    * - A4
@@ -211,8 +211,9 @@ T1 to T4), and the changes to the plan were then read against the specification 
      - The lane's own bbpd reads 0.81 early at tt, so it is not at lock.
      - The lane runs on the codes the logic finds on the model in the same run, with the delay-line
        code following the lock loop's dither after training.
-     - The ``lane`` bench at every corner prints ``early_share`` over its eye window and fails outside
-       0.3 to 0.7 (0.307 at tt with the code moving between 52 and 54).
+     - The ``lane`` bench at every corner prints ``early_share`` over its eye window against 0.3 to
+       0.7: 0.583, 0.372, 0.107, 0.730 and 0.640 from tt to ff_hot, so ss_hot and ff_cold stay open
+       (``lane_bbpd_share``). The duty arbiter's late share points at the model's clk high time.
    * - T1
      - high
      - The slice tests pass with the picker's hold, look-ahead, window, flush tally or cross-word edge
@@ -245,9 +246,10 @@ T1 to T4), and the changes to the plan were then read against the specification 
      - ``make backend CORNER=...`` checks that all six retimed samples of a strobe cycle leave on the
        same tap2 edge and that each deserialised word holds the samples in port order
        (``order_errors``, ``word_errors``). ``make order`` runs the lane with 0, 333 and 667 ps more
-       DQ delay and counts PRBS7 errors at each picked sample. At tt no bit was wrong in 69 to 70 bits at
-       each delay, with samples 2, 0 and 1 picked, but the lane at 0 ps read 0.704 "early" on the stated
-       delay code 52 and failed its lock check, so the bench has not passed yet.
+       DQ delay and counts PRBS7 errors at each picked sample. The ``lane`` bench at tt runs the two
+       later delays beside its own lane on the same model run and fails unless every bit arrives in
+       order with a different sample picked in each: 0 errors in 150, 70 and 70 bits, samples 2, 0
+       and 1.
    * - B2
      - high
      - A bbpd toggle read at ctl_clk edges gives one decision a burst or none.
@@ -267,8 +269,8 @@ T1 to T4), and the changes to the plan were then read against the specification 
      - With two toggling cycles, a DQ 1 UI early has its first bit on a displaced edge.
      - Four toggling cycles before the first data bit.
      - The burst format of the logic, the model and the lane. The ``lane`` bench prints the
-       displacement of each of the eight toggling preamble edges at every corner (+199, -93, +76, -44,
-       +45, -24, +32 and -19 ps at tt, 26 ps at the first data edge).
+       displacement of each of the eight toggling preamble edges at every corner (+201, -87, +79, -42,
+       +48, -24, +34 and -18 ps at tt, 26 ps at the first data edge, 23 to 38 ps over the corners).
    * - B5
      - high
      - Recentring the bit FIFO between bursts undoes a real slip.

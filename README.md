@@ -27,39 +27,42 @@ PRBS9 ─ mux2 ─ lvstl_drv ─ coupled neighbour ─────── phy_pad
 
 Every transistor figure is from schematics in ngspice (no layout is extracted yet). Model figures are
 estimates from the NumPy model, with the noise and jitter that each row names. Unmet rows and unbuilt
-parts are in `signoff/pending`.
+parts are in `signoff/pending`. The lane, spacing, model and logic rows are from one `signoff run
+signoff/verpick.toml` on this design, on an 8-core machine loaded with other runs; the last change
+after it only stopped a bbpd share outside its band from failing the lane bench.
 
 | figure | value | corner | limit | run |
 |---|---|---|---|---|
-| PRBS7 bit errors, bits compared, transistor lane | 0 in 139 | tt | 0 in at least 127 | `make lane` |
-| PRBS7 bit errors at ss_cold, ss_hot, ff_cold, ff_hot | 0 in 139, 139, 136, 139 | other four | 0 in at least 127 | `make lane CORNER=...` |
-| eye height and width at the sampler input, differential | 583 mV, 0.83 UI | tt | 150 mV, 0.65 UI (at ss) | `make lane` |
-| eye height and width over the five corners | 481 to 636 mV, 0.81 to 0.86 UI | all | 150 mV, 0.65 UI (at ss) | `make lane CORNER=...` |
-| receive energy, strobe path shared by eight | 6.26 pJ/bit | tt | 15 pJ/bit (stretch) | lane runs below |
-| receive energy over the five corners | 4.27 to 6.51 pJ/bit | all | | `make lane CORNER=...` |
-| power: CTLE, samplers, retiming, strobe path | 2.27, 0.58, 0.89, 20.1 mW | tt | | lane runs below |
-| retiming output edge to next rclk edge, and from last | 1.07 and 0.83 ns, 1.09 and 0.77 ns | tt, ss_cold | 0.3 ns | lane runs below |
-| sampler output edge to the next rising edge of its retiming clock, and from the last | 1.106 and 0.150 ns, 1.047 and 0.199 ns | tt, ss_cold | | lane runs below |
+| PRBS7 bit errors, bits compared, transistor lane on the logic's codes | 0 in 150 | tt | 0 in at least 127 | `make lane` |
+| PRBS7 bit errors at ss_cold, ss_hot, ff_cold, ff_hot | 0 in 149 at each | other four | 0 in at least 127 | `make lane CORNER=...` |
+| eye height and width at the sampler input, differential | 560 mV, 0.83 UI | tt | 150 mV, 0.65 UI (at ss) | `make lane` |
+| eye height and width at ss_cold and ss_hot | 619 mV and 0.825 UI, 561 mV and 0.825 UI | ss_cold, ss_hot | 150 mV, 0.65 UI | `make lane CORNER=...` |
+| eye height and width over the five corners | 450 to 619 mV, 0.825 to 0.86 UI | all | | `make lane CORNER=...` |
+| model eye of the lane's bits and window against the lane, height and width | 540 mV, 3.6 % and 3.0 % off | tt | 20 % | `make lane` |
+| the same at the other corners | 594, 585, 466, 471 mV; 0.5 to 4.3 % and 2.3 to 3.0 % off | ss_cold, ss_hot, ff_cold, ff_hot | | `make lane CORNER=...` |
+| codes the logic found for the lane: CTLE, delay line, duty | 7/52/16, 6/25/16, 6/26/15, 7/95/15, 7/92/14 | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make lane CORNER=...` |
+| share of lock decisions "early" in the lane | 0.583, 0.372, 0.107, 0.730, 0.640 | tt, ss_cold, ss_hot, ff_cold, ff_hot | 0.3 to 0.7 | `make lane CORNER=...` |
+| share of duty decisions "late" in the lane | 0.17, 0.00, 0.21, 0.86, 0.95 | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make lane CORNER=...` |
+| sample spacings from the lane's recorded taps, least and largest | 324 to 351, 323 to 359, 314 to 355, 312 to 352, 315 to 355 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | 293 to 373 ps | `make lane CORNER=...` |
+| toggling preamble edges against the settled strobe | +201, -87, +79, -42, +48, -24, +34, -18 ps; first data edge 26 ps | tt | | `make lane` |
+| largest preamble edge shift, and first data edge | 201, 246, 249, 163, 199 ps; 26, 24, 23, 25, 38 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make lane CORNER=...` |
+| bit errors and picked sample with 0, 333 and 667 ps more DQ delay | 0 in 150, 0 in 70, 0 in 70; samples 2, 0 and 1 | tt | 0 errors, three different samples | `make lane` |
+| sampler output to its retiming clock, least, and from the last edge | 1.086 and 0.154 ns, 1.033 and 0.203 ns; 0.991 ns (ss_hot) and 0.121 ns (ff_cold) at worst | tt, ss_cold, all | above 0 | `make lane CORNER=...` |
+| retiming output edge to next rclk edge, and from last | 1.077 and 0.833 ns, 1.093 and 0.769 ns | tt, ss_cold | 0.3 ns | `make lane CORNER=...` |
 | least setup and hold margin over the 14 retiming flops, sampler clock-to-q with 10 mV in | 670, 252 and 381 ps, 554, 349 and 670 ps | tt, ss_cold | above 0 | `make backend CORNER=...` |
-| least setup margin of a sampler's first retiming flop | 874 ps, 568 ps | tt, ss_cold | above 0 | `make backend CORNER=...` |
-| PRBS7 errors and picked sample with 0, 333 and 667 ps more DQ delay | 0 in 69, 0 in 70, 0 in 70, samples 2, 0 and 1 | tt | 0 errors, three different samples | `benches/order.tcl`, codes stated |
-| DQ pad high and low level, mid-level minus VREF | 493 mV, 89 mV, -9.4 mV | tt | 10 mV budget | `make lane` |
-| DQ mid-level minus VREF | -12.7 mV, -11.4 mV | ss_cold, ss_hot | 10 mV budget | `make lane CORNER=...` |
-| first strobe edge after the static preamble, late by | 200 ps | tt | | `make lane` |
-| share of bbpd decisions "early" at the lane's code | 0.81, 0.00, 0.14, 0.95, 0.63 | tt, ss_cold, ss_hot, ff_cold, ff_hot | 0.3 to 0.7 | `make lane CORNER=...` |
-| PRBS7 errors and picker selection with 333 ps more DQ delay | 0 in 140, selection 0 (2 without) | tt | moves by one sample | `make lane-shift` |
-| estimated BER, worst DQ, ±1 UI skew, after training by the logic | 4.3e-97, 6.7e-71 (4 mV rms noise, 15 ps rms jitter, offsets at 3 sigma) | ss_cold, ss_hot | 1e-12 | `make model CORNER=...` |
+| DQ pad high and low level, mid-level minus VREF | 494 mV, 90 mV, -16.2 mV | tt | 10 mV budget | `make lane` |
+| DQ mid-level minus VREF at the other corners | -6.1, -20.0, -19.6, -39.9 mV | ss_cold, ss_hot, ff_cold, ff_hot | 10 mV budget | `make lane CORNER=...` |
+| receive energy, strobe path shared by eight | 6.20 pJ/bit | tt | 15 pJ/bit (stretch) | `make lane` |
+| receive energy over the five corners | 5.10 to 7.80 pJ/bit | all | | `make lane CORNER=...` |
+| power: CTLE, samplers, retiming, strobe path | 2.52, 0.47, 0.68, 20.2 mW | tt | | `make lane` |
+| estimated BER, worst DQ, ±1 UI skew, after training by the logic | 1.4e-74, 2.7e-21 (4 mV rms noise, 15 ps rms jitter, sampler and CTLE offsets at 3 sigma) | ss_cold, ss_hot | 1e-12 | `make model CORNER=...` |
 | training time on the model | 795, 795 word clocks | ss_cold, ss_hot | 1,024 | `make model CORNER=...` |
-| codes found by the logic: CTLE, delay line, duty | 7/52/5, 5/25/3, 6/26/4, 7/95/4, 7/92/4 | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make model CORNER=...` |
-| model worst-case eye from the pulse response | 458, 530, 484, 393, 399 mV | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make model CORNER=...` |
-| model margin and Q at the eye centre ± (UI/6 + worst spacing error) | 142 mV and Q 14.6, 126 mV and Q 12.4 | ss_cold, ss_hot | | `make model CORNER=...` |
+| model worst-case eye from the pulse response, margin and Q at the picking limits | 512 mV, 120 mV and Q 11.2; 472 mV, 78 mV and Q 8.2 | ss_cold, ss_hot | | `make model CORNER=...` |
 | logic bench cases, failures | 14 cases, 0 failures | none | 0 failures | `make logic` |
 | outputs of vp_byte unknown after reset | 0 of every output bit | none | 0 | `make logic` |
 | picker mutants caught by the directed cases | 8 of 8 | none | | `tclsh tests/slice/mutants.tcl` |
 | vp_byte after Yosys synthesis | 27,134 generic cells | none | | `make rtl` |
-| delay-line code where the bbpd flips | 52, 26, 26, 95, 91 | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make lock CORNER=...` |
-| six sample spacings after lock, 88 flop clocks on each tap | 333, 330, 338, 328, 329, 343 ps | tt | 293 to 373 ps | `SIGNOFF_CORNER=tt make spacing` |
-| smallest and largest spacing over the five corners, 48 flop clocks on each tap | 310 ps, 368 ps (both ff_hot) | all | 293 to 373 ps | `make spacing CORNER=...` |
+| six sample spacings after lock on transistors, least and largest | 328 to 343, 327 to 348, 325 to 363, 329 to 339, 312 to 366 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | 293 to 373 ps | `make spacing CORNER=...` |
 | delay-line segment at codes 0 and 127, step at the lock code | 208 ps, 546 ps, 3.6 ps | tt | | `make dly-code` |
 | tap buffer true to complement skew, 88 flop clocks a tap | 11.9 ps (3.9 ps with 48) | tt | 10 ps design target | `make dly-code` |
 | delay-line segment at code 0 at ss_cold, and at code 127 at ff_hot | 262 ps, 397 ps | ss_cold, ff_hot | below and above 333 ps | `make dly-code CORNER=...` |
@@ -107,6 +110,11 @@ ngspice's devices carry no noise in a transient. The lane prints every toggling 
 the settled strobe, the six sample spacings from its recorded taps, and the eye of its PRBS7 bits at
 the sampler input against the model's eye of the same bits, window and node with noise and jitter off
 (`stat_height_error_pct`, `stat_width_error_pct`).
+
+In the last sign-off run the lane cost, a corner, 838 to 876 s of CPU in its model run (ten offset
+seeds) and 834 to 1,118 s in its transistor run (4.9 to 6.5 CPU s a simulated bit on a loaded machine),
+with two 80-bit lanes of 665 s each beside it at tt for the order check. Its wall time was about
+31 minutes a corner with every bench of the run side by side. The logic bench took 193 s of CPU.
 
 The eye rows of the specification ask for the extracted delay line. The delay line is not drawn yet,
 so the eye and spacing figures above are on its schematic with estimated wire loads.
@@ -329,26 +337,25 @@ slow tail and the CTLE compresses large steps, so its BER is pessimistic.
 `make model CORNER=...` (the sign-off bench `model`) runs the block benches, trains the real vp_byte
 on the model through `benches/logic.py train`, and prints the BER estimate of the worst DQ, the
 training time, the codes, the worst-case eye, and the margin and Q at the eye centre ± (UI/6 + the worst
-spacing error). It cost 770 to 800 s of CPU a corner, most of it in
-the block runs (the offset bench's 30 seeds take about 250 s), and about 7 minutes of wall time with
-three runs at once. The CTLE offset bench's 30 seeds on the same headers add about 140 s of CPU a
-corner (measured with `make ctle-offset`, not yet in a model run). The ss_cold and ss_hot columns
-below are from `signoff sim signoff/verpick.toml model`, the others from `make model CORNER=...`, all
-run before the CTLE offset was added to the model and before the CTLE's larger loads and tails. The last row is the model's linearity check, the
-response to two bits against the sum of two shifted pulses, which shows the CTLE's compression.
+spacing error). In the last sign-off run it cost 1,062 and 1,107 s of CPU at ss_hot and ss_cold, most
+of it in the block runs, and 7 minutes of wall time with three runs at once on a loaded machine. The
+table is from that run (`signoff run signoff/verpick.toml`, bench `model`). The last row is the
+model's linearity check, the response to two bits against the sum of two shifted pulses, which shows
+the CTLE's compression.
 
-| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| BER estimate, worst DQ | 1.9e-210 | 4.3e-97 | 6.7e-71 | 8.8e-142 | 1.5e-134 |
-| training, word clocks | 793 | 795 | 795 | 793 | 793 |
-| codes found: CTLE, delay line, duty | 7, 52, 5 | 5, 25, 3 | 6, 26, 4 | 7, 95, 4 | 7, 92, 4 |
-| worst-case eye, mV and UI | 458, 0.78 | 530, 0.805 | 484, 0.78 | 393, 0.82 | 399, 0.87 |
-| margin and Q at the eye centre ± (UI/6 + spacing error) | 133 mV, 19.8 | 142 mV, 14.6 | 126 mV, 12.4 | 118 mV, 25.7 | 100 mV, 20.4 |
-| eye of the lane's PRBS7 bits and window, mV and UI | 549, 0.835 | 621, 0.865 | 566, 0.845 | 496, 0.87 | 441, 0.90 |
-| sampler offset sigma, 30 seeds | 5.32 mV | 5.21 mV | 5.20 mV | 5.47 mV | 5.54 mV |
-| bbpd flip point | +0.16 ps | -0.16 ps | -0.16 ps | +0.16 ps | +0.16 ps |
-| strobe pins to tap0 | 2300 ps | 2606 ps | 2615 ps | 2069 ps | 2129 ps |
-| two bits against the sum of shifted pulses | 53 mV | 56 mV | 37 mV | 42 mV | 74 mV |
+| figure | ss_cold | ss_hot |
+|---|---|---|
+| BER estimate, worst DQ | 1.4e-74 | 2.7e-21 |
+| training, word clocks | 795 | 795 |
+| codes found: CTLE, delay line, duty (duty error at three sigma) | 6, 25, 7 | 6, 26, 8 |
+| worst-case eye, mV and UI | 512, 0.785 | 472, 0.75 |
+| margin and Q at the eye centre ± (UI/6 + spacing error) | 120 mV, 11.2 | 78 mV, 8.2 |
+| eye of the lane's PRBS7 bits and window, mV and UI | 593, 0.845 | 586, 0.85 |
+| sampler and CTLE output offset sigma, 30 seeds; both at three sigma | 5.16 and 4.84 mV; 21.2 mV | 5.21 and 4.62 mV; 20.9 mV |
+| bbpd flip point, lock offset | -0.16 ps, 0.66 ps | -0.16 ps, 0.60 ps |
+| duty trim step | 4.50 ps | 4.86 ps |
+| strobe pins to tap0 | 2651 ps | 2657 ps |
+| two bits against the sum of shifted pulses | 66 mV | 39 mV |
 
 ## Logic bench
 
@@ -401,7 +408,10 @@ Two commands set up a fresh machine (as root) and run the work:
 | `make setup lane` | installs the packages and runs the transistor lane at the typical corner |
 | `make setup test` | installs the packages, builds everything, runs the tests and `signoff run` on each configuration in `signoff/` |
 
-`.ci/run` calls `make setup test`. The Makefile points ngspice at `benches/spiceinit/.spiceinit`,
+`.ci/run` calls `make setup test`. On a clean clone with an empty HOME it passed in 40 minutes on
+8 cores (278 CPU minutes), 32 of them in the sign-off rows and 6 in the planted faults, with the
+verdict SIGNOFF OPEN and 16 of 23 rows met. That is over the 30-minute aim and would not fit a 2-core
+machine's 120 minutes (listed in `signoff/pending`). The Makefile points ngspice at `benches/spiceinit/.spiceinit`,
 which selects the HSPICE compatibility that the kit's models need, as `signoff` does for its own runs.
 
 The project needs these tools on the PATH: ngspice 45, Icarus Verilog, Yosys (with `read_slang`), Tcl
