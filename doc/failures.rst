@@ -564,6 +564,9 @@ Lane bench
   other delays), so the bench failed. A stated code holds the line at one code, while the lane on a
   model run follows the lock loop's codes. Fixed by running the order lanes on the lane's own model
   run, and by printing a share outside the band instead of failing the lane (``lane_bbpd_share``).
+- **make model found no header on a fresh machine.** The model targets named the corner's header and
+  cell files before the Makefile defined the variable that lists them, so their prerequisites were
+  empty. Fixed by defining it first.
 - **Nested lanes wrote into one folder.** The lane and order benches let the sign-off variables
   override their options, so the order bench and its two lanes, started from the lane under sign-off,
   all took the lane's own folder and overwrote its waveforms. Fixed by taking an option ahead of the

@@ -29,7 +29,11 @@ Every transistor figure is from schematics in ngspice (no layout is extracted ye
 estimates from the NumPy model, with the noise and jitter that each row names. Unmet rows and unbuilt
 parts are in `signoff/pending`. The lane, spacing, model and logic rows are from one `signoff run
 signoff/verpick.toml` on this design, on an 8-core machine loaded with other runs; the last change
-after it only stopped a bbpd share outside its band from failing the lane bench.
+after it only stopped a bbpd share outside its band from failing the lane bench. The block rows that
+name a make target come from runs of that target on this design, except the sampler clock-to-q, sampler
+offset and back-end rows, which were run at the common mode of the CTLE before its loads and tails were
+resized (9 to 11 mV lower), and the delay-line, bbpd and crossing rows, which are from earlier designs
+of the strobe path.
 
 | figure | value | corner | limit | run |
 |---|---|---|---|---|
