@@ -7,8 +7,9 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches lane_deck.tcl]
 
+# The lane's own model run draws no mismatch seeds (--seeds 0), as the transistor lane has no mismatch.
 array set opt {
-    bits 160 extra-delay-ps 0 model "" seeds 10 jobs 3 ctle-code "" dly-code "" duty-code "" pu-code "" vref-mv ""
+    bits 144 extra-delay-ps 0 model "" seeds 0 jobs 3 ctle-code "" dly-code "" duty-code "" pu-code "" vref-mv ""
     bringup "" real "" options "" tmax-ps 25 corner "" header "" cells "" dir ""
 }
 foreach {key value} $argv {
@@ -127,32 +128,10 @@ set fd [open $dir/sent_dq.txt w]
 puts $fd [join $dq \n]
 close $fd
 
-# The lock loop keeps stepping after training, with the noise and jitter of the model. The delay-line
-# code of the lane takes the codes at equal quantiles of the loop's codes before its check reads, one a
-# burst (16 bits) across the eye window, so the bbpd share weighs the transistor flip against the spread
-# of codes that the logic settled into.
-proc quantile_codes {trace count} {
-    set sorted [lsort -integer $trace]
-    set codes {}
-    for {set k 0} {$k < $count} {incr k} {
-        lappend codes [lindex $sorted [expr {int(($k + 0.5) / $count * [llength $sorted])}]]
-    }
-    # alternate from both ends, so no code is held for long
-    set order {}
-    while {[llength $codes]} {
-        lappend order [lindex $codes 0]
-        set codes [lrange $codes 1 end]
-        if {[llength $codes]} {
-            lappend order [lindex $codes end]
-            set codes [lrange $codes 0 end-1]
-        }
-    }
-    return $order
-}
 set schedule [list [list 0 $opt(dly-code)]]
 if {[llength $dly_trace] > 0} {
     set slots [expr {int(ceil(($t_stop - $window_start) / 16.0))}]
-    set quantiles [quantile_codes $dly_trace $slots]
+    set quantiles [lane_deck::quantile_codes $dly_trace $slots]
     for {set k 0} {$k < $slots} {incr k} {
         lappend schedule [list [expr {$window_start + 16.0 * $k}] [lindex $quantiles $k]]
     }

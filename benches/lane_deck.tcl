@@ -66,6 +66,33 @@ proc lane_deck::code_bit {schedule bit} {
     return [pwl $events "{vdd}" 0]
 }
 
+# DELAY-LINE CODES AFTER TRAINING
+# The lock loop keeps stepping after training, with the noise and jitter of the model. The delay-line
+# code of the lane takes the codes at equal quantiles of the loop's codes before its check reads, one a
+# burst (16 bits) across the eye window, so the bbpd share weighs the transistor flip against the spread
+# of codes that the logic settled into.
+proc lane_deck::quantile_codes {trace count} {
+    if {[llength $trace] == 0 || ![string is integer -strict $count] || $count < 1} {
+        error "quantiles need a code trace and a count, got [llength $trace] codes and '$count'"
+    }
+    set sorted [lsort -integer $trace]
+    set codes {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend codes [lindex $sorted [expr {int(($k + 0.5) / $count * [llength $sorted])}]]
+    }
+    # alternate from both ends, so no code is held for long
+    set order {}
+    while {[llength $codes]} {
+        lappend order [lindex $codes 0]
+        set codes [lrange $codes 1 end]
+        if {[llength $codes]} {
+            lappend order [lindex $codes end]
+            set codes [lrange $codes 0 end-1]
+        }
+    }
+    return $order
+}
+
 # BURST STREAMS
 # Every stream is on one UI grid that starts at t_grid, which must share the bench clock's phase.
 # The strobe is static low from t_grid to t_strobe, toggles until t_strobe_end, then returns low.

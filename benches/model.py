@@ -22,12 +22,14 @@ def settings(argv):
     for option, variable in (("header", "SIGNOFF_HEADER"), ("cells", "SIGNOFF_NETLIST"), ("dir", "SIGNOFF_DIR"),
                              ("corner", "SIGNOFF_CORNER")):
         parser.add_argument(f"--{option}", default=os.environ.get(variable))
-    parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--jobs", type=int, default=5)
     parser.add_argument("--seeds", type=int, default=30)
     parser.add_argument("--train-seed", type=int, default=None)
     parser.add_argument("--lane-strobe", action="store_true",
                         help="train with the strobe path's own duty error, as the transistor lane has it")
     args = parser.parse_args(argv)
+    if args.seeds < 0 or args.seeds == 1:
+        fail("--seeds must be 0 (no mismatch) or at least 2")
     for option in ("header", "cells", "dir", "corner"):
         if not getattr(args, option):
             fail(f"no {option}: give --{option} or set the SIGNOFF variable")
@@ -100,11 +102,14 @@ def main(argv=None):
     cpu["estimate"] = time.process_time() - clock
 
     table = frontend.load_params(args.out)
+    if args.seeds == 0:
+        offsets = "no sampler or CTLE offsets (run with no mismatch seeds)"
+    else:
+        offsets = (f"sampler and CTLE offsets at 3 sigma ({table.sampler_offset_sigma_mv:.2f} and "
+                   f"{table.ctle_offset_sigma_mv:.2f} mV sigma, root sum of squares) against each bit")
     print(f"note: ber is a model estimate at each DQ's trained sample times, with {table.noise_mv_rms:g} mV rms "
-          f"Gaussian noise, {table.jitter_ps_rms:g} ps rms Gaussian jitter, sampler and CTLE offsets at 3 sigma "
-          f"({table.sampler_offset_sigma_mv:.2f} and {table.ctle_offset_sigma_mv:.2f} mV sigma, root sum of "
-          f"squares) against each bit and the residual duty error "
-          f"({figures['duty_residual_ps']:.1f} ps) on the falling-group samples; it is no measured rate")
+          f"Gaussian noise, {table.jitter_ps_rms:g} ps rms Gaussian jitter, {offsets} and the residual duty "
+          f"error ({figures['duty_residual_ps']:.1f} ps) on the falling-group samples; it is no measured rate")
     for name, value in figures.items():
         if name.startswith("ber"):
             print(f"{name} = {value:.3e}" if isinstance(value, float) else f"{name} = {value}")

@@ -6,7 +6,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 
 array set opt {
-    bits 80 delays "0 333 667" model "" seeds 10 jobs 2 ctle-code "" dly-code "" pu-code "" vref-mv "" corner "" header "" cells "" dir ""
+    bits 80 delays "0 333 667" model "" seeds 0 jobs 2 ctle-code "" dly-code "" pu-code "" vref-mv "" corner "" header "" cells "" dir ""
 }
 foreach {key value} $argv {
     set key [string range $key 2 end]

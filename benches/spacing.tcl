@@ -5,7 +5,7 @@ source [file join [file dirname [file normalize [info script]]] strobe_path.tcl]
 if {[catch {
     set setup [strobe_path::setup $argv]
     set code [strobe_path::search $setup [strobe_path::start_code [dict get $setup rundir]]]
-    set wave [strobe_path::simulate $setup spacing $code 28]
+    set wave [strobe_path::wave_at $setup $code 28]
     set level [expr {[strobe_path::supply $wave] / 2.0}]
     set after [expr {$strobe_path::first_edge + 20 * $strobe_path::period}]
     set spacings [edges::spacings $wave $strobe_path::taps $level $after 6]

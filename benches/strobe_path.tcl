@@ -10,6 +10,7 @@ namespace eval strobe_path {
     variable data_at 6e-9         ;# middle of a low clock phase, so the first strobe edge is whole
     variable first_edge 6.5e-9    ;# first bench clock rise after data_at
     variable edge 40e-12
+    variable waves {}             ;# code -> {cycles wave} of the search runs
 }
 
 # ARGUMENTS
@@ -271,10 +272,14 @@ proc strobe_path::simulate {setup name code cycles} {
 # LOCK SEARCH
 # The channel's slow tail moves the strobe duty for about 20 cycles after the static preamble
 # (about 10 ps of high time at cycle 10, under 3 ps from cycle 20), so earlier decisions are dropped.
-proc strobe_path::early {setup code {cycles 24} {skip 20}} {
+# Each run is long enough for the spacings after cycle 20 and is kept, so the spacing bench reads
+# them at the lock code without a run of its own.
+proc strobe_path::early {setup code {cycles 28} {skip 20}} {
     variable open_at
     variable open_width
+    variable waves
     set wave [strobe_path::simulate $setup [format code_%03d $code] $code $cycles]
+    dict set waves $code [list $cycles $wave]
     set supply [strobe_path::supply $wave]
     set decisions [edges::decisions $wave clk early $supply [expr {$open_at + $open_width}]]
     set kept [lrange $decisions $skip end]
@@ -286,6 +291,15 @@ proc strobe_path::early {setup code {cycles 24} {skip 20}} {
     }
     puts stderr "code $code: early = [lindex $kept end]"
     return [lindex $kept end]
+}
+
+# Wave at a code with at least the cycles asked for, from the search when it ran there.
+proc strobe_path::wave_at {setup code cycles} {
+    variable waves
+    if {[dict exists $waves $code] && [lindex [dict get $waves $code] 0] >= $cycles} {
+        return [lindex [dict get $waves $code] 1]
+    }
+    return [strobe_path::simulate $setup spacing $code $cycles]
 }
 
 # The supply is read from the waveform so that the logic thresholds follow the corner.

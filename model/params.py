@@ -281,12 +281,22 @@ def build(args):
     figures.update(strobe_pad_delay_ps=pad_delay, strobe_rx_delay_ps=rx_delay, tap0_delay_ps=tap0_delay,
                    strobe_rx_duty_error_ps=pulses.need(results["strobe_rx"], "duty_err_ps", "strobe_rx bench"))
 
-    # SAMPLER OFFSET
-    offsets = np.array([pulses.need(results[f"offset_{seed}"], "offset_mv", "offset bench")
-                        for seed in range(1, args.seeds + 1)])
-    offset_sigma = float(np.std(offsets, ddof=1))
-    ctle_sigma, ctle_mean, ctle_code = ctle_offset_sigma([results[f"ctle_offset_{seed}"]
-                                                          for seed in range(1, args.seeds + 1)])
+    # SAMPLER AND CTLE OFFSETS
+    # With no seeds the model has no mismatch, as the transistor lane that it trains has none.
+    if args.seeds == 0:
+        offset_sigma, ctle_sigma, ctle_mean, ctle_code = 0.0, 0.0, 0.0, None
+        offset_source = ctle_source = "no mismatch (no seeds): the model trains codes for the transistor lane"
+    else:
+        offsets = np.array([pulses.need(results[f"offset_{seed}"], "offset_mv", "offset bench")
+                            for seed in range(1, args.seeds + 1)])
+        offset_sigma = float(np.std(offsets, ddof=1))
+        ctle_sigma, ctle_mean, ctle_code = ctle_offset_sigma([results[f"ctle_offset_{seed}"]
+                                                              for seed in range(1, args.seeds + 1)])
+        offset_source = (f"offset bench, {args.seeds} seeds at {args.corner}, "
+                         f"input common mode {common_mv:.1f} mV from the ctle bench")
+        ctle_source = (f"ctle_offset bench, the same {args.seeds} seeds at {args.corner}, output "
+                       f"offset at code {ctle_code} (the largest sigma of the eight codes), DQ and "
+                       f"VREF at the driver mid-level {mid_mv} mV")
     flip = pulses.need(results["bbpd"], "flip_ps", "bbpd bench")
 
     factor = int(round(JSON_STEP_PS / pulses.STEP_PS))
@@ -328,11 +338,8 @@ def build(args):
             "duty_step_ps": step_source,
             "duty_sigma_ps": args.duty_sigma_source,
             "strobe_offset_sigma_mv": args.strobe_offset_source,
-            "sampler_offset_sigma_mv": f"offset bench, {args.seeds} seeds at {args.corner}, "
-                                       f"input common mode {common_mv:.1f} mV from the ctle bench",
-            "ctle_offset_sigma_mv": f"ctle_offset bench, the same {args.seeds} seeds at {args.corner}, output "
-                                    f"offset at code {ctle_code} (the largest sigma of the eight codes), DQ and "
-                                    f"VREF at the driver mid-level {mid_mv} mV",
+            "sampler_offset_sigma_mv": offset_source,
+            "ctle_offset_sigma_mv": ctle_source,
             "noise_mv_rms": "specification",
             "jitter_ps_rms": "specification",
         },
@@ -347,7 +354,9 @@ def build(args):
     figures.update(pu_code=pu_code, vref_mv=mid_mv, ctle_out_cm_mv=common_mv, strobe_to_tap0_ps=strobe_to_tap0,
                    bbpd_flip_ps=flip, sampler_offset_sigma_mv=offset_sigma, lock_code_nearest=lock_code,
                    lock_offset_ps=lock_offset, ctle_offset_sigma_mv=ctle_sigma, ctle_offset_mean_mv=ctle_mean,
-                   ctle_offset_code=ctle_code, duty_step_ps=step)
+                   duty_step_ps=step)
+    if ctle_code is not None:
+        figures["ctle_offset_code"] = ctle_code
     return figures, cpu, time.time() - started
 
 
@@ -371,8 +380,8 @@ def parser():
 
 def main(argv=None):
     args = parser().parse_args(argv)
-    if args.jobs < 1 or args.seeds < 2:
-        sys.exit("model.params: --jobs must be at least 1 and --seeds at least 2")
+    if args.jobs < 1 or args.seeds < 0 or args.seeds == 1:
+        sys.exit("model.params: --jobs must be at least 1 and --seeds 0 (no mismatch) or at least 2")
     try:
         figures, cpu, wall = build(args)
     except (StepError, pulses.PulseError, OSError, KeyError) as error:

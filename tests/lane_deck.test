@@ -43,4 +43,22 @@ test fine-garbled {a code that is no integer is refused} -body {
     lane_deck::build [config gate_fine 3x]
 } -returnCodes error -result {gate_fine 3x is not a code from 0 to 15}
 
+# DELAY-LINE CODES AFTER TRAINING
+test quantiles-spread {nine mid-quantiles of ten codes from 20 to 29 skip 24, taken from both ends in turn} -body {
+    lane_deck::quantile_codes {29 20 21 22 23 24 25 26 27 28} 9
+} -result {20 29 21 28 22 27 23 26 25}
+
+test quantiles-weighted {a trace held mostly at one code gives that code most of the slots} -body {
+    lane_deck::quantile_codes {52 52 52 52 52 52 51 53} 4
+} -result {52 53 52 52}
+
+test quantiles-unsorted-order {the same codes in any order give the same quantiles} -body {
+    expr {[lane_deck::quantile_codes {53 51 52 52 52 52 52 52} 4] eq [lane_deck::quantile_codes {52 52 52 52 52 52 51 53} 4]}
+} -result 1
+
+test quantiles-empty {an empty trace or no slots fails} -body {
+    list [catch {lane_deck::quantile_codes {} 9}] [catch {lane_deck::quantile_codes {52} 0}] \
+        [catch {lane_deck::quantile_codes {52} x}]
+} -result {1 1 1}
+
 cleanupTests

@@ -85,6 +85,28 @@ test search-too-fast {early at code 127} -body {
     search_at 128
 } -returnCodes error -match glob -result {*early at code 127*}
 
+# SPACING WAVE FROM THE SEARCH
+# Runs are replaced by a wave that names its code and cycles.
+proc strobe_path::simulate {setup name code cycles} {
+    lappend ::simulated $code
+    return "wave $code $cycles"
+}
+
+test wave-kept {the search's run at the lock code is read again, not simulated twice} -body {
+    set strobe_path::waves {}
+    set ::simulated {}
+    dict set strobe_path::waves 52 [list 28 "wave 52 28"]
+    dict set strobe_path::waves 51 [list 28 "wave 51 28"]
+    list [strobe_path::wave_at {} 52 28] $::simulated
+} -result {{wave 52 28} {}}
+
+test wave-short {a kept run with fewer cycles, or at another code, is simulated again} -body {
+    set strobe_path::waves {}
+    set ::simulated {}
+    dict set strobe_path::waves 52 [list 24 "wave 52 24"]
+    list [strobe_path::wave_at {} 52 28] [strobe_path::wave_at {} 53 28] $::simulated
+} -result {{wave 52 28} {wave 53 28} {52 53}}
+
 set failed $tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]

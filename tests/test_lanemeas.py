@@ -353,6 +353,17 @@ def test_tap_spacings_extremes_in_either_order():
         assert (low * 1e12, high * 1e12) == pytest.approx((280, 388), abs=1.5)
 
 
+def test_tap_spacings_extremes_from_single_cycles():
+    # tap 3 rises 30 ps late in one cycle only, so its two spacings read 363 and 303 there and 333 elsewhere
+    time, waves = six_taps([333.0] * 6)
+    late = (time > 7.0e-9) & (time < 7.0e-9 + 1e-9 + 1e-12)
+    shifted = np.interp(time - 30e-12, time, waves[3])
+    waves[3] = np.where(late, shifted, waves[3])
+    mean, low, high = tap_spacings(time, waves, 0.9, 1e-9, 15e-9)
+    assert (low * 1e12, high * 1e12) == pytest.approx((303, 363), abs=1.5)
+    assert max(abs(mean * 1e12 - 333.0)) < 10
+
+
 def test_tap_spacings_swapped_taps_fail():
     time, waves = six_taps([333.0] * 6)
     waves[1], waves[2] = waves[2], waves[1]

@@ -453,3 +453,47 @@ def test_estimate_of_synthetic_set_picks_the_worst_dq():
     one, zero = stateye.worst_levels(stateye.Channel.from_params(table, 4), figures["wc_eye_centre_ps"], phases)
     assert figures["wc_eye_offset_mv"] == pytest.approx(500.0 * (one + zero))
     assert figures["wc_eye_height_mv"] >= 1000.0 * (one - zero) - 1e-6
+
+
+# PULSE RUNS IN TWO HALVES
+def half_bench(tmp_path, shift_ps=0.0):
+    """A stand-in for the pulse bench that writes four codes' columns for each half it is asked."""
+    calls = []
+
+    def bench(name, script, *extra):
+        codes = [int(c) for c in extra[extra.index("--codes") + 1].split()]
+        calls.append((name, codes))
+        folder = tmp_path / name
+        folder.mkdir()
+        start = shift_ps if name.endswith("_b") else 0.0
+        rows = (start + np.arange(200) * pulses.STEP_PS) * 1e-12
+        names = ["time"] + [f"v(outp_v{c})" for c in codes]
+        columns = [rows] + [np.full(rows.size, 0.5 + 0.01 * c) for c in codes]
+        with open(folder / "pulse.dat", "w") as handle:
+            handle.write(" ".join(names) + "\n")
+            np.savetxt(handle, np.column_stack(columns))
+        return {f"first_ns_{name}": 1.0}
+    return bench, calls
+
+
+def test_pulse_halves_join_eight_codes(tmp_path):
+    bench, calls = half_bench(tmp_path)
+    found, table = params.pulse_halves(bench, str(tmp_path), "victim", 3, 300.0, 24)
+    assert [c for _, c in calls] == [[0, 1, 2, 3], [4, 5, 6, 7]]
+    assert [name for name, _ in calls] == ["pulse_victim_a", "pulse_victim_b"]
+    assert sorted(k for k in table if k != "time") == [f"outp_v{c}" for c in range(8)]
+    assert table["outp_v6"][0] == pytest.approx(0.56)
+    assert set(found) == {"first_ns_pulse_victim_a", "first_ns_pulse_victim_b"}
+
+
+def test_pulse_halves_with_different_time_axes_fail(tmp_path):
+    bench, _ = half_bench(tmp_path, shift_ps=pulses.STEP_PS)
+    with pytest.raises(params.StepError, match="time axes"):
+        params.pulse_halves(bench, str(tmp_path), "victim", 3, 300.0, 24)
+
+
+@pytest.mark.parametrize("seeds", ["1", "-2"])
+def test_params_reject_one_or_negative_seeds(seeds):
+    with pytest.raises(SystemExit) as stop:
+        params.main(["--corner", "tt", "--header", "h", "--cells", "c", "--dir", "d", "--out", "o", "--seeds", seeds])
+    assert "seeds" in str(stop.value)
