@@ -23,7 +23,10 @@ lane:
 	signoff sim signoff/verpick.toml lane --corner $(CORNER)
 
 # TESTS
-test: build unit signoff
+# The unit tests and the build run beside sign-off, which reads neither. Each target's output is printed
+# whole when it ends.
+test:
+	$(MAKE) --no-print-directory -j3 --output-sync=target build unit signoff
 
 build: channel rtl
 

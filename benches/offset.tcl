@@ -21,11 +21,12 @@ if {[catch {ctle::common_mode $header $cells [file join $rundir ctle] $vdd [lind
 # RAMP
 # The differential input climbs from -range to +range and comes back, one step of span/steps
 # per clock cycle. Each ramp is continuous, so the input moves 0.5 mV at most across one
-# evaluation.
+# evaluation. The 40 mV range is about seven sigma of the offset; a sample beyond it finds no
+# flip and fails the run.
 set period 2e-9
 set edge 40e-12
-set range 0.06
-set steps 120
+set range 0.04
+set steps 80
 set settle 2
 set start [expr {$settle * $period}]
 set turn [expr {$start + $steps * $period}]
