@@ -353,8 +353,12 @@ Misses
   error with its sign reversed in every run (-11.7 ps at ``sf_cold``, 10 ps allowed). The duty error
   spans 19.9 ps from ``sf_cold`` to ``fs_hot``, more than the 16 ps that ±8 ps leaves, so a new ratio
   alone can't bring both inside. The duty trim that the duty loop steps would take out the systematic
-  part if its range covers about 12 ps beside the mismatch. The trim now spans at least 50 ps each way
-  at the sign-off corners, but the crossings have not been run with it.
+  part if its range covers about 12 ps beside the mismatch. We ran the strobe_rx bench again at both
+  crossings with the trim in place (``tclsh benches/crossings.tcl --corners "sf_cold fs_hot"
+  --benches strobe_rx``). At code 16 the receiver still reads 11.5 ps and -8.3 ps of duty error and
+  -11.6 ps and 8.3 ps of skew. The trim spans +66.8 to -62.9 ps at ``sf_cold`` and +89.4 to -90.8 ps
+  at ``fs_hot``, in steps of 4.2 and 5.6 ps, so the duty loop can take the error to within 2.8 ps.
+  The skew is not trimmed and stays over 10 ps at ``sf_cold``.
 - **Tap buffer true to complement skew.** The worst tap reads 19.2 ps at ``sf_cold``, 12.9 ps at
   ``ss_cold_lowrc`` and 12.0 ps at ``fs_hot`` against 10 ps. The sign-off corner ss_cold reads 12.8 ps
   as well, so the passives play no part and the miss is not confined to the crossings. Taps 0 to 2,
