@@ -94,8 +94,8 @@ of the strobe path.
 | blocks at eight crossed corners, misses | driver code range (3 crossings), strobe_rx duty error at sf_cold and fs_hot, tap skew (3, and ss_cold), delay step at sf_cold, sampler clock-to-q (3) | crossings | as each block | `make crossings` |
 
 The lane bench (`benches/lane.tcl`, sign-off bench `lane`) first runs the model bench at its corner
-with ten offset seeds (`benches/model.py --lane-strobe`): the block benches, the parameter set and the
-training of vp_byte on it. It then runs the transistor lane on what the logic found there: the CTLE
+with no mismatch seeds (`benches/model.py --lane-strobe --seeds 0`), since the transistor lane has no
+mismatch either: the block benches, the parameter set and the training of vp_byte on it. It then runs the transistor lane on what the logic found there: the CTLE
 code, the delay-line code, and VREF at the mid-level of the pad's DC levels from the pulse run. The
 logic trains for the lane with the strobe receiver's own duty error from the same run, because the
 lane carries no mismatch. The lock loop keeps stepping after training, so the delay-line code moves
@@ -107,7 +107,7 @@ prints the share and `early_share_in_band`, and a share outside the band is list
 row of that corner unmeasured. At tt the lane also runs the DQ 333 and 667 ps later on the same model
 run, and fails unless every bit arrives in order with the picker on a different sample in each run.
 
-The DQ carries 160 PRBS7 bits after a Hi-Z start, the 4 ns static preamble and four toggling strobe
+The DQ carries 144 PRBS7 bits after a Hi-Z start, the 4 ns static preamble and four toggling strobe
 cycles, as in a read burst, and the strobe toggles to the end. The first 24 received bits are left out
 of the count while the channel and the picker settle. A run of this length proves no error rate, and
 ngspice's devices carry no noise in a transient. The lane prints every toggling preamble edge against
