@@ -18,7 +18,7 @@ BURST_UI = PREAMBLE_UI + 2 * TOGGLE_CYCLES + TAIL_UI
 CTLE_CODES = 8
 DLY_CODES = 128
 DUTY_CODE_ZERO = 16
-GATE_STEP_PS = 500.0
+GATE_CODES = 16
 
 SCALARS = ("ui_ps", "strobe_to_tap0_ps", "bbpd_flip_ps", "clkb_skew_ps", "lock_offset_ps", "duty_step_ps", "duty_sigma_ps",
            "strobe_offset_sigma_mv", "sampler_offset_sigma_mv", "noise_mv_rms", "jitter_ps_rms")
@@ -66,6 +66,7 @@ class Params:
     aggressor_v: list
     strobe_to_tap0_ps: float
     segment_ps: np.ndarray
+    gate_delay_ps: np.ndarray           # gate_open's ctl_clk edge to the gate's effect at tap0, per fine code
     bbpd_flip_ps: float
     clkb_skew_ps: float                 # clkb rise after clk fall at the strobe receiver, the lock arbiter's reference
     lock_offset_ps: float               # tap3 against clkb through dly_ref, beyond three segments
@@ -83,7 +84,7 @@ class Params:
 def parse_params(raw):
     if not isinstance(raw, dict):
         raise ParameterError("parameter set is not a JSON object")
-    for key in ("corner", "pulse", "segment_ps", *SCALARS):
+    for key in ("corner", "pulse", "segment_ps", "gate_delay_ps", *SCALARS):
         if key not in raw:
             raise ParameterError(f"parameter set has no {key}")
     if not isinstance(raw["corner"], str) or not raw["corner"]:
@@ -108,6 +109,9 @@ def parse_params(raw):
     segment = _numbers(raw["segment_ps"], "segment_ps", DLY_CODES)
     if np.any(segment <= 0):
         raise ParameterError("segment_ps holds a value that is not positive")
+    gate_delay = _numbers(raw["gate_delay_ps"], "gate_delay_ps", GATE_CODES)
+    if gate_delay[0] <= 0 or np.any(np.diff(gate_delay) <= 0):
+        raise ParameterError("gate_delay_ps is not positive and rising with the code")
 
     if "ctle_offset_sigma_mv" not in raw:
         raise ParameterError("missing ctle_offset_sigma_mv")
@@ -131,6 +135,7 @@ def parse_params(raw):
         aggressor_v=_per_code(pulse["aggressor_v"], "pulse.aggressor_v", _numbers),
         strobe_to_tap0_ps=scalars["strobe_to_tap0_ps"],
         segment_ps=segment,
+        gate_delay_ps=gate_delay,
         bbpd_flip_ps=scalars["bbpd_flip_ps"],
         clkb_skew_ps=scalars["clkb_skew_ps"],
         lock_offset_ps=scalars["lock_offset_ps"],
@@ -248,6 +253,7 @@ class FrontEnd:
         self.ui = params.ui_ps
         self.segment_ps = params.segment_ps.copy()
         self.strobe_to_tap0_ps = params.strobe_to_tap0_ps
+        self.gate_delay_ps = params.gate_delay_ps.copy()
         self.skews_ps = [float(s) for s in case.skews_ps]
         if len(self.skews_ps) != DQ_COUNT:
             raise ValueError(f"a case needs {DQ_COUNT} skews")
@@ -312,6 +318,7 @@ class FrontEnd:
     def blend(self, cold, hot, share):
         self.segment_ps = (1 - share) * cold.segment_ps + share * hot.segment_ps
         self.strobe_to_tap0_ps = (1 - share) * cold.strobe_to_tap0_ps + share * hot.strobe_to_tap0_ps
+        self.gate_delay_ps = (1 - share) * cold.gate_delay_ps + share * hot.gate_delay_ps
 
     # DRAM SIDE
     def issue_read(self, t_issue, kind="normal"):
@@ -365,6 +372,14 @@ class FrontEnd:
         if t < self.now:
             raise ValueError(f"gate opens at {t}, before {self.now}")
         self._push(t, "gate", None)
+
+    def open_gate_at_code(self, t_edge, fine):
+        """gate_open rose at ctl_clk edge t_edge (ps) with fine code fine; returns the gate time at tap0."""
+        if not 0 <= fine < GATE_CODES:
+            raise ValueError(f"gate fine code {fine} is not from 0 to {GATE_CODES - 1}")
+        t = t_edge + float(self.gate_delay_ps[fine])
+        self.open_gate(t)
+        return t
 
     def set_reset(self, name, t, level):
         """gate_close or strobe_rst seen at level at t (ps)."""

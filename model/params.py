@@ -16,6 +16,7 @@ ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)),
 UI_PS = 1000.0
 JSON_STEP_PS = 10.0
 SEGMENT_TARGET_PS = UI_PS / 3
+GATE_CODES = 16
 
 # Delay-line codes: the segment delay grows faster than the switched capacitance, so the bits do not
 # add. A monotone cubic through the knot codes gives the table, and the check codes, which are not
@@ -142,6 +143,32 @@ def duty_step(found, corner):
     return step, source
 
 
+def gate_delay_table(found, tap0_ps):
+    """Gate delay per fine code at tap0 from the gate_dly bench figures.
+
+    The bench holds the strobe high, so clk_ps_k is gate_open to clk through gate_dly at code k and the
+    receiver's latch. The strobe reaches tap0 through the delay line after clk, and so does the gate.
+    """
+    codes = pulses.need(found, "codes", "gate_dly bench")
+    if codes != GATE_CODES:
+        raise StepError(f"the gate_dly bench measured {codes:g} of {GATE_CODES} codes")
+    table = np.array([pulses.need(found, f"clk_ps_{code}", "gate_dly bench") for code in range(GATE_CODES)]) + tap0_ps
+    if not table[0] > 0 or np.any(np.diff(table) <= 0):
+        raise StepError(f"gate_dly delays to clk do not rise with the code: {np.round(table, 1).tolist()}")
+    return table
+
+
+def run_gate_dly(header, cells, run_dir, log_dir, cpu):
+    """The gate_dly deck with the corner's models and cells after its title line, as signoff runs it."""
+    os.makedirs(run_dir, exist_ok=True)
+    with open(os.path.join(ROOT, "benches", "gate_dly.sp")) as handle:
+        title, rest = handle.read().split("\n", 1)
+    deck = os.path.join(run_dir, "gate_dly.sp")
+    with open(deck, "w") as handle:
+        handle.write(f"{title}\n.include {header}\n.include {cells}\n{rest}")
+    return run_step("gate_dly", ["ngspice", "-b", deck], log_dir, cpu)
+
+
 def decimate(values, factor):
     return [round(float(v), 6) for v in values[::factor]]
 
@@ -200,6 +227,10 @@ def build(args):
         "bbpd": lambda: bench("bbpd", "bbpd.tcl", "--bracket", "-10 10", "--resolution", "0.5"),
         "strobe_rx": lambda: bench("strobe_rx", "strobe_rx.tcl"),
     }
+
+    # GATE DELAY PER FINE CODE
+    jobs["gate_dly"] = lambda: run_gate_dly(header, cells, os.path.join(corner_dir, "gate_dly"), log_dir, cpu)
+
     codes = sorted(set(KNOT_CODES + CHECK_CODES))
     for part in range(3):
         chosen = " ".join(str(code) for code in codes[part::3])
@@ -278,6 +309,7 @@ def build(args):
     tap0_delay = measured["tap0"][lock_code]
     lock_offset = measured["lock_offset"][lock_code]
     strobe_to_tap0 = pad_delay + rx_delay + tap0_delay
+    gate_delay = gate_delay_table(results["gate_dly"], tap0_delay)
     figures.update(strobe_pad_delay_ps=pad_delay, strobe_rx_delay_ps=rx_delay, tap0_delay_ps=tap0_delay,
                    strobe_rx_duty_error_ps=pulses.need(results["strobe_rx"], "duty_err_ps", "strobe_rx bench"))
 
@@ -306,6 +338,7 @@ def build(args):
         },
         "strobe_to_tap0_ps": round(strobe_to_tap0, 2),
         "segment_ps": [round(float(v), 3) for v in segment],
+        "gate_delay_ps": [round(float(v), 2) for v in gate_delay],
         "bbpd_flip_ps": flip,
         "clkb_skew_ps": pulses.need(results["strobe_rx"], "clkb_skew_ps", "strobe_rx bench"),
         "lock_offset_ps": round(lock_offset, 3),
@@ -322,6 +355,8 @@ def build(args):
                                  f"at code {lock_code}, all at {args.corner}",
             "segment_ps": f"dly_code bench at {args.corner}, monotone cubic through codes {list(KNOT_CODES)}, "
                           f"largest error {interpolation_error:.2f} ps at codes {list(CHECK_CODES)}",
+            "gate_delay_ps": f"gate_dly bench at {args.corner}, gate_open to clk with the strobe held high, plus "
+                             f"the dly_code tap0 delay at code {lock_code}",
             "bbpd_flip_ps": f"bbpd bench bisection at {args.corner}",
             "clkb_skew_ps": f"strobe_rx bench at {args.corner}",
             "lock_offset_ps": f"dly_code bench at {args.corner}, tap3 against dly_ref less three segments at code {lock_code}",
@@ -347,7 +382,8 @@ def build(args):
     figures.update(pu_code=pu_code, vref_mv=mid_mv, ctle_out_cm_mv=common_mv, strobe_to_tap0_ps=strobe_to_tap0,
                    bbpd_flip_ps=flip, sampler_offset_sigma_mv=offset_sigma, lock_code_nearest=lock_code,
                    lock_offset_ps=lock_offset, ctle_offset_sigma_mv=ctle_sigma, ctle_offset_mean_mv=ctle_mean,
-                   ctle_offset_code=ctle_code, duty_step_ps=step)
+                   ctle_offset_code=ctle_code, duty_step_ps=step, gate_delay_code0_ps=gate_delay[0],
+                   gate_step_ps=(gate_delay[-1] - gate_delay[0]) / (GATE_CODES - 1))
     return figures, cpu, time.time() - started
 
 

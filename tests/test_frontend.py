@@ -103,6 +103,20 @@ def test_garbled_parameters_fail(garble):
         parse_params(raw)
 
 
+@pytest.mark.parametrize("garble", [
+    lambda raw: raw.pop("gate_delay_ps"),
+    lambda raw: raw.__setitem__("gate_delay_ps", raw["gate_delay_ps"][:15]),
+    lambda raw: raw["gate_delay_ps"].__setitem__(4, raw["gate_delay_ps"][3]),
+    lambda raw: raw["gate_delay_ps"].__setitem__(0, -100.0),
+    lambda raw: raw["gate_delay_ps"].__setitem__(2, "3.5 ns"),
+])
+def test_garbled_gate_delay_fails(garble):
+    raw = copy.deepcopy(RAW)
+    garble(raw)
+    with pytest.raises(ParameterError):
+        parse_params(raw)
+
+
 def test_unreadable_files_fail(tmp_path):
     text = tmp_path / "cut.json"
     text.write_text(SYNTHETIC.read_text()[:500])
@@ -344,6 +358,51 @@ def test_gate_after_first_fall_gives_eight_edges_and_no_close():
     front = FrontEnd(params(), Case())
     run_reads(front, ["training"], gate_after_preamble_ps=5500.0)
     assert front.bursts[0].rclk == [2, 4, 6, 8, 10, 12, 14, 16]
+
+
+def gate_code_run(delays, fine, sign=-1):
+    """One training read with gate_open rising at the preamble start at the DRAM, at fine code fine."""
+    front = FrontEnd(params(gate_delay_ps=delays), Case(offset_sign=sign, latency_ns=56.0))
+    burst = front.issue_read(CTL_PS, "training")
+    edge = CTL_PS + 7 * CTL_PS
+    front.set_reset("strobe_rst", edge - CTL_PS, 0)
+    front.set_reset("gate_close", edge - CTL_PS, 0)
+    t_gate = front.open_gate_at_code(edge, fine)
+    front.advance(burst.t_preamble + 60 * front.ui)
+    return burst, t_gate - (burst.t_preamble + front.strobe_to_tap0_ps)
+
+
+def test_gate_opens_at_the_delay_of_its_code():
+    # With 1234 ps to tap0 and 1 ns more, code 0 sets the gate 1 ns into the preamble at tap0, where the
+    # first toggling fall follows at 5 ns. Code 2 at 800 ps a step sets it 1.0 + 1.6 ns in.
+    delays = [1234.0 + 1000.0 + 800.0 * code for code in range(16)]
+    burst, into_preamble = gate_code_run(delays, 2)
+    assert into_preamble == pytest.approx(2600.0)
+    assert burst.rclk == [1, 3, 5, 7, 9, 11, 13, 15, 17]
+    # code 6 sets it at 5.8 ns, past the first toggling fall at 5 ns
+    burst, into_preamble = gate_code_run(delays, 6)
+    assert into_preamble == pytest.approx(5800.0)
+    assert burst.rclk == [2, 4, 6, 8, 10, 12, 14, 16]
+    # the same code at a step half as long is still inside the preamble
+    burst, into_preamble = gate_code_run([1234.0 + 1000.0 + 400.0 * code for code in range(16)], 6)
+    assert into_preamble == pytest.approx(3400.0)
+    assert burst.rclk == [1, 3, 5, 7, 9, 11, 13, 15, 17]
+
+
+def test_gate_code_out_of_range_fails():
+    front = FrontEnd(params(), Case())
+    with pytest.raises(ValueError):
+        front.open_gate_at_code(CTL_PS, 16)
+    with pytest.raises(ValueError):
+        front.open_gate_at_code(CTL_PS, -1)
+
+
+def test_blend_moves_the_gate_delay():
+    cold = params(gate_delay_ps=[2000.0 + 600.0 * code for code in range(16)])
+    hot = params(gate_delay_ps=[2400.0 + 900.0 * code for code in range(16)])
+    front = FrontEnd(cold, Case())
+    front.blend(cold, hot, 0.25)
+    assert front.gate_delay_ps[10] == pytest.approx(0.75 * 8000.0 + 0.25 * 11400.0)
 
 
 def test_strobe_rst_stops_the_burst():

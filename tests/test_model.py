@@ -250,6 +250,34 @@ def test_duty_step_missing_fails():
         params.duty_step({"delay_ps": 476.5}, "tt")
 
 
+def gate_figures(clk_ps):
+    found = {f"clk_ps_{code}": value for code, value in enumerate(clk_ps)}
+    found["codes"] = float(len(clk_ps))
+    return found
+
+
+def test_gate_delay_table_adds_the_tap0_delay_to_each_code():
+    clk = [1750.0 + 709.0 * code for code in range(16)]
+    table = params.gate_delay_table(gate_figures(clk), 388.0)
+    assert table[0] == pytest.approx(2138.0)
+    assert table[15] == pytest.approx(1750.0 + 15 * 709.0 + 388.0)
+    assert np.diff(table) == pytest.approx(np.full(15, 709.0))
+
+
+@pytest.mark.parametrize("damage", [
+    lambda found: found.pop("clk_ps_7"),
+    lambda found: found.pop("codes"),
+    lambda found: found.__setitem__("codes", 15.0),
+    lambda found: found.__setitem__("clk_ps_9", found["clk_ps_8"]),
+    lambda found: found.__setitem__("clk_ps_3", 0.0),
+])
+def test_gate_delay_table_fails_on_a_missing_or_falling_code(damage):
+    found = gate_figures([1750.0 + 709.0 * code for code in range(16)])
+    damage(found)
+    with pytest.raises((params.StepError, pulses.PulseError)):
+        params.gate_delay_table(found, 388.0)
+
+
 def test_seeded_header_turns_mismatch_on(tmp_path):
     text = ".param MC_MM_SWITCH=0\n.option seed=1\n.temp 0\n"
     path = params.seeded_header(text, 7, str(tmp_path / "h.spice"))

@@ -10,7 +10,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import Event, FallingEdge, First, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
-from model.frontend import GATE_STEP_PS, FrontEnd, load_params
+from model.frontend import FrontEnd, load_params
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 CTL_PS = 8000
@@ -156,7 +156,7 @@ class Bench:
                     last[name] = level
             gate_open = int(dut.gate_open.value)
             if gate_open and not last_gate_open:
-                front.open_gate(now + int(dut.gate_fine.value) * GATE_STEP_PS)
+                front.open_gate_at_code(now, int(dut.gate_fine.value))
             last_gate_open = gate_open
 
             if int(dut.train_read_req.value):
