@@ -82,9 +82,9 @@ set vref_mv [need $driver mid_mv "driver bench"]
 # TIMELINE (ns)
 # The read leaves the controller at ctl_clk edge t_issue, and the static preamble starts at the DRAM
 # pins latency_ns later, as in the model's front end. gate_open is the one-cycle pulse from the ctl_clk
-# edge gate_cycle cycles after t_issue, and gate_dly adds the fine code, where the model adds
-# gate_fine * 500 ps. strobe_rst falls one cycle before gate_open. t_issue is placed so that it falls at
-# 4 ns, after the close pulse that sets the gate latch's state.
+# edge gate_cycle cycles after t_issue, and gate_dly adds the fine code, as the model adds the
+# parameter set's gate delay at that code. strobe_rst falls one cycle before gate_open. t_issue is
+# placed so that it falls at 4 ns, after the close pulse that sets the gate latch's state.
 set ctl 8.0
 set t_issue [expr {4.0 - ($gate_cycle - 1) * $ctl}]
 set t_rst [expr {$t_issue + ($gate_cycle - 1) * $ctl}]

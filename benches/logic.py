@@ -14,7 +14,7 @@ TESTS = ROOT / "tests" / "logic"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 CASES = [f"train_{corner}" for corner in CORNERS] + [
     "no_strobe", "no_lock", "lone_bursts", "offset_signs", "drift_gaps", "wrap_ramp", "slips_24", "dead_dq",
-    "gate_phases"]
+    "gate_phases", "gate_corners"]
 RESET_LINE = re.compile(r"^reset_unknowns = (\d+)$")
 
 

@@ -286,6 +286,7 @@ class FrontEnd:
         self.victim_times = [np.zeros(0) for _ in range(DQ_COUNT)]
         self.aggressor_times = [np.zeros(0) for _ in range(DQ_COUNT)]
         self.open_cycle = None
+        self.gate_times = []
 
         # The samplers hold what they took last, so the first rclk edge after power-up shows two
         # static-preamble cycles with DQ low.
@@ -379,7 +380,17 @@ class FrontEnd:
             raise ValueError(f"gate fine code {fine} is not from 0 to {GATE_CODES - 1}")
         t = t_edge + float(self.gate_delay_ps[fine])
         self.open_gate(t)
+        self.gate_times.append(t)
         return t
+
+    def gate_margins_ps(self, burst):
+        """The burst's gate against its static preamble at tap0: (after its start, before the first toggling rise)."""
+        start = burst.t_preamble + self.strobe_to_tap0_ps
+        times = [t for t in self.gate_times if burst.t_issue < t < start + BURST_UI * self.ui]
+        if not times:
+            raise ValueError(f"no gate opened for burst {burst.index}")
+        gate = times[0]
+        return gate - start, start + PREAMBLE_UI * self.ui - gate
 
     def set_reset(self, name, t, level):
         """gate_close or strobe_rst seen at level at t (ps)."""

@@ -20,7 +20,7 @@ package vp_base_pkg;
 
   // TRAINING
   localparam logic [15:0] TRAIN_PATTERN = 16'h3040;  // PRBS7 from 7'h7F, bit 0 first
-  localparam int GATE_BACKOFF   = 6;     // fine steps from the last passing position, half the preamble
+  localparam int GATE_BACKOFF   = 3;     // fine codes back from the last passing one, 1.7 to 3.9 ns
   localparam int TRACK_BURSTS   = 12;    // bursts of both loops after the lock search
   localparam int TRACK_COARSE   = 8;     // of them with two duty steps a burst
   localparam int CTLE_BURSTS    = 2;     // bursts tallied per CTLE code

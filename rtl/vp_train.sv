@@ -119,7 +119,8 @@ module vp_train
   assign duty_step = (state == ST_TRACK && bursts_left > 5'(TRACK_BURSTS - TRACK_COARSE)) ? 5'd2 : 5'd1;
 
   // SEQUENCER STATE
-  logic [7:0]  gate_low, gate_high, gate_probe;
+  logic [3:0]  gate_probe_cycle, gate_probe_fine;
+  logic [3:0]  search_low, search_high; // bounds of the cycle or fine code being searched
   logic        gate_passed;
   logic [2:0]  bit_index;
   logic [3:0]  vote;                    // early decisions of the burst's words 1 to 3
@@ -151,17 +152,20 @@ module vp_train
   end
 
   // SEARCH STEPS
-  // A probe that passes raises the low end, a failing one lowers the high end. A bit of the delay
-  // code is kept on a majority of early decisions.
-  logic [7:0] low, high;
+  // A probe that passes raises the low end, a failing one lowers the high end. The gate search probes
+  // the cycle in its first step and the fine code after. A bit of the delay code is kept on a majority
+  // of early decisions.
+  logic [3:0] probed, low, high, middle;
   logic [6:0] kept_dly;
 
-  assign low       = complete ? gate_probe : gate_low;
-  assign high      = complete ? gate_high : gate_probe - 8'd1;
+  assign probed    = (phase_started == 4'd1) ? gate_probe_cycle : gate_probe_fine;
+  assign low       = complete ? probed : search_low;
+  assign high      = complete ? search_high : probed - 4'd1;
+  assign middle    = 4'((5'(low) + 5'(high) + 5'd1) >> 1);
   assign kept_dly  = (vote > 4'd6) ? dly_code : dly_code & ~(7'd1 << bit_index);
 
-  assign gate_cycle = gate_probe[7:4];
-  assign gate_fine  = gate_probe[3:0];
+  assign gate_cycle = gate_probe_cycle;
+  assign gate_fine  = gate_probe_fine;
   assign busy       = state != ST_IDLE && state != ST_DONE;
   assign tracking   = state == ST_TRACK || state == ST_CTLE || state == ST_SETTLE || state == ST_ALIGN
                       || state == ST_DONE;
@@ -187,10 +191,11 @@ module vp_train
       gap            <= '0;
       wait_count     <= '0;
       waiting_issue  <= 1'b0;
-      gate_low       <= '0;
-      gate_high      <= '0;
-      gate_probe     <= 8'h60;
-      gate_passed    <= 1'b0;
+      search_low       <= '0;
+      search_high      <= '0;
+      gate_probe_cycle <= 4'd6;
+      gate_probe_fine  <= 4'd0;
+      gate_passed      <= 1'b0;
       bit_index      <= '0;
       vote           <= '0;
       tally_sum      <= '0;
@@ -284,41 +289,66 @@ module vp_train
         waiting_issue <= 1'b0;
         align_enable  <= 1'b0;
         phase_started <= '0;
-        gate_low      <= 8'(16 * GATE_CYCLE_MIN);
-        gate_high     <= 8'hff;
-        gate_probe    <= 8'(16 * GATE_CYCLE_MIN);
+        gate_probe_cycle <= 4'(GATE_CYCLE_MIN);
+        gate_probe_fine  <= 4'd0;
       end else if (busy) begin
         case (state)
 
           // GATE AGAINST THE STATIC PREAMBLE
-          // Pass means all four words arrived. Passing positions run from the earliest up to the
-          // first toggling falling edge, so a binary search finds the last one.
+          // Pass means all four words arrived, and passing positions run in time from the earliest up
+          // to the first toggling falling edge. A fine step is 553 to 970 ps over the corners, so the 16
+          // codes span more than a cycle and a position's time is monotone in the fine code only within
+          // one cycle. The search therefore finds the last cycle whose code 0 passes, then the last
+          // passing code of that cycle, and backs off GATE_BACKOFF codes there. Where that code is too
+          // low, the cycle before is searched too, whose last passing code lies 8 to 15 codes later, so
+          // a back-off never crosses a cycle boundary.
           ST_GATE: begin
             if (phase_started == '0) begin
-              gate_probe    <= 8'((16 * GATE_CYCLE_MIN + 255 + 1) / 2);
-              gate_passed   <= 1'b0;
-              reads_left    <= 5'd1;
-              phase_started <= 4'd1;
+              search_low       <= 4'(GATE_CYCLE_MIN);
+              search_high      <= 4'd15;
+              gate_probe_cycle <= 4'((GATE_CYCLE_MIN + 15 + 1) / 2);
+              gate_probe_fine  <= 4'd0;
+              gate_passed      <= 1'b0;
+              reads_left       <= 5'd1;
+              phase_started    <= 4'd1;
             end else if (!waiting_issue && reads_left == '0 && (complete || gate_timeout)) begin
-              gate_low    <= low;
-              gate_high   <= high;
               gate_passed <= gate_passed || complete;
-              if (low == high) begin
+              reads_left  <= 5'd1;
+              if (low != high) begin
+                search_low  <= low;
+                search_high <= high;
+                if (phase_started == 4'd1)
+                  gate_probe_cycle <= middle;
+                else
+                  gate_probe_fine <= middle;
+              end else if (phase_started == 4'd1) begin
+                // last cycle whose code 0 passes; code 0 itself is never probed again
+                search_low       <= 4'd0;
+                search_high      <= 4'd15;
+                gate_probe_cycle <= low;
+                gate_probe_fine  <= 4'd8;
+                phase_started    <= 4'd2;
+              end else begin
+                reads_left <= '0;
                 // The earliest position itself is never probed. A gate that passes only there
                 // leaves no room for the back-off anyway.
                 if (!gate_passed && !complete)
                   fail(ERR_GATE_NONE);
-                else if (low == 8'hff)
+                else if (phase_started == 4'd2 && gate_probe_cycle == 4'd15 && low == 4'd15)
                   fail(ERR_GATE_ALL);
-                else begin
-                  gate_probe    <= (low >= 8'(16 * GATE_CYCLE_MIN + GATE_BACKOFF))
-                                   ? low - 8'(GATE_BACKOFF) : 8'(16 * GATE_CYCLE_MIN);
-                  state         <= ST_LOCK;
-                  phase_started <= '0;
+                else if (low >= 4'(GATE_BACKOFF) || phase_started == 4'd3
+                         || gate_probe_cycle == 4'(GATE_CYCLE_MIN)) begin
+                  gate_probe_fine <= (low >= 4'(GATE_BACKOFF)) ? low - 4'(GATE_BACKOFF) : 4'd0;
+                  state           <= ST_LOCK;
+                  phase_started   <= '0;
+                end else begin
+                  search_low       <= 4'd0;
+                  search_high      <= 4'd15;
+                  gate_probe_cycle <= gate_probe_cycle - 4'd1;
+                  gate_probe_fine  <= 4'd8;
+                  reads_left       <= 5'd1;
+                  phase_started    <= 4'd3;
                 end
-              end else begin
-                gate_probe <= 8'((32'(low) + 32'(high) + 1) / 2);
-                reads_left <= 5'd1;
               end
             end
           end

@@ -369,7 +369,10 @@ def gate_code_run(delays, fine, sign=-1):
     front.set_reset("gate_close", edge - CTL_PS, 0)
     t_gate = front.open_gate_at_code(edge, fine)
     front.advance(burst.t_preamble + 60 * front.ui)
-    return burst, t_gate - (burst.t_preamble + front.strobe_to_tap0_ps)
+    after_start, before_rise = front.gate_margins_ps(burst)
+    assert after_start + before_rise == pytest.approx(4 * front.ui)
+    assert after_start == pytest.approx(t_gate - (burst.t_preamble + front.strobe_to_tap0_ps))
+    return burst, after_start
 
 
 def test_gate_opens_at_the_delay_of_its_code():
@@ -387,6 +390,13 @@ def test_gate_opens_at_the_delay_of_its_code():
     burst, into_preamble = gate_code_run([1234.0 + 1000.0 + 400.0 * code for code in range(16)], 6)
     assert into_preamble == pytest.approx(3400.0)
     assert burst.rclk == [1, 3, 5, 7, 9, 11, 13, 15, 17]
+
+
+def test_gate_margins_need_a_gate():
+    front = FrontEnd(params(), Case())
+    burst = front.issue_read(CTL_PS, "training")
+    with pytest.raises(ValueError):
+        front.gate_margins_ps(burst)
 
 
 def test_gate_code_out_of_range_fails():

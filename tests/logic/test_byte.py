@@ -4,7 +4,7 @@ import os
 
 import cocotb
 import numpy as np
-from cocotb.triggers import ClockCycles
+from cocotb.triggers import ClockCycles, RisingEdge
 
 from harness import Bench, ber_estimate, package_value, parameter_file, record
 from model.frontend import Case, load_params
@@ -289,24 +289,89 @@ async def slips_24(dut):
 
 
 # GATE AT EVERY ARRIVAL PHASE
+# The strobe arrives 50 to 57 ns after the read, one ctl_clk period of phases, and the trained gate must
+# set inside the static preamble at tap0, ahead of the first toggling rise.
+GATE_PHASES = 8
+ST_GATE, ST_LOCK = package_value("ST_GATE"), package_value("ST_LOCK")
+
+
+def gate_case(phase):
+    return Case(seed=30 + phase, skews_ps=drawn_skews(30 + phase), latency_ns=50.0 + phase,
+                offset_sign=1 if phase % 2 else -1)
+
+
+def inside_preamble(margins):
+    return margins is not None and margins[0] > 0 and margins[1] > 0
+
+
+def margins_text(margins):
+    if margins is None:
+        return "no gate"
+    return f"{margins[0] / 1000:.2f} ns after the preamble start, {margins[1] / 1000:.2f} ns before the first rise"
+
+
 @cocotb.test()
 async def gate_phases(dut):
     params = load_params(parameter_file("tt"))
     lines, passed, clock = [], True, True
-    for phase in range(8):
-        case = Case(seed=30 + phase, skews_ps=drawn_skews(30 + phase), latency_ns=50.0 + phase,
-                    offset_sign=1 if phase % 2 else -1)
-        bench, result = await trained(dut, params, case, clock)
+    for phase in range(GATE_PHASES):
+        bench, result = await trained(dut, params, gate_case(phase), clock)
         clock = False
         check = await bench.normal_reads(4, 12) if result["done"] else None
         status = await bench.status()
-        good = training_ok(result) and check is not None and data_ok(check, 4)
+        normal = [burst for _, kind, burst in bench.issues if kind == "normal"]
+        margins = bench.front.gate_margins_ps(normal[-1]) if normal else None
+        good = training_ok(result) and check is not None and data_ok(check, 4) and inside_preamble(margins)
         passed &= good
-        lines.append(f"{phase} ns: {'ok' if good else 'fail'}, gate {status['gate_cycle']}/{status['gate_fine']}, "
-                     f"{describe(result)}, {data_text(check)}")
+        lines.append(f"{phase} ns: {'ok' if good else 'fail'}, gate {status['gate_cycle']}/{status['gate_fine']} "
+                     f"{margins_text(margins)}, {describe(result)}, {data_text(check)}")
         bench.stop()
         await ClockCycles(dut.ctl_clk, 4)
     record("gate_phases", passed, "; ".join(lines))
+    assert passed
+
+
+# The gate search alone at every corner's parameter set, whose fine steps run from 553 to 970 ps. The
+# first read of the lock step takes the trained gate, so it must deliver all nine rclk edges.
+@cocotb.test()
+async def gate_corners(dut):
+    lines, passed, clock = [], True, True
+    for corner in CORNERS:
+        params = load_params(parameter_file(corner))
+        steps = np.diff(params.gate_delay_ps)
+        found, least = [], [float("inf"), float("inf")]
+        for phase in range(GATE_PHASES):
+            bench = Bench(dut, params, gate_case(phase))
+            await bench.start(clock)
+            clock = False
+            state, waited = ST_GATE, 0
+            while waited < package_value("TRAIN_TIMEOUT"):
+                await RisingEdge(dut.ctl_clk)
+                waited += 1
+                state = int(dut.reg_rdata.value) & 0xF
+                if bench.reset_cycle is not None and state not in (0, ST_GATE):
+                    break
+            issued = len(bench.issues)
+            codes = await bench.status() if state == ST_LOCK else None
+            for _ in range(120):
+                await RisingEdge(dut.ctl_clk)
+                if len(bench.issues) > issued and bench.cycle > bench.issues[issued][0] + 30:
+                    break
+            burst = bench.issues[issued][2] if len(bench.issues) > issued else None
+            margins = bench.front.gate_margins_ps(burst) if burst is not None and codes else None
+            good = codes is not None and inside_preamble(margins) and burst.rclk == list(range(1, 18, 2))
+            passed &= good
+            if margins is not None:
+                least = [min(least[0], margins[0]), min(least[1], margins[1])]
+            gate = f"{codes['gate_cycle']}/{codes['gate_fine']}" if codes else f"state {state}"
+            found.append(gate if good else f"{gate} FAIL ({margins_text(margins)}, "
+                                           f"rclk {burst.rclk if burst is not None else '-'})")
+            bench.stop()
+            await ClockCycles(dut.ctl_clk, 4)
+        lines.append(f"{corner} ({steps.min():.0f} to {steps.max():.0f} ps a step, {params.gate_delay_ps[0]:.0f} ps "
+                     f"at code 0): gates {' '.join(found)}, least {least[0] / 1000:.2f} ns after the preamble start "
+                     f"and {least[1] / 1000:.2f} ns before the first rise")
+    record("gate_corners", passed, "; ".join(lines))
     assert passed
 
 
