@@ -113,7 +113,7 @@ gate-dly: $(CELLS)
 	sed '1a .include $(abspath $(RUN)/header.spice)\n.include $(abspath $(RUN)/cells.spice)' benches/gate_dly.sp > $(RUN)/gate_dly/gate_dly.sp
 	cd $(RUN)/gate_dly && ngspice -b gate_dly.sp > gate_dly.log 2>&1 || { cat gate_dly.log; exit 1; }
 	! grep -iE "error|failed" $(RUN)/gate_dly/gate_dly.log
-	grep -E "^(codes|code0_ps|step_ps|range_ps|min_step_ps|max_step_ps|delay_ps_[0-9]+) = " $(RUN)/gate_dly/gate_dly.log
+	grep -E "^(codes|code0_ps|step_ps|range_ps|min_step_ps|max_step_ps|delay_ps_[0-9]+|clk_ps_[0-9]+) = " $(RUN)/gate_dly/gate_dly.log
 
 burst: $(CELLS)
 	tclsh benches/burst.tcl --header $(RUN)/header.spice --cells $(RUN)/cells.spice --dir $(RUN)/burst --corner $(CORNER)
