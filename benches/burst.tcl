@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # usage: tclsh benches/burst.tcl --header H --cells C --dir D [--corner NAME] [--trained FILE] [--gate-fine F] [--tmax-ps T]
-# --gate-fine replaces the trained fine code, for a run that places the gate by hand.
+#     [--close-ns N]
+# --gate-fine replaces the trained fine code, for a run that places the gate by hand. --close-ns moves the close
+# that stands in for the logic's (3.4 ns after the last toggling fall at the pins unless given).
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches lane_deck.tcl]
@@ -8,7 +10,7 @@ source [file join $root measure waves.tcl]
 source [file join $root measure burst.tcl]
 package require json
 
-array set opt {header "" cells "" dir "" corner tt trained "" gate-fine "" tmax-ps 25}
+array set opt {header "" cells "" dir "" corner tt trained "" gate-fine "" tmax-ps 25 close-ns 3.4}
 foreach {key value} $argv {
     set key [string range $key 2 end]
     if {![info exists opt($key)] || $value eq ""} { puts stderr "burst: unknown option or missing value --$key"; exit 2 }
@@ -96,9 +98,12 @@ set cycles 17
 set t_strobe_end [expr {$t_strobe + 2.0 * $cycles}]
 set t_hiz [expr {$t_strobe_end + 2.0}]
 # The logic sets gate_close at the ninth rclk edge, which follows the last toggling fall at the pins
-# by the strobe path and div2 (about 3.1 ns at tt). A fixed close 3.4 ns after that fall stands in for
-# it, and the post checks it against the recorded rclk edges.
-set t_close [expr {$t_strobe_end - 1.0 + 3.4}]
+# by the strobe path and div2 (about 3.1 ns at tt, 3.7 ns at ss_cold). A close at a fixed time after
+# that fall stands in for it, and the post checks it against the recorded rclk edges.
+if {![waves::number $opt(close-ns)] || $opt(close-ns) < 2.0 || $opt(close-ns) > 6.0} {
+    fail "--close-ns $opt(close-ns) is not from 2 to 6 ns"
+}
+set t_close [expr {$t_strobe_end - 1.0 + $opt(close-ns)}]
 set t_stop [expr {$t_close + 6.0}]
 if {$t_preamble < 2.0} { fail "static preamble at $t_preamble ns leaves no time for the close pulse" }
 

@@ -25,10 +25,9 @@ First review
        input for this).
      - Logic bench case ``lone_bursts``: six lone reads with Hi-Z gaps and every DQ skewed by 1 UI,
        all 16 bits of each DQ at one read latency, the last read included. The flush cycles were
-       replaced by a toggling postamble (B1 to B5). One lone read on transistors at tt
-       (``benches/burst.tcl``) gives 9 rclk edges and all 16 bits in the words that the logic takes,
-       with the gate placed inside the static preamble by hand. At the logic's trained gate timing the
-       gate opens late and the burst has 8 rclk edges (``signoff/pending``).
+       replaced by a toggling postamble (B1 to B5). One lone read on transistors (``make burst``) at
+       the gate timing that the logic trains on the model of the corner gives 9 rclk edges and all 16
+       bits in the words that the logic takes, with no following read, at each of the five corners.
    * - R2
      - high
      - A gate opened through a strobe-domain synchroniser never opens, and a late close adds a strobe
@@ -155,10 +154,13 @@ Second reading
      - A coded transistor gate delay spanning one ctl_clk period, with steps well below the preamble,
        trained by ``vp_train``.
      - Logic bench case ``gate_phases`` trains the gate at eight arrival phases across one ctl_clk
-       period. ``analog/gate_dly.spice`` gives 16 monotone steps of 553 to 970 ps over the five
-       corners (``make gate-dly``), at least 8 ns from code 0 to 15 at its fastest corner. The model
-       does not take its delays yet, and vp_train's back-off assumes 16 steps a ctl_clk period
-       (``signoff/pending``). The lane bench still opens the gate from its own source.
+       period at tt, and ``gate_corners`` runs the gate search at the same phases on every corner's
+       parameter set. Both check that the gate sets inside the static preamble at tap0.
+       ``analog/gate_dly.spice`` gives 16 monotone steps of 553 to 970 ps over the five corners
+       (``make gate-dly``), at least 8 ns from code 0 to 15 at its fastest corner. The model opens the
+       gate at gate_dly's delay per code from its corner's run, and vp_train searches the cycle and
+       then the fine code within it, so its back-off stays in one cycle. The lane bench still opens
+       the gate from its own source.
 
 Review of the first lane
 ------------------------

@@ -581,19 +581,49 @@ Lane bench
   time in the lane differs from the strobe_rx bench's by several ps. The next attempt is to take the
   duty error and the lock offset from the strobe path as the lane drives it, through the channel.
 
-- **Lone read lost its first strobe cycle at the trained gate timing (open).** ``make burst`` at tt
+- **Lone read lost its first strobe cycle at the trained gate timing (fixed).** ``make burst`` at tt
   with gate_cycle 7 and gate_fine 11 from the logic on the model set the gate latch 1120 ps after the
   first toggling fall at the receiver. The burst gave 16 clk edges and 8 rclk edges instead of 17 and
-  9. The model opens the gate gate_fine x 500 ps after the ctl_clk edge and against the strobe at tap0,
-  while gate_dly adds 1.40 ns at code 0 and 709 ps a step at tt, ahead of the delay line, so the latch
-  set 4.2 ns later against the strobe than the model meant. With gate_fine 6 set by hand the gate set
-  1.71 ns before the first toggling rise and the read was whole. The fix is gate_dly's delay per code
-  and the receiver-to-tap0 delay in the model's front end.
-- **Gate search and unequal fine steps (open).** vp_train backs off 6 fine steps from the last passing
-  position P = 16 gate_cycle + gate_fine, which assumes 16 steps a ctl_clk period. With steps of s
-  = 553 to 970 ps, a back-off that crosses a cycle boundary moves the gate by 10 s - 8 ns instead of
-  -6 s, so from 2.5 ns earlier at ff_cold to 1.7 ns later at ss_hot, and P no longer maps to time
-  monotonically where one cycle's code 15 lies beyond the next cycle's code 0.
+  9. The model opened the gate gate_fine x 500 ps after the ctl_clk edge and against the strobe at
+  tap0, while gate_dly adds 1.40 ns at code 0 and 709 ps a step at tt, ahead of the delay line, so the
+  latch set 4.2 ns later against the strobe than the model meant. Fixed by a gate delay table in the
+  parameter set (``gate_delay_ps``), which ``model.params`` takes from the gate_dly bench at the corner
+  in the same run: gate_open to clk with the strobe held high, plus the delay line's tap0 delay, since
+  the model's strobe edges are those at tap0. The front end opens the gate at the table's delay for the
+  trained code. At tt the logic then trained gate_cycle 7 and gate_fine 6, and the lone read on
+  transistors gave 9 rclk edges and 16 of 16 bits with the gate set 1716 ps before the first toggling
+  rise (the model put it 1498 ps before the rise at tap0). At ss_cold, ss_hot, ff_cold and ff_hot the
+  read gave 9 rclk edges and 16 of 16 bits as well, with the latch set 2178, 2755, 1165 and 1637 ps
+  before the first toggling rise.
+- **Gate search and unequal fine steps (fixed).** vp_train backed off 6 fine steps from the last
+  passing position P = 16 gate_cycle + gate_fine, which assumes 16 steps a ctl_clk period. With steps
+  of s = 553 to 970 ps, a back-off that crosses a cycle boundary moves the gate by 10 s - 8 ns instead
+  of -6 s, so from 2.5 ns earlier at ff_cold to 1.7 ns later at ss_hot, and P no longer maps to time
+  monotonically where one cycle's code 15 lies beyond the next cycle's code 0. The search now finds the
+  last cycle whose code 0 passes, then the last passing code in that cycle, where time is monotone in
+  the code, and backs off 3 codes there. That puts the gate 3 s to 4 s, 1.7 to 3.9 ns, before the
+  first toggling fall, inside the 4 ns static preamble at every step. When the last passing code is
+  below 3, the cycle before is searched as well. Its last passing code lies 8 / s later, 8 to 15
+  codes, so the back-off never crosses a cycle boundary. The search takes 8 reads, or 12 when it needs
+  the cycle before, and training grew from 779 to 866 word clocks in that case.
+- **Stand-in close ahead of the ninth rclk edge at ss_cold.** The lone-read bench closes the gate at a
+  fixed 3.4 ns after the last toggling fall at the pins, set from tt, where the ninth rclk edge follows
+  that fall by about 3.1 ns. At ss_cold it follows by about 3.7 ns, so the close came 335 ps before the
+  ninth rclk edge. The burst was still whole, because the last clk fall had passed. ``--close-ns``
+  now moves the close, and with 3.9 ns at ss_cold it came 204 ps after the ninth edge, as the logic's
+  would, with the same 16 of 16 bits.
+- **Search of the cycle before issued no read.** The first version of that step cleared the read count
+  when the fine search ended and set up the next search without issuing a read, so training stopped on
+  its time-out at three of the eight arrival phases of ``gate_phases`` on the synthetic parameter set. Fixed by issuing the read.
+- **gate_dly bench stopped on the receiver's new ports.** The bench still instantiated strobe_rx with
+  the port list from before the duty trim, without d0 to d4, so the deck no longer matched the
+  subcircuit. The bench now drives the trim at code 16 through 1 kohm, and loads clk and clkb with the
+  delay line and dly_ref as the strobe_rx bench does.
+- **gate_dly bench read the kit's models again for every code.** ``alterparam`` and ``reset`` parse
+  the whole deck with SKY130's library, about 17 s a code, so the bench cost 5 CPU minutes at tt. The
+  code bits are now set with ``alter`` on their sources, each transient stops 1 to 2 ns after the
+  slowest corner's clk edge, and KLU with device bypass is on. The bench takes about 3 CPU minutes at
+  tt, most of it in the delay line that loads clk.
 
 Byte logic
 ----------

@@ -62,7 +62,7 @@ of the strobe path.
 | estimated BER, worst DQ, ±1 UI skew, after training by the logic | 1.4e-74, 2.7e-21 (4 mV rms noise, 15 ps rms jitter, sampler and CTLE offsets at 3 sigma) | ss_cold, ss_hot | 1e-12 | `make model CORNER=...` |
 | training time on the model | 795, 795 word clocks | ss_cold, ss_hot | 1,024 | `make model CORNER=...` |
 | model worst-case eye from the pulse response, margin and Q at the picking limits | 512 mV, 120 mV and Q 11.2; 472 mV, 78 mV and Q 8.2 | ss_cold, ss_hot | | `make model CORNER=...` |
-| logic bench cases, failures | 14 cases, 0 failures | none | 0 failures | `make logic` |
+| logic bench cases, failures | 15 cases, 0 failures | none | 0 failures | `make logic` |
 | outputs of vp_byte unknown after reset | 0 of every output bit | none | 0 | `make logic` |
 | picker mutants caught by the directed cases | 8 of 8 | none | | `tclsh tests/slice/mutants.tcl` |
 | vp_byte after Yosys synthesis | 27,134 generic cells | none | | `make rtl` |
@@ -73,8 +73,7 @@ of the strobe path.
 | bbpd flip point | +0.1 ps | tt | within 5 ps | `make bbpd` |
 | gate_dly step and span from code 0 to 15 | 709 ps, 10.63 ns | tt | | `make gate-dly` |
 | gate_dly step at its fastest and slowest corner | 553 ps (8.30 ns span) at ff_cold, 970 ps at ss_hot | all | | `make gate-dly CORNER=...` |
-| lone read at the logic's gate timing: rclk edges, data bits in the words taken | 8 of 9, 16 of 16 | tt | | `benches/burst.tcl --trained T` |
-| lone read with gate_fine 6 set by hand: rclk edges, data bits, errors | 9, 16 of 16, 0 | tt | | `benches/burst.tcl --trained T --gate-fine 6` |
+| lone read at the gate timing that the logic trains on the model: rclk edges, data bits, errors | 9, 16 of 16, 0 at each | all | | `make burst CORNER=...` |
 | CTLE output common mode | 695, 683, 670, 716, 708 mV | tt, ss_cold, ss_hot, ff_cold, ff_hot | near 0.65 V | `make ctle CORNER=...` |
 | CTLE peaking at 500 MHz over DC, code 111 | 9.3, 9.9, 8.5 dB | tt, ss_cold, ss_hot | 6 dB (at ss) | `make ctle CORNER=...` |
 | CTLE block power | 2.52, 2.03, 1.96, 3.26, 3.16 mW | tt, ss_cold, ss_hot, ff_cold, ff_hot | 2.5 mW budget (at tt) | `make ctle CORNER=...` |
@@ -196,12 +195,22 @@ ctl_clk period (8 ns) at ff_cold.
 | delay at code 0 | 1.40 ns | 1.87 ns | 1.90 ns | 1.07 ns | 1.18 ns |
 | mean step | 709 ps | 874 ps | 970 ps | 553 ps | 644 ps |
 | code 15 less code 0 | 10.63 ns | 13.11 ns | 14.55 ns | 8.30 ns | 9.65 ns |
-| smallest and largest step | 708, 713 ps | 873, 881 ps | 964, 977 ps | 553, 556 ps | 643, 647 ps |
+| smallest and largest step | 708, 713 ps | 873, 881 ps | 963, 977 ps | 553, 556 ps | 643, 647 ps |
+| to clk at code 0, strobe high | 1.75 ns | 2.33 ns | 2.35 ns | 1.34 ns | 1.45 ns |
+| model's gate delay at code 0, to tap0 | 2.14 ns | 2.82 ns | 2.84 ns | 1.66 ns | 1.79 ns |
 
 The figures are from `make gate-dly CORNER=...`, which runs `benches/gate_dly.sp` (the sign-off bench
 `gate_dly`) with the corner's models. The deck drives the pulse through 200 ohm and a logic-sized
-inverter, loads the output with a strobe_rx, and counts a code only when its gate latch sets.
-`signoff sim signoff/verpick.toml gate_dly --corner tt` gave the same tt figures.
+inverter and loads the output with a strobe_rx, whose clk and clkb drive the delay line and dly_ref.
+The strobe is held high, so clk rises when the gate latch sets, and a code counts only when both the
+latch and clk have risen. The deck prints the delay to open (`delay_ps_K`, the figures above) and to
+clk (`clk_ps_K`) at every code. The figures above come from this deck in the `model.params` runs at
+each corner, and the delays to open match, to their rounding, those that the deck gave before the
+receiver gained its duty trim. The deck costs 149 to 185 s of CPU a corner, most of it in the delay line on clk.
+
+`python3 -m model.params` runs the same deck at the model's corner and writes `gate_delay_ps` into the
+parameter set: the delay to clk at each code plus the delay line's tap0 delay at the lock code, since
+the model's strobe edges are those at tap0 (the last row above).
 
 ### Lone read on transistors
 
@@ -209,33 +218,36 @@ inverter, loads the output with a strobe_rx, and counts a code only when its gat
 procs): drivers in Hi-Z, the 4 ns static preamble, 17 toggling cycles carrying 16 PRBS7 bits, 2 ns low,
 then Hi-Z. The logic first trains on the model of the corner (`benches/logic.py train`), and the bench
 takes its codes, its gate timing and the read latency of its training case. The driver bench at the
-corner gives the pull-up code and VREF. gate_open rises
-gate_cycle ctl_clk cycles after the read leaves the controller, and gate_dly then adds gate_fine. A
-source at a fixed time stands in for the logic's gate_close and is checked against the recorded ninth
-rclk edge. The bench records the 12 samples at every rclk edge, keeps the words that a following rclk
-edge hands to the logic, and looks for the 16 bits at each of the three sample phases.
+corner gives the pull-up code and VREF. gate_open rises gate_cycle ctl_clk cycles after the read
+leaves the controller, and gate_dly then adds gate_fine. A source at a fixed time stands in for the
+logic's gate_close and is checked against the recorded ninth rclk edge. The bench records the 12
+samples at every rclk edge, keeps the words that a following rclk edge hands to the logic, and looks
+for the 16 bits at each of the three sample phases.
 
-| figure | trained timing (7, 11) | gate_fine 6 set by hand |
-|---|---|---|
-| gate latch set, before the first toggling rise at the receiver | -1832 ps | 1713 ps |
-| clk edges, rclk edges | 16, 8 | 17, 9 |
-| data bits in the words taken, errors | 16 of 16, 0 | 16 of 16, 0 |
-| close after the ninth rclk edge | | 131 ps |
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| trained gate_cycle, gate_fine | 7, 6 | 7, 4 | 7, 3 | 7, 9 | 7, 7 |
+| gate latch set, before the first toggling rise at the receiver | 1716 ps | 2178 ps | 2755 ps | 1165 ps | 1637 ps |
+| gate before the first toggling rise at tap0, in the model | 1498 ps | 1891 ps | 2457 ps | 1011 ps | 1419 ps |
+| gate latch set, before the first toggling fall | 2429 ps | 2838 ps | 3406 ps | 1920 ps | 2328 ps |
+| gate_open to open through gate_dly | 5650 ps | 5352 ps | 4800 ps | 6045 ps | 5677 ps |
+| clk edges, rclk edges | 17, 9 | 17, 9 | 17, 9 | 17, 9 | 17, 9 |
+| data bits in the words taken, errors | 16 of 16, 0 | 16 of 16, 0 | 16 of 16, 0 | 16 of 16, 0 | 16 of 16, 0 |
+| close after the ninth rclk edge | 86 ps | -335 ps | -349 ps | 401 ps | 329 ps |
+| lane CPU | 215 s | 222 s | 192 s | 237 s | 222 s |
 
-At the trained timing the gate set 1120 ps after the first toggling fall, so the burst lost its first
-strobe cycle and came up one rclk edge short. The model opens the gate gate_fine x 500 ps after the
-ctl_clk edge and compares it with the strobe at tap0, while gate_dly adds 1.40 ns at code 0 and 709 ps
-a step at tt, and the latch sees the strobe ahead of the delay line. Code 11 therefore sets the latch
-4.2 ns later against the strobe than the model meant. With gate_fine 6 the gate set inside the static
-preamble and the whole read, its last word included, reached the words that the logic takes with no
-following read. The model's front end still needs gate_dly's delay per code, and vp_train's back-off of
-6 fine steps assumes 16 steps a ctl_clk period (both in `signoff/pending`).
+Every run trained on its corner's parameter set in `make burst`, with the read latency of the training
+case (57.55 ns). The whole read, its last word included, reached the words that the logic takes with
+no following read at all five corners. The model puts the gate 154 to 298 ps closer to the first rise
+than the lane measures, because the model takes the gate at clk with the strobe high and the lane
+measures the gate latch against the receiver's phase node.
 
-Both runs took their trained state (gate_cycle 7, gate_fine 11, read latency 57.55 ns, CTLE code 7,
-delay code 52) from `benches/logic.py train` on `tests/cases/model_params_tt.json` before the front end
-began to read clkb_skew_ps and lock_offset_ps, through `--trained`. The stored parameter files lack
-those keys, so the training in `make burst` stops until `make model-params` writes them again. Each
-lane run cost 164 s of CPU.
+The stand-in close at 3.4 ns after the last toggling fall came before the ninth rclk edge at ss_cold
+and ss_hot, where the strobe path and div2 take longer. `benches/burst.tcl --close-ns 3.9` at ss_cold
+put it 204 ps after the ninth edge, as the logic's close would be, and gave the same 9 rclk edges and
+16 of 16 bits. Before the gate delay table the model opened the gate gate_fine x 500 ps after the
+ctl_clk edge, and the logic trained gate_fine 11 at tt, which set the latch 1120 ps after the first
+toggling fall and lost one rclk edge (`doc/failures.rst`).
 
 ## Byte logic
 
@@ -250,8 +262,10 @@ and never drops or inserts a bit. A burst whose offset leaves burst bits 2 to 14
 
 Training starts after reset and runs these steps, each with a time-out and an error code:
 
-- gate search, a binary search over P = 16 gate_cycle + gate_fine for the last position that delivers
-  the whole burst, then 6 fine steps (3 ns) back into the static preamble
+- gate search for the last position that delivers the whole burst: a binary search over gate_cycle
+  at gate_fine 0, then over gate_fine within the last passing cycle, and 3 codes (1.7 to 3.9 ns) back
+  into the static preamble; where the last passing code is below 3, the cycle before is searched too
+  and the back-off is taken there
 - delay-line code by successive approximation on the lock decisions
 - 12 bursts of both loops
 - CTLE code, the one with the most transitions on each DQ's busiest boundary position, summed over the
@@ -275,7 +289,7 @@ Reads must be at least 12 ctl_clk cycles apart.
 | gate_close | out | 1 | rclk | set at rclk edge 9, or'ed with strobe_rst |
 | ctle_code, dly_code, duty_code | out | 3, 7, 5 | ctl_clk | trained codes or register overrides |
 | gate_open | out | 1 | ctl_clk | one-cycle pulse gate_cycle cycles after the read_issue edge |
-| gate_fine | out | 4 | ctl_clk | fine gate delay, 16 steps per ctl_clk period |
+| gate_fine | out | 4 | ctl_clk | gate_dly code, 553 to 970 ps a step from 1.07 to 1.90 ns at code 0 |
 | strobe_rst | out | 1 | ctl_clk | high while no burst is expected, falls 1 cycle before gate_open |
 | read_issue | in | 1 | ctl_clk | a read left the controller in this cycle |
 | train_read_req | out | 1 | ctl_clk | one-cycle pulse, one read each |
@@ -373,7 +387,8 @@ logic's outputs as the analog side would:
 - `ctle_code` selects the pulse responses. Every sample is the baseline plus the victim's bits through
   the victim pulse and a PRBS9 aggressor through the crosstalk pulse, with 4 mV rms noise, 15 ps rms
   sampling jitter and a fixed offset for each of the 48 samplers, drawn from the sampler offset sigma.
-- `gate_open`, `gate_fine`, `gate_close` and `strobe_rst` gate the strobe edges. A gate opened in Hi-Z
+- `gate_open`, `gate_fine`, `gate_close` and `strobe_rst` gate the strobe edges. The gate opens at the
+  parameter set's `gate_delay_ps` for gate_fine after the ctl_clk edge of gate_open. A gate opened in Hi-Z
   with the receiver output high adds a falling edge at the preamble, and a gate opened after the first
   toggling falling edge loses an rclk edge.
 
@@ -390,18 +405,22 @@ stays in the list as a miss and counts in `failures`.
 | no_lock | every segment 150 ps, then 600 ps | ERR_LOCK_RANGE both times |
 | lone_bursts | six lone reads with Hi-Z gaps, DQ skews of +1 and -1 UI | all 16 bits of every DQ right at one read latency, the last read included |
 | offset_signs | receiver output high, then low, in Hi-Z | rclk on toggling falling edges 1, 3 to 17 and both bursts' bytes right |
-| drift_gaps | 20 reads 1 µs apart while the delay table moves from ss_cold to ss_hot | bytes right, spacing error within ±40 ps after each burst |
+| drift_gaps | 20 reads 1 µs apart while the delay and gate delay tables move from ss_cold to ss_hot | bytes right, spacing error within ±40 ps after each burst |
 | wrap_ramp | one DQ from -300 to 700 ps and back in 50 ps steps | bytes right, the word-alignment offset moves by one and back |
 | slips_24 | one DQ ramped by 25.8 UI | no byte wrong without rd_error or the retrain flag |
 | dead_dq | DQ 2 stuck low, DQ 5 stuck high | ERR_ALIGN with DQ mask 0x24 |
-| gate_phases | strobe arrival at 0 to 7 ns in 1 ns steps | training and data right at each |
+| gate_phases | strobe arrival at 0 to 7 ns in 1 ns steps, tt parameters | training and data right at each, and the gate sets inside the static preamble at tap0 |
+| gate_corners | the same eight arrivals with each corner's parameter set, gate search only | the gate sets inside the static preamble at tap0, and the first read at it gives rclk on toggling falling edges 1, 3 to 17 |
 
-The last run of `make logic` passed all 14 cases in 176 s of CPU. Training took 759 to 806 word clocks
+The last run of `make logic` passed all 15 cases in 202 s of CPU. Training took 780 to 866 word clocks
 at the five corners, and each train case compared 2,048 bits with no error. These are simulated bits
-of the model, so they prove no low error rate. With a duty error of three sigma (33.6 ps) the duty loop
-settled 10 to 13 steps of its 15 from the centre, so the trim has little range left (listed in
-`signoff/pending`). In `drift_gaps` the worst spacing error after a burst was -12.7 ps, and in
-`slips_24` the offset ran from 7 to 31 with 1,184 bits flagged and none wrong unflagged.
+of the model, so they prove no low error rate. With a duty error of three sigma the duty loop settled
+6 to 10 steps of its 15 from the centre (listed in `signoff/pending`). In `drift_gaps` the worst
+spacing error after a burst was 13.0 ps, and in `slips_24` the offset ran from 7 to 30 with 1,184 bits
+flagged and none wrong unflagged. Over the eight arrival phases of `gate_corners` the gate set at least
+1.15 ns after the preamble start (ss_hot, 970 ps a step) and at least 0.68 ns before the first
+toggling rise (ff_cold, 553 ps a step) at tap0. A search that needs the cycle before takes 12 reads
+instead of 8, and training then takes about 865 word clocks.
 
 ## Running it
 
