@@ -70,6 +70,7 @@ while code_now < 16
     let rest = floor(rest / 2)
     let bit = bit + 1
   end
+  * each run ends 1 to 2 ns after clk rises at ss_hot, the slowest corner
   let stop = 4.5e-9 + 1e-9 * (code_now + 1)
   tran 5p $&stop 0 20p
   let half = v(vdd)[0] / 2

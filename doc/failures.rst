@@ -606,12 +606,12 @@ Lane bench
   below 3, the cycle before is searched as well. Its last passing code lies 8 / s later, 8 to 15
   codes, so the back-off never crosses a cycle boundary. The search takes 8 reads, or 12 when it needs
   the cycle before, and training grew from 779 to 866 word clocks in that case.
-- **Stand-in close ahead of the ninth rclk edge at ss_cold.** The lone-read bench closes the gate at a
-  fixed 3.4 ns after the last toggling fall at the pins, set from tt, where the ninth rclk edge follows
-  that fall by about 3.1 ns. At ss_cold it follows by about 3.7 ns, so the close came 335 ps before the
-  ninth rclk edge. The burst was still whole, because the last clk fall had passed. ``--close-ns``
-  now moves the close, and with 3.9 ns at ss_cold it came 204 ps after the ninth edge, as the logic's
-  would, with the same 16 of 16 bits.
+- **Stand-in close ahead of the ninth rclk edge at the ss corners.** The lone-read bench closes the
+  gate at a fixed 3.4 ns after the last toggling fall at the pins, set from tt, where the ninth rclk
+  edge follows that fall by about 3.1 ns. At ss_cold and ss_hot it follows by about 3.7 ns, so the
+  close came 335 and 349 ps before the ninth rclk edge. The burst was still whole, because the last
+  clk fall had passed. ``--close-ns`` now moves the close, and with 3.9 ns it came 204 ps (ss_cold) and
+  180 ps (ss_hot) after the ninth edge, as the logic's would, with the same 16 of 16 bits.
 - **Search of the cycle before issued no read.** The first version of that step cleared the read count
   when the fine search ended and set up the next search without issuing a read, so training stopped on
   its time-out at three of the eight arrival phases of ``gate_phases`` on the synthetic parameter set. Fixed by issuing the read.

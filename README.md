@@ -243,9 +243,9 @@ than the lane measures, because the model takes the gate at clk with the strobe 
 measures the gate latch against the receiver's phase node.
 
 The stand-in close at 3.4 ns after the last toggling fall came before the ninth rclk edge at ss_cold
-and ss_hot, where the strobe path and div2 take longer. `benches/burst.tcl --close-ns 3.9` at ss_cold
-put it 204 ps after the ninth edge, as the logic's close would be, and gave the same 9 rclk edges and
-16 of 16 bits. Before the gate delay table the model opened the gate gate_fine x 500 ps after the
+and ss_hot, where the strobe path and div2 take longer. `benches/burst.tcl --close-ns 3.9` put it
+204 ps (ss_cold) and 180 ps (ss_hot) after the ninth edge, as the logic's close would be, and gave the
+same 9 rclk edges and 16 of 16 bits. Before the gate delay table the model opened the gate gate_fine x 500 ps after the
 ctl_clk edge, and the logic trained gate_fine 11 at tt, which set the latch 1120 ps after the first
 toggling fall and lost one rclk edge (`doc/failures.rst`).
 
