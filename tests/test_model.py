@@ -278,6 +278,24 @@ def test_gate_delay_table_fails_on_a_missing_or_falling_code(damage):
         params.gate_delay_table(found, 388.0)
 
 
+def test_gate_dly_deck_takes_the_corner_after_its_title(tmp_path, monkeypatch):
+    seen = {}
+
+    def fake_step(name, command, log_dir, cpu):
+        seen["command"] = command
+        return {}
+
+    monkeypatch.setattr(params, "run_step", fake_step)
+    params.run_gate_dly("/h/header.spice", "/c/cells.spice", str(tmp_path / "gate"), str(tmp_path), {})
+    deck = tmp_path / "gate" / "gate_dly.sp"
+    assert seen["command"] == ["ngspice", "-b", str(deck)]
+    lines = deck.read_text().splitlines()
+    source = open(os.path.join(ROOT, "benches", "gate_dly.sp")).read().splitlines()
+    assert lines[0] == source[0]
+    assert lines[1:3] == [".include /h/header.spice", ".include /c/cells.spice"]
+    assert lines[3:] == source[1:]
+
+
 def test_seeded_header_turns_mismatch_on(tmp_path):
     text = ".param MC_MM_SWITCH=0\n.option seed=1\n.temp 0\n"
     path = params.seeded_header(text, 7, str(tmp_path / "h.spice"))

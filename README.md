@@ -65,7 +65,7 @@ of the strobe path.
 | logic bench cases, failures | 15 cases, 0 failures | none | 0 failures | `make logic` |
 | outputs of vp_byte unknown after reset | 0 of every output bit | none | 0 | `make logic` |
 | picker mutants caught by the directed cases | 8 of 8 | none | | `tclsh tests/slice/mutants.tcl` |
-| vp_byte after Yosys synthesis | 27,134 generic cells | none | | `make rtl` |
+| vp_byte after Yosys synthesis | 27,203 generic cells | none | | `make rtl` |
 | six sample spacings after lock on transistors, least and largest | 328 to 343, 327 to 348, 325 to 363, 329 to 339, 312 to 366 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | 293 to 373 ps | `make spacing CORNER=...` |
 | delay-line segment at codes 0 and 127, step at the lock code | 208 ps, 546 ps, 3.6 ps | tt | | `make dly-code` |
 | tap buffer true to complement skew, 88 flop clocks a tap | 11.9 ps (3.9 ps with 48) | tt | 10 ps design target | `make dly-code` |
