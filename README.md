@@ -199,14 +199,15 @@ ctl_clk period (8 ns) at ff_cold.
 | to clk at code 0, strobe high | 1.75 ns | 2.33 ns | 2.35 ns | 1.34 ns | 1.45 ns |
 | model's gate delay at code 0, to tap0 | 2.14 ns | 2.82 ns | 2.84 ns | 1.66 ns | 1.79 ns |
 
-The figures are from `make gate-dly CORNER=...`, which runs `benches/gate_dly.sp` (the sign-off bench
-`gate_dly`) with the corner's models. The deck drives the pulse through 200 ohm and a logic-sized
-inverter and loads the output with a strobe_rx, whose clk and clkb drive the delay line and dly_ref.
-The strobe is held high, so clk rises when the gate latch sets, and a code counts only when both the
-latch and clk have risen. The deck prints the delay to open (`delay_ps_K`, the figures above) and to
-clk (`clk_ps_K`) at every code. The figures above come from this deck in the `model.params` runs at
-each corner, and the delays to open match, to their rounding, those that the deck gave before the
-receiver gained its duty trim. The deck costs 149 to 185 s of CPU a corner, most of it in the delay line on clk.
+`make gate-dly CORNER=...` runs `benches/gate_dly.sp` (the sign-off bench `gate_dly`) with the
+corner's models. The deck drives the pulse through 200 ohm and a logic-sized inverter and loads the
+output with a strobe_rx, whose clk and clkb drive the delay line and dly_ref. The strobe is held high,
+so clk rises when the gate latch sets, and a code counts only when both the latch and clk have risen.
+The deck prints the delay to open (`delay_ps_K`) and to clk (`clk_ps_K`) at every code. The figures
+above come from this deck in the `model.params` runs at each corner, and `make gate-dly` and
+`signoff sim signoff/verpick.toml gate_dly --corner tt` gave the same tt figures. The delays to open
+match, to their rounding, those that the deck gave before the receiver gained its duty trim. The deck
+costs 149 to 185 s of CPU a corner, most of it in the delay line on clk.
 
 `python3 -m model.params` runs the same deck at the model's corner and writes `gate_delay_ps` into the
 parameter set: the delay to clk at each code plus the delay line's tap0 delay at the lock code, since
@@ -245,9 +246,9 @@ measures the gate latch against the receiver's phase node.
 The stand-in close at 3.4 ns after the last toggling fall came before the ninth rclk edge at ss_cold
 and ss_hot, where the strobe path and div2 take longer. `benches/burst.tcl --close-ns 3.9` put it
 204 ps (ss_cold) and 180 ps (ss_hot) after the ninth edge, as the logic's close would be, and gave the
-same 9 rclk edges and 16 of 16 bits. Before the gate delay table the model opened the gate gate_fine x 500 ps after the
-ctl_clk edge, and the logic trained gate_fine 11 at tt, which set the latch 1120 ps after the first
-toggling fall and lost one rclk edge (`doc/failures.rst`).
+same 9 rclk edges and 16 of 16 bits. Before the gate delay table the model opened the gate
+gate_fine x 500 ps after the ctl_clk edge, and the logic trained gate_fine 11 at tt, which set the
+latch 1120 ps after the first toggling fall and lost one rclk edge (`doc/failures.rst`).
 
 ## Byte logic
 
