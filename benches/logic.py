@@ -145,7 +145,7 @@ def main():
     training.add_argument("--out", type=pathlib.Path, required=True)
     training.add_argument("--seed", type=int, default=100)
     training.add_argument("--duty-error-ps", type=float, default=None,
-                          help="strobe duty error before trim; default three sigma of the parameter file, sign from the seed")
+                          help="strobe receiver mismatch duty error before trim, on top of the parameter file's own; default three sigma of the parameter file, sign from the seed")
     training.add_argument("--dir", type=pathlib.Path, dest="train_dir", default=None)
     arguments = parser.parse_args()
 

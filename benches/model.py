@@ -26,7 +26,7 @@ def settings(argv):
     parser.add_argument("--seeds", type=int, default=30)
     parser.add_argument("--train-seed", type=int, default=None)
     parser.add_argument("--lane-strobe", action="store_true",
-                        help="train with the strobe path's own duty error, as the transistor lane has it")
+                        help="train with no receiver mismatch on top of the strobe path's own duty error, as the transistor lane has it")
     args = parser.parse_args(argv)
     for option in ("header", "cells", "dir", "corner"):
         if not getattr(args, option):
@@ -62,9 +62,9 @@ def main(argv=None):
                "--out", trained_path, "--dir", os.path.join(args.dir, "train")]
     if args.train_seed is not None:
         command += ["--seed", str(args.train_seed)]
-    # The transistor lane has no mismatch, so the logic trains for it on the strobe receiver's own duty error.
+    # The transistor lane has no mismatch, so the logic trains for it on the strobe path's own duty error alone.
     if args.lane_strobe:
-        command += ["--duty-error-ps", repr(block_figures["strobe_rx_duty_error_ps"])]
+        command += ["--duty-error-ps", "0.0"]
     started = time.time()
     with open(os.path.join(args.dir, "train.log"), "w") as log:
         try:

@@ -123,7 +123,7 @@ proc strobe_path::ports {setup block} {
 }
 
 # DECK
-proc strobe_path::deck {setup code cycles} {
+proc strobe_path::deck {setup code cycles {duty_schedule {}}} {
     variable period
     variable enable_at
     variable open_at
@@ -172,9 +172,25 @@ proc strobe_path::deck {setup code cycles} {
     for {set bit 0} {$bit < 7} {incr bit} {
         lappend lines "xrt$bit [expr {($code >> $bit) & 1 ? "high_source" : "low_source"}] t$bit $source"
     }
-    # duty code 16, no trim
+    # duty code 16 (no trim) unless a schedule of {time code} pairs steps it
     for {set bit 0} {$bit < 5} {incr bit} {
-        lappend lines "xrd$bit [expr {$bit == 4 ? "high_source" : "low_source"}] d$bit $source"
+        if {[llength $duty_schedule] == 0} {
+            lappend lines "xrd$bit [expr {$bit == 4 ? "high_source" : "low_source"}] d$bit $source"
+            continue
+        }
+        set points {}
+        set level ""
+        foreach change $duty_schedule {
+            lassign $change time duty
+            set next [expr {($duty >> $bit) & 1 ? "{vdd}" : 0}]
+            if {$level eq ""} {
+                lappend points 0 $next
+            } elseif {$next ne $level} {
+                lappend points [{*}$ps $time] $level [{*}$ps [expr {$time + $edge}]] $next
+            }
+            set level $next
+        }
+        lappend lines "vduty$bit duty${bit}_source 0 PWL([join $points])" "xrd$bit duty${bit}_source d$bit $source"
     }
 
     lappend lines "" "* DRAM END, CHANNEL AND PADS"
@@ -190,6 +206,7 @@ proc strobe_path::deck {setup code cycles} {
     lappend lines "xline clk t0 t1 t2 t3 t4 t5 t6 tap0 tap0b tap1 tap1b tap2 tap2b tap3 tap3b vdd vss dly_line"
     lappend lines "xreference clkb reference referenceb vdd vss dly_ref"
     lappend lines "xbbpd tap3 reference early vdd vss bbpd"
+    lappend lines "xbbpd_duty referenceb tap3b late vdd vss bbpd"
 
     # Samplers see a 100 mV input so that they resolve on every clock.
     lappend lines "" "* TAP LOADS"
@@ -222,7 +239,7 @@ proc strobe_path::deck {setup code cycles} {
         }
     }
 
-    set probes [lmap net [concat vdd dram_t dram_c dqs_t dqs_c clk clkb early reference tap3 $taps] {string cat v( $net )}]
+    set probes [lmap net [concat vdd dram_t dram_c dqs_t dqs_c clk clkb early reference tap3 late referenceb tap3b $taps] {string cat v( $net )}]
     # KLU and device bypass, as in the lane bench
     lappend lines "" ".option klu bypass=1"
     lappend lines "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=12"
@@ -231,12 +248,12 @@ proc strobe_path::deck {setup code cycles} {
 }
 
 # RUN
-proc strobe_path::simulate {setup name code cycles} {
+proc strobe_path::simulate {setup name code cycles {duty_schedule {}}} {
     set dir [file join [dict get $setup rundir] $name]
     file mkdir $dir
     file delete -force [file join $dir wave.txt] [file join $dir ngspice.log]
     set f [open [file join $dir deck.spice] w]
-    puts -nonewline $f [strobe_path::deck $setup $code $cycles]
+    puts -nonewline $f [strobe_path::deck $setup $code $cycles $duty_schedule]
     close $f
 
     set saved [pwd]

@@ -20,8 +20,9 @@ DLY_CODES = 128
 DUTY_CODE_ZERO = 16
 GATE_STEP_PS = 500.0
 
-SCALARS = ("ui_ps", "strobe_to_tap0_ps", "bbpd_flip_ps", "clkb_skew_ps", "lock_offset_ps", "duty_step_ps", "duty_sigma_ps",
-           "strobe_offset_sigma_mv", "sampler_offset_sigma_mv", "noise_mv_rms", "jitter_ps_rms")
+SCALARS = ("ui_ps", "strobe_to_tap0_ps", "bbpd_flip_ps", "clkb_skew_ps", "clkb_fall_skew_ps", "lock_offset_ps",
+           "duty_offset_ps", "strobe_duty_error_ps", "duty_step_ps", "duty_sigma_ps", "strobe_offset_sigma_mv",
+           "sampler_offset_sigma_mv", "noise_mv_rms", "jitter_ps_rms")
 NONNEGATIVE = ("duty_sigma_ps", "strobe_offset_sigma_mv", "sampler_offset_sigma_mv", "noise_mv_rms",
                "jitter_ps_rms")
 
@@ -67,8 +68,11 @@ class Params:
     strobe_to_tap0_ps: float
     segment_ps: np.ndarray
     bbpd_flip_ps: float
-    clkb_skew_ps: float                 # clkb rise after clk fall at the strobe receiver, the lock arbiter's reference
-    lock_offset_ps: float               # tap3 against clkb through dly_ref, beyond three segments
+    clkb_skew_ps: float                 # clkb rise after clk fall, the lock arbiter's reference edge
+    clkb_fall_skew_ps: float            # clkb fall after clk rise, the duty arbiter's reference edge
+    lock_offset_ps: float               # tap3 against clkb's rise through dly_ref, beyond three segments
+    duty_offset_ps: float               # tap3b against clkb's fall through dly_ref, beyond three segments
+    strobe_duty_error_ps: float         # clk high time minus UI at duty code 16, driver to strobe receiver
     duty_step_ps: float
     duty_sigma_ps: float
     strobe_offset_sigma_mv: float
@@ -133,7 +137,10 @@ def parse_params(raw):
         segment_ps=segment,
         bbpd_flip_ps=scalars["bbpd_flip_ps"],
         clkb_skew_ps=scalars["clkb_skew_ps"],
+        clkb_fall_skew_ps=scalars["clkb_fall_skew_ps"],
         lock_offset_ps=scalars["lock_offset_ps"],
+        duty_offset_ps=scalars["duty_offset_ps"],
+        strobe_duty_error_ps=scalars["strobe_duty_error_ps"],
         duty_step_ps=scalars["duty_step_ps"],
         duty_sigma_ps=scalars["duty_sigma_ps"],
         strobe_offset_sigma_mv=scalars["strobe_offset_sigma_mv"],
@@ -191,7 +198,7 @@ class Case:
     seed: int = 1
     latency_ns: float = 50.0            # read issue to static preamble, arrival phase included
     offset_sign: int = -1               # strobe receiver output in Hi-Z, +1 is high
-    duty_error_ps: float = 0.0          # raw strobe high time minus UI, before the trim
+    duty_error_ps: float = 0.0          # strobe receiver mismatch, high time minus UI, on top of the corner's own
     stuck: dict = field(default_factory=dict)     # DQ to the level it is stuck at
     strobe: bool = True                 # False: the DRAM never drives the strobe
     random: bool = True                 # False: no noise, jitter or sampler offsets
@@ -296,7 +303,8 @@ class FrontEnd:
         return float(self.segment_ps[self.codes.dly])
 
     def duty_error_ps(self):
-        return self.case.duty_error_ps - (self.codes.duty - DUTY_CODE_ZERO) * self.params.duty_step_ps
+        trim = (self.codes.duty - DUTY_CODE_ZERO) * self.params.duty_step_ps
+        return self.params.strobe_duty_error_ps + self.case.duty_error_ps - trim
 
     def high_time_ps(self):
         return self.ui + self.duty_error_ps()
@@ -418,9 +426,11 @@ class FrontEnd:
             burst = self.bursts[-1].index if self.bursts else -1
         last = self.history[-1]
         if last.next_rise is None:
+            # duty arbiter: tap3b from this fall against referenceb from the next rise
             last.next_rise = t
-            late = t - (last.fall + 3 * last.segment + self.params.bbpd_flip_ps + self._jitter())
-            last.duty_late = int(late <= 0)
+            tap3b = last.fall + 3 * last.segment + self.params.duty_offset_ps + self._jitter()
+            referenceb = t + self.params.clkb_fall_skew_ps
+            last.duty_late = int(tap3b - referenceb > self.params.bbpd_flip_ps)
         self.open_cycle = Cycle(rise=t, segment=self.segment(), ctle=self.codes.ctle, burst=burst, label=label)
         if burst >= 0:
             self.bursts[burst].rises.append(label)
@@ -457,9 +467,12 @@ class FrontEnd:
     def _finish_cycle(self, cycle, fall):
         cycle.fall = fall
         d = cycle.segment
-        high = fall - cycle.rise
-        arrival = 3 * d + self.params.lock_offset_ps + self.params.bbpd_flip_ps + self._jitter()
-        cycle.lock_early = int(arrival < high + self.params.clkb_skew_ps)
+
+        # lock arbiter: tap3 from the rise against reference from this fall
+        tap3 = cycle.rise + 3 * d + self.params.lock_offset_ps + self._jitter()
+        reference = fall + self.params.clkb_skew_ps
+        cycle.lock_early = int(reference - tap3 > self.params.bbpd_flip_ps)
+
         taps = np.array([0.0, d, 2 * d])
         times = np.concatenate((cycle.rise + taps, fall + taps))
         times = np.broadcast_to(times, (DQ_COUNT, 2 * PHASES)).copy()

@@ -129,17 +129,22 @@ def strobe_pad_delay_ps(pad_pulse, step_ps):
 
 
 def duty_step(found, corner):
-    """Duty trim step a code from the strobe_rx bench figures, and where it came from.
+    """Duty trim step a code from the arbiters bench figures, and where it came from.
 
     The duty loop steps the code up on late decisions, so a step that is not positive (a higher code
     giving a longer high time) would drive the code to an end of its range.
     """
-    step = pulses.need(found, "duty_step_ps", "strobe_rx bench")
+    step = pulses.need(found, "duty_step_ps", "arbiters bench")
     if not step > 0:
         raise StepError(f"strobe_rx duty step is {step} ps a code; a higher code must shorten the high time")
-    source = (f"strobe_rx bench at {corner}, mean step a code between codes 12 and 20 on the post-channel "
-              f"sine, trim range {found.get('duty_trim_code0_ps')} to {found.get('duty_trim_code31_ps')} ps")
+    source = (f"arbiters bench at {corner}, mean step a code between codes 12 and 20 on the strobe from the "
+              f"DRAM driver through channel and pads, at delay code {found.get('dly_code')}")
     return step, source
+
+
+def strobe_code(segment):
+    """Delay code whose segment is nearest a third of the UI, where the strobe path run is made."""
+    return int(np.argmin(np.abs(np.asarray(segment) - SEGMENT_TARGET_PS)))
 
 
 def decimate(values, factor):
@@ -194,17 +199,18 @@ def build(args):
     os.makedirs(seed_dir, exist_ok=True)
     seeded = {seed: seeded_header(header_text, seed, os.path.join(seed_dir, f"header_{seed}.spice"))
               for seed in range(1, args.seeds + 1)}
-    jobs = {
-        "pulses": lambda: tuple(pulse_halves(bench, corner_dir, kind, pu_code, mid_mv, length)
-                                for kind, length in (("victim", 24), ("crosstalk", 12))),
-        "bbpd": lambda: bench("bbpd", "bbpd.tcl", "--bracket", "-10 10", "--resolution", "0.5"),
-        "strobe_rx": lambda: bench("strobe_rx", "strobe_rx.tcl"),
-    }
+    # The delay-line runs go first, because the strobe path run waits for their segment table.
+    jobs = {}
     codes = sorted(set(KNOT_CODES + CHECK_CODES))
     for part in range(3):
         chosen = " ".join(str(code) for code in codes[part::3])
         jobs[f"dly_code_{part}"] = (lambda chosen=chosen, part=part:
                                     bench(f"dly_code_{part}", "dly_code.tcl", "--codes", chosen, "--tmax-ps", "10"))
+    jobs["pulses"] = lambda: tuple(pulse_halves(bench, corner_dir, kind, pu_code, mid_mv, length)
+                                   for kind, length in (("victim", 24), ("crosstalk", 12)))
+    # The flip has read 0.16 ps either way at every corner, so a 4 ps bracket holds it with room; a flip
+    # outside the bracket fails the bench.
+    jobs["bbpd"] = lambda: bench("bbpd", "bbpd.tcl", "--bracket", "-2 2", "--resolution", "0.5")
     # The sampler and CTLE offset runs share their seeded headers, so both see the same seeds.
     for seed in range(1, args.seeds + 1):
         def offset(seed=seed):
@@ -234,10 +240,42 @@ def build(args):
             failures.append(str(error))
             return None
 
+    def delay_line():
+        measured = {}
+        for part in range(3):
+            for name, value in results[f"dly_code_{part}"].items():
+                match = re.fullmatch(r"code(\d+)_(seg|tap0)_ps", name)
+                if match:
+                    measured.setdefault(match.group(2), {})[int(match.group(1))] = value
+        for code in codes:
+            for kind in ("seg", "tap0"):
+                if code not in measured.get(kind, {}):
+                    raise StepError(f"the delay-line runs printed no {kind} delay at code {code}")
+        return measured
+
+    # The strobe path run is queued ahead of the waiting runs as soon as the segment table is known.
+    queue = list(jobs.items())
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        futures = {pool.submit(guarded, job): name for name, job in jobs.items()}
-        for future in concurrent.futures.as_completed(futures):
-            results[futures[future]] = future.result()
+        running = {}
+        while queue or running:
+            while queue and len(running) < args.jobs:
+                name, job = queue.pop(0)
+                running[pool.submit(guarded, job)] = name
+            done, _ = concurrent.futures.wait(running, return_when=concurrent.futures.FIRST_COMPLETED)
+            for future in done:
+                name = running.pop(future)
+                results[name] = future.result()
+                ready = all(results.get(f"dly_code_{part}") is not None for part in range(3))
+                if name.startswith("dly_code_") and ready and not stopped.is_set():
+                    try:
+                        segment = segment_table(delay_line()["seg"])[0]
+                    except StepError as error:
+                        stopped.set()
+                        failures.append(str(error))
+                        continue
+                    code = strobe_code(segment)
+                    queue.insert(0, ("arbiters", lambda code=code, segment=segment: bench(
+                        "arbiters", "arbiters.tcl", str(code), f"{segment[code]:.4f}", str(pu_code))))
     if failures:
         raise StepError("; ".join(sorted(failures)))
 
@@ -251,16 +289,7 @@ def build(args):
                                                - pulses.need(driver, name, "driver bench"))
 
     # DELAY LINE
-    measured = {}
-    for part in range(3):
-        for name, value in results[f"dly_code_{part}"].items():
-            match = re.fullmatch(r"code(\d+)_(seg|tap0|lock_offset)_ps", name)
-            if match:
-                measured.setdefault(match.group(2), {})[int(match.group(1))] = value
-    for code in codes:
-        for kind in ("seg", "tap0", "lock_offset"):
-            if code not in measured.get(kind, {}):
-                raise StepError(f"the delay-line runs printed no {kind} delay at code {code}")
+    measured = delay_line()
     segment, interpolation_error = segment_table(measured["seg"], KNOT_CODES, CHECK_CODES)
     lock_code = min(codes, key=lambda code: abs(measured["seg"][code] - SEGMENT_TARGET_PS))
     figures["segment_interpolation_error_ps"] = interpolation_error
@@ -273,13 +302,22 @@ def build(args):
     pad = pulses.window(victim_table["dq_pad_v0"], start, int(round(24 * UI_PS / pulses.STEP_PS)))
     pad = pad - pad[0]
     pad_delay = strobe_pad_delay_ps(pad, pulses.STEP_PS)
-    rx_delay = pulses.need(results["strobe_rx"], "delay_ps", "strobe_rx bench")
-    step, step_source = duty_step(results["strobe_rx"], args.corner)
+    path = results["arbiters"]
+    rx_delay = pulses.need(path, "delay_ps", "arbiters bench")
+    step, step_source = duty_step(path, args.corner)
     tap0_delay = measured["tap0"][lock_code]
-    lock_offset = measured["lock_offset"][lock_code]
     strobe_to_tap0 = pad_delay + rx_delay + tap0_delay
-    figures.update(strobe_pad_delay_ps=pad_delay, strobe_rx_delay_ps=rx_delay, tap0_delay_ps=tap0_delay,
-                   strobe_rx_duty_error_ps=pulses.need(results["strobe_rx"], "duty_err_ps", "strobe_rx bench"))
+    figures.update(strobe_pad_delay_ps=pad_delay, strobe_rx_delay_ps=rx_delay, tap0_delay_ps=tap0_delay)
+
+    # STROBE PATH AT THE ARBITERS
+    arbiter = {name: pulses.need(path, name, "arbiters bench")
+               for name in ("strobe_duty_error_ps", "clkb_skew_ps", "clkb_fall_skew_ps", "lock_offset_ps",
+                            "duty_offset_ps", "dly_code", "settled_from_ns", "cycles")}
+    figures.update({f"path_{name}": pulses.need(path, name, "arbiters bench")
+                    for name in ("lock_margin_ps", "duty_margin_ps", "high_low_ps", "early_share", "late_share")})
+    path_source = (f"arbiters bench at {args.corner}, strobe from the DRAM driver through channel, pads, strobe_rx, "
+                   f"dly_line at code {arbiter['dly_code']:.0f} and dly_ref into both bbpds, duty code 16, "
+                   f"{arbiter['cycles']:.0f} cycles from {arbiter['settled_from_ns']:.1f} ns")
 
     # SAMPLER OFFSET
     offsets = np.array([pulses.need(results[f"offset_{seed}"], "offset_mv", "offset bench")
@@ -307,9 +345,12 @@ def build(args):
         "strobe_to_tap0_ps": round(strobe_to_tap0, 2),
         "segment_ps": [round(float(v), 3) for v in segment],
         "bbpd_flip_ps": flip,
-        "clkb_skew_ps": pulses.need(results["strobe_rx"], "clkb_skew_ps", "strobe_rx bench"),
-        "lock_offset_ps": round(lock_offset, 3),
-        "duty_step_ps": step,
+        "clkb_skew_ps": round(arbiter["clkb_skew_ps"], 3),
+        "clkb_fall_skew_ps": round(arbiter["clkb_fall_skew_ps"], 3),
+        "lock_offset_ps": round(arbiter["lock_offset_ps"], 3),
+        "duty_offset_ps": round(arbiter["duty_offset_ps"], 3),
+        "strobe_duty_error_ps": round(arbiter["strobe_duty_error_ps"], 3),
+        "duty_step_ps": round(step, 3),
         "duty_sigma_ps": args.duty_sigma_ps,
         "strobe_offset_sigma_mv": args.strobe_offset_sigma_mv,
         "sampler_offset_sigma_mv": round(offset_sigma, 3),
@@ -318,13 +359,16 @@ def build(args):
         "jitter_ps_rms": JITTER_PS_RMS,
         "sources": {
             "pulse": f"benches/pulse.tcl at {args.corner}, driver pull-up code {pu_code}, VREF {mid_mv} mV",
-            "strobe_to_tap0_ps": f"pad delay from the pulse run, strobe_rx bench delay_ps, dly_code tap0 delay "
-                                 f"at code {lock_code}, all at {args.corner}",
+            "strobe_to_tap0_ps": f"pad delay from the pulse run, strobe_rx delay in the arbiters bench, dly_code "
+                                 f"tap0 delay at code {lock_code}, all at {args.corner}",
             "segment_ps": f"dly_code bench at {args.corner}, monotone cubic through codes {list(KNOT_CODES)}, "
                           f"largest error {interpolation_error:.2f} ps at codes {list(CHECK_CODES)}",
             "bbpd_flip_ps": f"bbpd bench bisection at {args.corner}",
-            "clkb_skew_ps": f"strobe_rx bench at {args.corner}",
-            "lock_offset_ps": f"dly_code bench at {args.corner}, tap3 against dly_ref less three segments at code {lock_code}",
+            "clkb_skew_ps": path_source,
+            "clkb_fall_skew_ps": path_source,
+            "lock_offset_ps": f"{path_source}, tap3 after clk rise less reference after clkb rise and three segments",
+            "duty_offset_ps": f"{path_source}, tap3b after clk fall less referenceb after clkb fall and three segments",
+            "strobe_duty_error_ps": f"{path_source}, clk high time less the UI",
             "duty_step_ps": step_source,
             "duty_sigma_ps": args.duty_sigma_source,
             "strobe_offset_sigma_mv": args.strobe_offset_source,
@@ -346,8 +390,10 @@ def build(args):
                    pad_low_mv=pulses.need(victim_found, "dc_low_pad_0_mv", "pulse bench"))
     figures.update(pu_code=pu_code, vref_mv=mid_mv, ctle_out_cm_mv=common_mv, strobe_to_tap0_ps=strobe_to_tap0,
                    bbpd_flip_ps=flip, sampler_offset_sigma_mv=offset_sigma, lock_code_nearest=lock_code,
-                   lock_offset_ps=lock_offset, ctle_offset_sigma_mv=ctle_sigma, ctle_offset_mean_mv=ctle_mean,
-                   ctle_offset_code=ctle_code, duty_step_ps=step)
+                   ctle_offset_sigma_mv=ctle_sigma, ctle_offset_mean_mv=ctle_mean,
+                   ctle_offset_code=ctle_code, duty_step_ps=step,
+                   **{(f"path_{name}" if name in ("dly_code", "settled_from_ns", "cycles") else name): value
+                      for name, value in arbiter.items()})
     return figures, cpu, time.time() - started
 
 

@@ -139,9 +139,10 @@ def test_normal_reads_continue_the_stream():
 
 
 # DECISIONS
-def lock_share(segment_ps, duty_error_ps=0.0, duty_code=16, key="lock", clkb_skew_ps=0.0, lock_offset_ps=0.0):
-    front = FrontEnd(params(segment_ps=[segment_ps] * 128, clkb_skew_ps=clkb_skew_ps, lock_offset_ps=lock_offset_ps),
-                     Case(seed=2, duty_error_ps=duty_error_ps))
+def lock_share(segment_ps, duty_error_ps=0.0, duty_code=16, key="lock", **changes):
+    values = dict(clkb_skew_ps=0.0, lock_offset_ps=0.0)
+    values.update(changes)
+    front = FrontEnd(params(segment_ps=[segment_ps] * 128, **values), Case(seed=2, duty_error_ps=duty_error_ps))
     front.codes = Codes(dly=64, duty=duty_code, ctle=6)
     edges = run_reads(front, ["training"] * 40)
     field = "lock_early" if key == "lock" else "duty_late"
@@ -184,6 +185,35 @@ def test_duty_decision_sign_and_trim():
     assert long_high > 0.95
     assert short_high < 0.05
     assert abs(trimmed - 0.5) < 0.07
+
+
+def test_duty_offset_and_clkb_fall_skew_move_the_duty_decision_and_not_the_lock():
+    # tap3b 15 ps late against referenceb is late one jitter sigma more often, and clkb falling 15 ps
+    # after clk rises delays referenceb by as much, so the two cancel.
+    balanced = (1000.0 - 0.1) / 3
+    offset, _ = lock_share(balanced, key="duty", duty_offset_ps=15.0)
+    fall, _ = lock_share(balanced, key="duty", clkb_fall_skew_ps=15.0)
+    both, _ = lock_share(balanced, key="duty", duty_offset_ps=15.0, clkb_fall_skew_ps=15.0)
+    lock, _ = lock_share(balanced, duty_offset_ps=15.0, clkb_fall_skew_ps=-15.0)
+    assert 0.79 < offset < 0.89
+    assert 0.11 < fall < 0.21
+    assert abs(both - 0.5) < 0.07
+    assert abs(lock - 0.5) < 0.07
+
+
+def test_strobe_duty_error_adds_to_the_case_and_moves_both_decisions():
+    # The corner's own duty error and the case's mismatch both lengthen the high time before the trim.
+    front = FrontEnd(params(strobe_duty_error_ps=10.0, duty_step_ps=4.0), Case(duty_error_ps=5.0))
+    assert front.high_time_ps() == pytest.approx(1015.0)
+    front.codes.duty = 18
+    assert front.high_time_ps() == pytest.approx(1007.0)
+    shorter = FrontEnd(params(strobe_duty_error_ps=-10.0), Case(duty_error_ps=5.0))
+    assert shorter.high_time_ps() == pytest.approx(995.0)
+    # 30 ps is two jitter sigma on both arbiters
+    late, _ = lock_share((1000.0 - 0.1) / 3, key="duty", strobe_duty_error_ps=30.0)
+    early, _ = lock_share((1000.0 - 0.1) / 3, strobe_duty_error_ps=30.0)
+    assert late > 0.95
+    assert early > 0.95
 
 
 def test_spacings():

@@ -232,11 +232,18 @@ def test_strobe_pad_delay_of_delayed_square():
         params.strobe_pad_delay_ps(np.zeros(20 * int(UI / STEP)), STEP)
 
 
-def test_duty_step_from_the_strobe_rx_bench():
-    found = {"duty_step_ps": 3.9, "duty_trim_code0_ps": 62.6, "duty_trim_code31_ps": -59.0}
+def test_duty_step_from_the_arbiters_bench():
+    found = {"duty_step_ps": 3.9, "dly_code": 25}
     step, source = params.duty_step(found, "ss_cold")
     assert step == 3.9
-    assert "strobe_rx bench at ss_cold" in source and "62.6" in source and "-59.0" in source
+    assert "arbiters bench at ss_cold" in source and "delay code 25" in source
+
+
+def test_strobe_code_is_the_segment_nearest_a_third_of_the_ui():
+    segment = 200.0 + 2.5 * np.arange(128)
+    assert params.strobe_code(segment) == 53
+    assert params.strobe_code(segment[::-1]) == 74
+    assert params.strobe_code(np.full(128, 400.0)) == 0
 
 
 @pytest.mark.parametrize("step", [-3.9, 0.0, float("nan")])
