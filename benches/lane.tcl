@@ -58,6 +58,7 @@ set from_model [expr {$opt(bringup) eq "" && ($opt(ctle-code) eq "" || $opt(dly-
 set model {}
 set trained {}
 set dly_trace {}
+set duty_trace {}
 if {$from_model} {
     if {$opt(corner) eq ""} { fail "the model needs a corner: give --corner or set SIGNOFF_CORNER" }
     if {$opt(model) eq ""} {
@@ -81,7 +82,10 @@ if {$from_model} {
         if {![dict exists $trained $key]} { fail "trained state has no $key" }
     }
     if {$opt(ctle-code) eq ""} { set opt(ctle-code) [dict get $trained ctle_code] }
-    if {$opt(duty-code) eq ""} { set opt(duty-code) [dict get $trained duty_code] }
+    if {$opt(duty-code) eq ""} {
+        set opt(duty-code) [dict get $trained duty_code]
+        if {[dict exists $trained duty_trace]} { set duty_trace [dict get $trained duty_trace] }
+    }
     if {$opt(dly-code) eq ""} {
         set opt(dly-code) [dict get $trained dly_code]
         set dly_trace [dict get $trained dly_trace]
@@ -104,6 +108,9 @@ foreach key {pu-code dly-code ctle-code} limit {7 127 7} {
 }
 foreach code $dly_trace {
     if {![string is integer -strict $code] || $code < 0 || $code > 127} { fail "delay-line trace holds '$code'" }
+}
+foreach code $duty_trace {
+    if {![string is integer -strict $code] || $code < 0 || $code > 31} { fail "duty trace holds '$code'" }
 }
 
 # TIMELINE (ns)
@@ -150,11 +157,21 @@ proc quantile_codes {trace count} {
     return $order
 }
 set schedule [list [list 0 $opt(dly-code)]]
+set slots [expr {int(ceil(($t_stop - $window_start) / 16.0))}]
 if {[llength $dly_trace] > 0} {
-    set slots [expr {int(ceil(($t_stop - $window_start) / 16.0))}]
     set quantiles [quantile_codes $dly_trace $slots]
     for {set k 0} {$k < $slots} {incr k} {
         lappend schedule [list [expr {$window_start + 16.0 * $k}] [lindex $quantiles $k]]
+    }
+}
+# The duty loop dithers too, so the duty code steps through its quantiles in the same bursts. They run in
+# the opposite order, because a higher duty code shortens the high time and the lock follows it with a
+# lower delay code.
+set duty_schedule [list [list 0 $opt(duty-code)]]
+if {[llength $duty_trace] > 0} {
+    set duty_quantiles [lmap code [quantile_codes [lmap code $duty_trace {expr {-$code}}] $slots] {expr {-$code}}]
+    for {set k 0} {$k < $slots} {incr k} {
+        lappend duty_schedule [list [expr {$window_start + 16.0 * $k}] [lindex $duty_quantiles $k]]
     }
 }
 
@@ -175,6 +192,7 @@ set config [dict create \
     pu_code $opt(pu-code) ctle_code $opt(ctle-code) dly_schedule $schedule \
     duty_code [expr {$opt(duty-code) eq "" ? 16 : $opt(duty-code)}] vref [expr {$opt(vref-mv) / 1000.0}] \
     vectors $vectors t_stop $t_stop tmax_ps $opt(tmax-ps) window_start $window_start]
+if {[llength $duty_trace] > 0} { dict set config duty_schedule $duty_schedule }
 if {[catch {lane_deck::build $config} text]} { fail $text }
 set fd [open $dir/lane.spice w]
 puts $fd $text
@@ -231,6 +249,11 @@ if {[llength $dly_trace] > 0} {
 }
 puts "ctle_code = $opt(ctle-code)"
 puts "duty_code = [expr {$opt(duty-code) eq "" ? 16 : $opt(duty-code)}]"
+if {[llength $duty_trace] > 0} {
+    puts "duty_window_low = [tcl::mathfunc::min {*}$duty_quantiles]"
+    puts "duty_window_high = [tcl::mathfunc::max {*}$duty_quantiles]"
+    puts "duty_window_mean = [format %.2f [expr {[tcl::mathop::+ {*}$duty_quantiles] / double([llength $duty_quantiles])}]]"
+}
 puts "vref_mv = [format %.1f $opt(vref-mv)]"
 puts "extra_delay_ps = $opt(extra-delay-ps)"
 if {$cpu ne ""} {

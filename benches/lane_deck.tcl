@@ -87,6 +87,7 @@ proc lane_deck::streams {t_grid t_strobe t_data t_strobe_end bits} {
 # DECK
 # cfg keys: title header cells bringup real dir dq aggressor strobe t_grid shift enable open close rst
 # pu_code ctle_code dly_schedule duty_code vref vectors t_stop tmax_ps window_start options
+# With the optional key duty_schedule ({time_ns code} pairs) the duty code follows it instead of duty_code.
 # With the optional key gate_fine (0 to 15) the open events are the logic's gate_open pulse, which reaches
 # the lane's open through gate_dly at that code.
 proc lane_deck::build {cfg} {
@@ -191,9 +192,17 @@ proc lane_deck::build {cfg} {
     }
     # duty code 16 is no trim
     set duty [expr {[dict exists $cfg duty_code] ? [dict get $cfg duty_code] : 16}]
-    if {![string is integer -strict $duty] || $duty < 0 || $duty > 31} { error "duty code $duty is not a code from 0 to 31" }
+    set duty_schedule [expr {[dict exists $cfg duty_schedule] ? [dict get $cfg duty_schedule] : [list [list 0 $duty]]}]
+    foreach step $duty_schedule {
+        set duty [lindex $step 1]
+        if {![string is integer -strict $duty] || $duty < 0 || $duty > 31} { error "duty code $duty is not a code from 0 to 31" }
+    }
     for {set k 0} {$k < 5} {incr k} {
-        lappend deck "vd$k d${k}_src 0 [expr {($duty >> $k) & 1 ? {{vdd}} : 0}]"
+        if {[dict exists $cfg duty_schedule]} {
+            lappend deck "vd$k d${k}_src 0 [code_bit $duty_schedule $k]"
+        } else {
+            lappend deck "vd$k d${k}_src 0 [expr {($duty >> $k) & 1 ? {{vdd}} : 0}]"
+        }
         lappend deck "rd$k d${k}_src d$k 1k"
     }
     lappend deck "vvref vref_src 0 [dict get $cfg vref]"

@@ -580,6 +580,30 @@ Lane bench
   0.17, 0.00, 0.21, 0.86 and 0.95 late, in the same direction at the failing corners, so the clk high
   time in the lane differs from the strobe_rx bench's by several ps. The next attempt is to take the
   duty error and the lock offset from the strobe path as the lane drives it, through the channel.
+- **Arbiter offsets and duty error from the wrong benches (third attempt).** A run of the strobe path as
+  the lane drives it (``benches/arbiters.tcl``: driver, channel, pads, strobe_rx, dly_line, dly_ref, both
+  bbpds and the tap loads) read at tt, delay code 52 and duty code 16: clk high time 996.0 ps on cycles
+  23 to 32 after the preamble, and clkb 0.2 ps either side of clk. Against the reference from clkb's rise
+  through dly_ref, tap3 came 3.1 ps later than three segments after clk's rise. Against the reference
+  from clkb's fall, tap3b came 9.2 ps earlier than three segments after clk's fall. At ss_hot (code 27)
+  the same run read a high time of 988.7 ps, offsets of 2.7 and -8.5 ps and clkb skews of 2.8 and -2.7
+  ps. The model had taken the high time from the strobe_rx bench's ramps (1.4 ps long at tt, 1.9 ps short
+  at ss_hot), the lock offset from the delay-line bench's inverter-driven clocks (0.7 and 0.6 ps), the
+  skew from the ramps (-1.4 and 1.9 ps), and gave the duty arbiter no offset at all. tap3b runs about 12
+  ps ahead of tap3 against their references (the tap buffers' true to complement skew and the line's
+  falling edges together), so the lane's duty arbiter balances with the high time about 6 ps long, and
+  the model's duty loop had trimmed the high time to the UI. The model now takes the duty error, the
+  step, the receiver delay, both clkb skews and both arbiter offsets from that run, and its duty decision
+  compares tap3b after the fall with clkb's fall after the next rise. The strobe_rx bench no longer runs
+  in the model. The lane at ss_hot then read 0.473 early and 0.623 late (``signoff sim ... lane --corner
+  ss_hot``), against 0.107 and 0.21.
+- **The strobe's high time still creeps through the lane's check window.** The channel's slow tail
+  lengthens the clk high time by 4 to 6 ps between 54 ns and 186 ns after the preamble (998.6 to
+  1003.0 ps at tt in the last sign-off lane, 1005.8 to 1010.7 ps at ss_hot at duty code 13 in this one),
+  about a trim code. The arbiters run stops at cycle 34 to keep the model's CPU time, so it reads the
+  high time on cycles 23 to 32, a few ps short of the window's mean. Open; the share of each arbiter in
+  the lane moves through the window for the same reason (ss_hot: 0.39, 0.26 and 0.68 early in its three
+  parts).
 
 - **Lone read lost its first strobe cycle at the trained gate timing (open).** ``make burst`` at tt
   with gate_cycle 7 and gate_fine 11 from the logic on the model set the gate latch 1120 ps after the
@@ -635,6 +659,12 @@ Model
   simulator found ``benches/model.py`` ahead of the ``model`` package on its path, so the training
   stopped with an import error and the fault looked like a crash. Fixed by moving the project root
   to the front of the path that the cocotb runner hands on.
+- **Duty step biased by the settling drift.** The first arbiters run stepped the duty code in the order
+  20, 12, 20 while the high time still rose after the preamble, and read 4.38 ps a code at tt against
+  3.74 ps read later in the settled part. The drift is curved there (about -0.17 ps per cycle squared),
+  which an ABBA order does not cancel. The code now alternates every two cycles and a fit takes a
+  quadratic drift out: 4.12 ps at tt and 4.84 ps at ss_hot, where the strobe_rx bench read 3.99 and
+  4.86 ps on the sine.
 - **A failed training crashed the model bench.** The estimate refuses a state without trained phases,
   so a circuit slip that stopped training gave no figure at all. The bench now prints the error code and
   a BER of 0.5, the rate of a guessed bit, and the row fails on that figure.

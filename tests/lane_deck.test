@@ -43,4 +43,19 @@ test fine-garbled {a code that is no integer is refused} -body {
     lane_deck::build [config gate_fine 3x]
 } -returnCodes error -result {gate_fine 3x is not a code from 0 to 15}
 
+test duty-fixed {without a schedule the duty code is a fixed level, code 13 sets d0, d2 and d3} -body {
+    lines_matching [lane_deck::build [config duty_code 13]] {^vd[0-4] }
+} -result {{vd0 d0_src 0 {vdd}} {vd1 d1_src 0 0} {vd2 d2_src 0 {vdd}} {vd3 d3_src 0 {vdd}} {vd4 d4_src 0 0}}
+
+test duty-schedule {a duty schedule steps the code bits, from 13 to 14 at 54 ns} -body {
+    set deck [lane_deck::build [config duty_code 13 duty_schedule {{0 13} {54.0 14}}]]
+    list [llength [lines_matching $deck {^vd0 .*pwl\( 0 \{vdd\} 53.9800n \{vdd\} 54.0200n 0 \)$}]] \
+        [llength [lines_matching $deck {^vd1 .*pwl\( 0 0 53.9800n 0 54.0200n \{vdd\} \)$}]] \
+        [llength [lines_matching $deck {^vd2 .*pwl\( 0 \{vdd\} \)$}]]
+} -result {1 1 1}
+
+test duty-schedule-range {a code above 31 in the schedule is refused} -body {
+    lane_deck::build [config duty_schedule {{0 13} {54.0 32}}]
+} -returnCodes error -result {duty code 32 is not a code from 0 to 31}
+
 cleanupTests
