@@ -596,14 +596,20 @@ Lane bench
   step, the receiver delay, both clkb skews and both arbiter offsets from that run, and its duty decision
   compares tap3b after the fall with clkb's fall after the next rise. The strobe_rx bench no longer runs
   in the model. The lane at ss_hot then read 0.473 early and 0.623 late (``signoff sim ... lane --corner
-  ss_hot``), against 0.107 and 0.21.
-- **The strobe's high time still creeps through the lane's check window.** The channel's slow tail
-  lengthens the clk high time by 4 to 6 ps between 54 ns and 186 ns after the preamble (998.6 to
-  1003.0 ps at tt in the last sign-off lane, 1005.8 to 1010.7 ps at ss_hot at duty code 13 in this one),
-  about a trim code. The arbiters run stops at cycle 34 to keep the model's CPU time, so it reads the
-  high time on cycles 23 to 32, a few ps short of the window's mean. Open; the share of each arbiter in
-  the lane moves through the window for the same reason (ss_hot: 0.39, 0.26 and 0.68 early in its three
-  parts).
+  ss_hot``), against 0.107 and 0.21, but at tt it read 0.865 early and 0.651 late against 0.583 and 0.17.
+  The duty loop dithers over two or three codes after training (13 to 15 at tt), and the lane had held
+  its last code, 13, for the whole run, so its high time sat about 3 ps above the loop's mean. The lane
+  now steps the duty code through the quantiles of the duty loop's codes, in the same bursts as the delay
+  code and in the opposite order. With that, ff_cold read 0.941 early and 0.863 late against 0.730 and
+  0.86 (delay codes 95 to 98, duty codes 12 to 15). Open; the miss at ff_cold is the creep below.
+- **The strobe's high time still creeps through the lane's check window (open).** The channel's slow tail
+  lengthens the clk high time by 4 to 6 ps between 54 ns and 186 ns after the preamble, about a trim
+  code: 1006.1 to 1012.3 ps at tt and 1005.8 to 1010.7 ps at ss_hot, both at duty code 13, and 1006.3 to
+  1010.0 ps at ff_cold. The arbiters run stops at cycle 34 to keep the model's CPU time, so it reads the
+  high time on cycles 23 to 32 (54 to 74 ns). Carried to the lane's duty codes, the model's high time is
+  about 5.7 ps short of the lane's mean over its window at ss_hot and ff_cold, so the lane's lock reads
+  early and its duty arbiter late. At tt the two agreed within 0.6 ps. The share of each arbiter moves
+  through the window for the same reason (ff_cold: 0.84, 0.95 and 1.00 early in three parts of it).
 
 - **Lone read lost its first strobe cycle at the trained gate timing (open).** ``make burst`` at tt
   with gate_cycle 7 and gate_fine 11 from the logic on the model set the gate latch 1120 ps after the

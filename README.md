@@ -100,7 +100,9 @@ code, the delay-line code, and VREF at the mid-level of the pad's DC levels from
 logic trains for the lane on the strobe path's own duty error from the same run and no mismatch on
 top, because the lane carries none. The lock loop keeps stepping after training, so the delay-line code moves
 once a burst (16 bits) through the codes at nine equal quantiles of the loop's codes before its check
-reads on the model. The lane's own bbpd then shows whether the transistor flip lies inside that
+reads on the model. The duty code steps through the duty loop's quantiles in the same bursts, in the
+opposite order, because a higher duty code shortens the high time and the lock then holds a lower
+delay code. The lane's own bbpd then shows whether the transistor flip lies inside that
 spread: its share of "early" decisions over the eye window should lie between 0.3 and 0.7. The lane
 prints the share and `early_share_in_band`, and a share outside the band is listed in
 `signoff/pending` rather than failing the bench, because a failed lane bench would leave every other
