@@ -600,16 +600,22 @@ Lane bench
   The duty loop dithers over two or three codes after training (13 to 15 at tt), and the lane had held
   its last code, 13, for the whole run, so its high time sat about 3 ps above the loop's mean. The lane
   now steps the duty code through the quantiles of the duty loop's codes, in the same bursts as the delay
-  code and in the opposite order. With that, ff_cold read 0.941 early and 0.863 late against 0.730 and
-  0.86 (delay codes 95 to 98, duty codes 12 to 15). Open; the miss at ff_cold is the creep below.
-- **The strobe's high time still creeps through the lane's check window (open).** The channel's slow tail
-  lengthens the clk high time by 4 to 6 ps between 54 ns and 186 ns after the preamble, about a trim
-  code: 1006.1 to 1012.3 ps at tt and 1005.8 to 1010.7 ps at ss_hot, both at duty code 13, and 1006.3 to
-  1010.0 ps at ff_cold. The arbiters run stops at cycle 34 to keep the model's CPU time, so it reads the
-  high time on cycles 23 to 32 (54 to 74 ns). Carried to the lane's duty codes, the model's high time is
-  about 5.7 ps short of the lane's mean over its window at ss_hot and ff_cold, so the lane's lock reads
-  early and its duty arbiter late. At tt the two agreed within 0.6 ps. The share of each arbiter moves
-  through the window for the same reason (ff_cold: 0.84, 0.95 and 1.00 early in three parts of it).
+  code and in the opposite order. With that, tt read 0.836 early and 0.620 late (delay codes 52 to 54,
+  duty codes 13 to 15) and ff_cold 0.941 and 0.863 against 0.730 and 0.86 (delay codes 95 to 98, duty
+  codes 12 to 15). Open; both misses are the creep below, and at tt the early share was 0.40 on the first
+  36 ns of the window and 1.00 on the rest.
+- **The strobe's high time still creeps through the lane's check window (open).** The clk high time grows
+  by 4 to 6 ps between 54 ns and 186 ns after the preamble, about a trim code: 1006.1 to 1012.3 ps at tt
+  and 1005.8 to 1010.7 ps at ss_hot, both at duty code 13, and 1006.3 to 1010.0 ps at ff_cold. The
+  arbiters run stops at cycle 34 to keep the model's CPU time, so it reads the high time on cycles 23 to
+  32 (54 to 74 ns). Carried to the lane's duty codes, the model's high time is about 5.7 ps short of the
+  lane's mean over its window at ss_hot and ff_cold and 1.9 ps short at tt, so the lane's lock reads
+  early and its duty arbiter late. The share of each arbiter moves through the window for the same reason
+  (ff_cold: 0.84, 0.95 and 1.00 early in three parts of it). The differential high time at the pads
+  agrees between the two benches at the same time after the preamble (997.1 ps in the arbiters run at 52
+  to 74 ns and 997.5 ps in the lane at 54 to 90 ns at tt, 994.2 and 995.6 ps at ss_hot) and rises as much
+  through the lane's window (to 1001.5 ps at tt), so the creep is in the strobe that reaches the pads,
+  not in strobe_rx.
 
 - **Lone read lost its first strobe cycle at the trained gate timing (open).** ``make burst`` at tt
   with gate_cycle 7 and gate_fine 11 from the logic on the model set the gate latch 1120 ps after the

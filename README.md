@@ -87,6 +87,7 @@ of the strobe path.
 | sampler clock-to-q at the CTLE common mode, 10 mV and 75 mV in | 393 and 331 ps, 728 and 555 ps | tt, ss_cold | design target 400 ps | `make sampler CORNER=...` |
 | strobe_rx systematic duty error, and clk to clkb skew, duty code 16 | 1.4, 4.1, -1.9, -0.8, -7.4 ps; -1.4, -4.2, 1.9, 0.7, 7.4 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | 8 ps, 10 ps | `make strobe-rx CORNER=...` |
 | strobe_rx duty trim step a code (codes 12 to 20), post-channel sine | 4.0, 4.5, 4.9, 3.3, 4.8 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make strobe-rx CORNER=...` |
+| strobe path at the arbiters, duty code 16: clk high time minus UI; lock and duty arbiter offsets; clkb rise after clk fall | -2.9, 3.1, -11.3, -5.5, -30.1 ps; 2.2, 5.3, 2.7, 4.9, 2.9 and -8.9, -14.1, -8.5, -1.6, 0.0 ps; -0.1, -3.7, 2.8, 2.4, 23.4 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make model-params CORNER=...` (`benches/arbiters.tcl`) |
 | strobe_rx clk high time at codes 0 and 31 against code 16 | +64.3 and -60.0, +71.2 and -66.9, +80.1 and -74.5, +54.0 and -50.4, +76.6 and -79.5 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make strobe-rx CORNER=...` |
 | strobe_rx duty trim, least and largest step over all 32 codes | 3.4 to 4.3 ps, 4.1 to 4.9 ps, 4.4 to 5.9 ps | tt, ss_cold, ff_hot | above 0 | `make strobe-rx-trim CORNER=...` |
 | strobe_rx offset sigma and duty error sigma, duty code 16, 30 seeds (20 at ff_hot) | 2.4 mV and 11.2 ps, 2.4 mV and 17.1 ps, 6.6 mV and 20.7 ps (means 13.9 mV and -26.7 ps) | tt, ss_cold, ff_hot | 3 mV, 7 ps budget | `make strobe-rx-mismatch CORNER=...` |
