@@ -6,12 +6,12 @@ source [file join $here strobe_path.tcl]
 source [file join $here .. measure arbiters.tcl]
 
 # The duty code alternates between 20 and 12 every two cycles while the strobe still settles after the
-# preamble, so that the step can be told apart from the drift of the high time. The code then returns to 16, and the
-# arbiters' offsets and the high time are read on the cycles after that, as late as the run allows, since
-# the channel's slow tail lengthens the high time through the lane's whole check window.
-# Cycles count clk rises after the gate opens. A code changes 1.7 ns after the bench clock edge that sends
-# its first cycle, which at the receiver falls after the cycle ahead has fallen, and that first cycle is
-# left out since the trim takes up to a cycle to settle.
+# preamble, so that the step can be told apart from the drift of the high time. The code then returns to
+# 16, and the arbiters' offsets and the high time are read on the cycles after that, as late as the run
+# allows, because the high time keeps rising through the lane's whole check window.
+# Cycles count clk rises after the gate opens. A code changes 1.7 ns after the bench clock edge that
+# sends its first cycle, which at the receiver lies between the fall of the cycle ahead and the first
+# cycle's rise. That first cycle is left out, since the trim takes up to a cycle to settle.
 set blocks {{6 20} {8 12} {10 20} {12 12} {14 20} {16 12} {18 20} {20 12} {22 16}}
 set settled {23 32}
 set cycles 34

@@ -1,5 +1,3 @@
-# Per-cycle timing of the strobe path at the inputs of its two arbiters.
-
 namespace eval arbiters {}
 
 source [file join [file dirname [file normalize [info script]]] waves.tcl]
