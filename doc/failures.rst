@@ -600,10 +600,11 @@ Lane bench
   The duty loop dithers over two or three codes after training (13 to 15 at tt), and the lane had held
   its last code, 13, for the whole run, so its high time sat about 3 ps above the loop's mean. The lane
   now steps the duty code through the quantiles of the duty loop's codes, in the same bursts as the delay
-  code and in the opposite order. With that, tt read 0.836 early and 0.620 late (delay codes 52 to 54,
-  duty codes 13 to 15) and ff_cold 0.941 and 0.863 against 0.730 and 0.86 (delay codes 95 to 98, duty
-  codes 12 to 15). Open; both misses are the creep below, and at tt the early share was 0.40 on the first
-  36 ns of the window and 1.00 on the rest.
+  code and in the opposite order. With that, ss_hot read 0.350 early and 0.547 late (delay codes 26 to
+  28, duty codes 12 to 14), tt 0.836 and 0.620 (delay codes 52 to 54, duty codes 13 to 15) and ff_cold
+  0.941 and 0.863 against 0.730 and 0.86 (delay codes 95 to 98, duty codes 12 to 15). Open; the misses at
+  tt and ff_cold are the creep below, and at tt the early share was 0.40 on the first 36 ns of the window
+  and 1.00 on the rest.
 - **The strobe's high time still creeps through the lane's check window (open).** The clk high time grows
   by 4 to 6 ps between 54 ns and 186 ns after the preamble, about a trim code: 1006.1 to 1012.3 ps at tt
   and 1005.8 to 1010.7 ps at ss_hot, both at duty code 13, and 1006.3 to 1010.0 ps at ff_cold. The
