@@ -86,6 +86,7 @@ of the strobe path.
 | sampler clock-to-q at the CTLE common mode, 10 mV and 75 mV in | 393 and 331 ps, 728 and 555 ps | tt, ss_cold | design target 400 ps | `make sampler CORNER=...` |
 | strobe_rx systematic duty error, and clk to clkb skew, duty code 16 | 1.4, 4.1, -1.9, -0.8, -7.4 ps; -1.4, -4.2, 1.9, 0.7, 7.4 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | 8 ps, 10 ps | `make strobe-rx CORNER=...` |
 | strobe_rx duty trim step a code (codes 12 to 20), post-channel sine | 4.0, 4.5, 4.9, 3.3, 4.8 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make strobe-rx CORNER=...` |
+| strobe path at the arbiters, duty code 16: clk high time minus UI; lock and duty arbiter offsets; clkb rise after clk fall | -2.9, 3.1, -11.3, -5.5, -30.1 ps; 2.2, 5.3, 2.7, 4.9, 2.9 and -8.9, -14.1, -8.5, -1.6, 0.0 ps; -0.1, -3.7, 2.8, 2.4, 23.4 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make model-params CORNER=...` (`benches/arbiters.tcl`) |
 | strobe_rx clk high time at codes 0 and 31 against code 16 | +64.3 and -60.0, +71.2 and -66.9, +80.1 and -74.5, +54.0 and -50.4, +76.6 and -79.5 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make strobe-rx CORNER=...` |
 | strobe_rx duty trim, least and largest step over all 32 codes | 3.4 to 4.3 ps, 4.1 to 4.9 ps, 4.4 to 5.9 ps | tt, ss_cold, ff_hot | above 0 | `make strobe-rx-trim CORNER=...` |
 | strobe_rx offset sigma and duty error sigma, duty code 16, 30 seeds (20 at ff_hot) | 2.4 mV and 11.2 ps, 2.4 mV and 17.1 ps, 6.6 mV and 20.7 ps (means 13.9 mV and -26.7 ps) | tt, ss_cold, ff_hot | 3 mV, 7 ps budget | `make strobe-rx-mismatch CORNER=...` |
@@ -96,10 +97,12 @@ The lane bench (`benches/lane.tcl`, sign-off bench `lane`) first runs the model 
 with no mismatch seeds (`benches/model.py --lane-strobe --seeds 0`), since the transistor lane has no
 mismatch either: the block benches, the parameter set and the training of vp_byte on it. It then runs the transistor lane on what the logic found there: the CTLE
 code, the delay-line code, and VREF at the mid-level of the pad's DC levels from the pulse run. The
-logic trains for the lane with the strobe receiver's own duty error from the same run, because the
-lane carries no mismatch. The lock loop keeps stepping after training, so the delay-line code moves
+logic trains for the lane on the strobe path's own duty error from the same run and no mismatch on
+top, because the lane carries none. The lock loop keeps stepping after training, so the delay-line code moves
 once a burst (16 bits) through the codes at nine equal quantiles of the loop's codes before its check
-reads on the model. The lane's own bbpd then shows whether the transistor flip lies inside that
+reads on the model. The duty code steps through the duty loop's quantiles in the same bursts, in the
+opposite order, because a higher duty code shortens the high time and the lock then holds a lower
+delay code. The lane's own bbpd then shows whether the transistor flip lies inside that
 spread: its share of "early" decisions over the eye window should lie between 0.3 and 0.7. The lane
 prints the share and `early_share_in_band`, and a share outside the band is listed in
 `signoff/pending` rather than failing the bench, because a failed lane bench would leave every other
@@ -338,14 +341,17 @@ the corner:
 - the segment delay per code from `benches/dly_code.tcl --codes`, a monotone cubic through nine codes,
   checked at two more
 - the bbpd flip point by bisection, and the strobe path delay to tap0
+- the strobe's own duty error, the duty trim step, clkb's skews and both arbiters' offsets from
+  `benches/arbiters.tcl`, which drives the strobe from the DRAM driver through channel, pads,
+  strobe_rx, dly_line and dly_ref into the lock and duty bbpds with the lane's tap loads
 - the sampler offset sigma from 30 seeds of the offset bench at the CTLE's common mode
 - the CTLE output offset sigma from the same 30 seeds of `benches/ctle_offset.tcl`, the largest of
   the eight codes
 
 The strobe receiver's duty and offset sigma (11.2 ps, 2.4 mV) are taken from `make
 strobe-rx-mismatch` at tt, because that bench is too slow for every run. The duty trim step comes
-from the strobe_rx bench at the same corner, which steps the code from 12 to 20 on the post-channel
-sine. The statistical eye convolves the ISI of every cursor, victim and aggressor, with 4 mV rms
+from the arbiters bench at the same corner, which alternates the code between 12 and 20 while the
+strobe settles after its preamble and fits the step with the drift taken out. The statistical eye convolves the ISI of every cursor, victim and aggressor, with 4 mV rms
 Gaussian noise, puts the sampler offset and the CTLE output offset, added as a root sum of squares,
 at three sigma against each bit, and spreads it in time by 15 ps rms Gaussian jitter. The front end
 gives each DQ one CTLE offset draw, shared by its six samplers. The BER is an estimate at each DQ's
@@ -383,8 +389,11 @@ a simple controller on the other. The front end (`model/frontend.py`) reads a co
 (`tests/cases/model_params_CORNER.json`, generated by `make model-params CORNER=...`) and answers the
 logic's outputs as the analog side would:
 
-- `dly_code` sets the tap phases, and `duty_code` with the case's raw duty error sets the falling edges.
-  The lock and duty arbiters decide on those edges with the bbpd flip point and 15 ps rms jitter.
+- `dly_code` sets the tap phases, and `duty_code` with the corner's duty error and the case's mismatch
+  sets the falling edges. The lock arbiter compares tap3, three segments and its offset after the clk
+  rise, with clkb's rise after the fall. The duty arbiter compares tap3b, three segments and its own
+  offset after the fall, with clkb's fall after the next rise. Both take the bbpd flip point and 15 ps
+  rms jitter.
 - `ctle_code` selects the pulse responses. Every sample is the baseline plus the victim's bits through
   the victim pulse and a PRBS9 aggressor through the crosstalk pulse, with 4 mV rms noise, 15 ps rms
   sampling jitter and a fixed offset for each of the 48 samplers, drawn from the sampler offset sigma.
