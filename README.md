@@ -27,9 +27,9 @@ PRBS9 ─ mux2 ─ lvstl_drv ─ coupled neighbour ─────── phy_pad
 
 Every transistor figure is from schematics in ngspice (no layout is extracted yet). Model figures are
 estimates from the NumPy model, with the noise and jitter that each row names. Unmet rows and unbuilt
-parts are in `signoff/pending`. The lane, spacing, model and logic rows are from one `signoff run
-signoff/verpick.toml` on this design, on an 8-core machine loaded with other runs; the last change
-after it only stopped a bbpd share outside its band from failing the lane bench. The block rows that
+parts are in `signoff/pending`. The lane, spacing, model and logic rows are from the `signoff run
+signoff/verpick.toml` inside `.ci/run` on a clean clone of this design, on an 8-core machine with
+nothing else running. The block rows that
 name a make target come from runs of that target on this design, except the sampler clock-to-q, sampler
 offset and back-end rows, which were run at the common mode of the CTLE before its loads and tails were
 resized (9 to 11 mV lower), and the delay-line, bbpd and crossing rows, which are from earlier designs
@@ -37,36 +37,36 @@ of the strobe path.
 
 | figure | value | corner | limit | run |
 |---|---|---|---|---|
-| PRBS7 bit errors, bits compared, transistor lane on the logic's codes | 0 in 150 | tt | 0 in at least 127 | `make lane` |
-| PRBS7 bit errors at ss_cold, ss_hot, ff_cold, ff_hot | 0 in 149 at each | other four | 0 in at least 127 | `make lane CORNER=...` |
+| PRBS7 bit errors, bits compared, transistor lane on the logic's codes | 0 in 133 | tt | 0 in at least 127 | `make lane` |
+| PRBS7 bit errors at ss_cold, ss_hot, ff_cold, ff_hot | 0 in 133 at each | other four | 0 in at least 127 | `make lane CORNER=...` |
 | eye height and width at the sampler input, differential | 560 mV, 0.83 UI | tt | 150 mV, 0.65 UI (at ss) | `make lane` |
-| eye height and width at ss_cold and ss_hot | 619 mV and 0.825 UI, 561 mV and 0.825 UI | ss_cold, ss_hot | 150 mV, 0.65 UI | `make lane CORNER=...` |
-| eye height and width over the five corners | 450 to 619 mV, 0.825 to 0.86 UI | all | | `make lane CORNER=...` |
+| eye height and width at ss_cold and ss_hot | 618 mV and 0.83 UI, 563 mV and 0.825 UI | ss_cold, ss_hot | 150 mV, 0.65 UI | `make lane CORNER=...` |
+| eye height and width over the five corners | 449 to 618 mV, 0.825 to 0.86 UI | all | | `make lane CORNER=...` |
 | model eye of the lane's bits and window against the lane, height and width | 540 mV, 3.6 % and 3.0 % off | tt | 20 % | `make lane` |
-| the same at the other corners | 594, 585, 466, 471 mV; 0.5 to 4.3 % and 2.3 to 3.0 % off | ss_cold, ss_hot, ff_cold, ff_hot | | `make lane CORNER=...` |
-| codes the logic found for the lane: CTLE, delay line, duty | 7/52/16, 6/25/16, 6/26/15, 7/95/15, 7/92/14 | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make lane CORNER=...` |
-| share of lock decisions "early" in the lane | 0.583, 0.372, 0.107, 0.730, 0.640 | tt, ss_cold, ss_hot, ff_cold, ff_hot | 0.3 to 0.7 | `make lane CORNER=...` |
-| share of duty decisions "late" in the lane | 0.17, 0.00, 0.21, 0.86, 0.95 | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make lane CORNER=...` |
-| sample spacings from the lane's recorded taps, least and largest | 324 to 351, 323 to 359, 314 to 355, 312 to 352, 315 to 355 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | 293 to 373 ps | `make lane CORNER=...` |
-| toggling preamble edges against the settled strobe | +201, -87, +79, -42, +48, -24, +34, -18 ps; first data edge 26 ps | tt | | `make lane` |
-| largest preamble edge shift, and first data edge | 201, 246, 249, 163, 199 ps; 26, 24, 23, 25, 38 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make lane CORNER=...` |
-| bit errors and picked sample with 0, 333 and 667 ps more DQ delay | 0 in 150, 0 in 70, 0 in 70; samples 2, 0 and 1 | tt | 0 errors, three different samples | `make lane` |
-| sampler output to its retiming clock, least, and from the last edge | 1.086 and 0.154 ns, 1.033 and 0.203 ns; 0.991 ns (ss_hot) and 0.121 ns (ff_cold) at worst | tt, ss_cold, all | above 0 | `make lane CORNER=...` |
-| retiming output edge to next rclk edge, and from last | 1.077 and 0.833 ns, 1.093 and 0.769 ns | tt, ss_cold | 0.3 ns | `make lane CORNER=...` |
+| the same at the other corners | 593, 586, 466, 470 mV; 0.2 to 4.1 % and 1.8 to 3.0 % off | ss_cold, ss_hot, ff_cold, ff_hot | | `make lane CORNER=...` |
+| codes the logic found for the lane: CTLE, delay line, duty | 7/52/13, 6/26/13, 6/26/12, 7/94/13, 7/90/13 | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make lane CORNER=...` |
+| share of lock decisions "early" in the lane | 0.846, 0.196, 0.331, 0.916, 0.729 | tt, ss_cold, ss_hot, ff_cold, ff_hot | 0.3 to 0.7 | `make lane CORNER=...` |
+| share of duty decisions "late" in the lane | 0.602, 0.709, 0.585, 0.844, 0.706 | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make lane CORNER=...` |
+| sample spacings from the lane's recorded taps, least and largest | 307 to 354, 308 to 361, 316 to 348, 301 to 357, 315 to 359 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | 293 to 373 ps | `make lane CORNER=...` |
+| toggling preamble edges against the settled strobe | +199, -89, +78, -41, +45, -24, +33, -15 ps; first data edge 25 ps | tt | | `make lane` |
+| largest preamble edge shift, and first data edge | 199, 233, 243, 160, 196 ps; 25, 22, 21, 24, 36 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make lane CORNER=...` |
+| bit errors and picked sample with 0, 333 and 667 ps more DQ delay | 0 in 133, 0 in 70, 0 in 70; samples 2, 0 and 1 | tt | 0 errors, three different samples | `make lane` |
+| sampler output to its retiming clock, least, and from the last edge | 1.095 and 0.153 ns, 1.037 and 0.203 ns; 0.997 ns (ss_hot) and 0.121 ns (ff_cold) at worst | tt, ss_cold, all | above 0 | `make lane CORNER=...` |
+| retiming output edge to next rclk edge, and from last | 1.083 and 0.821 ns, 1.094 and 0.758 ns | tt, ss_cold | 0.3 ns | `make lane CORNER=...` |
 | least setup and hold margin over the 14 retiming flops, sampler clock-to-q with 10 mV in | 670, 252 and 381 ps, 554, 349 and 670 ps | tt, ss_cold | above 0 | `make backend CORNER=...` |
-| DQ pad high and low level, mid-level minus VREF | 494 mV, 90 mV, -16.2 mV | tt | 10 mV budget | `make lane` |
-| DQ mid-level minus VREF at the other corners | -6.1, -20.0, -19.6, -39.9 mV | ss_cold, ss_hot, ff_cold, ff_hot | 10 mV budget | `make lane CORNER=...` |
-| receive energy, strobe path shared by eight | 6.20 pJ/bit | tt | 15 pJ/bit (stretch) | `make lane` |
-| receive energy over the five corners | 5.10 to 7.80 pJ/bit | all | | `make lane CORNER=...` |
-| power: CTLE, samplers, retiming, strobe path | 2.52, 0.47, 0.68, 20.2 mW | tt | | `make lane` |
-| estimated BER, worst DQ, ±1 UI skew, after training by the logic | 1.4e-74, 2.7e-21 (4 mV rms noise, 15 ps rms jitter, sampler and CTLE offsets at 3 sigma) | ss_cold, ss_hot | 1e-12 | `make model CORNER=...` |
-| training time on the model | 795, 795 word clocks | ss_cold, ss_hot | 1,024 | `make model CORNER=...` |
-| model worst-case eye from the pulse response, margin and Q at the picking limits | 512 mV, 120 mV and Q 11.2; 472 mV, 78 mV and Q 8.2 | ss_cold, ss_hot | | `make model CORNER=...` |
+| DQ pad high and low level, mid-level minus VREF | 494 mV, 98 mV, -12.2 mV | tt | 10 mV budget | `make lane` |
+| DQ mid-level minus VREF at the other corners | -2.6, -16.8, -15.0, -35.8 mV | ss_cold, ss_hot, ff_cold, ff_hot | 10 mV budget | `make lane CORNER=...` |
+| receive energy, strobe path shared by eight | 6.19 pJ/bit | tt | 15 pJ/bit (stretch) | `make lane` |
+| receive energy over the five corners | 5.09 to 7.79 pJ/bit | all | | `make lane CORNER=...` |
+| power: CTLE, samplers, retiming, strobe path | 2.52, 0.47, 0.67, 20.3 mW | tt | | `make lane` |
+| estimated BER, worst DQ, ±1 UI skew, after training by the logic | 1.6e-16, 1.1e-34 (4 mV rms noise, 15 ps rms jitter, sampler and CTLE offsets at 3 sigma) | ss_cold, ss_hot | 1e-12 | `make model CORNER=...` |
+| training time on the model | 783, 793 word clocks | ss_cold, ss_hot | 1,024 | `make model CORNER=...` |
+| model worst-case eye from the pulse response, margin and Q at the picking limits | 480 mV, 108 mV and Q 9.9; 472 mV, 81 mV and Q 8.7 | ss_cold, ss_hot | | `make model CORNER=...` |
 | logic bench cases, failures | 15 cases, 0 failures | none | 0 failures | `make logic` |
 | outputs of vp_byte unknown after reset | 0 of every output bit | none | 0 | `make logic` |
 | picker mutants caught by the directed cases | 8 of 8 | none | | `tclsh tests/slice/mutants.tcl` |
 | vp_byte after Yosys synthesis | 27,203 generic cells | none | | `make rtl` |
-| six sample spacings after lock on transistors, least and largest | 328 to 343, 327 to 348, 325 to 363, 329 to 339, 312 to 366 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | 293 to 373 ps | `make spacing CORNER=...` |
+| six sample spacings after lock on transistors, least and largest | 328 to 342, 330 to 341, 326 to 363, 329 to 339, 311 to 368 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | 293 to 373 ps | `make spacing CORNER=...` |
 | delay-line segment at codes 0 and 127, step at the lock code | 208 ps, 546 ps, 3.6 ps | tt | | `make dly-code` |
 | tap buffer true to complement skew, 88 flop clocks a tap | 11.9 ps (3.9 ps with 48) | tt | 10 ps design target | `make dly-code` |
 | delay-line segment at code 0 at ss_cold, and at code 127 at ff_hot | 262 ps, 397 ps | ss_cold, ff_hot | below and above 333 ps | `make dly-code CORNER=...` |
@@ -117,17 +117,18 @@ the settled strobe, the six sample spacings from its recorded taps, and the eye 
 the sampler input against the model's eye of the same bits, window and node with noise and jitter off
 (`stat_height_error_pct`, `stat_width_error_pct`).
 
-In the last sign-off run the lane cost, a corner, 838 to 876 s of CPU in its model run (ten offset
-seeds) and 834 to 1,118 s in its transistor run (4.9 to 6.5 CPU s a simulated bit on a loaded machine),
-with two 80-bit lanes of 665 s each beside it at tt for the order check. Its wall time was about
-31 minutes a corner with every bench of the run side by side. The logic bench took 193 s of CPU.
+In the sign-off run of `.ci/run` the lane cost, a corner, 785 to 877 s of CPU in its model run (no
+mismatch seeds; the strobe path run and the gate_dly run take about 200 and 160 s of it) and 704 to
+954 s in its transistor run (4.5 to 6.1 CPU s a simulated nanosecond), with two 80-bit lanes beside it at
+tt for the order check. Its wall time was 22 to 27 minutes a corner with every bench of the run side
+by side. The logic bench took 214 s of CPU.
 
 The eye rows of the specification ask for the extracted delay line. The delay line is not drawn yet,
 so the eye and spacing figures above are on its schematic with estimated wire loads.
 
 ![lane eye at tt](doc/lane_eye_tt.png)
 
-The eye above was folded from the `make lane` run at tt before the CTLE's common-mode loop.
+The eye above was folded (`make plots LANE_DIR=build/signoff/verpick/spec/lane/tt`) from the lane at tt in the sign-off run of `.ci/run` on this design.
 `doc/channel_loss.png` shows the channel's loss and crosstalk, from `python3 channel/fit.py`.
 
 ## Retiming
@@ -362,24 +363,25 @@ slow tail and the CTLE compresses large steps, so its BER is pessimistic.
 `make model CORNER=...` (the sign-off bench `model`) runs the block benches, trains the real vp_byte
 on the model through `benches/logic.py train`, and prints the BER estimate of the worst DQ, the
 training time, the codes, the worst-case eye, and the margin and Q at the eye centre ± (UI/6 + the worst
-spacing error). In the last sign-off run it cost 1,062 and 1,107 s of CPU at ss_hot and ss_cold, most
-of it in the block runs, and 7 minutes of wall time with three runs at once on a loaded machine. The
+spacing error). In the sign-off run of `.ci/run` it cost 1,049 and 1,119 s of CPU at ss_hot and ss_cold,
+most of it in the block runs, and about 7.5 minutes of wall time with five runs at once. The
 table is from that run (`signoff run signoff/verpick.toml`, bench `model`). The last row is the
 model's linearity check, the response to two bits against the sum of two shifted pulses, which shows
 the CTLE's compression.
 
 | figure | ss_cold | ss_hot |
 |---|---|---|
-| BER estimate, worst DQ | 1.4e-74 | 2.7e-21 |
-| training, word clocks | 795 | 795 |
-| codes found: CTLE, delay line, duty (duty error at three sigma) | 6, 25, 7 | 6, 26, 8 |
-| worst-case eye, mV and UI | 512, 0.785 | 472, 0.75 |
-| margin and Q at the eye centre ± (UI/6 + spacing error) | 120 mV, 11.2 | 78 mV, 8.2 |
-| eye of the lane's PRBS7 bits and window, mV and UI | 593, 0.845 | 586, 0.85 |
-| sampler and CTLE output offset sigma, 30 seeds; both at three sigma | 5.16 and 4.84 mV; 21.2 mV | 5.21 and 4.62 mV; 20.9 mV |
-| bbpd flip point, lock offset | -0.16 ps, 0.66 ps | -0.16 ps, 0.60 ps |
-| duty trim step | 4.50 ps | 4.86 ps |
-| strobe pins to tap0 | 2651 ps | 2657 ps |
+| BER estimate, worst DQ | 1.6e-16 | 1.1e-34 |
+| training, word clocks | 783 | 793 |
+| codes found: CTLE, delay line, duty (duty error at three sigma) | 7, 25, 6 | 6, 27, 6 |
+| worst-case eye, mV and UI | 480, 0.735 | 472, 0.75 |
+| margin and Q at the eye centre ± (UI/6 + spacing error) | 108 mV, 9.9 | 81 mV, 8.7 |
+| eye of the lane's PRBS7 bits and window, mV and UI | 580, 0.81 | 586, 0.85 |
+| sampler and CTLE output offset sigma, 30 seeds; both at three sigma | 5.18 and 4.84 mV; 21.3 mV | 5.21 and 4.62 mV; 20.9 mV |
+| bbpd flip point; lock and duty arbiter offsets on the strobe path | -0.25 ps; 5.3 and -14.1 ps | -0.25 ps; 2.7 and -8.5 ps |
+| strobe duty error at duty code 16 on the strobe path, trim step | 3.1 ps, 4.67 ps | -11.3 ps, 4.84 ps |
+| gate_dly delay at code 0 to tap0, step | 2817 ps, 874 ps | 2840 ps, 970 ps |
+| strobe pins to tap0 | 2675 ps | 2696 ps |
 | two bits against the sum of shifted pulses | 66 mV | 39 mV |
 
 ## Logic bench
@@ -422,10 +424,10 @@ stays in the list as a miss and counts in `failures`.
 | gate_phases | strobe arrival at 0 to 7 ns in 1 ns steps, tt parameters | training and data right at each, and the gate sets inside the static preamble at tap0 |
 | gate_corners | the same eight arrivals with each corner's parameter set, gate search only | the gate sets inside the static preamble at tap0, and the first read at it gives rclk on toggling falling edges 1, 3 to 17 |
 
-The last run of `make logic` passed all 15 cases in 202 s of CPU. Training took 780 to 866 word clocks
+The logic bench in the sign-off run of `.ci/run` passed all 15 cases in 214 s of CPU. Training took 780 to 866 word clocks
 at the five corners, and each train case compared 2,048 bits with no error. These are simulated bits
 of the model, so they prove no low error rate. With a duty error of three sigma the duty loop settled
-6 to 10 steps of its 15 from the centre (listed in `signoff/pending`). In `drift_gaps` the worst
+4 to 10 steps of its 15 from the centre (listed in `signoff/pending`). In `drift_gaps` the worst
 spacing error after a burst was 13.0 ps, and in `slips_24` the offset ran from 7 to 30 with 1,184 bits
 flagged and none wrong unflagged. Over the eight arrival phases of `gate_corners` the gate set at least
 1.15 ns after the preamble start (ss_hot, 970 ps a step) and at least 0.68 ns before the first
@@ -441,10 +443,11 @@ Two commands set up a fresh machine (as root) and run the work:
 | `make setup lane` | installs the packages and runs the transistor lane at the typical corner |
 | `make setup test` | installs the packages, builds everything, runs the tests and `signoff run` on each configuration in `signoff/` |
 
-`.ci/run` calls `make setup test`. On a clean clone with an empty HOME it passed in 40 minutes on
-8 cores (278 CPU minutes), 32 of them in the sign-off rows and 6 in the planted faults, with the
-verdict SIGNOFF OPEN and 16 of 23 rows met. That is over the 30-minute aim and would not fit a 2-core
-machine's 120 minutes (listed in `signoff/pending`). The Makefile points ngspice at `benches/spiceinit/.spiceinit`,
+`.ci/run` calls `make setup test`, which runs the build and the unit tests beside `signoff run`. On a
+clean clone with an empty HOME it passed in 34 minutes on 8 cores (253 CPU minutes), 28 of them in the
+sign-off rows and 5.4 in the planted faults, with the verdict SIGNOFF OPEN and 16 of 23 rows met. That
+is over the 30-minute aim, and the same CPU would take about 127 minutes on 2 cores against CI's 120
+(listed in `signoff/pending`). The Makefile points ngspice at `benches/spiceinit/.spiceinit`,
 which selects the HSPICE compatibility that the kit's models need, as `signoff` does for its own runs.
 
 The project needs these tools on the PATH: ngspice 45, Icarus Verilog, Yosys (with `read_slang`), Tcl
