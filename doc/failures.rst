@@ -616,7 +616,12 @@ Lane bench
   agrees between the two benches at the same time after the preamble (997.1 ps in the arbiters run at 52
   to 74 ns and 997.5 ps in the lane at 54 to 90 ns at tt, 994.2 and 995.6 ps at ss_hot) and rises as much
   through the lane's window (to 1001.5 ps at tt), so the creep is in the strobe that reaches the pads,
-  not in strobe_rx.
+  not in strobe_rx. The sign-off run of ``.ci/run`` on this design read 0.846, 0.196, 0.331, 0.916 and
+  0.729 early and 0.602, 0.709, 0.585, 0.844 and 0.706 late from tt to ff_hot, so the third attempt
+  leaves the lock share in band only at ss_hot, where the second had it in band at tt, ss_cold and
+  ff_hot. We kept the strobe path terms because they bring the duty arbiter from 0.00 and 0.95 to within
+  0.21 of one half at every corner. A real read burst toggles the strobe for about 24 cycles, so the
+  creep over the lane's 90 cycles of continuous strobe is larger than the logic sees in operation.
 
 - **Lone read lost its first strobe cycle at the trained gate timing (fixed).** ``make burst`` at tt
   with gate_cycle 7 and gate_fine 11 from the logic on the model set the gate latch 1120 ps after the
