@@ -620,7 +620,7 @@ Lane bench
   0.729 early and 0.602, 0.709, 0.585, 0.844 and 0.706 late from tt to ff_hot, so the third attempt
   leaves the lock share in band only at ss_hot, where the second had it in band at tt, ss_cold and
   ff_hot. We kept the strobe path terms because they bring the duty arbiter from 0.00 and 0.95 to within
-  0.21 of one half at every corner. A real read burst toggles the strobe for about 24 cycles, so the
+  0.21 of one half at every corner. A lone read burst toggles the strobe for 17 cycles, so the
   creep over the lane's 90 cycles of continuous strobe is larger than the logic sees in operation.
 
 - **Lone read lost its first strobe cycle at the trained gate timing (fixed).** ``make burst`` at tt
