@@ -619,8 +619,8 @@ Lane bench
   not in strobe_rx. The sign-off run of ``.ci/run`` on this design read 0.846, 0.196, 0.331, 0.916 and
   0.729 early and 0.602, 0.709, 0.585, 0.844 and 0.706 late from tt to ff_hot, so the third attempt
   leaves the lock share in band only at ss_hot, where the second had it in band at tt, ss_cold and
-  ff_hot. We kept the strobe path terms because they bring the duty arbiter from 0.00 and 0.95 to within
-  0.21 of one half at every corner. A lone read burst toggles the strobe for 17 cycles, so the
+  ff_hot. We kept the strobe path terms because they bring the duty arbiter's share from 0.00 to 0.95
+  over the corners to 0.59 to 0.84. A lone read burst toggles the strobe for 17 cycles, so the
   creep over the lane's 90 cycles of continuous strobe is larger than the logic sees in operation.
 
 - **Lone read lost its first strobe cycle at the trained gate timing (fixed).** ``make burst`` at tt
