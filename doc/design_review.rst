@@ -207,15 +207,18 @@ T1 to T4), and the changes to the plan were then read against the specification 
      - A strobe duty-error sigma of 11.2 ps moves one spacing by 56 ps at three sigma.
      - Duty loop (B3) and the mismatch bench at ss_cold and ff_hot.
      - The duty loop runs in the logic on the model (``train_CORNER`` cases with the duty error at three
-       sigma). The trim circuit and the mismatch runs at ss_cold and ff_hot are not built yet.
+       sigma). strobe_rx has its 5-bit trim, and the mismatch bench has run 30 seeds at tt and
+       ss_cold and 20 at ff_hot (``strobe_rx_mismatch_corners``, ``duty_trim_range``).
    * - A5
      - high
      - The lane's own bbpd reads 0.81 early at tt, so it is not at lock.
      - The lane runs on the codes the logic finds on the model in the same run, with the delay-line
        code following the lock loop's dither after training.
      - The ``lane`` bench at every corner prints ``early_share`` over its eye window against 0.3 to
-       0.7: 0.583, 0.372, 0.107, 0.730 and 0.640 from tt to ff_hot, so ss_hot and ff_cold stay open
-       (``lane_bbpd_share``). The duty arbiter's late share points at the model's clk high time.
+       0.7. With the model's arbiter terms from the strobe path run, the sign-off run of ``.ci/run``
+       read 0.846, 0.196, 0.331, 0.916 and 0.729 from tt to ff_hot, in band only at ss_hot, after
+       three attempts (``lane_bbpd_share``). The strobe's high time still rises through the lane's long
+       window of continuous strobe.
    * - T1
      - high
      - The slice tests pass with the picker's hold, look-ahead, window, flush tally or cross-word edge
@@ -262,10 +265,11 @@ T1 to T4), and the changes to the plan were then read against the specification 
      - high
      - The spacing budget leaves nothing for a 7 ps duty-error sigma.
      - Duty loop on a second arbiter and a duty trim in strobe_rx.
-     - The logic's duty loop on the model, with the trim step that the strobe_rx bench measures at the
-       same corner; the ``model`` bench puts the duty error left after trim on the falling-group
-       samples. The trim and the second arbiter are built, but no lane run carries them yet
-       (``duty_loop_circuit``).
+     - The logic's duty loop on the model, with the duty error, trim step and arbiter offsets that the
+       strobe path run (``benches/arbiters.tcl``) measures at the same corner; the ``model`` bench puts
+       the duty error left after trim on the falling-group samples. The lane steps the duty code through
+       the loop's codes and prints its duty arbiter's late share, 0.59 to 0.84 over the corners in the
+       sign-off run of ``.ci/run`` (``duty_loop_circuit``).
    * - B4
      - high
      - With two toggling cycles, a DQ 1 UI early has its first bit on a displaced edge.
