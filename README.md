@@ -233,16 +233,18 @@ for the 16 bits at each of the three sample phases.
 |---|---|---|---|---|---|
 | trained gate_cycle, gate_fine | 7, 6 | 7, 4 | 7, 3 | 7, 9 | 7, 7 |
 | gate latch set, before the first toggling rise at the receiver | 1716 ps | 2178 ps | 2755 ps | 1165 ps | 1637 ps |
-| gate before the first toggling rise at tap0, in the model | 1498 ps | 1891 ps | 2457 ps | 1011 ps | 1419 ps |
-| gate latch set, before the first toggling fall | 2429 ps | 2838 ps | 3406 ps | 1920 ps | 2328 ps |
+| gate before the first toggling rise at tap0, in the model, parameter sets before the strobe path terms | 1498 ps | 1891 ps | 2457 ps | 1011 ps | 1419 ps |
+| gate latch set, before the first toggling fall | 2429 ps | 2837 ps | 3406 ps | 1920 ps | 2328 ps |
 | gate_open to open through gate_dly | 5650 ps | 5352 ps | 4800 ps | 6045 ps | 5677 ps |
 | clk edges, rclk edges | 17, 9 | 17, 9 | 17, 9 | 17, 9 | 17, 9 |
 | data bits in the words taken, errors | 16 of 16, 0 | 16 of 16, 0 | 16 of 16, 0 | 16 of 16, 0 | 16 of 16, 0 |
-| close after the ninth rclk edge | 86 ps | -335 ps | -349 ps | 401 ps | 329 ps |
-| lane CPU | 215 s | 222 s | 192 s | 237 s | 222 s |
+| close after the ninth rclk edge | 86 ps | -340 ps | -349 ps | 400 ps | 329 ps |
+| lane CPU | 195 s | 185 s | 170 s | 204 s | 188 s |
 
-Every run trained on its corner's parameter set in `make burst`, with the read latency of the training
-case (57.55 ns). The whole read, its last word included, reached the words that the logic takes with
+Every run trained on its corner's committed parameter set in `make burst`, with the read latency of the
+training case (57.55 ns). The table is from `make burst CORNER=...` on this design with the parameter
+sets regenerated after the strobe path terms; the logic trained the same gate codes as on the sets
+before them, and the model's gate figure is from those earlier sets. The whole read, its last word included, reached the words that the logic takes with
 no following read at all five corners. The model puts the gate 154 to 298 ps closer to the first rise
 than the lane measures, because the model takes the gate at clk with the strobe high and the lane
 measures the gate latch against the receiver's phase node.
