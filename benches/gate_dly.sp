@@ -70,9 +70,10 @@ while code_now < 16
     let rest = floor(rest / 2)
     let bit = bit + 1
   end
-  * each run ends 1 to 2 ns after clk rises at ss_hot, the slowest corner
+  * Each run ends 1 to 2 ns after clk rises at ss_hot, the slowest corner. A 50 ps step cap moved no delay
+  * to clk by more than 16 ps against 20 ps at tt, against steps of 550 ps or more, and halves the CPU time.
   let stop = 4.5e-9 + 1e-9 * (code_now + 1)
-  tran 5p $&stop 0 20p
+  tran 5p $&stop 0 50p
   let half = v(vdd)[0] / 2
   let delay = -1
   meas tran delay trig v(gate_open) val=$&half rise=1 targ v(open) val=$&half rise=1

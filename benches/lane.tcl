@@ -114,15 +114,46 @@ foreach code $duty_trace {
     if {![string is integer -strict $code] || $code < 0 || $code > 31} { fail "duty trace holds '$code'" }
 }
 
+# GATE TIMING FROM THE LOGIC
+# The read leaves the controller at a ctl_clk edge and the static preamble starts at the DRAM pins
+# latency_ns later, as in the model's front end. gate_open is the one-cycle pulse from the ctl_clk edge
+# gate_cycle cycles after the read, and gate_dly adds the fine code. The pulse must follow the close
+# pulse that sets the gate latch at start, so the preamble moves later when the pulse would lead it.
+set ctl 8.0
+set gate_cycle ""
+set gate_fine ""
+set lead 0.0
+if {$from_model && [dict exists $trained gate_cycle]} {
+    foreach {key low high} {gate_cycle 1 15 gate_fine 0 15} {
+        set value [dict get $trained $key]
+        if {![string is integer -strict $value] || $value < $low || $value > $high} {
+            fail "trained $key is '$value', not from $low to $high"
+        }
+    }
+    set gate_cycle [dict get $trained gate_cycle]
+    set gate_fine [dict get $trained gate_fine]
+    set latency [need $trained latency_ns "trained state"]
+    if {![string is double -strict $latency] || $latency < 0 || $latency > 200} { fail "trained latency_ns is '$latency'" }
+    set lead [expr {$latency - $gate_cycle * $ctl}]
+}
+
 # TIMELINE (ns)
 # Drivers leave Hi-Z at t_enable, the strobe holds its static preamble until t_strobe and toggles four
 # cycles before the first data bit at t_data, as in a read burst. Here the strobe then toggles to the end.
 set bits $opt(bits)
-set t_grid 2.0
-set t_enable 2.0
-set t_strobe 6.0
-set t_data 14.0
-set t_open [expr {$t_strobe - 0.5}]
+set t_grid [expr {2.0 + max($lead, 0.0)}]
+set t_enable $t_grid
+set t_strobe [expr {$t_grid + 4.0}]
+set t_data [expr {$t_grid + 12.0}]
+if {$gate_cycle eq ""} {
+    set t_open [expr {$t_strobe - 0.5}]
+    set open_events [list {0 0} [list $t_open 1]]
+    set t_rst $t_open
+} else {
+    set t_open [expr {$t_grid - $lead}]
+    set open_events [list {0 0} [list $t_open 1] [list [expr {$t_open + $ctl}] 0]]
+    set t_rst [expr {max($t_open - $ctl, 1.0)}]
+}
 set t_stop [expr {$t_data + $bits + 12.0}]
 set window_start [expr {$t_data + 40.0}]
 set edge $lane_deck::edge
@@ -159,32 +190,24 @@ set samples [lmap k {0 1 2 3 4 5 6 7 8 9 10 11} {string cat s $k}]
 set vectors [concat $samples {rclk early late dq_pad vref dqs_t_pad dqs_c_pad} \
     {xlane.outp xlane.outn xlane.clk xlane.tap0 xlane.tap1 xlane.tap2 xlane.tap0b xlane.tap1b xlane.tap2b} \
     {xlane.rr0 xlane.rr1 xlane.rr2 xlane.rf0 xlane.rf1 xlane.rf2} \
-    {xlane.r0 xlane.r1 xlane.r2 xlane.f0 xlane.f1 xlane.f2}]
+    {xlane.r0 xlane.r1 xlane.r2 xlane.f0 xlane.f1 xlane.f2 xlane.xrx.gate xlane.xrx.phase_t}]
 set config [dict create \
     title "verpick lane, PRBS7 through pads and channel" header $opt(header) cells $opt(cells) \
     bringup $opt(bringup) real $opt(real) dir $dir options $opt(options) \
     dq $dq_stream aggressor $agg_stream strobe $strobe t_grid $t_grid shift [expr {$opt(extra-delay-ps) / 1000.0}] \
     enable [list {0 0} [list $t_enable 1]] \
-    open [list {0 0} [list $t_open 1]] \
+    open $open_events \
     close [list {0 1} [list [expr {0.5 + $edge / 2}] 0]] \
-    rst [list {0 1} [list $t_open 0]] \
+    rst [list {0 1} [list $t_rst 0]] \
     pu_code $opt(pu-code) ctle_code $opt(ctle-code) dly_schedule $schedule \
     duty_code [expr {$opt(duty-code) eq "" ? 16 : $opt(duty-code)}] vref [expr {$opt(vref-mv) / 1000.0}] \
     vectors $vectors t_stop $t_stop tmax_ps $opt(tmax-ps) window_start $window_start]
 if {[llength $duty_trace] > 0} { dict set config duty_schedule $duty_schedule }
+if {$gate_fine ne ""} { dict set config gate_fine $gate_fine }
 if {[catch {lane_deck::build $config} text]} { fail $text }
 set fd [open $dir/lane.spice w]
 puts $fd $text
 close $fd
-
-# SAMPLE ORDER AT THE OTHER TWO PICKED PHASES
-# At tt the DQ is also run 333 and 667 ps later on the same model run, beside the main lane, so the
-# picker takes each of the three samples once and every bit must still arrive in order.
-set order_check [expr {$from_model && $opt(corner) eq "tt" && $opt(extra-delay-ps) == 0 && $opt(model) eq ""}]
-if {$order_check} {
-    set order_pipe [open |[list tclsh $root/benches/order.tcl --delays "333 667" --model $model_dir \
-        --corner $opt(corner) --header $opt(header) --cells $opt(cells) --dir $dir/order 2>@1] r]
-}
 
 # RUN
 set start [clock milliseconds]
@@ -211,7 +234,7 @@ foreach {name key} {model_eye_height_mv prbs7_eye_height_mv model_eye_width_ui p
 }
 set fd [open $dir/settings.json w]
 puts $fd [json::write object \
-    vdd $vdd t_strobe $t_strobe t_data $t_data t_stop $t_stop window_start $window_start \
+    vdd $vdd t_enable $t_enable t_strobe $t_strobe t_data $t_data t_stop $t_stop window_start $window_start \
     vref [expr {$opt(vref-mv) / 1000.0}] \
     vectors [json::write array {*}[lmap v $vectors {json::write string $v}]] \
     currents [json::write object {*}[dict map {k v} $currents {set v}]] \
@@ -227,6 +250,10 @@ if {[llength $dly_trace] > 0} {
     puts "dly_window_mean = [format %.2f [expr {[tcl::mathop::+ {*}$quantiles] / double([llength $quantiles])}]]"
 }
 puts "ctle_code = $opt(ctle-code)"
+if {$gate_cycle ne ""} {
+    puts "gate_cycle = $gate_cycle"
+    puts "gate_fine = $gate_fine"
+}
 puts "duty_code = [expr {$opt(duty-code) eq "" ? 16 : $opt(duty-code)}]"
 if {[llength $duty_trace] > 0} {
     puts "duty_window_low = [tcl::mathfunc::min {*}$duty_quantiles]"
@@ -240,23 +267,4 @@ if {$cpu ne ""} {
     puts "cpu_s_per_bit = [format %.3f [expr {$cpu / ($t_stop - $t_data)}]]"
 }
 puts "wall_s = [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]]"
-if {$order_check} {
-    set order_out [read $order_pipe]
-    set order_failed [catch {close $order_pipe}]
-    set order [figures $order_out]
-    set post [figures $out]
-    foreach delay {333 667} {
-        foreach name {errors bits selection} {
-            puts "order_${name}_$delay = [need $order ${name}_$delay "order bench"]"
-        }
-    }
-    set selections [list [need $post selection "lane_post"] [dict get $order selection_333] [dict get $order selection_667]]
-    puts "order_errors = [expr {[need $post errors "lane_post"] + [dict get $order errors]}]"
-    puts "order_selections = [llength [lsort -unique $selections]]"
-    if {$order_failed} {
-        puts stderr $order_out
-        fail "the sample order check failed, see $dir/order"
-    }
-    if {[llength [lsort -unique $selections]] != 3} { fail "the picker took samples $selections, not one each" }
-}
 if {$post_failed} { fail "lane_post failed" }

@@ -20,13 +20,14 @@ if {[catch {ctle::common_mode $header $cells [file join $rundir ctle] $vdd [lind
 
 # RAMP
 # The differential input climbs from -range to +range and comes back, one step of span/steps
-# per clock cycle. Each ramp is continuous, so the input moves 0.5 mV at most across one
-# evaluation. The 40 mV range is about seven sigma of the offset; a sample beyond it finds no
-# flip and fails the run.
+# per clock cycle. Each ramp is continuous, so the input moves 1 mV at most across one
+# evaluation, and the two ramps' mean puts a quantisation of about 0.4 mV rms on each seed
+# against a sigma near 5 mV. The 40 mV range is about seven sigma of the offset; a sample
+# beyond it finds no flip and fails the run.
 set period 2e-9
 set edge 40e-12
 set range 0.04
-set steps 80
+set steps 40
 set settle 2
 set start [expr {$settle * $period}]
 set turn [expr {$start + $steps * $period}]

@@ -251,10 +251,9 @@ T1 to T4), and the changes to the plan were then read against the specification 
      - ``make backend CORNER=...`` checks that all six retimed samples of a strobe cycle leave on the
        same tap2 edge and that each deserialised word holds the samples in port order
        (``order_errors``, ``word_errors``). ``make order`` runs the lane with 0, 333 and 667 ps more
-       DQ delay and counts PRBS7 errors at each picked sample. The ``lane`` bench at tt runs the two
-       later delays beside its own lane on the same model run and fails unless every bit arrives in
-       order with a different sample picked in each: 0 errors in 150, 70 and 70 bits, samples 2, 0
-       and 1.
+       DQ delay on one model run and fails unless every bit arrives in order with a different sample
+       picked in each. Its last run at tt gave 0 errors in 70 bits at each delay, samples 2, 0 and 1.
+       It runs outside CI to keep CI's CPU time down.
    * - B2
      - high
      - A bbpd toggle read at ctl_clk edges gives one decision a burst or none.

@@ -6,8 +6,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from lanemeas import (UI, MeasureError, compare_bits, eye, first_edge_shift, high_fraction, pad_levels,
-                      read_wrdata, receive_energy, record_samples, retime_margins, sampler_margins,
+from lanemeas import (UI, MeasureError, compare_bits, eye, first_edge_shift, gate_timing, high_fraction,
+                      pad_levels, read_wrdata, receive_energy, record_samples, retime_margins, sampler_margins,
                       share_within, tap_spacings)
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
@@ -25,6 +25,8 @@ SKIP_BITS = 24
 # The lock arbiter's share of "early" decisions at lock, and the toggling preamble's edges
 EARLY_SHARE = (0.3, 0.7)
 PREAMBLE_EDGES = 8
+# DQS_c at the pad rises to about 0.5 V when the drivers leave Hi-Z for the static preamble
+PREAMBLE_PAD_LEVEL = 0.25
 
 
 def slice_logic(run_dir, samples_file):
@@ -94,6 +96,15 @@ def main(run_dir):
     setup, hold, _ = retime_margins(waves, RETIMED, "rclk", vdd / 2, window_start)
     figures["retime_to_rclk_ns"] = round(setup / ns, 3)
     figures["rclk_to_retime_ns"] = round(hold / ns, 3)
+
+    # GATE LATCH AGAINST THE STATIC PREAMBLE AT THE PADS
+    if "xlane.xrx.gate" in waves:
+        after, before_rise, before_fall = gate_timing(
+            time, waves["xlane.xrx.gate"], waves["xlane.xrx.phase_t"], waves["dqs_c_pad"], vdd / 2,
+            PREAMBLE_PAD_LEVEL, settings["t_enable"] * ns)
+        figures["gate_after_preamble_ps"] = round(after / 1e-12)
+        figures["gate_before_first_rise_ps"] = round(before_rise / 1e-12)
+        figures["gate_before_first_fall_ps"] = round(before_fall / 1e-12)
 
     # TOGGLING PREAMBLE EDGES AGAINST THE SETTLED STROBE
     shifts = first_edge_shift(time, waves["xlane.clk"], vdd / 2, window_start, PREAMBLE_EDGES + 2)

@@ -185,6 +185,34 @@ def eye(time, diff, sent, first_bit_time, start, stop, step=5e-12, max_lag=40):
     return height, width, centre
 
 
+# GATE TIMING
+
+def gate_timing(time, gate, phase, pad, level, pad_level, start):
+    """Gate latch set time against the static preamble and the first toggling strobe edge.
+
+    Returns (set time less the preamble's start at the pad, first strobe rise less the set time, first
+    strobe fall less the set time). The preamble starts where the complement pad first rises through
+    pad_level after start, and the strobe edges are those of the receiver's true phase after it.
+    """
+    preamble = crossings(time, pad, pad_level, +1)
+    preamble = preamble[preamble >= start]
+    if preamble.size == 0:
+        raise MeasureError("the strobe complement pad never rises into the static preamble")
+    opened = crossings(time, gate, level, +1)
+    opened = opened[opened >= start]
+    if opened.size == 0:
+        raise MeasureError("the gate latch never sets")
+    rises = crossings(time, phase, level, +1)
+    rises = rises[rises > preamble[0]]
+    if rises.size == 0:
+        raise MeasureError("no strobe rise after the preamble starts")
+    falls = crossings(time, phase, level, -1)
+    falls = falls[falls > rises[0]]
+    if falls.size == 0:
+        raise MeasureError("no strobe fall after the first rise")
+    return opened[0] - preamble[0], rises[0] - opened[0], falls[0] - opened[0]
+
+
 # FIRST STROBE EDGES
 
 def first_edge_shift(time, clock, level, settled_from, count, period=2 * UI):

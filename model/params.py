@@ -23,6 +23,8 @@ GATE_CODES = 16
 # knots, measure its error.
 KNOT_CODES = (0, 8, 16, 24, 32, 48, 64, 96, 127)
 CHECK_CODES = (40, 80)
+# Each delay-line run spends about 18 CPU s before its first code, so the eleven codes go in two runs.
+DELAY_RUNS = 2
 
 NOISE_MV_RMS = 4.0
 JITTER_PS_RMS = 15.0
@@ -229,8 +231,8 @@ def build(args):
     # The delay-line runs go first, because the strobe path run waits for their segment table.
     jobs = {}
     codes = sorted(set(KNOT_CODES + CHECK_CODES))
-    for part in range(3):
-        chosen = " ".join(str(code) for code in codes[part::3])
+    for part in range(DELAY_RUNS):
+        chosen = " ".join(str(code) for code in codes[part::DELAY_RUNS])
         jobs[f"dly_code_{part}"] = (lambda chosen=chosen, part=part:
                                     bench(f"dly_code_{part}", "dly_code.tcl", "--codes", chosen, "--tmax-ps", "10"))
     jobs["pulses"] = lambda: tuple(pulse_halves(bench, corner_dir, kind, pu_code, mid_mv, length)
@@ -273,7 +275,7 @@ def build(args):
 
     def delay_line():
         measured = {}
-        for part in range(3):
+        for part in range(DELAY_RUNS):
             for name, value in results[f"dly_code_{part}"].items():
                 match = re.fullmatch(r"code(\d+)_(seg|tap0)_ps", name)
                 if match:
@@ -296,7 +298,7 @@ def build(args):
             for future in done:
                 name = running.pop(future)
                 results[name] = future.result()
-                ready = all(results.get(f"dly_code_{part}") is not None for part in range(3))
+                ready = all(results.get(f"dly_code_{part}") is not None for part in range(DELAY_RUNS))
                 if name.startswith("dly_code_") and ready and not stopped.is_set():
                     try:
                         segment = segment_table(delay_line()["seg"])[0]

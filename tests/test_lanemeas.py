@@ -5,8 +5,8 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "measure"))
-from lanemeas import (UI, MeasureError, compare_bits, crossings, eye, first_edge_shift, high_fraction,
-                      pad_levels, prbs, read_wrdata, receive_energy, record_samples, retime_margins,
+from lanemeas import (UI, MeasureError, compare_bits, crossings, eye, first_edge_shift, gate_timing,
+                      high_fraction, pad_levels, prbs, read_wrdata, receive_energy, record_samples, retime_margins,
                       sampler_margins, share_within, tap_spacings)
 
 
@@ -387,3 +387,55 @@ def test_share_within_bounds_and_nan():
     assert not share_within(0.0, 0.3, 0.7)
     with pytest.raises(MeasureError):
         share_within(float("nan"), 0.3, 0.7)
+
+
+# GATE TIMING
+
+def gate_waves(preamble, opened, first_rise):
+    """Pad complement stepping up at preamble, gate latch setting at opened, strobe phase toggling from first_rise."""
+    time = np.arange(0, 40e-9, 1e-12)
+    pad = 0.5 * np.clip((time - preamble) / 50e-12 + 0.5, 0, 1)
+    gate = 1.8 * np.clip((time - opened) / 50e-12 + 0.5, 0, 1)
+    phase = np.zeros(time.shape)
+    toggling = time >= first_rise
+    phase[toggling] = 1.8 * (np.mod(time[toggling] - first_rise, 2e-9) < 1e-9)
+    return time, gate, phase, pad
+
+
+def test_gate_timing_known_answer():
+    time, gate, phase, pad = gate_waves(6e-9, 8.3e-9, 10e-9)
+    after, before_rise, before_fall = gate_timing(time, gate, phase, pad, 0.9, 0.25, 2e-9)
+    assert after == pytest.approx(2.3e-9, abs=2e-12)
+    assert before_rise == pytest.approx(1.7e-9, abs=2e-12)
+    assert before_fall == pytest.approx(2.7e-9, abs=2e-12)
+
+
+def test_gate_timing_gate_after_first_edge_reads_negative():
+    time, gate, phase, pad = gate_waves(6e-9, 10.5e-9, 10e-9)
+    after, before_rise, before_fall = gate_timing(time, gate, phase, pad, 0.9, 0.25, 2e-9)
+    assert after == pytest.approx(4.5e-9, abs=2e-12)
+    assert before_rise == pytest.approx(-0.5e-9, abs=2e-12)
+    assert before_fall == pytest.approx(0.5e-9, abs=2e-12)
+
+
+def test_gate_timing_never_set_or_no_preamble_fails():
+    time, gate, phase, pad = gate_waves(6e-9, 8.3e-9, 10e-9)
+    with pytest.raises(MeasureError):
+        gate_timing(time, np.zeros(time.shape), phase, pad, 0.9, 0.25, 2e-9)
+    with pytest.raises(MeasureError):
+        gate_timing(time, gate, phase, np.zeros(time.shape), 0.9, 0.25, 2e-9)
+    with pytest.raises(MeasureError):
+        gate_timing(time, gate, np.zeros(time.shape), pad, 0.9, 0.25, 2e-9)
+
+
+def test_gate_timing_ignores_receiver_edges_before_the_first_toggle():
+    # the receiver output sits high in Hi-Z and falls just after the preamble starts, and a glitch
+    # before the preamble rises too; neither is a strobe edge, and the gate's start-up pulse is no set
+    time, gate, phase, pad = gate_waves(6e-9, 8.3e-9, 10e-9)
+    gate[(time > 1e-9) & (time < 1.2e-9)] = 1.8
+    phase[time < 6.3e-9] = 1.8
+    phase[(time > 3e-9) & (time < 3.2e-9)] = 0.0
+    after, before_rise, before_fall = gate_timing(time, gate, phase, pad, 0.9, 0.25, 2e-9)
+    assert after == pytest.approx(2.3e-9, abs=2e-12)
+    assert before_rise == pytest.approx(1.7e-9, abs=2e-12)
+    assert before_fall == pytest.approx(2.7e-9, abs=2e-12)

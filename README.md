@@ -50,7 +50,7 @@ of the strobe path.
 | sample spacings from the lane's recorded taps, least and largest | 307 to 354, 308 to 361, 316 to 348, 301 to 357, 315 to 359 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | 293 to 373 ps | `make lane CORNER=...` |
 | toggling preamble edges against the settled strobe | +199, -89, +78, -41, +45, -24, +33, -15 ps; first data edge 25 ps | tt | | `make lane` |
 | largest preamble edge shift, and first data edge | 199, 233, 243, 160, 196 ps; 25, 22, 21, 24, 36 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make lane CORNER=...` |
-| bit errors and picked sample with 0, 333 and 667 ps more DQ delay | 0 in 133, 0 in 70, 0 in 70; samples 2, 0 and 1 | tt | 0 errors, three different samples | `make lane` |
+| bit errors and picked sample with 0, 333 and 667 ps more DQ delay, 80-bit lanes on one model run | 0 in 70 at each; samples 2, 0 and 1 | tt | 0 errors, three different samples | `make order` |
 | sampler output to its retiming clock, least, and from the last edge | 1.095 and 0.153 ns, 1.037 and 0.203 ns; 0.997 ns (ss_hot) and 0.121 ns (ff_cold) at worst | tt, ss_cold, all | above 0 | `make lane CORNER=...` |
 | retiming output edge to next rclk edge, and from last | 1.083 and 0.821 ns, 1.094 and 0.758 ns | tt, ss_cold | 0.3 ns | `make lane CORNER=...` |
 | least setup and hold margin over the 14 retiming flops, sampler clock-to-q with 10 mV in | 670, 252 and 381 ps, 554, 349 and 670 ps | tt, ss_cold | above 0 | `make backend CORNER=...` |
@@ -95,8 +95,13 @@ of the strobe path.
 
 The lane bench (`benches/lane.tcl`, sign-off bench `lane`) first runs the model bench at its corner
 with no mismatch seeds (`benches/model.py --lane-strobe --seeds 0`), since the transistor lane has no
-mismatch either: the block benches, the parameter set and the training of vp_byte on it. It then runs the transistor lane on what the logic found there: the CTLE
-code, the delay-line code, and VREF at the mid-level of the pad's DC levels from the pulse run. The
+mismatch either: the block benches, the parameter set and the training of vp_byte on it. It then runs
+the transistor lane on what the logic found there: the CTLE code, the delay-line code, the duty code,
+the gate timing, and VREF at the mid-level of the pad's DC levels from the pulse run. The gate opens
+as in a lone read: gate_open is one ctl_clk cycle high from the edge gate_cycle cycles after the read
+leaves the controller, the static preamble reaches the DRAM pins the trained latency after that edge,
+and gate_dly adds gate_fine. The lane prints both codes and the gate latch's set time against the start
+of the static preamble at the pads and against the first toggling edge at the receiver. The
 logic trains for the lane on the strobe path's own duty error from the same run and no mismatch on
 top, because the lane carries none. The lock loop keeps stepping after training, so the delay-line code moves
 once a burst (16 bits) through the codes at nine equal quantiles of the loop's codes before its check
@@ -106,8 +111,8 @@ delay code. The lane's own bbpd then shows whether the transistor flip lies insi
 spread: its share of "early" decisions over the eye window should lie between 0.3 and 0.7. The lane
 prints the share and `early_share_in_band`, and a share outside the band is listed in
 `signoff/pending` rather than failing the bench, because a failed lane bench would leave every other
-row of that corner unmeasured. At tt the lane also runs the DQ 333 and 667 ps later on the same model
-run, and fails unless every bit arrives in order with the picker on a different sample in each run.
+row of that corner unmeasured. The sample order at the three picked phases is checked outside CI by
+`make order`, whose results are in the table above.
 
 The DQ carries 144 PRBS7 bits after a Hi-Z start, the 4 ns static preamble and four toggling strobe
 cycles, as in a read burst, and the strobe toggles to the end. The first 24 received bits are left out
