@@ -13,7 +13,8 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 TESTS = ROOT / "tests" / "logic"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 CASES = [f"train_{corner}" for corner in CORNERS] + [
-    "no_strobe", "no_lock", "lone_bursts", "offset_signs", "drift_gaps", "wrap_ramp", "slips_24", "dead_dq",
+    "no_strobe", "no_lock", "lone_bursts", "offset_signs", "drift_gaps", "wrap_ramp", "slips_24", "step_gap", "tie_hold",
+    "dead_dq",
     "gate_phases", "gate_corners"]
 RESET_LINE = re.compile(r"^reset_unknowns = (\d+)$")
 

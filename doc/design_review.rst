@@ -283,3 +283,53 @@ T1 to T4), and the changes to the plan were then read against the specification 
      - The net slip is kept as the word-alignment offset, and an offset outside the guard samples flags
        a retrain.
      - Logic bench case ``wrap_ramp``: a DQ ramped across a wrap and back with gaps, every byte right.
+
+Review of the trained lane
+--------------------------
+
+After the lane trained itself, the analog design, the logic, the model and the tests were read again
+(C1 to C9), and the changes to the plan were read against the specification (D1 to D5). The rows below
+are the byte logic's; the others are open in ``signoff/pending`` or on their own branches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - C3
+     - high
+     - At a burst's first word vp_bitalign took a two-position selection move the short way. A DQ whose
+       edge sits on a sample flipped 0 to 2 between bursts at one skew, and a 333 ps step then read as
+       one sample early: one bit late in every later burst, with no rd_error and no retrain flag.
+     - Replaced by D3's fix. vp_bitalign now takes the slot step of a burst's first word from the
+       picker (``slot_step``, ``moved``).
+     - Logic bench case ``step_gap``: one DQ from 48 starting skews over one UI (every tie among them)
+       stepped by +333 ps and back across a read gap, no bit wrong without rd_error or the retrain flag.
+       On the RTL before the fix it read 1,651 bits wrong with no flag. ``tb_picker`` case "step across
+       a read gap from a tie".
+   * - D3
+     - high
+     - Flagging every two-position move retrains on noise and misses C3's own case, where the
+       selection is held at 2 on a tie and a +333 ps step gives selection 1 by the tie rule.
+     - ``vp_picker`` keeps an edge estimate in eighths of a sample (the split of a tally between the
+       busiest boundary position and its busier neighbour). The last word's estimate is held across
+       the gap and the first word's move is taken the short way from it. A burst is flagged in
+       ``rd_error`` and sets retrain when its whole tally moved from the last burst's by more than 7/8
+       of a sample (UI/3 less the 40 ps spacing budget), or when its first word's move is 10/8 or
+       more. A window whose busiest position holds a single transition no longer moves the selection.
+     - ``step_gap`` as above (a burst that raises retrain must be flagged in ``rd_error``), and
+       ``tie_hold``: a DQ held for 150 reads where its transitions split between two positions, at
+       most 3 bursts flagged. ``tb_picker`` cases for a step each way from a tie, a short step across
+       the slot, an unsure first move, a thin window and a tie held over gaps.
+   * - C8
+     - low
+     - vp_slice_rx packed with a 32-bit vp_bitfifo and dropped two words after 24 net later slips.
+     - vp_slice_rx counts its net slip as ``slip_offset``; the packer holds the surplus bits of net
+       later slips, 64 bits for 55 slips. The slice gives one byte a word clock and has no read gaps,
+       so a longer run of later slips can't be carried: that limit is stated in the README.
+     - Slice cases ``ppm_late`` and ``ppm_early`` (``tclsh tests/slice/run.tcl``): ±1000 ppm over
+       40,000 bits, compared with the bits sent, no error, net slip ±40.

@@ -688,6 +688,23 @@ Byte logic
 - **Duty trim range at three sigma.** With a duty error of 33.6 ps (three times 11.2 ps) and a design
   step of 2.5 ps, the trim settled 13 to 15 steps above its centre, and training at ff_cold ended in
   ERR_DUTY_RANGE. The design step of the trim is now 3 ps (plus and minus 45 ps over the 5-bit code).
+- **A thin last window moved the held edge.** The first edge estimate kept across a read gap was the
+  last word's, whose window holds the burst's last data bits and the postamble. One stray transition
+  there moved the selection a sample the other way (a 9-bit word) and the estimate with it, so a
+  333 ps step after the gap was read from the wrong place and the DQ stayed one bit off. Fixed: a
+  window whose busiest boundary position holds fewer than 2 transitions (``MOVE_EVIDENCE``) no longer
+  moves the selection or the estimate.
+- **Window estimates flagged a DQ that had not moved.** With the flag on the move of the window
+  estimate, train_ss_hot flagged a DQ in its first normal read: the training pattern's few edges had all
+  fallen at one boundary position and the PRBS7 read's at the next, a reading of exactly one sample for
+  an edge that sits near a sample and never moved. Fixed: the flag is judged on each burst's whole tally
+  against the last burst's; the window move only flags a first word from 10/8 of a sample, where the
+  short way may be the wrong one.
+- **A flagged step can still land one bit off.** With 3 to 8 transitions in a window the estimate is
+  good to about half a sample, so a one-sample step may read as 12/8 and be resolved the long way. It
+  is flagged and sets retrain, and the DQ stays one bit off until the byte trains again. ``step_gap``
+  trains again where that happens (once in 96 steps) and counts those bits apart from the unflagged
+  ones.
 
 Model
 -----

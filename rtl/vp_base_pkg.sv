@@ -11,6 +11,13 @@ package vp_base_pkg;
   // the first toggling cycle or the postamble's last UI, whose edges are not settled.
   localparam int OFFSET_MIN  = 2;
   localparam int OFFSET_MAX  = 14;
+  // Largest move of a DQ's edge from one burst's tally to the next that is taken as real, in eighths of
+  // a sample: UI/3 less the 40 ps spacing budget is 0.88 of a sample. A larger move flags the burst and
+  // retrain. A first word whose window moved by MOVE_UNSURE or more across the gap is flagged too.
+  localparam int MOVE_LIMIT  = 7;
+  localparam int MOVE_UNSURE = 10;
+  // Transitions that the busiest boundary position of a picker window needs to move the selection.
+  localparam int MOVE_EVIDENCE = 2;
 
   // FRAMING AND READ TIMING
   localparam int GATE_CYCLE_MIN = 1;   // strobe_rst falls one cycle before gate_open

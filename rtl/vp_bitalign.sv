@@ -8,7 +8,8 @@ module vp_bitalign
   input  logic [3:0]  bit_count,      // 7, 8 or 9
   input  logic        bits_valid,
   input  logic [1:0]  bits_position,
-  input  logic [1:0]  select,
+  input  logic signed [1:0] slot_step, // the picker's slot move of this word, used at a burst's first
+  input  logic        moved,          // at the first word: its move is unsure; at the last: the edge moved too far
   input  logic        align_enable,   // match the training pattern at the end of each burst
   input  logic        clear,          // clears the sticky retrain flag
   output logic [15:0] data,           // data[0] earliest
@@ -16,7 +17,7 @@ module vp_bitalign
   output logic        data_flag,      // the burst's data is not usable
   output logic        align_match,    // with data_valid, the pattern was found and the offset set
   output logic signed [6:0] offset,   // burst bit of data bit 0 in the current selection
-  output logic        retrain         // sticky, a burst's offset left the guard samples
+  output logic        retrain         // sticky, a burst's offset left the guard samples or its edge moved too far
 );
 
   localparam int CW = $clog2(STREAM_MAX + 1);
@@ -24,21 +25,22 @@ module vp_bitalign
   logic [STREAM_MAX-1:0] stream;
   logic [CW-1:0]         count;
   logic signed [6:0]     start;       // offset at the burst's first word
-  logic [1:0]            last_select, expected;
+  logic [1:0]            expected;
   logic                  open, broken;
 
   // WRAPS
   // Within a burst the picker already gives 7 or 9 bits on a wrap. The stream position of data bit 0
   // therefore stays at the burst's first offset, and only the following bursts see the move. A wrap
-  // between bursts gives 8 bits, so it moves the offset of the burst it opens.
+  // between bursts gives 8 bits, so it moves the offset of the burst it opens. The picker resolves that
+  // move from its edge estimate kept across the gap, and flags it when the edge moved too far to tell.
   logic              first, wrap_later, wrap_earlier;
   logic signed [6:0] step, offset_next;
 
   always_comb begin
     first = bits_position == 2'd0;
     if (first) begin
-      wrap_later   = last_select == 2'd2 && select == 2'd0;
-      wrap_earlier = last_select == 2'd0 && select == 2'd2;
+      wrap_later   = slot_step == 2'sd1;
+      wrap_earlier = slot_step == -2'sd1;
     end else begin
       wrap_later   = bit_count == 4'd7;
       wrap_earlier = bit_count == 4'd9;
@@ -61,7 +63,7 @@ module vp_bitalign
     if (first) begin
       merged        = masked;
       merged_count  = CW'(bit_count);
-      merged_broken = bit_count != 4'd8;
+      merged_broken = bit_count != 4'd8 || moved;
     end else begin
       merged        = stream | (masked << count);
       merged_count  = count + CW'(bit_count);
@@ -83,7 +85,7 @@ module vp_bitalign
     finish       = finish_cut || (bits_valid && bits_position == 2'(BURST_WORDS - 1));
     final_stream = finish_cut ? stream : merged;
     final_count  = finish_cut ? count : merged_count;
-    final_broken = finish_cut || merged_broken;
+    final_broken = finish_cut || merged_broken || moved;
     outside      = start < signed'(7'(OFFSET_MIN)) || start > signed'(7'(OFFSET_MAX));
     final_data   = 16'(final_stream >> (outside ? 0 : int'(start)));
     if (!outside && int'(start) + DATA_BITS > int'(final_count))
@@ -111,7 +113,6 @@ module vp_bitalign
       count       <= '0;
       start       <= 7'(DATA_UI);
       offset      <= 7'(DATA_UI);
-      last_select <= 2'd1;
       expected    <= '0;
       open        <= 1'b0;
       broken      <= 1'b0;
@@ -127,7 +128,6 @@ module vp_bitalign
         retrain <= 1'b0;
 
       if (bits_valid) begin
-        last_select <= select;
         offset      <= offset_next;
         stream      <= merged;
         count       <= merged_count;
@@ -136,12 +136,14 @@ module vp_bitalign
         open        <= bits_position != 2'(BURST_WORDS - 1);
         if (first)
           start <= offset_next;
+        if (first && moved && !align_enable)
+          retrain <= 1'b1;
       end
 
       if (finish) begin
         data      <= final_data;
         data_flag <= final_broken || outside;
-        if (outside && !finish_cut && !align_enable)
+        if ((outside || moved) && !finish_cut && !align_enable)
           retrain <= 1'b1;
         // The pattern sets the offset that this burst should have had, and the wraps since its start
         // are kept.

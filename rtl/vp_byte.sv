@@ -147,6 +147,8 @@ module vp_byte
     logic [3:0] bit_count;
     logic       bits_valid;
     logic [1:0] bits_position;
+    logic signed [1:0] slot_step;
+    logic       moved;
 
     vp_picker picker (
       .clk           (ctl_clk),
@@ -160,7 +162,9 @@ module vp_byte
       .bits_valid    (bits_valid),
       .select        (selects[2*i +: 2]),
       .bits_position (bits_position),
-      .word_tally    (tallies[12*i +: 12])
+      .word_tally    (tallies[12*i +: 12]),
+      .slot_step     (slot_step),
+      .moved         (moved)
     );
 
     vp_bitalign aligner (
@@ -170,7 +174,8 @@ module vp_byte
       .bit_count     (bit_count),
       .bits_valid    (bits_valid),
       .bits_position (bits_position),
-      .select        (selects[2*i +: 2]),
+      .slot_step     (slot_step),
+      .moved         (moved),
       .align_enable  (align_enable),
       .clear         (clear || train_start || align_enable),
       .data          (burst_data[16*i +: 16]),

@@ -1,5 +1,10 @@
 // One DQ from recorded samples to checked bytes, without the sample FIFO.
-module vp_slice_rx (
+module vp_slice_rx #(
+  // Bits the packer holds. The slice gives one byte a word clock, so a DQ whose bits come faster than
+  // its samples keeps its net surplus there: 64 bits carry 55 net later slips before overflow. Net
+  // earlier slips leave a word clock without a byte and have no limit.
+  parameter int PACK_DEPTH = 64
+) (
   input  logic        rclk,
   input  logic        ctl_clk,
   input  logic        rst_n,          // asynchronous, released synchronously to both clocks
@@ -12,7 +17,8 @@ module vp_slice_rx (
   output logic [1:0]  select,
   output logic [7:0]  data,
   output logic        data_valid,
-  output logic        overflow,
+  output logic        overflow,       // sticky, the net later slip outgrew the packer and a word was dropped
+  output logic signed [7:0] slip_offset,  // net slip, 9-bit words less 7-bit words, saturating
   output logic        sync,
   output logic [15:0] errors
 );
@@ -50,10 +56,24 @@ module vp_slice_rx (
     .bits_valid    (pick_valid),
     .select        (select),
     .bits_position (),
-    .word_tally    ()
+    .word_tally    (),
+    .slot_step     (),
+    .moved         ()
   );
 
-  vp_bitfifo bit_fifo (
+  // NET SLIP
+  // Each wrap of the selection moves the stream by one bit against the words, and the packer carries
+  // the bit. The count is the slice's word-alignment offset against its first word.
+  always_ff @(posedge ctl_clk or negedge rst_n) begin
+    if (!rst_n)
+      slip_offset <= '0;
+    else if (pick_valid && pick_count == 4'd9 && slip_offset != 8'sd127)
+      slip_offset <= slip_offset + 8'sd1;
+    else if (pick_valid && pick_count == 4'd7 && slip_offset != -8'sd128)
+      slip_offset <= slip_offset - 8'sd1;
+  end
+
+  vp_bitfifo #(.DEPTH(PACK_DEPTH)) bit_fifo (
     .clk        (ctl_clk),
     .rst_n      (rst_n),
     .bits       (pick_bits),

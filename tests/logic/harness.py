@@ -309,7 +309,8 @@ class Bench:
         """
         normal = [(cycle, burst) for cycle, kind, burst in issues if kind == "normal"]
         result = {"reads": len(normal), "beats": len(beats), "bits": 0, "errors": 0, "flagged": 0,
-                  "silent": 0, "latencies": set(), "missing": 0, "stray": 0, "per_dq_errors": [0] * 8}
+                  "silent": 0, "latencies": set(), "missing": 0, "stray": 0, "per_dq_errors": [0] * 8,
+                  "per_dq_silent": [0] * 8, "read_flags": [], "read_retrain": []}
         queue = list(beats)
         for cycle, burst in normal:
             while queue and queue[0][0] < self.earliest_beat(cycle):
@@ -320,6 +321,8 @@ class Bench:
                 result["missing"] += 1
                 continue
             result["latencies"].add(pair[0][0] - cycle)
+            result["read_flags"].append(pair[0][2] | pair[1][2])
+            result["read_retrain"].append((pair[0][3] or 0) | (pair[1][3] or 0))
             for half, (_, data, error, retrain) in enumerate(pair):
                 for dq in range(8):
                     sent = burst.bits[dq][8 * half:8 * half + 8]
@@ -333,5 +336,6 @@ class Bench:
                     result["per_dq_errors"][dq] += wrong
                     if wrong and not (retrain is not None and (retrain >> dq) & 1):
                         result["silent"] += wrong
+                        result["per_dq_silent"][dq] += wrong
         result["stray"] += len(queue)
         return result

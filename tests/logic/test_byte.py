@@ -4,7 +4,7 @@ import os
 
 import cocotb
 import numpy as np
-from cocotb.triggers import ClockCycles, RisingEdge
+from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge
 
 from harness import Bench, ber_estimate, package_value, parameter_file, record
 from model.frontend import Case, load_params
@@ -285,6 +285,215 @@ async def slips_24(dut):
                                f"{check['stray'] if check else '-'} stray beats, "
                                f"{check['missing'] if check else '-'} missing, "
                                f"offset {start['offsets'][dq]} -> {status['offsets'][dq]}, retrain {(status['retrain'] >> dq) & 1}")
+    assert passed
+
+
+# STEPS ACROSS A READ GAP
+# A DQ whose edge sits on a sample splits its transitions between the two boundary positions beside it,
+# so its selection flips on noise. A one-sample step across a read gap from there must come out right
+# or flagged in rd_error, never silently one bit off.
+STEP_PS = 333.0
+STEP_STARTS = 48            # starting skews over one UI, 20.8 ps apart
+TIE_SHARE = 0.25            # the busier boundary's neighbour holds at least this share at a tie
+
+
+class TallyWatch:
+    """Sums one DQ's boundary tallies of the words the pickers take, under the current key, and notes its
+    selection at the first word of each burst."""
+
+    def __init__(self, dut, dq):
+        self.dut, self.dq, self.key = dut, dq, None
+        self.sums, self.selects = {}, []
+        self.task = cocotb.start_soon(self._run())
+
+    async def _run(self):
+        dut = self.dut
+        while True:
+            await FallingEdge(dut.ctl_clk)
+            await ReadOnly()
+            if self.key is None or not int(dut.take.value):
+                continue
+            word = (int(dut.tallies.value) >> (12 * self.dq)) & 0xFFF
+            sums = self.sums.setdefault(self.key, [0, 0, 0])
+            for c in range(3):
+                sums[c] += (word >> (4 * c)) & 0xF
+            if int(dut.head_position.value) == 0:
+                self.selects.append((int(dut.selects.value) >> (2 * self.dq)) & 3)
+
+    def stop(self):
+        self.task.cancel()
+
+
+def tie_split(sums):
+    """The two busiest boundary positions and the share of the less busy of them."""
+    first, second = sorted(range(3), key=lambda c: -sums[c])[:2]
+    pair = sums[first] + sums[second]
+    return tuple(sorted((first, second))), (sums[second] / pair if pair else 0.0)
+
+
+def skew_to(bench, dq, value):
+    def move(_):
+        bench.front.skews_ps[dq] = value
+    return move
+
+
+def add_check(totals, check, dq):
+    totals["reads"] += check["reads"]
+    totals["bits"] += check["bits"] // 8
+    totals["wrong"] += check["per_dq_silent"][dq]
+    totals["under_retrain"] += check["per_dq_errors"][dq] - check["per_dq_silent"][dq]
+    totals["others"] += sum(check["per_dq_errors"][i] for i in range(8) if i != dq)
+    totals["missing"] += check["missing"]
+    totals["stray"] += check["stray"]
+    totals["flagged"] += sum((flags >> dq) & 1 for flags in check["read_flags"])
+    # A burst that raises the DQ's retrain flag must itself be flagged in rd_error, and a burst flagged
+    # in rd_error (none is cut short here) must set retrain.
+    for flags, retrain in zip(check["read_flags"], check["read_retrain"]):
+        if (retrain >> dq) & 1 and not totals["retrain_seen"] and not (flags >> dq) & 1:
+            totals["retrain_unflagged"] += 1
+        if (flags >> dq) & 1 and not (retrain >> dq) & 1:
+            totals["flag_no_retrain"] += 1
+        totals["retrain_seen"] = bool((retrain >> dq) & 1)
+
+
+def new_totals():
+    return {"reads": 0, "bits": 0, "wrong": 0, "under_retrain": 0, "others": 0, "missing": 0, "stray": 0,
+            "flagged": 0, "retrain_seen": False, "retrain_unflagged": 0, "flag_no_retrain": 0}
+
+
+async def control(bench, bits):
+    """Writes the control register with the loop enables as they are and the given pulse bits."""
+    value = await bench.read_register(package_value("REG_CONTROL"))
+    await bench.write_register(package_value("REG_CONTROL"), (value & ~0x9) | bits)
+    # Every beat reads the retrain flags from the status register, so it is addressed again.
+    bench.dut.reg_addr.value = package_value("REG_STATUS")
+
+
+async def retrain(bench):
+    """Trains again from the control register, as a controller does on a retrain flag."""
+    await control(bench, 0x1)
+    await ClockCycles(bench.dut.ctl_clk, 4)
+    bench.done_cycle = None
+    result = await bench.wait_training(TRAIN_LIMIT)
+    return result["done"] and result["code"] == NONE
+
+
+@cocotb.test()
+async def step_gap(dut):
+    params = load_params(parameter_file("tt"))
+    dq = 4
+    skews = drawn_skews(40)
+    skews[dq] = 0.0
+    bench, result = await trained(dut, params, Case(seed=40, skews_ps=skews))
+    watch = TallyWatch(dut, dq)
+    totals = new_totals()
+    after = {"up": 0, "down": 0}
+    retrain_starts, retrains, retrained_ok = 0, 0, True
+    ties = {}
+    for n in range(STEP_STARTS if result["done"] else 0):
+        start = round(n * 1000.0 / STEP_STARTS, 1)
+        # Two bursts at the start, two after the step up and two after the step back down.
+        covered_before = totals["under_retrain"]
+        for phase, skew in (("hold", start), ("up", start + STEP_PS), ("down", start)):
+            watch.key = (phase, skew)
+            check = await bench.normal_reads(2, 12, before_each=skew_to(bench, dq, skew))
+            add_check(totals, check, dq)
+            if phase != "hold" and check["read_flags"] and (check["read_flags"][0] >> dq) & 1:
+                after[phase] += 1
+        # A step flagged as too large sets retrain, and the offset after it may be one bit off. Where it
+        # is, the byte trains again; where the data stayed right, the flag is cleared. Either way the next
+        # start begins from a right offset.
+        status = await bench.status()
+        if (status["retrain"] >> dq) & 1:
+            retrain_starts += 1
+            if totals["under_retrain"] > covered_before:
+                retrains += 1
+                watch.key = None
+                retrained_ok &= await retrain(bench)
+            else:
+                await control(bench, 0x8)
+            totals["retrain_seen"] = False
+    watch.stop()
+    for (phase, skew), sums in watch.sums.items():
+        if phase == "down":
+            continue
+        pair, share = tie_split(sums)
+        if share > ties.get(pair, (0.0, None))[0]:
+            ties[pair] = (share, skew % 1000.0)
+    covered = sorted(pair for pair, (share, _) in ties.items() if share >= TIE_SHARE)
+    # A 333 ps step is more than UI/3 less the spacing budget, so most of the bursts after one are flagged.
+    passed = (training_ok(result) and retrained_ok and totals["reads"] == 6 * STEP_STARTS and totals["wrong"] == 0
+              and totals["retrain_unflagged"] == 0 and totals["flag_no_retrain"] == 0 and after["up"] + after["down"] >= STEP_STARTS
+              and totals["others"] == 0 and totals["missing"] == 0 and totals["stray"] == 0 and len(covered) == 3)
+    tie_text = ", ".join(f"{a}/{b} at {skew:.0f} ps ({100 * share:.0f} %)"
+                         for (a, b), (share, skew) in sorted(ties.items()))
+    record("step_gap", passed, f"{describe(result)}, DQ {dq} from {STEP_STARTS} starting skews over one UI stepped "
+                               f"+{STEP_PS:.0f} ps and back across a read gap, {totals['reads']} reads: "
+                               f"{totals['wrong']} bits wrong and unflagged, {totals['flagged']} bursts flagged in "
+                               f"rd_error ({after['up']} of {STEP_STARTS} first bursts after +{STEP_PS:.0f} ps, "
+                               f"{after['down']} after -{STEP_PS:.0f} ps, at least {STEP_STARTS} of both), retrain set in {retrain_starts} of "
+                               f"{STEP_STARTS} starts ({totals['retrain_unflagged']} by a burst not flagged in rd_error, "
+                               f"{totals['flag_no_retrain']} flagged bursts without it), "
+                               f"{totals['under_retrain']} bits wrong under the retrain flag alone in {retrains} "
+                               f"starts (trained again), {totals['others']} errors on other DQ, "
+                               f"{totals['missing']} missing, {totals['stray']} stray beats; most even split of the two "
+                               f"busiest boundary positions: {tie_text} (a tie from {100 * TIE_SHARE:.0f} %)",
+           wrong_unflagged=totals["wrong"], bursts_flagged=totals["flagged"])
+    assert passed
+
+
+TIE_HOLD_BURSTS = 150
+TIE_FLAG_SHARE = 0.02      # bursts a DQ on a tie may flag on noise alone
+
+
+@cocotb.test()
+async def tie_hold(dut):
+    params = load_params(parameter_file("tt"))
+    dq = 5
+    skews = drawn_skews(41)
+    skews[dq] = 0.0
+    bench, result = await trained(dut, params, Case(seed=41, skews_ps=skews))
+    watch = TallyWatch(dut, dq)
+    totals = new_totals()
+    best, hold = (0.0, 0.0), None
+    if result["done"]:
+        # Coarse scan over one UI, then a fine one about the most even split.
+        for n in range(24):
+            skew = round(n * 1000.0 / 24, 1)
+            watch.key = skew
+            await bench.normal_reads(1, 12, before_each=skew_to(bench, dq, skew))
+            best = max(best, (tie_split(watch.sums[skew])[1], skew))
+        centre = best[1]
+        for k in range(-4, 5):
+            skew = round(centre + 5.0 * k, 1)
+            watch.key = ("fine", skew)
+            await bench.normal_reads(2, 12, before_each=skew_to(bench, dq, skew))
+            best = max(best, (tie_split(watch.sums[("fine", skew)])[1], skew))
+        hold = best[1]
+        # The scan's own moves may have set retrain, so it is cleared (loops left as they are) before the hold.
+        await control(bench, 0x8)
+        watch.key = "hold"
+        watch.selects.clear()
+        for _ in range(TIE_HOLD_BURSTS // 10):
+            check = await bench.normal_reads(10, 12, before_each=skew_to(bench, dq, hold))
+            add_check(totals, check, dq)
+    watch.stop()
+    status = await bench.status()
+    sums = watch.sums.get("hold", [0, 0, 0])
+    pair, share = tie_split(sums)
+    flips = sum(a != b for a, b in zip(watch.selects, watch.selects[1:]))
+    passed = (training_ok(result) and totals["reads"] == TIE_HOLD_BURSTS and totals["wrong"] == 0
+              and totals["others"] == 0 and totals["missing"] == 0 and totals["stray"] == 0 and share >= TIE_SHARE
+              and totals["flagged"] <= TIE_FLAG_SHARE * TIE_HOLD_BURSTS)
+    record("tie_hold", passed, f"{describe(result)}, DQ {dq} held at {hold} ps, where its transitions split "
+                               f"{sums[pair[0]]}/{sums[pair[1]]} between boundary positions {pair[0]} and {pair[1]} "
+                               f"({100 * share:.0f} %), for {totals['reads']} reads: selection changed between "
+                               f"{flips} of {max(len(watch.selects) - 1, 0)} consecutive bursts, "
+                               f"{totals['flagged']} bursts flagged (limit {TIE_FLAG_SHARE * TIE_HOLD_BURSTS:.0f}), retrain "
+                               f"{(status['retrain'] >> dq) & 1}, "
+                               f"{totals['wrong']} bits wrong and unflagged, {totals['under_retrain']} wrong under the "
+                               f"retrain flag alone, {totals['others']} errors on other DQ",
+           bursts_flagged=totals["flagged"], wrong_unflagged=totals["wrong"])
     assert passed
 
 

@@ -64,6 +64,23 @@ proc slice::align {received sent span} {
     return $best
 }
 
+# A long stream is aligned on its first head bits, and all of it is then compared at that lag.
+proc slice::align_long {received sent span head} {
+    set best [slice::align [lrange $received 0 [expr {$head - 1}]] $sent $span]
+    set lag [dict get $best lag]
+    set errors 0
+    set compared 0
+    set i [expr {max(0, -$lag)}]
+    set stop [expr {min([llength $received], [llength $sent] - $lag)}]
+    for {} {$i < $stop} {incr i} {
+        if {[lindex $received $i] != [lindex $sent [expr {$i + $lag}]]} {
+            incr errors
+        }
+        incr compared
+    }
+    return [dict create lag $lag errors $errors bits $compared]
+}
+
 # SELECTION FIGURES
 # First word from which the selection no longer changes.
 proc slice::settle {selects} {

@@ -18,7 +18,17 @@ set table {
     dead_dq     dead  {-bits 600 -dead 1}
     runs_late   runs  {-bits 3000 -phase 200 -drift 8000 -runs 20 -flips 12 -window 120 -seed 17}
     runs_early  runs  {-bits 3000 -phase 8300 -drift -8000 -runs 20 -flips 12 -window 120 -seed 18}
+    ppm_late    long  {-bits 40000 -phase 100 -drift 40000 -flips 400 -window 120 -seed 20}
+    ppm_early   long  {-bits 40000 -phase 40100 -drift -40000 -flips 400 -window 120 -seed 21}
 }
+# A sine of 1 UI on the sampling phase at falling periods (UI). The shortest period from which every
+# longer one is error-free is the picker's tracking rate; its steepest slope is 2 pi / period UI a UI.
+set sine_periods {600 420 360 300 280 260 240 226 200 180 160}
+foreach period $sine_periods {
+    lappend table sine_$period sweep [list -bits 3000 -phase 1100 -sine 1000 -period $period -flips 12 \
+        -window 120 -seed 19]
+}
+set tracking_floor 300    ;# a miss when a period this long or longer is not error-free
 
 proc case_files {name} {
     global cases
@@ -36,6 +46,7 @@ if {[lindex $argv 0] eq "regen"} {
 
 file mkdir $build
 set misses {}
+set sine_errors [dict create]
 
 proc figure {name value} {
     puts "$name = $value"
@@ -118,7 +129,11 @@ foreach {name outcome options} $table {
     set values [figures_of $output]
     set received [slice::read_bits $bits_file]
     set selects [slice::read_selects $select_file]
-    set result [slice::align $received [slice::read_bits $sent] 64]
+    if {$outcome eq "long"} {
+        set result [slice::align_long $received [slice::read_bits $sent] 64 2000]
+    } else {
+        set result [slice::align $received [slice::read_bits $sent] 64]
+    }
 
     figure $name.errors [dict get $result errors]
     figure $name.bits [dict get $result bits]
@@ -130,6 +145,10 @@ foreach {name outcome options} $table {
     }
 
     set lines [dict get $values lines]
+    if {$outcome eq "sweep"} {
+        dict set sine_errors [dict get $options -period] [dict get $result errors]
+        continue
+    }
     if {$outcome eq "dead"} {
         # The self-synchronising rule alone predicts 0 from two zeros, so only the sent bits and the
         # checker's zero-run guard can show a dead DQ.
@@ -148,7 +167,7 @@ foreach {name outcome options} $table {
         miss $name "only [dict get $result bits] bits compared from $lines lines"
     }
     # Runs of 15 and 31 equal bits are not PRBS7, so only the sent bits judge that case.
-    if {$outcome eq "clean" && (![dict get $values checker_sync] || [dict get $values checker_errors] != 0)} {
+    if {$outcome in {clean long} && (![dict get $values checker_sync] || [dict get $values checker_errors] != 0)} {
         miss $name "checker sync [dict get $values checker_sync], errors [dict get $values checker_errors]"
     }
     if {[dict get $values overflow]} {
@@ -171,6 +190,32 @@ foreach {name outcome options} $table {
         if {$net * $drift <= 0} {
             miss $name "net slip $net does not follow a drift of $drift ps"
         }
+        figure $name.slip_offset [dict get $values slip_offset]
+        if {[dict get $values slip_offset] != $net} {
+            miss $name "slip_offset [dict get $values slip_offset] is not the net slip $net"
+        }
+        if {$outcome eq "long" && abs($net - $drift / 1000.0) > 1} {
+            miss $name "net slip $net against [expr {$drift / 1000}] UI of drift"
+        }
+    }
+}
+
+# TRACKING RATE
+set shortest ""
+foreach period $sine_periods {
+    if {![dict exists $sine_errors $period] || [dict get $sine_errors $period] != 0} {
+        break
+    }
+    set shortest $period
+}
+if {$shortest eq ""} {
+    figure tracking_period_ui 0
+    miss tracking "no sine period is error-free"
+} else {
+    figure tracking_period_ui $shortest
+    figure tracking_bits_per_sample [format %.1f [expr {$shortest / (6.0 * acos(-1.0))}]]
+    if {$shortest > $tracking_floor} {
+        miss tracking "the shortest error-free period is $shortest UI, longer than $tracking_floor"
     }
 }
 

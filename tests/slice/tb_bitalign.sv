@@ -10,7 +10,10 @@ module tb_bitalign;
   logic [3:0]  bit_count = 4'd8;
   logic        bits_valid = 1'b0;
   logic [1:0]  bits_position = '0;
-  logic [1:0]  select = 2'd1;
+  logic [1:0]  select = 2'd1;        // the picker's selection, from which the bench makes slot_step
+  logic [1:0]  last_select = 2'd1;
+  logic signed [1:0] slot_step = '0;
+  logic        moved = 1'b0;
   logic        align_enable = 1'b0;
   logic        clear = 1'b0;
   logic [15:0] data;
@@ -54,23 +57,41 @@ module tb_bitalign;
     @(negedge clk);
     rst_n = 1'b1;
     bursts_out = 0;
+    last_select = 2'd1;
   endtask
 
-  // One picked word, bits[0] earliest.
-  task automatic word(int position, logic [1:0] picked_select, logic [8:0] value, int count);
+  // One picked word, bits[0] earliest. The slot step is the picker's for an edge that moved the short
+  // way: a wrap of the selection, unless step gives the step (99 leaves it to the selection).
+  task automatic word(int position, logic [1:0] picked_select, logic [8:0] value, int count, int step = 99,
+                      bit far = 1'b0);
     bits_position = 2'(position);
     select        = picked_select;
+    if (step != 99)
+      slot_step = 2'(step);
+    else if (count == 7 || (position == 0 && last_select == 2'd2 && picked_select == 2'd0))
+      slot_step = 2'sd1;
+    else if (count == 9 || (position == 0 && last_select == 2'd0 && picked_select == 2'd2))
+      slot_step = -2'sd1;
+    else
+      slot_step = 2'sd0;
+    moved         = far;
+    last_select   = picked_select;
     bits          = value | (9'h1ff << count);   // bits above count are set, the aligner must mask them
     bit_count     = 4'(count);
     bits_valid    = 1'b1;
     @(negedge clk);
     bits_valid = 1'b0;
+    moved      = 1'b0;
     @(negedge clk);
   endtask
 
   // A burst of four 8-bit words from a 32-bit picked stream.
-  task automatic burst(logic [31:0] stream, logic [1:0] picked_select);
-    for (int n = 0; n < 4; n++) word(n, picked_select, 9'(stream[8*n +: 8]), 8);
+  // far flags the first word's move as unsure, far_last the burst's move at its last word.
+  task automatic burst(logic [31:0] stream, logic [1:0] picked_select, int step = 99, bit far = 1'b0,
+                       bit far_last = 1'b0);
+    word(0, picked_select, 9'(stream[0 +: 8]), 8, step, far);
+    for (int n = 1; n < 3; n++) word(n, picked_select, 9'(stream[8*n +: 8]), 8);
+    word(3, picked_select, 9'(stream[24 +: 8]), 8, 99, far_last);
   endtask
 
   localparam logic [15:0] DATA_A = 16'hb35d;
@@ -147,6 +168,54 @@ module tb_bitalign;
     @(negedge clk);
     clear = 1'b0;
     expect_value("guard_retrain_cleared", retrain, 0);
+
+    // SLOT STEP FROM THE EDGE ESTIMATE
+    // The selection reads 1 both times, but the picker's estimate put the move one slot later.
+    restart();
+    burst(32'(DATA_A) << 8, 2'd1);
+    burst(32'(DATA_B) << 9, 2'd1, 1);
+    expect_value("estimate_later_data", last_data, DATA_B);
+    expect_value("estimate_later_offset", offset, 9);
+    expect_value("estimate_later_flag", last_flag, 0);
+    // Selection 0 to 2 that the estimate reads as two samples later stays in its slot.
+    restart();
+    burst(32'(DATA_A) << 8, 2'd0);
+    burst(32'(DATA_B) << 8, 2'd2, 0);
+    expect_value("estimate_stay_data", last_data, DATA_B);
+    expect_value("estimate_stay_offset", offset, 8);
+
+    // EDGE MOVED TOO FAR ACROSS THE GAP
+    // The burst is flagged and retrain set, and the next burst is good again.
+    restart();
+    burst(32'(DATA_A) << 8, 2'd1);
+    burst(32'(DATA_B) << 8, 2'd1, 99, 1'b1);
+    expect_value("moved_flag", last_flag, 1);
+    expect_value("moved_retrain", retrain, 1);
+    burst(32'(DATA_A) << 8, 2'd1);
+    expect_value("after_moved_flag", last_flag, 0);
+    expect_value("after_moved_data", last_data, DATA_A);
+    expect_value("moved_retrain_sticky", retrain, 1);
+    // The burst's own tally moved too far, which the picker gives with its last word.
+    restart();
+    burst(32'(DATA_A) << 8, 2'd1);
+    burst(32'(DATA_B) << 8, 2'd1, 99, 1'b0, 1'b1);
+    expect_value("moved_last_flag", last_flag, 1);
+    expect_value("moved_last_retrain", retrain, 1);
+    // A move given with a middle word is not the burst's and is left alone.
+    restart();
+    burst(32'(DATA_A) << 8, 2'd1);
+    word(0, 2'd1, 9'(DATA_B << 8), 8);
+    word(1, 2'd1, 9'(DATA_B), 8, 99, 1'b1);
+    word(2, 2'd1, 9'(DATA_B >> 8), 8);
+    word(3, 2'd1, 9'h00, 8);
+    expect_value("moved_middle_flag", last_flag, 0);
+    expect_value("moved_middle_retrain", retrain, 0);
+    // Not during word alignment, which clears retrain.
+    restart();
+    align_enable = 1'b1;
+    burst(32'(TRAIN_PATTERN) << 8, 2'd1, 99, 1'b1);
+    align_enable = 1'b0;
+    expect_value("moved_align_retrain", retrain, 0);
 
     // BURST CUT SHORT
     restart();

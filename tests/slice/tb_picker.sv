@@ -14,6 +14,8 @@ module tb_picker;
   logic [1:0]  select;
   logic [1:0]  bits_position;
   logic [11:0] word_tally;
+  logic signed [1:0] slot_step;
+  logic        moved;
   int          failures = 0;
 
   vp_picker dut (.*);
@@ -35,9 +37,13 @@ module tb_picker;
   logic [3:0]  counts[$];
   logic [8:0]  picks[$];
   logic [1:0]  positions[$];
+  int          steps[$];
+  logic        moves[$];
 
   always @(posedge clk)
     if (bits_valid) begin
+      steps.push_back(int'(slot_step));
+      moves.push_back(moved);
       selects.push_back(select);
       counts.push_back(bit_count);
       picks.push_back(bits);
@@ -78,7 +84,20 @@ module tb_picker;
     counts.delete();
     picks.delete();
     positions.delete();
+    steps.delete();
+    moves.delete();
   endtask
+
+  // Transitions at boundary position pa in the first na slots and at pb in the rest. The cross-word
+  // edge at sample 0 is left out.
+  function automatic logic [23:0] split_mask(int pa, int na, int pb);
+    logic [23:0] mask = '0;
+    for (int b = 0; b < 8; b++) begin
+      int i = 3 * b + (b < na ? pa : pb);
+      if (i > 0) mask[i] = 1'b1;
+    end
+    return mask;
+  endfunction
 
   task automatic expect_value(string name, int actual, int wanted);
     if (actual != wanted) begin
@@ -209,6 +228,99 @@ module tb_picker;
     step_flush(2);
     expect_value("before_cross_select", selects[2], 0);
     expect_value("cross_edge_select", selects[8], 1);
+
+    // STEP ACROSS A READ GAP FROM A TIE
+    // The edge sits on sample 1, between boundary positions 1 and 2, and the selection is held at 2 by
+    // the held boundary. After the gap it sits on sample 2, a tie of positions 2 and 0 that the tie rule
+    // gives to 0, so the selection reads 1. Taken from the selections alone that is one sample earlier;
+    // the estimate puts it one sample later, across the slot. The burst's tally moved by more than 7/8
+    // of a sample, so its last word is flagged.
+    restart();
+    feed(CLASS1, 4);
+    step_flush(2);
+    feed(split_mask(1, 4, 2), 4);
+    step_flush(2);
+    expect_value("tie_before_select", selects[7], 2);
+    expect_value("tie_before_moved", moves[7], 0);
+    feed(split_mask(2, 4, 0), 4);
+    step_flush(2);
+    expect_value("tie_gap_select", selects[8], 1);
+    expect_value("tie_gap_step", steps[8], 1);
+    expect_value("tie_gap_first_moved", moves[8], 0);
+    expect_value("tie_gap_moved", moves[11], 1);
+
+    // The same step the other way: from the tie at sample 1 held at selection 2 to a tie at sample 0,
+    // of positions 0 and 1, where the held position 1 keeps selection 2. The sample stays in its bit, so
+    // there is no wrap, and the burst is flagged.
+    restart();
+    feed(CLASS1, 4);
+    step_flush(2);
+    feed(split_mask(1, 4, 2), 4);
+    step_flush(2);
+    feed(split_mask(1, 4, 0), 4);
+    step_flush(2);
+    expect_value("tie_down_select", selects[8], 2);
+    expect_value("tie_down_step", steps[8], 0);
+    expect_value("tie_down_moved", moves[11], 1);
+
+    // A move of 6/8 sample across the gap, from selection 2 to 0, is a wrap one slot later and is not
+    // flagged.
+    restart();
+    feed(CLASS1, 4);
+    step_flush(2);
+    feed(split_mask(1, 2, 2), 4);
+    step_flush(2);
+    expect_value("short_gap_select", selects[4], 0);
+    expect_value("short_gap_step", steps[4], 1);
+    for (int n = 4; n < 8; n++) expect_value("short_gap_moved", moves[n], 0);
+
+    // A window move of 11/8 across the gap may have gone the other way round the UI, so the first word
+    // is flagged at once.
+    restart();
+    feed(split_mask(1, 5, 0), 4);
+    step_flush(2);
+    feed(CLASS2, 4);
+    step_flush(2);
+    expect_value("unsure_select", selects[4], 0);
+    expect_value("unsure_step", steps[4], 1);
+    expect_value("unsure_moved", moves[4], 1);
+
+    // A THIN WINDOW HOLDS
+    // After the burst end a single stray transition at position 1 is the window's only one. It moves
+    // neither the selection nor the edge estimate, so the next burst finds no move.
+    restart();
+    feed(CLASS2, 4);
+    feed('0, 1);
+    feed(24'h000010, 1);
+    feed('0, 2);
+    step_flush(2);
+    for (int n = 4; n < 8; n++) expect_value("thin_select", selects[n], 0);
+    feed(CLASS2, 4);
+    step_flush(2);
+    expect_value("thin_gap_step", steps[8], 0);
+    expect_value("thin_gap_moved", moves[8], 0);
+
+    // TIE HELD OVER READ GAPS
+    // The edge stays on sample 1 while the split between positions 1 and 2 turns from 6:2 to 2:6 and
+    // back burst by burst. The selection flips, each flip is a wrap one slot either way, no burst is
+    // flagged, and the wraps cancel.
+    restart();
+    feed(split_mask(1, 4, 2), 4);
+    step_flush(2);
+    for (int n = 0; n < 12; n++) begin
+      feed(n % 2 ? split_mask(1, 6, 2) : split_mask(1, 2, 2), 4);
+      step_flush(2);
+    end
+    drops = 0;
+    adds = 0;
+    for (int n = 4; n < 52; n++) begin
+      if (moves[n]) drops = drops + 100;
+      if (n % 4 == 0) adds += steps[n];
+    end
+    expect_value("tie_hold_flagged", drops, 0);
+    expect_value("tie_hold_net_step", adds, 0);
+    expect_value("tie_hold_select_even", selects[4], 0);
+    expect_value("tie_hold_select_odd", selects[8], 2);
 
     // BURST POSITION AND TALLY
     restart();

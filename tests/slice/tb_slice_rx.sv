@@ -18,6 +18,7 @@ module tb_slice_rx;
   logic [7:0]  data;
   logic        data_valid;
   logic        overflow;
+  logic signed [7:0] slip_offset;
   logic        sync;
   logic [15:0] errors;
 
@@ -107,8 +108,8 @@ module tb_slice_rx;
   always @(posedge ctl_clk) begin
     // Icarus returns 1 from $isunknown on a wide concatenation of known bits, so the outputs are
     // reduced with xor instead, which gives x when any bit is x or z.
-    if ((^{word_valid, pick_bits, pick_count, pick_valid, select, data, data_valid, overflow, sync,
-           errors}) === 1'bx)
+    if ((^{word_valid, pick_bits, pick_count, pick_valid, select, data, data_valid, overflow, slip_offset,
+           sync, errors}) === 1'bx)
       unknowns++;
 
     if (rst_n) begin
@@ -149,6 +150,7 @@ module tb_slice_rx;
     $display("bits_left = %0d", expected.size());
     $display("stream_mismatches = %0d", mismatches);
     $display("overflow = %0d", overflow);
+    $display("slip_offset = %0d", slip_offset);
     $display("unknowns = %0d", unknowns);
     $display("checker_sync = %0d", sync);
     $display("checker_errors = %0d", errors);

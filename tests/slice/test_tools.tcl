@@ -43,6 +43,10 @@ set bits {0 1 1 0 1}
 expect phase_150 [join [samples::sample $bits [samples::instants 12 150 0] 0 120 1] ""] 000111111000
 expect phase_500 [join [samples::sample $bits [samples::instants 12 500 0] 0 120 1] ""] 001111110001
 expect_near drift_end [lindex [samples::instants 6 0 600] end] 2166.67 0.01
+# A quarter period of a 1000 ps sine at 10 UI is sample 7.5, so sample 6 sits at 0.951 of its crest.
+expect_near sine_sample [lindex [samples::instants 7 0 0 1000 10] 6] [expr {2000 + 1000 * sin(0.4 * acos(-1))}] 0.01
+expect_error sine_turns_back {samples::make [list -samples $scratch/s -sent $scratch/b -phase 1000 -sine 1000 \
+    -period 6]}
 set clean [samples::sample $sequence [samples::instants 300 0 0] 0 120 7]
 set flipped [samples::sample $sequence [samples::instants 300 0 0] 5 120 7]
 set changed {}
@@ -95,6 +99,12 @@ set received [concat {1 0 1} [lrange $sequence 0 196]]
 set result [slice::align $received $sequence 64]
 expect early_lag [dict get $result lag] -3
 expect early_errors [dict get $result errors] 0
+set received [lrange $sequence 5 204]
+lset received 150 [expr {1 - [lindex $received 150]}]
+set result [slice::align_long $received $sequence 64 100]
+expect long_lag [dict get $result lag] 5
+expect long_errors [dict get $result errors] 1
+expect long_bits [dict get $result bits] 200
 
 # FILES
 set path [file join $scratch bits.txt]

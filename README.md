@@ -65,7 +65,7 @@ of the strobe path.
 | logic bench cases, failures | 15 cases, 0 failures | none | 0 failures | `make logic` |
 | outputs of vp_byte unknown after reset | 0 of every output bit | none | 0 | `make logic` |
 | picker mutants caught by the directed cases | 8 of 8 | none | | `tclsh tests/slice/mutants.tcl` |
-| vp_byte after Yosys synthesis | 27,203 generic cells | none | | `make rtl` |
+| vp_byte after Yosys synthesis | 34,695 generic cells | none | | `make rtl` |
 | six sample spacings after lock on transistors, least and largest | 328 to 342, 330 to 341, 326 to 363, 329 to 339, 311 to 368 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | 293 to 373 ps | `make spacing CORNER=...` |
 | delay-line segment at codes 0 and 127, step at the lock code | 208 ps, 546 ps, 3.6 ps | tt | | `make dly-code` |
 | tap buffer true to complement skew, 88 flop clocks a tap | 11.9 ps (3.9 ps with 48) | tt | 10 ps design target | `make dly-code` |
@@ -260,12 +260,30 @@ latch 1120 ps after the first toggling fall and lost one rclk edge (`doc/failure
 
 `rtl/vp_byte.sv` is the logic of one byte: eight slices (vp_word, vp_sfifo, vp_picker, vp_bitalign,
 vp_prbs7), vp_bytefifo, vp_gate, vp_train and vp_regs. The picker follows Yang, Farjad-Rad and
-Horowitz, section IV (tally over the previous, current and next word, hold with no transition). In a
-burst the last word is decided from the previous and current words. vp_bitalign keeps each DQ's net
-slip as its word-alignment offset, so a selection wrap within or between bursts moves the offset by one
-and never drops or inserts a bit. A burst whose offset leaves burst bits 2 to 14 is flagged in
-`rd_error` and sets the DQ's sticky retrain flag. vp_bitfifo stays as the continuous packer of
-`vp_slice_rx`, which runs the transistor lane's own samples.
+Horowitz, section IV (tally over the previous, current and next word, hold with no transition, and
+hold when the busiest position of the window holds a single transition). In a burst the last word is
+decided from the previous and current words. vp_bitalign keeps each DQ's net slip as its
+word-alignment offset, so a selection wrap within or between bursts moves the offset by one and never
+drops or inserts a bit. A burst whose offset leaves burst bits 2 to 14 is flagged in `rd_error` and
+sets the DQ's sticky retrain flag.
+
+Each picker keeps an edge estimate finer than a sample: the split of a tally's transitions between
+the busiest boundary position and its busier neighbour, in eighths of a sample. The last word's
+estimate is held across a read gap, so a DQ whose edge sits on a sample, whose selection flips on
+noise, still takes the next burst's first move the short way round the UI from where its edge was.
+Whether the edge moved is judged on each burst's whole tally against the last burst's: a move of more
+than 7/8 of a sample (UI/3 less the 40 ps spacing budget) flags the burst in `rd_error` and sets
+retrain, and so does a first word whose own move is 10/8 or more, which the short way may read wrong.
+A 333 ps step is such a move. A window whose busiest position holds a single transition moves
+nothing. The picker tracks a 1 UI sine on the sampling phase down to a period of 240 UI, one sample
+per 12.7 bits at its steepest (the reference paper tracks one per 12), from the slice's sine cases
+(`tclsh tests/slice/run.tcl`, `tracking_period_ui`); before the estimate it tracked to 360 UI.
+
+vp_bitfifo stays as the continuous packer of `vp_slice_rx`, which runs the transistor lane's own
+samples, and the slice counts its net slip as `slip_offset`. The slice gives one byte a word clock and
+has no read gaps, so a DQ whose bits come faster than its samples keeps the surplus in the packer: 64
+bits carry 55 net later slips (55,000 bits at +1000 ppm) before `overflow`. Net earlier slips have no
+limit. The slice cases at ±1000 ppm over 40,000 bits come out error-free with a net slip of ±40.
 
 Training starts after reset and runs these steps, each with a time-out and an error code:
 
@@ -422,6 +440,8 @@ stays in the list as a miss and counts in `failures`.
 | drift_gaps | 20 reads 1 µs apart while the delay and gate delay tables move from ss_cold to ss_hot | bytes right, spacing error within ±40 ps after each burst |
 | wrap_ramp | one DQ from -300 to 700 ps and back in 50 ps steps | bytes right, the word-alignment offset moves by one and back |
 | slips_24 | one DQ ramped by 25.8 UI | no byte wrong without rd_error or the retrain flag |
+| step_gap | one DQ from 48 starting skews over one UI (each tie among them), stepped by +333 ps and back across a read gap; the byte trains again where a flagged step left the DQ one bit off | no bit wrong without rd_error or the retrain flag, every burst that raises retrain flagged in rd_error, and a start on each of the three ties |
+| tie_hold | one DQ held for 150 reads where its transitions split between two boundary positions | no bit wrong without a flag, at most 3 bursts flagged (printed) |
 | dead_dq | DQ 2 stuck low, DQ 5 stuck high | ERR_ALIGN with DQ mask 0x24 |
 | gate_phases | strobe arrival at 0 to 7 ns in 1 ns steps, tt parameters | training and data right at each, and the gate sets inside the static preamble at tap0 |
 | gate_corners | the same eight arrivals with each corner's parameter set, gate search only | the gate sets inside the static preamble at tap0, and the first read at it gives rclk on toggling falling edges 1, 3 to 17 |
@@ -435,6 +455,12 @@ flagged and none wrong unflagged. Over the eight arrival phases of `gate_corners
 1.15 ns after the preamble start (ss_hot, 970 ps a step) and at least 0.68 ns before the first
 toggling rise (ff_cold, 553 ps a step) at tap0. A search that needs the cycle before takes 12 reads
 instead of 8, and training then takes about 865 word clocks.
+
+On branch `slip`, `make logic` ran 17 cases with 0 failures in 246 s of CPU, training in 780 to 866
+word clocks at the five corners. In `step_gap` no bit came out wrong without a flag; 72 of the 96
+bursts after a step were flagged in `rd_error` (each with retrain), and in one start a flagged step
+left the DQ one bit off under the retrain flag (30 bits) until the byte trained again. In `tie_hold`
+the DQ's selection changed between 54 of 149 consecutive reads and no burst was flagged.
 
 ## Running it
 
