@@ -287,8 +287,7 @@ Review of the trained lane
 --------------------------
 
 After the lane trained itself, the analog design, the logic, the model and the tests were read again
-(C1 to C9), and the changes to the plan were read against the specification (D1 to D5). The rows below
-are the byte logic's; the others are open in ``signoff/pending`` or on their own branches.
+(C1 to C9), and the changes to the plan were read against the specification (D1 to D5).
 
 .. list-table::
    :header-rows: 1

@@ -461,8 +461,8 @@ flagged and none wrong unflagged. Over the eight arrival phases of `gate_corners
 toggling rise (ff_cold, 553 ps a step) at tap0. A search that needs the cycle before takes 12 reads
 instead of 8, and training then takes about 865 word clocks.
 
-On branch `slip`, `make logic` ran 17 cases with 0 failures in 246 s of CPU, training in 780 to 866
-word clocks at the five corners. In `step_gap` no bit came out wrong without a flag; 72 of the 96
+A run of `make logic` with the edge estimate gave 17 cases with 0 failures in 246 s of CPU, training in
+780 to 866 word clocks at the five corners. In `step_gap` no bit came out wrong without a flag; 72 of the 96
 bursts after a step were flagged in `rd_error` (each with retrain), and in one start a flagged step
 left the DQ one bit off under the retrain flag (30 bits) until the byte trained again. In `tie_hold`
 the DQ's selection changed between 54 of 149 consecutive reads and no burst was flagged.
