@@ -30,10 +30,8 @@ estimates from the NumPy model, with the noise and jitter that each row names. U
 parts are in `signoff/pending`. The lane, spacing, model and logic rows are from the `signoff run
 signoff/verpick.toml` inside `.ci/run` on a clean clone of this design, on an 8-core machine with
 nothing else running. The block rows that
-name a make target come from runs of that target on this design, except the sampler clock-to-q, sampler
-offset and back-end rows, which were run at the common mode of the CTLE before its loads and tails were
-resized (9 to 11 mV lower), and the delay-line, bbpd and crossing rows, which are from earlier designs
-of the strobe path.
+name a make target come from runs of that target on this design, except the delay-line, bbpd and
+crossing rows, which are from earlier designs of the strobe path.
 
 | figure | value | corner | limit | run |
 |---|---|---|---|---|
@@ -83,7 +81,7 @@ of the strobe path.
 | CTLE DC input current at the DQ mid-level, DQ and VREF alike | -15.1, -0.06, -15.8, -25.5, -45.0 uA (negative flows out of the input) | tt, ss_cold, ss_hot, ff_cold, ff_hot | 0.5 uA per input | `make ctle-large CORNER=...` |
 | CTLE output offset sigma, 30 seeds, largest of the eight codes | 4.80, 4.84, 4.62, 4.90, 4.94 mV | tt, ss_cold, ss_hot, ff_cold, ff_hot | 20 mV at 3 sigma | `make ctle-offset CORNER=...` |
 | sampler offset sigma, 30 seeds, at the CTLE common mode | 5.4 mV | tt | 14 mV | `signoff sim signoff/verpick.toml offset` |
-| sampler clock-to-q at the CTLE common mode, 10 mV and 75 mV in | 393 and 331 ps, 728 and 555 ps | tt, ss_cold | design target 400 ps | `make sampler CORNER=...` |
+| sampler clock-to-q at the CTLE common mode, 10 mV and 75 mV in | 379 and 321 ps, 671 and 520 ps | tt, ss_cold | design target 400 ps | `make sampler CORNER=...` |
 | strobe_rx systematic duty error, and clk to clkb skew, duty code 16 | 1.4, 4.1, -1.9, -0.8, -7.4 ps; -1.4, -4.2, 1.9, 0.7, 7.4 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | 8 ps, 10 ps | `make strobe-rx CORNER=...` |
 | strobe_rx duty trim step a code (codes 12 to 20), post-channel sine | 4.0, 4.5, 4.9, 3.3, 4.8 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make strobe-rx CORNER=...` |
 | strobe path at the arbiters, duty code 16: clk high time minus UI; lock and duty arbiter offsets; clkb rise after clk fall | -2.9, 3.1, -11.3, -5.5, -30.1 ps; 2.2, 5.3, 2.7, 4.9, 2.9 and -8.9, -14.1, -8.5, -1.6, 0.0 ps; -0.1, -3.7, 2.8, 2.4, 23.4 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make model-params CORNER=...` (`benches/arbiters.tcl`) |
