@@ -11,7 +11,7 @@ PIP_PACKAGES := numpy scikit-rf==2.3.0 matplotlib==3.11.2 pytest==9.2.0 cocotb==
 APT_PACKAGES := make tcl8.6 tcllib time
 CELLS := $(RUN)/header.spice $(RUN)/cells.spice
 
-.PHONY: setup lane test build channel rtl unit signoff bringup lane-shift order driver ctle strobe-rx strobe-rx-trim strobe-rx-mismatch dly-code gate-dly burst bbpd lock spacing sampler backend offset ctle-large logic model model-params crossings plots clean
+.PHONY: setup lane test build channel rtl unit signoff bringup lane-shift order driver ctle strobe-rx strobe-rx-trim strobe-rx-mismatch dly-code gate-dly burst bbpd lock spacing sampler backend offset ctle-large logic model model-params crossings plots sta clean
 
 # SET-UP
 setup:
@@ -44,7 +44,7 @@ unit:
 	python3 -m pytest -q tests/test_lanemeas.py tests/test_channel.py tests/test_frontend.py tests/logic/test_check.py tests/test_model.py
 	tclsh tests/run_tcl.tcl tests/ctle.test tests/driver_measure.test tests/sampling_measure.test.tcl tests/edges.test tests/arbiters.test \
 	    tests/delay_timing.test tests/lock_search.test tests/strobe_rx_measure.test tests/waves.test \
-	    tests/crossings.test tests/burst.test tests/lane_deck.test
+	    tests/crossings.test tests/burst.test tests/lane_deck.test tests/sta_summary.test
 	tclsh tests/slice/test_tools.tcl
 	tclsh tests/slice/run.tcl
 	tclsh tests/slice/mutants.tcl
@@ -52,6 +52,22 @@ unit:
 
 signoff:
 	signoff run signoff/verpick.toml
+
+# SYNTHESIS-LEVEL TIMING OF VP_BYTE AT THE SLOW CORNER
+# Yosys maps onto the ss_100C_1v60 Liberty and OpenSTA reads the netlist with flow/vp_byte.sdc. Clocks
+# are ideal, since no clock tree exists before the flow.
+STA_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
+
+sta:
+	test -f $(STA_LIBERTY)
+	rm -rf $(BUILD)/sta
+	mkdir -p $(BUILD)/sta/tmp
+	cd $(BUILD)/sta && RTL_DIR=$(abspath rtl) LIBERTY=$(STA_LIBERTY) OUT_DIR=. TMPDIR=$(abspath $(BUILD)/sta/tmp) \
+	    yosys -q -l synth.log -c $(abspath flow/synth.tcl) > /dev/null
+	LIBERTY=$(STA_LIBERTY) NETLIST=$(BUILD)/sta/vp_byte.v SDC=flow/vp_byte.sdc REPORT=$(BUILD)/sta/timing.rpt \
+	    sta -no_init -exit flow/sta.tcl > $(BUILD)/sta/sta.log 2>&1
+	! grep -E "^(Error|Warning)" $(BUILD)/sta/sta.log
+	tclsh flow/summary.tcl $(BUILD)/sta/timing.rpt
 
 # LOGIC BENCH, NO CORNERS
 logic:

@@ -283,3 +283,34 @@ T1 to T4), and the changes to the plan were then read against the specification 
      - The net slip is kept as the word-alignment offset, and an offset outside the guard samples flags
        a retrain.
      - Logic bench case ``wrap_ramp``: a DQ ramped across a wrap and back with gaps, every byte right.
+
+Review of the trained lane
+--------------------------
+
+A trial of the kit's stock flow on the byte's logic gave C9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - C9
+     - high
+     - The stock flow on vp_byte (sky130hd, ctl_clk 8 ns, rclk 4 ns) gave 4,579 flops, 2,000 of them
+       sample FIFO storage, and -12.5 ns of setup slack at the slow corner: the CTLE figure of merit
+       was summed and compared in one cycle, gate_close and the FIFO write enable missed rclk, and
+       slow-corner hold failed by 0.10 ns with a 5 % derate. Repair and routing ran 165 CPU minutes
+       without finishing.
+     - Figure of merit over five cycles, words registered into the pickers and the training, a
+       parallel PRBS7 checker, the FIFO write enable and full from flops, four-entry sample FIFOs, and
+       datapath-only maximum delays on the crossings in ``flow/vp_byte.sdc``.
+     - ``make sta`` at synthesis level: +0.12 ns on rclk, +0.23 ns on the crossings, -4.29 ns on
+       ctl_clk, all of it inside vp_picker and vp_bitalign (open), hold +0.27 and +0.15 ns, 4,069
+       flops. gate_close is the burst_end flop through one gate with strobe_rst, which must stay
+       combinational because rclk is stopped when strobe_rst falls, and it meets rclk by 0.12 ns
+       with a 2 ns output delay. The flow bench within 60 CPU minutes is later work and has not been
+       run.

@@ -689,6 +689,50 @@ Byte logic
   step of 2.5 ps, the trim settled 13 to 15 steps above its centre, and training at ff_cold ended in
   ERR_DUTY_RANGE. The design step of the trim is now 3 ps (plus and minus 45 ps over the 5-bit code).
 
+The entries below come from ``make sta`` (Yosys onto the ss_100C_1v60 Liberty, OpenSTA, ctl_clk 8 ns,
+rclk 4 ns, 5 % derate). Before the changes the byte read -8.77 ns on ctl_clk, -1.35 ns on rclk and
+-1.73 ns on the crossings, with 4,579 flops.
+
+- **CTLE figure of merit in one cycle.** vp_train took the busiest position of each DQ, summed the
+  eight and compared the sum with the best so far in one ctl_clk cycle, 16.5 ns at the slow corner.
+  The figure now takes five cycles (busiest position, sums of two, four and eight, comparison). A
+  code's tallies enter the pipeline when its batch ends while the next code's reads go out, so only
+  the last code waits, five cycles once.
+- **Words went from the FIFO's memory read straight into the votes and tallies.** The read, the
+  flush and take decision, the transition counts and the training's tally adders and loop votes made
+  one path of 13.9 ns from the read pointer and 9.4 ns from the memory across the crossing. The words
+  now reach the pickers and vp_train through a register in vp_byte, and vp_train registers each word
+  with its votes counted. The read latency is one cycle longer, and training takes 48 to 52 word
+  clocks more (829 to 918 over the five corners in ``make logic``).
+- **PRBS7 checker chained through the beat.** The checker judged the eight bits of a beat one after
+  another, with the run count and the sync point carried from bit to bit and a saturating 17-bit add
+  behind them, 16.2 ns. The bits are now judged side by side (with no bad bit before it, bit i is the
+  i+1th checked bit, so the sync point is a compare of the run with a constant), the bad bits after
+  the sync point are added a cycle later, and saturation is decided on the low three bits. A random
+  comparison against the old checker over 600,000 beats with bit errors, zeros, garbage and clears,
+  and a run into saturation, found sync equal on every cycle and the count equal one cycle later.
+- **Sample FIFO write enable.** vp_word's pair_write came from the burst's edge count, and the FIFO
+  compared its Gray pointers, decoded the entry and then enabled 34 multiplexers per entry in one rclk
+  cycle, 1.35 ns short. pair_write is now a flop, the entry that the next edge writes is a one-hot flop
+  set from pair_write's next value, and full is a flop loaded through a three-bit compare from the
+  first stage of the read-pointer synchroniser. A flop loaded from the second stage would test a
+  burst's first word against a read pointer from the burst before, since rclk stops between bursts.
+- **Sample inputs through the enable multiplexer.** The first half of each word was loaded only on
+  the first edge of a pair, so every sample passed a multiplexer before its flop. It is read only on
+  the next edge, so it is now loaded on every edge.
+- **Sample FIFOs larger than the burst.** Eight entries of 34 bits per DQ held 2,000 of the byte's
+  4,579 flops. A burst writes four words, guard words included, the reader empties the FIFO within the
+  12-cycle read gap, and the write side reads the pointer on the two rclk edges before word 0, so
+  four entries are enough for reads that keep the gap. Only DQ 0's FIFO keeps the lock and duty decisions,
+  which are the same for all eight. The byte now has 4,069 flops with the new pipeline flops.
+- **Offsets read through a loop.** The register read of OFFSETS0 and OFFSETS1 chose the DQ in a
+  variable shared by both addresses, which Yosys reported as 32 combinational loops once vp_byte was
+  flattened. Each address now has its own loop.
+- **Picker decision and bit aligner still miss ctl_clk.** The picker's totals, boundary choice and
+  picked bits into its output registers take up to 11.6 ns, and vp_bitalign's offset update and
+  extraction up to 12.0 ns (-3.9 and -4.3 ns). Both files are being reworked for the edge estimate
+  finer than a sample, and they are left to that work. Open.
+
 Model
 -----
 

@@ -16,7 +16,9 @@ package vp_base_pkg;
   localparam int GATE_CYCLE_MIN = 1;   // strobe_rst falls one cycle before gate_open
   localparam int BURST_WINDOW   = 16;  // cycles after gate_open in which the last word must arrive
   localparam int FLUSH_WAIT     = 6;   // idle cycles before a cut burst's last word is decided
-  localparam int SFIFO_DEPTH    = 8;
+  // One burst's four words fit, guard words included. The reader empties the FIFO well inside the
+  // READ_GAP, and the write side samples the read pointer on the two rclk edges before word 0.
+  localparam int SFIFO_DEPTH    = 4;
 
   // TRAINING
   localparam logic [15:0] TRAIN_PATTERN = 16'h3040;  // PRBS7 from 7'h7F, bit 0 first

@@ -38,6 +38,7 @@ module vp_byte
 );
 
   localparam int ENTRY = 34;            // late, early, position, samples
+  localparam int WORD_ENTRY = 26;       // position, samples
 
   // RESET
   // Released on ctl_clk. rclk is stopped while strobe_rst is high, which it is from reset on.
@@ -56,13 +57,14 @@ module vp_byte
   // STROBE DOMAIN AND SAMPLE FIFOS
   logic [7:0]             burst_end;
   logic [7:0][ENTRY-1:0]  head;
+  logic [7:0][23:0]       head_word;
   logic [7:0]             empty, sample_overflow_rclk;
   logic                   take;
 
   for (genvar i = 0; i < 8; i++) begin : dq_rx
     logic [23:0] pair;
     logic [3:0]  pair_early, pair_late;
-    logic        pair_write;
+    logic        pair_write, pair_write_next;
     logic [1:0]  pair_position;
 
     vp_word word_stage (
@@ -76,23 +78,44 @@ module vp_byte
       .pair_early    (pair_early),
       .pair_late     (pair_late),
       .pair_write    (pair_write),
+      .pair_write_next (pair_write_next),
       .pair_position (pair_position),
       .burst_end     (burst_end[i]),
       .word          (),
       .word_valid    ()
     );
 
-    vp_sfifo #(.WIDTH(ENTRY), .DEPTH(SFIFO_DEPTH)) sample_fifo (
-      .rst_n      (ctl_rst_n),
-      .rclk       (rclk),
-      .write      (pair_write),
-      .write_data ({pair_late, pair_early, pair_position, pair}),
-      .overflow   (sample_overflow_rclk[i]),
-      .clk        (ctl_clk),
-      .read       (take),
-      .read_data  (head[i]),
-      .empty      (empty[i])
-    );
+    // Only DQ 0's FIFO carries the lock and duty decisions, which are the same for every DQ.
+    if (i == 0) begin : with_decisions
+      vp_sfifo #(.WIDTH(ENTRY), .DEPTH(SFIFO_DEPTH)) sample_fifo (
+        .rst_n      (ctl_rst_n),
+        .rclk       (rclk),
+        .write      (pair_write),
+        .write_next (pair_write_next),
+        .write_data ({pair_late, pair_early, pair_position, pair}),
+        .overflow   (sample_overflow_rclk[i]),
+        .clk        (ctl_clk),
+        .read       (take),
+        .read_data  (head[i]),
+        .empty      (empty[i])
+      );
+    end else begin : words_only
+      vp_sfifo #(.WIDTH(WORD_ENTRY), .DEPTH(SFIFO_DEPTH)) sample_fifo (
+        .rst_n      (ctl_rst_n),
+        .rclk       (rclk),
+        .write      (pair_write),
+        .write_next (pair_write_next),
+        .write_data ({pair_position, pair}),
+        .overflow   (sample_overflow_rclk[i]),
+        .clk        (ctl_clk),
+        .read       (take),
+        .read_data  (head[i][WORD_ENTRY-1:0]),
+        .empty      (empty[i])
+      );
+      assign head[i][ENTRY-1:WORD_ENTRY] = '0;
+    end
+
+    assign head_word[i] = head[i][23:0];
   end
 
   assign gate_close = burst_end[0] | strobe_rst;
@@ -133,6 +156,33 @@ module vp_byte
     end
   end
 
+  // The pickers and the training see each step a cycle later, from flops, because the FIFO's memory
+  // read and the step decision leave no time for the transition counts behind them.
+  logic [7:0][23:0] step_word;
+  logic [1:0]       step_position;
+  logic [3:0]       step_early, step_late;
+  logic             step_take, step_flush;
+
+  always_ff @(posedge ctl_clk or negedge ctl_rst_n) begin
+    if (!ctl_rst_n) begin
+      step_word     <= '0;
+      step_position <= '0;
+      step_early    <= '0;
+      step_late     <= '0;
+      step_take     <= 1'b0;
+      step_flush    <= 1'b0;
+    end else begin
+      step_take  <= take;
+      step_flush <= flush;
+      if (take) begin
+        step_word     <= head_word;
+        step_position <= head_position;
+        step_early    <= head[0][29:26];
+        step_late     <= head[0][33:30];
+      end
+    end
+  end
+
   // SLICES
   logic [127:0]     burst_data;
   logic [7:0]       burst_valid, burst_flag, align_match, retrain, checker_sync;
@@ -151,10 +201,10 @@ module vp_byte
     vp_picker picker (
       .clk           (ctl_clk),
       .rst_n         (ctl_rst_n),
-      .word          (head[i][23:0]),
-      .word_valid    (take),
-      .position      (head[i][25:24]),
-      .flush         (flush),
+      .word          (step_word[i]),
+      .word_valid    (step_take),
+      .position      (step_position),
+      .flush         (step_flush),
       .bits          (bits),
       .bit_count     (bit_count),
       .bits_valid    (bits_valid),
@@ -242,10 +292,10 @@ module vp_byte
     .duty_enable    (duty_enable),
     .read_issue     (read_issue),
     .train_read_req (train_read_req),
-    .word_taken     (take),
-    .word_position  (head_position),
-    .word_early     (head[0][29:26]),
-    .word_late      (head[0][33:30]),
+    .word_taken     (step_take),
+    .word_position  (step_position),
+    .word_early     (step_early),
+    .word_late      (step_late),
     .word_tally     (tallies),
     .gate_timeout   (gate_timeout),
     .align_valid    (burst_valid[0]),

@@ -38,61 +38,92 @@ module vp_prbs7 (
   // CHECKER
   // Every bit is predicted from the received bits n-6 and n-7, so no seed is needed. That rule alone
   // accepts an all-zero input, so a history of seven zeros, which PRBS7 never holds, also counts as bad.
+  // The eight bits of a beat are judged side by side, and the bad bits are added to the count a cycle
+  // later, so neither the run nor the count is a chain through the beat.
   logic [6:0]  history, history_next;   // history[0] newest bit
-  logic [2:0]  fill, fill_next;
+  logic        primed, primed_next;     // seven bits are in the history
   logic [4:0]  run, run_next;
   logic        sync_next;
-  logic [3:0]  bad_count;
-  logic        bad;
-  logic [16:0] errors_sum;
+  logic [7:0]  counted, pending;        // bad bits after the sync point
+  logic [3:0]  pending_count;
+  logic [15:0] errors_sum;
 
   always_comb begin
-    history_next = history;
-    fill_next    = fill;
-    run_next     = run;
-    sync_next    = sync;
-    bad_count    = '0;
-    bad          = 1'b0;
-    if (check_valid)
-      for (int i = 0; i < 8; i++) begin
-        if (fill_next == 3'd7) begin
-          bad = (check_data[i] != (history_next[5] ^ history_next[6])) || history_next == 7'd0;
-          if (bad) begin
-            run_next = '0;
-            if (sync_next)
-              bad_count = bad_count + 4'd1;
-          end else if (run_next == 5'd31) begin
-            sync_next = 1'b1;
-          end else begin
-            run_next = run_next + 5'd1;
-          end
-        end else begin
-          fill_next = fill_next + 3'd1;
-        end
-        history_next = {history_next[5:0], check_data[i]};
-      end
-    errors_sum = 17'(errors) + 17'(bad_count);
+    logic [14:0] line;                  // history oldest first, then the beat
+    logic [7:0]  checked, good, bad, set;
+    logic [3:0]  trailing;
+    logic        seen, clean;
+
+    for (int j = 0; j < 7; j++)
+      line[j] = history[6-j];
+    line[14:7] = check_data;
+
+    for (int i = 0; i < 8; i++) begin
+      checked[i] = check_valid && (primed || i == 7);
+      bad[i]     = checked[i] && (line[7+i] != (line[1+i] ^ line[i]) || line[i +: 7] == 7'd0);
+      good[i]    = checked[i] && !bad[i];
+    end
+
+    // With no bad bit before it, bit i is the (i+1)th checked bit of the beat, so the run ends there
+    // when run + i reaches 31. The count takes the bad bits after the sync point.
+    seen  = sync;
+    clean = 1'b1;
+    for (int i = 0; i < 8; i++) begin
+      set[i]     = good[i] && clean && 6'(run) + 6'(primed ? i : 0) >= 6'd31;
+      counted[i] = bad[i] && seen;
+      seen       = seen || set[i];
+      clean      = clean && !bad[i];
+    end
+    sync_next = sync || set != '0;
+
+    trailing = '0;
+    for (int i = 0; i < 8; i++)
+      if (good[i] && bad >> i == '0)
+        trailing = trailing + 4'd1;
+    if (bad != '0)
+      run_next = 5'(trailing);
+    else if (!check_valid)
+      run_next = run;
+    else if (!primed)
+      run_next = (run == 5'd31) ? run : run + 5'd1;
+    else
+      run_next = (run > 5'd23) ? 5'd31 : run + 5'd8;
+
+    primed_next  = primed || check_valid;
+    history_next = check_valid ? {line[8], line[9], line[10], line[11], line[12], line[13], line[14]}
+                               : history;
+
+    pending_count = '0;
+    for (int i = 0; i < 8; i++)
+      pending_count = pending_count + 4'(pending[i]);
+    // The count can only pass 16'hffff from 16'hfff8 up, so saturation is decided on the low bits.
+    errors_sum = errors + 16'(pending_count);
+    if (errors[15:3] == '1 && 4'(errors[2:0]) + pending_count > 4'd7)
+      errors_sum = 16'hffff;
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       history <= '0;
-      fill    <= '0;
+      primed  <= 1'b0;
       run     <= '0;
       sync    <= 1'b0;
+      pending <= '0;
       errors  <= '0;
     end else if (clear) begin
       history <= '0;
-      fill    <= '0;
+      primed  <= 1'b0;
       run     <= '0;
       sync    <= 1'b0;
+      pending <= '0;
       errors  <= '0;
     end else begin
       history <= history_next;
-      fill    <= fill_next;
+      primed  <= primed_next;
       run     <= run_next;
       sync    <= sync_next;
-      errors  <= errors_sum[16] ? 16'hffff : errors_sum[15:0];
+      pending <= counted;
+      errors  <= errors_sum;
     end
   end
 

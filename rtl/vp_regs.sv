@@ -107,12 +107,12 @@ module vp_regs
       REG_STATUS:   reg_rdata = {4'd0, retrain, dq_mask, train_code, train_busy, byte_overflow,
                                  train_code != ERR_NONE, train_done, train_state};
       REG_CYCLES:   reg_rdata = {21'd0, train_cycles};
-      REG_OFFSETS0, REG_OFFSETS1:
-        for (int i = 0; i < 4; i++) begin
-          int dq;
-          dq = (reg_addr == REG_OFFSETS1) ? i + 4 : i;
-          reg_rdata[8*i +: 8] = {offsets[7*dq + 6], offsets[7*dq +: 7]};   // sign-extended
-        end
+      REG_OFFSETS0:
+        for (int i = 0; i < 4; i++)
+          reg_rdata[8*i +: 8] = {offsets[7*i + 6], offsets[7*i +: 7]};               // sign-extended
+      REG_OFFSETS1:
+        for (int i = 4; i < 8; i++)
+          reg_rdata[8*(i - 4) +: 8] = {offsets[7*i + 6], offsets[7*i +: 7]};
       REG_PICKER:   reg_rdata = {sample_overflow, checker_sync, selects};
       default:
         if (reg_addr[7:3] == REG_ERRORS0[7:3])

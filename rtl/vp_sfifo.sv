@@ -7,6 +7,7 @@ module vp_sfifo #(
 
   input  logic             rclk,
   input  logic             write,
+  input  logic             write_next,  // write of the next rclk edge
   input  logic [WIDTH-1:0] write_data,
   output logic             overflow,    // rclk domain, sticky, a word was dropped
 
@@ -21,7 +22,7 @@ module vp_sfifo #(
   logic [WIDTH-1:0] store [DEPTH];
   logic [AW:0]      write_bin, write_gray, read_bin, read_gray;
   logic [AW:0]      write_gray_sync1, write_gray_sync2;   // in ctl_clk
-  logic [AW:0]      read_gray_sync1, read_gray_sync2;     // in rclk
+  logic [AW:0]      read_gray_sync;                       // in rclk, full is its second stage
 
   function automatic logic [AW:0] to_gray(logic [AW:0] value);
     return value ^ (value >> 1);
@@ -29,35 +30,49 @@ module vp_sfifo #(
 
   // WRITE SIDE
   // rclk stops between bursts, so the read pointer seen here can be stale by a burst. That only
-  // makes the full test cautious.
-  logic full;
-  logic [AW:0] write_next;
+  // makes the full test cautious. full and the entry that the next edge writes are kept in flops, so
+  // each entry's write enable is one gate. full is loaded through a three-bit compare from the first
+  // synchroniser stage, which still leaves that stage more than half an rclk period to settle. Loaded
+  // from the second stage it would test a burst's first word against a read pointer a burst old.
+  logic             full, stored, full_next;
+  logic [AW:0]      write_next_bin, write_bin_next, write_gray_next;
+  logic [DEPTH-1:0] slot;               // entry that this edge writes unless full
 
-  assign write_next = write_bin + 1'b1;
-  assign full = write_gray == {~read_gray_sync2[AW:AW-1], read_gray_sync2[AW-2:0]};
+  assign stored          = write && !full;
+  assign write_next_bin  = write_bin + 1'b1;
+  assign write_bin_next  = stored ? write_next_bin : write_bin;
+  assign write_gray_next = stored ? to_gray(write_next_bin) : write_gray;
+  assign full_next       = write_gray_next == {~read_gray_sync[AW:AW-1], read_gray_sync[AW-2:0]};
 
   always_ff @(posedge rclk or negedge rst_n) begin
     if (!rst_n) begin
       write_bin        <= '0;
       write_gray       <= '0;
-      read_gray_sync1  <= '0;
-      read_gray_sync2  <= '0;
+      read_gray_sync   <= '0;
+      full             <= 1'b0;
+      slot             <= '0;
       overflow         <= 1'b0;
     end else begin
-      read_gray_sync1 <= read_gray;
-      read_gray_sync2 <= read_gray_sync1;
+      read_gray_sync  <= read_gray;
+      full            <= full_next;
+      for (int k = 0; k < DEPTH; k++)
+        slot[k] <= write_next && write_bin_next[AW-1:0] == AW'(k);
       if (write && full)
         overflow <= 1'b1;
-      if (write && !full) begin
-        write_bin  <= write_next;
-        write_gray <= to_gray(write_next);
+      if (stored) begin
+        write_bin  <= write_next_bin;
+        write_gray <= write_gray_next;
       end
     end
   end
 
+  // strobe_rst can clear write between edges while a slot is still set. The entry then written is
+  // the one at write_bin, which holds no word until the pointer passes it, so the stray write is
+  // harmless.
   always_ff @(posedge rclk)
-    if (write && !full)
-      store[write_bin[AW-1:0]] <= write_data;
+    for (int k = 0; k < DEPTH; k++)
+      if (slot[k] && !full)
+        store[k] <= write_data;
 
   // READ SIDE
   logic [AW:0] read_next;

@@ -45,8 +45,8 @@ module vp_train
   // while 3d sits at the high time. A cycle whose two decisions agree (early and late, or neither)
   // therefore votes on the duty code, and one whose decisions differ votes on the delay code. Either
   // loop alone falls back to its own arbiter.
-  logic [2:0] early_count, late_count, both_count, neither_count, short_count, long_count;
-  logic       decision_word;
+  logic [2:0]        word_early_count, late_count, both_count, neither_count, short_count, long_count;
+  logic signed [2:0] word_lock, word_duty;
 
   function automatic logic [2:0] ones(logic [3:0] value);
     return 3'(value[0]) + 3'(value[1]) + 3'(value[2]) + 3'(value[3]);
@@ -57,31 +57,57 @@ module vp_train
   endfunction
 
   always_comb begin
-    early_count   = ones(word_early);
-    late_count    = ones(word_late);
-    both_count    = ones(word_early & word_late);
-    neither_count = ones(~word_early & ~word_late);
-    short_count   = ones(word_early & ~word_late);
-    long_count    = ones(~word_early & word_late);
+    word_early_count = ones(word_early);
+    late_count       = ones(word_late);
+    both_count       = ones(word_early & word_late);
+    neither_count    = ones(~word_early & ~word_late);
+    short_count      = ones(word_early & ~word_late);
+    long_count       = ones(~word_early & word_late);
+    if (duty_enable)
+      word_lock = sign_of(short_count, long_count);
+    else
+      word_lock = sign_of(word_early_count, 3'd4 - word_early_count);
+    if (lock_enable)
+      word_duty = sign_of(both_count, neither_count);
+    else
+      word_duty = sign_of(late_count, 3'd4 - late_count);
   end
 
-  assign decision_word = word_taken && word_position != 2'd0;
+  // WORD INPUTS
+  // Words are registered on entry with their votes counted, so the loops, the tallies and the
+  // sequencer start from flops rather than from the picker's transition counts.
+  logic              taken, decision_word;
+  logic [1:0]        position;
+  logic [2:0]        early_count;
+  logic signed [2:0] lock_word, duty_word;
+  logic [95:0]       tally;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      taken       <= 1'b0;
+      position    <= '0;
+      early_count <= '0;
+      lock_word   <= '0;
+      duty_word   <= '0;
+      tally       <= '0;
+    end else begin
+      taken <= word_taken;
+      if (word_taken) begin
+        position    <= word_position;
+        early_count <= word_early_count;
+        lock_word   <= word_lock;
+        duty_word   <= word_duty;
+        tally       <= word_tally;
+      end
+    end
+  end
+
+  assign decision_word = taken && position != 2'd0;
 
   // Every decision of a burst was taken at the same codes, because the words are read after the
   // burst has passed. A step per word would therefore overshoot by up to three codes, so the words'
   // votes are summed and the tracking loops step once a burst, on word 3.
-  logic signed [2:0] lock_votes, duty_votes, lock_sum, duty_sum, lock_word, duty_word;
-
-  always_comb begin
-    if (duty_enable)
-      lock_word = sign_of(short_count, long_count);
-    else
-      lock_word = sign_of(early_count, 3'd4 - early_count);
-    if (lock_enable)
-      duty_word = sign_of(both_count, neither_count);
-    else
-      duty_word = sign_of(late_count, 3'd4 - late_count);
-  end
+  logic signed [2:0] lock_votes, duty_votes, lock_sum, duty_sum;
 
   assign lock_sum = lock_votes + lock_word;
   assign duty_sum = duty_votes + duty_word;
@@ -90,16 +116,16 @@ module vp_train
   logic [2:0] seen;                     // words of the current burst taken in order
   logic       complete;
 
-  assign complete = word_taken && word_position == 2'd3 && seen == 3'd3;
+  assign complete = taken && position == 2'd3 && seen == 3'd3;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
       seen <= '0;
-    else if (word_taken) begin
-      if (word_position == 2'd0)
+    else if (taken) begin
+      if (position == 2'd0)
         seen <= 3'd1;
-      else if (word_position == 2'(seen) && seen != 3'd0)
-        seen <= (word_position == 2'd3) ? 3'd0 : seen + 3'd1;
+      else if (position == 2'(seen) && seen != 3'd0)
+        seen <= (position == 2'd3) ? 3'd0 : seen + 3'd1;
       else
         seen <= '0;
     end
@@ -135,21 +161,54 @@ module vp_train
   // The transitions on each DQ's busiest boundary position, summed over the DQ, since every DQ has its
   // own skew. A share of the total would favour a closed eye that loses whole pulses, so the count
   // itself is kept. Equal codes keep the lower one.
-  logic [10:0] peak;
-  logic        better;
+  // The figure takes five ctl_clk cycles: busiest position per DQ, sums of two, of four and of eight,
+  // then the comparison. A code's tallies enter when its batch ends and the next code's reads go out
+  // at once, so only the last code waits for its figure.
+  logic [7:0][7:0] dq_peak;
+  logic [3:0][8:0] pair_peak;
+  logic [1:0][9:0] quad_peak;
+  logic [10:0]     peak;
+  logic [2:0]      merit_code;          // code whose figure is in the pipeline
+  logic [3:0]      merit_stage;         // stage k holds a figure
+  logic            merit_start, merit_busy;
 
-  always_comb begin
-    peak = '0;
-    for (int i = 0; i < 8; i++) begin
-      logic [7:0] dq_peak;
-      dq_peak = tally_sum[24*i +: 8];
-      for (int c = 1; c < 3; c++)
-        if (tally_sum[24*i + 8*c +: 8] > dq_peak)
-          dq_peak = tally_sum[24*i + 8*c +: 8];
-      peak = peak + 11'(dq_peak);
+  function automatic logic [7:0] busiest(logic [23:0] counts);
+    logic [7:0] first, second, third;
+    {third, second, first} = counts;
+    if (first >= second && first >= third)
+      return first;
+    else if (second >= third)
+      return second;
+    else
+      return third;
+  endfunction
+
+  assign merit_busy = merit_start || merit_stage != '0;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      dq_peak     <= '0;
+      pair_peak   <= '0;
+      quad_peak   <= '0;
+      peak        <= '0;
+      merit_code  <= '0;
+      merit_stage <= '0;
+    end else begin
+      merit_stage <= {merit_stage[2:0], merit_start};
+      if (merit_start) begin
+        merit_code <= ctle_code;
+        for (int i = 0; i < 8; i++)
+          dq_peak[i] <= busiest(tally_sum[24*i +: 24]);
+      end
+      for (int i = 0; i < 4; i++)
+        pair_peak[i] <= 9'(dq_peak[2*i]) + 9'(dq_peak[2*i + 1]);
+      for (int i = 0; i < 2; i++)
+        quad_peak[i] <= 10'(pair_peak[2*i]) + 10'(pair_peak[2*i + 1]);
+      peak <= 11'(quad_peak[0]) + 11'(quad_peak[1]);
     end
-    better = peak > best_peak;
   end
+
+  assign merit_start = state == ST_CTLE && phase_started == 4'd1 && batch_idle && !start;
 
   // SEARCH STEPS
   // A probe that passes raises the low end, a failing one lowers the high end. The gate search probes
@@ -256,25 +315,29 @@ module vp_train
       if (decision_word) begin
         if (state == ST_LOCK)
           vote <= vote + 4'(early_count);
-        lock_votes <= (word_position == 2'd3) ? '0 : lock_sum;
-        duty_votes <= (word_position == 2'd3) ? '0 : duty_sum;
-        if (tracking && lock_enable && word_position == 2'd3) begin
+        lock_votes <= (position == 2'd3) ? '0 : lock_sum;
+        duty_votes <= (position == 2'd3) ? '0 : duty_sum;
+        if (tracking && lock_enable && position == 2'd3) begin
           if (lock_sum > 0 && dly_code != 7'd127)
             dly_code <= dly_code + 7'd1;
           else if (lock_sum < 0 && dly_code != 7'd0)
             dly_code <= dly_code - 7'd1;
         end
-        if (tracking && duty_enable && word_position == 2'd3) begin
+        if (tracking && duty_enable && position == 2'd3) begin
           if (duty_sum > 0)
             duty_code <= (duty_code > 5'd31 - duty_step) ? 5'd31 : duty_code + duty_step;
           else if (duty_sum < 0)
             duty_code <= (duty_code < duty_step) ? 5'd0 : duty_code - duty_step;
         end
-      end else if (word_taken)
+      end else if (taken)
         {lock_votes, duty_votes} <= '0;
-      if (state == ST_CTLE && word_taken)
+      if (state == ST_CTLE && taken)
         for (int k = 0; k < 24; k++)
-          tally_sum[8*k +: 8] <= tally_sum[8*k +: 8] + 8'(word_tally[4*k +: 4]);
+          tally_sum[8*k +: 8] <= tally_sum[8*k +: 8] + 8'(tally[4*k +: 4]);
+      if (merit_stage[3] && peak > best_peak) begin
+        best_code <= merit_code;
+        best_peak <= peak;
+      end
 
       // STEPS
       if (start) begin
@@ -411,20 +474,20 @@ module vp_train
               reads_left    <= 5'(CTLE_BURSTS);
               bursts_left   <= 5'(CTLE_BURSTS);
               phase_started <= 4'd1;
-            end else if (batch_idle) begin
-              if (better) begin
-                best_code  <= ctle_code;
-                best_peak  <= peak;
+            end else if (phase_started == 4'd1) begin
+              if (batch_idle) begin
+                tally_sum <= '0;
+                if (ctle_code == 3'd7)
+                  phase_started <= 4'd2;
+                else begin
+                  ctle_code     <= ctle_code + 3'd1;
+                  phase_started <= '0;
+                end
               end
-              tally_sum <= '0;
-              if (ctle_code == 3'd7) begin
-                ctle_code     <= better ? ctle_code : best_code;
-                state         <= ST_SETTLE;
-                phase_started <= '0;
-              end else begin
-                ctle_code     <= ctle_code + 3'd1;
-                phase_started <= '0;
-              end
+            end else if (!merit_busy) begin
+              ctle_code     <= best_code;
+              state         <= ST_SETTLE;
+              phase_started <= '0;
             end
           end
 

@@ -14,6 +14,7 @@ module vp_word
   output logic [3:0]  pair_early,
   output logic [3:0]  pair_late,
   output logic        pair_write,     // write the pair on this rclk edge
+  output logic        pair_write_next,  // pair_write after the next rclk edge
   output logic [1:0]  pair_position,  // word of the burst
   output logic        burst_end,      // set after rclk edge BURST_RCLK until strobe_rst
   output logic [23:0] word,           // registered pair, word[0] earliest
@@ -30,15 +31,20 @@ module vp_word
 
   // PAIRING
   // In a burst the first rclk edge carries only static preamble and is dropped, so edges 2 and 3
-  // make word 0.
-  logic in_burst;
+  // make word 0. pair_write is a flop loaded with the next edge's value, and the sample FIFO takes
+  // that value too, so it can set up each entry's write enable an edge ahead.
+  logic       in_burst, in_burst_next, second_next;
+  logic [3:0] edges_next;
 
-  assign in_burst      = !BURST || (edges != 4'd0 && edges < 4'(BURST_RCLK));
-  assign pair          = {samples, first_half};
-  assign pair_early    = {lock_early, first_early};
-  assign pair_late     = {duty_late, first_late};
-  assign pair_write    = in_burst && second;
-  assign pair_position = 2'((edges - 4'd2) >> 1);
+  assign in_burst        = !BURST || (edges != 4'd0 && edges < 4'(BURST_RCLK));
+  assign edges_next      = (edges != 4'hf) ? edges + 4'd1 : edges;
+  assign in_burst_next   = !BURST || (edges_next != 4'd0 && edges_next < 4'(BURST_RCLK));
+  assign second_next     = in_burst ? ~second : second;
+  assign pair_write_next = in_burst_next && second_next;
+  assign pair            = {samples, first_half};
+  assign pair_early      = {lock_early, first_early};
+  assign pair_late       = {duty_late, first_late};
+  assign pair_position   = 2'((edges - 4'd2) >> 1);
 
   always_ff @(posedge rclk or negedge reset_n) begin
     if (!reset_n) begin
@@ -48,19 +54,19 @@ module vp_word
       first_late  <= '0;
       edges       <= '0;
       burst_end   <= 1'b0;
+      pair_write  <= 1'b0;
     end else begin
-      if (edges != 4'hf)
-        edges <= edges + 4'd1;
+      edges      <= edges_next;
+      pair_write <= pair_write_next;
       if (BURST && edges == 4'(BURST_RCLK - 1))
         burst_end <= 1'b1;
-      if (in_burst) begin
-        second <= ~second;
-        if (!second) begin
-          first_half  <= samples;
-          first_early <= lock_early;
-          first_late  <= duty_late;
-        end
-      end
+      if (in_burst)
+        second <= second_next;
+      // The first half is read only on the edge after it was taken, so it is loaded on every edge
+      // and the inputs reach their flops through no gate.
+      first_half  <= samples;
+      first_early <= lock_early;
+      first_late  <= duty_late;
     end
   end
 

@@ -333,6 +333,16 @@ Reads must be at least 12 ctl_clk cycles apart.
 | 7 | ALIGN | a DQ never matched the training pattern, see the DQ mask |
 | 8 | TIMEOUT | training ran past 2,000 cycles |
 
+`make sta` synthesises vp_byte with Yosys onto the slow Liberty (ss_100C_1v60) and reads it in OpenSTA
+with `flow/vp_byte.sdc` (ctl_clk 8 ns, rclk 4 ns, 5 % derate, datapath-only maximum delays on the
+crossings). This is synthesis-level timing, so there is no clock tree, and each reset net is read
+through a buffer tree that the script puts in. The worst setup slack is +0.12 ns on rclk, +0.23 ns on
+the crossings and -4.29 ns on ctl_clk, where every miss lies inside vp_picker and vp_bitalign. The worst
+hold slack is +0.27 ns on ctl_clk and +0.15 ns on rclk. The byte has 23,802 cells and 4,069 flops.
+Words reach the pickers and the training through registers, so the read latency is one cycle longer,
+and `make logic` trains in 829 to 918 word clocks (the model bench's training figures above predate
+this).
+
 ## Model
 
 The model is NumPy under `model/`. `python3 -m model.params` takes every parameter from block runs at
@@ -464,7 +474,8 @@ wrong sign in `vp_train`, caught by the logic bench).
 Block benches run at one corner with `make NAME CORNER=tt` (driver, ctle, ctle-large, strobe-rx,
 strobe-rx-trim, strobe-rx-mismatch, dly-code, gate-dly, bbpd, lock, spacing, sampler, backend, offset,
 ctle-offset, model). `make burst` runs one lone read through the transistor lane. `make logic` runs the
-logic bench, which has no corner. `make lane-shift` runs the lane with 333 ps more DQ delay. `make
+logic bench, which has no corner. `make sta` gives the byte logic's synthesis-level timing at the slow
+corner. `make lane-shift` runs the lane with 333 ps more DQ delay. `make
 order` runs three short lanes (80 bits) with 0, 333 and 667 ps more DQ delay, two at a time on one
 shared model run, and fails unless every lane is free of bit errors and the picker takes a different
 sample in each. `make bringup
@@ -489,6 +500,7 @@ passives.
 | `channel/` | `fit.py` and the `channel.spice` it generates |
 | `rtl/` | byte logic: `vp_byte` and its modules, and `vp_slice_rx`, one DQ without the sample FIFO for the lane's samples |
 | `model/` | pulse responses, corner parameters, statistical eye and BER estimate, and the behavioural front end of the logic bench |
+| `flow/` | Yosys and OpenSTA scripts and the timing constraints of vp_byte |
 | `benches/` | ngspice benches and their Tcl scripts (`lane.tcl` the lane bench), `model.py` and `logic.py` |
 | `measure/` | measurement code of the lane (eye, samples, bit comparison, margins, energy) and the CTLE |
 | `tests/` | tests of the measurement code, the model, the channel and the logic; `tests/cases/` holds the inputs and `tests/faults/` the planted faults |
