@@ -750,6 +750,14 @@ rclk 4 ns, 5 % derate). Before the changes the byte read -8.77 ns on ctl_clk, -1
   extraction up to 12.0 ns (-3.9 and -4.3 ns). Both files are being reworked for the edge estimate
   finer than a sample, and they are left to that work. Open.
 
+- **tie_hold cleared a flagged move before its hold.** The case scans its DQ over one UI to find a
+  tie, and the scan jumps the DQ by up to half a UI from its coarse part to its fine one. Such a jump
+  is flagged and sets retrain, and may leave the DQ a bit off. The case then cleared the retrain flag
+  without training again, so every bit of the hold came out one bit off with no flag (1,213 bits at
+  seed 41 once the word flow gained a register, 1,211 at seed 42 before). Fixed by training the byte
+  again at the hold skew after the scan, as a controller does on a retrain flag. Seeds 41, 42 and 44
+  then gave no wrong bit.
+
 Model
 -----
 

@@ -455,7 +455,7 @@ async def tie_hold(dut):
     bench, result = await trained(dut, params, Case(seed=41, skews_ps=skews))
     watch = TallyWatch(dut, dq)
     totals = new_totals()
-    best, hold = (0.0, 0.0), None
+    best, hold, retrained = (0.0, 0.0), None, False
     if result["done"]:
         # Coarse scan over one UI, then a fine one about the most even split.
         for n in range(24):
@@ -470,7 +470,10 @@ async def tie_hold(dut):
             await bench.normal_reads(2, 12, before_each=skew_to(bench, dq, skew))
             best = max(best, (tie_split(watch.sums[("fine", skew)])[1], skew))
         hold = best[1]
-        # The scan's own moves may have set retrain, so it is cleared (loops left as they are) before the hold.
+        # The scan jumps the DQ by up to half a UI between its coarse and fine parts, which may leave it a
+        # bit off under the retrain flag, so the byte trains again at the hold skew, as a controller would.
+        skew_to(bench, dq, hold)(None)
+        retrained = await retrain(bench)
         await control(bench, 0x8)
         watch.key = "hold"
         watch.selects.clear()
@@ -482,7 +485,7 @@ async def tie_hold(dut):
     sums = watch.sums.get("hold", [0, 0, 0])
     pair, share = tie_split(sums)
     flips = sum(a != b for a, b in zip(watch.selects, watch.selects[1:]))
-    passed = (training_ok(result) and totals["reads"] == TIE_HOLD_BURSTS and totals["wrong"] == 0
+    passed = (training_ok(result) and retrained and totals["reads"] == TIE_HOLD_BURSTS and totals["wrong"] == 0
               and totals["others"] == 0 and totals["missing"] == 0 and totals["stray"] == 0 and share >= TIE_SHARE
               and totals["flagged"] <= TIE_FLAG_SHARE * TIE_HOLD_BURSTS)
     record("tie_hold", passed, f"{describe(result)}, DQ {dq} held at {hold} ps, where its transitions split "
