@@ -6,12 +6,12 @@ REAL ?=
 DQ_LEVELS ?=
 BUILD := build
 RUN := $(BUILD)/$(CORNER)
-LEAVES := mux2 lvstl_drv ctle strobe_rx gate_dly dly_line dly_tapbuf dly_ref bbpd sampler clk_load ff_load retime_ff div2
+LEAVES := mux2 lvstl_drv ctle vref_buf strobe_rx gate_dly dly_line dly_tapbuf dly_ref bbpd sampler clk_load ff_load retime_ff div2
 PIP_PACKAGES := numpy scikit-rf==2.3.0 matplotlib==3.11.2 pytest==9.2.0 cocotb==2.1.0
 APT_PACKAGES := make tcl8.6 tcllib time
 CELLS := $(RUN)/header.spice $(RUN)/cells.spice
 
-.PHONY: setup lane test build channel rtl unit signoff bringup lane-shift order driver ctle strobe-rx strobe-rx-trim strobe-rx-mismatch dly-code gate-dly burst bbpd lock spacing sampler backend offset ctle-large logic model model-params crossings plots clean
+.PHONY: setup lane test build channel rtl unit signoff bringup lane-shift order driver ctle vref vref-offset strobe-rx strobe-rx-trim strobe-rx-mismatch dly-code gate-dly burst bbpd lock spacing sampler backend offset ctle-large logic model model-params crossings plots clean
 
 # SET-UP
 setup:
@@ -44,7 +44,7 @@ unit:
 	python3 -m pytest -q tests/test_lanemeas.py tests/test_channel.py tests/test_frontend.py tests/logic/test_check.py tests/test_model.py
 	tclsh tests/run_tcl.tcl tests/ctle.test tests/driver_measure.test tests/sampling_measure.test.tcl tests/edges.test tests/arbiters.test \
 	    tests/delay_timing.test tests/lock_search.test tests/strobe_rx_measure.test tests/waves.test \
-	    tests/crossings.test tests/burst.test tests/lane_deck.test
+	    tests/crossings.test tests/burst.test tests/lane_deck.test tests/vref.test
 	tclsh tests/slice/test_tools.tcl
 	tclsh tests/slice/run.tcl
 	tclsh tests/slice/mutants.tcl
@@ -96,6 +96,13 @@ ctle-large: $(CELLS)
 
 ctle-offset: $(CELLS)
 	tclsh benches/ctle_offset_seeds.tcl $(RUN)/header.spice $(RUN)/cells.spice $(RUN)/ctle_offset
+
+vref: $(CELLS)
+	tclsh benches/vref.tcl $(CELLS) $(RUN)/vref $(DQ_LEVELS)
+
+vref-offset: $(RUN)/cells.spice
+	tclsh benches/header.tcl $(CORNER) mismatch > $(RUN)/header_mismatch.spice
+	tclsh benches/vref_offset.tcl $(RUN)/header_mismatch.spice $(RUN)/cells.spice $(RUN)/vref_offset
 
 strobe-rx: $(CELLS)
 	tclsh benches/strobe_rx.tcl $(CELLS) $(RUN)/strobe_rx
