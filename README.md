@@ -82,6 +82,13 @@ of the strobe path.
 | CTLE common-mode loop, current step into both outputs | 3.5 to 4.4 % overshoot, 16.4 to 16.8 ns to 10 % | all, and ss_cold_lowrc | | `make ctle-large CORNER=...` |
 | CTLE DC input current at the DQ mid-level, DQ and VREF alike | -15.1, -0.06, -15.8, -25.5, -45.0 uA (negative flows out of the input) | tt, ss_cold, ss_hot, ff_cold, ff_hot | 0.5 uA per input | `make ctle-large CORNER=...` |
 | CTLE output offset sigma, 30 seeds, largest of the eight codes | 4.80, 4.84, 4.62, 4.90, 4.94 mV | tt, ss_cold, ss_hot, ff_cold, ff_hot | 20 mV at 3 sigma | `make ctle-offset CORNER=...` |
+| VREF shift with eight CTLEs on the byte's buffer, at the buffer output and at the farthest slice | -0.02 and +0.12, -0.14 and -0.14, 0.00 and +0.22, +0.02 and +0.20, +0.13 and +0.56 mV | tt, ss_cold, ss_hot, ff_cold, ff_hot | 5 mV | `make vref CORNER=...` |
+| VREF shift of the same eight CTLEs on the 1 kohm source alone | 70.0, 0.3, 85.5, 100.4, 185.7 mV | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make vref CORNER=...` |
+| VREF buffer supply current, and the current it sinks from the eight VREF inputs | 155 and 122, 115 and 1, 137 and 127, 192 and 205, 214 and 361 uA | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make vref CORNER=...` |
+| eight CTLEs on the buffered VREF: output common mode, least tail and pair margin, largest output difference | 695, 683, 670, 716, 708 mV; +289 and +483 mV at worst (ss_hot); 1.55 mV at worst (ff_hot) | tt, ss_cold, ss_hot, ff_cold, ff_hot | 0.60 to 0.75 V, above 0, 20 mV | `make vref CORNER=...` |
+| VREF excursion with all eight DQ stepping together, rise, fall and 1010 at 1 Gb/s | +5.1, -9.3, +5.1 mV; +4.6, -8.3, +4.0 mV; +4.8, -8.7, +4.5 mV; +5.6, -9.7, +5.8 mV; +5.7, -9.2, +5.8 mV | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make vref CORNER=...` |
+| VREF settling to 1 mV after a rise and a fall of all eight DQ | 10.2 and 9.8 ns at tt; 5.5 to 10.6 ns over the five corners | all | | `make vref CORNER=...` |
+| VREF buffer offset sigma, 30 seeds, and what is left of the 10 mV VREF line | 1.30 mV (3.89 mV at 3 sigma, mean +0.21 mV); 5.5 mV left beside the largest shift | tt | 10 mV with the shift | `make vref-offset` |
 | sampler offset sigma, 30 seeds, at the CTLE common mode | 5.4 mV | tt | 14 mV | `signoff sim signoff/verpick.toml offset` |
 | sampler clock-to-q at the CTLE common mode, 10 mV and 75 mV in | 393 and 331 ps, 728 and 555 ps | tt, ss_cold | design target 400 ps | `make sampler CORNER=...` |
 | strobe_rx systematic duty error, and clk to clkb skew, duty code 16 | 1.4, 4.1, -1.9, -0.8, -7.4 ps; -1.4, -4.2, 1.9, 0.7, 7.4 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | 8 ps, 10 ps | `make strobe-rx CORNER=...` |
@@ -130,6 +137,40 @@ so the eye and spacing figures above are on its schematic with estimated wire lo
 
 The eye above was folded (`make plots LANE_DIR=build/signoff/verpick/spec/lane/tt`) from the lane at tt in the sign-off run of `.ci/run` on this design.
 `doc/channel_loss.png` shows the channel's loss and crosstalk, from `python3 channel/fit.py`.
+
+## Shared VREF
+
+Each CTLE returns its level-shift current through its VREF input (15 to 45 uA, almost none at
+ss_cold), so eight slices on one VREF source of 1 kohm would lift VREF by 70 mV at tt and 186 mV at
+ff_hot. One buffer a byte (`analog/vref_buf.spice`) holds the line instead. It is a two-stage follower
+with a PMOS input pair, since VREF sits near 0.3 V, and an NMOS output that sinks the inputs' current.
+A PMOS pull-up of 0.1 to 0.18 mA keeps the output biased where the inputs draw nothing. A DQ edge on
+every slice at once pushes charge into VREF through each CTLE's shift capacitor, so the output carries
+40 pF of decoupling (two stacked MIM layers on 100 x 100 um), and a 7.2 pF Miller capacitor keeps the
+loop stable with it. The buffer draws 0.12 to 0.21 mA, 0.28 mW at tt, which is about 1.4 % of the
+eight CTLEs it serves.
+
+| port | direction | use |
+|---|---|---|
+| in | input | VREF as set (the DQ mid-level), a gate that draws no DC current |
+| out | output | VREF line to the eight CTLE VREF inputs |
+| vdd, vss | supply | |
+
+`make vref CORNER=...` (`benches/vref.tcl`) runs eight CTLEs at code 7 on one VREF line, each with
+its own DQ resistor of about 40 ohm from the corner's DQ mid-level and six samplers on its outputs.
+The line is met3, 4 um wide at a slice pitch of 100 um (320 fF in all), with the buffer between slices
+3 and 4. The bench VREF source is 1 kohm with 2 pF, as in the lane bench. The bench prints the shift
+at the buffer output and at the farthest slice, the shift of the same byte without the buffer, and
+the buffer's currents and least saturation margin. Every CTLE must hold its output common mode between
+0.60 and 0.75 V, keep its tails and pair in saturation, and show no more than 20 mV between its
+outputs, since DQ sits at VREF. Any miss fails the run. A transient then steps all eight DQ together
+(20 ns low, a rise, 30 ns high, a fall, 20 bits of 1010 at 1 Gb/s, then low) and prints the largest
+VREF excursion of each part and the time to settle within 1 mV. The pattern's settling time is counted
+from its first edge, so about 20 ns of it is the pattern itself. `make vref-offset`
+(`benches/vref_offset.tcl`) takes the byte's operating point at 30 mismatch seeds, with the same
+checks on every slice, and prints the sigma of the buffer output. `make vref` took about 4 CPU
+minutes a corner, most of it in the transient, and `make vref-offset` about 7. The lane does not
+carry the buffer yet.
 
 ## Retiming
 
@@ -463,7 +504,7 @@ wrong sign in `vp_train`, caught by the logic bench).
 
 Block benches run at one corner with `make NAME CORNER=tt` (driver, ctle, ctle-large, strobe-rx,
 strobe-rx-trim, strobe-rx-mismatch, dly-code, gate-dly, bbpd, lock, spacing, sampler, backend, offset,
-ctle-offset, model). `make burst` runs one lone read through the transistor lane. `make logic` runs the
+ctle-offset, vref, vref-offset, model). `make burst` runs one lone read through the transistor lane. `make logic` runs the
 logic bench, which has no corner. `make lane-shift` runs the lane with 333 ps more DQ delay. `make
 order` runs three short lanes (80 bits) with 0, 333 and 667 ps more DQ delay, two at a time on one
 shared model run, and fails unless every lane is free of bit errors and the picker takes a different
@@ -490,7 +531,7 @@ passives.
 | `rtl/` | byte logic: `vp_byte` and its modules, and `vp_slice_rx`, one DQ without the sample FIFO for the lane's samples |
 | `model/` | pulse responses, corner parameters, statistical eye and BER estimate, and the behavioural front end of the logic bench |
 | `benches/` | ngspice benches and their Tcl scripts (`lane.tcl` the lane bench), `model.py` and `logic.py` |
-| `measure/` | measurement code of the lane (eye, samples, bit comparison, margins, energy) and the CTLE |
+| `measure/` | measurement code of the lane (eye, samples, bit comparison, margins, energy), the CTLE and the shared VREF |
 | `tests/` | tests of the measurement code, the model, the channel and the logic; `tests/cases/` holds the inputs and `tests/faults/` the planted faults |
 | `signoff/` | sign-off configuration, the locked limits copies and the pending list |
 | `doc/` | design review table, design failures, plots |
