@@ -154,7 +154,6 @@ if {[catch {
         }
     }
     set times [dict get $waves time]
-    set settled [waves::average $times [dict get $waves v(vref_line)] 18e-9 20e-9]
     set stepFigures [dict create]
     foreach {window from to} $windows {
         set worst {}
