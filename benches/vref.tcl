@@ -108,7 +108,7 @@ if {[catch {
         dict set taps $k [dict create shift [expr {[vref::point_value $point vref$k] - $middle}]]
     }
     set shift [expr {[vref::point_value $point v(vref_line)] - $middle}]
-    lassign [vref::worst $taps shift abs] farSlice farShift
+    lassign [vref::worst $taps shift abs] worstSlice worstShift
     set directShift [expr {[vref::point_value [dict get $points direct] v(vref_line)] - $middle}]
     set supply [expr {-[vref::point_value $point i(vbuffer)]}]
     set sink [vref::point_value $point sink_current]
@@ -135,8 +135,8 @@ if {[catch {
     if {abs($shift) > $shiftLimit} {
         lappend misses [format "VREF shift %.2f mV beyond %.0f mV" [expr {$shift * 1e3}] [expr {$shiftLimit * 1e3}]]
     }
-    if {abs($farShift) > $shiftLimit} {
-        lappend misses [format "VREF at slice %s %.2f mV beyond %.0f mV" $farSlice [expr {$farShift * 1e3}] \
+    if {abs($worstShift) > $shiftLimit} {
+        lappend misses [format "VREF at slice %s %.2f mV beyond %.0f mV" $worstSlice [expr {$worstShift * 1e3}] \
             [expr {$shiftLimit * 1e3}]]
     }
 } message]} {
@@ -180,8 +180,8 @@ puts [format "vref_set_mv = %.1f" [expr {$middle * 1e3}]]
 puts [format "voh_mv = %.1f" [expr {$high * 1e3}]]
 puts [format "vol_mv = %.1f" [expr {$low * 1e3}]]
 puts [format "vref_shift_mv = %.2f" [expr {$shift * 1e3}]]
-puts [format "vref_far_shift_mv = %.2f" [expr {$farShift * 1e3}]]
-puts "vref_far_slice = $farSlice"
+puts [format "vref_slice_shift_mv = %.2f" [expr {$worstShift * 1e3}]]
+puts "vref_slice = $worstSlice"
 puts [format "vref_shift_unbuffered_mv = %.1f" [expr {$directShift * 1e3}]]
 puts [format "buffer_supply_ua = %.1f" [expr {$supply * 1e6}]]
 puts [format "buffer_power_mw = %.3f" [expr {$supply * $vdd * 1e3}]]

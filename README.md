@@ -82,7 +82,7 @@ of the strobe path.
 | CTLE common-mode loop, current step into both outputs | 3.5 to 4.4 % overshoot, 16.4 to 16.8 ns to 10 % | all, and ss_cold_lowrc | | `make ctle-large CORNER=...` |
 | CTLE DC input current at the DQ mid-level, DQ and VREF alike | -15.1, -0.06, -15.8, -25.5, -45.0 uA (negative flows out of the input) | tt, ss_cold, ss_hot, ff_cold, ff_hot | 0.5 uA per input | `make ctle-large CORNER=...` |
 | CTLE output offset sigma, 30 seeds, largest of the eight codes | 4.80, 4.84, 4.62, 4.90, 4.94 mV | tt, ss_cold, ss_hot, ff_cold, ff_hot | 20 mV at 3 sigma | `make ctle-offset CORNER=...` |
-| VREF shift with eight CTLEs on the byte's buffer, at the buffer output and at the farthest slice | -0.02 and +0.12, -0.14 and -0.14, 0.00 and +0.22, +0.02 and +0.20, +0.13 and +0.56 mV | tt, ss_cold, ss_hot, ff_cold, ff_hot | 5 mV | `make vref CORNER=...` |
+| VREF shift with eight CTLEs on the byte's buffer, at the buffer output and at the slice that moves most | -0.02 and +0.12, -0.14 and -0.14, 0.00 and +0.22, +0.02 and +0.20, +0.13 and +0.56 mV | tt, ss_cold, ss_hot, ff_cold, ff_hot | 5 mV | `make vref CORNER=...` |
 | VREF shift of the same eight CTLEs on the 1 kohm source alone | 70.0, 0.3, 85.5, 100.4, 185.7 mV | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make vref CORNER=...` |
 | VREF buffer supply current, and the current it sinks from the eight VREF inputs | 155 and 122, 115 and 1, 137 and 127, 192 and 205, 214 and 361 uA | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make vref CORNER=...` |
 | eight CTLEs on the buffered VREF: output common mode, least tail and pair margin, largest output difference | 695, 683, 670, 716, 708 mV; +289 and +483 mV at worst (ss_hot); 1.55 mV at worst (ff_hot) | tt, ss_cold, ss_hot, ff_cold, ff_hot | 0.60 to 0.75 V, above 0, 20 mV | `make vref CORNER=...` |
@@ -160,7 +160,7 @@ eight CTLEs it serves.
 its own DQ resistor of about 40 ohm from the corner's DQ mid-level and six samplers on its outputs.
 The line is met3, 4 um wide at a slice pitch of 100 um (320 fF in all), with the buffer between slices
 3 and 4. The bench VREF source is 1 kohm with 2 pF, as in the lane bench. The bench prints the shift
-at the buffer output and at the farthest slice, the shift of the same byte without the buffer, and
+at the buffer output and at the slice that moves most, the shift of the same byte without the buffer, and
 the buffer's currents and least saturation margin. Every CTLE must hold its output common mode between
 0.60 and 0.75 V, keep its tails and pair in saturation, and show no more than 20 mV between its
 outputs, since DQ sits at VREF. Any miss fails the run. A transient then steps all eight DQ together
