@@ -355,18 +355,20 @@ The CTLE keeps its 10 kohm shift resistors, and one buffer a byte (``analog/vref
 VREF against the current of all eight VREF inputs. ``make vref`` runs eight loaded CTLEs on one VREF
 line through the buffer from the 1 kohm bench source.
 
-- **Bias current below the hand estimate.** The first bias diode (W = 4, L = 2 um) needed 1.28 V of
-  source to gate at 4.7 uA at tt, so 100 kohm gave 3.4 uA at ss_cold and the pair with L = 2 um left
-  its tail 0.10 V. Fixed with a wider diode (W = 8 um), 60 kohm and the pair at L = 1 um, which leave
-  the tail 130 mV at ss_cold.
+- **Bias current below the hand estimate.** The first sizing runs had the buffer alone, its output
+  loaded by a plain current source. The first bias diode (W = 4, L = 2 um) needed 1.28 V of source to
+  gate at 4.7 uA at tt, so 100 kohm gave 3.4 uA at ss_cold, and the pair with L = 2 um left its tail
+  0.10 V. Fixed with a wider diode (W = 8 um), 60 kohm and the pair at L = 1 um, which leave the tail
+  130 mV at ss_cold.
 - **Low-threshold input pair in triode.** With pfet_01v8_lvt in the pair, the drains (0.62 to 0.80 V)
-  sat more than a threshold above the 0.3 V gates. The output was 14 mV low at tt and 282 mV low at
-  ff_hot with no load. Fixed with pfet_01v8, whose higher threshold the tail can still carry.
+  sat more than a threshold above the 0.3 V gates. In the same sizing runs the output was 14 mV low
+  at tt and 282 mV low at ff_hot with no load. Fixed with pfet_01v8, whose higher threshold the tail
+  can still carry.
 - **VREF kicked by 128 mV.** With the first buffer (1.8 pF Miller capacitor, no decoupling) the
   transient of ``make vref`` at tt gave 85 mV on the rise of all eight DQ and -128 mV on the fall, at
-  the far slice, settling to 1 mV in 6 to 44 ns. Each DQ edge moves the pair sources, and the charge
-  reaches VREF through the gate of the VREF half and the 2 pF shift capacitor of every CTLE, far faster
-  than any loop can answer. Fixed with 40 pF on the buffer output (two stacked MIM layers on
+  slice 0 at one end of the line, settling to 1 mV in 6 to 44 ns. Each DQ edge moves the pair
+  sources, and the charge reaches VREF through the gate of the VREF half and the 2 pF shift capacitor
+  of every CTLE, far faster than any loop can answer. Fixed with 40 pF on the buffer output (two stacked MIM layers on
   100 x 100 um), which brings the excursion to 5 to 10 mV.
 - **Phase margin with the decoupling.** 40 pF moves the output pole to the sink's gm over 40 pF, about
   3 MHz at ss_cold where the inputs draw almost nothing. A loop-gain run outside the repository (the
