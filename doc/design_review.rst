@@ -299,6 +299,25 @@ kit's stock flow on the byte's logic gave C9.
      - failing case
      - fix
      - covered by
+   * - C1
+     - high
+     - The model's strobe terms and the spacing bench read a strobe settled over twenty cycles, while
+       data is sampled on burst cycles 5 to 12, where the high time is 16 ps short at tt and 50 to 70
+       ps short at ff_hot.
+     - The strobe path holds its edges over the data cycles of a lone read; the spacing bench, the
+       model's strobe terms and the lane's shares read data cycles.
+     - Not covered yet: this is the strobe path's next step (``lane_bbpd_share``, ``duty_loop_circuit``
+       and ``lock_search_settling`` in ``signoff/pending``).
+   * - C2
+     - high
+     - Eight CTLEs return their level-shift current into one VREF: through 1 kohm VREF rises 70 mV at
+       tt and 193 mV at ff_hot.
+     - One VREF buffer a byte (``analog/vref_buf.spice``), a follower that sinks the eight inputs'
+       current (D5).
+     - ``make vref CORNER=...`` runs eight CTLEs on one buffered VREF at every corner: the line stays
+       within 0.6 mV of its set value (70 to 186 mV without the buffer), and ``make vref-offset`` gives
+       the buffer's offset sigma, 1.30 mV at tt over 30 seeds. The lane does not carry the buffer yet
+       (``vref_buffer_in_lane``, ``dq_mid_level``).
    * - C3
      - high
      - At a burst's first word vp_bitalign took a two-position selection move the short way. A DQ whose
@@ -310,20 +329,30 @@ kit's stock flow on the byte's logic gave C9.
        stepped by +333 ps and back across a read gap, no bit wrong without rd_error or the retrain flag.
        On the RTL before the fix it read 1,651 bits wrong with no flag. ``tb_picker`` case "step across
        a read gap from a tie".
-   * - D3
+   * - C4
+     - medium
+     - The transistor lane opened its gate from a bench source rather than the logic's trained timing.
+     - The lane opens the gate through gate_dly at the gate_cycle, gate_fine and read latency that the
+       logic trained on the model in the same run.
+     - The ``lane`` bench prints ``gate_cycle``, ``gate_fine`` and the gate latch's set time against
+       the static preamble at the pads and the first toggling edge (at tt: codes 7 and 6, set 2.75 ns
+       into the preamble and 1.71 ns before the first rise).
+   * - C5
      - high
-     - Flagging every two-position move retrains on noise and misses C3's own case, where the
-       selection is held at 2 on a tie and a +333 ps step gives selection 1 by the tie rule.
-     - ``vp_picker`` keeps an edge estimate in eighths of a sample (the split of a tally between the
-       busiest boundary position and its busier neighbour). The last word's estimate is held across
-       the gap and the first word's move is taken the short way from it. A burst is flagged in
-       ``rd_error`` and sets retrain when its whole tally moved from the last burst's by more than 7/8
-       of a sample (UI/3 less the 40 ps spacing budget), or when its first word's move is 10/8 or
-       more. A window whose busiest position holds a single transition no longer moves the selection.
-     - ``step_gap`` as above (a burst that raises retrain must be flagged in ``rd_error``), and
-       ``tie_hold``: a DQ held for 150 reads where its transitions split between two positions, at
-       most 3 bursts flagged. ``tb_picker`` cases for a step each way from a tie, a short step across
-       the slot, an unsure first move, a thin window and a tie held over gaps.
+     - On the real strobe path at ff_hot clkb trails clk by 23 ps.
+     - clk and clkb matched within 5 ps as driven through the channel.
+     - Not covered yet: the strobe path's next step. The arbiters run prints the skew at every corner.
+   * - C6
+     - high
+     - The duty trim can't reach three sigma of the duty error at ff_hot, and the model takes the tt
+       sigma at every corner.
+     - σ(e) cut toward 7 ps, a trim over the mean ± 3σ at every corner, each corner's sigma in the model.
+     - Not covered yet: the strobe path's next step (``strobe_rx_duty_sigma``, ``duty_trim_range``).
+   * - C7
+     - medium
+     - early and late leave the lane as bare ports, and the strobe-path nets carry no wire load.
+     - Decision flops on early and late, estimated wire loads on every strobe-path net.
+     - Not covered yet: the strobe path's next step (``wire_loads_strobe_path``, ``tap_skew``).
    * - C8
      - low
      - vp_slice_rx packed with a 32-bit vp_bitfifo and dropped two words after 24 net later slips.
@@ -348,3 +377,40 @@ kit's stock flow on the byte's logic gave C9.
        combinational because rclk is stopped when strobe_rst falls, and it meets rclk by 0.12 ns
        with a 2 ns output delay. The flow bench within 60 CPU minutes is later work and has not been
        run.
+   * - D1
+     - high
+     - The channel alone moves the strobe's high time by 18 ps over data cycles 5 to 12 after four
+       toggling cycles.
+     - A longer toggling preamble, equalisation of the slow tail in the receiver, or both.
+     - Not covered yet: the strobe path's next step.
+   * - D2
+     - high
+     - The spacing budget with the duty loop summed to 40 to 45 ps against 40.
+     - Budget respent (lock 8, arbiter offsets with clk to clkb 6, tap skew 5, drift 4, trim residual
+       4, bbpd 3, margin 10).
+     - Not covered yet: spacings on data cycles at ±3σ of the duty error at ss_cold and ff_hot.
+   * - D3
+     - high
+     - Flagging every two-position move retrains on noise and misses C3's own case, where the
+       selection is held at 2 on a tie and a +333 ps step gives selection 1 by the tie rule.
+     - ``vp_picker`` keeps an edge estimate in eighths of a sample (the split of a tally between the
+       busiest boundary position and its busier neighbour). The last word's estimate is held across
+       the gap and the first word's move is taken the short way from it. A burst is flagged in
+       ``rd_error`` and sets retrain when its whole tally moved from the last burst's by more than 7/8
+       of a sample (UI/3 less the 40 ps spacing budget), or when its first word's move is 10/8 or
+       more. A window whose busiest position holds a single transition no longer moves the selection.
+     - ``step_gap`` as above (a burst that raises retrain must be flagged in ``rd_error``), and
+       ``tie_hold``: a DQ held for 150 reads where its transitions split between two positions, at
+       most 3 bursts flagged. ``tb_picker`` cases for a step each way from a tie, a short step across
+       the slot, an unsure first move, a thin window and a tie held over gaps.
+   * - D4
+     - high
+     - CI's CPU had no split by bench, and a loaded machine spent 253 CPU minutes.
+     - A CPU line for each bench; order lanes, seed searches and crossings as make targets.
+     - The order lanes are ``make order``. ``.ci/run``'s CPU from a clean clone is in the README
+       (``ci_time`` in ``signoff/pending`` while it is over 130 CPU minutes).
+   * - D5
+     - medium
+     - Holding the CTLE's DQ input to 0.5 µA over-constrains it.
+     - Only VREF is held, by a VREF input under 0.5 µA or a per-byte VREF buffer.
+     - As C2: the VREF input is left drawing its current and the buffer holds the line.
