@@ -28,7 +28,7 @@ lane:
 test:
 	$(MAKE) --no-print-directory -j3 --output-sync=target build unit signoff
 
-build: channel rtl
+build: channel rtl sta
 
 channel:
 	mkdir -p $(BUILD)/channel

@@ -156,9 +156,8 @@ proc lane_deck::build {cfg} {
     }
     lappend deck ".include $root/analog/lane.spice"
     # KLU and device bypass halve the CPU time. Against a run without them the samples were the same and
-    # the CTLE output moved by less than 3 mV. A relative tolerance of 2e-3 takes another sixth off: an
-    # 80-bit lane at tt gave the same bits, picked sample and bbpd share, and its eye height moved by 0.07 mV.
-    lappend deck ".option klu bypass=1 reltol=2e-3 [dict get $cfg options]"
+    # the CTLE output moved by less than 3 mV.
+    lappend deck ".option klu bypass=1 [dict get $cfg options]"
     lappend deck ""
 
     lappend deck "* SUPPLIES"

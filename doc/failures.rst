@@ -697,6 +697,22 @@ Lane bench
   slowest corner's clk edge, and KLU with device bypass is on. The bench takes about 3 CPU minutes at
   tt, most of it in the delay line that loads clk.
 
+- **A looser relative tolerance moved the strobe pads.** A relative tolerance of 2e-3 cut the lane's
+  CPU time by a sixth, and an 80-bit lane at tt gave the same bits, sample and bbpd share as with the
+  default. In a trial lane that also carried the VREF buffer and the other slices' CTLEs, the same
+  setting raised the strobe complement pad's static preamble level by 7 mV (406.1 mV at 8 ns, against
+  399.3 mV in the lane without them and 400.0 mV in the same trial lane at the default tolerance), and
+  the arbiter shares moved from 0.83 and 0.57 to 0.97 and 0.02. The strobe pads do not see VREF, so the
+  step sequence alone moved the channel's slow response. The lane keeps the default tolerance.
+- **VREF buffer held high in the lane (open).** A trial lane at tt with the byte's VREF buffer driving
+  its own CTLE and seven more on the line (their DQ at the mid-level through about 40 ohm) came up with
+  the line at 1.14 V instead of 0.29 V and stayed there through the 170 ns transient, so the samplers
+  saw no signal. The eight-slice bench (``make vref``) finds the right operating point at every corner,
+  and the same trial lane did at a looser tolerance, so the buffer with its load has a second stable
+  state that the operating point can land in. A start-up path that pulls the line below the input at
+  power-up, and a check of the lane's operating point, come before the buffer goes into the lane
+  (``vref_buffer_in_lane``).
+
 Byte logic
 ----------
 

@@ -173,7 +173,8 @@ from its first edge, so about 20 ns of it is the pattern itself. `make vref-offs
 (`benches/vref_offset.tcl`) takes the byte's operating point at 30 mismatch seeds, with the same
 checks on every slice, and prints the sigma of the buffer output. `make vref` took about 4 CPU
 minutes a corner, most of it in the transient, and `make vref-offset` about 7. The lane does not
-carry the buffer yet.
+carry the buffer yet: a first lane with the buffer and the seven other slices' CTLEs on its line came up
+with the line held at 1.14 V at tt (`doc/failures.rst`).
 
 ## Retiming
 
