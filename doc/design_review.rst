@@ -342,9 +342,10 @@ kit's stock flow on the byte's logic gave C9.
      - Figure of merit over five cycles, words registered into the pickers and the training, a
        parallel PRBS7 checker, the FIFO write enable and full from flops, four-entry sample FIFOs, and
        datapath-only maximum delays on the crossings in ``flow/vp_byte.sdc``.
-     - ``make sta`` at synthesis level: +0.12 ns on rclk, +0.23 ns on the crossings, -4.29 ns on
-       ctl_clk, all of it inside vp_picker and vp_bitalign (open), hold +0.27 and +0.15 ns, 4,069
-       flops. gate_close is the burst_end flop through one gate with strobe_rst, which must stay
-       combinational because rclk is stopped when strobe_rst falls, and it meets rclk by 0.12 ns
-       with a 2 ns output delay. The flow bench within 60 CPU minutes is later work and has not been
+     - ``make sta`` at synthesis level: +0.12 ns on rclk, +0.23 ns on the crossings, -0.34 ns on
+       ctl_clk after the picker and the bit aligner were pipelined (vp_regs' read into
+       ``reg_rdata``, vp_bitalign's offset from a pattern found in the cycle before and vp_prbs7's
+       error count, open), hold +0.26 and +0.15 ns, 6,282 flops. gate_close is the burst_end flop
+       through one gate with strobe_rst, which must stay combinational because rclk is stopped when
+       strobe_rst falls, and it meets rclk by 0.12 ns with a 2 ns output delay. The flow bench within 60 CPU minutes is later work and has not been
        run.

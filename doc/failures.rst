@@ -745,10 +745,25 @@ rclk 4 ns, 5 % derate). Before the changes the byte read -8.77 ns on ctl_clk, -1
 - **Offsets read through a loop.** The register read of OFFSETS0 and OFFSETS1 chose the DQ in a
   variable shared by both addresses, which Yosys reported as 32 combinational loops once vp_byte was
   flattened. Each address now has its own loop.
-- **Picker decision and bit aligner still miss ctl_clk.** The picker's totals, boundary choice and
-  picked bits into its output registers take up to 11.6 ns, and vp_bitalign's offset update and
-  extraction up to 12.0 ns (-3.9 and -4.3 ns). Both files are being reworked for the edge estimate
-  finer than a sample, and they are left to that work. Open.
+- **Picker decision and bit aligner missed ctl_clk.** With the edge estimate finer than a sample the
+  picker took the window tally, its busiest position, the estimate, the move from the held estimate,
+  the slot step and the picked bits in one cycle, 28.5 ns at the slow corner (-21.1 ns), and
+  vp_bitalign merged a burst's last word, searched the pattern and set the offset in the same cycle.
+  The picker now keeps the window tally and the burst sum with its window registers and works out
+  what follows from them alone in two more cycles: first the busiest positions and the split towards
+  the busier neighbour (a table of limits per neighbour count instead of multiplications), then each
+  position's estimate and its comparisons with every estimate that the decision may hold by then.
+  The last cycle only chooses among them with the held boundary, so the picker's outputs come two
+  cycles later. vp_bitalign gives a burst's data, flag and pattern match a cycle after its last word.
+  A found pattern's offset is formed for every place and wrap and chosen by the search, and a word
+  that follows at once takes it. The read latency is three cycles longer. A random comparison of both
+  modules with the previous RTL in Icarus (fixed seeds, about 14,000 picked words and 6,000 bursts a
+  seed) gave the same outputs two cycles and one cycle later, and the slice cases gave the same bits
+  and selections. ``make sta`` now reads -0.34 ns on ctl_clk (from -21.1 ns) with 50,938 cells and
+  6,282 flops (30,136 and 4,381 before). The misses left are vp_regs' read into ``reg_rdata``
+  (-0.34 ns) and vp_prbs7's error count (-0.06 ns), which met by 0.2 and 0.1 ns in other runs of the
+  same script and move with the mapping of the logic around them, and vp_bitalign's gap to start for
+  a pattern found in the cycle before (-0.19 ns). Open.
 
 Model
 -----

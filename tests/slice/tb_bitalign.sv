@@ -85,6 +85,11 @@ module tb_bitalign;
     @(negedge clk);
   endtask
 
+  // The data, its flags and the offset that a pattern sets come a cycle after the burst's last word.
+  task automatic settle();
+    @(negedge clk);
+  endtask
+
   // A burst of four 8-bit words from a 32-bit picked stream.
   // far flags the first word's move as unsure, far_last the burst's move at its last word.
   task automatic burst(logic [31:0] stream, logic [1:0] picked_select, int step = 99, bit far = 1'b0,
@@ -104,6 +109,7 @@ module tb_bitalign;
     // PLAIN BURSTS AT THE RESET OFFSET
     restart();
     burst(32'(DATA_A) << 8, 2'd1);
+    settle();
     expect_value("plain_bursts", bursts_out, 1);
     expect_value("plain_data", last_data, DATA_A);
     expect_value("plain_flag", last_flag, 0);
@@ -118,9 +124,11 @@ module tb_bitalign;
     word(1, 2'd2, 9'(stream[8 +: 8]), 8);
     word(2, 2'd0, 9'(stream[16 +: 7]), 7);
     word(3, 2'd0, 9'(stream[23 +: 8]), 8);
+    settle();
     expect_value("inside_wrap_data", last_data, DATA_A);
     expect_value("inside_wrap_offset", offset, 9);
     burst(32'(DATA_B) << 9, 2'd0);
+    settle();
     expect_value("after_inside_wrap_data", last_data, DATA_B);
     expect_value("after_inside_wrap_flag", last_flag, 0);
 
@@ -128,6 +136,7 @@ module tb_bitalign;
     restart();
     burst(32'(DATA_A) << 8, 2'd2);
     burst(32'(DATA_B) << 9, 2'd0);
+    settle();
     expect_value("between_later_data", last_data, DATA_B);
     expect_value("between_later_offset", offset, 9);
 
@@ -135,6 +144,7 @@ module tb_bitalign;
     restart();
     burst(32'(DATA_A) << 8, 2'd0);
     burst(32'(DATA_B) << 7, 2'd2);
+    settle();
     expect_value("between_earlier_data", last_data, DATA_B);
     expect_value("between_earlier_offset", offset, 7);
 
@@ -146,6 +156,7 @@ module tb_bitalign;
     word(1, 2'd2, 9'(stream[8 +: 9]), 9);
     word(2, 2'd2, 9'(stream[17 +: 8]), 8);
     word(3, 2'd2, 9'(stream[25 +: 8]), 8);
+    settle();
     expect_value("inside_earlier_data", last_data, DATA_A);
     expect_value("inside_earlier_offset", offset, 7);
 
@@ -157,11 +168,13 @@ module tb_bitalign;
       burst(32'(DATA_A) << (9 + n), 2'd0);
       burst(32'(DATA_A) << (9 + n), 2'd1);
     end
+    settle();
     expect_value("guard_offset", offset, 15);
     expect_value("guard_flag", last_flag, 1);
     expect_value("guard_retrain", retrain, 1);
     burst(32'(DATA_A) << 15, 2'd0);
     burst(32'(DATA_A) << 14, 2'd2);
+    settle();
     expect_value("guard_back_flag", last_flag, 0);
     expect_value("guard_retrain_sticky", retrain, 1);
     clear = 1'b1;
@@ -174,6 +187,7 @@ module tb_bitalign;
     restart();
     burst(32'(DATA_A) << 8, 2'd1);
     burst(32'(DATA_B) << 9, 2'd1, 1);
+    settle();
     expect_value("estimate_later_data", last_data, DATA_B);
     expect_value("estimate_later_offset", offset, 9);
     expect_value("estimate_later_flag", last_flag, 0);
@@ -181,6 +195,7 @@ module tb_bitalign;
     restart();
     burst(32'(DATA_A) << 8, 2'd0);
     burst(32'(DATA_B) << 8, 2'd2, 0);
+    settle();
     expect_value("estimate_stay_data", last_data, DATA_B);
     expect_value("estimate_stay_offset", offset, 8);
 
@@ -189,9 +204,11 @@ module tb_bitalign;
     restart();
     burst(32'(DATA_A) << 8, 2'd1);
     burst(32'(DATA_B) << 8, 2'd1, 99, 1'b1);
+    settle();
     expect_value("moved_flag", last_flag, 1);
     expect_value("moved_retrain", retrain, 1);
     burst(32'(DATA_A) << 8, 2'd1);
+    settle();
     expect_value("after_moved_flag", last_flag, 0);
     expect_value("after_moved_data", last_data, DATA_A);
     expect_value("moved_retrain_sticky", retrain, 1);
@@ -199,6 +216,7 @@ module tb_bitalign;
     restart();
     burst(32'(DATA_A) << 8, 2'd1);
     burst(32'(DATA_B) << 8, 2'd1, 99, 1'b0, 1'b1);
+    settle();
     expect_value("moved_last_flag", last_flag, 1);
     expect_value("moved_last_retrain", retrain, 1);
     // A move given with a middle word is not the burst's and is left alone.
@@ -208,6 +226,7 @@ module tb_bitalign;
     word(1, 2'd1, 9'(DATA_B), 8, 99, 1'b1);
     word(2, 2'd1, 9'(DATA_B >> 8), 8);
     word(3, 2'd1, 9'h00, 8);
+    settle();
     expect_value("moved_middle_flag", last_flag, 0);
     expect_value("moved_middle_retrain", retrain, 0);
     // Not during word alignment, which clears retrain.
@@ -215,19 +234,23 @@ module tb_bitalign;
     align_enable = 1'b1;
     burst(32'(TRAIN_PATTERN) << 8, 2'd1, 99, 1'b1);
     align_enable = 1'b0;
+    settle();
     expect_value("moved_align_retrain", retrain, 0);
 
     // BURST CUT SHORT
     restart();
     for (int n = 0; n < 3; n++) word(n, 2'd1, 9'hff, 8);
+    settle();
     expect_value("cut_pending", bursts_out, 0);
     burst(32'(DATA_A) << 8, 2'd1);
+    settle();
     expect_value("cut_bursts", bursts_out, 2);
     expect_value("cut_last_data", last_data, DATA_A);
 
     restart();
     for (int n = 0; n < 3; n++) word(n, 2'd1, 9'hff, 8);
     word(0, 2'd1, 9'h00, 8);
+    settle();
     expect_value("cut_flag", last_flag, 1);
 
     // WORDS OUT OF ORDER
@@ -235,6 +258,7 @@ module tb_bitalign;
     word(0, 2'd1, 9'h00, 8);
     word(2, 2'd1, 9'h00, 8);
     word(3, 2'd1, 9'h00, 8);
+    settle();
     expect_value("order_flag", last_flag, 1);
 
     // WORD ALIGNMENT
@@ -247,15 +271,18 @@ module tb_bitalign;
     word(2, 2'd2, 9'(stream[16 +: 8]), 8);
     word(3, 2'd0, 9'(stream[24 +: 7]), 7);
     align_enable = 1'b0;
+    settle();
     expect_value("align_match", last_match, 1);
     expect_value("align_offset", offset, 12);
     burst(32'(DATA_B) << 12, 2'd0);
+    settle();
     expect_value("aligned_data", last_data, DATA_B);
 
     restart();
     align_enable = 1'b1;
     burst('0, 2'd1);
     align_enable = 1'b0;
+    settle();
     expect_value("dead_match", last_match, 0);
     expect_value("dead_offset", offset, 8);
 

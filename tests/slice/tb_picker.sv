@@ -67,7 +67,7 @@ module tb_picker;
     flush = 1'b1;
     repeat (repeats) @(negedge clk);
     flush = 1'b0;
-    repeat (2) @(negedge clk);
+    repeat (4) @(negedge clk);
   endtask
 
   task automatic restart();

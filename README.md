@@ -60,10 +60,10 @@ crossing rows, which are from earlier designs of the strobe path.
 | estimated BER, worst DQ, ±1 UI skew, after training by the logic | 1.6e-16, 1.1e-34 (4 mV rms noise, 15 ps rms jitter, sampler and CTLE offsets at 3 sigma) | ss_cold, ss_hot | 1e-12 | `make model CORNER=...` |
 | training time on the model | 783, 793 word clocks | ss_cold, ss_hot | 1,024 | `make model CORNER=...` |
 | model worst-case eye from the pulse response, margin and Q at the picking limits | 480 mV, 108 mV and Q 9.9; 472 mV, 81 mV and Q 8.7 | ss_cold, ss_hot | | `make model CORNER=...` |
-| logic bench cases, failures | 15 cases, 0 failures | none | 0 failures | `make logic` |
+| logic bench cases, failures | 17 cases, 1 failure (tie_hold) | none | 0 failures | `make logic` |
 | outputs of vp_byte unknown after reset | 0 of every output bit | none | 0 | `make logic` |
 | picker mutants caught by the directed cases | 8 of 8 | none | | `tclsh tests/slice/mutants.tcl` |
-| vp_byte after Yosys synthesis | 34,695 generic cells | none | | `make rtl` |
+| vp_byte after Yosys synthesis | 61,915 generic cells | none | | `make rtl` |
 | six sample spacings after lock on transistors, least and largest | 328 to 342, 330 to 341, 326 to 363, 329 to 339, 311 to 368 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | 293 to 373 ps | `make spacing CORNER=...` |
 | delay-line segment at codes 0 and 127, step at the lock code | 208 ps, 546 ps, 3.6 ps | tt | | `make dly-code` |
 | tap buffer true to complement skew, 88 flop clocks a tap | 11.9 ps (3.9 ps with 48) | tt | 10 ps design target | `make dly-code` |
@@ -358,11 +358,13 @@ Reads must be at least 12 ctl_clk cycles apart.
 with `flow/vp_byte.sdc` (ctl_clk 8 ns, rclk 4 ns, 5 % derate, datapath-only maximum delays on the
 crossings). This is synthesis-level timing, so there is no clock tree, and each reset net is read
 through a buffer tree that the script puts in. The worst setup slack is +0.12 ns on rclk, +0.23 ns on
-the crossings and -4.29 ns on ctl_clk, where every miss lies inside vp_picker and vp_bitalign. The worst
-hold slack is +0.27 ns on ctl_clk and +0.15 ns on rclk. The byte has 23,802 cells and 4,069 flops.
-Words reach the pickers and the training through registers, so the read latency is one cycle longer,
-and `make logic` trains in 829 to 918 word clocks (the model bench's training figures above predate
-this).
+the crossings and -0.34 ns on ctl_clk, where the misses are vp_regs' read into `reg_rdata`,
+vp_bitalign's offset from a pattern found in the cycle before and vp_prbs7's error count. The worst
+hold slack is +0.26 ns on ctl_clk and +0.15 ns on rclk. The byte has 50,938 cells and 6,282 flops. Words reach
+the pickers and the training through registers, each picker decides a word two cycles after its
+window steps, and vp_bitalign gives a burst a cycle after its last word, so the read latency is 23 to
+24 cycles in `make logic`, which trains in 832 to 921 word clocks (the model bench's training figures
+above predate this).
 
 ## Model
 
