@@ -41,7 +41,7 @@ rtl:
 	grep -E "^ +[0-9]+ cells$$" $(BUILD)/rtl/synth.log | tail -1
 
 unit:
-	python3 -m pytest -q tests/test_lanemeas.py tests/test_channel.py tests/test_frontend.py tests/logic/test_check.py tests/test_model.py
+	python3 -m pytest -q tests/test_lanemeas.py tests/test_channel.py tests/test_frontend.py tests/logic/test_check.py tests/test_model.py tests/test_logic_groups.py
 	tclsh tests/run_tcl.tcl tests/ctle.test tests/driver_measure.test tests/sampling_measure.test.tcl tests/edges.test tests/arbiters.test \
 	    tests/delay_timing.test tests/lock_search.test tests/strobe_rx_measure.test tests/waves.test \
 	    tests/crossings.test tests/burst.test tests/lane_deck.test tests/sta_summary.test tests/vref.test

@@ -17,6 +17,11 @@ CASES = [f"train_{corner}" for corner in CORNERS] + [
     "dead_dq",
     "gate_phases", "gate_corners"]
 RESET_LINE = re.compile(r"^reset_unknowns = (\d+)$")
+# Seconds each case took in a run of make logic, used only to balance the parallel groups
+CASE_SECONDS = {"train_tt": 22, "train_ss_cold": 21, "train_ss_hot": 19, "train_ff_cold": 22, "train_ff_hot": 21,
+                "no_strobe": 1, "no_lock": 4, "lone_bursts": 10, "offset_signs": 16, "drift_gaps": 11,
+                "wrap_ramp": 14, "slips_24": 24, "step_gap": 66, "tie_hold": 54, "dead_dq": 6,
+                "gate_phases": 64, "gate_corners": 73}
 
 
 def cpu_seconds():
@@ -92,11 +97,56 @@ def reset_test(run_dir):
     return values[0]
 
 
+def groups_of(cases, count):
+    """Cases split into count groups of about equal expected time, longest first."""
+    groups = [[] for _ in range(max(1, min(count, len(cases))))]
+    loads = [0] * len(groups)
+    for name in sorted(cases, key=lambda case: -CASE_SECONDS.get(case, 30)):
+        least = loads.index(min(loads))
+        groups[least].append(name)
+        loads[least] += CASE_SECONDS.get(name, 30)
+    return [group for group in groups if group]
+
+
+def run_parts(run_dir, cases, jobs):
+    """Each group of cases in its own simulator process; returns the merged lines, failures and runs."""
+    parts = []
+    for index, group in enumerate(groups_of(cases, jobs)):
+        part_dir = run_dir / f"part{index}"
+        command = [sys.executable, str(pathlib.Path(__file__).resolve()), "--dir", str(part_dir)]
+        for name in group:
+            command += ["--case", name]
+        command.append("part")
+        parts.append((part_dir, subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                                 text=True)))
+    lines, failed_names, ran, broken = {}, set(), set(), []
+    for part_dir, process in parts:
+        output, _ = process.communicate()
+        (run_dir / f"{part_dir.name}.log").write_text(output)
+        result = [line for line in output.splitlines() if line.startswith("part = ")]
+        if process.returncode != 0 or len(result) != 1:
+            broken.append(f"{part_dir.name} ended with exit {process.returncode} and no result, see {part_dir.name}.log")
+            continue
+        entry = json.loads(result[0][len("part = "):])
+        lines.update(entry["lines"])
+        failed_names.update(entry["failed"])
+        ran.update(entry["ran"])
+    if broken:
+        raise RuntimeError("; ".join(broken))
+    return lines, failed_names, ran
+
+
 # COMMANDS
-def bench(run_dir, cases):
+def part(run_dir, cases):
     runner = build(run_dir)
-    unknowns = reset_test(run_dir)
     lines, failed_names, ran = run_cases(runner, run_dir, cases, {})
+    print("part = " + json.dumps({"lines": lines, "failed": sorted(failed_names), "ran": sorted(ran)}))
+    return 0
+
+
+def bench(run_dir, cases, jobs):
+    unknowns = reset_test(run_dir)
+    lines, failed_names, ran = run_parts(run_dir, cases, jobs)
 
     failures = 0
     report = []
@@ -140,7 +190,9 @@ def main():
     parser = argparse.ArgumentParser(description="cocotb bench of vp_byte around the model's front end")
     parser.add_argument("--dir", type=pathlib.Path, default=pathlib.Path("build/logic"))
     parser.add_argument("--case", action="append", choices=CASES, help="run only this case (repeatable)")
+    parser.add_argument("--jobs", type=int, default=3, help="simulator processes for the cases")
     commands = parser.add_subparsers(dest="command")
+    commands.add_parser("part", help="run the given cases in one simulator and print their result lines")
     training = commands.add_parser("train", help="train on one parameter file and write the trained state")
     training.add_argument("--params", type=pathlib.Path, required=True)
     training.add_argument("--out", type=pathlib.Path, required=True)
@@ -163,7 +215,12 @@ def main():
         if arguments.command == "train":
             return train(run_dir, arguments.params.resolve(), arguments.out.resolve(), arguments.seed,
                          arguments.duty_error_ps)
-        return bench(run_dir, arguments.case or CASES)
+        if arguments.command == "part":
+            return part(run_dir, arguments.case or CASES)
+        if arguments.jobs < 1:
+            print("--jobs must be at least 1")
+            return 1
+        return bench(run_dir, arguments.case or CASES, arguments.jobs)
     except Exception as error:
         print(f"logic bench can't run: {type(error).__name__}: {error}")
         return 1

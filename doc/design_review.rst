@@ -252,7 +252,7 @@ T1 to T4), and the changes to the plan were then read against the specification 
        same tap2 edge and that each deserialised word holds the samples in port order
        (``order_errors``, ``word_errors``). ``make order`` runs the lane with 0, 333 and 667 ps more
        DQ delay on one model run and fails unless every bit arrives in order with a different sample
-       picked in each. Its last run at tt gave 0 errors in 70 bits at each delay, samples 2, 0 and 1.
+       picked in each. Its last run at tt gave 0 errors in 69, 70 and 70 bits, samples 2, 0 and 1.
        It runs outside CI to keep CI's CPU time down.
    * - B2
      - high

@@ -48,7 +48,7 @@ crossing rows, which are from earlier designs of the strobe path.
 | sample spacings from the lane's recorded taps, least and largest | 307 to 354, 308 to 361, 316 to 348, 301 to 357, 315 to 359 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | 293 to 373 ps | `make lane CORNER=...` |
 | toggling preamble edges against the settled strobe | +199, -89, +78, -41, +45, -24, +33, -15 ps; first data edge 25 ps | tt | | `make lane` |
 | largest preamble edge shift, and first data edge | 199, 233, 243, 160, 196 ps; 25, 22, 21, 24, 36 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make lane CORNER=...` |
-| bit errors and picked sample with 0, 333 and 667 ps more DQ delay, 80-bit lanes on one model run | 0 in 70 at each; samples 2, 0 and 1 | tt | 0 errors, three different samples | `make order` |
+| bit errors and picked sample with 0, 333 and 667 ps more DQ delay, 80-bit lanes on one model run | 0 in 69, 70 and 70; samples 2, 0 and 1 | tt | 0 errors, three different samples | `make order` |
 | sampler output to its retiming clock, least, and from the last edge | 1.095 and 0.153 ns, 1.037 and 0.203 ns; 0.997 ns (ss_hot) and 0.121 ns (ff_cold) at worst | tt, ss_cold, all | above 0 | `make lane CORNER=...` |
 | retiming output edge to next rclk edge, and from last | 1.083 and 0.821 ns, 1.094 and 0.758 ns | tt, ss_cold | 0.3 ns | `make lane CORNER=...` |
 | least setup and hold margin over the 14 retiming flops, sampler clock-to-q with 10 mV in | 670, 252 and 381 ps, 554, 349 and 670 ps | tt, ss_cold | above 0 | `make backend CORNER=...` |
