@@ -335,8 +335,9 @@ kit's stock flow on the byte's logic gave C9.
      - The lane opens the gate through gate_dly at the gate_cycle, gate_fine and read latency that the
        logic trained on the model in the same run.
      - The ``lane`` bench prints ``gate_cycle``, ``gate_fine`` and the gate latch's set time against
-       the static preamble at the pads and the first toggling edge (at tt: codes 7 and 6, set 2.75 ns
-       into the preamble and 1.71 ns before the first rise).
+       the static preamble at the pads and the first toggling edge. In the sign-off run of ``.ci/run``
+       the latch set 1.93 to 3.12 ns into the preamble and 1.16 to 2.75 ns before the first rise over
+       the five corners, with 0 errors in 133 bits at each.
    * - C5
      - high
      - On the real strobe path at ff_hot clkb trails clk by 23 ps.

@@ -860,3 +860,21 @@ Crossed corners
 - **Tap buffer skew above 10 ps.** True to complement skew is 12.8 ps at ss_cold and 19.2 ps at
   sf_cold on the loaded taps 0 to 2, so the earlier reading of under 9 ps at every corner no longer
   holds with the flop loads. Open.
+
+CI time
+-------
+
+- **CI over 30 minutes (first attempt).** ``.ci/run`` took 40 minutes on 8 cores and 278 CPU minutes.
+  The spacing bench read its search run at the lock code instead of a run of its own, the lane's model
+  drew no mismatch seeds, the lane carried 144 bits, and the offset ramp spanned 40 mV each way.
+- **CI over 30 minutes (second attempt).** 34 minutes and 253 CPU minutes. The strobe path run and the
+  gate_dly run added to every model run took back about 20 of the 45 CPU minutes cut.
+- **CI over 30 minutes (third attempt, open).** 37 minutes and 249 CPU minutes. The order lanes moved
+  to ``make order``, the gate_dly run caps its step at 50 ps (no delay to clk moved by more than 16 ps
+  at tt), the delay-line runs go in two runs with KLU (0.03 ps at most), and the offset ramp takes 40
+  steps, about 35 CPU minutes in all. A relative tolerance of 2e-3 in the lane was withdrawn (see the
+  lane bench notes). The lane's gate through gate_dly, the pipelined logic (526 s of CPU for the logic
+  bench and as much for its planted fault, where it took 214 s) and ``make sta`` in the build took back
+  about 15. The wall time did not fall, because a lane corner runs its model and its transistor lane in
+  series, 25 to 28 minutes with every bench side by side, and the transistor lane costs 5.3 to 6.1 CPU s
+  a ns on a full machine against about 3.2 on an idle one. The planted faults then add 6.8 minutes.

@@ -27,7 +27,7 @@ PRBS9 ─ mux2 ─ lvstl_drv ─ coupled neighbour ─────── phy_pad
 
 Every transistor figure is from schematics in ngspice (no layout is extracted yet). Model figures are
 estimates from the NumPy model, with the noise and jitter that each row names. Unmet rows and unbuilt
-parts are in `signoff/pending`. The lane, spacing, model and logic rows are from the `signoff run
+parts are in `signoff/pending`. The lane, spacing, offset, model and logic rows are from the `signoff run
 signoff/verpick.toml` inside `.ci/run` on a clean clone of this design, on an 8-core machine with
 nothing else running. The block rows that
 name a make target come from runs of that target on this design, except the delay-line, bbpd and
@@ -41,26 +41,27 @@ crossing rows, which are from earlier designs of the strobe path.
 | eye height and width at ss_cold and ss_hot | 618 mV and 0.83 UI, 563 mV and 0.825 UI | ss_cold, ss_hot | 150 mV, 0.65 UI | `make lane CORNER=...` |
 | eye height and width over the five corners | 449 to 618 mV, 0.825 to 0.86 UI | all | | `make lane CORNER=...` |
 | model eye of the lane's bits and window against the lane, height and width | 540 mV, 3.6 % and 3.0 % off | tt | 20 % | `make lane` |
-| the same at the other corners | 593, 586, 466, 470 mV; 0.2 to 4.1 % and 1.8 to 3.0 % off | ss_cold, ss_hot, ff_cold, ff_hot | | `make lane CORNER=...` |
+| the same at the other corners | 593, 586, 466, 470 mV; 0.3 to 4.1 % and 1.8 to 3.0 % off | ss_cold, ss_hot, ff_cold, ff_hot | | `make lane CORNER=...` |
 | codes the logic found for the lane: CTLE, delay line, duty | 7/52/13, 6/26/13, 6/26/12, 7/94/13, 7/90/13 | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make lane CORNER=...` |
-| share of lock decisions "early" in the lane | 0.846, 0.196, 0.331, 0.916, 0.729 | tt, ss_cold, ss_hot, ff_cold, ff_hot | 0.3 to 0.7 | `make lane CORNER=...` |
-| share of duty decisions "late" in the lane | 0.602, 0.709, 0.585, 0.844, 0.706 | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make lane CORNER=...` |
-| sample spacings from the lane's recorded taps, least and largest | 307 to 354, 308 to 361, 316 to 348, 301 to 357, 315 to 359 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | 293 to 373 ps | `make lane CORNER=...` |
-| toggling preamble edges against the settled strobe | +199, -89, +78, -41, +45, -24, +33, -15 ps; first data edge 25 ps | tt | | `make lane` |
-| largest preamble edge shift, and first data edge | 199, 233, 243, 160, 196 ps; 25, 22, 21, 24, 36 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make lane CORNER=...` |
+| share of lock decisions "early" in the lane | 0.846, 0.199, 0.316, 0.966, 0.730 | tt, ss_cold, ss_hot, ff_cold, ff_hot | 0.3 to 0.7 | `make lane CORNER=...` |
+| share of duty decisions "late" in the lane | 0.568, 0.726, 0.603, 0.844, 0.706 | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make lane CORNER=...` |
+| sample spacings from the lane's recorded taps, least and largest | 306 to 353, 301 to 362, 316 to 348, 301 to 356, 315 to 360 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | 293 to 373 ps | `make lane CORNER=...` |
+| toggling preamble edges against the settled strobe | +199, -88, +78, -40, +44, -24, +35, -15 ps; first data edge 24 ps | tt | | `make lane` |
+| largest preamble edge shift, and first data edge | 199, 234, 243, 160, 197 ps; 24, 21, 21, 25, 35 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make lane CORNER=...` |
+| gate codes the logic trained for the lane (gate_cycle 7 at each), gate latch set after the static preamble starts at the pads, and before the first toggling rise | gate_fine 6, 4, 3, 9, 7; 2745, 2427, 1925, 3118, 2798 ps; 1712, 2158, 2753, 1163, 1631 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | inside the 4 ns static preamble | `make lane CORNER=...` |
 | bit errors and picked sample with 0, 333 and 667 ps more DQ delay, 80-bit lanes on one model run | 0 in 69, 70 and 70; samples 2, 0 and 1 | tt | 0 errors, three different samples | `make order` |
-| sampler output to its retiming clock, least, and from the last edge | 1.095 and 0.153 ns, 1.037 and 0.203 ns; 0.997 ns (ss_hot) and 0.121 ns (ff_cold) at worst | tt, ss_cold, all | above 0 | `make lane CORNER=...` |
-| retiming output edge to next rclk edge, and from last | 1.083 and 0.821 ns, 1.094 and 0.758 ns | tt, ss_cold | 0.3 ns | `make lane CORNER=...` |
+| sampler output to its retiming clock, least, and from the last edge | 1.094 and 0.153 ns, 1.038 and 0.203 ns; 0.997 ns (ss_hot) and 0.121 ns (ff_cold) at worst | tt, ss_cold, all | above 0 | `make lane CORNER=...` |
+| retiming output edge to next rclk edge, and from last | 1.080 and 0.825 ns, 1.095 and 0.760 ns | tt, ss_cold | 0.3 ns | `make lane CORNER=...` |
 | least setup and hold margin over the 14 retiming flops, sampler clock-to-q with 10 mV in | 670, 252 and 381 ps, 554, 349 and 670 ps | tt, ss_cold | above 0 | `make backend CORNER=...` |
-| DQ pad high and low level, mid-level minus VREF | 494 mV, 98 mV, -12.2 mV | tt | 10 mV budget | `make lane` |
+| DQ pad high and low level, mid-level minus VREF | 494 mV, 98 mV, -12.3 mV | tt | 10 mV budget | `make lane` |
 | DQ mid-level minus VREF at the other corners | -2.6, -16.8, -15.0, -35.8 mV | ss_cold, ss_hot, ff_cold, ff_hot | 10 mV budget | `make lane CORNER=...` |
 | receive energy, strobe path shared by eight | 6.19 pJ/bit | tt | 15 pJ/bit (stretch) | `make lane` |
 | receive energy over the five corners | 5.09 to 7.79 pJ/bit | all | | `make lane CORNER=...` |
 | power: CTLE, samplers, retiming, strobe path | 2.52, 0.47, 0.67, 20.3 mW | tt | | `make lane` |
-| estimated BER, worst DQ, ±1 UI skew, after training by the logic | 1.6e-16, 1.1e-34 (4 mV rms noise, 15 ps rms jitter, sampler and CTLE offsets at 3 sigma) | ss_cold, ss_hot | 1e-12 | `make model CORNER=...` |
-| training time on the model | 783, 793 word clocks | ss_cold, ss_hot | 1,024 | `make model CORNER=...` |
+| estimated BER, worst DQ, ±1 UI skew, after training by the logic | 1.7e-16, 9.5e-35 (4 mV rms noise, 15 ps rms jitter, sampler and CTLE offsets at 3 sigma) | ss_cold, ss_hot | 1e-12 | `make model CORNER=...` |
+| training time on the model | 838, 846 word clocks | ss_cold, ss_hot | 1,024 | `make model CORNER=...` |
 | model worst-case eye from the pulse response, margin and Q at the picking limits | 480 mV, 108 mV and Q 9.9; 472 mV, 81 mV and Q 8.7 | ss_cold, ss_hot | | `make model CORNER=...` |
-| logic bench cases, failures | 17 cases, 1 failure (tie_hold) | none | 0 failures | `make logic` |
+| logic bench cases, failures | 17 cases, 0 failures | none | 0 failures | `make logic` |
 | outputs of vp_byte unknown after reset | 0 of every output bit | none | 0 | `make logic` |
 | picker mutants caught by the directed cases | 8 of 8 | none | | `tclsh tests/slice/mutants.tcl` |
 | vp_byte after Yosys synthesis | 61,915 generic cells | none | | `make rtl` |
@@ -73,7 +74,7 @@ crossing rows, which are from earlier designs of the strobe path.
 | gate_dly step at its fastest and slowest corner | 553 ps (8.30 ns span) at ff_cold, 970 ps at ss_hot | all | | `make gate-dly CORNER=...` |
 | lone read at the gate timing that the logic trains on the model: rclk edges, data bits, errors | 9, 16 of 16, 0 at each | all | | `make burst CORNER=...` |
 | CTLE output common mode | 695, 683, 670, 716, 708 mV | tt, ss_cold, ss_hot, ff_cold, ff_hot | near 0.65 V | `make ctle CORNER=...` |
-| CTLE peaking at 500 MHz over DC, code 111 | 9.3, 9.9, 8.5 dB | tt, ss_cold, ss_hot | 6 dB (at ss) | `make ctle CORNER=...` |
+| CTLE peaking at 500 MHz over DC, code 111 | 9.3, 9.95, 8.53 dB | tt, ss_cold, ss_hot | 6 dB (at ss) | `make ctle CORNER=...` |
 | CTLE block power | 2.52, 2.03, 1.96, 3.26, 3.16 mW | tt, ss_cold, ss_hot, ff_cold, ff_hot | 2.5 mW budget (at tt) | `make ctle CORNER=...` |
 | CTLE least tail and input-pair saturation margin, VOL to VOH | +85 and +108, +68 and +57, +57 and +51, +111 and +170, +99 and +162 mV | tt, ss_cold, ss_hot, ff_cold, ff_hot | above 0 | `make ctle-large CORNER=...` |
 | the same at ss_cold_lowrc, DQ levels 600 and 0 mV given | +47 and +30 mV | ss_cold_lowrc | above 0 | `make ctle-large CORNER=ss_cold_lowrc DQ_LEVELS="600 0"` |
@@ -87,7 +88,7 @@ crossing rows, which are from earlier designs of the strobe path.
 | VREF excursion with all eight DQ stepping together, rise, fall and 1010 at 1 Gb/s | +5.1, -9.3, +5.1 mV; +4.6, -8.3, +4.0 mV; +4.8, -8.7, +4.5 mV; +5.6, -9.7, +5.8 mV; +5.7, -9.2, +5.8 mV | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make vref CORNER=...` |
 | VREF settling to 1 mV after a rise and a fall of all eight DQ | 10.2 and 9.8 ns at tt; 5.5 to 10.6 ns over the five corners | all | | `make vref CORNER=...` |
 | VREF buffer offset sigma, 30 seeds, and what is left of the 10 mV VREF line | 1.30 mV (3.89 mV at 3 sigma, mean +0.21 mV); 5.5 mV left beside the largest shift | tt | 10 mV with the shift | `make vref-offset` |
-| sampler offset sigma, 30 seeds, at the CTLE common mode | 5.4 mV | tt | 14 mV | `signoff sim signoff/verpick.toml offset` |
+| sampler offset sigma, 30 seeds, at the CTLE common mode | 5.2 mV | tt | 14 mV | `signoff run signoff/verpick.toml` (`offset` bench) |
 | sampler clock-to-q at the CTLE common mode, 10 mV and 75 mV in | 379 and 321 ps, 671 and 520 ps | tt, ss_cold | design target 400 ps | `make sampler CORNER=...` |
 | strobe_rx systematic duty error, and clk to clkb skew, duty code 16 | 1.4, 4.1, -1.9, -0.8, -7.4 ps; -1.4, -4.2, 1.9, 0.7, 7.4 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | 8 ps, 10 ps | `make strobe-rx CORNER=...` |
 | strobe_rx duty trim step a code (codes 12 to 20), post-channel sine | 4.0, 4.5, 4.9, 3.3, 4.8 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make strobe-rx CORNER=...` |
@@ -127,11 +128,12 @@ the settled strobe, the six sample spacings from its recorded taps, and the eye 
 the sampler input against the model's eye of the same bits, window and node with noise and jitter off
 (`stat_height_error_pct`, `stat_width_error_pct`).
 
-In the sign-off run of `.ci/run` the lane cost, a corner, 785 to 877 s of CPU in its model run (no
-mismatch seeds; the strobe path run and the gate_dly run take about 200 and 160 s of it) and 704 to
-954 s in its transistor run (4.5 to 6.1 CPU s a simulated nanosecond), with two 80-bit lanes beside it at
-tt for the order check. Its wall time was 22 to 27 minutes a corner with every bench of the run side
-by side. The logic bench took 214 s of CPU.
+In the sign-off run of `.ci/run` the lane cost, a corner, 670 to 748 s of CPU in its model run (no
+mismatch seeds; the strobe path run takes 183 to 224 s of it, the gate_dly run 87 to 101 s and the two
+delay-line runs 142 to 151 s) and 910 to 1,056 s in its transistor run (5.3 to 6.1 CPU s a simulated
+nanosecond, against about 3.2 on an idle machine). Its wall time was 25 to 28 minutes a corner, 9 to
+10 of them in the model run, with every bench of the run side by side. The model bench took 998 and
+935 s of CPU at ss_cold and ss_hot, and the logic bench 526 s in three simulator processes.
 
 The eye rows of the specification ask for the extracted delay line. The delay line is not drawn yet,
 so the eye and spacing figures above are on its schematic with estimated wire loads.
@@ -498,26 +500,23 @@ stays in the list as a miss and counts in `failures`.
 | wrap_ramp | one DQ from -300 to 700 ps and back in 50 ps steps | bytes right, the word-alignment offset moves by one and back |
 | slips_24 | one DQ ramped by 25.8 UI | no byte wrong without rd_error or the retrain flag |
 | step_gap | one DQ from 48 starting skews over one UI (each tie among them), stepped by +333 ps and back across a read gap; the byte trains again where a flagged step left the DQ one bit off | no bit wrong without rd_error or the retrain flag, every burst that raises retrain flagged in rd_error, and a start on each of the three ties |
-| tie_hold | one DQ held for 150 reads where its transitions split between two boundary positions | no bit wrong without a flag, at most 3 bursts flagged (printed) |
+| tie_hold | one DQ held for 150 reads where its transitions split between two boundary positions, after a scan that finds the tie and a training at the hold skew | no bit wrong without a flag, at most 3 bursts flagged (printed) |
 | dead_dq | DQ 2 stuck low, DQ 5 stuck high | ERR_ALIGN with DQ mask 0x24 |
 | gate_phases | strobe arrival at 0 to 7 ns in 1 ns steps, tt parameters | training and data right at each, and the gate sets inside the static preamble at tap0 |
 | gate_corners | the same eight arrivals with each corner's parameter set, gate search only | the gate sets inside the static preamble at tap0, and the first read at it gives rclk on toggling falling edges 1, 3 to 17 |
 
-The logic bench in the sign-off run of `.ci/run` passed all 15 cases in 214 s of CPU. Training took 780 to 866 word clocks
-at the five corners, and each train case compared 2,048 bits with no error. These are simulated bits
-of the model, so they prove no low error rate. With a duty error of three sigma the duty loop settled
-4 to 10 steps of its 15 from the centre (listed in `signoff/pending`). In `drift_gaps` the worst
-spacing error after a burst was 13.0 ps, and in `slips_24` the offset ran from 7 to 30 with 1,184 bits
-flagged and none wrong unflagged. Over the eight arrival phases of `gate_corners` the gate set at least
-1.15 ns after the preamble start (ss_hot, 970 ps a step) and at least 0.68 ns before the first
-toggling rise (ff_cold, 553 ps a step) at tap0. A search that needs the cycle before takes 12 reads
-instead of 8, and training then takes about 865 word clocks.
-
-A run of `make logic` with the edge estimate gave 17 cases with 0 failures in 246 s of CPU, training in
-780 to 866 word clocks at the five corners. In `step_gap` no bit came out wrong without a flag; 72 of the 96
-bursts after a step were flagged in `rd_error` (each with retrain), and in one start a flagged step
-left the DQ one bit off under the retrain flag (30 bits) until the byte trained again. In `tie_hold`
-the DQ's selection changed between 54 of 149 consecutive reads and no burst was flagged.
+The logic bench in the sign-off run of `.ci/run` passed all 17 cases in 526 s of CPU, in three simulator
+processes. Training took 832 to 921 word clocks at the five corners, and each train case compared 2,048
+bits with no error. These are simulated bits of the model, so they prove no low error rate. With a duty
+error of three sigma the duty loop settled 4 to 10 steps of its 15 from the centre (listed in
+`signoff/pending`). In `drift_gaps` the worst spacing error after a burst was 26.9 ps, and in
+`slips_24` the offset ran from 7 to 27 with 1,232 bits flagged and none wrong unflagged. In `step_gap`
+no bit came out wrong without a flag, 72 of the 96 bursts after a step were flagged in `rd_error`
+(each with retrain), and in one start a flagged step left the DQ one bit off under the retrain flag
+(30 bits) until the byte trained again. In `tie_hold` the DQ's selection changed between 50 of 149
+consecutive reads and no burst was flagged. Over the eight arrival phases of `gate_corners` the gate set
+at least 1.12 ns after the preamble start (ss_hot) and at least 0.68 ns before the first toggling rise
+(ff_cold) at tap0. A search that needs the cycle before takes 12 reads instead of 8.
 
 ## Running it
 
@@ -528,11 +527,12 @@ Two commands set up a fresh machine (as root) and run the work:
 | `make setup lane` | installs the packages and runs the transistor lane at the typical corner |
 | `make setup test` | installs the packages, builds everything, runs the tests and `signoff run` on each configuration in `signoff/` |
 
-`.ci/run` calls `make setup test`, which runs the build and the unit tests beside `signoff run`. On a
-clean clone with an empty HOME it passed in 34 minutes on 8 cores (253 CPU minutes), 28 of them in the
-sign-off rows and 5.4 in the planted faults, with the verdict SIGNOFF OPEN and 16 of 23 rows met. That
-is over the 30-minute aim, and the same CPU would take about 127 minutes on 2 cores against CI's 120
-(listed in `signoff/pending`). The Makefile points ngspice at `benches/spiceinit/.spiceinit`,
+`.ci/run` calls `make setup test`, which runs the build (channel fit, Yosys, and `make sta`) and the unit
+tests beside `signoff run`. On a clean clone with an empty HOME it passed in 37 minutes on 8 cores
+(249 CPU minutes, user and system), 28 of them in the sign-off rows and 6.8 in the planted faults, with
+the verdict SIGNOFF OPEN and 16 of 23 rows met. That is over the 30-minute aim, and the same CPU would
+take about 125 minutes on 2 cores against CI's 120 and the 130 CPU minutes allowed before the flow
+(listed in `signoff/pending`). The five lanes took about 140 of those CPU minutes. The Makefile points ngspice at `benches/spiceinit/.spiceinit`,
 which selects the HSPICE compatibility that the kit's models need, as `signoff` does for its own runs.
 
 The project needs these tools on the PATH: ngspice 45, Icarus Verilog, Yosys (with `read_slang`), Tcl
