@@ -65,6 +65,7 @@ crossing rows, which are from earlier designs of the strobe path.
 | outputs of vp_byte unknown after reset | 0 of every output bit | none | 0 | `make logic` |
 | picker mutants caught by the directed cases | 8 of 8 | none | | `tclsh tests/slice/mutants.tcl` |
 | vp_byte after Yosys synthesis | 61,915 generic cells | none | | `make rtl` |
+| vp_byte worst setup slack on ctl_clk, rclk and the crossings, and hold on ctl_clk and rclk, synthesis level, 5 % derate | -0.34, +0.12, +0.23 ns; +0.26, +0.15 ns (50,938 cells, 6,282 flops) | slow Liberty (ss_100C_1v60) | above 0 | `make sta` (in `.ci/run`'s build) |
 | six sample spacings after lock on transistors, least and largest | 328 to 342, 330 to 341, 326 to 363, 329 to 339, 311 to 368 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | 293 to 373 ps | `make spacing CORNER=...` |
 | delay-line segment at codes 0 and 127, step at the lock code | 208 ps, 546 ps, 3.6 ps | tt | | `make dly-code` |
 | tap buffer true to complement skew, 88 flop clocks a tap | 11.9 ps (3.9 ps with 48) | tt | 10 ps design target | `make dly-code` |
@@ -407,8 +408,7 @@ vp_bitalign's offset from a pattern found in the cycle before and vp_prbs7's err
 hold slack is +0.26 ns on ctl_clk and +0.15 ns on rclk. The byte has 50,938 cells and 6,282 flops. Words reach
 the pickers and the training through registers, each picker decides a word two cycles after its
 window steps, and vp_bitalign gives a burst a cycle after its last word, so the read latency is 23 to
-24 cycles in `make logic`, which trains in 832 to 921 word clocks (the model bench's training figures
-above predate this).
+24 cycles in `make logic`, which trains in 832 to 921 word clocks.
 
 ## Model
 
