@@ -711,7 +711,9 @@ Lane bench
   and the same trial lane did at a looser tolerance, so the buffer with its load has a second stable
   state that the operating point can land in. A start-up path that pulls the line below the input at
   power-up, and a check of the lane's operating point, come before the buffer goes into the lane
-  (``vref_buffer_in_lane``).
+  (``vref_buffer_in_lane``). The trial first stood the seven slices in for one cell with a subcircuit
+  multiplier of seven, which ngspice refuses in the kit's HSPICE compatibility mode on a cell that holds
+  subcircuits ("Mismatch: 0 formal but 1 actual params"), so the seven CTLEs were written out.
 
 Byte logic
 ----------
