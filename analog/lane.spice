@@ -1,5 +1,5 @@
 .subckt lane dq dqs_t dqs_c vref c0 c1 c2 t0 t1 t2 t3 t4 t5 t6 open close rst d0 d1 d2 d3 d4
-+ s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 rclk early late
++ s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 rclk early0 early1 late0 late1
 + vdd_ctle vdd_samp vdd_dig vdd_strobe vdd_pad vss
 
 * PADS
@@ -24,6 +24,20 @@ xpd tap3 ref early vdd_strobe vss bbpd
 * edge is taken as the falling edge of clkb through the complement output of the lock reference, so both arbiter
 * inputs come from the complement side of matched tap buffers and clk carries no extra load.
 xpd_duty refb tap3b late vdd_strobe vss bbpd
+
+* DECISION FLOPS
+* Each arbiter decision is retimed and deserialised like a sample, so the logic reads it in the rclk domain
+* with its strobe cycle. The lock arbiter decides near tap3's rise, 1 ns after tap0, and is caught by tap2
+* 1.67 ns later, which leaves a metastable decision that time to resolve. The duty arbiter decides near the
+* next rise of clk, 2 ns after tap0, so tap2 would leave it 0.67 ns; it is caught by tap0b at 3 ns instead.
+* Both then take the samples' last retiming edge (tap2 at 4.67 ns), so a decision reaches rclk with the
+* samples of its own cycle.
+xre_a early tap2 early_d1 vdd_dig vss retime_ff
+xre early_d1 tap2 early_r vdd_dig vss retime_ff
+xrl_a late tap0b late_d1 vdd_dig vss retime_ff
+xrl late_d1 tap2 late_r vdd_dig vss retime_ff
+xde early_r rclk early0 early1 vdd_dig vss deser2
+xdl late_r rclk late0 late1 vdd_dig vss deser2
 cwtap0 tap0 vss 30f $ estimated wire load, tap across eight slices
 cwtap1 tap1 vss 30f $ estimated wire load, tap across eight slices
 cwtap2 tap2 vss 30f $ estimated wire load, tap across eight slices
@@ -48,17 +62,18 @@ xlf1 tap1b vdd_samp vss clk_load
 xlf2 tap2b vdd_samp vss clk_load
 
 * RETIMING FLOPS OF THE OTHER SLICES, AND BALANCE
-* A slice clocks eleven retiming flops on tap2, two on tap2b and one on tap0b, so the byte puts 88 flop
-* clocks on tap2. Every other sampler tap is brought to the same 88 (div2 counts as one on tap2b), so
-* the six tap buffers are equally loaded and the spacings stay equal.
+* A slice clocks eleven retiming flops on tap2, two on tap2b and one on tap0b, and the byte's decision
+* flops add three on tap2 and one on tap0b, so tap2 carries 91 flop clocks. Every other sampler tap is
+* brought to the same 91 (div2 counts as one on tap2b), so the six tap buffers are equally loaded and
+* the spacings stay equal.
 xslices_tap2 tap2 vdd_strobe vss ff_load pins=77
 xslices_tap2b tap2b vdd_strobe vss ff_load pins=14
-xbalance_tap2b tap2b vdd_strobe vss ff_load pins=71
+xbalance_tap2b tap2b vdd_strobe vss ff_load pins=74
 xslices_tap0b tap0b vdd_strobe vss ff_load pins=7
-xbalance_tap0b tap0b vdd_strobe vss ff_load pins=80
-xbalance_tap0 tap0 vdd_strobe vss ff_load pins=88
-xbalance_tap1 tap1 vdd_strobe vss ff_load pins=88
-xbalance_tap1b tap1b vdd_strobe vss ff_load pins=88
+xbalance_tap0b tap0b vdd_strobe vss ff_load pins=82
+xbalance_tap0 tap0 vdd_strobe vss ff_load pins=91
+xbalance_tap1 tap1 vdd_strobe vss ff_load pins=91
+xbalance_tap1b tap1b vdd_strobe vss ff_load pins=91
 
 * RETIMING
 * The six samples of a strobe cycle are retimed one cycle later and all change on the same tap2
@@ -89,7 +104,7 @@ xrf2 f2d1 tap2 rf2 vdd_dig vss retime_ff
 
 * DIVIDER AND DESERIALISERS
 xdiv tap2b rst rclk rclkb vdd_dig vss div2
-cwrclk rclk vss 15f $ estimated wire load, rclk to six deserialisers
+cwrclk rclk vss 20f $ estimated wire load, rclk to eight deserialisers
 xdr0 rr0 rclk s0 s6 vdd_dig vss deser2
 xdr1 rr1 rclk s1 s7 vdd_dig vss deser2
 xdr2 rr2 rclk s2 s8 vdd_dig vss deser2

@@ -172,15 +172,25 @@ puts [format "flip_ps = %.2f" $flip]
 puts [format "path_skew_ps = %.2f" [tcl::mathfunc::max {*}[lmap x $path_skew {expr {abs($x)}}]]]
 
 # RESOLVE TIME
-# From a's crossing to early's, with a leading by 1 ps.
-set result [run_tests resolve {1}]
-if {[lindex [dict get $result decisions] 0] != 1} {
-    puts stderr "bbpd: a leading by 1 ps did not give early"
-    set failed 1
-} else {
+# From a's crossing to early's, with a leading by 1 ps and by 0.1 ps beyond the flip point. The two give
+# the latch's regeneration time constant, which sets how much of the time to the decision flop's clock a
+# near-tie needs.
+set resolves {}
+foreach {name offset} {1ps 1.0 0p1ps 0.1} {
+    set skew [expr {$flip + $offset}]
+    set result [run_tests resolve_$name [list $skew] 0.47]
+    if {[lindex [dict get $result decisions] 0] != 1} {
+        puts stderr "bbpd: a leading by $offset ps past the flip did not give early"
+        set failed 1
+        continue
+    }
     set table [dict get $result table]
     set a_time [lindex [dict get $result a] 0]
     set early_time [delay_timing::first_after $table early $half rise $a_time]
-    puts [format "resolve_ps = %.2f" [expr {($early_time - $a_time) * 1e12}]]
+    dict set resolves $name [expr {($early_time - $a_time) * 1e12}]
+    puts [format "resolve_%s_ps = %.2f" $name [dict get $resolves $name]]
+}
+if {[dict size $resolves] == 2} {
+    puts [format "regeneration_tau_ps = %.2f" [expr {([dict get $resolves 0p1ps] - [dict get $resolves 1ps]) / log(10)}]]
 }
 exit $failed

@@ -79,10 +79,10 @@ proc write_deck {path codes} {
             lappend o "cload_$net $net 0 120f \$ estimated eight-slice sampler clock load"
         }
     }
-    # The byte's retiming flops and the balance loads, as in the lane: 88 flop clocks on each tap
+    # The byte's retiming and decision flops and the balance loads, as in the lane: 91 flop clocks on each tap
     if {[defines ff_load]} {
         foreach net {tap0 tap0b tap1 tap1b tap2 tap2b} {
-            lappend o "xflops_$net $net vdd 0 ff_load pins=88"
+            lappend o "xflops_$net $net vdd 0 ff_load pins=91"
         }
     } else {
         foreach net {tap0 tap0b tap1 tap1b tap2 tap2b} {

@@ -187,7 +187,7 @@ if {[llength $duty_trace] > 0} {
 
 # DECK
 set samples [lmap k {0 1 2 3 4 5 6 7 8 9 10 11} {string cat s $k}]
-set vectors [concat $samples {rclk early late dq_pad vref dqs_t_pad dqs_c_pad} \
+set vectors [concat $samples {rclk early0 early1 late0 late1 xlane.early xlane.late dq_pad vref dqs_t_pad dqs_c_pad} \
     {xlane.outp xlane.outn xlane.clk xlane.tap0 xlane.tap1 xlane.tap2 xlane.tap0b xlane.tap1b xlane.tap2b} \
     {xlane.rr0 xlane.rr1 xlane.rr2 xlane.rf0 xlane.rf1 xlane.rf2} \
     {xlane.r0 xlane.r1 xlane.r2 xlane.f0 xlane.f1 xlane.f2 xlane.xrx.gate xlane.xrx.phase_t}]

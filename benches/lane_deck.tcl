@@ -247,7 +247,7 @@ proc lane_deck::build {cfg} {
     lappend deck "* LANE"
     set samples [lmap k {0 1 2 3 4 5 6 7 8 9 10 11} {string cat s $k}]
     lappend deck "xlane dq_pad dqs_t_pad dqs_c_pad vref c0 c1 c2 t0 t1 t2 t3 t4 t5 t6 open close rst d0 d1 d2 d3 d4"
-    lappend deck "+ [join $samples] rclk early late"
+    lappend deck "+ [join $samples] rclk early0 early1 late0 late1"
     lappend deck "+ vdd_ctle vdd_samp vdd_dig vdd_strobe vdd_pad 0 lane"
     lappend deck ""
 

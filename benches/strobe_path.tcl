@@ -232,10 +232,13 @@ proc strobe_path::deck {setup code cycles {duty_schedule {}}} {
             lappend lines "xretime_$name $d $clock $name vdd vss retime_ff"
         }
         lappend lines "xdivider tap2b reset rclk rclkb vdd vss div2" "xrreset low_source reset $source"
+        foreach {name d clock} {early_d1 early tap2 early_r early_d1 tap2 late_d1 late tap0b late_r late_d1 tap2} {
+            lappend lines "xdecision_$name $d $clock $name vdd vss retime_ff"
+        }
 
         # Other slices' flops and the balance loads, as in the lane
         lappend lines "" "* FLOP LOADS OF THE BYTE"
-        foreach {tap pins} {tap2 77 tap2b 85 tap0b 87 tap0 88 tap1 88 tap1b 88} {
+        foreach {tap pins} {tap2 77 tap2b 88 tap0b 89 tap0 91 tap1 91 tap1b 91} {
             lappend lines "xflops_$tap $tap vdd vss ff_load pins=$pins"
         }
     }

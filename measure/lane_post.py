@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from lanemeas import (UI, MeasureError, compare_bits, eye, first_edge_shift, gate_timing, high_fraction,
+from lanemeas import (UI, MeasureError, compare_bits, decision_share, eye, first_edge_shift, gate_timing,
                       pad_levels, read_wrdata, receive_energy, record_samples, retime_margins, sampler_margins,
                       share_within, tap_spacings)
 
@@ -16,6 +16,8 @@ RETIMED = ["xlane.rr0", "xlane.rr1", "xlane.rr2", "xlane.rf0", "xlane.rf1", "xla
 # Each sampler output and the tap that clocks its first retiming flop, as in analog/lane.spice
 FIRST_RETIMING = [("xlane.r0", "xlane.tap2b"), ("xlane.r1", "xlane.tap2b"), ("xlane.r2", "xlane.tap2"),
                   ("xlane.f0", "xlane.tap2"), ("xlane.f1", "xlane.tap2"), ("xlane.f2", "xlane.tap0b")]
+# Each arbiter output and the tap that clocks its first decision flop
+DECISION_RETIMING = [("xlane.early", "xlane.tap2"), ("xlane.late", "xlane.tap0b")]
 
 TAPS = ["xlane.tap0", "xlane.tap1", "xlane.tap2", "xlane.tap0b", "xlane.tap1b", "xlane.tap2b"]
 
@@ -120,10 +122,15 @@ def main(run_dir):
     figures["spacing_min_ps"] = round(low / 1e-12, 1)
     figures["spacing_max_ps"] = round(high / 1e-12, 1)
 
-    # LOCK ARBITER OVER THE EYE WINDOW
-    early = high_fraction(time, waves["early"], vdd / 2, window_start)
+    # ARBITER DECISIONS AS THE LOGIC READS THEM
+    setup, hold, _ = sampler_margins(waves, DECISION_RETIMING, vdd / 2, window_start)
+    figures["decision_to_retime_ns"] = round(setup / ns, 3)
+    figures["retime_to_decision_ns"] = round(hold / ns, 3)
+    early, count = decision_share(time, waves["rclk"], waves["early0"], waves["early1"], vdd / 2, window_start)
+    late, _ = decision_share(time, waves["rclk"], waves["late0"], waves["late1"], vdd / 2, window_start)
     figures["early_share"] = round(early, 3)
-    figures["duty_late_share"] = round(high_fraction(time, waves["late"], vdd / 2, window_start), 3)
+    figures["duty_late_share"] = round(late, 3)
+    figures["decisions"] = count
 
     # MODEL AGAINST THE LANE, SAME BITS, WINDOW AND NODE
     reference = settings.get("reference", {})

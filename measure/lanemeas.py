@@ -318,6 +318,19 @@ def tap_spacings(time, taps, level, start, stop):
     return cycles.mean(axis=0), float(cycles.min()), float(cycles.max())
 
 
+def decision_share(time, clock, first, second, level, start):
+    """Share of ones in a deserialised decision stream and the number of decisions read. first is loaded on
+    the falling edge of clock and read at each rising edge after start, second the other way round, so each
+    is read half a clock period after it was loaded."""
+    rises = crossings(time, clock, level, +1)
+    falls = crossings(time, clock, level, -1)
+    rises, falls = rises[rises > start], falls[falls > start]
+    if len(rises) < 2 or len(falls) < 2:
+        raise MeasureError("fewer than two clock edges of each kind after the start time")
+    decisions = np.concatenate([value_at(time, first, rises), value_at(time, second, falls)]) > level
+    return float(decisions.mean()), len(decisions)
+
+
 def share_within(share, low, high):
     """A bang-bang decision share must lie inside [low, high]; outside, the code is not at lock."""
     if not np.isfinite(share):

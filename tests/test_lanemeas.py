@@ -6,8 +6,8 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "measure"))
 from lanemeas import (UI, MeasureError, compare_bits, crossings, eye, first_edge_shift, gate_timing,
-                      high_fraction, pad_levels, prbs, read_wrdata, receive_energy, record_samples, retime_margins,
-                      sampler_margins, share_within, tap_spacings)
+                      decision_share, high_fraction, pad_levels, prbs, read_wrdata, receive_energy, record_samples,
+                      retime_margins, sampler_margins, share_within, tap_spacings)
 
 
 # HELPERS
@@ -142,6 +142,54 @@ def test_high_fraction_known_duty():
     assert high_fraction(time, 1.8 - value, 0.9, 2e-9) == pytest.approx(0.7, abs=0.01)
     with pytest.raises(MeasureError):
         high_fraction(time, value, 0.9, 1.0)
+
+
+def deserialised(first_bits, second_bits, period=4e-9, step=10e-12):
+    """rclk from 0 with its rising edges at k * period, first loaded on each falling edge, second on each
+    rising edge, each with a 100 ps clock-to-q."""
+    time = np.arange(0, period * (len(first_bits) + 1), step)
+    rclk = np.where((time % period) < period / 2, 1.8, 0.0)
+    first = np.zeros_like(time)
+    second = np.zeros_like(time)
+    for k, bit in enumerate(first_bits):
+        first[time >= k * period + period / 2 + 100e-12] = 1.8 * bit
+    for k, bit in enumerate(second_bits):
+        second[time >= (k + 1) * period + 100e-12] = 1.8 * bit
+    return time, rclk, first, second
+
+
+def test_decision_share_counts_each_stream_once_a_clock():
+    first_bits = [1, 1, 1, 1, 1, 1, 1, 1, 1, 1]
+    second_bits = [0, 0, 0, 0, 0, 0, 0, 0, 0, 0]
+    time, rclk, first, second = deserialised(first_bits, second_bits)
+    share, count = decision_share(time, rclk, first, second, 0.9, 5e-9)
+    assert share == pytest.approx(0.5, abs=0.06)
+    assert count == 19
+    # a stream high only around rising edges reads all ones there and all zeros at falling edges
+    period = 4e-9
+    phase = np.mod(time + period / 4, period)
+    around_rise = np.where(phase < period / 2, 1.8, 0.0)
+    zero = np.zeros_like(time)
+    share_a, count = decision_share(time, rclk, around_rise, zero, 0.9, 5e-9)
+    share_b, _ = decision_share(time, rclk, zero, around_rise, 0.9, 5e-9)
+    assert share_a == pytest.approx(9 / 19)
+    assert share_b == 0.0
+
+
+def test_decision_share_reads_after_load_not_at_it():
+    # first changes on every falling edge; read at the rising edges it shows each loaded bit exactly once
+    bits = [1, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0]
+    time, rclk, first, second = deserialised(bits, [1] * 12)
+    share, count = decision_share(time, rclk, first, np.zeros_like(first), 0.9, 1e-9)
+    assert share == pytest.approx(0.25, abs=0.06)
+
+
+def test_decision_share_without_clock_fails():
+    time, rclk, first, second = deserialised([1] * 4, [1] * 4)
+    with pytest.raises(MeasureError):
+        decision_share(time, np.zeros_like(rclk), first, second, 0.9, 0.0)
+    with pytest.raises(MeasureError):
+        decision_share(time, rclk, first, second, 0.9, time[-1])
 
 
 # SAMPLES

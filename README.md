@@ -201,9 +201,18 @@ a UI of 1 ns.
 
 All six samples reach deser2 two strobe cycles after they are taken, so the words keep the order of
 the logic's samples port. r2's first flop is clocked by the sampler's own tap, so its hold rests on
-the sampler's clock-to-q. A slice clocks eleven flops on tap2, two on tap2b and one on tap0b. The
-byte therefore puts 88 flop clocks on tap2, and `ff_load` brings each of the other five sampler taps
-to the same 88, with div2 counted as one on tap2b.
+the sampler's clock-to-q. A slice clocks eleven flops on tap2, two on tap2b and one on tap0b, and
+the byte's four decision flops add three on tap2 and one on tap0b. The byte therefore puts 91 flop
+clocks on tap2, and `ff_load` brings each of the other five sampler taps to the same 91, with div2
+counted as one on tap2b.
+
+The two arbiter decisions of each strobe cycle are retimed and deserialised like a sample. The lock
+arbiter decides near tap3's rise, 1 ns after tap0, and its first flop is clocked by tap2 at 2.667 ns.
+The duty arbiter decides near the next rise of clk, at 2 ns, so its first flop is clocked by tap0b at
+3 ns. Both then take tap2 at 4.667 ns and deser2 on rclk, so each decision reaches the logic with the
+samples of its own cycle. `make bbpd` drives the arbiter with its inputs 1 ps and 0.1 ps past the flip
+point. At tt it resolves in 262 and 307 ps, a regeneration time constant of 19.4 ps, so the 1.4 ns that
+the lock decision has to its first flop is about 70 time constants.
 
 ## Read burst
 
