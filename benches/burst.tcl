@@ -93,13 +93,14 @@ set t_rst [expr {$t_issue + ($gate_cycle - 1) * $ctl}]
 set t_gate [expr {$t_issue + $gate_cycle * $ctl}]
 set t_preamble [expr {$t_issue + $latency}]
 set t_strobe [expr {$t_preamble + 4.0}]
-set t_data [expr {$t_strobe + 8.0}]
-set cycles 17
+set t_data [lane_deck::data_start $t_strobe]
+set cycles [lane_deck::burst_cycles]
+set last_rclk [lane_deck::burst_rclk]
 set t_strobe_end [expr {$t_strobe + 2.0 * $cycles}]
 set t_hiz [expr {$t_strobe_end + 2.0}]
-# The logic sets gate_close at the ninth rclk edge, which follows the last toggling fall at the pins
-# by the strobe path and div2 (about 3.1 ns at tt, 3.7 ns at ss_cold). A close at a fixed time after
-# that fall stands in for it, and the post checks it against the recorded rclk edges.
+# The logic sets gate_close at the burst's last rclk edge, which follows the last toggling fall at the
+# pins by the strobe path and div2 (about 3.1 ns at tt, 3.7 ns at ss_cold). A close at a fixed time
+# after that fall stands in for it, and the post checks it against the recorded rclk edges.
 if {![waves::number $opt(close-ns)] || $opt(close-ns) < 2.0 || $opt(close-ns) > 6.0} {
     fail "--close-ns $opt(close-ns) is not from 2 to 6 ns"
 }
@@ -152,7 +153,7 @@ if {[catch {
     set wave [waves::read_table $dir/waves.txt [concat time $vectors]]
     set times [waves::column $wave time]
 
-    # rclk edges, and the close against the ninth
+    # rclk edges, and the close against the last one of the burst
     set rclk [waves::crossings $times [column rclk] $level rise]
     set close_rise [waves::crossing $times [column close] $level rise 1e-9]
     set late_edges [llength [lmap t $rclk {expr {$t > $close_rise ? $t : [continue]}}]]
@@ -185,8 +186,9 @@ puts "clk_edges = $clk_rises"
 puts "sample_phase = $phase"
 puts "first_bit_position = $lag"
 puts "unsettled_samples = $unsettled"
-if {[llength $rclk] >= 9} {
-    puts "close_after_rclk9_ps = [format %.0f [expr {($close_rise - [lindex $rclk 8]) * 1e12}]]"
+puts "rclk_edges_expected = $last_rclk"
+if {[llength $rclk] >= $last_rclk} {
+    puts "close_after_last_rclk_ps = [format %.0f [expr {($close_rise - [lindex $rclk [expr {$last_rclk - 1}]]) * 1e12}]]"
 }
 puts "gate_before_first_rise_ps = [format %.0f [expr {$before_rise * 1e12}]]"
 puts "gate_before_first_fall_ps = [format %.0f [expr {$before_fall * 1e12}]]"

@@ -138,13 +138,14 @@ if {$from_model && [dict exists $trained gate_cycle]} {
 }
 
 # TIMELINE (ns)
-# Drivers leave Hi-Z at t_enable, the strobe holds its static preamble until t_strobe and toggles four
-# cycles before the first data bit at t_data, as in a read burst. Here the strobe then toggles to the end.
+# Drivers leave Hi-Z at t_enable, the strobe holds its static preamble until t_strobe and runs the
+# toggling preamble of a read burst until the first data bit at t_data. Here the strobe then toggles
+# to the end.
 set bits $opt(bits)
 set t_grid [expr {2.0 + max($lead, 0.0)}]
 set t_enable $t_grid
 set t_strobe [expr {$t_grid + 4.0}]
-set t_data [expr {$t_grid + 12.0}]
+set t_data [lane_deck::data_start $t_strobe]
 if {$gate_cycle eq ""} {
     set t_open [expr {$t_strobe - 0.5}]
     set open_events [list {0 0} [list $t_open 1]]
@@ -235,6 +236,7 @@ foreach {name key} {model_eye_height_mv prbs7_eye_height_mv model_eye_width_ui p
 set fd [open $dir/settings.json w]
 puts $fd [json::write object \
     vdd $vdd t_enable $t_enable t_strobe $t_strobe t_data $t_data t_stop $t_stop window_start $window_start \
+    preamble_cycles $lane_deck::preamble_cycles \
     vref [expr {$opt(vref-mv) / 1000.0}] \
     vectors [json::write array {*}[lmap v $vectors {json::write string $v}]] \
     currents [json::write object {*}[dict map {k v} $currents {set v}]] \

@@ -2,6 +2,8 @@
 
 namespace eval lane_deck {
     variable edge 0.04
+    variable preamble_cycles 8     ;# toggling strobe cycles ahead of the first data bit
+    variable postamble_cycles 5
     variable blocks {mux2 lvstl_drv phy_pad ctle strobe_rx dly_line dly_tapbuf dly_ref bbpd sampler clk_load ff_load retime_ff deser2 div2}
 }
 
@@ -91,6 +93,24 @@ proc lane_deck::quantile_codes {trace count} {
         }
     }
     return $order
+}
+
+# BURST TIMELINE (ns, one UI a ns)
+proc lane_deck::data_start {t_strobe} {
+    variable preamble_cycles
+    return [expr {$t_strobe + 2.0 * $preamble_cycles}]
+}
+
+# Toggling strobe cycles of a lone read of 16 bits, and the rclk edges that they give, one on every
+# second fall. The logic closes the gate on the last rclk edge.
+proc lane_deck::burst_cycles {} {
+    variable preamble_cycles
+    variable postamble_cycles
+    return [expr {$preamble_cycles + 8 + $postamble_cycles}]
+}
+
+proc lane_deck::burst_rclk {} {
+    return [expr {([burst_cycles] + 1) / 2}]
 }
 
 # BURST STREAMS

@@ -7,8 +7,8 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from lanemeas import (UI, MeasureError, compare_bits, eye, first_edge_shift, gate_timing, high_fraction,
-                      pad_levels, read_wrdata, receive_energy, record_samples, retime_margins, sampler_margins,
-                      share_within, tap_spacings)
+                      lane_framing, pad_levels, preamble_edge_figures, read_wrdata, receive_energy, record_samples,
+                      retime_margins, sampler_margins, share_within, tap_spacings)
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 SAMPLES = [f"s{k}" for k in range(12)]
@@ -19,12 +19,8 @@ FIRST_RETIMING = [("xlane.r0", "xlane.tap2b"), ("xlane.r1", "xlane.tap2b"), ("xl
 
 TAPS = ["xlane.tap0", "xlane.tap1", "xlane.tap2", "xlane.tap0b", "xlane.tap1b", "xlane.tap2b"]
 
-# Bits after the first received one that are left out of the count: preamble, start-up and picker settling.
-SKIP_BITS = 24
-
-# The lock arbiter's share of "early" decisions at lock, and the toggling preamble's edges
+# The lock arbiter's share of "early" decisions at lock
 EARLY_SHARE = (0.3, 0.7)
-PREAMBLE_EDGES = 8
 # DQS_c at the pad rises to about 0.5 V when the drivers leave Hi-Z for the static preamble
 PREAMBLE_PAD_LEVEL = 0.25
 
@@ -58,6 +54,7 @@ def main(run_dir):
     t_data = settings["t_data"] * ns
     t_stop = settings["t_stop"] * ns
     window_start = settings["window_start"] * ns
+    preamble_edges, skip_bits = lane_framing(settings)
     sent = np.loadtxt(os.path.join(run_dir, "sent_dq.txt"), dtype=int, ndmin=1)
     waves = read_wrdata(os.path.join(run_dir, "waves.txt"), settings["vectors"])
     time = waves["time"]
@@ -69,7 +66,7 @@ def main(run_dir):
     with open(samples_file, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     received, selection = slice_logic(run_dir, samples_file)
-    errors, compared, lag = compare_bits(received, sent, SKIP_BITS, 64)
+    errors, compared, lag = compare_bits(received, sent, skip_bits, 64)
     figures["errors"] = errors
     figures["bits"] = compared
     figures["bit_lag"] = lag
@@ -107,11 +104,8 @@ def main(run_dir):
         figures["gate_before_first_fall_ps"] = round(before_fall / 1e-12)
 
     # TOGGLING PREAMBLE EDGES AGAINST THE SETTLED STROBE
-    shifts = first_edge_shift(time, waves["xlane.clk"], vdd / 2, window_start, PREAMBLE_EDGES + 2)
-    for index, shift in enumerate(shifts[:PREAMBLE_EDGES]):
-        figures[f"preamble_edge{index}_shift_ps"] = round(shift / 1e-12, 1)
-    figures["preamble_edge_shift_ps"] = round(max(abs(shift) for shift in shifts[:PREAMBLE_EDGES]) / 1e-12, 1)
-    figures["first_data_edge_shift_ps"] = round(max(abs(shift) for shift in shifts[PREAMBLE_EDGES:]) / 1e-12, 1)
+    shifts = first_edge_shift(time, waves["xlane.clk"], vdd / 2, window_start, preamble_edges + 2)
+    figures.update(preamble_edge_figures(shifts, preamble_edges))
 
     # SAMPLE SPACINGS FROM THE RECORDED TAPS
     mean, low, high = tap_spacings(time, [waves[tap] for tap in TAPS], vdd / 2, window_start, t_stop - 3 * ns)

@@ -234,6 +234,38 @@ def first_edge_shift(time, clock, level, settled_from, count, period=2 * UI):
     return [shift for _, shift in shifts[:count]]
 
 
+def preamble_edge_figures(shifts, preamble_edges):
+    """Figures of the toggling preamble's edges and of the first data cycle's two edges that follow them."""
+    if isinstance(preamble_edges, bool) or not isinstance(preamble_edges, int) or preamble_edges < 2 \
+            or preamble_edges % 2:
+        raise MeasureError(f"the toggling preamble has no whole number of cycles: {preamble_edges!r} edges")
+    if len(shifts) != preamble_edges + 2:
+        raise MeasureError(f"{len(shifts)} edge shifts for {preamble_edges} preamble edges and two data edges")
+    figures = {f"preamble_edge{index}_shift_ps": round(shift / 1e-12, 1)
+               for index, shift in enumerate(shifts[:preamble_edges])}
+    figures["preamble_edge_shift_ps"] = round(max(abs(shift) for shift in shifts[:preamble_edges]) / 1e-12, 1)
+    figures["first_data_edge_shift_ps"] = round(max(abs(shift) for shift in shifts[preamble_edges:]) / 1e-12, 1)
+    return figures
+
+
+# LANE FRAMING
+
+# Data bits after the first one that are left out of the bit count while the channel and picker settle.
+SETTLE_BITS = 16
+
+
+def lane_framing(settings):
+    """(toggling preamble edges, received bits left out of the count) of a lane run from its settings.
+
+    The slice logic takes samples from the first rclk edge, so the received stream opens with the
+    toggling preamble, two UI a cycle, ahead of the first data bit.
+    """
+    cycles = settings.get("preamble_cycles")
+    if isinstance(cycles, bool) or not isinstance(cycles, int) or cycles < 1:
+        raise MeasureError(f"the lane settings give no toggling preamble length: {cycles!r}")
+    return 2 * cycles, 2 * cycles + SETTLE_BITS
+
+
 def pad_levels(time, pad, vref, sent, first_bit_time, start, stop):
     """High and low levels at the pad, at the eye centre of bits that end a run of four equal bits."""
     _, _, centre = eye(time, pad - vref, sent, first_bit_time, start, stop)

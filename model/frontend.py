@@ -9,11 +9,14 @@ import numpy as np
 DQ_COUNT = 8
 PHASES = 3
 PREAMBLE_UI = 4                 # static preamble
-TOGGLE_CYCLES = 17
-FIRST_DATA_UI = 8               # UI 0 is the first toggling UI
+TOGGLE_PREAMBLE_CYCLES = 8      # toggling strobe cycles ahead of the first data bit
 DATA_BITS = 16
+POSTAMBLE_CYCLES = 5
+TOGGLE_CYCLES = TOGGLE_PREAMBLE_CYCLES + DATA_BITS // 2 + POSTAMBLE_CYCLES
+FIRST_DATA_UI = 2 * TOGGLE_PREAMBLE_CYCLES    # UI 0 is the first toggling UI
 TAIL_UI = 2                     # strobe driven low after the last toggle
 BURST_UI = PREAMBLE_UI + 2 * TOGGLE_CYCLES + TAIL_UI
+BURST_RCLK = (TOGGLE_CYCLES + 1) // 2    # rclk rises on toggling falls 1, 3, 5 and so on
 
 CTLE_CODES = 8
 DLY_CODES = 128
@@ -81,7 +84,7 @@ class Params:
     ctle_offset_sigma_mv: float  # output-referred, shared by the six samplers of a DQ
     noise_mv_rms: float
     jitter_ps_rms: float
-    edge_shift_ps: list          # displacement of the first toggling edges, rising edge first
+    edge_shift_ps: list          # displacement of the toggling preamble's edges, rising edge first
     raw: dict = field(repr=False, default=None)
 
 
@@ -123,10 +126,11 @@ def parse_params(raw):
     if ctle_offset < 0:
         raise ParameterError("ctle_offset_sigma_mv is negative")
 
-    # Optional: displacement of the first toggling edges by ISI from the static level.
+    # Optional: displacement of the toggling preamble's edges by ISI from the static level. The data
+    # cycles' edges are taken as settled.
     shift = raw.get("first_edge_shift_ps", [])
-    if not isinstance(shift, list) or len(shift) > 2 * TOGGLE_CYCLES:
-        raise ParameterError("first_edge_shift_ps is not a short list of numbers")
+    if not isinstance(shift, list) or len(shift) > 2 * TOGGLE_PREAMBLE_CYCLES:
+        raise ParameterError(f"first_edge_shift_ps is not a list of at most {2 * TOGGLE_PREAMBLE_CYCLES} numbers")
     shift = [_number(v, f"first_edge_shift_ps[{i}]") for i, v in enumerate(shift)]
 
     return Params(

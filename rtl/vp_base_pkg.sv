@@ -2,13 +2,22 @@
 package vp_base_pkg;
 
   // BURST LAYOUT
-  localparam int BURST_RCLK  = 9;    // rclk rising edges of a burst, the gate closes on the last
-  localparam int BURST_WORDS = 4;    // words written into the sample FIFO per burst
+  localparam int TOGGLE_PREAMBLE = 8;  // toggling strobe cycles ahead of data bit 0, a multiple of 4
+  localparam int POSTAMBLE   = 5;    // toggling strobe cycles after the last data bit
   localparam int DATA_BITS   = 16;
-  localparam int DATA_UI     = 8;    // burst UI of data bit 0 on an unskewed DQ
+  localparam int DATA_CYCLES = DATA_BITS / 2;
+  localparam int BURST_CYCLES = TOGGLE_PREAMBLE + DATA_CYCLES + POSTAMBLE;
+  localparam int BURST_RCLK  = (BURST_CYCLES + 1) / 2;  // rclk rising edges of a burst, the gate closes on the last
+  // The first rclk edge carries static preamble, and every toggling preamble word but the last is
+  // dropped too. Their decisions are never used and their samples lie ahead of the guard bits, so the
+  // sample FIFO takes the same four words of a burst whatever the length of the preamble.
+  localparam int SKIP_RCLK   = 1 + 2 * (TOGGLE_PREAMBLE / 4 - 1);
+  localparam int BURST_WORDS = 4;    // words written into the sample FIFO per burst
+  localparam int DATA_UI     = 8;    // stream bit of data bit 0 on an unskewed DQ
   localparam int STREAM_MAX  = 34;   // picked bits of a burst, four words of up to 9 bits
-  // Data bit 0 must be taken from burst bits OFFSET_MIN to OFFSET_MAX. Outside them the data reaches
-  // the first toggling cycle or the postamble's last UI, whose edges are not settled.
+  // Data bit 0 must be taken from stream bits OFFSET_MIN to OFFSET_MAX. Outside them the data reaches
+  // the first strobe cycle of the preamble word, where the picker has no word before it, or the
+  // postamble's last UI.
   localparam int OFFSET_MIN  = 2;
   localparam int OFFSET_MAX  = 14;
   // Largest move of a DQ's edge from one burst's tally to the next that is taken as real, in eighths of
@@ -21,7 +30,9 @@ package vp_base_pkg;
 
   // FRAMING AND READ TIMING
   localparam int GATE_CYCLE_MIN = 1;   // strobe_rst falls one cycle before gate_open
-  localparam int BURST_WINDOW   = 16;  // cycles after gate_open in which the last word must arrive
+  // Cycles after gate_open in which the last word must arrive: the burst's strobe cycles at four a
+  // cycle, and 12 cycles for gate_dly, the static preamble, the strobe path and the FIFO.
+  localparam int BURST_WINDOW   = 12 + BURST_CYCLES / 4;
   localparam int FLUSH_WAIT     = 6;   // idle cycles before a cut burst's last word is decided
   // One burst's four words fit, guard words included. The reader empties the FIFO well inside the
   // READ_GAP, and the write side samples the read pointer on the two rclk edges before word 0.

@@ -40,7 +40,9 @@ module vp_train
 );
 
   // WORD VOTES
-  // Word 0 holds the toggling preamble, whose edges are displaced by ISI, so its decisions are dropped.
+  // Word 0 holds the last four cycles of the toggling preamble, and its decisions are dropped like those
+  // of the earlier preamble cycles, which never enter the FIFO, because ISI from the static level still
+  // displaces those edges.
   // The duty arbiter compares tap3b with the next clk rise, so it gives the sign of the duty error only
   // while 3d sits at the high time. A cycle whose two decisions agree (early and late, or neither)
   // therefore votes on the duty code, and one whose decisions differ votes on the delay code. Either

@@ -30,21 +30,22 @@ module vp_word
   assign reset_n = rst_n & ~(BURST & strobe_rst);
 
   // PAIRING
-  // In a burst the first rclk edge carries only static preamble and is dropped, so edges 2 and 3
-  // make word 0. pair_write is a flop loaded with the next edge's value, and the sample FIFO takes
-  // that value too, so it can set up each entry's write enable an edge ahead.
+  // In a burst the first SKIP_RCLK edges carry static preamble and the toggling preamble ahead of its
+  // last word, and they are dropped, so the two edges after them make word 0. pair_write is a flop
+  // loaded with the next edge's value, and the sample FIFO takes that value too, so it can set up each
+  // entry's write enable an edge ahead.
   logic       in_burst, in_burst_next, second_next;
   logic [3:0] edges_next;
 
-  assign in_burst        = !BURST || (edges != 4'd0 && edges < 4'(BURST_RCLK));
+  assign in_burst        = !BURST || (edges >= 4'(SKIP_RCLK) && edges < 4'(BURST_RCLK));
   assign edges_next      = (edges != 4'hf) ? edges + 4'd1 : edges;
-  assign in_burst_next   = !BURST || (edges_next != 4'd0 && edges_next < 4'(BURST_RCLK));
+  assign in_burst_next   = !BURST || (edges_next >= 4'(SKIP_RCLK) && edges_next < 4'(BURST_RCLK));
   assign second_next     = in_burst ? ~second : second;
   assign pair_write_next = in_burst_next && second_next;
   assign pair            = {samples, first_half};
   assign pair_early      = {lock_early, first_early};
   assign pair_late       = {duty_late, first_late};
-  assign pair_position   = 2'((edges - 4'd2) >> 1);
+  assign pair_position   = 2'((edges - 4'(SKIP_RCLK + 1)) >> 1);
 
   always_ff @(posedge rclk or negedge reset_n) begin
     if (!reset_n) begin

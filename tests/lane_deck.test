@@ -76,4 +76,37 @@ test duty-schedule-range {a code above 31 in the schedule is refused} -body {
     lane_deck::build [config duty_schedule {{0 13} {54.0 32}}]
 } -returnCodes error -result {duty code 32 is not a code from 0 to 31}
 
+# BURST TIMELINE
+# Each case sets the preamble length that it needs and puts the shipped one back.
+proc with_preamble {cycles script} {
+    set kept $lane_deck::preamble_cycles
+    set lane_deck::preamble_cycles $cycles
+    set failed [catch {uplevel 1 $script} result]
+    set lane_deck::preamble_cycles $kept
+    if {$failed} { error $result }
+    return $result
+}
+
+test data-after-preamble {the first data bit follows two UI a toggling preamble cycle} -body {
+    list [with_preamble 8 {lane_deck::data_start 6.0}] [with_preamble 4 {lane_deck::data_start 6.0}] \
+        [with_preamble 12 {lane_deck::data_start 6.5}]
+} -result {22.0 14.0 30.5}
+
+test burst-cycles {a lone read toggles its preamble, eight data cycles and five postamble cycles} -body {
+    list [with_preamble 8 {lane_deck::burst_cycles}] [with_preamble 4 {lane_deck::burst_cycles}] \
+        [with_preamble 12 {lane_deck::burst_cycles}]
+} -result {21 17 25}
+
+test burst-rclk {rclk rises on every second fall, so an odd burst gives the last fall an edge} -body {
+    list [with_preamble 8 {lane_deck::burst_rclk}] [with_preamble 4 {lane_deck::burst_rclk}] \
+        [with_preamble 12 {lane_deck::burst_rclk}]
+} -result {11 9 13}
+
+test streams-preamble {the strobe toggles from t_strobe and DQ carries its first bit at data_start} -body {
+    with_preamble 8 {
+        lassign [lane_deck::streams 2.0 6.0 [lane_deck::data_start 6.0] 48.0 {1 1 0}] dq strobe
+        list [lsearch $dq 1] [lsearch $strobe 1] [llength [lsearch -all [lrange $strobe 0 19] 1]]
+    }
+} -result {20 4 8}
+
 cleanupTests

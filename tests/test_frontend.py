@@ -2,6 +2,8 @@ import copy
 import json
 import math
 import pathlib
+import re
+import subprocess
 
 import numpy as np
 import pytest
@@ -13,6 +15,10 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 SYNTHETIC = ROOT / "tests" / "cases" / "model_params_synthetic.json"
 RAW = json.loads(SYNTHETIC.read_text())
 CTL_PS = 8000.0
+FALLS = list(range(1, frontend.TOGGLE_CYCLES + 1))
+RCLK = FALLS[::2]
+# Samples of a burst ahead of its first data bit: static preamble and toggling preamble, three a UI
+LEAD = 3 * (frontend.PREAMBLE_UI + frontend.FIRST_DATA_UI)
 
 
 def params(**changes):
@@ -41,7 +47,7 @@ def square_params(**changes):
 
 
 def run_reads(front, kinds, gate_after_preamble_ps=2000.0, spacing_cycles=20, close=True):
-    """Ideal controller: one read every spacing_cycles, gate at the preamble plus an offset, close on edge 9."""
+    """Ideal controller: one read every spacing_cycles, gate at the preamble plus an offset, close on the last edge."""
     edges = []
     for n, kind in enumerate(kinds):
         t_issue = (n + 1) * spacing_cycles * CTL_PS
@@ -51,13 +57,13 @@ def run_reads(front, kinds, gate_after_preamble_ps=2000.0, spacing_cycles=20, cl
         front.set_reset("gate_close", t_gate - CTL_PS, 0)
         front.open_gate(t_gate)
         count = 0
-        end = burst.t_preamble + front.strobe_to_tap0_ps + 60 * front.ui
+        end = burst.t_preamble + front.strobe_to_tap0_ps + (frontend.BURST_UI + 12) * front.ui
         while front.next_time() <= end:
             front.advance(front.next_time())
             for edge in front.take_outputs():
                 edges.append(edge)
                 count += 1
-                if close and count == 9:
+                if close and count == frontend.BURST_RCLK:
                     front.set_reset("gate_close", edge.time, 1)
         front.advance(end)
         front.set_reset("strobe_rst", end, 1)
@@ -124,6 +130,66 @@ def test_unreadable_files_fail(tmp_path):
         load_params(text)
     with pytest.raises(FileNotFoundError):
         load_params(tmp_path / "absent.json")
+
+
+@pytest.mark.parametrize("garble", [
+    lambda raw: raw.__setitem__("first_edge_shift_ps", [5.0] * (2 * frontend.TOGGLE_PREAMBLE_CYCLES + 1)),
+    lambda raw: raw.__setitem__("first_edge_shift_ps", 200.0),
+])
+def test_edge_shifts_beyond_the_toggling_preamble_fail(garble):
+    raw = copy.deepcopy(RAW)
+    garble(raw)
+    with pytest.raises(ParameterError):
+        parse_params(raw)
+
+
+# BURST FRAMING
+def toggling_edges(front, burst):
+    """Receiver edges of a burst at tap0, {cycle: (rise, fall)} in ps, from the armed events."""
+    front.advance(burst.t_preamble + front.strobe_to_tap0_ps)
+    edges = {}
+    for t, _, kind, (level, label, _) in sorted(event for event in front.events if event[2] == "rx"):
+        if isinstance(label, int):
+            edges.setdefault(label, [None, None])[0 if level else 1] = t
+    return edges
+
+
+def test_toggling_preamble_ahead_of_the_first_data_bit():
+    front = FrontEnd(params(), Case())
+    burst = front.issue_read(CTL_PS, "training")
+    edges = toggling_edges(front, burst)
+    first_bit = burst.t_preamble + front.strobe_to_tap0_ps + (frontend.PREAMBLE_UI + frontend.FIRST_DATA_UI) * front.ui
+    before = [cycle for cycle, (rise, _) in edges.items() if rise < first_bit]
+    assert len(before) == frontend.TOGGLE_PREAMBLE_CYCLES
+    assert edges[len(before) + 1][0] == pytest.approx(first_bit)
+    # the data cycles and the postamble follow, and the last fall clocks rclk
+    assert len(edges) == frontend.TOGGLE_PREAMBLE_CYCLES + frontend.DATA_BITS // 2 + frontend.POSTAMBLE_CYCLES
+    assert len(edges) % 2 == 1
+
+
+def test_edge_shifts_move_every_toggling_preamble_edge():
+    count = 2 * frontend.TOGGLE_PREAMBLE_CYCLES
+    shifts = [(-1) ** k * (200.0 - 10.0 * k) for k in range(count)]
+    plain = FrontEnd(params(), Case())
+    shifted = FrontEnd(params(first_edge_shift_ps=shifts), Case())
+    reference = toggling_edges(plain, plain.issue_read(CTL_PS, "training"))
+    moved = toggling_edges(shifted, shifted.issue_read(CTL_PS, "training"))
+    for cycle in range(1, frontend.TOGGLE_PREAMBLE_CYCLES + 1):
+        assert moved[cycle][0] - reference[cycle][0] == pytest.approx(shifts[2 * cycle - 2])
+        assert moved[cycle][1] - reference[cycle][1] == pytest.approx(shifts[2 * cycle - 1])
+    first_data = frontend.TOGGLE_PREAMBLE_CYCLES + 1
+    assert moved[first_data] == pytest.approx(reference[first_data])
+
+
+def test_preamble_length_agrees_with_the_logic_and_the_lane_benches():
+    package = (ROOT / "rtl" / "vp_base_pkg.sv").read_text()
+    logic = re.search(r"\bTOGGLE_PREAMBLE\s*=\s*(\d+)\s*;", package)
+    assert logic, "the RTL package gives no TOGGLE_PREAMBLE"
+    lane = subprocess.run(["tclsh"], input=f"source {ROOT / 'benches' / 'lane_deck.tcl'}\n"
+                          "puts $lane_deck::preamble_cycles\n", capture_output=True, text=True, check=True)
+    assert int(logic.group(1)) == frontend.TOGGLE_PREAMBLE_CYCLES
+    assert int(lane.stdout.strip()) == frontend.TOGGLE_PREAMBLE_CYCLES
+    assert frontend.TOGGLE_PREAMBLE_CYCLES % 4 == 0
 
 
 # PATTERNS
@@ -254,14 +320,13 @@ def test_worst_spacing_in_either_order(segment, duty_error, worst):
 def test_square_pulse_known_samples():
     front = FrontEnd(square_params(), Case(random=False))
     edges = run_reads(front, ["normal"])
-    assert [edge.label for edge in edges] == [1, 3, 5, 7, 9, 11, 13, 15, 17]
+    assert [edge.label for edge in edges] == RCLK
     bits = front.bursts[0].bits
     for dq in range(8):
         samples = stream(edges, dq)
-        # Edge 4 onwards carries cycle 5, burst UI 8, the first data bit.
-        data = samples[36:36 + 48].reshape(16, 3)
+        data = samples[LEAD:LEAD + 48].reshape(16, 3)
         assert data.tolist() == [[int(bit)] * 3 for bit in bits[dq]]
-        assert not samples[:36].any() and not samples[36 + 48:].any()
+        assert not samples[:LEAD].any() and not samples[LEAD + 48:].any()
 
 
 def test_one_ui_of_skew_moves_samples_by_three():
@@ -271,8 +336,9 @@ def test_one_ui_of_skew_moves_samples_by_three():
     reference = run_reads(plain, ["normal"] * 2)
     late_edges = run_reads(late, ["normal"] * 2)
     assert stream(reference, 0).any()
-    assert stream(late_edges, 0)[39:84].tolist() == stream(reference, 0)[36:81].tolist()
-    assert stream(run_reads(early, ["normal"] * 2), 0)[33:78].tolist() == stream(reference, 0)[36:81].tolist()
+    window = slice(LEAD, LEAD + 45)
+    assert stream(late_edges, 0)[LEAD + 3:LEAD + 48].tolist() == stream(reference, 0)[window].tolist()
+    assert stream(run_reads(early, ["normal"] * 2), 0)[LEAD - 3:LEAD + 42].tolist() == stream(reference, 0)[window].tolist()
     assert stream(late_edges, 1).tolist() == stream(reference, 1).tolist()
 
 
@@ -333,23 +399,23 @@ def test_runs_repeat_with_their_seed():
 
 
 # GATE
-def test_gate_in_preamble_gives_nine_edges():
+def test_gate_in_preamble_gives_every_rclk_edge():
     front = FrontEnd(params(), Case(offset_sign=1))
     run_reads(front, ["training"])
     burst = front.bursts[0]
-    assert burst.rclk == [1, 3, 5, 7, 9, 11, 13, 15, 17]
-    assert burst.falls == list(range(1, 18))
+    assert burst.rclk == RCLK
+    assert burst.falls == FALLS
 
 
 def test_hiz_with_high_offset_adds_one_edge():
     high = FrontEnd(params(), Case(offset_sign=1))
     run_reads(high, ["training"], gate_after_preamble_ps=-3000.0)
-    assert high.bursts[0].rclk == ["pre", 2, 4, 6, 8, 10, 12, 14, 16]
-    assert high.bursts[0].falls == ["pre"] + list(range(1, 17))
+    assert high.bursts[0].rclk == ["pre"] + FALLS[1:-1:2]
+    assert high.bursts[0].falls == ["pre"] + FALLS[:-1]
 
     low = FrontEnd(params(), Case(offset_sign=-1))
     run_reads(low, ["training"], gate_after_preamble_ps=-3000.0)
-    assert low.bursts[0].rclk == [1, 3, 5, 7, 9, 11, 13, 15, 17]
+    assert low.bursts[0].rclk == RCLK
 
 
 @pytest.mark.parametrize("sign, first", [(1, ["pre", 1]), (-1, [1, 2])])
@@ -361,10 +427,10 @@ def test_gate_left_open_through_hiz(sign, first):
     first_burst = front.issue_read(20 * CTL_PS, "training")
     front.open_gate(first_burst.t_preamble + front.strobe_to_tap0_ps + 2000)
     bursts = [first_burst, front.issue_read(40 * CTL_PS, "training")]
-    front.advance(bursts[1].t_preamble + 60 * front.ui)
-    assert bursts[0].falls == list(range(1, 18))
+    front.advance(bursts[1].t_preamble + (frontend.BURST_UI + 12) * front.ui)
+    assert bursts[0].falls == FALLS
     assert bursts[1].falls[:2] == first
-    assert bursts[0].rises[-1:] == (["hiz"] if sign > 0 else [17])
+    assert bursts[0].rises[-1:] == (["hiz"] if sign > 0 else [frontend.TOGGLE_CYCLES])
 
 
 def test_high_offset_shifts_data_by_one_cycle():
@@ -373,21 +439,22 @@ def test_high_offset_shifts_data_by_one_cycle():
     plain = stream(run_reads(reference, ["normal"]), 4)
     moved = stream(run_reads(shifted, ["normal"], gate_after_preamble_ps=-3000.0), 4)
     assert plain.any()
-    assert moved[42:42 + 48].tolist() == plain[36:36 + 48].tolist()
+    assert moved[LEAD + 6:LEAD + 6 + 48].tolist() == plain[LEAD:LEAD + 48].tolist()
 
 
 def test_gate_after_first_rise_loses_only_rising_group():
     front = FrontEnd(square_params(), Case(random=False))
     run_reads(front, ["training"], gate_after_preamble_ps=4500.0)
     burst = front.bursts[0]
-    assert burst.rclk == [1, 3, 5, 7, 9, 11, 13, 15, 17]
-    assert burst.rises == ["gate"] + list(range(2, 18))
+    assert burst.rclk == RCLK
+    assert burst.rises == ["gate"] + FALLS[1:]
 
 
-def test_gate_after_first_fall_gives_eight_edges_and_no_close():
+def test_gate_after_first_fall_loses_an_edge_and_no_close():
     front = FrontEnd(params(), Case())
     run_reads(front, ["training"], gate_after_preamble_ps=5500.0)
-    assert front.bursts[0].rclk == [2, 4, 6, 8, 10, 12, 14, 16]
+    assert front.bursts[0].rclk == FALLS[1::2]
+    assert len(front.bursts[0].rclk) == frontend.BURST_RCLK - 1
 
 
 def gate_code_run(delays, fine, sign=-1):
@@ -398,7 +465,7 @@ def gate_code_run(delays, fine, sign=-1):
     front.set_reset("strobe_rst", edge - CTL_PS, 0)
     front.set_reset("gate_close", edge - CTL_PS, 0)
     t_gate = front.open_gate_at_code(edge, fine)
-    front.advance(burst.t_preamble + 60 * front.ui)
+    front.advance(burst.t_preamble + (frontend.BURST_UI + 12) * front.ui)
     after_start, before_rise = front.gate_margins_ps(burst)
     assert after_start + before_rise == pytest.approx(4 * front.ui)
     assert after_start == pytest.approx(t_gate - (burst.t_preamble + front.strobe_to_tap0_ps))
@@ -411,15 +478,15 @@ def test_gate_opens_at_the_delay_of_its_code():
     delays = [1234.0 + 1000.0 + 800.0 * code for code in range(16)]
     burst, into_preamble = gate_code_run(delays, 2)
     assert into_preamble == pytest.approx(2600.0)
-    assert burst.rclk == [1, 3, 5, 7, 9, 11, 13, 15, 17]
+    assert burst.rclk == RCLK
     # code 6 sets it at 5.8 ns, past the first toggling fall at 5 ns
     burst, into_preamble = gate_code_run(delays, 6)
     assert into_preamble == pytest.approx(5800.0)
-    assert burst.rclk == [2, 4, 6, 8, 10, 12, 14, 16]
+    assert burst.rclk == FALLS[1::2]
     # the same code at a step half as long is still inside the preamble
     burst, into_preamble = gate_code_run([1234.0 + 1000.0 + 400.0 * code for code in range(16)], 6)
     assert into_preamble == pytest.approx(3400.0)
-    assert burst.rclk == [1, 3, 5, 7, 9, 11, 13, 15, 17]
+    assert burst.rclk == RCLK
 
 
 def test_gate_margins_need_a_gate():

@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "measure"))
 from lanemeas import (UI, MeasureError, compare_bits, crossings, eye, first_edge_shift, gate_timing,
+                      lane_framing, preamble_edge_figures,
                       high_fraction, pad_levels, prbs, read_wrdata, receive_energy, record_samples, retime_margins,
                       sampler_margins, share_within, tap_spacings)
 
@@ -185,6 +186,48 @@ def test_first_edge_shift_needs_settled_edges():
     time, value = strobe([0.0], count=6)
     with pytest.raises(MeasureError):
         first_edge_shift(time, value, 0.9, 5e-9, 2)
+
+
+def test_preamble_edge_figures_of_sixteen_edges():
+    # eight cycles, the worst preamble edge in the middle and the worse data edge second
+    shifts = [20e-12, -15e-12, 12e-12, -10e-12, 9e-12, -8e-12, 7e-12, -6e-12,
+              5e-12, -4e-12, 3e-12, -110e-12, 2e-12, -1e-12, 1e-12, -1e-12, 3e-12, -7e-12]
+    figures = preamble_edge_figures(shifts, 16)
+    assert figures["preamble_edge11_shift_ps"] == pytest.approx(-110.0)
+    assert figures["preamble_edge15_shift_ps"] == pytest.approx(-1.0)
+    assert "preamble_edge16_shift_ps" not in figures
+    assert figures["preamble_edge_shift_ps"] == pytest.approx(110.0)
+    assert figures["first_data_edge_shift_ps"] == pytest.approx(7.0)
+
+
+def test_preamble_edge_figures_worst_in_either_order():
+    late_first = preamble_edge_figures([200e-12, -89e-12, 24e-12, -5e-12], 2)
+    late_last = preamble_edge_figures([-89e-12, 200e-12, -5e-12, 24e-12], 2)
+    for figures in (late_first, late_last):
+        assert figures["preamble_edge_shift_ps"] == pytest.approx(200.0)
+        assert figures["first_data_edge_shift_ps"] == pytest.approx(24.0)
+
+
+@pytest.mark.parametrize("shifts, edges", [([1e-12] * 17, 16), ([1e-12] * 10, 16), ([1e-12] * 4, 3),
+                                           ([1e-12] * 2, 0), ([1e-12] * 18, "16")])
+def test_preamble_edge_figures_refuse_a_wrong_count(shifts, edges):
+    with pytest.raises(MeasureError):
+        preamble_edge_figures(shifts, edges)
+
+
+def test_lane_framing_follows_the_preamble():
+    # the first compared bit stays 16 bits into the data whatever the preamble
+    assert lane_framing({"preamble_cycles": 8}) == (16, 32)
+    assert lane_framing({"preamble_cycles": 4}) == (8, 24)
+    assert lane_framing({"preamble_cycles": 12}) == (24, 40)
+
+
+@pytest.mark.parametrize("settings", [{}, {"preamble_cycles": 0}, {"preamble_cycles": -8},
+                                      {"preamble_cycles": "8"}, {"preamble_cycles": 8.0},
+                                      {"preamble_cycles": True}, {"preamble_cycles": None}])
+def test_lane_framing_missing_or_garbled_fails(settings):
+    with pytest.raises(MeasureError):
+        lane_framing(settings)
 
 
 # RETIMING MARGIN

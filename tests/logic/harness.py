@@ -10,13 +10,12 @@ from cocotb.clock import Clock
 from cocotb.triggers import Event, FallingEdge, First, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
-from model.frontend import FrontEnd, load_params
+from model.frontend import BURST_UI, TOGGLE_PREAMBLE_CYCLES, FrontEnd, load_params
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 CTL_PS = 8000
 DATA_LEAD_PS = 250          # samples change this long before their rclk edge
 RCLK_HIGH_PS = 2000
-BURST_NS = 40               # static preamble to Hi-Z on the wire
 ISSUE_WAIT = 200            # cycles a normal read may wait for the controller
 
 # Register map and codes come from the RTL package, so the bench follows the code.
@@ -33,6 +32,11 @@ def package_value(name):
 
 
 STATUS = package_value("REG_STATUS")
+
+# The front end frames its bursts for the RTL's own preamble length.
+if package_value("TOGGLE_PREAMBLE") != TOGGLE_PREAMBLE_CYCLES:
+    raise RuntimeError(f"the RTL package frames {package_value('TOGGLE_PREAMBLE')} toggling preamble cycles and "
+                       f"the model's front end {TOGGLE_PREAMBLE_CYCLES}")
 
 
 def signed8(value):
@@ -300,7 +304,8 @@ class Bench:
 
     def earliest_beat(self, issue_cycle):
         """First cycle in which a read's data can be out: its burst has left the wire."""
-        return issue_cycle + math.ceil((self.front.case.latency_ns + BURST_NS) / (CTL_PS / 1000))
+        burst_ps = self.front.case.latency_ns * 1000 + BURST_UI * self.front.ui
+        return issue_cycle + math.ceil(burst_ps / CTL_PS)
 
     def check(self, issues, beats):
         """Compare beats with the bits sent, two beats a normal read in order.

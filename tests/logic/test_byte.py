@@ -7,7 +7,7 @@ import numpy as np
 from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge
 
 from harness import Bench, ber_estimate, package_value, parameter_file, record
-from model.frontend import Case, load_params
+from model.frontend import BURST_RCLK, Case, load_params
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 CORNER_SEEDS = {"tt": 101, "ss_cold": 102, "ss_hot": 103, "ff_cold": 104, "ff_hot": 105, "file": 100}
@@ -15,6 +15,7 @@ TRAIN_BUDGET = 1024                                     # word clocks
 TRAIN_LIMIT = package_value("TRAIN_TIMEOUT") + 200      # cycles waited for any ending
 CHECK_BURSTS = 16
 NONE = package_value("ERR_NONE")
+RCLK_FALLS = list(range(1, 2 * BURST_RCLK, 2))          # toggling falls that clock rclk in a whole burst
 
 
 def drawn_skews(seed):
@@ -191,11 +192,11 @@ async def offset_signs(dut):
         clock = False
         check = await bench.normal_reads(2, 20) if result["done"] else None
         bursts = [burst for _, kind, burst in bench.issues if kind == "normal"]
-        parity = all(burst.rclk == list(range(1, 18, 2)) for burst in bursts) and len(bursts) == 2
+        parity = all(burst.rclk == RCLK_FALLS for burst in bursts) and len(bursts) == 2
         good = training_ok(result) and check is not None and data_ok(check, 2) and parity
         passed &= good
         lines.append(f"sign {sign:+d}: {describe(result)}, rclk on falling edges "
-                     f"{'1,3..17' if parity else [burst.rclk for burst in bursts]}, "
+                     f"{f'1,3..{RCLK_FALLS[-1]}' if parity else [burst.rclk for burst in bursts]}, "
                      f"{data_text(check)}")
         bench.stop()
     record("offset_signs", passed, "; ".join(lines))
@@ -544,7 +545,7 @@ async def gate_phases(dut):
 
 
 # The gate search alone at every corner's parameter set, whose fine steps run from 553 to 970 ps. The
-# first read of the lock step takes the trained gate, so it must deliver all nine rclk edges.
+# first read of the lock step takes the trained gate, so it must deliver every rclk edge of a burst.
 @cocotb.test()
 async def gate_corners(dut):
     lines, passed, clock = [], True, True
@@ -571,7 +572,7 @@ async def gate_corners(dut):
                     break
             burst = bench.issues[issued][2] if len(bench.issues) > issued else None
             margins = bench.front.gate_margins_ps(burst) if burst is not None and codes else None
-            good = codes is not None and inside_preamble(margins) and burst.rclk == list(range(1, 18, 2))
+            good = codes is not None and inside_preamble(margins) and burst.rclk == RCLK_FALLS
             passed &= good
             if margins is not None:
                 least = [min(least[0], margins[0]), min(least[1], margins[1])]

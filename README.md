@@ -214,21 +214,33 @@ pins, and UI is 1 ns.
 | part | length | strobe | DQ |
 |---|---|---|---|
 | static preamble | 4 ns | driven low | driven low |
-| toggling preamble | 4 cycles (8 UI) | toggling, decisions dropped | driven low |
+| toggling preamble | 8 cycles (16 UI) | toggling, decisions dropped | driven low |
 | data | 8 cycles (16 UI) | toggling | bits 0 to 15 |
 | toggling postamble | 5 cycles (10 UI) | toggling | driven low |
 | end | 2 ns | driven low | driven low |
 
 The gate opens from ctl_clk at a trained cycle and fine step inside the static preamble, and it closes
-on the ninth rclk edge of the burst. div2 and the word parity are held in reset while no burst is
+on the eleventh rclk edge of the burst. div2 and the word parity are held in reset while no burst is
 expected, so every burst starts at the same parity. The burst has an odd number of toggling cycles, so
 a gate that misses the first toggling falling edge loses one rclk edge and the burst comes up one word
-short. Gate training uses that edge as its reference. The logic drops the first rclk edge, which
-carries samples of the static preamble, and writes four 24-sample words to each DQ's sample FIFO: the
-toggling preamble, two words of data and the postamble. The first and last words are the guard samples
-from which each DQ's word-alignment offset takes its 16 bits. The lock and duty decisions of each
-strobe cycle travel with the samples. Those of the first word are dropped, because the first strobe
-edges after the static level are displaced by channel ISI.
+short. Gate training uses that edge as its reference.
+
+The toggling preamble is eight cycles long because the channel's slow tail keeps moving the strobe's
+high time for tens of nanoseconds after the static level. In the channel-only run of the design review
+(Review of the trained lane, D1) the high time was still 30 ps short on the first data cycle and 12 ps
+short on the eighth after four toggling cycles. Eight cycles leave about 7.5 ps of that drift, inside
+the 8 ps that the strobe path may move over the data cycles, channel included. The length is set once in each
+language (`TOGGLE_PREAMBLE` in `rtl/vp_base_pkg.sv`, `TOGGLE_PREAMBLE_CYCLES` in `model/frontend.py`
+and `preamble_cycles` in `benches/lane_deck.tcl`), it must be a multiple of four, and a unit test
+fails when the three differ.
+
+The logic drops the first three rclk edges, which carry the static preamble and the first four
+toggling cycles, and writes four 24-sample words to each DQ's sample FIFO: the last four toggling
+preamble cycles, two words of data and the postamble. The dropped preamble cycles never reach the
+FIFO, so its depth and the word positions behind it are those of a four-cycle preamble. The first and
+last words are the guard samples from which each DQ's word-alignment offset takes its 16 bits. The
+lock and duty decisions of each strobe cycle travel with the samples. Those of the first word are
+dropped, because the preamble's edges after the static level are displaced by channel ISI.
 
 ### Gate delay
 
