@@ -26,8 +26,9 @@ First review
      - Logic bench case ``lone_bursts``: six lone reads with Hi-Z gaps and every DQ skewed by 1 UI,
        all 16 bits of each DQ at one read latency, the last read included. The flush cycles were
        replaced by a toggling postamble (B1 to B5). One lone read on transistors (``make burst``) at
-       the gate timing that the logic trains on the model of the corner gives 9 rclk edges and all 16
-       bits in the words that the logic takes, with no following read, at each of the five corners.
+       the gate timing that the logic trains on the model of the corner gave 9 rclk edges and all 16
+       bits in the words that the logic takes, with no following read, at each of the five corners
+       with four toggling preamble cycles. With eight (D1) it has been run at tt only.
    * - R2
      - high
      - A gate opened through a strobe-domain synchroniser never opens, and a late close adds a strobe
@@ -35,7 +36,7 @@ First review
      - The gate opens from ctl_clk inside the static preamble with no synchroniser, closes on a count of
        strobe edges and holds clk and clkb low. div2 is reset while the gate is closed.
      - Logic bench case ``offset_signs``: two bursts with the strobe receiver output high and then low
-       in Hi-Z, rclk on toggling falling edges 1, 3 to 17 in each, and both bursts' bytes right. Case
+       in Hi-Z, rclk on toggling falling edges 1, 3 to 21 in each, and both bursts' bytes right. Case
        ``gate_phases`` trains at eight arrival phases. The lane runs from Hi-Z through the static
        preamble and opens the gate there.
    * - R3
@@ -136,9 +137,9 @@ Second reading
        samples and bbpd decisions are wrong.
      - At least two toggling strobe cycles before the first data bit, and their bbpd decisions are
        ignored.
-     - The lane prints ``first_edge_shift_ps``, the displacement of the first four clk edges against
-       the settled strobe. The lane leaves the first 40 bits out of its count. The rule for training
-       and bursts is not built yet.
+     - The lane prints the displacement of every toggling preamble edge against the settled strobe,
+       and leaves the received bits of the toggling preamble and 16 more out of its count. The logic
+       drops the decisions of every toggling preamble cycle (B4, D1).
    * - S4
      - high
      - strobe_rx has no flush clock input and div2 is held in reset while the gate is closed, so the
@@ -272,10 +273,11 @@ T1 to T4), and the changes to the plan were then read against the specification 
    * - B4
      - high
      - With two toggling cycles, a DQ 1 UI early has its first bit on a displaced edge.
-     - Four toggling cycles before the first data bit.
+     - Four toggling cycles before the first data bit, eight since D1.
      - The burst format of the logic, the model and the lane. The ``lane`` bench prints the
-       displacement of each of the eight toggling preamble edges at every corner (+201, -87, +79, -42,
-       +48, -24, +34 and -18 ps at tt, 26 ps at the first data edge, 23 to 38 ps over the corners).
+       displacement of every toggling preamble edge at every corner. With four cycles its eight edges
+       read +201, -87, +79, -42, +48, -24, +34 and -18 ps at tt, 26 ps at the first data edge, 23 to
+       38 ps over the corners. The lane has not been run with eight cycles yet.
    * - B5
      - high
      - Recentring the bit FIFO between bursts undoes a real slip.
@@ -307,7 +309,9 @@ kit's stock flow on the byte's logic gave C9.
      - The strobe path holds its edges over the data cycles of a lone read; the spacing bench, the
        model's strobe terms and the lane's shares read data cycles.
      - Not covered yet: this is the strobe path's next step (``lane_bbpd_share``, ``duty_loop_circuit``
-       and ``lock_search_settling`` in ``signoff/pending``).
+       and ``lock_search_settling`` in ``signoff/pending``). With the eight-cycle toggling preamble of
+       D1 the data cycles of a lone read are burst cycles 9 to 16, and the logic bench, the unit tests
+       and ``make burst`` at tt run that framing.
    * - C2
      - high
      - Eight CTLEs return their level-shift current into one VREF: through 1 kohm VREF rises 70 mV at
@@ -372,10 +376,10 @@ kit's stock flow on the byte's logic gave C9.
      - Figure of merit over five cycles, words registered into the pickers and the training, a
        parallel PRBS7 checker, the FIFO write enable and full from flops, four-entry sample FIFOs, and
        datapath-only maximum delays on the crossings in ``flow/vp_byte.sdc``.
-     - ``make sta`` at synthesis level: +0.12 ns on rclk, +0.23 ns on the crossings, -0.34 ns on
-       ctl_clk after the picker and the bit aligner were pipelined (vp_regs' read into
-       ``reg_rdata``, vp_bitalign's offset from a pattern found in the cycle before and vp_prbs7's
-       error count, open), hold +0.26 and +0.15 ns, 6,282 flops. gate_close is the burst_end flop
+     - ``make sta`` at synthesis level: +0.12 ns on rclk, +0.23 ns on the crossings, -0.35 ns on
+       ctl_clk after the picker and the bit aligner were pipelined (vp_bitalign's offset from a
+       pattern found in the cycle before, vp_regs' read into ``reg_rdata`` and vp_prbs7's error
+       count, open), hold +0.29 and +0.15 ns, 6,286 flops. gate_close is the burst_end flop
        through one gate with strobe_rst, which must stay combinational because rclk is stopped when
        strobe_rst falls, and it meets rclk by 0.12 ns with a 2 ns output delay. The flow bench within 60 CPU minutes is later work and has not been
        run.
@@ -383,8 +387,13 @@ kit's stock flow on the byte's logic gave C9.
      - high
      - The channel alone moves the strobe's high time by 18 ps over data cycles 5 to 12 after four
        toggling cycles.
-     - A longer toggling preamble, equalisation of the slow tail in the receiver, or both.
-     - Not covered yet: the strobe path's next step.
+     - A longer toggling preamble, equalisation of the slow tail in the receiver, or both. The preamble
+       now toggles eight cycles, which leaves about 7.5 ps from the channel. Its length is one constant
+       in each of the logic, the model and the lane benches, and a unit test fails when they differ.
+     - The eight-cycle burst is covered by the logic bench (17 cases, training within 1,024 word clocks
+       at every corner), the unit tests and one lone read on transistors at tt (``make burst``). Not
+       covered yet: the per-cycle strobe run at every corner, and the transistor lane with eight
+       cycles, which prints the displacement of all sixteen preamble edges.
    * - D2
      - high
      - The spacing budget with the duty loop summed to 40 to 45 ps against 40.

@@ -250,15 +250,17 @@ def preamble_edge_figures(shifts, preamble_edges):
 
 # LANE FRAMING
 
-# Data bits after the first one that are left out of the bit count while the channel and picker settle.
+# Received bits left out of the count beyond the toggling preamble's own: the static preamble's last
+# bits and the first data bits, while the channel and the picker settle.
 SETTLE_BITS = 16
 
 
 def lane_framing(settings):
     """(toggling preamble edges, received bits left out of the count) of a lane run from its settings.
 
-    The slice logic takes samples from the first rclk edge, so the received stream opens with the
-    toggling preamble, two UI a cycle, ahead of the first data bit.
+    The slice logic takes samples from the first rclk edge, so the received stream carries the toggling
+    preamble, two bits a cycle, ahead of the first data bit, and the same data bits are compared
+    whatever its length.
     """
     cycles = settings.get("preamble_cycles")
     if isinstance(cycles, bool) or not isinstance(cycles, int) or cycles < 1:

@@ -61,11 +61,11 @@ crossing rows, which are from earlier designs of the strobe path.
 | estimated BER, worst DQ, ±1 UI skew, after training by the logic | 1.7e-16, 9.5e-35 (4 mV rms noise, 15 ps rms jitter, sampler and CTLE offsets at 3 sigma) | ss_cold, ss_hot | 1e-12 | `make model CORNER=...` |
 | training time on the model | 838, 846 word clocks | ss_cold, ss_hot | 1,024 | `make model CORNER=...` |
 | model worst-case eye from the pulse response, margin and Q at the picking limits | 480 mV, 108 mV and Q 9.9; 472 mV, 81 mV and Q 8.7 | ss_cold, ss_hot | | `make model CORNER=...` |
-| logic bench cases, failures | 17 cases, 0 failures | none | 0 failures | `make logic` |
-| outputs of vp_byte unknown after reset | 0 of every output bit | none | 0 | `make logic` |
+| logic bench cases, failures | 17 cases, 0 failures | none | 0 failures | `python3 benches/logic.py` |
+| outputs of vp_byte unknown after reset | 0 of every output bit | none | 0 | `python3 benches/logic.py` |
 | picker mutants caught by the directed cases | 8 of 8 | none | | `tclsh tests/slice/mutants.tcl` |
-| vp_byte after Yosys synthesis | 61,915 generic cells | none | | `make rtl` |
-| vp_byte worst setup slack on ctl_clk, rclk and the crossings, and hold on ctl_clk and rclk, synthesis level, 5 % derate | -0.34, +0.12, +0.23 ns; +0.26, +0.15 ns (50,938 cells, 6,282 flops) | slow Liberty (ss_100C_1v60) | above 0 | `make sta` (in `.ci/run`'s build) |
+| vp_byte after Yosys synthesis | 61,810 generic cells | none | | `make rtl` |
+| vp_byte worst setup slack on ctl_clk, rclk and the crossings, and hold on ctl_clk and rclk, synthesis level, 5 % derate | -0.35, +0.12, +0.23 ns; +0.29, +0.15 ns (51,283 cells, 6,286 flops) | slow Liberty (ss_100C_1v60) | above 0 | `make sta` (in `.ci/run`'s build) |
 | six sample spacings after lock on transistors, least and largest | 328 to 342, 330 to 341, 326 to 363, 329 to 339, 311 to 368 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | 293 to 373 ps | `make spacing CORNER=...` |
 | delay-line segment at codes 0 and 127, step at the lock code | 208 ps, 546 ps, 3.6 ps | tt | | `make dly-code` |
 | tap buffer true to complement skew, 88 flop clocks a tap | 11.9 ps (3.9 ps with 48) | tt | 10 ps design target | `make dly-code` |
@@ -121,9 +121,10 @@ prints the share and `early_share_in_band`, and a share outside the band is list
 row of that corner unmeasured. The sample order at the three picked phases is checked outside CI by
 `make order`, whose results are in the table above.
 
-The DQ carries 144 PRBS7 bits after a Hi-Z start, the 4 ns static preamble and four toggling strobe
-cycles, as in a read burst, and the strobe toggles to the end. The first 24 received bits are left out
-of the count while the channel and the picker settle. A run of this length proves no error rate, and
+The DQ carries 144 PRBS7 bits after a Hi-Z start, the 4 ns static preamble and the eight toggling
+strobe cycles of a read burst, and the strobe toggles to the end. The received bits of the toggling
+preamble and 16 more are left out of the count while the channel and the picker settle (32 bits, so
+the count starts at the same data bit as with a shorter preamble). A run of this length proves no error rate, and
 ngspice's devices carry no noise in a transient. The lane prints every toggling preamble edge against
 the settled strobe, the six sample spacings from its recorded taps, and the eye of its PRBS7 bits at
 the sampler input against the model's eye of the same bits, window and node with noise and jitter off
@@ -280,12 +281,12 @@ the model's strobe edges are those at tap0 (the last row above).
 ### Lone read on transistors
 
 `make burst` runs one lone read through the transistor lane (`benches/burst.tcl` on the lane deck
-procs): drivers in Hi-Z, the 4 ns static preamble, 17 toggling cycles carrying 16 PRBS7 bits, 2 ns low,
-then Hi-Z. The logic first trains on the model of the corner (`benches/logic.py train`), and the bench
+procs): drivers in Hi-Z, the 4 ns static preamble, 21 toggling cycles carrying 16 PRBS7 bits after the
+eight of the toggling preamble, 2 ns low, then Hi-Z. The logic first trains on the model of the corner (`benches/logic.py train`), and the bench
 takes its codes, its gate timing and the read latency of its training case. The driver bench at the
 corner gives the pull-up code and VREF. gate_open rises gate_cycle ctl_clk cycles after the read
 leaves the controller, and gate_dly then adds gate_fine. A source at a fixed time stands in for the
-logic's gate_close and is checked against the recorded ninth rclk edge. The bench records the 12
+logic's gate_close and is checked against the burst's last recorded rclk edge. The bench records the 12
 samples at every rclk edge, keeps the words that a following rclk edge hands to the logic, and looks
 for the 16 bits at each of the three sample phases.
 
@@ -371,7 +372,7 @@ Reads must be at least 12 ctl_clk cycles apart.
 | rclk | in | 1 | | div2 of the gated strobe, runs only during a burst |
 | samples | in | 96 | rclk | `[12*i +: 12]` for DQ i, [0] earliest (r0 r1 r2 f0 f1 f2 of the earlier cycle, then the later) |
 | lock_early, duty_late | in | 2 each | rclk | arbiter decisions of the same two cycles, [0] earlier |
-| gate_close | out | 1 | rclk | set at rclk edge 9, or'ed with strobe_rst |
+| gate_close | out | 1 | rclk | set at the burst's last rclk edge (11), or'ed with strobe_rst |
 | ctle_code, dly_code, duty_code | out | 3, 7, 5 | ctl_clk | trained codes or register overrides |
 | gate_open | out | 1 | ctl_clk | one-cycle pulse gate_cycle cycles after the read_issue edge |
 | gate_fine | out | 4 | ctl_clk | gate_dly code, 553 to 970 ps a step from 1.07 to 1.90 ns at code 0 |
@@ -415,12 +416,15 @@ Reads must be at least 12 ctl_clk cycles apart.
 with `flow/vp_byte.sdc` (ctl_clk 8 ns, rclk 4 ns, 5 % derate, datapath-only maximum delays on the
 crossings). This is synthesis-level timing, so there is no clock tree, and each reset net is read
 through a buffer tree that the script puts in. The worst setup slack is +0.12 ns on rclk, +0.23 ns on
-the crossings and -0.34 ns on ctl_clk, where the misses are vp_regs' read into `reg_rdata`,
-vp_bitalign's offset from a pattern found in the cycle before and vp_prbs7's error count. The worst
-hold slack is +0.26 ns on ctl_clk and +0.15 ns on rclk. The byte has 50,938 cells and 6,282 flops. Words reach
-the pickers and the training through registers, each picker decides a word two cycles after its
-window steps, and vp_bitalign gives a burst a cycle after its last word, so the read latency is 23 to
-24 cycles in `make logic`, which trains in 832 to 921 word clocks.
+the crossings and -0.35 ns on ctl_clk, where the misses are vp_bitalign's offset from a pattern found
+in the cycle before, vp_regs' read into `reg_rdata` and vp_prbs7's error count. The worst hold slack
+is +0.29 ns on ctl_clk and +0.15 ns on rclk. The byte has 51,283 cells and 6,286 flops. With four
+toggling preamble cycles the same script gave -0.34 ns on ctl_clk (reg_rdata the worst), 50,938 cells
+and 6,282 flops, so the eight-cycle framing moved the figures by no more than the mapping of the
+unchanged logic around them. Words reach the pickers and the training through registers, each picker
+decides a word two cycles after its window steps, and vp_bitalign gives a burst a cycle after its
+last word, so the read latency is 24 to 25 cycles in `make logic`, which trains in 858 to 951 word
+clocks.
 
 ## Model
 
@@ -507,7 +511,7 @@ stays in the list as a miss and counts in `failures`.
 | no_strobe | no strobe | ERR_GATE_NONE within the time-out |
 | no_lock | every segment 150 ps, then 600 ps | ERR_LOCK_RANGE both times |
 | lone_bursts | six lone reads with Hi-Z gaps, DQ skews of +1 and -1 UI | all 16 bits of every DQ right at one read latency, the last read included |
-| offset_signs | receiver output high, then low, in Hi-Z | rclk on toggling falling edges 1, 3 to 17 and both bursts' bytes right |
+| offset_signs | receiver output high, then low, in Hi-Z | rclk on toggling falling edges 1, 3 to 21 and both bursts' bytes right |
 | drift_gaps | 20 reads 1 µs apart while the delay and gate delay tables move from ss_cold to ss_hot | bytes right, spacing error within ±40 ps after each burst |
 | wrap_ramp | one DQ from -300 to 700 ps and back in 50 ps steps | bytes right, the word-alignment offset moves by one and back |
 | slips_24 | one DQ ramped by 25.8 UI | no byte wrong without rd_error or the retrain flag |
@@ -515,18 +519,20 @@ stays in the list as a miss and counts in `failures`.
 | tie_hold | one DQ held for 150 reads where its transitions split between two boundary positions, after a scan that finds the tie and a training at the hold skew | no bit wrong without a flag, at most 3 bursts flagged (printed) |
 | dead_dq | DQ 2 stuck low, DQ 5 stuck high | ERR_ALIGN with DQ mask 0x24 |
 | gate_phases | strobe arrival at 0 to 7 ns in 1 ns steps, tt parameters | training and data right at each, and the gate sets inside the static preamble at tap0 |
-| gate_corners | the same eight arrivals with each corner's parameter set, gate search only | the gate sets inside the static preamble at tap0, and the first read at it gives rclk on toggling falling edges 1, 3 to 17 |
+| gate_corners | the same eight arrivals with each corner's parameter set, gate search only | the gate sets inside the static preamble at tap0, and the first read at it gives rclk on toggling falling edges 1, 3 to 21 |
 
-The logic bench in the sign-off run of `.ci/run` passed all 17 cases in 526 s of CPU, in three simulator
-processes. Training took 832 to 921 word clocks at the five corners, and each train case compared 2,048
-bits with no error. These are simulated bits of the model, so they prove no low error rate. With a duty
-error of three sigma the duty loop settled 4 to 10 steps of its 15 from the centre (listed in
-`signoff/pending`). In `drift_gaps` the worst spacing error after a burst was 26.9 ps, and in
-`slips_24` the offset ran from 7 to 27 with 1,232 bits flagged and none wrong unflagged. In `step_gap`
-no bit came out wrong without a flag, 72 of the 96 bursts after a step were flagged in `rd_error`
-(each with retrain), and in one start a flagged step left the DQ one bit off under the retrain flag
-(30 bits) until the byte trained again. In `tie_hold` the DQ's selection changed between 50 of 149
-consecutive reads and no burst was flagged. Over the eight arrival phases of `gate_corners` the gate set
+With the eight-cycle preamble the logic bench (`python3 benches/logic.py --dir build/logic`, as `make
+logic` runs it) passed all 17 cases in 441 s of CPU, in three simulator processes, with no unknown
+output after reset. Training took 951, 950, 872, 858 and 861 word clocks at tt, ss_cold, ss_hot,
+ff_cold and ff_hot (832 to 921 with four cycles, in the sign-off run of `.ci/run`), and each train case
+compared 2,048 bits with no error. These are simulated bits of the model, so they prove no low error
+rate. With a duty error of three sigma the duty loop settled 4 to 11 steps of its 15 from the centre.
+In `drift_gaps` the worst spacing error after a burst was 28.2 ps, and in `slips_24` the offset ran
+from 7 to 27 with 1,264 bits flagged and none wrong unflagged. In `step_gap` no bit came out wrong
+without a flag, 72 of the 96 bursts after a step were flagged in `rd_error` (each with retrain), and no
+bit came out wrong under the retrain flag alone. With four cycles one start had left the DQ one bit off
+under the retrain flag (30 bits) until the byte trained again. In `tie_hold` the DQ's selection changed
+between 38 of 149 consecutive reads and no burst was flagged. Over the eight arrival phases of `gate_corners` the gate set
 at least 1.12 ns after the preamble start (ss_hot) and at least 0.68 ns before the first toggling rise
 (ff_cold) at tap0. A search that needs the cycle before takes 12 reads instead of 8.
 
