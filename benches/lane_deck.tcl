@@ -113,6 +113,13 @@ proc lane_deck::burst_rclk {} {
     return [expr {([burst_cycles] + 1) / 2}]
 }
 
+# rclk edges whose words the logic drops: the static preamble's and the toggling preamble's but its
+# last four cycles.
+proc lane_deck::skipped_rclk {} {
+    variable preamble_cycles
+    return [expr {$preamble_cycles / 2 - 1}]
+}
+
 # BURST STREAMS
 # Every stream is on one UI grid that starts at t_grid, which must share the bench clock's phase.
 # The strobe is static low from t_grid to t_strobe, toggles until t_strobe_end, then returns low.

@@ -821,6 +821,23 @@ rclk 4 ns, 5 % derate). Before the changes the byte read -8.77 ns on ctl_clk, -1
   again at the hold skew after the scan, as a controller does on a retrain flag. Seeds 41, 42 and 44
   then gave no wrong bit.
 
+Burst framing
+-------------
+
+- **Lone-read bench counted words that the logic drops.** With the eight-cycle toggling preamble the
+  first ``make burst`` at tt took the words of every rclk edge but the last, as with four cycles, and
+  found the 16 bits from the 21st phase bit of 40. The logic drops the words of the first three rclk
+  edges, so that count included 8 bits that never reach the sample FIFO. Fixed by keeping only the words
+  after the edges that the logic skips (``lane_deck::skipped_rclk``). The rerun found the 16 bits from
+  the 13th of 32 with no error.
+- **A logic case that missed a lost skip.** In a scratch copy whose vp_word wrote every word from the
+  second rclk edge on, as with four cycles, ``lone_bursts`` still passed. The gate search then trained
+  the gate three toggling falls late, where the burst's words line up with the old framing, and the
+  data came out right. ``offset_signs`` and ``gate_corners`` caught it (rclk on toggling falls 4 to 20
+  instead of 1 to 21). The eight-cycle design gives eleven rclk edges only to a gate set before the
+  first toggling fall, because the burst toggles an odd number of cycles, so a later gate always
+  comes up short.
+
 Model
 -----
 

@@ -11,7 +11,8 @@ DUTY_CODES = 32
 DUTY_CODE_ZERO = 16
 AGGRESSOR_PHASE_STEP_PS = 100.0
 
-# The lane's PRBS7 run: 160 bits from the first toggling UI, eye window from 40 UI to 3 UI before the end.
+# The lane's PRBS7 run: 160 bits from its first data bit, eye window from 40 UI to 3 UI before the end. The
+# toggling preamble lies ahead of the first bit, so its length does not enter.
 LANE_BITS = 160
 LANE_WINDOW_START_UI = 40
 LANE_TAIL_UI = 12

@@ -102,6 +102,11 @@ test burst-rclk {rclk rises on every second fall, so an odd burst gives the last
         [with_preamble 12 {lane_deck::burst_rclk}]
 } -result {11 9 13}
 
+test skipped-rclk {the logic keeps the last preamble word, so it drops one edge and two a further word} -body {
+    list [with_preamble 8 {lane_deck::skipped_rclk}] [with_preamble 4 {lane_deck::skipped_rclk}] \
+        [with_preamble 12 {lane_deck::skipped_rclk}]
+} -result {3 1 5}
+
 test streams-preamble {the strobe toggles from t_strobe and DQ carries its first bit at data_start} -body {
     with_preamble 8 {
         lassign [lane_deck::streams 2.0 6.0 [lane_deck::data_start 6.0] 48.0 {1 1 0}] dq strobe

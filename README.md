@@ -29,7 +29,10 @@ Every transistor figure is from schematics in ngspice (no layout is extracted ye
 estimates from the NumPy model, with the noise and jitter that each row names. Unmet rows and unbuilt
 parts are in `signoff/pending`. The lane, spacing, offset, model and logic rows are from the `signoff run
 signoff/verpick.toml` inside `.ci/run` on a clean clone of this design, on an 8-core machine with
-nothing else running. The block rows that
+nothing else running. The read burst now toggles eight preamble cycles (see Read burst). The logic,
+synthesis and timing rows and the lone read at tt are from that framing. The lane, model, order and
+spacing rows and the lone reads at the other corners come from runs with the earlier four-cycle
+preamble and have not been run again. The block rows that
 name a make target come from runs of that target on this design, except the delay-line, bbpd and
 crossing rows, which are from earlier designs of the strobe path.
 
@@ -65,7 +68,7 @@ crossing rows, which are from earlier designs of the strobe path.
 | outputs of vp_byte unknown after reset | 0 of every output bit | none | 0 | `python3 benches/logic.py` |
 | picker mutants caught by the directed cases | 8 of 8 | none | | `tclsh tests/slice/mutants.tcl` |
 | vp_byte after Yosys synthesis | 61,810 generic cells | none | | `make rtl` |
-| vp_byte worst setup slack on ctl_clk, rclk and the crossings, and hold on ctl_clk and rclk, synthesis level, 5 % derate | -0.35, +0.12, +0.23 ns; +0.29, +0.15 ns (51,283 cells, 6,286 flops) | slow Liberty (ss_100C_1v60) | above 0 | `make sta` (in `.ci/run`'s build) |
+| vp_byte worst setup slack on ctl_clk, rclk and the crossings, and hold on ctl_clk and rclk, synthesis level, 5 % derate | -0.35, +0.12, +0.23 ns; +0.29, +0.15 ns (51,283 cells, 6,286 flops) | slow Liberty (ss_100C_1v60) | above 0 | `make sta` |
 | six sample spacings after lock on transistors, least and largest | 328 to 342, 330 to 341, 326 to 363, 329 to 339, 311 to 368 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | 293 to 373 ps | `make spacing CORNER=...` |
 | delay-line segment at codes 0 and 127, step at the lock code | 208 ps, 546 ps, 3.6 ps | tt | | `make dly-code` |
 | tap buffer true to complement skew, 88 flop clocks a tap | 11.9 ps (3.9 ps with 48) | tt | 10 ps design target | `make dly-code` |
@@ -73,7 +76,7 @@ crossing rows, which are from earlier designs of the strobe path.
 | bbpd flip point | +0.1 ps | tt | within 5 ps | `make bbpd` |
 | gate_dly step and span from code 0 to 15 | 709 ps, 10.63 ns | tt | | `make gate-dly` |
 | gate_dly step at its fastest and slowest corner | 553 ps (8.30 ns span) at ff_cold, 970 ps at ss_hot | all | | `make gate-dly CORNER=...` |
-| lone read at the gate timing that the logic trains on the model: rclk edges, data bits, errors | 9, 16 of 16, 0 at each | all | | `make burst CORNER=...` |
+| lone read at the gate timing that the logic trains on the model: rclk edges, data bits, errors | 11, 16 of 16, 0 (eight-cycle preamble); 9, 16 of 16, 0 at each corner with four | tt; all | | `make burst CORNER=...` |
 | CTLE output common mode | 695, 683, 670, 716, 708 mV | tt, ss_cold, ss_hot, ff_cold, ff_hot | near 0.65 V | `make ctle CORNER=...` |
 | CTLE peaking at 500 MHz over DC, code 111 | 9.3, 9.95, 8.53 dB | tt, ss_cold, ss_hot | 6 dB (at ss) | `make ctle CORNER=...` |
 | CTLE block power | 2.52, 2.03, 1.96, 3.26, 3.16 mW | tt, ss_cold, ss_hot, ff_cold, ff_hot | 2.5 mW budget (at tt) | `make ctle CORNER=...` |
@@ -287,34 +290,41 @@ takes its codes, its gate timing and the read latency of its training case. The 
 corner gives the pull-up code and VREF. gate_open rises gate_cycle ctl_clk cycles after the read
 leaves the controller, and gate_dly then adds gate_fine. A source at a fixed time stands in for the
 logic's gate_close and is checked against the burst's last recorded rclk edge. The bench records the 12
-samples at every rclk edge, keeps the words that a following rclk edge hands to the logic, and looks
-for the 16 bits at each of the three sample phases.
+samples at every rclk edge, keeps the words that a following rclk edge hands to the logic and that
+the logic writes into its sample FIFO, and looks for the 16 bits at each of the three sample phases.
 
-| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| trained gate_cycle, gate_fine | 7, 6 | 7, 4 | 7, 3 | 7, 9 | 7, 7 |
-| gate latch set, before the first toggling rise at the receiver | 1716 ps | 2178 ps | 2755 ps | 1165 ps | 1637 ps |
-| gate before the first toggling rise at tap0, in the model, parameter sets before the strobe path terms | 1498 ps | 1891 ps | 2457 ps | 1011 ps | 1419 ps |
-| gate latch set, before the first toggling fall | 2429 ps | 2837 ps | 3406 ps | 1920 ps | 2328 ps |
-| gate_open to open through gate_dly | 5650 ps | 5352 ps | 4800 ps | 6045 ps | 5677 ps |
-| clk edges, rclk edges | 17, 9 | 17, 9 | 17, 9 | 17, 9 | 17, 9 |
-| data bits in the words taken, errors | 16 of 16, 0 | 16 of 16, 0 | 16 of 16, 0 | 16 of 16, 0 | 16 of 16, 0 |
-| close after the ninth rclk edge | 86 ps | -340 ps | -349 ps | 400 ps | 329 ps |
-| lane CPU | 195 s | 185 s | 170 s | 204 s | 188 s |
+The first column is a run with the eight-cycle toggling preamble. The other five are from runs with
+the four-cycle preamble that came before it, which have not been repeated.
+
+| figure | tt, eight cycles | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| trained gate_cycle, gate_fine | 7, 6 | 7, 6 | 7, 4 | 7, 3 | 7, 9 | 7, 7 |
+| gate latch set, before the first toggling rise at the receiver | 1716 ps | 1716 ps | 2178 ps | 2755 ps | 1165 ps | 1637 ps |
+| gate before the first toggling rise at tap0, in the model, parameter sets before the strobe path terms | | 1498 ps | 1891 ps | 2457 ps | 1011 ps | 1419 ps |
+| gate latch set, before the first toggling fall | 2429 ps | 2429 ps | 2837 ps | 3406 ps | 1920 ps | 2328 ps |
+| gate_open to open through gate_dly | 5649 ps | 5650 ps | 5352 ps | 4800 ps | 6045 ps | 5677 ps |
+| clk edges, rclk edges | 21, 11 | 17, 9 | 17, 9 | 17, 9 | 17, 9 | 17, 9 |
+| data bits in the words taken, errors | 16 of 16, 0 | 16 of 16, 0 | 16 of 16, 0 | 16 of 16, 0 | 16 of 16, 0 | 16 of 16, 0 |
+| close after the burst's last rclk edge (the eleventh, or the ninth with four cycles) | 80 ps | 86 ps | -340 ps | -349 ps | 400 ps | 329 ps |
+| lane CPU | 168 s | 195 s | 185 s | 170 s | 204 s | 188 s |
 
 Every run trained on its corner's committed parameter set in `make burst`, with the read latency of the
-training case (57.55 ns). The table is from `make burst CORNER=...` on this design with the parameter
+training case (57.55 ns). The four-cycle columns are from `make burst CORNER=...` with the parameter
 sets regenerated after the strobe path terms; the logic trained the same gate codes as on the sets
-before them, and the model's gate figure is from those earlier sets. The whole read, its last word included, reached the words that the logic takes with
-no following read at all five corners. The model puts the gate 154 to 298 ps closer to the first rise
-than the lane measures, because the model takes the gate at clk with the strobe high and the lane
-measures the gate latch against the receiver's phase node.
+before them, and the model's gate figure is from those earlier sets. The whole read, its last word
+included, reached the words that the logic takes with no following read at all five corners. With
+eight cycles the logic trained the same gate codes at tt and a delay-line code of 53 (52 before), and
+the bench keeps only the words that the logic writes into its sample FIFO, from the fourth rclk edge
+on. The model puts the gate 154 to 298 ps closer to the first rise than the lane measures, because the
+model takes the gate at clk with the strobe high and the lane measures the gate latch against the
+receiver's phase node.
 
 The stand-in close at 3.4 ns after the last toggling fall came before the ninth rclk edge at ss_cold
 and ss_hot, where the strobe path and div2 take longer. `benches/burst.tcl --close-ns 3.9` put it
 204 ps (ss_cold) and 180 ps (ss_hot) after the ninth edge, as the logic's close would be, and gave the
-same 9 rclk edges and 16 of 16 bits. Before the gate delay table the model opened the gate
-gate_fine x 500 ps after the ctl_clk edge, and the logic trained gate_fine 11 at tt, which set the
+same 9 rclk edges and 16 of 16 bits. The close is timed from the last toggling fall, so the same
+applies to the eleventh edge of the longer burst. Before the gate delay table the model opened the
+gate gate_fine x 500 ps after the ctl_clk edge, and the logic trained gate_fine 11 at tt, which set the
 latch 1120 ps after the first toggling fall and lost one rclk edge (`doc/failures.rst`).
 
 ## Byte logic
@@ -460,7 +470,8 @@ on the model through `benches/logic.py train`, and prints the BER estimate of th
 training time, the codes, the worst-case eye, and the margin and Q at the eye centre ± (UI/6 + the worst
 spacing error). In the sign-off run of `.ci/run` it cost 1,049 and 1,119 s of CPU at ss_hot and ss_cold,
 most of it in the block runs, and about 7.5 minutes of wall time with five runs at once. The
-table is from that run (`signoff run signoff/verpick.toml`, bench `model`). The last row is the
+table is from that run (`signoff run signoff/verpick.toml`, bench `model`), made with the four-cycle
+toggling preamble. The last row is the
 model's linearity check, the response to two bits against the sum of two shifted pulses, which shows
 the CTLE's compression.
 
