@@ -3,20 +3,20 @@ package vp_base_pkg;
 
   // BURST LAYOUT
   localparam int TOGGLE_PREAMBLE = 8;  // toggling strobe cycles ahead of data bit 0, a multiple of 4
-  localparam int POSTAMBLE   = 5;    // toggling strobe cycles after the last data bit
-  localparam int DATA_BITS   = 16;
-  localparam int DATA_CYCLES = DATA_BITS / 2;
+  localparam int POSTAMBLE    = 5;     // toggling strobe cycles after the last data bit
+  localparam int DATA_BITS    = 16;
+  localparam int DATA_CYCLES  = DATA_BITS / 2;
   localparam int BURST_CYCLES = TOGGLE_PREAMBLE + DATA_CYCLES + POSTAMBLE;
-  localparam int BURST_RCLK  = (BURST_CYCLES + 1) / 2;  // rclk rising edges of a burst, the gate closes on the last
+  localparam int BURST_RCLK   = (BURST_CYCLES + 1) / 2;  // rclk rising edges, the gate closes on the last
   // The first rclk edge carries static preamble, and every toggling preamble word but the last is
   // dropped too. Their decisions are never used and their samples lie ahead of the guard bits, so the
   // sample FIFO takes the same four words of a burst whatever the length of the preamble.
-  localparam int SKIP_RCLK   = 1 + 2 * (TOGGLE_PREAMBLE / 4 - 1);
+  localparam int SKIP_RCLK    = 1 + 2 * (TOGGLE_PREAMBLE / 4 - 1);
   localparam int BURST_WORDS = 4;    // words written into the sample FIFO per burst
   localparam int DATA_UI     = 8;    // stream bit of data bit 0 on an unskewed DQ
   localparam int STREAM_MAX  = 34;   // picked bits of a burst, four words of up to 9 bits
   // Data bit 0 must be taken from stream bits OFFSET_MIN to OFFSET_MAX. Outside them the data reaches
-  // the first strobe cycle of the preamble word, where the picker has no word before it, or the
+  // the first strobe cycle that the FIFO keeps, the least settled of the preamble word, or the
   // postamble's last UI.
   localparam int OFFSET_MIN  = 2;
   localparam int OFFSET_MAX  = 14;

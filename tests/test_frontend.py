@@ -148,7 +148,7 @@ def toggling_edges(front, burst):
     """Receiver edges of a burst at tap0, {cycle: (rise, fall)} in ps, from the armed events."""
     front.advance(burst.t_preamble + front.strobe_to_tap0_ps)
     edges = {}
-    for t, _, kind, (level, label, _) in sorted(event for event in front.events if event[2] == "rx"):
+    for t, _, _, (level, label, _) in sorted(event for event in front.events if event[2] == "rx"):
         if isinstance(label, int):
             edges.setdefault(label, [None, None])[0 if level else 1] = t
     return edges
