@@ -124,13 +124,13 @@ prints the share and `early_share_in_band`, and a share outside the band is list
 row of that corner unmeasured. The sample order at the three picked phases is checked outside CI by
 `make order`, whose results are in the table above.
 
-The DQ carries 144 PRBS7 bits after a Hi-Z start, the 4 ns static preamble and the eight toggling
-strobe cycles of a read burst, and the strobe toggles to the end. The received bits of the toggling
-preamble and 16 more are left out of the count while the channel and the picker settle (32 bits, so
-the count starts at the same data bit as with a shorter preamble). A run of this length proves no error rate, and
+The DQ carries 144 PRBS7 bits after a Hi-Z start, the 4 ns static preamble and the eight toggling strobe
+cycles of a read burst, and the strobe toggles to the end. The received bits of the toggling preamble
+and 16 more are left out of the count while the channel and the picker settle (32 bits, so the count
+starts at the same data bit as with a shorter preamble). A run of this length proves no error rate, and
 ngspice's devices carry no noise in a transient. The lane prints every toggling preamble edge against
-the settled strobe, the six sample spacings from its recorded taps, and the eye of its PRBS7 bits at
-the sampler input against the model's eye of the same bits, window and node with noise and jitter off
+the settled strobe, the six sample spacings from its recorded taps, and the eye of its PRBS7 bits at the
+sampler input against the model's eye of the same bits, window and node with noise and jitter off
 (`stat_height_error_pct`, `stat_width_error_pct`).
 
 In the sign-off run of `.ci/run` the lane cost, a corner, 670 to 748 s of CPU in its model run (no
@@ -233,18 +233,18 @@ The toggling preamble is eight cycles long because the channel's slow tail keeps
 high time for tens of nanoseconds after the static level. In the channel-only run of the design review
 (Review of the trained lane, D1) the high time was still 30 ps short on the first data cycle and 12 ps
 short on the eighth after four toggling cycles. Eight cycles leave about 7.5 ps of that drift, inside
-the 8 ps that the strobe path may move over the data cycles, channel included. The length is set once in each
-language (`TOGGLE_PREAMBLE` in `rtl/vp_base_pkg.sv`, `TOGGLE_PREAMBLE_CYCLES` in `model/frontend.py`
-and `preamble_cycles` in `benches/lane_deck.tcl`), it must be a multiple of four, and a unit test
-fails when the three differ.
+the 8 ps that the strobe path may move over the data cycles, channel included. The length is set once in
+each language (`TOGGLE_PREAMBLE` in `rtl/vp_base_pkg.sv`, `TOGGLE_PREAMBLE_CYCLES` in
+`model/frontend.py` and `preamble_cycles` in `benches/lane_deck.tcl`), it must be a multiple of four,
+and a unit test fails when the three differ.
 
-The logic drops the first three rclk edges, which carry the static preamble and the first four
-toggling cycles, and writes four 24-sample words to each DQ's sample FIFO: the last four toggling
-preamble cycles, two words of data and the postamble. The dropped preamble cycles never reach the
-FIFO, so its depth and the word positions behind it are those of a four-cycle preamble. The first and
-last words are the guard samples from which each DQ's word-alignment offset takes its 16 bits. The
-lock and duty decisions of each strobe cycle travel with the samples. Those of the first word are
-dropped, because the preamble's edges after the static level are displaced by channel ISI.
+The logic drops the first three rclk edges, which carry the static preamble and the first four toggling
+cycles, and writes four 24-sample words to each DQ's sample FIFO: the last four toggling preamble
+cycles, two words of data and the postamble. The dropped preamble cycles never reach the FIFO, so its
+depth and the word positions behind it are those of a four-cycle preamble. The first and last words are
+the guard samples from which each DQ's word-alignment offset takes its 16 bits. The lock and duty
+decisions of each strobe cycle travel with the samples. Those of the first word are dropped, because the
+preamble's edges after the static level are displaced by channel ISI.
 
 ### Gate delay
 
@@ -285,13 +285,14 @@ the model's strobe edges are those at tap0 (the last row above).
 
 `make burst` runs one lone read through the transistor lane (`benches/burst.tcl` on the lane deck
 procs): drivers in Hi-Z, the 4 ns static preamble, 21 toggling cycles carrying 16 PRBS7 bits after the
-eight of the toggling preamble, 2 ns low, then Hi-Z. The logic first trains on the model of the corner (`benches/logic.py train`), and the bench
-takes its codes, its gate timing and the read latency of its training case. The driver bench at the
-corner gives the pull-up code and VREF. gate_open rises gate_cycle ctl_clk cycles after the read
-leaves the controller, and gate_dly then adds gate_fine. A source at a fixed time stands in for the
-logic's gate_close and is checked against the burst's last recorded rclk edge. The bench records the 12
-samples at every rclk edge, keeps the words that a following rclk edge hands to the logic and that
-the logic writes into its sample FIFO, and looks for the 16 bits at each of the three sample phases.
+eight of the toggling preamble, 2 ns low, then Hi-Z. The logic first trains on the model of the corner
+(`benches/logic.py train`), and the bench takes its codes, its gate timing and the read latency of its
+training case. The driver bench at the corner gives the pull-up code and VREF. gate_open rises
+gate_cycle ctl_clk cycles after the read leaves the controller, and gate_dly then adds gate_fine. A
+source at a fixed time stands in for the logic's gate_close and is checked against the burst's last
+recorded rclk edge. The bench records the 12 samples at every rclk edge, keeps the words that a
+following rclk edge hands to the logic and that the logic writes into its sample FIFO, and looks for the
+16 bits at each of the three sample phases.
 
 The first column is a run with the eight-cycle toggling preamble. The other five are from runs with
 the four-cycle preamble that came before it, which have not been repeated.
@@ -312,20 +313,20 @@ Every run trained on its corner's committed parameter set in `make burst`, with 
 training case (57.55 ns). The four-cycle columns are from `make burst CORNER=...` with the parameter
 sets regenerated after the strobe path terms; the logic trained the same gate codes as on the sets
 before them, and the model's gate figure is from those earlier sets. The whole read, its last word
-included, reached the words that the logic takes with no following read at all five corners. With
-eight cycles the logic trained the same gate codes at tt and a delay-line code of 53 (52 before), and
-the bench keeps only the words that the logic writes into its sample FIFO, from the fourth rclk edge
-on. The model puts the gate 154 to 298 ps closer to the first rise than the lane measures, because the
-model takes the gate at clk with the strobe high and the lane measures the gate latch against the
-receiver's phase node.
+included, reached the words that the logic takes with no following read at all five corners. With eight
+cycles the logic trained the same gate codes at tt and a delay-line code of 53 (52 before), and the
+bench keeps only the words that the logic writes into its sample FIFO, from the fourth rclk edge on. The
+model puts the gate 154 to 298 ps closer to the first rise than the lane measures, because the model
+takes the gate at clk with the strobe high and the lane measures the gate latch against the receiver's
+phase node.
 
-The stand-in close at 3.4 ns after the last toggling fall came before the ninth rclk edge at ss_cold
-and ss_hot, where the strobe path and div2 take longer. `benches/burst.tcl --close-ns 3.9` put it
-204 ps (ss_cold) and 180 ps (ss_hot) after the ninth edge, as the logic's close would be, and gave the
-same 9 rclk edges and 16 of 16 bits. The close is timed from the last toggling fall, so the same
-applies to the eleventh edge of the longer burst. Before the gate delay table the model opened the
-gate gate_fine x 500 ps after the ctl_clk edge, and the logic trained gate_fine 11 at tt, which set the
-latch 1120 ps after the first toggling fall and lost one rclk edge (`doc/failures.rst`).
+The stand-in close at 3.4 ns after the last toggling fall came before the ninth rclk edge at ss_cold and
+ss_hot, where the strobe path and div2 take longer. `benches/burst.tcl --close-ns 3.9` put it 204 ps
+(ss_cold) and 180 ps (ss_hot) after the ninth edge, as the logic's close would be, and gave the same 9
+rclk edges and 16 of 16 bits. The close is timed from the last toggling fall, so the same applies to the
+eleventh edge of the longer burst. Before the gate delay table the model opened the gate gate_fine x 500
+ps after the ctl_clk edge, and the logic trained gate_fine 11 at tt, which set the latch 1120 ps after
+the first toggling fall and lost one rclk edge (`doc/failures.rst`).
 
 ## Byte logic
 
@@ -426,15 +427,14 @@ Reads must be at least 12 ctl_clk cycles apart.
 with `flow/vp_byte.sdc` (ctl_clk 8 ns, rclk 4 ns, 5 % derate, datapath-only maximum delays on the
 crossings). This is synthesis-level timing, so there is no clock tree, and each reset net is read
 through a buffer tree that the script puts in. The worst setup slack is +0.12 ns on rclk, +0.23 ns on
-the crossings and -0.35 ns on ctl_clk, where the misses are vp_bitalign's offset from a pattern found
-in the cycle before, vp_regs' read into `reg_rdata` and vp_prbs7's error count. The worst hold slack
-is +0.29 ns on ctl_clk and +0.15 ns on rclk. The byte has 51,283 cells and 6,286 flops. With four
-toggling preamble cycles the same script gave -0.34 ns on ctl_clk (reg_rdata the worst), 50,938 cells
-and 6,282 flops, so the eight-cycle framing moved the figures by no more than the mapping of the
-unchanged logic around them. Words reach the pickers and the training through registers, each picker
-decides a word two cycles after its window steps, and vp_bitalign gives a burst a cycle after its
-last word, so the read latency is 24 to 25 cycles in `make logic`, which trains in 858 to 951 word
-clocks.
+the crossings and -0.35 ns on ctl_clk, where the misses are vp_bitalign's offset from a pattern found in
+the cycle before, vp_regs' read into `reg_rdata` and vp_prbs7's error count. The worst hold slack is
++0.29 ns on ctl_clk and +0.15 ns on rclk. The byte has 51,283 cells and 6,286 flops. With four toggling
+preamble cycles the same script gave -0.34 ns on ctl_clk (reg_rdata the worst), 50,938 cells and 6,282
+flops, so the eight-cycle framing moved the figures by no more than the mapping of the unchanged logic
+around them. Words reach the pickers and the training through registers, each picker decides a word two
+cycles after its window steps, and vp_bitalign gives a burst a cycle after its last word, so the read
+latency is 24 to 25 cycles in `make logic`, which trains in 858 to 951 word clocks.
 
 ## Model
 
@@ -534,16 +534,16 @@ stays in the list as a miss and counts in `failures`.
 
 With the eight-cycle preamble the logic bench (`python3 benches/logic.py --dir build/logic`, as `make
 logic` runs it) passed all 17 cases in 441 s of CPU, in three simulator processes, with no unknown
-output after reset. Training took 951, 950, 872, 858 and 861 word clocks at tt, ss_cold, ss_hot,
-ff_cold and ff_hot (832 to 921 with four cycles, in the sign-off run of `.ci/run`), and each train case
-compared 2,048 bits with no error. These are simulated bits of the model, so they prove no low error
-rate. With a duty error of three sigma the duty loop settled 4 to 11 steps of its 15 from the centre.
-In `drift_gaps` the worst spacing error after a burst was 28.2 ps, and in `slips_24` the offset ran
-from 7 to 27 with 1,264 bits flagged and none wrong unflagged. In `step_gap` no bit came out wrong
-without a flag, 72 of the 96 bursts after a step were flagged in `rd_error` (each with retrain), and no
-bit came out wrong under the retrain flag alone. With four cycles one start had left the DQ one bit off
-under the retrain flag (30 bits) until the byte trained again. In `tie_hold` the DQ's selection changed
-between 38 of 149 consecutive reads and no burst was flagged. Over the eight arrival phases of `gate_corners` the gate set
+output after reset. Training took 951, 950, 872, 858 and 861 word clocks at tt, ss_cold, ss_hot, ff_cold
+and ff_hot (832 to 921 with four cycles, in the sign-off run of `.ci/run`), and each train case compared
+2,048 bits with no error. These are simulated bits of the model, so they prove no low error rate. With a
+duty error of three sigma the duty loop settled 4 to 11 steps of its 15 from the centre. In `drift_gaps`
+the worst spacing error after a burst was 28.2 ps, and in `slips_24` the offset ran from 7 to 27 with
+1,264 bits flagged and none wrong unflagged. In `step_gap` no bit came out wrong without a flag, 72 of
+the 96 bursts after a step were flagged in `rd_error` (each with retrain), and no bit came out wrong
+under the retrain flag alone. With four cycles one start had left the DQ one bit off under the retrain
+flag (30 bits) until the byte trained again. In `tie_hold` the DQ's selection changed between 38 of 149
+consecutive reads and no burst was flagged. Over the eight arrival phases of `gate_corners` the gate set
 at least 1.12 ns after the preamble start (ss_hot) and at least 0.68 ns before the first toggling rise
 (ff_cold) at tap0. A search that needs the cycle before takes 12 reads instead of 8.
 
