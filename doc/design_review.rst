@@ -357,7 +357,12 @@ kit's stock flow on the byte's logic gave C9.
      - medium
      - early and late leave the lane as bare ports, and the strobe-path nets carry no wire load.
      - Decision flops on early and late, estimated wire loads on every strobe-path net.
-     - Not covered yet: the strobe path's next step (``wire_loads_strobe_path``, ``tap_skew``).
+     - Decision flops: each arbiter output goes through two retiming flops and deser2 in
+       ``analog/lane.spice`` (the lock decision from tap2, the duty decision from tap0b), the lane prints
+       ``decision_to_retime_ns`` and ``retime_to_decision_ns`` and counts its shares from the
+       deserialised decisions, and ``make bbpd`` drives the arbiter 1 ps and 0.1 ps past its flip point
+       (resolve 262 and 307 ps at tt, regeneration time constant 19.4 ps). Wire loads and tap skew are
+       not covered yet (``wire_loads_strobe_path``, ``tap_skew``).
    * - C8
      - low
      - vp_slice_rx packed with a 32-bit vp_bitfifo and dropped two words after 24 net later slips.
