@@ -4,6 +4,10 @@ export SPICE_USERINIT_DIR ?= $(abspath benches/spiceinit)
 CORNER ?= tt
 REAL ?=
 DQ_LEVELS ?=
+# strobe-burst: delay code (empty for the segment nearest UI/3 at the corner), duty code, toggling preamble cycles
+DLY ?=
+DUTY ?= 16
+TOGGLING ?= 4
 BUILD := build
 RUN := $(BUILD)/$(CORNER)
 LEAVES := mux2 lvstl_drv ctle vref_buf strobe_rx gate_dly dly_line dly_tapbuf dly_ref bbpd sampler clk_load ff_load retime_ff div2
@@ -11,7 +15,7 @@ PIP_PACKAGES := numpy scikit-rf==2.3.0 matplotlib==3.11.2 pytest==9.2.0 cocotb==
 APT_PACKAGES := make tcl8.6 tcllib time
 CELLS := $(RUN)/header.spice $(RUN)/cells.spice
 
-.PHONY: setup lane test build channel rtl unit signoff bringup lane-shift order driver ctle vref vref-offset strobe-rx strobe-rx-trim strobe-rx-mismatch dly-code gate-dly burst bbpd lock spacing sampler backend offset ctle-large logic model model-params crossings plots sta clean
+.PHONY: setup lane test build channel rtl unit signoff bringup lane-shift order driver ctle vref vref-offset strobe-rx strobe-rx-trim strobe-rx-mismatch dly-code gate-dly burst strobe-burst bbpd lock spacing sampler backend offset ctle-large logic model model-params crossings plots sta clean
 
 # SET-UP
 setup:
@@ -44,7 +48,7 @@ unit:
 	python3 -m pytest -q tests/test_lanemeas.py tests/test_channel.py tests/test_frontend.py tests/logic/test_check.py tests/test_model.py tests/test_logic_groups.py
 	tclsh tests/run_tcl.tcl tests/ctle.test tests/driver_measure.test tests/sampling_measure.test.tcl tests/edges.test tests/arbiters.test \
 	    tests/delay_timing.test tests/lock_search.test tests/strobe_rx_measure.test tests/waves.test \
-	    tests/crossings.test tests/burst.test tests/lane_deck.test tests/sta_summary.test tests/vref.test
+	    tests/crossings.test tests/burst.test tests/lane_deck.test tests/sta_summary.test tests/vref.test tests/strobe_burst.test
 	tclsh tests/slice/test_tools.tcl
 	tclsh tests/slice/run.tcl
 	tclsh tests/slice/mutants.tcl
@@ -143,6 +147,11 @@ gate-dly: $(CELLS)
 
 burst: $(CELLS)
 	tclsh benches/burst.tcl --header $(RUN)/header.spice --cells $(RUN)/cells.spice --dir $(RUN)/burst --corner $(CORNER)
+
+# The strobe path in burst framing: three lone reads from Hi-Z, per-cycle figures on the data cycles.
+strobe-burst: $(CELLS)
+	tclsh benches/strobe_burst.tcl --header $(RUN)/header.spice --cells $(RUN)/cells.spice --corner $(CORNER) \
+	    --dir $(RUN)/strobe_burst_t$(TOGGLING)$(if $(DLY),_c$(DLY)) --duty-code $(DUTY) --toggling $(TOGGLING) $(if $(DLY),--dly-code $(DLY))
 
 bbpd: $(CELLS)
 	tclsh benches/bbpd.tcl $(CELLS) $(RUN)/bbpd

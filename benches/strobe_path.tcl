@@ -202,6 +202,22 @@ proc strobe_path::deck {setup code cycles {duty_schedule {}}} {
         lappend lines "xpad_$leg dqs_$leg vdd vss phy_pad"
     }
 
+    lappend lines {*}[strobe_path::receiver $setup $source]
+
+    set probes [lmap net [concat vdd dram_t dram_c dqs_t dqs_c clk clkb early reference tap3 late referenceb tap3b $taps] {string cat v( $net )}]
+    # KLU and device bypass, as in the lane bench
+    lappend lines "" ".option klu bypass=1"
+    lappend lines "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=12"
+    lappend lines "tran [{*}$ps $step] [{*}$ps $stop] 0 20p" "wrdata wave.txt [join $probes]" ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# The strobe path from the pads on, as every strobe path bench has it: strobe_rx, dly_line, dly_ref, both
+# arbiters and the tap loads of the byte. source is the element that feeds the samplers' input levels.
+# Returns deck lines.
+proc strobe_path::receiver {setup source} {
+    variable taps
+    set lines {}
     lappend lines "" "* STROBE PATH"
     lappend lines "xrx dqs_t dqs_c open close d0 d1 d2 d3 d4 clk clkb vdd vss strobe_rx"
     lappend lines "xline clk t0 t1 t2 t3 t4 t5 t6 tap0 tap0b tap1 tap1b tap2 tap2b tap3 tap3b vdd vss dly_line"
@@ -239,13 +255,7 @@ proc strobe_path::deck {setup code cycles {duty_schedule {}}} {
             lappend lines "xflops_$tap $tap vdd vss ff_load pins=$pins"
         }
     }
-
-    set probes [lmap net [concat vdd dram_t dram_c dqs_t dqs_c clk clkb early reference tap3 late referenceb tap3b $taps] {string cat v( $net )}]
-    # KLU and device bypass, as in the lane bench
-    lappend lines "" ".option klu bypass=1"
-    lappend lines "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=12"
-    lappend lines "tran [{*}$ps $step] [{*}$ps $stop] 0 20p" "wrdata wave.txt [join $probes]" ".endc" ".end"
-    return [join $lines \n]\n
+    return $lines
 }
 
 # RUN
