@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # usage: tclsh benches/strobe_burst.tcl --header H --cells C --dir D [--corner NAME] [--dly-code N] [--duty-code N]
-#     [--toggling T] [--reads R] [--gap-ns G] [--postamble P] [--pu-code N]
+#     [--toggling T] [--reads R] [--gap-ns G] [--postamble P] [--pu-code N] [--tmax-ps T]
 #
 # The strobe path (benches/strobe_path.tcl: drivers and muxes through the channel, pads, strobe_rx with its
 # gate, dly_line, dly_ref, both arbiters and the byte's tap loads) in burst framing. Each lone read is driven
@@ -26,7 +26,7 @@ source [file join $here lane_deck.tcl]
 source [file join $root measure strobe_burst.tcl]
 package require json
 
-array set opt {header "" cells "" dir "" corner tt dly-code "" duty-code 16 toggling 4 reads 3 gap-ns 20 postamble 5 pu-code ""}
+array set opt {header "" cells "" dir "" corner tt dly-code "" duty-code 16 toggling 4 reads 3 gap-ns 20 postamble 5 pu-code "" tmax-ps 20}
 foreach {key value} $argv {
     set key [string range $key 2 end]
     if {![info exists opt($key)] || $value eq ""} { puts stderr "strobe_burst: unknown option or missing value --$key"; exit 2 }
@@ -49,6 +49,8 @@ set reads [integer_in reads 1 10]
 set postamble [integer_in postamble 1 10]
 if {![waves::number $opt(gap-ns)] || $opt(gap-ns) < 20} { fail "--gap-ns $opt(gap-ns) is under 20 ns" }
 set gap $opt(gap-ns)
+# the largest time step; at 20 ps the fast corners show about 1 ps of scatter from cycle to cycle
+if {![waves::number $opt(tmax-ps)] || $opt(tmax-ps) < 1 || $opt(tmax-ps) > 20} { fail "--tmax-ps $opt(tmax-ps) is not from 1 to 20" }
 set data_cycles 8
 set ui 1.0          ;# ns
 set period 2.0      ;# ns, one strobe cycle
@@ -139,7 +141,7 @@ set probes [concat vdd dqs_t dqs_c clk clkb tap3 reference tap3b referenceb earl
 set vectors [lmap net $probes {string cat v( $net )}]
 lappend lines "" ".option klu bypass=1" "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=12"
 lappend lines "save [join $vectors]"
-lappend lines "tran 20p [format %.3fn $t_stop] 0 20p" "wrdata wave.txt [join $vectors]" "rusage all" ".endc" ".end"
+lappend lines "tran $opt(tmax-ps)p [format %.3fn $t_stop] 0 $opt(tmax-ps)p" "wrdata wave.txt [join $vectors]" "rusage all" ".endc" ".end"
 
 file delete -force $dir/wave.txt $dir/ngspice.log
 set fd [open $dir/deck.spice w]
