@@ -167,6 +167,16 @@ test dropped-cycle {a pad cycle missing inside the burst fails instead of shifti
     strobe_burst::read_cycles $table 1.8 2e-9 1e-9 1 3
 } -returnCodes error -match glob -result {pad rises: * not a period}
 
+test extra-edge {a glitch that adds a pad rise inside a cycle fails} -body {
+    set table [burst {0} $::pads $::rx]
+    set times [dict get $table time]
+    # the pads cross for 100 ps in the low half of the cycle that rises at 6 ns
+    foreach name {dqs_t dqs_c} level {0.5 0.1} {
+        dict set table $name [lmap t $times v [dict get $table $name] {expr {$t > 7.2e-9 && $t < 7.3e-9 ? $level : $v}}]
+    }
+    one_read $table
+} -returnCodes error -match glob -result {pad rises: * not a period}
+
 test gate-shut {a data cycle with no clk edge (gate closed) fails} -body {
     set table [burst {0} $::pads $::rx]
     set times [dict get $table time]
