@@ -306,8 +306,12 @@ kit's stock flow on the byte's logic gave C9.
        ps short at ff_hot.
      - The strobe path holds its edges over the data cycles of a lone read; the spacing bench, the
        model's strobe terms and the lane's shares read data cycles.
-     - Not covered yet: this is the strobe path's next step (``lane_bbpd_share``, ``duty_loop_circuit``
-       and ``lock_search_settling`` in ``signoff/pending``).
+     - Measured, not met: ``make strobe-burst CORNER=... TOGGLING=...`` runs the strobe path as lone
+       reads from Hi-Z and prints the high time and both arbiters' margins on every data cycle. The high
+       time drifts by 22 to 32 ps over the data cycles with four toggling cycles, 10 to 17 with eight and
+       5.4 to 8.2 with twelve (``strobe_burst_drift``); the spacing bench, the model's strobe terms and
+       the lane's shares still read settled cycles (``lane_bbpd_share``, ``duty_loop_circuit`` and
+       ``lock_search_settling`` in ``signoff/pending``).
    * - C2
      - high
      - Eight CTLEs return their level-shift current into one VREF: through 1 kohm VREF rises 70 mV at
@@ -342,7 +346,9 @@ kit's stock flow on the byte's logic gave C9.
      - high
      - On the real strobe path at ff_hot clkb trails clk by 23 ps.
      - clk and clkb matched within 5 ps as driven through the channel.
-     - Not covered yet: the strobe path's next step. The arbiters run prints the skew at every corner.
+     - Measured, not met: ``make strobe-burst`` prints clk to clkb on both edges on every data cycle of
+       lone reads; ff_hot reads +22 to +29 and -23 to -32 ps, ss_cold 5.0 ps, the rest within 4.3 ps
+       (``strobe_burst_clkb_skew``). The arbiters run prints the skew on settled cycles.
    * - C6
      - high
      - The duty trim can't reach three sigma of the duty error at ff_hot, and the model takes the tt
@@ -384,7 +390,10 @@ kit's stock flow on the byte's logic gave C9.
      - The channel alone moves the strobe's high time by 18 ps over data cycles 5 to 12 after four
        toggling cycles.
      - A longer toggling preamble, equalisation of the slow tail in the receiver, or both.
-     - Not covered yet: the strobe path's next step.
+     - Measured, not met: ``make strobe-burst`` prints the pads' own high time beside clk's on every
+       data cycle. The pads move by 16 to 24 ps with four toggling cycles, 7.5 to 10 with eight and 4.8
+       to 5.6 with twelve; the receiver adds 4.4 to 11.1, 1.3 to 7.8 and 0.7 to 3.7 ps
+       (``strobe_burst_rx_share``).
    * - D2
      - high
      - The spacing budget with the duty loop summed to 40 to 45 ps against 40.

@@ -542,6 +542,42 @@ Strobe path benches
   read ``v(vdd)`` instead.
 - **Spacing test passed on the wrong edge.** The first synthetic clocks all had the same duty, so
   spacings taken on falling edges passed too. Each pin now has its own duty.
+- **The strobe's high time drifts through a lone read's data cycles (burst framing, open).** From Hi-Z
+  and the 4 ns static preamble, ``make strobe-burst`` reads the clk high time rising by 22.4 to 31.6 ps
+  over the eight data cycles with four toggling cycles, 10.2 to 16.9 ps with eight and 5.4 to 8.2 ps
+  with twelve, against 8 ps (means of three reads; a read 20 ns after another drifts more than the first
+  read from a long Hi-Z at tt, ss_cold and ff_cold). Most of it is the channel's: the high time of the
+  pads' differential moves by 16.4 to 24.2, 7.5 to 10.1 and 4.8 to 5.6 ps, the slow skin branch
+  recovering from the static level (design review C1, D1). The receiver adds 4.4 to 11.1 ps with four
+  cycles and 0.7 to 3.7 ps with twelve. No strobe_rx bias node moves: pbias and nbias stay within
+  0.1 mV over the data cycles at every corner. The pair's common source (``tail1``) follows the pads'
+  common mode, which rises 5 to 10 mV through the data cycles after the step from Hi-Z. Replaying the
+  pads of the first read into strobe_rx from ideal sources (``benches/strobe_replay.tcl``) at ff_hot,
+  with the differential as recorded and the common mode held at its final value, cut the receiver's
+  drift from 7.1 to 2.1 ps (eight cycles) and from 4.6 to 1.7 ps (twelve): there the receiver's own
+  share is mostly the common-mode step converted into duty, about 0.5 ps a mV. At ff_cold the same
+  replay gave 1.0 ps either way. Twelve toggling cycles meet the line at tt, ss_cold and ss_hot. Fix
+  proposed, not made (the circuits belong to another engineer): balance strobe_rx's two output paths
+  at ff_hot (C5), where the common mode turns into duty and the paths differ by 20 ps, then if needed
+  a tail that follows the pads' common mode less (cascoded or longer ``xtail1``); for the channel's
+  share, a longer toggling preamble or an equaliser of the channel's slow tail.
+- **clk and clkb part by 22 to 32 ps at ff_hot inside a burst (open).** On the data cycles clkb rises
+  22 to 29 ps after clk falls and falls 23 to 32 ps before clk rises, with any preamble length, and the
+  skew moves by 5 to 7 ps through the data cycles; the clk high time is 35 to 79 ps short there while
+  clkb's is near UI. This is design review C5 on burst cycles. ss_cold sits at the 5 ps line (5.02,
+  4.98 and 4.81 ps with four, eight and twelve cycles); the other corners stay within 4.3 ps.
+- **A 20 ps largest step biases the arbiter margins and scatters the fast corners.** The first read of
+  each strobe-burst run at twelve toggling cycles was run again with a 5 ps largest step (``--tmax-ps
+  5``). The mean lock margin over the data cycles moved up by 4.1 to 6.4 ps and the duty margin down by
+  4.1 to 10.2 ps at every corner (see the README), while the high time drift of that read moved by 1.1 ps
+  at most at tt and the ss corners. At ff_cold and ff_hot the 20 ps runs also scatter the per-cycle figures
+  by 1 to 3 ps from one data cycle to the next, which adds about 2 ps to the drift (8.5 against 6.6 ps
+  at ff_cold, 11.0 against 8.6 ps at ff_hot). ``benches/arbiters.tcl``, from which the model takes the
+  two arbiter offsets, runs the same strobe path at the same 20 ps step, so those offsets may be off by
+  as much, which bears on ``lane_bbpd_share`` and ``duty_loop_circuit``; not rerun.
+- **A replay with a PWL corner every 5 ps ran longer than the run it replayed.** Every PWL corner is a
+  breakpoint, so replaying three reads at 5 ps took over ten CPU minutes where the whole strobe path
+  took four. The replay now takes the first read alone on a 10 ps grid (95 to 145 s).
 
 Slice logic
 -----------

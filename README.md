@@ -94,6 +94,9 @@ crossing rows, which are from earlier designs of the strobe path.
 | strobe_rx systematic duty error, and clk to clkb skew, duty code 16 | 1.4, 4.1, -1.9, -0.8, -7.4 ps; -1.4, -4.2, 1.9, 0.7, 7.4 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | 8 ps, 10 ps | `make strobe-rx CORNER=...` |
 | strobe_rx duty trim step a code (codes 12 to 20), post-channel sine | 4.0, 4.5, 4.9, 3.3, 4.8 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make strobe-rx CORNER=...` |
 | strobe path at the arbiters, duty code 16: clk high time minus UI; lock and duty arbiter offsets; clkb rise after clk fall | -2.9, 3.1, -11.3, -5.5, -30.1 ps; 2.2, 5.3, 2.7, 4.9, 2.9 and -8.9, -14.1, -8.5, -1.6, 0.0 ps; -0.1, -3.7, 2.8, 2.4, 23.4 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make model-params CORNER=...` (`benches/arbiters.tcl`) |
+| strobe clk high time drift over the data cycles of lone reads, 4, 8 and 12 toggling cycles (channel's share at the pads) | 22.4 to 31.6 (16.4 to 24.2), 10.2 to 16.9 (7.5 to 10.1), 5.4 to 8.2 ps (4.8 to 5.6) | all | 8 ps, the receiver's own share 5 ps | `make strobe-burst CORNER=... TOGGLING=...` |
+| strobe_rx's own share of that drift, 4, 8 and 12 toggling cycles | 4.4 to 11.1, 1.3 to 7.8, 0.7 to 3.7 ps | all | 5 ps | `make strobe-burst CORNER=... TOGGLING=...` |
+| clk to clkb on the data cycles of lone reads, worst edge, 4 and 8 toggling cycles | 1.1, 5.0, 3.2, 4.3, 32.1 ps (12 cycles: 0.5, 4.8, 3.2, 4.2, 25.6 ps) | tt, ss_cold, ss_hot, ff_cold, ff_hot | 5 ps | `make strobe-burst CORNER=... TOGGLING=...` |
 | strobe_rx clk high time at codes 0 and 31 against code 16 | +64.3 and -60.0, +71.2 and -66.9, +80.1 and -74.5, +54.0 and -50.4, +76.6 and -79.5 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make strobe-rx CORNER=...` |
 | strobe_rx duty trim, least and largest step over all 32 codes | 3.4 to 4.3 ps, 4.1 to 4.9 ps, 4.4 to 5.9 ps | tt, ss_cold, ff_hot | above 0 | `make strobe-rx-trim CORNER=...` |
 | strobe_rx offset sigma and duty error sigma, duty code 16, 30 seeds (20 at ff_hot) | 2.4 mV and 11.2 ps, 2.4 mV and 17.1 ps, 6.6 mV and 20.7 ps (means 13.9 mV and -26.7 ps) | tt, ss_cold, ff_hot | 3 mV, 7 ps budget | `make strobe-rx-mismatch CORNER=...` |
@@ -303,6 +306,128 @@ and ss_hot, where the strobe path and div2 take longer. `benches/burst.tcl --clo
 same 9 rclk edges and 16 of 16 bits. Before the gate delay table the model opened the gate
 gate_fine x 500 ps after the ctl_clk edge, and the logic trained gate_fine 11 at tt, which set the
 latch 1120 ps after the first toggling fall and lost one rclk edge (`doc/failures.rst`).
+
+### Strobe inside a read burst
+
+`make strobe-burst CORNER=... [TOGGLING=4] [DLY=code] [DUTY=16]` runs `benches/strobe_burst.tcl`: the
+strobe path of `benches/strobe_path.tcl` (mux and driver of each leg through its channel, the pads,
+strobe_rx with its gate, dly_line, dly_ref, both arbiters, and the byte's sampler, flop and wire loads on
+the taps) driven as lone reads. Each read leaves Hi-Z into the 4 ns static preamble (dqs_t low, dqs_c
+high), then toggles for TOGGLING cycles, eight data cycles and a five-cycle postamble, is driven low for
+2 ns and goes back to Hi-Z for 20 ns; three reads follow one another, the first from the DC state in
+Hi-Z. open and close are pulsed through 1 kohm, as in the lane bench, 2.5 ns into each static preamble
+and 0.5 ns after the toggling ends (times at the mux clock), so the gate opens inside the preamble and
+closes after the postamble. For every data cycle of every read the bench prints the clk high time against
+UI, clkb's rise after clk's fall and clkb's fall after clk's next rise, the lock arbiter's margin
+(reference rise less tap3 rise) and the duty arbiter's (tap3b rise less referenceb rise), and the high
+time of the pads' differential, read from the zero crossings of dqs_t less dqs_c in the same run (the
+channel's share, with the receiver's input load on the pads; the deck has no slicer). The receiver's own
+share is the clk high time less the pads'. It then prints the means over the reads, the drift (largest
+less smallest per-cycle mean over the eight data cycles), each read's own drift, the six tap spacings on
+the data cycles, and the mean of strobe_rx's bias and internal nodes and of the pads' common mode on each
+data cycle. The per-cycle arithmetic is `measure/strobe_burst.tcl` (tests in `tests/strobe_burst.test`,
+part of `make unit`).
+
+The delay code is the one whose segment in the corner's committed parameter set
+(`tests/cases/model_params_CORNER.json`, the segment table of `benches/dly_code.tcl`) lies nearest UI/3:
+53, 26, 27, 96 and 93 from tt to ff_hot (the lock search of the sign-off run of `.ci/run` found 52, 26,
+26, 95 and 91). The duty code is 16 (no trim). Figures are in ps, means over the three reads; "worst
+read" is the largest drift of one read alone. Limits: drift 8 ps with the channel, receiver share 5 ps,
+clk to clkb 5 ps on both edges.
+
+| corner | toggling cycles | delay code | clk high time less UI, data cycles 0 to 7 | drift (worst read) | channel share (pads) | receiver share | clkb rise less clk fall, clkb fall less clk rise, means (worst cycle) | lock, duty arbiter margin | six spacings | CPU s, ngspice (whole run) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 4 | 53 | -42.1 -34.4 -28.6 -24.1 -22.2 -19.9 -17.9 -15.3 | 26.8 (29.8) | 20.7 | 6.0 | -0.5, 0.5 (1.1) | -32.5, -29.4 | 314 to 355 | 279 (287) |
+| tt | 8 | 53 | -22.0 -19.0 -16.6 -14.8 -14.3 -12.1 -12.1 -10.9 | 11.1 (13.3) | 9.5 | 2.1 | -0.6, 0.2 (1.1) | -21.7, -19.2 | 324 to 346 | 280 (289) |
+| tt | 12 | 53 | -14.0 -11.9 -11.8 -10.4 -10.2 -8.6 -8.1 -7.8 | 6.2 (6.7) | 5.6 | 1.5 | -0.1, 0.2 (0.5) | -16.6, -14.4 | 329 to 342 | 342 (350) |
+| ss_cold | 4 | 26 | -33.5 -26.8 -22.3 -17.5 -14.7 -11.9 -9.9 -8.2 | 25.3 (26.5) | 16.4 | 8.9 | -3.9, 4.4 (5.0) | -29.0, -25.8 | 323 to 346 | 215 (223) |
+| ss_cold | 8 | 26 | -14.5 -11.5 -9.5 -7.9 -6.7 -5.7 -4.6 -3.8 | 10.7 (12.5) | 7.9 | 2.8 | -4.6, 3.6 (5.0) | -19.3, -18.2 | 331 to 337 | 244 (252) |
+| ss_cold | 12 | 26 | -6.4 -5.4 -4.4 -3.6 -2.8 -2.0 -1.5 -0.9 | 5.4 (6.3) | 4.8 | 0.7 | -4.8, 2.6 (4.8) | -15.3, -13.6 | 331 to 337 | 315 (324) |
+| ss_hot | 4 | 27 | -46.8 -41.2 -35.7 -32.3 -29.9 -27.9 -26.0 -24.3 | 22.4 (23.3) | 16.8 | 5.7 | 3.0, -3.2 (3.2) | -34.9, -41.2 | 298 to 378 | 202 (208) |
+| ss_hot | 8 | 27 | -29.4 -27.5 -25.6 -24.0 -22.5 -21.2 -20.1 -19.3 | 10.2 (10.5) | 7.5 | 2.6 | 3.0, -3.2 (3.2) | -26.2, -32.6 | 307 to 370 | 247 (255) |
+| ss_hot | 12 | 27 | -22.2 -20.7 -19.7 -18.7 -17.8 -17.0 -16.2 -15.4 | 6.7 (7.6) | 4.8 | 1.9 | 3.0, -3.1 (3.2) | -21.0, -26.8 | 312 to 365 | 293 (302) |
+| ff_cold | 4 | 96 | -47.7 -40.0 -33.3 -29.4 -24.9 -23.7 -21.3 -19.4 | 28.3 (30.3) | 24.2 | 4.4 | 2.8, -2.4 (4.1) | -28.5, -27.2 | 316 to 352 | 269 (276) |
+| ff_cold | 8 | 96 | -25.0 -23.0 -20.7 -18.5 -17.4 -15.4 -14.6 -14.3 | 10.7 (12.8) | 10.1 | 1.3 | 3.4, -2.7 (4.3) | -16.5, -17.6 | 328 to 341 | 302 (309) |
+| ff_cold | 12 | 96 | -17.8 -15.9 -15.1 -13.3 -13.0 -12.1 -11.4 -9.6 | 8.2 (8.8) | 5.5 | 2.7 | 3.3, -3.7 (4.2) | -12.3, -12.7 | 331 to 337 | 354 (362) |
+| ff_hot | 4 | 93 | -79.2 -71.6 -63.9 -59.5 -55.6 -52.8 -48.6 -47.5 | 31.6 (32.5) | 21.1 | 11.1 | 27.4, -28.2 (32.1) | -38.2, -27.9 | 277 to 384 | 219 (226) |
+| ff_hot | 8 | 93 | -55.2 -51.9 -48.3 -46.2 -44.3 -41.9 -39.8 -38.3 | 16.9 (17.5) | 9.1 | 7.8 | 24.5, -25.7 (28.1) | -27.3, -17.7 | 291 to 372 | 253 (260) |
+| ff_hot | 12 | 93 | -43.5 -41.6 -39.5 -37.9 -36.4 -36.2 -35.4 -35.4 | 8.2 (11.0) | 5.2 | 3.7 | 22.6, -23.8 (25.6) | -21.8, -12.4 | 298 to 366 | 351 (360) |
+
+No corner holds the high time within 8 ps over the data cycles with four or eight toggling cycles. With
+twelve, tt, ss_cold and ss_hot do (6.2, 5.4 and 6.7 ps); ff_cold and ff_hot read 8.2 ps, and one ff_hot
+read alone 11.0 ps. See the check of the time step below. Most of the drift is the channel's, as design review D1 found on the channel
+alone (18 ps with four cycles, about 7.5 with eight): the pads' own high time moves by 16.4 to 24.2,
+7.5 to 10.1 and 4.8 to 5.6 ps with four, eight and twelve cycles. The receiver adds 4.4 to 11.1 ps with
+four cycles (over 5 ps at every corner but ff_cold), 1.3 to 7.8 ps with eight (over 5 ps at ff_hot) and
+0.7 to 3.7 ps with twelve. Reads that follow another read after 20 ns of Hi-Z drift more than the first
+read from a long Hi-Z at tt, ss_cold and ff_cold (13.3 against 8.8 ps at tt with eight cycles), since the
+channel's slow branch has not discharged in the gap.
+
+The runs take the strobe path's 20 ps largest step. The first read of each twelve-cycle run was run
+again with a 5 ps step (`tclsh benches/strobe_burst.tcl --header build/c/header.spice --cells
+build/c/cells.spice --corner c --dir build/c/strobe_burst_t12_fine --toggling 12 --reads 1 --tmax-ps 5`,
+235 to 323 s of ngspice CPU each). Each pair below is that first read at 20 ps and at 5 ps, in ps (the
+shares at 20 ps from the printed per-cycle figures of that read):
+
+| corner | drift | pads' share | receiver's share | clk to clkb, worst cycle | lock margin, mean | duty margin, mean |
+|---|---|---|---|---|---|---|
+| tt | 6.5, 5.6 | 4.8, 4.4 | 3.0, 1.2 | 0.5, 0.8 | -14.0, -9.9 | -12.9, -17.0 |
+| ss_cold | 4.3, 5.4 | 4.3, 4.0 | 0.9, 1.4 | 4.4, 4.0 | -13.5, -9.0 | -11.9, -17.1 |
+| ss_hot | 5.1, 5.2 | 4.1, 3.7 | 1.0, 1.5 | 3.2, 3.0 | -17.2, -10.9 | -20.8, -31.0 |
+| ff_cold | 8.5, 6.6 | 5.0, 5.3 | 3.5, 1.2 | 4.3, 2.1 | -10.0, -3.6 | -9.4, -13.9 |
+| ff_hot | 11.0, 8.6 | 4.5, 4.6 | 6.7, 4.0 | 28.7, 27.7 | -17.1, -12.6 | -9.6, -14.4 |
+
+The drift of one read moves by about 1 ps with the step at tt and the ss corners. At ff_cold and ff_hot
+the 20 ps runs scatter the per-cycle figures by 1 to 3 ps from cycle to cycle, which adds about 2 ps:
+with the 5 ps step the first read drifts 6.6 ps at ff_cold, inside the line, and 8.6 ps at ff_hot,
+still over it, with 4.0 ps from the receiver. The arbiter margins move by 4 to 10 ps with the step at
+every corner, so the margins in the table above carry that error (`doc/failures.rst`).
+
+No bias node of strobe_rx settles inside the burst: pbias and nbias move by less than 0.1 mV over the
+data cycles at every corner. What moves is what follows the pads: the pair's common source (`xrx.tail1`)
+follows the pads' common mode, which rises by 5 to 10 mV over the data cycles after its step from Hi-Z
+(0 V) to about 0.27 V, and the fold and converter nodes follow the pads' differential. To tell the two
+apart, `benches/strobe_replay.tcl --run DIR --toggling T --variant asis|cm_held` replays the first
+read's pads, open and close from a strobe-burst run into strobe_rx with dly_line, dly_ref and the two
+arbiters (no tap loads), from ideal sources; `cm_held` keeps the differential as recorded and holds the
+pads' common mode at its value on the last data cycle.
+
+| corner, toggling cycles | receiver share as replayed | with the pads' common mode held | high time drift as replayed, held | CPU s a replay |
+|---|---|---|---|---|
+| ff_hot, 8 | 7.1 | 2.1 | 15.3, 10.1 | 100, 104 |
+| ff_hot, 12 | 4.6 | 1.7 | 9.1, 5.7 | 137, 135 |
+| ff_cold, 12 | 1.0 | 1.0 | 6.1, 6.0 | 145, 131 |
+
+At ff_hot the receiver's own share is therefore mostly the step of the pads' common mode from Hi-Z,
+which strobe_rx turns into duty at about 0.5 ps a mV; with the common mode held the high time would
+drift by 5.7 ps there with twelve cycles. At ff_cold the receiver's share does not follow the common
+mode. The replays of the first read agree with the run's own first read within about 2 ps a cycle.
+
+clk and clkb stay within 5 ps on both edges at tt, ss_hot and ff_cold. ss_cold sits on the line (5.02,
+4.98 and 4.81 ps with four, eight and twelve cycles). ff_hot misses with any preamble: clkb rises 22 to
+29 ps after clk falls and falls 23 to 32 ps before clk rises, the skew of design review C5 on burst
+cycles, and it moves by 5 to 7 ps through the data cycles. There the clk high time is 35 to 79 ps short
+of UI while clkb's is within 9 ps of it.
+
+Both arbiters read negative margins on the data cycles at every corner (tap3 after reference, tap3b
+before referenceb): the high time on data cycles is 1 to 79 ps short of UI, so a lock trained on data
+cycles would hold a code two to seven steps below the one whose segment is UI/3 (a code moves the lock
+margin by three segments' step, 5.5 ps at the ff corners and 9 to 11 ps at the others), and the duty loop
+would step the trim towards a longer high time. The spacings are at duty code 16 with no duty loop, so
+they are no test of the spacing row; at ff_hot with four cycles they span 277 to 384 ps.
+
+The runs cost 202 to 354 s of ngspice CPU each (1.2 to 1.7 s a simulated ns), 70 CPU minutes for the
+fifteen. They were run two at a time with `make strobe-burst CORNER=c TOGGLING=t` for the five
+corners and 4, 8 and 12 cycles, and the replays with `tclsh benches/strobe_replay.tcl --run
+build/c/strobe_burst_tT --toggling T --variant v`.
+
+What I would change (not done; the circuits are another engineer's): in strobe_rx, first C5's balance
+of the two output paths at ff_hot, since the common mode turns into duty at ff_hot, where the paths
+differ by 20 ps, and not at ff_cold, where they match; then, if the common-mode share stays, a tail
+whose current follows the pads' common mode less (a cascoded or longer-channel `xtail1`), checked with
+the same replay. For the channel's share, twelve toggling cycles (eight more UI a read) or an equaliser
+of the channel's slow tail in the receiver. The lock and duty loops train on the mean over the data cycles, so the drift about that mean
+is what the budget's 4 ps line must hold.
 
 ## Byte logic
 
@@ -545,7 +670,7 @@ decimal point in the CTLE degeneration resistor, caught by the peaking row; a ga
 wrong sign in `vp_train`, caught by the logic bench).
 
 Block benches run at one corner with `make NAME CORNER=tt` (driver, ctle, ctle-large, strobe-rx,
-strobe-rx-trim, strobe-rx-mismatch, dly-code, gate-dly, bbpd, lock, spacing, sampler, backend, offset,
+strobe-rx-trim, strobe-rx-mismatch, dly-code, gate-dly, strobe-burst, bbpd, lock, spacing, sampler, backend, offset,
 ctle-offset, vref, vref-offset, model). `make burst` runs one lone read through the transistor lane.
 `make logic` runs the logic bench, which has no corner. `make sta` gives the byte logic's
 synthesis-level timing at the slow corner. `make lane-shift` runs the lane with 333 ps more DQ delay. `make
