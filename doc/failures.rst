@@ -551,14 +551,14 @@ Strobe path benches
   recovering from the static level (design review C1, D1). The receiver adds 4.4 to 11.1 ps with four
   cycles and 0.7 to 3.7 ps with twelve. No strobe_rx bias node moves: pbias and nbias stay within
   0.1 mV over the data cycles at every corner. The pair's common source (``tail1``) follows the pads'
-  common mode, which rises 5 to 10 mV through the data cycles after the step from Hi-Z. Replaying the
+  common mode, which rises 5 to 16 mV through the data cycles after the step from Hi-Z. Replaying the
   pads of the first read into strobe_rx from ideal sources (``benches/strobe_replay.tcl``) at ff_hot,
   with the differential as recorded and the common mode held at its final value, cut the receiver's
   drift from 7.1 to 2.1 ps (eight cycles) and from 4.6 to 1.7 ps (twelve): there the receiver's own
   share is mostly the common-mode step converted into duty, about 0.5 ps a mV. At ff_cold the same
   replay gave 1.0 ps either way. Twelve toggling cycles meet the line at tt, ss_cold and ss_hot. Fix
   proposed, not made (the circuits belong to another engineer): balance strobe_rx's two output paths
-  at ff_hot (C5), where the common mode turns into duty and the paths differ by 20 ps, then if needed
+  at ff_hot (C5), where the common mode turns into duty and the paths differ by 20 to 30 ps, then if needed
   a tail that follows the pads' common mode less (cascoded or longer ``xtail1``); for the channel's
   share, a longer toggling preamble or an equaliser of the channel's slow tail.
 - **clk and clkb part by 22 to 32 ps at ff_hot inside a burst (open).** On the data cycles clkb rises

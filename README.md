@@ -385,9 +385,9 @@ every corner, so the margins in the table above carry that error (`doc/failures.
 
 No bias node of strobe_rx settles inside the burst: pbias and nbias move by less than 0.1 mV over the
 data cycles at every corner. What moves is what follows the pads: the pair's common source (`xrx.tail1`)
-follows the pads' common mode, which rises by 5 to 10 mV over the data cycles after its step from Hi-Z
-(0 V) to about 0.27 V, and the fold and converter nodes follow the pads' differential. To tell the two
-apart, `benches/strobe_replay.tcl --run DIR --toggling T --variant asis|cm_held` replays the first
+follows the pads' common mode, which rises by 5 to 16 mV over the data cycles (the more, the fewer
+toggling cycles) after its step from Hi-Z (0 V) to 0.24 to 0.28 V, and the fold and converter nodes
+follow the pads' differential. To tell the two apart, `benches/strobe_replay.tcl --run DIR --toggling T --variant asis|cm_held` replays the first
 read's pads, open and close from a strobe-burst run into strobe_rx with dly_line, dly_ref and the two
 arbiters (no tap loads), from ideal sources; `cm_held` keeps the differential as recorded and holds the
 pads' common mode at its value on the last data cycle.
@@ -423,7 +423,7 @@ build/c/strobe_burst_tT --toggling T --variant v`.
 
 What I would change (not done; the circuits are another engineer's): in strobe_rx, first C5's balance
 of the two output paths at ff_hot, since the common mode turns into duty at ff_hot, where the paths
-differ by 20 ps, and not at ff_cold, where they match; then, if the common-mode share stays, a tail
+differ by 20 to 30 ps, and not at ff_cold, where they match; then, if the common-mode share stays, a tail
 whose current follows the pads' common mode less (a cascoded or longer-channel `xtail1`), checked with
 the same replay. For the channel's share, twelve toggling cycles (eight more UI a read) or an equaliser
 of the channel's slow tail in the receiver. The lock and duty loops train on the mean over the data cycles, so the drift about that mean
