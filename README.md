@@ -397,11 +397,16 @@ pads' common mode at its value on the last data cycle.
 | ff_hot, 8 | 7.1 | 2.1 | 15.3, 10.1 | 100, 104 |
 | ff_hot, 12 | 4.6 | 1.7 | 9.1, 5.7 | 137, 135 |
 | ff_cold, 12 | 1.0 | 1.0 | 6.1, 6.0 | 145, 131 |
+| ss_cold, 4 | 5.5 | 5.3 | 20.6, 20.4 | 140, 136 |
+| tt, 4 | 5.3 | 5.3 | 24.0, 24.1 | 162, 158 |
 
 At ff_hot the receiver's own share is therefore mostly the step of the pads' common mode from Hi-Z,
 which strobe_rx turns into duty at about 0.5 ps a mV; with the common mode held the high time would
-drift by 5.7 ps there with twelve cycles. At ff_cold the receiver's share does not follow the common
-mode. The replays of the first read agree with the run's own first read within about 2 ps a cycle.
+drift by 5.7 ps there with twelve cycles. At tt, ss_cold and ff_cold the receiver's share does not
+follow the common mode at all: it follows the pads' differential, whose slow recovery after the static
+level the receiver enlarges by about a quarter (its share moves with the pads' own high time, 5.3 of
+18.8 ps at tt with four cycles), and it shrinks with a longer toggling preamble as the channel's share
+does. The replays of the first read agree with the run's own first read within about 2 ps a cycle.
 
 clk and clkb stay within 5 ps on both edges at tt, ss_hot and ff_cold. ss_cold sits on the line (5.02,
 4.98 and 4.81 ps with four, eight and twelve cycles). ff_hot misses with any preamble: clkb rises 22 to
