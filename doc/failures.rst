@@ -555,14 +555,14 @@ Strobe path benches
   pads of the first read into strobe_rx from ideal sources (``benches/strobe_replay.tcl``) at ff_hot,
   with the differential as recorded and the common mode held at its final value, cut the receiver's
   drift from 7.1 to 2.1 ps (eight cycles) and from 4.6 to 1.7 ps (twelve): there the receiver's own
-  share is mostly the common-mode step converted into duty, about 0.5 ps a mV. At tt and ss_cold with four
-  cycles (5.3 and 5.5 ps) and at ff_cold with twelve (1.0 ps) the same replay gave the same share with
+  share is mostly the common-mode step converted into duty, about 0.5 ps a mV. At tt and ss_cold with
+  four cycles (5.3 and 5.5 ps) and at ff_cold with twelve (1.0 ps) the same replay gave the same share with
   the common mode held: there the receiver enlarges the pads' slow differential recovery by about a
-  quarter. Twelve toggling cycles meet the line at tt, ss_cold and ss_hot. Fix
-  proposed, not made (the circuits belong to another engineer): balance strobe_rx's two output paths
-  at ff_hot (C5), where the common mode turns into duty and the paths differ by 20 to 30 ps, then if needed
-  a tail that follows the pads' common mode less (cascoded or longer ``xtail1``); for the channel's
-  share, a longer toggling preamble or an equaliser of the channel's slow tail.
+  quarter. Twelve toggling cycles meet the line at tt, ss_cold and ss_hot. Fix proposed, not made
+  (the circuits belong to another engineer): balance strobe_rx's two output paths at ff_hot (C5), where
+  the common mode turns into duty and the paths differ by 20 to 30 ps, then if needed a tail that
+  follows the pads' common mode less (cascoded or longer ``xtail1``); for the channel's share and the
+  receiver's differential part, a longer toggling preamble or an equaliser of the channel's slow tail.
 - **clk and clkb part by 22 to 32 ps at ff_hot inside a burst (open).** On the data cycles clkb rises
   22 to 29 ps after clk falls and falls 23 to 32 ps before clk rises, with any preamble length, and the
   skew moves by 5 to 7 ps through the data cycles; the clk high time is 35 to 79 ps short there while

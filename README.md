@@ -428,11 +428,13 @@ build/c/strobe_burst_tT --toggling T --variant v`.
 
 What I would change (not done; the circuits are another engineer's): in strobe_rx, first C5's balance
 of the two output paths at ff_hot, since the common mode turns into duty at ff_hot, where the paths
-differ by 20 to 30 ps, and not at ff_cold, where they match; then, if the common-mode share stays, a tail
-whose current follows the pads' common mode less (a cascoded or longer-channel `xtail1`), checked with
-the same replay. For the channel's share, twelve toggling cycles (eight more UI a read) or an equaliser
-of the channel's slow tail in the receiver. The lock and duty loops train on the mean over the data cycles, so the drift about that mean
-is what the budget's 4 ps line must hold.
+differ by 20 to 30 ps, and not at tt, ss_cold or ff_cold, where they match within 5 ps; then, if the
+common-mode share stays, a tail whose current follows the pads' common mode less (a cascoded or
+longer-channel `xtail1`), checked with the same replay. The differential part, the receiver enlarging
+the channel's slow recovery, shrinks with the channel's share, so for both: twelve toggling cycles
+(eight more UI a read) or an equaliser of the channel's slow tail in the receiver. The lock and duty
+loops train on the mean over the data cycles, so the drift about that mean is what the budget's 4 ps
+line must hold.
 
 ## Byte logic
 
