@@ -2,7 +2,7 @@
 
 namespace eval lane_deck {
     variable edge 0.04
-    variable preamble_cycles 8     ;# toggling strobe cycles ahead of the first data bit
+    variable preamble_cycles 12    ;# toggling strobe cycles ahead of the first data bit
     variable postamble_cycles 5
     variable blocks {mux2 lvstl_drv phy_pad ctle strobe_rx dly_line dly_tapbuf dly_ref bbpd sampler clk_load ff_load retime_ff deser2 div2}
 }

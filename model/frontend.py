@@ -9,7 +9,7 @@ import numpy as np
 DQ_COUNT = 8
 PHASES = 3
 PREAMBLE_UI = 4                 # static preamble
-TOGGLE_PREAMBLE_CYCLES = 8      # toggling strobe cycles ahead of the first data bit
+TOGGLE_PREAMBLE_CYCLES = 12     # toggling strobe cycles ahead of the first data bit
 DATA_BITS = 16
 POSTAMBLE_CYCLES = 5
 TOGGLE_CYCLES = TOGGLE_PREAMBLE_CYCLES + DATA_BITS // 2 + POSTAMBLE_CYCLES

@@ -2,7 +2,7 @@
 package vp_base_pkg;
 
   // BURST LAYOUT
-  localparam int TOGGLE_PREAMBLE = 8;  // toggling strobe cycles ahead of data bit 0, a multiple of 4
+  localparam int TOGGLE_PREAMBLE = 12; // toggling strobe cycles ahead of data bit 0, a multiple of 4
   localparam int POSTAMBLE    = 5;     // toggling strobe cycles after the last data bit
   localparam int DATA_BITS    = 16;
   localparam int DATA_CYCLES  = DATA_BITS / 2;
