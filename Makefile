@@ -11,7 +11,7 @@ PIP_PACKAGES := numpy scikit-rf==2.3.0 matplotlib==3.11.2 pytest==9.2.0 cocotb==
 APT_PACKAGES := make tcl8.6 tcllib time
 CELLS := $(RUN)/header.spice $(RUN)/cells.spice
 
-.PHONY: setup lane test build channel rtl unit signoff bringup lane-shift order driver ctle vref vref-offset strobe-rx strobe-rx-trim strobe-rx-mismatch dly-code gate-dly burst bbpd lock spacing sampler backend offset ctle-large logic model model-params crossings plots sta clean
+.PHONY: setup lane test build channel rtl unit signoff bringup lane-shift order driver ctle vref vref-standin vref-offset strobe-rx strobe-rx-trim strobe-rx-mismatch dly-code gate-dly burst bbpd lock spacing sampler backend offset ctle-large logic model model-params crossings plots sta clean
 
 # SET-UP
 setup:
@@ -115,6 +115,9 @@ ctle-offset: $(CELLS)
 
 vref: $(CELLS)
 	tclsh benches/vref.tcl $(CELLS) $(RUN)/vref $(DQ_LEVELS)
+
+vref-standin: $(CELLS)
+	tclsh benches/vref_standin.tcl $(CELLS) $(RUN)/vref_standin $(DQ_LEVELS)
 
 vref-offset: $(RUN)/cells.spice
 	tclsh benches/header.tcl $(CORNER) mismatch > $(RUN)/header_mismatch.spice

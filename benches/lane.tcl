@@ -187,7 +187,7 @@ if {[llength $duty_trace] > 0} {
 
 # DECK
 set samples [lmap k {0 1 2 3 4 5 6 7 8 9 10 11} {string cat s $k}]
-set vectors [concat $samples {rclk early late dq_pad vref dqs_t_pad dqs_c_pad} \
+set vectors [concat $samples {rclk early late dq_pad vref} [expr {$opt(bringup) eq "" ? {vref_set vref_line} : {}}] {dqs_t_pad dqs_c_pad} \
     {xlane.outp xlane.outn xlane.clk xlane.tap0 xlane.tap1 xlane.tap2 xlane.tap0b xlane.tap1b xlane.tap2b} \
     {xlane.rr0 xlane.rr1 xlane.rr2 xlane.rf0 xlane.rf1 xlane.rf2} \
     {xlane.r0 xlane.r1 xlane.r2 xlane.f0 xlane.f1 xlane.f2 xlane.xrx.gate xlane.xrx.phase_t}]
@@ -205,6 +205,41 @@ set config [dict create \
 if {[llength $duty_trace] > 0} { dict set config duty_schedule $duty_schedule }
 if {$gate_fine ne ""} { dict set config gate_fine $gate_fine }
 if {[catch {lane_deck::build $config} text]} { fail $text }
+
+# OPERATING POINT
+# Taken without device bypass, checked at the VREF line, and handed to the transient as nodesets.
+# The bringup deck has no VREF buffer, so it keeps the old start.
+set op_cpu ""
+if {$opt(bringup) eq ""} {
+    if {[catch {lane_deck::op_deck $text $dir/op.raw} op_text]} { fail $op_text }
+    set fd [open $dir/op.spice w]
+    puts $fd $op_text
+    close $fd
+    file delete -force $dir/op.raw
+    if {[catch {exec ngspice -b $dir/op.spice > $dir/op.log 2>@1} message]} {
+        fail "ngspice failed on the operating point ($message), see $dir/op.log"
+    }
+    set log [read [set fd [open $dir/op.log]]][close $fd]
+    if {[regexp -line {^.*(Error|error:).*$} $log line]} { fail "ngspice reported on the operating point: $line" }
+    regexp -line {Total analysis time.*=\s*([0-9.]+)} $log -> op_cpu
+    if {![file exists $dir/op.raw]} { fail "the operating point wrote no $dir/op.raw" }
+    if {[catch {lane_deck::op_voltages [read [set fd [open $dir/op.raw]]][close $fd]} voltages]} {
+        fail "operating point: $voltages"
+    }
+    foreach node {vref_set vref_line vref} {
+        if {![dict exists $voltages $node]} { fail "the operating point holds no $node" }
+    }
+    set vref_op [dict get $voltages vref]
+    set vref_op_offset [expr {($vref_op - $opt(vref-mv) / 1000.0) * 1e3}]
+    # The byte's buffer holds its line within 5 mV of the set value with eight CTLEs (make vref).
+    if {abs($vref_op_offset) > 5} {
+        fail [format "VREF at the slice sits %.1f mV from its set value in the operating point" $vref_op_offset]
+    }
+    set at [string first "\n.control\n" $text]
+    if {$at < 0} { fail "the lane deck has no control block" }
+    set text "[string range $text 0 $at][lane_deck::nodesets $voltages][string range $text $at end]"
+}
+
 set fd [open $dir/lane.spice w]
 puts $fd $text
 close $fd
@@ -218,7 +253,7 @@ set log [read [set fd [open $dir/lane.log]]][close $fd]
 if {[regexp -line {^.*(Error|error:).*$} $log line]} { fail "ngspice reported: $line" }
 
 set currents {}
-foreach name {ctle samp dig strobe} {
+foreach name {ctle samp dig strobe vref} {
     if {![regexp -line "^current_$name\\s*=\\s*(\\S+)" $log -> value]} { fail "measure current_$name did not run" }
     dict set currents $name $value
 }
@@ -261,6 +296,11 @@ if {[llength $duty_trace] > 0} {
     puts "duty_window_mean = [format %.2f [expr {[tcl::mathop::+ {*}$duty_quantiles] / double([llength $duty_quantiles])}]]"
 }
 puts "vref_mv = [format %.1f $opt(vref-mv)]"
+if {$opt(bringup) eq ""} {
+    puts "vref_op_mv = [format %.2f [expr {$vref_op * 1e3}]]"
+    puts "vref_op_offset_mv = [format %.2f $vref_op_offset]"
+    if {$op_cpu ne ""} { puts "op_cpu_s = $op_cpu" }
+}
 puts "extra_delay_ps = $opt(extra-delay-ps)"
 if {$cpu ne ""} {
     puts "sim_cpu_s = $cpu"

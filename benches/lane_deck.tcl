@@ -149,10 +149,10 @@ proc lane_deck::build {cfg} {
         }
         if {![regexp -line {^\.subckt chan_net } $standins]} { lappend deck ".include $root/channel/channel.spice" }
     } else {
-        lappend deck ".include [dict get $cfg cells]"
-        lappend deck ".include $root/analog/phy_pad.spice"
-        lappend deck ".include $root/analog/deser2.spice"
-        lappend deck ".include $root/channel/channel.spice"
+            lappend deck ".include [dict get $cfg cells]"
+            lappend deck ".include $root/analog/phy_pad.spice"
+            lappend deck ".include $root/analog/deser2.spice"
+            lappend deck ".include $root/channel/channel.spice"
     }
     lappend deck ".include $root/analog/lane.spice"
     # KLU and device bypass halve the CPU time. Against a run without them the samples were the same and
@@ -161,7 +161,7 @@ proc lane_deck::build {cfg} {
     lappend deck ""
 
     lappend deck "* SUPPLIES"
-    foreach name {ctle samp dig strobe pad drv} {
+    foreach name {ctle samp dig strobe vref others pad drv} {
         lappend deck "vsup_$name vdd_$name 0 {vdd}"
     }
     lappend deck ""
@@ -232,10 +232,36 @@ proc lane_deck::build {cfg} {
         }
         lappend deck "rd$k d${k}_src d$k 1k"
     }
-    lappend deck "vvref vref_src 0 [dict get $cfg vref]"
-    lappend deck "rvref vref_src vref 1k"
-    lappend deck "cvref vref 0 2p"
     lappend deck ""
+
+    if {[dict get $cfg bringup] ne ""} {
+        # The bring-up stand-ins have no VREF buffer, so VREF comes from the bench through 1 kohm.
+        lappend deck "vvref vref_src 0 [dict get $cfg vref]"
+        lappend deck "rvref vref_src vref 1k"
+        lappend deck "cvref vref 0 2p"
+        lappend deck ""
+    } else {
+    lappend deck "* BYTE VREF"
+    lappend deck "* The bench sets the buffer input through 1 kohm with 2 pF, as in the vref bench. The buffer"
+    lappend deck "* output reaches this slice through 3.5 slice pitches of met3, the far end of the byte's line."
+    lappend deck "vvref vref_src 0 [dict get $cfg vref]"
+    lappend deck "xrvref vref_src vref_set 0 sky130_fd_pr__res_high_po w=1.41 l=3.3"
+    lappend deck "xcvref vref_set 0 sky130_fd_pr__cap_mim_m3_1 w=32 l=32"
+    lappend deck "xvref_buf vref_set vref_line vdd_vref 0 vref_buf"
+    lappend deck "rline vref_line vref sky130_fd_pr__res_generic_m3 w=4 l=350"
+    lappend deck "cwline vref_line 0 280f"
+    lappend deck "cwvref vref 0 40f"
+    lappend deck ""
+
+    lappend deck "* SEVEN OTHER SLICES ON VREF"
+    lappend deck "* One CTLE cell at copies=7 stands for them, their DQ held at the mid-level through their DQ resistors."
+    lappend deck "vdq_others dq_others_src 0 [dict get $cfg vref]"
+    lappend deck "xrdq_others dq_others_src dq_others sky130_fd_pr__res_generic_po w=2 l=1.6 m=7"
+    lappend deck "xothers dq_others vref_line c0 c1 c2 outp_others outn_others vdd_others 0 ctle copies=7"
+    lappend deck "cwoutp_others outp_others 0 140f"
+    lappend deck "cwoutn_others outn_others 0 140f"
+    lappend deck ""
+    }
 
     lappend deck "* CHANNELS AND PADS"
     lappend deck "xch_dq dq_dram dq_pad agg_dram agg_pad 0 chan_pair"
@@ -256,9 +282,9 @@ proc lane_deck::build {cfg} {
     set window_start [dict get $cfg window_start]
     lappend deck ".control"
     lappend deck "set num_threads=1"
-    lappend deck "save [join [lmap v $vectors {string cat v( $v )}]] [join [lmap n {ctle samp dig strobe} {string cat i(vsup_ $n )}]]"
+    lappend deck "save [join [lmap v $vectors {string cat v( $v )}]] [join [lmap n {ctle samp dig strobe vref} {string cat i(vsup_ $n )}]]"
     lappend deck "tran 5p ${t_stop}n 0 [dict get $cfg tmax_ps]p"
-    foreach name {ctle samp dig strobe} {
+    foreach name {ctle samp dig strobe vref} {
         lappend deck "meas tran current_$name avg i(vsup_$name) from=${window_start}n to=${t_stop}n"
         lappend deck "print current_$name"
     }
@@ -269,4 +295,61 @@ proc lane_deck::build {cfg} {
     lappend deck ".endc"
     lappend deck ".end"
     return [join $deck \n]
+}
+
+# OPERATING POINT WITHOUT DEVICE BYPASS
+# With device bypass on, ngspice settled the lane with the byte's VREF buffer on a point that is no
+# solution at all (the VREF line at 1.14 V at tt, the CTLE and buffer bias nodes near a rail with their
+# resistor current flowing into devices that were off). The lane therefore takes its operating point
+# once without bypass, and the transient starts from it through nodesets on every node.
+
+# The lane deck with bypass off and an operating point written as an ASCII raw file in place of the run.
+proc lane_deck::op_deck {deck raw} {
+    set lines {}
+    set found 0
+    foreach line [split $deck \n] {
+        if {[regexp {^\.option } $line]} {
+            if {![regsub { bypass=1} $line {} line]} { error "the lane deck's options carry no bypass" }
+            incr found
+        }
+        if {$line eq ".control"} { break }
+        lappend lines $line
+    }
+    if {$found != 1} { error "the lane deck has $found option lines, not one" }
+    lappend lines ".control" "set num_threads=1" "op" "set filetype=ascii" "write $raw all" ".endc" ".end"
+    return [join $lines \n]
+}
+
+# Node voltages from an ngspice ASCII raw file of one operating point, as a dict from node to volts.
+# Device-internal nodes (names with #) are left out, since a nodeset can't name them.
+proc lane_deck::op_voltages {text} {
+    if {![regexp {No\. Points:\s+1\s} $text]} { error "the operating point file holds no single point" }
+    if {![regexp {Variables:\n(.*)\nValues:\n(.*)$} $text -> names values]} {
+        error "the operating point file has no variables and values"
+    }
+    set values [lrange [string trim $values] 1 end]
+    set variables [split [string trim $names \n] \n]
+    if {[llength $variables] != [llength $values]} { error "[llength $values] values for [llength $variables] variables" }
+    set result [dict create]
+    set count 0
+    foreach line $variables {
+        lassign [string trim $line] index name type
+        if {![string is integer -strict $index] || $index != $count} { error "unparsed variable line: $line" }
+        incr count
+        set value [lindex $values $index]
+        if {![regexp {^[-+]?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$} $value]} { error "no number for $name: '$value'" }
+        if {$type eq "voltage" && [string first # $name] < 0} {
+            dict set result [regsub {^v\((.*)\)$} $name {\1}] $value
+        }
+    }
+    return $result
+}
+
+# Nodeset lines for the voltages of op_voltages.
+proc lane_deck::nodesets {voltages} {
+    set lines {}
+    dict for {node value} $voltages {
+        lappend lines ".nodeset v($node)=$value"
+    }
+    return [join $lines \n]
 }

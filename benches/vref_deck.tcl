@@ -15,7 +15,11 @@ namespace eval vref_deck {
 # has its own DQ resistor of about 40 ohm from one DQ source (vdq, left to the caller), the
 # code bits come from logic inverters shared by the byte (code 7), and each output pair drives
 # six samplers with their clocks held, as in the single CTLE benches.
-proc vref_deck::byte {title header cells middle buffered} {
+#
+# With standin 1 only slice 0 is simulated in full, and one CTLE cell at copies=7 on the buffer
+# output stands for slices 1 to 7, as in the lane. Its DQ comes from the same source through seven
+# DQ resistors in parallel, and its outputs carry no samplers.
+proc vref_deck::byte {title header cells middle buffered {standin 0}} {
     variable inverter
     variable slices
     set text "* $title
@@ -71,7 +75,17 @@ xcode2 code2_source c2 vdd 0 bench_inv
 vclk clk 0 0
 vclkb clkb 0 {vdd}
 "
-    for {set k 0} {$k < $slices} {incr k} {
+    set full [expr {$standin ? 1 : $slices}]
+    if {$standin} {
+        append text "
+* SLICES 1 TO 7 AS ONE CELL
+xrdqothers dq_source inpothers sky130_fd_pr__res_generic_po w=2 l=1.6 m=7
+xothers inpothers vref_line c0 c1 c2 outpothers outnothers vdd_ctle 0 ctle copies=7
+cwoutpothers outpothers 0 140f
+cwoutnothers outnothers 0 140f
+"
+    }
+    for {set k 0} {$k < $full} {incr k} {
         append text "
 * SLICE $k
 xrdq$k dq_source inp$k sky130_fd_pr__res_generic_po w=2 l=1.6

@@ -255,9 +255,10 @@ def pad_levels(time, pad, vref, sent, first_bit_time, start, stop):
 # RECEIVE ENERGY
 
 def receive_energy(vdd, currents):
-    """Energy per bit from the average branch currents of the receive supplies; the strobe path serves eight slices."""
+    """Energy per bit from the average branch currents of the receive supplies; the strobe path and the VREF buffer
+    serve eight slices."""
     powers = {}
-    for name in ("ctle", "samp", "dig", "strobe"):
+    for name in ("ctle", "samp", "dig", "strobe", "vref"):
         if name not in currents:
             raise MeasureError(f"no current for supply {name}")
         delivered = -float(currents[name])
@@ -265,7 +266,7 @@ def receive_energy(vdd, currents):
         if delivered < -1e-6:
             raise MeasureError(f"supply {name} absorbs {-delivered:.3g} A")
         powers[name] = vdd * delivered
-    total = powers["ctle"] + powers["samp"] + powers["dig"] + powers["strobe"] / 8
+    total = powers["ctle"] + powers["samp"] + powers["dig"] + (powers["strobe"] + powers["vref"]) / 8
     return total * UI, powers
 
 

@@ -76,4 +76,72 @@ test duty-schedule-range {a code above 31 in the schedule is refused} -body {
     lane_deck::build [config duty_schedule {{0 13} {54.0 32}}]
 } -returnCodes error -result {duty code 32 is not a code from 0 to 31}
 
+# BYTE VREF
+test vref-buffer {the bench VREF sets the buffer through a kit resistor, and the buffer drives the slice's VREF} -body {
+    set deck [lane_deck::build [config]]
+    list [lines_matching $deck {^xrvref }] [lines_matching $deck {^xvref_buf }] [lines_matching $deck {^rline }] \
+        [llength [lines_matching $deck {^rvref }]]
+} -result {{{xrvref vref_src vref_set 0 sky130_fd_pr__res_high_po w=1.41 l=3.3}} {{xvref_buf vref_set vref_line vdd_vref 0 vref_buf}} {{rline vref_line vref sky130_fd_pr__res_generic_m3 w=4 l=350}} 0}
+
+test vref-others {one CTLE at copies=7 loads the buffer output, its DQ at the VREF value through seven DQ resistors} -body {
+    set deck [lane_deck::build [config vref 0.31]]
+    list [lines_matching $deck {^xothers }] [lines_matching $deck {^vdq_others }] [lines_matching $deck {^xrdq_others }]
+} -result {{{xothers dq_others vref_line c0 c1 c2 outp_others outn_others vdd_others 0 ctle copies=7}} {{vdq_others dq_others_src 0 0.31}} {{xrdq_others dq_others_src dq_others sky130_fd_pr__res_generic_po w=2 l=1.6 m=7}}}
+
+test vref-current {the buffer has its own supply, and the lane averages its current} -body {
+    set deck [lane_deck::build [config]]
+    list [lines_matching $deck {^vsup_vref }] [lines_matching $deck {^meas tran current_vref }]
+} -result {{{vsup_vref vdd_vref 0 {vdd}}} {{meas tran current_vref avg i(vsup_vref) from=14n to=20n}}}
+
+# OPERATING POINT WITHOUT BYPASS
+test op-deck {the operating point deck drops bypass, keeps the other options and writes the raw file} -body {
+    set deck [lane_deck::op_deck [lane_deck::build [config options reltol=1e-3]] op.raw]
+    list [lines_matching $deck {^\.option }] [lrange [split $deck \n] end-5 end] [llength [lines_matching $deck {^tran }]]
+} -result {{{.option klu reltol=1e-3}} {{set num_threads=1} op {set filetype=ascii} {write op.raw all} .endc .end} 0}
+
+test op-deck-no-bypass {a deck without bypass is refused, so the two runs can't drift apart unseen} -body {
+    lane_deck::op_deck "title\n.option klu\n.control\n.endc" op.raw
+} -returnCodes error -result {the lane deck's options carry no bypass}
+
+proc raw {points variables values} {
+    set text "Title: t\nPlotname: Operating Point\nNo. Variables: [llength $variables]\nNo. Points: $points\nVariables:\n"
+    set k 0
+    foreach {name type} $variables {
+        append text "\t$k\t$name\t$type\n"
+        incr k
+    }
+    append text "Values:\n0\t[join $values \n\t]\n"
+    return $text
+}
+
+test op-voltages {node voltages are read, currents and device-internal nodes are left out} -body {
+    lane_deck::op_voltages [raw 1 {v(vref) voltage v(xlane.xctle.nbias) voltage i(vsup_vref) current v(xa.m1#drain) voltage} \
+        {2.96e-01 0.784 -1.5e-04 0.1}]
+} -result {vref 2.96e-01 xlane.xctle.nbias 0.784}
+
+test op-voltages-garbled {a missing value or a value that is no number fails} -body {
+    list [catch {lane_deck::op_voltages [raw 1 {v(a) voltage v(b) voltage} {0.3}]} m1] $m1 \
+        [catch {lane_deck::op_voltages [raw 1 {v(a) voltage} {nan}]} m2] $m2
+} -result {1 {1 values for 2 variables} 1 {no number for v(a): 'nan'}}
+
+test op-voltages-points {a file of more than one point fails} -body {
+    lane_deck::op_voltages [raw 2 {v(a) voltage} {0.3}]
+} -returnCodes error -result {the operating point file holds no single point}
+
+test nodesets {one nodeset line a node} -body {
+    lane_deck::nodesets {vref 0.296 xlane.outp 0.69}
+} -result ".nodeset v(vref)=0.296\n.nodeset v(xlane.outp)=0.69"
+
+test bringup-vref {the bring-up deck keeps the bench VREF through 1 kohm and carries no buffer} -setup {
+    set standins [file join [pwd] standins_test.spice]
+    set fd [open $standins w]
+    puts $fd ".subckt ctle inp vref c0 c1 c2 outp outn vdd vss\n.ends"
+    close $fd
+} -body {
+    set deck [lane_deck::build [config bringup $standins]]
+    list [lines_matching $deck {^rvref }] [llength [lines_matching $deck {vref_buf}]]
+} -cleanup {
+    file delete $standins [file join [pwd] standins.spice]
+} -result {{{rvref vref_src vref 1k}} 0}
+
 cleanupTests

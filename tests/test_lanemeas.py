@@ -222,16 +222,18 @@ def test_pad_levels_needs_long_runs():
 
 
 def test_receive_energy_known_answer():
-    energy, powers = receive_energy(1.8, {"ctle": -1e-3, "samp": -0.2e-3, "dig": -0.3e-3, "strobe": -8e-3})
-    assert energy == pytest.approx(4.5e-12, rel=1e-6)
+    energy, powers = receive_energy(1.8, {"ctle": -1e-3, "samp": -0.2e-3, "dig": -0.3e-3, "strobe": -8e-3,
+                                          "vref": -0.16e-3})
+    assert energy == pytest.approx(4.536e-12, rel=1e-6)
     assert powers["strobe"] == pytest.approx(14.4e-3)
+    assert powers["vref"] == pytest.approx(0.288e-3)
 
 
 def test_receive_energy_sign_and_missing_supply_fail():
     with pytest.raises(MeasureError):
-        receive_energy(1.8, {"ctle": 1e-3, "samp": -0.2e-3, "dig": -0.3e-3, "strobe": -8e-3})
+        receive_energy(1.8, {"ctle": 1e-3, "samp": -0.2e-3, "dig": -0.3e-3, "strobe": -8e-3, "vref": -0.16e-3})
     with pytest.raises(MeasureError):
-        receive_energy(1.8, {"ctle": -1e-3, "samp": -0.2e-3, "dig": -0.3e-3})
+        receive_energy(1.8, {"ctle": -1e-3, "samp": -0.2e-3, "dig": -0.3e-3, "strobe": -8e-3})
 
 
 def test_retime_margins_worst_node_in_either_order():
