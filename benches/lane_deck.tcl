@@ -316,7 +316,7 @@ proc lane_deck::op_deck {deck raw} {
         lappend lines $line
     }
     if {$found != 1} { error "the lane deck has $found option lines, not one" }
-    lappend lines ".control" "set num_threads=1" "op" "set filetype=ascii" "write $raw all" ".endc" ".end"
+    lappend lines ".control" "set num_threads=1" "op" "set filetype=ascii" "write $raw all" "rusage all" ".endc" ".end"
     return [join $lines \n]
 }
 
@@ -324,9 +324,12 @@ proc lane_deck::op_deck {deck raw} {
 # Device-internal nodes (names with #) are left out, since a nodeset can't name them.
 proc lane_deck::op_voltages {text} {
     if {![regexp {No\. Points:\s+1\s} $text]} { error "the operating point file holds no single point" }
-    if {![regexp {Variables:\n(.*)\nValues:\n(.*)$} $text -> names values]} {
-        error "the operating point file has no variables and values"
-    }
+    # Split by string search, since a regexp over the whole file backtracks for minutes.
+    set from [string first "Variables:\n" $text]
+    set to [string first "\nValues:\n" $text]
+    if {$from < 0 || $to < $from} { error "the operating point file has no variables and values" }
+    set names [string range $text [expr {$from + 11}] $to]
+    set values [string range $text [expr {$to + 9}] end]
     set values [lrange [string trim $values] 1 end]
     set variables [split [string trim $names \n] \n]
     if {[llength $variables] != [llength $values]} { error "[llength $values] values for [llength $variables] variables" }

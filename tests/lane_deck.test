@@ -96,8 +96,8 @@ test vref-current {the buffer has its own supply, and the lane averages its curr
 # OPERATING POINT WITHOUT BYPASS
 test op-deck {the operating point deck drops bypass, keeps the other options and writes the raw file} -body {
     set deck [lane_deck::op_deck [lane_deck::build [config options reltol=1e-3]] op.raw]
-    list [lines_matching $deck {^\.option }] [lrange [split $deck \n] end-5 end] [llength [lines_matching $deck {^tran }]]
-} -result {{{.option klu reltol=1e-3}} {{set num_threads=1} op {set filetype=ascii} {write op.raw all} .endc .end} 0}
+    list [lines_matching $deck {^\.option }] [lrange [split $deck \n] end-6 end] [llength [lines_matching $deck {^tran }]]
+} -result {{{.option klu reltol=1e-3}} {{set num_threads=1} op {set filetype=ascii} {write op.raw all} {rusage all} .endc .end} 0}
 
 test op-deck-no-bypass {a deck without bypass is refused, so the two runs can't drift apart unseen} -body {
     lane_deck::op_deck "title\n.option klu\n.control\n.endc" op.raw
