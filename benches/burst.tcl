@@ -129,6 +129,9 @@ set config [dict create \
     pu_code $pu_code ctle_code [dict get $trained ctle_code] dly_schedule [list [list 0 [dict get $trained dly_code]]] \
     vref [expr {$vref_mv / 1000.0}] vectors $vectors t_stop $t_stop tmax_ps $opt(tmax-ps) window_start $t_strobe]
 if {[catch {lane_deck::build $config} text]} { fail $text }
+# The operating point is taken without device bypass, as in the lane bench.
+if {[catch {lane_deck::start_from_op $text $dir [expr {$vref_mv / 1000.0}]} started]} { fail $started }
+set text [lindex $started 0]
 set fd [open $dir/burst.spice w]
 puts $fd $text
 close $fd

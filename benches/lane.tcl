@@ -211,33 +211,9 @@ if {[catch {lane_deck::build $config} text]} { fail $text }
 # The bringup deck has no VREF buffer, so it keeps the old start.
 set op_cpu ""
 if {$opt(bringup) eq ""} {
-    if {[catch {lane_deck::op_deck $text $dir/op.raw} op_text]} { fail $op_text }
-    set fd [open $dir/op.spice w]
-    puts $fd $op_text
-    close $fd
-    file delete -force $dir/op.raw
-    if {[catch {exec ngspice -b $dir/op.spice > $dir/op.log 2>@1} message]} {
-        fail "ngspice failed on the operating point ($message), see $dir/op.log"
-    }
-    set log [read [set fd [open $dir/op.log]]][close $fd]
-    if {[regexp -line {^.*(Error|error:).*$} $log line]} { fail "ngspice reported on the operating point: $line" }
-    regexp -line {Total analysis time.*=\s*([0-9.]+)} $log -> op_cpu
-    if {![file exists $dir/op.raw]} { fail "the operating point wrote no $dir/op.raw" }
-    if {[catch {lane_deck::op_voltages [read [set fd [open $dir/op.raw]]][close $fd]} voltages]} {
-        fail "operating point: $voltages"
-    }
-    foreach node {vref_set vref_line vref} {
-        if {![dict exists $voltages $node]} { fail "the operating point holds no $node" }
-    }
-    set vref_op [dict get $voltages vref]
-    set vref_op_offset [expr {($vref_op - $opt(vref-mv) / 1000.0) * 1e3}]
-    # The byte's buffer holds its line within 5 mV of the set value with eight CTLEs (make vref).
-    if {abs($vref_op_offset) > 5} {
-        fail [format "VREF at the slice sits %.1f mV from its set value in the operating point" $vref_op_offset]
-    }
-    set at [string first "\n.control\n" $text]
-    if {$at < 0} { fail "the lane deck has no control block" }
-    set text "[string range $text 0 $at][lane_deck::nodesets $voltages][string range $text $at end]"
+    if {[catch {lane_deck::start_from_op $text $dir [expr {$opt(vref-mv) / 1000.0}]} started]} { fail $started }
+    lassign $started text vref_op op_cpu
+    set vref_op_offset [expr {$vref_op * 1e3 - $opt(vref-mv)}]
 }
 
 set fd [open $dir/lane.spice w]

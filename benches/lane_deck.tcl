@@ -356,3 +356,34 @@ proc lane_deck::nodesets {voltages} {
     }
     return [join $lines \n]
 }
+
+# Runs the operating point of a lane deck without bypass in dir, checks VREF at the slice against
+# vref (volts) within 5 mV, the byte buffer's line in make vref, and returns the deck with nodesets
+# on every node, VREF at the slice and the run's CPU seconds ("" when ngspice printed none).
+proc lane_deck::start_from_op {text dir vref} {
+    set fd [open $dir/op.spice w]
+    puts $fd [op_deck $text $dir/op.raw]
+    close $fd
+    file delete -force $dir/op.raw
+    if {[catch {exec ngspice -b $dir/op.spice > $dir/op.log 2>@1} message]} {
+        error "ngspice failed on the operating point ($message), see $dir/op.log"
+    }
+    set log [read [set fd [open $dir/op.log]]][close $fd]
+    if {[regexp -line {^.*(Error|error:).*$} $log line]} { error "ngspice reported on the operating point: $line" }
+    set cpu ""
+    regexp -line {Total analysis time.*=\s*([0-9.]+)} $log -> cpu
+    if {![file exists $dir/op.raw]} { error "the operating point wrote no $dir/op.raw" }
+    set voltages [op_voltages [read [set fd [open $dir/op.raw]]][close $fd]]
+    foreach node {vref_set vref_line vref} {
+        if {![dict exists $voltages $node]} { error "the operating point holds no $node" }
+    }
+    set at_slice [dict get $voltages vref]
+    if {abs($at_slice - $vref) > 5e-3} {
+        error [format "VREF at the slice sits %.1f mV from its set value in the operating point" \
+            [expr {($at_slice - $vref) * 1e3}]]
+    }
+    set at [string first "\n.control\n" $text]
+    if {$at < 0} { error "the lane deck has no control block" }
+    return [list "[string range $text 0 $at][nodesets $voltages][string range $text $at end]" $at_slice $cpu]
+}
+

@@ -28,8 +28,11 @@ PRBS9 ─ mux2 ─ lvstl_drv ─ coupled neighbour ─────── phy_pad
 Every transistor figure is from schematics in ngspice (no layout is extracted yet). Model figures are
 estimates from the NumPy model, with the noise and jitter that each row names. Unmet rows and unbuilt
 parts are in `signoff/pending`. The lane, spacing, offset, model and logic rows are from the `signoff run
-signoff/verpick.toml` inside `.ci/run` on a clean clone of this design, on an 8-core machine with
-nothing else running. The block rows that
+signoff/verpick.toml` inside `.ci/run` on a clean clone of the design before the byte's VREF buffer
+went into the lane (VREF then came from a 1 kohm source on one slice), on an 8-core machine with
+nothing else running. The rows of the buffered lane come from `tclsh benches/lane.tcl --jobs 1
+--corner CORNER` with the corner's header and cells on this design, outside sign-off on a machine
+shared with other runs. The block rows that
 name a make target come from runs of that target on this design, except the delay-line, bbpd and
 crossing rows, which are from earlier designs of the strobe path.
 
@@ -53,8 +56,13 @@ crossing rows, which are from earlier designs of the strobe path.
 | sampler output to its retiming clock, least, and from the last edge | 1.094 and 0.153 ns, 1.038 and 0.203 ns; 0.997 ns (ss_hot) and 0.121 ns (ff_cold) at worst | tt, ss_cold, all | above 0 | `make lane CORNER=...` |
 | retiming output edge to next rclk edge, and from last | 1.080 and 0.825 ns, 1.095 and 0.760 ns | tt, ss_cold | 0.3 ns | `make lane CORNER=...` |
 | least setup and hold margin over the 14 retiming flops, sampler clock-to-q with 10 mV in | 670, 252 and 381 ps, 554, 349 and 670 ps | tt, ss_cold | above 0 | `make backend CORNER=...` |
-| DQ pad high and low level, mid-level minus VREF | 494 mV, 98 mV, -12.3 mV | tt | 10 mV budget | `make lane` |
-| DQ mid-level minus VREF at the other corners | -2.6, -16.8, -15.0, -35.8 mV | ss_cold, ss_hot, ff_cold, ff_hot | 10 mV budget | `make lane CORNER=...` |
+| buffered lane: PRBS7 bit errors, eye height and width | 0 in 133, 559 mV, 0.825 UI; 0 in 134, 471 mV, 0.855 UI; SSHOT_LANE | tt, ff_hot, ss_hot | 0 in at least 127, 150 mV, 0.65 UI | `tclsh benches/lane.tcl --jobs 1 --corner ...` |
+| buffered lane: DQ pad high and low level, mid-level minus VREF | 493.6 mV, 97.8 mV, +2.2 mV; 493.2 mV, 102.8 mV, +5.4 mV; SSHOT_MID | tt, ff_hot, ss_hot | 10 mV budget | `tclsh benches/lane.tcl --jobs 1 --corner ...` |
+| buffered lane: VREF at the slice against its set value, operating point | +0.05, +0.33, SSHOT_OP mV (293.46, 292.67, SSHOT_OPV mV) | tt, ff_hot, ss_hot | 5 mV | `tclsh benches/lane.tcl --jobs 1 --corner ...` |
+| buffered lane: buffer power, receive energy with strobe path and buffer shared by eight | 0.279 mW, 6.23 pJ/bit; 0.405 mW, 7.86 pJ/bit | tt, ff_hot | 15 pJ/bit (stretch) | `tclsh benches/lane.tcl --jobs 1 --corner ...` |
+| buffered lane: CPU of the transistor run, and of its operating point without bypass | 549 s (3.52 a ns) and 21 s; 579 s (3.71 a ns) and 10 s | tt, ff_hot | | `tclsh benches/lane.tcl --jobs 1 --corner ...` |
+| DQ pad high and low level, mid-level minus VREF, one slice on 1 kohm | 494 mV, 98 mV, -12.3 mV | tt | 10 mV budget | `make lane` |
+| DQ mid-level minus VREF at the other corners, one slice on 1 kohm | -2.6, -16.8, -15.0, -35.8 mV | ss_cold, ss_hot, ff_cold, ff_hot | 10 mV budget | `make lane CORNER=...` |
 | receive energy, strobe path shared by eight | 6.19 pJ/bit | tt | 15 pJ/bit (stretch) | `make lane` |
 | receive energy over the five corners | 5.09 to 7.79 pJ/bit | all | | `make lane CORNER=...` |
 | power: CTLE, samplers, retiming, strobe path | 2.52, 0.47, 0.67, 20.3 mW | tt | | `make lane` |
@@ -175,9 +183,42 @@ VREF excursion of each part and the time to settle within 1 mV. The pattern's se
 from its first edge, so about 20 ns of it is the pattern itself. `make vref-offset`
 (`benches/vref_offset.tcl`) takes the byte's operating point at 30 mismatch seeds, with the same
 checks on every slice, and prints the sigma of the buffer output. `make vref` took about 4 CPU
-minutes a corner, most of it in the transient, and `make vref-offset` about 7. The lane does not
-carry the buffer yet: a first lane with the buffer and the seven other slices' CTLEs on its line came up
-with the line held at 1.14 V at tt (`doc/failures.rst`).
+minutes a corner, most of it in the transient, and `make vref-offset` about 7.
+
+### VREF in the lane
+
+The lane carries the byte's buffer. The bench VREF value (the mid-level of the pad's DC levels from
+the model run) sets the buffer input through 1 kohm of res_high_po with 2 pF, as in `make vref`. The
+buffer runs from its own supply (`vsup_vref`), whose power counts an eighth in the receive energy like
+the strobe path, and its output reaches the slice's CTLE through 350 um of met3, the far end of the
+line. The seven other slices' VREF inputs are one CTLE instance at `copies=7`, which puts m=7 on every
+device of the cell, so it is exactly seven slices in parallel with equal inputs. Their DQ sit at the
+VREF value through seven DQ resistors in parallel, and their outputs carry 140 fF of wire and no
+samplers. We did not cut the cell down to its VREF half, because the VREF input's current is set by
+the replica tail, whose bias comes from the common-mode loop on both outputs.
+
+`make vref-standin` compares this load with the eight full slices of `make vref`, first with every DQ
+stepping and then with the seven other DQ held, as in the lane:
+
+| figure | eight slices | one slice and the cell | the cell with its DQ held |
+|---|---|---|---|
+| line at the buffer and at slice 0 against the set value, tt | -0.02 and +0.12 mV | -0.02 and +0.04 mV | -0.02 and +0.04 mV |
+| excursion at slice 0 on the rise, fall and 1010 of every DQ, tt | +5.1, -9.3, +5.1 mV | +5.3, -7.0, +5.3 mV | +1.0, -2.5, -1.7 mV |
+| line at the buffer and at slice 0, ff_hot | FFHOT_FULL_DC | FFHOT_STANDIN_DC | FFHOT_QUIET_DC |
+| excursion at slice 0 on the rise, fall and 1010, ff_hot | FFHOT_FULL_EXC | FFHOT_STANDIN_EXC | FFHOT_QUIET_EXC |
+| wall time of the operating point and the 130 ns transient, tt | 194 s | 19 s | 19 s |
+
+The cell holds the line's DC level to within 0.1 mV. With every DQ stepping it misses about 2 mV of the
+fall at slice 0, because the seven inputs sit at the buffer output rather than along the line. In the
+lane the other DQ are held, so the lane's VREF carries the kick of its own slice only, and the kick of
+the whole byte stays a figure of `make vref`. The cell costs the lane one CTLE's devices, where seven
+full CTLEs would add about a third to its CPU time.
+
+With device bypass on, ngspice settled the lane with the buffer on a false operating point (the line
+at 1.14 V at tt), which is no solution of the circuit (design failure notes, section VREF buffer). The
+lane therefore takes its operating point once without bypass (10 to 21 CPU s), fails when VREF at the
+slice sits more than 5 mV from its set value, and starts the transient from nodesets on every node of
+that point. It prints the point as `vref_op_mv` and `vref_op_offset_mv`.
 
 ## Retiming
 
@@ -546,7 +587,7 @@ wrong sign in `vp_train`, caught by the logic bench).
 
 Block benches run at one corner with `make NAME CORNER=tt` (driver, ctle, ctle-large, strobe-rx,
 strobe-rx-trim, strobe-rx-mismatch, dly-code, gate-dly, bbpd, lock, spacing, sampler, backend, offset,
-ctle-offset, vref, vref-offset, model). `make burst` runs one lone read through the transistor lane.
+ctle-offset, vref, vref-standin, vref-offset, model). `make burst` runs one lone read through the transistor lane.
 `make logic` runs the logic bench, which has no corner. `make sta` gives the byte logic's
 synthesis-level timing at the slow corner. `make lane-shift` runs the lane with 333 ps more DQ delay. `make
 order` runs three short lanes (80 bits) with 0, 333 and 667 ps more DQ delay, two at a time on one
