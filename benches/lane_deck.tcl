@@ -149,10 +149,10 @@ proc lane_deck::build {cfg} {
         }
         if {![regexp -line {^\.subckt chan_net } $standins]} { lappend deck ".include $root/channel/channel.spice" }
     } else {
-            lappend deck ".include [dict get $cfg cells]"
-            lappend deck ".include $root/analog/phy_pad.spice"
-            lappend deck ".include $root/analog/deser2.spice"
-            lappend deck ".include $root/channel/channel.spice"
+        lappend deck ".include [dict get $cfg cells]"
+        lappend deck ".include $root/analog/phy_pad.spice"
+        lappend deck ".include $root/analog/deser2.spice"
+        lappend deck ".include $root/channel/channel.spice"
     }
     lappend deck ".include $root/analog/lane.spice"
     # KLU and device bypass halve the CPU time. Against a run without them the samples were the same and
@@ -241,26 +241,26 @@ proc lane_deck::build {cfg} {
         lappend deck "cvref vref 0 2p"
         lappend deck ""
     } else {
-    lappend deck "* BYTE VREF"
-    lappend deck "* The bench sets the buffer input through 1 kohm with 2 pF, as in the vref bench. The buffer"
-    lappend deck "* output reaches this slice through 3.5 slice pitches of met3, the far end of the byte's line."
-    lappend deck "vvref vref_src 0 [dict get $cfg vref]"
-    lappend deck "xrvref vref_src vref_set 0 sky130_fd_pr__res_high_po w=1.41 l=3.3"
-    lappend deck "xcvref vref_set 0 sky130_fd_pr__cap_mim_m3_1 w=32 l=32"
-    lappend deck "xvref_buf vref_set vref_line vdd_vref 0 vref_buf"
-    lappend deck "rline vref_line vref sky130_fd_pr__res_generic_m3 w=4 l=350"
-    lappend deck "cwline vref_line 0 280f"
-    lappend deck "cwvref vref 0 40f"
-    lappend deck ""
+        lappend deck "* BYTE VREF"
+        lappend deck "* The bench sets the buffer input through 1 kohm with 2 pF, as in the vref bench. The buffer"
+        lappend deck "* output reaches this slice through 3.5 slice pitches of met3, the far end of the byte's line."
+        lappend deck "vvref vref_src 0 [dict get $cfg vref]"
+        lappend deck "xrvref vref_src vref_set 0 sky130_fd_pr__res_high_po w=1.41 l=3.3"
+        lappend deck "xcvref vref_set 0 sky130_fd_pr__cap_mim_m3_1 w=32 l=32"
+        lappend deck "xvref_buf vref_set vref_line vdd_vref 0 vref_buf"
+        lappend deck "rline vref_line vref sky130_fd_pr__res_generic_m3 w=4 l=350"
+        lappend deck "cwline vref_line 0 280f"
+        lappend deck "cwvref vref 0 40f"
+        lappend deck ""
 
-    lappend deck "* SEVEN OTHER SLICES ON VREF"
-    lappend deck "* One CTLE cell at copies=7 stands for them, their DQ held at the mid-level through their DQ resistors."
-    lappend deck "vdq_others dq_others_src 0 [dict get $cfg vref]"
-    lappend deck "xrdq_others dq_others_src dq_others sky130_fd_pr__res_generic_po w=2 l=1.6 m=7"
-    lappend deck "xothers dq_others vref_line c0 c1 c2 outp_others outn_others vdd_others 0 ctle copies=7"
-    lappend deck "cwoutp_others outp_others 0 140f"
-    lappend deck "cwoutn_others outn_others 0 140f"
-    lappend deck ""
+        lappend deck "* SEVEN OTHER SLICES ON VREF"
+        lappend deck "* One CTLE cell at copies=7 stands for them, their DQ held at the mid-level through their DQ resistors."
+        lappend deck "vdq_others dq_others_src 0 [dict get $cfg vref]"
+        lappend deck "xrdq_others dq_others_src dq_others sky130_fd_pr__res_generic_po w=2 l=1.6 m=7"
+        lappend deck "xothers dq_others vref_line c0 c1 c2 outp_others outn_others vdd_others 0 ctle copies=7"
+        lappend deck "cwoutp_others outp_others 0 140f"
+        lappend deck "cwoutn_others outn_others 0 140f"
+        lappend deck ""
     }
 
     lappend deck "* CHANNELS AND PADS"
@@ -357,9 +357,9 @@ proc lane_deck::nodesets {voltages} {
     return [join $lines \n]
 }
 
-# Runs the operating point of a lane deck without bypass in dir, checks VREF at the slice against
-# vref (volts) within 5 mV, the byte buffer's line in make vref, and returns the deck with nodesets
-# on every node, VREF at the slice and the run's CPU seconds ("" when ngspice printed none).
+# Runs the operating point of a lane deck without bypass in dir and fails when VREF at the slice sits
+# more than 5 mV from vref (volts), the line that make vref holds the buffer to. Returns the deck with
+# nodesets on every node, VREF at the slice and the run's CPU seconds ("" when ngspice printed none).
 proc lane_deck::start_from_op {text dir vref} {
     set fd [open $dir/op.spice w]
     puts $fd [op_deck $text $dir/op.raw]

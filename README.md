@@ -204,15 +204,16 @@ stepping and then with the seven other DQ held, as in the lane:
 |---|---|---|---|
 | line at the buffer and at slice 0 against the set value, tt | -0.02 and +0.12 mV | -0.02 and +0.04 mV | -0.02 and +0.04 mV |
 | excursion at slice 0 on the rise, fall and 1010 of every DQ, tt | +5.1, -9.3, +5.1 mV | +5.3, -7.0, +5.3 mV | +1.0, -2.5, -1.7 mV |
-| line at the buffer and at slice 0, ff_hot | FFHOT_FULL_DC | FFHOT_STANDIN_DC | FFHOT_QUIET_DC |
-| excursion at slice 0 on the rise, fall and 1010, ff_hot | FFHOT_FULL_EXC | FFHOT_STANDIN_EXC | FFHOT_QUIET_EXC |
+| line at the buffer and at slice 0, ff_hot | +0.13 and +0.57 mV | +0.13 and +0.32 mV | +0.13 and +0.32 mV |
+| excursion at slice 0 on the rise, fall and 1010, ff_hot | +5.7, -9.2, +5.8 mV | +6.0, -7.4, +6.1 mV | +1.1, -2.3, -1.7 mV |
 | wall time of the operating point and the 130 ns transient, tt | 194 s | 19 s | 19 s |
 
-The cell holds the line's DC level to within 0.1 mV. With every DQ stepping it misses about 2 mV of the
-fall at slice 0, because the seven inputs sit at the buffer output rather than along the line. In the
-lane the other DQ are held, so the lane's VREF carries the kick of its own slice only, and the kick of
-the whole byte stays a figure of `make vref`. The cell costs the lane one CTLE's devices, where seven
-full CTLEs would add about a third to its CPU time.
+The cell gives the same level at the buffer output (within 0.01 mV). At slice 0 it reads 0.08 mV low
+at tt and 0.24 mV low at ff_hot, and with every DQ stepping it misses about 2 mV of the fall there,
+because the seven inputs sit at the buffer output, so their current and charge no longer flow along
+the line. In the lane the other DQ are held, so the lane's VREF carries the kick of its own slice only,
+and the kick of the whole byte stays a figure of `make vref`. The cell runs from a bench supply
+(`vsup_others`) outside the receive energy, and it costs the lane one CTLE's devices instead of seven.
 
 With device bypass on, ngspice settled the lane with the buffer on a false operating point (the line
 at 1.14 V at tt), which is no solution of the circuit (design failure notes, section VREF buffer). The
