@@ -56,11 +56,11 @@ crossing rows, which are from earlier designs of the strobe path.
 | sampler output to its retiming clock, least, and from the last edge | 1.094 and 0.153 ns, 1.038 and 0.203 ns; 0.997 ns (ss_hot) and 0.121 ns (ff_cold) at worst | tt, ss_cold, all | above 0 | `make lane CORNER=...` |
 | retiming output edge to next rclk edge, and from last | 1.080 and 0.825 ns, 1.095 and 0.760 ns | tt, ss_cold | 0.3 ns | `make lane CORNER=...` |
 | least setup and hold margin over the 14 retiming flops, sampler clock-to-q with 10 mV in | 670, 252 and 381 ps, 554, 349 and 670 ps | tt, ss_cold | above 0 | `make backend CORNER=...` |
-| buffered lane: PRBS7 bit errors, eye height and width | 0 in 133, 559 mV, 0.825 UI; 0 in 134, 471 mV, 0.855 UI; SSHOT_LANE | tt, ff_hot, ss_hot | 0 in at least 127, 150 mV, 0.65 UI | `tclsh benches/lane.tcl --jobs 1 --corner ...` |
-| buffered lane: DQ pad high and low level, mid-level minus VREF | 493.6 mV, 97.8 mV, +2.2 mV; 493.2 mV, 102.8 mV, +5.4 mV; SSHOT_MID | tt, ff_hot, ss_hot | 10 mV budget | `tclsh benches/lane.tcl --jobs 1 --corner ...` |
-| buffered lane: VREF at the slice against its set value, operating point | +0.05, +0.33, SSHOT_OP mV (293.46, 292.67, SSHOT_OPV mV) | tt, ff_hot, ss_hot | 5 mV | `tclsh benches/lane.tcl --jobs 1 --corner ...` |
-| buffered lane: buffer power, receive energy with strobe path and buffer shared by eight | 0.279 mW, 6.23 pJ/bit; 0.405 mW, 7.86 pJ/bit | tt, ff_hot | 15 pJ/bit (stretch) | `tclsh benches/lane.tcl --jobs 1 --corner ...` |
-| buffered lane: CPU of the transistor run, and of its operating point without bypass | 549 s (3.52 a ns) and 21 s; 579 s (3.71 a ns) and 10 s | tt, ff_hot | | `tclsh benches/lane.tcl --jobs 1 --corner ...` |
+| buffered lane: PRBS7 bit errors, eye height and width | 0 in 133, 559 mV, 0.825 UI; 0 in 134, 471 mV, 0.855 UI; 0 in 133, 572 mV, 0.815 UI | tt, ff_hot, ss_hot | 0 in at least 127, 150 mV, 0.65 UI | `tclsh benches/lane.tcl --jobs 1 --corner ...` |
+| buffered lane: DQ pad high and low level, mid-level minus VREF | 493.6 mV, 97.8 mV, +2.2 mV; 493.2 mV, 102.8 mV, +5.4 mV; 511.7 mV, 76.9 mV, -1.7 mV | tt, ff_hot, ss_hot | 10 mV budget | `tclsh benches/lane.tcl --jobs 1 --corner ...` |
+| buffered lane: VREF at the slice against its set value, operating point | +0.05, +0.33, +0.11 mV (293.46, 292.67, 296.06 mV) | tt, ff_hot, ss_hot | 5 mV | `tclsh benches/lane.tcl --jobs 1 --corner ...` |
+| buffered lane: buffer power, receive energy with strobe path and buffer shared by eight | 0.279 mW, 6.23 pJ/bit; 0.405 mW, 7.86 pJ/bit; 0.234 mW, 5.24 pJ/bit | tt, ff_hot, ss_hot | 15 pJ/bit (stretch) | `tclsh benches/lane.tcl --jobs 1 --corner ...` |
+| buffered lane: CPU of the transistor run, and of its operating point without bypass | 549 s (3.52 a ns) and 21 s; 579 s (3.71 a ns) and 10 s; 468 s (3.00 a ns) and 21 s | tt, ff_hot, ss_hot | | `tclsh benches/lane.tcl --jobs 1 --corner ...` |
 | DQ pad high and low level, mid-level minus VREF, one slice on 1 kohm | 494 mV, 98 mV, -12.3 mV | tt | 10 mV budget | `make lane` |
 | DQ mid-level minus VREF at the other corners, one slice on 1 kohm | -2.6, -16.8, -15.0, -35.8 mV | ss_cold, ss_hot, ff_cold, ff_hot | 10 mV budget | `make lane CORNER=...` |
 | receive energy, strobe path shared by eight | 6.19 pJ/bit | tt | 15 pJ/bit (stretch) | `make lane` |
@@ -143,6 +143,13 @@ delay-line runs 142 to 151 s) and 910 to 1,056 s in its transistor run (5.3 to 6
 nanosecond, against about 3.2 on an idle machine). Its wall time was 25 to 28 minutes a corner, 9 to
 10 of them in the model run, with every bench of the run side by side. The model bench took 998 and
 935 s of CPU at ss_cold and ss_hot, and the logic bench 526 s in three simulator processes.
+
+That run predates the buffer in the lane. With the buffer and the other slices' VREF load, the tt
+transistor run took 549 s of CPU against 522 s for the deck without them on the same model run and
+the same machine (about 5 % more), and its operating point without bypass 21 s more, so the lane now
+costs about 9 % more CPU in its transistor part. Both runs shared the 8-core machine with other
+simulations (a load average of about 5), so the absolute figures sit between the idle and the
+sign-off ones.
 
 The eye rows of the specification ask for the extracted delay line. The delay line is not drawn yet,
 so the eye and spacing figures above are on its schematic with estimated wire loads.
