@@ -41,13 +41,23 @@ if {[catch {
 }
 
 # OPERATING POINT DECKS
-set decks [dict create buffered 1 direct 0]
+# high starts the buffered byte from a nodeset of the line at 1.1 V, where a trial lane once sat, and
+# must end at the same point as buffered.
+set decks [dict create buffered 1 direct 0 high 1]
 dict for {name buffered} $decks {
     set deck [file join $rundir op_$name.spice]
+    set start ""
+    if {$name eq "high"} {
+        set start ".nodeset v(vref_line)=1.1"
+        for {set k 0} {$k < $vref_deck::slices} {incr k} {
+            append start " v(vref$k)=1.1"
+        }
+    }
     set out [open $deck w]
     puts $out "[vref_deck::byte "byte VREF testbench, $name" $header $cells $middle $buffered]
 * DQ AT THE MID-LEVEL
 vdq dq_source 0 dc $middle
+$start
 
 .control
 set num_threads=1
@@ -110,6 +120,7 @@ if {[catch {
     set shift [expr {[vref::point_value $point v(vref_line)] - $middle}]
     lassign [vref::worst $taps shift abs] worstSlice worstShift
     set directShift [expr {[vref::point_value [dict get $points direct] v(vref_line)] - $middle}]
+    set highShift [expr {[vref::point_value [dict get $points high] v(vref_line)] - $middle}]
     set supply [expr {-[vref::point_value $point i(vbuffer)]}]
     set sink [vref::point_value $point sink_current]
     set pull [vref::point_value $point pull_current]
@@ -134,6 +145,10 @@ if {[catch {
     }
     if {abs($shift) > $shiftLimit} {
         lappend misses [format "VREF shift %.2f mV beyond %.0f mV" [expr {$shift * 1e3}] [expr {$shiftLimit * 1e3}]]
+    }
+    if {abs($highShift - $shift) > 1e-3} {
+        lappend misses [format "VREF started at 1.1 V ends %.2f mV from the plain operating point" \
+            [expr {($highShift - $shift) * 1e3}]]
     }
     if {abs($worstShift) > $shiftLimit} {
         lappend misses [format "VREF at slice %s %.2f mV beyond %.0f mV" $worstSlice [expr {$worstShift * 1e3}] \
@@ -183,6 +198,7 @@ puts [format "vref_shift_mv = %.2f" [expr {$shift * 1e3}]]
 puts [format "vref_slice_shift_mv = %.2f" [expr {$worstShift * 1e3}]]
 puts "vref_slice = $worstSlice"
 puts [format "vref_shift_unbuffered_mv = %.1f" [expr {$directShift * 1e3}]]
+puts [format "vref_shift_from_high_mv = %.2f" [expr {$highShift * 1e3}]]
 puts [format "buffer_supply_ua = %.1f" [expr {$supply * 1e6}]]
 puts [format "buffer_power_mw = %.3f" [expr {$supply * $vdd * 1e3}]]
 puts [format "buffer_sink_ua = %.1f" [expr {$sink * 1e6}]]

@@ -184,7 +184,8 @@ The line is met3, 4 um wide at a slice pitch of 100 um (320 fF in all), with the
 at the buffer output and at the slice that moves most, the shift of the same byte without the buffer, and
 the buffer's currents and least saturation margin. Every CTLE must hold its output common mode between
 0.60 and 0.75 V, keep its tails and pair in saturation, and show no more than 20 mV between its
-outputs, since DQ sits at VREF. Any miss fails the run. A transient then steps all eight DQ together
+outputs, since DQ sits at VREF. The byte's operating point is also taken from a nodeset of the line at
+1.1 V, where a trial lane once sat, and must end within 1 mV of the plain one. Any miss fails the run. A transient then steps all eight DQ together
 (20 ns low, a rise, 30 ns high, a fall, 20 bits of 1010 at 1 Gb/s, then low) and prints the largest
 VREF excursion of each part and the time to settle within 1 mV. The pattern's settling time is counted
 from its first edge, so about 20 ns of it is the pattern itself. `make vref-offset`
