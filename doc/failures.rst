@@ -704,26 +704,27 @@ Lane bench
   399.3 mV in the lane without them and 400.0 mV in the same trial lane at the default tolerance), and
   the arbiter shares moved from 0.83 and 0.57 to 0.97 and 0.02. The strobe pads do not see VREF, so the
   step sequence alone moved the channel's slow response. The lane keeps the default tolerance.
-- **VREF buffer held high in the lane.** A trial lane at tt with the byte's VREF buffer driving its own
-  CTLE and seven more on the line (their DQ at the mid-level through about 40 ohm) came up with the
-  line at 1.14 V instead of 0.29 V and stayed there through the 170 ns transient, so the samplers saw
-  no signal. The state is no DC solution of the circuit. A source forced on the line of the eight-slice
-  deck and swept from 0 to 1.8 V crosses zero current once, at the set value, at tt and at ff_hot.
-  Above about 0.5 V the CTLEs' source-level loops turn their shift sources off, so the VREF inputs sink
-  current instead of sourcing it, and the buffer sinks up to 18 mA. A nodeset of the line at 1.1 V in
-  the same deck ends at 300.5 mV at tt and 299.0 mV at ff_hot. The fault is ngspice's device bypass,
-  which the lane turns on for speed. With bypass the lane deck settles at 1.140 V at tt with no
-  nodeset, the trial's figure, and at 1.21 V at ff_hot even with a nodeset at the set value. Neither
-  point meets Kirchhoff's current law. At tt the CTLE's nbias sits at 79 mV while its resistor drives
-  about 66 uA into a diode-connected device that is off, and the buffer's pbias sits 31 mV below vdd
-  while its resistor draws 29 uA from a diode that is off. The same deck
-  without bypass leaves a nodeset at 1.14 V and settles at 295.99 mV. The lane now takes its
-  operating point once without bypass, fails when VREF at the slice sits more than 5 mV from its set
-  value, and starts the transient, with bypass, from nodesets on every node of that point.
-  The trial first stood the seven slices in for one cell with a subcircuit multiplier of seven, which
-  ngspice refuses in the kit's HSPICE compatibility mode on a cell that holds subcircuits ("Mismatch:
-  0 formal but 1 actual params"), so the seven CTLEs were written out. The CTLE now carries the
-  multiplier on its device lines (``copies``).
+- **VREF buffer held high in the lane.** A trial lane at tt with the byte's VREF buffer driving its
+  own CTLE and seven more on the line (their DQ at the mid-level through about 40 ohm) came up with
+  the line at 1.14 V instead of 0.29 V and stayed there through the 170 ns transient, so the samplers
+  saw no signal. The state is no DC solution of the circuit. A source forced on the line of the
+  eight-slice deck and swept from 0 to 1.8 V crosses zero current once, at the set value, at tt and at
+  ff_hot. Above about 0.5 V at tt and 0.8 V at ff_hot the CTLEs' source-level loops turn their shift
+  sources off, so the VREF inputs sink current instead of sourcing it, and the buffer sinks up to 18
+  mA. A nodeset of the line at 1.1 V in the same deck ends at 300.5 mV at tt and 299.0 mV at ff_hot.
+  The fault is ngspice's device bypass, which the lane turns on for speed. With bypass the lane deck
+  settles at 1.140 V at tt with no nodeset, the trial's figure, and at 1.21 V at ff_hot even with a
+  nodeset at the set value. Neither point meets Kirchhoff's current law. At tt the CTLE's nbias sits
+  at 79 mV while its resistor drives about 66 uA into a diode-connected device that is off, and the
+  buffer's pbias sits 31 mV below vdd while its resistor draws 29 uA from a diode that is off. The
+  same deck without bypass leaves a nodeset at 1.14 V and settles at 295.99 mV (set 296.0 mV). The
+  lane and the lone-read bench now take their operating point once without bypass, fail when VREF at
+  the slice sits more than 5 mV from its set value, and start the transient, with bypass, from
+  nodesets on every node of that point. ``make vref`` also starts the byte from a line at 1.1 V and
+  fails unless it ends at the plain operating point. The trial first stood the seven slices in for one
+  cell with a subcircuit multiplier of seven, which ngspice refuses in the kit's HSPICE compatibility
+  mode on a cell that holds subcircuits ("Mismatch: 0 formal but 1 actual params"), so the seven CTLEs
+  were written out. The CTLE now carries the multiplier on its device lines (``copies``).
 
 Byte logic
 ----------
