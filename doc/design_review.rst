@@ -318,9 +318,9 @@ kit's stock flow on the byte's logic gave C9.
        within 0.6 mV of its set value (70 to 186 mV without the buffer), and ``make vref-offset`` gives
        the buffer's offset sigma, 1.30 mV at tt over 30 seeds. The lane carries the buffer and the
        seven other slices' VREF inputs (one CTLE at ``copies=7``, compared with eight full slices by
-       ``make vref-standin``), and its mid-level against VREF reads +2.2, +5.4 and -1.7 mV at tt,
-       ff_hot and ss_hot. The buffered lane has not run at ss_cold and ff_cold yet
-       (``vref_buffer_in_lane``, ``dq_mid_level``).
+       ``make vref-standin``), and its mid-level against VREF reads +2.2, -1.8, -1.7, +8.8 and
+       +5.4 mV from tt to ff_hot, outside sign-off and with no mismatch (``vref_buffer_in_lane``,
+       ``dq_mid_level``).
    * - C3
      - high
      - At a burst's first word vp_bitalign took a two-position selection move the short way. A DQ whose

@@ -56,11 +56,11 @@ crossing rows, which are from earlier designs of the strobe path.
 | sampler output to its retiming clock, least, and from the last edge | 1.094 and 0.153 ns, 1.038 and 0.203 ns; 0.997 ns (ss_hot) and 0.121 ns (ff_cold) at worst | tt, ss_cold, all | above 0 | `make lane CORNER=...` |
 | retiming output edge to next rclk edge, and from last | 1.080 and 0.825 ns, 1.095 and 0.760 ns | tt, ss_cold | 0.3 ns | `make lane CORNER=...` |
 | least setup and hold margin over the 14 retiming flops, sampler clock-to-q with 10 mV in | 670, 252 and 381 ps, 554, 349 and 670 ps | tt, ss_cold | above 0 | `make backend CORNER=...` |
-| buffered lane: PRBS7 bit errors, eye height and width | 0 in 133, 559 mV, 0.825 UI; 0 in 134, 471 mV, 0.855 UI; 0 in 133, 572 mV, 0.815 UI | tt, ff_hot, ss_hot | 0 in at least 127, 150 mV, 0.65 UI | `tclsh benches/lane.tcl --jobs 1 --corner ...` |
-| buffered lane: DQ pad high and low level, mid-level minus VREF | 493.6 mV, 97.8 mV, +2.2 mV; 493.2 mV, 102.8 mV, +5.4 mV; 511.7 mV, 76.9 mV, -1.7 mV | tt, ff_hot, ss_hot | 10 mV budget | `tclsh benches/lane.tcl --jobs 1 --corner ...` |
-| buffered lane: VREF at the slice against its set value, operating point | +0.05, +0.33, +0.11 mV (293.46, 292.67, 296.06 mV) | tt, ff_hot, ss_hot | 5 mV | `tclsh benches/lane.tcl --jobs 1 --corner ...` |
-| buffered lane: buffer power, receive energy with strobe path and buffer shared by eight | 0.279 mW, 6.23 pJ/bit; 0.405 mW, 7.86 pJ/bit; 0.234 mW, 5.24 pJ/bit | tt, ff_hot, ss_hot | 15 pJ/bit (stretch) | `tclsh benches/lane.tcl --jobs 1 --corner ...` |
-| buffered lane: CPU of the transistor run, and of its operating point without bypass | 549 s (3.52 a ns) and 21 s; 579 s (3.71 a ns) and 10 s; 468 s (3.00 a ns) and 21 s | tt, ff_hot, ss_hot | | `tclsh benches/lane.tcl --jobs 1 --corner ...` |
+| buffered lane: PRBS7 bit errors, eye height and width | 0 in 133, 559 mV, 0.825 UI; 0 in 133, 618 mV, 0.83 UI; 0 in 133, 572 mV, 0.815 UI; 0 in 133, 447 mV, 0.855 UI; 0 in 134, 471 mV, 0.855 UI | tt, ss_cold, ss_hot, ff_cold, ff_hot | 0 in at least 127, 150 mV, 0.65 UI | `tclsh benches/lane.tcl --jobs 1 --corner ...` |
+| buffered lane: DQ pad high and low level, mid-level minus VREF | 493.6, 97.8, +2.2 mV; 493.4, 85.2, -1.8 mV; 511.7, 76.9, -1.7 mV; 484.8, 119.3, +8.8 mV; 493.2, 102.8, +5.4 mV | tt, ss_cold, ss_hot, ff_cold, ff_hot | 10 mV budget | `tclsh benches/lane.tcl --jobs 1 --corner ...` |
+| buffered lane: VREF at the slice against its set value, operating point | +0.05, -0.13, +0.11, +0.11, +0.33 mV (at 293.46, 291.16, 296.06, 293.34, 292.67 mV) | tt, ss_cold, ss_hot, ff_cold, ff_hot | 5 mV | `tclsh benches/lane.tcl --jobs 1 --corner ...` |
+| buffered lane: buffer power, receive energy with strobe path and buffer shared by eight | 0.279, 0.197, 0.234, 0.362, 0.405 mW; 6.23, 5.12, 5.24, 7.62, 7.86 pJ/bit | tt, ss_cold, ss_hot, ff_cold, ff_hot | 15 pJ/bit (stretch) | `tclsh benches/lane.tcl --jobs 1 --corner ...` |
+| buffered lane: CPU of the transistor run, and of its operating point without bypass | 549, 623, 468, 683, 579 s (3.52, 4.00, 3.00, 4.38, 3.71 a ns); 21, 29, 21, 22, 10 s | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `tclsh benches/lane.tcl --jobs 1 --corner ...` |
 | DQ pad high and low level, mid-level minus VREF, one slice on 1 kohm | 494 mV, 98 mV, -12.3 mV | tt | 10 mV budget | `make lane` |
 | DQ mid-level minus VREF at the other corners, one slice on 1 kohm | -2.6, -16.8, -15.0, -35.8 mV | ss_cold, ss_hot, ff_cold, ff_hot | 10 mV budget | `make lane CORNER=...` |
 | receive energy, strobe path shared by eight | 6.19 pJ/bit | tt | 15 pJ/bit (stretch) | `make lane` |
@@ -225,7 +225,7 @@ and the kick of the whole byte stays a figure of `make vref`. The cell runs from
 
 With device bypass on, ngspice settled the lane with the buffer on a false operating point (the line
 at 1.14 V at tt), which is no solution of the circuit (design failure notes, section VREF buffer). The
-lane therefore takes its operating point once without bypass (10 to 21 CPU s), fails when VREF at the
+lane therefore takes its operating point once without bypass (10 to 29 CPU s), fails when VREF at the
 slice sits more than 5 mV from its set value, and starts the transient from nodesets on every node of
 that point. It prints the point as `vref_op_mv` and `vref_op_offset_mv`.
 
