@@ -92,6 +92,7 @@ crossing rows, which are from earlier designs of the strobe path.
 | CTLE output offset sigma, 30 seeds, largest of the eight codes | 4.80, 4.84, 4.62, 4.90, 4.94 mV | tt, ss_cold, ss_hot, ff_cold, ff_hot | 20 mV at 3 sigma | `make ctle-offset CORNER=...` |
 | VREF shift with eight CTLEs on the byte's buffer, at the buffer output and at the slice that moves most | -0.02 and +0.12, -0.14 and -0.14, 0.00 and +0.22, +0.02 and +0.20, +0.13 and +0.56 mV | tt, ss_cold, ss_hot, ff_cold, ff_hot | 5 mV | `make vref CORNER=...` |
 | VREF shift of the same eight CTLEs on the 1 kohm source alone | 70.0, 0.3, 85.5, 100.4, 185.7 mV | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make vref CORNER=...` |
+| VREF shift at the buffer output with the byte started from the line at 1.1 V (not rerun at ss_cold, ss_hot, ff_cold) | -0.02, +0.13 mV | tt, ff_hot | within 1 mV of the plain start | `make vref CORNER=...` |
 | VREF buffer supply current, and the current it sinks from the eight VREF inputs | 155 and 122, 115 and 1, 137 and 127, 192 and 205, 214 and 361 uA | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make vref CORNER=...` |
 | eight CTLEs on the buffered VREF: output common mode, least tail and pair margin, largest output difference | 695, 683, 670, 716, 708 mV; +289 and +483 mV at worst (ss_hot); 1.55 mV at worst (ff_hot) | tt, ss_cold, ss_hot, ff_cold, ff_hot | 0.60 to 0.75 V, above 0, 20 mV | `make vref CORNER=...` |
 | VREF excursion with all eight DQ stepping together, rise, fall and 1010 at 1 Gb/s | +5.1, -9.3, +5.1 mV; +4.6, -8.3, +4.0 mV; +4.8, -8.7, +4.5 mV; +5.6, -9.7, +5.8 mV; +5.7, -9.2, +5.8 mV | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make vref CORNER=...` |
