@@ -32,7 +32,8 @@ signoff/verpick.toml` inside `.ci/run` on a clean clone of the design before the
 went into the lane (VREF then came from a 1 kohm source on one slice), on an 8-core machine with
 nothing else running. The rows of the buffered lane come from `tclsh benches/lane.tcl --jobs 1
 --corner CORNER` with the corner's header and cells on this design, outside sign-off on a machine
-shared with other runs. The block rows that
+shared with other runs. At tt and ff_hot the transistor run took the model run of an earlier
+invocation on the same design (`--model`). The block rows that
 name a make target come from runs of that target on this design, except the delay-line, bbpd and
 crossing rows, which are from earlier designs of the strobe path.
 
