@@ -188,7 +188,7 @@ if {[llength $duty_trace] > 0} {
 
 # DECK
 set samples [lmap k {0 1 2 3 4 5 6 7 8 9 10 11} {string cat s $k}]
-set vectors [concat $samples {rclk early0 early1 late0 late1 xlane.early xlane.late dq_pad vref dqs_t_pad dqs_c_pad} \
+set vectors [concat $samples {rclk early0 early1 late0 late1 xlane.early xlane.late dq_pad vref} [expr {$opt(bringup) eq "" ? {vref_set vref_line} : {}}] {dqs_t_pad dqs_c_pad} \
     {xlane.outp xlane.outn xlane.clk xlane.tap0 xlane.tap1 xlane.tap2 xlane.tap0b xlane.tap1b xlane.tap2b} \
     {xlane.rr0 xlane.rr1 xlane.rr2 xlane.rf0 xlane.rf1 xlane.rf2} \
     {xlane.r0 xlane.r1 xlane.r2 xlane.f0 xlane.f1 xlane.f2 xlane.xrx.gate xlane.xrx.phase_t}]
@@ -206,6 +206,17 @@ set config [dict create \
 if {[llength $duty_trace] > 0} { dict set config duty_schedule $duty_schedule }
 if {$gate_fine ne ""} { dict set config gate_fine $gate_fine }
 if {[catch {lane_deck::build $config} text]} { fail $text }
+
+# OPERATING POINT
+# Taken without device bypass, checked at the VREF line, and handed to the transient as nodesets.
+# The bringup deck has no VREF buffer, so it keeps the old start.
+set op_cpu ""
+if {$opt(bringup) eq ""} {
+    if {[catch {lane_deck::start_from_op $text $dir [expr {$opt(vref-mv) / 1000.0}]} started]} { fail $started }
+    lassign $started text vref_op op_cpu
+    set vref_op_offset [expr {$vref_op * 1e3 - $opt(vref-mv)}]
+}
+
 set fd [open $dir/lane.spice w]
 puts $fd $text
 close $fd
@@ -219,7 +230,7 @@ set log [read [set fd [open $dir/lane.log]]][close $fd]
 if {[regexp -line {^.*(Error|error:).*$} $log line]} { fail "ngspice reported: $line" }
 
 set currents {}
-foreach name {ctle samp dig strobe} {
+foreach name {ctle samp dig strobe vref} {
     if {![regexp -line "^current_$name\\s*=\\s*(\\S+)" $log -> value]} { fail "measure current_$name did not run" }
     dict set currents $name $value
 }
@@ -263,6 +274,11 @@ if {[llength $duty_trace] > 0} {
     puts "duty_window_mean = [format %.2f [expr {[tcl::mathop::+ {*}$duty_quantiles] / double([llength $duty_quantiles])}]]"
 }
 puts "vref_mv = [format %.1f $opt(vref-mv)]"
+if {$opt(bringup) eq ""} {
+    puts "vref_op_mv = [format %.2f [expr {$vref_op * 1e3}]]"
+    puts "vref_op_offset_mv = [format %.2f $vref_op_offset]"
+    if {$op_cpu ne ""} { puts "op_cpu_s = $op_cpu" }
+}
 puts "extra_delay_ps = $opt(extra-delay-ps)"
 if {$cpu ne ""} {
     puts "sim_cpu_s = $cpu"

@@ -188,7 +188,7 @@ proc lane_deck::build {cfg} {
     lappend deck ""
 
     lappend deck "* SUPPLIES"
-    foreach name {ctle samp dig strobe pad drv} {
+    foreach name {ctle samp dig strobe vref others pad drv} {
         lappend deck "vsup_$name vdd_$name 0 {vdd}"
     }
     lappend deck ""
@@ -259,10 +259,36 @@ proc lane_deck::build {cfg} {
         }
         lappend deck "rd$k d${k}_src d$k 1k"
     }
-    lappend deck "vvref vref_src 0 [dict get $cfg vref]"
-    lappend deck "rvref vref_src vref 1k"
-    lappend deck "cvref vref 0 2p"
     lappend deck ""
+
+    if {[dict get $cfg bringup] ne ""} {
+        # The bring-up stand-ins have no VREF buffer, so VREF comes from the bench through 1 kohm.
+        lappend deck "vvref vref_src 0 [dict get $cfg vref]"
+        lappend deck "rvref vref_src vref 1k"
+        lappend deck "cvref vref 0 2p"
+        lappend deck ""
+    } else {
+        lappend deck "* BYTE VREF"
+        lappend deck "* The bench sets the buffer input through 1 kohm with 2 pF, as in the vref bench. The buffer"
+        lappend deck "* output reaches this slice through 3.5 slice pitches of met3, the far end of the byte's line."
+        lappend deck "vvref vref_src 0 [dict get $cfg vref]"
+        lappend deck "xrvref vref_src vref_set 0 sky130_fd_pr__res_high_po w=1.41 l=3.3"
+        lappend deck "xcvref vref_set 0 sky130_fd_pr__cap_mim_m3_1 w=32 l=32"
+        lappend deck "xvref_buf vref_set vref_line vdd_vref 0 vref_buf"
+        lappend deck "rline vref_line vref sky130_fd_pr__res_generic_m3 w=4 l=350"
+        lappend deck "cwline vref_line 0 280f"
+        lappend deck "cwvref vref 0 40f"
+        lappend deck ""
+
+        lappend deck "* SEVEN OTHER SLICES ON VREF"
+        lappend deck "* One CTLE cell at copies=7 stands for them, their DQ held at the mid-level through their DQ resistors."
+        lappend deck "vdq_others dq_others_src 0 [dict get $cfg vref]"
+        lappend deck "xrdq_others dq_others_src dq_others sky130_fd_pr__res_generic_po w=2 l=1.6 m=7"
+        lappend deck "xothers dq_others vref_line c0 c1 c2 outp_others outn_others vdd_others 0 ctle copies=7"
+        lappend deck "cwoutp_others outp_others 0 140f"
+        lappend deck "cwoutn_others outn_others 0 140f"
+        lappend deck ""
+    }
 
     lappend deck "* CHANNELS AND PADS"
     lappend deck "xch_dq dq_dram dq_pad agg_dram agg_pad 0 chan_pair"
@@ -283,9 +309,9 @@ proc lane_deck::build {cfg} {
     set window_start [dict get $cfg window_start]
     lappend deck ".control"
     lappend deck "set num_threads=1"
-    lappend deck "save [join [lmap v $vectors {string cat v( $v )}]] [join [lmap n {ctle samp dig strobe} {string cat i(vsup_ $n )}]]"
+    lappend deck "save [join [lmap v $vectors {string cat v( $v )}]] [join [lmap n {ctle samp dig strobe vref} {string cat i(vsup_ $n )}]]"
     lappend deck "tran 5p ${t_stop}n 0 [dict get $cfg tmax_ps]p"
-    foreach name {ctle samp dig strobe} {
+    foreach name {ctle samp dig strobe vref} {
         lappend deck "meas tran current_$name avg i(vsup_$name) from=${window_start}n to=${t_stop}n"
         lappend deck "print current_$name"
     }
@@ -297,3 +323,94 @@ proc lane_deck::build {cfg} {
     lappend deck ".end"
     return [join $deck \n]
 }
+
+# OPERATING POINT WITHOUT DEVICE BYPASS
+# With device bypass on, ngspice settled the lane with the byte's VREF buffer on a point that is no
+# solution at all (the VREF line at 1.14 V at tt, the CTLE and buffer bias nodes near a rail with their
+# resistor current flowing into devices that were off). The lane therefore takes its operating point
+# once without bypass, and the transient starts from it through nodesets on every node.
+
+# The lane deck with bypass off and an operating point written as an ASCII raw file in place of the run.
+proc lane_deck::op_deck {deck raw} {
+    set lines {}
+    set found 0
+    foreach line [split $deck \n] {
+        if {[regexp {^\.option } $line]} {
+            if {![regsub { bypass=1} $line {} line]} { error "the lane deck's options carry no bypass" }
+            incr found
+        }
+        if {$line eq ".control"} { break }
+        lappend lines $line
+    }
+    if {$found != 1} { error "the lane deck has $found option lines, not one" }
+    lappend lines ".control" "set num_threads=1" "op" "set filetype=ascii" "write $raw all" "rusage all" ".endc" ".end"
+    return [join $lines \n]
+}
+
+# Node voltages from an ngspice ASCII raw file of one operating point, as a dict from node to volts.
+# Device-internal nodes (names with #) are left out, since a nodeset can't name them.
+proc lane_deck::op_voltages {text} {
+    if {![regexp {No\. Points:\s+1\s} $text]} { error "the operating point file holds no single point" }
+    # Split by string search, since a regexp over the whole file backtracks for minutes.
+    set from [string first "Variables:\n" $text]
+    set to [string first "\nValues:\n" $text]
+    if {$from < 0 || $to < $from} { error "the operating point file has no variables and values" }
+    set names [string range $text [expr {$from + 11}] $to]
+    set values [string range $text [expr {$to + 9}] end]
+    set values [lrange [string trim $values] 1 end]
+    set variables [split [string trim $names \n] \n]
+    if {[llength $variables] != [llength $values]} { error "[llength $values] values for [llength $variables] variables" }
+    set result [dict create]
+    set count 0
+    foreach line $variables {
+        lassign [string trim $line] index name type
+        if {![string is integer -strict $index] || $index != $count} { error "unparsed variable line: $line" }
+        incr count
+        set value [lindex $values $index]
+        if {![regexp {^[-+]?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$} $value]} { error "no number for $name: '$value'" }
+        if {$type eq "voltage" && [string first # $name] < 0} {
+            dict set result [regsub {^v\((.*)\)$} $name {\1}] $value
+        }
+    }
+    return $result
+}
+
+# Nodeset lines for the voltages of op_voltages.
+proc lane_deck::nodesets {voltages} {
+    set lines {}
+    dict for {node value} $voltages {
+        lappend lines ".nodeset v($node)=$value"
+    }
+    return [join $lines \n]
+}
+
+# Runs the operating point of a lane deck without bypass in dir and fails when VREF at the slice sits
+# more than 5 mV from vref (volts), the line that make vref holds the buffer to. Returns the deck with
+# nodesets on every node, VREF at the slice and the run's CPU seconds ("" when ngspice printed none).
+proc lane_deck::start_from_op {text dir vref} {
+    set fd [open $dir/op.spice w]
+    puts $fd [op_deck $text $dir/op.raw]
+    close $fd
+    file delete -force $dir/op.raw
+    if {[catch {exec ngspice -b $dir/op.spice > $dir/op.log 2>@1} message]} {
+        error "ngspice failed on the operating point ($message), see $dir/op.log"
+    }
+    set log [read [set fd [open $dir/op.log]]][close $fd]
+    if {[regexp -line {^.*(Error|error:).*$} $log line]} { error "ngspice reported on the operating point: $line" }
+    set cpu ""
+    regexp -line {Total analysis time.*=\s*([0-9.]+)} $log -> cpu
+    if {![file exists $dir/op.raw]} { error "the operating point wrote no $dir/op.raw" }
+    set voltages [op_voltages [read [set fd [open $dir/op.raw]]][close $fd]]
+    foreach node {vref_set vref_line vref} {
+        if {![dict exists $voltages $node]} { error "the operating point holds no $node" }
+    }
+    set at_slice [dict get $voltages vref]
+    if {abs($at_slice - $vref) > 5e-3} {
+        error [format "VREF at the slice sits %.1f mV from its set value in the operating point" \
+            [expr {($at_slice - $vref) * 1e3}]]
+    }
+    set at [string first "\n.control\n" $text]
+    if {$at < 0} { error "the lane deck has no control block" }
+    return [list "[string range $text 0 $at][nodesets $voltages][string range $text $at end]" $at_slice $cpu]
+}
+

@@ -323,8 +323,11 @@ kit's stock flow on the byte's logic gave C9.
        current (D5).
      - ``make vref CORNER=...`` runs eight CTLEs on one buffered VREF at every corner: the line stays
        within 0.6 mV of its set value (70 to 186 mV without the buffer), and ``make vref-offset`` gives
-       the buffer's offset sigma, 1.30 mV at tt over 30 seeds. The lane does not carry the buffer yet
-       (``vref_buffer_in_lane``, ``dq_mid_level``).
+       the buffer's offset sigma, 1.30 mV at tt over 30 seeds. The lane carries the buffer and the
+       seven other slices' VREF inputs (one CTLE at ``copies=7``, compared with eight full slices by
+       ``make vref-standin``), and its mid-level against VREF reads +2.2, -1.8, -1.7, +8.8 and
+       +5.4 mV from tt to ff_hot, outside sign-off and with no mismatch (``vref_buffer_in_lane``,
+       ``dq_mid_level``).
    * - C3
      - high
      - At a burst's first word vp_bitalign took a two-position selection move the short way. A DQ whose
