@@ -144,6 +144,18 @@ proc lane_deck::streams {t_grid t_strobe t_data t_strobe_end bits} {
 # With the optional key duty_schedule ({time_ns code} pairs) the duty code follows it instead of duty_code.
 # With the optional key gate_fine (0 to 15) the open events are the logic's gate_open pulse, which reaches
 # the lane's open through gate_dly at that code.
+# BENCH SOURCE IMPEDANCE
+# Kit poly resistors: res_generic_po at 48.2 ohm a square for the data
+# and clock sources, res_high_po about 1 kohm at w=1.41 l=3.3 for the static controls.
+proc lane_deck::source_resistor {ohms} {
+    switch -- $ohms {
+        100 { return "sky130_fd_pr__res_generic_po w=1 l=2.05" }
+        200 { return "sky130_fd_pr__res_generic_po w=1 l=4.1" }
+        1000 { return "0 sky130_fd_pr__res_high_po w=1.41 l=3.3" }
+    }
+    error "no kit resistor set up for $ohms ohm"
+}
+
 proc lane_deck::build {cfg} {
     variable edge
     variable blocks
@@ -207,11 +219,11 @@ proc lane_deck::build {cfg} {
                                       dqs_t $t_even $t_odd 0 dqs_c $c_even $c_odd 0] {
         set clock "pulse(0 {vdd} [format %.4fn [expr {$first + $delay}]] ${edge}n ${edge}n [expr {1.0 - $edge}]n 2n)"
         lappend deck "vev_$net ${net}_ev_src 0 [pwl $even "{vdd}" $delay]"
-        lappend deck "rev_$net ${net}_ev_src ${net}_ev 200"
+        lappend deck "xrev_$net ${net}_ev_src ${net}_ev [source_resistor 200]"
         lappend deck "vod_$net ${net}_od_src 0 [pwl $odd "{vdd}" $delay]"
-        lappend deck "rod_$net ${net}_od_src ${net}_od 200"
+        lappend deck "xrod_$net ${net}_od_src ${net}_od [source_resistor 200]"
         lappend deck "vck_$net ${net}_ck_src 0 $clock"
-        lappend deck "rck_$net ${net}_ck_src ${net}_ck 100"
+        lappend deck "xrck_$net ${net}_ck_src ${net}_ck [source_resistor 100]"
         lappend deck "xmux_$net ${net}_ev ${net}_od ${net}_ck ${net}_a ${net}_ab vdd_drv 0 mux2"
         lappend deck "xdrv_$net ${net}_a ${net}_ab enable pu0 pu1 pu2 ${net}_dram vdd_drv 0 lvstl_drv"
     }
@@ -223,12 +235,12 @@ proc lane_deck::build {cfg} {
                                close [dict get $cfg close] rst [dict get $cfg rst]] {
         set net [expr {$name eq "open" && $fine ne "" ? "gate_open" : $name}]
         lappend deck "v$name ${name}_src 0 [pwl $events "{vdd}" 0]"
-        lappend deck "r$name ${name}_src $net [expr {$name eq "enable" ? 200 : "1k"}]"
+        lappend deck "xr$name ${name}_src $net [source_resistor [expr {$name eq "enable" ? 200 : 1000}]]"
     }
     if {$fine ne ""} {
         for {set k 0} {$k < 4} {incr k} {
             lappend deck "vfine$k fine${k}_src 0 [expr {($fine >> $k) & 1 ? {{vdd}} : 0}]"
-            lappend deck "rfine$k fine${k}_src fine$k 1k"
+            lappend deck "xrfine$k fine${k}_src fine$k [source_resistor 1000]"
         }
         lappend deck "xgate gate_open fine0 fine1 fine2 fine3 open vdd_strobe 0 gate_dly"
     }
@@ -236,13 +248,13 @@ proc lane_deck::build {cfg} {
     set ctle [dict get $cfg ctle_code]
     foreach k {0 1 2} {
         lappend deck "vpu$k pu${k}_src 0 [expr {($pu >> $k) & 1 ? {{vdd}} : 0}]"
-        lappend deck "rpu$k pu${k}_src pu$k 1k"
+        lappend deck "xrpu$k pu${k}_src pu$k [source_resistor 1000]"
         lappend deck "vc$k c${k}_src 0 [expr {($ctle >> $k) & 1 ? {{vdd}} : 0}]"
-        lappend deck "rc$k c${k}_src c$k 1k"
+        lappend deck "xrc$k c${k}_src c$k [source_resistor 1000]"
     }
     for {set k 0} {$k < 7} {incr k} {
         lappend deck "vt$k t${k}_src 0 [code_bit [dict get $cfg dly_schedule] $k]"
-        lappend deck "rt$k t${k}_src t$k 1k"
+        lappend deck "xrt$k t${k}_src t$k [source_resistor 1000]"
     }
     # duty code 16 is no trim
     set duty [expr {[dict exists $cfg duty_code] ? [dict get $cfg duty_code] : 16}]
@@ -257,7 +269,7 @@ proc lane_deck::build {cfg} {
         } else {
             lappend deck "vd$k d${k}_src 0 [expr {($duty >> $k) & 1 ? {{vdd}} : 0}]"
         }
-        lappend deck "rd$k d${k}_src d$k 1k"
+        lappend deck "xrd$k d${k}_src d$k [source_resistor 1000]"
     }
     lappend deck ""
 

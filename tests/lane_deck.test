@@ -19,13 +19,13 @@ proc lines_matching {deck pattern} {
 
 test open-direct {without gate_fine the open source drives the lane's open} -body {
     set deck [lane_deck::build [config]]
-    list [lines_matching $deck {^ropen }] [llength [lines_matching $deck {gate_dly}]]
-} -result {{{ropen open_src open 1k}} 0}
+    list [lines_matching $deck {^xropen }] [llength [lines_matching $deck {gate_dly}]]
+} -result {{{xropen open_src open 0 sky130_fd_pr__res_high_po w=1.41 l=3.3}} 0}
 
 test open-through-gate-dly {with gate_fine the source drives gate_open, and gate_dly drives open} -body {
     set deck [lane_deck::build [config gate_fine 5]]
-    list [lines_matching $deck {^ropen }] [lines_matching $deck {gate_dly$}]
-} -result {{{ropen open_src gate_open 1k}} {{xgate gate_open fine0 fine1 fine2 fine3 open vdd_strobe 0 gate_dly}}}
+    list [lines_matching $deck {^xropen }] [lines_matching $deck {gate_dly$}]
+} -result {{{xropen open_src gate_open 0 sky130_fd_pr__res_high_po w=1.41 l=3.3}} {{xgate gate_open fine0 fine1 fine2 fine3 open vdd_strobe 0 gate_dly}}}
 
 test fine-bits {code 5 sets fine0 and fine2, LSB first} -body {
     lines_matching [lane_deck::build [config gate_fine 5]] {^vfine}
@@ -181,5 +181,15 @@ test bringup-vref {the bring-up deck keeps the bench VREF through 1 kohm and car
 } -cleanup {
     file delete $standins [file join [pwd] standins.spice]
 } -result {{{rvref vref_src vref 1k}} 0}
+
+test source-resistors {every bench source reaches the lane through a kit resistor, none through an ideal one} -body {
+    set deck [lane_deck::build [config gate_fine 5]]
+    list [lines_matching $deck {^r(?!usage)\S* \S+ \S+ [0-9.]+[kK]?$}] \
+        [llength [lines_matching $deck {^xr\S+ \S+_src \S+ (0 )?sky130_fd_pr__res_}]] [lines_matching $deck {^xrev_dq }]
+} -result {{} 40 {{xrev_dq dq_ev_src dq_ev sky130_fd_pr__res_generic_po w=1 l=4.1}}}
+
+test source-resistor-unknown {a source impedance with no kit resistor set up fails} -body {
+    lane_deck::source_resistor 50
+} -returnCodes error -result {no kit resistor set up for 50 ohm}
 
 cleanupTests
