@@ -273,11 +273,12 @@ T1 to T4), and the changes to the plan were then read against the specification 
    * - B4
      - high
      - With two toggling cycles, a DQ 1 UI early has its first bit on a displaced edge.
-     - Four toggling cycles before the first data bit, eight since D1.
+     - Four toggling cycles before the first data bit, twelve since D1.
      - The burst format of the logic, the model and the lane. The ``lane`` bench prints the
        displacement of every toggling preamble edge at every corner. With four cycles its eight edges
        read +201, -87, +79, -42, +48, -24, +34 and -18 ps at tt, 26 ps at the first data edge, 23 to
-       38 ps over the corners. The lane has not been run with eight cycles yet.
+       38 ps over the corners. With twelve the first data edge is displaced by 10.7 ps at tt in the
+       sign-off lane.
    * - B5
      - high
      - Recentring the bit FIFO between bursts undoes a real slip.

@@ -875,7 +875,7 @@ Burst framing
   data came out right. ``offset_signs`` and ``gate_corners`` caught it (rclk on toggling falls 4 to 20
   instead of 1 to 21). The eight-cycle design gives eleven rclk edges only to a gate set before the
   first toggling fall, because the burst toggles an odd number of cycles, so a later gate always
-  comes up short.
+  comes up short. The twelve-cycle burst that followed keeps both (thirteen rclk edges, five dropped).
 
 Model
 -----
@@ -918,6 +918,15 @@ Crossed corners
 - **Tap buffer skew above 10 ps.** True to complement skew is 12.8 ps at ss_cold and 19.2 ps at
   sf_cold on the loaded taps 0 to 2, so the earlier reading of under 9 ps at every corner no longer
   holds with the flop loads. Open.
+
+Planted faults
+--------------
+
+- **Fault patches that no longer applied.** The CTLE gained a ``copies`` multiplier on every device line
+  for the lane's load of the other slices on VREF, and the two planted CTLE faults, written against the
+  old lines, failed to apply in the sign-off run of ``.ci/run`` (``1 out of 1 hunk FAILED``), so the
+  fault check failed. Both patches were made again against the new lines, with the same slips, and
+  checked with ``patch -p1 --dry-run`` before the run that followed.
 
 CI time
 -------

@@ -78,7 +78,7 @@ crossing rows, which are from earlier designs of the strobe path.
 | bbpd flip point | +0.1 ps | tt | within 5 ps | `make bbpd` |
 | gate_dly step and span from code 0 to 15 | 709 ps, 10.63 ns | tt | | `make gate-dly` |
 | gate_dly step at its fastest and slowest corner | 553 ps (8.30 ns span) at ff_cold, 970 ps at ss_hot | all | | `make gate-dly CORNER=...` |
-| lone read at the gate timing that the logic trains on the model: rclk edges, data bits, errors | 11, 16 of 16, 0 (eight-cycle preamble); 9, 16 of 16, 0 at each corner with four | tt; all | | `make burst CORNER=...` |
+| lone read at the gate timing that the logic trains on the model: rclk edges, data bits, errors | 13, 16 of 16, 0 (twelve-cycle preamble); 11, 16 of 16, 0 with eight; 9, 16 of 16, 0 at each corner with four | tt; all | | `make burst CORNER=...` |
 | CTLE output common mode | 695, 683, 670, 716, 708 mV | tt, ss_cold, ss_hot, ff_cold, ff_hot | near 0.65 V | `make ctle CORNER=...` |
 | CTLE peaking at 500 MHz over DC, code 111 | 9.3, 9.95, 8.53 dB | tt, ss_cold, ss_hot | 6 dB (at ss) | `make ctle CORNER=...` |
 | CTLE block power | 2.52, 2.03, 1.96, 3.26, 3.16 mW | tt, ss_cold, ss_hot, ff_cold, ff_hot | 2.5 mW budget (at tt) | `make ctle CORNER=...` |
@@ -130,9 +130,9 @@ prints the share and `early_share_in_band`, and a share outside the band is list
 row of that corner unmeasured. The sample order at the three picked phases is checked outside CI by
 `make order`, whose results are in the table above.
 
-The DQ carries 144 PRBS7 bits after a Hi-Z start, the 4 ns static preamble and the eight toggling strobe
+The DQ carries 144 PRBS7 bits after a Hi-Z start, the 4 ns static preamble and the twelve toggling strobe
 cycles of a read burst, and the strobe toggles to the end. The received bits of the toggling preamble
-and 16 more are left out of the count while the channel and the picker settle (32 bits, so the count
+and 16 more are left out of the count while the channel and the picker settle (40 bits, so the count
 starts at the same data bit as with a shorter preamble). A run of this length proves no error rate, and
 ngspice's devices carry no noise in a transient. The lane prints every toggling preamble edge against
 the settled strobe, the six sample spacings from its recorded taps, and the eye of its PRBS7 bits at the
@@ -275,27 +275,29 @@ pins, and UI is 1 ns.
 | part | length | strobe | DQ |
 |---|---|---|---|
 | static preamble | 4 ns | driven low | driven low |
-| toggling preamble | 8 cycles (16 UI) | toggling, decisions dropped | driven low |
+| toggling preamble | 12 cycles (24 UI) | toggling, decisions dropped | driven low |
 | data | 8 cycles (16 UI) | toggling | bits 0 to 15 |
 | toggling postamble | 5 cycles (10 UI) | toggling | driven low |
 | end | 2 ns | driven low | driven low |
 
 The gate opens from ctl_clk at a trained cycle and fine step inside the static preamble, and it closes
-on the eleventh rclk edge of the burst. div2 and the word parity are held in reset while no burst is
+on the thirteenth rclk edge of the burst. div2 and the word parity are held in reset while no burst is
 expected, so every burst starts at the same parity. The burst has an odd number of toggling cycles, so
 a gate that misses the first toggling falling edge loses one rclk edge and the burst comes up one word
 short. Gate training uses that edge as its reference.
 
-The toggling preamble is eight cycles long because the channel's slow tail keeps moving the strobe's
+The toggling preamble is twelve cycles long because the channel's slow tail keeps moving the strobe's
 high time for tens of nanoseconds after the static level. In the channel-only run of the design review
 (Review of the trained lane, D1) the high time was still 30 ps short on the first data cycle and 12 ps
-short on the eighth after four toggling cycles. Eight cycles leave about 7.5 ps of that drift, inside
-the 8 ps that the strobe path may move over the data cycles, channel included. The length is set once in
+short on the eighth after four toggling cycles. Run through the strobe path in lone reads (`make
+strobe-burst`, below), the pads' high time moved by 7.5 to 10.1 ps over the data cycles after eight
+toggling cycles and by 4.8 to 5.6 ps after twelve, against the 8 ps that the strobe path may move,
+channel included. The length is set once in
 each language (`TOGGLE_PREAMBLE` in `rtl/vp_base_pkg.sv`, `TOGGLE_PREAMBLE_CYCLES` in
 `model/frontend.py` and `preamble_cycles` in `benches/lane_deck.tcl`), it must be a multiple of four,
 and a unit test fails when the three differ.
 
-The logic drops the first three rclk edges, which carry the static preamble and the first four toggling
+The logic drops the first five rclk edges, which carry the static preamble and the first eight toggling
 cycles, and writes four 24-sample words to each DQ's sample FIFO: the last four toggling preamble
 cycles, two words of data and the postamble. The dropped preamble cycles never reach the FIFO, so its
 depth and the word positions behind it are those of a four-cycle preamble. The first and last words are
@@ -351,8 +353,11 @@ recorded rclk edge. The bench records the 12 samples at every rclk edge, keeps t
 following rclk edge hands to the logic and that the logic writes into its sample FIFO, and looks for the
 16 bits at each of the three sample phases.
 
-The first column is a run with the eight-cycle toggling preamble. The other five are from runs with
-the four-cycle preamble that came before it, which have not been repeated.
+The first column is a run with an eight-cycle toggling preamble. The other five are from runs with
+the four-cycle preamble that came before it. With twelve cycles the lone read at tt gave 13 rclk edges,
+16 of 16 bits and no error, the gate latch set 1716 ps before the first toggling rise and 2430 ps before
+the first fall, and 58 ps from the thirteenth rclk edge to the close (`make burst CORNER=tt`); the
+other corners have not been repeated.
 
 | figure | tt, eight cycles | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -596,7 +601,8 @@ the cycle before, vp_regs' read into `reg_rdata` and vp_prbs7's error count. The
 +0.29 ns on ctl_clk and +0.15 ns on rclk. The byte has 51,283 cells and 6,286 flops. With four toggling
 preamble cycles the same script gave -0.34 ns on ctl_clk (reg_rdata the worst), 50,938 cells and 6,282
 flops, so the eight-cycle framing moved the figures by no more than the mapping of the unchanged logic
-around them. Words reach the pickers and the training through registers, each picker decides a word two
+around them. With the twelve-cycle preamble the same script gives -0.49 ns on ctl_clk, +0.12 ns on rclk
+and +0.23 ns on the crossings, with 50,863 cells and 6,280 flops. Words reach the pickers and the training through registers, each picker decides a word two
 cycles after its window steps, and vp_bitalign gives a burst a cycle after its last word, so the read
 latency is 24 to 25 cycles in `make logic`, which trains in 858 to 951 word clocks.
 
@@ -694,19 +700,20 @@ stays in the list as a miss and counts in `failures`.
 | tie_hold | one DQ held for 150 reads where its transitions split between two boundary positions, after a scan that finds the tie and a training at the hold skew | no bit wrong without a flag, at most 3 bursts flagged (printed) |
 | dead_dq | DQ 2 stuck low, DQ 5 stuck high | ERR_ALIGN with DQ mask 0x24 |
 | gate_phases | strobe arrival at 0 to 7 ns in 1 ns steps, tt parameters | training and data right at each, and the gate sets inside the static preamble at tap0 |
-| gate_corners | the same eight arrivals with each corner's parameter set, gate search only | the gate sets inside the static preamble at tap0, and the first read at it gives rclk on toggling falling edges 1, 3 to 21 |
+| gate_corners | the same eight arrivals with each corner's parameter set, gate search only | the gate sets inside the static preamble at tap0, and the first read at it gives rclk on toggling falling edges 1, 3 to 25 |
 
-With the eight-cycle preamble the logic bench (`python3 benches/logic.py --dir build/logic`, as `make
-logic` runs it) passed all 17 cases in 441 s of CPU, in three simulator processes, with no unknown
-output after reset. Training took 951, 950, 872, 858 and 861 word clocks at tt, ss_cold, ss_hot, ff_cold
-and ff_hot (832 to 921 with four cycles, in the sign-off run of `.ci/run`), and each train case compared
+With the twelve-cycle preamble the logic bench (`python3 benches/logic.py --dir build/logic`, as `make
+logic` runs it) passed all 17 cases in 559 s of CPU, in three simulator processes, with no unknown
+output after reset. Training took 981, 980, 898, 884 and 887 word clocks at tt, ss_cold, ss_hot, ff_cold
+and ff_hot (858 to 951 with eight cycles, 832 to 921 with four), and each train case compared
 2,048 bits with no error. These are simulated bits of the model, so they prove no low error rate. With a
 duty error of three sigma the duty loop settled 4 to 11 steps of its 15 from the centre. In `drift_gaps`
-the worst spacing error after a burst was 28.2 ps, and in `slips_24` the offset ran from 7 to 27 with
-1,264 bits flagged and none wrong unflagged. In `step_gap` no bit came out wrong without a flag, 72 of
-the 96 bursts after a step were flagged in `rd_error` (each with retrain), and no bit came out wrong
-under the retrain flag alone. With four cycles one start had left the DQ one bit off under the retrain
-flag (30 bits) until the byte trained again. In `tie_hold` the DQ's selection changed between 38 of 149
+the worst spacing error after a burst was 22.5 ps, and in `slips_24` the offset ran from 7 to 27 with
+1,232 bits flagged and none wrong unflagged. In `step_gap` no bit came out wrong without a flag, 64 of
+the 96 bursts after a step were flagged in `rd_error`, the retrain bit was set in 44 of the 48 starts
+(never without a flagged burst), and two starts left the DQ one bit off under the retrain flag alone
+(21 bits) until the byte trained again. With eight cycles 72 bursts were flagged and no bit came out
+wrong under the retrain flag alone. In `tie_hold` the DQ's selection changed between 41 of 149
 consecutive reads and no burst was flagged. Over the eight arrival phases of `gate_corners` the gate set
 at least 1.12 ns after the preamble start (ss_hot) and at least 0.68 ns before the first toggling rise
 (ff_cold) at tap0. A search that needs the cycle before takes 12 reads instead of 8.
