@@ -29,49 +29,47 @@ Every transistor figure is from schematics in ngspice (no layout is extracted ye
 estimates from the NumPy model, with the noise and jitter that each row names. Unmet rows and unbuilt
 parts are in `signoff/pending`. The lane, spacing, offset, model and logic rows are from the `signoff run
 signoff/verpick.toml` inside `.ci/run` on a clean clone of this design, on an 8-core machine with
-nothing else running. The block rows that
-name a make target come from runs of that target on this design, except the delay-line, bbpd and
-crossing rows, which are from earlier designs of the strobe path.
+nothing else running. The block rows that name a make target come from runs of that target on this
+design, except the delay-line, bbpd, crossing and backend rows, which are from earlier designs of the
+strobe path (88 flop clocks a tap before the decision flops brought it to 91, and a four-cycle
+preamble), the order row, which is from the lane with a four-cycle preamble and one slice on a 1 kohm
+VREF, and the lone-read and strobe-burst rows, which name their preamble length.
 
 | figure | value | corner | limit | run |
 |---|---|---|---|---|
 | PRBS7 bit errors, bits compared, transistor lane on the logic's codes | 0 in 133 | tt | 0 in at least 127 | `make lane` |
-| PRBS7 bit errors at ss_cold, ss_hot, ff_cold, ff_hot | 0 in 133 at each | other four | 0 in at least 127 | `make lane CORNER=...` |
-| eye height and width at the sampler input, differential | 560 mV, 0.83 UI | tt | 150 mV, 0.65 UI (at ss) | `make lane` |
-| eye height and width at ss_cold and ss_hot | 618 mV and 0.83 UI, 563 mV and 0.825 UI | ss_cold, ss_hot | 150 mV, 0.65 UI | `make lane CORNER=...` |
-| eye height and width over the five corners | 449 to 618 mV, 0.825 to 0.86 UI | all | | `make lane CORNER=...` |
-| model eye of the lane's bits and window against the lane, height and width | 540 mV, 3.6 % and 3.0 % off | tt | 20 % | `make lane` |
-| the same at the other corners | 593, 586, 466, 470 mV; 0.3 to 4.1 % and 1.8 to 3.0 % off | ss_cold, ss_hot, ff_cold, ff_hot | | `make lane CORNER=...` |
-| codes the logic found for the lane: CTLE, delay line, duty | 7/52/13, 6/26/13, 6/26/12, 7/94/13, 7/90/13 | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make lane CORNER=...` |
-| share of lock decisions "early" in the lane | 0.846, 0.199, 0.316, 0.966, 0.730 | tt, ss_cold, ss_hot, ff_cold, ff_hot | 0.3 to 0.7 | `make lane CORNER=...` |
-| share of duty decisions "late" in the lane | 0.568, 0.726, 0.603, 0.844, 0.706 | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make lane CORNER=...` |
-| sample spacings from the lane's recorded taps, least and largest | 306 to 353, 301 to 362, 316 to 348, 301 to 356, 315 to 360 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | 293 to 373 ps | `make lane CORNER=...` |
-| toggling preamble edges against the settled strobe | +199, -88, +78, -40, +44, -24, +35, -15 ps; first data edge 24 ps | tt | | `make lane` |
-| largest preamble edge shift, and first data edge | 199, 234, 243, 160, 197 ps; 24, 21, 21, 25, 35 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make lane CORNER=...` |
-| gate codes the logic trained for the lane (gate_cycle 7 at each), gate latch set after the static preamble starts at the pads, and before the first toggling rise | gate_fine 6, 4, 3, 9, 7; 2745, 2427, 1925, 3118, 2798 ps; 1712, 2158, 2753, 1163, 1631 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | inside the 4 ns static preamble | `make lane CORNER=...` |
+| PRBS7 bit errors at ss_cold, ss_hot, ff_cold, ff_hot | 0 in 133, 133, 134 and 134 | other four | 0 in at least 127 | `make lane CORNER=...` |
+| eye height and width at the sampler input, differential | 559 mV, 0.825 UI | tt | 150 mV, 0.65 UI (at ss) | `make lane` |
+| eye height and width at ss_cold and ss_hot | 609 mV and 0.785 UI, 570 mV and 0.815 UI | ss_cold, ss_hot | 150 mV, 0.65 UI | `make lane CORNER=...` |
+| eye height and width over the five corners | 448 to 609 mV, 0.785 to 0.855 UI | all | | `make lane CORNER=...` |
+| model eye of the lane's bits and window against the lane, height and width | 540 mV, 3.4 % and 3.6 % off | tt | 20 % | `make lane` |
+| the same at the other corners | 580, 586, 466, 470 mV; 0.1 to 4.8 % and 2.9 to 4.3 % off | ss_cold, ss_hot, ff_cold, ff_hot | | `make lane CORNER=...` |
+| codes the logic found for the lane: CTLE, delay line, duty | 7/53/14, 7/26/14, 6/28/13, 7/96/15, 7/92/14 | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make lane CORNER=...` |
+| share of lock decisions "early" in the lane, 58 deserialised decisions | 0.655, 0.207, 0.052, 0.914, 0.879 | tt, ss_cold, ss_hot, ff_cold, ff_hot | 0.3 to 0.7 | `make lane CORNER=...` |
+| share of duty decisions "late" in the lane, 58 deserialised decisions | 0.862, 0.672, 0.500, 0.828, 0.724 | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make lane CORNER=...` |
+| arbiter output to its first decision flop, least, and from the last edge | 0.828 and 0.462, 0.782 and 0.492, 0.560 and 0.576, 0.803 and 0.450, 0.847 and 0.445 ns | tt, ss_cold, ss_hot, ff_cold, ff_hot | above 0 | `make lane CORNER=...` |
+| sample spacings from the lane's recorded taps, least and largest | 305 to 355, 304 to 362, 320 to 345, 309 to 354, 317 to 357 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | 293 to 373 ps | `make lane CORNER=...` |
+| twelve toggling preamble cycles: edges against the settled strobe | +203, -90, +81, -41, +50, -23, +36, -17, +27, -12, +21, -7, +19, -8, +18, -3, +16, -6, +15, -6, +14, -5, +13, -4 ps; first data edge 10 ps | tt | | `make lane` |
+| largest preamble edge shift, and first data edge | 203, 243, 246, 164, 201 ps; 10, 10, 9, 11, 17 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make lane CORNER=...` |
+| gate codes the logic trained for the lane (gate_cycle 7 at each), gate latch set after the static preamble starts at the pads, and before the first toggling rise | gate_fine 6, 4, 3, 9, 7; 2745, 2426, 1923, 3119, 2798 ps; 1715, 2164, 2758, 1169, 1634 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | inside the 4 ns static preamble | `make lane CORNER=...` |
 | bit errors and picked sample with 0, 333 and 667 ps more DQ delay, 80-bit lanes on one model run | 0 in 69, 70 and 70; samples 2, 0 and 1 | tt | 0 errors, three different samples | `make order` |
-| sampler output to its retiming clock, least, and from the last edge | 1.094 and 0.153 ns, 1.038 and 0.203 ns; 0.997 ns (ss_hot) and 0.121 ns (ff_cold) at worst | tt, ss_cold, all | above 0 | `make lane CORNER=...` |
-| retiming output edge to next rclk edge, and from last | 1.080 and 0.825 ns, 1.095 and 0.760 ns | tt, ss_cold | 0.3 ns | `make lane CORNER=...` |
+| sampler output to its retiming clock, least, and from the last edge | 1.108 and 0.149 ns, 1.056 and 0.193 ns; 1.022 ns (ss_hot) and 0.116 ns (ff_cold) at worst | tt, ss_cold, all | above 0 | `make lane CORNER=...` |
+| retiming output edge to next rclk edge, and from last | 1.097 and 0.803 ns, 1.119 and 0.739 ns | tt, ss_cold | 0.3 ns | `make lane CORNER=...` |
 | least setup and hold margin over the 14 retiming flops, sampler clock-to-q with 10 mV in | 670, 252 and 381 ps, 554, 349 and 670 ps | tt, ss_cold | above 0 | `make backend CORNER=...` |
-| buffered lane: PRBS7 bit errors, eye height and width | 0 in 133, 559 mV, 0.825 UI; 0 in 133, 618 mV, 0.83 UI; 0 in 133, 572 mV, 0.815 UI; 0 in 133, 447 mV, 0.855 UI; 0 in 134, 471 mV, 0.855 UI | tt, ss_cold, ss_hot, ff_cold, ff_hot | 0 in at least 127, 150 mV, 0.65 UI | `tclsh benches/lane.tcl --jobs 1 --corner ...` |
-| buffered lane: DQ pad high and low level, mid-level minus VREF | 493.6, 97.8, +2.2 mV; 493.4, 85.2, -1.8 mV; 511.7, 76.9, -1.7 mV; 484.8, 119.3, +8.8 mV; 493.2, 102.8, +5.4 mV | tt, ss_cold, ss_hot, ff_cold, ff_hot | 10 mV budget | `tclsh benches/lane.tcl --jobs 1 --corner ...` |
-| buffered lane: VREF at the slice against its set value, operating point | +0.05, -0.13, +0.11, +0.11, +0.33 mV (at 293.46, 291.16, 296.06, 293.34, 292.67 mV) | tt, ss_cold, ss_hot, ff_cold, ff_hot | 5 mV | `tclsh benches/lane.tcl --jobs 1 --corner ...` |
-| buffered lane: buffer power, receive energy with strobe path and buffer shared by eight | 0.279, 0.197, 0.234, 0.362, 0.405 mW; 6.23, 5.12, 5.24, 7.62, 7.86 pJ/bit | tt, ss_cold, ss_hot, ff_cold, ff_hot | 15 pJ/bit (stretch) | `tclsh benches/lane.tcl --jobs 1 --corner ...` |
-| buffered lane: CPU of the transistor run, and of its operating point without bypass | 549, 623, 468, 683, 579 s (3.52, 4.00, 3.00, 4.38, 3.71 a ns); 21, 29, 21, 22, 10 s | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `tclsh benches/lane.tcl --jobs 1 --corner ...` |
-| DQ pad high and low level, mid-level minus VREF, one slice on 1 kohm | 494 mV, 98 mV, -12.3 mV | tt | 10 mV budget | `make lane` |
-| DQ mid-level minus VREF at the other corners, one slice on 1 kohm | -2.6, -16.8, -15.0, -35.8 mV | ss_cold, ss_hot, ff_cold, ff_hot | 10 mV budget | `make lane CORNER=...` |
-| receive energy, strobe path shared by eight | 6.19 pJ/bit | tt | 15 pJ/bit (stretch) | `make lane` |
-| receive energy over the five corners | 5.09 to 7.79 pJ/bit | all | | `make lane CORNER=...` |
-| power: CTLE, samplers, retiming, strobe path | 2.52, 0.47, 0.67, 20.3 mW | tt | | `make lane` |
-| estimated BER, worst DQ, ±1 UI skew, after training by the logic | 1.7e-16, 9.5e-35 (4 mV rms noise, 15 ps rms jitter, sampler and CTLE offsets at 3 sigma) | ss_cold, ss_hot | 1e-12 | `make model CORNER=...` |
-| training time on the model | 838, 846 word clocks | ss_cold, ss_hot | 1,024 | `make model CORNER=...` |
-| model worst-case eye from the pulse response, margin and Q at the picking limits | 480 mV, 108 mV and Q 9.9; 472 mV, 81 mV and Q 8.7 | ss_cold, ss_hot | | `make model CORNER=...` |
+| DQ pad high and low level, mid-level minus VREF, with the byte's VREF buffer and the other seven slices' VREF load | 493.7, 97.8, +2.3 mV; 493.4, 85.1, -1.9 mV; 511.7, 76.9, -1.7 mV; 484.8, 119.3, +8.7 mV; 493.3, 102.7, +5.4 mV | tt, ss_cold, ss_hot, ff_cold, ff_hot | 10 mV budget | `make lane CORNER=...` |
+| VREF at the slice against its set value, operating point | +0.05, -0.13, +0.11, +0.11, +0.33 mV | tt, ss_cold, ss_hot, ff_cold, ff_hot | 5 mV | `make lane CORNER=...` |
+| receive energy, strobe path and VREF buffer shared by eight | 6.39 pJ/bit | tt | 15 pJ/bit (stretch) | `make lane` |
+| receive energy over the five corners | 5.28 to 8.06 pJ/bit | all | | `make lane CORNER=...` |
+| power: CTLE, samplers, retiming, strobe path, VREF buffer | 2.52, 0.47, 0.79, 20.6, 0.28 mW | tt | | `make lane` |
+| estimated BER, worst DQ, ±1 UI skew, after training by the logic | 1.2e-89, 1.3e-37 (4 mV rms noise, 15 ps rms jitter, sampler and CTLE offsets at 3 sigma) | ss_cold, ss_hot | 1e-12 | `make model CORNER=...` |
+| training time on the model | 890, 898 word clocks | ss_cold, ss_hot | 1,024 | `make model CORNER=...` |
+| model worst-case eye from the pulse response, margin and Q at the picking limits | 512 mV, 120 mV and Q 11.3; 472 mV, 78 mV and Q 8.3 | ss_cold, ss_hot | | `make model CORNER=...` |
 | logic bench cases, failures | 17 cases, 0 failures | none | 0 failures | `python3 benches/logic.py` |
 | outputs of vp_byte unknown after reset | 0 of every output bit | none | 0 | `python3 benches/logic.py` |
 | picker mutants caught by the directed cases | 8 of 8 | none | | `tclsh tests/slice/mutants.tcl` |
-| vp_byte after Yosys synthesis | 61,810 generic cells | none | | `make rtl` |
-| vp_byte worst setup slack on ctl_clk, rclk and the crossings, and hold on ctl_clk and rclk, synthesis level, 5 % derate | -0.35, +0.12, +0.23 ns; +0.29, +0.15 ns (51,283 cells, 6,286 flops) | slow Liberty (ss_100C_1v60) | above 0 | `make sta` |
-| six sample spacings after lock on transistors, least and largest | 328 to 342, 330 to 341, 326 to 363, 329 to 339, 311 to 368 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | 293 to 373 ps | `make spacing CORNER=...` |
+| vp_byte after Yosys synthesis | 62,165 generic cells | none | | `make rtl` |
+| vp_byte worst setup slack on ctl_clk, rclk and the crossings, and hold on ctl_clk and rclk, synthesis level, 5 % derate | -0.49, +0.12, +0.23 ns; +0.28, +0.15 ns (50,863 cells, 6,280 flops) | slow Liberty (ss_100C_1v60) | above 0 | `make sta` |
+| six sample spacings after lock on transistors, least and largest | 328 to 344, 330 to 341, 326 to 363, 330 to 336, 311 to 367 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | 293 to 373 ps | `make spacing CORNER=...` |
 | delay-line segment at codes 0 and 127, step at the lock code | 208 ps, 546 ps, 3.6 ps | tt | | `make dly-code` |
 | tap buffer true to complement skew, 88 flop clocks a tap | 11.9 ps (3.9 ps with 48) | tt | 10 ps design target | `make dly-code` |
 | delay-line segment at code 0 at ss_cold, and at code 127 at ff_hot | 262 ps, 397 ps | ss_cold, ff_hot | below and above 333 ps | `make dly-code CORNER=...` |
@@ -139,19 +137,13 @@ the settled strobe, the six sample spacings from its recorded taps, and the eye 
 sampler input against the model's eye of the same bits, window and node with noise and jitter off
 (`stat_height_error_pct`, `stat_width_error_pct`).
 
-In the sign-off run of `.ci/run` the lane cost, a corner, 670 to 748 s of CPU in its model run (no
-mismatch seeds; the strobe path run takes 183 to 224 s of it, the gate_dly run 87 to 101 s and the two
-delay-line runs 142 to 151 s) and 910 to 1,056 s in its transistor run (5.3 to 6.1 CPU s a simulated
-nanosecond, against about 3.2 on an idle machine). Its wall time was 25 to 28 minutes a corner, 9 to
-10 of them in the model run, with every bench of the run side by side. The model bench took 998 and
-935 s of CPU at ss_cold and ss_hot, and the logic bench 526 s in three simulator processes.
-
-That run predates the buffer in the lane. With the buffer and the other slices' VREF load, the tt
-transistor run took 549 s of CPU against 522 s for the deck without them on the same model run and
-the same machine (about 5 % more), and its operating point without bypass 21 s more, so the lane now
-costs about 9 % more CPU in its transistor part. Both runs shared the 8-core machine with other
-simulations (a load average of about 5), so the absolute figures sit between the idle and the
-sign-off ones.
+In the sign-off run of `.ci/run` the lane cost, a corner, 572 to 647 s of CPU in its model run (no
+mismatch seeds; the strobe path run takes 157 to 208 s of it, the gate_dly run 79 to 87 s, the two
+delay-line runs 108 to 116 s and the pulse runs 170 to 190 s), 14 to 46 s for its operating point
+without device bypass, and 731 to 872 s in its transistor run (4.7 to 5.6 CPU s a simulated
+nanosecond, against about 3.2 on an idle machine). Its wall time was 12.5 to 15.4 minutes in the
+transistor run alone, with every bench of the run side by side. The model bench took 614 and 578 s of
+CPU at ss_cold and ss_hot, and the logic bench 405 s in three simulator processes.
 
 The eye rows of the specification ask for the extracted delay line. The delay line is not drawn yet,
 so the eye and spacing figures above are on its schematic with estimated wire loads.
@@ -227,7 +219,8 @@ and the kick of the whole byte stays a figure of `make vref`. The cell runs from
 
 With device bypass on, ngspice settled the lane with the buffer on a false operating point (the line
 at 1.14 V at tt), which is no solution of the circuit (design failure notes, section VREF buffer). The
-lane therefore takes its operating point once without bypass (10 to 29 CPU s), fails when VREF at the
+lane therefore takes its operating point once without bypass (14 to 46 CPU s in the sign-off run of
+`.ci/run`), fails when VREF at the
 slice sits more than 5 mV from its set value, and starts the transient from nodesets on every node of
 that point. It prints the point as `vref_op_mv` and `vref_op_offset_mv`.
 
@@ -728,11 +721,11 @@ Two commands set up a fresh machine (as root) and run the work:
 | `make setup test` | installs the packages, builds everything, runs the tests and `signoff run` on each configuration in `signoff/` |
 
 `.ci/run` calls `make setup test`, which runs the build (channel fit, Yosys, and `make sta`) and the unit
-tests beside `signoff run`. On a clean clone with an empty HOME it passed in 37 minutes on 8 cores
-(249 CPU minutes, user and system), 28 of them in the sign-off rows and 6.8 in the planted faults, with
-the verdict SIGNOFF OPEN and 16 of 23 rows met. That is over the 30-minute aim, and the same CPU would
-take about 125 minutes on 2 cores against CI's 120 and the 130 CPU minutes allowed before the flow
-(listed in `signoff/pending`). The five lanes took about 140 of those CPU minutes. The Makefile points ngspice at `benches/spiceinit/.spiceinit`,
+tests beside `signoff run`. On a clean clone with an empty HOME it passed in 33.5 minutes on 8 cores
+(228 CPU minutes, user and system), 24.4 of them in the sign-off rows and 7.0 in the planted faults, with
+the verdict SIGNOFF OPEN and 16 of 23 rows met. That is over the 30-minute aim and over the 130 CPU
+minutes allowed before the flow, and on 2 cores the same CPU would take about 115 of CI's 120 minutes
+(listed in `signoff/pending`). The five lanes took about 125 of those CPU minutes. The Makefile points ngspice at `benches/spiceinit/.spiceinit`,
 which selects the HSPICE compatibility that the kit's models need, as `signoff` does for its own runs.
 
 The project needs these tools on the PATH: ngspice 45, Icarus Verilog, Yosys (with `read_slang`), Tcl
