@@ -18,9 +18,10 @@ DRAM end (bench)          channel (per net)                 PHY (analog/lane.spi
 PRBS7 ─ mux2 ─ lvstl_drv ─ pkg ─ board ─ pkg(0.8p) ─ phy_pad ─ ctle ─┬─ 6x sampler ─ retime_ff ─ deser2 ─► samples ─► sample FIFO ─► picker ─► bytes
 PRBS9 ─ mux2 ─ lvstl_drv ─ coupled neighbour ─────── phy_pad        │      ▲ tap0..2, tap0b..2b       bbpd decisions ─┘        vp_train ─► codes
 1010  ─ mux2 ─ lvstl_drv x2 ─ DQS_t / DQS_c ──────── phy_pad x2 ─ strobe_rx ─ dly_line ─┘
-                              gate_open ─ gate_dly ─► open, close ▲      tap3 ─ bbpd ─► early
-                                                            duty code ▲      tap3b ─ bbpd ─► late
+                              gate_open ─ gate_dly ─► open, close ▲      tap3 ─ bbpd ─ retime_ff ─ deser2 ─► lock_early
+                                                            duty code ▲      tap3b ─ bbpd ─ retime_ff ─ deser2 ─► duty_late
                                                                          tap2b ─ div2 ─ rclk
+VREF (bench) ─ vref_buf (one a byte) ─► VREF of the eight CTLEs
 ```
 
 ## Results
