@@ -33,8 +33,8 @@ signoff/verpick.toml` inside `.ci/run` on a clean clone of this design, on an 8-
 nothing else running. The block rows that name a make target come from runs of that target on this
 design, except the delay-line, bbpd, crossing and backend rows, which are from earlier designs of the
 strobe path (88 flop clocks a tap before the decision flops brought it to 91, and a four-cycle
-preamble), the order row, which is from the lane with a four-cycle preamble and one slice on a 1 kohm
-VREF, and the lone-read and strobe-burst rows, which name their preamble length.
+preamble), and the lone-read and strobe-burst rows, which name their preamble length. The order row
+is from `make order` on this design (48 CPU minutes, 31 minutes of wall time).
 
 | figure | value | corner | limit | run |
 |---|---|---|---|---|
