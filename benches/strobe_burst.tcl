@@ -101,7 +101,7 @@ foreach {net events} [list t_even $t_even t_odd $t_odd c_even $c_even c_odd $c_o
     lappend lines "v$net ${net}_source 0 [lane_deck::pwl $events {{vdd}} 0]" "xr$net ${net}_source $net $poly"
 }
 foreach {net events} [list open $open close $close] {
-    lappend lines "v$net ${net}_source 0 [lane_deck::pwl $events {{vdd}} 0]" "r$net ${net}_source $net 1k"
+    lappend lines "v$net ${net}_source 0 [lane_deck::pwl $events {{vdd}} 0]" "xr$net ${net}_source $net [lane_deck::source_resistor 1000]"
 }
 lappend lines "vlow low_source 0 0" "vhigh high_source 0 {vdd}"
 lappend lines "" "* CODES"

@@ -585,6 +585,13 @@ Slice logic
 Lane bench
 ----------
 
+- **Bench sources through ideal resistors.** The lane deck fed its data, clock, enable, gate and code
+  sources through ideal 100 ohm, 200 ohm and 1 kohm resistors, where the other benches use the kit's
+  poly resistors. They now go through res_generic_po and res_high_po of the same values
+  (``lane_deck::source_resistor``, with a test that no ideal resistor is left); the sign-off run of
+  ``.ci/run`` ran with them. The bring-up deck of behavioural stand-ins keeps its ideal 1 kohm VREF source.
+  ``benches/strobe_burst.tcl`` drove open and close through an ideal 1 kohm too; its table was made that
+  way, and the bench now takes the same kit resistor.
 - **Behavioural bring-up stalled.** XSPICE flops and bridges between B-source blocks drove the time step
   to 1e-24 s ("timestep too small" at the behavioural CTLE output). Fixed by keeping behavioural
   stand-ins only for the analog front end and using the transistor samplers, flops and divider from the

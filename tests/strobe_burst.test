@@ -112,6 +112,12 @@ test skew-worst {the larger clkb skew of either edge is the worst} -body {
     list [format %.1f [dict get $s skew_rise_mean]] [format %.1f [dict get $s skew_fall_mean]] [format %.1f [dict get $s skew_worst]]
 } -result {-4.0 7.0 7.0}
 
+test skew-worst-negative {a negative skew larger than the positive one is the worst, on either edge} -body {
+    set rise [strobe_burst::summary [list [one_read [burst {0} $::pads $::rx -9 4]]] 1e-9]
+    set fall [strobe_burst::summary [list [one_read [burst {0} $::pads $::rx 4 -9]]] 1e-9]
+    list [format %.1f [dict get $rise skew_worst]] [format %.1f [dict get $fall skew_worst]]
+} -result {9.0 9.0}
+
 test window-means {a node's mean over windows from its running integral} -body {
     set times {0 1 2 3 4}
     set values {0 1 2 3 4}

@@ -392,7 +392,8 @@ strobe_rx with its gate, dly_line, dly_ref, both arbiters, and the byte's sample
 the taps) driven as lone reads. Each read leaves Hi-Z into the 4 ns static preamble (dqs_t low, dqs_c
 high), then toggles for TOGGLING cycles, eight data cycles and a five-cycle postamble, is driven low for
 2 ns and goes back to Hi-Z for 20 ns; three reads follow one another, the first from the DC state in
-Hi-Z. open and close are pulsed through 1 kohm, as in the lane bench, 2.5 ns into each static preamble
+Hi-Z. open and close are pulsed through 1 kohm of res_high_po, as in the lane bench (the runs of the
+table below took an ideal 1 kohm there), 2.5 ns into each static preamble
 and 0.5 ns after the toggling ends (times at the mux clock), so the gate opens inside the preamble and
 closes after the postamble. For every data cycle of every read the bench prints the clk high time against
 UI, clkb's rise after clk's fall and clkb's fall after clk's next rise, the lock arbiter's margin
@@ -479,6 +480,12 @@ cycles would hold a code two to seven steps below the one whose segment is UI/3 
 margin by three segments' step, 5.5 ps at the ff corners and 9 to 11 ps at the others), and the duty loop
 would step the trim towards a longer high time. The spacings are at duty code 16 with no duty loop, so
 they are no test of the spacing row; at ff_hot with four cycles they span 277 to 384 ps.
+
+The table's runs predate the decision flops, which brought every tap to 91 flop clocks. Run again on
+this design at tt with twelve cycles (`make strobe-burst CORNER=tt`, with the kit resistor on open and
+close), the high time drifts by 7.8 ps over the data cycles (9.4 ps on the worst read), the pads by
+5.4 ps and the receiver by 2.5 ps; clk to clkb stays within 1.0 ps and the lock and duty margins read
+-16.9 and -13.7 ps (566 s of ngspice CPU). The other corners have not been run again.
 
 The runs cost 202 to 354 s of ngspice CPU each (1.2 to 1.7 s a simulated ns), 70 CPU minutes for the
 fifteen. They were run two at a time with `make strobe-burst CORNER=c TOGGLING=t` for the five
