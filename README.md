@@ -733,7 +733,8 @@ tests beside `signoff run`. On a clean clone with an empty HOME it passed in 33.
 (228 CPU minutes, user and system), 24.4 of them in the sign-off rows and 7.0 in the planted faults, with
 the verdict SIGNOFF OPEN and 16 of 23 rows met. That is over the 30-minute aim and over the 130 CPU
 minutes allowed before the flow, and on 2 cores the same CPU would take about 115 of CI's 120 minutes
-(listed in `signoff/pending`). The five lanes took about 125 of those CPU minutes. The Makefile points ngspice at `benches/spiceinit/.spiceinit`,
+(listed in `signoff/pending`). The five lanes took about 125 of those CPU minutes. A later clean run of the
+same design, after changes outside sign-off, took 44.4 minutes and 307 CPU minutes. The Makefile points ngspice at `benches/spiceinit/.spiceinit`,
 which selects the HSPICE compatibility that the kit's models need, as `signoff` does for its own runs.
 
 The project needs these tools on the PATH: ngspice 45, Icarus Verilog, Yosys (with `read_slang`), Tcl
