@@ -3,33 +3,16 @@
 # SEGMENT_PS is the delay line's segment at DLY_CODE, against which the arbiters' offsets are given.
 set here [file dirname [file normalize [info script]]]
 source [file join $here strobe_path.tcl]
-source [file join $here .. measure arbiters.tcl]
 
-# The duty code alternates between 20 and 12 every two cycles while the strobe still settles after the
-# preamble, so that the step can be told apart from the drift of the high time. The code then returns to
-# 16, and the arbiters' offsets and the high time are read on the cycles after that, as late as the run
-# allows, because the high time keeps rising through the lane's whole check window.
-# Cycles count clk rises after the gate opens. A code changes 1.7 ns after the bench clock edge that
-# sends its first cycle, which at the receiver lies between the fall of the cycle ahead and the first
-# cycle's rise. That first cycle is left out, since the trim takes up to a cycle to settle.
-set blocks {{6 20} {8 12} {10 20} {12 12} {14 20} {16 12} {18 20} {20 12} {22 16}}
-set settled {23 32}
-set cycles 34
-
-proc pick {all numbers} {
-    set kept {}
-    foreach number $numbers {
-        if {$number >= [llength $all]} { error "the run holds [llength $all] cycles, not [expr {$number + 1}]" }
-        lappend kept [lindex $all $number]
-    }
-    return $kept
-}
-
-proc range {from to} {
-    set numbers {}
-    for {set k $from} {$k <= $to} {incr k} { lappend numbers $k }
-    return $numbers
-}
+# One lone read from Hi-Z. The model's strobe terms come from its eight data cycles at duty code 16, and
+# the burst then runs on as a longer read whose duty code alternates between 20 and 12 every two cycles,
+# so that the step can be told apart from the drift of the high time. A code changes 1.7 ns after the
+# mux sends the first cycle of its block, which at the receiver lies between the fall of the cycle
+# ahead and the block's first rise; that first cycle is left out, since the trim takes up to a cycle to
+# settle. Data cycle 8 stays at code 16, because the low time and the duty decision of cycle 7 end on it.
+set figure_cycles 8
+set blocks {{9 20} {11 12} {13 20} {15 12} {17 20} {19 12}}
+set data_cycles 21
 
 if {[catch {
     if {[llength $argv] < 5 || [llength $argv] > 6} {
@@ -44,47 +27,32 @@ if {[catch {
     }
     set setup [strobe_path::setup [concat [list $header $cells $rundir] $pu]]
 
-    set period $strobe_path::period
-    set first $strobe_path::first_edge
+    set framing [strobe_path::framing 1 $data_cycles 2]
     set schedule [list {0 16}]
     foreach block $blocks {
         lassign $block cycle duty
-        lappend schedule [list [expr {$first + $cycle * $period + 1.7e-9}] $duty]
+        lappend schedule [list [expr {[strobe_path::data_time $framing 0 $cycle] + 1.7}] $duty]
     }
-    set wave [strobe_path::simulate $setup arbiters $code $cycles $schedule]
-    set supply [strobe_path::supply $wave]
-    set table [dict create]
-    foreach name {time dqs_t dqs_c clk clkb tap3 reference tap3b referenceb} {
-        dict set table $name [edges::column $wave $name]
-    }
+    set wave [strobe_path::simulate $setup arbiters $framing $code $schedule]
+    set cycles [lindex [strobe_path::data_cycles $wave $framing] 0]
 
-    set open [expr {$strobe_path::open_at + $strobe_path::open_width}]
-    set end [expr {$first + ($cycles + 2) * $period - 1.5 * $period}]
-    set all [arbiters::cycles $table $supply $period $open $end]
-    set steady [pick $all [range {*}$settled]]
-    set numbers {}
-    set codes {}
-    foreach block [lrange $blocks 0 end-1] {
-        lappend numbers [expr {[lindex $block 0] + 1}]
-        lappend codes [lindex $block 1]
-    }
-    set highs [lmap cycle [pick $all $numbers] {dict get $cycle high}]
+    set data [lrange $cycles 0 $figure_cycles-1]
+    set numbers [lmap block $blocks {expr {[lindex $block 0] + 1}}]
+    set codes [lmap block $blocks {lindex $block 1}]
+    set highs [lmap number $numbers {dict get [lindex $cycles $number] high}]
     set step [arbiters::duty_step $numbers $highs $codes]
-    set figures [arbiters::figures $steady [expr {$segment * 1e-12}] $step [expr {$period / 2}]]
+    set figures [arbiters::figures $data [expr {$segment * 1e-12}] $step [expr {$strobe_path::period / 2}]]
 
-    # decisions of the two arbiters on the same cycles, as the lane reads them
-    set from [dict get [lindex $steady 0] rise]
-    set to [dict get [lindex $steady end] rise]
-    foreach {name net} {early_share early late_share late} {
-        set decisions {}
-        foreach value [edges::decisions $wave clk $net $supply [expr {$from - 1e-12}]] \
-                t [edges::crossings $wave clk [expr {$supply / 2}] rise [expr {$from - 1e-12}]] {
-            if {$t <= $to} { lappend decisions $value }
-        }
+    # decisions of both arbiters on the same data cycles
+    foreach {name kind} {early_share lock late_share duty} {
+        set decisions [strobe_path::data_decisions $wave [list $data] $kind]
         dict set figures $name [expr {double([tcl::mathop::+ {*}$decisions]) / [llength $decisions]}]
     }
-    dict set figures cycles [llength $steady]
-    dict set figures settled_from_ns [expr {$from * 1e9}]
+    set highs [lmap cycle $data {dict get $cycle high}]
+    dict set figures high_drift_ps [expr {[strobe_burst::spread $highs] * 1e12}]
+    dict set figures cycles [llength $data]
+    dict set figures first_data_ns [expr {[dict get [lindex $data 0] rise] * 1e9}]
+    dict set figures sim_cpu_s $strobe_path::cpu
 } message]} {
     puts stderr "arbiters: $message"
     exit 1

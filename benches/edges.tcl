@@ -35,8 +35,8 @@ proc edges::decisions {wave clock signal supply {after -Inf}} {
 # SPACINGS
 # clocks lists the pins in sampling order. Each cycle starts on a rising edge of the first pin
 # and ends on its next one, and every other pin must rise exactly once between them.
-# Returns the mean spacing from each pin to the next, in seconds, over count cycles.
-proc edges::spacings {wave clocks level after count} {
+# Returns the spacings from each pin to the next, in seconds, one list a cycle for count cycles.
+proc edges::cycle_spacings {wave clocks level after count} {
     if {$count < 1} {
         error "count must be at least 1"
     }
@@ -49,7 +49,7 @@ proc edges::spacings {wave clocks level after count} {
         error "$first has [llength $starts] rising edges after [format %.4g $after] s, need [expr {$count + 1}]"
     }
 
-    set sums [lrepeat [llength $clocks] 0.0]
+    set result {}
     for {set cycle 0} {$cycle < $count} {incr cycle} {
         set start [lindex $starts $cycle]
         set end [lindex $starts $cycle+1]
@@ -71,14 +71,21 @@ proc edges::spacings {wave clocks level after count} {
             lappend times $t
         }
         lappend times $end
+        set spacings {}
         for {set i 0} {$i < [llength $clocks]} {incr i} {
-            lset sums $i [expr {[lindex $sums $i] + [lindex $times $i+1] - [lindex $times $i]}]
+            lappend spacings [expr {[lindex $times $i+1] - [lindex $times $i]}]
         }
+        lappend result $spacings
     }
+    return $result
+}
 
+# Mean spacing from each pin to the next over count cycles, in seconds.
+proc edges::spacings {wave clocks level after count} {
+    set cycles [edges::cycle_spacings $wave $clocks $level $after $count]
     set result {}
-    foreach sum $sums {
-        lappend result [expr {$sum / $count}]
+    for {set i 0} {$i < [llength $clocks]} {incr i} {
+        lappend result [expr {[tcl::mathop::+ {*}[lmap cycle $cycles {lindex $cycle $i}]] / $count}]
     }
     return $result
 }

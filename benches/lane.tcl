@@ -286,3 +286,37 @@ if {$cpu ne ""} {
 }
 puts "wall_s = [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]]"
 if {$post_failed} { fail "lane_post failed" }
+
+# SHARES ON THE DATA CYCLES OF LONE READS
+# The lane above is one long read. The arbiters' shares are counted on the data cycles of three lone reads
+# through the byte's strobe path with the lane's tap and flop loads, one read at each of three quantiles
+# of both loops' codes after training. The codes change in the gaps, where the strobe is in Hi-Z.
+if {$from_model} {
+    source [file join $root benches strobe_path.tcl]
+    set read_dly [expr {[llength $dly_trace] ? [lane_deck::quantile_codes $dly_trace 3] : [lrepeat 3 $opt(dly-code)]}]
+    set read_duty [lrepeat 3 [expr {$opt(duty-code) eq "" ? 16 : $opt(duty-code)}]]
+    if {[llength $duty_trace]} {
+        set read_duty [lmap code [lane_deck::quantile_codes [lmap code $duty_trace {expr {-$code}}] 3] {expr {-$code}}]
+    }
+    if {[catch {
+        set setup [strobe_path::setup [list $opt(header) $opt(cells) $dir/reads $opt(pu-code)]]
+        set reads [strobe_path::lone_reads $setup $read_dly $read_duty]
+    } message]} {
+        fail "lone reads of the strobe path: $message"
+    }
+    dict with reads {}
+    puts "read_dly_codes = $read_dly"
+    puts "read_duty_codes = $read_duty"
+    puts "read_early_decisions = $early"
+    puts "read_late_decisions = $late"
+    foreach name {early late} {
+        set share [expr {double([tcl::mathop::+ {*}[set $name]]) / [llength [set $name]]}]
+        puts [format "read_%s_share = %.3f" $name $share]
+        puts "read_${name}_share_in_band = [expr {$share >= 0.3 && $share <= 0.7}]"
+    }
+    puts "read_data_cycles = [llength $early]"
+    foreach name {high_error_mean drift lock_margin_mean duty_margin_mean skew_worst} {
+        puts [format "read_%s_ps = %.1f" $name [dict get $summary $name]]
+    }
+    puts [format "read_sim_cpu_s = %.1f" $strobe_path::cpu]
+}

@@ -1,24 +1,49 @@
 #!/usr/bin/env tclsh
 source [file join [file dirname [file normalize [info script]]] strobe_path.tcl]
 
-# Spacings are averaged over six strobe cycles once the strobe has settled after the preamble.
+# Both loops are searched on lone reads from the codes that the logic trains on the corner's model, and
+# the spacings are read on every data cycle of three lone reads at the codes found.
 if {[catch {
     set setup [strobe_path::setup $argv]
-    set code [strobe_path::search $setup [strobe_path::start_code [dict get $setup rundir]]]
-    set wave [strobe_path::wave_at $setup $code 28]
+    lassign [strobe_path::start_codes [dict get $setup rundir]] start_dly start_duty step
+    lassign [strobe_path::search_both $setup $start_dly $start_duty $step] code duty
+
+    set framing [strobe_path::framing 3]
+    set wave [strobe_path::simulate $setup spacing $framing $code $duty]
+    set reads [strobe_path::data_cycles $wave $framing]
     set level [expr {[strobe_path::supply $wave] / 2.0}]
-    set after [expr {$strobe_path::first_edge + 20 * $strobe_path::period}]
-    set spacings [edges::spacings $wave $strobe_path::taps $level $after 6]
+    set cycles {}
+    foreach read $reads {
+        # tap0 runs about three segments ahead of tap3
+        set first [lindex $read 0]
+        set after [expr {[dict get $first rise] + [dict get $first tap3] - 1.5e-9}]
+        lappend cycles {*}[edges::cycle_spacings $wave $strobe_path::taps $level $after [llength $read]]
+    }
+    set early [strobe_path::data_decisions $wave $reads lock]
+    set late [strobe_path::data_decisions $wave $reads duty]
 } message]} {
     puts stderr "spacing: $message"
     exit 1
 }
 
-set spacings [lmap s $spacings {expr {$s * 1e12}}]
-foreach s $spacings i {0 1 2 3 4 5} {
-    puts [format "spacing%d_ps = %.1f" $i $s]
+set means {}
+for {set i 0} {$i < 6} {incr i} {
+    set values [lmap cycle $cycles {expr {[lindex $cycle $i] * 1e12}}]
+    lappend means [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
+    lassign [edges::extremes $values] low high
+    puts [format "spacing%d_ps = %.1f" $i [lindex $means end]]
+    puts [format "spacing%d_range_ps = %.1f" $i [expr {$high - $low}]]
 }
-lassign [edges::extremes $spacings] low high
-puts [format "min_ps = %.1f" $low]
-puts [format "max_ps = %.1f" $high]
+lassign [edges::extremes [concat {*}$cycles]] low high
+puts [format "min_ps = %.1f" [expr {$low * 1e12}]]
+puts [format "max_ps = %.1f" [expr {$high * 1e12}]]
+lassign [edges::extremes $means] low high
+puts [format "mean_min_ps = %.1f" $low]
+puts [format "mean_max_ps = %.1f" $high]
+puts "data_cycles = [llength $cycles]"
 puts "lock_code = $code"
+puts "duty_code = $duty"
+puts "start_codes = $start_dly $start_duty"
+puts [format "early_share = %.3f" [expr {double([tcl::mathop::+ {*}$early]) / [llength $early]}]]
+puts [format "late_share = %.3f" [expr {double([tcl::mathop::+ {*}$late]) / [llength $late]}]]
+puts [format "sim_cpu_s = %.1f" $strobe_path::cpu]

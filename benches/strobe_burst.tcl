@@ -5,7 +5,6 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here strobe_path.tcl]
-source [file join $here lane_deck.tcl]
 source [file join $root measure strobe_burst.tcl]
 package require json
 
@@ -57,101 +56,23 @@ set code [integer_in dly-code 0 127]
 
 if {[catch {strobe_path::setup [list $opt(header) $opt(cells) $opt(dir) {*}$opt(pu-code)]} setup]} { fail $setup }
 set dir [dict get $setup rundir]
-
-# TIMELINE (ns, at the mux clock; the pads follow by the driver and channel)
-# UI u of the run lies from t_grid + u. A read is the static preamble, the toggling cycles and 2 ns low.
-set t_grid 5.0
-set toggles [expr {$toggling + $data_cycles + $postamble}]
-set length [expr {4 + 2 * $toggles + 2}]
-set stride [expr {$length + int(ceil($gap))}]
-set strobe {}
-for {set u 0} {$u < $reads * $stride} {incr u} {
-    set rel [expr {$u % $stride}]
-    lappend strobe [expr {$rel >= 4 && $rel < 4 + 2 * $toggles && ($rel - 4) % 2 == 0}]
-}
-set complement [lmap b $strobe {expr {1 - $b}}]
-set enable [list {0 0}]
-set open [list {0 0}]
-set close [list {0 1} {0.5 0}]
-set starts {}
-for {set r 0} {$r < $reads} {incr r} {
-    set start [expr {$t_grid + $r * $stride}]
-    set strobe_end [expr {$start + 4 + 2 * $toggles}]
-    lappend starts $start
-    lappend enable [list $start 1] [list [expr {$start + $length}] 0]
-    lappend open [list [expr {$start + 2.5}] 1] [list [expr {$start + 3.3}] 0]
-    lappend close [list [expr {$strobe_end + 0.5}] 1] [list [expr {$strobe_end + 1.3}] 0]
-}
-set t_stop [expr {[lindex $starts end] + 4 + 2 * $toggles + 2.0}]
-
-# DECK
-set poly {sky130_fd_pr__res_generic_po w=1 l=2}
-set edge $lane_deck::edge
-set lines [list "* strobe path in burst framing, delay code $code, duty code $duty, $toggling toggling cycles" ""]
-lappend lines ".include \"[dict get $setup header]\"" ".include \"[dict get $setup cells]\""
-foreach path [dict get $setup includes] { lappend lines ".include \"$path\"" }
-lappend lines "" "* SUPPLY" "vdd vdd 0 {vdd}" "vss vss 0 0"
-lappend lines "" "* BENCH CLOCK, STROBE DATA AND CONTROLS"
-set first [expr {$t_grid - $edge / 2 - 2 * floor($t_grid / 2)}]
-lappend lines "vclock clock_source 0 pulse(0 {vdd} [format %.4fn $first] ${edge}n ${edge}n [expr {$ui - $edge}]n ${period}n)"
-lappend lines "xrbench_clock clock_source bench_clock $poly"
-lassign [lane_deck::halfrate $strobe 0 $t_grid] t_even t_odd
-lassign [lane_deck::halfrate $complement 1 $t_grid] c_even c_odd
-foreach {net events} [list t_even $t_even t_odd $t_odd c_even $c_even c_odd $c_odd enable $enable] {
-    lappend lines "v$net ${net}_source 0 [lane_deck::pwl $events {{vdd}} 0]" "xr$net ${net}_source $net $poly"
-}
-foreach {net events} [list open $open close $close] {
-    lappend lines "v$net ${net}_source 0 [lane_deck::pwl $events {{vdd}} 0]" "xr$net ${net}_source $net [lane_deck::source_resistor 1000]"
-}
-lappend lines "vlow low_source 0 0" "vhigh high_source 0 {vdd}"
-lappend lines "" "* CODES"
 set pu [dict get $setup pu]
-foreach {name bits value} [list pu 3 $pu t 7 $code d 5 $duty] {
-    for {set bit 0} {$bit < $bits} {incr bit} {
-        lappend lines "xr$name$bit [expr {($value >> $bit) & 1 ? "high_source" : "low_source"}] $name$bit $poly"
-    }
-}
-lappend lines "" "* DRAM END, CHANNEL AND PADS"
-foreach leg {t c} {
-    lappend lines "xmux_$leg ${leg}_even ${leg}_odd bench_clock a_$leg ab_$leg vdd vss mux2"
-    lappend lines "xdrv_$leg a_$leg ab_$leg enable pu0 pu1 pu2 dram_$leg vdd vss lvstl_drv"
-    lappend lines "xchan_$leg dram_$leg dqs_$leg vss chan_net"
-    lappend lines "xpad_$leg dqs_$leg vdd vss phy_pad"
-}
-lappend lines {*}[strobe_path::receiver $setup $poly]
-
-set nodes {xrx.pbias xrx.nbias xrx.tail1 xrx.sink_t xrx.sink_c xrx.mid_t xrx.mid_c xrx.tail3 xrx.gate}
-set probes [concat vdd dqs_t dqs_c clk clkb tap3 reference tap3b referenceb early late open close $strobe_path::taps $nodes]
-set vectors [lmap net $probes {string cat v( $net )}]
-lappend lines "" ".option klu bypass=1" "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=12"
-lappend lines "save [join $vectors]"
-lappend lines "tran $opt(tmax-ps)p [format %.3fn $t_stop] 0 $opt(tmax-ps)p" "wrdata wave.txt [join $vectors]" "rusage all" ".endc" ".end"
-
-file delete -force $dir/wave.txt $dir/ngspice.log
-set fd [open $dir/deck.spice w]
-puts $fd [join $lines \n]
-close $fd
 
 # RUN
+set framing [strobe_path::framing $reads $data_cycles $postamble $gap $toggling]
+set starts [lmap start [dict get $framing starts] {expr {double($start)}}]
+set t_stop [dict get $framing stop]
+set nodes {xrx.pbias xrx.nbias xrx.tail1 xrx.sink_t xrx.sink_c xrx.mid_t xrx.mid_c xrx.tail3 xrx.gate}
 set wall [clock milliseconds]
-set saved [pwd]
-cd $dir
-set failed [catch {exec ngspice -b -o ngspice.log deck.spice </dev/null >ngspice.out 2>@1} message]
-cd $saved
-set wall [expr {([clock milliseconds] - $wall) / 1000.0}]
-set log [read [set fd [open $dir/ngspice.log]]][close $fd]
-if {$failed} { fail "ngspice failed in $dir: $message" }
-foreach pattern {{(?i)^\s*error} {(?i)timestep too small} {(?i)simulation\(s\) aborted} {(?i)singular matrix}} {
-    if {[regexp -line $pattern $log line]} { fail "ngspice reported '[string trim $line]' in $dir" }
+if {[catch {strobe_path::simulate $setup burst $framing $code $duty [concat open close $nodes] $opt(tmax-ps)} wave]} {
+    fail $wave
 }
-set cpu ""
-regexp -line {Total analysis time.*=\s*([0-9.]+)} $log -> cpu
+set wall [expr {([clock milliseconds] - $wall) / 1000.0}]
+set cpu $strobe_path::cpu
 
 # MEASUREMENT
 if {[catch {
-    set wave [waves::read_table $dir/wave.txt]
     set times [waves::column $wave time]
-    if {[lindex $times end] < 0.999e-9 * $t_stop} { error "the transient stopped at [lindex $times end] s" }
     set vdd [lindex [waves::column $wave vdd] end]
     set table [dict create]
     foreach name {time dqs_t dqs_c clk clkb tap3 reference tap3b referenceb} {

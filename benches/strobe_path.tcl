@@ -1,16 +1,15 @@
 source [file join [file dirname [file normalize [info script]]] edges.tcl]
+source [file join [file dirname [file normalize [info script]]] lane_deck.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] measure strobe_burst.tcl]
 
 namespace eval strobe_path {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable taps {tap0 tap1 tap2 tap0b tap1b tap2b}
     variable period 2e-9
-    variable enable_at 2e-9       ;# drivers leave Hi-Z, static preamble starts
-    variable open_at 5e-9         ;# gate opened inside the preamble
-    variable open_width 0.8e-9
-    variable data_at 6e-9         ;# middle of a low clock phase, so the first strobe edge is whole
-    variable first_edge 6.5e-9    ;# first bench clock rise after data_at
-    variable edge 40e-12
-    variable waves {}             ;# code -> {cycles wave} of the search runs
+    variable grid 5.0            ;# ns, the first read's static preamble starts
+    variable data_cycles 8       ;# a read of 16 bits
+    variable waves {}            ;# {code duty} -> {framing wave reads} of the search runs
+    variable cpu 0.0             ;# ngspice analysis time of every run, s
 }
 
 # ARGUMENTS
@@ -123,77 +122,100 @@ proc strobe_path::ports {setup block} {
     return ""
 }
 
+# READ FRAMING (ns at the mux clock, one UI a ns; the pads follow by the driver and channel)
+# Lone reads from Hi-Z: 4 ns of static preamble, the toggling preamble, the data cycles, the postamble
+# and 2 ns low, then Hi-Z for the gap. Data cycle k of read r leaves the mux at data_time.
+proc strobe_path::framing {reads {data ""} {postamble ""} {gap 20.0} {toggling ""}} {
+    variable grid
+    variable data_cycles
+    if {$data eq ""} { set data $data_cycles }
+    if {$postamble eq ""} { set postamble $lane_deck::postamble_cycles }
+    if {$toggling eq ""} { set toggling $lane_deck::preamble_cycles }
+    foreach {name value low} [list reads $reads 1 data $data 1 postamble $postamble 1 toggling $toggling 0] {
+        if {![string is integer -strict $value] || $value < $low} {
+            error "framing: $name '$value' is not an integer of at least $low"
+        }
+    }
+    if {![string is double -strict $gap] || $gap < 20} {
+        error "framing: a gap of '$gap' ns is under 20 ns, so the reads are not lone ones"
+    }
+    set toggles [expr {$toggling + $data + $postamble}]
+    set length [expr {4 + 2 * $toggles + 2}]
+    set stride [expr {$length + int(ceil($gap))}]
+    set strobe {}
+    for {set u 0} {$u < $reads * $stride} {incr u} {
+        set rel [expr {$u % $stride}]
+        lappend strobe [expr {$rel >= 4 && $rel < 4 + 2 * $toggles && ($rel - 4) % 2 == 0}]
+    }
+    set enable [list {0 0}]
+    set open [list {0 0}]
+    set close [list {0 1} {0.5 0}]
+    set starts {}
+    for {set r 0} {$r < $reads} {incr r} {
+        set start [expr {$grid + $r * $stride}]
+        set strobe_end [expr {$start + 4 + 2 * $toggles}]
+        lappend starts $start
+        lappend enable [list $start 1] [list [expr {$start + $length}] 0]
+        lappend open [list [expr {$start + 2.5}] 1] [list [expr {$start + 3.3}] 0]
+        lappend close [list [expr {$strobe_end + 0.5}] 1] [list [expr {$strobe_end + 1.3}] 0]
+    }
+    set stop [expr {[lindex $starts end] + 4 + 2 * $toggles + 2.0}]
+    return [dict create reads $reads toggling $toggling data $data postamble $postamble gap $gap starts $starts \
+        strobe $strobe enable $enable open $open close $close stop $stop]
+}
+
+proc strobe_path::data_time {framing read cycle} {
+    expr {[lindex [dict get $framing starts] $read] + 4 + 2 * ([dict get $framing toggling] + $cycle)}
+}
+
 # DECK
-proc strobe_path::deck {setup code cycles {duty_schedule {}}} {
-    variable period
-    variable enable_at
-    variable open_at
-    variable open_width
-    variable data_at
-    variable first_edge
-    variable edge
+# dly and duty are codes or schedules of {time_ns code}; probes adds nets to those saved.
+proc strobe_path::deck {setup framing dly duty {probes {}} {tmax_ps 20}} {
     variable taps
+    set edge $lane_deck::edge
+    set grid [lindex [dict get $framing starts] 0]
+    set source {sky130_fd_pr__res_generic_po w=1 l=2}
 
-    set stop [expr {$first_edge + ($cycles + 2) * $period}]
-    set step [expr {$edge / 2}]
-    set ps {apply {{t} {format %.0fp [expr {$t * 1e12}]}}}
-
-    set lines [list "* strobe path, delay code $code" ""]
+    set lines [list "* strobe path, [dict get $framing reads] lone reads" ""]
     lappend lines ".include \"[dict get $setup header]\"" ".include \"[dict get $setup cells]\""
     foreach path [dict get $setup includes] {
         lappend lines ".include \"$path\""
     }
-
     lappend lines "" "* SUPPLY" "vdd vdd 0 {vdd}" "vss vss 0 0"
 
     # Every bench level reaches the blocks through its own poly resistor (about 100 ohm).
-    set source {sky130_fd_pr__res_generic_po w=1 l=2}
-    lappend lines "" "* BENCH CLOCK AND DATA"
-    lappend lines "vclock clock_source 0 PULSE(0 {vdd} [{*}$ps [expr {$first_edge - $period}]] [{*}$ps $edge] [{*}$ps $edge] [{*}$ps [expr {$period / 2 - $edge}]] [{*}$ps $period])"
-    lappend lines "vrising rising_source 0 PWL(0 0 [{*}$ps $data_at] 0 [{*}$ps [expr {$data_at + $edge}]] {vdd})"
-    lappend lines "vfalling falling_source 0 PWL(0 {vdd} [{*}$ps $data_at] {vdd} [{*}$ps [expr {$data_at + $edge}]] 0)"
-    lappend lines "venable enable_source 0 PWL(0 0 [{*}$ps $enable_at] 0 [{*}$ps [expr {$enable_at + $edge}]] {vdd})"
-    set open_end [expr {$open_at + $open_width}]
-    lappend lines "vopen open_source 0 PWL(0 0 [{*}$ps $open_at] 0 [{*}$ps [expr {$open_at + $edge}]] {vdd} [{*}$ps $open_end] {vdd} [{*}$ps [expr {$open_end + $edge}]] 0)"
-    # The gate latch has no power-up state, so close is pulsed at start as the logic's reset would.
-    lappend lines "vclose close_source 0 PWL(0 {vdd} [{*}$ps 500e-12] {vdd} [{*}$ps [expr {500e-12 + $edge}]] 0)"
-    lappend lines "vlow low_source 0 0" "vhigh high_source 0 {vdd}"
-    foreach {net from} {
-        bench_clock clock_source t_even rising_source t_odd low_source c_even falling_source c_odd high_source
-        enable enable_source open open_source close close_source
-    } {
-        lappend lines "xr$net $from $net $source"
+    lappend lines "" "* BENCH CLOCK, STROBE DATA AND CONTROLS"
+    set first [expr {$grid - $edge / 2 - 2 * floor($grid / 2)}]
+    lappend lines "vclock clock_source 0 pulse(0 {vdd} [format %.4fn $first] ${edge}n ${edge}n [expr {1.0 - $edge}]n 2n)"
+    lappend lines "xrbench_clock clock_source bench_clock $source"
+    set strobe [dict get $framing strobe]
+    lassign [lane_deck::halfrate $strobe 0 $grid] t_even t_odd
+    lassign [lane_deck::halfrate [lmap b $strobe {expr {1 - $b}}] 1 $grid] c_even c_odd
+    foreach {net events} [list t_even $t_even t_odd $t_odd c_even $c_even c_odd $c_odd enable [dict get $framing enable]] {
+        lappend lines "v$net ${net}_source 0 [lane_deck::pwl $events {{vdd}} 0]" "xr$net ${net}_source $net $source"
     }
+    # the gate latch has no power-up state, so close is pulsed at start as the logic's reset would
+    foreach net {open close} {
+        lappend lines "v$net ${net}_source 0 [lane_deck::pwl [dict get $framing $net] {{vdd}} 0]"
+        lappend lines "xr$net ${net}_source $net [lane_deck::source_resistor 1000]"
+    }
+    lappend lines "vlow low_source 0 0" "vhigh high_source 0 {vdd}"
 
     lappend lines "" "* CODES"
     set pu [dict get $setup pu]
     for {set bit 0} {$bit < 3} {incr bit} {
         lappend lines "xrpu$bit [expr {($pu >> $bit) & 1 ? "high_source" : "low_source"}] pu$bit $source"
     }
-    for {set bit 0} {$bit < 7} {incr bit} {
-        lappend lines "xrt$bit [expr {($code >> $bit) & 1 ? "high_source" : "low_source"}] t$bit $source"
-    }
-    # duty code 16 (no trim) unless a schedule of {time code} pairs steps it
-    for {set bit 0} {$bit < 5} {incr bit} {
-        if {[llength $duty_schedule] == 0} {
-            lappend lines "xrd$bit [expr {$bit == 4 ? "high_source" : "low_source"}] d$bit $source"
-            continue
+    foreach {name schedule bits} [list t $dly 7 d $duty 5] {
+        if {[llength $schedule] == 1} { set schedule [list [list 0 $schedule]] }
+        for {set bit 0} {$bit < $bits} {incr bit} {
+            lappend lines "v$name$bit ${name}${bit}_source 0 [lane_deck::code_bit $schedule $bit]"
+            lappend lines "xr$name$bit ${name}${bit}_source $name$bit $source"
         }
-        set points {}
-        set level ""
-        foreach change $duty_schedule {
-            lassign $change time duty
-            set next [expr {($duty >> $bit) & 1 ? "{vdd}" : 0}]
-            if {$level eq ""} {
-                lappend points 0 $next
-            } elseif {$next ne $level} {
-                lappend points [{*}$ps $time] $level [{*}$ps [expr {$time + $edge}]] $next
-            }
-            set level $next
-        }
-        lappend lines "vduty$bit duty${bit}_source 0 PWL([join $points])" "xrd$bit duty${bit}_source d$bit $source"
     }
 
+    # The receiver comes first, so that a mismatch seed draws the same strobe_rx as in its own bench.
+    lappend lines {*}[strobe_path::receiver $setup $source]
     lappend lines "" "* DRAM END, CHANNEL AND PADS"
     foreach leg {t c} {
         lappend lines "xmux_$leg ${leg}_even ${leg}_odd bench_clock a_$leg ab_$leg vdd vss mux2"
@@ -202,13 +224,12 @@ proc strobe_path::deck {setup code cycles {duty_schedule {}}} {
         lappend lines "xpad_$leg dqs_$leg vdd vss phy_pad"
     }
 
-    lappend lines {*}[strobe_path::receiver $setup $source]
-
-    set probes [lmap net [concat vdd dram_t dram_c dqs_t dqs_c clk clkb early reference tap3 late referenceb tap3b $taps] {string cat v( $net )}]
-    # KLU and device bypass, as in the lane bench
+    set vectors [lmap net [concat vdd dqs_t dqs_c clk clkb early reference tap3 late referenceb tap3b $taps $probes] {string cat v( $net )}]
     lappend lines "" ".option klu bypass=1"
     lappend lines "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=12"
-    lappend lines "tran [{*}$ps $step] [{*}$ps $stop] 0 20p" "wrdata wave.txt [join $probes]" ".endc" ".end"
+    lappend lines "save [join $vectors]"
+    lappend lines "tran ${tmax_ps}p [format %.3fn [dict get $framing stop]] 0 ${tmax_ps}p" "wrdata wave.txt [join $vectors]"
+    lappend lines "rusage all" ".endc" ".end"
     return [join $lines \n]\n
 }
 
@@ -262,12 +283,13 @@ proc strobe_path::receiver {setup source} {
 }
 
 # RUN
-proc strobe_path::simulate {setup name code cycles {duty_schedule {}}} {
+proc strobe_path::simulate {setup name framing dly duty {probes {}} {tmax_ps 20}} {
+    variable cpu
     set dir [file join [dict get $setup rundir] $name]
     file mkdir $dir
     file delete -force [file join $dir wave.txt] [file join $dir ngspice.log]
     set f [open [file join $dir deck.spice] w]
-    puts -nonewline $f [strobe_path::deck $setup $code $cycles $duty_schedule]
+    puts -nonewline $f [strobe_path::deck $setup $framing $dly $duty $probes $tmax_ps]
     close $f
 
     set saved [pwd]
@@ -288,48 +310,63 @@ proc strobe_path::simulate {setup name code cycles {duty_schedule {}}} {
             error "ngspice reported '[string trim $line]' in $dir"
         }
     }
+    if {[regexp -line {Total analysis time.*=\s*([0-9.]+)} $log -> seconds]} {
+        set cpu [expr {$cpu + $seconds}]
+    }
 
     set wave [edges::read_wrdata [file join $dir wave.txt]]
-    variable first_edge
-    variable period
-    set stop [expr {$first_edge + ($cycles + 2) * $period}]
+    set stop [expr {[dict get $framing stop] * 1e-9}]
     if {[lindex [edges::column $wave time] end] < 0.999 * $stop} {
         error "transient in $dir stopped before [format %.4g $stop] s"
     }
     return $wave
 }
 
-# LOCK SEARCH
-# The channel's slow tail moves the strobe duty for about 20 cycles after the static preamble
-# (about 10 ps of high time at cycle 10, under 3 ps from cycle 20), so earlier decisions are dropped.
-# Each run is long enough for the spacings after cycle 20 and is kept, so the spacing bench reads
-# them at the lock code without a run of its own.
-proc strobe_path::early {setup code {cycles 28} {skip 20}} {
-    variable open_at
-    variable open_width
-    variable waves
-    set wave [strobe_path::simulate $setup [format code_%03d $code] $code $cycles]
-    dict set waves $code [list $cycles $wave]
-    set supply [strobe_path::supply $wave]
-    set decisions [edges::decisions $wave clk early $supply [expr {$open_at + $open_width}]]
-    set kept [lrange $decisions $skip end]
-    if {[llength $kept] < 3} {
-        error "code $code: only [llength $decisions] bbpd decisions, need [expr {$skip + 3}]"
+# Data cycles of every read of a run, one list of strobe_burst::read_cycles dicts a read.
+proc strobe_path::data_cycles {wave framing} {
+    variable period
+    set vdd [strobe_path::supply $wave]
+    set table [dict create]
+    foreach name {time dqs_t dqs_c clk clkb tap3 reference tap3b referenceb} {
+        dict set table $name [edges::column $wave $name]
     }
-    if {[llength [lsort -unique $kept]] > 1} {
-        puts stderr "code $code: bbpd decisions $kept are not settled, the last one is used"
+    set reads {}
+    foreach start [dict get $framing starts] {
+        # from 2 ns into the static preamble, where the pads are low whatever the channel's delay
+        lappend reads [strobe_burst::read_cycles $table $vdd $period [expr {($start + 2.0) * 1e-9}] \
+            [dict get $framing toggling] [dict get $framing data]]
     }
-    puts stderr "code $code: early = [lindex $kept end]"
-    return [lindex $kept end]
+    return $reads
 }
 
-# Wave at a code with at least the cycles asked for, from the search when it ran there.
-proc strobe_path::wave_at {setup code cycles} {
-    variable waves
-    if {[dict exists $waves $code] && [lindex [dict get $waves $code] 0] >= $cycles} {
-        return [lindex [dict get $waves $code] 1]
+# Decisions of the lock (early) or duty (late) arbiter on the data cycles of every read, one flat list.
+proc strobe_path::data_decisions {wave reads kind} {
+    variable period
+    set net [dict get {lock early duty late} $kind]
+    set times [edges::column $wave time]
+    set values [edges::column $wave $net]
+    set supply [strobe_path::supply $wave]
+    set decisions {}
+    foreach read $reads {
+        lappend decisions {*}[strobe_burst::decisions $times $values $supply $read $kind $period]
     }
-    return [strobe_path::simulate $setup spacing $code $cycles]
+    return $decisions
+}
+
+# LOCK SEARCH
+# One lone read a code, at the duty code of the setup (16 unless set). The bbpd decides on the read's
+# data cycles, and the line is early when more than half of them are. The search runs take a 25 ps
+# largest step to save time, as the lane does; the spacings are read on a run at 20 ps.
+proc strobe_path::early {setup code} {
+    variable waves
+    set duty [expr {[dict exists $setup duty] ? [dict get $setup duty] : 16}]
+    set framing [strobe_path::framing 1 "" 2]
+    set wave [strobe_path::simulate $setup [format code_%03d_duty_%02d $code $duty] $framing $code $duty {} 25]
+    set reads [strobe_path::data_cycles $wave $framing]
+    dict set waves [list $code $duty] [list $framing $wave $reads]
+    set decisions [strobe_path::data_decisions $wave $reads lock]
+    puts stderr "code $code, duty code $duty: early on the data cycles $decisions"
+    return [expr {2 * [tcl::mathop::+ {*}$decisions] > [llength $decisions]}]
 }
 
 # The supply is read from the waveform so that the logic thresholds follow the corner.
@@ -398,13 +435,14 @@ proc strobe_path::search {setup {start ""}} {
     return $high
 }
 
-# The search starts at the code that the logic finds on the corner's committed model parameters
-# (tests/cases/model_params_CORNER.json, from make model-params). The code returned is found again on
-# transistors in this run, so the start only saves simulations.
-proc strobe_path::start_code {dir} {
+# The search starts at the codes that the logic finds on the corner's committed model parameters
+# (tests/cases/model_params_CORNER.json, from make model-params): the delay and duty codes, found again on
+# transistors in this run, so they only save simulations, and the duty step a code of the same parameter
+# set. Returns {delay_code duty_code step_ps}, or {"" 16 4.0} outside sign-off.
+proc strobe_path::start_codes {dir} {
     variable root
     if {![info exists ::env(SIGNOFF_CORNER)]} {
-        return ""
+        return [list "" 16 4.0]
     }
     set params [file join $root tests cases model_params_$::env(SIGNOFF_CORNER).json]
     if {![file exists $params]} {
@@ -419,9 +457,92 @@ proc strobe_path::start_code {dir} {
     set fd [open $trained]
     set state [json::json2dict [read $fd]]
     close $fd
-    if {[dict get $state error_code] != 0 || ![string is integer -strict [dict get $state dly_code]]} {
+    if {[dict get $state error_code] != 0} {
         error "the logic's training on $params ended in error [dict get $state error_code]"
     }
-    puts stderr "search starts at the logic's code [dict get $state dly_code]"
-    return [dict get $state dly_code]
+    foreach {key high} {dly_code 127 duty_code 31} {
+        set value [dict get $state $key]
+        if {![string is integer -strict $value] || $value < 0 || $value > $high} {
+            error "the logic's training on $params gave $key '$value'"
+        }
+    }
+    set fd [open $params]
+    set step [dict get [json::json2dict [read $fd]] duty_step_ps]
+    close $fd
+    if {![string is double -strict $step] || $step <= 0} {
+        error "$params gives a duty step of '$step' ps"
+    }
+    puts stderr "search starts at the logic's delay code [dict get $state dly_code], duty code [dict get $state duty_code]"
+    return [list [dict get $state dly_code] [dict get $state duty_code] $step]
+}
+
+# BOTH LOOPS
+# The duty loop raises its code on late decisions (a long high time), and a higher code shortens the high
+# time. Its code is the lowest at which the duty arbiter reads late on at most half of the data cycles,
+# with the lock searched again at every duty code tried. The first duty code tried after the start is
+# predicted from the duty arbiter's mean margin and the duty step (ps a code), and the search then steps
+# one code at a time, at most limit times. Returns {delay_code duty_code}.
+proc strobe_path::search_both {setup start_dly start_duty step_ps {limit 12}} {
+    variable waves
+    set duty $start_duty
+    dict set setup duty $duty
+    set code [strobe_path::search $setup $start_dly]
+    lassign [strobe_path::duty_reading $code $duty] late margin
+    set predicted [expr {min(31, max(0, $duty + int(round($margin * 1e12 / $step_ps))))}]
+    if {$predicted != $duty} {
+        set duty $predicted
+        dict set setup duty $duty
+        set code [strobe_path::search $setup $code]
+        lassign [strobe_path::duty_reading $code $duty] late margin
+    }
+    set direction [expr {$late ? 1 : -1}]
+    for {set k 0} {$k < $limit} {incr k} {
+        set next [expr {$duty + $direction}]
+        if {$next < 0 || $next > 31} {
+            error "the duty arbiter reads [expr {$late ? "late" : "early"}] at duty code $duty, the end of the trim"
+        }
+        dict set setup duty $next
+        set next_code [strobe_path::search $setup $code]
+        set next_late [lindex [strobe_path::duty_reading $next_code $next] 0]
+        if {$next_late != $late} {
+            return [expr {$direction > 0 ? [list $next_code $next] : [list $code $duty]}]
+        }
+        lassign [list $next $next_code $next_late] duty code late
+    }
+    error "the duty loop found no flip within $limit codes of duty code $start_duty"
+}
+
+# Duty decision (more than half late) and mean duty margin (s) on the data cycles of a search run.
+proc strobe_path::duty_reading {code duty} {
+    variable waves
+    if {![dict exists $waves [list $code $duty]]} {
+        error "no search run at delay code $code and duty code $duty"
+    }
+    lassign [dict get $waves [list $code $duty]] framing wave reads
+    set late [strobe_path::data_decisions $wave $reads duty]
+    set margin [arbiters::mean [concat {*}$reads] duty_margin]
+    puts stderr "code $code, duty code $duty: late on the data cycles $late"
+    return [list [expr {2 * [tcl::mathop::+ {*}$late] > [llength $late]}] $margin]
+}
+
+# LONE READS AT GIVEN CODES
+# One lone read at each pair of delay and duty codes, which change in the gaps while the strobe is in
+# Hi-Z. Returns a dict: early and late, the decisions on every data cycle, and summary, the per-cycle
+# figures of strobe_burst::summary.
+proc strobe_path::lone_reads {setup dly_codes duty_codes {tmax_ps 25}} {
+    if {[llength $dly_codes] != [llength $duty_codes] || [llength $dly_codes] == 0} {
+        error "lone reads: [llength $dly_codes] delay codes and [llength $duty_codes] duty codes"
+    }
+    set framing [strobe_path::framing [llength $dly_codes]]
+    set dly_schedule {}
+    set duty_schedule {}
+    foreach start [dict get $framing starts] dly $dly_codes duty $duty_codes {
+        set time [expr {[llength $dly_schedule] ? $start - 10.0 : 0}]
+        lappend dly_schedule [list $time $dly]
+        lappend duty_schedule [list $time $duty]
+    }
+    set wave [strobe_path::simulate $setup lone $framing $dly_schedule $duty_schedule {} $tmax_ps]
+    set reads [strobe_path::data_cycles $wave $framing]
+    return [dict create early [strobe_path::data_decisions $wave $reads lock] \
+        late [strobe_path::data_decisions $wave $reads duty] summary [strobe_burst::summary $reads 1e-9]]
 }

@@ -221,3 +221,50 @@ proc strobe_burst::window_means {times values area windows} {
     }
     return $means
 }
+
+# ARBITER DECISIONS
+# An arbiter decides when the later of its two inputs rises and holds until its next pair of inputs, a
+# period on. Each data cycle's decision is read half a period after its later input, where it has
+# resolved and the next one has not started. kind is lock (tap3 against reference, early) or duty
+# (referenceb against tap3b, late). Returns the read times in seconds.
+proc strobe_burst::decision_times {cycles kind period} {
+    set times {}
+    foreach cycle $cycles {
+        set rise [dict get $cycle rise]
+        set fall [expr {$rise + [dict get $cycle high]}]
+        set next [expr {$fall + [dict get $cycle low]}]
+        switch -- $kind {
+            lock {
+                set inputs [list [expr {$rise + [dict get $cycle tap3]}] \
+                    [expr {$fall + [dict get $cycle clkb_rise_skew] + [dict get $cycle reference]}]]
+            }
+            duty {
+                set inputs [list [expr {$fall + [dict get $cycle tap3b]}] \
+                    [expr {$next + [dict get $cycle clkb_fall_skew] + [dict get $cycle referenceb]}]]
+            }
+            default { error "decision times: kind '$kind' is neither lock nor duty" }
+        }
+        lappend times [expr {[tcl::mathfunc::max {*}$inputs] + $period / 2.0}]
+    }
+    return $times
+}
+
+# The arbiter output read at decision_times: 1 above 80 % of the supply, 0 below 20 %, and an error
+# between, because the output was caught switching or stuck midway.
+proc strobe_burst::decisions {times values supply cycles kind period} {
+    set result {}
+    foreach t [decision_times $cycles $kind $period] {
+        if {$t > [lindex $times end]} {
+            error "decision at [format %.6g $t] s lies beyond the waveform"
+        }
+        set v [waves::value_at $times $values $t]
+        if {$v > 0.8 * $supply} {
+            lappend result 1
+        } elseif {$v < 0.2 * $supply} {
+            lappend result 0
+        } else {
+            error "arbiter output is [format %.3f $v] V at [format %.6g $t] s, not a logic level"
+        }
+    }
+    return $result
+}

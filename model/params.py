@@ -140,8 +140,8 @@ def duty_step(found, corner):
     step = pulses.need(found, "duty_step_ps", "arbiters bench")
     if not step > 0:
         raise StepError(f"strobe_rx duty step is {step} ps a code; a higher code must shorten the high time")
-    source = (f"arbiters bench at {corner}, mean step a code between codes 12 and 20 on the strobe from the "
-              f"DRAM driver through channel and pads, at delay code {found.get('dly_code')}")
+    source = (f"arbiters bench at {corner}, step a code between codes 12 and 20 on data cycles 10 to 20 of a lone "
+              f"read, the strobe from the DRAM driver through channel and pads, at delay code {found.get('dly_code')}")
     return step, source
 
 
@@ -346,12 +346,14 @@ def build(args):
     # STROBE PATH AT THE ARBITERS
     arbiter = {name: pulses.need(path, name, "arbiters bench")
                for name in ("strobe_duty_error_ps", "clkb_skew_ps", "clkb_fall_skew_ps", "lock_offset_ps",
-                            "duty_offset_ps", "dly_code", "settled_from_ns", "cycles")}
+                            "duty_offset_ps", "dly_code", "first_data_ns", "cycles")}
     figures.update({f"path_{name}": pulses.need(path, name, "arbiters bench")
-                    for name in ("lock_margin_ps", "duty_margin_ps", "high_low_ps", "early_share", "late_share")})
+                    for name in ("lock_margin_ps", "duty_margin_ps", "high_low_ps", "early_share", "late_share",
+                                 "high_drift_ps")})
     path_source = (f"arbiters bench at {args.corner}, strobe from the DRAM driver through channel, pads, strobe_rx, "
                    f"dly_line at code {arbiter['dly_code']:.0f} and dly_ref into both bbpds, duty code 16, "
-                   f"{arbiter['cycles']:.0f} cycles from {arbiter['settled_from_ns']:.1f} ns")
+                   f"the {arbiter['cycles']:.0f} data cycles of a lone read from Hi-Z, the first at "
+                   f"{arbiter['first_data_ns']:.1f} ns")
 
     # SAMPLER AND CTLE OFFSETS
     # With no seeds the model has no mismatch, as the transistor lane that it trains has none.
@@ -437,7 +439,7 @@ def build(args):
                    ctle_offset_sigma_mv=ctle_sigma, ctle_offset_mean_mv=ctle_mean,
                    duty_step_ps=step, gate_delay_code0_ps=gate_delay[0],
                    gate_step_ps=(gate_delay[-1] - gate_delay[0]) / (GATE_CODES - 1),
-                   **{(f"path_{name}" if name in ("dly_code", "settled_from_ns", "cycles") else name): value
+                   **{(f"path_{name}" if name in ("dly_code", "first_data_ns", "cycles") else name): value
                       for name, value in arbiter.items()})
     if ctle_code is not None:
         figures["ctle_offset_code"] = ctle_code

@@ -70,6 +70,12 @@ test spacing-backward {the same values in the opposite order} -body {
     measure [file join $scratch backward.txt]
 } -result {340.0 320.0 350.0 330.0 360.0 300.0}
 
+test cycle-spacings {every cycle gives its own six spacings} -body {
+    set wave [edges::read_wrdata [file join $scratch backward.txt]]
+    set cycles [edges::cycle_spacings $wave $clocks 0.9 1.5e-9 3]
+    list [llength $cycles] [lmap s [lindex $cycles 2] {format %.1f [expr {$s * 1e12}]}]
+} -result {3 {340.0 320.0 350.0 330.0 360.0 300.0}}
+
 test extremes-forward {worst values where the smallest comes first} -body {
     edges::extremes [measure [file join $scratch forward.txt]]
 } -result {300.0 360.0}

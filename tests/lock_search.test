@@ -85,27 +85,68 @@ test search-too-fast {early at code 127} -body {
     search_at 128
 } -returnCodes error -match glob -result {*early at code 127*}
 
-# SPACING WAVE FROM THE SEARCH
-# Runs are replaced by a wave that names its code and cycles.
-proc strobe_path::simulate {setup name code cycles} {
-    lappend ::simulated $code
-    return "wave $code $cycles"
+# DECISION OF ONE SEARCH RUN
+# The run and its reading are replaced by a list of decisions on the data cycles. The lock search
+# itself is replaced above, so it is restored from the file first.
+rename strobe_path::early {}
+source [file join [file dirname [file normalize [info script]]] .. benches strobe_path.tcl]
+proc strobe_path::simulate {setup name framing dly duty args} {
+    lappend ::simulated [list $name $dly $duty]
+    return "wave"
+}
+proc strobe_path::data_cycles {wave framing} { return {{cycle}} }
+proc strobe_path::data_decisions {wave reads kind} { return $::decisions }
+
+proc early_with {decisions {setup {}}} {
+    set ::decisions $decisions
+    set ::simulated {}
+    set strobe_path::waves {}
+    list [strobe_path::early $setup 52] $::simulated [dict keys $strobe_path::waves]
 }
 
-test wave-kept {the search's run at the lock code is read again, not simulated twice} -body {
-    set strobe_path::waves {}
-    set ::simulated {}
-    dict set strobe_path::waves 52 [list 28 "wave 52 28"]
-    dict set strobe_path::waves 51 [list 28 "wave 51 28"]
-    list [strobe_path::wave_at {} 52 28] $::simulated
-} -result {{wave 52 28} {}}
+test early-majority {more than half of the data cycles early reads early, half does not} -body {
+    list [lindex [early_with {1 1 0 1 1 0 1 0}] 0] [lindex [early_with {1 0 1 0 1 0 1 0}] 0] \
+        [lindex [early_with {0 0 0 1 0 0 0 0}] 0]
+} -result {1 0 0}
 
-test wave-short {a kept run with fewer cycles, or at another code, is simulated again} -body {
-    set strobe_path::waves {}
-    set ::simulated {}
-    dict set strobe_path::waves 52 [list 24 "wave 52 24"]
-    list [strobe_path::wave_at {} 52 28] [strobe_path::wave_at {} 53 28] $::simulated
-} -result {{wave 52 28} {wave 53 28} {52 53}}
+test early-duty {the run takes the setup's duty code, 16 without one, and is kept under both codes} -body {
+    list [early_with {1 1 1 1 1 1 1 1}] [early_with {0 0 0 0 0 0 0 0} {duty 19}]
+} -result {{1 {{code_052_duty_16 52 16}} {{52 16}}} {0 {{code_052_duty_19 52 19}} {{52 19}}}}
+
+# BOTH LOOPS
+# The lock search and the search runs are replaced: the lock code falls by one for every duty code,
+# and the duty arbiter reads late below a chosen flip, with a margin of the chosen step a code.
+proc strobe_path::search {setup {start ""}} {
+    lappend ::duty_codes [dict get $setup duty]
+    return [expr {80 - [dict get $setup duty]}]
+}
+proc strobe_path::duty_reading {code duty} {
+    if {$code != 80 - $duty} { error "no run at code $code, duty code $duty" }
+    return [list [expr {$duty < $::duty_flip}] [expr {($::duty_flip - $duty - 0.5) * $::margin_step * 1e-12}]]
+}
+
+proc both {flip start {margin_step 4.0} {step 4.0}} {
+    set ::duty_flip $flip
+    set ::margin_step $margin_step
+    set ::duty_codes {}
+    strobe_path::search_both {} 50 $start $step
+}
+
+test both-predicted {a margin that matches the step lands next to the flip at once, from either side} -body {
+    list [both 21 16] $::duty_codes [both 9 16] $::duty_codes
+} -result {{59 21} {16 21 20} {71 9} {16 8 9}}
+
+test both-stepped {a margin at half the step leaves the rest to single steps} -body {
+    list [both 24 16 2.0] [llength $::duty_codes] [both 4 16 2.0] [llength $::duty_codes]
+} -result {{56 24} 6 {76 4} 9}
+
+test both-trim-end {a duty arbiter late at every code fails at the end of the trim} -body {
+    both 40 30
+} -returnCodes error -match glob -result {*end of the trim*}
+
+test both-limit {no flip within the step limit fails} -body {
+    both 31 0 0.1
+} -returnCodes error -match glob -result {*no flip within*}
 
 set failed $tcltest::numTests(Failed)
 cleanupTests

@@ -205,4 +205,55 @@ test window-empty {an empty window fails} -body {
     strobe_burst::window_means $times $values [strobe_burst::integral $times $values] {{1 1}}
 } -returnCodes error -match glob -result {empty window*}
 
+# ARBITER DECISIONS
+# One cycle rising at 10 ns with 1 ns high and low; the lock arbiter's inputs are tap3 at 11.29 ns and
+# reference at 11.295 ns, the duty arbiter's tap3b at 12.284 ns and referenceb at 12.297 ns.
+proc decision_cycle {{tap3 1.29e-9} {reference 0.292e-9}} {
+    dict create rise 10e-9 high 1e-9 low 1e-9 tap3 $tap3 clkb_rise_skew 3e-12 reference $reference \
+        tap3b 1.284e-9 clkb_fall_skew -2e-12 referenceb 0.299e-9
+}
+
+test decision-times-known {half a period after the later input of each arbiter} -body {
+    set cycles [list [decision_cycle]]
+    lmap kind {lock duty} {format %.1f [expr {[strobe_burst::decision_times $cycles $kind 2e-9] * 1e12}]}
+} -result {12295.0 13297.0}
+
+test decision-times-later-input {the later input sets the time, whichever of the two it is} -body {
+    list [format %.1f [expr {[strobe_burst::decision_times [list [decision_cycle 1.4e-9]] lock 2e-9] * 1e12}]] \
+        [format %.1f [expr {[strobe_burst::decision_times [list [decision_cycle 1.2e-9 0.4e-9]] lock 2e-9] * 1e12}]]
+} -result {12400.0 12403.0}
+
+test decision-times-kind {a kind other than lock or duty fails} -body {
+    strobe_burst::decision_times [list [decision_cycle]] early 2e-9
+} -returnCodes error -match glob -result {*neither lock nor duty*}
+
+# An output high until 12.8 ns and low after it, read at 12.295 ns (lock) and 13.297 ns (duty).
+proc decision_wave {} {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 1500} {incr i} {
+        set t [expr {$i * 10e-12}]
+        lappend times $t
+        lappend values [expr {$t < 12.79e-9 ? 1.8 : ($t > 12.81e-9 ? 0.0 : 0.9)}]
+    }
+    list $times $values
+}
+
+test decisions-known {each kind reads its own level} -body {
+    lassign [decision_wave] times values
+    set cycles [list [decision_cycle]]
+    list [strobe_burst::decisions $times $values 1.8 $cycles lock 2e-9] [strobe_burst::decisions $times $values 1.8 $cycles duty 2e-9]
+} -result {1 0}
+
+test decisions-midlevel {an output caught between levels fails} -body {
+    lassign [decision_wave] times values
+    set values [lmap v $values {expr {0.9}}]
+    strobe_burst::decisions $times $values 1.8 [list [decision_cycle]] lock 2e-9
+} -returnCodes error -match glob -result {*not a logic level*}
+
+test decisions-beyond {a decision after the end of the waveform fails} -body {
+    lassign [decision_wave] times values
+    strobe_burst::decisions [lrange $times 0 1200] [lrange $values 0 1200] 1.8 [list [decision_cycle]] duty 2e-9
+} -returnCodes error -match glob -result {*beyond the waveform*}
+
 cleanupTests

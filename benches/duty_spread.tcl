@@ -1,0 +1,103 @@
+#!/usr/bin/env tclsh
+# usage: tclsh benches/duty_spread.tcl --header H --cells C --dir D --corner NAME --errors FILE [--sigmas "-3 3"]
+# H is a mismatch header (tclsh benches/header.tcl CORNER mismatch). FILE holds the strobe_rx mismatch
+# run's lines "seed N: ... clk duty error X ps".
+set here [file dirname [file normalize [info script]]]
+source [file join $here strobe_path.tcl]
+
+array set opt {header "" cells "" dir "" corner "" errors "" sigmas "-3 3"}
+foreach {key value} $argv {
+    set key [string range $key 2 end]
+    if {![info exists opt($key)] || $value eq ""} { puts stderr "duty_spread: unknown option or missing value --$key"; exit 2 }
+    set opt($key) $value
+}
+proc fail {message} { puts stderr "duty_spread: $message"; exit 1 }
+foreach key {header cells dir corner errors} {
+    if {$opt($key) eq ""} { fail "give --$key" }
+}
+
+# SEEDS
+set errors [dict create]
+set fd [open $opt(errors)]
+foreach line [split [read $fd] \n] {
+    if {[regexp {^\s*seed\s+(\d+):.*clk duty error\s+([-+0-9.eE]+)\s*ps} $line -> seed value]} {
+        if {![string is double -strict $value]} { fail "duty error '$value' of seed $seed is no number" }
+        dict set errors $seed $value
+    }
+}
+close $fd
+if {[dict size $errors] < 10} { fail "$opt(errors) holds [dict size $errors] seeds, need 10" }
+set values [dict values $errors]
+set mean [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
+set sigma [expr {sqrt([tcl::mathop::+ {*}[lmap v $values {expr {($v - $mean) ** 2}}]] / ([llength $values] - 1))}]
+set chosen {}
+foreach target $opt(sigmas) {
+    set best ""
+    dict for {seed value} $errors {
+        if {$best eq "" || abs($value - $mean - $target * $sigma) < abs([dict get $errors $best] - $mean - $target * $sigma)} {
+            set best $seed
+        }
+    }
+    lappend chosen $target $best
+}
+
+# START CODES AND DUTY STEP FROM THE CORNER'S PARAMETER SET
+set ::env(SIGNOFF_CORNER) $opt(corner)
+file mkdir $opt(dir)
+if {[catch {strobe_path::start_codes [file normalize $opt(dir)]} start]} { fail $start }
+lassign $start start_dly start_duty step
+
+puts "corner = $opt(corner)"
+puts "seeds = [dict size $errors]"
+puts [format "duty_error_mean_ps = %.2f" $mean]
+puts [format "duty_error_sigma_ps = %.2f" $sigma]
+puts "start_codes = $start_dly $start_duty"
+
+# ONE SEED AT A TIME
+set header_text [read [set fd [open $opt(header)]]][close $fd]
+if {![regexp -line {^\s*\.param\s+MC_MM_SWITCH\s*=\s*1\s*$} $header_text]} { fail "$opt(header) does not switch mismatch on" }
+foreach {target seed} $chosen {
+    set name [format seed_%02d $seed]
+    set dir [file normalize [file join $opt(dir) $name]]
+    file mkdir $dir
+    regsub -all -line {^\s*\.option\s+seed\s*=.*$} $header_text {} seeded
+    set header [file join $dir header.spice]
+    set fd [open $header w]
+    puts $fd "$seeded\n.option seed=$seed"
+    close $fd
+    set strobe_path::waves {}
+    set strobe_path::cpu 0.0
+    if {[catch {
+        set setup [strobe_path::setup [list $header $opt(cells) $dir]]
+        lassign [strobe_path::search_both $setup $start_dly $start_duty $step] code duty
+        set framing [strobe_path::framing 3]
+        set wave [strobe_path::simulate $setup spacing $framing $code $duty]
+        set reads [strobe_path::data_cycles $wave $framing]
+        set level [expr {[strobe_path::supply $wave] / 2.0}]
+        set cycles {}
+        foreach read $reads {
+            set first [lindex $read 0]
+            set after [expr {[dict get $first rise] + [dict get $first tap3] - 1.5e-9}]
+            lappend cycles {*}[edges::cycle_spacings $wave $strobe_path::taps $level $after [llength $read]]
+        }
+        set summary [strobe_burst::summary $reads 1e-9]
+    } message]} {
+        fail "seed $seed: $message"
+    }
+    set prefix [string map {- minus + plus} [format %+g $target]]sigma
+    puts ""
+    puts [format "%s_seed = %d" $prefix $seed]
+    puts [format "%s_rx_duty_error_ps = %.2f" $prefix [dict get $errors $seed]]
+    puts [format "%s_z = %.2f" $prefix [expr {([dict get $errors $seed] - $mean) / $sigma}]]
+    puts "${prefix}_codes = $code $duty"
+    for {set i 0} {$i < 6} {incr i} {
+        set column [lmap cycle $cycles {expr {[lindex $cycle $i] * 1e12}}]
+        puts [format "%s_spacing%d_ps = %.1f" $prefix $i [expr {[tcl::mathop::+ {*}$column] / [llength $column]}]]
+    }
+    lassign [edges::extremes [concat {*}$cycles]] low high
+    puts [format "%s_min_ps = %.1f" $prefix [expr {$low * 1e12}]]
+    puts [format "%s_max_ps = %.1f" $prefix [expr {$high * 1e12}]]
+    puts [format "%s_high_error_ps = %.1f" $prefix [dict get $summary high_error_mean]]
+    puts [format "%s_drift_ps = %.1f" $prefix [dict get $summary drift]]
+    puts [format "%s_sim_cpu_s = %.0f" $prefix $strobe_path::cpu]
+}
