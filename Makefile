@@ -8,6 +8,9 @@ DQ_LEVELS ?=
 DLY ?=
 DUTY ?= 16
 TOGGLING ?= 12
+# strobe-rx-seeds: seed count and the pad wave of the strobe's true leg
+SEEDS ?= 10
+WAVE ?= $(BUILD)/$(CORNER)/pad_wave/strobe_pad_wave.dat
 BUILD := build
 RUN := $(BUILD)/$(CORNER)
 LEAVES := mux2 lvstl_drv ctle vref_buf strobe_rx gate_dly dly_line dly_tapbuf dly_ref bbpd sampler clk_load ff_load retime_ff div2
@@ -15,7 +18,7 @@ PIP_PACKAGES := numpy scikit-rf==2.3.0 matplotlib==3.11.2 pytest==9.2.0 cocotb==
 APT_PACKAGES := make tcl8.6 tcllib time
 CELLS := $(RUN)/header.spice $(RUN)/cells.spice
 
-.PHONY: setup lane test build channel rtl unit signoff bringup lane-shift order driver ctle vref vref-standin vref-offset strobe-rx strobe-rx-trim strobe-rx-mismatch dly-code gate-dly burst strobe-burst bbpd lock spacing sampler backend offset ctle-large logic model model-params crossings plots sta clean
+.PHONY: setup lane test build channel rtl unit signoff bringup lane-shift order driver ctle vref vref-standin vref-offset strobe-rx strobe-rx-trim strobe-rx-mismatch strobe-rx-seeds dly-code gate-dly burst strobe-burst bbpd lock spacing sampler backend offset ctle-large logic model model-params crossings plots sta clean
 
 # SET-UP
 setup:
@@ -136,6 +139,14 @@ strobe-rx-trim: $(CELLS)
 strobe-rx-mismatch: $(RUN)/cells.spice
 	tclsh benches/header.tcl $(CORNER) mismatch > $(RUN)/header_mismatch.spice
 	tclsh benches/strobe_rx_mismatch.tcl $(RUN)/header_mismatch.spice $(RUN)/cells.spice $(RUN)/strobe_rx_mismatch
+
+# The strobe's pad wave from one victim pulse run, and the short strobe_rx mismatch run on it
+$(RUN)/pad_wave/strobe_pad_wave.dat: $(CELLS)
+	python3 -m model.padwave --header $(RUN)/header.spice --cells $(RUN)/cells.spice --dir $(RUN)/pad_wave
+
+strobe-rx-seeds: $(RUN)/cells.spice $(WAVE)
+	tclsh benches/header.tcl $(CORNER) mismatch > $(RUN)/header_mismatch.spice
+	tclsh benches/strobe_rx_seeds.tcl $(RUN)/header_mismatch.spice $(RUN)/cells.spice $(RUN)/strobe_rx_seeds $(WAVE) --seeds $(SEEDS)
 
 dly-code: $(CELLS)
 	tclsh benches/dly_code.tcl $(CELLS) $(RUN)/dly_code

@@ -117,11 +117,7 @@ def main(argv=None):
             print(f"{name} = {value:.4g}")
         else:
             print(f"{name} = {value}")
-    for name in sorted(cpu):
-        if not name.startswith(("offset_", "ctle_offset_")):
-            print(f"cpu_{name}_s = {cpu[name]:.1f}")
-    print(f"cpu_offset_s = {sum(v for k, v in cpu.items() if k.startswith('offset_')):.1f}")
-    print(f"cpu_ctle_offset_s = {sum(v for k, v in cpu.items() if k.startswith('ctle_offset_')):.1f}")
+    params.print_cpu(cpu)
     print(f"cpu_total_s = {sum(cpu.values()):.1f}")
     print(f"wall_s = {wall + train_wall:.1f}")
 

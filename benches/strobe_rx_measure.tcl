@@ -103,6 +103,15 @@ proc strobe_measure::high_times {rises falls start stop what} {
     return $result
 }
 
+# High times of the first count pulses that rise after start, each of which must fall.
+proc strobe_measure::pulse_highs {rises falls start count what} {
+    set chosen [lrange [within $rises $start Inf] 0 [expr {$count - 1}]]
+    if {[llength $chosen] < $count} {
+        error "$what: [llength $chosen] pulses rise after $start s, fewer than $count"
+    }
+    return [high_times $chosen $falls [lindex $chosen 0] [lindex $chosen end] $what]
+}
+
 # For each reference edge in the window, the signed time to the nearest
 # edge of the other signal, which must lie within limit.
 proc strobe_measure::skews {references others start stop limit what} {
@@ -206,7 +215,8 @@ proc strobe_measure::runt_count {times values low high width} {
 
 # Figures of one strobe_rx transient. The window from start to stop holds the
 # steady toggling cycles, and closed lists the intervals in which the gate is
-# closed.
+# closed. The duty errors of clk and clkb are the receiver's own, against the
+# pads' high and low time, which pad_duty_err_ps gives.
 proc strobe_measure::strobe_figures {table vdd half_period runt_width start stop closed} {
     set times [column $table time]
     set clk [column $table clk]
@@ -227,12 +237,16 @@ proc strobe_measure::strobe_figures {table vdd half_period runt_width start stop
         [delays $input_rises $clk_rises $start $stop $limit "clk rise"] "clk rise delay"]}]
     dict set figures delay_fall_ps [expr {1e12 * [mean \
         [delays $input_falls $clk_falls $start $stop $limit "clk fall"] "clk fall delay"]}]
+    set pad_error [expr {[mean [high_times $input_rises $input_falls $start $stop "pad"] "pad high time"] - $half_period}]
+    dict set figures pad_duty_err_ps [expr {1e12 * $pad_error}]
     dict set figures duty_err_ps [expr {1e12 * ([mean \
-        [high_times $clk_rises $clk_falls $start $stop clk] "clk high time"] - $half_period)}]
+        [high_times $clk_rises $clk_falls $start $stop clk] "clk high time"] - $half_period - $pad_error)}]
     dict set figures clkb_duty_err_ps [expr {1e12 * ([mean \
-        [high_times $clkb_rises $clkb_falls $start $stop clkb] "clkb high time"] - $half_period)}]
+        [high_times $clkb_rises $clkb_falls $start $stop clkb] "clkb high time"] - $half_period + $pad_error)}]
     dict set figures clkb_skew_ps [expr {1e12 * [mean \
         [skews $clk_falls $clkb_rises $start $stop $limit "clkb rise"] "clkb skew"]}]
+    dict set figures clkb_fall_skew_ps [expr {1e12 * [mean \
+        [skews $clk_rises $clkb_falls $start $stop $limit "clkb fall"] "clkb fall skew"]}]
 
     set runts 0
     foreach wave [list $clk $clkb] {
@@ -316,4 +330,156 @@ proc strobe_measure::trim_figures {errors} {
     dict set figures duty_step_min_ps [tcl::mathfunc::min {*}$steps]
     dict set figures duty_step_max_ps [tcl::mathfunc::max {*}$steps]
     return $figures
+}
+
+# PAD WAVE
+
+# One strobe period of the true leg at the pad, sampled at a fixed step, becomes a Fourier series of
+# harmonics harmonics that the deck builds from sine sources, because a PWL source sets a breakpoint
+# at every sample and doubles the steps of the transient. The complement is the same wave half a
+# period later, which is exact for a linear channel with equal legs, and both series start at the
+# rising differential crossing. Returns a dict: period, mean, true and complement (lists of amplitude
+# and phase in degrees from the first harmonic on), the level at the crossing, the leg's high, low and
+# common in mV, the differential slope at the crossing in mV/ps and the largest error of the series.
+proc strobe_measure::pad_wave {table harmonics} {
+    set names [dict keys $table]
+    if {[llength $names] != 2} {
+        error "the pad wave needs exactly one column beside time, has [llength $names] in all"
+    }
+    set times [column $table time]
+    set values [column $table [lindex $names 1]]
+    set count [llength $times]
+    if {$count < 4 * $harmonics} {
+        error "the pad wave holds $count samples, fewer than four a harmonic"
+    }
+    set step [expr {([lindex $times end] - [lindex $times 0]) / ($count - 1)}]
+    foreach a [lrange $times 0 end-1] b [lrange $times 1 end] {
+        if {abs($b - $a - $step) > 1e-3 * $step} {
+            error "the pad wave is not sampled at a fixed step"
+        }
+    }
+    set period [expr {$count * $step}]
+    set pi [expr {acos(-1)}]
+
+    # cosine and sine terms
+    set mean 0.0
+    foreach v $values {
+        set mean [expr {$mean + $v / $count}]
+    }
+    set terms {}
+    for {set n 1} {$n <= $harmonics} {incr n} {
+        set a 0.0
+        set b 0.0
+        set k 0
+        foreach v $values {
+            set angle [expr {2 * $pi * $n * $k / $count}]
+            set a [expr {$a + 2.0 * $v * cos($angle) / $count}]
+            set b [expr {$b + 2.0 * $v * sin($angle) / $count}]
+            incr k
+        }
+        lappend terms [list $a $b]
+    }
+
+    # rising differential crossing, bracketed on a grid and then bisected
+    set grid [expr {20 * $count}]
+    set rising {}
+    set swing 0.0
+    set previous [series_difference $terms $period 0.0]
+    for {set i 1} {$i <= $grid} {incr i} {
+        set t [expr {$i * $period / $grid}]
+        set next [series_difference $terms $period $t]
+        if {$previous < 0 && $next >= 0} {
+            lappend rising [expr {$t - $period / $grid}]
+        }
+        set swing [expr {max($swing, abs($next))}]
+        set previous $next
+    }
+    if {$swing < 1e-3} {
+        error "the legs of the pad wave differ by less than 1 mV"
+    }
+    if {[llength $rising] != 1} {
+        error "the differential of the pad wave rises through zero [llength $rising] times in a period, not once"
+    }
+    set low [lindex $rising 0]
+    set high [expr {$low + $period / $grid}]
+    for {set i 0} {$i < 40} {incr i} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {[series_difference $terms $period $middle] < 0} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set start [expr {0.5 * ($low + $high)}]
+    set h [expr {1e-3 * $period}]
+    set slope [expr {([series_difference $terms $period [expr {$start + $h}]] \
+        - [series_difference $terms $period [expr {$start - $h}]]) / (2 * $h)}]
+
+    # amplitude and phase of each leg from the crossing on
+    set true {}
+    set complement {}
+    set n 1
+    foreach term $terms {
+        lassign $term a b
+        set phase [expr {atan2($a, $b) + 2 * $pi * $n * $start / $period}]
+        lappend true [list [expr {hypot($a, $b)}] [expr {fmod($phase * 180 / $pi, 360.0)}]]
+        lappend complement [list [expr {hypot($a, $b)}] [expr {fmod(($phase - $n * $pi) * 180 / $pi, 360.0)}]]
+        incr n
+    }
+    set level [series_value $mean $true $period 0.0]
+
+    set error 0.0
+    set k 0
+    foreach v $values {
+        set t [expr {$k * $step}]
+        set error [expr {max($error, abs($v - [series_value $mean $terms $period $t cosine]))}]
+        incr k
+    }
+    return [dict create period $period mean $mean true $true complement $complement level $level \
+        high_mv [expr {1e3 * [tcl::mathfunc::max {*}$values]}] low_mv [expr {1e3 * [tcl::mathfunc::min {*}$values]}] \
+        common_mv [expr {1e3 * $mean}] slope_mv_ps [expr {$slope * 1e-9}] series_error_mv [expr {1e3 * $error}]]
+}
+
+# The series at time t, from amplitude and phase pairs, or from cosine and sine pairs with form cosine.
+proc strobe_measure::series_value {mean terms period t {form phase}} {
+    set pi [expr {acos(-1)}]
+    set value $mean
+    set n 1
+    foreach term $terms {
+        lassign $term x y
+        set angle [expr {2 * $pi * $n * $t / $period}]
+        if {$form eq "cosine"} {
+            set value [expr {$value + $x * cos($angle) + $y * sin($angle)}]
+        } else {
+            set value [expr {$value + $x * sin($angle + $y * $pi / 180)}]
+        }
+        incr n
+    }
+    return $value
+}
+
+# True leg less complement at time t, from cosine and sine pairs: only odd harmonics remain, doubled.
+proc strobe_measure::series_difference {terms period t} {
+    set pi [expr {acos(-1)}]
+    set value 0.0
+    set n 1
+    foreach term $terms {
+        if {$n % 2} {
+            lassign $term a b
+            set angle [expr {2 * $pi * $n * $t / $period}]
+            set value [expr {$value + 2 * ($a * cos($angle) + $b * sin($angle))}]
+        }
+        incr n
+    }
+    return $value
+}
+
+# Differential input at which clk passes vdd/2 in a DC sweep of the true leg (columns dqs_t, dqs_c and clk).
+proc strobe_measure::sweep_offset {sweep vdd} {
+    set input [difference [column $sweep dqs_t] [column $sweep dqs_c]]
+    set trips [crossings $input [column $sweep clk] [expr {0.5 * $vdd}] rise]
+    if {[llength $trips] != 1} {
+        error "clk rises through vdd/2 [llength $trips] times in the sweep, not once"
+    }
+    return [lindex $trips 0]
 }

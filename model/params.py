@@ -36,7 +36,7 @@ class StepError(Exception):
 
 # STEPS
 
-def run_step(name, command, log_dir, cpu):
+def run_step(name, command, log_dir, cpu, parse=pulses.figures):
     """Run one bench command, keep its output in log_dir, add its CPU time to cpu[name]."""
     with open(os.path.join(log_dir, f"{name}.log"), "w") as log:
         process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=log, text=True)
@@ -47,7 +47,7 @@ def run_step(name, command, log_dir, cpu):
     cpu[name] = cpu.get(name, 0.0) + usage.ru_utime + usage.ru_stime
     if process.returncode != 0:
         raise StepError(f"{name} failed (exit {process.returncode}), see {log_dir}/{name}.log")
-    return pulses.figures(output)
+    return parse(output)
 
 
 def seeded_header(header_text, seed, path):
@@ -129,6 +129,85 @@ def strobe_pad_delay_ps(pad_pulse, step_ps):
     if not near:
         raise StepError("the toggling strobe built from the pad pulse has no crossing near the pulse edge")
     return min(near, key=lambda t: abs(t - rise * step_ps))
+
+
+def pad_pulse(victim_found, victim_table):
+    """One leg's single-bit pulse at the pad from the victim pulse run, less its starting level."""
+    start = (pulses.need(victim_found, "first_ns", "pulse bench") * 1000.0
+             + pulses.need(victim_found, "event_bit", "pulse bench") * UI_PS)
+    pad = pulses.window(victim_table["dq_pad_v0"], start, int(round(24 * UI_PS / pulses.STEP_PS)))
+    return pad - pad[0]
+
+
+def strobe_pad_wave(pad_pulse, high_v, low_v, step_ps):
+    """One period of the toggling strobe's true leg at the pad, from one leg's single-bit pulse there.
+
+    The pulse run stops before the channel's slow tail has died, which leaves the sum of the pulses
+    short of the settled level, so the wave is moved to the mean of the pad's DC high and low levels,
+    about which a toggling leg swings.
+    """
+    per_ui = int(round(UI_PS / step_ps))
+    pulse = np.asarray(pad_pulse, dtype=float)
+    bits = pulse.size // per_ui
+    if bits < 4 or not np.max(pulse) > 0:
+        raise StepError("the pad pulse is too short or never rises for the strobe wave")
+    settled = 2 * ((bits + 1) // 2)
+    wave = np.zeros((settled + 2) * per_ui)
+    for bit in range(0, settled + 2, 2):
+        end = min(wave.size, bit * per_ui + pulse.size)
+        wave[bit * per_ui:end] += pulse[:end - bit * per_ui]
+    period = wave[settled * per_ui:]
+    return period - np.mean(period) + 0.5 * (high_v + low_v)
+
+
+def write_wave(path, values, step_ps):
+    with open(path, "w") as handle:
+        handle.write("time dqs_t\n")
+        for k, value in enumerate(values):
+            handle.write(f"{k * step_ps * 1e-12:.6e} {value:.6f}\n")
+    return path
+
+
+# STROBE_RX MISMATCH SEEDS
+
+SEED_FIGURES = ("offset_mv", "duty_err_ps", "clkb_duty_err_ps")
+
+
+def strobe_seed_figures(text, seed):
+    """Figures of one strobe_rx_seeds run. Every `name = value` line must hold one plain number, and the
+    run must name its seed and print each of SEED_FIGURES once."""
+    found = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*", line)
+        if not match:
+            continue
+        name, value = match.groups()
+        if not re.fullmatch(pulses.NUMBER, value):
+            raise StepError(f"strobe_rx seed {seed}: garbled line '{line.strip()}'")
+        if name in found:
+            raise StepError(f"strobe_rx seed {seed}: {name} printed twice")
+        found[name] = float(value)
+    for name in ("seed",) + SEED_FIGURES:
+        if name not in found:
+            raise StepError(f"strobe_rx seed {seed} printed no {name}")
+    if found["seed"] != seed:
+        raise StepError(f"strobe_rx seed {seed} ran seed {found['seed']:g}")
+    return found
+
+
+def strobe_duty_sigma(runs, seeds):
+    """Duty error sigma and mean, and offset sigma, over the runs of seeds 1 to seeds (a dict by seed).
+
+    Returns (duty_sigma_ps, duty_mean_ps, offset_sigma_mv) with sample sigmas.
+    """
+    if seeds < 2:
+        raise StepError("the strobe_rx duty error sigma needs two seeds or more")
+    missing = [seed for seed in range(1, seeds + 1) if runs.get(seed) is None]
+    if missing:
+        raise StepError(f"no strobe_rx mismatch figures for seeds {missing}")
+    duty = np.array([runs[seed]["duty_err_ps"] for seed in range(1, seeds + 1)])
+    offset = np.array([runs[seed]["offset_mv"] for seed in range(1, seeds + 1)])
+    return float(np.std(duty, ddof=1)), float(np.mean(duty)), float(np.std(offset, ddof=1))
 
 
 def duty_step(found, corner):
@@ -259,6 +338,23 @@ def build(args):
         jobs[f"offset_{seed}"] = offset
         jobs[f"ctle_offset_{seed}"] = ctle_offset
 
+    # The pulse run gives the strobe's pad wave, which is kept for make strobe-rx-seeds, and the strobe_rx
+    # mismatch seeds on the same headers are queued once it is written.
+    def strobe_seed_jobs(wave):
+        def strobe_seed(seed):
+            return run_step(f"strobe_rx_seed_{seed}", ["tclsh", os.path.join(ROOT, "benches", "strobe_rx_seeds.tcl"),
+                                                       seeded[seed], cells,
+                                                       os.path.join(corner_dir, "strobe_rx_seeds", str(seed)), wave,
+                                                       "--seed", str(seed)],
+                            log_dir, cpu, lambda text: strobe_seed_figures(text, seed))
+        return [(f"strobe_rx_seed_{seed}", lambda seed=seed: strobe_seed(seed)) for seed in range(1, args.seeds + 1)]
+
+    def write_pad_wave():
+        (found, table), _ = results["pulses"]
+        wave = strobe_pad_wave(pad_pulse(found, table), pulses.need(found, "dc_high_pad_0_mv", "pulse bench") / 1e3,
+                               pulses.need(found, "dc_low_pad_0_mv", "pulse bench") / 1e3, pulses.STEP_PS)
+        return write_wave(os.path.join(corner_dir, "strobe_pad_wave.dat"), wave, pulses.STEP_PS)
+
     # A failed step stops the queue, so a broken block costs one run and not thirty.
     results, failures = {}, []
     stopped = threading.Event()
@@ -298,6 +394,15 @@ def build(args):
             for future in done:
                 name = running.pop(future)
                 results[name] = future.result()
+                if name == "pulses" and results[name] is not None and not stopped.is_set():
+                    try:
+                        wave = write_pad_wave()
+                        if args.seeds > 0:
+                            queue[0:0] = strobe_seed_jobs(wave)
+                    except (StepError, pulses.PulseError, OSError) as error:
+                        stopped.set()
+                        failures.append(str(error))
+                    continue
                 ready = all(results.get(f"dly_code_{part}") is not None for part in range(DELAY_RUNS))
                 if name.startswith("dly_code_") and ready and not stopped.is_set():
                     try:
@@ -330,11 +435,7 @@ def build(args):
     figures["segment_code127_ps"] = segment[127]
 
     # STROBE TO TAP0
-    start = (pulses.need(victim_found, "first_ns", "pulse bench") * 1000.0
-             + pulses.need(victim_found, "event_bit", "pulse bench") * UI_PS)
-    pad = pulses.window(victim_table["dq_pad_v0"], start, int(round(24 * UI_PS / pulses.STEP_PS)))
-    pad = pad - pad[0]
-    pad_delay = strobe_pad_delay_ps(pad, pulses.STEP_PS)
+    pad_delay = strobe_pad_delay_ps(pad_pulse(victim_found, victim_table), pulses.STEP_PS)
     path = results["arbiters"]
     rx_delay = pulses.need(path, "delay_ps", "arbiters bench")
     step, step_source = duty_step(path, args.corner)
@@ -371,6 +472,29 @@ def build(args):
                        f"VREF at the driver mid-level {mid_mv} mV")
     flip = pulses.need(results["bbpd"], "flip_ps", "bbpd bench")
 
+    # STROBE_RX DUTY ERROR AND OFFSET SIGMA
+    # With no seeds the given sigmas stand, since the lane that the run trains for has no mismatch.
+    if args.seeds == 0:
+        duty_sigma, duty_mean, strobe_offset_sigma = args.duty_sigma_ps, None, args.strobe_offset_sigma_mv
+        duty_sigma_source = (f"{duty_sigma:g} ps as given to the run (--duty-sigma-ps), not measured in it because "
+                             f"it draws no mismatch seeds; {args.duty_sigma_source}")
+        strobe_offset_source = (f"{strobe_offset_sigma:g} mV as given to the run (--strobe-offset-sigma-mv), not "
+                                f"measured in it because it draws no mismatch seeds; {args.strobe_offset_source}")
+    else:
+        runs = {seed: results.get(f"strobe_rx_seed_{seed}") for seed in range(1, args.seeds + 1)}
+        duty_sigma, duty_mean, strobe_offset_sigma = strobe_duty_sigma(runs, args.seeds)
+        drive = runs[1]
+        strobe_offset_source = (f"strobe_rx_seeds bench, the same {args.seeds} seeds at {args.corner}, duty code "
+                                f"16, clk and clkb each on a dly_ref, both legs through kit poly resistors from "
+                                f"the pad wave of the pulse run (toggling {drive['pad_toggle_low_mv']:.0f} to "
+                                f"{drive['pad_toggle_high_mv']:.0f} mV, DC pad levels "
+                                f"{pulses.need(victim_found, 'dc_high_pad_0_mv', 'pulse bench'):.0f} and "
+                                f"{pulses.need(victim_found, 'dc_low_pad_0_mv', 'pulse bench'):.0f} mV, "
+                                f"{drive['pad_slope_mv_ps']:.3f} mV/ps "
+                                f"differential at the crossing)")
+        duty_sigma_source = f"{strobe_offset_source}, clk high time less the half period on two settled cycles"
+        strobe_offset_source += ", trip of clk in a DC sweep of the true leg"
+
     factor = int(round(JSON_STEP_PS / pulses.STEP_PS))
     generator = (f"python3 -m model.params --corner {args.corner} --header HEADER --cells CELLS --dir DIR "
                  f"--out FILE (HEADER from tclsh benches/header.tcl {args.corner}, CELLS the leaf cells "
@@ -396,8 +520,8 @@ def build(args):
         "strobe_duty_error_ps": round(arbiter["strobe_duty_error_ps"], 3),
         "duty_step_ps": round(step, 3),
         "gate_delay_ps": [round(float(v), 2) for v in gate_delay],
-        "duty_sigma_ps": args.duty_sigma_ps,
-        "strobe_offset_sigma_mv": args.strobe_offset_sigma_mv,
+        "duty_sigma_ps": round(duty_sigma, 3),
+        "strobe_offset_sigma_mv": round(strobe_offset_sigma, 3),
         "sampler_offset_sigma_mv": round(offset_sigma, 3),
         "ctle_offset_sigma_mv": round(ctle_sigma, 3),
         "noise_mv_rms": NOISE_MV_RMS,
@@ -417,8 +541,8 @@ def build(args):
             "duty_step_ps": step_source,
             "gate_delay_ps": f"gate_dly bench at {args.corner}, gate_open to clk with the strobe held high, plus "
                              f"the dly_code tap0 delay at code {lock_code}",
-            "duty_sigma_ps": args.duty_sigma_source,
-            "strobe_offset_sigma_mv": args.strobe_offset_source,
+            "duty_sigma_ps": duty_sigma_source,
+            "strobe_offset_sigma_mv": strobe_offset_source,
             "sampler_offset_sigma_mv": offset_source,
             "ctle_offset_sigma_mv": ctle_source,
             "noise_mv_rms": "specification",
@@ -435,13 +559,30 @@ def build(args):
     figures.update(pu_code=pu_code, vref_mv=mid_mv, ctle_out_cm_mv=common_mv, strobe_to_tap0_ps=strobe_to_tap0,
                    bbpd_flip_ps=flip, sampler_offset_sigma_mv=offset_sigma, lock_code_nearest=lock_code,
                    ctle_offset_sigma_mv=ctle_sigma, ctle_offset_mean_mv=ctle_mean,
-                   duty_step_ps=step, gate_delay_code0_ps=gate_delay[0],
+                   duty_step_ps=step, gate_delay_code0_ps=gate_delay[0], duty_sigma_ps=duty_sigma,
+                   duty_sigma_seeds=args.seeds, strobe_offset_sigma_mv=strobe_offset_sigma,
                    gate_step_ps=(gate_delay[-1] - gate_delay[0]) / (GATE_CODES - 1),
                    **{(f"path_{name}" if name in ("dly_code", "settled_from_ns", "cycles") else name): value
                       for name, value in arbiter.items()})
     if ctle_code is not None:
         figures["ctle_offset_code"] = ctle_code
+    if duty_mean is not None:
+        figures["strobe_rx_duty_mean_ps"] = duty_mean
     return figures, cpu, time.time() - started
+
+
+SEEDED_STEPS = ("offset", "ctle_offset", "strobe_rx_seed")
+
+
+def print_cpu(cpu):
+    """CPU seconds a step, with the seeded steps summed over their seeds."""
+    seeded = {step: re.compile(rf"{step}_\d+") for step in SEEDED_STEPS}
+    for name in sorted(cpu):
+        if not any(pattern.fullmatch(name) for pattern in seeded.values()):
+            print(f"cpu_{name}_s = {cpu[name]:.1f}")
+    for step, pattern in seeded.items():
+        total = sum(value for name, value in cpu.items() if pattern.fullmatch(name))
+        print(f"cpu_{step}_s = {total:.1f}")
 
 
 def parser():
@@ -453,12 +594,14 @@ def parser():
     parser.add_argument("--out", required=True)
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--seeds", type=int, default=30)
+    # The two sigmas below stand only with --seeds 0; with seeds the run measures both.
     parser.add_argument("--duty-sigma-ps", type=float, default=11.2)
-    parser.add_argument("--duty-sigma-source", default="strobe_rx mismatch bench, 30 seeds at tt "
-                        "(make strobe-rx-mismatch), not rerun in the model run")
+    parser.add_argument("--duty-sigma-source", default="the default is the strobe_rx mismatch bench (make "
+                        "strobe-rx-mismatch) over 30 seeds at tt on a 125 mV sine a leg, with an earlier "
+                        "revision of the duty trim")
     parser.add_argument("--strobe-offset-sigma-mv", type=float, default=2.4)
-    parser.add_argument("--strobe-offset-source", default="strobe_rx mismatch bench, 30 seeds at tt "
-                        "(make strobe-rx-mismatch), not rerun in the model run")
+    parser.add_argument("--strobe-offset-source", default="the default is the strobe_rx mismatch bench (make "
+                        "strobe-rx-mismatch) over 30 seeds at tt, with an earlier revision of the duty trim")
     return parser
 
 
@@ -472,11 +615,7 @@ def main(argv=None):
         sys.exit(f"model.params: {error}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    for name in sorted(cpu):
-        if not name.startswith(("offset_", "ctle_offset_")):
-            print(f"cpu_{name}_s = {cpu[name]:.1f}")
-    print(f"cpu_offset_s = {sum(v for k, v in cpu.items() if k.startswith('offset_')):.1f}")
-    print(f"cpu_ctle_offset_s = {sum(v for k, v in cpu.items() if k.startswith('ctle_offset_')):.1f}")
+    print_cpu(cpu)
     print(f"cpu_params_s = {sum(cpu.values()):.1f}")
     print(f"wall_params_s = {wall:.1f}")
 

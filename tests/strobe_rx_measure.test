@@ -29,13 +29,13 @@ proc synthetic {stop step ramp low high toggles} {
 
 # Strobe legs toggling every nanosecond from 2 ns, and clk and clkb that
 # follow with the given delays.
-proc strobe_table {clk_rise clk_fall clkb_rise clkb_fall {cycles 6}} {
+proc strobe_table {clk_rise clk_fall clkb_rise clkb_fall {cycles 6} {late_fall 0.0}} {
     set ns 1e-9
     set input_toggles {}
     set clk_toggles {}
     set clkb_toggles {}
     for {set k 0} {$k < 2 * $cycles} {incr k} {
-        set t [expr {(2 + $k) * $ns}]
+        set t [expr {(2 + $k) * $ns + ($k % 2 ? $late_fall : 0.0)}]
         lappend input_toggles $t
         if {$k % 2 == 0} {
             lappend clk_toggles [expr {$t + $clk_rise}]
@@ -91,6 +91,19 @@ test duty-sign {clk falling early gives a negative duty error} -body {
     set f [figures [strobe_table 330e-12 300e-12 300e-12 330e-12]]
     list [near [dict get $f duty_err_ps] -30 0.5] [near [dict get $f clkb_skew_ps] 0 0.5]
 } -result {1 1}
+
+test clkb-fall-skew {clkb falling 10 ps after clk rises, then 10 ps before} -body {
+    set late [figures [strobe_table 300e-12 330e-12 335e-12 310e-12]]
+    set early [figures [strobe_table 300e-12 330e-12 320e-12 290e-12]]
+    list [near [dict get $late clkb_fall_skew_ps] 10 0.5] [near [dict get $late clkb_skew_ps] 5 0.5] \
+        [near [dict get $early clkb_fall_skew_ps] -10 0.5] [near [dict get $early clkb_skew_ps] -10 0.5]
+} -result {1 1 1 1}
+
+test pad-duty {pads falling 20 ps late are the pads' duty error, not the receiver's} -body {
+    set f [figures [strobe_table 300e-12 330e-12 335e-12 300e-12 6 20e-12]]
+    list [near [dict get $f pad_duty_err_ps] 20 0.5] [near [dict get $f duty_err_ps] 30 0.5] \
+        [near [dict get $f clkb_duty_err_ps] -35 0.5]
+} -result {1 1 1}
 
 test swapped-polarity {clk that follows the other strobe edge is refused} -body {
     figures [strobe_table 1300e-12 1330e-12 1335e-12 1300e-12]
@@ -286,5 +299,151 @@ test trim-garbled {a non-numeric high time fails} -body {
     dict set errors 20 nan?
     strobe_measure::trim_figures $errors
 } -returnCodes error -match glob -result {*non-numeric*}
+
+# PAD WAVE
+
+# One period of 2 ns in count samples: mean plus harmonic n of amplitude a and phase p (degrees)
+# for each {n a p}, starting at time start.
+proc periodic_table {count mean terms {start 0.0}} {
+    set period 2e-9
+    set pi [expr {acos(-1)}]
+    set times {}
+    set values {}
+    for {set k 0} {$k < $count} {incr k} {
+        set t [expr {$k * $period / $count}]
+        set v $mean
+        foreach term $terms {
+            lassign $term n a p
+            set v [expr {$v + $a * sin(2 * $pi * $n * ($t + $start) / $period + $p * $pi / 180)}]
+        }
+        lappend times $t
+        lappend values $v
+    }
+    return [dict create time $times dqs_t $values]
+}
+
+proc first_term {pad leg} {
+    lassign [lindex [dict get $pad $leg] 0] amplitude phase
+    return [format "%.4f %.2f" $amplitude [expr {fmod($phase + 720.0, 360.0)}]]
+}
+
+test pad-sine {a sine starting a quarter period late is moved to its rising crossing} -body {
+    set pad [strobe_measure::pad_wave [periodic_table 400 0.3 {{1 0.125 90}}] 7]
+    list [format %.3g [dict get $pad period]] [first_term $pad true] [first_term $pad complement] \
+        [format %.4f [dict get $pad level]] [format %.4f [dict get $pad slope_mv_ps]] \
+        [format %.1f [dict get $pad high_mv]] [format %.1f [dict get $pad low_mv]] \
+        [expr {[dict get $pad series_error_mv] < 1e-6}]
+} -result {2e-09 {0.1250 0.00} {0.1250 180.00} 0.3000 0.7854 425.0 175.0 1}
+
+test pad-inverted {an inverted sine is read from its rising crossing too} -body {
+    set pad [strobe_measure::pad_wave [periodic_table 400 0.3 {{1 -0.125 0}}] 7]
+    first_term $pad true
+} -result {0.1250 0.00}
+
+test pad-harmonics {even harmonics keep their phase in the complement and odd ones turn half a cycle} -body {
+    set pad [strobe_measure::pad_wave [periodic_table 400 0.29 {{1 0.12 30} {2 0.01 0} {3 0.01 50}}] 7]
+    set true [dict get $pad true]
+    set complement [dict get $pad complement]
+    set result {}
+    foreach n {1 2 3} {
+        lassign [lindex $true [expr {$n - 1}]] a p
+        lassign [lindex $complement [expr {$n - 1}]] b q
+        lappend result [format "%.3f %.3f %.1f" $a $b [expr {fmod($q - $p + 720.0, 360.0)}]]
+    }
+    set t [strobe_measure::series_value [dict get $pad mean] $true 2e-9 0.0]
+    set c [strobe_measure::series_value [dict get $pad mean] $complement 2e-9 0.0]
+    set later [expr {[strobe_measure::series_value [dict get $pad mean] $true 2e-9 10e-12] \
+        - [strobe_measure::series_value [dict get $pad mean] $complement 2e-9 10e-12]}]
+    lappend result [expr {abs($t - $c) < 1e-9}] [expr {$later > 0}]
+} -result {{0.120 0.120 180.0} {0.010 0.010 0.0} {0.010 0.010 180.0} 1 1}
+
+test pad-slope {twice the amplitude gives twice the slope at the crossing} -body {
+    set small [strobe_measure::pad_wave [periodic_table 200 0.3 {{1 0.1 0}}] 7]
+    set large [strobe_measure::pad_wave [periodic_table 200 0.3 {{1 0.2 0}}] 7]
+    format %.3f [expr {[dict get $large slope_mv_ps] / [dict get $small slope_mv_ps]}]
+} -result 2.000
+
+test pad-series-error {a square wave departs from its first harmonics} -body {
+    set table [periodic_table 400 0.3 {}]
+    dict set table dqs_t [lmap t [dict get $table time] {expr {$t < 1e-9 ? 0.6 : 0.0}}]
+    expr {[dict get [strobe_measure::pad_wave $table 7] series_error_mv] > 50}
+} -result 1
+
+test pad-two-crossings {a wave whose differential rises twice a period fails} -body {
+    strobe_measure::pad_wave [periodic_table 400 0.3 {{1 0.01 10} {3 0.1 10}}] 7
+} -returnCodes error -match glob -result {*rises through zero 3 times*}
+
+test pad-flat {a flat wave fails} -body {
+    strobe_measure::pad_wave [periodic_table 400 0.3 {}] 7
+} -returnCodes error -match glob -result {*less than 1 mV*}
+
+test pad-columns {a table with a second leg fails} -body {
+    set table [periodic_table 400 0.3 {{1 0.125 0}}]
+    dict set table dqs_c [dict get $table dqs_t]
+    strobe_measure::pad_wave $table 7
+} -returnCodes error -match glob -result {*exactly one column*}
+
+test pad-step {an uneven time step fails} -body {
+    set table [periodic_table 400 0.3 {{1 0.125 0}}]
+    dict set table time [lreplace [dict get $table time] 5 5 [expr {[lindex [dict get $table time] 5] + 1e-12}]]
+    strobe_measure::pad_wave $table 7
+} -returnCodes error -match glob -result {*fixed step*}
+
+test pad-short {fewer than four samples a harmonic fails} -body {
+    strobe_measure::pad_wave [periodic_table 20 0.3 {{1 0.125 0}}] 7
+} -returnCodes error -match glob -result {*fewer than four*}
+
+# OFFSET SWEEP
+
+# A DC sweep of the true leg about 0.3 V with the complement there and clk switching over 1 mV
+# at trip volts of differential input, rising or falling with the input.
+proc sweep_table {trip {sense 1}} {
+    set inputs {}
+    set complement {}
+    set clk {}
+    for {set k -120} {$k <= 120} {incr k} {
+        set difference [expr {$k * 250e-6}]
+        set x [expr {min(1.0, max(0.0, ($difference - $trip) / 1e-3 + 0.5))}]
+        lappend inputs [expr {0.3 + $difference}]
+        lappend complement 0.3
+        lappend clk [expr {1.8 * ($sense > 0 ? $x : 1.0 - $x)}]
+    }
+    return [dict create time $inputs dqs_t $inputs dqs_c $complement clk $clk]
+}
+
+test sweep-offset {the trip of clk is the offset, either sign} -body {
+    list [format %.3f [expr {1e3 * [strobe_measure::sweep_offset [sweep_table 4.6e-3] 1.8]}]] \
+        [format %.3f [expr {1e3 * [strobe_measure::sweep_offset [sweep_table -9.1e-3] 1.8]}]]
+} -result {4.600 -9.100}
+
+test sweep-inverted {clk that falls as the input rises fails} -body {
+    strobe_measure::sweep_offset [sweep_table 1e-3 -1] 1.8
+} -returnCodes error -match glob -result {*0 times*}
+
+test sweep-outside {a trip outside the sweep fails} -body {
+    strobe_measure::sweep_offset [sweep_table 50e-3] 1.8
+} -returnCodes error -match glob -result {*0 times*}
+
+# SETTLED PULSES
+
+test pulse-highs {pulses are taken by order after the start} -body {
+    set rises {0.1 2.3 4.3 6.3}
+    set falls {1.2 3.4 5.2 7.4}
+    lmap high [strobe_measure::pulse_highs $rises $falls 2.0 2 clk] {format %.2f $high}
+} -result {1.10 0.90}
+
+test pulse-highs-late {a receiver that starts high skips no settled pulse} -body {
+    set rises {2.6 4.6 6.6}
+    set falls {0.5 3.6 5.7 7.6}
+    lmap high [strobe_measure::pulse_highs $rises $falls 2.0 2 clk] {format %.2f $high}
+} -result {1.00 1.10}
+
+test pulse-highs-short {too few pulses after the start fail} -body {
+    strobe_measure::pulse_highs {0.1 2.3} {1.2 3.4} 2.0 2 clk
+} -returnCodes error -match glob -result {*1 pulses rise*}
+
+test pulse-highs-open {a last pulse that never falls fails} -body {
+    strobe_measure::pulse_highs {0.1 2.3 4.3} {1.2 3.4} 2.0 2 clk
+} -returnCodes error -match glob -result {*never falls*}
 
 cleanupTests

@@ -339,6 +339,90 @@ def test_ctle_offset_sigma_fails_on_a_missing_code_or_one_seed():
         params.ctle_offset_sigma(ctle_runs({0: (0.0, 5.0)})[:1], codes=(0,))
 
 
+# STROBE_RX MISMATCH SEEDS
+
+def seed_output(seed, duty, offset=1.5, clkb=-2.0):
+    return (f"pad wave from /build/strobe_pad_wave.dat\npad_toggle_high_mv = 411\npad_slope_mv_ps = 0.881\n"
+            f"seed = {seed}\noffset_mv = {offset}\nduty_err_ps = {duty}\nclkb_duty_err_ps = {clkb}\n")
+
+
+def test_strobe_seed_figures_read_one_seed():
+    found = params.strobe_seed_figures(seed_output(3, -10.25, 4.75, 6.5), 3)
+    assert (found["seed"], found["offset_mv"], found["duty_err_ps"], found["clkb_duty_err_ps"]) == (3, 4.75, -10.25, 6.5)
+    assert found["pad_slope_mv_ps"] == 0.881
+
+
+@pytest.mark.parametrize("damage", [
+    lambda text: text.replace("duty_err_ps = -10.25", "duty_err_ps = -10.2.5"),
+    lambda text: text.replace("duty_err_ps = -10.25", "duty_err_ps = nan"),
+    lambda text: text.replace("duty_err_ps = -10.25", "duty_err_ps = -10.25 ps"),
+    lambda text: text.replace("duty_err_ps = -10.25\n", ""),
+    lambda text: text.replace("seed = 3", "seed = 4"),
+    lambda text: text + "offset_mv = 1.0\n",
+    lambda text: "",
+])
+def test_garbled_or_missing_seed_output_fails(damage):
+    with pytest.raises(params.StepError):
+        params.strobe_seed_figures(damage(seed_output(3, -10.25, 4.75)), 3)
+
+
+def test_strobe_duty_sigma_of_known_seeds():
+    # duty errors 12, -8, 5 and 3 ps: mean 3, squared deviations 81 + 121 + 4 + 0 over 3
+    runs = {seed: {"duty_err_ps": duty, "offset_mv": offset}
+            for seed, duty, offset in ((1, 12.0, 1.0), (2, -8.0, -3.0), (3, 5.0, 2.0), (4, 3.0, 4.0))}
+    sigma, mean, offset_sigma = params.strobe_duty_sigma(runs, 4)
+    assert sigma == pytest.approx(math.sqrt(206.0 / 3))
+    assert mean == pytest.approx(3.0)
+    assert offset_sigma == pytest.approx(math.sqrt(26.0 / 3))
+    flipped = {seed: {"duty_err_ps": -run["duty_err_ps"], "offset_mv": run["offset_mv"]} for seed, run in runs.items()}
+    assert params.strobe_duty_sigma(flipped, 4)[:2] == (pytest.approx(math.sqrt(206.0 / 3)), pytest.approx(-3.0))
+
+
+def test_strobe_duty_sigma_fails_on_a_missing_seed():
+    runs = {seed: {"duty_err_ps": float(seed), "offset_mv": 0.0} for seed in (1, 2, 4)}
+    with pytest.raises(params.StepError, match=r"\[3\]"):
+        params.strobe_duty_sigma(runs, 4)
+    runs[3] = None
+    with pytest.raises(params.StepError):
+        params.strobe_duty_sigma(runs, 4)
+    with pytest.raises(params.StepError):
+        params.strobe_duty_sigma({1: {"duty_err_ps": 1.0, "offset_mv": 0.0}}, 1)
+
+
+def test_strobe_pad_wave_of_a_square_pulse():
+    # A 0.6 V pulse one UI long toggles the leg between 0 and 0.6 V.
+    wave = params.strobe_pad_wave(rectangle(0.6, 0.0, UI, 8 * UI), 0.6, 0.0, STEP)
+    per_ui = int(UI / STEP)
+    assert wave.size == 2 * per_ui
+    assert np.allclose(wave[:per_ui], 0.6) and np.allclose(wave[per_ui:], 0.0)
+
+
+def test_strobe_pad_wave_restores_a_cut_tail():
+    # A pulse whose slow tail is cut off sums short of the settled level; the wave is moved to the
+    # mean of the DC levels, and the swing is kept.
+    t = np.arange(0.0, 8 * UI, STEP)
+    pulse = rectangle(0.5, 0.0, UI, 8 * UI) + 0.05 * np.exp(-t / (20 * UI))
+    wave = params.strobe_pad_wave(pulse, 0.6, 0.02, STEP)
+    assert np.mean(wave) == pytest.approx(0.31)
+    per_ui = int(UI / STEP)
+    assert np.mean(wave[:per_ui]) - np.mean(wave[per_ui:]) == pytest.approx(0.5, abs=0.01)
+
+
+def test_strobe_pad_wave_fails_on_a_short_or_flat_pulse():
+    with pytest.raises(params.StepError):
+        params.strobe_pad_wave(np.zeros(8 * int(UI / STEP)), 0.6, 0.0, STEP)
+    with pytest.raises(params.StepError):
+        params.strobe_pad_wave(rectangle(0.6, 0.0, UI, 2 * UI), 0.6, 0.0, STEP)
+
+
+def test_pad_wave_file_has_time_and_the_true_leg(tmp_path):
+    path = params.write_wave(str(tmp_path / "wave.dat"), [0.3, 0.4, 0.2], 5.0)
+    with open(path) as handle:
+        assert handle.readline().split() == ["time", "dqs_t"]
+        table = np.loadtxt(handle)
+    assert np.allclose(table, [[0.0, 0.3], [5e-12, 0.4], [10e-12, 0.2]])
+
+
 def pulse_table(tmp_path, victim, aggressor, codes=(0,)):
     """A pair of pulse-run tables with known responses, as benches/pulse.tcl writes them."""
     per_ui = int(UI / STEP)
