@@ -1,6 +1,7 @@
 # Deck pieces shared by the strobe_rx benches.
 
 namespace eval strobe_deck {
+    variable here [file dirname [file normalize [info script]]]
     # post-channel strobe at the pads, as a sine about the pad common mode
     variable sine_common 0.3
     variable sine_amplitude 0.125
@@ -67,6 +68,87 @@ proc strobe_deck::write {path lines} {
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel
+}
+
+# CHANNEL STAGE
+# Each strobe leg as the lane drives it: mux2 and lvstl_drv at the DRAM end, chan_net, and phy_pad.
+
+# Pull-up code that benches/driver.tcl picks at the corner of header.
+proc strobe_deck::driver_code {header cells rundir} {
+    variable here
+    set script [file join $here driver.tcl]
+    file mkdir $rundir
+    if {[catch {exec tclsh $script $header $cells $rundir 2>@stderr} output]} {
+        fail "benches/driver.tcl failed: $output"
+    }
+    if {![regexp -line {^\s*pu_code\s*=\s*(\d+)\s*$} $output -> code]} {
+        fail "benches/driver.tcl printed no pu_code"
+    }
+    return $code
+}
+
+# .include lines for phy_pad and chan_net when the cells do not carry them.
+proc strobe_deck::channel_includes {cells_text} {
+    variable here
+    set root [file dirname $here]
+    set lines {}
+    foreach {block path} {phy_pad analog/phy_pad.spice chan_net channel/channel.spice} {
+        if {![defines $cells_text $block]} {
+            set file [file join $root $path]
+            if {![file readable $file]} {
+                fail "no $block subcircuit in the cells and no $file"
+            }
+            lappend lines ".include $file"
+        }
+    }
+    return $lines
+}
+
+# PWL text of a logic level stepping at the given times (s), 0 or {vdd}, with 40 ps edges.
+proc strobe_deck::logic_pwl {start events} {
+    set edge 40e-12
+    set level $start
+    set points [list 0 $level]
+    foreach event $events {
+        lassign $event t next
+        lappend points [format %.6g [expr {$t - $edge / 2}]] $level [format %.6g [expr {$t + $edge / 2}]] $next
+        set level $next
+    }
+    return "PWL([join $points { }])"
+}
+
+# Deck lines of both legs from the bench clock to the pads dqs_t and dqs_c. The strobe is in Hi-Z until
+# start (s), then holds a static preamble of 4 UI (dqs_t low), toggles for toggles cycles, stays low for
+# 2 UI and returns to Hi-Z. Bit u leaves the mux from start + u UI; even bits are set up half a UI
+# ahead of their clock edge and odd bits likewise, as the lane's sources do.
+proc strobe_deck::channel_stage {pu start toggles} {
+    set ui 1e-9
+    set poly {sky130_fd_pr__res_generic_po w=1 l=2}
+    set toggle_on [expr {$start + 3.5 * $ui}]
+    set toggle_off [expr {$start + (3.5 + 2 * $toggles) * $ui}]
+    set disable [expr {$start + (6 + 2 * $toggles) * $ui}]
+    set first_clock [expr {$start - 2 * $ui * floor($start / (2 * $ui)) - 20e-12}]
+    set lines [list "* BENCH CLOCK AND STROBE DATA, ABOUT 100 OHM OF KIT POLY EACH"]
+    lappend lines "vclock clock_source 0 PULSE(0 {vdd} [format %.6g $first_clock] 40p 40p 960p 2n)"
+    lappend lines "vt_even t_even_source 0 [logic_pwl 0 [list [list $toggle_on {{vdd}}] [list $toggle_off 0]]]"
+    lappend lines "vc_even c_even_source 0 [logic_pwl {{vdd}} [list [list $toggle_on 0] [list $toggle_off {{vdd}}]]]"
+    lappend lines "venable enable_source 0 [logic_pwl 0 [list [list $start {{vdd}}] [list $disable 0]]]"
+    lappend lines "vlow_dram low_dram 0 0" "vhigh_dram high_dram 0 {vdd}"
+    foreach {net from} {bench_clock clock_source t_even t_even_source t_odd low_dram c_even c_even_source
+            c_odd high_dram enable enable_source} {
+        lappend lines "xr$net $from $net $poly"
+    }
+    for {set bit 0} {$bit < 3} {incr bit} {
+        lappend lines "xrpu$bit [expr {($pu >> $bit) & 1 ? "high_dram" : "low_dram"}] pu$bit $poly"
+    }
+    lappend lines "" "* DRAM END, CHANNEL AND PADS"
+    foreach leg {t c} {
+        lappend lines "xmux_$leg ${leg}_even ${leg}_odd bench_clock a_$leg ab_$leg vdd_dram vss mux2"
+        lappend lines "xdrv_$leg a_$leg ab_$leg enable pu0 pu1 pu2 dram_$leg vdd_dram vss lvstl_drv"
+        lappend lines "xchan_$leg dram_$leg dqs_$leg vss chan_net"
+        lappend lines "xpad_$leg dqs_$leg vdd_pad vss phy_pad"
+    }
+    return $lines
 }
 
 # Runs one deck and fails on a simulator error.

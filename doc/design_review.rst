@@ -355,13 +355,19 @@ kit's stock flow on the byte's logic gave C9.
      - clk and clkb matched within 5 ps as driven through the channel.
      - Measured, not met: ``make strobe-burst`` prints clk to clkb on both edges on every data cycle of
        lone reads; ff_hot reads +22 to +29 and -23 to -32 ps, ss_cold 5.0 ps, the rest within 4.3 ps
-       (``strobe_burst_clkb_skew``). The arbiters run prints the skew on settled cycles.
+       (``strobe_burst_clkb_skew``). The arbiters run prints the skew on settled cycles. ``make
+       strobe-rx`` now drives the receiver through driver, channel and pads in the same framing and
+       prints both edges on the data cycles: +25.7 and -26.6 ps at ff_hot, within 4.0 ps elsewhere.
    * - C6
      - high
      - The duty trim can't reach three sigma of the duty error at ff_hot, and the model takes the tt
        sigma at every corner.
      - σ(e) cut toward 7 ps, a trim over the mean ± 3σ at every corner, each corner's sigma in the model.
-     - Not covered yet: the strobe path's next step (``strobe_rx_duty_sigma``, ``duty_trim_range``).
+     - Partly. Every model run with seeds runs ``benches/strobe_rx_seeds.tcl`` on its own seeds (about
+       4.5 CPU s a seed, within 0.5 % of the full mismatch bench's sigma on ten seeds at tt and ff_hot),
+       and its parameter set takes that corner's duty error and offset sigma. Over 30 seeds the sigma is
+       11.3, 17.3, 14.2, 9.0 and 18.8 ps from tt to ff_hot, so sigma and trim range are still unmet
+       (``strobe_rx_duty_sigma``, ``duty_trim_range``), and no strobe path run holds the ±3 sigma seeds.
    * - C7
      - medium
      - early and late leave the lane as bare ports, and the strobe-path nets carry no wire load.

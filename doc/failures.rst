@@ -425,6 +425,13 @@ Strobe receiver
   latch at its midpoint, and at ss_cold clk and clkb both sat at vdd. The benches pulse close at start,
   as the logic's reset will.
 
+- **The bench's sine hid the clk to clkb skew at ff_hot.** The strobe_rx bench drove the pads with an
+  assumed 125 mV sine and read 7.4 ps of clk to clkb skew at ff_hot, where the strobe path through the
+  channel gives 23 to 32 ps (design review C5). The bench now drives the receiver through mux2,
+  lvstl_drv, the channel and phy_pad in lone-read framing and reads the data cycles: +25.7 and -26.6 ps
+  on the two edges at ff_hot, within 2 ps of ``make strobe-burst`` at every corner. Its trim run stays
+  on the sine. The skew itself is still open (``strobe_burst_clkb_skew``).
+
 Duty trim
 ---------
 
@@ -908,6 +915,19 @@ Model
   which an ABBA order does not cancel. The code now alternates every two cycles and a fit takes a
   quadratic drift out: 4.12 ps at tt and 4.84 ps at ss_hot, where the strobe_rx bench read 3.99 and
   4.86 ps on the sine.
+- **The strobe_rx mismatch bench was too slow for the model run.** ``make strobe-rx-mismatch`` costs 75
+  to 85 CPU s a seed, so the model took the tt sigma of an old run at every corner. A first short run
+  kept the delay line on clk and fed the pad wave as a PWL source, and still cost 106 CPU s a seed: the
+  line took 16 of every 18 s of the transient, and the PWL set a breakpoint at each 5 ps sample, which
+  tripled the steps. ``benches/strobe_rx_seeds.tcl`` now loads clk with a dly_ref, which copies the
+  line's input stages, builds each leg from sine sources of seven harmonics and reads two settled
+  cycles, about 4.5 CPU s a seed.
+- **A 30 mV offset sweep missed a seed at ff_hot.** Seed 9 trips at 30.2 mV there (mean 14 mV, sigma
+  8.4 mV over ten seeds), so the coarse measure failed and the run stopped. The sweep spans 60 mV each
+  way.
+- **Pulses picked by a time window slipped a cycle.** A seed whose clk started high from the operating
+  point rose first a period later, and the last pulse in the window had not fallen when the run ended.
+  The short run takes the first two pulses that rise after one period.
 - **A failed training crashed the model bench.** The estimate refuses a state without trained phases,
   so a circuit slip that stopped training gave no figure at all. The bench now prints the error code and
   a BER of 0.5, the rate of a guessed bit, and the row fails on that figure.

@@ -96,7 +96,7 @@ is from `make order` on this design (48 CPU minutes, 31 minutes of wall time).
 | VREF buffer offset sigma, 30 seeds, and what is left of the 10 mV VREF line | 1.30 mV (3.89 mV at 3 sigma, mean +0.21 mV); 5.5 mV left beside the largest shift | tt | 10 mV with the shift | `make vref-offset` |
 | sampler offset sigma, 30 seeds, at the CTLE common mode | 5.2 mV | tt | 14 mV | `signoff run signoff/verpick.toml` (`offset` bench) |
 | sampler clock-to-q at the CTLE common mode, 10 mV and 75 mV in | 379 and 321 ps, 671 and 520 ps | tt, ss_cold | design target 400 ps | `make sampler CORNER=...` |
-| strobe_rx systematic duty error, and clk to clkb skew, duty code 16 | 1.4, 4.1, -1.9, -0.8, -7.4 ps; -1.4, -4.2, 1.9, 0.7, 7.4 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | 8 ps, 10 ps | `make strobe-rx CORNER=...` |
+| strobe_rx own duty error (clk high time less the pads'), clkb rise after clk fall, clkb fall after clk rise, duty code 16, data cycles of a lone read through driver, channel and pads (the pads' own duty error) | -1.9, 1.6, -6.2, -4.2, -29.0 ps; -0.5, -4.0, 3.0, 2.3, 25.7 ps; 0.6, 3.8, -3.1, -2.2, -26.6 ps (-5.9, -3.2, -9.6, -5.4, -8.8 ps) | tt, ss_cold, ss_hot, ff_cold, ff_hot | 8 ps, 10 ps | `make strobe-rx CORNER=...` |
 | strobe_rx duty trim step a code (codes 12 to 20), post-channel sine | 4.0, 4.5, 4.9, 3.3, 4.8 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make strobe-rx CORNER=...` |
 | strobe path at the arbiters, duty code 16: clk high time minus UI; lock and duty arbiter offsets; clkb rise after clk fall | -2.9, 3.1, -11.3, -5.5, -30.1 ps; 2.2, 5.3, 2.7, 4.9, 2.9 and -8.9, -14.1, -8.5, -1.6, 0.0 ps; -0.1, -3.7, 2.8, 2.4, 23.4 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make model-params CORNER=...` (`benches/arbiters.tcl`) |
 | strobe clk high time drift over the data cycles of lone reads, 4, 8 and 12 toggling cycles (channel's share at the pads) | 22.4 to 31.6 (16.4 to 24.2), 10.2 to 16.9 (7.5 to 10.1), 5.4 to 8.2 ps (4.8 to 5.6) | all | 8 ps, the receiver's own share 5 ps | `make strobe-burst CORNER=... TOGGLING=...` |
@@ -104,7 +104,9 @@ is from `make order` on this design (48 CPU minutes, 31 minutes of wall time).
 | clk to clkb on the data cycles of lone reads, worst edge, 4 and 8 toggling cycles | 1.1, 5.0, 3.2, 4.3, 32.1 ps (12 cycles: 0.5, 4.8, 3.2, 4.2, 25.6 ps) | tt, ss_cold, ss_hot, ff_cold, ff_hot | 5 ps | `make strobe-burst CORNER=... TOGGLING=...` |
 | strobe_rx clk high time at codes 0 and 31 against code 16 | +64.3 and -60.0, +71.2 and -66.9, +80.1 and -74.5, +54.0 and -50.4, +76.6 and -79.5 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make strobe-rx CORNER=...` |
 | strobe_rx duty trim, least and largest step over all 32 codes | 3.4 to 4.3 ps, 4.1 to 4.9 ps, 4.4 to 5.9 ps | tt, ss_cold, ff_hot | above 0 | `make strobe-rx-trim CORNER=...` |
-| strobe_rx offset sigma and duty error sigma, duty code 16, 30 seeds (20 at ff_hot) | 2.4 mV and 11.2 ps, 2.4 mV and 17.1 ps, 6.6 mV and 20.7 ps (means 13.9 mV and -26.7 ps) | tt, ss_cold, ff_hot | 3 mV, 7 ps budget | `make strobe-rx-mismatch CORNER=...` |
+| strobe_rx offset sigma and duty error sigma, duty code 16, 30 seeds (20 at ff_hot), 125 mV sine | 2.4 mV and 11.2 ps, 2.4 mV and 17.1 ps, 6.6 mV and 20.7 ps (means 13.9 mV and -26.7 ps) | tt, ss_cold, ff_hot | 3 mV, 7 ps budget | `make strobe-rx-mismatch CORNER=...` |
+| strobe_rx offset sigma and duty error sigma (duty error mean), duty code 16, seeds 1 to 30, pad wave of the corner | 2.4 mV and 11.3 ps (+0.7), 2.4 mV and 17.3 ps (+4.4), 2.7 mV and 14.2 ps (-3.1), 2.4 mV and 9.0 ps (-2.3), 6.2 mV and 18.8 ps (-23.3 ps) | tt, ss_cold, ss_hot, ff_cold, ff_hot | 3 mV, 7 ps budget | `make strobe-rx-seeds CORNER=... SEEDS=30` |
+| strobe_rx duty error sigma on seeds 1 to 10, short run on the pad wave against the full bench | 14.97 against 14.89 ps, 26.23 against 26.30 ps; largest difference of one seed 0.28 and 1.04 ps | tt, ff_hot | | `make strobe-rx-seeds SEEDS=10`, `benches/strobe_rx_mismatch.tcl ... 10` |
 | channel loss at 500 MHz | 9.0 dB | none | 9 dB | `python3 channel/fit.py` |
 | blocks at eight crossed corners, misses | driver code range (3 crossings), strobe_rx duty error at sf_cold and fs_hot, tap skew (3, and ss_cold), delay step at sf_cold, sampler clock-to-q (3) | crossings | as each block | `make crossings` |
 
@@ -624,9 +626,23 @@ the corner:
 - the sampler offset sigma from 30 seeds of the offset bench at the CTLE's common mode
 - the CTLE output offset sigma from the same 30 seeds of `benches/ctle_offset.tcl`, the largest of
   the eight codes
+- the strobe receiver's duty error sigma and offset sigma from the same 30 seeds of
+  `benches/strobe_rx_seeds.tcl`
 
-The strobe receiver's duty and offset sigma (11.2 ps, 2.4 mV) are taken from `make
-strobe-rx-mismatch` at tt, because that bench is too slow for every run. The duty trim step comes
+The strobe receiver's duty error sigma and offset sigma come from the same seeds in
+`benches/strobe_rx_seeds.tcl`, one short ngspice run a seed. Each run sweeps the true leg at DC for the
+offset and then reads the clk high time on two settled cycles. Both legs are driven through kit poly
+resistors from the strobe's pad wave at the corner, which the model builds from the pulse run's pad
+pulse toggled every other bit and moves to the mean of the pad's DC high and low levels (the 24 UI
+pulse drops the channel's slow tail). The run writes that wave as seven harmonics of sine sources,
+because a PWL source sets a breakpoint at every sample. clk and clkb are each loaded by a dly_ref,
+which copies the delay line's input buffer, its first segment's gate load and a tap buffer, at about a
+ninth of the line's CPU. A seed costs about 4.5 CPU s. On seeds 1 to 10 its duty error sigma is within
+0.5 % of `make strobe-rx-mismatch` (delay line on clk, 125 mV sine, 75 to 85 CPU s a seed) at tt and
+ff_hot, and each seed's duty error within 1.1 ps. With no seeds, in the lane's own model run, the given
+11.2 ps and 2.4 mV stand and the parameter set's sources say that they were not measured in the run.
+`make strobe-rx-seeds CORNER=... SEEDS=...` runs the short bench alone on the pad wave that a model run
+at the corner wrote (`WAVE=` names another). The duty trim step comes
 from the arbiters bench at the same corner, which alternates the code between 12 and 20 while the
 strobe settles after its preamble and fits the step with the drift taken out. The statistical eye convolves the ISI of every cursor, victim and aggressor, with 4 mV rms
 Gaussian noise, puts the sampler offset and the CTLE output offset, added as a root sum of squares,
@@ -747,7 +763,7 @@ decimal point in the CTLE degeneration resistor, caught by the peaking row; a ga
 wrong sign in `vp_train`, caught by the logic bench).
 
 Block benches run at one corner with `make NAME CORNER=tt` (driver, ctle, ctle-large, strobe-rx,
-strobe-rx-trim, strobe-rx-mismatch, dly-code, gate-dly, strobe-burst, bbpd, lock, spacing, sampler, backend, offset,
+strobe-rx-trim, strobe-rx-mismatch, strobe-rx-seeds, dly-code, gate-dly, strobe-burst, bbpd, lock, spacing, sampler, backend, offset,
 ctle-offset, vref, vref-standin, vref-offset, model). `make burst` runs one lone read through the transistor lane.
 `make logic` runs the logic bench, which has no corner. `make sta` gives the byte logic's
 synthesis-level timing at the slow corner. `make lane-shift` runs the lane with 333 ps more DQ delay. `make
