@@ -18,7 +18,7 @@ PIP_PACKAGES := numpy scikit-rf==2.3.0 matplotlib==3.11.2 pytest==9.2.0 cocotb==
 APT_PACKAGES := make tcl8.6 tcllib time
 CELLS := $(RUN)/header.spice $(RUN)/cells.spice
 
-.PHONY: setup lane test build channel rtl unit signoff bringup lane-shift order driver ctle vref vref-standin vref-offset strobe-rx strobe-rx-trim strobe-rx-mismatch strobe-rx-seeds dly-code gate-dly burst strobe-burst bbpd lock spacing sampler backend offset ctle-large logic model model-params crossings plots sta clean
+.PHONY: setup lane test build channel rtl unit signoff bringup lane-shift order driver ctle vref vref-standin vref-offset strobe-rx strobe-rx-trim strobe-rx-mismatch strobe-rx-seeds duty-spread dly-code gate-dly burst strobe-burst bbpd lock spacing sampler backend offset ctle-large logic model model-params crossings plots sta clean
 
 # SET-UP
 setup:
@@ -147,6 +147,14 @@ $(RUN)/pad_wave/strobe_pad_wave.dat: $(CELLS)
 strobe-rx-seeds: $(RUN)/cells.spice $(WAVE)
 	tclsh benches/header.tcl $(CORNER) mismatch > $(RUN)/header_mismatch.spice
 	tclsh benches/strobe_rx_seeds.tcl $(RUN)/header_mismatch.spice $(RUN)/cells.spice $(RUN)/strobe_rx_seeds $(WAVE) --seeds $(SEEDS)
+
+# The strobe path at the strobe_rx seeds nearest -3 and +3 sigma of the duty error, both loops searched.
+duty-spread: $(RUN)/cells.spice $(WAVE)
+	tclsh benches/header.tcl $(CORNER) mismatch > $(RUN)/header_mismatch.spice
+	tclsh benches/strobe_rx_seeds.tcl $(RUN)/header_mismatch.spice $(RUN)/cells.spice $(RUN)/strobe_rx_seeds $(WAVE) \
+	    --seeds $(SEEDS) > $(RUN)/strobe_rx_seeds.txt
+	tclsh benches/duty_spread.tcl --header $(RUN)/header_mismatch.spice --cells $(RUN)/cells.spice --corner $(CORNER) \
+	    --dir $(RUN)/duty_spread --errors $(RUN)/strobe_rx_seeds.txt
 
 dly-code: $(CELLS)
 	tclsh benches/dly_code.tcl $(CELLS) $(RUN)/dly_code

@@ -17,29 +17,11 @@ foreach key {header cells dir corner errors} {
 }
 
 # SEEDS
-set errors [dict create]
 set fd [open $opt(errors)]
-foreach line [split [read $fd] \n] {
-    if {[regexp {^\s*seed\s+(\d+):.*clk duty error\s+([-+0-9.eE]+)\s*ps} $line -> seed value]} {
-        if {![string is double -strict $value]} { fail "duty error '$value' of seed $seed is no number" }
-        dict set errors $seed $value
-    }
-}
+set text [read $fd]
 close $fd
-if {[dict size $errors] < 10} { fail "$opt(errors) holds [dict size $errors] seeds, need 10" }
-set values [dict values $errors]
-set mean [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
-set sigma [expr {sqrt([tcl::mathop::+ {*}[lmap v $values {expr {($v - $mean) ** 2}}]] / ([llength $values] - 1))}]
-set chosen {}
-foreach target $opt(sigmas) {
-    set best ""
-    dict for {seed value} $errors {
-        if {$best eq "" || abs($value - $mean - $target * $sigma) < abs([dict get $errors $best] - $mean - $target * $sigma)} {
-            set best $seed
-        }
-    }
-    lappend chosen $target $best
-}
+if {[catch {strobe_burst::seeds_near $text $opt(sigmas)} seeds]} { fail "$opt(errors): $seeds" }
+dict with seeds {}
 
 # START CODES AND DUTY STEP FROM THE CORNER'S PARAMETER SET
 set ::env(SIGNOFF_CORNER) $opt(corner)
@@ -49,6 +31,7 @@ lassign $start start_dly start_duty step
 
 puts "corner = $opt(corner)"
 puts "seeds = [dict size $errors]"
+puts "chosen = $chosen"
 puts [format "duty_error_mean_ps = %.2f" $mean]
 puts [format "duty_error_sigma_ps = %.2f" $sigma]
 puts "start_codes = $start_dly $start_duty"

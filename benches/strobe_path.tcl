@@ -480,15 +480,16 @@ proc strobe_path::start_codes {dir} {
 # The duty loop raises its code on late decisions (a long high time), and a higher code shortens the high
 # time. Its code is the lowest at which the duty arbiter reads late on at most half of the data cycles,
 # with the lock searched again at every duty code tried. The first duty code tried after the start is
-# predicted from the duty arbiter's mean margin and the duty step (ps a code), and the search then steps
-# one code at a time, at most limit times. Returns {delay_code duty_code}.
+# predicted from the duty arbiter's mean margin and the duty step (ps a code): with the lock following,
+# a longer high time moves tap3b by twice as much against referenceb, so the margin moves two steps a
+# code. The search then steps one code at a time, at most limit times. Returns {delay_code duty_code}.
 proc strobe_path::search_both {setup start_dly start_duty step_ps {limit 12}} {
     variable waves
     set duty $start_duty
     dict set setup duty $duty
     set code [strobe_path::search $setup $start_dly]
     lassign [strobe_path::duty_reading $code $duty] late margin
-    set predicted [expr {min(31, max(0, $duty + int(round($margin * 1e12 / $step_ps))))}]
+    set predicted [expr {min(31, max(0, $duty + int(round($margin * 1e12 / (2 * $step_ps)))))}]
     if {$predicted != $duty} {
         set duty $predicted
         dict set setup duty $duty

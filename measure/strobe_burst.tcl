@@ -268,3 +268,39 @@ proc strobe_burst::decisions {times values supply cycles kind period} {
     }
     return $result
 }
+
+# MISMATCH SEEDS
+# Reads the lines "seed N: ... clk duty error X ps" of a strobe_rx mismatch run and returns a dict:
+# mean and sigma of the duty error (ps), and chosen, a list {target seed} with the seed whose error lies
+# nearest mean + target * sigma for each target. A seed given twice or an unreadable error fails.
+proc strobe_burst::seeds_near {text targets {least 10}} {
+    set errors [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^\s*seed\s+(\d+):(.*)$} $line -> seed rest]} continue
+        if {![regexp {clk duty error\s+(\S+)\s+ps} $rest -> value] || ![string is double -strict $value]} {
+            error "seed $seed: no duty error in '[string trim $line]'"
+        }
+        if {[dict exists $errors $seed]} {
+            error "seed $seed is given twice"
+        }
+        dict set errors $seed $value
+    }
+    if {[dict size $errors] < $least} {
+        error "[dict size $errors] seeds with a duty error, need $least"
+    }
+    set values [dict values $errors]
+    set mean [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+    set sigma [expr {sqrt([tcl::mathop::+ {*}[lmap v $values {expr {($v - $mean) ** 2}}]] / ([llength $values] - 1))}]
+    set chosen {}
+    foreach target $targets {
+        set goal [expr {$mean + $target * $sigma}]
+        set best ""
+        dict for {seed value} $errors {
+            if {$best eq "" || abs($value - $goal) < abs([dict get $errors $best] - $goal)} {
+                set best $seed
+            }
+        }
+        lappend chosen $target $best
+    }
+    return [dict create mean $mean sigma $sigma errors $errors chosen $chosen]
+}

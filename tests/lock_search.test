@@ -115,7 +115,8 @@ test early-duty {the run takes the setup's duty code, 16 without one, and is kep
 
 # BOTH LOOPS
 # The lock search and the search runs are replaced: the lock code falls by one for every duty code,
-# and the duty arbiter reads late below a chosen flip, with a margin of the chosen step a code.
+# and the duty arbiter reads late below a chosen flip, with a margin of the chosen step a code (twice
+# the duty step when the margin follows the model of the search).
 proc strobe_path::search {setup {start ""}} {
     lappend ::duty_codes [dict get $setup duty]
     return [expr {80 - [dict get $setup duty]}]
@@ -125,7 +126,7 @@ proc strobe_path::duty_reading {code duty} {
     return [list [expr {$duty < $::duty_flip}] [expr {($::duty_flip - $duty - 0.5) * $::margin_step * 1e-12}]]
 }
 
-proc both {flip start {margin_step 4.0} {step 4.0}} {
+proc both {flip start {margin_step 8.0} {step 4.0}} {
     set ::duty_flip $flip
     set ::margin_step $margin_step
     set ::duty_codes {}
@@ -136,8 +137,8 @@ test both-predicted {a margin that matches the step lands next to the flip at on
     list [both 21 16] $::duty_codes [both 9 16] $::duty_codes
 } -result {{59 21} {16 21 20} {71 9} {16 8 9}}
 
-test both-stepped {a margin at half the step leaves the rest to single steps} -body {
-    list [both 24 16 2.0] [llength $::duty_codes] [both 4 16 2.0] [llength $::duty_codes]
+test both-stepped {a margin at half the expected size leaves the rest to single steps} -body {
+    list [both 24 16 4.0] [llength $::duty_codes] [both 4 16 4.0] [llength $::duty_codes]
 } -result {{56 24} 6 {76 4} 9}
 
 test both-trim-end {a duty arbiter late at every code fails at the end of the trim} -body {

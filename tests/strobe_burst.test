@@ -256,4 +256,38 @@ test decisions-beyond {a decision after the end of the waveform fails} -body {
     strobe_burst::decisions [lrange $times 0 1200] [lrange $values 0 1200] 1.8 [list [decision_cycle]] duty 2e-9
 } -returnCodes error -match glob -result {*beyond the waveform*}
 
+# MISMATCH SEEDS
+# Ten seeds whose errors are 0 to 9 ps in one order or the other: mean 4.5, sigma 3.028 ps, so -1 and +1
+# sigma lie at 1.47 and 7.53 ps.
+proc seed_lines {values} {
+    set lines {"pad wave from x"}
+    set seed 0
+    foreach value $values {
+        incr seed
+        lappend lines [format "seed %2d: offset %7.3f mV, clk duty error %7.2f ps, clkb duty error %7.2f ps" $seed 0.5 $value 0.1]
+    }
+    join $lines \n
+}
+
+test seeds-near-known {mean, sigma and the seeds nearest -1 and +1 sigma} -body {
+    set found [strobe_burst::seeds_near [seed_lines {0 1 2 3 4 5 6 7 8 9}] {-1 1}]
+    list [format %.2f [dict get $found mean]] [format %.3f [dict get $found sigma]] [dict get $found chosen]
+} -result {4.50 3.028 {-1 2 1 9}}
+
+test seeds-near-reversed {the same errors in the other order pick the mirrored seeds} -body {
+    dict get [strobe_burst::seeds_near [seed_lines {9 8 7 6 5 4 3 2 1 0}] {-1 1}] chosen
+} -result {-1 9 1 2}
+
+test seeds-near-few {fewer seeds than asked for fail} -body {
+    strobe_burst::seeds_near [seed_lines {0 1 2}] {-3 3}
+} -returnCodes error -match glob -result {*3 seeds*need 10*}
+
+test seeds-near-garbled {a seed line without a readable duty error fails} -body {
+    strobe_burst::seeds_near "[seed_lines {0 1 2 3 4 5 6 7 8 9}]\nseed 11: offset 1 mV, clk duty error n/a ps" {-3 3}
+} -returnCodes error -match glob -result {seed 11: no duty error*}
+
+test seeds-near-twice {a seed given twice fails} -body {
+    strobe_burst::seeds_near "[seed_lines {0 1 2 3 4 5 6 7 8 9}]\n[lindex [split [seed_lines {4}] \n] 1]" {-3 3}
+} -returnCodes error -match glob -result {seed 1 is given twice}
+
 cleanupTests
