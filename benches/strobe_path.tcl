@@ -183,6 +183,10 @@ proc strobe_path::deck {setup framing dly duty {probes {}} {tmax_ps 20}} {
     }
     lappend lines "" "* SUPPLY" "vdd vdd 0 {vdd}" "vss vss 0 0"
 
+    # The receiver is the first instance, as in the short mismatch bench, so that a mismatch seed draws
+    # the same strobe_rx in both.
+    lappend lines {*}[strobe_path::receiver $setup $source]
+
     # Every bench level reaches the blocks through its own poly resistor (about 100 ohm).
     lappend lines "" "* BENCH CLOCK, STROBE DATA AND CONTROLS"
     set first [expr {$grid - $edge / 2 - 2 * floor($grid / 2)}]
@@ -214,8 +218,6 @@ proc strobe_path::deck {setup framing dly duty {probes {}} {tmax_ps 20}} {
         }
     }
 
-    # The receiver comes first, so that a mismatch seed draws the same strobe_rx as in its own bench.
-    lappend lines {*}[strobe_path::receiver $setup $source]
     lappend lines "" "* DRAM END, CHANNEL AND PADS"
     foreach leg {t c} {
         lappend lines "xmux_$leg ${leg}_even ${leg}_odd bench_clock a_$leg ab_$leg vdd vss mux2"

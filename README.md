@@ -500,6 +500,41 @@ Hi-Z turns into duty, and, if the receiver's share stays over its line there, a 
 follows the pads' common mode less. The lock and duty loops train on the mean over the data cycles, so
 the drift about that mean is what the budget's 4 ps line must hold.
 
+### Lock, spacings and shares on lone reads
+
+Every strobe-path run now uses the framing of `make strobe-burst` (`strobe_path::framing` in
+`benches/strobe_path.tcl`): lone reads from Hi-Z, each with the 4 ns static preamble, the twelve
+toggling cycles, the data cycles and a postamble, 20 ns of Hi-Z between reads. The per-cycle reading is
+`strobe_burst::read_cycles`, and each arbiter's decision on a data cycle is read half a period after the
+later of its two inputs, where it has resolved and the next compare has not begun
+(`strobe_burst::decision_times`, tests in `tests/strobe_burst.test`).
+
+- The spacing bench (`benches/spacing.tcl`, sign-off bench `spacing`) searches both loops from the
+  codes that the logic trains on the corner's committed parameter set. The lock is the lowest delay
+  code at which the bbpd reads early on at most half of the eight data cycles of one lone read. The
+  duty code is the lowest at which the duty arbiter reads late on at most half of them, with the lock
+  searched again at each duty code tried, and the first jump predicted from the duty arbiter's mean
+  margin (two trim steps a code, since the lock follows the high time). The search runs take a 25 ps
+  largest step. The six spacings are then read on every data cycle of three lone reads at the codes
+  found, at 20 ps, and `min_ps` and `max_ps` are the least and largest spacing of any one data cycle.
+  The bench also prints each spacing's mean and its range over the data cycles, and both arbiters'
+  shares on the 24 data cycles.
+- The model's strobe terms (`benches/arbiters.tcl`) are read on the eight data cycles of one lone read
+  at duty code 16, and the duty step on the same read run on as a longer read (see Model).
+- The lane bench, after its transistor run, runs three lone reads of the byte's strobe path with the
+  lane's tap and flop loads, one at each of three quantiles of the delay and duty loops' codes after
+  training (the codes change in the Hi-Z gaps), and prints `read_early_share` and `read_late_share`
+  over the 24 data cycles with their band flags, beside the shares of the lane's own 58 deserialised
+  decisions on its long read.
+- `make duty-spread CORNER=... SEEDS=30` runs the short strobe_rx mismatch bench on 30 seeds, takes
+  the seeds whose duty error lies nearest the mean less and plus three sigma
+  (`strobe_burst::seeds_near`), and for each runs the whole strobe path with that seed's mismatch on
+  every device, searches both loops as the spacing bench does, and prints the six spacings on the data
+  cycles of three lone reads. strobe_rx is the first instance of every strobe-path deck, as in the
+  short bench and in `make strobe-rx-mismatch`, whose seeds draw the same receiver as the short
+  bench's (offsets within the sweep step on seeds 1 to 10). The run prints the clk high time on the data
+  cycles at the codes found, beside the seed's duty error from the short bench.
+
 ## Byte logic
 
 `rtl/vp_byte.sv` is the logic of one byte: eight slices (vp_word, vp_sfifo, vp_picker, vp_bitalign,
@@ -622,7 +657,8 @@ the corner:
 - the bbpd flip point by bisection, and the strobe path delay to tap0
 - the strobe's own duty error, the duty trim step, clkb's skews and both arbiters' offsets from
   `benches/arbiters.tcl`, which drives the strobe from the DRAM driver through channel, pads,
-  strobe_rx, dly_line and dly_ref into the lock and duty bbpds with the lane's tap loads
+  strobe_rx, dly_line and dly_ref into the lock and duty bbpds with the lane's tap loads, and reads
+  them on the eight data cycles of a lone read from Hi-Z
 - the sampler offset sigma from 30 seeds of the offset bench at the CTLE's common mode
 - the CTLE output offset sigma from the same 30 seeds of `benches/ctle_offset.tcl`, the largest of
   the eight codes
@@ -643,8 +679,9 @@ ff_hot, and each seed's duty error within 1.1 ps. With no seeds, in the lane's o
 11.2 ps and 2.4 mV stand and the parameter set's sources say that they were not measured in the run.
 `make strobe-rx-seeds CORNER=... SEEDS=...` runs the short bench alone on the pad wave that a model run
 at the corner wrote (`WAVE=` names another). The duty trim step comes
-from the arbiters bench at the same corner, which alternates the code between 12 and 20 while the
-strobe settles after its preamble and fits the step with the drift taken out. The statistical eye convolves the ISI of every cursor, victim and aggressor, with 4 mV rms
+from the arbiters bench at the same corner. Its read runs on past the eight data cycles as a longer
+read, the code alternates between 20 and 12 every two cycles from data cycle 9, and the step is fitted
+on data cycles 10 to 20 with the drift taken out. The statistical eye convolves the ISI of every cursor, victim and aggressor, with 4 mV rms
 Gaussian noise, puts the sampler offset and the CTLE output offset, added as a root sum of squares,
 at three sigma against each bit, and spreads it in time by 15 ps rms Gaussian jitter. The front end
 gives each DQ one CTLE offset draw, shared by its six samplers. The BER is an estimate at each DQ's
