@@ -53,16 +53,7 @@ foreach {target seed} $chosen {
     if {[catch {
         set setup [strobe_path::setup [list $header $opt(cells) $dir]]
         lassign [strobe_path::search_both $setup $start_dly $start_duty $step] code duty
-        set framing [strobe_path::framing 3]
-        set wave [strobe_path::simulate $setup spacing $framing $code $duty]
-        set reads [strobe_path::data_cycles $wave $framing]
-        set level [expr {[strobe_path::supply $wave] / 2.0}]
-        set cycles {}
-        foreach read $reads {
-            set first [lindex $read 0]
-            set after [expr {[dict get $first rise] + [dict get $first tap3] - 1.5e-9}]
-            lappend cycles {*}[edges::cycle_spacings $wave $strobe_path::taps $level $after [llength $read]]
-        }
+        lassign [strobe_path::read_spacings $setup $code $duty] cycles reads
         set summary [strobe_burst::summary $reads 1e-9]
     } message]} {
         fail "seed $seed: $message"

@@ -20,14 +20,7 @@ proc edges::value_at {wave name t} {
 proc edges::decisions {wave clock signal supply {after -Inf}} {
     set result {}
     foreach t [edges::crossings $wave $clock [expr {$supply / 2.0}] rise $after] {
-        set v [edges::value_at $wave $signal $t]
-        if {$v > 0.8 * $supply} {
-            lappend result 1
-        } elseif {$v < 0.2 * $supply} {
-            lappend result 0
-        } else {
-            error "$signal is [format %.3f $v] V at [format %.4g $t] s, not a logic level"
-        }
+        lappend result [waves::logic_level [edges::value_at $wave $signal $t] $supply $signal]
     }
     return $result
 }

@@ -8,17 +8,7 @@ if {[catch {
     lassign [strobe_path::start_codes [dict get $setup rundir]] start_dly start_duty step
     lassign [strobe_path::search_both $setup $start_dly $start_duty $step] code duty
 
-    set framing [strobe_path::framing 3]
-    set wave [strobe_path::simulate $setup spacing $framing $code $duty]
-    set reads [strobe_path::data_cycles $wave $framing]
-    set level [expr {[strobe_path::supply $wave] / 2.0}]
-    set cycles {}
-    foreach read $reads {
-        # tap0 runs about three segments ahead of tap3
-        set first [lindex $read 0]
-        set after [expr {[dict get $first rise] + [dict get $first tap3] - 1.5e-9}]
-        lappend cycles {*}[edges::cycle_spacings $wave $strobe_path::taps $level $after [llength $read]]
-    }
+    lassign [strobe_path::read_spacings $setup $code $duty] cycles reads wave
     set early [strobe_path::data_decisions $wave $reads lock]
     set late [strobe_path::data_decisions $wave $reads duty]
 } message]} {

@@ -549,3 +549,22 @@ proc strobe_path::lone_reads {setup dly_codes duty_codes {tmax_ps 25}} {
     return [dict create early [strobe_path::data_decisions $wave $reads lock] \
         late [strobe_path::data_decisions $wave $reads duty] summary [strobe_burst::summary $reads 1e-9]]
 }
+
+# SPACINGS ON LONE READS
+# The six spacings on every data cycle of three lone reads at one pair of codes, one list of six a
+# cycle in seconds, and the reads' per-cycle figures. Returns {cycles reads wave}.
+proc strobe_path::read_spacings {setup code duty} {
+    variable taps
+    set framing [strobe_path::framing 3]
+    set wave [strobe_path::simulate $setup spacing $framing $code $duty]
+    set reads [strobe_path::data_cycles $wave $framing]
+    set level [expr {[strobe_path::supply $wave] / 2.0}]
+    set cycles {}
+    foreach read $reads {
+        # tap0 runs about three segments ahead of tap3
+        set first [lindex $read 0]
+        set after [expr {[dict get $first rise] + [dict get $first tap3] - 1.5e-9}]
+        lappend cycles {*}[edges::cycle_spacings $wave $taps $level $after [llength $read]]
+    }
+    return [list $cycles $reads $wave]
+}

@@ -577,6 +577,16 @@ Strobe path benches
   at ff_cold, 11.0 against 8.6 ps at ff_hot). ``benches/arbiters.tcl``, from which the model takes the
   two arbiter offsets, runs the same strobe path at the same 20 ps step, so those offsets may be off by
   as much, which bears on ``lane_bbpd_share`` and ``duty_loop_circuit``; not rerun.
+- **Spacing under 293 ps at a duty code trained on settled cycles.** The first spacing bench on lone
+  reads searched the lock only, at the duty code that the logic trained on the committed tt parameter
+  set (code 6, from strobe terms of settled cycles). The duty arbiter read late on all 24 data cycles
+  there, and spacing 5 (tap2b to the next tap0) came out at 286 ps on average and 280 ps on its worst
+  cycle (``make spacing CORNER=tt`` with ``SIGNOFF_CORNER=tt``). The bench now searches the duty loop
+  as well.
+- **Duty search overshot by a factor of two.** The first jump of the duty search divided the duty
+  arbiter's margin by one trim step a code, and at tt it went from code 6 to 19 where the flip lay near
+  13, which cost five more lock searches. With the lock following, a longer high time moves tap3b by
+  twice as much against referenceb, so the jump now divides by two steps (test ``both-predicted``).
 
 Slice logic
 -----------

@@ -249,22 +249,15 @@ proc strobe_burst::decision_times {cycles kind period} {
     return $times
 }
 
-# The arbiter output read at decision_times: 1 above 80 % of the supply, 0 below 20 %, and an error
-# between, because the output was caught switching or stuck midway.
+# The arbiter output read at decision_times as a logic level.
 proc strobe_burst::decisions {times values supply cycles kind period} {
     set result {}
     foreach t [decision_times $cycles $kind $period] {
         if {$t > [lindex $times end]} {
             error "decision at [format %.6g $t] s lies beyond the waveform"
         }
-        set v [waves::value_at $times $values $t]
-        if {$v > 0.8 * $supply} {
-            lappend result 1
-        } elseif {$v < 0.2 * $supply} {
-            lappend result 0
-        } else {
-            error "arbiter output is [format %.3f $v] V at [format %.6g $t] s, not a logic level"
-        }
+        lappend result [waves::logic_level [waves::value_at $times $values $t] $supply \
+            "the arbiter output at [format %.6g $t] s"]
     }
     return $result
 }

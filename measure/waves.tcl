@@ -148,6 +148,17 @@ proc waves::crossing {times values level direction {start -Inf}} {
     return [lindex $all 0]
 }
 
+# A logic output read as 1 above 80 % of the supply and 0 below 20 %. A level between is an error,
+# because the output was caught while switching or is stuck midway; what names the output there.
+proc waves::logic_level {value supply what} {
+    if {$value > 0.8 * $supply} {
+        return 1
+    } elseif {$value < 0.2 * $supply} {
+        return 0
+    }
+    error "$what is [format %.3f $value] V, not a logic level"
+}
+
 # VALUES
 proc waves::value_at {times values time} {
     if {$time < [lindex $times 0] || $time > [lindex $times end]} {

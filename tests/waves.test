@@ -170,5 +170,15 @@ test twice-named {a column name that appears twice} -body {
 
 set failed $tcltest::numTests(Failed)
 removeDirectory waves_scratch
+# LOGIC LEVELS
+test logic-levels {above 80 % reads 1 and below 20 % reads 0, on the supply given} -body {
+    list [waves::logic_level 1.45 1.8 out] [waves::logic_level 0.35 1.8 out] \
+        [catch {waves::logic_level 1.45 1.89 out}] [catch {waves::logic_level 0.35 1.71 out}]
+} -result {1 0 1 1}
+
+test logic-midlevel {a level between fails and names the output} -body {
+    waves::logic_level 0.9 1.8 early
+} -returnCodes error -match glob -result {early is 0.900 V, not a logic level}
+
 cleanupTests
 exit [expr {$failed > 0}]
