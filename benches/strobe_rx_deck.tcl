@@ -34,6 +34,21 @@ proc strobe_deck::header_vdd {text} {
     return $vdd
 }
 
+# Mismatch header and cells of a seed run, read and checked. Returns {header_text vdd cells_text}.
+proc strobe_deck::mismatch_inputs {header cells} {
+    set header_text [slurp $header]
+    set vdd [header_vdd $header_text]
+    if {![regexp -line {^\s*\.param\s+MC_MM_SWITCH\s*=\s*1\s*$} $header_text]} {
+        fail "$header does not switch mismatch on"
+    }
+    set cells_text [slurp $cells]
+    if {![defines $cells_text strobe_rx]} {
+        fail "$cells holds no strobe_rx subcircuit"
+    }
+    return [list $header_text $vdd $cells_text]
+}
+
+
 # clk drives the delay line input and clkb the bbpd reference. Before those
 # exist, each gets a 4x inverter and an estimated wire load. Returns the
 # instance lines and the names of the two loads.

@@ -15,15 +15,7 @@ if {![string is integer -strict $seeds] || $seeds < 2} {
     strobe_deck::fail "SEEDS must be an integer of at least 2"
 }
 
-set header_text [strobe_deck::slurp $header]
-set vdd [strobe_deck::header_vdd $header_text]
-if {![regexp -line {^\s*\.param\s+MC_MM_SWITCH\s*=\s*1\s*$} $header_text]} {
-    strobe_deck::fail "$header does not switch mismatch on"
-}
-set cells_text [strobe_deck::slurp $cells]
-if {![strobe_deck::defines $cells_text strobe_rx]} {
-    strobe_deck::fail "$cells holds no strobe_rx subcircuit"
-}
+lassign [strobe_deck::mismatch_inputs $header $cells] header_text vdd cells_text
 lassign [strobe_deck::loads $cells_text] loads clk_load clkb_load
 
 # SETTINGS
