@@ -34,4 +34,15 @@ xnout early holdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.2
 xpout early holdb vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ 2.2 times the NMOS for equal rise and fall
 xntwin twin hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ idle twin of xnout, equal latch loads
 xptwin twin hold vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ idle twin of xpout
+
+* WIRES
+* The stack nodes mida, midb, hold_mid and holdb_mid are shared diffusion with no wire.
+cwqa qa vss 0.5f $ estimated wire load, 3 um across the latch
+cwqb qb vss 0.5f $ estimated wire load, as cwqa
+cwgranta granta vss 0.5f $ estimated wire load, 3 um to the NOR latch
+cwgrantb grantb vss 0.5f $ estimated wire load, as cwgranta
+cwhold hold vss 0.5f $ estimated wire load, 3 um across the NOR latch
+cwholdb holdb vss 0.5f $ estimated wire load, as cwhold
+cwearly early vss 1f $ estimated wire load, 5 um to the cell edge
+cwtwin twin vss 1f $ estimated wire load, as cwearly
 .ends bbpd

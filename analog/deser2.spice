@@ -7,4 +7,8 @@ xclknn clkn clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 p
 * FLOPS
 xearly d clkn q0 vdd vss retime_ff
 xlate d clk q1 vdd vss retime_ff
+
+* WIRES
+cwclkn clkn vss 1f $ estimated wire load, 5 um to the early flop's clock pin
+cwd d vss 2f $ estimated wire load, 10 um to both flop inputs
 .ends

@@ -12,4 +12,10 @@ xpa dummy s0 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd
 cwdummy dummy vss 20f $ estimated wire load, stands for the bank node so the Miller charge is alike
 
 xtap s0 out outb vdd vss dly_tapbuf
+
+* WIRES
+cwinbuf inbuf vss 1f $ estimated wire load, as the line's
+cws0 s0 vss 6f $ estimated wire load, as the line's s0
+cwout out vss 3f $ estimated wire load, 20 um to the lock arbiter, as tap3
+cwoutb outb vss 3f $ estimated wire load, 20 um to the duty arbiter, as tap3b
 .ends dly_ref

@@ -285,6 +285,98 @@ xpout0 outb sel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 
 xnout1 out outb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few fF of latch input and wire
 xpout1 out outb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for equal rise and fall
 * WIRES
+* The select tree is placed in the middle of the row of sixteen cells, so each tap runs about 40 um to it.
+cwin0 in0 vss 1f $ estimated wire load, 5 um inside the input buffer
+cwin1 in1 vss 1f $ estimated wire load, as cwin0
+cwt_in t_in vss 1.5f $ estimated wire load, 10 um to the first cell
+cwf0b f0b vss 3f $ estimated wire load, 20 um of static select across the tree
+cwf0t f0t vss 3f $ estimated wire load, as cwf0b
+cwf1b f1b vss 3f $ estimated wire load, 20 um of static select across the tree
+cwf1t f1t vss 3f $ estimated wire load, as cwf1b
+cwf2b f2b vss 3f $ estimated wire load, 20 um of static select across the tree
+cwf2t f2t vss 3f $ estimated wire load, as cwf2b
+cwf3b f3b vss 3f $ estimated wire load, 20 um of static select across the tree
+cwf3t f3t vss 3f $ estimated wire load, as cwf3b
+cwm0 m0 vss 0.5f $ estimated wire load, 3 um to the resistor head
+cwr0 r0 vss 1f $ estimated wire load, 5 um to the gate load and the read inverter
+cwt0 t0 vss 1.5f $ estimated wire load, 10 um to the next cell and the tap inverter
+cwu0 u0 vss 6f $ estimated wire load, 40 um to the select tree
+cwm1 m1 vss 0.5f $ estimated wire load, 3 um to the resistor head
+cwr1 r1 vss 1f $ estimated wire load, 5 um to the gate load and the read inverter
+cwt1 t1 vss 1.5f $ estimated wire load, 10 um to the next cell and the tap inverter
+cwu1 u1 vss 6f $ estimated wire load, 40 um to the select tree
+cwm2 m2 vss 0.5f $ estimated wire load, 3 um to the resistor head
+cwr2 r2 vss 1f $ estimated wire load, 5 um to the gate load and the read inverter
+cwt2 t2 vss 1.5f $ estimated wire load, 10 um to the next cell and the tap inverter
+cwu2 u2 vss 6f $ estimated wire load, 40 um to the select tree
+cwm3 m3 vss 0.5f $ estimated wire load, 3 um to the resistor head
+cwr3 r3 vss 1f $ estimated wire load, 5 um to the gate load and the read inverter
+cwt3 t3 vss 1.5f $ estimated wire load, 10 um to the next cell and the tap inverter
+cwu3 u3 vss 6f $ estimated wire load, 40 um to the select tree
+cwm4 m4 vss 0.5f $ estimated wire load, 3 um to the resistor head
+cwr4 r4 vss 1f $ estimated wire load, 5 um to the gate load and the read inverter
+cwt4 t4 vss 1.5f $ estimated wire load, 10 um to the next cell and the tap inverter
+cwu4 u4 vss 6f $ estimated wire load, 40 um to the select tree
+cwm5 m5 vss 0.5f $ estimated wire load, 3 um to the resistor head
+cwr5 r5 vss 1f $ estimated wire load, 5 um to the gate load and the read inverter
+cwt5 t5 vss 1.5f $ estimated wire load, 10 um to the next cell and the tap inverter
+cwu5 u5 vss 6f $ estimated wire load, 40 um to the select tree
+cwm6 m6 vss 0.5f $ estimated wire load, 3 um to the resistor head
+cwr6 r6 vss 1f $ estimated wire load, 5 um to the gate load and the read inverter
+cwt6 t6 vss 1.5f $ estimated wire load, 10 um to the next cell and the tap inverter
+cwu6 u6 vss 6f $ estimated wire load, 40 um to the select tree
+cwm7 m7 vss 0.5f $ estimated wire load, 3 um to the resistor head
+cwr7 r7 vss 1f $ estimated wire load, 5 um to the gate load and the read inverter
+cwt7 t7 vss 1.5f $ estimated wire load, 10 um to the next cell and the tap inverter
+cwu7 u7 vss 6f $ estimated wire load, 40 um to the select tree
+cwm8 m8 vss 0.5f $ estimated wire load, 3 um to the resistor head
+cwr8 r8 vss 1f $ estimated wire load, 5 um to the gate load and the read inverter
+cwt8 t8 vss 1.5f $ estimated wire load, 10 um to the next cell and the tap inverter
+cwu8 u8 vss 6f $ estimated wire load, 40 um to the select tree
+cwm9 m9 vss 0.5f $ estimated wire load, 3 um to the resistor head
+cwr9 r9 vss 1f $ estimated wire load, 5 um to the gate load and the read inverter
+cwt9 t9 vss 1.5f $ estimated wire load, 10 um to the next cell and the tap inverter
+cwu9 u9 vss 6f $ estimated wire load, 40 um to the select tree
+cwm10 m10 vss 0.5f $ estimated wire load, 3 um to the resistor head
+cwr10 r10 vss 1f $ estimated wire load, 5 um to the gate load and the read inverter
+cwt10 t10 vss 1.5f $ estimated wire load, 10 um to the next cell and the tap inverter
+cwu10 u10 vss 6f $ estimated wire load, 40 um to the select tree
+cwm11 m11 vss 0.5f $ estimated wire load, 3 um to the resistor head
+cwr11 r11 vss 1f $ estimated wire load, 5 um to the gate load and the read inverter
+cwt11 t11 vss 1.5f $ estimated wire load, 10 um to the next cell and the tap inverter
+cwu11 u11 vss 6f $ estimated wire load, 40 um to the select tree
+cwm12 m12 vss 0.5f $ estimated wire load, 3 um to the resistor head
+cwr12 r12 vss 1f $ estimated wire load, 5 um to the gate load and the read inverter
+cwt12 t12 vss 1.5f $ estimated wire load, 10 um to the next cell and the tap inverter
+cwu12 u12 vss 6f $ estimated wire load, 40 um to the select tree
+cwm13 m13 vss 0.5f $ estimated wire load, 3 um to the resistor head
+cwr13 r13 vss 1f $ estimated wire load, 5 um to the gate load and the read inverter
+cwt13 t13 vss 1.5f $ estimated wire load, 10 um to the next cell and the tap inverter
+cwu13 u13 vss 6f $ estimated wire load, 40 um to the select tree
+cwm14 m14 vss 0.5f $ estimated wire load, 3 um to the resistor head
+cwr14 r14 vss 1f $ estimated wire load, 5 um to the gate load and the read inverter
+cwt14 t14 vss 1.5f $ estimated wire load, 10 um to the next cell and the tap inverter
+cwu14 u14 vss 6f $ estimated wire load, 40 um to the select tree
+cwm15 m15 vss 0.5f $ estimated wire load, 3 um to the resistor head
+cwr15 r15 vss 1f $ estimated wire load, 5 um to the gate load and the read inverter
+cwt15 t15 vss 1.5f $ estimated wire load, 10 um to the next cell and the tap inverter
+cwu15 u15 vss 6f $ estimated wire load, 40 um to the select tree
+cwspare spare vss 0.5f $ estimated wire load, as cwm0
+cwa0 a0 vss 1f $ estimated wire load, 5 um inside the tree
+cwa1 a1 vss 1f $ estimated wire load, 5 um inside the tree
+cwa2 a2 vss 1f $ estimated wire load, 5 um inside the tree
+cwa3 a3 vss 1f $ estimated wire load, 5 um inside the tree
+cwa4 a4 vss 1f $ estimated wire load, 5 um inside the tree
+cwa5 a5 vss 1f $ estimated wire load, 5 um inside the tree
+cwa6 a6 vss 1f $ estimated wire load, 5 um inside the tree
+cwa7 a7 vss 1f $ estimated wire load, 5 um inside the tree
+cwb0 b0 vss 1.5f $ estimated wire load, 10 um inside the tree
+cwb1 b1 vss 1.5f $ estimated wire load, 10 um inside the tree
+cwb2 b2 vss 1.5f $ estimated wire load, 10 um inside the tree
+cwb3 b3 vss 1.5f $ estimated wire load, 10 um inside the tree
+cwc0 c0 vss 2f $ estimated wire load, 15 um inside the tree
+cwc1 c1 vss 2f $ estimated wire load, 15 um inside the tree
+cwoutb outb vss 1f $ estimated wire load, 5 um inside the output buffer
 cwsel sel vss 2f $ estimated wire load
 cwout out vss 10f $ estimated wire load, to the strobe receiver's gate latch
 .ends gate_dly

@@ -36,6 +36,8 @@ xre_a early tap2 early_d1 vdd_dig vss retime_ff
 xre early_d1 tap2 early_r vdd_dig vss retime_ff
 xrl_a late tap0b late_d1 vdd_dig vss retime_ff
 xrl late_d1 tap2 late_r vdd_dig vss retime_ff
+cwearly early vss 15f $ estimated wire load, 100 um from the lock arbiter to its decision flop
+cwlate late vss 15f $ estimated wire load, 100 um from the duty arbiter to its decision flop
 xde early_r rclk early0 early1 vdd_dig vss deser2
 xdl late_r rclk late0 late1 vdd_dig vss deser2
 cwtap0 tap0 vss 30f $ estimated wire load, tap across eight slices

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # usage: tclsh benches/dly_code.tcl HEADER CELLS RUNDIR [--codes "C ..."] [--tmax-ps T]
-# With --codes the bench measures those codes alone and prints each one's segment and tap0 delay.
+# With --codes the bench measures those codes alone and prints each one's segment, tap0 delay, lock offset and tap skews.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. measure delay_timing.tcl]
@@ -50,7 +50,7 @@ proc write_deck {path codes} {
     lappend o "vstrobe strobe_source 0 pulse({vdd} 0 200p 40p 40p [expr {$period/2 - 40}]p ${period}p)"
     lappend o "vstrobeb strobeb_source 0 pulse(0 {vdd} 200p 40p 40p [expr {$period/2 - 40}]p ${period}p)"
     foreach {source net} {strobe_source clk strobeb_source clkb} {
-        lappend o "r$net $source ${net}_gate 100"
+        lappend o "xr$net $source ${net}_gate sky130_fd_pr__res_generic_po w=2 l=1.6"
         lappend o "xn$net $net ${net}_gate 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
         lappend o "xp$net $net ${net}_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58"
     }
@@ -58,7 +58,7 @@ proc write_deck {path codes} {
     lappend o "* CODE"
     for {set bit 0} {$bit < 7} {incr bit} {
         lappend o "vcode$bit code${bit}_source 0 dc 0"
-        lappend o "rcode$bit code${bit}_source t$bit 1k"
+        lappend o "xrcode$bit code${bit}_source t$bit sky130_fd_pr__res_generic_po w=1 l=20"
     }
     lappend o ""
     lappend o "xline clk t0 t1 t2 t3 t4 t5 t6 tap0 tap0b tap1 tap1b tap2 tap2b tap3 tap3b vdd 0 dly_line"
@@ -68,8 +68,8 @@ proc write_deck {path codes} {
     if {$real} {
         lappend o "vinp inp_source 0 0.66"
         lappend o "vinn inn_source 0 0.64"
-        lappend o "rinp inp_source inp 500"
-        lappend o "rinn inn_source inn 500"
+        lappend o "xrinp inp_source inp sky130_fd_pr__res_generic_po w=1 l=10"
+        lappend o "xrinn inn_source inn sky130_fd_pr__res_generic_po w=1 l=10"
     }
     foreach net {tap0 tap0b tap1 tap1b tap2 tap2b} {
         if {$real} {
@@ -78,6 +78,7 @@ proc write_deck {path codes} {
         } else {
             lappend o "cload_$net $net 0 120f \$ estimated eight-slice sampler clock load"
         }
+        lappend o "cw$net $net 0 30f \$ estimated wire load, tap across eight slices, as in the lane"
     }
     # The byte's retiming and decision flops and the balance loads, as in the lane: 91 flop clocks on each tap
     if {[defines ff_load]} {
@@ -194,6 +195,9 @@ if {[llength $option(codes)]} {
         puts [format "code%d_seg_ps = %.3f" $code [dict get $result mean]]
         puts [format "code%d_tap0_ps = %.3f" $code [dict get $result tap0]]
         puts [format "code%d_lock_offset_ps = %.3f" $code [dict get $result lock_offset]]
+        foreach tap $taps value [dict get $result skew] {
+            puts [format "code%d_tb_skew_%s_ps = %.3f" $code $tap $value]
+        }
     }
     exit 0
 }
