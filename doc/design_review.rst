@@ -370,8 +370,11 @@ kit's stock flow on the byte's logic gave C9.
        ``analog/lane.spice`` (the lock decision from tap2, the duty decision from tap0b), the lane prints
        ``decision_to_retime_ns`` and ``retime_to_decision_ns`` and counts its shares from the
        deserialised decisions, and ``make bbpd`` drives the arbiter 1 ps and 0.1 ps past its flip point
-       (resolve 262 and 307 ps at tt, regeneration time constant 19.4 ps). Wire loads and tap skew are
-       not covered yet (``wire_loads_strobe_path``, ``tap_skew``).
+       (resolve 283 and 330 ps at tt with its wire loads, regeneration time constant 20.4 ps). Every
+       strobe-path net of dly_line, dly_tapbuf, dly_ref, bbpd, deser2 and gate_dly carries an estimated
+       wire load, and so do early and late in the lane; ``make dly-code`` reads the delay per code and
+       the tap skew with them. The sampler taps' skew meets 5 ps; tap3 and dly_ref's outputs, on the
+       arbiters alone, do not (``tap_skew``).
    * - C8
      - low
      - vp_slice_rx packed with a 32-bit vp_bitfifo and dropped two words after 24 net later slips.

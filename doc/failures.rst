@@ -399,8 +399,8 @@ Sampler and back end
   clocks. ``make dly-code`` at tt then reads a true to complement skew of 11.9 ps on taps 0 to 2
   against 10 ps, where the same bench with 48 flop clocks a tap reads 3.9 ps. Open (``tap_skew`` in
   ``signoff/pending``). A chain with the same edges that keeps the middle flops of r0, r1, f0 and
-  f1 off tap2 would need 56 flop clocks a tap, where the same bench reads 5.4 ps. The tap buffer's
-  output stage could instead be sized for the heavier load.
+  f1 off tap2 would need 56 flop clocks a tap, where the same bench reads 5.4 ps. Fixed in the tap
+  buffer instead (see the entries under the delay line on the skew with 91 flop clocks).
 - **Retiming flop outputs on the sampler complements.** In the first lane run of the later retiming,
   the middle flops of r0 and r1 drove nodes named ``r0b`` and ``r1b``, which are the samplers' ``qb``
   outputs. r0 and r1 then changed at any phase of the strobe cycle, and the lane counted 11 errors at
@@ -485,6 +485,41 @@ Delay line and phase detector
   313 ps, too close to 333 ps. Removed in favour of the smaller restorer.
 - **Range at ff_hot is short of its aim.** Code 127 gives 397 ps against the 420 ps aim, 19 % over
   333 ps. Open.
+- **Tap buffer skew with 91 flop clocks a tap.** With the byte's 91 flop clocks and eight samplers on
+  every sampler tap, ``make dly-code`` read 12.6 ps at tt, 29.1 ps at ss_cold, 12.9 ps at ff_cold and
+  3.0 ps at ff_hot between a tap's rise and its complement's fall, before the bench carried the lane's
+  30 fF of tap wire. The 8/18 output stage drove about 0.5 pF with a fan-out near 12, so its slow rise
+  against the complement's fall set the skew, and that difference follows the P/N balance of the
+  corner. The drivers now taper by about
+  3.5 to a 24/44 output stage, with a 3/6.6 first stage, and the complement inverter of the split is
+  a little wider than the pass gate. The sampler taps then read the skews in the results table.
+- **The output PMOS ratio alone swung the skew.** On a scratch deck of one tap buffer with the same tap
+  load (not kept), widening the 8 um output stage's PMOS from 18 to 24 um moved the skew at tt from
+  -13.3 ps to +18.1 ps. A slow output edge makes the skew hinge on the ratio, so the stages were resized
+  rather than the ratio trimmed.
+- **A 7 um second stage in two fingers stopped ngspice at ff_cold** ("Pclm is not positive", the
+  3.5 um finger's bin). The stage is 8 um in two fingers.
+- **A small second stage tilted the skew over the corners.** With 5/11 between a 2/4.5 first stage
+  and the 24/54 output the scratch deck read up to 14 ps at ss_cold and 9 ps at ff_hot, and with 8/16
+  it tilted the other way (6 ps at ss_cold, 12 ps at ff_hot). A corner's P/N mismatch moves every
+  stage's rise against its fall, and those shifts cancel along a leg only when the alternate stages'
+  delays add up alike. A faster 3/6.6 first stage brought the rise against fall difference to within
+  2 ps of one value over tt, ss_cold, ss_hot and ff_hot, and the output PMOS then centred it.
+- **First full bench at ff_hot read 5.5 ps.** The scratch deck gave 4.0 ps at ff_hot with a 45 um
+  output PMOS, but ``make dly-code CORNER=ff_hot`` read 5.54 ps, because the line's own restorer gives
+  the tap buffer a different input edge. The PMOS is 44 um.
+- **tap3 and the reference carry a light load (open).** tap3, tap3b and dly_ref's outputs drive only the
+  two arbiters and 3 fF of wire, and the buffer sized for 0.5 pF reads 8.9 ps at tt and 15.8 ps at
+  ss_cold there (5.4 and 9.7 ps with the old buffer and no wire). The lock arbiter compares two true outputs and the
+  duty arbiter two complement outputs of equal buffers with equal loads, so this skew cancels in both
+  and enters no spacing. A scratch 8/15 output stage for these buffers still read 6 to 9 ps at light
+  load. Open (``tap_skew`` in ``signoff/pending``).
+- **Wire loads took margin from code 0.** The estimated wire loads on the bank nodes (5 fF each) and on
+  every unit's bottom plate (0.4 fF a unit, in series with the MIM while its switch is off) raised the
+  segment at code 0 at ss_cold from 262 ps to 307 ps, and at code 127 at ff_hot from 397 to 413 ps.
+  Code 0 at ss_hot reads 311 ps. Open: the lock is still reachable at every corner, but only 22 to
+  26 ps separate code 0 from 333 ps at the slow corners, and a wider range a segment needs larger
+  units against the fixed load (``dly_line_range_ff``).
 
 Gate delay
 ----------
@@ -924,7 +959,7 @@ Crossed corners
   until strobe_rx has its trim.
 - **Tap buffer skew above 10 ps.** True to complement skew is 12.8 ps at ss_cold and 19.2 ps at
   sf_cold on the loaded taps 0 to 2, so the earlier reading of under 9 ps at every corner no longer
-  holds with the flop loads. Open.
+  holds with the flop loads. Fixed by the resized tap buffer (see the delay line entries).
 
 Planted faults
 --------------

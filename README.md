@@ -29,11 +29,12 @@ VREF (bench) ─ vref_buf (one a byte) ─► VREF of the eight CTLEs
 Every transistor figure is from schematics in ngspice (no layout is extracted yet). Model figures are
 estimates from the NumPy model, with the noise and jitter that each row names. Unmet rows and unbuilt
 parts are in `signoff/pending`. The lane, spacing, offset, model and logic rows are from the `signoff run
-signoff/verpick.toml` inside `.ci/run` on a clean clone of this design, on an 8-core machine with
-nothing else running. The block rows that name a make target come from runs of that target on this
-design, except the delay-line, bbpd, crossing and backend rows, which are from earlier designs of the
-strobe path (88 flop clocks a tap before the decision flops brought it to 91, and a four-cycle
-preamble), and the lone-read and strobe-burst rows, which name their preamble length. The order row
+signoff/verpick.toml` inside `.ci/run` on a clean clone of the design before the estimated wire loads
+on the strobe path and the resized tap buffers, on an 8-core machine with nothing else running. The
+block rows that name a make target come from runs of that target on this design, except the crossing
+rows, which are from earlier designs of the strobe path (88 flop clocks a tap before the decision flops
+brought it to 91, and a four-cycle preamble), and the lone-read and strobe-burst rows, which name
+their preamble length. The order row
 is from `make order` on this design (48 CPU minutes, 31 minutes of wall time).
 
 | figure | value | corner | limit | run |
@@ -56,7 +57,7 @@ is from `make order` on this design (48 CPU minutes, 31 minutes of wall time).
 | bit errors and picked sample with 0, 333 and 667 ps more DQ delay, 80-bit lanes on one model run | 0 in 69, 70 and 70; samples 2, 0 and 1 | tt | 0 errors, three different samples | `make order` |
 | sampler output to its retiming clock, least, and from the last edge | 1.108 and 0.149 ns, 1.056 and 0.193 ns; 1.022 ns (ss_hot) and 0.116 ns (ff_cold) at worst | tt, ss_cold, all | above 0 | `make lane CORNER=...` |
 | retiming output edge to next rclk edge, and from last | 1.097 and 0.803 ns, 1.119 and 0.739 ns | tt, ss_cold | 0.3 ns | `make lane CORNER=...` |
-| least setup and hold margin over the 14 retiming flops, sampler clock-to-q with 10 mV in | 670, 252 and 381 ps, 554, 349 and 670 ps | tt, ss_cold | above 0 | `make backend CORNER=...` |
+| least setup and hold margin over the 14 retiming flops, sampler clock-to-q with 10 mV in | 695, 225 and 365 ps, 590, 307 and 647 ps | tt, ss_cold | above 0 | `make backend CORNER=...` |
 | DQ pad high and low level, mid-level minus VREF, with the byte's VREF buffer and the other seven slices' VREF load | 493.7, 97.8, +2.3 mV; 493.4, 85.1, -1.9 mV; 511.7, 76.9, -1.7 mV; 484.8, 119.3, +8.7 mV; 493.3, 102.7, +5.4 mV | tt, ss_cold, ss_hot, ff_cold, ff_hot | 10 mV budget | `make lane CORNER=...` |
 | VREF at the slice against its set value, operating point | +0.05, -0.13, +0.11, +0.11, +0.33 mV | tt, ss_cold, ss_hot, ff_cold, ff_hot | 5 mV | `make lane CORNER=...` |
 | receive energy, strobe path and VREF buffer shared by eight | 6.39 pJ/bit | tt | 15 pJ/bit (stretch) | `make lane` |
@@ -71,12 +72,13 @@ is from `make order` on this design (48 CPU minutes, 31 minutes of wall time).
 | vp_byte after Yosys synthesis | 62,165 generic cells | none | | `make rtl` |
 | vp_byte worst setup slack on ctl_clk, rclk and the crossings, and hold on ctl_clk and rclk, synthesis level, 5 % derate | -0.49, +0.12, +0.23 ns; +0.28, +0.15 ns (50,863 cells, 6,280 flops) | slow Liberty (ss_100C_1v60) | above 0 | `make sta` |
 | six sample spacings after lock on transistors, least and largest | 328 to 344, 330 to 341, 326 to 363, 330 to 336, 311 to 367 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | 293 to 373 ps | `make spacing CORNER=...` |
-| delay-line segment at codes 0 and 127, step at the lock code | 208 ps, 546 ps, 3.6 ps | tt | | `make dly-code` |
-| tap buffer true to complement skew, 88 flop clocks a tap | 11.9 ps (3.9 ps with 48) | tt | 10 ps design target | `make dly-code` |
-| delay-line segment at code 0 at ss_cold, and at code 127 at ff_hot | 262 ps, 397 ps | ss_cold, ff_hot | below and above 333 ps | `make dly-code CORNER=...` |
+| delay-line segment at codes 0 and 127, step at the lock code (41) | 243 ps, 566 ps, 3.1 ps | tt | | `make dly-code` |
+| tap buffer true to complement skew on the sampler taps, 91 flop clocks, eight samplers and 30 fF of wire a tap | 0.2, 4.2, 1.4, 1.8, 4.3 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | 5 ps | `make dly-code CORNER=...` |
+| the same on tap3 and dly_ref's outputs, which drive only the arbiters | 8.9, 15.8, 9.4, 9.5, 8.2 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make dly-code CORNER=...` |
+| delay-line segment at code 0 at ss_cold and ss_hot, and at code 127 at ff_hot and ff_cold | 307, 311 ps; 413, 404 ps | ss_cold, ss_hot; ff_hot, ff_cold | below and above 333 ps | `make dly-code CORNER=...` |
 | bbpd flip point | +0.1 ps | tt | within 5 ps | `make bbpd` |
-| gate_dly step and span from code 0 to 15 | 709 ps, 10.63 ns | tt | | `make gate-dly` |
-| gate_dly step at its fastest and slowest corner | 553 ps (8.30 ns span) at ff_cold, 970 ps at ss_hot | all | | `make gate-dly CORNER=...` |
+| gate_dly step and span from code 0 to 15 | 728 ps, 10.92 ns | tt | | `make gate-dly` |
+| gate_dly step at its fastest and slowest corner | 568 ps (8.53 ns span) at ff_cold, 995 ps at ss_hot | all | | `make gate-dly CORNER=...` |
 | lone read at the gate timing that the logic trains on the model: rclk edges, data bits, errors | 13, 16 of 16, 0 (twelve-cycle preamble); 11, 16 of 16, 0 with eight; 9, 16 of 16, 0 at each corner with four | tt; all | | `make burst CORNER=...` |
 | CTLE output common mode | 695, 683, 670, 716, 708 mV | tt, ss_cold, ss_hot, ff_cold, ff_hot | near 0.65 V | `make ctle CORNER=...` |
 | CTLE peaking at 500 MHz over DC, code 111 | 9.3, 9.95, 8.53 dB | tt, ss_cold, ss_hot | 6 dB (at ss) | `make ctle CORNER=...` |
@@ -313,21 +315,22 @@ ctl_clk period (8 ns) at ff_cold.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| delay at code 0 | 1.40 ns | 1.87 ns | 1.90 ns | 1.07 ns | 1.18 ns |
-| mean step | 709 ps | 874 ps | 970 ps | 553 ps | 644 ps |
-| code 15 less code 0 | 10.63 ns | 13.11 ns | 14.55 ns | 8.30 ns | 9.65 ns |
-| smallest and largest step | 708, 713 ps | 873, 881 ps | 963, 977 ps | 553, 556 ps | 643, 647 ps |
-| to clk at code 0, strobe high | 1.75 ns | 2.33 ns | 2.35 ns | 1.34 ns | 1.45 ns |
-| model's gate delay at code 0, to tap0 | 2.14 ns | 2.82 ns | 2.84 ns | 1.66 ns | 1.79 ns |
+| delay at code 0 | 1.56 ns | 2.11 ns | 2.11 ns | 1.20 ns | 1.30 ns |
+| mean step | 728 ps | 899 ps | 995 ps | 568 ps | 659 ps |
+| code 15 less code 0 | 10.92 ns | 13.48 ns | 14.93 ns | 8.53 ns | 9.88 ns |
+| smallest and largest step | 724, 732 ps | 896, 904 ps | 992, 1001 ps | 567, 572 ps | 655, 664 ps |
+| to clk at code 0, strobe high | 1.92 ns | 2.57 ns | 2.56 ns | 1.47 ns | 1.58 ns |
+| model's gate delay at code 0, to tap0, before the wire loads | 2.14 ns | 2.82 ns | 2.84 ns | 1.66 ns | 1.79 ns |
 
 `make gate-dly CORNER=...` runs `benches/gate_dly.sp` (the sign-off bench `gate_dly`) with the
 corner's models. The deck drives the pulse through 200 ohm and a logic-sized inverter and loads the
 output with a strobe_rx, whose clk and clkb drive the delay line and dly_ref. The strobe is held high,
 so clk rises when the gate latch sets, and a code counts only when both the latch and clk have risen.
 The deck prints the delay to open (`delay_ps_K`) and to clk (`clk_ps_K`) at every code. The figures
-above come from this deck in the `model.params` runs at each corner, and `make gate-dly` and
-`signoff sim signoff/verpick.toml gate_dly --corner tt` gave the same tt figures. The delays to open
-match, to their rounding, those that the deck gave before the receiver gained its duty trim. The deck
+above come from `make gate-dly CORNER=...` with the estimated wire loads on the cells, taps and tree,
+which lengthened code 0 by 0.12 to 0.24 ns and the step by 15 to 25 ps. The last row is from the
+`model.params` runs before those loads, and the parameter sets in `tests/cases/` have not been made
+again since. The deck
 costs 149 to 185 s of CPU a corner, most of it in the delay line on clk.
 
 `python3 -m model.params` runs the same deck at the model's corner and writes `gate_delay_ps` into the
