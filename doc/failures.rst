@@ -517,7 +517,7 @@ Delay line and phase detector
 - **Wire loads took margin from code 0.** The estimated wire loads on the bank nodes (5 fF each) and on
   every unit's bottom plate (0.4 fF a unit, in series with the MIM while its switch is off) raised the
   segment at code 0 at ss_cold from 262 ps to 307 ps, and at code 127 at ff_hot from 397 to 413 ps.
-  Code 0 at ss_hot reads 311 ps. Open: the lock is still reachable at every corner, but only 22 to
+  At ss_hot code 0 went from 268 to 311 ps. Open: the lock is still reachable at every corner, but only 22 to
   26 ps separate code 0 from 333 ps at the slow corners, and a wider range a segment needs larger
   units against the fixed load (``dly_line_range_ff``).
 
