@@ -274,6 +274,8 @@ proc strobe_path::receiver {setup source} {
         foreach {name d clock} {early_d1 early tap2 early_r early_d1 tap2 late_d1 late tap0b late_r late_d1 tap2} {
             lappend lines "xdecision_$name $d $clock $name vdd vss retime_ff"
         }
+        lappend lines "cwearly early vss 15f \$ estimated wire load, as in the lane" \
+            "cwlate late vss 15f \$ estimated wire load, as in the lane"
 
         # Other slices' flops and the balance loads, as in the lane
         lappend lines "" "* FLOP LOADS OF THE BYTE"
