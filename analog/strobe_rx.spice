@@ -11,12 +11,12 @@ xbias_n nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.
 xtail1 tail1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1 $ 12 units, 300 uA at tt
 xin_t sink_t dqs_t tail1 tail1 sky130_fd_pr__pfet_01v8 w=140 l=0.15 nf=28 ad=20.3 as=21.75 pd=148.1 ps=158.7 $ area for 1.8 mV sigma(Vos) of the pair
 xin_c sink_c dqs_c tail1 tail1 sky130_fd_pr__pfet_01v8 w=140 l=0.15 nf=28 ad=20.3 as=21.75 pd=148.1 ps=158.7 $ twin of xin_t
-xsink_t sink_t sink_t vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.7 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ long for matching, short enough for a 100 ps pole
-xsink_c sink_c sink_c vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.7 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ twin of xsink_t
+xsink_t sink_t sink_t vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.5 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32 $ wide for a low gate voltage, so the pair keeps 0.14 V across it at ff_hot with the pads at 0.25 V
+xsink_c sink_c sink_c vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.5 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32 $ twin of xsink_t
 
 * FOLD TO VDD
-xfold_t mid_t sink_t vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.7 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ 1:1 copy of xsink_t
-xfold_c mid_c sink_c vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.7 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ 1:1 copy of xsink_c
+xfold_t mid_t sink_t vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.5 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32 $ 1:1 copy of xsink_t
+xfold_c mid_c sink_c vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.5 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32 $ 1:1 copy of xsink_c
 xload_t vdd mid_t vss sky130_fd_pr__res_high_po w=1 l=10 $ mid_t and mid_c near 1.3 V, gain about 6 from the pads
 xload_c vdd mid_c vss sky130_fd_pr__res_high_po w=1 l=10 $ twin of xload_t
 
@@ -37,32 +37,29 @@ xdown_t rail_t down_t vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as
 xdown_c rail_c down_c vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1:1 copy of xreturn_c
 
 * BLEND
-* Each phase node is driven half by the inverse of one rail and half by the other rail through two inverters. A rail rises and falls with
-* unequal delay, and the blend takes one rising and one falling rail edge for every phase edge, so the difference cancels.
-xdirect_t_n phase_t rail_c vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ equal to xblend_t_n
-xdirect_t_p phase_t rail_c vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to xblend_t_p
-xhelper_t_n helper_t rail_t vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ light load on rail_t
-xhelper_t_p helper_t rail_t vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ light load on rail_t
-xblend_t_n phase_t helper_t vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ equal to xdirect_t_n
-xblend_t_p phase_t helper_t vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to xdirect_t_p
+* Each phase node is driven half by the inverse of one rail and half by the other rail through a pass gate, which stands
+* in for an inverter without inverting. A phase edge therefore takes one rising and one falling rail edge through paths
+* of one stage each, so the rails' rise and fall difference cancels and phase_t rises as phase_c falls at every corner.
+xdirect_t_n phase_t rail_c vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ light load on rail_c
+xdirect_t_p phase_t rail_c vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 times the NMOS for equal rise and fall
+xpass_t_n phase_t vdd rail_t vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ twice the inverter, since the rail behind it is a mirror output and weaker than a gate
+xpass_t_p phase_t vss rail_t vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the inverter, as xpass_t_n
 xdirect_c_n phase_c rail_t vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ twin of xdirect_t_n
 xdirect_c_p phase_c rail_t vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twin of xdirect_t_p
-xhelper_c_n helper_c rail_c vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ twin of xhelper_t_n
-xhelper_c_p helper_c rail_c vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ twin of xhelper_t_p
-xblend_c_n phase_c helper_c vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ twin of xblend_t_n
-xblend_c_p phase_c helper_c vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twin of xblend_t_p
+xpass_c_n phase_c vdd rail_c vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ twin of xpass_t_n
+xpass_c_p phase_c vss rail_c vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twin of xpass_t_p
 
 * OUTPUT GATING
-* The NAND and the driver are sized together so that their rise and fall differences cancel at every corner with the delay line input
-* on clk and a tap buffer on clkb. Resize both if those loads change.
-xnand_t_n1 drive_t phase_t stack_t vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pull-down delay matched to xdrive_t_n
-xnand_t_n2 stack_t gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series twin of xnand_t_n1
+* The NAND and the driver are sized together so that clk rises as fast as it falls, with the delay line input on clk and a tap
+* buffer on clkb. Resize both if those loads change.
+xnand_t_n1 drive_t phase_t stack_t vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ clk rise equal to clk fall from the phase node, within 1 ps at every corner
+xnand_t_n2 stack_t gate vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ series twin of xnand_t_n1
 xnand_t_p1 drive_t phase_t vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ pull-up delay matched to xdrive_t_p
 xnand_t_p2 drive_t gate vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ holds drive_t high while closed
 xdrive_t_n clk drive_t vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 nf=2 ad=0.464 as=0.928 pd=3.78 ps=7.56 $ tens of fF on clk
 xdrive_t_p clk drive_t vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16 $ tens of fF on clk
-xnand_c_n1 drive_c phase_c stack_c vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twin of xnand_t_n1
-xnand_c_n2 stack_c gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twin of xnand_t_n2
+xnand_c_n1 drive_c phase_c stack_c vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ twin of xnand_t_n1
+xnand_c_n2 stack_c gate vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ twin of xnand_t_n2
 xnand_c_p1 drive_c phase_c vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ twin of xnand_t_p1
 xnand_c_p2 drive_c gate vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ twin of xnand_t_p2
 xdrive_c_n clkb drive_c vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 nf=2 ad=0.464 as=0.928 pd=3.78 ps=7.56 $ twin of xdrive_t_n
