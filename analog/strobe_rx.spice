@@ -37,33 +37,37 @@ xdown_t rail_t down_t vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as
 xdown_c rail_c down_c vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1:1 copy of xreturn_c
 
 * BLEND
-* Each phase node is driven half by the inverse of one rail and half by the other rail through a pass gate, which stands
-* in for an inverter without inverting. A phase edge therefore takes one rising and one falling rail edge through paths
-* of one stage each, so the rails' rise and fall difference cancels and phase_t rises as phase_c falls at every corner.
-xdirect_t_n phase_t rail_c vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ light load on rail_c
-xdirect_t_p phase_t rail_c vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 times the NMOS for equal rise and fall
-xpass_t_n phase_t vdd rail_t vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ twice the inverter, since the rail behind it is a mirror output and weaker than a gate
-xpass_t_p phase_t vss rail_t vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the inverter, as xpass_t_n
+* Each phase node is driven half by the inverse of one rail and half by the other rail through two inverters. A rail rises and falls with
+* unequal delay, and the blend takes one rising and one falling rail edge for every phase edge, so the difference cancels.
+xdirect_t_n phase_t rail_c vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ equal to xblend_t_n
+xdirect_t_p phase_t rail_c vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to xblend_t_p
+xhelper_t_n helper_t rail_t vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ light load on rail_t
+xhelper_t_p helper_t rail_t vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ light load on rail_t
+xblend_t_n phase_t helper_t vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ equal to xdirect_t_n
+xblend_t_p phase_t helper_t vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to xdirect_t_p
 xdirect_c_n phase_c rail_t vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ twin of xdirect_t_n
 xdirect_c_p phase_c rail_t vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twin of xdirect_t_p
-xpass_c_n phase_c vdd rail_c vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ twin of xpass_t_n
-xpass_c_p phase_c vss rail_c vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twin of xpass_t_p
+xhelper_c_n helper_c rail_c vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ twin of xhelper_t_n
+xhelper_c_p helper_c rail_c vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ twin of xhelper_t_p
+xblend_c_n phase_c helper_c vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ twin of xblend_t_n
+xblend_c_p phase_c helper_c vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twin of xblend_t_p
 
 * OUTPUT GATING
-* The NAND and the driver are sized together so that clk rises as fast as it falls, with the delay line input on clk and a tap
-* buffer on clkb. Resize both if those loads change.
-xnand_t_n1 drive_t phase_t stack_t vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ clk rise equal to clk fall from the phase node, within 1 ps at every corner
-xnand_t_n2 stack_t gate vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ series twin of xnand_t_n1
+* The NAND and the driver are sized together so that their rise and fall differences cancel over the corners with the delay line
+* input on clk and a tap buffer on clkb. A clk rise takes the NAND's pull-down and the driver's pull-up, a fall the other two, so
+* the two stages must be about equally fast for the PMOS to NMOS strength ratio to drop out. Resize both if those loads change.
+xnand_t_n1 drive_t phase_t stack_t vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pull-down delay near that of xdrive_t_n
+xnand_t_n2 stack_t gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series twin of xnand_t_n1
 xnand_t_p1 drive_t phase_t vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ pull-up delay matched to xdrive_t_p
 xnand_t_p2 drive_t gate vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ holds drive_t high while closed
-xdrive_t_n clk drive_t vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 nf=2 ad=0.464 as=0.928 pd=3.78 ps=7.56 $ tens of fF on clk
-xdrive_t_p clk drive_t vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16 $ tens of fF on clk
-xnand_c_n1 drive_c phase_c stack_c vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ twin of xnand_t_n1
-xnand_c_n2 stack_c gate vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ twin of xnand_t_n2
+xdrive_t_n clk drive_t vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ about as slow as the NAND, so their rise and fall differences cancel over the corners
+xdrive_t_p clk drive_t vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2.5 times the NMOS, clk to clkb centred between ss_cold and ff_hot
+xnand_c_n1 drive_c phase_c stack_c vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twin of xnand_t_n1
+xnand_c_n2 stack_c gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twin of xnand_t_n2
 xnand_c_p1 drive_c phase_c vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ twin of xnand_t_p1
 xnand_c_p2 drive_c gate vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ twin of xnand_t_p2
-xdrive_c_n clkb drive_c vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 nf=2 ad=0.464 as=0.928 pd=3.78 ps=7.56 $ twin of xdrive_t_n
-xdrive_c_p clkb drive_c vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16 $ twin of xdrive_t_p
+xdrive_c_n clkb drive_c vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ twin of xdrive_t_n
+xdrive_c_p clkb drive_c vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twin of xdrive_t_p
 
 * GATE LATCH
 * NOR latch, so close wins while both are asserted. The state at power-up is not defined, and close must be asserted once before the
