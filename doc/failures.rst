@@ -424,6 +424,39 @@ Strobe receiver
 - **Gate latch has no power-up state.** With open and close both low, the operating point put the NOR
   latch at its midpoint, and at ss_cold clk and clkb both sat at vdd. The benches pulse close at start,
   as the logic's reset will.
+- **Input pair in triode at ff_hot.** Through the channel at ff_hot clk and clkb both lost about 25 ps
+  of high time (clk to clkb +22 to +29 and -23 to -32 ps, design review C5). The sink diodes (W/L 14/0.7)
+  sat at 0.87 V there, 72 mV below the pair's common source with the pads at 0.3 V, so the pair ran in
+  triode and the gain to mid_t and mid_c fell from 6.2 to 2.0 (1.3 with the pads at the burst's 0.25 V).
+  The slow converter input then made the rails rise 38 ps later than they fell, and the helper blend,
+  whose two inputs to a rising phase edge arrived 100 ps apart against 13 ps for a falling one, passed
+  22 ps of it on. The same loss of gain took the offset sigma at ff_hot to 6.6 mV. Fixed with sink
+  diodes and fold copies of W/L 42/0.5, which keep the pair at 0.14 V or more and the gain at 5.6 there.
+- **Keepers between the phase nodes** (0.42/1 and 0.8/2 inverter pairs) cut the ff_hot skew only to 16
+  and 10 ps and made the path 8 to 16 ps slower. Keepers between the NAND outputs (0.42/1) moved ss_cold
+  from 7.5 to 6.1 ps. Neither was kept.
+- **Pass-gate blend latched.** Driving each phase node from one rail through an inverter and from the
+  other rail through a pass gate held clk to clkb within 1 ps at all five corners through the channel
+  (the pass gate twice the inverter, the NAND pull-down 2.2 um), but it ties each rail, a high-impedance
+  mirror output, to a node driven from the other rail. That loop latches: the mismatch bench's DC sweep
+  found clk bistable within about 2 mV of balance at tt and ss_cold and could not read the offset, and
+  the rails, now loading the phase nodes, slowed enough to raise the mirrors' share of the duty sigma.
+  Replaced by the helper blend with the wider sink diodes and a smaller output driver.
+- **Output stage skew over the corners.** With the wider sinks the phase nodes matched within 2 ps at
+  every corner, but the NAND and driver still spread clk to clkb over 10.5 ps, from -3.8 ps at ss_cold
+  to +6.7 ps at ff_hot. A clk rise takes the NAND's pull-down and the driver's pull-up, a fall the other
+  two, so the PMOS to NMOS ratio of a corner drops out only when both stages are about equally fast, and
+  the driver (3.2/7) was half the NAND's delay. Halving it brought the spread to about 8 ps. A wider NAND
+  pull-down shifted ss_cold more than ff_hot (2.0 to 2.6 um moved clk to clkb by 12 to 14 ps), so the
+  driver's PMOS is the centring knob.
+- **Longer converter mirrors raised the duty sigma.** Mirrors of twice the length and width (PMOS
+  24/0.3, NMOS 12/0.3) halve their threshold sigma, but their nodes slowed so much that the duty error
+  per mV doubled, and the mirrors' share at tt rose from 10.4 to 12.0 ps.
+- **Buffered rails left clk to clkb spread over the corners.** An inverter on each rail ahead of the
+  pass-gate blend lightened the rails and cut the mirrors' share at tt from 10.4 to 7.6 ps, but the
+  blend then took the early edge through the pass gate at one phase node and through the inverter at the
+  other, so clk to clkb spread from -1.0 ps at ff_hot to +8.3 ps at ss_cold; stronger buffers made it
+  12.2 ps. The loop through the pass gates also remains, so it was not pursued.
 
 Duty trim
 ---------
