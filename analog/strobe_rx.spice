@@ -104,12 +104,12 @@ xtrim_inv3_p d3b d3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0
 xtrim_inv4_n d4b d4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xtrim_inv0_n
 xtrim_inv4_p d4b d4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xtrim_inv0_p
 
-xtrim_src_one trim_one pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.92 l=1 nf=1 ad=0.267 as=0.267 pd=2.42 ps=2.42 $ unit, W/L for a step under 5 ps at ss_cold (4 ps at tt), long for matching between the cells
+xtrim_src_one trim_one pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=1 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit, W/L for a step under 5 ps (4.7 ps at most at ss_cold), long for matching between the cells
 xtrim_one_c sink_c d4 trim_one vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small beside the unit so its source stays saturated
 xtrim_one_t sink_t vdd trim_one vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ never on, gives sink_t the drain that xtrim_one_c gives sink_c
 xtrim_one_off vss d4b trim_one vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xtrim_one_c
 
-xtrim_src0 trim0 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.92 l=1 nf=1 ad=0.267 as=0.267 pd=2.42 ps=2.42 $ as xtrim_src_one
+xtrim_src0 trim0 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=1 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ as xtrim_src_one
 xtrim_up0 trim0_up d4b trim0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xtrim_one_c
 xtrim_t0 sink_t d0b trim0_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xtrim_up0
 xtrim_up_off0 vss d0 trim0_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xtrim_up0
@@ -118,7 +118,7 @@ xtrim_c0 sink_c d4 trim0_down vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.2
 xtrim_skip0 trim0_skip d4 trim0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xtrim_up0
 xtrim_skip_off0 vss d0b trim0_skip vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xtrim_up0
 
-xtrim_src1 trim1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.84 l=1 nf=2 ad=0.267 as=0.534 pd=2.42 ps=4.84 $ 2 unit fingers
+xtrim_src1 trim1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=1 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 $ 2 unit fingers
 xtrim_up1 trim1_up d4b trim1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, scaled with its cell
 xtrim_t1 sink_t d1b trim1_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xtrim_up1
 xtrim_up_off1 vss d1 trim1_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xtrim_up1
@@ -127,7 +127,7 @@ xtrim_c1 sink_c d4 trim1_down vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.2
 xtrim_skip1 trim1_skip d4 trim1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xtrim_up1
 xtrim_skip_off1 vss d1b trim1_skip vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xtrim_up1
 
-xtrim_src2 trim2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=3.68 l=1 nf=4 ad=0.534 as=0.801 pd=4.84 ps=7.26 $ 4 unit fingers
+xtrim_src2 trim2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=1 nf=4 ad=0.464 as=0.696 pd=4.36 ps=6.54 $ 4 unit fingers
 xtrim_up2 trim2_up d4b trim2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ switch, scaled with its cell
 xtrim_t2 sink_t d2b trim2_up vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ as xtrim_up2
 xtrim_up_off2 vss d2 trim2_up vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ as xtrim_up2
@@ -136,7 +136,7 @@ xtrim_c2 sink_c d4 trim2_down vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.2
 xtrim_skip2 trim2_skip d4 trim2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ as xtrim_up2
 xtrim_skip_off2 vss d2b trim2_skip vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ as xtrim_up2
 
-xtrim_src3 trim3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=7.36 l=1 nf=8 ad=1.068 as=1.335 pd=9.68 ps=12.1 $ 8 unit fingers
+xtrim_src3 trim3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=6.4 l=1 nf=8 ad=0.928 as=1.16 pd=8.72 ps=10.9 $ 8 unit fingers
 xtrim_up3 trim3_up d4b trim3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ switch, scaled with its cell
 xtrim_t3 sink_t d3b trim3_up vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ as xtrim_up3
 xtrim_up_off3 vss d3 trim3_up vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ as xtrim_up3

@@ -353,9 +353,11 @@ kit's stock flow on the byte's logic gave C9.
      - high
      - On the real strobe path at ff_hot clkb trails clk by 23 ps.
      - clk and clkb matched within 5 ps as driven through the channel.
-     - Measured, not met: ``make strobe-burst`` prints clk to clkb on both edges on every data cycle of
-       lone reads; ff_hot reads +22 to +29 and -23 to -32 ps, ss_cold 5.0 ps, the rest within 4.3 ps
-       (``strobe_burst_clkb_skew``). The arbiters run prints the skew on settled cycles.
+     - ``make strobe-burst`` prints clk to clkb on both edges on every data cycle of lone reads. Before
+       the fix ff_hot read +22 to +29 and -23 to -32 ps, from strobe_rx's input pair in triode there.
+       With wider sink diodes and a smaller output driver the worst edge over the data cycles reads 1.9,
+       4.2, 0.9, 3.1 and 4.8 ps from tt to ff_hot (twelve toggling cycles, three reads). The arbiters
+       run, which prints the skew on settled cycles, has not been run on this receiver.
    * - C6
      - high
      - The duty trim can't reach three sigma of the duty error at ff_hot, and the model takes the tt

@@ -476,6 +476,11 @@ Duty trim
   shorter than code 16 instead of about 5 ps longer, while tt and ss_cold stayed monotone (3.79 to
   4.08 and 4.29 to 4.65 ps a code). The code is now taken in sign and magnitude, so the common mode
   moves by one unit a step on both sides of 16.
+- **Wider sink diodes raised the step.** The sinks of W/L 42/0.5 load sink_t and sink_c with more gate,
+  so the first stage slows and a code's offset costs more time at the crossing: the step on the
+  post-channel sine rose from 4.5 to 5.45 ps at ss_cold. A unit of W 0.92 um only brought it to 4.93 ps
+  (5.13 ps at the largest code step), since the current of a narrow L = 1 um PMOS falls less than its
+  width. The unit is now W/L 0.8/1.
 - **Floating switch nodes on one sink.** The first sign-and-magnitude trim steered each cell by the
   sign first and then by its bit, so at code 16 the switches next to sink_c were on and hung idle
   nodes on it while sink_t saw only open drains. ``make strobe-rx`` at code 16 then read clk and

@@ -96,15 +96,15 @@ is from `make order` on this design (48 CPU minutes, 31 minutes of wall time).
 | VREF buffer offset sigma, 30 seeds, and what is left of the 10 mV VREF line | 1.30 mV (3.89 mV at 3 sigma, mean +0.21 mV); 5.5 mV left beside the largest shift | tt | 10 mV with the shift | `make vref-offset` |
 | sampler offset sigma, 30 seeds, at the CTLE common mode | 5.2 mV | tt | 14 mV | `signoff run signoff/verpick.toml` (`offset` bench) |
 | sampler clock-to-q at the CTLE common mode, 10 mV and 75 mV in | 379 and 321 ps, 671 and 520 ps | tt, ss_cold | design target 400 ps | `make sampler CORNER=...` |
-| strobe_rx systematic duty error, and clk to clkb skew, duty code 16 | 1.4, 4.1, -1.9, -0.8, -7.4 ps; -1.4, -4.2, 1.9, 0.7, 7.4 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | 8 ps, 10 ps | `make strobe-rx CORNER=...` |
-| strobe_rx duty trim step a code (codes 12 to 20), post-channel sine | 4.0, 4.5, 4.9, 3.3, 4.8 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make strobe-rx CORNER=...` |
-| strobe path at the arbiters, duty code 16: clk high time minus UI; lock and duty arbiter offsets; clkb rise after clk fall | -2.9, 3.1, -11.3, -5.5, -30.1 ps; 2.2, 5.3, 2.7, 4.9, 2.9 and -8.9, -14.1, -8.5, -1.6, 0.0 ps; -0.1, -3.7, 2.8, 2.4, 23.4 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make model-params CORNER=...` (`benches/arbiters.tcl`) |
-| strobe clk high time drift over the data cycles of lone reads, 4, 8 and 12 toggling cycles (channel's share at the pads) | 22.4 to 31.6 (16.4 to 24.2), 10.2 to 16.9 (7.5 to 10.1), 5.4 to 8.2 ps (4.8 to 5.6) | all | 8 ps, the receiver's own share 5 ps | `make strobe-burst CORNER=... TOGGLING=...` |
-| strobe_rx's own share of that drift, 4, 8 and 12 toggling cycles | 4.4 to 11.1, 1.3 to 7.8, 0.7 to 3.7 ps | all | 5 ps | `make strobe-burst CORNER=... TOGGLING=...` |
-| clk to clkb on the data cycles of lone reads, worst edge, 4 and 8 toggling cycles | 1.1, 5.0, 3.2, 4.3, 32.1 ps (12 cycles: 0.5, 4.8, 3.2, 4.2, 25.6 ps) | tt, ss_cold, ss_hot, ff_cold, ff_hot | 5 ps | `make strobe-burst CORNER=... TOGGLING=...` |
-| strobe_rx clk high time at codes 0 and 31 against code 16 | +64.3 and -60.0, +71.2 and -66.9, +80.1 and -74.5, +54.0 and -50.4, +76.6 and -79.5 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make strobe-rx CORNER=...` |
-| strobe_rx duty trim, least and largest step over all 32 codes | 3.4 to 4.3 ps, 4.1 to 4.9 ps, 4.4 to 5.9 ps | tt, ss_cold, ff_hot | above 0 | `make strobe-rx-trim CORNER=...` |
-| strobe_rx offset sigma and duty error sigma, duty code 16, 30 seeds (20 at ff_hot) | 2.4 mV and 11.2 ps, 2.4 mV and 17.1 ps, 6.6 mV and 20.7 ps (means 13.9 mV and -26.7 ps) | tt, ss_cold, ff_hot | 3 mV, 7 ps budget | `make strobe-rx-mismatch CORNER=...` |
+| strobe_rx systematic duty error, and clk to clkb skew, duty code 16 | 2.4, 4.0, -2.2 ps; -2.5, -4.2, 2.2 ps | tt, ss_cold, ff_hot | 8 ps, 10 ps | `make strobe-rx CORNER=...` |
+| strobe_rx duty trim step a code (codes 12 to 20), post-channel sine | 4.5, 3.7 ps | ss_cold, ff_hot | | `make strobe-rx CORNER=...` |
+| strobe path at the arbiters, duty code 16, receiver before the wider sink diodes: clk high time minus UI; lock and duty arbiter offsets; clkb rise after clk fall | -2.9, 3.1, -11.3, -5.5, -30.1 ps; 2.2, 5.3, 2.7, 4.9, 2.9 and -8.9, -14.1, -8.5, -1.6, 0.0 ps; -0.1, -3.7, 2.8, 2.4, 23.4 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make model-params CORNER=...` (`benches/arbiters.tcl`) |
+| strobe clk high time drift over the data cycles of lone reads, 4 and 8 toggling cycles on the earlier receiver, 12 on this one (channel's share at the pads) | 22.4 to 31.6 (16.4 to 24.2), 10.2 to 16.9 (7.5 to 10.1), 6.5 to 10.7 ps (4.3 to 6.7) | all | 8 ps, the receiver's own share 5 ps | `make strobe-burst CORNER=... TOGGLING=...` |
+| strobe_rx's own share of that drift, 4, 8 and 12 toggling cycles | 4.4 to 11.1, 1.3 to 7.8, 2.0 to 4.2 ps | all | 5 ps | `make strobe-burst CORNER=... TOGGLING=...` |
+| clk to clkb on the data cycles of lone reads, worst edge, 12 toggling cycles (4 and 8 cycles on the earlier receiver) | 1.9, 4.2, 0.9, 3.1, 4.8 ps (1.1, 5.0, 3.2, 4.3, 32.1 ps) | tt, ss_cold, ss_hot, ff_cold, ff_hot | 5 ps | `make strobe-burst CORNER=... TOGGLING=...` |
+| strobe_rx clk high time at codes 0 and 31 against code 16 | +70.2 and -66.3, +59.0 and -55.4 ps | ss_cold, ff_hot | | `make strobe-rx CORNER=...` |
+| strobe_rx duty trim, least and largest step over all 32 codes | 4.0 to 4.7 ps, 3.4 to 3.9 ps | ss_cold, ff_hot | above 0, at most 5 ps | `make strobe-rx-trim CORNER=...` |
+| strobe_rx offset sigma and duty error sigma, duty code 16, 12 seeds at tt and 20 at ff_hot (the earlier receiver: 30, 30 and 20 seeds at tt, ss_cold and ff_hot) | 2.6 mV and 15.3 ps, 2.8 mV and 10.6 ps (means 1.9 and 4.9 mV, -1.4 and -6.4 ps); earlier 2.4 mV and 11.2 ps, 2.4 mV and 17.1 ps, 6.6 mV and 20.7 ps | tt, ff_hot | 3 mV, 7 ps budget | `make strobe-rx-mismatch CORNER=...` |
 | channel loss at 500 MHz | 9.0 dB | none | 9 dB | `python3 channel/fit.py` |
 | blocks at eight crossed corners, misses | driver code range (3 crossings), strobe_rx duty error at sf_cold and fs_hot, tap skew (3, and ss_cold), delay step at sf_cold, sampler clock-to-q (3) | crossings | as each block | `make crossings` |
 
@@ -492,11 +492,34 @@ fifteen. They were run two at a time with `make strobe-burst CORNER=c TOGGLING=t
 corners and 4, 8 and 12 cycles.
 
 The read burst now toggles twelve cycles ahead of data, the shortest length that holds the channel's
-share under 6 ps at every corner. Two repairs in strobe_rx remain: the balance of its two output paths
-at ff_hot (design review C5), where the paths differ by 20 to 30 ps and the common mode's step from
-Hi-Z turns into duty, and, if the receiver's share stays over its line there, a tail whose current
-follows the pads' common mode less. The lock and duty loops train on the mean over the data cycles, so
+share under 6 ps at every corner. The lock and duty loops train on the mean over the data cycles, so
 the drift about that mean is what the budget's 4 ps line must hold.
+
+The ff_hot skew came from strobe_rx's input pair, which ran in triode there: the sink diodes sat 72 mV
+below the pair's common source with the pads at 0.3 V, and the gain to the fold fell from 6.2 to 2.0.
+The slow converter input made the rails rise 38 ps later than they fell, and the helper blend passed
+22 ps of that on to both outputs. The sink diodes and their fold copies are now W/L 42/0.5, which
+keeps at least 0.14 V across the pair at ff_hot with the pads at 0.25 V, and the output driver is cut
+to about the NAND's speed, so that the PMOS to NMOS ratio of a corner drops out of the clk rise and
+fall (`doc/failures.rst`). All five corners were run again on that receiver with twelve cycles and
+the delay code of the segment table (`make strobe-burst CORNER=...`, three reads, 377 to 485 s of
+ngspice CPU each). Figures in ps, means over the reads, skews as the range over the data cycles:
+
+| corner | delay code | drift (worst read) | pads' share | receiver's share | clkb rise less clk fall | clkb fall less clk rise | clk to clkb, worst | six spacings |
+|---|---|---|---|---|---|---|---|---|
+| tt | 53 | 6.5 (7.7) | 4.9 | 2.0 | -1.9 to -0.9 | 1.3 to 1.8 | 1.9 | 329.7 to 340.9 |
+| ss_cold | 26 | 7.9 (8.6) | 4.9 | 2.9 | -3.0 to -2.5 | 3.5 to 4.2 | 4.2 | 329.8 to 336.5 |
+| ss_hot | 27 | 6.6 (7.4) | 4.3 | 2.3 | -0.9 to -0.7 | 0.7 to 0.8 | 0.9 | 316.4 to 361.7 |
+| ff_cold | 96 | 10.7 (13.7) | 6.7 | 4.2 | 0.8 to 2.3 | -3.1 to -1.5 | 3.1 | 330.2 to 337.0 |
+| ff_hot | 93 | 8.6 (9.1) | 6.1 | 2.5 | 3.2 to 4.8 | -4.3 to -3.1 | 4.8 | 317.2 to 346.1 |
+
+clk and clkb now match within 5 ps on both edges at every corner, with 0.2 ps to spare at ff_hot and
+0.8 ps at ss_cold, so the output stage leaves little room for a load change on clk or clkb. The
+receiver's share of the drift stays within its 5 ps (2.0 to 4.2 ps). The whole drift is over 8 ps at
+ff_cold and ff_hot, and one ff_cold read drifts 13.7 ps. The pads' share there is 6.7 and 6.1 ps
+against 5.5 and 5.2 ps in the first table; the runs differ in the receiver and in the decision flops,
+and no run separates the two. These runs use the 20 ps step, which scatters the per-cycle figures by
+1 to 3 ps at the ff corners (see above).
 
 ## Byte logic
 
