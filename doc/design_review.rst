@@ -363,7 +363,11 @@ kit's stock flow on the byte's logic gave C9.
      - The duty trim can't reach three sigma of the duty error at ff_hot, and the model takes the tt
        sigma at every corner.
      - σ(e) cut toward 7 ps, a trim over the mean ± 3σ at every corner, each corner's sigma in the model.
-     - Not covered yet: the strobe path's next step (``strobe_rx_duty_sigma``, ``duty_trim_range``).
+     - Partly: with the wider sink diodes ``make strobe-rx-mismatch`` reads 10.6 ps over 20 seeds at
+       ff_hot (20.7 ps before) and 15.3 ps over 12 seeds at tt, against 7 ps, and the trim (unit W/L
+       0.8/1) covers the mean +- 3 sigma at those two corners in steps of at most 4.7 ps. Other corners'
+       sigma, the model's per-corner sigma and the spacings at +-3 sigma are open
+       (``strobe_rx_duty_sigma``, ``duty_trim_range``, ``strobe_rx_mismatch_corners``).
    * - C7
      - medium
      - early and late leave the lane as bare ports, and the strobe-path nets carry no wire load.

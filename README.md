@@ -97,13 +97,13 @@ is from `make order` on this design (48 CPU minutes, 31 minutes of wall time).
 | sampler offset sigma, 30 seeds, at the CTLE common mode | 5.2 mV | tt | 14 mV | `signoff run signoff/verpick.toml` (`offset` bench) |
 | sampler clock-to-q at the CTLE common mode, 10 mV and 75 mV in | 379 and 321 ps, 671 and 520 ps | tt, ss_cold | design target 400 ps | `make sampler CORNER=...` |
 | strobe_rx systematic duty error, and clk to clkb skew, duty code 16 | 2.4, 4.0, -2.2 ps; -2.5, -4.2, 2.2 ps | tt, ss_cold, ff_hot | 8 ps, 10 ps | `make strobe-rx CORNER=...` |
-| strobe_rx duty trim step a code (codes 12 to 20), post-channel sine | 4.5, 3.7 ps | ss_cold, ff_hot | | `make strobe-rx CORNER=...` |
+| strobe_rx duty trim step a code (codes 12 to 20), post-channel sine | 4.0, 4.5, 3.4, 3.7 ps | tt, ss_cold, ff_cold, ff_hot | | `make strobe-rx CORNER=...` |
 | strobe path at the arbiters, duty code 16, receiver before the wider sink diodes: clk high time minus UI; lock and duty arbiter offsets; clkb rise after clk fall | -2.9, 3.1, -11.3, -5.5, -30.1 ps; 2.2, 5.3, 2.7, 4.9, 2.9 and -8.9, -14.1, -8.5, -1.6, 0.0 ps; -0.1, -3.7, 2.8, 2.4, 23.4 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make model-params CORNER=...` (`benches/arbiters.tcl`) |
 | strobe clk high time drift over the data cycles of lone reads, 4 and 8 toggling cycles on the earlier receiver, 12 on this one (channel's share at the pads) | 22.4 to 31.6 (16.4 to 24.2), 10.2 to 16.9 (7.5 to 10.1), 6.5 to 10.7 ps (4.3 to 6.7) | all | 8 ps, the receiver's own share 5 ps | `make strobe-burst CORNER=... TOGGLING=...` |
 | strobe_rx's own share of that drift, 4, 8 and 12 toggling cycles | 4.4 to 11.1, 1.3 to 7.8, 2.0 to 4.2 ps | all | 5 ps | `make strobe-burst CORNER=... TOGGLING=...` |
 | clk to clkb on the data cycles of lone reads, worst edge, 12 toggling cycles (4 and 8 cycles on the earlier receiver) | 1.9, 4.2, 0.9, 3.1, 4.8 ps (1.1, 5.0, 3.2, 4.3, 32.1 ps) | tt, ss_cold, ss_hot, ff_cold, ff_hot | 5 ps | `make strobe-burst CORNER=... TOGGLING=...` |
-| strobe_rx clk high time at codes 0 and 31 against code 16 | +70.2 and -66.3, +59.0 and -55.4 ps | ss_cold, ff_hot | | `make strobe-rx CORNER=...` |
-| strobe_rx duty trim, least and largest step over all 32 codes | 4.0 to 4.7 ps, 3.4 to 3.9 ps | ss_cold, ff_hot | above 0, at most 5 ps | `make strobe-rx-trim CORNER=...` |
+| strobe_rx clk high time at codes 0 and 31 against code 16 | +61.8 and -58.2, +70.2 and -66.3, +52.6 and -49.4, +59.0 and -55.4 ps | tt, ss_cold, ff_cold, ff_hot | | `make strobe-rx CORNER=...` |
+| strobe_rx duty trim, least and largest step over all 32 codes | 3.5 to 4.3 ps, 4.0 to 4.7 ps, 2.8 to 3.6 ps, 3.4 to 3.9 ps | tt, ss_cold, ff_cold, ff_hot | above 0, at most 5 ps | `make strobe-rx-trim CORNER=...` |
 | strobe_rx offset sigma and duty error sigma, duty code 16, 12 seeds at tt and 20 at ff_hot (the earlier receiver: 30, 30 and 20 seeds at tt, ss_cold and ff_hot) | 2.6 mV and 15.3 ps, 2.8 mV and 10.6 ps (means 1.9 and 4.9 mV, -1.4 and -6.4 ps); earlier 2.4 mV and 11.2 ps, 2.4 mV and 17.1 ps, 6.6 mV and 20.7 ps | tt, ff_hot | 3 mV, 7 ps budget | `make strobe-rx-mismatch CORNER=...` |
 | channel loss at 500 MHz | 9.0 dB | none | 9 dB | `python3 channel/fit.py` |
 | blocks at eight crossed corners, misses | driver code range (3 crossings), strobe_rx duty error at sf_cold and fs_hot, tap skew (3, and ss_cold), delay step at sf_cold, sampler clock-to-q (3) | crossings | as each block | `make crossings` |
