@@ -104,7 +104,7 @@ is from `make order` on this design (48 CPU minutes, 31 minutes of wall time).
 | clk to clkb on the data cycles of lone reads, worst edge, 12 toggling cycles (4 and 8 cycles on the earlier receiver) | 1.9, 4.2, 0.9, 3.1, 4.8 ps (1.1, 5.0, 3.2, 4.3, 32.1 ps) | tt, ss_cold, ss_hot, ff_cold, ff_hot | 5 ps | `make strobe-burst CORNER=... TOGGLING=...` |
 | strobe_rx clk high time at codes 0 and 31 against code 16 | +61.8 and -58.2, +70.2 and -66.3, +52.6 and -49.4, +59.0 and -55.4 ps | tt, ss_cold, ff_cold, ff_hot | | `make strobe-rx CORNER=...` |
 | strobe_rx duty trim, least and largest step over all 32 codes | 3.5 to 4.3 ps, 4.0 to 4.7 ps, 2.8 to 3.6 ps, 3.4 to 3.9 ps | tt, ss_cold, ff_cold, ff_hot | above 0, at most 5 ps | `make strobe-rx-trim CORNER=...` |
-| strobe_rx offset sigma and duty error sigma, duty code 16, 12 seeds at tt and 20 at ff_hot (the earlier receiver: 30, 30 and 20 seeds at tt, ss_cold and ff_hot) | 2.6 mV and 15.3 ps, 2.8 mV and 10.6 ps (means 1.9 and 4.9 mV, -1.4 and -6.4 ps); earlier 2.4 mV and 11.2 ps, 2.4 mV and 17.1 ps, 6.6 mV and 20.7 ps | tt, ff_hot | 3 mV, 7 ps budget | `make strobe-rx-mismatch CORNER=...` |
+| strobe_rx offset sigma and duty error sigma, duty code 16, 12 seeds at tt and 20 at ff_hot (the earlier receiver: 30, 30 and 20 seeds at tt, ss_cold and ff_hot) | 2.6 mV and 15.3 ps, 2.8 mV and 10.6 ps (means 1.9 and 4.9 mV, -1.4 and -6.4 ps); earlier 2.4 mV and 11.2 ps, 2.4 mV and 17.1 ps, 6.6 mV and 20.7 ps, and 2.5 mV and 13.7 ps on the same 12 seeds at tt | tt, ff_hot | 3 mV, 7 ps budget | `make strobe-rx-mismatch CORNER=...` |
 | channel loss at 500 MHz | 9.0 dB | none | 9 dB | `python3 channel/fit.py` |
 | blocks at eight crossed corners, misses | driver code range (3 crossings), strobe_rx duty error at sf_cold and fs_hot, tap skew (3, and ss_cold), delay step at sf_cold, sampler clock-to-q (3) | crossings | as each block | `make crossings` |
 
