@@ -11,12 +11,12 @@ xbias_n nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.
 xtail1 tail1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1 $ 12 units, 300 uA at tt
 xin_t sink_t dqs_t tail1 tail1 sky130_fd_pr__pfet_01v8 w=140 l=0.15 nf=28 ad=20.3 as=21.75 pd=148.1 ps=158.7 $ area for 1.8 mV sigma(Vos) of the pair
 xin_c sink_c dqs_c tail1 tail1 sky130_fd_pr__pfet_01v8 w=140 l=0.15 nf=28 ad=20.3 as=21.75 pd=148.1 ps=158.7 $ twin of xin_t
-xsink_t sink_t sink_t vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.7 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ long for matching, short enough for a 100 ps pole
-xsink_c sink_c sink_c vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.7 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ twin of xsink_t
+xsink_t sink_t sink_t vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.5 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32 $ wide for a low gate voltage, so the pair keeps 0.14 V across it at ff_hot with the pads at 0.25 V
+xsink_c sink_c sink_c vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.5 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32 $ twin of xsink_t
 
 * FOLD TO VDD
-xfold_t mid_t sink_t vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.7 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ 1:1 copy of xsink_t
-xfold_c mid_c sink_c vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.7 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ 1:1 copy of xsink_c
+xfold_t mid_t sink_t vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.5 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32 $ 1:1 copy of xsink_t
+xfold_c mid_c sink_c vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.5 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32 $ 1:1 copy of xsink_c
 xload_t vdd mid_t vss sky130_fd_pr__res_high_po w=1 l=10 $ mid_t and mid_c near 1.3 V, gain about 6 from the pads
 xload_c vdd mid_c vss sky130_fd_pr__res_high_po w=1 l=10 $ twin of xload_t
 
@@ -53,20 +53,21 @@ xblend_c_n phase_c helper_c vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 nf=1 ad
 xblend_c_p phase_c helper_c vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twin of xblend_t_p
 
 * OUTPUT GATING
-* The NAND and the driver are sized together so that their rise and fall differences cancel at every corner with the delay line input
-* on clk and a tap buffer on clkb. Resize both if those loads change.
-xnand_t_n1 drive_t phase_t stack_t vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pull-down delay matched to xdrive_t_n
+* The NAND and the driver are sized together so that their rise and fall differences cancel over the corners with the delay line
+* input on clk and a tap buffer on clkb. A clk rise takes the NAND's pull-down and the driver's pull-up, a fall the other two, so
+* the two stages must be about equally fast for the PMOS to NMOS strength ratio to drop out. Resize both if those loads change.
+xnand_t_n1 drive_t phase_t stack_t vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pull-down delay near that of xdrive_t_n
 xnand_t_n2 stack_t gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series twin of xnand_t_n1
 xnand_t_p1 drive_t phase_t vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ pull-up delay matched to xdrive_t_p
 xnand_t_p2 drive_t gate vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ holds drive_t high while closed
-xdrive_t_n clk drive_t vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 nf=2 ad=0.464 as=0.928 pd=3.78 ps=7.56 $ tens of fF on clk
-xdrive_t_p clk drive_t vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16 $ tens of fF on clk
+xdrive_t_n clk drive_t vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ about as slow as the NAND, so their rise and fall differences cancel over the corners
+xdrive_t_p clk drive_t vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2.5 times the NMOS, clk to clkb centred between ss_cold and ff_hot
 xnand_c_n1 drive_c phase_c stack_c vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twin of xnand_t_n1
 xnand_c_n2 stack_c gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twin of xnand_t_n2
 xnand_c_p1 drive_c phase_c vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ twin of xnand_t_p1
 xnand_c_p2 drive_c gate vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ twin of xnand_t_p2
-xdrive_c_n clkb drive_c vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 nf=2 ad=0.464 as=0.928 pd=3.78 ps=7.56 $ twin of xdrive_t_n
-xdrive_c_p clkb drive_c vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16 $ twin of xdrive_t_p
+xdrive_c_n clkb drive_c vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ twin of xdrive_t_n
+xdrive_c_p clkb drive_c vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twin of xdrive_t_p
 
 * GATE LATCH
 * NOR latch, so close wins while both are asserted. The state at power-up is not defined, and close must be asserted once before the
@@ -103,12 +104,12 @@ xtrim_inv3_p d3b d3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0
 xtrim_inv4_n d4b d4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xtrim_inv0_n
 xtrim_inv4_p d4b d4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xtrim_inv0_p
 
-xtrim_src_one trim_one pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=1 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ unit, W/L for a step near 4 ps at tt, long for matching between the cells
+xtrim_src_one trim_one pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=1 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit, W/L for a step under 5 ps (4.7 ps at most at ss_cold), long for matching between the cells
 xtrim_one_c sink_c d4 trim_one vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small beside the unit so its source stays saturated
 xtrim_one_t sink_t vdd trim_one vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ never on, gives sink_t the drain that xtrim_one_c gives sink_c
 xtrim_one_off vss d4b trim_one vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xtrim_one_c
 
-xtrim_src0 trim0 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=1 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ as xtrim_src_one
+xtrim_src0 trim0 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=1 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ as xtrim_src_one
 xtrim_up0 trim0_up d4b trim0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xtrim_one_c
 xtrim_t0 sink_t d0b trim0_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xtrim_up0
 xtrim_up_off0 vss d0 trim0_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xtrim_up0
@@ -117,7 +118,7 @@ xtrim_c0 sink_c d4 trim0_down vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.2
 xtrim_skip0 trim0_skip d4 trim0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xtrim_up0
 xtrim_skip_off0 vss d0b trim0_skip vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xtrim_up0
 
-xtrim_src1 trim1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=1 nf=2 ad=0.319 as=0.638 pd=2.78 ps=5.56 $ 2 unit fingers
+xtrim_src1 trim1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=1 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 $ 2 unit fingers
 xtrim_up1 trim1_up d4b trim1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, scaled with its cell
 xtrim_t1 sink_t d1b trim1_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xtrim_up1
 xtrim_up_off1 vss d1 trim1_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xtrim_up1
@@ -126,7 +127,7 @@ xtrim_c1 sink_c d4 trim1_down vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.2
 xtrim_skip1 trim1_skip d4 trim1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xtrim_up1
 xtrim_skip_off1 vss d1b trim1_skip vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xtrim_up1
 
-xtrim_src2 trim2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=1 nf=4 ad=0.638 as=0.957 pd=5.56 ps=8.34 $ 4 unit fingers
+xtrim_src2 trim2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=1 nf=4 ad=0.464 as=0.696 pd=4.36 ps=6.54 $ 4 unit fingers
 xtrim_up2 trim2_up d4b trim2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ switch, scaled with its cell
 xtrim_t2 sink_t d2b trim2_up vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ as xtrim_up2
 xtrim_up_off2 vss d2 trim2_up vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ as xtrim_up2
@@ -135,7 +136,7 @@ xtrim_c2 sink_c d4 trim2_down vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.2
 xtrim_skip2 trim2_skip d4 trim2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ as xtrim_up2
 xtrim_skip_off2 vss d2b trim2_skip vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ as xtrim_up2
 
-xtrim_src3 trim3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8.8 l=1 nf=8 ad=1.276 as=1.595 pd=11.12 ps=13.9 $ 8 unit fingers
+xtrim_src3 trim3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=6.4 l=1 nf=8 ad=0.928 as=1.16 pd=8.72 ps=10.9 $ 8 unit fingers
 xtrim_up3 trim3_up d4b trim3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ switch, scaled with its cell
 xtrim_t3 sink_t d3b trim3_up vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ as xtrim_up3
 xtrim_up_off3 vss d3 trim3_up vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ as xtrim_up3

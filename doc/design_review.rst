@@ -353,21 +353,24 @@ kit's stock flow on the byte's logic gave C9.
      - high
      - On the real strobe path at ff_hot clkb trails clk by 23 ps.
      - clk and clkb matched within 5 ps as driven through the channel.
-     - Measured, not met: ``make strobe-burst`` prints clk to clkb on both edges on every data cycle of
-       lone reads; ff_hot reads +22 to +29 and -23 to -32 ps, ss_cold 5.0 ps, the rest within 4.3 ps
-       (``strobe_burst_clkb_skew``). The arbiters run prints the skew on settled cycles. ``make
-       strobe-rx`` now drives the receiver through driver, channel and pads in the same framing and
-       prints both edges on the data cycles: +25.7 and -26.6 ps at ff_hot, within 4.0 ps elsewhere.
+     - ``make strobe-burst`` prints clk to clkb on both edges on every data cycle of lone reads. Before
+       the fix ff_hot read +22 to +29 and -23 to -32 ps, from strobe_rx's input pair in triode there.
+       With wider sink diodes and a smaller output driver the worst edge over the data cycles reads 1.9,
+       4.2, 0.9, 3.1 and 4.8 ps from tt to ff_hot (twelve toggling cycles, three reads). The arbiters
+       run, which prints the skew on settled cycles, has not been run on this receiver.
    * - C6
      - high
      - The duty trim can't reach three sigma of the duty error at ff_hot, and the model takes the tt
        sigma at every corner.
      - σ(e) cut toward 7 ps, a trim over the mean ± 3σ at every corner, each corner's sigma in the model.
-     - Partly. Every model run with seeds runs ``benches/strobe_rx_seeds.tcl`` on its own seeds (about
-       4.5 CPU s a seed, within 0.5 % of the full mismatch bench's sigma on ten seeds at tt and ff_hot),
-       and its parameter set takes that corner's duty error and offset sigma. Over 30 seeds the sigma is
-       11.3, 17.3, 14.2, 9.0 and 18.8 ps from tt to ff_hot, so sigma and trim range are still unmet
-       (``strobe_rx_duty_sigma``, ``duty_trim_range``), and no strobe path run holds the ±3 sigma seeds.
+     - Partly: with the wider sink diodes ``make strobe-rx-mismatch`` reads 10.6 ps over 20 seeds at
+       ff_hot (20.7 ps before) and 15.3 ps over 12 seeds at tt, against 7 ps, and the trim (unit W/L
+       0.8/1) covers the mean +- 3 sigma at those two corners in steps of at most 4.7 ps. Other corners'
+       sigma, the model's per-corner sigma and the spacings at +-3 sigma are open
+       (``strobe_rx_duty_sigma``, ``duty_trim_range``, ``strobe_rx_mismatch_corners``).
+       The model's per-corner sigma comes from every model run with seeds, which runs
+       ``benches/strobe_rx_seeds.tcl`` on its own seeds (about 4.5 CPU s a seed, within 0.5 % of the full
+       mismatch bench's sigma on ten seeds at tt and ff_hot on the earlier receiver).
    * - C7
      - medium
      - early and late leave the lane as bare ports, and the strobe-path nets carry no wire load.
