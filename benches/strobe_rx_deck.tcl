@@ -49,6 +49,19 @@ proc strobe_deck::mismatch_inputs {header cells} {
 }
 
 
+# Header of one seed and the names of its sweep and wave tables, cleared. Returns {header sweep wave}.
+proc strobe_deck::seed_files {rundir header_text seed} {
+    regsub -all -line {^\s*\.option\s+seed\s*=.*$} $header_text {} seeded
+    append seeded "\n.option seed=$seed\n"
+    set header [file join $rundir header_$seed.spice]
+    write $header [list $seeded]
+    set sweep [file join $rundir sweep_$seed.dat]
+    set wave [file join $rundir wave_$seed.dat]
+    file delete -force $sweep $wave
+    return [list $header $sweep $wave]
+}
+
+
 # clk drives the delay line input and clkb the bbpd reference. Before those
 # exist, each gets a 4x inverter and an estimated wire load. Returns the
 # instance lines and the names of the two loads.

@@ -38,14 +38,7 @@ set duty_errors {}
 set clkb_duty_errors {}
 
 for {set seed 1} {$seed <= $seeds} {incr seed} {
-    regsub -all -line {^\s*\.option\s+seed\s*=.*$} $header_text {} seeded
-    append seeded "\n.option seed=$seed\n"
-    set seed_header [file join $rundir header_$seed.spice]
-    strobe_deck::write $seed_header [list $seeded]
-
-    set sweep_data [file join $rundir sweep_$seed.dat]
-    set wave_data [file join $rundir wave_$seed.dat]
-    file delete -force $sweep_data $wave_data
+    lassign [strobe_deck::seed_files $rundir $header_text $seed] seed_header sweep_data wave_data
 
     # The t leg is swept at DC for the offset, then both legs carry a
     # 500 MHz sine of the post-channel amplitude for the duty error.

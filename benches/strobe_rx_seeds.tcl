@@ -86,14 +86,7 @@ set common [dict get $pad mean]
 file mkdir $rundir
 set results {}
 foreach seed $seeds {
-    regsub -all -line {^\s*\.option\s+seed\s*=.*$} $header_text {} seeded
-    append seeded "\n.option seed=$seed\n"
-    set seed_header [file join $rundir header_$seed.spice]
-    strobe_deck::write $seed_header [list $seeded]
-
-    set sweep_data [file join $rundir sweep_$seed.dat]
-    set wave_data [file join $rundir wave_$seed.dat]
-    file delete -force $sweep_data $wave_data
+    lassign [strobe_deck::seed_files $rundir $header_text $seed] seed_header sweep_data wave_data
 
     # The receiver comes first among the instances, so it draws the same mismatch for a seed as in the
     # full mismatch bench. The sweep moves the true leg about the crossing level with the complement
