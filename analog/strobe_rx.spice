@@ -145,6 +145,12 @@ xtrim_c3 sink_c d4 trim3_down vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.5
 xtrim_skip3 trim3_skip d4 trim3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ as xtrim_up3
 xtrim_skip_off3 vss d3b trim3_skip vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ as xtrim_up3
 
+* TRIM CENTRE
+* On the data cycles of a lone read the strobe's high time is 3 to 15 ps short at every corner, so a fixed
+* 2.5 units into sink_c lengthen it by about 11 ps at code 16 and centre the trim on the duty error.
+xtrim_centre sink_c pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 trim units, always on
+xtrim_centre_t sink_t vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ never on, the same drain on sink_t
+
 
 * WIRES
 cwtail1 tail1 vss 2f $ estimated wire load

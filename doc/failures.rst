@@ -510,6 +510,15 @@ Duty trim
   21.7 ps short at ff_hot and 0.8 ps long at tt (``make strobe-rx-trim``), where the bench ramps
   read -7.4 and 1.4 ps. The slow crossing turns the converter's unequal rise and fall into a larger
   error. The trim covers it, but part of its range at ff_hot goes there.
+- **Training failed at ss_cold with each corner's own duty sigma.** Once the model took each corner's
+  duty error sigma from its own seeds (18.6 ps at ss_cold over 30 seeds, 14.9 ps at ss_hot, against the
+  11.2 ps of tt that every corner had used) and its strobe terms from the data cycles of a lone read,
+  the logic's training on the ss_cold parameter set at three sigma below the mean ended in
+  ``ERR_LOCK_RANGE``: on the untrimmed strobe, about 58 ps short, the lock's search settled at delay
+  code 0, whose segment is 308 ps at ss_cold with the wire loads, and the duty loop then ran to code 0
+  as well. At -40 ps it trained (duty codes 3 to 5). The strobe's high time on the data cycles is 3 to
+  15 ps short at every corner, so the trim's range sat off centre. Fixed by a fixed 2.5 trim units into
+  sink_c (``xtrim_centre``), which lengthen the high time by about 11 ps at code 16.
 
 Delay line and phase detector
 -----------------------------

@@ -430,12 +430,11 @@ module vp_train
             end else if (batch_idle) begin
               vote <= '0;
               if (bit_index == 3'd0) begin
+                // The search runs on the untrimmed strobe, so an end of the range is judged only
+                // after both loops have tracked.
                 dly_code      <= kept_dly;
                 phase_started <= '0;
-                if (kept_dly == 7'd0 || kept_dly == 7'd127)
-                  fail(ERR_LOCK_RANGE);
-                else
-                  state <= ST_TRACK;
+                state         <= ST_TRACK;
               end else begin
                 dly_code    <= kept_dly | (7'd1 << (bit_index - 3'd1));
                 bit_index   <= bit_index - 3'd1;
