@@ -517,8 +517,16 @@ Duty trim
   ``ERR_LOCK_RANGE``: on the untrimmed strobe, about 58 ps short, the lock's search settled at delay
   code 0, whose segment is 308 ps at ss_cold with the wire loads, and the duty loop then ran to code 0
   as well. At -40 ps it trained (duty codes 3 to 5). The strobe's high time on the data cycles is 3 to
-  15 ps short at every corner, so the trim's range sat off centre. Fixed by a fixed 2.5 trim units into
-  sink_c (``xtrim_centre``), which lengthen the high time by about 11 ps at code 16.
+  15 ps short at every corner, so the trim's range sat off centre. A fixed 2.5 trim units into sink_c
+  (``xtrim_centre``) now lengthen the high time by 6 to 8 ps at code 16 (the arbiters bench reads
+  -1.3, +5.0, -5.8, -3.3 and -9.4 ps from tt to ff_hot against -8.9, -2.8, -14.2, -9.5 and -15.0 ps
+  before). ss_cold then trained, but ss_hot still ended in ``ERR_LOCK_RANGE``, because the lock's
+  search runs at duty code 16 on the untrimmed strobe and settled at code 0 before the duty loop had
+  moved. vp_train now judges the lock's range only at the end of the tracking phase, where both loops
+  have moved together (the ``no_lock`` case, with every segment at 150 or 600 ps, still ends in
+  ``ERR_LOCK_RANGE``). All five corners then train at three sigma below the mean, and ss_hot at -50
+  and +56 ps, but the duty code dithers down to 1 at ss_cold and at ss_hot at -50 ps, one code from
+  the end of the trim (``duty_trim_range``).
 
 Delay line and phase detector
 -----------------------------
