@@ -621,7 +621,8 @@ Strobe path benches
   flop clocks, the load of the whole byte. The spacings then lay between 310 and 368 ps at every corner.
 - **Lock search settles too briefly.** In the 170-cycle lane run the bbpd at the searched code answers
   late at ss_cold (share of "early" 0.0) and early at ff_cold (1.0), while the 24-cycle search steps
-  found a flip there. The channel's slow tail still moves the strobe duty after 20 cycles. Open.
+  found a flip there. The channel's slow tail still moves the strobe duty after 20 cycles. The search
+  now reads the bbpd on the eight data cycles of a lone read from Hi-Z, where the lane samples data.
 - **Runs outside signoff used other model settings.** The Makefile's benches ran ngspice without the
   kit's HSPICE compatibility mode, which signoff sets. VOH at code 2 read 591 mV instead of 583 mV and the
   tt lock code 54 instead of 52. The Makefile now points ngspice at ``benches/spiceinit/.spiceinit`` and
