@@ -597,7 +597,8 @@ Training starts after reset and runs these steps, each with a time-out and an er
   into the static preamble; where the last passing code is below 3, the cycle before is searched too
   and the back-off is taken there
 - delay-line code by successive approximation on the lock decisions
-- 12 bursts of both loops
+- 12 bursts of both loops, after which a delay or duty code at an end of its range fails (the lock's
+  search runs on the untrimmed strobe, so its range is judged only here)
 - CTLE code, the one with the most transitions on each DQ's busiest boundary position, summed over the
   eight DQ
 - 2 bursts for the picker to settle
