@@ -98,15 +98,17 @@ is from `make order` on this design (48 CPU minutes, 31 minutes of wall time).
 | VREF buffer offset sigma, 30 seeds, and what is left of the 10 mV VREF line | 1.30 mV (3.89 mV at 3 sigma, mean +0.21 mV); 5.5 mV left beside the largest shift | tt | 10 mV with the shift | `make vref-offset` |
 | sampler offset sigma, 30 seeds, at the CTLE common mode | 5.2 mV | tt | 14 mV | `signoff run signoff/verpick.toml` (`offset` bench) |
 | sampler clock-to-q at the CTLE common mode, 10 mV and 75 mV in | 379 and 321 ps, 671 and 520 ps | tt, ss_cold | design target 400 ps | `make sampler CORNER=...` |
-| strobe_rx systematic duty error, and clk to clkb skew, duty code 16 | 2.4, 4.0, -2.2 ps; -2.5, -4.2, 2.2 ps | tt, ss_cold, ff_hot | 8 ps, 10 ps | `make strobe-rx CORNER=...` |
-| strobe_rx duty trim step a code (codes 12 to 20), post-channel sine | 4.0, 4.5, 3.4, 3.7 ps | tt, ss_cold, ff_cold, ff_hot | | `make strobe-rx CORNER=...` |
-| strobe path at the arbiters, duty code 16, receiver before the wider sink diodes: clk high time minus UI; lock and duty arbiter offsets; clkb rise after clk fall | -2.9, 3.1, -11.3, -5.5, -30.1 ps; 2.2, 5.3, 2.7, 4.9, 2.9 and -8.9, -14.1, -8.5, -1.6, 0.0 ps; -0.1, -3.7, 2.8, 2.4, 23.4 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make model-params CORNER=...` (`benches/arbiters.tcl`) |
-| strobe clk high time drift over the data cycles of lone reads, 4 and 8 toggling cycles on the earlier receiver, 12 on this one (channel's share at the pads) | 22.4 to 31.6 (16.4 to 24.2), 10.2 to 16.9 (7.5 to 10.1), 6.5 to 10.7 ps (4.3 to 6.7) | all | 8 ps, the receiver's own share 5 ps | `make strobe-burst CORNER=... TOGGLING=...` |
+| strobe_rx systematic duty error, and clk to clkb skew, duty code 16, before the trim centre unit | 2.4, 4.0, -2.2 ps; -2.5, -4.2, 2.2 ps | tt, ss_cold, ff_hot | 8 ps, 10 ps | `make strobe-rx CORNER=...` |
+| strobe_rx duty trim step a code (codes 12 to 20), post-channel sine, before the trim centre unit | 4.0, 4.5, 3.4, 3.7 ps | tt, ss_cold, ff_cold, ff_hot | | `make strobe-rx CORNER=...` |
+| strobe path at the arbiters on the eight data cycles of a lone read, duty code 16: clk high time minus UI; lock and duty arbiter offsets; clkb rise after clk fall, clkb fall after clk rise; drift | -1.3, +5.0, -5.8, -3.3, -9.4 ps; 2.7, 4.2, 6.4, 3.3, 2.7 and -11.7, -14.0, -12.7, -5.1, -0.1 ps; -1.9 and 2.0, -3.5 and 3.4, -0.8 and 0.9, 1.2 and -1.3, 4.1 and -4.0 ps; 6.8, 4.3, 5.2, 9.2, 4.2 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make model-params CORNER=...` (`benches/arbiters.tcl`) |
+| duty trim step a code on data cycles 10 to 20 of a lone read | 3.94, 4.54, 4.82, 3.52, 3.59 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | 5 ps | `make model-params CORNER=...` (`benches/arbiters.tcl`) |
+| strobe clk high time drift over the data cycles of lone reads, 4 and 8 toggling cycles on the earlier receiver, 12 on this one before the trim centre unit (channel's share at the pads) | 22.4 to 31.6 (16.4 to 24.2), 10.2 to 16.9 (7.5 to 10.1), 6.5 to 10.7 ps (4.3 to 6.7) | all | 8 ps, the receiver's own share 5 ps | `make strobe-burst CORNER=... TOGGLING=...` |
 | strobe_rx's own share of that drift, 4, 8 and 12 toggling cycles | 4.4 to 11.1, 1.3 to 7.8, 2.0 to 4.2 ps | all | 5 ps | `make strobe-burst CORNER=... TOGGLING=...` |
-| clk to clkb on the data cycles of lone reads, worst edge, 12 toggling cycles (4 and 8 cycles on the earlier receiver) | 1.9, 4.2, 0.9, 3.1, 4.8 ps (1.1, 5.0, 3.2, 4.3, 32.1 ps) | tt, ss_cold, ss_hot, ff_cold, ff_hot | 5 ps | `make strobe-burst CORNER=... TOGGLING=...` |
-| strobe_rx clk high time at codes 0 and 31 against code 16 | +61.8 and -58.2, +70.2 and -66.3, +52.6 and -49.4, +59.0 and -55.4 ps | tt, ss_cold, ff_cold, ff_hot | | `make strobe-rx CORNER=...` |
-| strobe_rx duty trim, least and largest step over all 32 codes | 3.5 to 4.3 ps, 4.0 to 4.7 ps, 2.8 to 3.6 ps, 3.4 to 3.9 ps | tt, ss_cold, ff_cold, ff_hot | above 0, at most 5 ps | `make strobe-rx-trim CORNER=...` |
-| strobe_rx offset sigma and duty error sigma, duty code 16, 12 seeds at tt and 20 at ff_hot (the earlier receiver: 30, 30 and 20 seeds at tt, ss_cold and ff_hot) | 2.6 mV and 15.3 ps, 2.8 mV and 10.6 ps (means 1.9 and 4.9 mV, -1.4 and -6.4 ps); earlier 2.4 mV and 11.2 ps, 2.4 mV and 17.1 ps, 6.6 mV and 20.7 ps, and 2.5 mV and 13.7 ps on the same 12 seeds at tt | tt, ff_hot | 3 mV, 7 ps budget | `make strobe-rx-mismatch CORNER=...` |
+| clk to clkb on the data cycles of lone reads, worst edge, 12 toggling cycles before the trim centre unit (4 and 8 cycles on the earlier receiver) | 1.9, 4.2, 0.9, 3.1, 4.8 ps (1.1, 5.0, 3.2, 4.3, 32.1 ps) | tt, ss_cold, ss_hot, ff_cold, ff_hot | 5 ps | `make strobe-burst CORNER=... TOGGLING=...` |
+| strobe_rx clk high time at codes 0 and 31 against code 16, before the trim centre unit | +61.8 and -58.2, +70.2 and -66.3, +52.6 and -49.4, +59.0 and -55.4 ps | tt, ss_cold, ff_cold, ff_hot | | `make strobe-rx CORNER=...` |
+| strobe_rx duty trim, least and largest step over all 32 codes, before the trim centre unit | 3.5 to 4.3 ps, 4.0 to 4.7 ps, 2.8 to 3.6 ps, 3.4 to 3.9 ps | tt, ss_cold, ff_cold, ff_hot | above 0, at most 5 ps | `make strobe-rx-trim CORNER=...` |
+| strobe_rx offset sigma and duty error sigma, duty code 16, seeds 1 to 30 of the short run on the corner's pad wave, with the trim centre unit | 2.39 mV and 12.5 ps, 2.42 mV and 18.6 ps, 2.55 mV and 14.9 ps, 2.32 mV and 9.8 ps, 2.67 mV and 9.8 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | 3 mV, 7 ps budget | `make model-params CORNER=...` (`benches/strobe_rx_seeds.tcl`) |
+| strobe_rx offset sigma and duty error sigma, full bench before the trim centre unit, duty code 16, 12 seeds at tt and 20 at ff_hot (the earlier receiver: 30, 30 and 20 seeds at tt, ss_cold and ff_hot) | 2.6 mV and 15.3 ps, 2.8 mV and 10.6 ps (means 1.9 and 4.9 mV, -1.4 and -6.4 ps); earlier 2.4 mV and 11.2 ps, 2.4 mV and 17.1 ps, 6.6 mV and 20.7 ps, and 2.5 mV and 13.7 ps on the same 12 seeds at tt | tt, ff_hot | 3 mV, 7 ps budget | `make strobe-rx-mismatch CORNER=...` |
 | strobe_rx offset sigma and duty error sigma (duty error mean), duty code 16, seeds 1 to 30, pad wave of the corner, earlier receiver | 2.4 mV and 11.3 ps (+0.7), 2.4 mV and 17.3 ps (+4.4), 2.7 mV and 14.2 ps (-3.1), 2.4 mV and 9.0 ps (-2.3), 6.2 mV and 18.8 ps (-23.3 ps) | tt, ss_cold, ss_hot, ff_cold, ff_hot | 3 mV, 7 ps budget | `make strobe-rx-seeds CORNER=... SEEDS=30` |
 | strobe_rx duty error sigma on seeds 1 to 10, short run on the pad wave against the full bench, earlier receiver | 14.97 against 14.89 ps, 26.23 against 26.30 ps; largest difference of one seed 0.28 and 1.04 ps | tt, ff_hot | | `make strobe-rx-seeds SEEDS=10`, `benches/strobe_rx_mismatch.tcl ... 10` |
 | channel loss at 500 MHz | 9.0 dB | none | 9 dB | `python3 channel/fit.py` |
