@@ -309,13 +309,14 @@ kit's stock flow on the byte's logic gave C9.
        ps short at ff_hot.
      - The strobe path holds its edges over the data cycles of a lone read; the spacing bench, the
        model's strobe terms and the lane's shares read data cycles.
-     - Measured, not met: ``make strobe-burst CORNER=... TOGGLING=...`` runs the strobe path as lone
-       reads from Hi-Z and prints the high time and both arbiters' margins on every data cycle. The high
-       time drifts by 22 to 32 ps over the data cycles with four toggling cycles, 10 to 17 with eight and
-       5.4 to 8.2 with twelve (``strobe_burst_drift``). The preamble now toggles twelve cycles, so the
-       data cycles of a lone read are burst cycles 13 to 20. The spacing bench, the model's strobe terms
-       and the lane's shares still read settled cycles (``lane_bbpd_share``, ``duty_loop_circuit`` and
-       ``lock_search_settling`` in ``signoff/pending``).
+     - Every strobe-path bench now runs lone reads from Hi-Z with the twelve-cycle preamble
+       (``strobe_path::framing``). The spacing bench searches both loops on the data cycles of one read
+       a code and reads its spacings on every data cycle of three reads, the model's strobe terms come
+       from the eight data cycles of a lone read (``benches/arbiters.tcl``), and the lane counts both
+       arbiters' decisions on the 24 data cycles of three lone reads at its trained codes
+       (``read_early_share``, ``read_late_share``). ``make strobe-burst`` prints every data cycle. The
+       drift over the data cycles is still over 8 ps at ff_cold and ff_hot (``strobe_burst_drift``) and
+       the lane's shares are listed with their figures (``lane_bbpd_share``, ``duty_loop_circuit``).
    * - C2
      - high
      - Eight CTLEs return their level-shift current into one VREF: through 1 kohm VREF rises 70 mV at
@@ -357,20 +358,21 @@ kit's stock flow on the byte's logic gave C9.
        the fix ff_hot read +22 to +29 and -23 to -32 ps, from strobe_rx's input pair in triode there.
        With wider sink diodes and a smaller output driver the worst edge over the data cycles reads 1.9,
        4.2, 0.9, 3.1 and 4.8 ps from tt to ff_hot (twelve toggling cycles, three reads). The arbiters
-       run, which prints the skew on settled cycles, has not been run on this receiver.
+       bench reads the skew on the data cycles of a lone read at every corner of ``make model-params``:
+       within 4.1 ps on both edges with the trim centre unit.
    * - C6
      - high
      - The duty trim can't reach three sigma of the duty error at ff_hot, and the model takes the tt
        sigma at every corner.
      - σ(e) cut toward 7 ps, a trim over the mean ± 3σ at every corner, each corner's sigma in the model.
-     - Partly: with the wider sink diodes ``make strobe-rx-mismatch`` reads 10.6 ps over 20 seeds at
-       ff_hot (20.7 ps before) and 15.3 ps over 12 seeds at tt, against 7 ps, and the trim (unit W/L
-       0.8/1) covers the mean +- 3 sigma at those two corners in steps of at most 4.7 ps. Other corners'
-       sigma, the model's per-corner sigma and the spacings at +-3 sigma are open
-       (``strobe_rx_duty_sigma``, ``duty_trim_range``, ``strobe_rx_mismatch_corners``).
-       The model's per-corner sigma comes from every model run with seeds, which runs
-       ``benches/strobe_rx_seeds.tcl`` on its own seeds (about 4.5 CPU s a seed, within 0.5 % of the full
-       mismatch bench's sigma on ten seeds at tt and ff_hot on the earlier receiver).
+     - Partly. Every model run with seeds runs ``benches/strobe_rx_seeds.tcl`` on its own 30 seeds, and
+       the parameter set takes that corner's sigma: 12.5, 18.6, 14.9, 9.8 and 9.8 ps from tt to ff_hot on
+       the receiver with wider sink diodes (``make model-params``), against 7 ps. A fixed 2.5 trim units
+       centre the trim on the data cycles' duty error, and vp_train judges the lock's range after both
+       loops track, so the logic trains on every corner's parameter set at three sigma below the mean;
+       at ss_cold the duty code then dithers one code from the trim's end (``strobe_rx_duty_sigma``,
+       ``duty_trim_range``). ``make duty-spread`` runs the strobe path at the seeds nearest -3 and +3
+       sigma with both loops searched.
    * - C7
      - medium
      - early and late leave the lane as bare ports, and the strobe-path nets carry no wire load.
