@@ -23,18 +23,12 @@ close $fd
 if {[catch {strobe_burst::seeds_near $text $opt(sigmas)} seeds]} { fail "$opt(errors): $seeds" }
 dict with seeds {}
 
-# START CODES AND DUTY STEP FROM THE CORNER'S PARAMETER SET
 set ::env(SIGNOFF_CORNER) $opt(corner)
-file mkdir $opt(dir)
-if {[catch {strobe_path::start_codes [file normalize $opt(dir)]} start]} { fail $start }
-lassign $start start_dly start_duty step
-
 puts "corner = $opt(corner)"
 puts "seeds = [dict size $errors]"
 puts "chosen = $chosen"
 puts [format "duty_error_mean_ps = %.2f" $mean]
 puts [format "duty_error_sigma_ps = %.2f" $sigma]
-puts "start_codes = $start_dly $start_duty"
 
 # ONE SEED AT A TIME
 set header_text [read [set fd [open $opt(header)]]][close $fd]
@@ -51,6 +45,8 @@ foreach {target seed} $chosen {
     set strobe_path::waves {}
     set strobe_path::cpu 0.0
     if {[catch {
+        # the logic's codes for this seed's duty error about the mean start the search
+        lassign [strobe_path::start_codes $dir [expr {[dict get $errors $seed] - $mean}]] start_dly start_duty step
         set setup [strobe_path::setup [list $header $opt(cells) $dir]]
         lassign [strobe_path::search_both $setup $start_dly $start_duty $step] code duty
         lassign [strobe_path::read_spacings $setup $code $duty] cycles reads
@@ -63,6 +59,7 @@ foreach {target seed} $chosen {
     puts [format "%s_seed = %d" $prefix $seed]
     puts [format "%s_rx_duty_error_ps = %.2f" $prefix [dict get $errors $seed]]
     puts [format "%s_z = %.2f" $prefix [expr {([dict get $errors $seed] - $mean) / $sigma}]]
+    puts "${prefix}_start_codes = $start_dly $start_duty"
     puts "${prefix}_codes = $code $duty"
     for {set i 0} {$i < 6} {incr i} {
         set column [lmap cycle $cycles {expr {[lindex $cycle $i] * 1e12}}]

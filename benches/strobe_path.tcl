@@ -442,8 +442,9 @@ proc strobe_path::search {setup {start ""}} {
 # The search starts at the codes that the logic finds on the corner's committed model parameters
 # (tests/cases/model_params_CORNER.json, from make model-params): the delay and duty codes, found again on
 # transistors in this run, so they only save simulations, and the duty step a code of the same parameter
-# set. Returns {delay_code duty_code step_ps}, or {"" 16 4.0} outside sign-off.
-proc strobe_path::start_codes {dir} {
+# set. The logic trains on the receiver's duty error of the run, none for a path without mismatch.
+# Returns {delay_code duty_code step_ps}, or {"" 16 4.0} outside sign-off.
+proc strobe_path::start_codes {dir {duty_error_ps 0.0}} {
     variable root
     if {![info exists ::env(SIGNOFF_CORNER)]} {
         return [list "" 16 4.0]
@@ -454,7 +455,7 @@ proc strobe_path::start_codes {dir} {
     }
     set trained [file join $dir trained.json]
     if {[catch {exec python3 [file join $root benches logic.py] train --params $params --out $trained \
-                    --dir [file join $dir train] 2>@1} message]} {
+                    --dir [file join $dir train] --duty-error-ps $duty_error_ps 2>@1} message]} {
         error "the logic's training on $params failed: $message"
     }
     package require json
