@@ -538,7 +538,8 @@ later of its two inputs, where it has resolved and the next compare has not begu
 (`strobe_burst::decision_times`, tests in `tests/strobe_burst.test`).
 
 - The spacing bench (`benches/spacing.tcl`, sign-off bench `spacing`) searches both loops from the
-  codes that the logic trains on the corner's committed parameter set. The lock is the lowest delay
+  codes that the logic trains on the corner's committed parameter set with no receiver mismatch on
+  top, as the path in the bench has none. The lock is the lowest delay
   code at which the bbpd reads early on at most half of the eight data cycles of one lone read. The
   duty code is the lowest at which the duty arbiter reads late on at most half of them, with the lock
   searched again at each duty code tried, and the first jump predicted from the duty arbiter's mean
@@ -557,8 +558,8 @@ later of its two inputs, where it has resolved and the next compare has not begu
 - `make duty-spread CORNER=... SEEDS=30` runs the short strobe_rx mismatch bench on 30 seeds, takes
   the seeds whose duty error lies nearest the mean less and plus three sigma
   (`strobe_burst::seeds_near`), and for each runs the whole strobe path with that seed's mismatch on
-  every device, searches both loops as the spacing bench does, and prints the six spacings on the data
-  cycles of three lone reads. strobe_rx is the first instance of every strobe-path deck, as in the
+  every device, searches both loops as the spacing bench does (from the logic's codes for that seed's
+  duty error less the mean), and prints the six spacings on the data cycles of three lone reads. strobe_rx is the first instance of every strobe-path deck, as in the
   short bench and in `make strobe-rx-mismatch`, whose seeds draw the same receiver as the short
   bench's (offsets within the sweep step on seeds 1 to 10). The run prints the clk high time on the data
   cycles at the codes found, beside the seed's duty error from the short bench.
