@@ -674,6 +674,14 @@ Strobe path benches
   there, and spacing 5 (tap2b to the next tap0) came out at 286 ps on average and 280 ps on its worst
   cycle (``make spacing CORNER=tt`` with ``SIGNOFF_CORNER=tt``). The bench now searches the duty loop
   as well.
+- **Search started from codes trained for a receiver at three sigma.** The spacing bench took its start
+  codes from the logic's training on the committed parameter set with its default duty error, three
+  sigma of the receiver's mismatch, while the path in the bench has no mismatch. At tt it started at
+  duty code 4 and searched ten runs before the duty code reached 14, and the first sign-off run was
+  stopped when the tt, ss_cold and ss_hot searches were heading for the 50-minute limit. The start now
+  trains with no duty error on top (42 and 13 at tt, where one lone read reads the lock margin at
+  -0.5 ps and four of eight decisions early), and ``make duty-spread`` with the seed's own error less
+  the mean.
 - **Duty search overshot by a factor of two.** The first jump of the duty search divided the duty
   arbiter's margin by one trim step a code, and at tt it went from code 6 to 19 where the flip lay near
   13, which cost five more lock searches. With the lock following, a longer high time moves tap3b by
