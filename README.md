@@ -26,6 +26,19 @@ VREF (bench) ─ vref_buf (one a byte) ─► VREF of the eight CTLEs
 
 ## Results
 
+The delay line, tap buffers, arbiters and strobe receiver have changed since the last finished
+sign-off run (estimated wire loads on every strobe-path net, tap buffers for 91 flop clocks, a
+receiver with wider sink diodes, a slower output driver and a trim centre), and every strobe-path bench
+now reads the data cycles of lone reads. The `.ci/run` of this revision had not finished when this
+was written. Its finished rows read: PRBS7 0 errors in 133 bits at ss_cold (eye 623 mV, 0.86 UI);
+spacings on any data cycle of three lone reads with both loops closed on transistors 319.9 to 347.0,
+317.7 to 354.0 and 325.8 to 347.8 ps at tt, ss_cold and ss_hot (codes 42/14 at tt); model BER
+estimates 1.3e-33 and 1.3e-16 at ss_cold and ss_hot with each corner's own duty sigma (18.6 and
+14.9 ps), training 898 word clocks at both; at ss_cold the lane's lone reads gave shares of 0.125
+early and 0.458 late, a drift of 9.4 ps and clk to clkb within 5.0 ps. The rows below that name `make
+lane`, `make spacing` or `make model` are from the sign-off run of the design before these changes,
+unless a row says otherwise.
+
 Every transistor figure is from schematics in ngspice (no layout is extracted yet). Model figures are
 estimates from the NumPy model, with the noise and jitter that each row names. Unmet rows and unbuilt
 parts are in `signoff/pending`. The lane, spacing, offset, model and logic rows are from the `signoff run
