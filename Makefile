@@ -18,7 +18,7 @@ PIP_PACKAGES := numpy scikit-rf==2.3.0 matplotlib==3.11.2 pytest==9.2.0 cocotb==
 APT_PACKAGES := make tcl8.6 tcllib time
 CELLS := $(RUN)/header.spice $(RUN)/cells.spice
 
-.PHONY: setup lane test build channel rtl unit signoff bringup lane-shift order driver ctle vref vref-standin vref-offset strobe-rx strobe-rx-trim strobe-rx-mismatch strobe-rx-seeds duty-spread dly-code gate-dly burst strobe-burst bbpd lock spacing sampler backend offset ctle-large logic model model-params crossings plots sta clean
+.PHONY: setup lane test build channel rtl unit signoff dly-layout dly-layout-png bringup lane-shift order driver ctle vref vref-standin vref-offset strobe-rx strobe-rx-trim strobe-rx-mismatch strobe-rx-seeds duty-spread dly-code gate-dly burst strobe-burst bbpd lock spacing sampler backend offset ctle-large logic model model-params crossings plots sta clean
 
 # SET-UP
 setup:
@@ -59,6 +59,23 @@ unit:
 
 signoff:
 	signoff run signoff/verpick.toml
+
+# DRAWN DELAY LINE
+# Magic draws the line and its tap buffer into build/layout, checks a flat copy with its full rules
+# and fails on any error. The PNG in doc/ is made from that GDS.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := $(BUILD)/layout
+
+dly-layout:
+	rm -rf $(LAYOUT)
+	mkdir -p $(LAYOUT)
+	cd $(LAYOUT) && GDS_OUT=dly_line.gds $(MAGIC) $(abspath layout/dly_line.tcl) > magic.log 2>&1 || { cat magic.log; exit 1; }
+	test -s $(LAYOUT)/dly_line.gds
+	grep -E "^(SIZE_UM|DRC_COUNT|DRC_RULE) " $(LAYOUT)/magic.log
+	grep -qx "DRC_COUNT 0" $(LAYOUT)/magic.log
+
+dly-layout-png: dly-layout
+	$(or $(PYTHON_EXE),python3) layout/plot.py $(LAYOUT)/dly_line.gds doc/dly_line_layout.png
 
 # SYNTHESIS-LEVEL TIMING OF VP_BYTE AT THE SLOW CORNER
 # Yosys maps onto the ss_100C_1v60 Liberty and OpenSTA reads the netlist with flow/vp_byte.sdc. Clocks

@@ -206,109 +206,4 @@ xtap3 s3 tap3 tap3b vdd vss dly_tapbuf
 xndummy dummy s3 vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=3 ad=2.127 as=2.127 pd=15.83 ps=15.83 $ copy of a segment's first driver
 xpdummy dummy s3 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ 2.2 times the NMOS for equal rise and fall
 
-* WIRES
-* A unit's bottom plate (met3, about 2.3 um square) and its via stack down to the switch come to about 0.4 fF.
-* It sits in series with the MIM while the switch is off, so it adds to the code 0 delay and trims the step.
-cwinbuf inbuf vss 1f $ estimated wire load, 5 um between the input stages
-cws0 s0 vss 6f $ estimated wire load, 40 um to segment 1 and the tap 0 buffer
-cwxa1 xa1 vss 5f $ estimated wire load, 35 um of met1 and met4 across the bank
-cwxb1 xb1 vss 5f $ estimated wire load, 35 um of met1 and met4 across the bank
-cwxc1 xc1 vss 5f $ estimated wire load, 35 um of met1 and met4 across the bank
-cwxd1 xd1 vss 5f $ estimated wire load, 35 um of met1 and met4 across the bank
-cwy1 y1 vss 1f $ estimated wire load, 5 um inside the restorer
-cws1 s1 vss 6f $ estimated wire load, 40 um to segment 2 and the tap 1 buffer
-cwbottoma10 bottoma10 vss 0.4f $ estimated wire load, bottom plate and drop, 1 unit
-cwbottoma12 bottoma12 vss 0.4f $ estimated wire load, bottom plate and drop, 1 unit
-cwbottoma13 bottoma13 vss 0.8f $ estimated wire load, bottom plate and drop, 2 units
-cwbottoma14 bottoma14 vss 1.6f $ estimated wire load, bottom plate and drop, 4 units
-cwbottoma15 bottoma15 vss 3.2f $ estimated wire load, bottom plate and drop, 8 units
-cwbottoma16 bottoma16 vss 6.4f $ estimated wire load, bottom plate and drop, 16 units
-cwbottomb10 bottomb10 vss 0.4f $ estimated wire load, bottom plate and drop, 1 unit
-cwbottomb12 bottomb12 vss 0.4f $ estimated wire load, bottom plate and drop, 1 unit
-cwbottomb13 bottomb13 vss 0.8f $ estimated wire load, bottom plate and drop, 2 units
-cwbottomb14 bottomb14 vss 1.6f $ estimated wire load, bottom plate and drop, 4 units
-cwbottomb15 bottomb15 vss 3.2f $ estimated wire load, bottom plate and drop, 8 units
-cwbottomb16 bottomb16 vss 6.4f $ estimated wire load, bottom plate and drop, 16 units
-cwbottomc11 bottomc11 vss 0.4f $ estimated wire load, bottom plate and drop, 1 unit
-cwbottomc12 bottomc12 vss 0.4f $ estimated wire load, bottom plate and drop, 1 unit
-cwbottomc13 bottomc13 vss 0.8f $ estimated wire load, bottom plate and drop, 2 units
-cwbottomc14 bottomc14 vss 1.6f $ estimated wire load, bottom plate and drop, 4 units
-cwbottomc15 bottomc15 vss 3.2f $ estimated wire load, bottom plate and drop, 8 units
-cwbottomc16 bottomc16 vss 6.4f $ estimated wire load, bottom plate and drop, 16 units
-cwbottomd11 bottomd11 vss 0.4f $ estimated wire load, bottom plate and drop, 1 unit
-cwbottomd12 bottomd12 vss 0.4f $ estimated wire load, bottom plate and drop, 1 unit
-cwbottomd13 bottomd13 vss 0.8f $ estimated wire load, bottom plate and drop, 2 units
-cwbottomd14 bottomd14 vss 1.6f $ estimated wire load, bottom plate and drop, 4 units
-cwbottomd15 bottomd15 vss 3.2f $ estimated wire load, bottom plate and drop, 8 units
-cwbottomd16 bottomd16 vss 6.4f $ estimated wire load, bottom plate and drop, 16 units
-cwxa2 xa2 vss 5f $ estimated wire load, 35 um of met1 and met4 across the bank
-cwxb2 xb2 vss 5f $ estimated wire load, 35 um of met1 and met4 across the bank
-cwxc2 xc2 vss 5f $ estimated wire load, 35 um of met1 and met4 across the bank
-cwxd2 xd2 vss 5f $ estimated wire load, 35 um of met1 and met4 across the bank
-cwy2 y2 vss 1f $ estimated wire load, 5 um inside the restorer
-cws2 s2 vss 6f $ estimated wire load, 40 um to segment 3 and the tap 2 buffer
-cwbottoma20 bottoma20 vss 0.4f $ estimated wire load, bottom plate and drop, 1 unit
-cwbottoma22 bottoma22 vss 0.4f $ estimated wire load, bottom plate and drop, 1 unit
-cwbottoma23 bottoma23 vss 0.8f $ estimated wire load, bottom plate and drop, 2 units
-cwbottoma24 bottoma24 vss 1.6f $ estimated wire load, bottom plate and drop, 4 units
-cwbottoma25 bottoma25 vss 3.2f $ estimated wire load, bottom plate and drop, 8 units
-cwbottoma26 bottoma26 vss 6.4f $ estimated wire load, bottom plate and drop, 16 units
-cwbottomb20 bottomb20 vss 0.4f $ estimated wire load, bottom plate and drop, 1 unit
-cwbottomb22 bottomb22 vss 0.4f $ estimated wire load, bottom plate and drop, 1 unit
-cwbottomb23 bottomb23 vss 0.8f $ estimated wire load, bottom plate and drop, 2 units
-cwbottomb24 bottomb24 vss 1.6f $ estimated wire load, bottom plate and drop, 4 units
-cwbottomb25 bottomb25 vss 3.2f $ estimated wire load, bottom plate and drop, 8 units
-cwbottomb26 bottomb26 vss 6.4f $ estimated wire load, bottom plate and drop, 16 units
-cwbottomc21 bottomc21 vss 0.4f $ estimated wire load, bottom plate and drop, 1 unit
-cwbottomc22 bottomc22 vss 0.4f $ estimated wire load, bottom plate and drop, 1 unit
-cwbottomc23 bottomc23 vss 0.8f $ estimated wire load, bottom plate and drop, 2 units
-cwbottomc24 bottomc24 vss 1.6f $ estimated wire load, bottom plate and drop, 4 units
-cwbottomc25 bottomc25 vss 3.2f $ estimated wire load, bottom plate and drop, 8 units
-cwbottomc26 bottomc26 vss 6.4f $ estimated wire load, bottom plate and drop, 16 units
-cwbottomd21 bottomd21 vss 0.4f $ estimated wire load, bottom plate and drop, 1 unit
-cwbottomd22 bottomd22 vss 0.4f $ estimated wire load, bottom plate and drop, 1 unit
-cwbottomd23 bottomd23 vss 0.8f $ estimated wire load, bottom plate and drop, 2 units
-cwbottomd24 bottomd24 vss 1.6f $ estimated wire load, bottom plate and drop, 4 units
-cwbottomd25 bottomd25 vss 3.2f $ estimated wire load, bottom plate and drop, 8 units
-cwbottomd26 bottomd26 vss 6.4f $ estimated wire load, bottom plate and drop, 16 units
-cwxa3 xa3 vss 5f $ estimated wire load, 35 um of met1 and met4 across the bank
-cwxb3 xb3 vss 5f $ estimated wire load, 35 um of met1 and met4 across the bank
-cwxc3 xc3 vss 5f $ estimated wire load, 35 um of met1 and met4 across the bank
-cwxd3 xd3 vss 5f $ estimated wire load, 35 um of met1 and met4 across the bank
-cwy3 y3 vss 1f $ estimated wire load, 5 um inside the restorer
-cws3 s3 vss 6f $ estimated wire load, 40 um to the dummy driver and the tap 3 buffer
-cwbottoma30 bottoma30 vss 0.4f $ estimated wire load, bottom plate and drop, 1 unit
-cwbottoma32 bottoma32 vss 0.4f $ estimated wire load, bottom plate and drop, 1 unit
-cwbottoma33 bottoma33 vss 0.8f $ estimated wire load, bottom plate and drop, 2 units
-cwbottoma34 bottoma34 vss 1.6f $ estimated wire load, bottom plate and drop, 4 units
-cwbottoma35 bottoma35 vss 3.2f $ estimated wire load, bottom plate and drop, 8 units
-cwbottoma36 bottoma36 vss 6.4f $ estimated wire load, bottom plate and drop, 16 units
-cwbottomb30 bottomb30 vss 0.4f $ estimated wire load, bottom plate and drop, 1 unit
-cwbottomb32 bottomb32 vss 0.4f $ estimated wire load, bottom plate and drop, 1 unit
-cwbottomb33 bottomb33 vss 0.8f $ estimated wire load, bottom plate and drop, 2 units
-cwbottomb34 bottomb34 vss 1.6f $ estimated wire load, bottom plate and drop, 4 units
-cwbottomb35 bottomb35 vss 3.2f $ estimated wire load, bottom plate and drop, 8 units
-cwbottomb36 bottomb36 vss 6.4f $ estimated wire load, bottom plate and drop, 16 units
-cwbottomc31 bottomc31 vss 0.4f $ estimated wire load, bottom plate and drop, 1 unit
-cwbottomc32 bottomc32 vss 0.4f $ estimated wire load, bottom plate and drop, 1 unit
-cwbottomc33 bottomc33 vss 0.8f $ estimated wire load, bottom plate and drop, 2 units
-cwbottomc34 bottomc34 vss 1.6f $ estimated wire load, bottom plate and drop, 4 units
-cwbottomc35 bottomc35 vss 3.2f $ estimated wire load, bottom plate and drop, 8 units
-cwbottomc36 bottomc36 vss 6.4f $ estimated wire load, bottom plate and drop, 16 units
-cwbottomd31 bottomd31 vss 0.4f $ estimated wire load, bottom plate and drop, 1 unit
-cwbottomd32 bottomd32 vss 0.4f $ estimated wire load, bottom plate and drop, 1 unit
-cwbottomd33 bottomd33 vss 0.8f $ estimated wire load, bottom plate and drop, 2 units
-cwbottomd34 bottomd34 vss 1.6f $ estimated wire load, bottom plate and drop, 4 units
-cwbottomd35 bottomd35 vss 3.2f $ estimated wire load, bottom plate and drop, 8 units
-cwbottomd36 bottomd36 vss 6.4f $ estimated wire load, bottom plate and drop, 16 units
-cwt0 t0 vss 30f $ estimated wire load, 200 um of code line along the three segments
-cwt1 t1 vss 30f $ estimated wire load, 200 um of code line along the three segments
-cwt2 t2 vss 30f $ estimated wire load, 200 um of code line along the three segments
-cwt3 t3 vss 30f $ estimated wire load, 200 um of code line along the three segments
-cwt4 t4 vss 30f $ estimated wire load, 200 um of code line along the three segments
-cwt5 t5 vss 30f $ estimated wire load, 200 um of code line along the three segments
-cwt6 t6 vss 30f $ estimated wire load, 200 um of code line along the three segments
-cwdummy dummy vss 20f $ estimated wire load, stands for a bank node as in dly_ref
-cwtap3 tap3 vss 3f $ estimated wire load, 20 um to the lock arbiter, as ref
-cwtap3b tap3b vss 3f $ estimated wire load, 20 um to the duty arbiter, as refb
 .ends dly_line

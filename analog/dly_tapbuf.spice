@@ -34,12 +34,4 @@ xpout out true2 vdd vdd sky130_fd_pr__pfet_01v8 w=44 l=0.15 nf=10 ad=6.38 as=7.6
 xnoutb outb comp2 vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ as xnout
 xpoutb outb comp2 vdd vdd sky130_fd_pr__pfet_01v8 w=44 l=0.15 nf=10 ad=6.38 as=7.656 pd=46.9 ps=56.28 $ as xpout
 
-* WIRES
-cwmid mid vss 1f $ estimated wire load, 5 um to the pass gate and the inverter
-cwtrue true vss 1f $ estimated wire load, 5 um with the keepers
-cwcomp comp vss 1f $ estimated wire load, as cwtrue
-cwtrue1 true1 vss 1.5f $ estimated wire load, 10 um to the second stage
-cwcomp1 comp1 vss 1.5f $ estimated wire load, as cwtrue1
-cwtrue2 true2 vss 3f $ estimated wire load, 20 um of gate strap along the output fingers
-cwcomp2 comp2 vss 3f $ estimated wire load, as cwtrue2
 .ends dly_tapbuf
