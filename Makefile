@@ -57,8 +57,9 @@ unit:
 	tclsh tests/slice/mutants.tcl
 	tclsh tests/logic/reset.tcl
 
-signoff:
+signoff: dly-layout
 	signoff run signoff/verpick.toml
+	signoff run signoff/dly_line.toml
 
 # DRAWN DELAY LINE
 # Magic draws the line and its tap buffer into build/layout, checks a flat copy with its full rules

@@ -1,11 +1,13 @@
 #!/usr/bin/env tclsh
-# usage: tclsh benches/dly_code.tcl HEADER CELLS RUNDIR [--codes "C ..."] [--tmax-ps T]
+# usage: tclsh benches/dly_code.tcl HEADER CELLS RUNDIR [--codes "C ..."] [--tmax-ps T] [--report full|range] [--loads "FILE ..."]
 # With --codes the bench measures those codes alone and prints each one's segment, tap0 delay, lock offset and tap skews.
+# With --report range it runs codes 0 and 127 alone and prints the range margin around UI/3.
+# --loads adds cell files after CELLS, for the taps' loads when CELLS holds the delay line alone.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. measure delay_timing.tcl]
 
-array set option {codes "" tmax-ps 2}
+array set option {codes "" tmax-ps 2 report full loads ""}
 foreach {key value} [lrange $argv 3 end] {
     set key [string range $key 2 end]
     if {![info exists option($key)] || $value eq ""} {
@@ -24,7 +26,29 @@ if {![regexp {^[0-9]+(\.[0-9]+)?$} $option(tmax-ps)] || $option(tmax-ps) <= 0 ||
     puts stderr "dly_code: --tmax-ps must be above 0 and at most 20"
     exit 2
 }
-delay_timing::bench_setup dly_code [lrange $argv 0 2] {dly_line dly_ref}
+if {$option(report) ni {full range}} {
+    puts stderr "dly_code: --report takes full or range"
+    exit 2
+}
+set arguments [lrange $argv 0 2]
+if {[llength $option(loads)]} {
+    # one cell file: the given cells first, so an extracted line is the one simulated
+    set rundir [file normalize [lindex $arguments 2]]
+    file mkdir $rundir
+    set joined [file join $rundir cells_with_loads.spice]
+    set chan [open $joined w]
+    foreach path [list [lindex $arguments 1] {*}$option(loads)] {
+        if {[catch {open $path r} source]} {
+            puts stderr "dly_code: $source"
+            exit 1
+        }
+        puts $chan [read $source]
+        close $source
+    }
+    close $chan
+    lset arguments 1 $joined
+}
+delay_timing::bench_setup dly_code $arguments {dly_line dly_ref}
 proc defines {name} {
     return [regexp -nocase -line "^\\.subckt\\s+$name\\s" $::cell_text]
 }
@@ -199,6 +223,23 @@ if {[llength $option(codes)]} {
             puts [format "code%d_tb_skew_%s_ps = %.3f" $code $tap $value]
         }
     }
+    exit 0
+}
+
+# RANGE AROUND UI/3
+if {$option(report) eq "range"} {
+    if {[catch {
+        set results [run_codes range {0 127}]
+        set low [dict get $results 0 mean]
+        set high [dict get $results 127 mean]
+        set margin [delay_timing::range_margin $low $high [expr {1000 / 3.0}]]
+    } message]} {
+        puts stderr "dly_code: $message"
+        exit 1
+    }
+    puts [format "seg_min_ps = %.2f" $low]
+    puts [format "seg_max_ps = %.2f" $high]
+    puts [format "range_margin_ps = %.2f" $margin]
     exit 0
 }
 

@@ -310,15 +310,17 @@ proc label_at {text x y layer} {
 
 # BANK COLUMN
 # One column of n MIM units on a bank node, with its switch under the top unit. The switch's gate
-# runs up to code line bit (or to vss for the idle twin). Returns the x span of its drain strap.
+# runs up to code line bit (or to vss for the idle twin). Only a full column takes its top plates down
+# to the bank's met4 strap. Returns the x span of its drain strap.
 proc column {name cx n bit} {
     set yt $::y_top
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 ${name}c w 2 l 2 nx 1 ny $n
     snap internal
     centre ${name}c $cx [expr {$yt - 1.8 * $n}]
-    # the generator strings its plates together only for two units or more, so both straps reach into the end units
-    rect metal4 [expr {$cx - 0.99}] [expr {$::y_bar - 0.3}] [expr {$cx - 0.47}] [expr {$yt - 3.6 * $n + 1.5}]
+    if {$n == 8} {
+        rect metal4 [expr {$cx - 0.99}] [expr {$::y_bar - 0.3}] [expr {$cx - 0.47}] [expr {$yt - 28.8 + 1.5}]
+    }
 
     set xs [expr {$cx + 0.2}]
     set ys [expr {$yt - 1.9}]
@@ -326,17 +328,18 @@ proc column {name cx n bit} {
     sources_to $n $xs $ys 0.42 [expr {$yt - 3.0}]
     set drains [drain_vias $n $xs $ys]
     set left [expr {[lindex $drains 0] - 0.16}]
-    set right [expr {$cx + 2.7}]
+    set right [expr {max($cx + 1.06, [lindex $drains end] + 0.16)}]
     hline metal2 $left $right $ys 0.46
 
-    # The bottom plate is reached from above the column, since met3 within 1.34 um of the MIM
-    # counts as unrelated to it (capm.11).
-    set yv [expr {$yt + 1.2}]
+    # The bottom plate is reached over its met4 strap from above the column, because met3 within
+    # 1.34 um of the MIM counts as unrelated to it (capm.11).
+    set yv [expr {$yt + 0.85}]
+    # the generator strings its plates together only for two units or more, so the strap starts in the top unit
     rect metal4 [expr {$cx + 1.41}] [expr {$yt - 1.0}] [expr {$cx + 1.93}] [expr {$yv + 0.25}]
     via3 [expr {$cx + 1.67}] $yv
-    hline metal3 [expr {$cx + 1.67}] [expr {$cx + 2.47}] $yv 0.5
-    via2 [expr {$cx + 2.47}] $yv
-    vline metal2 [expr {$cx + 2.47}] $ys $yv 0.38
+    hline metal3 [expr {$cx + 0.87}] [expr {$cx + 1.67}] $yv 0.5
+    via2 [expr {$cx + 0.87}] $yv
+    vline metal2 [expr {$cx + 0.87}] $ys $yv 0.38
     if {$bit eq "vss"} {
         lassign [gate n $n $xs $ys 0.42 -1] gx gy
         vline metal1 $gx $gy [expr {$yt - 3.0}] 0.3
@@ -350,7 +353,7 @@ proc column {name cx n bit} {
     return [list $left $right]
 }
 
-proc code_y {bit} { expr {$::y_top + 2.2 + 0.85 * $bit} }
+proc code_y {bit} { expr {$::y_top + 1.6 + 0.85 * $bit} }
 
 # SEGMENT
 # Four bank inverters, each followed along the row by its bank, then the restorer and the driver.
@@ -380,6 +383,15 @@ proc segment {} {
             set previous $bit
             set strap [list $left $right]
         }
+
+        # The short columns join the first full one on met5 across their top units, because met4
+        # strapped down to the bank node would load it with up to 25 um more each.
+        set first [expr {$i * $::bank_pitch + 3.0}]
+        set yu [expr {$::y_top - 1.8}]
+        for {set c 0} {$c <= 4} {incr c} {
+            pad via4 [expr {$first + $c * $::column_pitch - 0.73}] $yu 1.18 1.18
+        }
+        rect metal5 [expr {$first - 0.73 - 0.8}] [expr {$yu - 0.8}] [expr {$first + 4 * $::column_pitch - 0.73 + 0.8}] [expr {$yu + 0.8}]
         incr i
     }
     lassign [inverter xr [expr {4 * $::bank_pitch + 0.5}] $base 1 1 2.2 1] x_in(4) x_out(4) x

@@ -69,6 +69,18 @@ proc delay_timing::interpolate_code {codes delays target} {
     error "delay timing: target $target is outside the sampled delays"
 }
 
+# RANGE
+# Margin of a delay range around its target: the smaller of target less the low end and the high end
+# less target. A range that misses the target on either side gives a negative margin.
+proc delay_timing::range_margin {low high target} {
+    foreach value [list $low $high $target] {
+        if {![regexp {^-?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$} $value]} {
+            error "delay timing: '$value' is not a number"
+        }
+    }
+    return [expr {min($target - $low, $high - $target)}]
+}
+
 # FLIP SEARCH
 # decide is a command prefix taking a skew and returning 0 or 1; low and high must give different answers.
 proc delay_timing::bisect {decide low high resolution {limit 40}} {

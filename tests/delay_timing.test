@@ -68,6 +68,31 @@ test value-at {interpolated level mid-edge} -body {
     format %.3f [delay_timing::value_at [delay_timing::load $forty] a 1.0e-9]
 } -result 0.900
 
+# RANGE MARGIN
+test range-margin-low-side {the low end sets the margin} -body {
+    format %.3f [delay_timing::range_margin 320 350 [expr {1000 / 3.0}]]
+} -result 13.333
+
+test range-margin-high-side {the high end sets the margin} -body {
+    format %.3f [delay_timing::range_margin 300 340 [expr {1000 / 3.0}]]
+} -result 6.667
+
+test range-margin-short {a range that stops short of the target is negative} -body {
+    format %.3f [delay_timing::range_margin 340 420 [expr {1000 / 3.0}]]
+} -result -6.667
+
+test range-margin-swapped {low and high given the wrong way round read negative} -body {
+    format %.3f [delay_timing::range_margin 400 300 [expr {1000 / 3.0}]]
+} -result -66.667
+
+test range-margin-garbled {a value that is no number is an error} -body {
+    delay_timing::range_margin nan 400 333.3
+} -returnCodes error -result {delay timing: 'nan' is not a number}
+
+test range-margin-missing {an empty value is an error} -body {
+    delay_timing::range_margin 300 {} 333.3
+} -returnCodes error -result {delay timing: '' is not a number}
+
 # CODE SEARCH
 test nearest-code-orders {nearest code whatever the order of the table} -body {
     list [delay_timing::nearest_code {0 10 20} {300 330 340} 333] \
