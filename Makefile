@@ -62,21 +62,25 @@ signoff: dly-layout
 	signoff run signoff/dly_line.toml
 
 # DRAWN DELAY LINE
-# Magic draws the line and its tap buffer into build/layout, checks a flat copy with its full rules
-# and fails on any error. The PNG in doc/ is made from that GDS.
+# Magic draws the line and its tap buffer into build/layout. The check reads a flat copy of the GDS,
+# as sign-off does, and fails on any error of Magic's full rules. The PNG in doc/ is made from that GDS.
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 LAYOUT := $(BUILD)/layout
 
 dly-layout:
 	rm -rf $(LAYOUT)
 	mkdir -p $(LAYOUT)
-	cd $(LAYOUT) && GDS_OUT=dly_line.gds $(MAGIC) $(abspath layout/dly_line.tcl) > magic.log 2>&1 || { cat magic.log; exit 1; }
+	cd $(LAYOUT) && GDS_OUT=dly_line.gds $(MAGIC) $(abspath layout/dly_line.tcl) > draw.log 2>&1 || { cat draw.log; exit 1; }
 	test -s $(LAYOUT)/dly_line.gds
-	grep -E "^(SIZE_UM|DRC_COUNT|DRC_RULE) " $(LAYOUT)/magic.log
-	grep -qx "DRC_COUNT 0" $(LAYOUT)/magic.log
+	$(KLAYOUT_PYTHON) layout/flatten.py $(LAYOUT)/dly_line.gds dly_line $(LAYOUT)/flat.gds
+	cd $(LAYOUT) && GDS_FLAT=flat.gds $(MAGIC) $(abspath layout/check.tcl) > check.log 2>&1 || { cat check.log; exit 1; }
+	grep -E "^SIZE_UM " $(LAYOUT)/draw.log
+	grep -E "^(DRC_COUNT|DRC_RULE) " $(LAYOUT)/check.log
+	grep -qx "DRC_COUNT 0" $(LAYOUT)/check.log
 
 dly-layout-png: dly-layout
-	$(or $(PYTHON_EXE),python3) layout/plot.py $(LAYOUT)/dly_line.gds doc/dly_line_layout.png
+	$(KLAYOUT_PYTHON) layout/plot.py $(LAYOUT)/dly_line.gds doc/dly_line_layout.png
 
 # SYNTHESIS-LEVEL TIMING OF VP_BYTE AT THE SLOW CORNER
 # Yosys maps onto the ss_100C_1v60 Liberty and OpenSTA reads the netlist with flow/vp_byte.sdc. Clocks

@@ -384,12 +384,16 @@ proc segment {} {
             set strap [list $left $right]
         }
 
-        # The short columns join the first full one on met5 across their top units, because met4
-        # strapped down to the bank node would load it with up to 25 um more each.
+        # The short columns join the first full one on met5 above their top units, because met4
+        # strapped down to the bank node would load it with up to 25 um more each. The vias stand
+        # clear of the MIM contact, which Magic reads back from GDS as cut where a via4 lies on it.
         set first [expr {$i * $::bank_pitch + 3.0}]
-        set yu [expr {$::y_top - 1.8}]
+        set yu [expr {$::y_top + 0.3}]
         for {set c 0} {$c <= 4} {incr c} {
-            pad via4 [expr {$first + $c * $::column_pitch - 0.73}] $yu 1.18 1.18
+            set x [expr {$first + $c * $::column_pitch - 0.73}]
+            rect metal4 [expr {$x - 0.26}] [expr {$::y_top - 1.5}] [expr {$x + 0.26}] $yu
+            pad metal4 $x $yu 1.18 1.18
+            pad via4 $x $yu 1.18 1.18
         }
         rect metal5 [expr {$first - 0.73 - 0.8}] [expr {$yu - 0.8}] [expr {$first + 4 * $::column_pitch - 0.73 + 0.8}] [expr {$yu + 0.8}]
         incr i
@@ -517,24 +521,9 @@ for {set bit 0} {$bit < 7} {incr bit} {
 label_at vdd 0.6 [expr {$base + $::rail_vdd}] metal1
 label_at vss 0.6 [expr {$base + $::rail_vss}] metal1
 
-# WRITE AND CHECK
-# The check runs on a flat copy with the full rules, as sign-off does, because checks across the
-# hierarchy report false MIM spacing errors.
+# WRITE
 select top cell
 set box [box values]
 puts [format "SIZE_UM %.3f %.3f" [expr {([lindex $box 2] - [lindex $box 0]) / 200.0}] [expr {([lindex $box 3] - [lindex $box 1]) / 200.0}]]
 gds write $out_path
-flatten dly_line_flat
-load dly_line_flat
-select top cell
-drc euclidean on
-drc style drc(full)
-box grow c 10um
-drc check
-drc catchup
-set errors [drc list count total]
-puts "DRC_COUNT $errors"
-foreach {why boxes} [drc listall why] {
-    puts "DRC_RULE [llength $boxes] $why [lrange $boxes 0 3]"
-}
 quit -noprompt
