@@ -583,6 +583,44 @@ Delay line and phase detector
   26 ps separate code 0 from 333 ps at the slow corners, and a wider range a segment needs larger
   units against the fixed load (``dly_line_range_ff``).
 
+Delay-line layout
+-----------------
+
+- **MIM columns too close.** At a 4.2 um column pitch Magic found each column's bottom plate within
+  1.34 um of the next column's MIM (capm.11). The columns are 5.0 um apart, which made the bank
+  35 um wide with columns of eight units.
+- **Via on the bottom plate counted as unrelated metal3.** A via2 dropped onto the top unit's plate,
+  0.6 um from the MIM, and a via2 pad just above the plate both broke capm.11. The bottom plate is
+  reached over the generator's met4 strap, extended above the column to a via3 and a via2 more than
+  1.34 um from the MIM.
+- **Single-unit columns left open.** The kit's MIM generator draws the met4 straps that join a
+  column's plates only for two units or more, so a one-unit column's plates were reached by nothing
+  and LVS counted four of six groups on each bank node. The straps now reach into the end units.
+- **Poly strap short of the PMOS fingers.** The strap that joins the fingers' gates was placed at the
+  PMOS contact offset (0.155 um from the diffusion), beyond the 0.13 um stubs of the fingers contacted
+  on the other side, which left 0.025 um gaps (poly.2). The strap starts at 0.11 um for both types.
+- **First tap buffer cut off.** The s0 track had no met3 between the input stage and segment 1, so
+  tap buffer 0 and segment 1 were open from the input stage. LVS found it; the track is drawn.
+- **Notches between via pads on a track.** A 0.4 um met3 track under 0.5 um via2 pads 0.75 um apart
+  left 0.25 um notches (met3.2). Tracks are 0.5 um wide.
+- **Ties against the edges.** The tap buffer's first well tie sat 0.05 um inside the row's nwell
+  (diff/tap.10), and the switch rail's substrate ties touched the outer source fingers of the
+  eight-finger switches (met1.2). The tap buffer's rails start 0.5 um before its first stage, and the
+  ties sit 2.3 um left of each column's centre.
+- **Checks that missed what sign-off saw.** Magic's check of the cells as drawn passed, but sign-off,
+  which flattens the GDS before Magic reads it, found 360 MIM contact width errors where the short
+  columns' via4 sat on the top plates. ``make dly-layout`` now checks the flat GDS, and the via4 moved
+  onto met4 pads above the columns.
+- **Range missed on the extracted line (first attempt).** The extracted segment at code 0 is 376.2 ps
+  at ss_hot, against 311 ps with the estimated wire loads. The extraction puts 19.6 fF of each bank
+  node on the rails against the 5 fF estimate, and about 0.6 fF of each unit's bottom plate on vss
+  against 0.4 fF (1.45 fF for a one-unit column with its switch and vias). At ss_hot, taking the bank
+  nodes' rail capacitors out of the extracted netlist gave 342.6 ps and taking the bottom plates' gave
+  344.2 ps. Joining the short columns on met5 instead of met4 straps down to the bank node, and shorter
+  bottom-plate vias, gave 372.3 ps, and 373.0 ps once the met5 vias moved off the MIM contacts (the
+  sign-off run reads 369.6 ps at ss_cold). Open: the row needs code 0 under 308 ps, and with both groups
+  of wiring gone the line would still be near it, so the layout alone can't meet the row.
+
 Gate delay
 ----------
 

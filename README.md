@@ -39,7 +39,8 @@ early and 0.458 late, a drift of 9.4 ps and clk to clkb within 5.0 ps. The rows 
 lane`, `make spacing` or `make model` are from the sign-off run of the design before these changes,
 unless a row says otherwise.
 
-Every transistor figure is from schematics in ngspice (no layout is extracted yet). Model figures are
+Every transistor figure is from schematics in ngspice, except the rows of the drawn delay line, which
+are on its extracted netlist. Model figures are
 estimates from the NumPy model, with the noise and jitter that each row names. Unmet rows and unbuilt
 parts are in `signoff/pending`. The lane, spacing, offset, model and logic rows are from the `signoff run
 signoff/verpick.toml` inside `.ci/run` on a clean clone of the design before the estimated wire loads
@@ -89,6 +90,7 @@ is from `make order` on this design (48 CPU minutes, 31 minutes of wall time).
 | tap buffer true to complement skew on the sampler taps, 91 flop clocks, eight samplers and 30 fF of wire a tap | 0.2, 4.2, 1.4, 1.8, 4.3 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | 5 ps | `make dly-code CORNER=...` |
 | the same on tap3 and dly_ref's outputs, which drive only the arbiters | 8.9, 15.8, 9.4, 9.5, 8.2 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make dly-code CORNER=...` |
 | delay-line segment at code 0 at ss_cold and ss_hot, and at code 127 at ff_hot and ff_cold | 307, 311 ps; 413, 404 ps | ss_cold, ss_hot; ff_hot, ff_cold | below and above 333 ps | `make dly-code CORNER=...` |
+| extracted delay line: segment at code 0 at ss_cold and ss_hot, and at code 127 at ff_hot and ff_cold; dly_range margin, least | 369.6, 373.0 ps; 471.2, 461.7 ps; -39.7 ps | ss_cold, ss_hot; ff_hot, ff_cold; ss_hot | margin at least 25 ps | `signoff run signoff/dly_line.toml` |
 | bbpd flip point | +0.1 ps | tt | within 5 ps | `make bbpd` |
 | gate_dly step and span from code 0 to 15 | 728 ps, 10.92 ns | tt | | `make gate-dly` |
 | gate_dly step at its fastest and slowest corner | 568 ps (8.53 ns span) at ff_cold, 995 ps at ss_hot | all | | `make gate-dly CORNER=...` |
@@ -165,8 +167,9 @@ nanosecond, against about 3.2 on an idle machine). Its wall time was 12.5 to 15.
 transistor run alone, with every bench of the run side by side. The model bench took 614 and 578 s of
 CPU at ss_cold and ss_hot, and the logic bench 405 s in three simulator processes.
 
-The eye rows of the specification ask for the extracted delay line. The delay line is not drawn yet,
-so the eye and spacing figures above are on its schematic with estimated wire loads.
+The eye rows of the specification ask for the extracted delay line. The delay line is drawn now (see
+the drawn delay line below), but the eye and spacing figures above are on its schematic with
+estimated wire loads.
 
 ![lane eye at tt](doc/lane_eye_tt.png)
 
@@ -577,6 +580,72 @@ later of its two inputs, where it has resolved and the next compare has not begu
   bench's (offsets within the sweep step on seeds 1 to 10). The run prints the clk high time on the data
   cycles at the codes found, beside the seed's duty error from the short bench.
 
+## Drawn delay line
+
+The delay line and its tap buffer are drawn in Magic by `layout/dly_line.tcl`, which places the kit's
+own MOS and MIM generators and joins them with straight wires. `make dly-layout` writes
+`build/layout/dly_line.gds`, flattens it with KLayout and runs Magic's full rules on the flat copy, as
+sign-off does, and fails on any error. `make dly-layout-png` redraws `doc/dly_line_layout.png`.
+
+![delay-line layout](doc/dly_line_layout.png)
+
+The block is 534.1 by 71.3 um. One row of stages runs its length: the input stage, then in each
+segment the four bank inverters, the restorer and the driver, and last the dummy inverter on s3. Each
+stage has its NMOS on the vss rail and its PMOS under the vdd rail, with the gates strapped between
+them, and nets between stages run on met3 tracks over the row. Above the row each bank sits between
+its inverter and the next stage: seven columns of 1, 1, 2, 4, 8, 8 and 8 MIM units, whose top plates
+meet on a met4 strap that is the bank node. The short columns join the first full one on met5 above
+their top units. Every column has its switch under its top unit, and the seven code lines run along
+the top edge on met2. The three segments are one cell placed three times.
+
+The four tap buffers are one cell, dly_tapbuf, placed in a row under the segments, each fed from its s
+track. Both outputs of a buffer drop straight to the south edge, so the true and complement wires are
+alike, and all eight taps leave on that side, where the slices sit.
+
+| port | metal | edge |
+|---|---|---|
+| in | met3 | west |
+| t0 to t6 | met2 | west |
+| tap0 to tap3, tap0b to tap3b | met2 | south |
+| vdd, vss | met1 | west |
+
+The schematics of dly_line and dly_tapbuf no longer carry estimated wire loads, since the extraction
+gives them. dly_ref stays schematic and uses the same dly_tapbuf.
+
+`signoff/dly_line.toml` judges both cells from that GDS: zero errors in the kit's KLayout deck and in
+Magic's full rules, an LVS match, and the extracted netlist. Magic's netlist of the line holds 765 MOS
+fingers, 384 MIM units and 1,089 capacitors (2.35 pF in all). Its one row, dly_range, wants the
+segment at code 0 at least 25 ps under UI/3 (333.3 ps) and the segment at code 127 at least 25 ps
+over it, on the extracted line. Its bench is `benches/dly_code.tcl --report range`, which runs codes
+0 and 127 with the eight slices' sampler clocks, flops and arbiters on the taps from their schematics
+(`--loads`), as `make dly-code` loads them. The planted fault `tests/faults/dly_tap_riser_via.patch`
+leaves out the via from each tap buffer's input riser to its s track, and LVS must fail on it.
+
+The figures below are from `signoff run signoff/dly_line.toml` on this revision (no mismatch, both
+codes in one ngspice run a corner, 205 to 220 CPU s a corner on a loaded machine), in ps:
+
+| corner | segment at code 0 | segment at code 127 | dly_range margin (at least 25) |
+|---|---|---|---|
+| tt | 291.1 | 640.3 | 42.3 |
+| ss_cold | 369.6 | 918.7 | -36.2 |
+| ss_hot | 373.0 | 878.6 | -39.7 |
+| ff_cold | 231.6 | 461.7 | 101.8 |
+| ff_hot | 243.8 | 471.2 | 89.6 |
+
+The run passed lock, drc, lvs, pex and the planted fault, and ended SIGNOFF OPEN on the dly_range row.
+
+Code 127 holds at every corner. Code 0 misses at the slow corners, and the row stands in
+`signoff/pending`. The extraction puts about 18 fF of each bank node on the rails (the estimate was
+5 fF), and about 0.6 fF of each unit's bottom plate on vss while its switch is off (the estimate was
+0.4 fF). At ss_hot the first layout read 376.2 ps. With the bank nodes' rail capacitors taken out of
+its extracted netlist it read 342.6 ps, and with the bottom plates' taken out 344.2 ps, so even a
+layout without those two groups of wiring would sit near the row's edge. The met5 join of the short
+columns and shorter bottom-plate vias brought it to 373.0 ps. More margin needs a change to the
+circuit, such as stronger bank inverters against the fixed load, which `make dly-code` on the
+schematic can try first.
+
+The lane still simulates the schematic of dly_line until the sign-off configuration names its layout.
+
 ## Byte logic
 
 `rtl/vp_byte.sv` is the logic of one byte: eight slices (vp_word, vp_sfifo, vp_picker, vp_bitalign,
@@ -840,7 +909,8 @@ off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pend
 unmet row and every part not built yet. The sign-off configuration also plants three faults from
 `tests/faults/` (a CTLE capacitor switch that never closes, caught by the model's BER row; a slipped
 decimal point in the CTLE degeneration resistor, caught by the peaking row; a gate back-off of the
-wrong sign in `vp_train`, caught by the logic bench).
+wrong sign in `vp_train`, caught by the logic bench). `signoff/dly_line.toml` plants a fourth, in the
+layout script: a missing via on the tap buffers' inputs, caught by LVS.
 
 Block benches run at one corner with `make NAME CORNER=tt` (driver, ctle, ctle-large, strobe-rx,
 strobe-rx-trim, strobe-rx-mismatch, strobe-rx-seeds, dly-code, gate-dly, strobe-burst, bbpd, lock, spacing, sampler, backend, offset,
@@ -875,5 +945,6 @@ passives.
 | `benches/` | ngspice benches and their Tcl scripts (`lane.tcl` the lane bench), `model.py` and `logic.py` |
 | `measure/` | measurement code of the lane (eye, samples, bit comparison, margins, energy), the CTLE and the shared VREF |
 | `tests/` | tests of the measurement code, the model, the channel and the logic; `tests/cases/` holds the inputs and `tests/faults/` the planted faults |
-| `signoff/` | sign-off configuration, the locked limits copies and the pending list |
+| `layout/` | the Magic script that draws the delay line, its flat-GDS check and the layout plot |
+| `signoff/` | sign-off configurations (the lane's models and the drawn delay line), the locked limits copies and the pending list |
 | `doc/` | design review table, design failures, plots |
