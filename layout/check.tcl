@@ -1,6 +1,6 @@
-# Magic's full rules on the flat GDS, as sign-off runs them. Read back from GDS, a via over a MIM
-# contact in another cell shows errors that a check of the cells as drawn in Magic misses.
 drc off
+# Read the flat GDS, as sign-off does: a via over a MIM contact in another cell shows errors here
+# that a check of the cells as drawn in Magic misses.
 gds read $::env(GDS_FLAT)
 load dly_line_flat
 select top cell

@@ -1,13 +1,10 @@
-# Draws dly_line and its tap buffer dly_tapbuf for Magic in batch, and writes GDS_OUT.
-# Units are microns on the 5 nm grid. Each row runs vss rail, NMOS, gate strap, PMOS, vdd rail from
-# the bottom up, and nets between stages run on met3 tracks over the row.
-
 set out_path $::env(GDS_OUT)
 drc off
 snap internal
 tech unlock *
 
 # GEOMETRY
+# Microns on the 5 nm grid. A row runs vss rail, NMOS, gate strap, PMOS and vdd rail upwards.
 set pitch 0.48                 ;# finger pitch of the kit's MOS generator at l = 0.15
 set rail_vss 0.8
 set rail_vdd 15.5

@@ -1,5 +1,3 @@
-"""Writes a GDS cell flattened into one cell, the form in which sign-off checks a layout."""
-
 import sys
 
 import klayout.db as db

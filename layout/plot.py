@@ -1,5 +1,3 @@
-"""Writes a PNG of a GDS cell from KLayout's own viewer, run in batch."""
-
 import sys
 
 import klayout.db as db
