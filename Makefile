@@ -26,7 +26,7 @@ setup:
 	python3 -m pip install -q $(PIP_PACKAGES)
 
 # MAIN JOB: THE LANE AT TYPICAL
-lane:
+lane: dly-layout
 	signoff sim signoff/verpick.toml lane --corner $(CORNER)
 
 # TESTS

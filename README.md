@@ -644,7 +644,10 @@ columns and shorter bottom-plate vias brought it to 373.0 ps. More margin needs 
 circuit, such as stronger bank inverters against the fixed load, which `make dly-code` on the
 schematic can try first.
 
-The lane still simulates the schematic of dly_line until the sign-off configuration names its layout.
+`signoff/verpick.toml` names the layouts of dly_line and dly_tapbuf, so the lane's benches simulate the
+extracted line, and dly_ref's tap buffer is the drawn one like the line's tap3 buffer that the lock
+arbiter compares it with. `signoff extract signoff/verpick.toml dly_line dly_tapbuf` matches both. No
+lane, spacing or model run has been made on the extracted line yet.
 
 ## Byte logic
 
