@@ -1,10 +1,10 @@
 .subckt dly_line in t0 t1 t2 t3 t4 t5 t6 tap0 tap0b tap1 tap1b tap2 tap2b tap3 tap3b vdd vss
 * INPUT BUFFER
 * Segment 1 is driven by a restorer-sized stage like segments 2 and 3, so the strobe receiver's edge rate does not change its delay.
-xnin0 inbuf in vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small first stage, light load on strobe_rx
-xpin0 inbuf in vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ 2.2 times the NMOS for equal rise and fall
-xnin1 s0 inbuf vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as a segment's last restorer
-xpin1 s0 inbuf vdd vdd sky130_fd_pr__pfet_01v8 w=6.6 l=0.15 nf=2 ad=0.957 as=1.914 pd=7.18 ps=14.36 $ 2.2 times the NMOS for equal rise and fall
+xnin0 inbuf in vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as a segment's restorer
+xpin0 inbuf in vdd vdd sky130_fd_pr__pfet_01v8 w=8.8 l=0.15 nf=2 ad=1.276 as=2.552 pd=9.38 ps=18.76 $ 2.2 times the NMOS for equal rise and fall
+xnin1 s0 inbuf vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ same as a segment's driver
+xpin1 s0 inbuf vdd vdd sky130_fd_pr__pfet_01v8 w=26.4 l=0.15 nf=6 ad=3.828 as=5.104 pd=28.14 ps=37.52 $ 2.2 times the NMOS for equal rise and fall
 
 * SEGMENT 1
 xna1 xa1 s0 vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=3 ad=2.127 as=2.127 pd=15.83 ps=15.83 $ one MIM step near 3.6 ps at ss
@@ -15,10 +15,10 @@ xnc1 xc1 xb1 vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=3 ad=2.127 as=2.127 
 xpc1 xc1 xb1 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ 2.2 times the NMOS for equal rise and fall
 xnd1 xd1 xc1 vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=3 ad=2.127 as=2.127 pd=15.83 ps=15.83 $ as xna1
 xpd1 xd1 xc1 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ 2.2 times the NMOS for equal rise and fall
-xnr1 y1 xd1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sharp edge at the tap, like the strobe receiver's
-xpr1 y1 xd1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ 2.2 times the NMOS for equal rise and fall
-xns1 s1 y1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the next segment and a tap buffer
-xps1 s1 y1 vdd vdd sky130_fd_pr__pfet_01v8 w=6.6 l=0.15 nf=2 ad=0.957 as=1.914 pd=7.18 ps=14.36 $ 2.2 times the NMOS for equal rise and fall
+xnr1 y1 xd1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a third of the driver, little load on bank d
+xpr1 y1 xd1 vdd vdd sky130_fd_pr__pfet_01v8 w=8.8 l=0.15 nf=2 ad=1.276 as=2.552 pd=9.38 ps=18.76 $ 2.2 times the NMOS for equal rise and fall
+xns1 s1 y1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ drives the next segment's first bank inverter at a fan-out near one
+xps1 s1 y1 vdd vdd sky130_fd_pr__pfet_01v8 w=26.4 l=0.15 nf=6 ad=3.828 as=5.104 pd=28.14 ps=37.52 $ 2.2 times the NMOS for equal rise and fall
 * Every bank holds 32 units. Bit 0 is on A with an idle twin on B, bit 1 is on C and D.
 * An idle unit still hangs its switch's drain junction and overlap (about 0.5 fF) in series with the MIM,
 * so one step is the MIM less that. A wider switch would shrink the step and add to the code 0 delay.
@@ -80,10 +80,10 @@ xnc2 xc2 xb2 vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=3 ad=2.127 as=2.127 
 xpc2 xc2 xb2 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ 2.2 times the NMOS for equal rise and fall
 xnd2 xd2 xc2 vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=3 ad=2.127 as=2.127 pd=15.83 ps=15.83 $ as xna1
 xpd2 xd2 xc2 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ 2.2 times the NMOS for equal rise and fall
-xnr2 y2 xd2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sharp edge at the tap, like the strobe receiver's
-xpr2 y2 xd2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ 2.2 times the NMOS for equal rise and fall
-xns2 s2 y2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the next segment and a tap buffer
-xps2 s2 y2 vdd vdd sky130_fd_pr__pfet_01v8 w=6.6 l=0.15 nf=2 ad=0.957 as=1.914 pd=7.18 ps=14.36 $ 2.2 times the NMOS for equal rise and fall
+xnr2 y2 xd2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a third of the driver, little load on bank d
+xpr2 y2 xd2 vdd vdd sky130_fd_pr__pfet_01v8 w=8.8 l=0.15 nf=2 ad=1.276 as=2.552 pd=9.38 ps=18.76 $ 2.2 times the NMOS for equal rise and fall
+xns2 s2 y2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ drives the next segment's first bank inverter at a fan-out near one
+xps2 s2 y2 vdd vdd sky130_fd_pr__pfet_01v8 w=26.4 l=0.15 nf=6 ad=3.828 as=5.104 pd=28.14 ps=37.52 $ 2.2 times the NMOS for equal rise and fall
 * Every bank holds 32 units. Bit 0 is on A with an idle twin on B, bit 1 is on C and D.
 xca20 xa2 bottoma20 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ kit minimum MIM, 2 um square
 xsa20 bottoma20 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch, its idle junction sets the step
@@ -143,10 +143,10 @@ xnc3 xc3 xb3 vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=3 ad=2.127 as=2.127 
 xpc3 xc3 xb3 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ 2.2 times the NMOS for equal rise and fall
 xnd3 xd3 xc3 vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=3 ad=2.127 as=2.127 pd=15.83 ps=15.83 $ as xna1
 xpd3 xd3 xc3 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ 2.2 times the NMOS for equal rise and fall
-xnr3 y3 xd3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sharp edge at the tap, like the strobe receiver's
-xpr3 y3 xd3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ 2.2 times the NMOS for equal rise and fall
-xns3 s3 y3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the next segment and a tap buffer
-xps3 s3 y3 vdd vdd sky130_fd_pr__pfet_01v8 w=6.6 l=0.15 nf=2 ad=0.957 as=1.914 pd=7.18 ps=14.36 $ 2.2 times the NMOS for equal rise and fall
+xnr3 y3 xd3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a third of the driver, little load on bank d
+xpr3 y3 xd3 vdd vdd sky130_fd_pr__pfet_01v8 w=8.8 l=0.15 nf=2 ad=1.276 as=2.552 pd=9.38 ps=18.76 $ 2.2 times the NMOS for equal rise and fall
+xns3 s3 y3 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ drives the next segment's first bank inverter at a fan-out near one
+xps3 s3 y3 vdd vdd sky130_fd_pr__pfet_01v8 w=26.4 l=0.15 nf=6 ad=3.828 as=5.104 pd=28.14 ps=37.52 $ 2.2 times the NMOS for equal rise and fall
 * Every bank holds 32 units. Bit 0 is on A with an idle twin on B, bit 1 is on C and D.
 xca30 xa3 bottoma30 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ kit minimum MIM, 2 um square
 xsa30 bottoma30 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch, its idle junction sets the step

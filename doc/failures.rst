@@ -618,8 +618,21 @@ Delay-line layout
   nodes' rail capacitors out of the extracted netlist gave 342.6 ps and taking the bottom plates' gave
   344.2 ps. Joining the short columns on met5 instead of met4 straps down to the bank node, and shorter
   bottom-plate vias, gave 372.3 ps, and 373.0 ps once the met5 vias moved off the MIM contacts (the
-  sign-off run reads 369.6 ps at ss_cold). Open: the row needs code 0 under 308 ps, and with both groups
-  of wiring gone the line would still be near it, so the layout alone can't meet the row.
+  sign-off run reads 369.6 ps at ss_cold). The row needs code 0 under 308 ps, and with both groups
+  of wiring gone the line would still be near it, so the layout alone can't meet the row. Fixed in the
+  circuit by the stronger restorer and driver below.
+- **Stronger bank inverters alone.** On a copy of the extracted netlist with the bank inverters and the
+  segment driver made 1.3 times as strong, code 0 at ss_hot moved only from 373.0 to 357.7 ps, while
+  code 127 at ff_cold fell from 461.7 to 398.3 ps, so the margin at ss_hot stayed negative. At code 0 a
+  bank node is loaded mostly by its own inverter's drain and the next inverter's gate, which grow with
+  the inverter. Probing the stages at ss_hot and code 0 showed the 1/2.2 restorer and the 3/6.6 driver
+  taking 61 and 110 ps of the 373 ps segment, and the four bank stages 203 ps.
+- **Larger driver behind the small restorer.** In the same netlist trial at ss_hot, code 0 read 316.4 ps
+  with restorer and driver both doubled but 333.3 ps with the restorer doubled and the driver four
+  times, because the restorer then drove a fan-out near six. The two are scaled together. Three, four
+  and five times gave 297.9, 289.2 and 284.5 ps, and four times (a 4/8.8 restorer and a 12/26.4 driver,
+  with the input stage alike) was drawn. The drawn line reads 288.5 ps at ss_hot and 396.5 ps at
+  ff_cold and code 127.
 
 Gate delay
 ----------

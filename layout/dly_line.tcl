@@ -395,8 +395,8 @@ proc segment {} {
         rect metal5 [expr {$first - 0.73 - 0.8}] [expr {$yu - 0.8}] [expr {$first + 4 * $::column_pitch - 0.73 + 0.8}] [expr {$yu + 0.8}]
         incr i
     }
-    lassign [inverter xr [expr {4 * $::bank_pitch + 0.5}] $base 1 1 2.2 1] x_in(4) x_out(4) x
-    lassign [inverter xs $x $base 3 1 6.6 2] x_in(5) x_out(5) x
+    lassign [inverter xr [expr {4 * $::bank_pitch + 0.5}] $base 4 1 8.8 2] x_in(4) x_out(4) x
+    lassign [inverter xs $x $base 12 3 26.4 6] x_in(5) x_out(5) x
     set width [expr {$x_out(5) + 3.8}]
     rails 0 $width $base
 
@@ -462,8 +462,8 @@ set yg [expr {$base + $::y_g}]
 set ys [expr {$base + $::track_s}]
 
 # input stage
-lassign [inverter xin0 1.0 $base 1 1 2.2 1] in0 out0 x
-lassign [inverter xin1 $x $base 3 1 6.6 2] in1 out1 x
+lassign [inverter xin0 1.0 $base 4 1 8.8 2] in0 out0 x
+lassign [inverter xin1 $x $base 12 3 26.4 6] in1 out1 x
 track [expr {$base + $::track_in}] [list $in0 $yg]
 hline metal3 0 $in0 [expr {$base + $::track_in}] 0.5
 label_at in 0.3 [expr {$base + $::track_in}] metal3

@@ -589,7 +589,7 @@ sign-off does, and fails on any error. `make dly-layout-png` redraws `doc/dly_li
 
 ![delay-line layout](doc/dly_line_layout.png)
 
-The block is 534.1 by 71.3 um. One row of stages runs its length: the input stage, then in each
+The block is 543.7 by 71.3 um. One row of stages runs its length: the input stage, then in each
 segment the four bank inverters, the restorer and the driver, and last the dummy inverter on s3. Each
 stage has its NMOS on the vss rail and its PMOS under the vdd rail, with the gates strapped between
 them, and nets between stages run on met3 tracks over the row. Above the row each bank sits between
@@ -613,41 +613,38 @@ The schematics of dly_line and dly_tapbuf no longer carry estimated wire loads, 
 gives them. dly_ref stays schematic and uses the same dly_tapbuf.
 
 `signoff/dly_line.toml` judges both cells from that GDS: zero errors in the kit's KLayout deck and in
-Magic's full rules, an LVS match, and the extracted netlist. Magic's netlist of the line holds 765 MOS
-fingers, 384 MIM units and 1,089 capacitors (2.35 pF in all). Its one row, dly_range, wants the
+Magic's full rules, an LVS match, and the extracted netlist. Magic's netlist of the line holds 793 MOS
+fingers, 384 MIM units and 1,088 capacitors (2.39 pF in all). Its one row, dly_range, wants the
 segment at code 0 at least 25 ps under UI/3 (333.3 ps) and the segment at code 127 at least 25 ps
 over it, on the extracted line. Its bench is `benches/dly_code.tcl --report range`, which runs codes
 0 and 127 with the eight slices' sampler clocks, flops and arbiters on the taps from their schematics
 (`--loads`), as `make dly-code` loads them. The planted fault `tests/faults/dly_tap_riser_via.patch`
 leaves out the via from each tap buffer's input riser to its s track, and LVS must fail on it.
 
-The figures below are from `signoff run signoff/dly_line.toml` on this revision (no mismatch, both
-codes in one ngspice run a corner, 205 to 220 CPU s a corner on a loaded machine), in ps:
+Each segment's restorer (4/8.8) and driver (12/26.4) are four times the size they had on the
+schematic, and the input stage is alike. At code 0 the bank nodes carry mostly their own inverter's
+drain and the next inverter's gate, which grow with the inverter, so stronger bank inverters shorten
+code 127 far more than code 0. The small restorer and driver, on the other hand, took 171 of the
+373 ps of a segment at ss_hot and code 0 on the first layout, and that part falls with their size at
+both codes alike. The bank inverters keep 11/24.
+
+The figures below are from `signoff run signoff/dly_line.toml -j 2` on this revision (no mismatch, both
+codes in one ngspice run a corner, about 250 CPU s a corner on a loaded machine), in ps:
 
 | corner | segment at code 0 | segment at code 127 | dly_range margin (at least 25) |
 |---|---|---|---|
-| tt | 291.1 | 640.3 | 42.3 |
-| ss_cold | 369.6 | 918.7 | -36.2 |
-| ss_hot | 373.0 | 878.6 | -39.7 |
-| ff_cold | 231.6 | 461.7 | 101.8 |
-| ff_hot | 243.8 | 471.2 | 89.6 |
+| tt | 226.4 | 560.5 | 106.9 |
+| ss_cold | 284.0 | 810.8 | 49.4 |
+| ss_hot | 288.5 | 771.1 | 44.9 |
+| ff_cold | 178.7 | 396.5 | 63.2 |
+| ff_hot | 190.6 | 405.7 | 72.4 |
 
-The run passed lock, drc, lvs, pex and the planted fault, and ended SIGNOFF OPEN on the dly_range row.
-
-Code 127 holds at every corner. Code 0 misses at the slow corners, and the row stands in
-`signoff/pending`. The extraction puts about 18 fF of each bank node on the rails (the estimate was
-5 fF), and about 0.6 fF of each unit's bottom plate on vss while its switch is off (the estimate was
-0.4 fF). At ss_hot the first layout read 376.2 ps. With the bank nodes' rail capacitors taken out of
-its extracted netlist it read 342.6 ps, and with the bottom plates' taken out 344.2 ps, so even a
-layout without those two groups of wiring would sit near the row's edge. The met5 join of the short
-columns and shorter bottom-plate vias brought it to 373.0 ps. More margin needs a change to the
-circuit, such as stronger bank inverters against the fixed load, which `make dly-code` on the
-schematic can try first.
+The run passed lock, drc, lvs, pex, the planted fault and the dly_range row at every corner. The
+first layout read 369.6 and 373.0 ps at code 0 at ss_cold and ss_hot (margins -36.2 and -39.7 ps).
 
 `signoff/verpick.toml` names the layouts of dly_line and dly_tapbuf, so the lane's benches simulate the
 extracted line, and dly_ref's tap buffer is the drawn one like the line's tap3 buffer that the lock
-arbiter compares it with. `signoff extract signoff/verpick.toml dly_line dly_tapbuf` matches both. No
-lane, spacing or model run has been made on the extracted line yet.
+arbiter compares it with. `signoff extract signoff/verpick.toml dly_line dly_tapbuf` matches both.
 
 ## Byte logic
 
