@@ -17,6 +17,8 @@ LEAVES := mux2 lvstl_drv ctle vref_buf strobe_rx gate_dly dly_line dly_tapbuf dl
 PIP_PACKAGES := numpy scikit-rf==2.3.0 matplotlib==3.11.2 pytest==9.2.0 cocotb==2.1.0
 APT_PACKAGES := make tcl8.6 tcllib time
 CELLS := $(RUN)/header.spice $(RUN)/cells.spice
+DRAWN := dly_line dly_tapbuf
+EXTRACTED := $(BUILD)/extracted
 
 .PHONY: setup lane test build channel rtl unit signoff dly-layout dly-layout-png bringup lane-shift order driver ctle vref vref-standin vref-offset strobe-rx strobe-rx-trim strobe-rx-mismatch strobe-rx-seeds duty-spread dly-code gate-dly burst strobe-burst bbpd lock spacing sampler backend offset ctle-large logic model model-params crossings plots sta clean
 
@@ -115,9 +117,16 @@ $(RUN)/header.spice:
 	mkdir -p $(RUN)
 	tclsh benches/header.tcl $(CORNER) > $@
 
-$(RUN)/cells.spice: $(addprefix analog/,$(addsuffix .spice,$(LEAVES)))
+# The drawn cells go in as Magic extracts them, in place of their schematics.
+$(RUN)/cells.spice: $(foreach cell,$(LEAVES),$(if $(filter $(cell),$(DRAWN)),$(EXTRACTED)/$(cell).spice,analog/$(cell).spice))
 	mkdir -p $(RUN)
 	cat $^ > $@
+
+$(addprefix $(EXTRACTED)/,$(addsuffix .spice,$(DRAWN))) &: layout/dly_line.tcl layout/flatten.py layout/check.tcl \
+	    $(addprefix analog/,$(addsuffix .spice,$(DRAWN))) signoff/verpick.toml
+	rm -f $(addprefix $(EXTRACTED)/,$(addsuffix .spice,$(DRAWN)))
+	$(MAKE) --no-print-directory dly-layout
+	signoff extract signoff/verpick.toml $(DRAWN)
 
 bringup: $(RUN)/header.spice
 	tclsh benches/lane.tcl --bringup benches/bringup/behavioural.spice --header $(RUN)/header.spice \

@@ -1,10 +1,10 @@
 .subckt dly_ref in out outb vdd vss
 * The bbpd reference passes the same input buffer as the line, so the lock holds three segments equal
 * to the strobe high time and no buffer delay is left in the spacings.
-xnin0 inbuf in vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the line's input buffer
-xpin0 inbuf in vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ 2.2 times the NMOS for equal rise and fall
-xnin1 s0 inbuf vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as the line's xnin1
-xpin1 s0 inbuf vdd vdd sky130_fd_pr__pfet_01v8 w=6.6 l=0.15 nf=2 ad=0.957 as=1.914 pd=7.18 ps=14.36 $ 2.2 times the NMOS for equal rise and fall
+xnin0 inbuf in vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the line's input buffer
+xpin0 inbuf in vdd vdd sky130_fd_pr__pfet_01v8 w=8.8 l=0.15 nf=2 ad=1.276 as=2.552 pd=9.38 ps=18.76 $ 2.2 times the NMOS for equal rise and fall
+xnin1 s0 inbuf vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ as the line's xnin1
+xpin1 s0 inbuf vdd vdd sky130_fd_pr__pfet_01v8 w=26.4 l=0.15 nf=6 ad=3.828 as=5.104 pd=28.14 ps=37.52 $ 2.2 times the NMOS for equal rise and fall
 
 * SEGMENT INPUT LOAD
 xna dummy s0 vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=3 ad=2.127 as=2.127 pd=15.83 ps=15.83 $ gate load of segment 1's first driver

@@ -633,6 +633,11 @@ Delay-line layout
   and five times gave 297.9, 289.2 and 284.5 ps, and four times (a 4/8.8 restorer and a 12/26.4 driver,
   with the input stage alike) was drawn. The drawn line reads 288.5 ps at ss_hot and 396.5 ps at
   ff_cold and code 127.
+- **The bbpd reference kept the old input buffer.** The first parameter set at tt on the new line read
+  a lock offset of -54.1 ps and clkb skews of -18.1 and -18.0 ps (2.7, -1.9 and 2.0 ps before), because
+  ``dly_ref`` still copied the 1/2.2 and 3/6.6 input stages while the line's were 4/8.8 and 12/26.4.
+  ``dly_ref`` copies the new stages. Note that the strobe receiver's clk and clkb now each see a 4/8.8
+  gate instead of 1/2.2.
 
 Gate delay
 ----------
