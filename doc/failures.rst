@@ -638,6 +638,21 @@ Delay-line layout
   ``dly_ref`` still copied the 1/2.2 and 3/6.6 input stages while the line's were 4/8.8 and 12/26.4.
   ``dly_ref`` copies the new stages. Note that the strobe receiver's clk and clkb now each see a 4/8.8
   gate instead of 1/2.2.
+- **Sampler tap skew over budget at ss_cold, ff_cold and ff_hot (open).** On the extracted line the delay-line runs of
+  ``make model-params`` read 6.4 to 6.5 ps between a sampler tap's rise and its complement's fall at
+  ss_cold at codes 0 to 127, and 7.5 to 7.7 ps at ff_hot, against 5 ps (4.21 and 4.31 ps on the schematic), and 23 ps on
+  tap3. tt, ss_hot and ff_cold read 3.9, 1.9 and 5.4 ps. We have not separated the share of the extracted tap
+  buffer's wiring from that of the faster input edge that the 12/26.4 driver gives it, and the tap
+  buffer has not been retrimmed (``tap_skew`` in ``signoff/pending``).
+- **Falling edges lag in the segments (open).** ``make dly-code`` on the extracted line reads a
+  segment's falling edge 9.4 ps behind its rising edge at the lock code at tt. Over three segments this
+  moves the duty arbiter's offset in the new parameter sets from -11.7 to +36.0 ps at tt and from -14.0
+  to +61.7 ps at ss_cold, while the lock offset moved only from 2.7 to 8.3 ps and from 4.2 to 13.6 ps.
+  Training on the new sets ends with a worst spacing error of 27.5 ps at tt and 50.8 ps at ss_cold
+  (-12.7 and -19.6 ps on the earlier sets), which the 40 ps spacing limit can't hold at ss_cold. We
+  have not yet measured how much of it the 4/8.8 restorer and 12/26.4 driver bring and how much the
+  extraction does. The fix to try is the P/N ratio of the restorer and driver, so that a segment's
+  fall matches its rise (``dly_line_rise_fall`` in ``signoff/pending``).
 
 Gate delay
 ----------

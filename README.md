@@ -87,8 +87,8 @@ is from `make order` on this design (48 CPU minutes, 31 minutes of wall time).
 | vp_byte worst setup slack on ctl_clk, rclk and the crossings, and hold on ctl_clk and rclk, synthesis level, 5 % derate | -0.49, +0.12, +0.23 ns; +0.28, +0.15 ns (50,863 cells, 6,280 flops) | slow Liberty (ss_100C_1v60) | above 0 | `make sta` |
 | six sample spacings after lock on transistors, least and largest | 328 to 344, 330 to 341, 326 to 363, 330 to 336, 311 to 367 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | 293 to 373 ps | `make spacing CORNER=...` |
 | delay-line segment at codes 0 and 127, step at the lock code (46), extracted line | 226 ps, 561 ps, 3.0 ps | tt | | `make dly-code` |
-| tap buffer true to complement skew on the sampler taps, 91 flop clocks, eight samplers and 30 fF of wire a tap | 0.2, 4.2, 1.4, 1.8, 4.3 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | 5 ps | `make dly-code CORNER=...` |
-| the same on tap3 and dly_ref's outputs, which drive only the arbiters | 8.9, 15.8, 9.4, 9.5, 8.2 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make dly-code CORNER=...` |
+| tap buffer true to complement skew on the sampler taps, 91 flop clocks, eight samplers and 30 fF of wire a tap, extracted line | 3.9, 6.6, 2.0, 5.4, 7.7 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | 5 ps | `make dly-code` at tt, the delay-line runs of `make model-params CORNER=...` elsewhere |
+| the same on tap3, which drives only the arbiters | 12.4, 23.2, 9.9, 13.1, 11.6 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | | as above |
 | delay-line segment at code 0 at ss_cold and ss_hot, and at code 127 at ff_hot and ff_cold, extracted line | 284.0, 288.5 ps; 405.7, 396.5 ps | ss_cold, ss_hot; ff_hot, ff_cold | 25 ps below and above 333 ps | `signoff run signoff/dly_line.toml` |
 | extracted delay line: segment at code 0 at ss_cold and ss_hot, and at code 127 at ff_hot and ff_cold; dly_range margin, least | 369.6, 373.0 ps; 471.2, 461.7 ps; -39.7 ps | ss_cold, ss_hot; ff_hot, ff_cold; ss_hot | margin at least 25 ps | `signoff run signoff/dly_line.toml` |
 | bbpd flip point | +0.1 ps | tt | within 5 ps | `make bbpd` |
