@@ -1,8 +1,8 @@
 .subckt dly_line in t0 t1 t2 t3 t4 t5 t6 tap0 tap0b tap1 tap1b tap2 tap2b tap3 tap3b vdd vss
 * INPUT BUFFER
 * Segment 1 is driven by a restorer-sized stage like segments 2 and 3, so the strobe receiver's edge rate does not change its delay.
-xnin0 inbuf in vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as a segment's restorer
-xpin0 inbuf in vdd vdd sky130_fd_pr__pfet_01v8 w=8.8 l=0.15 nf=2 ad=1.276 as=2.552 pd=9.38 ps=18.76 $ 2.2 times the NMOS for equal rise and fall
+xnin0 inbuf in vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ same as a segment's restorer
+xpin0 inbuf in vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=0.15 nf=5 ad=3.654 as=3.654 pd=26.94 ps=26.94 $ as the restorer's PMOS
 xnin1 s0 inbuf vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ same as a segment's driver
 xpin1 s0 inbuf vdd vdd sky130_fd_pr__pfet_01v8 w=26.4 l=0.15 nf=6 ad=3.828 as=5.104 pd=28.14 ps=37.52 $ 2.2 times the NMOS for equal rise and fall
 
@@ -15,8 +15,8 @@ xnc1 xc1 xb1 vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=3 ad=2.127 as=2.127 
 xpc1 xc1 xb1 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ 2.2 times the NMOS for equal rise and fall
 xnd1 xd1 xc1 vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=3 ad=2.127 as=2.127 pd=15.83 ps=15.83 $ as xna1
 xpd1 xd1 xc1 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ 2.2 times the NMOS for equal rise and fall
-xnr1 y1 xd1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a third of the driver, little load on bank d
-xpr1 y1 xd1 vdd vdd sky130_fd_pr__pfet_01v8 w=8.8 l=0.15 nf=2 ad=1.276 as=2.552 pd=9.38 ps=18.76 $ 2.2 times the NMOS for equal rise and fall
+xnr1 y1 xd1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ two thirds of the driver, so y keeps pace with s
+xpr1 y1 xd1 vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=0.15 nf=5 ad=3.654 as=3.654 pd=26.94 ps=26.94 $ 2.6 times the NMOS, balances the segment's fall against its rise over the corners
 xns1 s1 y1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ drives the next segment's first bank inverter at a fan-out near one
 xps1 s1 y1 vdd vdd sky130_fd_pr__pfet_01v8 w=26.4 l=0.15 nf=6 ad=3.828 as=5.104 pd=28.14 ps=37.52 $ 2.2 times the NMOS for equal rise and fall
 * Every bank holds 32 units. Bit 0 is on A with an idle twin on B, bit 1 is on C and D.
@@ -80,8 +80,8 @@ xnc2 xc2 xb2 vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=3 ad=2.127 as=2.127 
 xpc2 xc2 xb2 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ 2.2 times the NMOS for equal rise and fall
 xnd2 xd2 xc2 vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=3 ad=2.127 as=2.127 pd=15.83 ps=15.83 $ as xna1
 xpd2 xd2 xc2 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ 2.2 times the NMOS for equal rise and fall
-xnr2 y2 xd2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a third of the driver, little load on bank d
-xpr2 y2 xd2 vdd vdd sky130_fd_pr__pfet_01v8 w=8.8 l=0.15 nf=2 ad=1.276 as=2.552 pd=9.38 ps=18.76 $ 2.2 times the NMOS for equal rise and fall
+xnr2 y2 xd2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ two thirds of the driver, so y keeps pace with s
+xpr2 y2 xd2 vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=0.15 nf=5 ad=3.654 as=3.654 pd=26.94 ps=26.94 $ 2.6 times the NMOS, balances the segment's fall against its rise over the corners
 xns2 s2 y2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ drives the next segment's first bank inverter at a fan-out near one
 xps2 s2 y2 vdd vdd sky130_fd_pr__pfet_01v8 w=26.4 l=0.15 nf=6 ad=3.828 as=5.104 pd=28.14 ps=37.52 $ 2.2 times the NMOS for equal rise and fall
 * Every bank holds 32 units. Bit 0 is on A with an idle twin on B, bit 1 is on C and D.
@@ -143,8 +143,8 @@ xnc3 xc3 xb3 vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=3 ad=2.127 as=2.127 
 xpc3 xc3 xb3 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ 2.2 times the NMOS for equal rise and fall
 xnd3 xd3 xc3 vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=3 ad=2.127 as=2.127 pd=15.83 ps=15.83 $ as xna1
 xpd3 xd3 xc3 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ 2.2 times the NMOS for equal rise and fall
-xnr3 y3 xd3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a third of the driver, little load on bank d
-xpr3 y3 xd3 vdd vdd sky130_fd_pr__pfet_01v8 w=8.8 l=0.15 nf=2 ad=1.276 as=2.552 pd=9.38 ps=18.76 $ 2.2 times the NMOS for equal rise and fall
+xnr3 y3 xd3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ two thirds of the driver, so y keeps pace with s
+xpr3 y3 xd3 vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=0.15 nf=5 ad=3.654 as=3.654 pd=26.94 ps=26.94 $ 2.6 times the NMOS, balances the segment's fall against its rise over the corners
 xns3 s3 y3 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ drives the next segment's first bank inverter at a fan-out near one
 xps3 s3 y3 vdd vdd sky130_fd_pr__pfet_01v8 w=26.4 l=0.15 nf=6 ad=3.828 as=5.104 pd=28.14 ps=37.52 $ 2.2 times the NMOS for equal rise and fall
 * Every bank holds 32 units. Bit 0 is on A with an idle twin on B, bit 1 is on C and D.

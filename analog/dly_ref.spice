@@ -1,8 +1,8 @@
 .subckt dly_ref in out outb vdd vss
 * The bbpd reference passes the same input buffer as the line, so the lock holds three segments equal
 * to the strobe high time and no buffer delay is left in the spacings.
-xnin0 inbuf in vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the line's input buffer
-xpin0 inbuf in vdd vdd sky130_fd_pr__pfet_01v8 w=8.8 l=0.15 nf=2 ad=1.276 as=2.552 pd=9.38 ps=18.76 $ 2.2 times the NMOS for equal rise and fall
+xnin0 inbuf in vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ copy of the line's input buffer
+xpin0 inbuf in vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=0.15 nf=5 ad=3.654 as=3.654 pd=26.94 ps=26.94 $ as the line's xpin0
 xnin1 s0 inbuf vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ as the line's xnin1
 xpin1 s0 inbuf vdd vdd sky130_fd_pr__pfet_01v8 w=26.4 l=0.15 nf=6 ad=3.828 as=5.104 pd=28.14 ps=37.52 $ 2.2 times the NMOS for equal rise and fall
 

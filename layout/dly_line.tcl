@@ -247,15 +247,15 @@ proc tap_buffer {} {
     set stages {
         in    inverter 2    1 4.5  2
         tg    pass     1.5  1 3.4  1
-        split inverter 1.6  1 3.6  1
+        split inverter 1.65 1 3.7  1
         keept inverter 0.42 1 0.84 1
         keepc inverter 0.42 1 0.84 1
         true1 inverter 3    1 6.6  2
         comp1 inverter 3    1 6.6  2
-        true2 inverter 8    2 16   4
-        comp2 inverter 8    2 16   4
-        out   inverter 24   6 44   10
-        outb  inverter 24   6 44   10
+        true2 inverter 8    2 14.1 3
+        comp2 inverter 8    2 14.1 3
+        out   inverter 24   6 40   10
+        outb  inverter 24   6 40   10
     }
     foreach {name kind nw nnf pw pnf} $stages {
         if {$kind eq "pass"} {
@@ -395,7 +395,7 @@ proc segment {} {
         rect metal5 [expr {$first - 0.73 - 0.8}] [expr {$yu - 0.8}] [expr {$first + 4 * $::column_pitch - 0.73 + 0.8}] [expr {$yu + 0.8}]
         incr i
     }
-    lassign [inverter xr [expr {4 * $::bank_pitch + 0.5}] $base 4 1 8.8 2] x_in(4) x_out(4) x
+    lassign [inverter xr [expr {4 * $::bank_pitch + 0.5}] $base 8 2 21 5] x_in(4) x_out(4) x
     lassign [inverter xs $x $base 12 3 26.4 6] x_in(5) x_out(5) x
     set width [expr {$x_out(5) + 3.8}]
     rails 0 $width $base
@@ -462,7 +462,7 @@ set yg [expr {$base + $::y_g}]
 set ys [expr {$base + $::track_s}]
 
 # input stage
-lassign [inverter xin0 1.0 $base 4 1 8.8 2] in0 out0 x
+lassign [inverter xin0 1.0 $base 8 2 21 5] in0 out0 x
 lassign [inverter xin1 $x $base 12 3 26.4 6] in1 out1 x
 track [expr {$base + $::track_in}] [list $in0 $yg]
 hline metal3 0 $in0 [expr {$base + $::track_in}] 0.5
