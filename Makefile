@@ -19,6 +19,8 @@ APT_PACKAGES := make tcl8.6 tcllib time
 CELLS := $(RUN)/header.spice $(RUN)/cells.spice
 DRAWN := dly_line dly_tapbuf
 EXTRACTED := $(BUILD)/extracted
+MERGED := $(BUILD)/merged
+MERGED_CELLS := $(addprefix $(MERGED)/,$(addsuffix .spice,$(DRAWN)))
 
 .PHONY: setup lane test build channel rtl unit signoff dly-layout dly-layout-png bringup lane-shift order driver ctle vref vref-standin vref-offset strobe-rx strobe-rx-trim strobe-rx-mismatch strobe-rx-seeds duty-spread dly-code gate-dly burst strobe-burst bbpd lock spacing sampler backend offset ctle-large logic model model-params crossings plots sta clean
 
@@ -28,7 +30,7 @@ setup:
 	python3 -m pip install -q $(PIP_PACKAGES)
 
 # MAIN JOB: THE LANE AT TYPICAL
-lane: dly-layout
+lane: $(MERGED_CELLS)
 	signoff sim signoff/verpick.toml lane --corner $(CORNER)
 
 # TESTS
@@ -53,13 +55,13 @@ unit:
 	python3 -m pytest -q tests/test_lanemeas.py tests/test_channel.py tests/test_frontend.py tests/logic/test_check.py tests/test_model.py tests/test_logic_groups.py
 	tclsh tests/run_tcl.tcl tests/ctle.test tests/driver_measure.test tests/sampling_measure.test.tcl tests/edges.test tests/arbiters.test \
 	    tests/delay_timing.test tests/lock_search.test tests/strobe_rx_measure.test tests/waves.test \
-	    tests/crossings.test tests/burst.test tests/lane_deck.test tests/sta_summary.test tests/vref.test tests/strobe_burst.test
+	    tests/crossings.test tests/burst.test tests/lane_deck.test tests/sta_summary.test tests/vref.test tests/strobe_burst.test tests/merge.test
 	tclsh tests/slice/test_tools.tcl
 	tclsh tests/slice/run.tcl
 	tclsh tests/slice/mutants.tcl
 	tclsh tests/logic/reset.tcl
 
-signoff: dly-layout
+signoff: $(MERGED_CELLS)
 	signoff run signoff/verpick.toml
 	signoff run signoff/dly_line.toml
 
@@ -118,7 +120,7 @@ $(RUN)/header.spice:
 	tclsh benches/header.tcl $(CORNER) > $@
 
 # The drawn cells go in as Magic extracts them, in place of their schematics.
-$(RUN)/cells.spice: $(foreach cell,$(LEAVES),$(if $(filter $(cell),$(DRAWN)),$(EXTRACTED)/$(cell).spice,analog/$(cell).spice))
+$(RUN)/cells.spice: $(foreach cell,$(LEAVES),$(if $(filter $(cell),$(DRAWN)),$(MERGED)/$(cell).spice,analog/$(cell).spice))
 	mkdir -p $(RUN)
 	cat $^ > $@
 
@@ -127,6 +129,11 @@ $(addprefix $(EXTRACTED)/,$(addsuffix .spice,$(DRAWN))) &: layout/dly_line.tcl l
 	rm -f $(addprefix $(EXTRACTED)/,$(addsuffix .spice,$(DRAWN)))
 	$(MAKE) --no-print-directory dly-layout
 	signoff extract signoff/verpick.toml $(DRAWN)
+
+# Both configurations simulate Magic's netlists with parallel fingers and units merged.
+$(MERGED)/%.spice: $(EXTRACTED)/%.spice layout/merge.tcl
+	mkdir -p $(MERGED)
+	tclsh layout/merge.tcl $< $@
 
 bringup: $(RUN)/header.spice
 	tclsh benches/lane.tcl --bringup benches/bringup/behavioural.spice --header $(RUN)/header.spice \
