@@ -156,7 +156,11 @@ if {$gate_cycle eq ""} {
     set t_rst [expr {max($t_open - $ctl, 1.0)}]
 }
 set t_stop [expr {$t_data + $bits + 12.0}]
-set window_start [expr {$t_data + 40.0}]
+# The first 24 data cycles hold three slots of eight, one at each of three quantiles of both loops' codes,
+# where the arbiters' shares are counted as on three lone reads; the eye window follows.
+set slot_ns 16.0
+set share_slots 3
+set window_start [expr {$t_data + $share_slots * $slot_ns}]
 set edge $lane_deck::edge
 
 set dq [lane_deck::prbs 7 6 0x7F $bits]
@@ -167,22 +171,34 @@ set fd [open $dir/sent_dq.txt w]
 puts $fd [join $dq \n]
 close $fd
 
+# Each slot's decisions are read from 5 ns after its code change, so that none was made before it, to
+# 1 ns after the next, so that none was made after it.
+set slot_times {}
+for {set k 0} {$k < $share_slots} {incr k} { lappend slot_times [expr {$t_data + $slot_ns * $k}] }
+set share_windows [lmap t0 $slot_times {list [expr {$t0 + 5.0}] [expr {$t0 + $slot_ns + 1.0}]}]
 set schedule [list [list 0 $opt(dly-code)]]
-set slots [expr {int(ceil(($t_stop - $window_start) / 16.0))}]
+set slots [expr {int(ceil(($t_stop - $window_start) / $slot_ns))}]
 if {[llength $dly_trace] > 0} {
+    set slot_dly [lane_deck::quantile_codes $dly_trace $share_slots]
     set quantiles [lane_deck::quantile_codes $dly_trace $slots]
+    set schedule [lmap t0 [lreplace $slot_times 0 0 0] code $slot_dly {list $t0 $code}]
     for {set k 0} {$k < $slots} {incr k} {
-        lappend schedule [list [expr {$window_start + 16.0 * $k}] [lindex $quantiles $k]]
+        lappend schedule [list [expr {$window_start + $slot_ns * $k}] [lindex $quantiles $k]]
     }
 }
-# The duty loop dithers too, so the duty code steps through its quantiles in the same bursts. They run in
+# The duty loop dithers too, so the duty code steps through its quantiles in the same slots. They run in
 # the opposite order, because a higher duty code shortens the high time and the lock follows it with a
 # lower delay code.
 set duty_schedule [list [list 0 $opt(duty-code)]]
 if {[llength $duty_trace] > 0} {
-    set duty_quantiles [lmap code [lane_deck::quantile_codes [lmap code $duty_trace {expr {-$code}}] $slots] {expr {-$code}}]
+    proc duty_quantiles {trace count} {
+        lmap code [lane_deck::quantile_codes [lmap code $trace {expr {-$code}}] $count] {expr {-$code}}
+    }
+    set slot_duty [duty_quantiles $duty_trace $share_slots]
+    set duty_quantiles [duty_quantiles $duty_trace $slots]
+    set duty_schedule [lmap t0 [lreplace $slot_times 0 0 0] code $slot_duty {list $t0 $code}]
     for {set k 0} {$k < $slots} {incr k} {
-        lappend duty_schedule [list [expr {$window_start + 16.0 * $k}] [lindex $duty_quantiles $k]]
+        lappend duty_schedule [list [expr {$window_start + $slot_ns * $k}] [lindex $duty_quantiles $k]]
     }
 }
 
@@ -247,6 +263,7 @@ foreach {name key} {model_eye_height_mv prbs7_eye_height_mv model_eye_width_ui p
 set fd [open $dir/settings.json w]
 puts $fd [json::write object \
     vdd $vdd t_enable $t_enable t_strobe $t_strobe t_data $t_data t_stop $t_stop window_start $window_start \
+    share_slots [json::write array {*}[lmap w $share_windows {json::write array {*}$w}]] \
     preamble_cycles $lane_deck::preamble_cycles \
     vref [expr {$opt(vref-mv) / 1000.0}] \
     vectors [json::write array {*}[lmap v $vectors {json::write string $v}]] \
@@ -268,6 +285,8 @@ if {$gate_cycle ne ""} {
     puts "gate_fine = $gate_fine"
 }
 puts "duty_code = [expr {$opt(duty-code) eq "" ? 16 : $opt(duty-code)}]"
+if {[info exists slot_dly]} { puts "data_dly_codes = $slot_dly" }
+if {[info exists slot_duty]} { puts "data_duty_codes = $slot_duty" }
 if {[llength $duty_trace] > 0} {
     puts "duty_window_low = [tcl::mathfunc::min {*}$duty_quantiles]"
     puts "duty_window_high = [tcl::mathfunc::max {*}$duty_quantiles]"
@@ -286,37 +305,3 @@ if {$cpu ne ""} {
 }
 puts "wall_s = [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]]"
 if {$post_failed} { fail "lane_post failed" }
-
-# SHARES ON THE DATA CYCLES OF LONE READS
-# The lane above is one long read. The arbiters' shares are counted on the data cycles of three lone reads
-# through the byte's strobe path with the lane's tap and flop loads, one read at each of three quantiles
-# of both loops' codes after training. The codes change in the gaps, where the strobe is in Hi-Z.
-if {$from_model} {
-    source [file join $root benches strobe_path.tcl]
-    set read_dly [expr {[llength $dly_trace] ? [lane_deck::quantile_codes $dly_trace 3] : [lrepeat 3 $opt(dly-code)]}]
-    set read_duty [lrepeat 3 [expr {$opt(duty-code) eq "" ? 16 : $opt(duty-code)}]]
-    if {[llength $duty_trace]} {
-        set read_duty [lmap code [lane_deck::quantile_codes [lmap code $duty_trace {expr {-$code}}] 3] {expr {-$code}}]
-    }
-    if {[catch {
-        set setup [strobe_path::setup [list $opt(header) $opt(cells) $dir/reads $opt(pu-code)]]
-        set reads [strobe_path::lone_reads $setup $read_dly $read_duty]
-    } message]} {
-        fail "lone reads of the strobe path: $message"
-    }
-    dict with reads {}
-    puts "read_dly_codes = $read_dly"
-    puts "read_duty_codes = $read_duty"
-    puts "read_early_decisions = $early"
-    puts "read_late_decisions = $late"
-    foreach name {early late} {
-        set share [expr {double([tcl::mathop::+ {*}[set $name]]) / [llength [set $name]]}]
-        puts [format "read_%s_share = %.3f" $name $share]
-        puts "read_${name}_share_in_band = [expr {$share >= 0.3 && $share <= 0.7}]"
-    }
-    puts "read_data_cycles = [llength $early]"
-    foreach name {high_error_mean drift lock_margin_mean duty_margin_mean skew_worst} {
-        puts [format "read_%s_ps = %.1f" $name [dict get $summary $name]]
-    }
-    puts [format "read_sim_cpu_s = %.1f" $strobe_path::cpu]
-}

@@ -531,28 +531,6 @@ proc strobe_path::duty_reading {code duty} {
     return [list [expr {2 * [tcl::mathop::+ {*}$late] > [llength $late]}] $margin]
 }
 
-# LONE READS AT GIVEN CODES
-# One lone read at each pair of delay and duty codes, which change in the gaps while the strobe is in
-# Hi-Z. Returns a dict: early and late, the decisions on every data cycle, and summary, the per-cycle
-# figures of strobe_burst::summary.
-proc strobe_path::lone_reads {setup dly_codes duty_codes {tmax_ps 25}} {
-    if {[llength $dly_codes] != [llength $duty_codes] || [llength $dly_codes] == 0} {
-        error "lone reads: [llength $dly_codes] delay codes and [llength $duty_codes] duty codes"
-    }
-    set framing [strobe_path::framing [llength $dly_codes]]
-    set dly_schedule {}
-    set duty_schedule {}
-    foreach start [dict get $framing starts] dly $dly_codes duty $duty_codes {
-        set time [expr {[llength $dly_schedule] ? $start - 10.0 : 0}]
-        lappend dly_schedule [list $time $dly]
-        lappend duty_schedule [list $time $duty]
-    }
-    set wave [strobe_path::simulate $setup lone $framing $dly_schedule $duty_schedule {} $tmax_ps]
-    set reads [strobe_path::data_cycles $wave $framing]
-    return [dict create early [strobe_path::data_decisions $wave $reads lock] \
-        late [strobe_path::data_decisions $wave $reads duty] summary [strobe_burst::summary $reads 1e-9]]
-}
-
 # SPACINGS ON LONE READS
 # The six spacings on every data cycle of three lone reads at one pair of codes, one list of six a
 # cycle in seconds, and the reads' per-cycle figures. Returns {cycles reads wave}.

@@ -117,9 +117,23 @@ def main(run_dir):
     figures["spacing_max_ps"] = round(high / 1e-12, 1)
 
     # ARBITER DECISIONS AS THE LOGIC READS THEM
-    setup, hold, _ = sampler_margins(waves, DECISION_RETIMING, vdd / 2, window_start)
-    figures["decision_to_retime_ns"] = round(setup / ns, 3)
-    figures["retime_to_decision_ns"] = round(hold / ns, 3)
+    # Timed from the first data cycle, where the codes step through their quantiles. An arbiter that holds
+    # one decision throughout has no edge to time and is left out; when neither moves, no margin is printed.
+    slots = [(start * ns, end * ns) for start, end in settings["share_slots"]]
+    setup, hold, counted = sampler_margins(waves, DECISION_RETIMING, vdd / 2, t_data, quiet=True)
+    figures["decision_edges"] = counted
+    if counted:
+        figures["decision_to_retime_ns"] = round(setup / ns, 3)
+        figures["retime_to_decision_ns"] = round(hold / ns, 3)
+    # on the read's data cycles, a slot at each quantile of both loops' codes
+    for name, first, second in (("early", "early0", "early1"), ("late", "late0", "late1")):
+        ones, count = 0.0, 0
+        for start, end in slots:
+            share, read = decision_share(time, waves["rclk"], waves[first], waves[second], vdd / 2, start, end)
+            ones, count = ones + share * read, count + read
+        figures[f"data_{name}_share"] = round(ones / count, 3)
+        figures[f"data_{name}_decisions"] = count
+    # late in the read, over the eye window, while the codes step on
     early, count = decision_share(time, waves["rclk"], waves["early0"], waves["early1"], vdd / 2, window_start)
     late, _ = decision_share(time, waves["rclk"], waves["late0"], waves["late1"], vdd / 2, window_start)
     figures["early_share"] = round(early, 3)
@@ -153,11 +167,16 @@ def main(run_dir):
     # failed lane bench would leave every other row of the lane at that corner unmeasured.
     low, high = EARLY_SHARE
     figures["early_share_in_band"] = int(share_within(early, low, high))
+    for name in ("early", "late"):
+        figures[f"data_{name}_share_in_band"] = int(share_within(figures[f"data_{name}_share"], low, high))
     for name, value in figures.items():
         print(f"{name} = {value}")
-    if not figures["early_share_in_band"]:
-        print(f"note: the lock arbiter reads {early:.3f} early, outside {low} to {high}, so the transistor flip "
-              f"lies outside the codes that the logic held on the model")
+    if not counted:
+        print("note: both arbiters held one decision from the first data cycle on, so no decision flop margin "
+              "was measured")
+    if not figures["data_early_share_in_band"]:
+        print(f"note: the lock arbiter reads {figures['data_early_share']:.3f} early on the data cycles, outside "
+              f"{low} to {high}, so the transistor flip lies outside the codes that the logic held on the model")
 
 
 if __name__ == "__main__":

@@ -353,13 +353,14 @@ def tap_spacings(time, taps, level, start, stop):
     return cycles.mean(axis=0), float(cycles.min()), float(cycles.max())
 
 
-def decision_share(time, clock, first, second, level, start):
+def decision_share(time, clock, first, second, level, start, end=np.inf):
     """Share of ones in a deserialised decision stream and the number of decisions read. first is loaded on
-    the falling edge of clock and read at each rising edge after start, second the other way round, so each
-    is read half a clock period after it was loaded."""
+    the falling edge of clock and read at each rising edge after start (up to end), second the other way
+    round, so each is read half a clock period after it was loaded."""
     rises = crossings(time, clock, level, +1)
     falls = crossings(time, clock, level, -1)
-    rises, falls = rises[rises > start], falls[falls > start]
+    rises = rises[(rises > start) & (rises <= end)]
+    falls = falls[(falls > start) & (falls <= end)]
     if len(rises) < 2 or len(falls) < 2:
         raise MeasureError("fewer than two clock edges of each kind after the start time")
     decisions = np.concatenate([value_at(time, first, rises), value_at(time, second, falls)]) > level
@@ -375,9 +376,11 @@ def share_within(share, low, high):
 
 # SAMPLER TO RETIMING FLOP
 
-def sampler_margins(waves, pairs, level, start):
+def sampler_margins(waves, pairs, level, start, quiet=False):
     """Least time from a sampler output edge to the next rising edge of its own retiming clock, and from
-    the last rising edge before it. pairs holds (sampler output, retiming clock) tuples."""
+    the last rising edge before it. pairs holds (sampler output, retiming clock) tuples. An output with no
+    edge fails unless quiet is set: an arbiter may hold one decision, and then its pair is left out and
+    only the outputs that moved are timed (counted edges 0 when none did)."""
     if not pairs:
         raise MeasureError("no sampler output named")
     time = waves["time"]
@@ -393,6 +396,8 @@ def sampler_margins(waves, pairs, level, start):
         edges = crossings(time, waves[node], level, 0)
         edges = edges[(edges > clock_edges[0]) & (edges < clock_edges[-1])]
         if len(edges) == 0:
+            if quiet:
+                continue
             raise MeasureError(f"no edge on {node} between rising edges of {clock}")
         index = np.searchsorted(clock_edges, edges)
         setup = min(setup, float(np.min(clock_edges[index] - edges)))

@@ -185,6 +185,17 @@ def test_decision_share_reads_after_load_not_at_it():
     assert share == pytest.approx(0.25, abs=0.06)
 
 
+def test_decision_share_counts_only_up_to_end():
+    # first reads one on the first five rising edges after 5 ns and zero after; second is zero throughout
+    period = 4e-9
+    time, rclk, first, second = deserialised([1] * 6 + [0] * 6, [0] * 12)
+    share, count = decision_share(time, rclk, first, second, 0.9, 5e-9, 5e-9 + 5 * period)
+    assert count == 10
+    assert share == pytest.approx(0.5)
+    late, _ = decision_share(time, rclk, first, second, 0.9, 5e-9 + 6 * period)
+    assert late == 0.0
+
+
 def test_decision_share_without_clock_fails():
     time, rclk, first, second = deserialised([1] * 4, [1] * 4)
     with pytest.raises(MeasureError):
@@ -379,6 +390,22 @@ def test_sampler_margins_use_own_clock():
     setup, hold, _ = sampler_margins(waves, [("b", "tap_a")], 0.9, 0.5e-9)
     assert setup == pytest.approx(0.50e-9, abs=0.02e-9)
     assert hold == pytest.approx(1.50e-9, abs=0.02e-9)
+
+
+def test_sampler_margins_quiet_output_left_out_only_when_asked():
+    waves = sampler_waves()
+    waves["flat"] = np.zeros(waves["time"].shape)
+    for pairs in ([("flat", "tap_a"), ("a", "tap_a")], [("a", "tap_a"), ("flat", "tap_a")]):
+        setup, hold, counted = sampler_margins(waves, pairs, 0.9, 0.5e-9, quiet=True)
+        assert setup == pytest.approx(0.70e-9, abs=0.02e-9)
+        assert hold == pytest.approx(1.30e-9, abs=0.02e-9)
+        assert counted > 10
+    _, _, counted = sampler_margins(waves, [("flat", "tap_a")], 0.9, 0.5e-9, quiet=True)
+    assert counted == 0
+    with pytest.raises(MeasureError):
+        sampler_margins(waves, [("flat", "tap_a"), ("a", "tap_a")], 0.9, 0.5e-9)
+    with pytest.raises(MeasureError):
+        sampler_margins(waves, [("a", "missing")], 0.9, 0.5e-9, quiet=True)
 
 
 def test_sampler_margins_missing_or_flat_input_fail():

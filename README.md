@@ -563,11 +563,16 @@ later of its two inputs, where it has resolved and the next compare has not begu
   shares on the 24 data cycles.
 - The model's strobe terms (`benches/arbiters.tcl`) are read on the eight data cycles of one lone read
   at duty code 16, and the duty step on the same read run on as a longer read (see Model).
-- The lane bench, after its transistor run, runs three lone reads of the byte's strobe path with the
-  lane's tap and flop loads, one at each of three quantiles of the delay and duty loops' codes after
-  training (the codes change in the Hi-Z gaps), and prints `read_early_share` and `read_late_share`
-  over the 24 data cycles with their band flags, beside the shares of the lane's own 58 deserialised
-  decisions on its long read.
+- The lane bench counts both arbiters' decisions, deserialised by its decision flops, on the first 24
+  data cycles of its own read from Hi-Z: three slots of eight cycles, one at each of three quantiles of
+  the delay and duty loops' codes after training (`data_dly_codes`, `data_duty_codes`), each read from
+  5 ns after its code change to 1 ns after the next, 18 decisions an arbiter in all. It prints
+  `data_early_share` and `data_late_share` with their band flags, beside the shares over the eye
+  window later in the same read (`early_share`, `duty_late_share`), where the codes step on. An
+  earlier revision ran three separate lone reads of the strobe path after the lane for these shares
+  (about 800 CPU s a corner); the lane's own read starts from Hi-Z with the same preamble, so its first
+  slot reads the data cycles of a lone read, and the other two read on into the same read, where the
+  strobe has drifted further.
 - `make duty-spread CORNER=... SEEDS=30` runs the short strobe_rx mismatch bench on 30 seeds, takes
   the seeds whose duty error lies nearest the mean less and plus three sigma
   (`strobe_burst::seeds_near`), and for each runs the whole strobe path with that seed's mismatch on
