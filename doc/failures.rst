@@ -876,6 +876,26 @@ Lane bench
   cell with a subcircuit multiplier of seven, which ngspice refuses in the kit's HSPICE compatibility
   mode on a cell that holds subcircuits ("Mismatch: 0 formal but 1 actual params"), so the seven CTLEs
   were written out. The CTLE now carries the multiplier on its device lines (``copies``).
+- **Bbpd share out of band at tt and ss_cold (fourth attempt, open).** The model now takes its strobe
+  terms from the data cycles of a lone read, the spacing bench searches both loops on them, and the lane
+  counts both arbiters on its first 24 data cycles, in three slots of eight at three quantiles of the
+  loops' codes. The sign-off run of ``.ci/run`` read 0.722, 0.167, 0.611, 0.667 and 0.611 early and
+  0.611 late at every corner (18 decisions each), so the duty share is in band everywhere and the lock
+  share at ss_hot, ff_cold and ff_hot. Later in the same read, over the eye window, the lock arbiter
+  reads early on 0.83 to 1.00 of its decisions, since the strobe's high time keeps rising through a long
+  read. The spacing bench found the transistor lock at delay and duty codes 42/14 at tt and 11/15 at
+  ss_cold, where the lane's slots held 41/14, 43/12 and 42/13, and 11/15, 12/14 and 12/15 from the
+  model. With three codes a run the share is coarse, and one code between the model's
+  lock and the transistors' moves it out of band.
+- **Lane bench stopped on an arbiter that held one decision.** In the sign-off run of the revision
+  that brought the lone-read framing, the lane failed at tt, ss_hot, ff_cold and ff_hot with "no edge
+  on xlane.early between rising edges of xlane.tap2". Over the eye window the lock arbiter read early on
+  every cycle at those corners (the strobe late in a long read has drifted past the model's lock), so
+  the decision flop timing had no edge to measure and the bench lost every other row at those corners.
+  The decision flops are now timed from the first data cycle, where the codes step through their
+  quantiles, and an arbiter output that holds one level is left out of that timing, with a note when
+  neither moves. The same run spent about 800 CPU s a corner on three separate lone reads after the
+  lane, which were replaced by three slots of eight data cycles at the start of the lane's own read.
 
 Byte logic
 ----------
@@ -1081,3 +1101,9 @@ CI time
   about 15. The wall time did not fall, because a lane corner runs its model and its transistor lane in
   series, 25 to 28 minutes with every bench side by side, and the transistor lane costs 5.3 to 6.1 CPU s
   a ns on a full machine against about 3.2 on an idle one. The planted faults then add 6.8 minutes.
+- **CI over 30 minutes (fourth attempt, open).** 68.7 minutes and 358 CPU minutes on a shared
+  machine. The lone-read framing made every strobe-path run longer: a lone read takes about 165 CPU s
+  a code in the spacing bench's search, and the three lone reads at the codes found about 760 s, so the
+  spacing bench grew from about 360 to 1,500 to 2,300 CPU s a corner. The lane's three lone reads after
+  its transistor run (about 800 CPU s a corner) were dropped in favour of slots at the start of its own
+  read. The strobe-path deck has 6,957 equations, and the kit's device loads take about 70 % of its time.

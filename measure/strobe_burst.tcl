@@ -250,14 +250,25 @@ proc strobe_burst::decision_times {cycles kind period} {
 }
 
 # The arbiter output read at decision_times as a logic level.
+# An arbiter whose inputs arrive within a fraction of a ps is still resolving when it is read. One such
+# cycle in a read counts as half a decision; a second means the output is stuck midway, and fails.
 proc strobe_burst::decisions {times values supply cycles kind period} {
     set result {}
+    set unresolved {}
     foreach t [decision_times $cycles $kind $period] {
         if {$t > [lindex $times end]} {
             error "decision at [format %.6g $t] s lies beyond the waveform"
         }
-        lappend result [waves::logic_level [waves::value_at $times $values $t] $supply \
-            "the arbiter output at [format %.6g $t] s"]
+        set what "the arbiter output at [format %.6g $t] s"
+        set value [waves::value_at $times $values $t]
+        if {[catch {waves::logic_level $value $supply $what} level]} {
+            lappend unresolved $level
+            if {[llength $unresolved] > 1} {
+                error "[join $unresolved {, and }] in one read"
+            }
+            set level 0.5
+        }
+        lappend result $level
     }
     return $result
 }

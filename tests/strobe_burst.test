@@ -245,11 +245,18 @@ test decisions-known {each kind reads its own level} -body {
     list [strobe_burst::decisions $times $values 1.8 $cycles lock 2e-9] [strobe_burst::decisions $times $values 1.8 $cycles duty 2e-9]
 } -result {1 0}
 
-test decisions-midlevel {an output caught between levels fails} -body {
+test decisions-one-unresolved {one output caught between levels counts half} -body {
+    lassign [decision_wave] times values
+    set late [decision_cycle 1.4e-9]
+    set values [lmap t $times v $values {expr {$t > 12.35e-9 && $t < 12.45e-9 ? 0.9 : $v}}]
+    strobe_burst::decisions $times $values 1.8 [list [decision_cycle] $late [decision_cycle]] lock 2e-9
+} -result {1 0.5 1}
+
+test decisions-midlevel {an output stuck between levels on two cycles of a read fails} -body {
     lassign [decision_wave] times values
     set values [lmap v $values {expr {0.9}}]
-    strobe_burst::decisions $times $values 1.8 [list [decision_cycle]] lock 2e-9
-} -returnCodes error -match glob -result {*not a logic level*}
+    strobe_burst::decisions $times $values 1.8 [list [decision_cycle] [decision_cycle 1.4e-9]] lock 2e-9
+} -returnCodes error -match glob -result {*not a logic level*in one read}
 
 test decisions-beyond {a decision after the end of the waveform fails} -body {
     lassign [decision_wave] times values

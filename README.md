@@ -26,65 +26,52 @@ VREF (bench) ─ vref_buf (one a byte) ─► VREF of the eight CTLEs
 
 ## Results
 
-The delay line, tap buffers, arbiters and strobe receiver have changed since the last finished
-sign-off run (estimated wire loads on every strobe-path net, tap buffers for 91 flop clocks, a
-receiver with wider sink diodes, a slower output driver and a trim centre), and every strobe-path bench
-now reads the data cycles of lone reads. The `.ci/run` of this revision had not finished when this
-was written. Its finished rows read: PRBS7 0 errors in 133 bits at ss_cold (eye 623 mV, 0.86 UI);
-spacings on any data cycle of three lone reads with both loops closed on transistors 319.9 to 347.0,
-317.7 to 354.0 and 325.8 to 347.8 ps at tt, ss_cold and ss_hot (codes 42/14 at tt); model BER
-estimates 1.3e-33 and 1.3e-16 at ss_cold and ss_hot with each corner's own duty sigma (18.6 and
-14.9 ps), training 898 word clocks at both; at ss_cold the lane's lone reads gave shares of 0.125
-early and 0.458 late, a drift of 9.4 ps and clk to clkb within 5.0 ps. The rows below that name `make
-lane`, `make spacing` or `make model` are from the sign-off run of the design before these changes,
-unless a row says otherwise.
-
 Every transistor figure is from schematics in ngspice (no layout is extracted yet). Model figures are
 estimates from the NumPy model, with the noise and jitter that each row names. Unmet rows and unbuilt
 parts are in `signoff/pending`. The lane, spacing, offset, model and logic rows are from the `signoff run
-signoff/verpick.toml` inside `.ci/run` on a clean clone of the design before the estimated wire loads
-on the strobe path and the resized tap buffers, on an 8-core machine with nothing else running. The
-block rows that name a make target come from runs of that target on this design, except the crossing
-rows, which are from earlier designs of the strobe path (88 flop clocks a tap before the decision flops
-brought it to 91, and a four-cycle preamble), and the lone-read and strobe-burst rows, which name
-their preamble length. The order row
-is from `make order` on this design (48 CPU minutes, 31 minutes of wall time).
+signoff/verpick.toml` inside `.ci/run` on a clean clone of 8b0a741 with an empty HOME, on an 8-core
+machine that also ran four strobe-path mismatch runs at low priority and a layout job. The block rows
+that name a make target come from runs of that target on this design, except the crossing rows, which
+are from earlier designs of the strobe path (88 flop clocks a tap before the decision flops brought it
+to 91, and a four-cycle preamble), and the lone-read and strobe-burst rows, which name their preamble
+length and receiver. The order row is from `make order` on an earlier design (48 CPU minutes, 31
+minutes of wall time).
 
 | figure | value | corner | limit | run |
 |---|---|---|---|---|
 | PRBS7 bit errors, bits compared, transistor lane on the logic's codes | 0 in 133 | tt | 0 in at least 127 | `make lane` |
-| PRBS7 bit errors at ss_cold, ss_hot, ff_cold, ff_hot | 0 in 133, 133, 134 and 134 | other four | 0 in at least 127 | `make lane CORNER=...` |
-| eye height and width at the sampler input, differential | 559 mV, 0.825 UI | tt | 150 mV, 0.65 UI (at ss) | `make lane` |
-| eye height and width at ss_cold and ss_hot | 609 mV and 0.785 UI, 570 mV and 0.815 UI | ss_cold, ss_hot | 150 mV, 0.65 UI | `make lane CORNER=...` |
-| eye height and width over the five corners | 448 to 609 mV, 0.785 to 0.855 UI | all | | `make lane CORNER=...` |
-| model eye of the lane's bits and window against the lane, height and width | 540 mV, 3.4 % and 3.6 % off | tt | 20 % | `make lane` |
-| the same at the other corners | 580, 586, 466, 470 mV; 0.1 to 4.8 % and 2.9 to 4.3 % off | ss_cold, ss_hot, ff_cold, ff_hot | | `make lane CORNER=...` |
-| codes the logic found for the lane: CTLE, delay line, duty | 7/53/14, 7/26/14, 6/28/13, 7/96/15, 7/92/14 | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make lane CORNER=...` |
-| share of lock decisions "early" in the lane, 58 deserialised decisions | 0.655, 0.207, 0.052, 0.914, 0.879 | tt, ss_cold, ss_hot, ff_cold, ff_hot | 0.3 to 0.7 | `make lane CORNER=...` |
-| share of duty decisions "late" in the lane, 58 deserialised decisions | 0.862, 0.672, 0.500, 0.828, 0.724 | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make lane CORNER=...` |
-| arbiter output to its first decision flop, least, and from the last edge | 0.828 and 0.462, 0.782 and 0.492, 0.560 and 0.576, 0.803 and 0.450, 0.847 and 0.445 ns | tt, ss_cold, ss_hot, ff_cold, ff_hot | above 0 | `make lane CORNER=...` |
-| sample spacings from the lane's recorded taps, least and largest | 305 to 355, 304 to 362, 320 to 345, 309 to 354, 317 to 357 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | 293 to 373 ps | `make lane CORNER=...` |
-| twelve toggling preamble cycles: edges against the settled strobe | +203, -90, +81, -41, +50, -23, +36, -17, +27, -12, +21, -7, +19, -8, +18, -3, +16, -6, +15, -6, +14, -5, +13, -4 ps; first data edge 10 ps | tt | | `make lane` |
-| largest preamble edge shift, and first data edge | 203, 243, 246, 164, 201 ps; 10, 10, 9, 11, 17 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make lane CORNER=...` |
-| gate codes the logic trained for the lane (gate_cycle 7 at each), gate latch set after the static preamble starts at the pads, and before the first toggling rise | gate_fine 6, 4, 3, 9, 7; 2745, 2426, 1923, 3119, 2798 ps; 1715, 2164, 2758, 1169, 1634 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | inside the 4 ns static preamble | `make lane CORNER=...` |
+| PRBS7 bit errors at ss_cold, ss_hot, ff_cold, ff_hot | 0 in 133, 0 in 133, 0 in 133, 0 in 133 | other four | 0 in at least 127 | `make lane CORNER=...` |
+| eye height and width at the sampler input, differential | 561 mV, 0.825 UI | tt | 150 mV, 0.65 UI (at ss) | `make lane` |
+| eye height and width at ss_cold and ss_hot | 622 mV and 0.86 UI, 550 mV and 0.765 UI | ss_cold, ss_hot | 150 mV, 0.65 UI | `make lane CORNER=...` |
+| eye height and width over the five corners | 448 to 622 mV, 0.765 to 0.86 UI | all | | `make lane CORNER=...` |
+| model eye of the lane's bits and window against the lane, height and width | 540 mV, 3.7 % and 3.6 % off | tt | 20 % | `make lane` |
+| the same at the other corners | 2.7, 0.3, 4.0, 0.3 % and 2.3, 4.6, 2.9, 2.9 % off | ss_cold, ss_hot, ff_cold, ff_hot | | `make lane CORNER=...` |
+| codes the logic found for the lane: CTLE, delay line, duty | 7/42/13, 5/12/14, 7/11/12, 7/87/15, 7/82/15 | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make lane CORNER=...` |
+| shares of lock decisions "early" and duty decisions "late" on the lane's first 24 data cycles, three slots at three quantiles of both loops' codes, 18 deserialised decisions each | 0.722, 0.167, 0.611, 0.667, 0.611; 0.611, 0.611, 0.611, 0.611, 0.611 | tt, ss_cold, ss_hot, ff_cold, ff_hot | 0.3 to 0.7 | `make lane CORNER=...` |
+| the same later in the read, over the eye window, 54 decisions each | 1.000, 0.833, 1.000, 1.000, 1.000; 0.907, 0.926, 0.944, 1.000, 1.000 | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make lane CORNER=...` |
+| arbiter output to its first decision flop, least, and from the last edge, from the first data cycle on | 0.578 and 0.585, 0.434 and 0.637, 0.46 and 0.658, 0.64 and 0.59, 0.806 and 0.541 ns | tt, ss_cold, ss_hot, ff_cold, ff_hot | above 0 | `make lane CORNER=...` |
+| sample spacings from the lane's recorded taps (long read), least and largest | 296 to 367, 296 to 366, 310 to 353, 294 to 364, 309 to 355 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | 293 to 373 ps | `make lane CORNER=...` |
+| twelve toggling preamble cycles: edges against the settled strobe | +232, -104, +88, -49, +52, -29, +36, -20, +29, -14, +26, -14, +22, -11, +20, -10, +18, -9, +17, -8, +16, -7, +14, -8 ps; first data edge 12 ps | tt | | `make lane` |
+| largest preamble edge shift, and first data edge | 232, 270, 296, 189, 184 ps; 12, 13, 13, 14, 14 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make lane CORNER=...` |
+| gate codes the logic trained for the lane, gate_fine, gate latch set after the static preamble starts at the pads, and before the first toggling rise | 6, 3, 3, 9, 7; 3018, 1860, 2202, 3372, 3023 ps; 1512, 2817, 2580, 975, 1425 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | inside the 4 ns static preamble | `make lane CORNER=...` |
 | bit errors and picked sample with 0, 333 and 667 ps more DQ delay, 80-bit lanes on one model run | 0 in 69, 70 and 70; samples 2, 0 and 1 | tt | 0 errors, three different samples | `make order` |
-| sampler output to its retiming clock, least, and from the last edge | 1.108 and 0.149 ns, 1.056 and 0.193 ns; 1.022 ns (ss_hot) and 0.116 ns (ff_cold) at worst | tt, ss_cold, all | above 0 | `make lane CORNER=...` |
-| retiming output edge to next rclk edge, and from last | 1.097 and 0.803 ns, 1.119 and 0.739 ns | tt, ss_cold | 0.3 ns | `make lane CORNER=...` |
+| sampler output to its retiming clock, least, and from the last edge | 1.116 and 0.133, 1.065 and 0.184, 1.058 and 0.178, 1.151 and 0.106, 1.145 and 0.115 ns | tt, ss_cold, ss_hot, ff_cold, ff_hot | above 0 | `make lane CORNER=...` |
+| retiming output edge to next rclk edge, and from last | 1.103 and 0.801, 1.117 and 0.738, 1.119 and 0.758, 1.097 and 0.839, 1.091 and 0.847 ns | tt, ss_cold, ss_hot, ff_cold, ff_hot | 0.3 ns | `make lane CORNER=...` |
 | least setup and hold margin over the 14 retiming flops, sampler clock-to-q with 10 mV in | 695, 225 and 365 ps, 590, 307 and 647 ps | tt, ss_cold | above 0 | `make backend CORNER=...` |
-| DQ pad high and low level, mid-level minus VREF, with the byte's VREF buffer and the other seven slices' VREF load | 493.7, 97.8, +2.3 mV; 493.4, 85.1, -1.9 mV; 511.7, 76.9, -1.7 mV; 484.8, 119.3, +8.7 mV; 493.3, 102.7, +5.4 mV | tt, ss_cold, ss_hot, ff_cold, ff_hot | 10 mV budget | `make lane CORNER=...` |
+| DQ pad high and low level, mid-level minus VREF, with the byte's VREF buffer and the other seven slices' VREF load | 493.7, 97.8, +2.4 mV; 493.3, 85.1, -1.9 mV; 511.7, 76.8, -1.8 mV; 484.7, 119.4, +8.8 mV; 493.3, 102.9, +5.4 mV | tt, ss_cold, ss_hot, ff_cold, ff_hot | 10 mV budget | `make lane CORNER=...` |
 | VREF at the slice against its set value, operating point | +0.05, -0.13, +0.11, +0.11, +0.33 mV | tt, ss_cold, ss_hot, ff_cold, ff_hot | 5 mV | `make lane CORNER=...` |
-| receive energy, strobe path and VREF buffer shared by eight | 6.39 pJ/bit | tt | 15 pJ/bit (stretch) | `make lane` |
-| receive energy over the five corners | 5.28 to 8.06 pJ/bit | all | | `make lane CORNER=...` |
-| power: CTLE, samplers, retiming, strobe path, VREF buffer | 2.52, 0.47, 0.79, 20.6, 0.28 mW | tt | | `make lane` |
-| estimated BER, worst DQ, ±1 UI skew, after training by the logic | 1.2e-89, 1.3e-37 (4 mV rms noise, 15 ps rms jitter, sampler and CTLE offsets at 3 sigma) | ss_cold, ss_hot | 1e-12 | `make model CORNER=...` |
-| training time on the model | 890, 898 word clocks | ss_cold, ss_hot | 1,024 | `make model CORNER=...` |
+| receive energy, strobe path and VREF buffer shared by eight | 6.63 pJ/bit | tt | 15 pJ/bit (stretch) | `make lane` |
+| receive energy over the five corners | 5.48 to 8.25 pJ/bit | all | | `make lane CORNER=...` |
+| power: CTLE, samplers, retiming, strobe path, VREF buffer | 2.52, 0.48, 0.79, 22.46, 0.28 mW | tt | | `make lane` |
+| estimated BER, worst DQ, ±1 UI skew, after training by the logic | 1.295e-33, 1.298e-16 (4 mV rms noise, 15 ps rms jitter, sampler and CTLE offsets and the strobe duty error at 3 sigma of each corner's own seeds) | ss_cold, ss_hot | 1e-12 | `make model CORNER=...` |
+| training time on the model | 898, 898 word clocks | ss_cold, ss_hot | 1,024 | `make model CORNER=...` |
 | model worst-case eye from the pulse response, margin and Q at the picking limits | 512 mV, 120 mV and Q 11.3; 472 mV, 78 mV and Q 8.3 | ss_cold, ss_hot | | `make model CORNER=...` |
 | logic bench cases, failures | 17 cases, 0 failures | none | 0 failures | `python3 benches/logic.py` |
 | outputs of vp_byte unknown after reset | 0 of every output bit | none | 0 | `python3 benches/logic.py` |
 | picker mutants caught by the directed cases | 8 of 8 | none | | `tclsh tests/slice/mutants.tcl` |
 | vp_byte after Yosys synthesis | 62,165 generic cells | none | | `make rtl` |
 | vp_byte worst setup slack on ctl_clk, rclk and the crossings, and hold on ctl_clk and rclk, synthesis level, 5 % derate | -0.49, +0.12, +0.23 ns; +0.28, +0.15 ns (50,863 cells, 6,280 flops) | slow Liberty (ss_100C_1v60) | above 0 | `make sta` |
-| six sample spacings after lock on transistors, least and largest | 328 to 344, 330 to 341, 326 to 363, 330 to 336, 311 to 367 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | 293 to 373 ps | `make spacing CORNER=...` |
+| six sample spacings after both loops close on transistors, least and largest on any data cycle of three lone reads (codes) | 319.9 to 347.0 (42/14), 317.7 to 354.0 (11/15), 325.8 to 347.8 (10/14), 317.1 to 346.9 (86/15), 324.5 to 341.5 (82/14) ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | 293 to 373 ps | `make spacing CORNER=...` |
 | delay-line segment at codes 0 and 127, step at the lock code (41) | 243 ps, 566 ps, 3.1 ps | tt | | `make dly-code` |
 | tap buffer true to complement skew on the sampler taps, 91 flop clocks, eight samplers and 30 fF of wire a tap | 0.2, 4.2, 1.4, 1.8, 4.3 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | 5 ps | `make dly-code CORNER=...` |
 | the same on tap3 and dly_ref's outputs, which drive only the arbiters | 8.9, 15.8, 9.4, 9.5, 8.2 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make dly-code CORNER=...` |
@@ -548,7 +535,10 @@ Every strobe-path run now uses the framing of `make strobe-burst` (`strobe_path:
 toggling cycles, the data cycles and a postamble, 20 ns of Hi-Z between reads. The per-cycle reading is
 `strobe_burst::read_cycles`, and each arbiter's decision on a data cycle is read half a period after the
 later of its two inputs, where it has resolved and the next compare has not begun
-(`strobe_burst::decision_times`, tests in `tests/strobe_burst.test`).
+(`strobe_burst::decision_times`, tests in `tests/strobe_burst.test`). An output still between the
+logic levels there means that the two inputs arrived within a fraction of a ps. One such cycle in a read
+counts as half a decision, and a second fails the run as an output stuck midway. A seed at ss_cold
+caught its lock arbiter this way on the search's flip code.
 
 - The spacing bench (`benches/spacing.tcl`, sign-off bench `spacing`) searches both loops from the
   codes that the logic trains on the corner's committed parameter set with no receiver mismatch on
@@ -830,12 +820,16 @@ Two commands set up a fresh machine (as root) and run the work:
 | `make setup test` | installs the packages, builds everything, runs the tests and `signoff run` on each configuration in `signoff/` |
 
 `.ci/run` calls `make setup test`, which runs the build (channel fit, Yosys, and `make sta`) and the unit
-tests beside `signoff run`. On a clean clone with an empty HOME it passed in 33.5 minutes on 8 cores
-(228 CPU minutes, user and system), 24.4 of them in the sign-off rows and 7.0 in the planted faults, with
-the verdict SIGNOFF OPEN and 16 of 23 rows met. That is over the 30-minute aim and over the 130 CPU
-minutes allowed before the flow, and on 2 cores the same CPU would take about 115 of CI's 120 minutes
-(listed in `signoff/pending`). The five lanes took about 125 of those CPU minutes. A later clean run of the
-same design, after changes outside sign-off, took 44.4 minutes and 307 CPU minutes. The Makefile points ngspice at `benches/spiceinit/.spiceinit`,
+tests beside `signoff run`. On a clean clone of 8b0a741 with an empty HOME it passed in 68.7 minutes
+on 8 cores (358 CPU minutes, user and system), 57.6 of them in the sign-off rows and 9.1 in the planted
+faults, with the verdict SIGNOFF OPEN and 16 of 23 rows met. The machine also ran four strobe-path
+mismatch runs at low priority and a layout job, which inflate the CPU figure. The ngspice runs that
+the benches report come to about 157 CPU minutes for the five lanes (model runs 637 to 744 s,
+transistor runs 994 to 1,464 s), 156 for the five spacing benches (1,535 to 2,321 s, the lone-read
+search and three lone reads at the codes found) and 36 for the two model benches. That is far over
+the 30-minute aim and the 130 CPU minutes allowed before the flow (listed in `signoff/pending`). An
+earlier design, before the lone-read framing of the strobe path, passed in 33.5 minutes and 228 CPU
+minutes. The Makefile points ngspice at `benches/spiceinit/.spiceinit`,
 which selects the HSPICE compatibility that the kit's models need, as `signoff` does for its own runs.
 
 The project needs these tools on the PATH: ngspice 45, Icarus Verilog, Yosys (with `read_slang`), Tcl
