@@ -313,10 +313,12 @@ kit's stock flow on the byte's logic gave C9.
        (``strobe_path::framing``). The spacing bench searches both loops on the data cycles of one read
        a code and reads its spacings on every data cycle of three reads, the model's strobe terms come
        from the eight data cycles of a lone read (``benches/arbiters.tcl``), and the lane counts both
-       arbiters' decisions on the 24 data cycles of three lone reads at its trained codes
-       (``read_early_share``, ``read_late_share``). ``make strobe-burst`` prints every data cycle. The
-       drift over the data cycles is still over 8 ps at ff_cold and ff_hot (``strobe_burst_drift``) and
-       the lane's shares are listed with their figures (``lane_bbpd_share``, ``duty_loop_circuit``).
+       arbiters' decisions on the first 24 data cycles of its own read from Hi-Z, at three quantiles of
+       its trained codes (``data_early_share``, ``data_late_share``). ``make strobe-burst`` prints every
+       data cycle. In the sign-off run of ``.ci/run`` the spacings on any data cycle read 317.1 to 354.0
+       ps over the five corners, the duty share sat in band at every corner and the lock share at three
+       of five. The drift over the data cycles is still over 8 ps at ff_cold and ff_hot
+       (``strobe_burst_drift``) and the lock share is listed (``lane_bbpd_share``).
    * - C2
      - high
      - Eight CTLEs return their level-shift current into one VREF: through 1 kohm VREF rises 70 mV at
@@ -372,7 +374,10 @@ kit's stock flow on the byte's logic gave C9.
        loops track, so the logic trains on every corner's parameter set at three sigma below the mean;
        at ss_cold the duty code then dithers one code from the trim's end (``strobe_rx_duty_sigma``,
        ``duty_trim_range``). ``make duty-spread`` runs the strobe path at the seeds nearest -3 and +3
-       sigma with both loops searched.
+       sigma with both loops searched. At ss_cold the seed at -3.14 sigma settled at duty code 7 on
+       transistors (code 1 on the model) and the seed at +2.30 sigma at code 23, and at ff_hot the seeds
+       at -3.03 and +1.80 sigma at codes 8 and 20, each with its spacings within 318.9 to 352.1 ps on the
+       data cycles of three lone reads. No seed of the 30 reaches +3 sigma at either corner.
    * - C7
      - medium
      - early and late leave the lane as bare ports, and the strobe-path nets carry no wire load.

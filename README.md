@@ -108,6 +108,7 @@ minutes of wall time).
 | strobe_rx clk high time at codes 0 and 31 against code 16, before the trim centre unit | +61.8 and -58.2, +70.2 and -66.3, +52.6 and -49.4, +59.0 and -55.4 ps | tt, ss_cold, ff_cold, ff_hot | | `make strobe-rx CORNER=...` |
 | strobe_rx duty trim, least and largest step over all 32 codes, before the trim centre unit | 3.5 to 4.3 ps, 4.0 to 4.7 ps, 2.8 to 3.6 ps, 3.4 to 3.9 ps | tt, ss_cold, ff_cold, ff_hot | above 0, at most 5 ps | `make strobe-rx-trim CORNER=...` |
 | strobe_rx offset sigma and duty error sigma, duty code 16, seeds 1 to 30 of the short run on the corner's pad wave, with the trim centre unit | 2.39 mV and 12.5 ps, 2.42 mV and 18.6 ps, 2.55 mV and 14.9 ps, 2.32 mV and 9.8 ps, 2.67 mV and 9.8 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | 3 mV, 7 ps budget | `make model-params CORNER=...` (`benches/strobe_rx_seeds.tcl`) |
+| strobe path with one strobe_rx mismatch seed, the seeds of 30 nearest the mean -3 and +3 sigma (z): delay/duty codes found on transistors, spacings least to largest on any data cycle of three lone reads, clk high time drift | -3.14: 11/7, 320.4 to 343.2 ps, 7.5 ps; +2.30: 11/23, 318.9 to 352.1 ps, 6.8 ps (ss_cold); -3.03: 82/8, 322.8 to 341.1 ps, 9.0 ps; +1.80: 81/20, 327.3 to 343.7 ps, 6.7 ps (ff_hot) | ss_cold, ff_hot | 293 to 373 ps | `make duty-spread CORNER=...` |
 | strobe_rx offset sigma and duty error sigma, full bench before the trim centre unit, duty code 16, 12 seeds at tt and 20 at ff_hot (the earlier receiver: 30, 30 and 20 seeds at tt, ss_cold and ff_hot) | 2.6 mV and 15.3 ps, 2.8 mV and 10.6 ps (means 1.9 and 4.9 mV, -1.4 and -6.4 ps); earlier 2.4 mV and 11.2 ps, 2.4 mV and 17.1 ps, 6.6 mV and 20.7 ps, and 2.5 mV and 13.7 ps on the same 12 seeds at tt | tt, ff_hot | 3 mV, 7 ps budget | `make strobe-rx-mismatch CORNER=...` |
 | strobe_rx offset sigma and duty error sigma (duty error mean), duty code 16, seeds 1 to 30, pad wave of the corner, earlier receiver | 2.4 mV and 11.3 ps (+0.7), 2.4 mV and 17.3 ps (+4.4), 2.7 mV and 14.2 ps (-3.1), 2.4 mV and 9.0 ps (-2.3), 6.2 mV and 18.8 ps (-23.3 ps) | tt, ss_cold, ss_hot, ff_cold, ff_hot | 3 mV, 7 ps budget | `make strobe-rx-seeds CORNER=... SEEDS=30` |
 | strobe_rx duty error sigma on seeds 1 to 10, short run on the pad wave against the full bench, earlier receiver | 14.97 against 14.89 ps, 26.23 against 26.30 ps; largest difference of one seed 0.28 and 1.04 ps | tt, ff_hot | | `make strobe-rx-seeds SEEDS=10`, `benches/strobe_rx_mismatch.tcl ... 10` |
@@ -571,6 +572,13 @@ caught its lock arbiter this way on the search's flip code.
   short bench and in `make strobe-rx-mismatch`, whose seeds draw the same receiver as the short
   bench's (offsets within the sweep step on seeds 1 to 10). The run prints the clk high time on the data
   cycles at the codes found, beside the seed's duty error from the short bench.
+
+  At ss_cold the seed nearest -3 sigma (-45.9 ps, z -3.14) settled at duty code 7 on transistors,
+  where the logic on the model put it at code 1, and the seed nearest +3 sigma lies at only +2.30
+  sigma (+55.2 ps, code 23). At ff_hot the seeds lie at -3.03 (code 8) and +1.80 sigma (code 20). Every
+  one held its spacings within 318.9 to 352.1 ps on the data cycles of three lone reads, and its
+  clk high time drifted by 6.7 to 9.0 ps over them. The runs took 1,116 to 3,591 CPU s each at low
+  priority beside other work.
 
 ## Byte logic
 
