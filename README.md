@@ -831,7 +831,10 @@ Two commands set up a fresh machine (as root) and run the work:
 tests beside `signoff run`. On a clean clone of 8b0a741 with an empty HOME it passed in 68.7 minutes
 on 8 cores (358 CPU minutes, user and system), 57.6 of them in the sign-off rows and 9.1 in the planted
 faults, with the verdict SIGNOFF OPEN and 16 of 23 rows met. The machine also ran four strobe-path
-mismatch runs at low priority and a layout job, which inflate the CPU figure. The ngspice runs that
+mismatch runs at low priority and a layout job. A second clean run, of 7553bb3 (the same benches with
+one unresolved arbiter decision in a read counted as half), gave the same figures in 67.2 minutes and
+372 CPU minutes (sign-off rows 57.9 minutes, planted faults 5.3), with other work on the machine
+during its first 28 minutes. The ngspice runs that
 the benches report come to about 157 CPU minutes for the five lanes (model runs 637 to 744 s,
 transistor runs 994 to 1,464 s), 156 for the five spacing benches (1,535 to 2,321 s, the lone-read
 search and three lone reads at the codes found) and 36 for the two model benches. That is far over
