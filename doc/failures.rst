@@ -686,6 +686,12 @@ Strobe path benches
   arbiter's margin by one trim step a code, and at tt it went from code 6 to 19 where the flip lay near
   13, which cost five more lock searches. With the lock following, a longer high time moves tap3b by
   twice as much against referenceb, so the jump now divides by two steps (test ``both-predicted``).
+- **Mismatch run stopped on an arbiter caught resolving.** ``make duty-spread CORNER=ss_cold`` at the
+  seed nearest -3 sigma stopped with "the arbiter output at 4.96115e-08 s is 0.639 V, not a logic
+  level": at delay code 10 and duty code 7 the lock arbiter's inputs arrived within a fraction of a ps
+  on one data cycle, and every decision read between the levels was an error. One such cycle in a read
+  now counts as half a decision, and a second still fails as an output stuck midway. The rerun settled
+  at codes 11/7 with spacings 320.4 to 343.2 ps.
 
 Slice logic
 -----------
