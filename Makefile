@@ -128,7 +128,7 @@ $(addprefix $(EXTRACTED)/,$(addsuffix .spice,$(DRAWN))) &: layout/dly_line.tcl l
 	    $(addprefix analog/,$(addsuffix .spice,$(DRAWN))) signoff/verpick.toml
 	rm -f $(addprefix $(EXTRACTED)/,$(addsuffix .spice,$(DRAWN)))
 	$(MAKE) --no-print-directory dly-layout
-	signoff extract signoff/verpick.toml $(DRAWN)
+	signoff extract signoff/verpick.toml $(DRAWN) -D line_netlist= -D tapbuf_netlist=
 
 # Both configurations simulate Magic's netlists with parallel fingers and units merged.
 $(MERGED)/%.spice: $(EXTRACTED)/%.spice layout/merge.tcl

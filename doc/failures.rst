@@ -638,21 +638,45 @@ Delay-line layout
   ``dly_ref`` still copied the 1/2.2 and 3/6.6 input stages while the line's were 4/8.8 and 12/26.4.
   ``dly_ref`` copies the new stages. Note that the strobe receiver's clk and clkb now each see a 4/8.8
   gate instead of 1/2.2.
-- **Sampler tap skew over budget at ss_cold, ff_cold and ff_hot (open).** On the extracted line the delay-line runs of
-  ``make model-params`` read 6.4 to 6.5 ps between a sampler tap's rise and its complement's fall at
-  ss_cold at codes 0 to 127, and 7.5 to 7.7 ps at ff_hot, against 5 ps (4.21 and 4.31 ps on the schematic), and 23 ps on
-  tap3. tt, ss_hot and ff_cold read 3.9, 1.9 and 5.4 ps. We have not separated the share of the extracted tap
-  buffer's wiring from that of the faster input edge that the 12/26.4 driver gives it, and the tap
-  buffer has not been retrimmed (``tap_skew`` in ``signoff/pending``).
-- **Falling edges lag in the segments (open).** ``make dly-code`` on the extracted line reads a
-  segment's falling edge 9.4 ps behind its rising edge at the lock code at tt. Over three segments this
-  moves the duty arbiter's offset in the new parameter sets from -11.7 to +36.0 ps at tt and from -14.0
-  to +61.7 ps at ss_cold, while the lock offset moved only from 2.7 to 8.3 ps and from 4.2 to 13.6 ps.
-  Training on the new sets ends with a worst spacing error of 27.5 ps at tt and 50.8 ps at ss_cold
-  (-12.7 and -19.6 ps on the earlier sets), which the 40 ps spacing limit can't hold at ss_cold. We
-  have not yet measured how much of it the 4/8.8 restorer and 12/26.4 driver bring and how much the
-  extraction does. The fix to try is the P/N ratio of the restorer and driver, so that a segment's
-  fall matches its rise (``dly_line_rise_fall`` in ``signoff/pending``).
+- **Falling edges lag in the segments.** ``make dly-code`` on the extracted line read a segment's
+  falling edge 9.4 ps behind its rising edge at the lock code at tt. Over three segments this moved the
+  duty arbiter's offset in the parameter sets from -11.7 to +36.0 ps at tt and from -14.0 to +61.7 ps
+  at ss_cold, and training on those sets ended with worst spacing errors of 27.5 ps at tt and 50.8 ps
+  at ss_cold. Probing every stage at code 46 put it on the restorer's node y: the 4/8.8 restorer
+  drives the 12/26.4 driver at a fan-out near three, so y rose 10.4 ps slower than it fell, while the
+  driver's node s rose only 5.8 ps slower and bank nodes a and c trailed b and d by 2 to 3 ps. The
+  schematic alone gave 8.3 ps a segment, and the extraction added 1 ps. A 13.2 um restorer PMOS alone
+  overshot to -11 ps a segment. Restorers of 6/13.2 and 8/17.6 at the old ratio left +6.6 and +5.2 ps
+  at tt and +12 and +9.5 ps at ss_cold, because the small restorer's slow rise varies most over the
+  corners. The restorer is now 8/21 (P/N 2.6), and the input stage and ``dly_ref`` follow it. On the
+  extracted line a segment's fall less its rise reads -0.9, +1.1, -3.7, -0.7 and -3.1 ps at tt,
+  ss_cold, ss_hot, ff_cold and ff_hot (code 46, the loads of ``make dly-code``).
+- **Sampler tap skew over budget on the extracted line.** With the first drawn buffer the taps' true
+  rise against the complement fall read up to 7.7 ps at ff_hot, and 8.7 ps at ss_cold once the restorer
+  changed, against 5 ps. The skew splits into the mean offset between the legs (pass gate against
+  inverter), which moves by about 6.5 ps from ss_cold to ff_hot, and the outputs' rise against their
+  fall, which the second and output stages set. A 52 um output PMOS made it worse (up to 23.6 ps on
+  the schematic). A true2 and comp2 of 6/12 gave 5.9 ps on the schematic, but its 3 um NMOS fingers
+  put the generator's gate contacts on the strap and drew 928 rule errors, so the fingers stay 4 um
+  wide. Weakening only their PMOS to 12 and 13.2 um overshot to 19.2 and 12.2 ps. The buffer now has
+  true2 and comp2 of 8/14.1, a 40 um output PMOS and a 1.65/3.7 split inverter, which read at most
+  4.8 ps on the extracted line (ss_cold, code 46). The legs' offset over the corners is left, since it
+  comes from the pass gate against the inverter.
+- **A planted layout slip that only a row can see.** Slips that pass DRC and LVS add wire capacitance
+  only, because the line is extracted without wire resistance. A met3 stub on each segment's restorer
+  output, running back along the bank inverters (about 155 um), moved the segment at code 0 at ss_hot
+  by 8.6 ps (274.5 to 283.1 ps), against the 34 ps that dly_range's margin leaves, and the restorer's
+  node is the most sensitive one a segment has. With resistance extracted (parasitics "rc", 9,298
+  resistors in the line), a tap wire on a detour would show as delay, but the range bench had not
+  finished at tt after 13 minutes, against about 4 minutes without, so the planted layout fault
+  remains the missing via that LVS catches (``fault_layout`` in ``signoff/pending``).
+- **Extracted line slow to simulate.** Magic writes each finger and each MIM unit as its own device,
+  1,185 in the line against 190 device lines with m in its schematic, and the parameter-set runs'
+  delay-line and strobe-path simulations took 1.3 to 2.4 times their schematic CPU. ``layout/merge.tcl``
+  joins fingers and units that share nets and size into one device with m, keeping their junction
+  areas on their own nets, and both configurations simulate that netlist (274 devices, the same 1,088
+  capacitors). On the diagnostic deck at tt every node's edge moved by less than 0.1 ps and the run
+  took 43 instead of 107 CPU s.
 
 Gate delay
 ----------
