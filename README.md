@@ -590,7 +590,7 @@ sign-off does, and fails on any error. `make dly-layout-png` redraws `doc/dly_li
 
 ![delay-line layout](doc/dly_line_layout.png)
 
-The block is 543.7 by 71.3 um. One row of stages runs its length: the input stage, then in each
+The block is 548.5 by 71.3 um. One row of stages runs its length: the input stage, then in each
 segment the four bank inverters, the restorer and the driver, and last the dummy inverter on s3. Each
 stage has its NMOS on the vss rail and its PMOS under the vdd rail, with the gates strapped between
 them, and nets between stages run on met3 tracks over the row. Above the row each bank sits between
@@ -614,41 +614,55 @@ The schematics of dly_line and dly_tapbuf no longer carry estimated wire loads, 
 gives them. dly_ref stays schematic and uses the same dly_tapbuf.
 
 `signoff/dly_line.toml` judges both cells from that GDS: zero errors in the kit's KLayout deck and in
-Magic's full rules, an LVS match, and the extracted netlist. Magic's netlist of the line holds 793 MOS
-fingers, 384 MIM units and 1,088 capacitors (2.39 pF in all). Its one row, dly_range, wants the
+Magic's full rules, an LVS match, and the extracted netlist. Magic's netlist of the line holds 801 MOS
+fingers, 384 MIM units and 1,088 capacitors (2.40 pF in all). Both configurations simulate it after
+`layout/merge.tcl` has joined the fingers and units that share their nets and size into 274 devices
+with m, with their junction areas kept on their own nets and every capacitor kept, which sign-off
+matches against the schematic and Magic's capacitance like any extraction. On a delay-line deck at tt
+the merged netlist moved every node's edge by less than 0.1 ps and ran in 43 instead of 107 CPU s. Its one row, dly_range, wants the
 segment at code 0 at least 25 ps under UI/3 (333.3 ps) and the segment at code 127 at least 25 ps
 over it, on the extracted line. Its bench is `benches/dly_code.tcl --report range`, which runs codes
 0 and 127 with the eight slices' sampler clocks, flops and arbiters on the taps from their schematics
 (`--loads`), as `make dly-code` loads them. The planted fault `tests/faults/dly_tap_riser_via.patch`
 leaves out the via from each tap buffer's input riser to its s track, and LVS must fail on it.
 
-Each segment's restorer (4/8.8) and driver (12/26.4) are four times the size they had on the
-schematic, and the input stage is alike. At code 0 the bank nodes carry mostly their own inverter's
-drain and the next inverter's gate, which grow with the inverter, so stronger bank inverters shorten
-code 127 far more than code 0. The small restorer and driver, on the other hand, took 171 of the
-373 ps of a segment at ss_hot and code 0 on the first layout, and that part falls with their size at
-both codes alike. The bank inverters keep 11/24.
+Each segment's driver (12/26.4) is four times the size it had on the schematic, and its restorer
+(8/21) eight times, with the input stage alike. At code 0 the bank nodes carry mostly their own
+inverter's drain and the next inverter's gate, which grow with the inverter, so stronger bank inverters
+shorten code 127 far more than code 0. The small restorer and driver, on the other hand, took 171 of
+the 373 ps of a segment at ss_hot and code 0 on the first layout, and that part falls with their size
+at both codes alike. The bank inverters keep 11/24. The restorer's PMOS is 2.6 times its NMOS, so that
+a segment falls as fast as it rises over the corners: the fall less the rise of a segment reads -0.9,
++1.1, -3.7, -0.7 and -3.1 ps at tt, ss_cold, ss_hot, ff_cold and ff_hot on the extracted line at code
+46, against +9.4 ps at tt with a 4/8.8 restorer, which moved the duty loop by three times that.
 
-The figures below are from `signoff run signoff/dly_line.toml -j 2` on this revision (no mismatch, both
-codes in one ngspice run a corner, about 250 CPU s a corner on a loaded machine), in ps:
+The tap buffer was retrimmed on the extracted line: true2 and comp2 are 8/14.1, the output PMOS 40 um
+and the split inverter 1.65/3.7. At code 46 the sampler taps' true rise against the complement fall,
+either edge, reads 0.8, 4.8, 3.2, 2.0 and 3.4 ps at tt, ss_cold, ss_hot, ff_cold and ff_hot with the
+eight slices' loads of `make dly-code`.
+
+The figures below are from `signoff run signoff/dly_line.toml` on this revision (no mismatch, both
+codes in one ngspice run a corner, 141 s for the five corners on a loaded machine), in ps:
 
 | corner | segment at code 0 | segment at code 127 | dly_range margin (at least 25) |
 |---|---|---|---|
-| tt | 226.4 | 560.5 | 106.9 |
-| ss_cold | 284.0 | 810.8 | 49.4 |
-| ss_hot | 288.5 | 771.1 | 44.9 |
-| ff_cold | 178.7 | 396.5 | 63.2 |
-| ff_hot | 190.6 | 405.7 | 72.4 |
+| tt | 215.7 | 540.7 | 117.6 |
+| ss_cold | 272.3 | 786.0 | 61.0 |
+| ss_hot | 274.5 | 744.8 | 58.8 |
+| ff_cold | 170.0 | 381.6 | 48.3 |
+| ff_hot | 180.4 | 390.3 | 57.0 |
 
-The run passed lock, drc, lvs, pex, the planted fault and the dly_range row at every corner. The
-first layout read 369.6 and 373.0 ps at code 0 at ss_cold and ss_hot (margins -36.2 and -39.7 ps).
+The run passed lock, drc, lvs, pex, the planted fault and the dly_range row at every corner (SIGNOFF
+PASS). The first layout read 369.6 and 373.0 ps at code 0 at ss_cold and ss_hot (margins -36.2 and
+-39.7 ps).
 
 `signoff/verpick.toml` names the layouts of dly_line and dly_tapbuf, so the lane's benches simulate the
 extracted line, and dly_ref's tap buffer is the drawn one like the line's tap3 buffer that the lock
 arbiter compares it with. The make targets outside sign-off do the same: `build/CORNER/cells.spice`
-takes `build/extracted/dly_line.spice` and `build/extracted/dly_tapbuf.spice` in place of the two
-schematics, and a rule redraws the layout and runs `signoff extract signoff/verpick.toml dly_line
-dly_tapbuf` when the layout script or a schematic changes. The extraction fails, and with it the
+takes `build/merged/dly_line.spice` and `build/merged/dly_tapbuf.spice` in place of the two
+schematics, and a rule redraws the layout, runs `signoff extract signoff/verpick.toml dly_line
+dly_tapbuf` with the merged netlists' names emptied, so that Magic's own are written, and merges them
+when the layout script or a schematic changes. The extraction fails, and with it the
 target, when LVS does not match.
 
 ## Byte logic
