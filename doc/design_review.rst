@@ -387,10 +387,12 @@ kit's stock flow on the byte's logic gave C9.
        ``decision_to_retime_ns`` and ``retime_to_decision_ns`` and counts its shares from the
        deserialised decisions, and ``make bbpd`` drives the arbiter 1 ps and 0.1 ps past its flip point
        (resolve 283 and 330 ps at tt with its wire loads, regeneration time constant 20.4 ps). Every
-       strobe-path net of dly_line, dly_tapbuf, dly_ref, bbpd, deser2 and gate_dly carries an estimated
-       wire load, and so do early and late in the lane; ``make dly-code`` reads the delay per code and
-       the tap skew with them. The sampler taps' skew meets 5 ps; tap3 and dly_ref's outputs, on the
-       arbiters alone, do not (``tap_skew``).
+       strobe-path net of dly_ref, bbpd, deser2 and gate_dly carries an estimated wire load, and so do
+       early and late in the lane. dly_line and dly_tapbuf are drawn (``layout/dly_line.tcl``) and
+       simulated from their extracted netlists, so their wiring is extracted, not estimated. On the
+       extracted line, after the restorer and the tap buffer were resized, the sampler taps' skew reads
+       at most 4.8 ps (ss_cold, code 46) against 5 ps; tap3 and dly_ref's outputs, on the arbiters
+       alone, do not meet it (``tap_skew``).
    * - C8
      - low
      - vp_slice_rx packed with a 32-bit vp_bitfifo and dropped two words after 24 net later slips.
