@@ -20,7 +20,7 @@ CELLS := $(RUN)/header.spice $(RUN)/cells.spice
 DRAWN := dly_line dly_tapbuf
 EXTRACTED := $(BUILD)/extracted
 
-.PHONY: setup lane test build channel rtl unit signoff dly-layout dly-layout-png bringup lane-shift order driver ctle vref vref-standin vref-offset strobe-rx strobe-rx-trim strobe-rx-mismatch strobe-rx-seeds duty-spread dly-code gate-dly burst strobe-burst bbpd lock spacing sampler backend offset ctle-large logic model model-params crossings plots sta clean
+.PHONY: setup lane test build channel rtl unit signoff dly-layout dly-layout-png bringup lane-shift order driver ctle vref vref-standin vref-offset strobe-rx strobe-rx-trim strobe-rx-mismatch strobe-rx-seeds duty-spread bbpd-tap dly-code gate-dly burst strobe-burst bbpd lock spacing sampler backend offset ctle-large logic model model-params crossings plots sta clean
 
 # SET-UP
 setup:
@@ -53,7 +53,7 @@ unit:
 	python3 -m pytest -q tests/test_lanemeas.py tests/test_channel.py tests/test_frontend.py tests/logic/test_check.py tests/test_model.py tests/test_logic_groups.py
 	tclsh tests/run_tcl.tcl tests/ctle.test tests/driver_measure.test tests/sampling_measure.test.tcl tests/edges.test tests/arbiters.test \
 	    tests/delay_timing.test tests/lock_search.test tests/strobe_rx_measure.test tests/waves.test \
-	    tests/crossings.test tests/burst.test tests/lane_deck.test tests/sta_summary.test tests/vref.test tests/strobe_burst.test
+	    tests/crossings.test tests/burst.test tests/lane_deck.test tests/sta_summary.test tests/vref.test tests/strobe_burst.test tests/bbpd_tap.test
 	tclsh tests/slice/test_tools.tcl
 	tclsh tests/slice/run.tcl
 	tclsh tests/slice/mutants.tcl
@@ -186,6 +186,12 @@ duty-spread: $(RUN)/cells.spice $(WAVE)
 	    --seeds $(SEEDS) > $(RUN)/strobe_rx_seeds.txt
 	tclsh benches/duty_spread.tcl --header $(RUN)/header_mismatch.spice --cells $(RUN)/cells.spice --corner $(CORNER) \
 	    --dir $(RUN)/duty_spread --errors $(RUN)/strobe_rx_seeds.txt
+
+# The mismatch of the bbpd flip point and of the tap buffer's true/complement skew, one seed, every
+# instance drawn on its own, as the seeded model runs make it.
+bbpd-tap: $(RUN)/cells.spice
+	tclsh benches/header.tcl $(CORNER) mismatch > $(RUN)/header_mismatch.spice
+	tclsh benches/bbpd_tap_seeds.tcl $(RUN)/header_mismatch.spice $(RUN)/cells.spice $(RUN)/bbpd_tap
 
 dly-code: $(CELLS)
 	tclsh benches/dly_code.tcl $(CELLS) $(RUN)/dly_code

@@ -1111,6 +1111,23 @@ Model
 - **A failed training crashed the model bench.** The estimate refuses a state without trained phases,
   so a circuit slip that stopped training gave no figure at all. The bench now prints the error code and
   a BER of 0.5, the rate of a guessed bit, and the row fails on that figure.
+- **The bbpd mismatch sweep cost 40 CPU s a flip.** The first deck swept two bbpd pairs over 26 tests
+  in 0.5 ps steps with a 2 ps largest step, 158 CPU s. With the default trtol and a 20 ps largest step
+  it ran about ten times faster but read the pin skews up to 1 ps off and gave a decision that flipped
+  back. ``benches/bbpd_tap_seeds.tcl`` runs trtol=1 with a 20 ps largest step, which gave the same
+  decisions as 0.47 ps steps on every test, and finds each flip with a coarse sweep and a fine run on
+  its own bracket, nine tests a pair.
+- **Idle loaded tap buffers still cost their share.** Ten loaded buffers in the arbiters' coarse run,
+  switching only in its first two cycles, added 55 CPU s. They run in a deck of their own, two cycles
+  long, at about 1.8 CPU s a buffer.
+- **dly_ref drivers put the flips outside the sweep.** With a dly_ref on each input of the arbiters the
+  drivers' own mismatch moved the pin skew by up to 7.8 ps against the source skew, beyond the ±6 ps
+  sweep, so one arbiter found its bracket only against the clearing test at -20 ps and the fine run
+  split 14 ps. The arbiters are driven by bare dly_tapbufs, whose offsets stayed within about 3 ps.
+- **A tight driver-offset check failed at tt.** The bench checked that every test's pin skew less its
+  source skew stayed within 0.5 ps of the mean, but a crossing read from the table carries up to
+  0.3 ps of step error, and one test at tt strayed by 0.55 ps. The check now allows 1 ps a test and
+  0.5 ps between the two runs' means, and the flip takes the mean offset, not one test's.
 
 Crossed corners
 ---------------

@@ -86,20 +86,23 @@ def load_trained(path):
 
 def duty_residual_ps(params):
     """Duty error left at 3 sigma once the duty loop has trimmed it: one step of dither inside the
-    trim range, and whatever the range cannot reach beyond it."""
+    trim range, whatever the range cannot reach beyond it, and the duty arbiter's own flip error,
+    to which the loop trims."""
     reach = DUTY_CODE_ZERO * params.duty_step_ps
-    return max(0.0, 3 * params.duty_sigma_ps - reach) + params.duty_step_ps
+    return max(0.0, 3 * params.duty_sigma_ps - reach) + params.duty_step_ps + 3 * params.bbpd_flip_sigma_ps
 
 
-def spacing_error_ps(params, dly_code, residual_ps):
-    """Worst of the six sample spacings against UI/3, with the duty error of either sign."""
+def spacing_error_ps(params, dly_code, residual_ps, skew_ps=0.0):
+    """Worst of the six sample spacings against UI/3, with the duty error and the tap skew each of
+    either sign. The skew moves the falling group, so it enters the two spacings between the groups."""
     d = float(params.segment_ps[dly_code])
     third = params.ui_ps / 3
     worst = abs(d - third)
     for error in (-residual_ps, residual_ps):
-        high = params.ui_ps + error
-        low = params.ui_ps - error
-        worst = max(worst, abs(high - 2 * d - third), abs(low - 2 * d - third))
+        for skew in (-skew_ps, skew_ps):
+            high = params.ui_ps + error
+            low = params.ui_ps - error
+            worst = max(worst, abs(high + skew - 2 * d - third), abs(low - skew - 2 * d - third))
     return worst
 
 
@@ -133,10 +136,12 @@ def estimate(params, trained):
     figures["wc_eye_centre_ps"] = centre
     one, zero = stateye.worst_levels(channel, centre, phases)
     figures["wc_eye_offset_mv"] = 500.0 * (one + zero)
-    spacing = spacing_error_ps(params, trained["dly_code"], residual)
+    skew = 3 * params.tap_skew_sigma_ps
+    spacing = spacing_error_ps(params, trained["dly_code"], residual, skew)
     reach = params.ui_ps / 6 + spacing
     figures["spacing_error_ps"] = spacing
     figures["duty_residual_ps"] = residual
+    figures["tap_skew_3sigma_ps"] = skew
     figures["pick_reach_ps"] = reach
     qs, margins = [], []
     for side, sign in (("early", -1.0), ("late", 1.0)):

@@ -25,9 +25,9 @@ GATE_CODES = 16
 
 SCALARS = ("ui_ps", "strobe_to_tap0_ps", "bbpd_flip_ps", "clkb_skew_ps", "clkb_fall_skew_ps", "lock_offset_ps",
            "duty_offset_ps", "strobe_duty_error_ps", "duty_step_ps", "duty_sigma_ps", "strobe_offset_sigma_mv",
-           "sampler_offset_sigma_mv", "noise_mv_rms", "jitter_ps_rms")
-NONNEGATIVE = ("duty_sigma_ps", "strobe_offset_sigma_mv", "sampler_offset_sigma_mv", "noise_mv_rms",
-               "jitter_ps_rms")
+           "sampler_offset_sigma_mv", "bbpd_flip_sigma_ps", "tap_skew_sigma_ps", "noise_mv_rms", "jitter_ps_rms")
+NONNEGATIVE = ("duty_sigma_ps", "strobe_offset_sigma_mv", "sampler_offset_sigma_mv", "bbpd_flip_sigma_ps",
+               "tap_skew_sigma_ps", "noise_mv_rms", "jitter_ps_rms")
 
 
 class ParameterError(ValueError):
@@ -82,6 +82,8 @@ class Params:
     strobe_offset_sigma_mv: float
     sampler_offset_sigma_mv: float
     ctle_offset_sigma_mv: float  # output-referred, shared by the six samplers of a DQ
+    bbpd_flip_sigma_ps: float
+    tap_skew_sigma_ps: float            # complement output against the true one of a loaded tap buffer
     noise_mv_rms: float
     jitter_ps_rms: float
     edge_shift_ps: list          # displacement of the toggling preamble's edges, rising edge first
@@ -155,6 +157,8 @@ def parse_params(raw):
         strobe_offset_sigma_mv=scalars["strobe_offset_sigma_mv"],
         sampler_offset_sigma_mv=scalars["sampler_offset_sigma_mv"],
         ctle_offset_sigma_mv=ctle_offset,
+        bbpd_flip_sigma_ps=scalars["bbpd_flip_sigma_ps"],
+        tap_skew_sigma_ps=scalars["tap_skew_sigma_ps"],
         noise_mv_rms=scalars["noise_mv_rms"],
         jitter_ps_rms=scalars["jitter_ps_rms"],
         edge_shift_ps=shift,
@@ -208,6 +212,8 @@ class Case:
     latency_ns: float = 50.0            # read issue to static preamble, arrival phase included
     offset_sign: int = -1               # strobe receiver output in Hi-Z, +1 is high
     duty_error_ps: float = 0.0          # strobe receiver mismatch, high time minus UI, on top of the corner's own
+    flip_errors_ps: tuple = (0.0, 0.0)  # lock and duty bbpd mismatch, added to the corner's flip point
+    tap_skew_ps: float = 0.0            # sampler taps' complement outputs late against their true outputs
     stuck: dict = field(default_factory=dict)     # DQ to the level it is stuck at
     strobe: bool = True                 # False: the DRAM never drives the strobe
     random: bool = True                 # False: no noise, jitter or sampler offsets
@@ -321,8 +327,8 @@ class FrontEnd:
         return self.ui + self.duty_error_ps()
 
     def spacings_ps(self):
-        d, high = self.segment(), self.high_time_ps()
-        return [d, d, high - 2 * d, d, d, 2 * self.ui - high - 2 * d]
+        d, high, skew = self.segment(), self.high_time_ps(), self.case.tap_skew_ps
+        return [d, d, high - 2 * d + skew, d, d, 2 * self.ui - high - 2 * d - skew]
 
     def spacing_error_ps(self):
         errors = [s - 2 * self.ui / 6 for s in self.spacings_ps()]
@@ -460,7 +466,7 @@ class FrontEnd:
             last.next_rise = t
             tap3b = last.fall + 3 * last.segment + self.params.duty_offset_ps + self._jitter()
             referenceb = t + self.params.clkb_fall_skew_ps
-            last.duty_late = int(tap3b - referenceb > self.params.bbpd_flip_ps)
+            last.duty_late = int(tap3b - referenceb > self.params.bbpd_flip_ps + self.case.flip_errors_ps[1])
         self.open_cycle = Cycle(rise=t, segment=self.segment(), ctle=self.codes.ctle, burst=burst, label=label)
         if burst >= 0:
             self.bursts[burst].rises.append(label)
@@ -501,10 +507,12 @@ class FrontEnd:
         # lock arbiter: tap3 from the rise against reference from this fall
         tap3 = cycle.rise + 3 * d + self.params.lock_offset_ps + self._jitter()
         reference = fall + self.params.clkb_skew_ps
-        cycle.lock_early = int(reference - tap3 > self.params.bbpd_flip_ps)
+        cycle.lock_early = int(reference - tap3 > self.params.bbpd_flip_ps + self.case.flip_errors_ps[0])
 
+        # The skew moves the falling group against the rising one. tap3b and referenceb carry a skew
+        # each, and the duty arbiter compares the two, so a skew common to the buffers cancels there.
         taps = np.array([0.0, d, 2 * d])
-        times = np.concatenate((cycle.rise + taps, fall + taps))
+        times = np.concatenate((cycle.rise + taps, fall + taps + self.case.tap_skew_ps))
         times = np.broadcast_to(times, (DQ_COUNT, 2 * PHASES)).copy()
         if self.jitter_ps:
             times += self.rng.normal(0.0, self.jitter_ps, times.shape)
@@ -557,7 +565,7 @@ class FrontEnd:
         peak = self.peak_ps(self.codes.ctle)
         times = {}
         for group, edge in (("rise", self.strobe_to_tap0_ps - error / 2),
-                            ("fall", self.strobe_to_tap0_ps + error / 2)):
+                            ("fall", self.strobe_to_tap0_ps + error / 2 + self.case.tap_skew_ps)):
             t = edge + select * d - self.skews_ps[dq]
             times[group] = round(t - self.ui * round((t - peak) / self.ui), 1)
         return times

@@ -29,6 +29,13 @@ DELAY_RUNS = 2
 NOISE_MV_RMS = 4.0
 JITTER_PS_RMS = 15.0
 
+# The bbpd and tap-buffer mismatch run draws every instance on its own, so its samples come from one
+# seeded deck. On a loaded machine an arbiter pair (a lock and a duty flip) costs about 11 CPU s, a
+# loaded tap buffer about 1.8 s and each of the three ngspice runs 5 s to read, so 10 flips and 12
+# buffers take about 100 CPU s a corner; 30 of each would take about 240 s.
+MISMATCH_ARBITER_PAIRS = 5
+MISMATCH_BUFFERS = 12
+
 
 class StepError(Exception):
     pass
@@ -210,6 +217,48 @@ def strobe_duty_sigma(runs, seeds):
     return float(np.std(duty, ddof=1)), float(np.mean(duty)), float(np.std(offset, ddof=1))
 
 
+# BBPD AND TAP BUFFER MISMATCH
+
+def mismatch_figures(text, arbiters, buffers):
+    """Figures of one bbpd_tap_seeds run. Every `name = value` line must hold one plain number, and the run
+    must print the flip of each lock and duty arbiter and both skews of each buffer once."""
+    found = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*", line)
+        if not match:
+            continue
+        name, value = match.groups()
+        if not re.fullmatch(pulses.NUMBER, value):
+            raise StepError(f"bbpd_tap_seeds: garbled line '{line.strip()}'")
+        if name in found:
+            raise StepError(f"bbpd_tap_seeds: {name} printed twice")
+        found[name] = float(value)
+    if found.get("arbiters") != arbiters or found.get("buffers") != buffers:
+        raise StepError(f"bbpd_tap_seeds ran {found.get('arbiters')} arbiter pairs and {found.get('buffers')} buffers, "
+                        f"not {arbiters} and {buffers}")
+    names = ([f"{kind}_flip_ps_{k}" for k in range(1, arbiters + 1) for kind in ("lock", "duty")]
+             + [f"{edge}_skew_ps_{m}" for m in range(1, buffers + 1) for edge in ("rise", "fall")])
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise StepError(f"bbpd_tap_seeds printed no {', '.join(missing)}")
+    return found
+
+
+def mismatch_sigmas(found, arbiters, buffers):
+    """Flip sigma and mean over both arbiters of every pair, and the tap skew of the edge with the larger
+    sample sigma. Returns (flip_sigma_ps, flip_mean_ps, skew_sigma_ps, skew_mean_ps, edge)."""
+    if arbiters < 1 or buffers < 2:
+        raise StepError("the bbpd and tap skew sigmas need two samples or more")
+    flips = np.array([found[f"{kind}_flip_ps_{k}"] for k in range(1, arbiters + 1) for kind in ("lock", "duty")])
+    best = None
+    for edge in ("rise", "fall"):
+        skews = np.array([found[f"{edge}_skew_ps_{m}"] for m in range(1, buffers + 1)])
+        sigma = float(np.std(skews, ddof=1))
+        if best is None or sigma > best[0]:
+            best = (sigma, float(np.mean(skews)), edge)
+    return float(np.std(flips, ddof=1)), float(np.mean(flips)), best[0], best[1], best[2]
+
+
 def duty_step(found, corner):
     """Duty trim step a code from the arbiters bench figures, and where it came from.
 
@@ -319,6 +368,14 @@ def build(args):
     # The flip has read 0.16 ps either way at every corner, so a 4 ps bracket holds it with room; a flip
     # outside the bracket fails the bench.
     jobs["bbpd"] = lambda: bench("bbpd", "bbpd.tcl", "--bracket", "-2 2", "--resolution", "0.5")
+
+    # One seeded header serves the bbpd and tap-buffer run, since every instance in its deck draws its own mismatch.
+    if args.seeds > 0:
+        jobs["bbpd_tap"] = lambda: run_step(
+            "bbpd_tap", ["tclsh", os.path.join(ROOT, "benches", "bbpd_tap_seeds.tcl"), seeded[1], cells,
+                         os.path.join(corner_dir, "bbpd_tap"), "--arbiters", str(MISMATCH_ARBITER_PAIRS),
+                         "--buffers", str(MISMATCH_BUFFERS)],
+            log_dir, cpu, lambda text: mismatch_figures(text, MISMATCH_ARBITER_PAIRS, MISMATCH_BUFFERS))
 
     # GATE DELAY PER FINE CODE
     jobs["gate_dly"] = lambda: run_gate_dly(header, cells, os.path.join(corner_dir, "gate_dly"), log_dir, cpu)
@@ -474,6 +531,22 @@ def build(args):
                        f"VREF at the driver mid-level {mid_mv} mV")
     flip = pulses.need(results["bbpd"], "flip_ps", "bbpd bench")
 
+    # BBPD FLIP AND TAP SKEW SIGMA
+    if args.seeds == 0:
+        flip_sigma = skew_sigma = 0.0
+        flip_mean = skew_mean = skew_edge = None
+        flip_sigma_source = skew_sigma_source = ("no mismatch (no seeds): the model trains codes for the "
+                                                 "transistor lane")
+    else:
+        flip_sigma, flip_mean, skew_sigma, skew_mean, skew_edge = mismatch_sigmas(
+            results["bbpd_tap"], MISMATCH_ARBITER_PAIRS, MISMATCH_BUFFERS)
+        flip_sigma_source = (f"bbpd_tap_seeds bench at {args.corner}, seed 1, {MISMATCH_ARBITER_PAIRS} lock and "
+                             f"{MISMATCH_ARBITER_PAIRS} duty bbpds each driven by two dly_tapbufs and loaded by a "
+                             f"retime_ff and 15 fF, each flip read to 0.5 ps of pin skew")
+        skew_sigma_source = (f"bbpd_tap_seeds bench at {args.corner}, seed 1, {MISMATCH_BUFFERS} dly_refs with a "
+                             f"sampler, clk_load, ff_load pins=91 and 30 fF on each output, complement against "
+                             f"true on the {skew_edge} of the input (the edge with the larger sigma)")
+
     # STROBE_RX DUTY ERROR AND OFFSET SIGMA
     # With no seeds the given sigmas stand, since the lane that the run trains for has no mismatch.
     if args.seeds == 0:
@@ -526,6 +599,8 @@ def build(args):
         "strobe_offset_sigma_mv": round(strobe_offset_sigma, 3),
         "sampler_offset_sigma_mv": round(offset_sigma, 3),
         "ctle_offset_sigma_mv": round(ctle_sigma, 3),
+        "bbpd_flip_sigma_ps": round(flip_sigma, 3),
+        "tap_skew_sigma_ps": round(skew_sigma, 3),
         "noise_mv_rms": NOISE_MV_RMS,
         "jitter_ps_rms": JITTER_PS_RMS,
         "sources": {
@@ -547,6 +622,8 @@ def build(args):
             "strobe_offset_sigma_mv": strobe_offset_source,
             "sampler_offset_sigma_mv": offset_source,
             "ctle_offset_sigma_mv": ctle_source,
+            "bbpd_flip_sigma_ps": flip_sigma_source,
+            "tap_skew_sigma_ps": skew_sigma_source,
             "noise_mv_rms": "specification",
             "jitter_ps_rms": "specification",
         },
@@ -566,6 +643,9 @@ def build(args):
                    gate_step_ps=(gate_delay[-1] - gate_delay[0]) / (GATE_CODES - 1),
                    **{(f"path_{name}" if name in ("dly_code", "first_data_ns", "cycles") else name): value
                       for name, value in arbiter.items()})
+    figures.update(bbpd_flip_sigma_ps=flip_sigma, tap_skew_sigma_ps=skew_sigma)
+    if flip_mean is not None:
+        figures.update(bbpd_flip_mismatch_mean_ps=flip_mean, tap_skew_mismatch_mean_ps=skew_mean)
     if ctle_code is not None:
         figures["ctle_offset_code"] = ctle_code
     if duty_mean is not None:

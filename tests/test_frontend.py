@@ -96,6 +96,10 @@ def test_synthetic_file_loads():
     lambda raw: raw.__setitem__("noise_mv_rms", "4 mV"),
     lambda raw: raw.__setitem__("noise_mv_rms", -4.0),
     lambda raw: raw.__setitem__("bbpd_flip_ps", float("nan")),
+    lambda raw: raw.pop("bbpd_flip_sigma_ps"),
+    lambda raw: raw.pop("tap_skew_sigma_ps"),
+    lambda raw: raw.__setitem__("bbpd_flip_sigma_ps", -0.5),
+    lambda raw: raw.__setitem__("tap_skew_sigma_ps", "1.5 ps"),
     lambda raw: raw["segment_ps"].__setitem__(5, 0.0),
     lambda raw: raw["pulse"]["victim_v"].pop("7"),
     lambda raw: raw["pulse"]["baseline_v"].__setitem__("3", None),
@@ -219,10 +223,11 @@ def test_normal_reads_continue_the_stream():
 
 
 # DECISIONS
-def lock_share(segment_ps, duty_error_ps=0.0, duty_code=16, key="lock", **changes):
+def lock_share(segment_ps, duty_error_ps=0.0, duty_code=16, key="lock", flip_errors_ps=(0.0, 0.0), **changes):
     values = dict(clkb_skew_ps=0.0, lock_offset_ps=0.0)
     values.update(changes)
-    front = FrontEnd(params(segment_ps=[segment_ps] * 128, **values), Case(seed=2, duty_error_ps=duty_error_ps))
+    front = FrontEnd(params(segment_ps=[segment_ps] * 128, **values),
+                     Case(seed=2, duty_error_ps=duty_error_ps, flip_errors_ps=flip_errors_ps))
     front.codes = Codes(dly=64, duty=duty_code, ctle=6)
     edges = run_reads(front, ["training"] * 40)
     field = "lock_early" if key == "lock" else "duty_late"
@@ -279,6 +284,22 @@ def test_duty_offset_and_clkb_fall_skew_move_the_duty_decision_and_not_the_lock(
     assert 0.11 < fall < 0.21
     assert abs(both - 0.5) < 0.07
     assert abs(lock - 0.5) < 0.07
+
+
+def test_flip_errors_move_each_arbiter_alone():
+    # A lock arbiter flipping 15 ps late reads early one jitter sigma less often at balance, and the
+    # duty arbiter's own error moves only the duty decision.
+    balanced = (1000.0 - 0.1) / 3
+    lock_late, _ = lock_share(balanced, flip_errors_ps=(15.0, 0.0))
+    lock_early, _ = lock_share(balanced, flip_errors_ps=(-15.0, 0.0))
+    duty_untouched, _ = lock_share(balanced, key="duty", flip_errors_ps=(15.0, 0.0))
+    duty_late, _ = lock_share(balanced, key="duty", flip_errors_ps=(0.0, 15.0))
+    lock_untouched, _ = lock_share(balanced, flip_errors_ps=(0.0, 15.0))
+    assert 0.11 < lock_late < 0.21
+    assert 0.79 < lock_early < 0.89
+    assert 0.11 < duty_late < 0.21
+    assert abs(duty_untouched - 0.5) < 0.07
+    assert abs(lock_untouched - 0.5) < 0.07
 
 
 def test_strobe_duty_error_adds_to_the_case_and_moves_both_decisions():
@@ -540,3 +561,36 @@ def test_sample_times():
     assert front.sample_times_ps(1, 2)["rise"] == pytest.approx(1234 - 6 + 668 - 1000)
     assert front.sample_times_ps(2, 0)["rise"] == pytest.approx(1234 - 6 + 900 - 1000)
     assert math.isclose(front.peak_ps(6), 1100.0)
+
+
+def test_tap_skew_moves_the_spacings_between_the_groups():
+    # 5 ps of skew lengthens the spacing into the falling group and shortens the one out of it.
+    front = FrontEnd(params(segment_ps=[1000.0 / 3] * 128), Case(tap_skew_ps=5.0))
+    assert front.spacings_ps() == pytest.approx([1000.0 / 3] * 2 + [1000.0 / 3 + 5.0] + [1000.0 / 3] * 2
+                                                + [1000.0 / 3 - 5.0])
+    assert abs(front.spacing_error_ps()) == pytest.approx(5.0)
+
+
+def test_tap_skew_moves_the_falling_group_alone():
+    plain = FrontEnd(params(), Case(duty_error_ps=12.0))
+    skewed = FrontEnd(params(), Case(duty_error_ps=12.0, tap_skew_ps=7.0))
+    for front in (plain, skewed):
+        front.codes = Codes(dly=42, duty=16, ctle=6)
+    assert skewed.sample_times_ps(0, 2)["rise"] == pytest.approx(plain.sample_times_ps(0, 2)["rise"])
+    assert skewed.sample_times_ps(0, 2)["fall"] == pytest.approx(plain.sample_times_ps(0, 2)["fall"] + 7.0)
+
+
+def test_tap_skew_moves_the_falling_samples():
+    # A lone bit from 0 ps crosses zero at 950 ps on its falling ramp. The first falling-group sample at
+    # 945 ps takes it, a skew of 10 ps (not 2.5) moves that sample past the crossing, and -10 ps keeps it.
+    def falling_sample(skew):
+        front = FrontEnd(square_params(jitter_ps_rms=0.0, noise_mv_rms=0.0, sampler_offset_sigma_mv=0.0),
+                         Case(random=False, tap_skew_ps=skew))
+        front.victim_times = [np.array([0.0])] * frontend.DQ_COUNT
+        cycle = frontend.Cycle(rise=-55.0, segment=front.segment(), ctle=0, burst=-1)
+        front._finish_cycle(cycle, 945.0)
+        return int(cycle.samples[0][3])
+    assert falling_sample(0.0) == 1
+    assert falling_sample(2.5) == 1
+    assert falling_sample(10.0) == 0
+    assert falling_sample(-10.0) == 1

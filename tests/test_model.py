@@ -188,13 +188,72 @@ def test_estimate_takes_the_ctle_offset_at_the_sampler_input():
 def test_spacing_error_from_segment_and_duty():
     table = frontend.parse_params(json.load(open(os.path.join(ROOT, "tests", "cases", "model_params_synthetic.json"))))
     table.segment_ps = np.full(128, 340.0)
-    table.duty_step_ps, table.duty_sigma_ps = 2.5, 5.0
+    table.duty_step_ps, table.duty_sigma_ps, table.bbpd_flip_sigma_ps = 2.5, 5.0, 0.0
     residual = estimate.duty_residual_ps(table)
     assert residual == pytest.approx(2.5)
     # spacings 340, 340, 1002.5 - 680 = 322.5, and on the other side 317.5
     assert estimate.spacing_error_ps(table, 0, residual) == pytest.approx(1000.0 / 3 - 317.5)
     table.duty_sigma_ps = 20.0
     assert estimate.duty_residual_ps(table) == pytest.approx(60.0 - 40.0 + 2.5)
+
+
+def test_duty_residual_takes_the_flip_at_3_sigma():
+    # The duty loop trims to its arbiter's flip, so 3 x 0.5 ps joins one trim step of 2.5 ps.
+    table = frontend.parse_params(json.load(open(os.path.join(ROOT, "tests", "cases", "model_params_synthetic.json"))))
+    table.duty_step_ps, table.duty_sigma_ps, table.bbpd_flip_sigma_ps = 2.5, 5.0, 0.5
+    assert estimate.duty_residual_ps(table) == pytest.approx(4.0)
+
+
+def test_tap_skew_enters_the_spacings_between_the_groups():
+    # Spacings 340, 340 and 1000 - 680 + s on one side, 1000 - 680 - s on the other: 5 ps of skew
+    # takes the worst from 13.33 to 18.33 ps whatever its sign, and the spacings within a group keep 6.67.
+    table = frontend.parse_params(json.load(open(os.path.join(ROOT, "tests", "cases", "model_params_synthetic.json"))))
+    table.segment_ps = np.full(128, 340.0)
+    assert estimate.spacing_error_ps(table, 0, 0.0) == pytest.approx(1000.0 / 3 - 320.0)
+    assert estimate.spacing_error_ps(table, 0, 0.0, 5.0) == pytest.approx(1000.0 / 3 - 315.0)
+    assert estimate.spacing_error_ps(table, 0, 2.5, 5.0) == pytest.approx(1000.0 / 3 - 312.5)
+    table.segment_ps = np.full(128, 1000.0 / 3)
+    assert estimate.spacing_error_ps(table, 0, 0.0, 5.0) == pytest.approx(5.0)
+
+
+# BBPD AND TAP BUFFER MISMATCH
+
+def mismatch_text(lock, duty, rise, fall, extra=""):
+    lines = [f"lock_flip_ps_{k} = {value}" for k, value in enumerate(lock, 1)]
+    lines += [f"duty_flip_ps_{k} = {value}" for k, value in enumerate(duty, 1)]
+    lines += [f"rise_skew_ps_{m} = {value}" for m, value in enumerate(rise, 1)]
+    lines += [f"fall_skew_ps_{m} = {value}" for m, value in enumerate(fall, 1)]
+    lines += [f"arbiters = {len(lock)}", f"buffers = {len(rise)}", "flip_sigma_ps = 1.0"]
+    return "\n".join(lines) + "\n" + extra
+
+
+def test_mismatch_sigmas_known_values():
+    # Flips of -1, 1, -1, 1 have a sample sigma of sqrt(4/3); the fall skews' larger sigma is picked.
+    found = params.mismatch_figures(mismatch_text([-1.0, -1.0], [1.0, 1.0], [4.0, 4.2, 4.4], [-2.0, 0.0, 2.0]), 2, 3)
+    flip_sigma, flip_mean, skew_sigma, skew_mean, edge = params.mismatch_sigmas(found, 2, 3)
+    assert flip_sigma == pytest.approx(math.sqrt(4.0 / 3.0))
+    assert flip_mean == pytest.approx(0.0)
+    assert (skew_sigma, skew_mean, edge) == (pytest.approx(2.0), pytest.approx(0.0), "fall")
+
+
+def test_mismatch_sigmas_pick_the_larger_edge_in_either_order():
+    rise, fall = [-2.0, 0.0, 2.0], [4.0, 4.2, 4.4]
+    found = params.mismatch_figures(mismatch_text([0.0], [1.0], rise, fall), 1, 3)
+    assert params.mismatch_sigmas(found, 1, 3)[2:] == (pytest.approx(2.0), pytest.approx(0.0), "rise")
+    found = params.mismatch_figures(mismatch_text([0.0], [1.0], fall, rise), 1, 3)
+    assert params.mismatch_sigmas(found, 1, 3)[2:] == (pytest.approx(2.0), pytest.approx(0.0), "fall")
+
+
+@pytest.mark.parametrize("text, counts", [
+    (mismatch_text([0.1], [0.2], [1.0, 2.0], [1.0, 2.0], "duty_flip_ps_1 = 0.3\n"), (1, 2)),
+    (mismatch_text([0.1], [0.2], [1.0, 2.0], [1.0, 2.0], "rise_skew_ps_3 = nan\n"), (1, 2)),
+    (mismatch_text([0.1], [0.2], [1.0, 2.0], [1.0, 2.0]).replace("fall_skew_ps_2 = 2.0\n", ""), (1, 2)),
+    (mismatch_text([0.1], [0.2], [1.0, 2.0], [1.0, 2.0]), (2, 2)),
+    ("", (1, 2)),
+])
+def test_garbled_mismatch_figures_fail(text, counts):
+    with pytest.raises(params.StepError):
+        params.mismatch_figures(text, *counts)
 
 
 # PARAMETER RUNS
@@ -590,6 +649,20 @@ def test_estimate_of_synthetic_set_picks_the_worst_dq():
     one, zero = stateye.worst_levels(stateye.Channel.from_params(table, 4), figures["wc_eye_centre_ps"], phases)
     assert figures["wc_eye_offset_mv"] == pytest.approx(500.0 * (one + zero))
     assert figures["wc_eye_height_mv"] >= 1000.0 * (one - zero) - 1e-6
+
+
+def test_estimate_takes_the_tap_skew_at_3_sigma():
+    # 1.5 ps of skew sigma reaches the spacings as 4.5 ps; with no skew the spacing error is smaller by as much
+    # wherever a spacing between the groups is the worst.
+    table = frontend.load_params(os.path.join(ROOT, "tests", "cases", "model_params_synthetic.json"))
+    table.segment_ps = np.full(128, 330.0)
+    state = estimate.parse_trained(trained_state())
+    skewed = estimate.estimate(table, state)
+    table.tap_skew_sigma_ps = 0.0
+    plain = estimate.estimate(table, state)
+    assert skewed["tap_skew_3sigma_ps"] == pytest.approx(4.5)
+    assert skewed["spacing_error_ps"] == pytest.approx(plain["spacing_error_ps"] + 4.5)
+    assert skewed["pick_reach_ps"] == pytest.approx(plain["pick_reach_ps"] + 4.5)
 
 
 # PULSE RUNS IN TWO HALVES

@@ -36,6 +36,8 @@ def train_case_setup(params, seed):
         latency_ns=50.0 + round(float(rng.uniform(0.0, 8.0)), 2),
         offset_sign=1 if rng.random() < 0.5 else -1,
         duty_error_ps=3 * params.duty_sigma_ps * (1 if rng.random() < 0.5 else -1),
+        flip_errors_ps=tuple(3 * params.bbpd_flip_sigma_ps * (1 if rng.random() < 0.5 else -1) for _ in range(2)),
+        tap_skew_ps=3 * params.tap_skew_sigma_ps * (1 if rng.random() < 0.5 else -1),
     )
 
 

@@ -126,6 +126,7 @@ is from `make order` on this design (48 CPU minutes, 31 minutes of wall time).
 | strobe_rx offset sigma and duty error sigma, full bench before the trim centre unit, duty code 16, 12 seeds at tt and 20 at ff_hot (the earlier receiver: 30, 30 and 20 seeds at tt, ss_cold and ff_hot) | 2.6 mV and 15.3 ps, 2.8 mV and 10.6 ps (means 1.9 and 4.9 mV, -1.4 and -6.4 ps); earlier 2.4 mV and 11.2 ps, 2.4 mV and 17.1 ps, 6.6 mV and 20.7 ps, and 2.5 mV and 13.7 ps on the same 12 seeds at tt | tt, ff_hot | 3 mV, 7 ps budget | `make strobe-rx-mismatch CORNER=...` |
 | strobe_rx offset sigma and duty error sigma (duty error mean), duty code 16, seeds 1 to 30, pad wave of the corner, earlier receiver | 2.4 mV and 11.3 ps (+0.7), 2.4 mV and 17.3 ps (+4.4), 2.7 mV and 14.2 ps (-3.1), 2.4 mV and 9.0 ps (-2.3), 6.2 mV and 18.8 ps (-23.3 ps) | tt, ss_cold, ss_hot, ff_cold, ff_hot | 3 mV, 7 ps budget | `make strobe-rx-seeds CORNER=... SEEDS=30` |
 | strobe_rx duty error sigma on seeds 1 to 10, short run on the pad wave against the full bench, earlier receiver | 14.97 against 14.89 ps, 26.23 against 26.30 ps; largest difference of one seed 0.28 and 1.04 ps | tt, ff_hot | | `make strobe-rx-seeds SEEDS=10`, `benches/strobe_rx_mismatch.tcl ... 10` |
+| bbpd flip sigma (mean) over five lock and five duty bbpds of one seeded deck, and tap buffer true/complement skew sigma (mean) of the edge with the larger sigma over twelve loaded dly_refs | 0.44 ps (+0.21) and 1.83 ps (-1.11, fall), 0.49 ps (+0.22) and 2.58 ps (-4.50, fall) | tt, ss_cold | 3 ps and 5 ps of the spacing budget, at 3 sigma | `make model-params CORNER=...` (`benches/bbpd_tap_seeds.tcl`), `make bbpd-tap CORNER=...` |
 | channel loss at 500 MHz | 9.0 dB | none | 9 dB | `python3 channel/fit.py` |
 | blocks at eight crossed corners, misses | driver code range (3 crossings), strobe_rx duty error at sf_cold and fs_hot, tap skew (3, and ss_cold), delay step at sf_cold, sampler clock-to-q (3) | crossings | as each block | `make crossings` |
 
@@ -780,6 +781,8 @@ the corner:
   the eight codes
 - the strobe receiver's duty error sigma and offset sigma from the same 30 seeds of
   `benches/strobe_rx_seeds.tcl`
+- the bbpd flip sigma and the tap buffers' true/complement skew sigma from one deck on seed 1 of
+  `benches/bbpd_tap_seeds.tcl`
 
 The strobe receiver's duty error sigma and offset sigma come from the same seeds in
 `benches/strobe_rx_seeds.tcl`, one short ngspice run a seed. Each run sweeps the true leg at DC for the
@@ -797,7 +800,27 @@ ff_hot, and each seed's duty error within 1.1 ps. With no seeds, in the lane's o
 at the corner wrote (`WAVE=` names another). The duty trim step comes
 from the arbiters bench at the same corner. Its read runs on past the eight data cycles as a longer
 read, the code alternates between 20 and 12 every two cycles from data cycle 9, and the step is fitted
-on data cycles 10 to 20 with the drift taken out. The statistical eye convolves the ISI of every cursor, victim and aggressor, with 4 mV rms
+on data cycles 10 to 20 with the drift taken out.
+
+The bbpd and tap-buffer sigmas come from one deck on the first seeded header, because the kit draws
+mismatch for each instance on its own: two equal pairs of dly_tapbufs in one deck read offsets of -1.2
+and -0.2 ps between the lock arbiter's inputs and -0.6 and -3.1 ps between the duty arbiter's, and a
+second run of the same deck repeated each figure. Five pairs of lock and duty bbpds, each input driven by its own dly_tapbuf with
+3 fF of wire and each output loaded by a retime_ff and 15 fF as in the lane, see one strobe cycle a
+test. A coarse sweep moves the skew from -6 to +6 ps in 3 ps steps, and a second run splits each
+arbiter's bracket into 0.5 ps steps after a clearing test. Each flip is found on the source skew,
+which the simulator holds exactly, and moved to the pins by the drivers' offset averaged over the
+tests, because a crossing read from the table carries up to 0.3 ps of step error. Twelve dly_refs, each
+with a sampler, clk_load, ff_load pins=91 and 30 fF on both outputs as `benches/dly_code.tcl` loads a
+tap, give the complement's edge against the true one on the input's rise and fall, and the model takes
+the edge with the larger sigma. The lock and duty flips pool into one sample of ten. The run costs about
+100 CPU s a corner, against an aim of 60 s, so it holds ten flips and twelve buffers rather than 30 of
+each (about 240 s). With no seeds both sigmas are zero. The logic trains with each arbiter's flip and
+the tap skew at three sigma, each with a sign from the seed like the duty error, and the estimate adds
+the duty arbiter's flip at three sigma to the duty residual and the tap skew at three sigma to the two
+spacings between the rising and falling groups. `make bbpd-tap CORNER=...` runs the bench alone.
+
+The statistical eye convolves the ISI of every cursor, victim and aggressor, with 4 mV rms
 Gaussian noise, puts the sampler offset and the CTLE output offset, added as a root sum of squares,
 at three sigma against each bit, and spreads it in time by 15 ps rms Gaussian jitter. The front end
 gives each DQ one CTLE offset draw, shared by its six samplers. The BER is an estimate at each DQ's
