@@ -14,8 +14,7 @@ cwdummy dummy vss 20f $ estimated wire load, stands for the bank node so the Mil
 xtap s0 out outb vdd vss dly_tapbuf
 
 * WIRES
-cwinbuf inbuf vss 1f $ estimated wire load, as the line's
-cws0 s0 vss 6f $ estimated wire load, as the line's s0
-cwout out vss 3f $ estimated wire load, 20 um to the lock arbiter, as tap3
-cwoutb outb vss 3f $ estimated wire load, 20 um to the duty arbiter, as tap3b
+* The drawn tap buffer carries the same output wiring as tap3's, so out and outb get no more.
+cwinbuf inbuf vss 10f $ estimated wire load, the line's extracted inbuf (9.8 fF)
+cws0 s0 vss 14f $ estimated wire load, with the tap buffer's own 2.4 fF the line's extracted s0 (16.0 fF)
 .ends dly_ref

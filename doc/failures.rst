@@ -662,6 +662,13 @@ Delay-line layout
   true2 and comp2 of 8/14.1, a 40 um output PMOS and a 1.65/3.7 split inverter, which read at most
   4.8 ps on the extracted line (ss_cold, code 46). The legs' offset over the corners is left, since it
   comes from the pass gate against the inverter.
+- **Reference left with the schematic's wire estimates.** The spacing bench at ss_cold on the
+  extracted line closed both loops at codes 20/15 with the spacings 322.7 to 368.7 ps against 373, the
+  tap2 to tap0b spacing 364.6 ps and the segments 326 ps (335 and 348 ps on the schematic). The lock
+  makes tap3 meet dly_ref's output, and the line's extracted input stage carries 9.8 fF on inbuf and
+  16.0 fF on s0, where dly_ref kept the schematic's 1 and 6 fF, so the line ran late by its input stage
+  and the lock shortened every segment. dly_ref's estimates now follow the extracted line, and its
+  outputs lose the 3 fF arbiter wire that tap3 no longer has, since both buffers are the drawn one.
 - **A planted layout slip that only a row can see.** Slips that pass DRC and LVS add wire capacitance
   only, because the line is extracted without wire resistance. A met3 stub on each segment's restorer
   output, running back along the bank inverters (about 155 um), moved the segment at code 0 at ss_hot
