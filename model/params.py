@@ -35,6 +35,8 @@ JITTER_PS_RMS = 15.0
 # buffers take about 100 CPU s a corner; 30 of each would take about 240 s.
 MISMATCH_ARBITER_PAIRS = 5
 MISMATCH_BUFFERS = 12
+# Seed 1 puts one duty arbiter's flip beyond 6 ps of source skew with the retrimmed tap buffers.
+MISMATCH_FLIP_RANGE_PS = 12
 
 
 class StepError(Exception):
@@ -374,7 +376,7 @@ def build(args):
         jobs["bbpd_tap"] = lambda: run_step(
             "bbpd_tap", ["tclsh", os.path.join(ROOT, "benches", "bbpd_tap_seeds.tcl"), seeded[1], cells,
                          os.path.join(corner_dir, "bbpd_tap"), "--arbiters", str(MISMATCH_ARBITER_PAIRS),
-                         "--buffers", str(MISMATCH_BUFFERS)],
+                         "--buffers", str(MISMATCH_BUFFERS), "--range", str(MISMATCH_FLIP_RANGE_PS)],
             log_dir, cpu, lambda text: mismatch_figures(text, MISMATCH_ARBITER_PAIRS, MISMATCH_BUFFERS))
 
     # GATE DELAY PER FINE CODE
