@@ -100,7 +100,9 @@ proc arbiter_deck {data tests} {
     return [concat $o [deck_tail $data $vectors [expr {$start + ($count + 0.5) * $period}]]]
 }
 
-# Two strobe cycles, read on the second.
+# Two strobe cycles, read on the second. The buffers' outputs follow the input by about 480 ps at
+# ss_hot, so a read from three quarters of the first cycle caught one buffer's complement before that
+# cycle's fall and its true output after it.
 proc buffer_deck {data buffers} {
     global period start vdd slope
     set o [deck_head "tap buffer true/complement skew under mismatch"]
@@ -130,7 +132,7 @@ proc buffer_deck {data buffers} {
         }
         lappend vectors v(true$m) v(complement$m)
     }
-    return [concat $o [deck_tail $data $vectors [expr {$start + 2 * $period}]]]
+    return [concat $o [deck_tail $data $vectors [expr {$start + 2.5 * $period}]]]
 }
 
 proc simulate {name lines} {
@@ -250,7 +252,7 @@ set skews {rise {} fall {}}
 if {[catch {
     set table [simulate buffers [buffer_deck @DATA@ $option(buffers)]]
     for {set m 1} {$m <= $option(buffers)} {incr m} {
-        lassign [bbpd_tap::edge_skews $table true$m complement$m $half [expr {($start + 0.75 * $period) * 1e-12}]] rise fall
+        lassign [bbpd_tap::edge_skews $table true$m complement$m $half [expr {($start + $period) * 1e-12}]] rise fall
         dict lappend skews rise $rise
         dict lappend skews fall $fall
         puts [format "rise_skew_ps_%d = %.3f" $m $rise]

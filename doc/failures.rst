@@ -1128,6 +1128,11 @@ Model
   source skew stayed within 0.5 ps of the mean, but a crossing read from the table carries up to
   0.3 ps of step error, and one test at tt strayed by 0.55 ps. The check now allows 1 ps a test and
   0.5 ps between the two runs' means, and the flip takes the mean offset, not one test's.
+- **The tap skew read two different cycles at ss_hot.** The loaded buffers' outputs follow the input by
+  about 480 ps there, and the skews were read from three quarters of the first cycle, so one buffer's
+  complement rose just before that point and its true output fell just after it. The pairing check
+  stopped the run with the edges 1995 ps apart. The skews are read on the second cycle, and the run
+  goes on half a cycle past it.
 
 Crossed corners
 ---------------
