@@ -182,9 +182,8 @@ def write_wave(path, values, step_ps):
 SEED_FIGURES = ("offset_mv", "duty_err_ps", "clkb_duty_err_ps")
 
 
-def strobe_seed_figures(text, seed):
-    """Figures of one strobe_rx_seeds run. Every `name = value` line must hold one plain number, and the
-    run must name its seed and print each of SEED_FIGURES once."""
+def printed_figures(text, source):
+    """Every `name = value` line of a run's output, each value one plain number printed once."""
     found = {}
     for line in text.splitlines():
         match = re.fullmatch(r"\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*", line)
@@ -192,10 +191,17 @@ def strobe_seed_figures(text, seed):
             continue
         name, value = match.groups()
         if not re.fullmatch(pulses.NUMBER, value):
-            raise StepError(f"strobe_rx seed {seed}: garbled line '{line.strip()}'")
+            raise StepError(f"{source}: garbled line '{line.strip()}'")
         if name in found:
-            raise StepError(f"strobe_rx seed {seed}: {name} printed twice")
+            raise StepError(f"{source}: {name} printed twice")
         found[name] = float(value)
+    return found
+
+
+def strobe_seed_figures(text, seed):
+    """Figures of one strobe_rx_seeds run. Every `name = value` line must hold one plain number, and the
+    run must name its seed and print each of SEED_FIGURES once."""
+    found = printed_figures(text, f"strobe_rx seed {seed}")
     for name in ("seed",) + SEED_FIGURES:
         if name not in found:
             raise StepError(f"strobe_rx seed {seed} printed no {name}")
@@ -224,17 +230,7 @@ def strobe_duty_sigma(runs, seeds):
 def mismatch_figures(text, arbiters, buffers):
     """Figures of one bbpd_tap_seeds run. Every `name = value` line must hold one plain number, and the run
     must print the flip of each lock and duty arbiter and both skews of each buffer once."""
-    found = {}
-    for line in text.splitlines():
-        match = re.fullmatch(r"\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*", line)
-        if not match:
-            continue
-        name, value = match.groups()
-        if not re.fullmatch(pulses.NUMBER, value):
-            raise StepError(f"bbpd_tap_seeds: garbled line '{line.strip()}'")
-        if name in found:
-            raise StepError(f"bbpd_tap_seeds: {name} printed twice")
-        found[name] = float(value)
+    found = printed_figures(text, "bbpd_tap_seeds")
     if found.get("arbiters") != arbiters or found.get("buffers") != buffers:
         raise StepError(f"bbpd_tap_seeds ran {found.get('arbiters')} arbiter pairs and {found.get('buffers')} buffers, "
                         f"not {arbiters} and {buffers}")
