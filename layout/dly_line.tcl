@@ -247,15 +247,15 @@ proc tap_buffer {} {
     set stages {
         in    inverter 2    1 4.5  2
         tg    pass     1.5  1 3.4  1
-        split inverter 1.65 1 3.7  1
+        split inverter 1.6  1 3.6  1
         keept inverter 0.42 1 0.84 1
         keepc inverter 0.42 1 0.84 1
         true1 inverter 3    1 6.6  2
         comp1 inverter 3    1 6.6  2
-        true2 inverter 8    2 14.1 3
-        comp2 inverter 8    2 14.1 3
-        out   inverter 24   6 40   10
-        outb  inverter 24   6 40   10
+        true2 inverter 8    2 16   4
+        comp2 inverter 8    2 16   4
+        out   inverter 24   6 41   10
+        outb  inverter 24   6 41   10
     }
     foreach {name kind nw nnf pw pnf} $stages {
         if {$kind eq "pass"} {
