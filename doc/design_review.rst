@@ -390,9 +390,9 @@ kit's stock flow on the byte's logic gave C9.
        strobe-path net of dly_ref, bbpd, deser2 and gate_dly carries an estimated wire load, and so do
        early and late in the lane. dly_line and dly_tapbuf are drawn (``layout/dly_line.tcl``) and
        simulated from their extracted netlists, so their wiring is extracted, not estimated. On the
-       extracted line, after the restorer and the tap buffer were resized, the sampler taps' skew reads
-       at most 4.8 ps (ss_cold, code 46) against 5 ps; tap3 and dly_ref's outputs, on the arbiters
-       alone, do not meet it (``tap_skew``).
+       extracted line, after the restorer and the tap buffer's output PMOS were resized, the sampler
+       taps' skew reads TBSKEWMAX against 5 ps; tap3 and dly_ref's outputs, on the arbiters alone, do
+       not meet it (``tap_skew``).
    * - C8
      - low
      - vp_slice_rx packed with a 32-bit vp_bitfifo and dropped two words after 24 net later slips.

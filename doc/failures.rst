@@ -649,19 +649,23 @@ Delay-line layout
   overshot to -11 ps a segment. Restorers of 6/13.2 and 8/17.6 at the old ratio left +6.6 and +5.2 ps
   at tt and +12 and +9.5 ps at ss_cold, because the small restorer's slow rise varies most over the
   corners. The restorer is now 8/21 (P/N 2.6), and the input stage and ``dly_ref`` follow it. On the
-  extracted line a segment's fall less its rise reads -0.9, +1.1, -3.7, -0.7 and -3.1 ps at tt,
+  extracted line a segment's fall less its rise reads -0.9, +1.1, -3.6, -0.6 and -3.1 ps at tt,
   ss_cold, ss_hot, ff_cold and ff_hot (code 46, the loads of ``make dly-code``).
 - **Sampler tap skew over budget on the extracted line.** With the first drawn buffer the taps' true
-  rise against the complement fall read up to 7.7 ps at ff_hot, and 8.7 ps at ss_cold once the restorer
-  changed, against 5 ps. The skew splits into the mean offset between the legs (pass gate against
-  inverter), which moves by about 6.5 ps from ss_cold to ff_hot, and the outputs' rise against their
-  fall, which the second and output stages set. A 52 um output PMOS made it worse (up to 23.6 ps on
-  the schematic). A true2 and comp2 of 6/12 gave 5.9 ps on the schematic, but its 3 um NMOS fingers
-  put the generator's gate contacts on the strap and drew 928 rule errors, so the fingers stay 4 um
-  wide. Weakening only their PMOS to 12 and 13.2 um overshot to 19.2 and 12.2 ps. The buffer now has
-  true2 and comp2 of 8/14.1, a 40 um output PMOS and a 1.65/3.7 split inverter, which read at most
-  4.8 ps on the extracted line (ss_cold, code 46). The legs' offset over the corners is left, since it
-  comes from the pass gate against the inverter.
+  rise against the complement fall read up to 7.7 ps at ff_hot against 5 ps. The skew splits into the
+  mean offset between the legs (pass gate against inverter), which moves by about 6 ps from ss_cold to
+  ff_hot, and the outputs' rise against their fall, which the second and output stages set.
+- **Retrim misled by its own threshold.** The first retrim was chosen with a short Python reading of
+  the delay-line deck outside the benches that took the crossing level at half the clk maximum (0.928 V
+  at tt, where clk overshoots to 1.856 V) instead of half the supply. That moved every rising crossing
+  later and every falling one earlier, about 4 ps on a tap's true rise against its complement fall.
+  The buffer it chose (true2 and comp2 8/14.1, a 40 um output PMOS, a 1.65/3.7 split inverter) read
+  4.1 to 10.3 ps in ``make dly-code``'s own measurement (10.1 to 10.3 ps at ss_cold), not the 4.8 ps
+  that the reading gave. Along the way a true2 and comp2 of 6/12 could not be drawn: its 3 um NMOS
+  fingers put the generator's gate contacts on the strap (928 rule errors), and a 1.625 um split
+  inverter left local-interconnect notches (li.3). Read at half the supply on the extracted line at
+  code 46, the first buffer gave 7.6 ps (ff_hot), a 42 um output PMOS 5.0 ps, and a 41 um output PMOS
+  4.0 ps, which is drawn (``make dly-code`` figures in the README).
 - **Reference left with the schematic's wire estimates.** The spacing bench at ss_cold on the
   extracted line closed both loops at codes 20/15 with the spacings 322.7 to 368.7 ps against 373, the
   tap2 to tap0b spacing 364.6 ps and the segments 326 ps (335 and 348 ps on the schematic). The lock

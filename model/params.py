@@ -35,8 +35,9 @@ JITTER_PS_RMS = 15.0
 # buffers take about 100 CPU s a corner; 30 of each would take about 240 s.
 MISMATCH_ARBITER_PAIRS = 5
 MISMATCH_BUFFERS = 12
-# Seed 1 puts one duty arbiter's flip beyond 6 ps of source skew with the retrimmed tap buffers.
-MISMATCH_FLIP_RANGE_PS = 12
+# On seed 1 the two tap buffers that drive one duty arbiter differ by more than 12 ps, which the
+# sweep must span before the flip itself can be read.
+MISMATCH_FLIP_RANGE_PS = 24
 
 
 class StepError(Exception):

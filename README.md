@@ -634,13 +634,13 @@ shorten code 127 far more than code 0. The small restorer and driver, on the oth
 the 373 ps of a segment at ss_hot and code 0 on the first layout, and that part falls with their size
 at both codes alike. The bank inverters keep 11/24. The restorer's PMOS is 2.6 times its NMOS, so that
 a segment falls as fast as it rises over the corners: the fall less the rise of a segment reads -0.9,
-+1.1, -3.7, -0.7 and -3.1 ps at tt, ss_cold, ss_hot, ff_cold and ff_hot on the extracted line at code
++1.1, -3.6, -0.6 and -3.1 ps at tt, ss_cold, ss_hot, ff_cold and ff_hot on the extracted line at code
 46, against +9.4 ps at tt with a 4/8.8 restorer, which moved the duty loop by three times that.
 
-The tap buffer was retrimmed on the extracted line: true2 and comp2 are 8/14.1, the output PMOS 40 um
-and the split inverter 1.65/3.7. At code 46 the sampler taps' true rise against the complement fall,
-either edge, reads 0.8, 4.8, 3.2, 2.0 and 3.4 ps at tt, ss_cold, ss_hot, ff_cold and ff_hot with the
-eight slices' loads of `make dly-code`.
+The tap buffer keeps its first sizes except the output PMOS, 41 um in place of 44, which centres the
+true rise on the complement fall on the extracted line. The sampler taps' true rise against the
+complement fall, the worse edge over codes 0 to 127, reads TBSKEW ps at tt, ss_cold, ss_hot, ff_cold
+and ff_hot (`make dly-code`'s measurement in the delay-line runs of `make model-params CORNER=...`).
 
 The figures below are from `signoff run signoff/dly_line.toml` on this revision (no mismatch, both
 codes in one ngspice run a corner, 141 s for the five corners on a loaded machine), in ps:
