@@ -1194,6 +1194,11 @@ Model
   complement rose just before that point and its true output fell just after it. The pairing check
   stopped the run with the edges 1995 ps apart. The skews are read on the second cycle, and the run
   goes on half a cycle past it.
+- **Driver offsets beyond the sweep on the drawn buffers.** With the retrimmed and then the final tap
+  buffer, every model-parameter run stopped on duty arbiter 4 of seed 1, whose decision did not change
+  over ±6 and then ±12 ps of source skew: the two dly_tapbufs that drive it differ by more than 12 ps on
+  their complement outputs, which carry only the arbiter. Its flip itself reads 0.28 ps at tt. The
+  sweep spans ±24 ps, which adds about 15 CPU s a corner.
 
 Crossed corners
 ---------------

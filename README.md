@@ -822,15 +822,16 @@ mismatch for each instance on its own: two equal pairs of dly_tapbufs in one dec
 and -0.2 ps between the lock arbiter's inputs and -0.6 and -3.1 ps between the duty arbiter's, and a
 second run of the same deck repeated each figure. Five pairs of lock and duty bbpds, each input driven by its own dly_tapbuf with
 3 fF of wire and each output loaded by a retime_ff and 15 fF as in the lane, see one strobe cycle a
-test. A coarse sweep moves the skew from -6 to +6 ps in 3 ps steps, and a second run splits each
+test. A coarse sweep moves the skew from -24 to +24 ps in 3 ps steps, since on seed 1 the two
+buffers that drive one duty arbiter differ by more than 12 ps, and a second run splits each
 arbiter's bracket into 0.5 ps steps after a clearing test. Each flip is found on the source skew,
 which the simulator holds exactly, and moved to the pins by the drivers' offset averaged over the
 tests, because a crossing read from the table carries up to 0.3 ps of step error. Twelve dly_refs, each
 with a sampler, clk_load, ff_load pins=91 and 30 fF on both outputs as `benches/dly_code.tcl` loads a
 tap, give the complement's edge against the true one on the input's rise and fall, and the model takes
 the edge with the larger sigma. The lock and duty flips pool into one sample of ten. The run costs about
-100 CPU s a corner, against an aim of 60 s, so it holds ten flips and twelve buffers rather than 30 of
-each (about 240 s). With no seeds both sigmas are zero. The logic trains with each arbiter's flip and
+115 CPU s a corner (114 s at tt alone), against an aim of 60 s, so it holds ten flips and twelve
+buffers rather than 30 of each. With no seeds both sigmas are zero. The logic trains with each arbiter's flip and
 the tap skew at three sigma, each with a sign from the seed like the duty error, and the estimate adds
 the duty arbiter's flip at three sigma to the duty residual and the tap skew at three sigma to the two
 spacings between the rising and falling groups. `make bbpd-tap CORNER=...` runs the bench alone.
