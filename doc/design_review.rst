@@ -391,7 +391,7 @@ kit's stock flow on the byte's logic gave C9.
        early and late in the lane. dly_line and dly_tapbuf are drawn (``layout/dly_line.tcl``) and
        simulated from their extracted netlists, so their wiring is extracted, not estimated. On the
        extracted line, after the restorer and the tap buffer's output PMOS were resized, the sampler
-       taps' skew reads TBSKEWMAX against 5 ps; tap3 and dly_ref's outputs, on the arbiters alone, do
+       taps' skew reads 2.3 to 4.3 ps over the corners (``make dly-code``'s measurement) against 5 ps; tap3 and dly_ref's outputs, on the arbiters alone, do
        not meet it (``tap_skew``).
    * - C8
      - low

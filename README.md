@@ -112,7 +112,7 @@ minutes of wall time).
 | strobe_rx offset sigma and duty error sigma, full bench before the trim centre unit, duty code 16, 12 seeds at tt and 20 at ff_hot (the earlier receiver: 30, 30 and 20 seeds at tt, ss_cold and ff_hot) | 2.6 mV and 15.3 ps, 2.8 mV and 10.6 ps (means 1.9 and 4.9 mV, -1.4 and -6.4 ps); earlier 2.4 mV and 11.2 ps, 2.4 mV and 17.1 ps, 6.6 mV and 20.7 ps, and 2.5 mV and 13.7 ps on the same 12 seeds at tt | tt, ff_hot | 3 mV, 7 ps budget | `make strobe-rx-mismatch CORNER=...` |
 | strobe_rx offset sigma and duty error sigma (duty error mean), duty code 16, seeds 1 to 30, pad wave of the corner, earlier receiver | 2.4 mV and 11.3 ps (+0.7), 2.4 mV and 17.3 ps (+4.4), 2.7 mV and 14.2 ps (-3.1), 2.4 mV and 9.0 ps (-2.3), 6.2 mV and 18.8 ps (-23.3 ps) | tt, ss_cold, ss_hot, ff_cold, ff_hot | 3 mV, 7 ps budget | `make strobe-rx-seeds CORNER=... SEEDS=30` |
 | strobe_rx duty error sigma on seeds 1 to 10, short run on the pad wave against the full bench, earlier receiver | 14.97 against 14.89 ps, 26.23 against 26.30 ps; largest difference of one seed 0.28 and 1.04 ps | tt, ff_hot | | `make strobe-rx-seeds SEEDS=10`, `benches/strobe_rx_mismatch.tcl ... 10` |
-| bbpd flip sigma (mean) over five lock and five duty bbpds of one seeded deck, and tap buffer true/complement skew sigma (mean) of the edge with the larger sigma over twelve loaded dly_refs | 0.73 ps (+0.09) and 2.40 ps (-5.07, fall); 0.92 (+0.02) and 3.18 (-10.57); 1.16 (+0.05) and 3.17 (-6.15); 0.54 (+0.14) and 1.92 (-1.45); 0.69 (+0.04) and 2.02 ps (-0.64) | tt, ss_cold, ss_hot, ff_cold, ff_hot | 3 ps and 5 ps of the spacing budget, at 3 sigma | `make model-params CORNER=...` (`benches/bbpd_tap_seeds.tcl`), `make bbpd-tap CORNER=...` |
+| bbpd flip sigma (mean) over five lock and five duty bbpds of one seeded deck, and tap buffer true/complement skew sigma (mean) of the edge with the larger sigma over twelve loaded dly_refs | 0.77 ps (+0.11) and 3.17 ps (+2.93, fall); 0.97 (+0.16) and 4.68 (+0.50); 1.17 (+0.05) and 4.28 (+4.53); 0.57 (+0.12) and 2.34 (+4.42); 0.63 (+0.06) and 2.14 ps (+5.17) | tt, ss_cold, ss_hot, ff_cold, ff_hot | 3 ps and 5 ps of the spacing budget, at 3 sigma | `make model-params CORNER=...` (`benches/bbpd_tap_seeds.tcl`), `make bbpd-tap CORNER=...` |
 | channel loss at 500 MHz | 9.0 dB | none | 9 dB | `python3 channel/fit.py` |
 | blocks at eight crossed corners, misses | driver code range (3 crossings), strobe_rx duty error at sf_cold and fs_hot, tap skew (3, and ss_cold), delay step at sf_cold, sampler clock-to-q (3) | crossings | as each block | `make crossings` |
 
@@ -639,7 +639,7 @@ a segment falls as fast as it rises over the corners: the fall less the rise of 
 
 The tap buffer keeps its first sizes except the output PMOS, 41 um in place of 44, which centres the
 true rise on the complement fall on the extracted line. The sampler taps' true rise against the
-complement fall, the worse edge over codes 0 to 127, reads TBSKEW ps at tt, ss_cold, ss_hot, ff_cold
+complement fall, the worse edge over codes 0 to 127, reads 2.3, 4.1, 3.9, 3.9 and 4.3 ps at tt, ss_cold, ss_hot, ff_cold
 and ff_hot (`make dly-code`'s measurement in the delay-line runs of `make model-params CORNER=...`).
 
 The figures below are from `signoff run signoff/dly_line.toml` on this revision (no mismatch, both
