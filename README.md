@@ -26,44 +26,48 @@ VREF (bench) ─ vref_buf (one a byte) ─► VREF of the eight CTLEs
 
 ## Results
 
-Every transistor figure is from schematics in ngspice (no layout is extracted yet). Model figures are
-estimates from the NumPy model, with the noise and jitter that each row names. Unmet rows and unbuilt
-parts are in `signoff/pending`. The lane, spacing, offset, model and logic rows are from the `signoff run
-signoff/verpick.toml` inside `.ci/run` on a clean clone of 8b0a741 with an empty HOME, on an 8-core
-machine that also ran four strobe-path mismatch runs at low priority and a layout job. The block rows
-that name a make target come from runs of that target on this design, except the crossing rows, which
-are from earlier designs of the strobe path (88 flop clocks a tap before the decision flops brought it
-to 91, and a four-cycle preamble), and the lone-read and strobe-burst rows, which name their preamble
-length and receiver. The order row is from `make order` on an earlier design (48 CPU minutes, 31
-minutes of wall time).
+Every transistor figure is from ngspice. The delay line and its tap buffers are simulated from their
+extracted layout (Magic's netlist with parallel fingers merged, see the drawn delay line below) in every
+bench that holds them, so the lane, eye, spacing and model rows stand on the extracted line; the other
+blocks are schematics. Model figures are estimates from the NumPy model, with the noise and jitter
+that each row names. Unmet rows and unbuilt parts are in `signoff/pending`. The lane, spacing, offset,
+model and logic rows are from the `signoff run signoff/verpick.toml` inside `.ci/run` on a clean clone
+of dbc35ea with an empty HOME, on an 8-core machine. The rows of the drawn line name their runs. The
+block rows that name a make target come from runs of that target on this design, except the rows of
+benches that hold the delay line or dly_ref (`make gate-dly`, `make burst`, `make strobe-burst`, `make
+bbpd`, `make backend`, `make duty-spread`), which were run on the schematic line before it was drawn,
+the crossing rows, which are from earlier designs of the strobe path (88 flop clocks a tap before the
+decision flops brought it to 91, and a four-cycle preamble), and the lone-read and strobe-burst rows,
+which name their preamble length and receiver. The order row is from `make order` on an earlier design
+(48 CPU minutes, 31 minutes of wall time).
 
 | figure | value | corner | limit | run |
 |---|---|---|---|---|
 | PRBS7 bit errors, bits compared, transistor lane on the logic's codes | 0 in 133 | tt | 0 in at least 127 | `make lane` |
-| PRBS7 bit errors at ss_cold, ss_hot, ff_cold, ff_hot | 0 in 133, 0 in 133, 0 in 133, 0 in 133 | other four | 0 in at least 127 | `make lane CORNER=...` |
-| eye height and width at the sampler input, differential | 561 mV, 0.825 UI | tt | 150 mV, 0.65 UI (at ss) | `make lane` |
-| eye height and width at ss_cold and ss_hot | 622 mV and 0.86 UI, 550 mV and 0.765 UI | ss_cold, ss_hot | 150 mV, 0.65 UI | `make lane CORNER=...` |
-| eye height and width over the five corners | 448 to 622 mV, 0.765 to 0.86 UI | all | | `make lane CORNER=...` |
-| model eye of the lane's bits and window against the lane, height and width | 540 mV, 3.7 % and 3.6 % off | tt | 20 % | `make lane` |
-| the same at the other corners | 2.7, 0.3, 4.0, 0.3 % and 2.3, 4.6, 2.9, 2.9 % off | ss_cold, ss_hot, ff_cold, ff_hot | | `make lane CORNER=...` |
-| codes the logic found for the lane: CTLE, delay line, duty | 7/42/13, 5/12/14, 7/11/12, 7/87/15, 7/82/15 | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make lane CORNER=...` |
-| shares of lock decisions "early" and duty decisions "late" on the lane's first 24 data cycles, three slots at three quantiles of both loops' codes, 18 deserialised decisions each | 0.722, 0.167, 0.611, 0.667, 0.611; 0.611, 0.611, 0.611, 0.611, 0.611 | tt, ss_cold, ss_hot, ff_cold, ff_hot | 0.3 to 0.7 | `make lane CORNER=...` |
-| the same later in the read, over the eye window, 54 decisions each | 1.000, 0.833, 1.000, 1.000, 1.000; 0.907, 0.926, 0.944, 1.000, 1.000 | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make lane CORNER=...` |
-| arbiter output to its first decision flop, least, and from the last edge, from the first data cycle on | 0.578 and 0.585, 0.434 and 0.637, 0.46 and 0.658, 0.64 and 0.59, 0.806 and 0.541 ns | tt, ss_cold, ss_hot, ff_cold, ff_hot | above 0 | `make lane CORNER=...` |
-| sample spacings from the lane's recorded taps (long read), least and largest | 296 to 367, 296 to 366, 310 to 353, 294 to 364, 309 to 355 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | 293 to 373 ps | `make lane CORNER=...` |
-| twelve toggling preamble cycles: edges against the settled strobe | +232, -104, +88, -49, +52, -29, +36, -20, +29, -14, +26, -14, +22, -11, +20, -10, +18, -9, +17, -8, +16, -7, +14, -8 ps; first data edge 12 ps | tt | | `make lane` |
-| largest preamble edge shift, and first data edge | 232, 270, 296, 189, 184 ps; 12, 13, 13, 14, 14 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make lane CORNER=...` |
-| gate codes the logic trained for the lane, gate_fine, gate latch set after the static preamble starts at the pads, and before the first toggling rise | 6, 3, 3, 9, 7; 3018, 1860, 2202, 3372, 3023 ps; 1512, 2817, 2580, 975, 1425 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | inside the 4 ns static preamble | `make lane CORNER=...` |
+| PRBS7 bit errors at ss_cold, ss_hot, ff_cold, ff_hot | 0 in 133, 0 in 133, 0 in 133, 0 in 134 | other four | 0 in at least 127 | `make lane CORNER=...` |
+| eye height and width at the sampler input, differential | 560 mV, 0.83 UI | tt | 150 mV, 0.65 UI (at ss) | `make lane` |
+| eye height and width at ss_cold and ss_hot | 611 mV and 0.865 UI, 562 mV and 0.81 UI | ss_cold, ss_hot | 150 mV, 0.65 UI | `make lane CORNER=...` |
+| eye height and width over the five corners | 449 to 611 mV, 0.81 to 0.865 UI | all | | `make lane CORNER=...` |
+| model eye of the lane's bits and window against the lane, height and width | 3.6 % and 3.0 % off | tt | 20 % | `make lane` |
+| the same at the other corners | 0.9, 4.2, 3.6, 0.7 % and 1.7, 4.9, 2.9, 2.9 % off | ss_cold, ss_hot, ff_cold, ff_hot | | `make lane CORNER=...` |
+| codes the logic found for the lane: CTLE, delay line, duty | 7/50/15, 5/22/15, 6/24/13, 7/98/17, 7/95/15 | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make lane CORNER=...` |
+| shares of lock decisions "early" and duty decisions "late" on the lane's first 24 data cycles, three slots at three quantiles of both loops' codes, 18 deserialised decisions each | 0.667, 0.611, 0.389, 0.556, 0.611; 0.611, 0.611, 0.611, 0.667, 0.611 | tt, ss_cold, ss_hot, ff_cold, ff_hot | 0.3 to 0.7 | `make lane CORNER=...` |
+| the same later in the read, over the eye window, 54 decisions each | 0.963, 0.796, 0.926, 1.000, 0.981; 0.981, 0.741, 0.685, 0.944, 1.000 | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make lane CORNER=...` |
+| arbiter output to its first decision flop, least, and from the last edge, from the first data cycle on | 0.572 and 0.555, 0.547 and 0.642, 0.507 and 0.628, 0.643 and 0.532, 0.841 and 0.515 ns | tt, ss_cold, ss_hot, ff_cold, ff_hot | above 0 | `make lane CORNER=...` |
+| sample spacings from the lane's recorded taps (long read), least and largest | 298 to 374, 297 to 377, 304 to 369, 288 to 372, 297 to 370 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | 293 to 373 ps | `make lane CORNER=...` |
+| twelve toggling preamble cycles: edges against the settled strobe | +236, -103, +89, -47, +53, -30, +38, -21, +29, -16, +26, -12, +21, -11, +18, -9, +17, -9, +16, -9, +14, -8, +14, -7 ps; first data edge 12 ps | tt | | `make lane` |
+| largest preamble edge shift, and first data edge | 236, 273, 295, 187, 184 ps; 12, 10, 13, 14, 12 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make lane CORNER=...` |
+| gate codes the logic trained for the lane, gate_fine, gate latch set after the static preamble starts at the pads, and before the first toggling rise | 6, 3, 3, 9, 7; 3018, 1860, 2202, 3372, 3023 ps; 1522, 2823, 2580, 979, 1425 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | inside the 4 ns static preamble | `make lane CORNER=...` |
 | bit errors and picked sample with 0, 333 and 667 ps more DQ delay, 80-bit lanes on one model run | 0 in 69, 70 and 70; samples 2, 0 and 1 | tt | 0 errors, three different samples | `make order` |
-| sampler output to its retiming clock, least, and from the last edge | 1.116 and 0.133, 1.065 and 0.184, 1.058 and 0.178, 1.151 and 0.106, 1.145 and 0.115 ns | tt, ss_cold, ss_hot, ff_cold, ff_hot | above 0 | `make lane CORNER=...` |
-| retiming output edge to next rclk edge, and from last | 1.103 and 0.801, 1.117 and 0.738, 1.119 and 0.758, 1.097 and 0.839, 1.091 and 0.847 ns | tt, ss_cold, ss_hot, ff_cold, ff_hot | 0.3 ns | `make lane CORNER=...` |
+| sampler output to its retiming clock, least, and from the last edge | 1.105 and 0.133, 0.958 and 0.185, 1.015 and 0.185, 1.147 and 0.106, 1.139 and 0.114 ns | tt, ss_cold, ss_hot, ff_cold, ff_hot | above 0 | `make lane CORNER=...` |
+| retiming output edge to next rclk edge, and from last | 1.113 and 0.793, 1.13 and 0.731, 1.126 and 0.752, 1.103 and 0.83, 1.098 and 0.834 ns | tt, ss_cold, ss_hot, ff_cold, ff_hot | 0.3 ns | `make lane CORNER=...` |
 | least setup and hold margin over the 14 retiming flops, sampler clock-to-q with 10 mV in | 695, 225 and 365 ps, 590, 307 and 647 ps | tt, ss_cold | above 0 | `make backend CORNER=...` |
-| DQ pad high and low level, mid-level minus VREF, with the byte's VREF buffer and the other seven slices' VREF load | 493.7, 97.8, +2.4 mV; 493.3, 85.1, -1.9 mV; 511.7, 76.8, -1.8 mV; 484.7, 119.4, +8.8 mV; 493.3, 102.9, +5.4 mV | tt, ss_cold, ss_hot, ff_cold, ff_hot | 10 mV budget | `make lane CORNER=...` |
+| DQ pad high and low level, mid-level minus VREF, with the byte's VREF buffer and the other seven slices' VREF load | 493.7, 98.0, +2.5 mV; 493.2, 84.8, -2.1 mV; 511.5, 76.6, -2.0 mV; 484.8, 119.5, +8.8 mV; 493.3, 102.6, +5.3 mV | tt, ss_cold, ss_hot, ff_cold, ff_hot | 10 mV budget | `make lane CORNER=...` |
 | VREF at the slice against its set value, operating point | +0.05, -0.13, +0.11, +0.11, +0.33 mV | tt, ss_cold, ss_hot, ff_cold, ff_hot | 5 mV | `make lane CORNER=...` |
-| receive energy, strobe path and VREF buffer shared by eight | 6.63 pJ/bit | tt | 15 pJ/bit (stretch) | `make lane` |
-| receive energy over the five corners | 5.48 to 8.25 pJ/bit | all | | `make lane CORNER=...` |
-| power: CTLE, samplers, retiming, strobe path, VREF buffer | 2.52, 0.48, 0.79, 22.46, 0.28 mW | tt | | `make lane` |
-| estimated BER, worst DQ, ±1 UI skew, after training by the logic | 1.295e-33, 1.298e-16 (4 mV rms noise, 15 ps rms jitter, sampler and CTLE offsets and the strobe duty error at 3 sigma of each corner's own seeds) | ss_cold, ss_hot | 1e-12 | `make model CORNER=...` |
+| receive energy, strobe path and VREF buffer shared by eight | 6.97 pJ/bit | tt | 15 pJ/bit (stretch) | `make lane` |
+| receive energy over the five corners | 5.76 to 8.67 pJ/bit | all | | `make lane CORNER=...` |
+| power: CTLE, samplers, retiming, strobe path, VREF buffer | 2.52, 0.48, 0.80, 25.05, 0.28 mW | tt | | `make lane` |
+| estimated BER, worst DQ, ±1 UI skew, after training by the logic | 7.011e-68, 7.918e-24 (4 mV rms noise, 15 ps rms jitter, sampler and CTLE offsets and the strobe duty error at 3 sigma of each corner's own seeds) | ss_cold, ss_hot | 1e-12 | `make model CORNER=...` |
 | training time on the model | 898, 898 word clocks | ss_cold, ss_hot | 1,024 | `make model CORNER=...` |
 | model worst-case eye from the pulse response, margin and Q at the picking limits | 512 mV, 120 mV and Q 11.3; 472 mV, 78 mV and Q 8.3 | ss_cold, ss_hot | | `make model CORNER=...` |
 | logic bench cases, failures | 17 cases, 0 failures | none | 0 failures | `python3 benches/logic.py` |
@@ -71,11 +75,11 @@ minutes of wall time).
 | picker mutants caught by the directed cases | 8 of 8 | none | | `tclsh tests/slice/mutants.tcl` |
 | vp_byte after Yosys synthesis | 62,165 generic cells | none | | `make rtl` |
 | vp_byte worst setup slack on ctl_clk, rclk and the crossings, and hold on ctl_clk and rclk, synthesis level, 5 % derate | -0.49, +0.12, +0.23 ns; +0.28, +0.15 ns (50,863 cells, 6,280 flops) | slow Liberty (ss_100C_1v60) | above 0 | `make sta` |
-| six sample spacings after both loops close on transistors, least and largest on any data cycle of three lone reads (codes) | 319.9 to 347.0 (42/14), 317.7 to 354.0 (11/15), 325.8 to 347.8 (10/14), 317.1 to 346.9 (86/15), 324.5 to 341.5 (82/14) ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | 293 to 373 ps | `make spacing CORNER=...` |
-| delay-line segment at codes 0 and 127, step at the lock code (41) | 243 ps, 566 ps, 3.1 ps | tt | | `make dly-code` |
-| tap buffer true to complement skew on the sampler taps, 91 flop clocks, eight samplers and 30 fF of wire a tap | 0.2, 4.2, 1.4, 1.8, 4.3 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | 5 ps | `make dly-code CORNER=...` |
-| the same on tap3 and dly_ref's outputs, which drive only the arbiters | 8.9, 15.8, 9.4, 9.5, 8.2 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make dly-code CORNER=...` |
-| delay-line segment at code 0 at ss_cold and ss_hot, and at code 127 at ff_hot and ff_cold | 307, 311 ps; 413, 404 ps | ss_cold, ss_hot; ff_hot, ff_cold | below and above 333 ps | `make dly-code CORNER=...` |
+| six sample spacings after both loops close on transistors, least and largest on any data cycle of three lone reads (codes) | 321.2 to 354.0 (50/16), 319.9 to 359.3 (21/16), 326.8 to 348.5 (24/14), 323.2 to 356.4 (96/18), 325.6 to 350.6 (94/15) ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | 293 to 373 ps | `make spacing CORNER=...` |
+| delay-line segment at codes 0 and 127, mean step between codes 48 and 64 around the lock, extracted line | 217 ps, 541 ps, 2.6 ps | tt | | delay-line runs of `make model-params` |
+| tap buffer true to complement skew on the sampler taps, worse edge over codes 0 to 127, 91 flop clocks, eight samplers and 30 fF of wire a tap, extracted line | 2.3, 4.1, 3.9, 3.9, 4.3 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | 5 ps | delay-line runs of `make model-params CORNER=...` |
+| the same on tap3, which drives only the arbiters, extracted line | 11.3, 21.3, 8.2, 11.8, 10.2 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | | delay-line runs of `make model-params CORNER=...` |
+| delay-line segment at code 0 at ss_cold and ss_hot, and at code 127 at ff_hot and ff_cold, extracted line | 273.1, 275.5 ps; 391.0, 382.2 ps | ss_cold, ss_hot; ff_hot, ff_cold | 25 ps below and above 333 ps | delay-line runs of `make model-params CORNER=...` |
 | bbpd flip point | +0.1 ps | tt | within 5 ps | `make bbpd` |
 | gate_dly step and span from code 0 to 15 | 728 ps, 10.92 ns | tt | | `make gate-dly` |
 | gate_dly step at its fastest and slowest corner | 568 ps (8.53 ns span) at ff_cold, 995 ps at ss_hot | all | | `make gate-dly CORNER=...` |
@@ -146,17 +150,13 @@ the settled strobe, the six sample spacings from its recorded taps, and the eye 
 sampler input against the model's eye of the same bits, window and node with noise and jitter off
 (`stat_height_error_pct`, `stat_width_error_pct`).
 
-In the sign-off run of `.ci/run` the lane cost, a corner, 572 to 647 s of CPU in its model run (no
-mismatch seeds; the strobe path run takes 157 to 208 s of it, the gate_dly run 79 to 87 s, the two
-delay-line runs 108 to 116 s and the pulse runs 170 to 190 s), 14 to 46 s for its operating point
-without device bypass, and 731 to 872 s in its transistor run (4.7 to 5.6 CPU s a simulated
-nanosecond, against about 3.2 on an idle machine). Its wall time was 12.5 to 15.4 minutes in the
-transistor run alone, with every bench of the run side by side. The model bench took 614 and 578 s of
-CPU at ss_cold and ss_hot, and the logic bench 405 s in three simulator processes.
+In the sign-off run of `.ci/run` the lane cost, a corner, 664 to 765 s of CPU in its model run (no
+mismatch seeds), 14 to 30 s for its operating point without device bypass, and 846 to 1,189 s in its
+transistor run, with every bench of the run side by side on 8 cores. The model bench took 1,270 and
+1,173 s of CPU at ss_cold and ss_hot.
 
-The eye rows of the specification ask for the extracted delay line. The delay line is drawn now (see
-the drawn delay line below), but the eye and spacing figures above are on its schematic with
-estimated wire loads.
+The eye rows of the specification ask for the extracted delay line, and the eye and spacing figures
+above are on it.
 
 ![lane eye at tt](doc/lane_eye_tt.png)
 
@@ -591,7 +591,7 @@ sign-off does, and fails on any error. `make dly-layout-png` redraws `doc/dly_li
 
 ![delay-line layout](doc/dly_line_layout.png)
 
-The block is 548.5 by 71.3 um. One row of stages runs its length: the input stage, then in each
+The block is 549.5 by 71.3 um. One row of stages runs its length: the input stage, then in each
 segment the four bank inverters, the restorer and the driver, and last the dummy inverter on s3. Each
 stage has its NMOS on the vss rail and its PMOS under the vdd rail, with the gates strapped between
 them, and nets between stages run on met3 tracks over the row. Above the row each bank sits between
@@ -642,8 +642,8 @@ true rise on the complement fall on the extracted line. The sampler taps' true r
 complement fall, the worse edge over codes 0 to 127, reads 2.3, 4.1, 3.9, 3.9 and 4.3 ps at tt, ss_cold, ss_hot, ff_cold
 and ff_hot (`make dly-code`'s measurement in the delay-line runs of `make model-params CORNER=...`).
 
-The figures below are from `signoff run signoff/dly_line.toml` on this revision (no mismatch, both
-codes in one ngspice run a corner, 141 s for the five corners on a loaded machine), in ps:
+The figures below are from `signoff run signoff/dly_line.toml` inside `.ci/run` on a clean clone of
+dbc35ea (no mismatch, both codes in one ngspice run a corner, 81 s for the five corners), in ps:
 
 | corner | segment at code 0 | segment at code 127 | dly_range margin (at least 25) |
 |---|---|---|---|
@@ -936,20 +936,17 @@ Two commands set up a fresh machine (as root) and run the work:
 | `make setup lane` | installs the packages and runs the transistor lane at the typical corner |
 | `make setup test` | installs the packages, builds everything, runs the tests and `signoff run` on each configuration in `signoff/` |
 
-`.ci/run` calls `make setup test`, which runs the build (channel fit, Yosys, and `make sta`) and the unit
-tests beside `signoff run`. On a clean clone of 8b0a741 with an empty HOME it passed in 68.7 minutes
-on 8 cores (358 CPU minutes, user and system), 57.6 of them in the sign-off rows and 9.1 in the planted
-faults, with the verdict SIGNOFF OPEN and 16 of 23 rows met. The machine also ran four strobe-path
-mismatch runs at low priority and a layout job. A second clean run, of 7553bb3 (the same benches with
-one unresolved arbiter decision in a read counted as half), gave the same figures in 67.2 minutes and
-372 CPU minutes (sign-off rows 57.9 minutes, planted faults 5.3), with other work on the machine
-during its first 28 minutes. The ngspice runs that
-the benches report come to about 157 CPU minutes for the five lanes (model runs 637 to 744 s,
-transistor runs 994 to 1,464 s), 156 for the five spacing benches (1,535 to 2,321 s, the lone-read
-search and three lone reads at the codes found) and 36 for the two model benches. That is far over
-the 30-minute aim and the 130 CPU minutes allowed before the flow (listed in `signoff/pending`). An
-earlier design, before the lone-read framing of the strobe path, passed in 33.5 minutes and 228 CPU
-minutes. The Makefile points ngspice at `benches/spiceinit/.spiceinit`,
+`.ci/run` calls `make setup test`, which runs the build (channel fit, Yosys, `make sta`, and the
+drawn delay line with its extraction and merge) and the unit tests beside `signoff run` on both
+configurations. On a clean clone of dbc35ea with an empty HOME it passed in 65.6 minutes on 8 cores
+(377 CPU minutes, user and system), with SIGNOFF OPEN and 16 of 23 rows met for the lane, the three
+planted faults caught, and SIGNOFF PASS for the drawn delay line. The ngspice runs that the benches
+report come to about 148 CPU minutes for the five lanes (model runs 664 to 765 s, transistor runs 846
+to 1,189 s), 138 for the five spacing benches (1,434 to 1,845 s) and 41 for the two model benches
+(1,270 and 1,173 s, with the bbpd and tap-buffer mismatch run). That is far over the 30-minute aim and
+the 130 CPU minutes allowed before the flow (listed in `signoff/pending`). The previous clean run, of
+7553bb3 on the schematic line, took 67.2 minutes and 372 CPU minutes, and an earlier design, before the
+lone-read framing of the strobe path, 33.5 minutes and 228 CPU minutes. The Makefile points ngspice at `benches/spiceinit/.spiceinit`,
 which selects the HSPICE compatibility that the kit's models need, as `signoff` does for its own runs.
 
 The project needs these tools on the PATH: ngspice 45, Icarus Verilog, Yosys (with `read_slang`), Tcl
