@@ -1009,6 +1009,12 @@ Lane bench
   neither moves. The same run spent about 800 CPU s a corner on three separate lone reads after the
   lane, which were replaced by three slots of eight data cycles at the start of the lane's own read.
 
+- **Lock share on the drawn line.** In the sign-off run of .ci/run on the extracted line (dbc35ea), the
+  lane's shares on its first 24 data cycles read 0.667, 0.611, 0.389, 0.556 and 0.611 early and 0.611,
+  0.611, 0.611, 0.667 and 0.611 late from tt to ff_hot, inside 0.3 to 0.7 at every corner, after the
+  fourth attempt had three corners of five in band. Over the eye window, later in the read, the lock
+  share still reads 0.796 to 1.000, which the data-cycle figure does not cover.
+
 Byte logic
 ----------
 

@@ -160,7 +160,7 @@ above are on it.
 
 ![lane eye at tt](doc/lane_eye_tt.png)
 
-The eye above was folded (`make plots LANE_DIR=build/signoff/verpick/spec/lane/tt`) from the lane at tt in the sign-off run of `.ci/run` on this design.
+The eye above was folded (`make plots LANE_DIR=build/signoff/verpick/spec/lane/tt`) from the lane at tt in the sign-off run of `.ci/run` on a clean clone of dbc35ea, on the extracted delay line.
 `doc/channel_loss.png` shows the channel's loss and crosstalk, from `python3 channel/fit.py`.
 
 ## Shared VREF
@@ -587,7 +587,8 @@ caught its lock arbiter this way on the search's flip code.
 The delay line and its tap buffer are drawn in Magic by `layout/dly_line.tcl`, which places the kit's
 own MOS and MIM generators and joins them with straight wires. `make dly-layout` writes
 `build/layout/dly_line.gds`, flattens it with KLayout and runs Magic's full rules on the flat copy, as
-sign-off does, and fails on any error. `make dly-layout-png` redraws `doc/dly_line_layout.png`.
+sign-off does, and fails on any error. `make dly-layout-png` redraws `doc/dly_line_layout.png`, which
+was made from the layout of dbc35ea.
 
 ![delay-line layout](doc/dly_line_layout.png)
 
