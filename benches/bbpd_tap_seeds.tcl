@@ -85,7 +85,7 @@ proc arbiter_deck {data tests} {
             lappend o "v$side$k source_$side$k 0 [source_points $lock $duty $side]"
             lappend o "xr$side$k source_$side$k in_$side$k sky130_fd_pr__res_generic_po w=2 l=1.6"
             lappend o "xdriver_$side$k in_$side$k $out $outb vdd 0 dly_tapbuf"
-            lappend o "cw$out $out 0 3f \$ estimated wire load, 20 um to the arbiter, as dly_ref's"
+            lappend o "cw$out $out 0 3f \$ estimated wire load, 20 um to the arbiter"
             lappend o "cw$outb $outb 0 3f \$ as cw$out"
         }
         lappend o "xlock$k tap$k ref$k early$k vdd 0 bbpd"

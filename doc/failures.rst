@@ -666,6 +666,10 @@ Delay-line layout
   inverter left local-interconnect notches (li.3). Read at half the supply on the extracted line at
   code 46, the first buffer gave 7.6 ps (ff_hot), a 42 um output PMOS 5.0 ps, and a 41 um output PMOS
   4.0 ps, which is drawn (``make dly-code`` figures in the README).
+- **Extraction fed back its own product.** Once signoff/verpick.toml named the merged netlists as the
+  cells' extraction, ``signoff extract`` wrote that file back as "extracted by the project" instead of
+  Magic's netlist, so the merge read its own output, and a clean build would have had nothing to merge.
+  The netlist names are configuration variables that the Makefile empties for its extraction step.
 - **Reference left with the schematic's wire estimates.** The spacing bench at ss_cold on the
   extracted line closed both loops at codes 20/15 with the spacings 322.7 to 368.7 ps against 373, the
   tap2 to tap0b spacing 364.6 ps and the segments 326 ps (335 and 348 ps on the schematic). The lock
