@@ -621,7 +621,8 @@ fingers, 384 MIM units and 1,088 capacitors (2.40 pF in all). Both configuration
 `layout/merge.tcl` has joined the fingers and units that share their nets and size into 274 devices
 with m, with their junction areas kept on their own nets and every capacitor kept, which sign-off
 matches against the schematic and Magic's capacitance like any extraction. On a delay-line deck at tt
-the merged netlist moved every node's edge by less than 0.1 ps and ran in 43 instead of 107 CPU s. Its one row, dly_range, wants the
+(the loads of `make dly-code`, run outside the benches and not committed) the merged netlist moved every
+node's edge by less than 0.1 ps and ran in 43 instead of 107 CPU s. Its one row, dly_range, wants the
 segment at code 0 at least 25 ps under UI/3 (333.3 ps) and the segment at code 127 at least 25 ps
 over it, on the extracted line. Its bench is `benches/dly_code.tcl --report range`, which runs codes
 0 and 127 with the eight slices' sampler clocks, flops and arbiters on the taps from their schematics
@@ -636,7 +637,8 @@ the 373 ps of a segment at ss_hot and code 0 on the first layout, and that part 
 at both codes alike. The bank inverters keep 11/24. The restorer's PMOS is 2.6 times its NMOS, so that
 a segment falls as fast as it rises over the corners: the fall less the rise of a segment reads -0.9,
 +1.1, -3.6, -0.6 and -3.1 ps at tt, ss_cold, ss_hot, ff_cold and ff_hot on the extracted line at code
-46, against +9.4 ps at tt with a 4/8.8 restorer, which moved the duty loop by three times that.
+46 (the same deck outside the benches; the parameter sets' duty offsets of +4.0 and -3.1 ps at tt and
+ss_cold come from `make model-params`), against +9.4 ps at tt with a 4/8.8 restorer, which moved the duty loop by three times that.
 
 The tap buffer keeps its first sizes except the output PMOS, 41 um in place of 44, which centres the
 true rise on the complement fall on the extracted line. The sampler taps' true rise against the
