@@ -170,10 +170,10 @@ if {[catch {
     set open_rise [waves::crossing $times [column open] $level rise 1e-9]
     set gate_open_rise [waves::crossing $times [column gate_open] $level rise 1e-9]
 
-    # The logic takes the word that deser2 holds at an rclk edge on the next edge, so the word recorded
-    # after the last edge never reaches it, and it drops those of its first skipped edges.
-    set kept [lrange $rclk [expr {[lane_deck::skipped_rclk] - 1}] end-1]
-    lassign [burst::words $times [lmap s $samples {column $s}] $kept $level 1e-9] words unsettled
+    # The logic takes a word at each rclk edge, before deser2's flops change, and drops those of its
+    # first skipped edges.
+    set kept [lrange $rclk [lane_deck::skipped_rclk] end]
+    lassign [burst::words $times [lmap s $samples {column $s}] $kept $level 0.0] words unsettled
     lassign [burst::best_phase $words $sent] phase delivered errors lag
 } message]} {
     fail "post failed: $message"

@@ -171,11 +171,13 @@ set fd [open $dir/sent_dq.txt w]
 puts $fd [join $dq \n]
 close $fd
 
-# Each slot's decisions are read from 5 ns after its code change, so that none was made before it, to
-# 1 ns after the next, so that none was made after it.
+# The logic takes a decision at an rclk rise about 7 ns (s6 side) or 9 ns (s0 side) after its arbiter
+# decides. Each slot is read at the rises from 7 ns after its code change to 3 ns after the next, which
+# takes the six decisions made from about 2 ns before the change to 10 ns after it. The first of them
+# was made before the change, in the toggling preamble for the first slot.
 set slot_times {}
 for {set k 0} {$k < $share_slots} {incr k} { lappend slot_times [expr {$t_data + $slot_ns * $k}] }
-set share_windows [lmap t0 $slot_times {list [expr {$t0 + 5.0}] [expr {$t0 + $slot_ns + 1.0}]}]
+set share_windows [lmap t0 $slot_times {list [expr {$t0 + 7.0}] [expr {$t0 + $slot_ns + 3.0}]}]
 set schedule [list [list 0 $opt(dly-code)]]
 set slots [expr {int(ceil(($t_stop - $window_start) / $slot_ns))}]
 if {[llength $dly_trace] > 0} {

@@ -105,18 +105,21 @@ foreach delay $delays {
         }
     }
     if {$status($delay)} { lappend failures "lane with $delay ps more DQ delay failed, see $dir/lane_$delay.out" }
-    foreach name {errors bits selection} {
+    foreach name {errors bits selection half_cycle_difference} {
         if {![dict exists $figures $name]} { fail "lane with $delay ps more DQ delay printed no $name, see $dir/lane_$delay.out" }
     }
     set errors [dict get $figures errors]
     set bits [dict get $figures bits]
     set selection [dict get $figures selection]
+    set halves [dict get $figures half_cycle_difference]
     puts "errors_$delay = $errors"
     puts "bits_$delay = $bits"
     puts "selection_$delay = $selection"
+    puts "half_cycle_difference_$delay = $halves"
     incr total $errors
     lappend selections $selection
     if {$bits < $least_bits} { lappend failures "only $bits bits compared with $delay ps more DQ delay" }
+    if {$halves != -1} { lappend failures "word halves $halves strobe cycles apart with $delay ps more DQ delay, not -1" }
 }
 set distinct [llength [lsort -unique $selections]]
 puts "errors = $total"

@@ -1,8 +1,9 @@
 namespace eval burst {}
 
 # WORDS AT RCLK
-# One word of 12 sample bits a rising rclk edge, read settle after the edge. A sample within a fifth
-# of the swing of the threshold is counted as unsettled and still read by its side.
+# One word of 12 sample bits a rising rclk edge, read settle after the edge (0 for the value that flops
+# on that edge take). A sample within a fifth of the swing of the threshold is counted as unsettled and
+# still read by its side.
 proc burst::words {times columns edges level settle} {
     if {[llength $columns] != 12} {
         error "a word needs 12 sample columns, not [llength $columns]"

@@ -6,9 +6,10 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from lanemeas import (UI, MeasureError, compare_bits, decision_share, eye, first_edge_shift, gate_timing,
-                      lane_framing, pad_levels, preamble_edge_figures, read_wrdata, receive_energy, record_samples,
-                      retime_margins, sampler_margins, share_within, tap_spacings)
+from lanemeas import (SYNC_RUN, UI, MeasureError, compare_bits, decision_share, eye, first_edge_shift,
+                      flop_capture, gate_timing, half_cycle_difference, lane_framing, pad_levels,
+                      preamble_edge_figures, read_wrdata, receive_energy, retime_margins, sampler_margins,
+                      share_within, tap_spacings)
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 SAMPLES = [f"s{k}" for k in range(12)]
@@ -16,6 +17,8 @@ RETIMED = ["xlane.rr0", "xlane.rr1", "xlane.rr2", "xlane.rf0", "xlane.rf1", "xla
 # Each sampler output and the tap that clocks its first retiming flop, as in analog/lane.spice
 FIRST_RETIMING = [("xlane.r0", "xlane.tap2b"), ("xlane.r1", "xlane.tap2b"), ("xlane.r2", "xlane.tap2"),
                   ("xlane.f0", "xlane.tap2"), ("xlane.f1", "xlane.tap2"), ("xlane.f2", "xlane.tap0b")]
+# A sample reaches deser2 two strobe cycles after it is taken, and the channel and pads add a few ns
+ORDER_LATENCY = 12e-9
 # Each arbiter output and the tap that clocks its first decision flop
 DECISION_RETIMING = [("xlane.early", "xlane.tap2"), ("xlane.late", "xlane.tap0b")]
 
@@ -63,21 +66,35 @@ def main(run_dir):
     figures = {}
 
     # SAMPLES THROUGH THE SLICE LOGIC
-    edges, lines, unsettled = record_samples(waves, "rclk", SAMPLES, vdd / 2)
+    # Taken at each rclk rise, as the logic's input flops take them
+    edges, words, unsettled = flop_capture(waves, "rclk", SAMPLES, vdd / 2)
     samples_file = os.path.join(run_dir, "samples.txt")
     with open(samples_file, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
+        handle.write("\n".join("".join(str(bit) for bit in word) for word in words) + "\n")
     received, selection = slice_logic(run_dir, samples_file)
     errors, compared, lag = compare_bits(received, sent, skip_bits, 64)
-    figures["errors"] = errors
+    if compared:
+        figures["errors"] = errors
+        figures["bit_lag"] = lag
     figures["bits"] = compared
-    figures["bit_lag"] = lag
     figures["unsettled_samples"] = unsettled
     figures["rclk_cycles"] = len(edges)
     settled = selection[len(selection) // 3:]
     values, counts = np.unique(settled, return_counts=True)
     figures["selection"] = int(values[np.argmax(counts)])
     figures["selection_changes"] = int(np.sum(settled[1:] != settled[:-1]))
+
+    # STROBE CYCLES OF THE TWO HALVES OF A WORD
+    data_words = (edges > t_data + ORDER_LATENCY) & (edges < t_stop - 3 * ns)
+    order_note = None
+    try:
+        difference, phase, mismatches, order_bits = half_cycle_difference(words[data_words], sent)
+        figures["half_cycle_difference"] = difference
+        figures["half_order_phase"] = phase
+        figures["half_order_mismatches"] = mismatches
+        figures["half_order_bits"] = order_bits
+    except MeasureError as err:
+        order_note = str(err)
 
     # EYE AT THE SAMPLER INPUT
     diff = waves["xlane.outp"] - waves["xlane.outn"]
@@ -126,16 +143,16 @@ def main(run_dir):
         figures["decision_to_retime_ns"] = round(setup / ns, 3)
         figures["retime_to_decision_ns"] = round(hold / ns, 3)
     # on the read's data cycles, a slot at each quantile of both loops' codes
-    for name, first, second in (("early", "early0", "early1"), ("late", "late0", "late1")):
+    for name, nodes in (("early", ["early0", "early1"]), ("late", ["late0", "late1"])):
         ones, count = 0.0, 0
         for start, end in slots:
-            share, read = decision_share(time, waves["rclk"], waves[first], waves[second], vdd / 2, start, end)
+            share, read = decision_share(waves, "rclk", nodes, vdd / 2, start, end)
             ones, count = ones + share * read, count + read
         figures[f"data_{name}_share"] = round(ones / count, 3)
         figures[f"data_{name}_decisions"] = count
     # late in the read, over the eye window, while the codes step on
-    early, count = decision_share(time, waves["rclk"], waves["early0"], waves["early1"], vdd / 2, window_start)
-    late, _ = decision_share(time, waves["rclk"], waves["late0"], waves["late1"], vdd / 2, window_start)
+    early, count = decision_share(waves, "rclk", ["early0", "early1"], vdd / 2, window_start)
+    late, _ = decision_share(waves, "rclk", ["late0", "late1"], vdd / 2, window_start)
     figures["early_share"] = round(early, 3)
     figures["duty_late_share"] = round(late, 3)
     figures["decisions"] = count
@@ -171,6 +188,11 @@ def main(run_dir):
         figures[f"data_{name}_share_in_band"] = int(share_within(figures[f"data_{name}_share"], low, high))
     for name, value in figures.items():
         print(f"{name} = {value}")
+    if not compared:
+        print(f"note: no lag puts {SYNC_RUN} received bits in a row right, so no bit was compared and no error "
+              "count is printed")
+    if order_note:
+        print(f"note: no strobe-cycle order of the word halves was found: {order_note}")
     if not counted:
         print("note: both arbiters held one decision from the first data cycle on, so no decision flop margin "
               "was measured")

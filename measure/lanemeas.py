@@ -58,23 +58,90 @@ def high_fraction(time, value, level, start):
 
 # SAMPLES AT THE DESERIALISER
 
-def record_samples(waves, clock, nodes, level, settle=1.0e-9, margin=0.2):
-    """Sample vectors at each rising clock edge plus settle; one string per edge, in the order of nodes."""
-    edges = crossings(waves["time"], waves[clock], level, +1)
-    edges = edges[edges + settle < waves["time"][-1]]
+# The logic's input flops on rclk need their data steady over this window before the edge (setup at
+# the slow corner with slow data edges, rounded up).
+FLOP_SETUP = 0.3e-9
+
+
+def flop_capture(waves, clock, nodes, level, setup=FLOP_SETUP, margin=0.2):
+    """Vectors as flops on the rising edges of clock take them: the value at each edge, before any
+    clock-to-q of flops on that edge. Returns (edges, rows of 0/1 in the order of nodes, unsettled). A
+    value near the threshold at the edge or setup before it, or one that changes in between, counts as
+    unsettled and is still read by its side at the edge."""
+    if not nodes:
+        raise MeasureError("no vector to capture")
+    for name in [clock] + list(nodes):
+        if name not in waves:
+            raise MeasureError(f"no vector {name}")
+    time = waves["time"]
+    edges = crossings(time, waves[clock], level, +1)
+    edges = edges[edges - setup > time[0]]
     if len(edges) == 0:
         raise MeasureError(f"no rising edge on {clock}")
-    lines, unsettled = [], 0
     swing = 2 * level
-    for edge in edges:
-        bits = []
-        for node in nodes:
-            v = value_at(waves["time"], waves[node], edge + settle)
-            if abs(v - level) < margin * swing:
-                unsettled += 1
-            bits.append("1" if v > level else "0")
-        lines.append("".join(bits))
-    return edges, lines, unsettled
+    at_edge = np.array([value_at(time, waves[node], edges) for node in nodes]).T
+    before = np.array([value_at(time, waves[node], edges - setup) for node in nodes]).T
+    rows = (at_edge > level).astype(int)
+    unsettled = (np.abs(at_edge - level) < margin * swing) | (np.abs(before - level) < margin * swing) \
+        | ((before > level) != (at_edge > level))
+    return edges, rows, int(unsettled.sum())
+
+
+def half_cycle_difference(rows, sent, min_bits=32, max_error=0.1):
+    """Strobe cycle of the first half of each deserialised word (s0..s5) less that of the second (s6..s11).
+
+    rows holds the 12 samples taken at each of consecutive rclk rises, r0 r1 r2 f0 f1 f2 for each half,
+    and sent the transmitted bits, two a strobe cycle. At one sample phase a half gives two bits a word,
+    which must match sent at a bit offset that grows by four a word. A half's offset is the one with the
+    fewest mismatches, and it counts only when that share is within max_error and no other offset's is.
+    The phase with the fewest mismatches over both halves is used. Returns (difference, phase,
+    mismatches, bits compared).
+    """
+    rows = np.asarray(rows, dtype=int)
+    sent = np.asarray(sent, dtype=int)
+    if rows.ndim != 2 or rows.shape[1] != 12 or rows.shape[0] == 0:
+        raise MeasureError("words must be rows of 12 samples")
+    if sent.size == 0:
+        raise MeasureError("no sent bits")
+    for values in (rows, sent):
+        if np.any((values != 0) & (values != 1)):
+            raise MeasureError("samples and sent bits must be 0/1")
+
+    def offset(pairs):
+        words = np.arange(len(pairs))
+        scores = []
+        for shift in range(-4 * len(pairs), sent.size):
+            first = 4 * words + shift
+            keep = (first >= 0) & (first + 1 < sent.size)
+            compared = 2 * int(keep.sum())
+            if compared < min_bits:
+                continue
+            expected = np.stack([sent[first[keep]], sent[first[keep] + 1]], axis=1)
+            wrong = int(np.sum(pairs[keep] != expected))
+            scores.append((wrong / compared, wrong, compared, shift))
+        if len(scores) < 2:
+            raise MeasureError(f"fewer than {min_bits} bits of a half overlap the sent bits")
+        scores.sort()
+        best, runner = scores[0], scores[1]
+        if best[0] > max_error or runner[0] <= max_error:
+            return None
+        return best
+
+    choice = None
+    for phase in (0, 1, 2):
+        halves = [offset(rows[:, [6 * half + phase, 6 * half + 3 + phase]]) for half in (0, 1)]
+        if None in halves:
+            continue
+        wrong = halves[0][1] + halves[1][1]
+        compared = halves[0][2] + halves[1][2]
+        if choice is None or wrong / compared < choice[2] / choice[3]:
+            choice = (halves[0][3] - halves[1][3], phase, wrong, compared)
+    if choice is None:
+        raise MeasureError("no sample phase puts both halves at one strobe cycle of the sent bits")
+    bits, phase, wrong, compared = choice
+    if bits % 2:
+        raise MeasureError(f"the halves lie {bits} bits apart, not whole strobe cycles")
+    return bits // 2, phase, wrong, compared
 
 
 # BIT COMPARISON
@@ -92,26 +159,42 @@ def prbs(order, taps, seed, count):
     return np.array(bits, dtype=int)
 
 
-def compare_bits(received, sent, skip, max_lag):
-    """Align received bits to sent bits by the lag with fewest errors after skip; returns (errors, compared, lag)."""
+# Right bits in a row that bring the comparison into sync, as the logic's PRBS7 checker needs
+SYNC_RUN = 32
+
+
+def compare_bits(received, sent, skip, max_lag, sync_run=SYNC_RUN):
+    """Received bits against sent bits, received[k] against sent[k - lag], at each lag up to max_lag.
+
+    At a lag the count starts at the first run of sync_run right bits after skip and takes every later
+    bit. The lag that counts the most bits wins, then the one with fewer errors. Returns (errors,
+    compared, lag), or (None, 0, None) when no lag holds such a run.
+    """
     received = np.asarray(received, dtype=int)
     sent = np.asarray(sent, dtype=int)
     if received.size == 0:
         raise MeasureError("no received bits")
     if np.any((received != 0) & (received != 1)):
         raise MeasureError("received bits are not 0/1")
+    if sync_run < 1:
+        raise MeasureError("the sync run needs at least one bit")
     best = None
     for lag in range(0, max_lag + 1):
-        # received[k] is compared with sent[k - lag]
         first = max(skip, lag)
         count = min(received.size, sent.size + lag) - first
-        if count <= 0:
+        if count < sync_run:
             continue
-        errors = int(np.sum(received[first:first + count] != sent[first - lag:first - lag + count]))
-        if best is None or errors < best[0]:
-            best = (errors, count, lag)
+        right = received[first:first + count] == sent[first - lag:first - lag + count]
+        runs = np.convolve(right.astype(int), np.ones(sync_run, dtype=int), mode="valid")
+        start = np.nonzero(runs == sync_run)[0]
+        if start.size == 0:
+            continue
+        compared = count - int(start[0])
+        errors = int(np.sum(~right[start[0]:]))
+        if best is None or compared > best[1] or (compared == best[1] and errors < best[0]):
+            best = (errors, compared, lag)
     if best is None:
-        raise MeasureError("no overlap of received and sent bits")
+        return None, 0, None
     return best
 
 
@@ -353,18 +436,14 @@ def tap_spacings(time, taps, level, start, stop):
     return cycles.mean(axis=0), float(cycles.min()), float(cycles.max())
 
 
-def decision_share(time, clock, first, second, level, start, end=np.inf):
-    """Share of ones in a deserialised decision stream and the number of decisions read. first is loaded on
-    the falling edge of clock and read at each rising edge after start (up to end), second the other way
-    round, so each is read half a clock period after it was loaded."""
-    rises = crossings(time, clock, level, +1)
-    falls = crossings(time, clock, level, -1)
-    rises = rises[(rises > start) & (rises <= end)]
-    falls = falls[(falls > start) & (falls <= end)]
-    if len(rises) < 2 or len(falls) < 2:
-        raise MeasureError("fewer than two clock edges of each kind after the start time")
-    decisions = np.concatenate([value_at(time, first, rises), value_at(time, second, falls)]) > level
-    return float(decisions.mean()), len(decisions)
+def decision_share(waves, clock, nodes, level, start, end=np.inf):
+    """Share of ones among deserialised decisions as flops on the rising edges of clock take them, over
+    the edges after start up to end, and the number of decisions read."""
+    edges, rows, _ = flop_capture(waves, clock, nodes, level)
+    keep = (edges > start) & (edges <= end)
+    if keep.sum() < 2:
+        raise MeasureError(f"fewer than two rising edges of {clock} in the window")
+    return float(rows[keep].mean()), int(rows[keep].size)
 
 
 def share_within(share, low, high):

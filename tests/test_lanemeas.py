@@ -5,10 +5,10 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "measure"))
-from lanemeas import (UI, MeasureError, compare_bits, crossings, eye, first_edge_shift, gate_timing,
-                      decision_share, high_fraction, lane_framing, pad_levels, preamble_edge_figures, prbs,
-                      read_wrdata, receive_energy, record_samples, retime_margins, sampler_margins, share_within,
-                      tap_spacings)
+from lanemeas import (UI, MeasureError, compare_bits, crossings, eye, first_edge_shift, flop_capture, gate_timing,
+                      decision_share, half_cycle_difference, high_fraction, lane_framing, pad_levels,
+                      preamble_edge_figures, prbs, read_wrdata, receive_energy, retime_margins, sampler_margins,
+                      share_within, tap_spacings)
 
 
 # HELPERS
@@ -75,10 +75,37 @@ def test_compare_finds_lag_and_errors():
     assert compared == 280
 
 
-def test_compare_dead_dq_fails_against_sent():
+def test_compare_counts_from_the_first_sync_run():
     sent = prbs(7, 6, 0x7F, 300)
-    errors, compared, _ = compare_bits(np.zeros(300, dtype=int), sent, skip=20, max_lag=20)
-    assert errors > compared // 3
+    received = sent.copy()
+    received[25] ^= 1
+    received[150] ^= 1
+    errors, compared, lag = compare_bits(received, sent, skip=20, max_lag=20)
+    assert (errors, compared, lag) == (1, 274, 0)
+
+
+def test_compare_sync_run_length():
+    # an error every 20 bits leaves runs of 19 right bits, enough for a run of 16 and not of 32
+    sent = prbs(7, 6, 0x7F, 300)
+    received = sent.copy()
+    received[::20] ^= 1
+    assert compare_bits(received, sent, skip=0, max_lag=5) == (None, 0, None)
+    errors, compared, lag = compare_bits(received, sent, skip=0, max_lag=5, sync_run=16)
+    assert (compared, lag) == (299, 0)
+    assert errors == 14
+
+
+def test_compare_never_syncs_on_exchanged_strobe_cycles():
+    # the two strobe cycles of each four-bit word exchanged
+    sent = prbs(7, 6, 0x7F, 300)
+    received = sent.reshape(-1, 2, 2)[:, ::-1, :].reshape(-1)
+    assert compare_bits(received, sent, skip=0, max_lag=20) == (None, 0, None)
+    assert compare_bits(sent, sent, skip=0, max_lag=20) == (0, 300, 0)
+
+
+def test_compare_dead_dq_never_syncs():
+    sent = prbs(7, 6, 0x7F, 300)
+    assert compare_bits(np.zeros(300, dtype=int), sent, skip=20, max_lag=20) == (None, 0, None)
 
 
 def test_compare_garbled_and_empty_fail():
@@ -87,6 +114,8 @@ def test_compare_garbled_and_empty_fail():
         compare_bits(np.array([0, 1, 2, 1]), sent, 0, 5)
     with pytest.raises(MeasureError):
         compare_bits(np.array([], dtype=int), sent, 0, 5)
+    with pytest.raises(MeasureError):
+        compare_bits(sent, sent, 0, 5, sync_run=0)
 
 
 # EYE
@@ -145,75 +174,206 @@ def test_high_fraction_known_duty():
         high_fraction(time, value, 0.9, 1.0)
 
 
-def deserialised(first_bits, second_bits, period=4e-9, step=10e-12):
-    """rclk from 0 with its rising edges at k * period, first loaded on each falling edge, second on each
-    rising edge, each with a 100 ps clock-to-q."""
-    time = np.arange(0, period * (len(first_bits) + 1), step)
+def two_flops(bits, rise_node="early", period=4e-9, step=10e-12, clock_to_q=150e-12):
+    """rclk rising at k * period and its data, which changes once a strobe cycle (half an rclk period)
+    midway between rclk edges and holds bits[j] in cycle j. One flop takes the data on rclk's rising
+    edges and one on its falling edges, each with its clock-to-q. rise_node names the output of the
+    rising-edge flop ("early" or "late"), the other the falling-edge one."""
+    time = np.arange(0, period * (len(bits) // 2), step)
     rclk = np.where((time % period) < period / 2, 1.8, 0.0)
-    first = np.zeros_like(time)
-    second = np.zeros_like(time)
-    for k, bit in enumerate(first_bits):
-        first[time >= k * period + period / 2 + 100e-12] = 1.8 * bit
-    for k, bit in enumerate(second_bits):
-        second[time >= (k + 1) * period + 100e-12] = 1.8 * bit
-    return time, rclk, first, second
+    cycle = np.floor((time - period / 4) / (period / 2)).astype(int)
+    data = np.where(cycle >= 0, 1.8 * np.asarray(bits)[np.clip(cycle, 0, len(bits) - 1)], 0.0)
+    outputs = {}
+    for name, offset in ((rise_node, 0.0), ("late" if rise_node == "early" else "early", period / 2)):
+        value = np.zeros_like(time)
+        for edge in np.arange(offset, time[-1], period):
+            value[time >= edge + clock_to_q] = np.interp(edge, time, data)
+        outputs[name] = value
+    return {"time": time, "rclk": rclk, "data": data, **outputs}
 
 
-def test_decision_share_counts_each_stream_once_a_clock():
-    first_bits = [1, 1, 1, 1, 1, 1, 1, 1, 1, 1]
-    second_bits = [0, 0, 0, 0, 0, 0, 0, 0, 0, 0]
-    time, rclk, first, second = deserialised(first_bits, second_bits)
-    share, count = decision_share(time, rclk, first, second, 0.9, 5e-9)
-    assert share == pytest.approx(0.5, abs=0.06)
-    assert count == 19
-    # a stream high only around rising edges reads all ones there and all zeros at falling edges
-    period = 4e-9
-    phase = np.mod(time + period / 4, period)
-    around_rise = np.where(phase < period / 2, 1.8, 0.0)
-    zero = np.zeros_like(time)
-    share_a, count = decision_share(time, rclk, around_rise, zero, 0.9, 5e-9)
-    share_b, _ = decision_share(time, rclk, zero, around_rise, 0.9, 5e-9)
-    assert share_a == pytest.approx(9 / 19)
-    assert share_b == 0.0
+def cycle_at(time, period=4e-9):
+    """Strobe cycle whose data the two_flops data holds at time."""
+    return int(np.floor((time - period / 4) / (period / 2)))
 
 
-def test_decision_share_reads_after_load_not_at_it():
-    # first changes on every falling edge; read at the rising edges it shows each loaded bit exactly once
-    bits = [1, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0]
-    time, rclk, first, second = deserialised(bits, [1] * 12)
-    share, count = decision_share(time, rclk, first, np.zeros_like(first), 0.9, 1e-9)
-    assert share == pytest.approx(0.25, abs=0.06)
+# SAMPLES AS THE LOGIC TAKES THEM
+
+def test_capture_rising_edge_flop_holds_the_earlier_cycle():
+    bits = prbs(7, 6, 0x7F, 64)
+    waves = two_flops(bits)
+    edges, rows, unsettled = flop_capture(waves, "rclk", ["early", "late"], 0.9)
+    assert unsettled == 0
+    checked = 0
+    for edge, row in zip(edges, rows):
+        if edge < 9e-9:
+            continue
+        # in cycle n the rising-edge flop holds cycle n - 2, taken at the edge before, and the
+        # falling-edge flop cycle n - 1
+        now = cycle_at(edge - 1e-12)
+        assert row[0] == bits[now - 2]
+        assert row[1] == bits[now - 1]
+        checked += 1
+    assert checked > 20
+
+
+def test_capture_follows_the_flops_edges():
+    # the same node order with the flops' clock edges exchanged puts the later cycle first
+    bits = prbs(7, 6, 0x7F, 64)
+    waves = two_flops(bits, rise_node="late")
+    edges, rows, _ = flop_capture(waves, "rclk", ["early", "late"], 0.9)
+    keep = edges > 9e-9
+    later = np.array([bits[cycle_at(edge - 1e-12) - 1] for edge in edges[keep]])
+    earlier = np.array([bits[cycle_at(edge - 1e-12) - 2] for edge in edges[keep]])
+    assert np.array_equal(rows[keep, 0], later)
+    assert np.array_equal(rows[keep, 1], earlier)
+    # and a read 1 ns after the edge, past the clock-to-q, would have swapped them
+    assert not np.array_equal(later, earlier)
+
+
+def test_capture_counts_unsettled_values():
+    time = np.arange(0, 20e-9, 10e-12)
+    rclk = np.where((time % 4e-9) < 2e-9, 1.8, 0.0)
+    middle = np.full(time.shape, 0.95)
+    # steps 0.2 ns before each rise fall inside the 0.3 ns setup window, steps 0.5 ns before do not
+    close = np.where(((time + 0.2e-9) % 8e-9) < 4e-9, 1.8, 0.0)
+    early = np.where(((time + 0.5e-9) % 8e-9) < 4e-9, 1.8, 0.0)
+    waves = {"time": time, "rclk": rclk, "middle": middle, "close": close, "early": early}
+    edges, _, unsettled = flop_capture(waves, "rclk", ["middle"], 0.9)
+    assert unsettled == len(edges)
+    edges, _, unsettled = flop_capture(waves, "rclk", ["close"], 0.9)
+    assert unsettled == len(edges)
+    _, _, unsettled = flop_capture(waves, "rclk", ["early"], 0.9)
+    assert unsettled == 0
+
+
+def test_capture_missing_input_fails():
+    waves = two_flops(prbs(7, 6, 0x7F, 16))
+    with pytest.raises(MeasureError):
+        flop_capture(waves, "rclk", ["early", "nope"], 0.9)
+    with pytest.raises(MeasureError):
+        flop_capture(waves, "nope", ["early"], 0.9)
+    with pytest.raises(MeasureError):
+        flop_capture(waves, "rclk", [], 0.9)
+    with pytest.raises(MeasureError):
+        flop_capture(dict(waves, rclk=np.zeros_like(waves["time"])), "rclk", ["early"], 0.9)
+
+
+# STROBE CYCLES OF THE WORD HALVES
+
+def words_from(sent, first_cycle, second_cycle, count, edge_on_phase0=True):
+    """Words of 12 samples, the first half from strobe cycle first_cycle + 2k and the second from
+    second_cycle + 2k; with edge_on_phase0 r0 and f0 take the bit before."""
+    rows = []
+    for k in range(count):
+        row = []
+        for cycle in (first_cycle + 2 * k, second_cycle + 2 * k):
+            for bit in (2 * cycle, 2 * cycle + 1):
+                row += [sent[bit - 1] if edge_on_phase0 else sent[bit], sent[bit], sent[bit]]
+        rows.append(row)
+    return np.array(rows)
+
+
+def test_half_order_in_port_order():
+    sent = prbs(7, 6, 0x7F, 160)
+    rows = words_from(sent, 5, 6, 30)
+    difference, _, mismatches, compared = half_cycle_difference(rows, sent)
+    assert (difference, mismatches, compared) == (-1, 0, 120)
+
+
+def test_half_order_exchanged():
+    sent = prbs(7, 6, 0x7F, 160)
+    assert half_cycle_difference(words_from(sent, 6, 5, 30), sent)[0] == 1
+
+
+def test_half_order_two_cycles_apart():
+    sent = prbs(7, 6, 0x7F, 160)
+    assert half_cycle_difference(words_from(sent, 5, 7, 30), sent)[0] == -2
+    assert half_cycle_difference(words_from(sent, 7, 5, 30, edge_on_phase0=False), sent)[0] == 2
+
+
+def test_half_order_takes_a_few_wrong_samples():
+    sent = prbs(7, 6, 0x7F, 160)
+    rows = words_from(sent, 5, 6, 30)
+    rows[3, 1] ^= 1
+    rows[20, 7] ^= 1
+    difference, phase, mismatches, _ = half_cycle_difference(rows, sent)
+    assert difference == -1
+    assert mismatches == 0 or phase != 1
+
+
+def test_half_order_odd_bits_fail():
+    # the second half one bit later than a whole cycle after the first
+    sent = prbs(7, 6, 0x7F, 160)
+    rows = words_from(sent, 5, 6, 30, edge_on_phase0=False)
+    shifted = words_from(sent[1:], 5, 6, 30, edge_on_phase0=False)
+    rows[:, 6:] = shifted[:, 6:]
+    with pytest.raises(MeasureError):
+        half_cycle_difference(rows, sent)
+
+
+def test_half_order_garbled_and_short_fail():
+    sent = prbs(7, 6, 0x7F, 160)
+    generator = np.random.default_rng(7)
+    with pytest.raises(MeasureError):
+        half_cycle_difference(generator.integers(0, 2, size=(30, 12)), sent)
+    with pytest.raises(MeasureError):
+        half_cycle_difference(words_from(sent, 5, 6, 5), sent)
+    with pytest.raises(MeasureError):
+        half_cycle_difference(np.zeros((30, 11), dtype=int), sent)
+    with pytest.raises(MeasureError):
+        half_cycle_difference(words_from(sent, 5, 6, 30) * 2, sent)
+    with pytest.raises(MeasureError):
+        half_cycle_difference(words_from(sent, 5, 6, 30), [])
+    # a pattern that repeats every strobe cycle fits many offsets, so no cycle can be named
+    clock_pattern = np.array([1, 0] * 80)
+    with pytest.raises(MeasureError):
+        half_cycle_difference(words_from(clock_pattern, 5, 6, 30), clock_pattern)
+
+
+# DECISION SHARES
+
+def test_decision_share_reads_two_decisions_a_rise():
+    waves = two_flops([1, 0] * 32)
+    share, count = decision_share(waves, "rclk", ["early", "late"], 0.9, 5e-9)
+    # the rising-edge flop always holds an even cycle's one, the falling-edge flop an odd cycle's zero
+    assert share == pytest.approx(0.5)
+    rises = crossings(waves["time"], waves["rclk"], 0.9, +1)
+    assert count == 2 * int(np.sum(rises > 5e-9))
+
+
+def test_decision_share_reads_before_clock_to_q():
+    # a decision that is high only from 150 ps after each rise to the fall reads zero at every rise
+    time = np.arange(0, 40e-9, 10e-12)
+    rclk = np.where((time % 4e-9) < 2e-9, 1.8, 0.0)
+    pulse = np.where(((time % 4e-9) > 150e-12) & ((time % 4e-9) < 2e-9), 1.8, 0.0)
+    high = np.full(time.shape, 1.8)
+    waves = {"time": time, "rclk": rclk, "pulse": pulse, "high": high}
+    share, count = decision_share(waves, "rclk", ["pulse", "high"], 0.9, 1e-9)
+    assert share == pytest.approx(0.5)
+    assert decision_share(waves, "rclk", ["high", "pulse"], 0.9, 1e-9) == (share, count)
 
 
 def test_decision_share_counts_only_up_to_end():
-    # first reads one on the first five rising edges after 5 ns and zero after; second is zero throughout
-    period = 4e-9
-    time, rclk, first, second = deserialised([1] * 6 + [0] * 6, [0] * 12)
-    share, count = decision_share(time, rclk, first, second, 0.9, 5e-9, 5e-9 + 5 * period)
+    bits = [1] * 24 + [0] * 40
+    waves = two_flops(bits)
+    rises = crossings(waves["time"], waves["rclk"], 0.9, +1)
+    share, count = decision_share(waves, "rclk", ["early", "late"], 0.9, 5e-9, 5e-9 + 5 * 4e-9)
     assert count == 10
-    assert share == pytest.approx(0.5)
-    late, _ = decision_share(time, rclk, first, second, 0.9, 5e-9 + 6 * period)
+    assert share == 1.0
+    late, _ = decision_share(waves, "rclk", ["early", "late"], 0.9, 5e-9 + 12 * 4e-9)
     assert late == 0.0
+    assert rises[-1] > 5e-9 + 14 * 4e-9
 
 
-def test_decision_share_without_clock_fails():
-    time, rclk, first, second = deserialised([1] * 4, [1] * 4)
+def test_decision_share_without_clock_or_input_fails():
+    waves = two_flops([1, 0] * 8)
     with pytest.raises(MeasureError):
-        decision_share(time, np.zeros_like(rclk), first, second, 0.9, 0.0)
+        decision_share(dict(waves, rclk=np.zeros_like(waves["time"])), "rclk", ["early", "late"], 0.9, 0.0)
     with pytest.raises(MeasureError):
-        decision_share(time, rclk, first, second, 0.9, time[-1])
-
-
-# SAMPLES
-
-def test_record_samples_order_and_values():
-    time, rclk = clock(4e-9, 0.5, 6, delay=1e-9)
-    waves = {"time": time, "rclk": rclk,
-             "a": np.where(time > 9e-9, 1.8, 0.0), "b": np.full(time.shape, 1.8)}
-    edges, lines, unsettled = record_samples(waves, "rclk", ["a", "b"], 0.9)
-    assert edges[0] == pytest.approx(1e-9 + 10e-12, abs=2e-12)
-    assert lines[:3] == ["01", "01", "11"]
-    assert unsettled == 0
+        decision_share(waves, "rclk", ["early", "late"], 0.9, waves["time"][-1])
+    with pytest.raises(MeasureError):
+        decision_share(waves, "rclk", ["early", "nope"], 0.9, 0.0)
 
 
 # FIRST STROBE EDGES
