@@ -183,19 +183,20 @@ xloadrclkb rclkb rclkb_load vdd 0 bench_inv wn=0.5 wp=1"
     }
     check {$toggles > 10} "div2 toggled $toggles times"
 
-    # deser2: q1 takes d at rclk rise, q0 at the fall before it
+    # deser2: q0 takes d at an rclk rise and q1 at the fall after it, and the logic reads both at the
+    # next rise, before their clock-to-q
     set falls [sampling::crossings $time $wave(rclk) $half fall]
+    set rclkRises [sampling::crossings $time $wave(rclk) $half rise]
     set checked 0
-    foreach rise [sampling::crossings $time $wave(rclk) $half rise] {
-        set previousFalls [lmap fall $falls {expr {$fall < $rise ? $fall : [continue]}}]
-        if {[llength $previousFalls] == 0 || $rise + 1.5e-9 > [lindex $time end]} {
+    foreach rise [lrange $rclkRises 0 end-1] next [lrange $rclkRises 1 end] {
+        set between [lmap fall $falls {expr {$fall > $rise && $fall < $next ? $fall : [continue]}}]
+        if {[llength $between] != 1} {
             continue
         }
-        set fall [lindex $previousFalls end]
-        set sampleLate [level retimed $rise]
-        set sampleEarly [level retimed $fall]
-        check {[level q1 [expr {$rise + 1.5e-9}]] == $sampleLate} "deser2 q1 at [format %.3g $rise]"
-        check {[level q0 [expr {$rise + 1.5e-9}]] == $sampleEarly} "deser2 q0 at [format %.3g $rise]"
+        set sampleEarly [level retimed $rise]
+        set sampleLate [level retimed [lindex $between 0]]
+        check {[level q0 $next] == $sampleEarly} "deser2 q0 at [format %.3g $next]"
+        check {[level q1 $next] == $sampleLate} "deser2 q1 at [format %.3g $next]"
         incr checked
     }
     check {$checked >= 5} "deser2 checked $checked edges"
@@ -482,7 +483,8 @@ xrinb_$name inb_${name}_source inb_$name 0 sky130_fd_pr__res_high_po w=1 l=2
     }
     lassign $best latency orderErrors
 
-    # Deserialised words: s0 to s5 from the earlier strobe cycle, s6 to s11 from the later, in sample order
+    # Deserialised words as the logic takes them at each rclk rise: s0 to s5 from the earlier strobe
+    # cycle, s6 to s11 from the later, in sample order
     set rclkRises [sampling::crossings $time $wave(rclk) $half rise $from]
     set best {}
     for {set shift -4} {$shift <= 8} {incr shift} {
@@ -491,9 +493,9 @@ xrinb_$name inb_${name}_source inb_$name 0 sky130_fd_pr__res_high_po w=1 l=2
         set j 0
         foreach rise $rclkRises {
             set c [expr {2 * $j + $shift}]
-            if {$c >= 1 && 6 * ($c + 2) <= [llength $stream] && $rise + 1.5e-9 < [lindex $time end]} {
+            if {$c >= 1 && 6 * ($c + 2) <= [llength $stream]} {
                 for {set k 0} {$k < 12} {incr k} {
-                    incr misses [expr {[level s$k [expr {$rise + 1.5e-9}]] != [lindex $stream [expr {6 * $c + $k}]]}]
+                    incr misses [expr {[level s$k $rise] != [lindex $stream [expr {6 * $c + $k}]]}]
                 }
                 incr compared
             }

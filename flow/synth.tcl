@@ -45,7 +45,10 @@ yosys select -set rclk_logic @rclk_flops {%ci1:+[D]} $cone {t:$_*} %i
 yosys select -set slow_flops t:sky130_fd_sc_hd__df* {a:src=*vp_picker.sv*} {a:src=*vp_bitalign.sv*} %u %i
 yosys select -set ctl_logic t:sky130_fd_sc_hd__df* @rclk_flops %d @slow_flops %d {%ci1:+[D]} $cone \
     o:* $cone %u {t:$_*} %i @rclk_logic %d
-abc -liberty $liberty -constr $out/abc.constr -D 1800 {*}$dont_use_args @rclk_logic
+# deser2 launches the later half of each sample and decision pair on rclk's fall, which leaves that half
+# 2 ns less its input delay to a FIFO entry. mux2's data-to-output delay at ss (0.63 ns) does not fit
+# there, so the logic in front of the rclk flops is mapped without it.
+abc -liberty $liberty -constr $out/abc.constr -D 1800 {*}$dont_use_args -dont_use sky130_fd_sc_hd__mux2_* @rclk_logic
 abc -liberty $liberty -constr $out/abc.constr -D 5000 {*}$dont_use_args @ctl_logic
 abc -liberty $liberty -constr $out/abc.constr -D 6300 {*}$dont_use_args
 

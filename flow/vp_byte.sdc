@@ -29,11 +29,22 @@ set_output_delay -clock ctl_clk -max 2.0 $analog_outputs
 set_output_delay -clock ctl_clk -min 0.0 $analog_outputs
 
 # STROBE SIDE
-# samples, lock_early and duty_late leave deser2's flops on rclk. The input delay budgets their clock
-# to output at ss and the skew of rclk between the lane and the logic until the layout gives both.
-set strobe_inputs [get_ports {samples* lock_early* duty_late*}]
-set_input_delay -clock rclk -max 1.0 $strobe_inputs
-set_input_delay -clock rclk -min 0.1 $strobe_inputs
+# samples, lock_early and duty_late leave deser2's flops on rclk. The earlier strobe cycle of each pair
+# (samples 0 to 5 of a DQ, bit 0 of each decision) leaves on rclk's rise and the later one on its fall,
+# half a period before the logic takes both. The input delay budgets their clock to output at ss and
+# the skew of rclk between the lane and the logic until the layout gives both.
+set rise_half {lock_early[0] duty_late[0]}
+set fall_half {lock_early[1] duty_late[1]}
+for {set dq 0} {$dq < 8} {incr dq} {
+    for {set k 0} {$k < 6} {incr k} {
+        lappend rise_half "samples\[[expr {12 * $dq + $k}]\]"
+        lappend fall_half "samples\[[expr {12 * $dq + 6 + $k}]\]"
+    }
+}
+set_input_delay -clock rclk -max 1.0 [get_ports $rise_half]
+set_input_delay -clock rclk -min 0.1 [get_ports $rise_half]
+set_input_delay -clock rclk -clock_fall -max 1.0 [get_ports $fall_half]
+set_input_delay -clock rclk -clock_fall -min 0.1 [get_ports $fall_half]
 
 # gate_close must reach the gate latch in strobe_rx within half an rclk cycle of the ninth edge, while
 # the postamble still drives the strobe.
