@@ -291,7 +291,8 @@ Review of the trained lane
 
 After the lane trained itself, the analog design, the logic, the model and the tests were read again
 (C1 to C9), and the changes to the plan were read against the specification (D1 to D5). A trial of the
-kit's stock flow on the byte's logic gave C9.
+kit's stock flow on the byte's logic gave C9, and a bench that took deser2's outputs at the logic's own
+rclk edge gave C10.
 
 .. list-table::
    :header-rows: 1
@@ -418,6 +419,11 @@ kit's stock flow on the byte's logic gave C9.
        through one gate with strobe_rst, which must stay combinational because rclk is stopped when
        strobe_rst falls, and it meets rclk by 0.12 ns with a 2 ns output delay. The flow bench within 60 CPU minutes is later work and has not been
        run.
+   * - C10
+     - high
+     - deser2 gave s0 to s5 the later strobe cycle at the logic's rclk edge, which benches read 1 ns late.
+     - q0 loads on rclk's rise, q1 on its fall.
+     - The lane, taking samples at rclk rises: ``half_cycle_difference`` -1, PRBS7 after sync.
    * - D1
      - high
      - The channel alone moves the strobe's high time by 18 ps over data cycles 5 to 12 after four

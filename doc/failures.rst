@@ -405,6 +405,22 @@ Sampler and back end
   the middle flops of r0 and r1 drove nodes named ``r0b`` and ``r1b``, which are the samplers' ``qb``
   outputs. r0 and r1 then changed at any phase of the strobe cycle, and the lane counted 11 errors at
   tt and 10 at ss_cold. Fixed by naming the retiming stages ``r0d1``, ``r0d2`` and so on.
+- **Word halves in the wrong strobe cycles.** deser2 loaded q0 on rclk's fall and q1 on its rise, and
+  the lane put q0 on s0 to s5. At the rclk rise where the logic's flops take a word, q1 still held the
+  strobe cycle that the rise before had taken and q0 the one that the fall had taken since, so s0 to s5
+  carried the later cycle where the samples port puts the earlier one. The decision deserialisers were
+  wired the same way. Every bench missed it, because the lane, burst and order benches read the samples
+  1 ns after each rclk rise (the back-end bench 1.5 ns), after the rising-edge flop had already taken
+  the next cycle, which no flop on rclk can see. Read at the rise itself, the lane at tt found the halves
+  one strobe cycle the wrong way round (``half_cycle_difference`` +1, every phase-1 sample right over
+  142 bits) and vp_slice_rx never reached PRBS sync (0 bits compared). Fixed by loading q0 on the rise and
+  q1 on the fall. The benches now take every deserialiser output at the rclk rise, and the lane counts
+  bits only from 32 right bits in a row, as the logic's checker syncs.
+- **Half an rclk period into the sample FIFO.** With q1 loaded on rclk's fall, the later half of each
+  word reaches the logic half a period before it is taken. ``flow/vp_byte.sdc`` times that half from
+  the fall, and ``make sta`` then read -0.31 ns on rclk through the FIFO entry's write mux2 (0.63 ns at
+  ss). Fixed by mapping the logic in front of the rclk flops without mux2, which gives two nand2 stages
+  and +0.17 ns.
 
 Strobe receiver
 ---------------

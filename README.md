@@ -35,11 +35,12 @@ model and logic rows are from the `signoff run signoff/verpick.toml` inside `.ci
 of dbc35ea with an empty HOME, on an 8-core machine. The rows of the drawn line name their runs. The
 block rows that name a make target come from runs of that target on this design, except the rows of
 benches that hold the delay line or dly_ref (`make gate-dly`, `make burst`, `make strobe-burst`, `make
-bbpd`, `make backend`, `make duty-spread`), which were run on the schematic line before it was drawn,
+bbpd`, `make backend`, `make duty-spread`), which were run on the schematic line before it was drawn
+(the tt rows of `make burst` and `make backend` name the extracted line, on which they were run again),
 the crossing rows, which are from earlier designs of the strobe path (88 flop clocks a tap before the
 decision flops brought it to 91, and a four-cycle preamble), and the lone-read and strobe-burst rows,
-which name their preamble length and receiver. The order row is from `make order` on an earlier design
-(48 CPU minutes, 31 minutes of wall time).
+which name their preamble length and receiver. The order row is from `make order` on this design
+(37 CPU minutes, 23 minutes of wall time, beside other runs).
 
 | figure | value | corner | limit | run |
 |---|---|---|---|---|
@@ -58,10 +59,10 @@ which name their preamble length and receiver. The order row is from `make order
 | twelve toggling preamble cycles: edges against the settled strobe | +236, -103, +89, -47, +53, -30, +38, -21, +29, -16, +26, -12, +21, -11, +18, -9, +17, -9, +16, -9, +14, -8, +14, -7 ps; first data edge 12 ps | tt | | `make lane` |
 | largest preamble edge shift, and first data edge | 236, 273, 295, 187, 184 ps; 12, 10, 13, 14, 12 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make lane CORNER=...` |
 | gate codes the logic trained for the lane, gate_fine, gate latch set after the static preamble starts at the pads, and before the first toggling rise | 6, 3, 3, 9, 7; 3018, 1860, 2202, 3372, 3023 ps; 1522, 2823, 2580, 979, 1425 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | inside the 4 ns static preamble | `make lane CORNER=...` |
-| bit errors and picked sample with 0, 333 and 667 ps more DQ delay, 80-bit lanes on one model run | 0 in 69, 70 and 70; samples 2, 0 and 1 | tt | 0 errors, three different samples | `make order` |
+| bit errors, picked sample and strobe cycle of s0 to s5 less s6 to s11 with 0, 333 and 667 ps more DQ delay, 80-bit lanes on one model run | 0 in 71, 72 and 72; samples 2, 0 and 1; -1 in each | tt | 0 errors, three different samples, -1 | `make order` |
 | sampler output to its retiming clock, least, and from the last edge | 1.105 and 0.133, 0.958 and 0.185, 1.015 and 0.185, 1.147 and 0.106, 1.139 and 0.114 ns | tt, ss_cold, ss_hot, ff_cold, ff_hot | above 0 | `make lane CORNER=...` |
 | retiming output edge to next rclk edge, and from last | 1.113 and 0.793, 1.13 and 0.731, 1.126 and 0.752, 1.103 and 0.83, 1.098 and 0.834 ns | tt, ss_cold, ss_hot, ff_cold, ff_hot | 0.3 ns | `make lane CORNER=...` |
-| least setup and hold margin over the 14 retiming flops, sampler clock-to-q with 10 mV in | 695, 225 and 365 ps, 590, 307 and 647 ps | tt, ss_cold | above 0 | `make backend CORNER=...` |
+| least setup and hold margin over the 14 retiming flops, sampler clock-to-q with 10 mV in | 685, 229 and 366 ps (extracted line); 590, 307 and 647 ps (schematic line, deser2 before its clock edges were exchanged) | tt, ss_cold | above 0 | `make backend CORNER=...` |
 | DQ pad high and low level, mid-level minus VREF, with the byte's VREF buffer and the other seven slices' VREF load | 493.7, 98.0, +2.5 mV; 493.2, 84.8, -2.1 mV; 511.5, 76.6, -2.0 mV; 484.8, 119.5, +8.8 mV; 493.3, 102.6, +5.3 mV | tt, ss_cold, ss_hot, ff_cold, ff_hot | 10 mV budget | `make lane CORNER=...` |
 | VREF at the slice against its set value, operating point | +0.05, -0.13, +0.11, +0.11, +0.33 mV | tt, ss_cold, ss_hot, ff_cold, ff_hot | 5 mV | `make lane CORNER=...` |
 | receive energy, strobe path and VREF buffer shared by eight | 6.97 pJ/bit | tt | 15 pJ/bit (stretch) | `make lane` |
@@ -74,7 +75,7 @@ which name their preamble length and receiver. The order row is from `make order
 | outputs of vp_byte unknown after reset | 0 of every output bit | none | 0 | `python3 benches/logic.py` |
 | picker mutants caught by the directed cases | 8 of 8 | none | | `tclsh tests/slice/mutants.tcl` |
 | vp_byte after Yosys synthesis | 62,165 generic cells | none | | `make rtl` |
-| vp_byte worst setup slack on ctl_clk, rclk and the crossings, and hold on ctl_clk and rclk, synthesis level, 5 % derate | -0.49, +0.12, +0.23 ns; +0.28, +0.15 ns (50,863 cells, 6,280 flops) | slow Liberty (ss_100C_1v60) | above 0 | `make sta` |
+| vp_byte worst setup slack on ctl_clk, rclk and the crossings, and hold on ctl_clk and rclk, synthesis level, 5 % derate | -0.10, +0.12, +0.23 ns; +0.28, +0.17 ns (52,683 cells, 6,280 flops) | slow Liberty (ss_100C_1v60) | above 0 | `make sta` |
 | six sample spacings after both loops close on transistors, least and largest on any data cycle of three lone reads (codes) | 321.2 to 354.0 (50/16), 319.9 to 359.3 (21/16), 326.8 to 348.5 (24/14), 323.2 to 356.4 (96/18), 325.6 to 350.6 (94/15) ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | 293 to 373 ps | `make spacing CORNER=...` |
 | delay-line segment at codes 0 and 127, mean step between codes 48 and 64 around the lock, extracted line | 217 ps, 541 ps, 2.6 ps | tt | | delay-line runs of `make model-params` |
 | tap buffer true to complement skew on the sampler taps, worse edge over codes 0 to 127, 91 flop clocks, eight samplers and 30 fF of wire a tap, extracted line | 2.3, 4.1, 3.9, 3.9, 4.3 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | 5 ps | delay-line runs of `make model-params CORNER=...` |
@@ -83,7 +84,7 @@ which name their preamble length and receiver. The order row is from `make order
 | bbpd flip point | +0.1 ps | tt | within 5 ps | `make bbpd` |
 | gate_dly step and span from code 0 to 15 | 728 ps, 10.92 ns | tt | | `make gate-dly` |
 | gate_dly step at its fastest and slowest corner | 568 ps (8.53 ns span) at ff_cold, 995 ps at ss_hot | all | | `make gate-dly CORNER=...` |
-| lone read at the gate timing that the logic trains on the model: rclk edges, data bits, errors | 13, 16 of 16, 0 (twelve-cycle preamble); 11, 16 of 16, 0 with eight; 9, 16 of 16, 0 at each corner with four | tt; all | | `make burst CORNER=...` |
+| lone read at the gate timing that the logic trains on the model: rclk edges, data bits, errors | 13, 16 of 16, 0 (twelve-cycle preamble, extracted line); 11, 16 of 16, 0 with eight; 9, 16 of 16, 0 at each corner with four | tt; all | | `make burst CORNER=...` |
 | CTLE output common mode | 695, 683, 670, 716, 708 mV | tt, ss_cold, ss_hot, ff_cold, ff_hot | near 0.65 V | `make ctle CORNER=...` |
 | CTLE peaking at 500 MHz over DC, code 111 | 9.3, 9.95, 8.53 dB | tt, ss_cold, ss_hot | 6 dB (at ss) | `make ctle CORNER=...` |
 | CTLE block power | 2.52, 2.03, 1.96, 3.26, 3.16 mW | tt, ss_cold, ss_hot, ff_cold, ff_hot | 2.5 mW budget (at tt) | `make ctle CORNER=...` |
@@ -144,7 +145,13 @@ row of that corner unmeasured. The sample order at the three picked phases is ch
 The DQ carries 144 PRBS7 bits after a Hi-Z start, the 4 ns static preamble and the twelve toggling strobe
 cycles of a read burst, and the strobe toggles to the end. The received bits of the toggling preamble
 and 16 more are left out of the count while the channel and the picker settle (40 bits, so the count
-starts at the same data bit as with a shorter preamble). A run of this length proves no error rate, and
+starts at the same data bit as with a shorter preamble). The bench takes s0 to s11 and the decision
+outputs at each rclk rise, as the logic's input flops take them: the value at the edge, ahead of
+deser2's clock-to-q, which must also hold 0.3 ns before it. Bits count from the first 32 right bits in
+a row, as the logic's PRBS7 checker syncs, so a lane that never syncs counts 0 bits and prints no error
+count. The lane also prints the strobe cycle of s0 to s5 less that of s6 to s11
+(`half_cycle_difference`, -1 in port order), found at the sample phase where both halves match the
+sent bits. A run of this length proves no error rate, and
 ngspice's devices carry no noise in a transient. The lane prints every toggling preamble edge against
 the settled strobe, the six sample spacings from its recorded taps, and the eye of its PRBS7 bits at the
 sampler input against the model's eye of the same bits, window and node with noise and jitter off
@@ -239,7 +246,11 @@ that point. It prints the point as `vref_op_mv` and `vref_op_offset_mv`.
 The six samplers of a DQ are clocked by tap0, tap1 and tap2 (r0 to r2) and by their complements tap0b
 to tap2b (f0 to f2), a third of a UI apart. Every sample is retimed one whole strobe cycle after it is
 taken, and the six samples of one strobe cycle leave their last retiming flops together on one tap2
-rising edge. div2 divides tap2b to rclk, so deser2 captures 1 ns away from every change.
+rising edge. div2 divides tap2b to rclk, so deser2 captures 1 ns away from every change. deser2 loads
+q0 on rclk's rise and q1 on its fall, and the logic takes both at the next rise. Each word therefore
+holds the earlier strobe cycle on s0 to s5 and the later one on s6 to s11, the order of the logic's
+samples port, and the same holds for the two bits of lock_early and duty_late. The later half leaves
+deser2 half an rclk period before the logic takes it, and `flow/vp_byte.sdc` times it from rclk's fall.
 
 No sample is passed to the tap edge half a strobe period after its own, because the sampler's
 clock-to-q reaches 0.75 to 0.9 ns at ss_cold. The chain below gives times from tap0's rising edge with
@@ -254,8 +265,8 @@ a UI of 1 ns.
 | f1 | tap1b, 1.333 ns | tap2, 2.667 ns | 1.333 ns | tap2 at 4.667 ns |
 | f2 | tap2b, 1.667 ns | tap0b, 3.000 ns | 1.333 ns | tap2 at 4.667 ns |
 
-All six samples reach deser2 two strobe cycles after they are taken, so the words keep the order of
-the logic's samples port. r2's first flop is clocked by the sampler's own tap, so its hold rests on
+All six samples reach deser2 two strobe cycles after they are taken, so the six of one strobe cycle
+always share a half of the word. r2's first flop is clocked by the sampler's own tap, so its hold rests on
 the sampler's clock-to-q. A slice clocks eleven flops on tap2, two on tap2b and one on tap0b, and
 the byte's four decision flops add three on tap2 and one on tap0b. The byte therefore puts 91 flop
 clocks on tap2, and `ff_load` brings each of the other five sampler taps to the same 91, with div2
@@ -353,15 +364,16 @@ eight of the toggling preamble, 2 ns low, then Hi-Z. The logic first trains on t
 training case. The driver bench at the corner gives the pull-up code and VREF. gate_open rises
 gate_cycle ctl_clk cycles after the read leaves the controller, and gate_dly then adds gate_fine. A
 source at a fixed time stands in for the logic's gate_close and is checked against the burst's last
-recorded rclk edge. The bench records the 12 samples at every rclk edge, keeps the words that a
-following rclk edge hands to the logic and that the logic writes into its sample FIFO, and looks for the
-16 bits at each of the three sample phases.
+recorded rclk edge. The bench takes the 12 samples at every rclk edge as the logic's flops take them,
+keeps the words that the logic writes into its sample FIFO, and looks for the 16 bits at each of the
+three sample phases.
 
 The first column is a run with an eight-cycle toggling preamble. The other five are from runs with
-the four-cycle preamble that came before it. With twelve cycles the lone read at tt gave 13 rclk edges,
-16 of 16 bits and no error, the gate latch set 1716 ps before the first toggling rise and 2430 ps before
-the first fall, and 58 ps from the thirteenth rclk edge to the close (`make burst CORNER=tt`); the
-other corners have not been repeated.
+the four-cycle preamble that came before it. With twelve cycles, on the extracted line and with
+deser2's clock edges as they are now, the lone read at tt gave 13 rclk edges, 16 of 16 bits and no
+error, with gate codes 7 and 6, the gate latch set 1522 ps before the first toggling rise and 2199 ps
+before the first fall, and the bench's close source rising 1 ps before the thirteenth rclk edge, which
+still passed (`make burst CORNER=tt`, 283 CPU s of lane). The other corners have not been repeated.
 
 | figure | tt, eight cycles | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -558,8 +570,10 @@ caught its lock arbiter this way on the search's flip code.
   at duty code 16, and the duty step on the same read run on as a longer read (see Model).
 - The lane bench counts both arbiters' decisions, deserialised by its decision flops, on the first 24
   data cycles of its own read from Hi-Z: three slots of eight cycles, one at each of three quantiles of
-  the delay and duty loops' codes after training (`data_dly_codes`, `data_duty_codes`), each read from
-  5 ns after its code change to 1 ns after the next, 18 decisions an arbiter in all. It prints
+  the delay and duty loops' codes after training (`data_dly_codes`, `data_duty_codes`), each read at
+  the rclk rises from 7 ns after its code change to 3 ns after the next, as the logic takes them, 18
+  decisions an arbiter in all. Those are the decisions made from about 2 ns before the code change to
+  10 ns after it, so the first of each slot's six was made before the change. It prints
   `data_early_share` and `data_late_share` with their band flags, beside the shares over the eye
   window later in the same read (`early_share`, `duty_late_share`), where the codes step on. An
   earlier revision ran three separate lone reads of the strobe path after the lane for these shares
@@ -768,16 +782,16 @@ Reads must be at least 12 ctl_clk cycles apart.
 `make sta` synthesises vp_byte with Yosys onto the slow Liberty (ss_100C_1v60) and reads it in OpenSTA
 with `flow/vp_byte.sdc` (ctl_clk 8 ns, rclk 4 ns, 5 % derate, datapath-only maximum delays on the
 crossings). This is synthesis-level timing, so there is no clock tree, and each reset net is read
-through a buffer tree that the script puts in. The worst setup slack is +0.12 ns on rclk, +0.23 ns on
-the crossings and -0.35 ns on ctl_clk, where the misses are vp_bitalign's offset from a pattern found in
-the cycle before, vp_regs' read into `reg_rdata` and vp_prbs7's error count. The worst hold slack is
-+0.29 ns on ctl_clk and +0.15 ns on rclk. The byte has 51,283 cells and 6,286 flops. With four toggling
-preamble cycles the same script gave -0.34 ns on ctl_clk (reg_rdata the worst), 50,938 cells and 6,282
-flops, so the eight-cycle framing moved the figures by no more than the mapping of the unchanged logic
-around them. With the twelve-cycle preamble the same script gives -0.49 ns on ctl_clk, +0.12 ns on rclk
-and +0.23 ns on the crossings, with 50,863 cells and 6,280 flops. Words reach the pickers and the training through registers, each picker decides a word two
-cycles after its window steps, and vp_bitalign gives a burst a cycle after its last word, so the read
-latency is 24 to 25 cycles in `make logic`, which trains in 858 to 951 word clocks.
+through a buffer tree that the script puts in. The worst setup slack is +0.12 ns on rclk (gate_close),
++0.23 ns on the crossings and -0.10 ns on ctl_clk, where the miss is in vp_bitalign (its burst counter
+into the final gap). The later half of each sample and decision pair leaves deser2 on rclk's fall, so
+it has half an rclk period less its 1 ns input delay to its sample FIFO entry. Mapped through mux2 it
+missed by 0.31 ns, and the script therefore maps the logic in front of the rclk flops without mux2,
+which gives that half +0.17 ns. The worst hold slack is +0.28 ns on ctl_clk and +0.17 ns on rclk. The
+byte has 52,683 cells and 6,280 flops. Words reach the pickers and the training through registers,
+each picker decides a word two cycles after its window steps, and vp_bitalign gives a burst a cycle
+after its last word, so the read latency is 24 to 25 cycles in `make logic`, which trains in 858 to
+951 word clocks.
 
 ## Model
 
@@ -968,8 +982,8 @@ ctle-offset, vref, vref-standin, vref-offset, model). `make burst` runs one lone
 `make logic` runs the logic bench, which has no corner. `make sta` gives the byte logic's
 synthesis-level timing at the slow corner. `make lane-shift` runs the lane with 333 ps more DQ delay. `make
 order` runs three short lanes (80 bits) with 0, 333 and 667 ps more DQ delay, two at a time on one
-shared model run, and fails unless every lane is free of bit errors and the picker takes a different
-sample in each. `make bringup
+shared model run, and fails unless every lane is free of bit errors, the picker takes a different
+sample in each, and every lane's words hold their strobe cycles in port order. `make bringup
 REAL="mux2 ctle ..."` runs the lane with behavioural stand-ins for every block not named. The
 stand-ins live in `benches/bringup/` and are never part of the IP. `make crossings` runs the shortest bench of every block
 at the eight crossed corners in `benches/header.tcl` (slow and cold, fast and hot at low supply, and
