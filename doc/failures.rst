@@ -1034,6 +1034,12 @@ Lane bench
   0.611, 0.611, 0.667 and 0.611 late from tt to ff_hot, inside 0.3 to 0.7 at every corner, after the
   fourth attempt had three corners of five in band. Over the eye window, later in the read, the lock
   share still reads 0.796 to 1.000, which the data-cycle figure does not cover.
+- **Shares one decision out after deser2's clock edges were exchanged.** In the sign-off run of .ci/run
+  on 571bfd6 the same 18 decisions an arbiter, now read at the rclk rises as the logic takes them,
+  read 0.722 early at tt and 0.722 late at ff_cold, one decision out of band each, where dbc35ea read
+  0.667 and 0.667. Two tt runs that differed only in deser2's clock edges, which no arbiter input sees,
+  differed in one lock decision, so at lock a single decision moves with the simulator's numerical path
+  and the 18-decision share resolves the band only to 1/18. Open (``lane_bbpd_share``).
 
 Byte logic
 ----------

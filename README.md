@@ -32,7 +32,7 @@ bench that holds them, so the lane, eye, spacing and model rows stand on the ext
 blocks are schematics. Model figures are estimates from the NumPy model, with the noise and jitter
 that each row names. Unmet rows and unbuilt parts are in `signoff/pending`. The lane, spacing, offset,
 model and logic rows are from the `signoff run signoff/verpick.toml` inside `.ci/run` on a clean clone
-of dbc35ea with an empty HOME, on an 8-core machine. The rows of the drawn line name their runs. The
+of 571bfd6 with an empty HOME, on an 8-core machine. The rows of the drawn line name their runs. The
 block rows that name a make target come from runs of that target on this design, except the rows of
 benches that hold the delay line or dly_ref (`make gate-dly`, `make burst`, `make strobe-burst`, `make
 bbpd`, `make backend`, `make duty-spread`), which were run on the schematic line before it was drawn
@@ -44,26 +44,27 @@ which name their preamble length and receiver. The order row is from `make order
 
 | figure | value | corner | limit | run |
 |---|---|---|---|---|
-| PRBS7 bit errors, bits compared, transistor lane on the logic's codes | 0 in 133 | tt | 0 in at least 127 | `make lane` |
-| PRBS7 bit errors at ss_cold, ss_hot, ff_cold, ff_hot | 0 in 133, 0 in 133, 0 in 133, 0 in 134 | other four | 0 in at least 127 | `make lane CORNER=...` |
+| PRBS7 bit errors, bits compared from sync, transistor lane on the logic's codes | 0 in 135 | tt | 0 in at least 127 | `make lane` |
+| PRBS7 bit errors at ss_cold, ss_hot, ff_cold, ff_hot | 0 in 135, 0 in 135, 0 in 135, 0 in 136 | other four | 0 in at least 127 | `make lane CORNER=...` |
+| strobe cycle of s0 to s5 less that of s6 to s11, taken at each rclk rise | -1 at every corner (+1 at tt with deser2's clock edges the other way round, 0 bits in sync) | all | -1 | `make lane CORNER=...` |
 | eye height and width at the sampler input, differential | 560 mV, 0.83 UI | tt | 150 mV, 0.65 UI (at ss) | `make lane` |
 | eye height and width at ss_cold and ss_hot | 611 mV and 0.865 UI, 562 mV and 0.81 UI | ss_cold, ss_hot | 150 mV, 0.65 UI | `make lane CORNER=...` |
 | eye height and width over the five corners | 449 to 611 mV, 0.81 to 0.865 UI | all | | `make lane CORNER=...` |
-| model eye of the lane's bits and window against the lane, height and width | 3.6 % and 3.0 % off | tt | 20 % | `make lane` |
-| the same at the other corners | 0.9, 4.2, 3.6, 0.7 % and 1.7, 4.9, 2.9, 2.9 % off | ss_cold, ss_hot, ff_cold, ff_hot | | `make lane CORNER=...` |
+| model eye of the lane's bits and window against the lane, height and width | 3.56 % and 3.01 % off | tt | 20 % | `make lane` |
+| the same at the other corners | 0.95, 4.22, 3.67, 0.77 % and 1.73, 4.94, 2.92, 2.92 % off | ss_cold, ss_hot, ff_cold, ff_hot | | `make lane CORNER=...` |
 | codes the logic found for the lane: CTLE, delay line, duty | 7/50/15, 5/22/15, 6/24/13, 7/98/17, 7/95/15 | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make lane CORNER=...` |
-| shares of lock decisions "early" and duty decisions "late" on the lane's first 24 data cycles, three slots at three quantiles of both loops' codes, 18 deserialised decisions each | 0.667, 0.611, 0.389, 0.556, 0.611; 0.611, 0.611, 0.611, 0.667, 0.611 | tt, ss_cold, ss_hot, ff_cold, ff_hot | 0.3 to 0.7 | `make lane CORNER=...` |
-| the same later in the read, over the eye window, 54 decisions each | 0.963, 0.796, 0.926, 1.000, 0.981; 0.981, 0.741, 0.685, 0.944, 1.000 | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make lane CORNER=...` |
-| arbiter output to its first decision flop, least, and from the last edge, from the first data cycle on | 0.572 and 0.555, 0.547 and 0.642, 0.507 and 0.628, 0.643 and 0.532, 0.841 and 0.515 ns | tt, ss_cold, ss_hot, ff_cold, ff_hot | above 0 | `make lane CORNER=...` |
-| sample spacings from the lane's recorded taps (long read), least and largest | 298 to 374, 297 to 377, 304 to 369, 288 to 372, 297 to 370 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | 293 to 373 ps | `make lane CORNER=...` |
-| twelve toggling preamble cycles: edges against the settled strobe | +236, -103, +89, -47, +53, -30, +38, -21, +29, -16, +26, -12, +21, -11, +18, -9, +17, -9, +16, -9, +14, -8, +14, -7 ps; first data edge 12 ps | tt | | `make lane` |
-| largest preamble edge shift, and first data edge | 236, 273, 295, 187, 184 ps; 12, 10, 13, 14, 12 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make lane CORNER=...` |
+| shares of lock decisions "early" and duty decisions "late" on the lane's first 24 data cycles, three slots at three quantiles of both loops' codes, 18 deserialised decisions each | 0.722, 0.667, 0.444, 0.500, 0.556; 0.611, 0.611, 0.611, 0.722, 0.611 | tt, ss_cold, ss_hot, ff_cold, ff_hot | 0.3 to 0.7 | `make lane CORNER=...` |
+| the same later in the read, over the eye window, 54 decisions each | 0.981, 0.815, 0.944, 1.000, 0.981; 0.981, 0.741, 0.685, 1.000, 1.000 | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make lane CORNER=...` |
+| arbiter output to its first decision flop, least, and from the last edge, from the first data cycle on | 0.577 and 0.607, 0.446 and 0.648, 0.483 and 0.628, 0.814 and 0.533, 0.845 and 0.507 ns | tt, ss_cold, ss_hot, ff_cold, ff_hot | above 0 | `make lane CORNER=...` |
+| sample spacings from the lane's recorded taps (long read), least and largest | 297.9 to 372.1, 293.9 to 375.8, 303.6 to 369.2, 288.8 to 371.0, 296.7 to 370.7 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | 293 to 373 ps | `make lane CORNER=...` |
+| twelve toggling preamble cycles: edges against the settled strobe | +236, -103, +89, -48, +53, -31, +37, -21, +29, -16, +24, -12, +21, -11, +20, -10, +17, -9, +15, -8, +14, -7, +14, -7 ps; first data edge 13 ps | tt | | `make lane` |
+| largest preamble edge shift, and first data edge | 236, 273, 295, 187, 184 ps; 13, 11, 14, 16, 12 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | | `make lane CORNER=...` |
 | gate codes the logic trained for the lane, gate_fine, gate latch set after the static preamble starts at the pads, and before the first toggling rise | 6, 3, 3, 9, 7; 3018, 1860, 2202, 3372, 3023 ps; 1522, 2823, 2580, 979, 1425 ps | tt, ss_cold, ss_hot, ff_cold, ff_hot | inside the 4 ns static preamble | `make lane CORNER=...` |
 | bit errors, picked sample and strobe cycle of s0 to s5 less s6 to s11 with 0, 333 and 667 ps more DQ delay, 80-bit lanes on one model run | 0 in 71, 72 and 72; samples 2, 0 and 1; -1 in each | tt | 0 errors, three different samples, -1 | `make order` |
-| sampler output to its retiming clock, least, and from the last edge | 1.105 and 0.133, 0.958 and 0.185, 1.015 and 0.185, 1.147 and 0.106, 1.139 and 0.114 ns | tt, ss_cold, ss_hot, ff_cold, ff_hot | above 0 | `make lane CORNER=...` |
-| retiming output edge to next rclk edge, and from last | 1.113 and 0.793, 1.13 and 0.731, 1.126 and 0.752, 1.103 and 0.83, 1.098 and 0.834 ns | tt, ss_cold, ss_hot, ff_cold, ff_hot | 0.3 ns | `make lane CORNER=...` |
+| sampler output to its retiming clock, least, and from the last edge | 1.106 and 0.133, 0.957 and 0.185, 1.015 and 0.185, 1.144 and 0.106, 1.139 and 0.114 ns | tt, ss_cold, ss_hot, ff_cold, ff_hot | above 0 | `make lane CORNER=...` |
+| retiming output edge to next rclk edge, and from last | 1.113 and 0.792, 1.129 and 0.727, 1.126 and 0.752, 1.106 and 0.828, 1.101 and 0.834 ns | tt, ss_cold, ss_hot, ff_cold, ff_hot | 0.3 ns | `make lane CORNER=...` |
 | least setup and hold margin over the 14 retiming flops, sampler clock-to-q with 10 mV in | 685, 229 and 366 ps (extracted line); 590, 307 and 647 ps (schematic line, deser2 before its clock edges were exchanged) | tt, ss_cold | above 0 | `make backend CORNER=...` |
-| DQ pad high and low level, mid-level minus VREF, with the byte's VREF buffer and the other seven slices' VREF load | 493.7, 98.0, +2.5 mV; 493.2, 84.8, -2.1 mV; 511.5, 76.6, -2.0 mV; 484.8, 119.5, +8.8 mV; 493.3, 102.6, +5.3 mV | tt, ss_cold, ss_hot, ff_cold, ff_hot | 10 mV budget | `make lane CORNER=...` |
+| DQ pad high and low level, mid-level minus VREF, with the byte's VREF buffer and the other seven slices' VREF load | 493.7, 98.0, +2.4 mV; 493.2, 84.8, -2.2 mV; 511.5, 76.6, -1.9 mV; 484.8, 119.4, +8.8 mV; 493.3, 102.6, +5.3 mV | tt, ss_cold, ss_hot, ff_cold, ff_hot | 10 mV budget | `make lane CORNER=...` |
 | VREF at the slice against its set value, operating point | +0.05, -0.13, +0.11, +0.11, +0.33 mV | tt, ss_cold, ss_hot, ff_cold, ff_hot | 5 mV | `make lane CORNER=...` |
 | receive energy, strobe path and VREF buffer shared by eight | 6.97 pJ/bit | tt | 15 pJ/bit (stretch) | `make lane` |
 | receive energy over the five corners | 5.76 to 8.67 pJ/bit | all | | `make lane CORNER=...` |
@@ -139,8 +140,10 @@ delay code. The lane's own bbpd then shows whether the transistor flip lies insi
 spread: its share of "early" decisions over the eye window should lie between 0.3 and 0.7. The lane
 prints the share and `early_share_in_band`, and a share outside the band is listed in
 `signoff/pending` rather than failing the bench, because a failed lane bench would leave every other
-row of that corner unmeasured. The sample order at the three picked phases is checked outside CI by
-`make order`, whose results are in the table above.
+row of that corner unmeasured. In the sign-off run of `.ci/run` the lock share at tt and the duty share
+at ff_cold on the data cycles read 0.722, one decision of 18 over the band (`lane_bbpd_share`). The
+sample order at the three picked phases is checked outside CI by `make order`, whose results are in the
+table above.
 
 The DQ carries 144 PRBS7 bits after a Hi-Z start, the 4 ns static preamble and the twelve toggling strobe
 cycles of a read burst, and the strobe toggles to the end. The received bits of the toggling preamble
@@ -157,17 +160,17 @@ the settled strobe, the six sample spacings from its recorded taps, and the eye 
 sampler input against the model's eye of the same bits, window and node with noise and jitter off
 (`stat_height_error_pct`, `stat_width_error_pct`).
 
-In the sign-off run of `.ci/run` the lane cost, a corner, 664 to 765 s of CPU in its model run (no
-mismatch seeds), 14 to 30 s for its operating point without device bypass, and 846 to 1,189 s in its
-transistor run, with every bench of the run side by side on 8 cores. The model bench took 1,270 and
-1,173 s of CPU at ss_cold and ss_hot.
+In the sign-off run of `.ci/run` the lane cost, a corner, 636 to 757 s of CPU in its model run (no
+mismatch seeds), 11 to 31 s for its operating point without device bypass, and 816 to 1,203 s in its
+transistor run, with every bench of the run side by side on 8 cores. The model bench took 1,027 and
+964 s of CPU at ss_cold and ss_hot.
 
 The eye rows of the specification ask for the extracted delay line, and the eye and spacing figures
 above are on it.
 
 ![lane eye at tt](doc/lane_eye_tt.png)
 
-The eye above was folded (`make plots LANE_DIR=build/signoff/verpick/spec/lane/tt`) from the lane at tt in the sign-off run of `.ci/run` on a clean clone of dbc35ea, on the extracted delay line.
+The eye above was folded (`make plots LANE_DIR=build/signoff/verpick/spec/lane/tt`) from the lane at tt in the sign-off run of `.ci/run` on a clean clone of 571bfd6, on the extracted delay line.
 `doc/channel_loss.png` shows the channel's loss and crosstalk, from `python3 channel/fit.py`.
 
 ## Shared VREF
@@ -955,15 +958,16 @@ Two commands set up a fresh machine (as root) and run the work:
 
 `.ci/run` calls `make setup test`, which runs the build (channel fit, Yosys, `make sta`, and the
 drawn delay line with its extraction and merge) and the unit tests beside `signoff run` on both
-configurations. On a clean clone of dbc35ea with an empty HOME it passed in 65.6 minutes on 8 cores
-(377 CPU minutes, user and system), with SIGNOFF OPEN and 16 of 23 rows met for the lane, the three
+configurations. On a clean clone of 571bfd6 with an empty HOME it passed in 57.3 minutes on 8 cores
+(349 CPU minutes, user and system), with SIGNOFF OPEN and 17 of 24 rows met for the lane, the three
 planted faults caught, and SIGNOFF PASS for the drawn delay line. The ngspice runs that the benches
-report come to about 148 CPU minutes for the five lanes (model runs 664 to 765 s, transistor runs 846
-to 1,189 s), 138 for the five spacing benches (1,434 to 1,845 s) and 41 for the two model benches
-(1,270 and 1,173 s, with the bbpd and tap-buffer mismatch run). That is far over the 30-minute aim and
-the 130 CPU minutes allowed before the flow (listed in `signoff/pending`). The previous clean run, of
-7553bb3 on the schematic line, took 67.2 minutes and 372 CPU minutes, and an earlier design, before the
-lone-read framing of the strobe path, 33.5 minutes and 228 CPU minutes. The Makefile points ngspice at `benches/spiceinit/.spiceinit`,
+report come to about 145 CPU minutes for the five lanes (model runs 636 to 757 s, transistor runs 816
+to 1,203 s), 130 for the five spacing benches (1,312 to 1,795 s) and 33 for the two model benches
+(1,027 and 964 s, with the bbpd and tap-buffer mismatch run). That is far over the 30-minute aim and
+the 130 CPU minutes allowed before the flow (listed in `signoff/pending`). The clean run of dbc35ea,
+before deser2's clock edges were exchanged, took 65.6 minutes and 377 CPU minutes, that of 7553bb3 on
+the schematic line 67.2 minutes and 372 CPU minutes, and an earlier design, before the lone-read
+framing of the strobe path, 33.5 minutes and 228 CPU minutes. The Makefile points ngspice at `benches/spiceinit/.spiceinit`,
 which selects the HSPICE compatibility that the kit's models need, as `signoff` does for its own runs.
 
 The project needs these tools on the PATH: ngspice 45, Icarus Verilog, Yosys (with `read_slang`), Tcl
