@@ -46,7 +46,7 @@ which name their preamble length and receiver. The order row is from `make order
 |---|---|---|---|---|
 | PRBS7 bit errors, bits compared from sync, transistor lane on the logic's codes | 0 in 135 | tt | 0 in at least 127 | `make lane` |
 | PRBS7 bit errors at ss_cold, ss_hot, ff_cold, ff_hot | 0 in 135, 0 in 135, 0 in 135, 0 in 136 | other four | 0 in at least 127 | `make lane CORNER=...` |
-| strobe cycle of s0 to s5 less that of s6 to s11, taken at each rclk rise | -1 at every corner (+1 at tt with deser2's clock edges the other way round, 0 bits in sync) | all | -1 | `make lane CORNER=...` |
+| strobe cycle of s0 to s5 less that of s6 to s11, taken at each rclk rise | -1 at every corner (+1 at tt, with 0 bits in sync, in a `signoff sim` lane run before deser2's clock edges were exchanged) | all | -1 | `make lane CORNER=...` |
 | eye height and width at the sampler input, differential | 560 mV, 0.83 UI | tt | 150 mV, 0.65 UI (at ss) | `make lane` |
 | eye height and width at ss_cold and ss_hot | 611 mV and 0.865 UI, 562 mV and 0.81 UI | ss_cold, ss_hot | 150 mV, 0.65 UI | `make lane CORNER=...` |
 | eye height and width over the five corners | 449 to 611 mV, 0.81 to 0.865 UI | all | | `make lane CORNER=...` |
